@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# Makefile  Set-up, tests, benches and sweeps of the CLVF clock synthesiser
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+CORNER  ?= tt_0p70v_25c
+RUNS    := build/bench
+
+.PHONY: setup test model duty loop loop-full signoff clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests/unit
+
+# One command bench at one corner, outside signoff
+model duty loop:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) bench/clvf_bench.py $@
+
+# Whole transistor loop from a phase step, far longer than CI allows
+loop-full:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) bench/clvf_bench.py loop-full
+
+signoff:
+	signoff run signoff/clvf.toml
+
+clean:
+	rm -rf build

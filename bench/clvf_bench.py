@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# clvf_bench.py  Every analog command bench: model, duty, loop
+# ------------------------------------------------------------------------------
+"""python3 bench/clvf_bench.py model|duty|loop|loop-full
+
+Prints `name = number` lines for signoff on stdout, and a line naming the run
+behind each group of figures. Progress goes to stderr. Any failed simulation
+ends the bench with a non-zero exit.
+"""
+
+import os
+import sys
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import corner as corners  # noqa: E402
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def emit(figures, run):
+    """Prints figures under the run that made them; keys with '_' first are data."""
+    print(f"# run {run}", flush=True)
+    for key, value in figures.items():
+        if key.startswith("_"):
+            continue
+        print(f"{key} = {float(value):.6g}", flush=True)
+
+
+def work_folder(mode, corner):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        return Path(folder)
+    return corners.ROOT / "build" / "bench" / mode / corner.name
+
+
+# ------------------------------------------------------------------------------
+# model bench
+# ------------------------------------------------------------------------------
+def model_bench(corner, folder):
+    import blocks
+    return blocks.measure_all(corner, folder, emit)
+
+
+# ------------------------------------------------------------------------------
+# duty bench
+# ------------------------------------------------------------------------------
+def duty_bench(corner, folder):
+    import ring_div
+    figures = ring_div.run_duty(corner, folder / "duty")
+    emit(figures, "duty: ring_vco into outbuf into 30 fF, fixed-seed threshold mismatch, transistors")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# loop bench
+# ------------------------------------------------------------------------------
+def loop_bench(corner, folder, full=False):
+    import loop
+    measured = model_bench(corner, folder)
+    return loop.run(corner, folder, measured, emit, full=full)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "duty", "loop", "loop-full"):
+        say(__doc__)
+        return 2
+    mode = argv[1]
+    corner = corners.current()
+    folder = work_folder(mode, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    say(f"{mode} bench at {corner.name} in {folder}")
+    try:
+        if mode == "model":
+            model_bench(corner, folder)
+        elif mode == "duty":
+            duty_bench(corner, folder)
+        else:
+            loop_bench(corner, folder, full=(mode == "loop-full"))
+    except Exception:
+        traceback.print_exc()
+        say(f"{mode} bench failed at {corner.name}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,147 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  Review findings against the plan and their cover
+.. ------------------------------------------------------------------------------
+
+==================================
+CLVF clock synthesiser: design review
+==================================
+
+1. Findings
+===========
+
+The plan was reviewed before circuit work by working concrete cases through it
+at the worst corner. The table below lists each fault that was shown, its
+severity, the fix taken into the design and the test or run that covers it.
+Rows whose bench is not built yet stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - V_X taken from a resistive divider sags to about 0.08 V under the
+       converter's packets (about 1 mA into a 1.2 kOhm source), so K_oeq rises
+       4.4 times and lock needs V_T below the pump's floor.
+     - serious
+     - V_X is driven by a ``vbuf`` into at least 200 pF of decoupling, and the
+       V_T0 taps follow the buffered V_X.
+     - ``model`` bench prints ``vx_sag_mv`` under the real packets at every
+       corner; ``loop`` locks.
+   * - DR-2
+     - C_T samples V_T every cycle, a 4.8 kOhm load on a node fed by a few uA,
+       so V_T collapses and the outer loop loses its integrator.
+     - serious
+     - V_T reaches the converter through its own ``vbuf``.
+     - ``loop`` prints ``lock_error_ps`` through the V_T buffer and the pump's
+       net correction per cycle; ``spur_pump`` row.
+   * - DR-3
+     - Converter kT/C noise at C_D = 6 pF gives 3.3 to 4.4 ps after the outer
+       loop, over the jitter row with the other sources added.
+     - serious
+     - C_D = 20 pF, C_F and C_T scaled with it, K_oeq unchanged.
+     - ``model`` row ``jitter`` with ``jitter_conv_ps`` and the other sources
+       (pending until the ring's noise is measured).
+   * - DR-4
+     - With a fixed pump current the outer bandwidth reaches 1.17 MHz at ss and
+       the peaking 1.69 dB at ff.
+     - serious
+     - I_cp from a V/R reference on the filter's resistor type, so I_cp R holds;
+       R 7 kOhm, C1 300 pF, C2 = C1/60, I_cp 5 uA.
+     - ``model`` rows ``outer_bandwidth`` and ``outer_peaking`` at every corner.
+   * - DR-5
+     - The OTAs' lags push the inner bandwidth to 24 to 27 MHz, over its limit
+       at +10 % gain, and two short counts resolve the gain to only 7 %.
+     - serious
+     - Crossover 11 MHz, zero 2.75 MHz, ripple pole above 60 MHz; 256-cycle
+       counts and a 4-bit gain trim in steps of 8 % at most.
+     - ``model`` rows ``inner_bandwidth`` and ``bandwidth_ratio``; the gain
+       calibration case of the logic bench (pending).
+   * - DR-6
+     - Pulling a 3 % untrimmed error through the pump takes 19 to 21 us at ss,
+       against 20 us.
+     - serious
+     - Untrimmed error held to 1 % with a V_T0 tap chosen by one count, and an
+       acquisition gear (I_cp x 4, R / 2).
+     - ``model`` prints ``clvf_error_pct``; ``cold_start`` row (pending on the
+       logic).
+   * - DR-7
+     - At 0.665 V and 125 C a 0.2 to 0.5 V pump window leaves the up side
+       0.165 V, and the mismatch exceeds 10 %.
+     - moderate
+     - Window 0.26 V to VDD - 0.26 V, which still spans the +-2.8 % trim.
+     - ``model`` prints ``cp_mismatch_max_pct`` at every corner; ``spur_pump``.
+   * - DR-8
+     - If the reference stops, logic clocked by it freezes with LOCK set while
+       the pump drives V_T to a rail.
+     - serious
+     - A watchdog on the divider clock clears LOCK and the pump enable after 4
+       divider edges without a reference edge.
+     - Logic bench case with the reference stopped for 5 us (pending).
+   * - DR-9
+     - The outer filter resistor's noise at 14 kOhm and 3 uA is 1.7 to 1.9 ps at
+       ss, over its share.
+     - moderate
+     - The DR-4 rescale to 7 kOhm and 5 uA.
+     - ``model`` prints ``jitter_filter_ps`` (pending with the jitter row).
+   * - DR-10
+     - A whole transistor loop at ss needs 30 minutes or more of CPU for one run.
+     - moderate
+     - In CI the settling run uses a behavioural oscillator and divider fitted at
+       the corner, followed by ten reference cycles wholly on transistors; the
+       whole transistor loop is the make target ``loop-full``.
+     - CI time; the recorded result of ``make loop-full``.
+
+2. Second review
+================
+
+A second reading of the plan found the cases below. Each was checked against
+the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Divider packets timed by the reference land in the same window as the
+       reference packets whatever the divider edge's timing, so the inner loop
+       sees only whole slipped cycles and suppresses nothing of the ring's
+       timing noise.
+     - serious
+     - The C_D packet is timed by the divider's own rising edge and C_F and C_T
+       by the reference's, into a continuous-time integrator, so an edge moved
+       by dt leaves a charge pulse lasting dt.
+     - ``loop`` settling run (the inner loop follows a 0.6 ns phase step);
+       converter bench with a sub-cycle divider shift (pending).
+   * - R2-2
+     - An OTA offset v_os at the summing node adds (C_D + C_F + C_T) v_os per
+       cycle, an error of 2 v_os / V_X (9 % for 15 mV), far outside the
+       pump's 2.8 % window.
+     - serious
+     - Not fixed yet: the summing node needs auto-zeroing and a trim of the
+       converter's own ratio.
+     - Pending: lock range over fixed mismatch seeds.
+   * - R2-3
+     - The lock detector's 2-count miss in 64-cycle windows needs about 3 %
+       error, so a dead pump with the inner loop 1 % off keeps LOCK set.
+     - serious
+     - The lock detector keeps a running divider-minus-reference count that is
+       never cleared between windows, and drops LOCK when it moves by two.
+     - Logic bench case with the pump disabled (pending with the logic).
+   * - R2-4
+     - A new N written during band search leaves the upper band bits set for the
+       old N, so the search cannot reach 4.75 GHz and LOCK never asserts.
+     - serious
+     - Every accepted change of N, in any enabled state, clears LOCK, opens both
+       loops and restarts the band search.
+     - Logic bench case writing N during each calibration state (pending with
+       the logic).

@@ -1,0 +1,50 @@
+*-------------------------------------------------------------------------------
+* clvf_core.sp  Analog top less oscillator, divider and output buffer
+*-------------------------------------------------------------------------------
+* Every analog block but ring_vco, divider and outbuf, wired as in clvf_top.
+* The loop bench's settling run closes this core around a behavioural
+* oscillator and divider; clvf_top closes it around the transistor ones.
+*
+* REF_IN   reference pin, 250 MHz, 0/VDD
+* DIV      divider output, 250 MHz in lock (input here)
+* VCTRL    ring control from the inner loop filter, 0.15..0.55 V (output)
+* REF      buffered reference for the logic (output)
+* LO HI    V_CTRL near the bottom or top of its range (outputs)
+* EN FLLEN PLLEN GEAR PRE F0 F1 IG0..IG3 T0..T2   static controls, 0/VDD
+*-------------------------------------------------------------------------------
+.subckt clvf_core VDD VSS REF_IN DIV VCTRL REF LO HI EN FLLEN PLLEN GEAR PRE F0 F1
++ IG0 IG1 IG2 IG3 T0 T1 T2
+
+* reference and bias
+Xrefbuf VDD VSS REF_IN REF refbuf
+Xbias   VDD VSS EN IBCP IBOTA IBBUF IBREF IBMON bias
+Xvref   VDD VSS VX VCM VT0 T0 T1 T2 IBREF vref
+
+* inner loop
+Xconv   VDD VSS REF DIV VX VTB VCM SUM fv_conv
+Xint    VDD VSS SUM VCM IG0 IG1 IG2 IG3 FLLEN F0 F1 VCTRL IBOTA loop_int
+Xmon    VDD VSS REF VCTRL LO HI ctrl_mon
+
+* outer loop
+Xpfd    VDD VSS REF DIV UP UPB DN DNB pfd
+Xcp     VDD VSS UP UPB DN DNB IBCP PLLEN GEAR VT cpump
+Xlf     VDD VSS VT PRE GEAR VT0 lf_outer
+Xvtbuf  VDD VSS VT VTB IBBUF vbuf
+
+* wiring
+Cw_ibcp  IBCP  VSS {wire_ff*1f}
+Cw_ibota IBOTA VSS {wire_ff*1f}
+Cw_ibbuf IBBUF VSS {wire_ff*1f}
+Cw_ibref IBREF VSS {wire_ff*1f}
+Cw_ibmon IBMON VSS {wire_ff*1f}
+Cw_vx    VX    VSS {wire_ff*1f}
+Cw_vcm   VCM   VSS {wire_ff*1f}
+Cw_vt0   VT0   VSS {wire_ff*1f}
+Cw_vtb   VTB   VSS {wire_ff*1f}
+Cw_sum   SUM   VSS {wire_ff*1f}
+Cw_up    UP    VSS {wire_ff*1f}
+Cw_upb   UPB   VSS {wire_ff*1f}
+Cw_dn    DN    VSS {wire_ff*1f}
+Cw_dnb   DNB   VSS {wire_ff*1f}
+Cw_vt    VT    VSS {wire_ff*1f}
+.ends clvf_core
