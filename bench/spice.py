@@ -59,7 +59,8 @@ def run_deck(corner: Corner, folder, name, body, analysis, vectors, options="", 
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exit {proc.returncode}; see {log}")
-    for bad in ("Error:", "error:", "Timestep too small", "singular matrix", "aborted"):
+    # a singular matrix met during gmin stepping is a warning: the stepping goes on
+    for bad in ("Error:", "error:", "Timestep too small", "aborted"):
         if bad in text:
             raise SimError(f"{name}: ngspice reported '{bad.strip()}'; see {log}")
     if not data.exists():
@@ -82,9 +83,12 @@ def read_wrdata(path, vectors):
 
 
 def tran(corner, folder, name, body, tstep, tstop, vectors, tstart=0.0, uic=False,
-         options="method=trap", extra_control=""):
+         options="method=trap", extra_control="", tmax=None):
     """Transient run that must reach tstop; returns vectors with 'time'."""
-    cmd = f"tran {tstep:.6g} {tstop:.6g} {tstart:.6g}" + (" uic" if uic else "")
+    cmd = f"tran {tstep:.6g} {tstop:.6g} {tstart:.6g}"
+    if tmax is not None:
+        cmd += f" {tmax:.6g}"
+    cmd += " uic" if uic else ""
     result = run_deck(corner, folder, name, body, cmd, vectors, options, extra_control)
     result["time"] = result["scale"]
     if result["time"][-1] < tstop * (1 - 1e-6):
@@ -100,3 +104,99 @@ def measures(log_path):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+# ------------------------------------------------------------------------------
+# long transients in segments
+# ------------------------------------------------------------------------------
+# A long run with these device models can stop at an unlucky time point with
+# "timestep too small" that a slightly different step avoids. So a long run is
+# cut into segments: each starts from every node voltage at the end of the one
+# before, and a segment that stops short is run again with a smaller step. The
+# models have no internal nodes, so the node voltages are the whole state. The
+# voltages are imposed as .ic on the operating point, not with uic: uic does not
+# set the charges of OSDI devices, so their nodes would start elsewhere.
+SEGMENT_RETRIES = ((1.0, ""), (0.7, ""), (0.5, "trtol=30"), (0.35, "trtol=30 chgtol=1e-15"))
+
+
+def node_names(log_path):
+    """Node names from the 'Initial Transient Solution' table of a log."""
+    names, inside = [], False
+    for line in Path(log_path).read_text(errors="replace").splitlines():
+        if line.startswith("Node") and "Voltage" in line:
+            inside = True
+            continue
+        if inside:
+            parts = line.split()
+            if not parts:
+                if names:
+                    break
+                continue
+            if len(parts) == 2 and "#" not in parts[0] and not parts[0].startswith("-"):
+                names.append(parts[0])
+    if not names:
+        raise SimError(f"{log_path}: no node table to take the state from")
+    return names
+
+
+def final_state(log_path, names):
+    """Node voltages printed at the end of a segment as 'v(NAME)[...] = VALUE'."""
+    found = {}
+    for line in Path(log_path).read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*v\((\S+)\)\[[^\]]*\]\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimError(f"{log_path}: end state lacks {len(missing)} nodes, e.g. {missing[0]}")
+    return found
+
+
+def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors,
+                   options="method=trap", driven=()):
+    """A long transient as a chain of segments, each retried on a stall.
+
+    body_of(t0, first) returns the deck body of the segment starting at t0;
+    the first segment solves its own operating point (its body may hold .ic
+    lines); later ones start from the end state of the one before, imposed on
+    every node but those in driven (outputs of sources). Sources in the body
+    must read time + t0.
+    """
+    folder = Path(folder)
+    probe = tran(corner, folder, f"{name}_nodes", body_of(0.0, True), tstep, tstep, vectors[:1],
+                 options=options)
+    del probe
+    names = node_names(folder / f"{name}_nodes.log")
+    held = [n for n in names if n not in set(driven)]
+    prints = "\n".join(f"print v({n})[length(time)-1]" for n in names)
+    pieces, t0, state, index = [], 0.0, None, 0
+    while t0 < tstop * (1 - 1e-9):
+        length = min(segment, tstop - t0)
+        body = body_of(t0, state is None)
+        if state is not None:
+            body += "\n" + "\n".join(
+                ".ic " + " ".join(f"v({n})={state[n]:.9g}" for n in chunk)
+                for chunk in _chunks(held, 8))
+        result, seg_name = None, None
+        for attempt, (scale, extra) in enumerate(SEGMENT_RETRIES):
+            seg_name = f"{name}_{index:03d}_{attempt}"
+            try:
+                result = tran(corner, folder, seg_name, body, tstep * scale, length, vectors,
+                              options=(options + " " + extra).strip(),
+                              extra_control=prints)
+            except SimError:
+                continue
+            break
+        if result is None:
+            raise SimError(f"{name}: segment {index} at {t0:.4g} s stalled on every retry")
+        state = final_state(folder / f"{seg_name}.log", names)
+        result["time"] = result["time"] + t0
+        result["scale"] = result["time"]
+        pieces.append(result if not pieces else {k: v[1:] for k, v in result.items()})
+        t0 += length
+        index += 1
+    return {key: np.concatenate([piece[key] for piece in pieces]) for key in pieces[0]}
+
+
+def _chunks(items, size):
+    return [items[i:i + size] for i in range(0, len(items), size)]

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# blocks.py  Model bench: every block measured, the loop model fitted
+# ------------------------------------------------------------------------------
+"""Measures each block at the corner, fits the loop model and prints its rows.
+
+Every measurement is a transistor-level run of that block (schematic, with
+estimated wire loads); the rows inner_bw_mhz and the rest come from the model
+fitted to them.
+"""
+
+import ring_div
+import inner
+import outer
+
+from model import params as model_params
+from model import report as model_report
+
+
+def measure_all(corner, folder, emit):
+    figures = {}
+
+    ring = ring_div.measure_ring(corner, folder / "ring")
+    emit(ring, "ring: ring_vco alone, every band at both control ends, transistors")
+    figures.update(ring)
+    kvco_max_hz = ring["ring_kvco_max_ghz_per_v"] * 1e9
+
+    divider = ring_div.measure_divider(corner, folder / "divider")
+    emit(divider, "divider: divider driven at up to 1.1 x the top band, transistors")
+    figures.update(divider)
+
+    for name, function, run in [
+        ("ota", inner.measure_ota, "ota: ota alone, ac, noise and power, transistors"),
+        ("vbuf", inner.measure_vbuf, "vbuf: vbuf alone, offset, noise and power, transistors"),
+        ("loop_int", inner.measure_loop_int, "loop_int: filter ac fit, transistors"),
+    ]:
+        result = function(corner, folder / name)
+        emit(result, run)
+        figures.update(result)
+
+    converter = inner.measure_converter(corner, folder / "converter", kvco_hz_per_v=kvco_max_hz)
+    emit(converter, "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors")
+    figures.update(converter)
+
+    pump = outer.measure_pfd_pump(corner, folder / "pfd_pump")
+    emit(pump, "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors")
+    figures.update(pump)
+
+    ripple = outer.measure_vt_ripple(corner, folder / "vt_ripple", kvco_hz_per_v=kvco_max_hz)
+    emit(ripple, "vt_ripple: pfd, cpump and lf_outer in lock, transistors")
+    figures.update(ripple)
+
+    for name, function, run in [
+        ("bias", outer.measure_bias, "bias: bias alone into 0.35 V loads, transistors"),
+        ("ctrl_mon", outer.measure_ctrl_mon, "ctrl_mon: slow ramp of V_CTRL, transistors"),
+        ("refbuf", outer.measure_refbuf, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
+    ]:
+        result = function(corner, folder / name)
+        emit(result, run)
+        figures.update(result)
+
+    # The noise inputs go to the model all together or not at all; until the ring's
+    # phase noise is measured the jitter rows are not computed.
+    noise = model_params.NOISE_FIGURES
+    complete = all(key in figures for key in noise)
+    inputs = {k: v for k, v in figures.items() if complete or k not in noise}
+    # OTA1 drives its integrating capacitor: its bandwidth into 20 pF is the one
+    # that lags the loop, not the lightly loaded figure.
+    inputs["ota_gbw_mhz"] = figures["ota_gbw_20pf_mhz"]
+    params = model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
+    rows = model_report.rows(params)
+    emit(rows, "model: loop model fitted to the block runs above at this corner")
+    figures.update(rows)
+    figures["_params"] = params
+    return figures

@@ -1,0 +1,32 @@
+* inner_convlock: fv_conv in lock on an OTA1 integrator
+* vref (code 4) makes V_X and VCM; V_TB is V_T0 through a second vbuf into
+* 200 pF. REF and DIV at 250 MHz with aligned rising edges, both 0/VDD through
+* 50 Ohm with 20 ps edges, DIV high 0.8 ns. SUM is held by OTA1 on 40 pF with
+* 120 pF from SUM to ground, as in loop_int; a
+* servo with a 1 ms low-pass sets its dc point (it cancels the switches'
+* leakage) and is constant over the run. Measures the drift of v1 (net charge
+* per cycle), V_X and the supply currents.
+Vvref VDDR 0 {vdd}
+Vconv VDDC 0 {vdd}
+Vdd   VDD 0 {vdd}
+Ib1   0 ib1 10u
+Ib2   0 ib2 10u
+Ib3   0 ib3 10u
+Vt0   t0 0 0
+Vt1   t1 0 0
+Vt2   t2 0 {vdd}
+Xref  VDDR 0 vx vcm vt0 t0 t1 t2 ib1 vref
+Xbt   VDD 0 vt0 vtbo ib2 vbuf
+Rtz   vtbo vtb {0.5*res_scale}
+Ctb   vtb 0 {200p*cap_scale}
+$ref
+$div
+Xc    VDDC 0 ref div vx vtb vcm sum fv_conv
+Xo1   VDD 0 vcm sum v1 ib3 ota
+Ci1   v1 sum {40p*cap_scale}
+Cs    sum 0 {120p*cap_scale}
+Eserv es 0 v1 0 1
+Rlp   es esf 1meg
+Clp   esf 0 1n
+Rserv esf sum 100k
+.nodeset v(xc.dq)=0 v(xc.rq)=0 v(xc.dqb)={vdd} v(xc.rqb)={vdd}

@@ -1,0 +1,12 @@
+* inner_ota: one integrator OTA, loop broken at the inverting input
+* INP at VDD/2, output to INN through 1 GH (dc closed, ac open), ac drive at INN
+* through 1 F; load $load. Measures open-loop gain and phase, input noise and
+* supply current.
+Vdd VDD 0 {vdd}
+Ib  0 ib 10u
+Vcm cm 0 {vdd/2}
+Xo  VDD 0 cm inn out ib ota
+Lf  out inn 1G
+Cf  inn ac 1
+Vac ac 0 dc 0 ac 1
+Cl  out 0 {$load*cap_scale}

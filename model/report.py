@@ -1,0 +1,27 @@
+# ------------------------------------------------------------------------------
+# report.py  Model figures for the sign-off rows
+# ------------------------------------------------------------------------------
+from . import loops, noise
+
+
+def rows(params):
+    """Loop figures; jitter_ps and jitter_<source>_ps when noise inputs are given.
+
+    A partial set of noise inputs raises rather than report a jitter with a
+    source left out.
+    """
+    inner = loops.inner_bw_hz(params)
+    outer = loops.outer_bw_hz(params)
+    result = {
+        "inner_bw_mhz": inner / 1e6,
+        "outer_bw_mhz": outer / 1e6,
+        "outer_peaking_db": loops.outer_peaking_db(params),
+        "bw_ratio": inner / outer,
+        "ring_suppression_1mhz_db": loops.ring_suppression_db(params, 1e6),
+        "inner_peaking_db": loops.inner_peaking_db(params),
+        "inner_phase_margin_deg": loops.inner_phase_margin_deg(params),
+        "outer_phase_margin_deg": loops.outer_phase_margin_deg(params),
+    }
+    if params.noise_inputs_present:
+        result.update(noise.jitter_by_source(params))
+    return result

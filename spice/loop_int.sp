@@ -1,0 +1,233 @@
+*-------------------------------------------------------------------------------
+* loop_int.sp  Inner loop double integrator with zero and gain trim
+*-------------------------------------------------------------------------------
+* OTA1 integrates the converter's charge on C_I1 (V1), with C_S on SUM to hold
+* a packet until OTA1 has moved it; OTA2 integrates V1
+* through R_2 on C_I2 with the zero R_z and the ripple pole R_z*C_3, and drives
+* VCTRL. R_2 is a tapped string picked by IG3..IG0 (code 8 nominal, 7 % steps,
+* -41 %..+60 % loop gain). FLLEN = 0 shorts both integrating capacitors and forces
+* VCTRL from a string: F1F0 = 00 mid (OTA2 at VCM), 01 low (0.357 VDD),
+* 10 high (0.643 VDD); 11 is taken as mid.
+* SUM       summing node from fv_conv
+* VCM       VDD/2
+* IG0..IG3  0/VDD gain code, loop gain proportional to 1/R_2
+* FLLEN F0 F1  0/VDD mode inputs
+* VCTRL     ring control, 0.15..0.55 V
+* IB        10 uA sourced into the block, shared by both OTAs
+*-------------------------------------------------------------------------------
+.subckt loop_int VDD VSS SUM VCM IG0 IG1 IG2 IG3 FLLEN F0 F1 VCTRL IB
+
+*-------------------------------------------------------------------------------
+* integrators
+*-------------------------------------------------------------------------------
+X1    VDD VSS VCM SUM v1 IB ota                 $ first integrator, takes IB itself
+Cs    SUM  VSS  {120p*cap_scale}                $ holds a 7 pC packet to 50 mV until OTA1 moves it
+Ci1   v1   SUM  {40p*cap_scale}                 $ C_I1: crossover 11 MHz with tau_2
+X2    VDD VSS VCM inn2 v2 ib2 ota               $ second integrator
+Rz    v2   zc   {5.8k*res_scale}                $ tau_z = 58 ns: zero at 2.75 MHz
+Ci2   zc   inn2 {10p*cap_scale}                 $ C_I2, tau_2 = R_2*C_I2 = 28 ns
+C3    v2   inn2 {0.2p*cap_scale}                $ ripple pole 1/(R_z*C_3) = 137 MHz, 50 MHz with OTA2's lag
+* second OTA bias: copy of IB through a PMOS mirror
+Nb1   ib2p IB   VSS VSS nmos_lvt nfin=4 l=80n   $ same as the OTA's diode: 10 uA
+Nb2   ib2p ib2p VDD VDD pmos_lvt nfin=4 l=80n
+Nb3   ib2  ib2p VDD VDD pmos_lvt nfin=4 l=80n   $ 10 uA into OTA2's diode
+
+*-------------------------------------------------------------------------------
+* R_2: tapped string, tap k gives 2.8k*1.07^(8-k) with the 4-level mux
+*-------------------------------------------------------------------------------
+Ra    v1   s15  {1384*res_scale}                 $ 1744 Ohm at code 15 less 360 Ohm of mux
+Rs15 s15  s14  {122.1*res_scale}
+Rs14 s14  s13  {130.6*res_scale}
+Rs13 s13  s12  {139.7*res_scale}
+Rs12 s12  s11  {149.5*res_scale}
+Rs11 s11  s10  {160.0*res_scale}
+Rs10 s10  s9   {171.2*res_scale}
+Rs09 s9   s8   {183.2*res_scale}
+Rs08 s8   s7   {196.0*res_scale}
+Rs07 s7   s6   {209.7*res_scale}
+Rs06 s6   s5   {224.4*res_scale}
+Rs05 s5   s4   {240.1*res_scale}
+Rs04 s4   s3   {256.9*res_scale}
+Rs03 s3   s2   {274.9*res_scale}
+Rs02 s2   s1   {294.1*res_scale}
+Rs01 s1   s0   {314.7*res_scale}
+* code inverters
+Ng0p  g0b  IG0  VDD VDD pmos_lvt nfin=2 l=20n
+Ng0n  g0b  IG0  VSS VSS nmos_lvt nfin=2 l=20n
+Ng1p  g1b  IG1  VDD VDD pmos_lvt nfin=2 l=20n
+Ng1n  g1b  IG1  VSS VSS nmos_lvt nfin=2 l=20n
+Ng2p  g2b  IG2  VDD VDD pmos_lvt nfin=2 l=20n
+Ng2n  g2b  IG2  VSS VSS nmos_lvt nfin=2 l=20n
+Ng3p  g3b  IG3  VDD VDD pmos_lvt nfin=2 l=20n
+Ng3n  g3b  IG3  VSS VSS nmos_lvt nfin=2 l=20n
+* mux: 60-fin transmission gates, about 90 Ohm each, 360 Ohm in series
+Nu00n ma0    g0b  s0   VSS nmos_slvt nfin=60 l=20n
+Nu00p ma0    IG0  s0   VDD pmos_slvt nfin=60 l=20n
+Nu01n ma0    IG0  s1   VSS nmos_slvt nfin=60 l=20n
+Nu01p ma0    g0b  s1   VDD pmos_slvt nfin=60 l=20n
+Nu10n ma1    g0b  s2   VSS nmos_slvt nfin=60 l=20n
+Nu10p ma1    IG0  s2   VDD pmos_slvt nfin=60 l=20n
+Nu11n ma1    IG0  s3   VSS nmos_slvt nfin=60 l=20n
+Nu11p ma1    g0b  s3   VDD pmos_slvt nfin=60 l=20n
+Nu20n ma2    g0b  s4   VSS nmos_slvt nfin=60 l=20n
+Nu20p ma2    IG0  s4   VDD pmos_slvt nfin=60 l=20n
+Nu21n ma2    IG0  s5   VSS nmos_slvt nfin=60 l=20n
+Nu21p ma2    g0b  s5   VDD pmos_slvt nfin=60 l=20n
+Nu30n ma3    g0b  s6   VSS nmos_slvt nfin=60 l=20n
+Nu30p ma3    IG0  s6   VDD pmos_slvt nfin=60 l=20n
+Nu31n ma3    IG0  s7   VSS nmos_slvt nfin=60 l=20n
+Nu31p ma3    g0b  s7   VDD pmos_slvt nfin=60 l=20n
+Nu40n ma4    g0b  s8   VSS nmos_slvt nfin=60 l=20n
+Nu40p ma4    IG0  s8   VDD pmos_slvt nfin=60 l=20n
+Nu41n ma4    IG0  s9   VSS nmos_slvt nfin=60 l=20n
+Nu41p ma4    g0b  s9   VDD pmos_slvt nfin=60 l=20n
+Nu50n ma5    g0b  s10  VSS nmos_slvt nfin=60 l=20n
+Nu50p ma5    IG0  s10  VDD pmos_slvt nfin=60 l=20n
+Nu51n ma5    IG0  s11  VSS nmos_slvt nfin=60 l=20n
+Nu51p ma5    g0b  s11  VDD pmos_slvt nfin=60 l=20n
+Nu60n ma6    g0b  s12  VSS nmos_slvt nfin=60 l=20n
+Nu60p ma6    IG0  s12  VDD pmos_slvt nfin=60 l=20n
+Nu61n ma6    IG0  s13  VSS nmos_slvt nfin=60 l=20n
+Nu61p ma6    g0b  s13  VDD pmos_slvt nfin=60 l=20n
+Nu70n ma7    g0b  s14  VSS nmos_slvt nfin=60 l=20n
+Nu70p ma7    IG0  s14  VDD pmos_slvt nfin=60 l=20n
+Nu71n ma7    IG0  s15  VSS nmos_slvt nfin=60 l=20n
+Nu71p ma7    g0b  s15  VDD pmos_slvt nfin=60 l=20n
+Nv00n mb0    g1b  ma0   VSS nmos_slvt nfin=60 l=20n
+Nv00p mb0    IG1  ma0   VDD pmos_slvt nfin=60 l=20n
+Nv01n mb0    IG1  ma1   VSS nmos_slvt nfin=60 l=20n
+Nv01p mb0    g1b  ma1   VDD pmos_slvt nfin=60 l=20n
+Nv10n mb1    g1b  ma2   VSS nmos_slvt nfin=60 l=20n
+Nv10p mb1    IG1  ma2   VDD pmos_slvt nfin=60 l=20n
+Nv11n mb1    IG1  ma3   VSS nmos_slvt nfin=60 l=20n
+Nv11p mb1    g1b  ma3   VDD pmos_slvt nfin=60 l=20n
+Nv20n mb2    g1b  ma4   VSS nmos_slvt nfin=60 l=20n
+Nv20p mb2    IG1  ma4   VDD pmos_slvt nfin=60 l=20n
+Nv21n mb2    IG1  ma5   VSS nmos_slvt nfin=60 l=20n
+Nv21p mb2    g1b  ma5   VDD pmos_slvt nfin=60 l=20n
+Nv30n mb3    g1b  ma6   VSS nmos_slvt nfin=60 l=20n
+Nv30p mb3    IG1  ma6   VDD pmos_slvt nfin=60 l=20n
+Nv31n mb3    IG1  ma7   VSS nmos_slvt nfin=60 l=20n
+Nv31p mb3    g1b  ma7   VDD pmos_slvt nfin=60 l=20n
+Nw00n mc0    g2b  mb0   VSS nmos_slvt nfin=60 l=20n
+Nw00p mc0    IG2  mb0   VDD pmos_slvt nfin=60 l=20n
+Nw01n mc0    IG2  mb1   VSS nmos_slvt nfin=60 l=20n
+Nw01p mc0    g2b  mb1   VDD pmos_slvt nfin=60 l=20n
+Nw10n mc1    g2b  mb2   VSS nmos_slvt nfin=60 l=20n
+Nw10p mc1    IG2  mb2   VDD pmos_slvt nfin=60 l=20n
+Nw11n mc1    IG2  mb3   VSS nmos_slvt nfin=60 l=20n
+Nw11p mc1    g2b  mb3   VDD pmos_slvt nfin=60 l=20n
+Nx0n inn2  g3b  mc0   VSS nmos_slvt nfin=60 l=20n
+Nx0p inn2  IG3  mc0   VDD pmos_slvt nfin=60 l=20n
+Nx1n inn2  IG3  mc1   VSS nmos_slvt nfin=60 l=20n
+Nx1p inn2  g3b  mc1   VDD pmos_slvt nfin=60 l=20n
+
+*-------------------------------------------------------------------------------
+* reset and force
+*-------------------------------------------------------------------------------
+Nf0p  f0b  F0   VDD VDD pmos_lvt nfin=2 l=20n
+Nf0n  f0b  F0   VSS VSS nmos_lvt nfin=2 l=20n
+Nf1p  f1b  F1   VDD VDD pmos_lvt nfin=2 l=20n
+Nf1n  f1b  F1   VSS VSS nmos_lvt nfin=2 l=20n
+Nflp  flb  FLLEN VDD VDD pmos_lvt nfin=2 l=20n
+Nfln  flb  FLLEN VSS VSS nmos_lvt nfin=2 l=20n
+* lon = nand(flb, F0, f1b): force low when it is 0
+Nlo1p lon  flb  VDD VDD pmos_lvt nfin=2 l=20n
+Nlo2p lon  F0   VDD VDD pmos_lvt nfin=2 l=20n
+Nlo3p lon  f1b  VDD VDD pmos_lvt nfin=2 l=20n
+Nlo1n lon  flb  lo1 VSS nmos_lvt nfin=4 l=20n
+Nlo2n lo1  F0   lo2 VSS nmos_lvt nfin=4 l=20n
+Nlo3n lo2  f1b  VSS VSS nmos_lvt nfin=4 l=20n
+Nlop  lo   lon  VDD VDD pmos_lvt nfin=2 l=20n
+Nlon  lo   lon  VSS VSS nmos_lvt nfin=2 l=20n
+* hin = nand(flb, F1, f0b): force high when it is 0
+Nhi1p hin  flb  VDD VDD pmos_lvt nfin=2 l=20n
+Nhi2p hin  F1   VDD VDD pmos_lvt nfin=2 l=20n
+Nhi3p hin  f0b  VDD VDD pmos_lvt nfin=2 l=20n
+Nhi1n hin  flb  hi1 VSS nmos_lvt nfin=4 l=20n
+Nhi2n hi1  F1   hi2 VSS nmos_lvt nfin=4 l=20n
+Nhi3n hi2  f0b  VSS VSS nmos_lvt nfin=4 l=20n
+Nhip  hi   hin  VDD VDD pmos_lvt nfin=2 l=20n
+Nhin  hi   hin  VSS VSS nmos_lvt nfin=2 l=20n
+* cln = nand(lon, hin): OTA2 drives VCTRL unless a level is forced
+Ncl1p cln  lon  VDD VDD pmos_lvt nfin=2 l=20n
+Ncl2p cln  hin  VDD VDD pmos_lvt nfin=2 l=20n
+Ncl1n cln  lon  cl1 VSS nmos_lvt nfin=4 l=20n
+Ncl2n cl1  hin  VSS VSS nmos_lvt nfin=4 l=20n
+Nclp  cl   cln  VDD VDD pmos_lvt nfin=2 l=20n
+Ncln  cl   cln  VSS VSS nmos_lvt nfin=2 l=20n
+* integrator resets while FLLEN = 0: about 0.5 kOhm, 20 ns on C_I1
+Nr1n  v1   flb  SUM  VSS nmos_slvt nfin=10 l=20n
+Nr1p  v1   FLLEN SUM VDD pmos_slvt nfin=10 l=20n
+Nr2n  v2   flb  inn2 VSS nmos_slvt nfin=10 l=20n
+Nr2p  v2   FLLEN inn2 VDD pmos_slvt nfin=10 l=20n
+* output switch, 40 Ohm in series with OTA2's output
+Nocn  VCTRL cl  v2  VSS nmos_slvt nfin=140 l=20n
+Nocp  VCTRL cln v2  VDD pmos_slvt nfin=140 l=20n
+* force levels, 28 kOhm string: 25 uA, 6.4 kOhm source
+Rf1   VDD  fhi  {10k*res_scale}                 $ 0.643 VDD: 0.45 V at tt
+Rf2   fhi  flo  {8k*res_scale}
+Rf3   flo  VSS  {10k*res_scale}                 $ 0.357 VDD: 0.25 V at tt
+Nfln1 VCTRL lo  flo VSS nmos_slvt nfin=10 l=20n
+Nflp1 VCTRL lon flo VDD pmos_slvt nfin=10 l=20n
+Nfhn1 VCTRL hi  fhi VSS nmos_slvt nfin=10 l=20n
+Nfhp1 VCTRL hin fhi VDD pmos_slvt nfin=10 l=20n
+
+* wire loads
+Cw_v1 v1 VSS {wire_ff*1f}
+Cw_inn2 inn2 VSS {wire_ff*1f}
+Cw_v2 v2 VSS {wire_ff*1f}
+Cw_ib2 ib2 VSS {wire_ff*1f}
+Cw_zc zc VSS {wire_ff*1f}
+Cw_ib2p ib2p VSS {wire_ff*1f}
+Cw_s15 s15 VSS {wire_ff*1f}
+Cw_s14 s14 VSS {wire_ff*1f}
+Cw_s13 s13 VSS {wire_ff*1f}
+Cw_s12 s12 VSS {wire_ff*1f}
+Cw_s11 s11 VSS {wire_ff*1f}
+Cw_s10 s10 VSS {wire_ff*1f}
+Cw_s9 s9 VSS {wire_ff*1f}
+Cw_s8 s8 VSS {wire_ff*1f}
+Cw_s7 s7 VSS {wire_ff*1f}
+Cw_s6 s6 VSS {wire_ff*1f}
+Cw_s5 s5 VSS {wire_ff*1f}
+Cw_s4 s4 VSS {wire_ff*1f}
+Cw_s3 s3 VSS {wire_ff*1f}
+Cw_s2 s2 VSS {wire_ff*1f}
+Cw_s1 s1 VSS {wire_ff*1f}
+Cw_s0 s0 VSS {wire_ff*1f}
+Cw_g0b g0b VSS {wire_ff*1f}
+Cw_g1b g1b VSS {wire_ff*1f}
+Cw_g2b g2b VSS {wire_ff*1f}
+Cw_g3b g3b VSS {wire_ff*1f}
+Cw_ma0 ma0 VSS {wire_ff*1f}
+Cw_ma1 ma1 VSS {wire_ff*1f}
+Cw_ma2 ma2 VSS {wire_ff*1f}
+Cw_ma3 ma3 VSS {wire_ff*1f}
+Cw_ma4 ma4 VSS {wire_ff*1f}
+Cw_ma5 ma5 VSS {wire_ff*1f}
+Cw_ma6 ma6 VSS {wire_ff*1f}
+Cw_ma7 ma7 VSS {wire_ff*1f}
+Cw_mb0 mb0 VSS {wire_ff*1f}
+Cw_mb1 mb1 VSS {wire_ff*1f}
+Cw_mb2 mb2 VSS {wire_ff*1f}
+Cw_mb3 mb3 VSS {wire_ff*1f}
+Cw_mc0 mc0 VSS {wire_ff*1f}
+Cw_mc1 mc1 VSS {wire_ff*1f}
+Cw_f0b f0b VSS {wire_ff*1f}
+Cw_f1b f1b VSS {wire_ff*1f}
+Cw_flb flb VSS {wire_ff*1f}
+Cw_lon lon VSS {wire_ff*1f}
+Cw_lo1 lo1 VSS {wire_ff*1f}
+Cw_lo2 lo2 VSS {wire_ff*1f}
+Cw_lo lo VSS {wire_ff*1f}
+Cw_hin hin VSS {wire_ff*1f}
+Cw_hi1 hi1 VSS {wire_ff*1f}
+Cw_hi2 hi2 VSS {wire_ff*1f}
+Cw_hi hi VSS {wire_ff*1f}
+Cw_cln cln VSS {wire_ff*1f}
+Cw_cl1 cl1 VSS {wire_ff*1f}
+Cw_cl cl VSS {wire_ff*1f}
+Cw_fhi fhi VSS {wire_ff*1f}
+Cw_flo flo VSS {wire_ff*1f}
+.ends loop_int

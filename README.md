@@ -1,0 +1,112 @@
+# CLVF clock synthesiser
+
+An integer-N clock synthesiser for a DRAM interface: 3.25 to 4.75 GHz in 250 MHz steps
+(N = 13 to 19) from a 250 MHz reference, on the ASAP7 predictive FinFET kit at 0.7 V +-5 %,
+-40 to 125 C, pre-layout. A three-stage current-starved ring with switched-capacitor bands sits
+inside a wide frequency-locked loop, the closed-loop voltage-to-frequency converter (CLVF) of
+*Low-Noise Monolithic Frequency Synthesizers for Wireless Transceivers* (Hafez, 2000), chapter 5.
+A charge-pump PLL closes around it and trims the converter. Every analog block is a hand-written
+transistor netlist in `spice/`; the loop model is in `model/`.
+
+Sign-off needs the machine's `signoff` command (installed with the machine image, not part of
+this project). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`.
+
+```
+ REF_IN 250 MHz -> refbuf --+-----------------------------------+
+                            |                                   |
+                            v                                   v
+                      +-----------+  UP/DN  +-------+  V_T  +----------+   +------+
+           DIV -----> |    pfd    |-------->| cpump |------>| lf_outer |-->| vbuf |-- V_TB --+
+            ^         +-----------+         +-------+       +----------+   +------+          |
+            |                                                                                 v
+            |   +-----------+        +-----------+  V_CTRL  +----------+   SUM   +-----------+
+            +---|  divider  |<-------| ring_vco  |<---------| loop_int |<--------|  fv_conv  |<-- REF, DIV
+                | TSPC 2/3, |  RING  | 3 stages, |          | 2 x ota, |         | C_D by DIV|
+                | N = 8..31 |        | 32 bands  |--+       | zero     |         | C_F, C_T  |<-- V_X (vref)
+                +-----------+        +-----------+  |       +----------+         | by REF    |
+                                                    +--> outbuf --> CLK_OUT      +-----------+
+ bias (V/R reference) feeds cpump, the OTAs and the buffers; ctrl_mon flags V_CTRL near its ends.
+```
+
+## 1. Results
+
+The table gives the figures of the rows that sign-off judges, at the typical corner unless a
+column says otherwise. Each figure names the run that made it; "schematic" means transistors
+with estimated wire loads (nothing is drawn on this kit), "model" means the loop model fitted to
+the block runs of the same corner.
+
+RESULTS_TABLE
+
+Rows that are not met yet, with their reasons, are in `signoff/pending`.
+
+## 2. How it works
+
+Each divider rising edge starts a packet that removes C_D V_X from the first integrator's summing
+node; each reference rising edge starts packets that add C_F V_X + C_T V_TB. The double
+integrator with a zero drives the ring until the packets balance, so in lock
+
+    f_div / f_ref = C_F / C_D + (C_T / C_D) (V_TB / V_X)
+
+with C_D = 20 pF, C_F = 0.86 C_D, C_T = 0.14 C_D and V_X = VDD / 2. Because the divider's
+packet is timed by its own edge, a divider edge moved by dt leaves a charge pulse lasting dt, and
+the inner loop corrects the ring's timing within its bandwidth. The outer loop's PFD and pump
+move V_T, and through it the converter's ratio, with K_oeq = N f_ref C_T / (C_D V_X), about
+N x 100 MHz/V.
+
+## 3. Blocks
+
+One block a file in `spice/`, supplies first. Leaf blocks are listed in `signoff/clvf.toml`;
+`loop_int`, `vref`, `clvf_core` and `clvf_top` instantiate them.
+
+| block | ports after VDD VSS | function |
+|---|---|---|
+| ring_vco | VCTRL B0..B4 OUT | three-stage current-starved ring, 5-bit band capacitors |
+| divider | CLK N0..N4 DIV | four TSPC 2/3 cells with range extension, N = 8..31 |
+| fv_conv | REF DIV VX VTB VCM SUM | switched-capacitor packets, C_D by DIV, C_F and C_T by REF |
+| ota | INP INN OUT IB | two-stage integrator amplifier |
+| vbuf | IN OUT IB | unity-gain buffer for V_X and V_T, needs 200 pF or more on OUT |
+| loop_int | SUM VCM IG0..IG3 FLLEN F0 F1 VCTRL IB | double integrator, zero, 4-bit gain trim, force levels |
+| pfd | REF DIV UP UPB DN DNB | three-state PFD with a delayed reset |
+| cpump | UP UPB DN DNB IB PLLEN GEAR OUT | cascoded current-steering pump, 5 uA, x4 in the gear |
+| lf_outer | IN PRE GEAR VT0 | R 7 kOhm (R/2 in the gear), C1 300 pF, C2 5 pF, preset to V_T0 |
+| ctrl_mon | CLK VCTRL LO HI | clocked comparators at 10 % of either end of V_CTRL's range |
+| bias | EN IBCP IBOTA IBBUF IBREF IBMON | V/R current reference with start-up |
+| vref | VX VCM VT0 T0..T2 IB | buffered V_X, VCM and eight V_T0 taps |
+| refbuf | IN OUT | reference pin buffer |
+| outbuf | IN OUT | AC-coupled self-biased inverter chain into 30 fF |
+| clvf_core | see file | every block but ring, divider and output buffer, wired |
+| clvf_top | see file | the analog top |
+
+## 4. Running it
+
+On a fresh machine with the image's tools (ngspice, the ASAP7 kit under `PDK_ROOT`, `signoff`):
+
+    make setup test          # Python packages, then the unit tests
+    make loop                # the typical-corner loop bench (block runs, settling run, cycles)
+
+`make model`, `make duty` and `make loop` run one command bench at `CORNER` (default
+`tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
+`make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
+allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests.
+
+## 5. Benches
+
+`bench/clvf_bench.py` is every analog command bench. `model` measures each block at the corner
+through signoff's header and netlist, fits the loop model and prints its rows. `loop` does the
+same, then runs the loop: a settling run of `clvf_core` on transistors around a behavioural
+oscillator and divider fitted to the ring bench at that corner (N = 19, the band that holds
+4.75 GHz, V_CTRL and V_T preset, the divider started 0.6 ns late), and ten reference cycles of
+`clvf_top` wholly on transistors, started near lock, which check the divider's count and the
+sign of the pump's correction in every cycle. `duty` runs the ring into the output buffer over
+sixteen fixed-seed threshold-mismatch samples.
+
+Long transients are run in segments that each start from the whole node state of the one before,
+because these device models can stop a run with "timestep too small" at a point that a slightly
+different step avoids (`doc/failures/`).
+
+## 6. Documents
+
+- `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
+- `doc/failures/`: each design failure met, with its cause and fix.
+- `signoff/pending`: every row, cell and fault that is not met or not built yet.
