@@ -16,13 +16,23 @@ from model import params as model_params
 from model import report as model_report
 
 
-def measure_all(corner, folder, emit):
-    figures = {}
+RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
+CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
 
+
+def measure_ring_and_converter(corner, folder, emit):
+    """The two block runs the loop's presets come from."""
     ring = ring_div.measure_ring(corner, folder / "ring")
-    emit(ring, "ring: ring_vco alone, every band at both control ends, transistors")
-    figures.update(ring)
+    emit(ring, RING_RUN)
     kvco_max_hz = ring["ring_kvco_max_ghz_per_v"] * 1e9
+    converter = inner.measure_converter(corner, folder / "converter", kvco_hz_per_v=kvco_max_hz)
+    emit(converter, CONVERTER_RUN)
+    return {**ring, **converter}
+
+
+def measure_all(corner, folder, emit, given=None):
+    """Every block run and the model's rows; given holds ring and converter runs made already."""
+    figures = dict(given) if given else measure_ring_and_converter(corner, folder, emit)
 
     divider = ring_div.measure_divider(corner, folder / "divider")
     emit(divider, "divider: divider driven at up to 1.1 x the top band, transistors")
@@ -37,10 +47,7 @@ def measure_all(corner, folder, emit):
         emit(result, run)
         figures.update(result)
 
-    converter = inner.measure_converter(corner, folder / "converter", kvco_hz_per_v=kvco_max_hz)
-    emit(converter, "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors")
-    figures.update(converter)
-
+    kvco_max_hz = figures["ring_kvco_max_ghz_per_v"] * 1e9
     pump = outer.measure_pfd_pump(corner, folder / "pfd_pump")
     emit(pump, "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors")
     figures.update(pump)

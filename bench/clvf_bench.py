@@ -62,9 +62,13 @@ def duty_bench(corner, folder):
 # loop bench
 # ------------------------------------------------------------------------------
 def loop_bench(corner, folder, full=False):
+    """The loop's runs start once the ring and converter are measured; the other
+    block runs and the model's rows are made while they go on."""
+    import blocks
     import loop
-    measured = model_bench(corner, folder)
-    return loop.run(corner, folder, measured, emit, full=full)
+    first = blocks.measure_ring_and_converter(corner, folder, emit)
+    return loop.run(corner, folder, first, emit, full=full,
+                    rest=lambda: blocks.measure_all(corner, folder, emit, given=first))
 
 
 def main(argv):

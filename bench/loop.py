@@ -34,9 +34,10 @@ LAST_CYCLES = 20
 SETTLE_OPTIONS = "method=trap"
 SETTLE_STEP_S = 3.5e-12
 SEGMENT_S = 20e-9
-SETTLE_CYCLES = 150
+SETTLE_CYCLES = 60
 CHECK_CYCLES = 10
-CYCLES_WARMUP = 2
+PROBE_S = 6e-9
+FIRST_EDGE_AFTER_S = 0.5e-9
 CYCLES_STEP_S = 2e-12
 CYCLES_PHASE_S = 30e-12
 ALIGN_PASSES = 3
@@ -44,6 +45,9 @@ ALIGN_PASSES = 3
 # Static control codes of the loop runs (logic not in the loop).
 CONTROLS = {"EN": 1, "FLLEN": 1, "PLLEN": 1, "GEAR": 0, "PRE": 0, "F0": 0, "F1": 0,
             "IG0": 0, "IG1": 0, "IG2": 0, "IG3": 1, "T0": 1, "T1": 1, "T2": 0}
+
+# The divider's output select and buffer, which follow its cells.
+DIVIDER_OUTPUT_NETS = ("nb4", "os", "ob", "ot", "ou", "oc", "od")
 
 # Nodes that sources drive, left free when a segment takes over the state.
 DRIVEN = ("vdd", "ctl_hi", "refsrc", "xvco.fghz", "xvco.sq", "xvco.gph_int1")
@@ -73,12 +77,16 @@ def control_lines(levels):
 def reference_lines(delay_s, t0=0.0):
     """250 MHz from a 50 Ohm source with 30 ps (10-90 %) edges and a pad's 50 fF.
 
-    A tanh of a sine has no breakpoints: PULSE corners a few ps from other
-    events stall ngspice's step control with these device models.
+    The first rising edge is at delay_s; before it the source is held low, so
+    no part-period reaches the blocks at the start. A tanh of a sine has no
+    breakpoints: PULSE corners a few ps from other events stall ngspice's step
+    control with these device models.
     """
     sharpness = 2.197 / (2 * np.pi * F_REF_HZ * REF_EDGE_S)
-    return [f"Brefsrc refsrc 0 V = '{{vdd}}*0.5*(1+tanh({sharpness:.4f}*"
-            f"sin(6.283185307*{F_REF_HZ:.6g}*(time+{t0:.9e}-{delay_s:.9e}))))'",
+    start = delay_s - T_REF_S / 4
+    wave = (f"{{vdd}}*0.5*(1+tanh({sharpness:.4f}*"
+            f"sin(6.283185307*{F_REF_HZ:.6g}*(time+{t0:.9e}-{delay_s:.9e}))))")
+    return [f"Brefsrc refsrc 0 V = 'time+{t0:.9e} < {start:.9e} ? 0 : {wave}'",
             "Rrefsrc refsrc ref_in 50",
             "Cpad ref_in 0 50f"]
 
@@ -96,28 +104,24 @@ def pick_band(ring):
     return band, vctrl, volts, freqs
 
 
-def vt_lock(measured, corner):
-    """V_T at which the converter's packets balance at f_div = f_ref."""
-    q_d = measured["conv_qd_pc"]
-    q_f = measured["conv_qf_pc"]
-    q_t = measured["conv_qt_pc"]
-    v_x = corner.vdd / 2
-    return v_x * (q_d - q_f) / q_t
-
-
 def edge_trains(result, vdd):
     ref = measure.crossings(result["time"], result["v(ref)"], vdd / 2, "rise")
     div = measure.crossings(result["time"], result["v(div)"], vdd / 2, "rise")
     return ref, div
 
 
-def settle_run(corner, folder, measured, tstop):
+def settle_run(corner, folder, measured, tstop, v_t=None, start_error_s=START_ERROR_S,
+               outer_closed=True, name="settle"):
+    """clvf_core on transistors around the behavioural oscillator and divider."""
     band, vctrl, volts, freqs = pick_band(measured)
     band, presets = lock_presets(measured, corner)
+    if v_t is not None:
+        presets.update({"xcore.vt": v_t, "xcore.xlf.c1top": v_t})
     v_t = presets["xcore.vt"]
+    levels = {**CONTROLS, "PLLEN": 1 if outer_closed else 0}
     # three tuning points around the target, for the behavioural stand-in
     picks = np.interp([volts[0], vctrl, volts[-1]], volts, freqs)
-    first_div = REF_DELAY_S + START_ERROR_S
+    first_div = REF_DELAY_S + start_error_s
     ph0 = 1.0 - (first_div * F_REF_HZ) % 1.0
 
     def body_of(t0, first):
@@ -126,7 +130,7 @@ def settle_run(corner, folder, measured, tstop):
             "* settle: transistor core, behavioural ring and divider fitted at this corner",
             "Vdd vdd 0 {vdd}",
             *reference_lines(REF_DELAY_S, t0),
-            *control_lines(CONTROLS),
+            *control_lines(levels),
             "Xcore vdd 0 ref_in div vctrl ref lo hi EN FLLEN PLLEN GEAR PRE F0 F1 "
             "IG0 IG1 IG2 IG3 T0 T1 T2 clvf_core",
             f"Xvco vdd 0 vctrl div behav_vcodiv ndiv={N_DIV} ph0={ph0:.6f} "
@@ -138,13 +142,21 @@ def settle_run(corner, folder, measured, tstop):
         ])
 
     vectors = ["v(ref)", "v(div)"] + [f"v({node})" for node in STATE_NODES]
-    result = spice.segmented_tran(corner, folder, "settle", body_of, SETTLE_STEP_S, tstop,
+    result = spice.segmented_tran(corner, folder, name, body_of, SETTLE_STEP_S, tstop,
                                   SEGMENT_S, vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
     return result, band, vctrl, v_t
 
 
 def lock_error(result, vdd):
+    """Per-cycle divider edge errors and the worst of the last LAST_CYCLES.
+
+    Reference edges beyond half a period past the divider's first or last edge
+    are ends of the run, not errors, and are left out.
+    """
     ref, div = edge_trains(result, vdd)
+    if div.size == 0:
+        raise RuntimeError("no divider edge in the settling run")
+    ref = ref[(ref > div[0] - T_REF_S / 2) & (ref < div[-1] + T_REF_S / 2)]
     errors = measure.edge_errors(ref, div)
     if errors.size < LAST_CYCLES + 5:
         raise RuntimeError("settling run too short for the last 20 reference cycles")
@@ -194,13 +206,16 @@ def divider_start():
     """Every net of the divider held low for the operating point.
 
     The TSPC cells' feedback loops have no dc solution that ngspice finds from
-    its own guess, so the first point is solved with the divider's nets held;
-    released, it counts from that state like any other start-up state.
+    its own guess, so the first point is solved with the cells' nets held;
+    released, it counts from that state like any other start-up state. The
+    output stage is left to follow the held cells, so DIV starts at the level
+    they give and sends no false edge to the converter.
     """
     nets = re.findall(r"^Cw_(\S+)\s", (ROOT / "spice" / "divider.sp").read_text(), re.M)
-    if not nets:
+    cells = [net for net in nets if net not in DIVIDER_OUTPUT_NETS]
+    if not cells:
         raise RuntimeError("spice/divider.sp lists no wire loads to find its nets by")
-    return {**{f"xtop.xdiv.{net}": 0.0 for net in nets}, "div": 0.0}
+    return {f"xtop.xdiv.{net}": 0.0 for net in cells}
 
 
 def cycles_deck(corner, folder, name, band, state, ref_delay_s, tstop):
@@ -222,59 +237,84 @@ def cycles_deck(corner, folder, name, band, state, ref_delay_s, tstop):
                                 driven=("vdd", "ctl_hi", "refsrc"))
 
 
-def cycles_run(corner, folder, band, state):
-    """Ten reference cycles on transistors, REF placed just ahead of DIV.
+def aligned_delay(corner, folder, band, state, lead_s):
+    """Reference delay that makes REF lead the divider's first edge by lead_s.
 
-    A short probe finds where the divider's edges fall after the warm-up; the
-    reference is then delayed to lead them by CYCLES_PHASE_S, and the run is
-    repeated with it, a bounded number of times, until the first checked cycle
-    is within 100 ps of that.
+    The divider starts from the state held for the operating point, so its
+    first edge falls where it falls. A short probe finds it; the reference
+    is placed lead_s ahead and the probe repeated, a bounded number of times,
+    until the first edges are within 20 ps of that lead.
     """
-    warm_s = REF_DELAY_S + CYCLES_WARMUP * T_REF_S
     delay = REF_DELAY_S
     for attempt in range(ALIGN_PASSES):
         probe = cycles_deck(corner, folder / f"align{attempt}", f"align{attempt}", band, state,
-                            delay, warm_s + 0.5 * T_REF_S)
+                            delay, PROBE_S)
         ref, div = edge_trains(probe, corner.vdd)
-        late = div[div > warm_s - T_REF_S / 2]
-        if late.size == 0:
-            raise RuntimeError("no divider edge after the warm-up: the ring or divider did not start")
-        error = late[0] - ref[np.argmin(np.abs(ref - late[0]))] if ref.size else np.inf
-        if abs(error - CYCLES_PHASE_S) < 100e-12:
+        div = div[div > FIRST_EDGE_AFTER_S]
+        if div.size == 0:
+            raise RuntimeError("no divider edge in the probe: the ring or divider did not start")
+        error = div[0] - ref[np.argmin(np.abs(ref - div[0]))] if ref.size else np.inf
+        if abs(error - lead_s) < 20e-12:
             break
-        shift = (late[0] - CYCLES_PHASE_S - REF_DELAY_S + T_REF_S / 2) % T_REF_S - T_REF_S / 2
-        delay = REF_DELAY_S + shift
-    tstop = warm_s + (CHECK_CYCLES + 0.5) * T_REF_S
+        delay = div[0] - lead_s
+    return delay, delay - T_REF_S / 2
+
+
+def cycles_run(corner, folder, band, state):
+    """Ten reference cycles on transistors, REF just ahead of DIV."""
+    delay, start_s = aligned_delay(corner, folder, band, state, CYCLES_PHASE_S)
+    tstop = delay + (CHECK_CYCLES + 0.5) * T_REF_S
     result = cycles_deck(corner, folder / "cycles", "cycles", band, state, delay, tstop)
-    return check_cycles(result, corner, warm_s - T_REF_S / 2)
+    return check_cycles(result, corner, start_s)
 
 
-def check_cycles(result, corner, warm_s):
+def full_run(corner, folder, band, state):
+    """The whole loop on transistors from a phase step of START_ERROR_S."""
+    delay, start_s = aligned_delay(corner, folder, band, state, START_ERROR_S)
+    tstop = delay + SETTLE_CYCLES * T_REF_S
+    result = cycles_deck(corner, folder / "full", "full", band, state, delay, tstop)
+    ref, div = edge_trains(result, corner.vdd)
+    errors = measure.edge_errors(ref[ref > start_s], div)
+    if errors.size < LAST_CYCLES + 5:
+        raise RuntimeError("whole-loop run too short for the last 20 reference cycles")
+    return result, errors
+
+
+def check_cycles(result, corner, start_s):
+    """Cycle faults over CHECK_CYCLES reference cycles after the first edge pair.
+
+    A cycle is faulty when the ring made other than N rising edges between the
+    two divider edges that bound it, or when the pump's net correction (UP high
+    time less DN high time around the reference edge) has the other sign than
+    the divider's edge error, beyond 2 ps of error.
+    """
     half = corner.vdd / 2
     time = result["time"]
     ref, div = edge_trains(result, corner.vdd)
     ring = measure.crossings(time, result["v(xtop.ring)"], half, "rise")
-    ref = ref[ref > warm_s][:CHECK_CYCLES]
-    if ref.size < CHECK_CYCLES:
-        raise RuntimeError("fewer than ten reference edges after the warm-up")
+    ref = ref[ref > start_s][:CHECK_CYCLES + 1]
+    if ref.size < CHECK_CYCLES + 1:
+        raise RuntimeError("fewer than eleven reference edges in the cycles run")
     errors = measure.edge_errors(ref, div)
     div_at = ref + errors
-    counts = measure.count_between(ring, np.concatenate([[div_at[0] - T_REF_S], div_at]))
-    windows = [(t - T_REF_S / 2, t + T_REF_S / 2) for t in ref]
+    counts = measure.count_between(ring, div_at)
+    windows = [(t - T_REF_S / 2, t + T_REF_S / 2) for t in ref[1:]]
     up = pulse_widths(time, result["v(xtop.xcore.up)"], half, windows)
     dn = pulse_widths(time, result["v(xtop.xcore.dn)"], half, windows)
     net = up - dn
+    checked = errors[1:]
     wrong_count = counts != N_DIV
-    wrong_sign = (np.abs(errors) > 2e-12) & (np.sign(net) != np.sign(errors))
+    wrong_sign = (np.abs(checked) > 2e-12) & (np.sign(net) != np.sign(checked))
     faults = int(np.sum(wrong_count | wrong_sign))
-    inside = (time >= ref[0]) & (time <= ref[-1])
+    inside = (time >= ref[1]) & (time <= ref[-1])
     power_w = -float(np.mean(result["i(vdd)"][inside])) * corner.vdd
-    table = [(float(e), int(c), float(n)) for e, c, n in zip(errors, counts, net)]
+    table = [(float(e), int(c), float(n)) for e, c, n in zip(checked, counts, net)]
     return {
         "cycle_faults": faults,
         "cycles_count_faults": int(np.sum(wrong_count)),
         "cycles_sign_faults": int(np.sum(wrong_sign)),
-        "cycles_error_mean_ps": float(np.mean(errors)) * 1e12,
+        "cycles_error_mean_ps": float(np.mean(checked)) * 1e12,
+        "cycles_error_max_ps": float(np.max(np.abs(checked))) * 1e12,
         "power_mw": power_w * 1e3,
         "_table": table,
     }
@@ -290,13 +330,31 @@ def lock_presets(measured, corner):
     return band, presets
 
 
-def run(corner, folder, measured, emit, full=False):
-    """Settling run and transistor cycles side by side, then the comparison."""
+def run(corner, folder, measured, emit, full=False, rest=None):
+    """Settling run and transistor cycles side by side, then the comparison.
+
+    measured holds the ring and converter runs; rest() makes the other block
+    runs and the model's parameters while the loop runs go on.
+    """
     band, presets = lock_presets(measured, corner)
+    if full:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            full_job = pool.submit(full_run, corner, folder / "full", band, presets)
+            measured = rest() if rest else measured
+            result, errors = full_job.result()
+        agreement, _ = model_agreement(measured, errors)
+        figures = {"full_lock_error_ps": float(np.max(np.abs(errors[-LAST_CYCLES:]))) * 1e12,
+                   "full_start_error_ps": errors[0] * 1e12,
+                   "full_model_error_pct": agreement}
+        emit(figures, f"full: clvf_top wholly on transistors from a phase step, N = {N_DIV}, "
+                      f"{SETTLE_CYCLES} cycles")
+        return figures
+
     tstop = REF_DELAY_S + SETTLE_CYCLES * T_REF_S
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settle_run, corner, folder / "settle", measured, tstop)
         cycles_job = pool.submit(cycles_run, corner, folder / "cycles", band, presets)
+        settle_job = pool.submit(settle_run, corner, folder / "settle", measured, tstop)
+        measured = rest() if rest else measured
         result, band, vctrl, v_t = settle_job.result()
         cycles = cycles_job.result()
 
