@@ -308,7 +308,7 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
     slow = 2 * period
     body = _deck("inner_conv", ref=_clock("ref", "ref", 1e-9, high=slow / 2, period=slow),
                  div=_clock("div", "div", 1e-9 + slow / 2, high=0.8e-9, period=slow))
-    r = spice.tran(corner, folder, "inner_conv", body, 5e-12, 4 * slow,
+    r = spice.tran_retried(corner, folder, "inner_conv", body, 5e-12, 4 * slow,
                    ["v(ref)", "v(div)", "i(Vsum)", "i(Vvtb)", "v(vx)", "v(vtb)"], options=TRAN_OPTIONS)
     t = r["time"]
     refs = _edges(r, "v(ref)", vdd)[1:]
@@ -334,7 +334,7 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
     cycles = 5
     body = _deck("inner_convlock", ref=_clock("ref", "ref", 1e-9),
                  div=_clock("div", "div", 1e-9, high=0.8e-9))
-    r = spice.tran(corner, folder, "inner_convlock", body, 5e-12, (cycles + 1.5) * period,
+    r = spice.tran_retried(corner, folder, "inner_convlock", body, 5e-12, (cycles + 1.5) * period,
                    ["v(ref)", "v(v1)", "v(vx)", "v(vtb)", "i(Vconv)", "i(Vvref)"],
                    options=TRAN_OPTIONS)
     t = r["time"]
@@ -357,7 +357,7 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
     body = _deck("inner_spur", ref=_clock("ref", "ref", 1e-9),
                  div=_clock("div", "div", 1e-9, high=0.8e-9), vtlock=f"{v_lock:.6f}")
     cycles = 8
-    r = spice.tran(corner, folder, "inner_spur", body, 5e-12, (cycles + 2) * period,
+    r = spice.tran_retried(corner, folder, "inner_spur", body, 5e-12, (cycles + 2) * period,
                    ["v(vctrl)", "v(ref)"], options=TRAN_OPTIONS)
     ripple = fundamental(r["time"], r["v(vctrl)"], F_REF, cycles)
     out["spur_fv_dbc"] = spur_dbc(kvco_hz_per_v, ripple)

@@ -67,6 +67,7 @@ def bits(value, width, prefix):
 
 
 def control_lines(levels):
+    """Static control levels from the logic, through 1 kOhm, with 5 fF of pin."""
     lines = ["Vhi_ctl ctl_hi 0 {vdd}"]
     for pin, level in levels.items():
         lines.append(f"R_{pin} {pin} {'ctl_hi' if level else '0'} 1k")
@@ -320,6 +321,13 @@ def check_cycles(result, corner, start_s):
     }
 
 
+def write_errors(path, errors_s, predicted_s):
+    """Per-cycle edge errors of the settling run and the model, for the plots."""
+    lines = ["cycle,transistor_ps,model_ps"]
+    lines += [f"{k},{e * 1e12:.3f},{m * 1e12:.3f}" for k, (e, m) in enumerate(zip(errors_s, predicted_s))]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def lock_presets(measured, corner):
     """Band, V_CTRL and V_T of lock at 4.75 GHz, and the integrator states."""
     band, vctrl, volts, freqs = pick_band(measured)
@@ -360,6 +368,7 @@ def run(corner, folder, measured, emit, full=False, rest=None):
 
     errors, worst = lock_error(result, corner.vdd)
     agreement, predicted = model_agreement(measured, errors)
+    write_errors(folder / "settle_errors.csv", errors, predicted)
     settle = {
         "lock_error_ps": worst * 1e12,
         "start_error_ps": errors[0] * 1e12,

@@ -96,6 +96,23 @@ def tran(corner, folder, name, body, tstep, tstop, vectors, tstart=0.0, uic=Fals
     return result
 
 
+def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
+    """tran, run again on the SEGMENT_RETRIES schedule when it stops short.
+
+    A run that fails every attempt raises the last attempt's error.
+    """
+    base = options.pop("options", "method=trap")
+    error = None
+    for attempt, (scale, extra) in enumerate(SEGMENT_RETRIES):
+        try:
+            return tran(corner, folder, name if attempt == 0 else f"{name}_retry{attempt}", body,
+                        tstep * scale, tstop, vectors, options=(base + " " + extra).strip(),
+                        **options)
+        except SimError as failure:
+            error = failure
+    raise error
+
+
 def measures(log_path):
     """name = value lines that .meas or echo wrote to a log."""
     found = {}

@@ -13,7 +13,7 @@
 * IG0..IG3  0/VDD gain code, loop gain proportional to 1/R_2
 * FLLEN F0 F1  0/VDD mode inputs
 * VCTRL     ring control, 0.15..0.55 V
-* IB        10 uA sourced into the block; OTA1 takes it, OTA2 a mirrored 40 uA
+* IB        10 uA sourced into the block; OTA1 takes it, OTA2 a mirrored 20 uA
 *-------------------------------------------------------------------------------
 .subckt loop_int VDD VSS SUM VCM IG0 IG1 IG2 IG3 FLLEN F0 F1 VCTRL IB
 
@@ -27,12 +27,13 @@ X2    VDD VSS VCM inn2 v2 ib2 ota               $ second integrator
 Rz    v2   zc   {5.8k*res_scale}                $ tau_z = 58 ns: zero at 2.75 MHz
 Ci2   zc   inn2 {10p*cap_scale}                 $ C_I2, tau_2 = R_2*C_I2 = 28 ns
 C3    v2   inn2 {0.2p*cap_scale}                $ ripple pole 1/(R_z*C_3) = 137 MHz, 50 MHz with OTA2's lag
-* second OTA bias: four times IB through a PMOS mirror. The zero passes each
+* second OTA bias: twice IB through a PMOS mirror. The zero passes each
 * packet's charge pulse to VCTRL as a step of a few hundred mV lasting the
-* phase error; at 10 uA OTA2's slew rounds these off and the loop rings.
+* phase error; at 10 uA OTA2's slew rounds these off and the loop rings. At
+* four times IB the output stage loses its operating point at ss.
 Nb1   ib2p IB   VSS VSS nmos_lvt nfin=4 l=80n   $ same as the OTA's diode: 10 uA
 Nb2   ib2p ib2p VDD VDD pmos_lvt nfin=4 l=80n
-Nb3   ib2  ib2p VDD VDD pmos_lvt nfin=16 l=80n  $ 40 uA into OTA2's diode: slew for the zero's pulses
+Nb3   ib2  ib2p VDD VDD pmos_lvt nfin=8 l=80n   $ 20 uA into OTA2's diode: slew for the zero's pulses
 
 *-------------------------------------------------------------------------------
 * R_2: tapped string, tap k gives 2.8k*1.07^(8-k) with the 4-level mux
