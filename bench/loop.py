@@ -31,10 +31,14 @@ START_ERROR_S = 0.6e-9
 REF_DELAY_S = 1e-9
 REF_EDGE_S = 30e-12
 LAST_CYCLES = 20
+TRIM_CYCLES = 45
+TRIM_TAIL = 5
+TRIM_STEP_V = 3e-3
+TRIM_RANGE_V = 20e-3
 SETTLE_OPTIONS = "method=trap"
 SETTLE_STEP_S = 3.5e-12
 SEGMENT_S = 20e-9
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 90
 CHECK_CYCLES = 10
 PROBE_S = 6e-9
 FIRST_EDGE_AFTER_S = 0.5e-9
@@ -146,6 +150,40 @@ def settle_run(corner, folder, measured, tstop, v_t=None, start_error_s=START_ER
     result = spice.segmented_tran(corner, folder, name, body_of, SETTLE_STEP_S, tstop,
                                   SEGMENT_S, vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
     return result, band, vctrl, v_t
+
+
+def lock_vt(errors_low_s, errors_high_s, v_low, v_high):
+    """V_T at which the loop holds the divider on the reference.
+
+    Each trim run settles to a static divider edge error set by the charge the
+    converter leaves over at its V_T; the mean of the last TRIM_TAIL cycles of
+    two runs at two V_T gives the line through zero error.
+    """
+    if len(errors_low_s) < TRIM_TAIL or len(errors_high_s) < TRIM_TAIL:
+        raise RuntimeError("trim runs too short")
+    e_low = float(np.mean(np.asarray(errors_low_s)[-TRIM_TAIL:]))
+    e_high = float(np.mean(np.asarray(errors_high_s)[-TRIM_TAIL:]))
+    if not np.isfinite(e_high - e_low) or abs(e_high - e_low) < 1e-13:
+        raise RuntimeError("the trim runs' edge errors do not move with V_T: no line to solve")
+    v_lock = v_low - e_low * (v_high - v_low) / (e_high - e_low)
+    if abs(v_lock - v_low) > TRIM_RANGE_V:
+        raise RuntimeError(f"V_T trim gives {v_lock:.4f} V, over {TRIM_RANGE_V * 1e3:.0f} mV "
+                           "from the converter bench's lock value")
+    return v_lock
+
+
+def trim_vt(corner, folder, measured):
+    """Lock V_T from two short runs in lock at two V_T presets, side by side."""
+    _, presets = lock_presets(measured, corner)
+    v_low = presets["xcore.vt"]
+    v_high = v_low + TRIM_STEP_V
+    tstop = REF_DELAY_S + TRIM_CYCLES * T_REF_S
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(settle_run, corner, folder / f"trim{k}", measured, tstop, v, 0.0,
+                            True, f"trim{k}") for k, v in enumerate((v_low, v_high))]
+        runs = [job.result()[0] for job in jobs]
+    errors = [lock_error(run, corner.vdd)[0] for run in runs]
+    return lock_vt(errors[0], errors[1], v_low, v_high), errors
 
 
 def lock_error(result, vdd):
@@ -361,9 +399,11 @@ def run(corner, folder, measured, emit, full=False, rest=None):
     tstop = REF_DELAY_S + SETTLE_CYCLES * T_REF_S
     with ThreadPoolExecutor(max_workers=2) as pool:
         cycles_job = pool.submit(cycles_run, corner, folder / "cycles", band, presets)
-        settle_job = pool.submit(settle_run, corner, folder / "settle", measured, tstop)
+        trim_job = pool.submit(trim_vt, corner, folder, measured)
         measured = rest() if rest else measured
-        result, band, vctrl, v_t = settle_job.result()
+        v_lock, trim_errors = trim_job.result()
+        result, band, vctrl, v_t = settle_run(corner, folder / "settle", measured, tstop,
+                                              v_t=v_lock)
         cycles = cycles_job.result()
 
     errors, worst = lock_error(result, corner.vdd)
@@ -375,6 +415,9 @@ def run(corner, folder, measured, emit, full=False, rest=None):
         "settle_band": band,
         "settle_vctrl_preset_mv": vctrl * 1e3,
         "settle_vt_preset_mv": v_t * 1e3,
+        "trim_vt_bench_mv": presets["xcore.vt"] * 1e3,
+        "trim_error_low_ps": float(np.mean(trim_errors[0][-TRIM_TAIL:])) * 1e12,
+        "trim_error_high_ps": float(np.mean(trim_errors[1][-TRIM_TAIL:])) * 1e12,
         "settle_vt_final_mv": float(result["v(xcore.vt)"][-1]) * 1e3,
         "settle_vctrl_final_mv": float(result["v(vctrl)"][-1]) * 1e3,
     }

@@ -120,16 +120,21 @@ the design as built.
      - The C_D packet is timed by the divider's own rising edge and C_F and C_T
        by the reference's, into a continuous-time integrator, so an edge moved
        by dt leaves a charge pulse lasting dt.
-     - ``loop`` settling run (the inner loop follows a 0.6 ns phase step);
-       converter bench with a sub-cycle divider shift (pending).
+     - ``loop`` settling run, in which the inner loop pulls a 0.6 ns step in
+       within about 30 reference cycles; a converter bench with a sub-cycle
+       divider shift is pending. Timing the packets by their own edges also
+       lets the summing node's swing make a charge that grows with the phase
+       error (``doc/failures/loop-static-phase-offset.md``).
    * - R2-2
      - An OTA offset v_os at the summing node adds (C_D + C_F + C_T) v_os per
        cycle, an error of 2 v_os / V_X (9 % for 15 mV), far outside the
        pump's 2.8 % window.
      - serious
      - Not fixed yet: the summing node needs auto-zeroing and a trim of the
-       converter's own ratio.
-     - Pending: lock range over fixed mismatch seeds.
+       converter's own ratio. The converter bench measures 1.6 % untrimmed
+       error at tt with no mismatch, already beyond the 1 % target.
+     - Pending (``converter_offset_trim``, ``lock_range_mismatch``); the
+       ``model`` bench prints ``clvf_error_pct``.
    * - R2-3
      - The lock detector's 2-count miss in 64-cycle windows needs about 3 %
        error, so a dead pump with the inner loop 1 % off keeps LOCK set.

@@ -122,3 +122,21 @@ def test_divider_start_holds_every_net():
     assert len(held) > 20
     assert all(name.startswith("xtop.xdiv.") for name in held)
     assert "div" not in held and "xtop.xdiv.od" not in held
+
+
+def test_lock_vt_solves_line_both_signs():
+    low = np.full(10, -60e-12)
+    high = np.full(10, -100e-12)
+    assert loop.lock_vt(low, high, 0.310, 0.313) == pytest.approx(0.310 - 0.0045, abs=1e-6)
+    assert loop.lock_vt(-low, -high, 0.310, 0.313) == pytest.approx(0.310 - 0.0045, abs=1e-6)
+    assert loop.lock_vt(high, low, 0.313, 0.310) == pytest.approx(0.310 - 0.0045, abs=1e-6)
+
+
+def test_lock_vt_refuses_flat_short_or_far():
+    flat = np.full(10, -60e-12)
+    with pytest.raises(RuntimeError):
+        loop.lock_vt(flat, flat, 0.310, 0.313)
+    with pytest.raises(RuntimeError):
+        loop.lock_vt(flat[:2], flat[:2] * 2, 0.310, 0.313)
+    with pytest.raises(RuntimeError):
+        loop.lock_vt(np.full(10, -600e-12), np.full(10, -610e-12), 0.310, 0.313)

@@ -80,15 +80,19 @@ One block a file in `spice/`, supplies first. Leaf blocks are listed in `signoff
 
 ## 4. Running it
 
-On a fresh machine with the image's tools (ngspice, the ASAP7 kit under `PDK_ROOT`, `signoff`):
+On a fresh machine with the image's tools (ngspice, the ASAP7 kit under `PDK_ROOT`, `signoff`),
+the first command runs the unit tests and the second the main job, the typical-corner loop bench
+(block runs, settling run, transistor cycles, about 30 minutes):
 
-    make setup test          # Python packages, then the unit tests
-    make loop                # the typical-corner loop bench (block runs, settling run, cycles)
+    make setup test
+    make setup loop
 
 `make model`, `make duty` and `make loop` run one command bench at `CORNER` (default
 `tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
-allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests.
+allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
+the three corners' benches side by side and takes 45 to 60 minutes on 8 cores, which is over the
+30 minutes CI aims at, because the settling run alone is some 20 minutes of ngspice.
 
 ## 5. Benches
 
