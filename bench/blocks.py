@@ -34,34 +34,23 @@ def measure_all(corner, folder, emit, given=None):
     """Every block run and the model's rows; given holds ring and converter runs made already."""
     figures = dict(given) if given else measure_ring_and_converter(corner, folder, emit)
 
-    divider = ring_div.measure_divider(corner, folder / "divider")
-    emit(divider, "divider: divider driven at up to 1.1 x the top band, transistors")
-    figures.update(divider)
-
-    for name, function, run in [
-        ("ota", inner.measure_ota, "ota: ota alone, ac, noise and power, transistors"),
-        ("vbuf", inner.measure_vbuf, "vbuf: vbuf alone, offset, noise and power, transistors"),
-        ("loop_int", inner.measure_loop_int, "loop_int: filter ac fit, transistors"),
+    kvco = {"kvco_hz_per_v": figures["ring_kvco_max_ghz_per_v"] * 1e9}
+    for name, function, options, run in [
+        ("divider", ring_div.measure_divider, {},
+         "divider: divider driven at up to 1.1 x the top band, transistors"),
+        ("ota", inner.measure_ota, {}, "ota: ota alone, ac, noise and power, transistors"),
+        ("vbuf", inner.measure_vbuf, {}, "vbuf: vbuf alone, offset, noise and power, transistors"),
+        ("loop_int", inner.measure_loop_int, {}, "loop_int: filter ac fit, transistors"),
+        ("pfd_pump", outer.measure_pfd_pump, {},
+         "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
+        ("vt_ripple", outer.measure_vt_ripple, kvco,
+         "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
+        ("bias", outer.measure_bias, {}, "bias: bias alone into 0.35 V loads, transistors"),
+        ("ctrl_mon", outer.measure_ctrl_mon, {}, "ctrl_mon: slow ramp of V_CTRL, transistors"),
+        ("refbuf", outer.measure_refbuf, {},
+         "refbuf: 50 Ohm source with 30 ps edges, transistors"),
     ]:
-        result = function(corner, folder / name)
-        emit(result, run)
-        figures.update(result)
-
-    kvco_max_hz = figures["ring_kvco_max_ghz_per_v"] * 1e9
-    pump = outer.measure_pfd_pump(corner, folder / "pfd_pump")
-    emit(pump, "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors")
-    figures.update(pump)
-
-    ripple = outer.measure_vt_ripple(corner, folder / "vt_ripple", kvco_hz_per_v=kvco_max_hz)
-    emit(ripple, "vt_ripple: pfd, cpump and lf_outer in lock, transistors")
-    figures.update(ripple)
-
-    for name, function, run in [
-        ("bias", outer.measure_bias, "bias: bias alone into 0.35 V loads, transistors"),
-        ("ctrl_mon", outer.measure_ctrl_mon, "ctrl_mon: slow ramp of V_CTRL, transistors"),
-        ("refbuf", outer.measure_refbuf, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
-    ]:
-        result = function(corner, folder / name)
+        result = function(corner, folder / name, **options)
         emit(result, run)
         figures.update(result)
 

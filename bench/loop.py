@@ -15,6 +15,7 @@ full    (make loop-full) the settle run with the transistor ring and divider.
 """
 
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -401,7 +402,14 @@ def run(corner, folder, measured, emit, full=False, rest=None):
         cycles_job = pool.submit(cycles_run, corner, folder / "cycles", band, presets)
         trim_job = pool.submit(trim_vt, corner, folder, measured)
         measured = rest() if rest else measured
-        v_lock, trim_errors = trim_job.result()
+        try:
+            v_lock, trim_errors = trim_job.result()
+            trim_ok = 1
+        except RuntimeError as failure:
+            # the settling run then starts from the converter bench's V_T, and
+            # the figures say so (trim_ok = 0)
+            print(f"V_T trim failed: {failure}", file=sys.stderr, flush=True)
+            v_lock, trim_errors, trim_ok = None, None, 0
         result, band, vctrl, v_t = settle_run(corner, folder / "settle", measured, tstop,
                                               v_t=v_lock)
         cycles = cycles_job.result()
@@ -409,15 +417,20 @@ def run(corner, folder, measured, emit, full=False, rest=None):
     errors, worst = lock_error(result, corner.vdd)
     agreement, predicted = model_agreement(measured, errors)
     write_errors(folder / "settle_errors.csv", errors, predicted)
+    if trim_ok:
+        trim = {"trim_error_low_ps": float(np.mean(trim_errors[0][-TRIM_TAIL:])) * 1e12,
+                "trim_error_high_ps": float(np.mean(trim_errors[1][-TRIM_TAIL:])) * 1e12}
+    else:
+        trim = {}
     settle = {
+        **trim,
         "lock_error_ps": worst * 1e12,
         "start_error_ps": errors[0] * 1e12,
         "settle_band": band,
         "settle_vctrl_preset_mv": vctrl * 1e3,
         "settle_vt_preset_mv": v_t * 1e3,
         "trim_vt_bench_mv": presets["xcore.vt"] * 1e3,
-        "trim_error_low_ps": float(np.mean(trim_errors[0][-TRIM_TAIL:])) * 1e12,
-        "trim_error_high_ps": float(np.mean(trim_errors[1][-TRIM_TAIL:])) * 1e12,
+        "trim_ok": trim_ok,
         "settle_vt_final_mv": float(result["v(xcore.vt)"][-1]) * 1e3,
         "settle_vctrl_final_mv": float(result["v(vctrl)"][-1]) * 1e3,
     }

@@ -133,7 +133,11 @@ def measures(log_path):
 # models have no internal nodes, so the node voltages are the whole state. The
 # voltages are imposed as .ic on the operating point, not with uic: uic does not
 # set the charges of OSDI devices, so their nodes would start elsewhere.
-SEGMENT_RETRIES = ((1.0, ""), (0.7, ""), (0.5, "trtol=30"), (0.35, "trtol=30 chgtol=1e-15"))
+SEGMENT_RETRIES = ((1.0, ""), (0.7, ""), (0.5, "trtol=30"), (0.35, "trtol=30 chgtol=1e-15"),
+                   (0.7, "rshunt=1e10"))
+# The operating point held by .ic can come out as nan at some corners; a 10 GOhm
+# shunt on every node (35 pA at 0.35 V) or a larger gmin lets it solve.
+OP_RETRIES = ("", "rshunt=1e10", "gmin=1e-10")
 
 
 def node_names(log_path):
@@ -180,10 +184,16 @@ def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors
     must read time + t0.
     """
     folder = Path(folder)
-    probe = tran(corner, folder, f"{name}_nodes", body_of(0.0, True), tstep, tstep, vectors[:1],
-                 options=options)
-    del probe
-    names = node_names(folder / f"{name}_nodes.log")
+    for attempt, extra in enumerate(OP_RETRIES):
+        probe_name = f"{name}_nodes" if attempt == 0 else f"{name}_nodes_retry{attempt}"
+        try:
+            tran(corner, folder, probe_name, body_of(0.0, True), tstep, tstep, vectors[:1],
+                 options=(options + " " + extra).strip())
+            break
+        except SimError:
+            if attempt == len(OP_RETRIES) - 1:
+                raise
+    names = node_names(folder / f"{probe_name}.log")
     held = [n for n in names if n not in set(driven)]
     prints = "\n".join(f"print v({n})[length(time)-1]" for n in names)
     pieces, t0, state, index = [], 0.0, None, 0

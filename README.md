@@ -31,14 +31,34 @@ means that everything that failed stands in `signoff/pending`.
 
 ## 1. Results
 
-The table gives the figures of the rows that sign-off judges, at the typical corner unless a
-column says otherwise. Each figure names the run that made it; "schematic" means transistors
-with estimated wire loads (nothing is drawn on this kit), "model" means the loop model fitted to
-the block runs of the same corner.
+The figures below come from one run of `signoff run signoff/clvf.toml` on this machine (the
+validation run of this version), by bench and row. "Schematic" is transistors with estimated wire
+loads; "model" is the loop model fitted to the block runs of the same corner. Rows not met are in
+`signoff/pending`.
 
-RESULTS_TABLE
+| row (limit) | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C | source |
+|---|---|---|---|---|
+| ring_range_low, lowest reachable (<= 3.25 GHz) | 1.58 | 0.91 | 2.83 | schematic, `model` ring run |
+| ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.54 | 15.10 | schematic, `model` ring run |
+| ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
+| spur_pump (<= -35 dBc) | -108.7 | -110.1 | -98.2 | schematic, `model` vt_ripple run |
+| spur_converter (<= -35 dBc) | -47.4 | -62.3 | -43.4 | schematic, `model` converter run |
+| inner_bandwidth (15..25 MHz) | 24.1 | 18.7 | 24.2 | model |
+| outer_bandwidth (0.5..1.0 MHz) | 0.73 | 0.83 | 0.70 | model |
+| outer_peaking (<= 1.5 dB) | 0.83 | 0.59 | 1.22 | model |
+| bandwidth_ratio (>= 15) | 32.8 | 22.4 | 34.4 | model |
+| ring_noise_suppression at 1 MHz (>= 10 dB) | 30.8 | 25.0 | 35.4 | model |
+| duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
+LOOP_ROWS
+| jitter (<= 4 ps) | not measured | not measured | not measured | pending: the ring's phase noise is not measured |
+| cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
 
-Rows that are not met yet, with their reasons, are in `signoff/pending`.
+Other figures of the same run, at tt / ss / ff: untrimmed converter error `clvf_error_pct`
+1.60 / 2.30 / 1.12 %, V_X sag under the packets 15.7 / 23.3 / 15.3 mV, pump up/down mismatch over
+its window 2.31 / 2.44 / 1.76 %, ring gain at 4.75 GHz 4.35 / 4.20 / 4.36 GHz/V, OTA bandwidth
+into 20 pF 248 / 125 / 438 MHz and its input noise at 10 MHz 2.87 / 4.20 / 2.17 nV/rtHz (all
+schematic, `model` bench). The ss OTA misses the 3 nV/rtHz and 300 MHz targets of the plan.
+
 
 ## 2. How it works
 
