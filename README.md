@@ -49,7 +49,11 @@ loads; "model" is the loop model fitted to the block runs of the same corner. Ro
 | bandwidth_ratio (>= 15) | 32.8 | 22.4 | 34.4 | model |
 | ring_noise_suppression at 1 MHz (>= 10 dB) | 30.8 | 25.0 | 35.4 | model |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
-LOOP_ROWS
+| lock_typical, last 20 of 90 cycles (<= 20 ps) | 15.2 | | | schematic, `loop` settling run |
+| lock_corners (<= 20 ps) | 15.2 | LC_SS | LC_FF | schematic, `loop` settling run |
+| lock_cycles, faulty cycles of ten (0) | 0 | CY_SS | CY_FF | schematic, `loop` cycles run |
+| model_agreement (<= 20 %) | 49.5 | MA_SS | MA_FF | model against the `loop` settling run |
+| power at 4.75 GHz, output loaded (<= 20 mW) | 6.50 | | | schematic, `loop` cycles run |
 | jitter (<= 4 ps) | not measured | not measured | not measured | pending: the ring's phase noise is not measured |
 | cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
 
@@ -59,6 +63,14 @@ its window 2.31 / 2.44 / 1.76 %, ring gain at 4.75 GHz 4.35 / 4.20 / 4.36 GHz/V,
 into 20 pF 248 / 125 / 438 MHz and its input noise at 10 MHz 2.87 / 4.20 / 2.17 nV/rtHz (all
 schematic, `model` bench). The ss OTA misses the 3 nV/rtHz and 300 MHz targets of the plan.
 
+
+The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
+fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
+The plot shows the settling run at tt against the model (`doc/plots/lock_transient_tt.png`,
+written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands at tt are in
+`doc/plots/ring_tuning_tt.png` (written by `plot_tuning` in `bench/ring_div.py`).
+
+![Settling run at tt](doc/plots/lock_transient_tt.png)
 
 ## 2. How it works
 
@@ -124,6 +136,11 @@ oscillator and divider fitted to the ring bench at that corner (N = 19, the band
 `clvf_top` wholly on transistors, started near lock, which check the divider's count and the
 sign of the pump's correction in every cycle. `duty` runs the ring into the output buffer over
 sixteen fixed-seed threshold-mismatch samples.
+
+The settling run's V_T preset comes from the loop itself: two 45-cycle runs in lock, at the
+converter bench's lock value of V_T and 3 mV above it, settle to static edge errors, and the line
+through them gives the preset (`doc/failures/loop-static-phase-offset.md`). The ten transistor
+cycles start from the presets with the reference placed 30 ps ahead of the divider's first edge.
 
 Long transients are run in segments that each start from the whole node state of the one before,
 because these device models can stop a run with "timestep too small" at a point that a slightly

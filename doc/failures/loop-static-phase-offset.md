@@ -18,9 +18,14 @@ error decays over microseconds rather than the 40 cycles the loop model
 predicts. The V_T preset, taken from the converter bench in lock, sits a few mV
 from the loop's own balance point.
 
-**Fix.** Not fixed. Tried: ending every packet's transfer at the reference's
+**Fix.** The loop bench now finds the V_T preset from the loop itself: two short
+runs in lock (45 cycles, outer loop closed, V_T at the converter bench's value
+and 3 mV above) settle to static errors of -119 and -148 ps at tt, and the line
+through them gives 298.6 mV, 12 mV below the bench's value. From there the 0.6 ns
+step rings down to 15.2 ps over the last 20 of 90 cycles at tt. At ss and ff
+the settling run still swings by hundreds of ps after 90 cycles, so lock_corners
+stays pending. Also tried: ending every packet's transfer at the reference's
 falling edge, so both leave the summing node at the same instant (no gain over
 the first ten cycles, not run further), and the acquisition gear for the first
-60 cycles. The candidates are an auto-zeroed, faster first integrator that
-holds SUM within a few mV during transfers, and a V_T preset found by the loop
-itself. The lock row stays pending with its best figure.
+60 cycles (no faster). The lasting cure is an auto-zeroed, faster first
+integrator that holds SUM within a few mV during transfers.
