@@ -50,9 +50,9 @@ loads; "model" is the loop model fitted to the block runs of the same corner. Ro
 | ring_noise_suppression at 1 MHz (>= 10 dB) | 30.8 | 25.0 | 35.4 | model |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
 | lock_typical, last 20 of 90 cycles (<= 20 ps) | 15.2 | | | schematic, `loop` settling run |
-| lock_corners (<= 20 ps) | 15.2 | LC_SS | LC_FF | schematic, `loop` settling run |
-| lock_cycles, faulty cycles of ten (0) | 0 | CY_SS | CY_FF | schematic, `loop` cycles run |
-| model_agreement (<= 20 %) | 49.5 | MA_SS | MA_FF | model against the `loop` settling run |
+| lock_corners (<= 20 ps) | 15.2 | 608.6 | 113.1 | schematic, `loop` settling run |
+| lock_cycles, faulty cycles of ten (0) | 0 | 3 | 0 | schematic, `loop` cycles run |
+| model_agreement (<= 20 %) | 49.5 | 156.9 | 63.4 | model against the `loop` settling run |
 | power at 4.75 GHz, output loaded (<= 20 mW) | 6.50 | | | schematic, `loop` cycles run |
 | jitter (<= 4 ps) | not measured | not measured | not measured | pending: the ring's phase noise is not measured |
 | cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
@@ -62,7 +62,6 @@ Other figures of the same run, at tt / ss / ff: untrimmed converter error `clvf_
 its window 2.31 / 2.44 / 1.76 %, ring gain at 4.75 GHz 4.35 / 4.20 / 4.36 GHz/V, OTA bandwidth
 into 20 pF 248 / 125 / 438 MHz and its input noise at 10 MHz 2.87 / 4.20 / 2.17 nV/rtHz (all
 schematic, `model` bench). The ss OTA misses the 3 nV/rtHz and 300 MHz targets of the plan.
-
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
