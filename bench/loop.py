@@ -355,6 +355,8 @@ def check_cycles(result, corner, start_s):
         "cycles_sign_faults": int(np.sum(wrong_sign)),
         "cycles_error_mean_ps": float(np.mean(checked)) * 1e12,
         "cycles_error_max_ps": float(np.max(np.abs(checked))) * 1e12,
+        "cycles_up_duty_pct": float(np.mean(up)) / T_REF_S * 100,
+        "cycles_dn_duty_pct": float(np.mean(dn)) / T_REF_S * 100,
         "power_mw": power_w * 1e3,
         "_table": table,
     }

@@ -37,8 +37,9 @@ Rows whose bench is not built yet stand in ``signoff/pending``.
        so V_T collapses and the outer loop loses its integrator.
      - serious
      - V_T reaches the converter through its own ``vbuf``.
-     - ``loop`` prints ``lock_error_ps`` through the V_T buffer and the pump's
-       net correction per cycle; ``spur_pump`` row.
+     - ``loop`` prints ``lock_error_ps`` through the V_T buffer, and the pump's
+       duty in lock (``cycles_up_duty_pct``, ``cycles_dn_duty_pct``) with its
+       correction sign in every transistor cycle; ``spur_pump`` row.
    * - DR-3
      - Converter kT/C noise at C_D = 6 pF gives 3.3 to 4.4 ps after the outer
        loop, over the jitter row with the other sources added.

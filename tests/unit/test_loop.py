@@ -59,6 +59,8 @@ def test_check_cycles_clean_and_power():
     assert result["cycle_faults"] == 0
     assert result["cycles_error_mean_ps"] == pytest.approx(30.0, abs=1.0)
     assert result["power_mw"] == pytest.approx(7.0, rel=1e-3)
+    assert result["cycles_up_duty_pct"] == pytest.approx(110e-12 / T_REF * 100, abs=0.05)
+    assert result["cycles_dn_duty_pct"] == pytest.approx(80e-12 / T_REF * 100, abs=0.05)
 
 
 def test_check_cycles_wrong_sign_caught_both_ways():

@@ -61,7 +61,10 @@ Other figures of the same run, at tt / ss / ff: untrimmed converter error `clvf_
 1.60 / 2.30 / 1.12 %, V_X sag under the packets 15.7 / 23.3 / 15.3 mV, pump up/down mismatch over
 its window 2.31 / 2.44 / 1.76 %, ring gain at 4.75 GHz 4.35 / 4.20 / 4.36 GHz/V, OTA bandwidth
 into 20 pF 248 / 125 / 438 MHz and its input noise at 10 MHz 2.87 / 4.20 / 2.17 nV/rtHz (all
-schematic, `model` bench). The ss OTA misses the 3 nV/rtHz and 300 MHz targets of the plan.
+schematic, `model` bench). The ss OTA misses the 3 nV/rtHz and 300 MHz targets of the plan. In
+the ten transistor cycles at tt the pump's UP and DN are high for 3.2 % and 3.9 % of each
+reference period (the PFD's reset pulse and the 30 ps lead), recomputed from that run's
+waveforms by the cycle check that now prints them.
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
