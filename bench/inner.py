@@ -190,26 +190,6 @@ def spur_dbc(kvco_hz_per_v, ripple_v, f_ref=F_REF):
     return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * f_ref))
 
 
-def settle_time(edges_div, f_ref, t_start, tol=1e-3, tail=10):
-    """Settling of the divider frequency after t_start.
-
-    Returns (time from t_start until every later period is within tol of the
-    final ratio f_div/f_ref, final ratio error). The final ratio is the mean
-    over the last tail periods.
-    """
-    (edges_div,) = _finite(edges_div)
-    periods = np.diff(edges_div)
-    if periods.size < tail + 2 or np.any(periods <= 0):
-        raise FitError("too few divider periods")
-    ratio = 1.0 / (periods * f_ref)
-    final = float(np.mean(ratio[-tail:]))
-    bad = np.nonzero(np.abs(ratio - final) > tol)[0]
-    if bad.size and bad[-1] >= ratio.size - tail:
-        raise FitError("divider frequency not settled at the end of the run")
-    settle_edge = edges_div[bad[-1] + 1] if bad.size else edges_div[0]
-    return max(0.0, float(settle_edge - t_start)), final - 1.0
-
-
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
@@ -364,41 +344,3 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
     out["_spur_ripple_v"] = ripple
     out["_spur_vtlock_v"] = v_lock
     return out
-
-
-def inner_lock(corner, folder, tuning, ndiv=19, offset=0.01, tstop=400e-9):
-    """Closes loop_int, fv_conv, vref and the behavioural ring and divider.
-
-    tuning: three (vctrl, f_hz) points of the ring, e.g. from its bench.
-    The loop is held open (FLLEN = 0, V_CTRL mid) for 5 ns, with the tuning
-    shifted so that mid gives a divider frequency off by offset, then closed.
-    """
-    points = sorted(tuning)
-    if len(points) != 3 or any(not (math.isfinite(v) and math.isfinite(f) and f > 0) for v, f in points):
-        raise FitError("tuning must be three finite (vctrl, f_hz) points")
-    vmid = corner.vdd / 2
-    f_mid = np.interp(vmid, [p[0] for p in points], [p[1] for p in points])
-    scale = ndiv * F_REF * (1 + offset) / f_mid
-    params = " ".join(f"v{k}={v:.6g} f{k}={f * scale:.6g}" for k, (v, f) in enumerate(points))
-    t_close = 5e-9
-    body = _deck("inner_lock", ref=_clock("ref", "ref", 1e-9), behav=str(DECKS / "behav_vcodiv.cir"),
-                 params=params, ndiv=ndiv, tclose=f"{t_close:.6g}")
-    r = spice.tran(corner, folder, "inner_lock", body, 5e-12, tstop, ["v(div)", "v(vctrl)"],
-                   options=TRAN_OPTIONS)
-    edges = _edges(r, "v(div)", corner.vdd)
-    settle, error = settle_time(edges[edges > t_close], F_REF, t_close)
-    return {"inner_settle_ns": settle * 1e9, "inner_ratio_err_pct": 100 * error,
-            "_lock_time": r["time"], "_lock_vctrl": r["v(vctrl)"]}
-
-
-if __name__ == "__main__":
-    import sys
-
-    import corner as corners
-
-    here = corners.current()
-    scratch = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("/tmp") / f"inner_{here.name}"
-    for function in (measure_ota, measure_vbuf, measure_loop_int, measure_converter):
-        for key, value in function(here, scratch).items():
-            if not key.startswith("_"):
-                print(f"{key} = {value:.6g}")

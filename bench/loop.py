@@ -117,14 +117,13 @@ def edge_trains(result, vdd):
 
 
 def settle_run(corner, folder, measured, tstop, v_t=None, start_error_s=START_ERROR_S,
-               outer_closed=True, name="settle"):
+               name="settle"):
     """clvf_core on transistors around the behavioural oscillator and divider."""
     band, vctrl, volts, freqs = pick_band(measured)
     band, presets = lock_presets(measured, corner)
     if v_t is not None:
         presets.update({"xcore.vt": v_t, "xcore.xlf.c1top": v_t})
     v_t = presets["xcore.vt"]
-    levels = {**CONTROLS, "PLLEN": 1 if outer_closed else 0}
     # three tuning points around the target, for the behavioural stand-in
     picks = np.interp([volts[0], vctrl, volts[-1]], volts, freqs)
     first_div = REF_DELAY_S + start_error_s
@@ -136,7 +135,7 @@ def settle_run(corner, folder, measured, tstop, v_t=None, start_error_s=START_ER
             "* settle: transistor core, behavioural ring and divider fitted at this corner",
             "Vdd vdd 0 {vdd}",
             *reference_lines(REF_DELAY_S, t0),
-            *control_lines(levels),
+            *control_lines(CONTROLS),
             "Xcore vdd 0 ref_in div vctrl ref lo hi EN FLLEN PLLEN GEAR PRE F0 F1 "
             "IG0 IG1 IG2 IG3 T0 T1 T2 clvf_core",
             f"Xvco vdd 0 vctrl div behav_vcodiv ndiv={N_DIV} ph0={ph0:.6f} "
@@ -181,7 +180,7 @@ def trim_vt(corner, folder, measured):
     tstop = REF_DELAY_S + TRIM_CYCLES * T_REF_S
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(settle_run, corner, folder / f"trim{k}", measured, tstop, v, 0.0,
-                            True, f"trim{k}") for k, v in enumerate((v_low, v_high))]
+                            f"trim{k}") for k, v in enumerate((v_low, v_high))]
         runs = [job.result()[0] for job in jobs]
     errors = [lock_error(run, corner.vdd)[0] for run in runs]
     return lock_vt(errors[0], errors[1], v_low, v_high), errors

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from corner import ROOT, Corner
+from corner import Corner
 
 
 class SimError(RuntimeError):
@@ -111,16 +111,6 @@ def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
         except SimError as failure:
             error = failure
     raise error
-
-
-def measures(log_path):
-    """name = value lines that .meas or echo wrote to a log."""
-    found = {}
-    for line in Path(log_path).read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 # ------------------------------------------------------------------------------

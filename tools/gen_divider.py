@@ -57,7 +57,7 @@ for k in (1, 2, 3, 4):
     w(f"* cell {k}: clock {ck}, bit N{k-1}" + ("; fins for 1.1 x the top band" if k == 1 else
       ("; half the clock rate, fewer fins" if k == 2 else "; slow, minimum fins")))
     w("*-------------------------------------------------------------------------------")
-    w(f"* swallow flop: next A = NOR(A, M AND p)")
+    w("* swallow flop: next A = NOR(A, M AND p)")
     u, v, wn, x = f"ua{k}", f"va{k}", f"wa{k}", f"xa{k}"
     dev(f"paa{k}", u, f"ab{k}", "VDD", "pmos", p, "x = A + M p from AB, MB, PB" if first else "")
     dev(f"pam{k}", v, f"mb{k}", "VDD", "pmos", p)
@@ -71,7 +71,7 @@ for k in (1, 2, 3, 4):
     dev(f"pai{k}", f"a{k}", f"ab{k}", "VDD", "pmos", inv, "A: next cell's clock, sharp: a slow edge lets the toggle race" if first else "")
     dev(f"nai{k}", f"a{k}", f"ab{k}", "VSS", "nmos", inv)
     local(f"ab{k}", f"a{k}")
-    w(f"* mod flop: next M = mod_in AND A")
+    w("* mod flop: next M = mod_in AND A")
     u, v, wn, x = f"um{k}", f"vm{k}", f"wm{k}", f"xm{k}"
     if k in (1, 2):
         mi = f"m{k+1}"

@@ -177,25 +177,6 @@ def test_spur():
         inner.spur_dbc(4e9, 0.0)
 
 
-def test_settle_time_known():
-    f_ref = 250e6
-    periods = np.concatenate([np.full(20, 4e-9 / 1.02), np.full(40, 4e-9 / 1.001)])
-    edges = np.concatenate([[0.0], np.cumsum(periods)])
-    settle, error = inner.settle_time(edges, f_ref, 0.0)
-    assert settle == pytest.approx(edges[20], rel=1e-9)
-    assert error == pytest.approx(0.001, rel=1e-6)
-
-
-def test_settle_time_unsettled_or_short():
-    f_ref = 250e6
-    periods = np.concatenate([np.full(40, 4e-9), np.full(5, 4e-9 / 1.05)])
-    edges = np.concatenate([[0.0], np.cumsum(periods)])
-    with pytest.raises(inner.FitError):
-        inner.settle_time(edges, f_ref, 0.0)
-    with pytest.raises(inner.FitError):
-        inner.settle_time(edges[:5], f_ref, 0.0)
-
-
 def test_charge_centroid_known_and_late_pulse():
     time = np.linspace(0, 4e-9, 4001)
     pulse = np.where((time > 1.0e-9) & (time < 1.4e-9), 1e-3, 0.0)
