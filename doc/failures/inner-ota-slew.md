@@ -12,6 +12,6 @@ transfer differ for REF and DIV; the difference pushed V_CTRL one way.
 Fix: a push-pull OTA output (NMOS gate ac-coupled to the PMOS gate) and
 C_S = 120 pF from SUM to ground in loop_int, which holds a packet to about
 50 mV until OTA1 moves it. The loop now stays in range and moves toward lock,
-but the settling is slower and less damped than the small-signal design (see
-the report); the rest of the story is in inner-loop-ringing.md and
+but the settling is slower and less damped than the small-signal design;
+the rest of the story is in inner-loop-ringing.md and
 loop-static-phase-offset.md, which the loop bench's settling run covers.
