@@ -10,19 +10,24 @@
 * VCTRL    ring control from the inner loop filter, 0.15..0.55 V (output)
 * REF      buffered reference for the logic (output)
 * LO HI    V_CTRL near the bottom or top of its range (outputs)
-* EN FLLEN PLLEN GEAR PRE F0 F1 IG0..IG3 T0..T2   static controls, 0/VDD
+* OSC      OTA1 offset comparator (output)
+* VT       outer filter node V_T, analog test pin; a bench may force it
+*          when PLLEN = 0 and PRE = 0
+* EN FLLEN PLLEN GEAR PRE F0 F1 OSEN IG0..IG3 T0..T3 CF0..CF4 OS0..OS5
+*          static controls, 0/VDD
 *-------------------------------------------------------------------------------
-.subckt clvf_core VDD VSS REF_IN DIV VCTRL REF LO HI EN FLLEN PLLEN GEAR PRE F0 F1
-+ IG0 IG1 IG2 IG3 T0 T1 T2
+.subckt clvf_core VDD VSS REF_IN DIV VCTRL REF LO HI OSC VT EN FLLEN PLLEN GEAR PRE F0 F1
++ OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5
 
 * reference and bias
 Xrefbuf VDD VSS REF_IN REF refbuf
 Xbias   VDD VSS EN IBCP IBOTA IBBUF IBREF IBMON bias
-Xvref   VDD VSS VX VCM VT0 T0 T1 T2 IBREF vref
+Xvref   VDD VSS VX VCM VT0 T0 T1 T2 IBREF vref     $ T3 joins with the 16-tap vref
 
 * inner loop
-Xconv   VDD VSS REF DIV VX VTB VCM SUM fv_conv
-Xint    VDD VSS SUM VCM IG0 IG1 IG2 IG3 FLLEN F0 F1 VCTRL IBOTA loop_int
+Xconv   VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4 fv_conv
+Xint    VDD VSS SUM VX VCM REF IG0 IG1 IG2 IG3 FLLEN F0 F1 OSEN OS0 OS1 OS2 OS3 OS4 OS5
++ VCTRL OSC IBOTA loop_int
 Xmon    VDD VSS REF VCTRL LO HI ctrl_mon
 
 * outer loop
@@ -30,6 +35,8 @@ Xpfd    VDD VSS REF DIV UP UPB DN DNB pfd
 Xcp     VDD VSS UP UPB DN DNB IBCP PLLEN GEAR VT cpump
 Xlf     VDD VSS VT PRE GEAR VT0 lf_outer
 Xvtbuf  VDD VSS VT VTB IBBUF vbuf
+Rtz     VTB  vtbd {0.5*res_scale}              $ series zero: phase margin into the decoupling
+Ctb     vtbd VSS  {200p*cap_scale}             $ the buffer's dominant pole, holds V_TB under C_T's packets
 
 * wiring
 Cw_ibcp  IBCP  VSS {wire_ff*1f}
@@ -47,4 +54,5 @@ Cw_upb   UPB   VSS {wire_ff*1f}
 Cw_dn    DN    VSS {wire_ff*1f}
 Cw_dnb   DNB   VSS {wire_ff*1f}
 Cw_vt    VT    VSS {wire_ff*1f}
+Cw_vtbd  vtbd  VSS {wire_ff*1f}
 .ends clvf_core

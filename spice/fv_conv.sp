@@ -13,15 +13,15 @@
 *   C_T  a: VSS (reset) -> V_TB (transfer)   adds    C_T*(V_X + V_TB - V_SUM)
 * With V_SUM = V_X these are C_D*V_X, C_F*V_X and C_T*V_TB. The b-plates reset
 * to the buffered V_X, not to VCM: out of lock the reset charges do not balance
-* (up to 0.2 mA), which the VCM ladder cannot absorb. VCM is not used here.
+* (up to 0.2 mA), which the VCM ladder cannot absorb.
 * Every switch is sized in proportion to its capacitor, so each plate settles
 * with the same time constant and the settling error cancels in the ratio.
 * REF, DIV  0/VDD clocks, one 2-fin inverter each
 * VX, VTB   buffered packet voltages, about VDD/2
-* VCM       VDD/2 from the reference ladder (not connected)
 * SUM       summing node of the first integrator
+* CF0..CF4  0/VDD C_F ratio trim code, 16 nominal (not connected yet)
 *-------------------------------------------------------------------------------
-.subckt fv_conv VDD VSS REF DIV VX VTB VCM SUM
+.subckt fv_conv VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4
 
 *-------------------------------------------------------------------------------
 * packet capacitors

@@ -9,18 +9,24 @@
 * VCTRL from a string: F1F0 = 00 mid (OTA2 at VCM), 01 low (0.357 VDD),
 * 10 high (0.643 VDD); 11 is taken as mid.
 * SUM       summing node from fv_conv
-* VCM       VDD/2
+* VX        buffered V_X, OTA1's reference input
+* VCM       VDD/2, OTA2's reference input
+* REF       buffered reference clock (offset comparator's clock)
 * IG0..IG3  0/VDD gain code, loop gain proportional to 1/R_2
 * FLLEN F0 F1  0/VDD mode inputs
+* OSEN      0/VDD offset-calibration mode (not connected yet)
+* OS0..OS5  0/VDD OTA1 offset trim code, 32 nominal
 * VCTRL     ring control, 0.15..0.55 V
+* OSC       offset comparator output (a stub until the comparator lands)
 * IB        10 uA sourced into the block; OTA1 takes it, OTA2 a mirrored 20 uA
 *-------------------------------------------------------------------------------
-.subckt loop_int VDD VSS SUM VCM IG0 IG1 IG2 IG3 FLLEN F0 F1 VCTRL IB
+.subckt loop_int VDD VSS SUM VX VCM REF IG0 IG1 IG2 IG3 FLLEN F0 F1 OSEN
++ OS0 OS1 OS2 OS3 OS4 OS5 VCTRL OSC IB
 
 *-------------------------------------------------------------------------------
 * integrators
 *-------------------------------------------------------------------------------
-X1    VDD VSS VCM SUM v1 IB ota                 $ first integrator, takes IB itself
+X1    VDD VSS VX SUM v1 IB OS0 OS1 OS2 OS3 OS4 OS5 ota1 $ first integrator on V_X, takes IB itself
 Cs    SUM  VSS  {240p*cap_scale}                $ holds a 7 pC packet to 25 mV until OTA1 moves it
 Ci1   v1   SUM  {40p*cap_scale}                 $ C_I1: crossover 11 MHz with tau_2
 X2    VDD VSS VCM inn2 v2 ib2 ota               $ second integrator
@@ -176,7 +182,11 @@ Nflp1 VCTRL lon flo VDD pmos_slvt nfin=10 l=20n
 Nfhn1 VCTRL hi  fhi VSS nmos_slvt nfin=10 l=20n
 Nfhp1 VCTRL hin fhi VDD pmos_slvt nfin=10 l=20n
 
+* offset comparator output: held low until the comparator lands
+Rosc  OSC  VSS  1G
+
 * wire loads
+Cw_OSC OSC VSS {wire_ff*1f}
 Cw_v1 v1 VSS {wire_ff*1f}
 Cw_inn2 inn2 VSS {wire_ff*1f}
 Cw_v2 v2 VSS {wire_ff*1f}

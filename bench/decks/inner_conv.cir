@@ -18,6 +18,11 @@ Ctb   vtbd 0 {200p*cap_scale}
 Vvtb  vtbo vtb 0
 $ref
 $div
-Xc    VDDC 0 ref div vx vtb vcm sum fv_conv
+Vcf0  cf0 0 0
+Vcf1  cf1 0 0
+Vcf2  cf2 0 0
+Vcf3  cf3 0 0
+Vcf4  cf4 0 {vdd}
+Xc    VDDC 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv
 Vsum  sum 0 {vdd/2}
 .nodeset v(xc.dq)=0 v(xc.rq)=0 v(xc.dqb)={vdd} v(xc.rqb)={vdd}

@@ -21,7 +21,12 @@ Rtz   vtbo vtb {0.5*res_scale}
 Ctb   vtb 0 {200p*cap_scale}
 $ref
 $div
-Xc    VDDC 0 ref div vx vtb vcm sum fv_conv
+Vcf0  cf0 0 0
+Vcf1  cf1 0 0
+Vcf2  cf2 0 0
+Vcf3  cf3 0 0
+Vcf4  cf4 0 {vdd}
+Xc    VDDC 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv
 Xo1   VDD 0 vcm sum v1 ib3 ota
 Ci1   v1 sum {40p*cap_scale}
 Cs    sum 0 {120p*cap_scale}

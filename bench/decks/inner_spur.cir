@@ -18,11 +18,24 @@ Rtz   vtbo vtb {0.5*res_scale}
 Ctb   vtb 0 {200p*cap_scale}
 $ref
 $div
-Xc    VDD 0 ref div vx vtb vcm sum fv_conv
+Vcf0  cf0 0 0
+Vcf1  cf1 0 0
+Vcf2  cf2 0 0
+Vcf3  cf3 0 0
+Vcf4  cf4 0 {vdd}
+Xc    VDD 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv
 Vfl   fl 0 pwl(0 0 3n 0 3.02n {vdd})
 Vf0   f0 0 0
 Vf1   f1 0 0
 Vig   ig3 0 {vdd}
-Xli   VDD 0 sum vcm 0 0 0 ig3 fl f0 f1 vctrl ib3 loop_int
+Vosen osen 0 0
+Vos0  os0 0 0
+Vos1  os1 0 0
+Vos2  os2 0 0
+Vos3  os3 0 0
+Vos4  os4 0 0
+Vos5  os5 0 {vdd}
+Xli   VDD 0 sum vx vcm ref 0 0 0 ig3 fl f0 f1 osen os0 os1 os2 os3 os4 os5
++ vctrl osc ib3 loop_int
 Cl    vctrl 0 20f
 .nodeset v(xc.dq)=0 v(xc.rq)=0 v(xc.dqb)={vdd} v(xc.rqb)={vdd}
