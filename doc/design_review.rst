@@ -151,3 +151,140 @@ the design as built.
        loops and restarts the band search.
      - Logic bench case writing N during each calibration state (pending with
        the logic).
+
+3. Review of the first closed loop
+==================================
+
+The first closed loop (the transistor core around a behavioural ring and
+divider, and ten cycles wholly on transistors) was read as a design review
+reads it: its netlists, its benches' code and logs, and its settling waveforms
+at every corner. The plan was then revised and read once more against the
+specification. The rows below carry the same numbers as the plan's own record.
+Rows whose bench belongs to later work name that bench and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - Each packet's charge depends on the summing node's voltage at the end of
+       its own transfer, and with 240 pF on that node and OTA1 recovering in
+       about 4.5 ns the node still moves when the other packet ends. The inner
+       loop then holds 10 to 13 ps of static phase error per mV of V_T away
+       from balance, so the pump trims V_T with a 20 to 25 us time constant.
+     - serious
+     - The net charge per reference cycle must not move with the divider's
+       timing: slope k at most 2.5 fC/ns within 1 ns of lock at every corner.
+       Model rows are measured in an edge-by-edge model that carries the
+       measured k.
+     - ``model`` bench, shift run (``conv_k_fc_per_ns``, own row
+       ``converter_slope``); ``model_agreement`` on the settling run's
+       divider error and V_T.
+   * - DR-12
+     - The V_T0 taps spanned only 0.28 % of ratio while the untrimmed ratio
+       error is 1.1 to 2.3 %, so lock sat 21 to 44 mV below the lowest tap.
+     - serious
+     - Sixteen taps over 50 mV either side of V_X, picked by the calibration.
+     - ``vref`` bench (``vref_tap_step_mv``); the settling run starts from
+       the tap the calibration function picks; ``cold_start`` (later work).
+   * - DR-13
+     - OTA1's input pair and the V_X buffer move the ratio by 2 v_os / V_X,
+       12 % at one sigma, against the pump window's 2.9 %.
+     - serious
+     - OTA1 gets an offset DAC set through a comparator before the inner loop
+       closes, and the converter a C_F ratio trim.
+     - Lock-range bench over 16 fixed seeds at every corner (own row
+       ``lock_range``, margin at least 20 mV).
+   * - DR-14
+     - The V_T buffer drove V_TB with no decoupling, with 6 to 21 degrees of
+       phase margin, while the converter benches added 200 pF the core lacked.
+     - moderate
+     - V_TB carries 200 pF and a series zero inside the core, and the
+       converter benches instantiate the core's own wiring.
+     - Shift run and pump spur run, both on ``clvf_core``.
+   * - DR-15
+     - OTA2 kept a gain of only 1.4 at a 0.45 V output at ss, so the
+       monitor's high threshold could not be reached; OTA1 missed its 300 MHz
+       and 3 nV/rtHz targets at ss.
+     - moderate
+     - OTA2 sized for its own current and range; OTA1 its own cell.
+     - ``model`` bench prints ``ota2_gain_min`` over the control range and
+       each OTA's bandwidth and noise at every corner.
+   * - DR-16
+     - The lock error paired each reference edge with the nearest divider
+       edge, so a stopped or doubled divider printed a few ps; the cycles run
+       started with a false divider edge; the pump spur multiplied V_T's
+       ripple by the ring's gain, a path that does not exist; the model typed
+       in the PFD reset, R, C1, C2 and ideal currents, and left out the
+       240 pF on the summing node.
+     - serious
+     - Every reference interval must hold exactly one divider edge or the
+       run fails; the divider is held until its first real edge; the pump
+       spur is measured through pump, filter, V_T buffer, packets,
+       integrators and V_CTRL; every model input comes from a bench.
+     - Unit tests with a stopped and a doubled divider; pump spur run on the
+       core; ``model`` bench figures for the PFD reset and the filter.
+   * - DR-17
+     - White noise on the summing node enters at 2 C_D per volt, like kT/C,
+       and the V_X buffer's noise at 1.86 / V_X, which the jitter budget
+       left out.
+     - serious
+     - OTA1's reference input is the buffered V_X, so V_X's noise and offset
+       reach the ratio only through C_T / C_D; C_D may rise toward 40 pF.
+     - ``jitter_conv_ps`` and ``jitter_ota1_ps`` with the jitter row (later
+       work, pending).
+   * - DR-18
+     - Timing the reference packets from the reference's falling edge leaves
+       a whole packet on the first integrator for half of every cycle, a -9
+       to -26 dBc spur.
+     - serious
+     - The packets stay coincident in lock.
+     - ``spur_converter`` row, measured on the core's wiring.
+   * - DR-19
+     - Holding the summing node within about 1 mV allows k = 40 fC/ns, which
+       is DR-11 again.
+     - serious
+     - The 2.5 fC/ns bound is stated as a row, and OTA1 is budgeted for the
+       packets' current with power kept under 20 mW.
+     - Shift run (``conv_k_fc_per_ns``); ``power`` row.
+   * - DR-20
+     - At 0.665 V the pump window is 0.26 to 0.405 V; with a 20 mV margin
+       V_T may sit only 52.5 mV from V_X, less than the untrimmed error
+       needs, and the taps only preset V_T.
+     - serious
+     - The C_F trim (6 % either way, at most 0.4 % a step), set by the
+       calibration through the real V_T buffer, places lock mid-window after
+       OTA1's offset is trimmed to 1 mV.
+     - Lock-range bench (own row); logic bench case with the worst seed
+       (later work).
+   * - DR-21
+     - With k small a V_T preset error is a frequency error that only the
+       outer loop removes: 3.7 to 5.3 us after a 1 mV error, far beyond a
+       settling run's length.
+     - serious
+     - The shift run on the core's own converter, integrator and wiring must
+       find the balance V_T within 0.2 mV of the loop's, and the settling run
+       starts there; the model carries the slow tail.
+     - Settling run prints ``settle_vt_gap_mv`` and ``settle_vt_drift_mv``;
+       ``model_agreement`` on V_T.
+   * - DR-22
+     - A 0.5 us trim count resolves only 0.8 % of ratio, not the 0.2 % the
+       tap choice needs.
+     - moderate
+     - A 2 us count.
+     - ``cold_start`` row (later work).
+   * - DR-23
+     - A C_F trim wide enough for OTA1's offset at four sigma would need 48 %
+       of ratio, with no port, register, step or time.
+     - moderate
+     - OTA1's offset is trimmed separately through its own comparator and
+       DAC; the C_F trim covers only the untrimmed ratio error and buffer
+       residues; ports and codes are named (``OS0``..``OS5``,
+       ``CF0``..``CF4``, ``T0``..``T3``).
+     - Lock-range bench; logic bench (later work).
