@@ -27,7 +27,7 @@ VREF_STEP_FRACTION = 1.0 / 105          # a tap is VDD/105: 6.67 mV at 0.7 V
 
 # OTA2's output range: V_CTRL 0.15 V inside either rail
 OTA2_RANGE_MARGIN_V = 0.15
-OTA2_RANGE_POINTS = 15
+OTA2_SWEEP_STEP_V = 0.005
 OTA2_LOAD = "2p"
 
 # os_cmp: input levels and differences tried, and the clock
@@ -71,21 +71,21 @@ def tap_figures(codes, taps_v, vdd_v, step_fraction=VREF_STEP_FRACTION, count=VR
 
 
 def gain_table(vout, vdiff):
-    """Open-loop gain -d(out)/d(diff) at the midpoints of a dc servo sweep.
+    """Open-loop gain -d(out)/d(diff) by central differences of a dc servo sweep.
 
     vout: output voltages; vdiff: the inverting input less the non-inverting
-    one at each point. Returns (midpoint outputs, gains).
+    one at each point. Returns (outputs, gains) at the interior points.
     """
     vout, vdiff = np.asarray(vout, dtype=float), np.asarray(vdiff, dtype=float)
-    if vout.shape != vdiff.shape or vout.size < 2 or not (
+    if vout.shape != vdiff.shape or vout.size < 3 or not (
             np.all(np.isfinite(vout)) and np.all(np.isfinite(vdiff))):
         raise BenchError("gain sweep garbled")
-    dout, ddiff = np.diff(vout), np.diff(vdiff)
-    if np.any(dout <= 0):
+    if np.any(np.diff(vout) <= 0):
         raise BenchError("the servo did not move the output up the sweep")
-    with np.errstate(divide="ignore"):
-        gains = np.where(ddiff < 0, -dout / np.where(ddiff == 0, 1, ddiff), np.inf)
-    return (vout[1:] + vout[:-1]) / 2, gains
+    dout, ddiff = vout[2:] - vout[:-2], vdiff[2:] - vdiff[:-2]
+    if np.any(ddiff >= 0):
+        raise BenchError("the output does not fall with the inverting input: no gain")
+    return vout[1:-1], -dout / ddiff
 
 
 def unity_crossing_hz(freq, gain_db):
@@ -144,8 +144,129 @@ def measure_vref(corner, folder):
     return out
 
 
+# ------------------------------------------------------------------------------
+# OTA2
+# ------------------------------------------------------------------------------
+def measure_ota2(corner, folder):
+    """Gain over V_CTRL's range, GBW and phase margin at mid output, the
+    largest input noise over 1-25 MHz, and power."""
+    vdd = corner.vdd
+    low, high = OTA2_RANGE_MARGIN_V, vdd - OTA2_RANGE_MARGIN_V
+    step = OTA2_SWEEP_STEP_V
+    r = spice.run_deck(corner, folder, "trim_ota2_dc", _deck("trim_ota2_dc", load=OTA2_LOAD),
+                       f"dc Vo {low - 2 * step:.6f} {high + 2 * step + 1e-9:.6f} {step:.6f}",
+                       ["v(out)", "v(inn)", "v(cm)"])
+    levels, gains = gain_table(r["v(out)"], r["v(inn)"] - r["v(cm)"])
+    if levels[0] > low or levels[-1] < high:
+        raise BenchError(f"the output covers {levels[0]:.3f}..{levels[-1]:.3f} V only")
+    # the range's ends are read by interpolation between the sweep's points
+    inside = (levels > low) & (levels < high)
+    ends = np.interp([low, high], levels, gains)
+    levels = np.concatenate([[low], levels[inside], [high]])
+    gains = np.concatenate([[ends[0]], gains[inside], [ends[1]]])
+    body = _deck("trim_ota2_ac", load=OTA2_LOAD)
+    r = spice.run_deck(corner, folder, "trim_ota2_ac", body, "ac dec 40 1k 10G",
+                       ["vdb(out)", "vp(out)"])
+    ugf = unity_crossing_hz(r["scale"], r["vdb(out)"])
+    phase = np.unwrap(r["vp(out)"]) * 180 / np.pi
+    margin = 180 - (phase[0] - np.interp(ugf, r["scale"], phase))
+    r = spice.run_deck(corner, folder, "trim_ota2_noise", body, "noise v(out) Vac dec 20 1meg 25meg",
+                       ["inoise_spectrum"], extra_control="setplot noise1")
+    band = (r["scale"] >= 1e6 * 0.999) & (r["scale"] <= 25e6 * 1.001)
+    if np.count_nonzero(band) < 10 or not np.all(np.isfinite(r["inoise_spectrum"][band])):
+        raise BenchError("noise sweep garbled")
+    r2 = spice.run_deck(corner, folder, "trim_ota2_op", body, "op", ["i(Vdd)"])
+    return {
+        "ota2_gain_min": float(np.min(gains)),
+        "ota2_gbw_mhz": ugf / 1e6,
+        "ota2_pm_deg": float(margin),
+        "ota2_noise_nv_rthz": float(np.max(r["inoise_spectrum"][band])) * 1e9,
+        "ota2_power_mw": float(-r2["i(Vdd)"][0] * vdd * 1e3),
+        "_": [(round(float(v), 4), round(float(g), 2)) for v, g in zip(levels[::4], gains[::4])],
+    }
+
+
+# ------------------------------------------------------------------------------
+# os_cmp
+# ------------------------------------------------------------------------------
+CMP_FIRST_EDGE_S = 2e-9
+
+
+def cmp_sequence(vdd_v, diffs_mv=CMP_DIFFS_MV, margin_v=CMP_COMMON_MARGIN_V):
+    """(cm, signed difference) per cycle: each level steps down through the
+    differences, each with both signs, so a right answer toggles OUT."""
+    levels = (margin_v, 0.2, vdd_v / 2, vdd_v - 0.2, vdd_v - margin_v)
+    return [(cm, sign * d * 1e-3) for cm in levels for d in diffs_mv for sign in (1, -1)]
+
+
+def resolved_mv(sequence, answers, diffs_mv=CMP_DIFFS_MV):
+    """Smallest difference such that it and every larger one were decided right."""
+    if len(sequence) != len(answers):
+        raise BenchError("one decision per cycle needed")
+    wrong = {abs(round(d * 1e3, 6)) for (cm, d), answer in zip(sequence, answers)
+             if answer != (d > 0)}
+    best = None
+    for d in sorted(diffs_mv, reverse=True):
+        if round(d, 6) in wrong:
+            break
+        best = d
+    if best is None:
+        raise BenchError(f"the comparator missed the largest difference, {max(diffs_mv)} mV")
+    return best
+
+
+def _pwl_steps(values, first_edge, period, ramp=100e-12):
+    """PWL text holding values[i] over cycle i, moved at each falling edge."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        moment = first_edge + (index - 0.5) * period
+        points += [(moment, values[index - 1]), (moment + ramp, values[index])]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def measure_os_cmp(corner, folder):
+    """Decision delay at 10 mV, the smallest difference resolved, and power."""
+    vdd = corner.vdd
+    sequence = cmp_sequence(vdd)
+    cycles = len(sequence)
+    body = _deck("trim_os_cmp", first=f"{CMP_FIRST_EDGE_S:.6g}",
+                 inp=_pwl_steps([cm + d / 2 for cm, d in sequence], CMP_FIRST_EDGE_S, CMP_PERIOD_S),
+                 inn=_pwl_steps([cm - d / 2 for cm, d in sequence], CMP_FIRST_EDGE_S, CMP_PERIOD_S))
+    tstop = CMP_FIRST_EDGE_S + cycles * CMP_PERIOD_S
+    r = spice.tran(corner, folder, "trim_os_cmp", body, 2e-12, tstop,
+                   ["v(clk)", "v(out)", "i(Vcmp)"], uic=True)
+    time, level = r["time"], vdd / 2
+    edges, answers = decisions(time, r["v(clk)"], r["v(out)"], level, CMP_PERIOD_S - 0.1e-9)
+    if edges.size != cycles or abs(edges[0] - CMP_FIRST_EDGE_S) > 0.1e-9:
+        raise BenchError(f"expected {cycles} clock edges from {CMP_FIRST_EDGE_S:g} s, got {edges.size}")
+    delays = decision_delays(time, r["v(clk)"], r["v(out)"], level, 0)
+    # the first cycle may find OUT already where it goes: its delay is not read
+    big = [i for i, (cm, d) in enumerate(sequence)
+           if i > 0 and abs(abs(d) - max(CMP_DIFFS_MV) * 1e-3) < 1e-9]
+    big_delays = []
+    for index in big:
+        moved = np.sort(np.concatenate([measure.crossings(time, r["v(out)"], level, "rise"),
+                                        measure.crossings(time, r["v(out)"], level, "fall")]))
+        moved = moved[(moved > edges[index]) & (moved < edges[index] + CMP_PERIOD_S / 2)]
+        if moved.size != 1:
+            raise BenchError(f"OUT did not move once after edge {index} at {max(CMP_DIFFS_MV)} mV")
+        big_delays.append(moved[0] - edges[index])
+    window = (time >= edges[0]) & (time <= edges[-1])
+    current = -np.trapezoid(r["i(Vcmp)"][window], time[window]) / (edges[-1] - edges[0])
+    return {
+        "os_cmp_delay_ps": float(np.max(big_delays)) * 1e12,
+        "os_cmp_resolved_mv": resolved_mv(sequence, list(answers)),
+        "os_cmp_power_uw": float(current * vdd) * 1e6,
+        "_os_cmp_answers": [(round(cm, 4), round(d * 1e3, 3), bool(a))
+                            for (cm, d), a in zip(sequence, answers)],
+        "_os_cmp_delays_ps": [float(x) * 1e12 for x in delays],
+    }
+
+
 MEASUREMENTS = {
     "vref": measure_vref,
+    "os_cmp": measure_os_cmp,
+    "ota2": measure_ota2,
 }
 
 
