@@ -101,6 +101,19 @@ def unity_crossing_hz(freq, gain_db):
     return float(np.exp(np.log(freq[k - 1]) + fraction * np.log(freq[k] / freq[k - 1])))
 
 
+def gain_bandwidth_hz(freq, gain_db, low=5e6, high=30e6):
+    """Gain times frequency, the median over [low, high], where an integrating
+    amplifier falls at 20 dB a decade; raises if the slope there is not -1."""
+    freq, gain_db = np.asarray(freq, dtype=float), np.asarray(gain_db, dtype=float)
+    band = (freq >= low) & (freq <= high)
+    if np.count_nonzero(band) < 3 or not np.all(np.isfinite(gain_db[band])):
+        raise BenchError("too few points for the gain-bandwidth product")
+    slope = np.polyfit(np.log10(freq[band]), gain_db[band], 1)[0]
+    if not -24 < slope < -16:
+        raise BenchError(f"gain falls at {slope:.1f} dB a decade over {low:g}..{high:g} Hz, not -20")
+    return float(np.median(10 ** (gain_db[band] / 20) * freq[band]))
+
+
 def decisions(time, clock, out, level, delay_s):
     """The output level delay_s after each clock rising edge, as booleans."""
     time, clock, out = (np.asarray(a, dtype=float) for a in (time, clock, out))
@@ -154,7 +167,7 @@ def measure_ota2(corner, folder):
     low, high = OTA2_RANGE_MARGIN_V, vdd - OTA2_RANGE_MARGIN_V
     step = OTA2_SWEEP_STEP_V
     r = spice.run_deck(corner, folder, "trim_ota2_dc", _deck("trim_ota2_dc", load=OTA2_LOAD),
-                       f"dc Vo {low - 2 * step:.6f} {high + 2 * step + 1e-9:.6f} {step:.6f}",
+                       f"dc Vo {low - 6 * step:.6f} {high + 6 * step + 1e-9:.6f} {step:.6f}",
                        ["v(out)", "v(inn)", "v(cm)"])
     levels, gains = gain_table(r["v(out)"], r["v(inn)"] - r["v(cm)"])
     if levels[0] > low or levels[-1] < high:
@@ -168,6 +181,7 @@ def measure_ota2(corner, folder):
     r = spice.run_deck(corner, folder, "trim_ota2_ac", body, "ac dec 40 1k 10G",
                        ["vdb(out)", "vp(out)"])
     ugf = unity_crossing_hz(r["scale"], r["vdb(out)"])
+    gbw = gain_bandwidth_hz(r["scale"], r["vdb(out)"])
     phase = np.unwrap(r["vp(out)"]) * 180 / np.pi
     margin = 180 - (phase[0] - np.interp(ugf, r["scale"], phase))
     r = spice.run_deck(corner, folder, "trim_ota2_noise", body, "noise v(out) Vac dec 20 1meg 25meg",
@@ -178,11 +192,13 @@ def measure_ota2(corner, folder):
     r2 = spice.run_deck(corner, folder, "trim_ota2_op", body, "op", ["i(Vdd)"])
     return {
         "ota2_gain_min": float(np.min(gains)),
-        "ota2_gbw_mhz": ugf / 1e6,
+        "ota2_gbw_mhz": gbw / 1e6,
+        "ota2_ugf_mhz": ugf / 1e6,
         "ota2_pm_deg": float(margin),
         "ota2_noise_nv_rthz": float(np.max(r["inoise_spectrum"][band])) * 1e9,
         "ota2_power_mw": float(-r2["i(Vdd)"][0] * vdd * 1e3),
-        "_": [(round(float(v), 4), round(float(g), 2)) for v, g in zip(levels[::4], gains[::4])],
+        "_": [(round(float(v), 4), round(float(g), 2)) for v, g in zip(np.append(levels[:-1:4], levels[-1]),
+                                                                 np.append(gains[:-1:4], gains[-1]))],
     }
 
 
