@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# test_trims.py  Known-answer tests for the trim blocks' benches
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench"))
+
+import trims  # noqa: E402
+
+VDD = 0.7
+
+
+def ideal_taps(vdd=VDD, step=1 / 105):
+    return [vdd / 2 + (k - 7.5) * step * vdd for k in range(16)]
+
+
+# vref taps
+
+def test_taps_known():
+    out = trims.tap_figures(range(16), ideal_taps(), VDD)
+    assert out["vref_tap_step_mv"] == pytest.approx(6.6667, rel=1e-4)
+    assert out["vref_tap_span_mv"] == pytest.approx(100.0, rel=1e-6)
+    assert out["vref_tap_max_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_taps_double_step_and_error():
+    doubled = [VDD / 2 + (k - 7.5) * 2 / 105 * VDD for k in range(16)]
+    out = trims.tap_figures(range(16), doubled, VDD)
+    assert out["vref_tap_step_mv"] == pytest.approx(13.333, rel=1e-4)
+    assert out["vref_tap_max_error_mv"] == pytest.approx(50.0, rel=1e-4)
+    # one tap 2 mV off, at either end
+    for index in (0, 15):
+        taps = ideal_taps()
+        taps[index] += 0.002
+        assert trims.tap_figures(range(16), taps, VDD)["vref_tap_max_error_mv"] == pytest.approx(2.0)
+
+
+def test_taps_reversed_order_same():
+    out = trims.tap_figures(list(range(16))[::-1], ideal_taps()[::-1], VDD)
+    assert out["vref_tap_span_mv"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_taps_garbled():
+    taps = ideal_taps()
+    taps[3] = float("nan")
+    with pytest.raises(trims.BenchError):
+        trims.tap_figures(range(16), taps, VDD)
+    with pytest.raises(trims.BenchError):
+        trims.tap_figures(range(15), ideal_taps()[:15], VDD)
+    with pytest.raises(trims.BenchError):
+        trims.tap_figures([0] * 16, ideal_taps(), VDD)
+
+
+# OTA2 gain table
+
+def test_gain_table_known():
+    out = np.linspace(0.1, 0.6, 51)
+    gain = 30.0
+    diff = -(out - 0.35) / gain            # inverting input above VCM pulls OUT down
+    levels, gains = trims.gain_table(out, diff)
+    assert levels[0] == pytest.approx(0.11)
+    assert np.allclose(gains, 30.0)
+    _, gains = trims.gain_table(out, diff / 2)
+    assert np.allclose(gains, 60.0)
+
+
+def test_gain_table_falling_gain_at_end():
+    out = np.linspace(0.1, 0.6, 51)
+    gain = 100.0 - 150.0 * np.abs(out - 0.35)      # 62.5 at the ends
+    diff = -np.cumsum(np.gradient(out) / gain)
+    levels, gains = trims.gain_table(out, diff)
+    assert np.min(gains) == pytest.approx(62.5 + 150 * 0.01, rel=0.02)
+    assert np.argmin(gains) in (0, gains.size - 1)
+
+
+def test_gain_table_wrong_sign_or_garbled():
+    out = np.linspace(0.1, 0.6, 11)
+    with pytest.raises(trims.BenchError):
+        trims.gain_table(out, (out - 0.35) / 30)
+    bad = -(out - 0.35) / 30
+    bad[4] = np.inf
+    with pytest.raises(trims.BenchError):
+        trims.gain_table(out, bad)
+    with pytest.raises(trims.BenchError):
+        trims.gain_table(out[::-1], -(out[::-1] - 0.35) / 30)
+
+
+# OTA2 ac figures
+
+def integrator_db(freq, gbw, dc_gain=1e3):
+    pole = gbw / dc_gain
+    return 20 * np.log10(np.abs(dc_gain / (1 + 1j * freq / pole)))
+
+
+def test_unity_and_gbw_known():
+    freq = np.logspace(3, 10, 281)
+    for gbw in (300e6, 600e6):
+        db = integrator_db(freq, gbw)
+        assert trims.unity_crossing_hz(freq, db) == pytest.approx(gbw, rel=0.01)
+        assert trims.gain_bandwidth_hz(freq, db) == pytest.approx(gbw, rel=0.01)
+
+
+def test_gbw_refuses_flat_or_no_crossing():
+    freq = np.logspace(3, 10, 281)
+    with pytest.raises(trims.BenchError):
+        trims.gain_bandwidth_hz(freq, np.full(freq.size, 20.0))
+    with pytest.raises(trims.BenchError):
+        trims.unity_crossing_hz(freq, np.full(freq.size, 20.0))
+    db = integrator_db(freq, 300e6)
+    db[100] = np.nan
+    with pytest.raises(trims.BenchError):
+        trims.unity_crossing_hz(freq, db)
+
+
+# os_cmp
+
+def clock_and_output(answers, delay=100e-12, period=4e-9, first=2e-9, vdd=VDD):
+    time = np.arange(0, first + len(answers) * period, 1e-12)
+    clock = np.where(((time - first) % period < period / 2) & (time >= first), vdd, 0.0)
+    out = np.zeros_like(time)
+    for index, answer in enumerate(answers):
+        start = first + index * period + delay
+        out[(time >= start) & (time < start + period)] = vdd if answer else 0.0
+    return time, clock, out
+
+
+def test_decisions_read_each_cycle():
+    answers = [True, False, False, True, True, False]
+    time, clock, out = clock_and_output(answers)
+    edges, read = trims.decisions(time, clock, out, VDD / 2, 3.9e-9)
+    assert edges.size == len(answers)
+    assert list(read) == answers
+    delays = trims.decision_delays(time, clock, out, VDD / 2, 3)
+    assert np.allclose(delays, 100e-12, atol=2e-12)
+
+
+def test_resolved_known():
+    sequence = trims.cmp_sequence(VDD)
+    right = [d > 0 for _, d in sequence]
+    assert trims.resolved_mv(sequence, right) == 0.5
+    # wrong at 1 mV at one level: resolved 2 mV even though 0.5 mV came out right
+    wrong = list(right)
+    index = next(i for i, (cm, d) in enumerate(sequence) if cm == 0.2 and d == -1e-3)
+    wrong[index] = not wrong[index]
+    assert trims.resolved_mv(sequence, wrong) == 2.0
+
+
+def test_resolved_fails_at_largest_or_garbled():
+    sequence = trims.cmp_sequence(VDD)
+    answers = [d < 0 for _, d in sequence]
+    with pytest.raises(trims.BenchError):
+        trims.resolved_mv(sequence, answers)
+    with pytest.raises(trims.BenchError):
+        trims.resolved_mv(sequence, answers[:-1])
+
+
+def test_sequence_covers_range():
+    sequence = trims.cmp_sequence(0.665)
+    levels = sorted({cm for cm, _ in sequence})
+    assert levels[0] == pytest.approx(0.1)
+    assert levels[-1] == pytest.approx(0.565)
+    assert sum(1 for _, d in sequence if d > 0) == sum(1 for _, d in sequence if d < 0)
+
+
+def test_pwl_steps():
+    text = trims._pwl_steps([0.1, 0.2, 0.3], 2e-9, 4e-9)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert np.interp(2e-9, times, levels) == pytest.approx(0.1)
+    assert np.interp(6e-9, times, levels) == pytest.approx(0.2)
+    assert np.interp(10e-9, times, levels) == pytest.approx(0.3)
