@@ -1,0 +1,235 @@
+# ------------------------------------------------------------------------------
+# lockrange.py  Lock V_T over threshold mismatch, after calibration
+# ------------------------------------------------------------------------------
+"""The lock-range bench: sixteen fixed-seed mismatch samples of the converter,
+OTA1 and the two buffers (V_X's inside vref, and V_T's), each calibrated as
+the start-up logic does it, and the lock V_T each then settles to.
+
+Per seed, with delvtrand of sigma vth_sigma on every transistor of fv_conv,
+ota1, vref and both vbufs:
+1. offset mode, a dc sweep of ostrim: OSC = 1 where OTA1's output lies above
+   VCM; the calibration's SAR picks the code from these decisions;
+2. a short transient at C_F code 16 with V_T at the count tap gives the net
+   charge per cycle, so the ratio f_div / f_ref the 2 us count would see;
+   the calibration turns its count into a C_F code;
+3. a short transient at the picked codes gives the lock V_T, the V_T at which
+   the packets balance, read through the real V_T buffer.
+The figure is the worst margin of lock V_T inside the pump's window.
+"""
+
+import os
+import re
+import string
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import inner  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+from ring_div import mismatch_copy  # noqa: E402
+from model import calibration  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent / "decks"
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+
+SEEDS = tuple(range(1, 17))
+THREADS = 3
+F_REF = 250e6
+PERIOD = 1 / F_REF
+CYCLES = 6
+C_D = 20e-12
+C_T = 2.8e-12
+C_I1 = 40e-12
+TRAN_OPTIONS = "method=trap xmu=0.4"
+# the blocks copied per seed, in the order their offsets are drawn
+BLOCKS = ("fv_conv", "ota1", "vref", "vbuf")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _deck(name, **values):
+    return string.Template((DECKS / f"{name}.cir").read_text()).substitute(values)
+
+
+def _clock(name, node, delay, high=1.98e-9, edge=20e-12):
+    return (f"V{name} {node}_src 0 pulse(0 {{vdd}} {delay:.6g} {edge:.3g} {edge:.3g} "
+            f"{high:.6g} {PERIOD:.6g})\nR{name} {node}_src {node} 50\n")
+
+
+def code_sources(prefix, bits, code, vdd):
+    """Static 0/VDD sources for a code's bits, bit 0 first."""
+    if not 0 <= code < (1 << bits):
+        raise BenchError(f"code {code} out of range for {bits} bits")
+    return "".join(f"V{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0:.6g}\n"
+                   for bit in range(bits))
+
+
+# ------------------------------------------------------------------------------
+# Mismatch samples
+# ------------------------------------------------------------------------------
+def sample_text(seed, sigma, texts):
+    """The seed's mismatched copies: fv_conv, ota1, vref with its own V_X
+    buffer (vbuf<suffix>x) and the V_T buffer (vbuf<suffix>)."""
+    rng = np.random.default_rng(seed)
+    suffix = f"_s{seed}"
+    conv, _ = mismatch_copy(texts["fv_conv"], "fv_conv", suffix, rng, sigma)
+    ota1, _ = mismatch_copy(texts["ota1"], "ota1", suffix, rng, sigma)
+    vref, _ = mismatch_copy(texts["vref"], "vref", suffix, rng, sigma)
+    vref, count = re.subn(r"(?im)^(x\S*\s.*\s)vbuf(\s*(\$.*)?)$", rf"\g<1>vbuf{suffix}x\g<2>", vref)
+    if count != 1:
+        raise BenchError(f"vref holds {count} vbuf instances, not one")
+    buffer_x, _ = mismatch_copy(texts["vbuf"], "vbuf", suffix + "x", rng, sigma)
+    buffer_t, _ = mismatch_copy(texts["vbuf"], "vbuf", suffix, rng, sigma)
+    return suffix, conv + ota1 + vref + buffer_x + buffer_t
+
+
+# ------------------------------------------------------------------------------
+# Readings
+# ------------------------------------------------------------------------------
+def osc_by_code(codes, v_out, v_cm):
+    """OSC per ostrim code: 1 where OTA1's output lies above VCM."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size != 64 or np.any(np.round(codes) != np.arange(64)):
+        raise BenchError("offset sweep must hold codes 0..63 in order")
+    v_out, v_cm = np.asarray(v_out, dtype=float), np.asarray(v_cm, dtype=float)
+    if v_out.shape != codes.shape or not np.all(np.isfinite(v_out)) or not np.all(np.isfinite(v_cm)):
+        raise BenchError("offset sweep garbled")
+    return [bool(x) for x in v_out > v_cm]
+
+
+def ostrim_from_decisions(osc):
+    """The logic's SAR on OSC: a trial bit is kept while OSC = 0."""
+    if len(osc) != 64:
+        raise BenchError("one decision per code needed")
+    code, _ = calibration.sar_code(lambda trial: not osc[trial], calibration.OSTRIM_BITS)
+    return code
+
+
+def balance_vt(q_net_c, vtb_v, vt_v, c_t_f):
+    """V_T at which the packets balance, through the V_T buffer's offset.
+
+    A charge q_net added per cycle at V_TB needs V_TB lower by q_net / C_T;
+    V_T sits below V_TB by the buffer's offset, vtb_v - vt_v.
+    """
+    if not c_t_f > 0:
+        raise BenchError("C_T must be positive")
+    return vtb_v - q_net_c / c_t_f - (vtb_v - vt_v)
+
+
+def margins_summary(seeds, margins_mv):
+    """Worst margin and its seed; both lists in the same order."""
+    if len(seeds) != len(margins_mv) or not seeds:
+        raise BenchError("one margin per seed needed")
+    values = np.asarray(margins_mv, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a margin is not finite")
+    worst = int(np.argmin(values))
+    return float(values[worst]), seeds[worst]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def _offset_sweep(corner, folder, suffix, sample):
+    body = f'.include "{sample}"\n' + _deck("trim_offset", suffix=suffix)
+    r = spice.run_deck(corner, folder, "trim_offset", body, "dc Vcode 0 63 1",
+                       ["v(v1)", "v(vcm)", "v(vx)"], options="rshunt=1e10")
+    return osc_by_code(r["scale"], r["v(v1)"], r["v(vcm)"]), float(np.mean(r["v(vx)"]))
+
+
+def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf):
+    vdd = corner.vdd
+    codes = code_sources("os", 6, ostrim, vdd) + code_sources("cf", 5, cf, vdd)
+    body = f'.include "{sample}"\n' + _deck(
+        "trim_lock", suffix=suffix, vt=f"{vt_v:.6f}", os=str(ostrim), cf=str(cf), codes=codes,
+        ref=_clock("ref", "ref", 1e-9), div=_clock("div", "div", 1e-9, high=0.8e-9))
+    r = spice.tran_retried(corner, folder, name, body, 5e-12, (CYCLES + 1.5) * PERIOD,
+                           ["v(ref)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"], options=TRAN_OPTIONS)
+    t = r["time"]
+    refs = measure.crossings(t, r["v(ref)"], vdd / 2, "rise")
+    if refs.size < CYCLES:
+        raise BenchError(f"{name}: {refs.size} reference edges, not {CYCLES}")
+    q_net = inner.net_charge_per_cycle(t, r["v(v1)"], refs[1:], C_I1 * corner.cap_scale)
+    after = t > refs[1]
+    vtb, vt, vx = (float(np.mean(r[key][after])) for key in ("v(vtb)", "v(vt)", "v(vx)"))
+    return {"q_net_c": q_net, "vtb_v": vtb, "vt_v": vt, "vx_v": vx,
+            "vt_lock_v": balance_vt(q_net, vtb, vt, C_T * corner.cap_scale)}
+
+
+def run_seed(corner, folder, seed, texts):
+    folder = Path(folder) / f"seed{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    suffix, text = sample_text(seed, corner.vth_sigma, texts)
+    sample = folder / "sample.sp"
+    sample.write_text(text)
+    vdd = corner.vdd
+
+    osc, vx = _offset_sweep(corner, folder, suffix, sample)
+    ostrim = ostrim_from_decisions(osc)
+
+    # the ratio count at code 16, V_T at the count tap
+    tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, vdd / 2, vdd)
+    first = _lock_run(corner, folder, "trim_lock16", suffix, sample, tap, ostrim,
+                      calibration.CF_NOMINAL_CODE)
+    ratio = 1 + first["q_net_c"] / (C_D * corner.cap_scale * first["vx_v"])
+    count = calibration.divider_count(ratio)
+    cf = calibration.cf_code(count)
+
+    final = first if cf == calibration.CF_NOMINAL_CODE else _lock_run(
+        corner, folder, "trim_lock", suffix, sample, tap, ostrim, cf)
+    return {
+        "seed": seed,
+        "ostrim": ostrim,
+        "osc_flips": int(sum(a != b for a, b in zip(osc[:-1], osc[1:]))),
+        "count": count,
+        "cf": cf,
+        "vt_lock16_v": first["vt_lock_v"],
+        "vt_lock_v": final["vt_lock_v"],
+        "margin16_mv": calibration.window_margin_mv(first["vt_lock_v"], vdd),
+        "margin_mv": calibration.window_margin_mv(final["vt_lock_v"], vdd),
+        "vx_v": final["vx_v"],
+    }
+
+
+def measure_lockrange(corner, folder, seeds=SEEDS, threads=None):
+    """Worst lock V_T margin inside the pump's window over the seeds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
+    if not 1 <= threads <= THREADS:
+        raise BenchError(f"threads must be 1..{THREADS}")
+    texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
+    with ThreadPoolExecutor(max_workers=threads) as pool:
+        results = list(pool.map(lambda seed: run_seed(corner, folder, seed, texts), seeds))
+    worst, worst_seed = margins_summary([r["seed"] for r in results],
+                                        [r["margin_mv"] for r in results])
+    untrimmed, _ = margins_summary([r["seed"] for r in results],
+                                   [r["margin16_mv"] for r in results])
+    return {
+        "lockrange_margin_min_mv": worst,
+        "lockrange_seeds": float(len(results)),
+        "lockrange_worst_seed": float(worst_seed),
+        "lockrange_cf16_margin_min_mv": untrimmed,
+        "_seeds": results,
+    }
+
+
+if __name__ == "__main__":
+    import corner as corners
+
+    run = corners.current(sys.argv[1] if len(sys.argv) > 1 else "tt_0p70v_25c")
+    root = corners.ROOT / "build" / "bench" / "lockrange" / run.name
+    for key, value in measure_lockrange(run, root).items():
+        if key.startswith("_"):
+            for row in value:
+                print("# " + " ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}"
+                                      for k, v in row.items()))
+        else:
+            print(f"{key} = {value:.6g}")
