@@ -22,7 +22,7 @@
 * reference and bias
 Xrefbuf VDD VSS REF_IN REF refbuf
 Xbias   VDD VSS EN IBCP IBOTA IBBUF IBREF IBMON bias
-Xvref   VDD VSS VX VCM VT0 T0 T1 T2 IBREF vref     $ T3 joins with the 16-tap vref
+Xvref   VDD VSS VX VCM VT0 T0 T1 T2 T3 IBREF vref
 
 * inner loop
 Xconv   VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4 fv_conv

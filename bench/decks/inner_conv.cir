@@ -1,5 +1,5 @@
 * inner_conv: fv_conv packet charges, one packet at a time
-* vref (code 4) makes V_X and VCM; V_TB is V_T0 through a second vbuf into
+* vref (code 8) makes V_X and VCM; V_TB is V_T0 through a second vbuf into
 * 200 pF; SUM is held at VDD/2 by an ideal source. REF and DIV at 125 MHz,
 * DIV 4 ns after REF, so no packet overlaps another; both 0/VDD through 50 Ohm
 * with 20 ps edges, DIV high 0.8 ns. Measures the SUM and V_TB currents.
@@ -10,8 +10,9 @@ Ib1   0 ib1 10u
 Ib2   0 ib2 10u
 Vt0   t0 0 0
 Vt1   t1 0 0
-Vt2   t2 0 {vdd}
-Xref  VDDR 0 vx vcm vt0 t0 t1 t2 ib1 vref
+Vt2   t2 0 0
+Vt3   t3 0 {vdd}
+Xref  VDDR 0 vx vcm vt0 t0 t1 t2 t3 ib1 vref
 Xbt   VDD 0 vt0 vtbo ib2 vbuf
 Rtz   vtbo vtbd {0.5*res_scale}
 Ctb   vtbd 0 {200p*cap_scale}

@@ -1,5 +1,5 @@
 * inner_convlock: fv_conv in lock on an OTA1 integrator
-* vref (code 4) makes V_X and VCM; V_TB is V_T0 through a second vbuf into
+* vref (code 8) makes V_X and VCM; V_TB is V_T0 through a second vbuf into
 * 200 pF. REF and DIV at 250 MHz with aligned rising edges, both 0/VDD through
 * 50 Ohm with 20 ps edges, DIV high 0.8 ns. SUM is held by OTA1 on 40 pF with
 * 120 pF from SUM to ground, as in loop_int; a
@@ -14,8 +14,9 @@ Ib2   0 ib2 10u
 Ib3   0 ib3 10u
 Vt0   t0 0 0
 Vt1   t1 0 0
-Vt2   t2 0 {vdd}
-Xref  VDDR 0 vx vcm vt0 t0 t1 t2 ib1 vref
+Vt2   t2 0 0
+Vt3   t3 0 {vdd}
+Xref  VDDR 0 vx vcm vt0 t0 t1 t2 t3 ib1 vref
 Xbt   VDD 0 vt0 vtbo ib2 vbuf
 Rtz   vtbo vtb {0.5*res_scale}
 Ctb   vtb 0 {200p*cap_scale}

@@ -10,8 +10,9 @@ Ib2   0 ib2 10u
 Ib3   0 ib3 10u
 Vt0   t0 0 0
 Vt1   t1 0 0
-Vt2   t2 0 {vdd}
-Xref  VDDR 0 vx vcm vt0 t0 t1 t2 ib1 vref
+Vt2   t2 0 0
+Vt3   t3 0 {vdd}
+Xref  VDDR 0 vx vcm vt0 t0 t1 t2 t3 ib1 vref
 Vlk   vtl 0 $vtlock
 Xbt   VDD 0 vtl vtbo ib2 vbuf
 Rtz   vtbo vtb {0.5*res_scale}
