@@ -10,6 +10,7 @@ dict of figures; keys starting with '_' carry arrays for the model.
 
 import math
 import string
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,28 @@ TRAN_OPTIONS = "method=trap xmu=0.4"
 
 # the bench's integrating capacitor before cap_scale
 C_I1_BENCH = 40e-12
+# loop_int's C_I1 and C_S before cap_scale, read by the shift bench through the core
+C_I1_CORE = 40e-12
+C_S_CORE = 240e-12
+
+# shift bench: divider offsets from the reference, cycles run and cycles skipped
+SHIFT_POINTS_S = tuple(np.linspace(-1e-9, 1e-9, 9))
+SHIFT_CYCLES = 16
+SHIFT_SKIP = 4
+# FLLEN rises in this cycle, so the integrator starts from SUM's level
+SHIFT_RELEASE = 2
+SHIFT_STEP_S = 3.5e-12
+# plain trap: the damped one stalls at the reference buffer's edges in the core
+SHIFT_OPTIONS = "method=trap"
+SHIFT_REF_START_S = 2e-9
+SHIFT_VT_STEP_V = 4e-3
+# the integrator is sampled at this phase after each reference edge
+SHIFT_SAMPLE_PHASE_S = 3.6e-9
+# nominal trim codes: vtrim 8, C_F 16, ostrim 32
+TRIM_CODES = {"T0": 0, "T1": 0, "T2": 0, "T3": 1, "CF0": 0, "CF1": 0, "CF2": 0, "CF3": 0,
+              "CF4": 1, "OS0": 0, "OS1": 0, "OS2": 0, "OS3": 0, "OS4": 0, "OS5": 1}
+SHIFT_CONTROLS = {"EN": 1, "FLLEN": 1, "PLLEN": 0, "GEAR": 0, "PRE": 0, "F0": 0, "F1": 0,
+                  "OSEN": 0, "IG0": 0, "IG1": 0, "IG2": 0, "IG3": 1, **TRIM_CODES}
 
 
 class FitError(ValueError):
@@ -121,6 +144,85 @@ def net_charge_per_cycle(time, v1, edges, c_int, guard=0.1e-9):
         raise FitError("edge outside the waveform")
     samples = np.interp(edges - guard, time, v1)
     return float(-c_int * (samples[-1] - samples[0]) / (edges.size - 1))
+
+
+def charge_per_cycle(time, charge, first, period, count):
+    """Charge added per cycle, sampled at first + k*period for k = 0..count.
+
+    charge is the running charge into the summing node (the integrating
+    capacitor's charge); at the same phase of every cycle the waveform repeats
+    but for the net charge, so each increment is one cycle's net charge.
+    """
+    time, charge = measure._check(time, charge)
+    if count < 1 or period <= 0:
+        raise FitError("need one cycle or more and a positive period")
+    samples_at = first + period * np.arange(count + 1)
+    if samples_at[0] < time[0] or samples_at[-1] > time[-1]:
+        raise FitError("sample outside the waveform")
+    return np.diff(np.interp(samples_at, time, charge))
+
+
+def settled_mean(values, skip):
+    """Mean of values after skip, and the change between the two halves of that part."""
+    (values,) = _finite(values)
+    used = values[skip:]
+    if used.size < 4:
+        raise FitError("fewer than four cycles after the start-up")
+    half = used.size // 2
+    return float(np.mean(used)), float(np.mean(used[half:]) - np.mean(used[:half]))
+
+
+# an integrator output moving less than this over a run gives no slope to fit
+# apart from the slow settling of bias nodes, so the mean is taken
+LEVEL_SPAN_V = 10e-3
+
+
+def charge_at_level(charges, levels, reference, skip):
+    """Per-cycle charge at a reference level of the integrator's output.
+
+    The loop is open, so the integrator's output ramps with the net charge and
+    OTA1's finite gain moves SUM, and the charge, with it. In lock that output
+    sits at VCM; charge against output level is fitted by a line over the
+    cycles after skip and read at the reference. Returns the charge there and
+    the rms residual of the line. With the output held within LEVEL_SPAN_V
+    the cycles give no slope and the mean is taken.
+    """
+    charges, levels = _finite(charges, levels)
+    if charges.shape != levels.shape:
+        raise FitError("one level per cycle")
+    q, v = charges[skip:], levels[skip:]
+    if q.size < 4:
+        raise FitError("fewer than four cycles after the start-up")
+    if np.ptp(v) < LEVEL_SPAN_V:
+        return float(np.mean(q)), float(np.std(q))
+    slope, offset = np.polyfit(v - reference, q, 1)
+    residual = q - (offset + slope * (v - reference))
+    return float(offset), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def charge_slope(shifts, charges):
+    """Least-squares slope of charge against shift and the largest neighbour slope.
+
+    Both are magnitudes; the shifts must rise strictly.
+    """
+    shifts, charges = _finite(shifts, charges)
+    if shifts.shape != charges.shape or shifts.size < 3:
+        raise FitError("need three or more matching points")
+    if np.any(np.diff(shifts) <= 0):
+        raise FitError("shifts must rise strictly")
+    slope = np.polyfit(shifts, charges, 1)[0]
+    local = np.diff(charges) / np.diff(shifts)
+    return float(abs(slope)), float(np.max(np.abs(local)))
+
+
+def balance_vt(v_low, q_low, v_high, q_high):
+    """V_T at which a charge linear in V_T through C_T is zero."""
+    v_low, q_low, v_high, q_high = (float(x) for x in _finite([v_low, q_low, v_high, q_high])[0])
+    if v_high == v_low or q_high == q_low:
+        raise FitError("the two runs do not move the charge: no line to solve")
+    if (q_high - q_low) / (v_high - v_low) <= 0:
+        raise FitError("charge falls with V_T: C_T's packet has the wrong sign")
+    return v_low - q_low * (v_high - v_low) / (q_high - q_low)
 
 
 def window_charge(time, current, start, stop):
@@ -279,16 +381,20 @@ def _edges(result, node, vdd):
     return measure.crossings(result["time"], result[node], vdd / 2, "rise")
 
 
-def measure_converter(corner, folder, kvco_hz_per_v=4e9):
-    """Packet charges, V_X sag, untrimmed ratio error, power and the converter spur."""
-    vdd = corner.vdd
-    period = 1 / F_REF
+def _code_sources(prefix, width, code):
+    """0/VDD sources for a binary code, bit 0 first, on nodes prefix0.."""
+    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {'{vdd}' if (code >> i) & 1 else 0}"
+                     for i in range(width))
 
-    # packets one at a time on an ideal summing node
-    slow = 2 * period
+
+def _packets(corner, folder, name, cf_code=16):
+    """Packets one at a time on an ideal summing node: the run and its charges."""
+    vdd = corner.vdd
+    slow = 2 / F_REF
     body = _deck("inner_conv", ref=_clock("ref", "ref", 1e-9, high=slow / 2, period=slow),
-                 div=_clock("div", "div", 1e-9 + slow / 2, high=0.8e-9, period=slow))
-    r = spice.tran_retried(corner, folder, "inner_conv", body, 5e-12, 4 * slow,
+                 div=_clock("div", "div", 1e-9 + slow / 2, high=0.8e-9, period=slow),
+                 cf=_code_sources("cf", 5, cf_code), code=cf_code)
+    r = spice.tran_retried(corner, folder, name, body, 5e-12, 4 * slow,
                    ["v(ref)", "v(div)", "i(Vsum)", "i(Vvtb)", "v(vx)", "v(vtb)"], options=TRAN_OPTIONS)
     t = r["time"]
     refs = _edges(r, "v(ref)", vdd)[1:]
@@ -302,6 +408,46 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
     q_t = np.array([window_charge(t, r["i(Vvtb)"], e - lead, e + slow / 2 - lead) for e in refs])
     q_d, q_t = float(np.mean(q_d)), float(np.mean(q_t))
     q_f = float(np.mean(q_ref)) - q_t
+    return r, refs, q_d, q_f, q_t
+
+
+def cf_trim_steps(ratios):
+    """Mean step and the range either side of code 16, in % of the ratio at code 16.
+
+    ratios maps codes 0, 16 and 31 to the converter's ratio; the ratio must
+    rise with the code.
+    """
+    if set(ratios) != {0, 16, 31}:
+        raise FitError("need the ratio at codes 0, 16 and 31")
+    r0, r16, r31 = (ratios[k] for k in (0, 16, 31))
+    _finite([r0, r16, r31])
+    if not r0 < r16 < r31:
+        raise FitError("ratio does not rise with the C_F code")
+    step = 100 * (r31 - r0) / 31 / r16
+    return step, 100 * min(1 - r0 / r16, r31 / r16 - 1)
+
+
+def measure_cf_trim(corner, folder):
+    """The converter's ratio (Q_F + Q_T)/Q_D at C_F codes 0, 16 and 31."""
+    ratios = {}
+    for code in (0, 16, 31):
+        _, _, q_d, q_f, q_t = _packets(corner, folder, f"inner_conv_cf{code}", code)
+        ratios[code] = (q_f + q_t) / q_d
+    step, span = cf_trim_steps(ratios)
+    return {"conv_cf_step_pct": step, "conv_cf_range_pct": span,
+            "conv_ratio_cf0": ratios[0], "conv_ratio_cf16": ratios[16], "conv_ratio_cf31": ratios[31]}
+
+
+def measure_converter(corner, folder, kvco_hz_per_v=4e9):
+    """Packet charges, V_X sag, untrimmed ratio error, power and the converter spur."""
+    vdd = corner.vdd
+    period = 1 / F_REF
+
+    # packets one at a time on an ideal summing node
+    r, refs, q_d, q_f, q_t = _packets(corner, folder, "inner_conv")
+    t = r["time"]
+    lead = 0.1e-9
+    slow = 2 * period
     after = t > refs[0]
     vx = float(np.mean(r["v(vx)"][after]))
     vtb = float(np.mean(r["v(vtb)"][after]))
@@ -343,4 +489,228 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
     out["spur_fv_dbc"] = spur_dbc(kvco_hz_per_v, ripple)
     out["_spur_ripple_v"] = ripple
     out["_spur_vtlock_v"] = v_lock
+    return out
+
+
+def _controls(levels, release=None):
+    """Static control levels through 1 kOhm, with 5 fF of pin, as the loop bench does.
+
+    With release set, FLLEN is held low (integrators reset) until that time,
+    then rises in 20 ps.
+    """
+    lines = ["Vhi_ctl ctl_hi 0 {vdd}"]
+    for pin, level in levels.items():
+        if pin == "FLLEN" and release is not None:
+            lines.append(f"V_{pin} {pin}_src 0 pwl(0 0 {release:.6g} 0 {release + 20e-12:.6g} {{vdd}})")
+            lines += [f"R_{pin} {pin} {pin}_src 1k", f"C_{pin} {pin} 0 5f"]
+            continue
+        lines += [f"R_{pin} {pin} {'ctl_hi' if level else '0'} 1k", f"C_{pin} {pin} 0 5f"]
+    return "\n".join(lines)
+
+
+def _smooth_clock(name, first_rise_s, edge_s, freq=F_REF):
+    """0/VDD square wave as a tanh of a sine, edge_s from 10 to 90 %, held low before."""
+    sharpness = 2.197 / (2 * np.pi * freq * edge_s)
+    start = first_rise_s - 1 / (4 * freq)
+    wave = (f"{{vdd}}*0.5*(1+tanh({sharpness:.4f}*"
+            f"sin({2 * np.pi * freq:.9g}*(time-{first_rise_s:.9e}))))")
+    return f"B{name} {name} 0 V = 'time < {start:.9e} ? 0 : {wave}'"
+
+
+SHIFT_VECTORS = ["v(xcore.xint.v1)", "v(xcore.sum)", "v(xcore.vx)", "v(xcore.vtb)", "v(xcore.vcm)"]
+
+
+def shift_figures(r, cycles, c_i1, c_s):
+    """Net charge per cycle at the integrator's lock level (VCM), and the charge pulse.
+
+    r holds the shift run's vectors with 'time'.
+    """
+    period = 1 / F_REF
+    t = r["time"]
+    charge = c_i1 * (r["v(xcore.sum)"] - r["v(xcore.xint.v1)"])
+    first = SHIFT_REF_START_S + SHIFT_SAMPLE_PHASE_S
+    per_cycle = charge_per_cycle(t, charge, first, period, cycles - 1)
+    at = first + period * np.arange(cycles)
+    v1 = np.interp(at, t, r["v(xcore.xint.v1)"])
+    v1_cycle = 0.5 * (v1[1:] + v1[:-1])
+    vcm = float(np.mean(r["v(xcore.vcm)"]))
+    q_lock, residual = charge_at_level(per_cycle, v1_cycle, vcm, SHIFT_SKIP)
+    # the phase detector: the charge pulse into SUM (on C_I1 and C_S) around
+    # the last reference edge, from 1.2 ns before it, where no packet of
+    # either side runs, to 2.8 ns after; its area grows by the divider's
+    # packet per second of shift
+    into_sum = charge + c_s * r["v(xcore.sum)"]
+    edge = SHIFT_REF_START_S + (cycles - 1) * period
+    window = (t >= edge - 1.2e-9) & (t <= edge + 2.8e-9)
+    base = np.interp(edge - 1.2e-9, t, into_sum)
+    pulse = float(np.trapezoid(into_sum[window] - base, t[window]))
+    late = t > SHIFT_REF_START_S + (SHIFT_SKIP + 1) * period
+    return {"per_cycle": per_cycle, "charge": q_lock, "residual": residual, "pulse": pulse,
+            "sum": float(np.mean(r["v(xcore.sum)"][late])),
+            "vx": float(np.mean(r["v(xcore.vx)"][late])),
+            "vtb": float(np.mean(r["v(xcore.vtb)"][late]))}
+
+
+def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels):
+    """One shift run of the core at a divider shift and a forced V_T."""
+    period = 1 / F_REF
+    # the integrators start from reset, released just before a sample
+    release = SHIFT_REF_START_S + SHIFT_SAMPLE_PHASE_S + (SHIFT_RELEASE - 1) * period - 0.2e-9
+    body = _deck("inner_shift", ref_start=f"{SHIFT_REF_START_S * 1e9:g} ns",
+                 shift=f"{shift_s * 1e9:+.3f} ns",
+                 ref_source=_smooth_clock("refsrc", SHIFT_REF_START_S, 30e-12),
+                 div_source=_smooth_clock("divsrc", SHIFT_REF_START_S + shift_s, 20e-12),
+                 vt=f"{vt_v:.6f}", controls=_controls(levels, release))
+    tstop = SHIFT_REF_START_S + (cycles + 1) * period
+    r = spice.tran_retried(corner, folder, name, body, step_s, tstop, SHIFT_VECTORS,
+                           options=SHIFT_OPTIONS)
+    return shift_figures(r, cycles, C_I1_CORE * corner.cap_scale, C_S_CORE * corner.cap_scale)
+
+
+def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_S,
+                  cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S, levels=None):
+    """Net charge per reference cycle against the divider's shift, on clvf_core.
+
+    Two runs at zero shift, V_T a few mV apart, give the balance V_T; the
+    shift points then run at that V_T, side by side in at most workers
+    ngspice processes. Prints the slope k, the largest neighbour slope and the
+    balance V_T.
+    """
+    folder = Path(folder)
+    levels = dict(SHIFT_CONTROLS if levels is None else levels)
+    v_low = corner.vdd / 2 * 0.985 if vt_guess is None else vt_guess
+    v_high = v_low + SHIFT_VT_STEP_V
+    with ThreadPoolExecutor(max_workers=min(workers, 2)) as pool:
+        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_vt{k}", 0.0, v, cycles,
+                            step_s, levels) for k, v in enumerate((v_low, v_high))]
+        runs = [job.result() for job in jobs]
+    q_low, q_high = runs[0]["charge"], runs[1]["charge"]
+    v_bal = balance_vt(v_low, q_low, v_high, q_high)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_{k}", dt, v_bal, cycles,
+                            step_s, levels) for k, dt in enumerate(shifts)]
+        points = [job.result() for job in jobs]
+    charges = np.array([p["charge"] for p in points])
+    residuals = np.array([p["residual"] for p in points + runs])
+    k, k_local = charge_slope(np.array(shifts), charges)
+    phase_gain = np.polyfit(np.array(shifts), [p["pulse"] for p in points], 1)[0]
+    zero = int(np.argmin(np.abs(np.array(shifts))))
+    return {
+        "conv_k_fc_per_ns": k * 1e15 * 1e-9,
+        "conv_k_local_max_fc_per_ns": k_local * 1e15 * 1e-9,
+        "conv_balance_vt_mv": v_bal * 1e3,
+        "conv_balance_check_fc": float(charges[zero]) * 1e15,
+        "conv_shift_residual_fc": float(np.max(residuals)) * 1e15,
+        "conv_vt_slope_fc_per_mv": (q_high - q_low) / (v_high - v_low) * 1e15 * 1e-3,
+        "conv_phase_gain_pc": float(abs(phase_gain)) * 1e12,
+        "conv_shift_sum_mv": points[zero]["sum"] * 1e3,
+        "conv_shift_vx_mv": points[zero]["vx"] * 1e3,
+        "_shift_dt_s": np.array(shifts),
+        "_shift_charge_c": charges,
+        "_shift_cycles_c": np.array([p["per_cycle"] for p in points]),
+    }
+
+
+def offset_trim(offsets):
+    """Mean step, the step at the middle carry and the range either side of code 32, in V.
+
+    offsets maps codes 0, 31, 32, 33 and 63 to the input offset; it must rise
+    with the code.
+    """
+    if set(offsets) != {0, 31, 32, 33, 63}:
+        raise FitError("need the offset at codes 0, 31, 32, 33 and 63")
+    o = {code: float(value) for code, value in offsets.items()}
+    _finite(list(o.values()))
+    if not o[0] < o[31] < o[32] < o[33] < o[63]:
+        raise FitError("offset does not rise with the code")
+    lsb = (o[63] - o[0]) / 63
+    return lsb, o[32] - o[31], min(o[63] - o[32], o[32] - o[0])
+
+
+def measure_ota1(corner, folder):
+    """OTA1 in its real load: dc gain, GBW, phase margin, input noise, power, offset trim."""
+    body = _deck("inner_ota1", os=_code_sources("os", 6, 32), code=32)
+    r = spice.run_deck(corner, folder, "inner_ota1_ac", body, "ac dec 40 1k 10G",
+                       ["vdb(out)", "vp(out)"])
+    freq, gain = r["scale"], r["vdb(out)"]
+    if gain[0] < 20 or gain[-1] > 0:
+        raise FitError("open-loop gain does not cross 0 dB in the sweep")
+    k = int(np.argmax(gain < 0))
+    ugf = np.exp(np.interp(0, [-gain[k - 1], -gain[k]], np.log(freq[k - 1:k + 1])))
+    phase = np.unwrap(r["vp(out)"]) * 180 / np.pi
+    out = {"ota1_gain_db": float(gain[0]), "ota1_gbw_mhz": float(ugf / 1e6),
+           "ota1_pm_deg": float(180 - (phase[0] - np.interp(ugf, freq, phase)))}
+    r = spice.run_deck(corner, folder, "inner_ota1_noise", body,
+                       "noise v(out) Vac dec 10 1meg 100meg", ["inoise_spectrum"],
+                       extra_control="setplot noise1")
+    out["ota1_noise_nv_rthz"] = float(np.interp(1e7, r["scale"], r["inoise_spectrum"]) * 1e9)
+    offsets = {}
+    for code in (0, 31, 32, 33, 63):
+        body = _deck("inner_ota1", os=_code_sources("os", 6, code), code=code)
+        r = spice.run_deck(corner, folder, f"inner_ota1_op{code}", body, "op",
+                           ["v(out)", "v(vx)", "i(Vdd)"])
+        offsets[code] = float(r["v(out)"][0] - r["v(vx)"][0])
+        if code == 32:
+            out["ota1_power_mw"] = float(-r["i(Vdd)"][0] * corner.vdd * 1e3)
+            out["ota1_offset_mv"] = offsets[code] * 1e3
+    lsb, carry, span = offset_trim(offsets)
+    out.update({"ota1_trim_lsb_mv": lsb * 1e3, "ota1_trim_carry_mv": carry * 1e3,
+                "ota1_trim_range_mv": span * 1e3})
+    return out
+
+
+# SUM step bench: pulse start, its charge-weighted middle, and the two charges
+SUMSTEP_AT_S = 6e-9
+SUMSTEP_MIDDLE_S = SUMSTEP_AT_S + 40e-12
+SUMSTEP_SMALL_C = 0.5e-12
+SUMSTEP_PACKET_C = 7e-12
+
+
+def recovery_fit(time, value, start, final):
+    """Amplitude at start and time constant of value decaying toward final.
+
+    ln|value - final| is fitted by a line from start over the part above 5 %
+    of the first deviation; the deviation must keep one sign and shrink.
+    """
+    time, value = measure._check(time, value)
+    after = time >= start
+    t, dev = time[after], value[after] - final
+    if t.size < 5 or dev[0] == 0:
+        raise FitError("no deviation after the step")
+    sign = np.sign(dev[0])
+    keep = sign * dev > 0.05 * abs(dev[0])
+    stop = int(np.argmin(keep)) if not np.all(keep) else keep.size
+    if stop < 5:
+        raise FitError("the deviation vanishes at once")
+    slope, offset = np.polyfit(t[:stop] - start, np.log(sign * dev[:stop]), 1)
+    if slope >= 0:
+        raise FitError("the deviation does not decay")
+    return float(sign * np.exp(offset)), float(-1 / slope)
+
+
+def measure_sum_step(corner, folder):
+    """SUM's capacitance, its closed-loop recovery time constant and OTA1's slew rate."""
+    codes = "\n".join([_code_sources("cf", 5, 16), _code_sources("os", 6, 32)])
+    out = {}
+    for name, charge in (("small", SUMSTEP_SMALL_C), ("packet", SUMSTEP_PACKET_C)):
+        body = _deck("inner_sumstep", codes=codes, charge=f"{charge * 1e12:g} pC",
+                     current=f"{charge / 60e-12:.6g}")
+        r = spice.tran_retried(corner, folder, f"inner_sumstep_{name}", body, 2e-12, 30e-9,
+                               ["v(sum)", "v(xli.v1)"], options="method=trap")
+        t = r["time"]
+        if name == "small":
+            before = float(np.interp(SUMSTEP_AT_S - 0.1e-9, t, r["v(sum)"]))
+            final = float(r["v(sum)"][-1])
+            late = t > SUMSTEP_AT_S + 70e-12
+            peak = float(t[late][np.argmax(np.abs(r["v(sum)"][late] - final))])
+            jump, tau = recovery_fit(t, r["v(sum)"], peak, final)
+            # back to the pulse's middle along the fitted decay
+            jump *= np.exp((peak - SUMSTEP_MIDDLE_S) / tau)
+            out["li_sum_pf"] = charge / jump * 1e12
+            out["sum_recovery_ns"] = tau * 1e9
+            out["sum_settle_offset_uv"] = (final - before) * 1e6
+        else:
+            window = (t > SUMSTEP_AT_S) & (t < SUMSTEP_AT_S + 10e-9)
+            slope = np.gradient(r["v(xli.v1)"][window], t[window])
+            out["ota1_slew_v_per_ns"] = float(np.max(np.abs(slope))) * 1e-9
     return out

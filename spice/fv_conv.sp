@@ -1,25 +1,33 @@
 *-------------------------------------------------------------------------------
 * fv_conv.sp  Switched-capacitor frequency-to-voltage converter packets
 *-------------------------------------------------------------------------------
-* Each DIV rising edge starts a transfer that removes C_D*V_X from SUM; each REF
-* rising edge starts one that adds C_F*V_X + C_T*V_TB. Both clocks run through
-* identical phase generators: an edge-set latch held for a fixed transfer time
-* (RC delay line, about 1.5 ns at tt, cleared at once when the latch falls),
-* then a non-overlapping transfer/reset pair with tapered switch drivers.
-* Transfer: b-plates on SUM, a-plates on their transfer level.
+* Each DIV rising edge starts a transfer that removes a packet from SUM; each
+* REF rising edge starts one that adds one. Both clocks run through identical
+* phase generators: an edge-set latch held for a fixed transfer time (RC delay
+* line, about 1.5 ns at tt, cleared at once when the latch falls), then a
+* non-overlapping transfer/reset pair with tapered switch drivers.
+* Transfer: a-plates on their transfer level; each b-plate reaches SUM through
+*           its own common-gate device, which stops it at a fixed level
+*           (DIV: NMOS, b ends near V_L = 0.3 VDD; REF: PMOS, near V_H = 0.7 VDD).
 * Reset:    b-plates on V_X, a-plates on their reset level.
-*   C_D  a: V_X (reset) -> VSS (transfer)    removes C_D*V_SUM
-*   C_F  a: VSS (reset) -> V_X (transfer)    adds    C_F*(2 V_X - V_SUM)
-*   C_T  a: VSS (reset) -> V_TB (transfer)   adds    C_T*(V_X + V_TB - V_SUM)
-* With V_SUM = V_X these are C_D*V_X, C_F*V_X and C_T*V_TB. The b-plates reset
-* to the buffered V_X, not to VCM: out of lock the reset charges do not balance
-* (up to 0.2 mA), which the VCM ladder cannot absorb.
+*   C_D  a: V_X (reset) -> VSS (transfer)    removes C_D*V_X - C_bD*(V_X - V_L)
+*   C_F  a: VSS (reset) -> V_X (transfer)    adds    C_F*V_X
+*   C_T  a: VSS (reset) -> V_TB (transfer)   adds    C_T*V_TB
+*   REF b-plate (C_F, C_T, trim steps)       less    C_bR*(V_H - V_X)
+* C_bD = C_bR, so in lock C_F*V_X + C_T*V_TB = C_D*V_X as before; the packets
+* are C_D*(V_X - 0.2 VDD), so dQ/dV_TB = C_T is 1.9 times larger against them.
+* A packet's charge depends on its own b-plate's end level, not on SUM: the
+* other packet's disturbance of SUM reaches it only through the common gate's
+* output conductance (gm/gds about 25 at its end, 0.14 V of drain-source), so
+* the net charge per cycle does not move with the divider's timing. The
+* b-plates reset to the buffered V_X, not to VCM: out of lock the reset
+* charges do not balance, which the VCM ladder cannot absorb.
 * Every switch is sized in proportion to its capacitor, so each plate settles
 * with the same time constant and the settling error cancels in the ratio.
 * REF, DIV  0/VDD clocks, one 2-fin inverter each
 * VX, VTB   buffered packet voltages, about VDD/2
 * SUM       summing node of the first integrator
-* CF0..CF4  0/VDD C_F ratio trim code, 16 nominal (not connected yet)
+* CF0..CF4  0/VDD C_F ratio trim code c: ratio moved by (c - 16) * 0.39 %
 *-------------------------------------------------------------------------------
 .subckt fv_conv VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4
 
@@ -27,7 +35,8 @@
 * packet capacitors
 *-------------------------------------------------------------------------------
 Cd    bd   ad   {20p*cap_scale}                  $ C_D: 4kT C_D noise budget
-Cf    br   af   {17.2p*cap_scale}                $ C_F = 0.86 C_D
+Cdb   bd   VSS  {0.705p*cap_scale}              $ C_bD = C_bR = C_F + C_T + every trim step
+Cf    br   af   {16.448p*cap_scale}              $ C_F = 0.86 C_D at trim code 16, less 16 steps
 Ct    br   at   {2.8p*cap_scale}                 $ C_T = 0.14 C_D, C_F + C_T = C_D
 
 *-------------------------------------------------------------------------------
@@ -119,8 +128,9 @@ Nd28n dr2x dr1x VSS VSS nmos_lvt nfin=16 l=20n
 Nd30p dprb dr2x VDD VDD pmos_lvt nfin=112 l=20n $ drives 2000 PMOS fins
 Nd30n dprb dr2x VSS VSS nmos_lvt nfin=75 l=20n
 * C_D switches, 1000 fins a side for 20 pF: about 5 Ohm each
-Nsd1n bd   dpt  SUM VSS nmos_slvt nfin=1000 l=20n $ b to SUM in transfer
-Nsd1p bd   dptb SUM VDD pmos_slvt nfin=1000 l=20n
+Nsd1n dcg  dpt  SUM VSS nmos_slvt nfin=1000 l=20n $ common gate to SUM in transfer
+Nsd1p dcg  dptb SUM VDD pmos_slvt nfin=1000 l=20n
+Ncgd  dcg  vgn  bd  VSS nmos_lvt nfin=800 l=20n  $ common gate: b ends near vxl, weakly inverted, SUM 0.14 V above
 Nsd2n bd   dpr  VX  VSS nmos_slvt nfin=1000 l=20n $ b to V_X in reset
 Nsd2p bd   dprb VX  VDD pmos_slvt nfin=1000 l=20n
 Nsd3n ad   dpt  VSS VSS nmos_slvt nfin=1000 l=20n $ a to VSS in transfer
@@ -209,22 +219,91 @@ Nr28n rr2x rr1x VSS VSS nmos_lvt nfin=16 l=20n
 Nr30p rprb rr2x VDD VDD pmos_lvt nfin=75 l=20n
 Nr30n rprb rr2x VSS VSS nmos_lvt nfin=50 l=20n
 * C_F + C_T shared b-plate switches, 1000 fins for 20 pF
-Nsr1n br   rpt  SUM VSS nmos_slvt nfin=1000 l=20n $ b to SUM in transfer
-Nsr1p br   rptb SUM VDD pmos_slvt nfin=1000 l=20n
+Nsr1n rcg  rpt  SUM VSS nmos_slvt nfin=1000 l=20n $ common gate to SUM in transfer
+Nsr1p rcg  rptb SUM VDD pmos_slvt nfin=1000 l=20n
+Ncgr  rcg  vgp  br  VDD pmos_lvt nfin=800 l=20n  $ common gate: b ends near vxh, SUM 0.14 V below
 Nsr2n br   rpr  VX  VSS nmos_slvt nfin=1000 l=20n $ b to V_X in reset
 Nsr2p br   rprb VX  VDD pmos_slvt nfin=1000 l=20n
-* C_F a-plate, 860 fins for 17.2 pF
-Nsf3n af   rpt  VX  VSS nmos_slvt nfin=860 l=20n $ a to V_X in transfer
-Nsf3p af   rptb VX  VDD pmos_slvt nfin=860 l=20n
-Nsf4n af   rpr  VSS VSS nmos_slvt nfin=860 l=20n $ a to VSS in reset
+* C_F a-plate, 920 fins for 18.4 pF (C_F with every trim step)
+Nsf3n af   rpt  VX  VSS nmos_slvt nfin=920 l=20n $ a to V_X in transfer
+Nsf3p af   rptb VX  VDD pmos_slvt nfin=920 l=20n
+Nsf4n af   rpr  VSS VSS nmos_slvt nfin=920 l=20n $ a to VSS in reset
 * C_T a-plate, 140 fins for 2.8 pF
 Nst3n at   rpt  VTB VSS nmos_slvt nfin=140 l=20n  $ a to V_TB in transfer
 Nst3p at   rptb VTB VDD pmos_slvt nfin=140 l=20n
 Nst4n at   rpr  VSS VSS nmos_slvt nfin=140 l=20n  $ a to VSS in reset
 
 *-------------------------------------------------------------------------------
+* C_F ratio trim: binary steps of 0.39 % of the ratio on C_F's b-plate. A step
+* whose bit is set has its a-plate on C_F's a-plate through a static
+* transmission gate (100 fins a pF: it sits in series with C_F's own switch),
+* else held on VSS; its b-plate step is in C_bR whatever the code.
+*-------------------------------------------------------------------------------
+Ccf0  br   ac0  {47f*cap_scale}                 $ one step: 47f*V_X is 0.39 % of the DIV packet
+Ccf1  br   ac1  {94f*cap_scale}
+Ccf2  br   ac2  {188f*cap_scale}
+Ccf3  br   ac3  {376f*cap_scale}
+Ccf4  br   ac4  {752f*cap_scale}                $ on at code 16
+Nc0p  cb0  CF0  VDD VDD pmos_lvt nfin=2 l=20n
+Nc0n  cb0  CF0  VSS VSS nmos_lvt nfin=2 l=20n
+Nc1p  cb1  CF1  VDD VDD pmos_lvt nfin=2 l=20n
+Nc1n  cb1  CF1  VSS VSS nmos_lvt nfin=2 l=20n
+Nc2p  cb2  CF2  VDD VDD pmos_lvt nfin=2 l=20n
+Nc2n  cb2  CF2  VSS VSS nmos_lvt nfin=2 l=20n
+Nc3p  cb3  CF3  VDD VDD pmos_lvt nfin=2 l=20n
+Nc3n  cb3  CF3  VSS VSS nmos_lvt nfin=2 l=20n
+Nc4p  cb4  CF4  VDD VDD pmos_lvt nfin=2 l=20n
+Nc4n  cb4  CF4  VSS VSS nmos_lvt nfin=2 l=20n
+Nc0tn ac0  CF0  af  VSS nmos_slvt nfin=5 l=20n   $ 100 fins a pF: in series with C_F's own switch
+Nc0tp ac0  cb0  af  VDD pmos_slvt nfin=5 l=20n
+Nc0h  ac0  cb0  VSS VSS nmos_slvt nfin=2 l=20n   $ holds the step off
+Nc1tn ac1  CF1  af  VSS nmos_slvt nfin=9 l=20n
+Nc1tp ac1  cb1  af  VDD pmos_slvt nfin=9 l=20n
+Nc1h  ac1  cb1  VSS VSS nmos_slvt nfin=4 l=20n
+Nc2tn ac2  CF2  af  VSS nmos_slvt nfin=19 l=20n
+Nc2tp ac2  cb2  af  VDD pmos_slvt nfin=19 l=20n
+Nc2h  ac2  cb2  VSS VSS nmos_slvt nfin=9 l=20n
+Nc3tn ac3  CF3  af  VSS nmos_slvt nfin=38 l=20n
+Nc3tp ac3  cb3  af  VDD pmos_slvt nfin=38 l=20n
+Nc3h  ac3  cb3  VSS VSS nmos_slvt nfin=19 l=20n
+Nc4tn ac4  CF4  af  VSS nmos_slvt nfin=75 l=20n
+Nc4tp ac4  cb4  af  VDD pmos_slvt nfin=75 l=20n
+Nc4h  ac4  cb4  VSS VSS nmos_slvt nfin=38 l=20n
+
+*-------------------------------------------------------------------------------
+* common-gate biases: replicas at 1/200 of the common gates, sources on
+* ratio-metric levels V_L and V_H (V_X -+ 0.2 VDD); V_L sits 4.6 mV lower to
+* match the two common gates' end levels at tt (their tails differ)
+*-------------------------------------------------------------------------------
+Rl1   VDD  vxh  {4.2k*res_scale}                $ 50 uA string: levels within 15 mV under the replicas
+Rl2   vxh  vxl  {5.692k*res_scale}
+Rl3   vxl  VSS  {4.108k*res_scale}
+Rgn   VDD  vgn  {120k*res_scale}                $ about 2 uA: 0.5 uA a fin, weak inversion like the common gate's end
+Nrn   vgn  vgn  vxl VSS nmos_lvt nfin=4 l=20n
+Cgn   vgn  VSS  {4p*cap_scale}                  $ holds the gate under the plate's step
+Rgp   vgp  VSS  {110k*res_scale}
+Nrp   vgp  vgp  vxh VDD pmos_lvt nfin=4 l=20n
+Cgp   vgp  VSS  {4p*cap_scale}
+
+*-------------------------------------------------------------------------------
 * wire loads
 *-------------------------------------------------------------------------------
+Cw_dcg dcg VSS {wire_ff*1f}
+Cw_rcg rcg VSS {wire_ff*1f}
+Cw_vxh vxh VSS {wire_ff*1f}
+Cw_vxl vxl VSS {wire_ff*1f}
+Cw_vgn vgn VSS {wire_ff*1f}
+Cw_vgp vgp VSS {wire_ff*1f}
+Cw_ac0 ac0 VSS {wire_ff*1f}
+Cw_ac1 ac1 VSS {wire_ff*1f}
+Cw_ac2 ac2 VSS {wire_ff*1f}
+Cw_ac3 ac3 VSS {wire_ff*1f}
+Cw_ac4 ac4 VSS {wire_ff*1f}
+Cw_cb0 cb0 VSS {wire_ff*1f}
+Cw_cb1 cb1 VSS {wire_ff*1f}
+Cw_cb2 cb2 VSS {wire_ff*1f}
+Cw_cb3 cb3 VSS {wire_ff*1f}
+Cw_cb4 cb4 VSS {wire_ff*1f}
 Cw_bd bd VSS {wire_ff*1f}
 Cw_ad ad VSS {wire_ff*1f}
 Cw_br br VSS {wire_ff*1f}

@@ -14,7 +14,8 @@
 * REF       buffered reference clock (offset comparator's clock)
 * IG0..IG3  0/VDD gain code, loop gain proportional to 1/R_2
 * FLLEN F0 F1  0/VDD mode inputs
-* OSEN      0/VDD offset-calibration mode (not connected yet)
+* OSEN      0/VDD offset-calibration mode: SUM tied to VX, C_I1's reset off,
+*           OTA1 open loop, its output to the rail its offset and trim set
 * OS0..OS5  0/VDD OTA1 offset trim code, 32 nominal
 * VCTRL     ring control, 0.15..0.55 V
 * OSC       offset comparator output (a stub until the comparator lands)
@@ -27,11 +28,11 @@
 * integrators
 *-------------------------------------------------------------------------------
 X1    VDD VSS VX SUM v1 IB OS0 OS1 OS2 OS3 OS4 OS5 ota1 $ first integrator on V_X, takes IB itself
-Cs    SUM  VSS  {240p*cap_scale}                $ holds a 7 pC packet to 25 mV until OTA1 moves it
+Cs    SUM  VSS  {240p*cap_scale}                $ holds a 3.75 pC packet to 14 mV: the common gates' drains stay put
 Ci1   v1   SUM  {40p*cap_scale}                 $ C_I1: crossover 11 MHz with tau_2
 X2    VDD VSS VCM inn2 v2 ib2 ota               $ second integrator
 Rz    v2   zc   {5.8k*res_scale}                $ tau_z = 58 ns: zero at 2.75 MHz
-Ci2   zc   inn2 {10p*cap_scale}                 $ C_I2, tau_2 = R_2*C_I2 = 28 ns
+Ci2   zc   inn2 {10p*cap_scale}                 $ C_I2, tau_2 = R_2*C_I2 = 15 ns
 C3    v2   inn2 {0.2p*cap_scale}                $ ripple pole 1/(R_z*C_3) = 137 MHz, 50 MHz with OTA2's lag
 * second OTA bias: twice IB through a PMOS mirror. The zero passes each
 * packet's charge pulse to VCTRL as a step of a few hundred mV lasting the
@@ -42,24 +43,26 @@ Nb2   ib2p ib2p VDD VDD pmos_lvt nfin=4 l=80n
 Nb3   ib2  ib2p VDD VDD pmos_lvt nfin=8 l=80n   $ 20 uA into OTA2's diode: slew for the zero's pulses
 
 *-------------------------------------------------------------------------------
-* R_2: tapped string, tap k gives 2.8k*1.07^(8-k) with the 4-level mux
+* R_2: tapped string, tap k gives 1.5k*1.07^(8-k) with the 4-level mux: the
+* converter's packets are 3.75 pC, so R_2 is 0.536 of its 7 pC value and the
+* loop gain Q_D / (C_I1 R_2 C_I2) holds
 *-------------------------------------------------------------------------------
-Ra    v1   s15  {1384*res_scale}                 $ 1744 Ohm at code 15 less 360 Ohm of mux
-Rs15 s15  s14  {122.1*res_scale}
-Rs14 s14  s13  {130.6*res_scale}
-Rs13 s13  s12  {139.7*res_scale}
-Rs12 s12  s11  {149.5*res_scale}
-Rs11 s11  s10  {160.0*res_scale}
-Rs10 s10  s9   {171.2*res_scale}
-Rs09 s9   s8   {183.2*res_scale}
-Rs08 s8   s7   {196.0*res_scale}
-Rs07 s7   s6   {209.7*res_scale}
-Rs06 s6   s5   {224.4*res_scale}
-Rs05 s5   s4   {240.1*res_scale}
-Rs04 s4   s3   {256.9*res_scale}
-Rs03 s3   s2   {274.9*res_scale}
-Rs02 s2   s1   {294.1*res_scale}
-Rs01 s1   s0   {314.7*res_scale}
+Ra    v1   s15  {574*res_scale}                  $ 934 Ohm at code 15 less 360 Ohm of mux
+Rs15 s15  s14  {65.4*res_scale}
+Rs14 s14  s13  {70.0*res_scale}
+Rs13 s13  s12  {74.8*res_scale}
+Rs12 s12  s11  {80.1*res_scale}
+Rs11 s11  s10  {85.7*res_scale}
+Rs10 s10  s9   {91.7*res_scale}
+Rs09 s9   s8   {98.1*res_scale}
+Rs08 s8   s7   {105.0*res_scale}
+Rs07 s7   s6   {112.3*res_scale}
+Rs06 s6   s5   {120.2*res_scale}
+Rs05 s5   s4   {128.6*res_scale}
+Rs04 s4   s3   {137.6*res_scale}
+Rs03 s3   s2   {147.3*res_scale}
+Rs02 s2   s1   {157.5*res_scale}
+Rs01 s1   s0   {168.6*res_scale}
 * code inverters
 Ng0p  g0b  IG0  VDD VDD pmos_lvt nfin=2 l=20n
 Ng0n  g0b  IG0  VSS VSS nmos_lvt nfin=2 l=20n
@@ -165,9 +168,20 @@ Ncl1n cln  lon  cl1 VSS nmos_lvt nfin=4 l=20n
 Ncl2n cl1  hin  VSS VSS nmos_lvt nfin=4 l=20n
 Nclp  cl   cln  VDD VDD pmos_lvt nfin=2 l=20n
 Ncln  cl   cln  VSS VSS nmos_lvt nfin=2 l=20n
-* integrator resets while FLLEN = 0: about 0.5 kOhm, 20 ns on C_I1
-Nr1n  v1   flb  SUM  VSS nmos_slvt nfin=10 l=20n
-Nr1p  v1   FLLEN SUM VDD pmos_slvt nfin=10 l=20n
+* offset calibration: osr = nor(FLLEN, OSEN) resets C_I1, OSEN ties SUM to VX
+Nosp  osb  OSEN VDD VDD pmos_lvt nfin=2 l=20n
+Nosn  osb  OSEN VSS VSS nmos_lvt nfin=2 l=20n
+Nor1p or1  FLLEN VDD VDD pmos_lvt nfin=4 l=20n
+Nor2p osr  OSEN or1  VDD pmos_lvt nfin=4 l=20n
+Nor1n osr  FLLEN VSS VSS nmos_lvt nfin=2 l=20n
+Nor2n osr  OSEN VSS  VSS nmos_lvt nfin=2 l=20n
+Norip osrb osr VDD VDD pmos_lvt nfin=2 l=20n
+Norin osrb osr VSS VSS nmos_lvt nfin=2 l=20n
+Ntsn  SUM  OSEN VX  VSS nmos_slvt nfin=40 l=20n  $ 0.1 kOhm: SUM on V_X against the packets
+Ntsp  SUM  osb  VX  VDD pmos_slvt nfin=40 l=20n
+* integrator resets while FLLEN = 0 and OSEN = 0: about 0.5 kOhm, 20 ns on C_I1
+Nr1n  v1   osr  SUM  VSS nmos_slvt nfin=10 l=20n
+Nr1p  v1   osrb SUM VDD pmos_slvt nfin=10 l=20n
 Nr2n  v2   flb  inn2 VSS nmos_slvt nfin=10 l=20n
 Nr2p  v2   FLLEN inn2 VDD pmos_slvt nfin=10 l=20n
 * output switch, 40 Ohm in series with OTA2's output
@@ -187,6 +201,10 @@ Rosc  OSC  VSS  1G
 
 * wire loads
 Cw_OSC OSC VSS {wire_ff*1f}
+Cw_osb osb VSS {wire_ff*1f}
+Cw_or1 or1 VSS {wire_ff*1f}
+Cw_osr osr VSS {wire_ff*1f}
+Cw_osrb osrb VSS {wire_ff*1f}
 Cw_v1 v1 VSS {wire_ff*1f}
 Cw_inn2 inn2 VSS {wire_ff*1f}
 Cw_v2 v2 VSS {wire_ff*1f}

@@ -6,10 +6,12 @@
 * biased from IB through a large resistor), Miller capacitor with a nulling
 * resistor. The push-pull stage lets the first integrator absorb a whole
 * 7 pC packet within the transfer phase when DIV and REF are not aligned.
+* Offset trim: INP reaches the pair through R_os, and a current DAC drives
+* (code - 32) steps of 3.75 uA through it, 1.875 mV a step on the pair's input.
 * INP, INN  inputs around VDD/2 (0.33..0.35 V); INP is the buffered V_X
 * OUT       output, 0.15..0.55 V at 0.665 V
 * IB        10 uA sourced into the block at 0.25..0.45 V
-* OS0..OS5  0/VDD offset trim code, 32 nominal (not connected yet)
+* OS0..OS5  0/VDD offset trim code o: input offset moved by (o - 32) * 1.875 mV
 *-------------------------------------------------------------------------------
 .subckt ota1 VDD VSS INP INN OUT IB OS0 OS1 OS2 OS3 OS4 OS5
 * bias
@@ -17,7 +19,7 @@ Nmb   IB  IB  VSS VSS nmos_lvt nfin=4   l=80n  $ 2.5 uA a fin: diode near 0.38 V
 Nmt   tail IB VSS VSS nmos_lvt nfin=200 l=80n  $ 50x: 500 uA tail
 * input pair, inverting input on the mirror side
 Nm1   x   INN tail VSS nmos_slvt nfin=120 l=40n $ 2 uA a fin: gm/Id 18, low VGS for tail headroom
-Nm2   y   INP tail VSS nmos_slvt nfin=120 l=40n $ matched to Nm1
+Nm2   y   inpt tail VSS nmos_slvt nfin=120 l=40n $ matched to Nm1
 Nmp3  x   x   VDD VDD pmos_lvt nfin=80 l=80n   $ mirror load, long for gain and flicker
 Nmp4  y   x   VDD VDD pmos_lvt nfin=80 l=80n   $ matched to Nmp3
 * second stage
@@ -28,6 +30,50 @@ Cab   y   g6  {1p*cap_scale}                  $ couples y's swing to the NMOS ga
 * compensation
 Rc    y   cz  {300*res_scale}                  $ moves the zero to about gm5
 Cc    cz  OUT {1.5p*cap_scale}                 $ sets GBW with gm1
+* offset trim DAC
+Ros   INP  inpt {500*res_scale}                $ 1.875 mV a step: 2.9 nV/rtHz, filtered by Cos
+Cos   INP  inpt {50p*cap_scale}                $ 6 MHz: R_os's noise off the loop band's top
+Nmk   inpt IB VSS VSS nmos_lvt nfin=48 l=80n   $ 12x IB: 120 uA sink, the DAC's middle (32 steps)
+Nmq   pd  IB  VSS VSS nmos_lvt nfin=4  l=80n   $ 10 uA into the PMOS reference
+Npd   pd  pd  VDD VDD pmos_lvt nfin=8  l=80n   $ 1.25 uA a fin
+Np0   s0  pd  VDD VDD pmos_lvt nfin=3  l=80n   $ 3.75 uA: one step
+Np1   s1  pd  VDD VDD pmos_lvt nfin=6  l=80n
+Np2   s2  pd  VDD VDD pmos_lvt nfin=12 l=80n
+Np3   s3  pd  VDD VDD pmos_lvt nfin=24 l=80n
+Np4   s4  pd  VDD VDD pmos_lvt nfin=48 l=80n
+Np5   s5  pd  VDD VDD pmos_lvt nfin=96 l=80n
+Ni0p  ob0 OS0 VDD VDD pmos_lvt nfin=2 l=20n
+Ni0n  ob0 OS0 VSS VSS nmos_lvt nfin=2 l=20n
+Ni1p  ob1 OS1 VDD VDD pmos_lvt nfin=2 l=20n
+Ni1n  ob1 OS1 VSS VSS nmos_lvt nfin=2 l=20n
+Ni2p  ob2 OS2 VDD VDD pmos_lvt nfin=2 l=20n
+Ni2n  ob2 OS2 VSS VSS nmos_lvt nfin=2 l=20n
+Ni3p  ob3 OS3 VDD VDD pmos_lvt nfin=2 l=20n
+Ni3n  ob3 OS3 VSS VSS nmos_lvt nfin=2 l=20n
+Ni4p  ob4 OS4 VDD VDD pmos_lvt nfin=2 l=20n
+Ni4n  ob4 OS4 VSS VSS nmos_lvt nfin=2 l=20n
+Ni5p  ob5 OS5 VDD VDD pmos_lvt nfin=2 l=20n
+Ni5n  ob5 OS5 VSS VSS nmos_lvt nfin=2 l=20n
+Nw0   inpt ob0 s0 VDD pmos_lvt nfin=2  l=20n   $ step on when its bit is set
+Nw1   inpt ob1 s1 VDD pmos_lvt nfin=2  l=20n
+Nw2   inpt ob2 s2 VDD pmos_lvt nfin=4  l=20n
+Nw3   inpt ob3 s3 VDD pmos_lvt nfin=8  l=20n
+Nw4   inpt ob4 s4 VDD pmos_lvt nfin=16 l=20n
+Nw5   inpt ob5 s5 VDD pmos_lvt nfin=32 l=20n
+Cw_inpt inpt VSS {wire_ff*1f}
+Cw_pd   pd   VSS {wire_ff*1f}
+Cw_s0   s0   VSS {wire_ff*1f}
+Cw_s1   s1   VSS {wire_ff*1f}
+Cw_s2   s2   VSS {wire_ff*1f}
+Cw_s3   s3   VSS {wire_ff*1f}
+Cw_s4   s4   VSS {wire_ff*1f}
+Cw_s5   s5   VSS {wire_ff*1f}
+Cw_ob0  ob0  VSS {wire_ff*1f}
+Cw_ob1  ob1  VSS {wire_ff*1f}
+Cw_ob2  ob2  VSS {wire_ff*1f}
+Cw_ob3  ob3  VSS {wire_ff*1f}
+Cw_ob4  ob4  VSS {wire_ff*1f}
+Cw_ob5  ob5  VSS {wire_ff*1f}
 Cw_tail tail VSS {wire_ff*1f}
 Cw_x    x    VSS {wire_ff*1f}
 Cw_y    y    VSS {wire_ff*1f}

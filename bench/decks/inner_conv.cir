@@ -2,7 +2,8 @@
 * vref (code 4) makes V_X and VCM; V_TB is V_T0 through a second vbuf into
 * 200 pF; SUM is held at VDD/2 by an ideal source. REF and DIV at 125 MHz,
 * DIV 4 ns after REF, so no packet overlaps another; both 0/VDD through 50 Ohm
-* with 20 ps edges, DIV high 0.8 ns. Measures the SUM and V_TB currents.
+* with 20 ps edges, DIV high 0.8 ns. C_F trim code $code. Measures the SUM and
+* V_TB currents.
 Vvref VDDR 0 {vdd}
 Vconv VDDC 0 {vdd}
 Vdd   VDD 0 {vdd}
@@ -18,11 +19,7 @@ Ctb   vtbd 0 {200p*cap_scale}
 Vvtb  vtbo vtb 0
 $ref
 $div
-Vcf0  cf0 0 0
-Vcf1  cf1 0 0
-Vcf2  cf2 0 0
-Vcf3  cf3 0 0
-Vcf4  cf4 0 {vdd}
+$cf
 Xc    VDDC 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv
 Vsum  sum 0 {vdd/2}
 .nodeset v(xc.dq)=0 v(xc.rq)=0 v(xc.dqb)={vdd} v(xc.rqb)={vdd}

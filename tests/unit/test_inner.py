@@ -191,3 +191,147 @@ def test_charge_centroid_empty_window_raises():
         inner.charge_centroid(time, np.zeros_like(time), 0.5e-9, 3.5e-9)
     with pytest.raises(inner.FitError):
         inner.charge_centroid(time, np.ones_like(time), 5e-9, 6e-9)
+
+
+# shift bench arithmetic
+
+def test_charge_per_cycle_known_ramp_with_ripple():
+    period = 4e-9
+    t = np.linspace(0, 40e-9, 40001)
+    # 30 fC a cycle plus a ripple that repeats every cycle
+    q = 30e-15 * t / period + 5e-12 * np.sin(2 * np.pi * t / period)
+    per = inner.charge_per_cycle(t, q, 1.3e-9, period, 8)
+    assert per.size == 8
+    assert np.allclose(per, 30e-15, rtol=1e-3)
+    assert np.allclose(inner.charge_per_cycle(t, -q, 1.3e-9, period, 8), -30e-15, rtol=1e-3)
+
+
+def test_charge_per_cycle_outside_or_garbled_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(inner.FitError):
+        inner.charge_per_cycle(t, t, 1e-9, 4e-9, 5)
+    with pytest.raises(ValueError):
+        inner.charge_per_cycle(t, np.full_like(t, np.nan), 0, 4e-9, 1)
+
+
+def test_settled_mean_skips_start_and_reports_drift():
+    values = np.concatenate([[100.0, 50.0], np.full(4, 1.0), np.full(4, 3.0)])
+    mean, drift = inner.settled_mean(values, 2)
+    assert mean == pytest.approx(2.0)
+    assert drift == pytest.approx(2.0)
+    with pytest.raises(inner.FitError):
+        inner.settled_mean(values[:5], 2)
+
+
+def test_charge_slope_known_line_both_signs():
+    dt = np.linspace(-1e-9, 1e-9, 9)
+    k, local = inner.charge_slope(dt, 2.5e-6 * dt + 1e-15)
+    assert k == pytest.approx(2.5e-6)
+    assert local == pytest.approx(2.5e-6)
+    k, _ = inner.charge_slope(dt, -5e-6 * dt)
+    assert k == pytest.approx(5e-6)
+
+
+def test_charge_slope_local_worst_in_both_orders():
+    dt = np.linspace(-1e-9, 1e-9, 5)
+    q = np.array([0.0, 0.0, 0.0, 1e-15, 1e-15])      # one step of 1 fC over 0.5 ns
+    _, local = inner.charge_slope(dt, q)
+    assert local == pytest.approx(2e-6)
+    _, local = inner.charge_slope(dt, q[::-1])
+    assert local == pytest.approx(2e-6)
+
+
+def test_charge_slope_garbled_fails():
+    with pytest.raises(inner.FitError):
+        inner.charge_slope([0, 1e-9], [0, 1e-15])
+    with pytest.raises(inner.FitError):
+        inner.charge_slope([1e-9, 0, -1e-9], [0, 0, 0])
+    with pytest.raises(inner.FitError):
+        inner.charge_slope([-1e-9, 0, 1e-9], [0, np.nan, 0])
+
+
+def test_balance_vt_known_line():
+    # 2.8 fC per mV through C_T, zero at 301.3 mV
+    q = lambda v: 2.8e-12 * (v - 0.3013)
+    assert inner.balance_vt(0.298, q(0.298), 0.302, q(0.302)) == pytest.approx(0.3013, abs=1e-9)
+    assert inner.balance_vt(0.31, q(0.31), 0.314, q(0.314)) == pytest.approx(0.3013, abs=1e-9)
+
+
+def test_balance_vt_flat_or_inverted_fails():
+    with pytest.raises(inner.FitError):
+        inner.balance_vt(0.3, 1e-15, 0.304, 1e-15)
+    with pytest.raises(inner.FitError):
+        inner.balance_vt(0.3, 1e-15, 0.304, -1e-15)
+    with pytest.raises(inner.FitError):
+        inner.balance_vt(0.3, float("nan"), 0.304, 1e-15)
+
+
+def test_charge_at_level_reads_the_line_at_the_reference():
+    levels = np.linspace(0.35, 0.40, 14)
+    charges = 70e-15 - 2e-13 * (levels - 0.35)        # 0.2 fC less per mV of output
+    charges[:3] = [400e-15, 150e-15, 90e-15]           # start-up, skipped
+    q, residual = inner.charge_at_level(charges, levels, 0.35, 3)
+    assert q == pytest.approx(70e-15, rel=1e-6)
+    assert residual < 1e-20
+    q, _ = inner.charge_at_level(charges, levels, 0.36, 3)
+    assert q == pytest.approx(68e-15, rel=1e-6)
+
+
+def test_charge_at_level_held_output_and_garbled():
+    q, _ = inner.charge_at_level(np.full(8, 5e-15), np.linspace(0.35, 0.355, 8), 0.36, 2)
+    assert q == pytest.approx(5e-15)
+    with pytest.raises(inner.FitError):
+        inner.charge_at_level(np.ones(8), np.ones(7), 0.35, 2)
+    with pytest.raises(inner.FitError):
+        inner.charge_at_level(np.ones(5), np.linspace(0, 1, 5), 0.35, 2)
+
+
+def test_cf_trim_steps_known():
+    ratios = {0: 1.0 - 16 * 0.0039, 16: 1.0, 31: 1.0 + 15 * 0.0039}
+    step, span = inner.cf_trim_steps(ratios)
+    assert step == pytest.approx(0.39, rel=1e-6)
+    assert span == pytest.approx(15 * 0.39, rel=1e-6)
+
+
+def test_cf_trim_steps_falling_or_missing_fails():
+    with pytest.raises(inner.FitError):
+        inner.cf_trim_steps({0: 1.05, 16: 1.0, 31: 0.95})
+    with pytest.raises(inner.FitError):
+        inner.cf_trim_steps({0: 0.95, 16: 1.0})
+    with pytest.raises(inner.FitError):
+        inner.cf_trim_steps({0: 0.95, 16: float("nan"), 31: 1.05})
+
+
+def test_offset_trim_known():
+    lsb = 1.875e-3
+    offsets = {c: 0.4e-3 + (c - 32) * lsb for c in (0, 31, 32, 33, 63)}
+    step, carry, span = inner.offset_trim(offsets)
+    assert step == pytest.approx(lsb)
+    assert carry == pytest.approx(lsb)
+    assert span == pytest.approx(31 * lsb)
+
+
+def test_offset_trim_falling_missing_or_garbled_fails():
+    with pytest.raises(inner.FitError):
+        inner.offset_trim({c: -c * 1e-3 for c in (0, 31, 32, 33, 63)})
+    with pytest.raises(inner.FitError):
+        inner.offset_trim({c: c * 1e-3 for c in (0, 32, 63)})
+    with pytest.raises(inner.FitError):
+        inner.offset_trim({0: 0.0, 31: 1e-3, 32: float("nan"), 33: 2e-3, 63: 3e-3})
+
+
+def test_recovery_fit_known_decay_both_signs():
+    t = np.linspace(0, 20e-9, 2001)
+    for amplitude in (3e-3, -3e-3):
+        v = 0.35 + amplitude * np.exp(-(t - 1e-9) / 2e-9) * (t >= 1e-9)
+        a, tau = inner.recovery_fit(t, v, 1e-9, 0.35)
+        assert a == pytest.approx(amplitude, rel=1e-3)
+        assert tau == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_recovery_fit_growing_or_flat_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(inner.FitError):
+        inner.recovery_fit(t, 0.35 + 1e-3 * np.exp(t / 5e-9), 1e-9, 0.35)
+    with pytest.raises(inner.FitError):
+        inner.recovery_fit(t, np.full_like(t, 0.35), 1e-9, 0.35)
