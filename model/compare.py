@@ -35,3 +35,41 @@ def agreement_pct(model_errors, tran_errors, start_error):
     if not math.isfinite(start) or start == 0:
         raise CompareError(f"start error must be finite and non-zero, not {start_error!r}")
     return float(np.max(np.abs(model - tran)) / abs(start) * 100)
+
+
+def model_error_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v):
+    """Model against the transistor settling run, on edge error and V_T, in %.
+
+    Both runs give per reference cycle the divider edge error (DIV minus REF)
+    and V_T, from the same start. The figure is the larger of
+
+        edge  max |e_model - e_tran| / |e_tran[0]|    (the start error)
+        V_T   max |v_model - v_tran| / max |v_tran - v_tran[0]|   (its excursion)
+
+    times 100. The V_T part holds the slow tail: with a small charge slope a
+    V_T off balance is a frequency error that only the outer loop removes.
+    The sequences are compared over their common length, which must cover both
+    runs alike: all four must have one length.
+    """
+    return max(model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v))
+
+
+def model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v):
+    """The edge and V_T parts of model_error_pct, in that order."""
+    model_e = _sequence("model_errors_s", model_errors_s)
+    tran_e = _sequence("tran_errors_s", tran_errors_s)
+    model_v = _sequence("model_v_t_v", model_v_t_v)
+    tran_v = _sequence("tran_v_t_v", tran_v_t_v)
+    sizes = {model_e.size, tran_e.size, model_v.size, tran_v.size}
+    if len(sizes) != 1:
+        raise CompareError(f"sequences differ in length: {model_e.size}, {tran_e.size}, "
+                           f"{model_v.size} and {tran_v.size}")
+    start = abs(tran_e[0])
+    if start == 0:
+        raise CompareError("the transistor run starts with no edge error")
+    excursion = float(np.max(np.abs(tran_v - tran_v[0])))
+    if excursion == 0:
+        raise CompareError("the transistor run's V_T does not move")
+    edge = float(np.max(np.abs(model_e - tran_e)) / start * 100)
+    tune = float(np.max(np.abs(model_v - tran_v)) / excursion * 100)
+    return edge, tune

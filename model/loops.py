@@ -9,9 +9,16 @@ divider's frequency, and loop_int, two inverting integrators with a zero,
     L1(s) = (K_o / N) K' (1 + s tau_z) / (C_I1 tau_2 s^2) x poles,
 
 where the poles are each OTA's closed-loop pole (GBW times its feedback
-factor), the ripple pole and the packets' sampling delay. Without the poles
-this is the thesis's second-order CLVF with omega_n1^2 = K_o K' / (N C_I1 tau_2)
-and zeta1 = tau_z omega_n1 / 2. Frequencies are in Hz and s in rad/s throughout.
+factor), the ripple pole and the packets' transfer (first order, its centroid
+at the measured packet delay). Without the poles this is the thesis's
+second-order CLVF with omega_n1^2 = K_o K' / (N C_I1 tau_2) and
+zeta1 = tau_z omega_n1 / 2. Frequencies are in Hz and s in rad/s throughout.
+
+The converter's charge slope k adds k dt of charge a cycle for a DIV edge late
+by dt, a phase path beside the frequency path K': the converter senses
+K' (1 + k / (K' s)) of the divider's frequency, and the V_T path, which enters
+as charge, sees L1 with it in the denominator alone. Slew is not in these
+small-signal transfers.
 
 Outer loop: PFD and pump I_cp / 2 pi, filter Z(s), the CLVF as its oscillator
 (2 pi K_oeq / s times the closed inner loop), divider 1/N.
@@ -31,8 +38,8 @@ F_HIGH_HZ = 2e9
 # Inner loop
 # ------------------------------------------------------------------------------
 def beta_1(p):
-    """OTA1 feedback factor: C_I1 against the packet capacitor on SUM."""
-    return p.c_i1_f / (p.c_i1_f + p.c_d_f)
+    """OTA1 feedback factor: C_I1 against SUM's capacitance and the packet capacitor."""
+    return p.beta_1
 
 
 def beta_2(p):
@@ -41,11 +48,11 @@ def beta_2(p):
 
 
 def ota1_pole(p, f_hz):
-    return 1 / (1 + s_of(f_hz) / (2 * math.pi * p.f_gbw_hz * beta_1(p)))
+    return 1 / (1 + s_of(f_hz) / (2 * math.pi * p.f_gbw_1_hz * beta_1(p)))
 
 
 def ota2_pole(p, f_hz):
-    return 1 / (1 + s_of(f_hz) / (2 * math.pi * p.f_gbw_hz * beta_2(p)))
+    return 1 / (1 + s_of(f_hz) / (2 * math.pi * p.f_gbw_2_hz * beta_2(p)))
 
 
 def ripple_pole(p, f_hz):
@@ -53,7 +60,8 @@ def ripple_pole(p, f_hz):
 
 
 def sampling_delay(p, f_hz):
-    return np.exp(-s_of(f_hz) * p.t_sample_s)
+    """Packet transfer into SUM: first order, centroid t_sample after the edge."""
+    return 1 / (1 + s_of(f_hz) * p.t_sample_s)
 
 
 def second_integrator(p, f_hz):
@@ -77,15 +85,19 @@ def zeta1(p):
     return p.tau_z_s * omega_n1(p) / 2
 
 
-def inner_open(p, f_hz):
-    """L1: frequency fed back per frequency of the ring."""
+def inner_open_frequency(p, f_hz):
+    """L1 through the frequency path K' alone."""
     return p.k_o_hz_per_v / p.n_div * p.k_prime_c * loop_int_transfer(p, f_hz)
 
 
+def inner_open(p, f_hz):
+    """L1: frequency fed back per frequency of the ring, with the charge slope's phase path."""
+    return inner_open_frequency(p, f_hz) * (1 + p.k_conv_c_per_s / (p.k_prime_c * s_of(f_hz)))
+
+
 def inner_closed(p, f_hz):
-    """T1 = L1 / (1 + L1): CLVF frequency per K_oeq V_T."""
-    loop = inner_open(p, f_hz)
-    return loop / (1 + loop)
+    """T1: CLVF frequency per K_oeq V_T, L1 (frequency path) / (1 + L1)."""
+    return inner_open_frequency(p, f_hz) / (1 + inner_open(p, f_hz))
 
 
 def ring_suppression(p, f_hz):
@@ -93,12 +105,18 @@ def ring_suppression(p, f_hz):
     return 1 / (1 + inner_open(p, f_hz))
 
 
+def inner_tracking(p, f_hz):
+    """DIV phase per phase of the converter's REF packets, L1 / (1 + L1), outer loop open."""
+    loop = inner_open(p, f_hz)
+    return loop / (1 + loop)
+
+
 def inner_bw_hz(p):
-    return minus_3db_hz(lambda f: inner_closed(p, f), F_LOW_HZ, F_HIGH_HZ)
+    return minus_3db_hz(lambda f: inner_tracking(p, f), F_LOW_HZ, F_HIGH_HZ)
 
 
 def inner_peaking_db(p):
-    return peaking_db(lambda f: inner_closed(p, f), F_LOW_HZ, F_HIGH_HZ)
+    return peaking_db(lambda f: inner_tracking(p, f), F_LOW_HZ, F_HIGH_HZ)
 
 
 def inner_crossover_hz(p):

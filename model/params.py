@@ -7,17 +7,30 @@ Names follow the loop equations of the closed-loop V/F (Hafez, *Low-Noise
 Monolithic Frequency Synthesizers for Wireless Transceivers*, chapter 5). The
 noise inputs are optional as a group: a jitter estimate refuses to run while
 any of them is missing.
+
+Sign of the converter's charge slope: the net charge a reference cycle adds to
+SUM (REF packets less the DIV packet) against dt, the DIV edge less the REF
+edge of that cycle. k > 0 when the charge grows as DIV lags; the inner loop
+then holds a static phase error of -C_T dV_T / k for a V_T off its balance.
 """
 
 import math
 from dataclasses import dataclass, fields, replace
 
+import numpy as np
+
 BOLTZMANN_J_PER_K = 1.380649e-23
 
-# Outer filter design values (lf_outer), scaled by the corner's res/cap factors
+# Outer filter design values (lf_outer)
 LF_R_OHM = 7.0e3
 LF_C1_F = 300e-12
 LF_C2_F = 5e-12
+
+# Ideal bias sources of the block benches (bench/decks): the pump's 5 uA scales
+# as 1/res_scale, the OTAs' 10 uA does not. The bias block's own currents
+# replace them in the loop.
+PUMP_BENCH_BIAS_A = 5e-6
+OTA_BENCH_BIAS_A = 10e-6
 
 NOISE_FIELDS = (
     "ota1_noise_v_rthz",
@@ -39,6 +52,23 @@ class ParamError(ValueError):
     pass
 
 
+def _check_table(table):
+    """A charge table is two equal tuples of finite numbers, dt strictly rising over 0."""
+    try:
+        times, charges = (np.asarray(part, dtype=float) for part in table)
+    except (TypeError, ValueError):
+        raise ParamError("conv_charge_table must be (dt_s, charge_c) sequences of numbers") \
+            from None
+    if times.ndim != 1 or times.shape != charges.shape or times.size < 2:
+        raise ParamError("conv_charge_table needs two equal 1-D sequences, two points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(charges))):
+        raise ParamError("conv_charge_table holds a non-finite value")
+    if np.any(np.diff(times) <= 0):
+        raise ParamError("conv_charge_table's dt points must rise strictly")
+    if not times[0] <= 0 <= times[-1]:
+        raise ParamError("conv_charge_table must span dt = 0")
+
+
 @dataclass(frozen=True)
 class LoopParams:
     # channel
@@ -56,13 +86,19 @@ class LoopParams:
     c_t_f: float
     v_x_v: float
     t_sample_s: float
+    k_conv_c_per_s: float
 
-    # loop_int
+    # loop_int: OTA1 on C_I1 with c_sum_f on SUM, OTA2 with the zero
     c_i1_f: float
+    c_sum_f: float
     tau_2_s: float
     tau_z_s: float
     f_ripple_hz: float
-    f_gbw_hz: float
+    f_gbw_1_hz: float
+    slew_1_v_per_s: float
+    t_sum_recovery_s: float
+    f_gbw_2_hz: float
+    slew_2_v_per_s: float
 
     # pfd, pump and outer filter
     i_up_a: float
@@ -71,6 +107,9 @@ class LoopParams:
     r_ohm: float
     c1_f: float
     c2_f: float
+
+    # net charge per cycle against dt, (dt_s, charge_c) tuples, or None for k alone
+    conv_charge_table: tuple | None = None
 
     # noise inputs
     ota1_noise_v_rthz: float | None = None
@@ -91,20 +130,27 @@ class LoopParams:
             value = getattr(self, item.name)
             if value is None and item.name in NOISE_FIELDS:
                 continue
+            if item.name == "conv_charge_table":
+                if value is not None:
+                    _check_table(value)
+                continue
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise ParamError(f"{item.name} must be a number, not {value!r}")
             if math.isnan(value):
                 raise ParamError(f"{item.name} is NaN")
         positive = ("f_ref_hz", "temperature_k", "k_o_hz_per_v", "c_d_f", "c_f_f", "c_t_f",
-                    "v_x_v", "c_i1_f", "tau_2_s", "tau_z_s", "f_ripple_hz", "f_gbw_hz",
+                    "v_x_v", "c_i1_f", "tau_2_s", "tau_z_s", "f_ripple_hz", "f_gbw_1_hz",
+                    "f_gbw_2_hz", "slew_1_v_per_s", "slew_2_v_per_s", "t_sum_recovery_s",
                     "i_up_a", "i_dn_a", "r_ohm", "c1_f", "c2_f")
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ParamError(f"{name} must be positive, not {getattr(self, name)!r}")
         if self.n_div < 1 or int(self.n_div) != self.n_div:
             raise ParamError(f"n_div must be a positive integer, not {self.n_div!r}")
-        if self.t_sample_s < 0 or self.t_reset_s < 0:
-            raise ParamError("t_sample_s and t_reset_s must not be negative")
+        if self.t_sample_s < 0 or self.t_reset_s < 0 or self.c_sum_f < 0:
+            raise ParamError("t_sample_s, t_reset_s and c_sum_f must not be negative")
+        if not math.isfinite(self.k_conv_c_per_s):
+            raise ParamError(f"k_conv_c_per_s must be finite, not {self.k_conv_c_per_s!r}")
 
     # derived quantities
     @property
@@ -131,6 +177,27 @@ class LoopParams:
         return (self.c_d_f - self.c_f_f) * self.v_x_v / self.c_t_f
 
     @property
+    def beta_1(self):
+        """OTA1's feedback factor: C_I1 against SUM's capacitance and the packet's C_D."""
+        return self.c_i1_f / (self.c_i1_f + self.c_sum_f + self.c_d_f)
+
+    @property
+    def t_sum_model_s(self):
+        """SUM's recovery time constant the model's OTA1 gives, 1 / (2 pi GBW_1 beta_1)."""
+        return 1 / (2 * math.pi * self.f_gbw_1_hz * self.beta_1)
+
+    def conv_extra_charge_c(self, dt_s):
+        """Net charge a cycle adds to SUM beyond the fixed packets, at DIV - REF = dt_s.
+
+        From the shift bench's table less its value at dt = 0 (the ends held
+        beyond its span), or k dt without a table.
+        """
+        if self.conv_charge_table is None:
+            return self.k_conv_c_per_s * dt_s
+        times, charges = self.conv_charge_table
+        return float(np.interp(dt_s, times, charges) - np.interp(0.0, times, charges))
+
+    @property
     def i_cp_a(self):
         return 0.5 * (self.i_up_a + self.i_dn_a)
 
@@ -154,8 +221,9 @@ class LoopParams:
 
         Capacitors scale by cap_scale and resistors by res_scale, so every RC time
         constant scales by both. Bias currents come from a V/R reference and scale
-        as 1/res_scale, and so does an OTA's GBW (gm over a fixed device load).
-        The packet delay tracks the OTA's settling, 1/GBW.
+        as 1/res_scale, and so does an OTA's GBW (gm over a fixed device load);
+        its slew is a bias current into a capacitor. The packet delay and SUM's
+        recovery track the OTA's settling, 1/GBW. The charge slope is left alone.
         """
         rc = res_scale * cap_scale
         changes = dict(
@@ -167,7 +235,12 @@ class LoopParams:
             tau_2_s=self.tau_2_s * rc,
             tau_z_s=self.tau_z_s * rc,
             f_ripple_hz=self.f_ripple_hz / rc,
-            f_gbw_hz=self.f_gbw_hz / res_scale,
+            c_sum_f=self.c_sum_f * cap_scale,
+            f_gbw_1_hz=self.f_gbw_1_hz / res_scale,
+            f_gbw_2_hz=self.f_gbw_2_hz / res_scale,
+            slew_1_v_per_s=self.slew_1_v_per_s / rc,
+            slew_2_v_per_s=self.slew_2_v_per_s / rc,
+            t_sum_recovery_s=self.t_sum_recovery_s * res_scale,
             t_sample_s=self.t_sample_s * res_scale,
             i_up_a=self.i_up_a / res_scale,
             i_dn_a=self.i_dn_a / res_scale,
@@ -189,6 +262,8 @@ def nominal(n_div=19, with_noise=True):
 
     The noise inputs here are planning values (the budgets the block designs aim
     at), not measurements. A jitter figure made from them is a planning estimate.
+    OTA1 recovers SUM in 0.27 ns with 20 pF on SUM and slews at its 5 mA peak
+    into C_I1; the converter's charge slope is taken as zero.
     """
     c_d_f = 20e-12
     params = LoopParams(
@@ -202,11 +277,17 @@ def nominal(n_div=19, with_noise=True):
         c_t_f=0.14 * c_d_f,
         v_x_v=0.35,
         t_sample_s=2e-9,
+        k_conv_c_per_s=0.0,
         c_i1_f=40e-12,
+        c_sum_f=20e-12,
         tau_2_s=28e-9,
         tau_z_s=58e-9,
         f_ripple_hz=60e6,
-        f_gbw_hz=300e6,
+        f_gbw_1_hz=1.2e9,
+        slew_1_v_per_s=0.125e9,
+        t_sum_recovery_s=0.27e-9,
+        f_gbw_2_hz=300e6,
+        slew_2_v_per_s=0.6e9,
         i_up_a=5e-6,
         i_dn_a=5e-6,
         t_reset_s=80e-12,
@@ -234,26 +315,41 @@ def nominal(n_div=19, with_noise=True):
     )
 
 
-# Bench figure -> (field, factor to SI)
+# Bench figure -> (field, factor to SI); None: used in from_figures itself
 REQUIRED_FIGURES = {
     "ring_kvco_4g75_ghz_per_v": ("k_o_hz_per_v", 1e9),
     "conv_qd_pc": (None, 1e-12),
-    "conv_qf_pc": (None, 1e-12),
     "conv_qt_pc": (None, 1e-12),
     "conv_vx_mv": ("v_x_v", 1e-3),
     "conv_vt_mv": (None, 1e-3),
+    "conv_balance_vt_mv": (None, 1e-3),
     "conv_delay_ns": ("t_sample_s", 1e-9),
+    "conv_k_fc_per_ns": ("k_conv_c_per_s", 1e-6),
     "li_ci1_pf": ("c_i1_f", 1e-12),
+    "li_sum_pf": ("c_sum_f", 1e-12),
     "li_tau2_ns": ("tau_2_s", 1e-9),
     "li_tauz_ns": ("tau_z_s", 1e-9),
     "li_ripple_pole_mhz": ("f_ripple_hz", 1e6),
-    "ota_gbw_mhz": ("f_gbw_hz", 1e6),
-    "cp_up_ua": ("i_up_a", 1e-6),
-    "cp_dn_ua": ("i_dn_a", 1e-6),
+    "ota1_gbw_mhz": (None, 1e6),
+    "ota1_slew_v_per_ns": (None, 1e9),
+    "sum_recovery_ns": ("t_sum_recovery_s", 1e-9),
+    "ota2_gbw_mhz": (None, 1e6),
+    "ota2_slew_v_per_ns": (None, 1e9),
+    "pfd_reset_ps": ("t_reset_s", 1e-12),
+    "cp_up_ua": (None, 1e-6),
+    "cp_dn_ua": (None, 1e-6),
+    "bias_icp_ua": (None, 1e-6),
+    "bias_iota_ua": (None, 1e-6),
+    "lf_r_kohm": ("r_ohm", 1e3),
+    "lf_c1_pf": ("c1_f", 1e-12),
+    "lf_c2_pf": ("c2_f", 1e-12),
 }
 
+# The shift bench's table of net charge per cycle against dt (optional, both or neither)
+TABLE_FIGURES = ("_conv_shift_dt_ns", "_conv_shift_charge_fc")
+
 NOISE_FIGURES = {
-    "ota_noise_nv_rthz": ("ota1_noise_v_rthz", 1e-9),
+    "ota1_noise_nv_rthz": ("ota1_noise_v_rthz", 1e-9),
     "vbuf_vt_noise_nv_rthz": ("vbuf_vt_noise_v_rthz", 1e-9),
     "vbuf_vx_noise_nv_rthz": ("vbuf_vx_noise_v_rthz", 1e-9),
     "ring_l1mhz_dbc_hz": ("ring_l_1mhz_dbc_hz", 1.0),
@@ -281,15 +377,44 @@ def _number(figures, key):
     return value
 
 
+def _table(figures):
+    """The shift bench's (dt_s, charge_c) table, or None when neither key is given."""
+    given = [key for key in TABLE_FIGURES if key in figures]
+    if not given:
+        return None
+    if len(given) != len(TABLE_FIGURES):
+        absent = [key for key in TABLE_FIGURES if key not in figures]
+        raise ParamError("charge table incomplete, missing: " + ", ".join(absent))
+    try:
+        times = np.asarray(figures[TABLE_FIGURES[0]], dtype=float) * 1e-9
+        charges = np.asarray(figures[TABLE_FIGURES[1]], dtype=float) * 1e-15
+    except (TypeError, ValueError):
+        raise ParamError("charge table is not numbers") from None
+    if times.ndim != 1 or times.shape != charges.shape:
+        raise ParamError("charge table must be two 1-D sequences of one length")
+    order = np.argsort(times)
+    table = (tuple(times[order].tolist()), tuple(charges[order].tolist()))
+    _check_table(table)
+    return table
+
+
 def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_hz=250e6,
-                 v_ctrl0_v=0.35, t_reset_s=80e-12):
+                 v_ctrl0_v=0.35):
     """LoopParams from the block benches' figures at one corner.
 
-    Every figure in REQUIRED_FIGURES must be present. The noise figures are all
-    present or all absent; a partial set raises, naming what is missing. The
-    outer filter is passive and not measured: its design values are scaled by
-    the corner's res_scale and cap_scale. The converter's packet charges give
-    C_D, C_F and C_T: Q_D and Q_F are taken at V_X, Q_T at the bench's V_T.
+    Every figure in REQUIRED_FIGURES must be present and a finite number. The
+    noise figures are all present or all absent, and so is the charge table;
+    a partial set raises, naming what is missing.
+
+    Converter: C_D = Q_D / V_X, C_T = Q_T / V_T at the bench's V_T, and C_F
+    such that the packets balance at the converter bench's balance V_T, so the
+    model's lock V_T is that balance. The charge slope k, or the table of net
+    charge against dt, adds to the fixed packets.
+    Bias: the pump and OTA benches run on ideal sources; the bias block's own
+    currents scale the pump currents, and the OTAs' GBW and slew (gm held by
+    the pairs' moderate inversion, slew a current into a capacitor).
+    The outer filter's R, C1 and C2 are the lf_outer bench's fit, so cap_scale
+    is not used; res_scale sets the pump bench's source.
     """
     if not isinstance(figures, dict):
         raise ParamError(f"figures must be a dict, not {type(figures).__name__}")
@@ -302,25 +427,36 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         raise ParamError("noise figures incomplete, missing: " + ", ".join(absent))
 
     values = {key: _number(figures, key) for key in list(REQUIRED_FIGURES) + noise_given}
-    v_x_v = values["conv_vx_mv"] * 1e-3
-    v_t_v = values["conv_vt_mv"] * 1e-3
-    if v_x_v <= 0 or v_t_v <= 0:
-        raise ParamError("conv_vx_mv and conv_vt_mv must be positive")
+    si = {key: values[key] * REQUIRED_FIGURES[key][1] for key in REQUIRED_FIGURES}
+    v_x_v, v_t_v, v_balance_v = si["conv_vx_mv"], si["conv_vt_mv"], si["conv_balance_vt_mv"]
+    if v_x_v <= 0 or v_t_v <= 0 or v_balance_v <= 0:
+        raise ParamError("conv_vx_mv, conv_vt_mv and conv_balance_vt_mv must be positive")
+    if not (si["bias_icp_ua"] > 0 and si["bias_iota_ua"] > 0):
+        raise ParamError("bias_icp_ua and bias_iota_ua must be positive")
 
+    c_t_f = si["conv_qt_pc"] / v_t_v
+    pump_ratio = si["bias_icp_ua"] / (PUMP_BENCH_BIAS_A / res_scale)
+    ota_ratio = si["bias_iota_ua"] / OTA_BENCH_BIAS_A
     settings = dict(
         n_div=n_div,
         f_ref_hz=f_ref_hz,
         temperature_k=temperature_c + 273.15,
         v_ctrl0_v=v_ctrl0_v,
-        t_reset_s=t_reset_s,
-        c_d_f=values["conv_qd_pc"] * 1e-12 / v_x_v,
-        c_f_f=values["conv_qf_pc"] * 1e-12 / v_x_v,
-        c_t_f=values["conv_qt_pc"] * 1e-12 / v_t_v,
-        r_ohm=LF_R_OHM * res_scale,
-        c1_f=LF_C1_F * cap_scale,
-        c2_f=LF_C2_F * cap_scale,
+        c_d_f=si["conv_qd_pc"] / v_x_v,
+        c_f_f=(si["conv_qd_pc"] - c_t_f * v_balance_v) / v_x_v,
+        c_t_f=c_t_f,
+        i_up_a=si["cp_up_ua"] * pump_ratio,
+        i_dn_a=si["cp_dn_ua"] * pump_ratio,
+        f_gbw_1_hz=si["ota1_gbw_mhz"] * ota_ratio,
+        slew_1_v_per_s=si["ota1_slew_v_per_ns"] * ota_ratio,
+        f_gbw_2_hz=si["ota2_gbw_mhz"] * ota_ratio,
+        slew_2_v_per_s=si["ota2_slew_v_per_ns"] * ota_ratio,
+        conv_charge_table=_table(figures),
     )
-    for key, (name, factor) in list(REQUIRED_FIGURES.items()) + list(NOISE_FIGURES.items()):
-        if name is not None and key in values:
-            settings[name] = values[key] * factor
+    for key, (name, _) in REQUIRED_FIGURES.items():
+        if name is not None:
+            settings[name] = si[key]
+    for key in noise_given:
+        name, factor = NOISE_FIGURES[key]
+        settings[name] = values[key] * factor
     return LoopParams(**settings)

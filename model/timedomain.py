@@ -9,25 +9,37 @@ continuous system. The events are the edges:
 
     V_T sample half a reference period before each REF edge, C_T samples V_T,
                midway between the pump's pulses
-    REF edge   the packet C_F V_X + C_T V_T lands on SUM t_sample later; the
-               PFD's UP rises
+    REF edge   the packet C_F V_X + C_T V_T starts into SUM; the PFD's UP rises
     DIV edge   the divider phase reaches a whole cycle; the packet C_D V_X
-               leaves SUM t_sample later; the PFD's DN rises
+               starts out of SUM; the PFD's DN rises
     reset      t_reset after UP and DN are both high, both fall
+
+A packet flows into SUM with a first-order shape whose centroid is the
+measured packet delay t_sample. The second edge of each REF-DIV pair (the
+nearer DIV edge to a REF edge) adds the converter's extra charge at that pair's
+dt = DIV - REF, from the shift bench (k dt or its table).
+
+An OTA whose demanded output rate exceeds its slew rate ramps at the slew rate
+instead; the demand is its closed-loop pole's rate, (target - output) / tau.
+While an OTA slews or comes near it, the run advances in sub-steps of H_SUB
+and finds each change of mode by bisection.
 
 Continuous states, as deviations from lock where marked:
 
-    v1i  OTA1's ideal integrator output (deviation), stepped by packets
-    v1   OTA1's output after its closed-loop pole
+    v1i  OTA1's ideal integrator output (deviation), moved by packets
+    v1   OTA1's output, after its closed-loop pole 1 / (2 pi GBW_1 beta_1)
     x2   OTA2's integrator, x2' = -v1 / tau_2
-    u    OTA2's output after its pole, from x2 - (tau_z / tau_2) v1
+    u    OTA2's output, after its pole, from x2 - (tau_z / tau_2) v1
     vc   V_CTRL after the ripple pole (deviation)
     p    divider phase in DIV cycles, p' = f_ref + (K_o / N) vc; a DIV edge at p = 1
     vc1  C1 voltage of the outer filter
     vt   V_T on C2, fed by the pump
+    q    packet charge still to flow into SUM, in volts on C_I1
 
 Times are absolute from the start of a run; REF edges fall at whole reference
-periods and the divider starts in frequency lock.
+periods. At t = 0 every deviation is zero, the lock the settling run presets:
+OTA1 and SUM at their lock levels, OTA2 and the zero holding V_CTRL, V_T and
+C1 at the given V_T, the divider's phase set by the start error.
 """
 
 import heapq
@@ -35,11 +47,16 @@ import math
 
 import numpy as np
 
-from . import loops
 from .numeric import bisect
 
-V1I, V1, X2, U, VC, P, VC1, VT, ONE = range(9)
-SIZE = 9
+V1I, V1, X2, U, VC, P, VC1, VT, Q, ONE = range(10)
+SIZE = 10
+
+# sub-step while an OTA slews or its demand is within WATCH of its slew rate
+H_SUB_S = 25e-12
+WATCH = 0.5
+SWITCH_ITERATIONS = 14
+STEPS_PER_CYCLE = 2000
 
 
 class ModelError(RuntimeError):
@@ -61,12 +78,23 @@ def expm(matrix):
     return result
 
 
+def ota_time_constants(p):
+    """Closed-loop time constants of OTA1 and OTA2."""
+    tau_1 = 1 / (2 * math.pi * p.f_gbw_1_hz * p.beta_1)
+    tau_2 = 1 / (2 * math.pi * p.f_gbw_2_hz * p.tau_2_s / (p.tau_2_s + p.tau_z_s))
+    return tau_1, tau_2
+
+
 def system_matrix(p):
-    """Continuous system with the pump off; the pump adds I / C2 at [VT, ONE]."""
+    """Continuous system, both OTAs linear, pump off; the pump adds I / C2 at [VT, ONE]."""
     a = np.zeros((SIZE, SIZE))
-    tau_o1 = 1 / (2 * math.pi * p.f_gbw_hz * loops.beta_1(p))
-    tau_o2 = 1 / (2 * math.pi * p.f_gbw_hz * loops.beta_2(p))
+    tau_o1, tau_o2 = ota_time_constants(p)
     tau_p = 1 / (2 * math.pi * p.f_ripple_hz)
+
+    # packet transfer into SUM
+    if p.t_sample_s > 0:
+        a[V1I, Q] = 1 / p.t_sample_s
+        a[Q, Q] = -1 / p.t_sample_s
 
     # loop_int
     a[V1, V1I] = 1 / tau_o1
@@ -91,22 +119,67 @@ def system_matrix(p):
 
 
 class _Run:
-    def __init__(self, p, outer_closed):
+    """State, modes and clock of one run."""
+
+    def __init__(self, p, outer_closed, n_ref_cycles):
         self.p = p
         self.outer_closed = outer_closed
         self.base = system_matrix(p)
+        self.tau_o1, self.tau_o2 = ota_time_constants(p)
+        self.slew = (p.slew_1_v_per_s, p.slew_2_v_per_s)
         self.up = False
         self.down = False
+        self.modes = (0, 0)
+        self.state = np.zeros(SIZE)
+        self.state[ONE] = 1.0
+        self.now = 0.0
+        self.cache = {}
+        self.steps = 0
+        self.step_limit = STEPS_PER_CYCLE * (n_ref_cycles + 2)
 
     def pump_current_a(self):
         if not self.outer_closed:
             return 0.0
         return (self.p.i_up_a if self.up else 0.0) - (self.p.i_dn_a if self.down else 0.0)
 
-    def matrix(self):
-        a = self.base.copy()
-        a[VT, ONE] = self.pump_current_a() / self.p.c2_f
-        return a
+    def matrix(self, modes=None):
+        modes = self.modes if modes is None else modes
+        key = (modes, self.up and self.outer_closed, self.down and self.outer_closed)
+        if key not in self.cache:
+            a = self.base.copy()
+            a[VT, ONE] = self.pump_current_a() / self.p.c2_f
+            for row, mode, rate in ((V1, modes[0], self.slew[0]), (U, modes[1], self.slew[1])):
+                if mode:
+                    a[row, :] = 0.0
+                    a[row, ONE] = mode * rate
+            self.cache[key] = (a, {})
+        return self.cache[key]
+
+    def propagator(self, h):
+        a, steps = self.matrix()
+        if h == H_SUB_S:
+            if h not in steps:
+                steps[h] = expm(a * h)
+            return a, steps[h]
+        return a, expm(a * h)
+
+    def demands(self, state):
+        """Each OTA's output rate in its linear mode."""
+        first = (state[V1I] - state[V1]) / self.tau_o1
+        target = state[X2] - self.p.tau_z_s / self.p.tau_2_s * state[V1]
+        return first, (target - state[U]) / self.tau_o2
+
+    def modes_of(self, state):
+        return tuple(int(math.copysign(1, d)) if abs(d) > rate else 0
+                     for d, rate in zip(self.demands(state), self.slew))
+
+    def watching(self):
+        if any(self.modes):
+            return True
+        d1, d2 = self.demands(self.state)
+        pending = abs(self.state[Q]) / self.tau_o1
+        return (abs(d1) > WATCH * self.slew[0] or abs(d2) > WATCH * self.slew[1]
+                or pending > WATCH * self.slew[0])
 
     def divider_rate(self, state):
         return self.p.f_ref_hz + self.p.k_o_hz_per_v / self.p.n_div * state[VC]
@@ -126,6 +199,52 @@ class _Run:
             tau = min(max(tau - error / rate, 0.0), dt)
         raise ModelError("DIV edge search did not converge")
 
+    def switch_time(self, a, h):
+        """Bisection for the first time in (0, h] at which the OTAs' modes change."""
+        low, high = 0.0, h
+        for _ in range(SWITCH_ITERATIONS):
+            middle = 0.5 * (low + high)
+            if self.modes_of(expm(a * middle) @ self.state) == self.modes:
+                low = middle
+            else:
+                high = middle
+        return high
+
+    def advance(self, t_target):
+        """Carry the state to t_target; True if it stopped at a DIV edge on the way."""
+        while self.now < t_target:
+            self.steps += 1
+            if self.steps > self.step_limit:
+                raise ModelError("step count exceeded its bound")
+            h = t_target - self.now
+            if self.watching() and h > H_SUB_S:
+                h = H_SUB_S
+            a, step = self.propagator(h)
+            end = step @ self.state
+            switched = self.modes_of(end) != self.modes
+            if switched:
+                h = self.switch_time(a, h)
+                end = expm(a * h) @ self.state
+            if end[P] >= 1:
+                tau, self.state = self.crossing(a, self.state, h, end)
+                self.now += tau
+                self.state[P] -= 1
+                self.modes = self.modes_of(self.state)
+                return True
+            self.state = end
+            self.now = t_target if h == t_target - self.now else self.now + h
+            if switched:
+                self.modes = self.modes_of(self.state)
+        return False
+
+    def add_packet(self, volts):
+        """A packet of C_I1 x volts (positive raises v1) starts into SUM."""
+        if self.p.t_sample_s > 0:
+            self.state[Q] += volts
+        else:
+            self.state[V1I] += volts
+        self.modes = self.modes_of(self.state)
+
 
 def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s=None,
              vt_drive=None, outer_closed=True, v_t_start_v=None):
@@ -137,9 +256,11 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
                     only, leaving the converter's REF timing alone
     vt_drive        function time -> V_T seen by the converter, for an open outer loop
     outer_closed    pump enabled; when False V_T holds (or follows vt_drive)
+    v_t_start_v     V_T and C1 at t = 0 (default: the model's balance)
 
     Returns arrays per reference cycle: ref_time_s (converter), pfd_ref_time_s,
-    div_time_s, error_s (DIV minus PFD REF), v_ctrl_v and v_t_v at each REF edge.
+    div_time_s, error_s (DIV minus PFD REF), v_ctrl_v at each REF edge and v_t_v,
+    V_T as C_T samples it half a reference period before each REF edge.
     """
     if int(n_ref_cycles) != n_ref_cycles or n_ref_cycles < 1:
         raise ModelError(f"n_ref_cycles must be a positive integer, not {n_ref_cycles!r}")
@@ -148,18 +269,19 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     period = p.t_ref_s if ref_period_s is None else float(ref_period_s)
     if not (math.isfinite(period) and period > 0):
         raise ModelError(f"bad reference period {ref_period_s!r}")
+    v_t = p.v_t_lock_v if v_t_start_v is None else float(v_t_start_v)
+    if not math.isfinite(v_t):
+        raise ModelError(f"bad V_T start {v_t_start_v!r}")
 
-    run = _Run(p, outer_closed)
-    state = np.zeros(SIZE)
-    state[ONE] = 1.0
-    state[P] = -start_error_s * p.f_ref_hz
-    v_t = p.v_t_lock_v if v_t_start_v is None else v_t_start_v
-    state[VC1] = state[VT] = v_t
+    run = _Run(p, outer_closed, n_ref_cycles)
+    run.state[P] = -start_error_s * p.f_ref_hz
+    run.state[VC1] = run.state[VT] = v_t
 
-    charge_ref_fixed = p.c_f_f * p.v_x_v
-    charge_div = p.c_d_f * p.v_x_v
+    volts_ref_fixed = p.c_f_f * p.v_x_v / p.c_i1_f
+    volts_div = p.c_d_f * p.v_x_v / p.c_i1_f
     queue = []
     sequence = 0
+    unpaired = None
 
     def push(time, kind, value=0.0):
         nonlocal sequence
@@ -174,6 +296,17 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
         if run.up and run.down:
             push(time + p.t_reset_s, "reset")
 
+    def extra_volts(kind, time):
+        """Extra charge of the pair this edge completes (none if it opens one)."""
+        nonlocal unpaired
+        if unpaired is not None and unpaired[0] != kind and time - unpaired[1] < 0.5 * period:
+            ref_at, div_at = (unpaired[1], time) if kind == "div" else (time, unpaired[1])
+            unpaired = None
+            # charge added to SUM lowers v1
+            return -p.conv_extra_charge_c(div_at - ref_at) / p.c_i1_f
+        unpaired = (kind, time)
+        return 0.0
+
     for index in range(1, n_ref_cycles + 1):
         time = index * period
         push(time - 0.5 * period, "vt_sample", index)
@@ -183,70 +316,47 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
 
     ref_time, pfd_time, div_time, v_ctrl, v_tune = [], [], [], [], []
     sampled_vt = v_t
-    now = 0.0
-    limit = 40 * (n_ref_cycles + 2)
-    steps = 0
-    while queue:
-        steps += 1
-        if steps > limit * 4:
-            raise ModelError("event count exceeded its bound")
-        event_time = queue[0][0]
-        dt = event_time - now
-        a = run.matrix()
-        if dt > 0:
-            end_state = expm(a * dt) @ state
-            if end_state[P] >= 1:
-                tau, state = run.crossing(a, state, dt, end_state)
-                now += tau
-                state[P] -= 1
-                div_time.append(now)
-                push(now + p.t_sample_s, "land", +charge_div)
-                pfd_edge(now, "down")
-                continue
-            state = end_state
-            now = event_time
 
+    def divider_edge():
+        div_time.append(run.now)
+        run.add_packet(volts_div + extra_volts("div", run.now))
+        pfd_edge(run.now, "down")
+
+    while queue:
+        if run.advance(queue[0][0]):
+            divider_edge()
+            continue
         _, _, kind, value = heapq.heappop(queue)
         if kind == "vt_sample":
-            sampled_vt = state[VT] if vt_drive is None else float(vt_drive(now))
+            sampled_vt = run.state[VT] if vt_drive is None else float(vt_drive(run.now))
         elif kind == "ref":
-            push(now + p.t_sample_s, "land", -(charge_ref_fixed + p.c_t_f * sampled_vt))
-            ref_time.append(now)
-            v_ctrl.append(p.v_ctrl0_v + state[VC])
+            ref_time.append(run.now)
+            v_ctrl.append(p.v_ctrl0_v + run.state[VC])
             v_tune.append(sampled_vt)
+            run.add_packet(-(volts_ref_fixed + p.c_t_f * sampled_vt / p.c_i1_f)
+                           + extra_volts("ref", run.now))
         elif kind == "pfd_ref":
-            pfd_time.append(now)
-            pfd_edge(now, "up")
-        elif kind == "land":
-            # charge into SUM lowers OTA1's output
-            state[V1I] += value / p.c_i1_f
+            pfd_time.append(run.now)
+            pfd_edge(run.now, "up")
         elif kind == "reset":
             run.up = run.down = False
         if len(ref_time) >= n_ref_cycles and len(pfd_time) >= n_ref_cycles \
                 and len(div_time) >= n_ref_cycles:
             break
 
-    if not np.all(np.isfinite(state)):
-        raise ModelError("state went non-finite")
     # finish the last DIV edge if it trails the last REF edge
     guard = 0
     while len(div_time) < n_ref_cycles:
         guard += 1
-        if guard > 4:
+        if guard > 8:
             raise ModelError("divider lost count: fewer DIV edges than REF edges")
-        a = run.matrix()
-        rate = run.divider_rate(state)
+        rate = run.divider_rate(run.state)
         if not rate > 0:
             raise ModelError("divider phase stopped: ring frequency fell to zero")
-        dt = 1.5 * (1 - state[P]) / rate
-        end_state = expm(a * dt) @ state
-        if end_state[P] < 1:
-            state, now = end_state, now + dt
-            continue
-        tau, state = run.crossing(a, state, dt, end_state)
-        now += tau
-        state[P] -= 1
-        div_time.append(now)
+        if run.advance(run.now + 1.5 * (1 - run.state[P]) / rate):
+            divider_edge()
+    if not np.all(np.isfinite(run.state)):
+        raise ModelError("state went non-finite")
 
     count = n_ref_cycles
     result = {
@@ -260,12 +370,17 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     return result
 
 
-def settle(p, start_error_s, n_ref_cycles, outer_closed=True):
-    """Both loops from frequency lock with a DIV phase error (positive = DIV late).
+def settle(p, start_error_s, n_ref_cycles, v_t_start_v=None, outer_closed=True):
+    """Both loops from the settling run's start: a DIV phase error (positive = DIV late).
 
-    Returns per reference cycle the DIV-minus-REF edge error (s), V_CTRL and V_T.
+    The state is the run's presets: V_CTRL at the ring's lock value, OTA1, SUM,
+    OTA2 and the zero at lock, V_T and C1 at v_t_start_v (default: the model's
+    balance, the converter bench's). A V_T off the balance is a frequency error
+    that the outer loop removes. Returns per reference cycle the DIV-minus-REF
+    edge error (s), V_CTRL at each REF edge and V_T half a period before it.
     """
-    run = simulate(p, n_ref_cycles, start_error_s=start_error_s, outer_closed=outer_closed)
+    run = simulate(p, n_ref_cycles, start_error_s=start_error_s, outer_closed=outer_closed,
+                   v_t_start_v=v_t_start_v)
     return {"error_s": run["error_s"], "v_ctrl_v": run["v_ctrl_v"], "v_t_v": run["v_t_v"],
             "time_s": run["ref_time_s"]}
 

@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.compare import CompareError, agreement_pct  # noqa: E402
+from model.compare import (CompareError, agreement_pct, model_error_parts_pct,  # noqa: E402
+                           model_error_pct)
 
 
 def test_known_answer():
@@ -46,3 +47,61 @@ def test_identical_sequences_agree():
 def test_bad_input_raises(model, tran, start):
     with pytest.raises(CompareError):
         agreement_pct(model, tran, start)
+
+
+# ------------------------------------------------------------------------------
+# edge error and V_T together
+# ------------------------------------------------------------------------------
+TRAN_E = [600e-12, 200e-12, -100e-12, 10e-12]
+TRAN_V = [0.3000, 0.3020, 0.3040, 0.3030]       # excursion 4 mV
+
+
+def test_edge_part_known_answer():
+    # 30 ps off at cycle 2 over the 600 ps start: 5 %; V_T exact
+    model_e = [600e-12, 200e-12, -70e-12, 10e-12]
+    edge, tune = model_error_parts_pct(model_e, TRAN_E, TRAN_V, TRAN_V)
+    assert edge == pytest.approx(5.0)
+    assert tune == 0.0
+    assert model_error_pct(model_e, TRAN_E, TRAN_V, TRAN_V) == pytest.approx(5.0)
+
+
+def test_vt_part_known_answer_and_larger_part_wins():
+    # 1 mV off over the 4 mV excursion: 25 %, above the edge's 5 %
+    model_e = [600e-12, 200e-12, -70e-12, 10e-12]
+    model_v = [0.3000, 0.3020, 0.3040, 0.3040]
+    edge, tune = model_error_parts_pct(model_e, TRAN_E, model_v, TRAN_V)
+    assert (edge, tune) == pytest.approx((5.0, 25.0))
+    assert model_error_pct(model_e, TRAN_E, model_v, TRAN_V) == pytest.approx(25.0)
+
+
+def test_worst_cycle_picked_in_both_orders():
+    model_e = [600e-12, 260e-12, -100e-12, 10e-12]      # 10 % at cycle 1
+    late_e = [600e-12, 200e-12, -100e-12, 70e-12]       # 10 % at cycle 3
+    worse_e = [600e-12, 230e-12, -100e-12, 130e-12]     # 5 % then 20 %
+    assert model_error_pct(model_e, TRAN_E, TRAN_V, TRAN_V) == pytest.approx(10.0)
+    assert model_error_pct(late_e, TRAN_E, TRAN_V, TRAN_V) == pytest.approx(10.0)
+    assert model_error_pct(worse_e, TRAN_E, TRAN_V, TRAN_V) == pytest.approx(20.0)
+    assert model_error_pct(worse_e[::-1], TRAN_E[::-1], TRAN_V, TRAN_V) == pytest.approx(
+        20.0 * 600 / 10)
+
+
+def test_scale_is_the_transistor_run():
+    # the start error and excursion come from the transistor run, not the model
+    model_e = [300e-12, 100e-12, -50e-12, 5e-12]
+    assert model_error_parts_pct(model_e, TRAN_E, TRAN_V, TRAN_V)[0] == pytest.approx(50.0)
+    assert model_error_parts_pct(TRAN_E, model_e, TRAN_V, TRAN_V)[0] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model_e, tran_e, model_v, tran_v", [
+    (TRAN_E[:3], TRAN_E, TRAN_V, TRAN_V),
+    (TRAN_E, TRAN_E, TRAN_V[:3], TRAN_V),
+    (TRAN_E, [0.0, 1e-12, 0.0, 0.0], TRAN_V, TRAN_V),
+    (TRAN_E, TRAN_E, TRAN_V, [0.3] * 4),
+    (TRAN_E, TRAN_E, [0.3, math.nan, 0.3, 0.3], TRAN_V),
+    (TRAN_E, ["a", 1, 2, 3], TRAN_V, TRAN_V),
+    (TRAN_E, TRAN_E, TRAN_V, None),
+    ([], [], [], []),
+])
+def test_garbled_input_raises(model_e, tran_e, model_v, tran_v):
+    with pytest.raises(CompareError):
+        model_error_pct(model_e, tran_e, model_v, tran_v)

@@ -15,7 +15,8 @@ from model import loops, nominal  # noqa: E402
 
 def ideal(**changes):
     """Nominal loop with the OTA, ripple and sampling lags taken out."""
-    base = nominal(with_noise=False).with_changes(f_gbw_hz=math.inf, f_ripple_hz=math.inf,
+    base = nominal(with_noise=False).with_changes(f_gbw_1_hz=math.inf, f_gbw_2_hz=math.inf,
+                                                   f_ripple_hz=math.inf,
                                                    t_sample_s=0.0)
     return base.with_changes(**changes)
 

@@ -14,27 +14,40 @@ from model.params import NOISE_FIGURES, REQUIRED_FIGURES  # noqa: E402
 
 
 def figures():
+    """Plausible bench figures at tt: the plan's converter and filter, ideal bias."""
     return {
         "ring_kvco_4g75_ghz_per_v": 3.6,
         "conv_qd_pc": 7.0,
-        "conv_qf_pc": 6.02,
         "conv_qt_pc": 0.98,
         "conv_vx_mv": 350.0,
         "conv_vt_mv": 350.0,
-        "conv_delay_ns": 2.0,
+        "conv_balance_vt_mv": 350.0,
+        "conv_delay_ns": 0.4,
+        "conv_k_fc_per_ns": 2.0,
         "li_ci1_pf": 40.0,
+        "li_sum_pf": 20.0,
         "li_tau2_ns": 28.0,
         "li_tauz_ns": 58.0,
         "li_ripple_pole_mhz": 60.0,
-        "ota_gbw_mhz": 300.0,
+        "ota1_gbw_mhz": 1200.0,
+        "ota1_slew_v_per_ns": 0.15,
+        "sum_recovery_ns": 0.3,
+        "ota2_gbw_mhz": 300.0,
+        "ota2_slew_v_per_ns": 0.6,
+        "pfd_reset_ps": 150.0,
         "cp_up_ua": 5.2,
         "cp_dn_ua": 4.8,
+        "bias_icp_ua": 5.0,
+        "bias_iota_ua": 10.0,
+        "lf_r_kohm": 7.0,
+        "lf_c1_pf": 300.0,
+        "lf_c2_pf": 5.0,
     }
 
 
 def noise_figures():
     return {
-        "ota_noise_nv_rthz": 3.0, "vbuf_vt_noise_nv_rthz": 5.0, "vbuf_vx_noise_nv_rthz": 5.0,
+        "ota1_noise_nv_rthz": 3.0, "vbuf_vt_noise_nv_rthz": 5.0, "vbuf_vx_noise_nv_rthz": 5.0,
         "ring_l1mhz_dbc_hz": -85.0, "ring_flicker_corner_mhz": 1.0, "cp_noise_pa_rthz": 2.0,
         "cp_on_pct": 3.0, "li_r2_kohm": 2.8, "li_rz_kohm": 5.8, "ref_floor_dbc_hz": -150.0,
         "pfd_floor_dbc_hz": -150.0, "outbuf_floor_dbc_hz": -155.0,
@@ -54,18 +67,102 @@ def test_figures_give_the_plan():
     assert p.noise_inputs_present == []
 
 
-def test_filter_scales_with_corner():
-    p = from_figures(figures(), res_scale=1.2, cap_scale=0.8, temperature_c=125)
-    assert p.r_ohm == pytest.approx(8.4e3)
-    assert p.c1_f == pytest.approx(240e-12)
-    assert p.c2_f == pytest.approx(4e-12)
+def test_filter_from_its_bench():
+    values = figures()
+    values.update(lf_r_kohm=8.4, lf_c1_pf=240.0, lf_c2_pf=4.0)
+    p = from_figures(values, res_scale=1.2, cap_scale=0.8, temperature_c=125)
+    assert (p.r_ohm, p.c1_f, p.c2_f) == pytest.approx((8.4e3, 240e-12, 4e-12))
 
 
 def test_qt_taken_at_its_own_vt():
     values = figures()
     values["conv_vt_mv"] = 175.0
+    values["conv_balance_vt_mv"] = 175.0
     p = from_figures(values, 1.0, 1.0, 25)
     assert p.c_t_f == pytest.approx(5.6e-12)
+
+
+def test_lock_vt_is_the_converter_benchs_balance():
+    values = figures()
+    values["conv_balance_vt_mv"] = 340.0
+    p = from_figures(values, 1.0, 1.0, 25)
+    assert p.v_t_lock_v == pytest.approx(0.340, rel=1e-9)
+    # a higher balance needs less fixed REF charge: C_F falls by C_T x 10 mV / V_X
+    assert p.c_f_f == pytest.approx(17.2e-12 + 2.8e-12 * 0.010 / 0.350, rel=1e-9)
+
+
+def test_new_inputs_reach_their_fields():
+    p = from_figures(figures(), 1.0, 1.0, 25)
+    assert p.t_reset_s == pytest.approx(150e-12)
+    assert p.k_conv_c_per_s == pytest.approx(2.0e-6)
+    assert p.c_sum_f == pytest.approx(20e-12)
+    assert (p.f_gbw_1_hz, p.f_gbw_2_hz) == pytest.approx((1.2e9, 300e6))
+    assert (p.slew_1_v_per_s, p.slew_2_v_per_s) == pytest.approx((0.15e9, 0.6e9))
+    assert p.t_sum_recovery_s == pytest.approx(0.3e-9)
+    assert p.t_sample_s == pytest.approx(0.4e-9)
+    # OTA1's feedback factor: 40 pF against 20 pF on SUM and the 20 pF packet
+    assert p.beta_1 == pytest.approx(0.5)
+    assert p.t_sum_model_s == pytest.approx(1 / (2 * math.pi * 1.2e9 * 0.5))
+    assert p.conv_charge_table is None
+
+
+def test_first_loop_feedback_factor():
+    # 240 pF on SUM: 40 / (40 + 240 + 20) = 0.133, not the 0.67 of C_I1 and C_D alone
+    values = figures()
+    values["li_sum_pf"] = 240.0
+    assert from_figures(values, 1.0, 1.0, 25).beta_1 == pytest.approx(0.1333, rel=1e-3)
+
+
+def test_bias_currents_scale_pump_and_otas():
+    values = figures()
+    values["bias_icp_ua"] = 6.0         # 20 % over the pump bench's 5 uA
+    values["bias_iota_ua"] = 5.0        # half the OTA benches' 10 uA
+    p = from_figures(values, 1.0, 1.0, 25)
+    assert (p.i_up_a, p.i_dn_a) == pytest.approx((6.24e-6, 5.76e-6))
+    assert (p.f_gbw_1_hz, p.slew_1_v_per_s) == pytest.approx((0.6e9, 0.075e9))
+    assert (p.f_gbw_2_hz, p.slew_2_v_per_s) == pytest.approx((150e6, 0.3e9))
+    # the pump bench's source is 5 uA / res_scale: at res_scale 1.25 that is 4 uA
+    values = figures()
+    values["bias_icp_ua"] = 4.0
+    p = from_figures(values, 1.25, 1.0, 25)
+    assert p.i_up_a == pytest.approx(5.2e-6)
+
+
+def test_charge_table_taken_in_si_and_sorted():
+    values = figures()
+    values["_conv_shift_dt_ns"] = [0.5, -0.5, 0.0]
+    values["_conv_shift_charge_fc"] = [11.0, 9.0, 10.0]
+    p = from_figures(values, 1.0, 1.0, 25)
+    assert p.conv_charge_table[0] == pytest.approx((-0.5e-9, 0.0, 0.5e-9))
+    assert p.conv_charge_table[1] == pytest.approx((9e-15, 10e-15, 11e-15))
+    # less its value at dt = 0: +-1 fC at +-0.5 ns, held beyond the table
+    assert p.conv_extra_charge_c(0.25e-9) == pytest.approx(0.5e-15)
+    assert p.conv_extra_charge_c(-0.5e-9) == pytest.approx(-1e-15)
+    assert p.conv_extra_charge_c(2e-9) == pytest.approx(1e-15)
+
+
+def test_linear_slope_without_a_table():
+    p = from_figures(figures(), 1.0, 1.0, 25)
+    assert p.conv_extra_charge_c(0.1e-9) == pytest.approx(2e-6 * 0.1e-9)
+    assert p.conv_extra_charge_c(-0.1e-9) == pytest.approx(-2e-6 * 0.1e-9)
+
+
+@pytest.mark.parametrize("dt, charge", [
+    ([0.5, -0.5], None),
+    ([-0.5, 0.5], [1.0]),
+    ([-0.5, 0.5], [1.0, math.nan]),
+    ([-0.5, -0.5, 0.5], [1.0, 2.0, 3.0]),
+    ([0.1, 0.5], [1.0, 2.0]),
+    (["a", 0.5], [1.0, 2.0]),
+    ([[-0.5, 0.5]], [[1.0, 2.0]]),
+])
+def test_garbled_charge_table_raises(dt, charge):
+    values = figures()
+    values["_conv_shift_dt_ns"] = dt
+    if charge is not None:
+        values["_conv_shift_charge_fc"] = charge
+    with pytest.raises(ParamError):
+        from_figures(values, 1.0, 1.0, 25)
 
 
 def test_noise_figures_all_or_none():
@@ -108,7 +205,7 @@ def test_non_positive_values_raise():
 
 def test_not_a_dict_raises():
     with pytest.raises(ParamError):
-        from_figures([("ota_gbw_mhz", 300.0)], 1.0, 1.0, 25)
+        from_figures([("ota1_gbw_mhz", 300.0)], 1.0, 1.0, 25)
 
 
 def test_corner_scaling_keeps_products():
