@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_model_timedomain.py  Edge model against the s-domain loops
 # ------------------------------------------------------------------------------
+import math
 import sys
 import time
 from pathlib import Path
@@ -54,9 +55,11 @@ def test_settle_sign_and_speed(params):
     # DIV late: the ring must speed up first, so V_CTRL rises
     assert late["v_ctrl_v"][3] > params.v_ctrl0_v
     assert abs(error[-20:]).max() < 0.05e-12
-    early = timedomain.settle(params, -10e-12, 300)
     # mirror image within 0.5 % of the start error (edge timing is only weakly non-linear)
-    assert np.allclose(early["error_s"], -0.5 * late["error_s"][:300], atol=0.05e-12, rtol=0)
+    linear = params.with_changes(slew_1_v_per_s=math.inf, slew_2_v_per_s=math.inf)
+    late = timedomain.settle(linear, 20e-12, 300)
+    early = timedomain.settle(linear, -10e-12, 300)
+    assert np.allclose(early["error_s"], -0.5 * late["error_s"], atol=0.05e-12, rtol=0)
 
 
 def test_frequency_step_moves_vctrl_by_step_over_ko(params):
@@ -81,3 +84,110 @@ def test_expm_matches_known_rotation():
     expected = np.array([[np.cos(angle), -np.sin(angle)], [np.sin(angle), np.cos(angle)]])
     assert np.allclose(timedomain.expm(matrix), expected, atol=1e-13)
     assert np.allclose(timedomain.expm(np.array([[-40.0]])), np.exp(-40.0), rtol=1e-10)
+
+
+# ------------------------------------------------------------------------------
+# measured inputs: charge slope, slew, PFD reset, start state
+# ------------------------------------------------------------------------------
+def static_error_s(p, dv_t=1e-3, cycles=600):
+    """Static DIV error with V_T held dv_t above the balance, outer loop open."""
+    run = timedomain.settle(p, 0.0, cycles, v_t_start_v=p.v_t_lock_v + dv_t, outer_closed=False)
+    return float(np.mean(run["error_s"][-20:]))
+
+
+def test_charge_slope_sets_the_static_error_per_mv(params):
+    # 1 mV on C_T = 2.8 fC a cycle, cancelled at dt = -2.8 fC / k: -28 ps at 100 fC/ns
+    k = 100e-6
+    p = params.with_changes(k_conv_c_per_s=k)
+    assert static_error_s(p) == pytest.approx(-params.c_t_f * 1e-3 / k, rel=0.02)
+    assert static_error_s(p.with_changes(k_conv_c_per_s=2 * k)) == pytest.approx(-14e-12,
+                                                                                rel=0.02)
+    # the shift bench's table with the same slope (and an offset at dt = 0) does the same
+    table = ((-1e-9, 0.0, 1e-9), (-k * 1e-9 + 5e-15, 5e-15, k * 1e-9 + 5e-15))
+    assert static_error_s(p.with_changes(conv_charge_table=table)) == pytest.approx(-28e-12,
+                                                                                    rel=0.02)
+
+
+def test_without_charge_slope_a_vt_error_is_a_frequency_error(params):
+    # K_oeq / N x 2 mV = 0.2 MHz on 250 MHz: DIV gains 3.2 ps a cycle once the inner loop settles
+    run = timedomain.settle(params, 0.0, 300, v_t_start_v=params.v_t_lock_v + 2e-3,
+                            outer_closed=False)
+    slope = np.polyfit(np.arange(200, 300), run["error_s"][200:], 1)[0]
+    assert slope == pytest.approx(-params.c_t_f * 2e-3 / params.k_prime_c * params.t_ref_s,
+                                  rel=0.01)
+
+
+def test_settle_starts_from_the_presets(params):
+    start = params.v_t_lock_v + 1.5e-3
+    run = timedomain.settle(params, 0.6e-9, 5, v_t_start_v=start)
+    assert run["error_s"][0] == pytest.approx(0.6e-9, rel=1e-6)
+    assert run["v_t_v"][0] == pytest.approx(start, abs=1e-12)
+    assert run["v_ctrl_v"][0] == pytest.approx(params.v_ctrl0_v, abs=1e-12)
+    with pytest.raises(timedomain.ModelError):
+        timedomain.settle(params, 0.6e-9, 5, v_t_start_v=math.nan)
+
+
+def ota_run(params, **changes):
+    p = params.with_changes(t_sample_s=0.0, **changes)
+    return timedomain._Run(p, outer_closed=False, n_ref_cycles=10)
+
+
+def test_slewing_ota1_ramps_at_its_slew_rate(params):
+    run = ota_run(params, slew_1_v_per_s=0.05e9)
+    tau = run.tau_o1
+    run.add_packet(0.1)
+    assert run.modes[0] == 1
+    run.advance(1e-9)
+    assert run.state[timedomain.V1] == pytest.approx(0.05, rel=1e-6)
+    # slew ends where the pole's rate falls to 0.05 V/ns, then it settles exponentially
+    t_end = (0.1 - 0.05e9 * tau) / 0.05e9
+    run.advance(t_end + tau)
+    assert run.modes == (0, 0)
+    assert run.state[timedomain.V1] == pytest.approx(0.1 - 0.05e9 * tau * math.exp(-1), rel=1e-4)
+
+    down = ota_run(params, slew_1_v_per_s=0.1e9)
+    down.add_packet(-0.1)
+    down.advance(0.5e-9)
+    assert down.state[timedomain.V1] == pytest.approx(-0.05, rel=1e-6)
+
+
+def test_fast_ota1_follows_its_closed_loop_pole(params):
+    run = ota_run(params, slew_1_v_per_s=math.inf)
+    run.add_packet(0.1)
+    run.advance(run.tau_o1)
+    assert run.state[timedomain.V1] == pytest.approx(0.1 * (1 - math.exp(-1)), rel=1e-6)
+    # 240 pF on SUM: feedback factor 0.133 and a pole 3.75 times slower than with 20 pF
+    slow = ota_run(params, slew_1_v_per_s=math.inf, c_sum_f=240e-12)
+    assert slow.tau_o1 == pytest.approx(run.tau_o1 * 0.5 / (40 / 300), rel=1e-9)
+
+
+def test_slewing_ota2_ramps_at_its_slew_rate(params):
+    run = ota_run(params, slew_2_v_per_s=0.04e9)
+    run.state[timedomain.X2] = 0.2
+    run.modes = run.modes_of(run.state)
+    assert run.modes == (0, 1)
+    run.advance(2e-9)
+    assert run.state[timedomain.U] == pytest.approx(0.08, rel=1e-6)
+
+
+def test_pfd_reset_sets_the_mismatch_charge(params):
+    """UP 6 uA and DN 4 uA both on for the reset pulse: 2 uA x t_reset onto C2 a cycle,
+    beside the charge of the edge error itself (UP for a late DIV, DN for an early one)."""
+    cycles = 30
+    c1, c2, r = params.c1_f, params.c2_f, params.r_ohm
+    tau = r * c1 * c2 / (c1 + c2)
+    period = params.t_ref_s
+    rises = []
+    for t_reset in (80e-12, 160e-12):
+        p = params.with_changes(i_up_a=6e-6, i_dn_a=4e-6, t_reset_s=t_reset)
+        run = timedomain.settle(p, 0.0, cycles)
+        error = run["error_s"][:cycles - 1]
+        charge = 2e-6 * t_reset + np.where(error > 0, 6e-6, 4e-6) * error
+        ages = (cycles - 0.5) * period - np.arange(1, cycles) * period
+        expected = np.sum(charge / (c1 + c2) + charge * c1 / (c2 * (c1 + c2))
+                          * np.exp(-ages / tau))
+        rise = run["v_t_v"][-1] - run["v_t_v"][0]
+        assert rise == pytest.approx(expected, rel=0.02)
+        rises.append(rise)
+    assert rises[0] > 0
+    assert rises[1] == pytest.approx(2 * rises[0], rel=0.15)
