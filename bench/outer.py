@@ -293,6 +293,78 @@ def measure_vt_ripple(corner, folder, kvco_hz_per_v=4e9):
 
 
 # ------------------------------------------------------------------------------
+# Outer filter
+# ------------------------------------------------------------------------------
+LF_R_DC_OHM = 1e9
+LF_FIT_TOLERANCE = 0.02
+LF_FIT_ROUNDS = 8
+
+
+def fit_lf_outer(freq, z):
+    """R, C1 and C2 of lf_outer from its impedance z at IN.
+
+    The admittance Y = s C2 + s C1 / (1 + s R C1) gives
+    Y + s (R C1) Y = s (C1 + C2) + s^2 (R C1 C2), linear in R C1, C1 + C2 and
+    R C1 C2, solved by least squares on real and imaginary parts, each point
+    weighted by 1 / |Y (1 + s R C1)| with R C1 from the round before, a fixed
+    number of rounds. Raises if a value is not positive or the fit misses a
+    point by more than LF_FIT_TOLERANCE of |Y|.
+    """
+    try:
+        (freq,) = _series(freq)
+        z = np.asarray(z, dtype=complex)
+    except (TypeError, ValueError):
+        raise BenchError("frequencies and impedance must be numbers") from None
+    if freq.size < 3:
+        raise BenchError("a three-term fit needs three frequencies or more")
+    if z.shape != freq.shape or not np.all(np.isfinite(z)) or np.any(z == 0):
+        raise BenchError("impedance must be finite, non-zero and match the frequencies")
+    if np.any(freq <= 0):
+        raise BenchError("frequencies must be positive")
+    s = 2j * np.pi * freq
+    y = 1 / z
+    rc1 = 0.0
+    for _ in range(LF_FIT_ROUNDS):
+        # each round weights the equation by the last round's 1 + s R C1
+        weight = 1 / np.abs(y * (1 + s * rc1))
+        columns = np.stack([s * y, -s, -s * s], axis=1) * weight[:, None]
+        target = -y * weight
+        matrix = np.concatenate([columns.real, columns.imag])
+        rhs = np.concatenate([target.real, target.imag])
+        # the three columns differ by orders of magnitude: solve on unit columns
+        norms = np.linalg.norm(matrix, axis=0)
+        solution, *_ = np.linalg.lstsq(matrix / norms, rhs, rcond=None)
+        rc1, c_total, rc1c2 = solution / norms
+        if not rc1 > 0:
+            break
+    if not (rc1 > 0 and c_total > 0 and rc1c2 > 0):
+        raise BenchError("filter fit gave a non-positive term: not an R-C1 with C2 across")
+    c2 = rc1c2 / rc1
+    c1 = c_total - c2
+    if not c1 > 0:
+        raise BenchError("filter fit gave C2 above the total capacitance")
+    r = rc1 / c1
+    model = s * c2 + s * c1 / (1 + s * r * c1)
+    miss = float(np.max(np.abs(model - y) / np.abs(y)))
+    if miss > LF_FIT_TOLERANCE:
+        raise BenchError(f"filter fit misses the response by {miss * 100:.1f} %")
+    return float(r), float(c1), float(c2)
+
+
+def measure_lf_outer(corner, folder):
+    """R, C1 and C2 of lf_outer in the normal gear, from an ac run of the block alone."""
+    folder = Path(folder)
+    result = spice.run_deck(corner, folder, "outer_lf_ac", deck("outer_lf_ac"),
+                            "ac dec 20 10k 300meg", ["real(v(vt))", "imag(v(vt))"])
+    freq = result["scale"]
+    z = result["real(v(vt))"] + 1j * result["imag(v(vt))"]
+    # the dc path's admittance out
+    z = 1 / (1 / z - 1 / LF_R_DC_OHM)
+    r, c1, c2 = fit_lf_outer(freq, z)
+    return {"lf_r_kohm": r * 1e-3, "lf_c1_pf": c1 * 1e12, "lf_c2_pf": c2 * 1e12}
+
+
+# ------------------------------------------------------------------------------
 # Bias
 # ------------------------------------------------------------------------------
 BIAS_OUTPUTS = (("icp", "Vcp", 5e-6), ("iota", "Vota", 10e-6), ("ibuf", "Vbuf", 10e-6),
@@ -400,6 +472,7 @@ def measure_refbuf(corner, folder):
 MEASUREMENTS = {
     "pfd_pump": measure_pfd_pump,
     "vt_ripple": measure_vt_ripple,
+    "lf_outer": measure_lf_outer,
     "bias": measure_bias,
     "ctrl_mon": measure_ctrl_mon,
     "refbuf": measure_refbuf,

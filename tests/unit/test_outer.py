@@ -190,3 +190,53 @@ def test_clock_expr_rejects_overlapping_offsets():
     assert text.count("tanh") == 4
     with pytest.raises(outer.BenchError):
         outer.clock_expr(1e-9, 4e-9, [0.0, 1.5e-9], 0.7)
+
+
+# ------------------------------------------------------------------------------
+# outer filter fit
+# ------------------------------------------------------------------------------
+def filter_impedance(freq, r, c1, c2):
+    s = 2j * np.pi * freq
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1))
+
+
+LF_FREQ = np.logspace(4, math.log10(3e8), 90)
+
+
+def test_filter_fit_known_answer():
+    z = filter_impedance(LF_FREQ, 7e3, 300e-12, 5e-12)
+    assert outer.fit_lf_outer(LF_FREQ, z) == pytest.approx((7e3, 300e-12, 5e-12), rel=1e-6)
+
+
+def test_filter_fit_tells_the_capacitors_apart():
+    # C1 and C2 exchanged, and R doubled: each comes back where it was put
+    z = filter_impedance(LF_FREQ, 14e3, 5e-12, 300e-12)
+    assert outer.fit_lf_outer(LF_FREQ, z) == pytest.approx((14e3, 5e-12, 300e-12), rel=1e-6)
+    z = filter_impedance(LF_FREQ, 7e3, 150e-12, 10e-12)
+    assert outer.fit_lf_outer(LF_FREQ, z) == pytest.approx((7e3, 150e-12, 10e-12), rel=1e-6)
+
+
+def test_filter_fit_survives_small_ripple():
+    rng = np.random.default_rng(7)
+    z = filter_impedance(LF_FREQ, 7e3, 300e-12, 5e-12)
+    z = z * (1 + 0.002 * rng.standard_normal(LF_FREQ.size))
+    r, c1, c2 = outer.fit_lf_outer(LF_FREQ, z)
+    assert (r, c1, c2) == pytest.approx((7e3, 300e-12, 5e-12), rel=0.02)
+
+
+@pytest.mark.parametrize("case", ["resistor", "nan", "short", "text", "zero"])
+def test_filter_fit_rejects_what_is_not_the_filter(case):
+    freq = LF_FREQ
+    z = filter_impedance(freq, 7e3, 300e-12, 5e-12)
+    if case == "resistor":
+        z = np.full(freq.size, 7e3 + 0j)
+    elif case == "nan":
+        z[10] = np.nan
+    elif case == "short":
+        freq, z = freq[:2], z[:2]
+    elif case == "text":
+        freq = ["a"] * freq.size
+    elif case == "zero":
+        z[5] = 0
+    with pytest.raises(outer.BenchError):
+        outer.fit_lf_outer(freq, z)
