@@ -346,7 +346,7 @@ REQUIRED_FIGURES = {
 }
 
 # The shift bench's table of net charge per cycle against dt (optional, both or neither)
-TABLE_FIGURES = ("_conv_shift_dt_ns", "_conv_shift_charge_fc")
+TABLE_FIGURES = ("_shift_dt_s", "_shift_charge_c")
 
 NOISE_FIGURES = {
     "ota1_noise_nv_rthz": ("ota1_noise_v_rthz", 1e-9),
@@ -386,8 +386,8 @@ def _table(figures):
         absent = [key for key in TABLE_FIGURES if key not in figures]
         raise ParamError("charge table incomplete, missing: " + ", ".join(absent))
     try:
-        times = np.asarray(figures[TABLE_FIGURES[0]], dtype=float) * 1e-9
-        charges = np.asarray(figures[TABLE_FIGURES[1]], dtype=float) * 1e-15
+        times = np.asarray(figures[TABLE_FIGURES[0]], dtype=float)
+        charges = np.asarray(figures[TABLE_FIGURES[1]], dtype=float)
     except (TypeError, ValueError):
         raise ParamError("charge table is not numbers") from None
     if times.ndim != 1 or times.shape != charges.shape:
@@ -403,8 +403,9 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     """LoopParams from the block benches' figures at one corner.
 
     Every figure in REQUIRED_FIGURES must be present and a finite number. The
-    noise figures are all present or all absent, and so is the charge table;
-    a partial set raises, naming what is missing.
+    noise figures are all present or all absent, and so is the shift bench's
+    table (in s and C); a partial set raises, naming what is missing. The
+    bench prints k as a magnitude: the table, when given, carries its sign.
 
     Converter: C_D = Q_D / V_X, C_T = Q_T / V_T at the bench's V_T, and C_F
     such that the packets balance at the converter bench's balance V_T, so the

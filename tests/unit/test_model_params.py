@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -128,10 +129,10 @@ def test_bias_currents_scale_pump_and_otas():
     assert p.i_up_a == pytest.approx(5.2e-6)
 
 
-def test_charge_table_taken_in_si_and_sorted():
+def test_charge_table_sorted():
     values = figures()
-    values["_conv_shift_dt_ns"] = [0.5, -0.5, 0.0]
-    values["_conv_shift_charge_fc"] = [11.0, 9.0, 10.0]
+    values["_shift_dt_s"] = np.array([0.5, -0.5, 0.0]) * 1e-9
+    values["_shift_charge_c"] = np.array([11.0, 9.0, 10.0]) * 1e-15
     p = from_figures(values, 1.0, 1.0, 25)
     assert p.conv_charge_table[0] == pytest.approx((-0.5e-9, 0.0, 0.5e-9))
     assert p.conv_charge_table[1] == pytest.approx((9e-15, 10e-15, 11e-15))
@@ -158,9 +159,9 @@ def test_linear_slope_without_a_table():
 ])
 def test_garbled_charge_table_raises(dt, charge):
     values = figures()
-    values["_conv_shift_dt_ns"] = dt
+    values["_shift_dt_s"] = dt
     if charge is not None:
-        values["_conv_shift_charge_fc"] = charge
+        values["_shift_charge_c"] = charge
     with pytest.raises(ParamError):
         from_figures(values, 1.0, 1.0, 25)
 
