@@ -76,7 +76,7 @@ class LoopParams:
     f_ref_hz: float
     temperature_k: float
 
-    # ring
+    # ring: K_o above V_CTRL's lock value, and below it when the tuning bends there
     k_o_hz_per_v: float
     v_ctrl0_v: float
 
@@ -110,6 +110,8 @@ class LoopParams:
 
     # net charge per cycle against dt, (dt_s, charge_c) tuples, or None for k alone
     conv_charge_table: tuple | None = None
+    # ring gain below V_CTRL's lock value, or None for k_o_hz_per_v on both sides
+    k_o_below_hz_per_v: float | None = None
 
     # noise inputs
     ota1_noise_v_rthz: float | None = None
@@ -130,6 +132,8 @@ class LoopParams:
             value = getattr(self, item.name)
             if value is None and item.name in NOISE_FIELDS:
                 continue
+            if item.name == "k_o_below_hz_per_v" and value is None:
+                continue
             if item.name == "conv_charge_table":
                 if value is not None:
                     _check_table(value)
@@ -149,6 +153,8 @@ class LoopParams:
             raise ParamError(f"n_div must be a positive integer, not {self.n_div!r}")
         if self.t_sample_s < 0 or self.t_reset_s < 0 or self.c_sum_f < 0:
             raise ParamError("t_sample_s, t_reset_s and c_sum_f must not be negative")
+        if self.k_o_below_hz_per_v is not None and not self.k_o_below_hz_per_v > 0:
+            raise ParamError(f"k_o_below_hz_per_v must be positive, not {self.k_o_below_hz_per_v!r}")
         if not math.isfinite(self.k_conv_c_per_s):
             raise ParamError(f"k_conv_c_per_s must be finite, not {self.k_conv_c_per_s!r}")
 
@@ -175,6 +181,11 @@ class LoopParams:
     def v_t_lock_v(self):
         """V_T at which the packets balance with f_div = f_ref."""
         return (self.c_d_f - self.c_f_f) * self.v_x_v / self.c_t_f
+
+    @property
+    def k_o_below(self):
+        """Ring gain below V_CTRL's lock value (Hz/V)."""
+        return self.k_o_hz_per_v if self.k_o_below_hz_per_v is None else self.k_o_below_hz_per_v
 
     @property
     def beta_1(self):
@@ -228,6 +239,8 @@ class LoopParams:
         rc = res_scale * cap_scale
         changes = dict(
             k_o_hz_per_v=self.k_o_hz_per_v * k_o_factor,
+            k_o_below_hz_per_v=None if self.k_o_below_hz_per_v is None
+            else self.k_o_below_hz_per_v * k_o_factor,
             c_d_f=self.c_d_f * cap_scale,
             c_f_f=self.c_f_f * cap_scale,
             c_t_f=self.c_t_f * cap_scale,

@@ -31,7 +31,9 @@ Continuous states, as deviations from lock where marked:
     x2   OTA2's integrator, x2' = -v1 / tau_2
     u    OTA2's output, after its pole, from x2 - (tau_z / tau_2) v1
     vc   V_CTRL after the ripple pole (deviation)
-    p    divider phase in DIV cycles, p' = f_ref + (K_o / N) vc; a DIV edge at p = 1
+    p    divider phase in DIV cycles, p' = f_ref + (K_o / N) vc; a DIV edge at p = 1;
+         K_o takes its value below lock while vc < 0 (a two-slope tuning, as the
+         settling run's behavioural oscillator has), a third mode
     vc1  C1 voltage of the outer filter
     vt   V_T on C2, fed by the pump
     q    packet charge still to flow into SUM, in volts on C_I1
@@ -129,7 +131,7 @@ class _Run:
         self.slew = (p.slew_1_v_per_s, p.slew_2_v_per_s)
         self.up = False
         self.down = False
-        self.modes = (0, 0)
+        self.modes = (0, 0, 0)
         self.state = np.zeros(SIZE)
         self.state[ONE] = 1.0
         self.now = 0.0
@@ -148,6 +150,8 @@ class _Run:
         if key not in self.cache:
             a = self.base.copy()
             a[VT, ONE] = self.pump_current_a() / self.p.c2_f
+            if modes[2]:
+                a[P, VC] = self.p.k_o_below / self.p.n_div
             for row, mode, rate in ((V1, modes[0], self.slew[0]), (U, modes[1], self.slew[1])):
                 if mode:
                     a[row, :] = 0.0
@@ -170,11 +174,14 @@ class _Run:
         return first, (target - state[U]) / self.tau_o2
 
     def modes_of(self, state):
-        return tuple(int(math.copysign(1, d)) if abs(d) > rate else 0
+        """Each OTA linear (0) or slewing up or down (+-1); the ring below lock (1) or not."""
+        otas = tuple(int(math.copysign(1, d)) if abs(d) > rate else 0
                      for d, rate in zip(self.demands(state), self.slew))
+        below = int(state[VC] < 0 and self.p.k_o_below != self.p.k_o_hz_per_v)
+        return otas + (below,)
 
     def watching(self):
-        if any(self.modes):
+        if any(self.modes[:2]):
             return True
         d1, d2 = self.demands(self.state)
         pending = abs(self.state[Q]) / self.tau_o1
@@ -182,7 +189,8 @@ class _Run:
                 or pending > WATCH * self.slew[0])
 
     def divider_rate(self, state):
-        return self.p.f_ref_hz + self.p.k_o_hz_per_v / self.p.n_div * state[VC]
+        gain = self.p.k_o_below if state[VC] < 0 else self.p.k_o_hz_per_v
+        return self.p.f_ref_hz + gain / self.p.n_div * state[VC]
 
     def crossing(self, a, state, dt, end_state):
         """Time within dt where p reaches 1, by Newton from a linear guess."""

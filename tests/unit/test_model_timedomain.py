@@ -142,7 +142,7 @@ def test_slewing_ota1_ramps_at_its_slew_rate(params):
     # slew ends where the pole's rate falls to 0.05 V/ns, then it settles exponentially
     t_end = (0.1 - 0.05e9 * tau) / 0.05e9
     run.advance(t_end + tau)
-    assert run.modes == (0, 0)
+    assert run.modes == (0, 0, 0)
     assert run.state[timedomain.V1] == pytest.approx(0.1 - 0.05e9 * tau * math.exp(-1), rel=1e-4)
 
     down = ota_run(params, slew_1_v_per_s=0.1e9)
@@ -165,7 +165,7 @@ def test_slewing_ota2_ramps_at_its_slew_rate(params):
     run = ota_run(params, slew_2_v_per_s=0.04e9)
     run.state[timedomain.X2] = 0.2
     run.modes = run.modes_of(run.state)
-    assert run.modes == (0, 1)
+    assert run.modes == (0, 1, 0)
     run.advance(2e-9)
     assert run.state[timedomain.U] == pytest.approx(0.08, rel=1e-6)
 
@@ -191,3 +191,12 @@ def test_pfd_reset_sets_the_mismatch_charge(params):
         rises.append(rise)
     assert rises[0] > 0
     assert rises[1] == pytest.approx(2 * rises[0], rel=0.15)
+
+
+def test_two_slope_ring_gain(params):
+    """A frequency step settles V_CTRL at step / K_o on the side it lands on."""
+    p = params.with_changes(k_o_hz_per_v=3.0e9, k_o_below_hz_per_v=6.0e9)
+    up = timedomain.step_response(p, 10e6, 1500)
+    down = timedomain.step_response(p, -10e6, 1500)
+    assert up["v_ctrl_v"][-50:].mean() - p.v_ctrl0_v == pytest.approx(10e6 / 3.0e9, rel=0.02)
+    assert down["v_ctrl_v"][-50:].mean() - p.v_ctrl0_v == pytest.approx(-10e6 / 6.0e9, rel=0.02)
