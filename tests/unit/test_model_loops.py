@@ -112,3 +112,25 @@ def test_reference_reaches_output_through_the_inner_loop():
     # at 5 MHz the PFD path has rolled off but the converter's REF packets still carry REF
     assert abs(loops.outer_closed(p, 5e6)) < 0.2
     assert abs(loops.reference_transfer(p, 5e6)) > 0.9
+
+
+def test_charge_slope_turns_the_vt_path_into_a_phase_path():
+    # well below k / K', T1 = L1f / (1 + L1f (1 + k / (K' s))) -> s K' / k
+    p = ideal(k_conv_c_per_s=100e-6)
+    f = 1e3
+    expected = 2 * math.pi * f * p.k_prime_c / 100e-6
+    assert abs(loops.inner_closed(p, f)) == pytest.approx(expected, rel=1e-3)
+    assert abs(loops.inner_closed(p.with_changes(k_conv_c_per_s=200e-6), f)) == pytest.approx(
+        expected / 2, rel=1e-3)
+    # the divider still tracks the reference packets' timing
+    assert abs(loops.inner_tracking(p, f)) == pytest.approx(1.0, abs=1e-4)
+    assert abs(loops.inner_closed(p.with_changes(k_conv_c_per_s=0.0), f)) == pytest.approx(
+        1.0, abs=1e-4)
+
+
+def test_sum_capacitance_slows_ota1():
+    p = nominal(with_noise=False)
+    heavy = p.with_changes(c_sum_f=240e-12)
+    assert loops.beta_1(heavy) == pytest.approx(40 / 300)
+    f_pole = p.f_gbw_1_hz * loops.beta_1(heavy)
+    assert abs(loops.ota1_pole(heavy, f_pole)) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
