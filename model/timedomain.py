@@ -37,6 +37,7 @@ Continuous states, as deviations from lock where marked:
     vc1  C1 voltage of the outer filter
     vt   V_T on C2, fed by the pump
     q    packet charge still to flow into SUM, in volts on C_I1
+    sin, cos  a unit oscillator at the ring's injected phase modulation, if any
 
 Times are absolute from the start of a run; REF edges fall at whole reference
 periods. At t = 0 every deviation is zero, the lock the settling run presets:
@@ -49,10 +50,10 @@ import math
 
 import numpy as np
 
-from .numeric import bisect
+from .numeric import bisect, log_grid
 
-V1I, V1, X2, U, VC, P, VC1, VT, Q, ONE = range(10)
-SIZE = 10
+V1I, V1, X2, U, VC, P, VC1, VT, Q, SINE, COSINE, ONE = range(12)
+SIZE = 12
 
 # sub-step while an OTA slews or its demand is within WATCH of its slew rate
 H_SUB_S = 25e-12
@@ -87,9 +88,18 @@ def ota_time_constants(p):
     return tau_1, tau_2
 
 
-def system_matrix(p):
-    """Continuous system, both OTAs linear, pump off; the pump adds I / C2 at [VT, ONE]."""
+def system_matrix(p, ring_phase=None):
+    """Continuous system, both OTAs linear, pump off; the pump adds I / C2 at [VT, ONE].
+
+    ring_phase (f_hz, cycles) adds a phase modulation of that many ring cycles
+    at f_hz to the ring, (cycles / N) sin(omega t) on the divider's phase.
+    """
     a = np.zeros((SIZE, SIZE))
+    if ring_phase is not None:
+        omega = 2 * math.pi * ring_phase[0]
+        a[SINE, COSINE] = omega
+        a[COSINE, SINE] = -omega
+        a[P, COSINE] = ring_phase[1] / p.n_div * omega
     tau_o1, tau_o2 = ota_time_constants(p)
     tau_p = 1 / (2 * math.pi * p.f_ripple_hz)
 
@@ -123,10 +133,10 @@ def system_matrix(p):
 class _Run:
     """State, modes and clock of one run."""
 
-    def __init__(self, p, outer_closed, n_ref_cycles):
+    def __init__(self, p, outer_closed, n_ref_cycles, ring_phase=None):
         self.p = p
         self.outer_closed = outer_closed
-        self.base = system_matrix(p)
+        self.base = system_matrix(p, ring_phase)
         self.tau_o1, self.tau_o2 = ota_time_constants(p)
         self.slew = (p.slew_1_v_per_s, p.slew_2_v_per_s)
         self.up = False
@@ -134,6 +144,7 @@ class _Run:
         self.modes = (0, 0, 0)
         self.state = np.zeros(SIZE)
         self.state[ONE] = 1.0
+        self.state[COSINE] = 1.0
         self.now = 0.0
         self.cache = {}
         self.steps = 0
@@ -189,8 +200,8 @@ class _Run:
                 or pending > WATCH * self.slew[0])
 
     def divider_rate(self, state):
-        gain = self.p.k_o_below if state[VC] < 0 else self.p.k_o_hz_per_v
-        return self.p.f_ref_hz + gain / self.p.n_div * state[VC]
+        a, _ = self.matrix()
+        return float(a[P] @ state)
 
     def crossing(self, a, state, dt, end_state):
         """Time within dt where p reaches 1, by Newton from a linear guess."""
@@ -255,13 +266,16 @@ class _Run:
 
 
 def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s=None,
-             vt_drive=None, outer_closed=True, v_t_start_v=None):
+             vt_drive=None, outer_closed=True, v_t_start_v=None, ref_offset_s=None,
+             ring_phase=None):
     """Run the loops for n_ref_cycles reference edges.
 
     start_error_s   DIV phase error at the start (positive = DIV late)
     ref_period_s    reference period from t = 0 (a frequency step when not 1/f_ref)
     pfd_offset_s    function (edge index, time) -> extra delay of the PFD's REF edge
                     only, leaving the converter's REF timing alone
+    ref_offset_s    the same for the converter's REF packets alone
+    ring_phase      (f_hz, cycles): phase modulation at the ring
     vt_drive        function time -> V_T seen by the converter, for an open outer loop
     outer_closed    pump enabled; when False V_T holds (or follows vt_drive)
     v_t_start_v     V_T and C1 at t = 0 (default: the model's balance)
@@ -281,7 +295,7 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     if not math.isfinite(v_t):
         raise ModelError(f"bad V_T start {v_t_start_v!r}")
 
-    run = _Run(p, outer_closed, n_ref_cycles)
+    run = _Run(p, outer_closed, n_ref_cycles, ring_phase)
     run.state[P] = -start_error_s * p.f_ref_hz
     run.state[VC1] = run.state[VT] = v_t
 
@@ -318,7 +332,8 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     for index in range(1, n_ref_cycles + 1):
         time = index * period
         push(time - 0.5 * period, "vt_sample", index)
-        push(time, "ref", index)
+        shift = 0.0 if ref_offset_s is None else float(ref_offset_s(index, time))
+        push(time + shift, "ref", index)
         offset = 0.0 if pfd_offset_s is None else float(pfd_offset_s(index, time))
         push(time + offset, "pfd_ref", index)
 
@@ -474,3 +489,70 @@ def outer_bw_hz(p, step=None, f_low_hz=10e3, f_high_hz=20e6):
     reference = abs(outer_transfer_from_step(p, step, f_low_hz)[0])
     return bisect(lambda f: abs(outer_transfer_from_step(p, step, f)[0]) / reference
                   - 1 / math.sqrt(2), f_low_hz, f_high_hz)
+
+
+def outer_peaking_db(p, step=None, f_low_hz=10e3, f_high_hz=20e6, points_per_decade=100):
+    """Largest gain of the outer step's transfer above its value at f_low_hz, in dB."""
+    if step is None:
+        step = outer_step(p)
+    grid = log_grid(f_low_hz, f_high_hz, points_per_decade)
+    gain = np.abs(outer_transfer_from_step(p, step, grid))
+    return float(max(0.0, 20 * math.log10(gain.max() / gain[0])))
+
+
+# ------------------------------------------------------------------------------
+# Injection: a small phase modulation, read at its own frequency over whole periods
+# ------------------------------------------------------------------------------
+def _phasor(times, values, omega):
+    """Complex amplitude X of values = Re(X exp(j omega t)), an offset and a drift removed."""
+    basis = np.column_stack([np.cos(omega * times), np.sin(omega * times),
+                             np.ones_like(times), times - times[0]])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return coefficients[0] - 1j * coefficients[1]
+
+
+def _measure_cycles(p, f_mod_hz, least):
+    """Reference cycles that hold a whole number of modulation periods, at least least."""
+    cycles_per_period = p.f_ref_hz / f_mod_hz
+    periods = max(1, math.ceil(least / cycles_per_period))
+    return max(1, round(periods * cycles_per_period))
+
+
+def inner_tracking_response(p, f_mod_hz, amplitude_s=2e-12, warmup_cycles=300,
+                            least_cycles=400):
+    """DIV phase per phase of the converter's REF packets at f_mod_hz, outer loop open.
+
+    V_T holds at the balance; the converter's REF edges alone move by
+    amplitude_s sin(omega t), the PFD's do not.
+    """
+    omega = 2 * math.pi * f_mod_hz
+    total = warmup_cycles + _measure_cycles(p, f_mod_hz, least_cycles)
+    run = simulate(p, total, outer_closed=False,
+                   ref_offset_s=lambda index, time: amplitude_s * math.sin(omega * time))
+    index = np.arange(warmup_cycles + 1, total + 1)
+    time = index * p.t_ref_s
+    shift = run["div_time_s"][warmup_cycles:] - time
+    return _phasor(time, shift, omega) / (-1j * amplitude_s)
+
+
+def inner_bw_injected_hz(p, f_low_hz=1e6, f_high_hz=100e6):
+    """-3 dB of the inner tracking response (1 at dc), by bisection on measured gains."""
+    return bisect(lambda f: abs(inner_tracking_response(p, f)) - 1 / math.sqrt(2),
+                  f_low_hz, f_high_hz, iterations=10)
+
+
+def ring_suppression_injected_db(p, f_mod_hz=1e6, amplitude_cycles=0.01, warmup_cycles=1500,
+                                 least_cycles=1000):
+    """Attenuation of a phase modulation at the ring at f_mod_hz, both loops closed, in dB.
+
+    The output's phase is N times the divider's; the ring's phase moves by
+    amplitude_cycles sin(omega t) of its own cycles (0.01 is 2 ps at 4.75 GHz).
+    """
+    omega = 2 * math.pi * f_mod_hz
+    total = warmup_cycles + _measure_cycles(p, f_mod_hz, least_cycles)
+    run = simulate(p, total, ring_phase=(f_mod_hz, amplitude_cycles))
+    index = np.arange(warmup_cycles + 1, total + 1)
+    time = run["div_time_s"][warmup_cycles:]
+    output_cycles = -(time - index * p.t_ref_s) * p.f_ref_hz * p.n_div
+    response = _phasor(time, output_cycles, omega) / (-1j * amplitude_cycles)
+    return float(-20 * math.log10(abs(response)))

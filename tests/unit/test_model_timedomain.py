@@ -200,3 +200,51 @@ def test_two_slope_ring_gain(params):
     down = timedomain.step_response(p, -10e6, 1500)
     assert up["v_ctrl_v"][-50:].mean() - p.v_ctrl0_v == pytest.approx(10e6 / 3.0e9, rel=0.02)
     assert down["v_ctrl_v"][-50:].mean() - p.v_ctrl0_v == pytest.approx(-10e6 / 6.0e9, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# injection against known answers
+# ------------------------------------------------------------------------------
+def second_order():
+    """Inner loop with its lags at 1 THz (no OTA, ripple or packet lags), zeta = 1/sqrt(2).
+
+    The ring gain is cut by 16 so the loop sits a hundredth of f_ref, where the
+    packets' sampling (about half a reference period of lag) moves the
+    continuous-time answer by 2 %; at the nominal 11 MHz crossover it is 6 %.
+    """
+    p = nominal(with_noise=False).with_changes(
+        k_o_hz_per_v=3.6e9 / 16,
+        f_gbw_1_hz=1e12, f_gbw_2_hz=1e12, f_ripple_hz=1e12, t_sample_s=0.0,
+        slew_1_v_per_s=math.inf, slew_2_v_per_s=math.inf)
+    return p.with_changes(tau_z_s=2 / math.sqrt(2) / loops.omega_n1(p))
+
+
+def test_injected_inner_bandwidth_of_a_second_order_loop():
+    # |H|^2 = (1 + 2 x^2) / (1 + x^4): -3 dB at x^2 = 2 + sqrt(5)
+    p = second_order()
+    f_n = loops.omega_n1(p) / (2 * math.pi)
+    expected = f_n * math.sqrt(2 + math.sqrt(5))
+    assert timedomain.inner_bw_injected_hz(p) == pytest.approx(expected, rel=0.03)
+
+
+def test_injected_ring_suppression_of_a_second_order_loop():
+    # 1 / (1 + L1) with L1 = omega_n^2 (1 + s tau_z) / s^2, outer loop far below
+    p = second_order().with_changes(i_up_a=1e-9, i_dn_a=1e-9)
+    f = 0.5e6
+    w = 2 * math.pi * f
+    loop = loops.omega_n1(p) ** 2 * (1 + 1j * w * p.tau_z_s) / (1j * w) ** 2
+    expected = 20 * math.log10(abs(1 + loop))
+    assert timedomain.ring_suppression_injected_db(p, f) == pytest.approx(expected, abs=0.3)
+    # twice the ring gain suppresses more, by close to 6 dB well inside the loop
+    double = p.with_changes(k_o_hz_per_v=2 * p.k_o_hz_per_v)
+    assert timedomain.ring_suppression_injected_db(double, f) > expected + 4
+
+
+def test_injected_rows_follow_the_s_domain_at_nominal(params):
+    assert timedomain.inner_bw_injected_hz(params) == pytest.approx(loops.inner_bw_hz(params),
+                                                                     rel=0.03)
+    assert timedomain.ring_suppression_injected_db(params) == pytest.approx(
+        loops.ring_suppression_db(params, 1e6), abs=0.5)
+    step = timedomain.outer_step(params)
+    assert timedomain.outer_peaking_db(params, step) == pytest.approx(
+        loops.outer_peaking_db(params), abs=0.1)
