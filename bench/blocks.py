@@ -5,8 +5,12 @@
 
 Every measurement is a transistor-level run of that block (schematic, with
 estimated wire loads); the rows inner_bw_mhz and the rest come from the model
-fitted to them.
+fitted to them. The loop bench makes its own runs of the blocks it needs: the
+ring and converter for its presets, and the model's inputs for the comparison.
 """
+
+import sys
+import time
 
 import ring_div
 import inner
@@ -20,40 +24,71 @@ RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
 
 
+def kvco_option(figures):
+    return {"kvco_hz_per_v": figures["ring_kvco_max_ghz_per_v"] * 1e9}
+
+
+# name, function, options from the figures so far, run description
+BLOCK_RUNS = [
+    ("divider", ring_div.measure_divider, None,
+     "divider: divider driven at up to 1.1 x the top band, transistors"),
+    ("ota", inner.measure_ota, None, "ota: ota alone, ac, noise and power, transistors"),
+    ("vbuf", inner.measure_vbuf, None, "vbuf: vbuf alone, offset, noise and power, transistors"),
+    ("loop_int", inner.measure_loop_int, None, "loop_int: filter ac fit, transistors"),
+    ("pfd_pump", outer.measure_pfd_pump, None,
+     "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
+    ("vt_ripple", outer.measure_vt_ripple, kvco_option,
+     "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
+    ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
+    ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
+    ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
+]
+
+# The block runs whose figures the loop model's parameters take (with ring and
+# converter); the loop bench makes these and no others.
+MODEL_INPUT_RUNS = ("ota", "loop_int", "pfd_pump")
+
+# Figure name prefix -> the block run that prints it, for the model's inputs.
+FIGURE_RUNS = {"ring_": "ring", "conv_": "converter", "ota_": "ota", "li_": "loop_int",
+               "cp_": "pfd_pump"}
+
+
+def timed(label, function, *args, **options):
+    """A block run, its wall time to stderr."""
+    begin = time.monotonic()
+    result = function(*args, **options)
+    print(f"time: {label} {time.monotonic() - begin:.0f} s", file=sys.stderr, flush=True)
+    return result
+
+
 def measure_ring_and_converter(corner, folder, emit):
     """The two block runs the loop's presets come from."""
-    ring = ring_div.measure_ring(corner, folder / "ring")
+    ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
     emit(ring, RING_RUN)
-    kvco_max_hz = ring["ring_kvco_max_ghz_per_v"] * 1e9
-    converter = inner.measure_converter(corner, folder / "converter", kvco_hz_per_v=kvco_max_hz)
+    converter = timed("converter", inner.measure_converter, corner, folder / "converter",
+                      **kvco_option(ring))
     emit(converter, CONVERTER_RUN)
     return {**ring, **converter}
 
 
-def measure_all(corner, folder, emit, given=None):
-    """Every block run and the model's rows; given holds ring and converter runs made already."""
-    figures = dict(given) if given else measure_ring_and_converter(corner, folder, emit)
-
-    kvco = {"kvco_hz_per_v": figures["ring_kvco_max_ghz_per_v"] * 1e9}
-    for name, function, options, run in [
-        ("divider", ring_div.measure_divider, {},
-         "divider: divider driven at up to 1.1 x the top band, transistors"),
-        ("ota", inner.measure_ota, {}, "ota: ota alone, ac, noise and power, transistors"),
-        ("vbuf", inner.measure_vbuf, {}, "vbuf: vbuf alone, offset, noise and power, transistors"),
-        ("loop_int", inner.measure_loop_int, {}, "loop_int: filter ac fit, transistors"),
-        ("pfd_pump", outer.measure_pfd_pump, {},
-         "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
-        ("vt_ripple", outer.measure_vt_ripple, kvco,
-         "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
-        ("bias", outer.measure_bias, {}, "bias: bias alone into 0.35 V loads, transistors"),
-        ("ctrl_mon", outer.measure_ctrl_mon, {}, "ctrl_mon: slow ramp of V_CTRL, transistors"),
-        ("refbuf", outer.measure_refbuf, {},
-         "refbuf: 50 Ohm source with 30 ps edges, transistors"),
-    ]:
-        result = function(corner, folder / name, **options)
+def block_runs(corner, folder, emit, figures, names):
+    """The named block runs of BLOCK_RUNS, in order, added to figures."""
+    known = {name for name, *_ in BLOCK_RUNS}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise KeyError("no such block run: " + ", ".join(unknown))
+    for name, function, options, run in BLOCK_RUNS:
+        if name not in names:
+            continue
+        result = timed(name, function, corner, folder / name,
+                       **(options(figures) if options else {}))
         emit(result, run)
         figures.update(result)
+    return figures
 
+
+def fit_model(corner, figures):
+    """The loop model's parameters from the block runs' figures."""
     # The noise inputs go to the model all together or not at all; until the ring's
     # phase noise is measured the jitter rows are not computed.
     noise = model_params.NOISE_FIGURES
@@ -62,7 +97,21 @@ def measure_all(corner, folder, emit, given=None):
     # OTA1 drives its integrating capacitor: its bandwidth into 20 pF is the one
     # that lags the loop, not the lightly loaded figure.
     inputs["ota_gbw_mhz"] = figures["ota_gbw_20pf_mhz"]
-    params = model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
+    return model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
+
+
+def model_inputs(corner, folder, emit, given):
+    """The loop bench's block runs for the model, and the model's parameters."""
+    figures = block_runs(corner, folder, emit, dict(given), MODEL_INPUT_RUNS)
+    figures["_params"] = fit_model(corner, figures)
+    return figures
+
+
+def measure_all(corner, folder, emit):
+    """Every block run and the model's rows."""
+    figures = measure_ring_and_converter(corner, folder, emit)
+    block_runs(corner, folder, emit, figures, [name for name, *_ in BLOCK_RUNS])
+    params = fit_model(corner, figures)
     rows = model_report.rows(params)
     emit(rows, "model: loop model fitted to the block runs above at this corner")
     figures.update(rows)

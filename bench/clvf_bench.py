@@ -62,13 +62,13 @@ def duty_bench(corner, folder):
 # loop bench
 # ------------------------------------------------------------------------------
 def loop_bench(corner, folder, full=False):
-    """The loop's runs start once the ring and converter are measured; the other
-    block runs and the model's rows are made while they go on."""
+    """The loop's runs start once the ring and converter are measured; the block
+    runs the model needs are made while the settling run goes on."""
     import blocks
     import loop
     first = blocks.measure_ring_and_converter(corner, folder, emit)
     return loop.run(corner, folder, first, emit, full=full,
-                    rest=lambda: blocks.measure_all(corner, folder, emit, given=first))
+                    rest=lambda: blocks.model_inputs(corner, folder, emit, first))
 
 
 def main(argv):

@@ -1,21 +1,25 @@
 # ------------------------------------------------------------------------------
 # loop.py  Closed loop on transistors: settling run and transistor cycles
 # ------------------------------------------------------------------------------
-"""The loop bench's own runs, after the block runs of the model bench.
+"""The loop bench's own runs, after its ring and converter runs.
 
 settle  clvf_core on transistors closed around a behavioural oscillator and
-        divider fitted to the ring bench at this corner; N = 19, the band that
-        holds 4.75 GHz, V_CTRL and V_T preset, DIV started late by at least
-        0.5 ns. Gives lock_error_ps and, against the model, model_error_pct.
-cycles  clvf_top wholly on transistors, started in lock from the settling
-        run's state with a small phase error, ten reference cycles. Gives
-        cycle_faults (wrong divider count or wrong correction sign) and
-        power_mw.
-full    (make loop-full) the settle run with the transistor ring and divider.
+        divider fitted to the ring bench at this corner; N = 19, the codes the
+        calibration picks (until it exists, the nominal codes and the ring
+        bench's band), V_CTRL preset from the ring bench and V_T from the
+        converter bench's balance, DIV started late by at least 0.5 ns. Gives
+        lock_error_ps, V_T's drift and, against the model, model_error_pct.
+cycles  clvf_top wholly on transistors, started from the same presets with a
+        small phase error, DIV held low until the divider's first real edge,
+        ten reference cycles. Gives cycle_faults (wrong divider count or wrong
+        correction sign) and power_mw.
+full    (make loop-full) clvf_top wholly on transistors from a phase step.
 """
 
+import importlib.util
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -32,20 +36,18 @@ START_ERROR_S = 0.6e-9
 REF_DELAY_S = 1e-9
 REF_EDGE_S = 30e-12
 LAST_CYCLES = 20
-TRIM_CYCLES = 45
-TRIM_TAIL = 5
-TRIM_STEP_V = 3e-3
-TRIM_RANGE_V = 20e-3
 SETTLE_OPTIONS = "method=trap"
 SETTLE_STEP_S = 3.5e-12
 SEGMENT_S = 20e-9
 SETTLE_CYCLES = 90
 CHECK_CYCLES = 10
-PROBE_S = 6e-9
-FIRST_EDGE_AFTER_S = 0.5e-9
+PROBE_S = 10e-9
 CYCLES_STEP_S = 2e-12
 CYCLES_PHASE_S = 30e-12
 ALIGN_PASSES = 3
+ALIGN_TOLERANCE_S = 20e-12
+HOLD_EDGE_S = 10e-12
+HOLD_OHM = 2.0
 
 # Static control codes of the loop runs (logic not in the loop).
 CONTROLS = {"EN": 1, "FLLEN": 1, "PLLEN": 1, "GEAR": 0, "PRE": 0, "F0": 0, "F1": 0,
@@ -97,10 +99,12 @@ def reference_lines(delay_s, t0=0.0):
             "Cpad ref_in 0 50f"]
 
 
-def pick_band(ring):
-    """The band and control voltage that give 4.75 GHz nearest mid-control."""
+def pick_band(ring, band=None):
+    """The band and control voltage that give 4.75 GHz; the ring bench's band by default."""
     tuning = ring["_tuning"]
-    band = int(ring["ring_band_4g75"])
+    band = int(ring["ring_band_4g75"]) if band is None else int(band)
+    if band not in tuning:
+        raise RuntimeError(f"the ring bench did not measure band {band}")
     points = sorted(tuning[band])
     volts = np.array([p[0] for p in points])
     freqs = np.array([p[1] for p in points])
@@ -110,20 +114,82 @@ def pick_band(ring):
     return band, vctrl, volts, freqs
 
 
+# Calibration code -> (pin prefix, bits); pins named prefix0 (LSB) upward.
+CODE_PINS = {"igain": ("IG", 4), "vtrim": ("T", 4), "cftrim": ("CF", 5), "ostrim": ("OS", 6)}
+
+
+def calibration_codes(measured):
+    """The codes the start-up calibration picks from this run's figures, or None.
+
+    None only while the project has no calibration model; once it exists its
+    answer is used or its failure ends the bench.
+    """
+    if importlib.util.find_spec("model.calibration") is None:
+        return None
+    from model import calibration
+    return calibration.calibrate(measured, N_DIV)
+
+
+def code_levels(codes, controls=None):
+    """Static control levels with the calibration's codes in place of the nominal ones."""
+    levels = dict(CONTROLS if controls is None else controls)
+    for key, (prefix, width) in CODE_PINS.items():
+        if key not in codes:
+            raise RuntimeError(f"the calibration gives no {key} code")
+        code = int(codes[key])
+        if not 0 <= code < 2 ** width:
+            raise RuntimeError(f"{key} code {code} outside 0..{2 ** width - 1}")
+        for pin, level in bits(code, width, prefix).items():
+            if pin not in levels:
+                raise RuntimeError(f"the loop's controls have no pin {pin} for the {key} code")
+            levels[pin] = level
+    return levels
+
+
+def balance_vt(measured):
+    """The converter bench's balance V_T and the figure it comes from."""
+    if "conv_balance_vt_mv" in measured:
+        return float(measured["conv_balance_vt_mv"]) * 1e-3, "conv_balance_vt_mv"
+    return float(measured["_spur_vtlock_v"]), "converter run's lock value"
+
+
+def start_state(measured, corner):
+    """Band, codes, control levels and node presets every loop run starts from.
+
+    Nothing here comes from a run of the loop itself: the codes are the
+    calibration's (nominal while it does not exist), V_CTRL comes from the
+    ring bench's tuning at the chosen band and V_T from the converter bench.
+    """
+    codes = calibration_codes(measured)
+    if codes is None:
+        band, vctrl, volts, freqs = pick_band(measured)
+        levels, source = dict(CONTROLS), "nominal codes, the ring bench's band"
+    else:
+        band, vctrl, volts, freqs = pick_band(measured, codes["band"])
+        levels, source = code_levels(codes), "the calibration's codes"
+    v_t, vt_source = balance_vt(measured)
+    presets = {"vctrl": vctrl, "xcore.vt": v_t, "xcore.xlf.c1top": v_t,
+               "xcore.xint.v1": corner.vdd / 2, "xcore.xint.v2": vctrl, "xcore.xint.zc": vctrl,
+               "xcore.sum": corner.vdd / 2, "xcore.xint.inn2": corner.vdd / 2}
+    return {"band": band, "vctrl": vctrl, "volts": volts, "freqs": freqs, "v_t": v_t,
+            "levels": levels, "presets": presets,
+            "source": f"{source}, V_T from the {vt_source}"}
+
+
 def edge_trains(result, vdd):
     ref = measure.crossings(result["time"], result["v(ref)"], vdd / 2, "rise")
     div = measure.crossings(result["time"], result["v(div)"], vdd / 2, "rise")
     return ref, div
 
 
-def settle_run(corner, folder, measured, tstop, v_t=None, start_error_s=START_ERROR_S,
-               name="settle"):
+def covered(ref, start_s, stop_s):
+    """Reference edges from start_s whose whole interval lies before stop_s."""
+    return ref[(ref >= start_s) & (ref + T_REF_S / 2 <= stop_s)]
+
+
+def settle_run(corner, folder, start, tstop, start_error_s=START_ERROR_S, name="settle"):
     """clvf_core on transistors around the behavioural oscillator and divider."""
-    band, vctrl, volts, freqs = pick_band(measured)
-    band, presets = lock_presets(measured, corner)
-    if v_t is not None:
-        presets.update({"xcore.vt": v_t, "xcore.xlf.c1top": v_t})
-    v_t = presets["xcore.vt"]
+    volts, freqs, vctrl = start["volts"], start["freqs"], start["vctrl"]
     # three tuning points around the target, for the behavioural stand-in
     picks = np.interp([volts[0], vctrl, volts[-1]], volts, freqs)
     first_div = REF_DELAY_S + start_error_s
@@ -135,7 +201,7 @@ def settle_run(corner, folder, measured, tstop, v_t=None, start_error_s=START_ER
             "* settle: transistor core, behavioural ring and divider fitted at this corner",
             "Vdd vdd 0 {vdd}",
             *reference_lines(REF_DELAY_S, t0),
-            *control_lines(CONTROLS),
+            *control_lines(start["levels"]),
             "Xcore vdd 0 ref_in div vctrl ref lo hi EN FLLEN PLLEN GEAR PRE F0 F1 "
             "IG0 IG1 IG2 IG3 T0 T1 T2 clvf_core",
             f"Xvco vdd 0 vctrl div behav_vcodiv ndiv={N_DIV} ph0={ph0:.6f} "
@@ -143,70 +209,38 @@ def settle_run(corner, folder, measured, tstop, v_t=None, start_error_s=START_ER
             f"v0={volts[0]:.5f} f0={picks[0]:.6g} v1={vctrl:.5f} f1={picks[1]:.6g} "
             f"v2={volts[-1]:.5f} f2={picks[2]:.6g}",
             "Cdiv div 0 5f",
-            ic_line(presets) if first else "",
+            ic_line(start["presets"]) if first else "",
         ])
 
     vectors = ["v(ref)", "v(div)"] + [f"v({node})" for node in STATE_NODES]
-    result = spice.segmented_tran(corner, folder, name, body_of, SETTLE_STEP_S, tstop,
-                                  SEGMENT_S, vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
-    return result, band, vctrl, v_t
-
-
-def lock_vt(errors_low_s, errors_high_s, v_low, v_high):
-    """V_T at which the loop holds the divider on the reference.
-
-    Each trim run settles to a static divider edge error set by the charge the
-    converter leaves over at its V_T; the mean of the last TRIM_TAIL cycles of
-    two runs at two V_T gives the line through zero error.
-    """
-    if len(errors_low_s) < TRIM_TAIL or len(errors_high_s) < TRIM_TAIL:
-        raise RuntimeError("trim runs too short")
-    e_low = float(np.mean(np.asarray(errors_low_s)[-TRIM_TAIL:]))
-    e_high = float(np.mean(np.asarray(errors_high_s)[-TRIM_TAIL:]))
-    if not np.isfinite(e_high - e_low) or abs(e_high - e_low) < 1e-13:
-        raise RuntimeError("the trim runs' edge errors do not move with V_T: no line to solve")
-    v_lock = v_low - e_low * (v_high - v_low) / (e_high - e_low)
-    if abs(v_lock - v_low) > TRIM_RANGE_V:
-        raise RuntimeError(f"V_T trim gives {v_lock:.4f} V, over {TRIM_RANGE_V * 1e3:.0f} mV "
-                           "from the converter bench's lock value")
-    return v_lock
-
-
-def trim_vt(corner, folder, measured):
-    """Lock V_T from two short runs in lock at two V_T presets, side by side."""
-    _, presets = lock_presets(measured, corner)
-    v_low = presets["xcore.vt"]
-    v_high = v_low + TRIM_STEP_V
-    tstop = REF_DELAY_S + TRIM_CYCLES * T_REF_S
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(settle_run, corner, folder / f"trim{k}", measured, tstop, v, 0.0,
-                            f"trim{k}") for k, v in enumerate((v_low, v_high))]
-        runs = [job.result()[0] for job in jobs]
-    errors = [lock_error(run, corner.vdd)[0] for run in runs]
-    return lock_vt(errors[0], errors[1], v_low, v_high), errors
+    return spice.segmented_tran(corner, folder, name, body_of, SETTLE_STEP_S, tstop,
+                                SEGMENT_S, vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
 
 
 def lock_error(result, vdd):
-    """Per-cycle divider edge errors and the worst of the last LAST_CYCLES.
+    """Per-cycle divider edge errors, V_T before each reference edge, and the
+    worst error of the last LAST_CYCLES.
 
-    Reference edges beyond half a period past the divider's first or last edge
-    are ends of the run, not errors, and are left out.
+    Every reference edge whose interval the run covers must hold exactly one
+    divider edge (measure.edge_errors), or the run fails. V_T is read a
+    quarter period before each reference edge, where the pump is idle.
     """
     ref, div = edge_trains(result, vdd)
-    if div.size == 0:
-        raise RuntimeError("no divider edge in the settling run")
-    ref = ref[(ref > div[0] - T_REF_S / 2) & (ref < div[-1] + T_REF_S / 2)]
+    ref = covered(ref, 0.0, result["time"][-1])
     errors = measure.edge_errors(ref, div)
     if errors.size < LAST_CYCLES + 5:
         raise RuntimeError("settling run too short for the last 20 reference cycles")
-    return errors, float(np.max(np.abs(errors[-LAST_CYCLES:])))
+    v_t = np.interp(ref - T_REF_S / 4, result["time"], result["v(xcore.vt)"])
+    return errors, v_t, float(np.max(np.abs(errors[-LAST_CYCLES:])))
 
 
 def model_agreement(measured, errors_s):
+    """Largest per-cycle error difference from the model, in % of the start error."""
     from model import compare, timedomain
     params = measured["_params"]
-    predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size)["error_s"]
-    return compare.agreement_pct(predicted, errors_s, float(errors_s[0])), predicted
+    predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size)
+    return (compare.agreement_pct(predicted["error_s"], errors_s, float(errors_s[0])),
+            predicted["error_s"], predicted["v_t_v"])
 
 
 def top_lines(band, levels):
@@ -257,63 +291,142 @@ def divider_start():
     return {f"xtop.xdiv.{net}": 0.0 for net in cells}
 
 
-def cycles_deck(corner, folder, name, band, state, ref_delay_s, tstop):
+def hold_line(release_s, t0):
+    """DIV pulled to ground through HOLD_OHM until release_s, then let go.
+
+    The divider starts from a held state that is no count of the ring, so its
+    first edges are not real ones; the converter and the PFD see DIV from
+    its first real edge on. A conductance, not a switch, so no breakpoint.
+    """
+    if release_s is None:
+        return ""
+    return (f"Bhold div 0 I = 'v(div) * {0.5 / HOLD_OHM:.6g} * "
+            f"(1 - tanh((time + {t0:.9e} - {release_s:.9e}) / {HOLD_EDGE_S:.3e}))'")
+
+
+CYCLES_VECTORS = ["v(ref)", "v(div)", "v(xtop.xdiv.oc)", "v(xtop.ring)", "v(xtop.xcore.up)",
+                  "v(xtop.xcore.dn)", "v(xtop.vctrl)", "v(xtop.xcore.vt)", "i(vdd)"]
+
+
+def cycles_deck(corner, folder, name, start, ref_delay_s, release_s, tstop):
     def body_of(t0, first):
         return "\n".join([
             "* cycles: clvf_top wholly on transistors, started near lock",
             "Vdd vdd 0 {vdd}",
             *reference_lines(ref_delay_s, t0),
-            *top_lines(band, CONTROLS),
-            ic_line({**top_state(state), **divider_start(), "xtop.xring.n1": 0.0,
+            *top_lines(start["band"], start["levels"]),
+            hold_line(release_s, t0),
+            ic_line({**top_state(start["presets"]), **divider_start(), "xtop.xring.n1": 0.0,
                      "xtop.xring.n2": corner.vdd})
             if first else "",
         ])
 
-    vectors = ["v(ref)", "v(div)", "v(xtop.ring)", "v(xtop.xcore.up)", "v(xtop.xcore.dn)",
-               "v(xtop.vctrl)", "v(xtop.xcore.vt)", "i(vdd)"]
     return spice.segmented_tran(corner, folder, name, body_of, CYCLES_STEP_S, tstop,
-                                SEGMENT_S, vectors, options=SETTLE_OPTIONS,
+                                SEGMENT_S, CYCLES_VECTORS, options=SETTLE_OPTIONS,
                                 driven=("vdd", "ctl_hi", "refsrc"))
 
 
-def aligned_delay(corner, folder, band, state, lead_s):
-    """Reference delay that makes REF lead the divider's first edge by lead_s.
+def divider_edges(result, vdd):
+    """The divider's own rising edges (before the hold), the ring's and DIV's."""
+    time, half = result["time"], vdd / 2
+    own = measure.crossings(time, result["v(xtop.xdiv.oc)"], half, "rise")
+    ring = measure.crossings(time, result["v(xtop.ring)"], half, "rise")
+    div = measure.crossings(time, result["v(div)"], half, "rise")
+    return own, ring, div
 
-    The divider starts from the state held for the operating point, so its
-    first edge falls where it falls. A short probe finds it; the reference
-    is placed lead_s ahead and the probe repeated, a bounded number of times,
-    until the first edges are within 20 ps of that lead.
+
+def first_real_edge(own, ring, n_div=N_DIV):
+    """Index of the divider's first edge that ends a whole count of n_div ring edges.
+
+    Edges before it follow the held start state and are not real ones.
     """
-    delay = REF_DELAY_S
+    if own.size < 2:
+        raise RuntimeError("fewer than two divider edges: no whole count to find")
+    counts = measure.count_between(ring, own)
+    whole = np.nonzero(counts == n_div)[0]
+    if whole.size == 0:
+        raise RuntimeError(f"no divider interval holds {n_div} ring edges: "
+                           f"counts {list(map(int, counts))}")
+    return int(whole[0]) + 1
+
+
+def release_time(result, vdd, n_div=N_DIV):
+    """First real divider edge, and the release of DIV's hold halfway through the
+    low phase before it."""
+    own, ring, _ = divider_edges(result, vdd)
+    k = first_real_edge(own, ring, n_div)
+    falls = measure.crossings(result["time"], result["v(xtop.xdiv.oc)"], vdd / 2, "fall")
+    low = falls[(falls > own[k - 1]) & (falls < own[k])]
+    if low.size == 0:
+        raise RuntimeError("the divider output does not fall before its first real edge")
+    return float(own[k]), float((low[-1] + own[k]) / 2)
+
+
+def aligned_start(corner, folder, start, lead_s):
+    """Reference delay and DIV release that put REF lead_s ahead of the first real
+    divider edge, with nothing on DIV before it.
+
+    A short probe finds the first real edge (the first pass without the hold);
+    the reference is placed lead_s ahead, DIV released before it, and the probe
+    repeated, a bounded number of times, until the edges are within
+    ALIGN_TOLERANCE_S of that lead.
+    """
+    delay, release = REF_DELAY_S, None
     for attempt in range(ALIGN_PASSES):
-        probe = cycles_deck(corner, folder / f"align{attempt}", f"align{attempt}", band, state,
-                            delay, PROBE_S)
-        ref, div = edge_trains(probe, corner.vdd)
-        div = div[div > FIRST_EDGE_AFTER_S]
-        if div.size == 0:
-            raise RuntimeError("no divider edge in the probe: the ring or divider did not start")
-        error = div[0] - ref[np.argmin(np.abs(ref - div[0]))] if ref.size else np.inf
-        if abs(error - lead_s) < 20e-12:
-            break
-        delay = div[0] - lead_s
-    return delay, delay - T_REF_S / 2
+        probe = cycles_deck(corner, folder / f"align{attempt}", f"align{attempt}", start,
+                            delay, release, PROBE_S)
+        first_edge, new_release = release_time(probe, corner.vdd)
+        if release is not None and abs(first_edge - delay - lead_s) < ALIGN_TOLERANCE_S:
+            return delay, release
+        delay, release = first_edge - lead_s, new_release
+    raise RuntimeError(f"the reference could not be aligned to the divider's first real edge "
+                       f"in {ALIGN_PASSES} probes")
 
 
-def cycles_run(corner, folder, band, state):
-    """Ten reference cycles on transistors, REF just ahead of DIV."""
-    delay, start_s = aligned_delay(corner, folder, band, state, CYCLES_PHASE_S)
+def start_check(result, vdd, ref_delay_s, release_s, n_div=N_DIV):
+    """The first edges of a transistor run: DIV's first edge must be the divider's
+    first real edge, and no DIV edge may come before it.
+
+    Returns the first reference and DIV edge times, the ring edges counted into
+    the first real edge, and the false DIV edges (one more when no DIV edge
+    follows the first real one).
+    """
+    own, ring, div = divider_edges(result, vdd)
+    ref = measure.crossings(result["time"], result["v(ref)"], vdd / 2, "rise")
+    k = first_real_edge(own, ring, n_div)
+    if div.size == 0 or ref.size == 0:
+        raise RuntimeError("no DIV or reference edge in the run")
+    # DIV follows the divider's own output through two inverters, within 0.1 ns
+    false_edges = int(np.sum(div < own[k]))
+    missing = int(not np.any((div >= own[k]) & (div <= own[k] + 0.1e-9)))
+    count = int(measure.count_between(ring, own[k - 1:k + 1])[0])
+    return {"start_first_ref_ns": ref[0] * 1e9, "start_first_div_ns": div[0] * 1e9,
+            "start_first_own_ns": own[k] * 1e9, "start_release_ns": release_s * 1e9,
+            "start_ref_delay_ns": ref_delay_s * 1e9, "start_first_count": count,
+            "start_false_edges": false_edges + missing}
+
+
+def cycles_run(corner, folder, start):
+    """Ten reference cycles on transistors, REF just ahead of the first real DIV edge."""
+    delay, release = aligned_start(corner, folder, start, CYCLES_PHASE_S)
     tstop = delay + (CHECK_CYCLES + 0.5) * T_REF_S
-    result = cycles_deck(corner, folder / "cycles", "cycles", band, state, delay, tstop)
-    return check_cycles(result, corner, start_s)
+    result = cycles_deck(corner, folder / "cycles", "cycles", start, delay, release, tstop)
+    first = start_check(result, corner.vdd, delay, release)
+    checked = check_cycles(result, corner, delay - T_REF_S / 2)
+    checked["cycle_faults"] += first["start_false_edges"]
+    return {**first, **checked}
 
 
-def full_run(corner, folder, band, state):
+def full_run(corner, folder, start):
     """The whole loop on transistors from a phase step of START_ERROR_S."""
-    delay, start_s = aligned_delay(corner, folder, band, state, START_ERROR_S)
+    delay, release = aligned_start(corner, folder, start, START_ERROR_S)
     tstop = delay + SETTLE_CYCLES * T_REF_S
-    result = cycles_deck(corner, folder / "full", "full", band, state, delay, tstop)
+    result = cycles_deck(corner, folder / "full", "full", start, delay, release, tstop)
+    first = start_check(result, corner.vdd, delay, release)
+    if first["start_false_edges"]:
+        raise RuntimeError("the whole-loop run starts with a false divider edge")
     ref, div = edge_trains(result, corner.vdd)
-    errors = measure.edge_errors(ref[ref > start_s], div)
+    errors = measure.edge_errors(covered(ref, delay - T_REF_S / 2, result["time"][-1]), div)
     if errors.size < LAST_CYCLES + 5:
         raise RuntimeError("whole-loop run too short for the last 20 reference cycles")
     return result, errors
@@ -361,36 +474,56 @@ def check_cycles(result, corner, start_s):
     }
 
 
-def write_errors(path, errors_s, predicted_s):
-    """Per-cycle edge errors of the settling run and the model, for the plots."""
-    lines = ["cycle,transistor_ps,model_ps"]
-    lines += [f"{k},{e * 1e12:.3f},{m * 1e12:.3f}" for k, (e, m) in enumerate(zip(errors_s, predicted_s))]
+def write_errors(path, errors_s, v_t_v, predicted_s, predicted_vt_v):
+    """Per-cycle divider edge errors and V_T of the settling run and the model."""
+    arrays = [np.asarray(a, dtype=float) for a in (errors_s, v_t_v, predicted_s, predicted_vt_v)]
+    if len({a.size for a in arrays}) != 1 or arrays[0].size == 0:
+        raise RuntimeError("the settling run's and the model's sequences differ in length")
+    lines = ["cycle,transistor_ps,model_ps,transistor_vt_mv,model_vt_mv"]
+    lines += [f"{k},{e * 1e12:.3f},{m * 1e12:.3f},{v * 1e3:.4f},{w * 1e3:.4f}"
+              for k, (e, v, m, w) in enumerate(zip(*arrays))]
     path.write_text("\n".join(lines) + "\n")
 
 
-def lock_presets(measured, corner):
-    """Band, V_CTRL and V_T of lock at 4.75 GHz, and the integrator states."""
-    band, vctrl, volts, freqs = pick_band(measured)
-    v_t = float(measured["_spur_vtlock_v"])
-    presets = {"vctrl": vctrl, "xcore.vt": v_t, "xcore.xlf.c1top": v_t,
-               "xcore.xint.v1": corner.vdd / 2, "xcore.xint.v2": vctrl, "xcore.xint.zc": vctrl,
-               "xcore.sum": corner.vdd / 2, "xcore.xint.inn2": corner.vdd / 2}
-    return band, presets
+def settle_figures(errors, v_t, worst, start, balance_v):
+    """The settling run's printed figures."""
+    return {
+        "lock_error_ps": worst * 1e12,
+        "start_error_ps": errors[0] * 1e12,
+        "settle_band": start["band"],
+        "settle_vctrl_preset_mv": start["vctrl"] * 1e3,
+        "settle_vt_preset_mv": start["v_t"] * 1e3,
+        "settle_vt_final_mv": v_t[-1] * 1e3,
+        "settle_vt_drift_mv": (v_t[-1] - v_t[0]) * 1e3,
+        "settle_vt_gap_mv": (v_t[-1] - balance_v) * 1e3,
+    }
+
+
+def timed(label, function, *args):
+    begin = time.monotonic()
+    result = function(*args)
+    print(f"time: {label} {time.monotonic() - begin:.0f} s", file=sys.stderr, flush=True)
+    return result
 
 
 def run(corner, folder, measured, emit, full=False, rest=None):
     """Settling run and transistor cycles side by side, then the comparison.
 
-    measured holds the ring and converter runs; rest() makes the other block
-    runs and the model's parameters while the loop runs go on.
+    measured holds the ring and converter runs the presets come from; rest()
+    makes the block runs the model needs and fits its parameters, after the
+    cycles run and beside the settling run, so no more than two simulations
+    run at once.
     """
-    band, presets = lock_presets(measured, corner)
+    start = start_state(measured, corner)
+    emit({"start_band": start["band"], "start_vctrl_mv": start["vctrl"] * 1e3,
+          "start_vt_mv": start["v_t"] * 1e3},
+         f"start: presets of every loop run, from {start['source']}")
     if full:
         with ThreadPoolExecutor(max_workers=1) as pool:
-            full_job = pool.submit(full_run, corner, folder / "full", band, presets)
+            full_job = pool.submit(timed, "full", full_run, corner, folder / "full", start)
             measured = rest() if rest else measured
             result, errors = full_job.result()
-        agreement, _ = model_agreement(measured, errors)
+        agreement, _, _ = model_agreement(measured, errors)
         figures = {"full_lock_error_ps": float(np.max(np.abs(errors[-LAST_CYCLES:]))) * 1e12,
                    "full_start_error_ps": errors[0] * 1e12,
                    "full_model_error_pct": agreement}
@@ -399,49 +532,28 @@ def run(corner, folder, measured, emit, full=False, rest=None):
         return figures
 
     tstop = REF_DELAY_S + SETTLE_CYCLES * T_REF_S
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        cycles_job = pool.submit(cycles_run, corner, folder / "cycles", band, presets)
-        trim_job = pool.submit(trim_vt, corner, folder, measured)
-        measured = rest() if rest else measured
-        try:
-            v_lock, trim_errors = trim_job.result()
-            trim_ok = 1
-        except RuntimeError as failure:
-            # the settling run then starts from the converter bench's V_T, and
-            # the figures say so (trim_ok = 0)
-            print(f"V_T trim failed: {failure}", file=sys.stderr, flush=True)
-            v_lock, trim_errors, trim_ok = None, None, 0
-        result, band, vctrl, v_t = settle_run(corner, folder / "settle", measured, tstop,
-                                              v_t=v_lock)
-        cycles = cycles_job.result()
 
-    errors, worst = lock_error(result, corner.vdd)
-    agreement, predicted = model_agreement(measured, errors)
-    write_errors(folder / "settle_errors.csv", errors, predicted)
-    if trim_ok:
-        trim = {"trim_error_low_ps": float(np.mean(trim_errors[0][-TRIM_TAIL:])) * 1e12,
-                "trim_error_high_ps": float(np.mean(trim_errors[1][-TRIM_TAIL:])) * 1e12}
-    else:
-        trim = {}
-    settle = {
-        **trim,
-        "lock_error_ps": worst * 1e12,
-        "start_error_ps": errors[0] * 1e12,
-        "settle_band": band,
-        "settle_vctrl_preset_mv": vctrl * 1e3,
-        "settle_vt_preset_mv": v_t * 1e3,
-        "trim_vt_bench_mv": presets["xcore.vt"] * 1e3,
-        "trim_ok": trim_ok,
-        "settle_vt_final_mv": float(result["v(xcore.vt)"][-1]) * 1e3,
-        "settle_vctrl_final_mv": float(result["v(vctrl)"][-1]) * 1e3,
-    }
+    def cycles_then_rest():
+        cycles = timed("cycles", cycles_run, corner, folder / "cycles", start)
+        return cycles, (rest() if rest else measured)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(timed, "settle", settle_run, corner, folder / "settle", start,
+                                 tstop)
+        other_job = pool.submit(cycles_then_rest)
+        cycles, measured = other_job.result()
+        result = settle_job.result()
+
+    errors, v_t, worst = lock_error(result, corner.vdd)
+    agreement, predicted, predicted_vt = model_agreement(measured, errors)
+    write_errors(folder / "settle_errors.csv", errors, v_t, predicted, predicted_vt)
+    settle = settle_figures(errors, v_t, worst, start, balance_vt(measured)[0])
     emit(settle, "settle: clvf_core on transistors around a behavioural oscillator and divider "
                  f"fitted to the ring bench at this corner, N = {N_DIV}, {SETTLE_CYCLES} cycles")
     emit({"model_error_pct": agreement},
          "settle against the model: largest per-cycle edge-error difference over the start error")
-    emit(cycles, "cycles: clvf_top wholly on transistors, started from the lock presets with the "
-                 f"reference leading by about {CYCLES_PHASE_S * 1e12:.0f} ps, "
-                 f"{CHECK_CYCLES} reference cycles")
-    figures = {**settle, "model_error_pct": agreement, **cycles,
-               "_settle": result, "_errors": errors, "_predicted": predicted}
-    return figures
+    emit(cycles, "cycles: clvf_top wholly on transistors, started from the presets with DIV "
+                 "held until the divider's first real edge and the reference leading it by "
+                 f"about {CYCLES_PHASE_S * 1e12:.0f} ps, {CHECK_CYCLES} reference cycles")
+    return {**settle, "model_error_pct": agreement, **cycles,
+            "_settle": result, "_errors": errors, "_predicted": predicted}

@@ -60,21 +60,56 @@ def duty(time, value, level, skip=0):
     return float(np.mean(highs))
 
 
-def edge_errors(ref_edges, div_edges):
-    """Divider-minus-reference time of each reference edge's nearest divider edge.
+def _edge_train(name, edges):
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} edges are not numbers") from None
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} edges must be a 1-D sequence")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} edges hold a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edges must rise strictly")
+    return edges
 
+
+def reference_windows(ref_edges):
+    """Each reference edge's interval: halfway to its neighbours on either side.
+
+    The first and last edges take the half-interval of their one neighbour.
+    """
+    ref_edges = _edge_train("reference", ref_edges)
+    if ref_edges.size < 2:
+        raise MeasureError("fewer than two reference edges: no interval to check")
+    middles = (ref_edges[:-1] + ref_edges[1:]) / 2
+    first = ref_edges[0] - (middles[0] - ref_edges[0])
+    last = ref_edges[-1] + (ref_edges[-1] - middles[-1])
+    bounds = np.concatenate([[first], middles, [last]])
+    return bounds[:-1], bounds[1:]
+
+
+def edge_errors(ref_edges, div_edges):
+    """Divider-minus-reference time of each reference edge's one divider edge.
+
+    Every reference edge's interval (reference_windows) must hold exactly one
+    divider edge, or MeasureError is raised: a stopped, slipped or doubled
+    divider has no error to give. Divider edges outside the intervals are not
+    looked at, so the caller passes the reference edges the run covers.
     Positive means the divider edge is late.
     """
+    starts, stops = reference_windows(ref_edges)
+    div_edges = _edge_train("divider", div_edges)
+    first = np.searchsorted(div_edges, starts, side="left")
+    after = np.searchsorted(div_edges, stops, side="left")
+    counts = after - first
+    bad = np.nonzero(counts != 1)[0]
+    if bad.size:
+        k = int(bad[0])
+        raise MeasureError(f"reference interval {k} ({starts[k]:.4e} to {stops[k]:.4e} s) holds "
+                           f"{int(counts[k])} divider edges, not one ({bad.size} such intervals)")
     ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    if ref_edges.size == 0 or div_edges.size == 0:
-        raise MeasureError("no edges")
-    pos = np.searchsorted(div_edges, ref_edges)
-    lo = np.clip(pos - 1, 0, div_edges.size - 1)
-    hi = np.clip(pos, 0, div_edges.size - 1)
-    near = np.where(np.abs(div_edges[lo] - ref_edges) <= np.abs(div_edges[hi] - ref_edges),
-                    div_edges[lo], div_edges[hi])
-    return near - ref_edges
+    return div_edges[first] - ref_edges
 
 
 def count_between(edges, starts):

@@ -83,30 +83,177 @@ def test_check_cycles_short_run_raises():
         loop.check_cycles(waves, tt_corner(), 0.5e-9)
 
 
-def test_lock_error_takes_last_twenty():
-    time = np.arange(0.0, 40 * T_REF, 1e-12)
+def settle_waves(errors, cycles=40, vt=None):
+    time = np.arange(0.0, cycles * T_REF, 1e-12)
     ref = square(time, 1 / T_REF, 1e-9)
-    errors = np.concatenate([np.full(15, 500e-12), np.full(20, 12e-12)])
     div = np.zeros_like(time)
     for k, error in enumerate(errors):
         start = 1e-9 + k * T_REF + error
         div[(time >= start) & (time < start + T_REF / 2)] = VDD
-    _, worst = loop.lock_error({"time": time, "v(ref)": ref, "v(div)": div}, VDD)
+    vt = np.full(time.shape, 0.3) if vt is None else vt(time)
+    return {"time": time, "v(ref)": ref, "v(div)": div, "v(xcore.vt)": vt}
+
+
+def test_lock_error_takes_last_twenty():
+    errors = np.concatenate([np.full(20, 500e-12), np.full(20, 12e-12)])
+    found, _, worst = loop.lock_error(settle_waves(errors), VDD)
+    assert found.size == 40
+    assert found == pytest.approx(errors, abs=1.5e-12)
     assert worst == pytest.approx(12e-12, abs=1.5e-12)
     errors[-3] = -40e-12
-    div[:] = 0
-    for k, error in enumerate(errors):
-        start = 1e-9 + k * T_REF + error
-        div[(time >= start) & (time < start + T_REF / 2)] = VDD
-    _, worst = loop.lock_error({"time": time, "v(ref)": ref, "v(div)": div}, VDD)
+    _, _, worst = loop.lock_error(settle_waves(errors), VDD)
     assert worst == pytest.approx(40e-12, abs=1.5e-12)
+
+
+def test_lock_error_reads_vt_before_each_reference_edge():
+    errors = np.full(40, 20e-12)
+    _, vt, _ = loop.lock_error(settle_waves(errors, vt=lambda t: 0.3 + 1e3 * t), VDD)
+    edges = 1e-9 + np.arange(40) * T_REF
+    assert vt == pytest.approx(0.3 + 1e3 * (edges - T_REF / 4), abs=1e-6)
+
+
+def test_lock_error_stopped_or_doubled_divider_fails():
+    stopped = np.full(30, 20e-12)
+    with pytest.raises(ValueError):
+        loop.lock_error(settle_waves(stopped), VDD)
+    waves = settle_waves(np.full(40, 20e-12))
+    loop.lock_error(waves, VDD)
+    twice = square(waves["time"], 2 / T_REF, 1e-9 + 20e-12)
+    with pytest.raises(ValueError):
+        loop.lock_error({**waves, "v(div)": twice}, VDD)
 
 
 def test_lock_error_short_run_raises():
     time = np.arange(0.0, 10 * T_REF, 1e-12)
     ref = square(time, 1 / T_REF, 1e-9)
     with pytest.raises(RuntimeError):
-        loop.lock_error({"time": time, "v(ref)": ref, "v(div)": ref}, VDD)
+        loop.lock_error({"time": time, "v(ref)": ref, "v(div)": ref,
+                         "v(xcore.vt)": np.zeros_like(time)}, VDD)
+
+
+def test_settle_figures_drift_and_gap():
+    start = {"band": 7, "vctrl": 0.31, "v_t": 0.300}
+    figures = loop.settle_figures(np.array([600e-12, 15e-12]), np.array([0.300, 0.3042]),
+                                  15e-12, start, 0.3010)
+    assert figures["settle_vt_drift_mv"] == pytest.approx(4.2)
+    assert figures["settle_vt_gap_mv"] == pytest.approx(3.2)
+    assert figures["start_error_ps"] == pytest.approx(600.0)
+    figures = loop.settle_figures(np.array([600e-12, 15e-12]), np.array([0.3042, 0.300]),
+                                  15e-12, start, 0.3010)
+    assert figures["settle_vt_drift_mv"] == pytest.approx(-4.2)
+    assert figures["settle_vt_gap_mv"] == pytest.approx(-1.0)
+
+
+def test_write_errors_columns_and_lengths(tmp_path):
+    path = tmp_path / "settle_errors.csv"
+    loop.write_errors(path, [600e-12, 10e-12], [0.3, 0.301], [590e-12, 12e-12], [0.31, 0.312])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "cycle,transistor_ps,model_ps,transistor_vt_mv,model_vt_mv"
+    assert lines[2] == "1,10.000,12.000,301.0000,312.0000"
+    with pytest.raises(RuntimeError):
+        loop.write_errors(path, [600e-12], [0.3, 0.301], [590e-12], [0.31])
+
+
+def test_balance_vt_prefers_the_shift_bench():
+    assert loop.balance_vt({"_spur_vtlock_v": 0.31})[0] == pytest.approx(0.31)
+    value, source = loop.balance_vt({"_spur_vtlock_v": 0.31, "conv_balance_vt_mv": 305.5})
+    assert value == pytest.approx(0.3055)
+    assert source == "conv_balance_vt_mv"
+    with pytest.raises(KeyError):
+        loop.balance_vt({})
+
+
+def test_code_levels_sets_bits_and_refuses():
+    controls = {"EN": 1, **{f"IG{i}": 0 for i in range(4)}, **{f"T{i}": 0 for i in range(4)},
+                **{f"CF{i}": 0 for i in range(5)}, **{f"OS{i}": 0 for i in range(6)}}
+    codes = {"band": 9, "igain": 9, "vtrim": 6, "cftrim": 16, "ostrim": 33}
+    levels = loop.code_levels(codes, controls)
+    assert [levels[f"IG{i}"] for i in range(4)] == [1, 0, 0, 1]
+    assert [levels[f"T{i}"] for i in range(4)] == [0, 1, 1, 0]
+    assert [levels[f"CF{i}"] for i in range(5)] == [0, 0, 0, 0, 1]
+    assert [levels[f"OS{i}"] for i in range(6)] == [1, 0, 0, 0, 0, 1]
+    assert levels["EN"] == 1
+    with pytest.raises(RuntimeError):
+        loop.code_levels({**codes, "vtrim": 16}, controls)
+    with pytest.raises(RuntimeError):
+        loop.code_levels({k: v for k, v in codes.items() if k != "ostrim"}, controls)
+    with pytest.raises(RuntimeError):
+        loop.code_levels(codes, {k: v for k, v in controls.items() if k != "T3"})
+
+
+def edges(period, count, first):
+    return first + period * np.arange(count)
+
+
+def test_first_real_edge_skips_short_counts():
+    ring = edges(T_REF / 19, 19 * 4, 0.05e-9)
+    # a false edge after 5 ring edges, then whole counts
+    own = np.array([0.02e-9, ring[5] + 20e-12, ring[24] + 20e-12, ring[43] + 20e-12])
+    assert loop.first_real_edge(own, ring) == 2
+    own = np.array([ring[3] + 20e-12, ring[22] + 20e-12])
+    assert loop.first_real_edge(own, ring) == 1
+    with pytest.raises(RuntimeError):
+        loop.first_real_edge(np.array([ring[3], ring[15], ring[30]]) + 20e-12, ring)
+    with pytest.raises(RuntimeError):
+        loop.first_real_edge(np.array([ring[3]]), ring)
+
+
+def start_waves(false_div):
+    """A held divider: its own output makes a false edge at 0.1 ns and a short count
+    after it; DIV shows them only when not held."""
+    time = np.arange(0.0, 12e-9, 1e-12)
+    ring_period = T_REF / 19
+    ring = square(time, 1 / ring_period, 0.05e-9)
+    ring_edges = 0.05e-9 + ring_period * np.arange(60)
+    short = ring_edges[12] + 20e-12
+    first_real = short + T_REF
+    own = np.where((time >= 0.1e-9) & (time < 1.0e-9), VDD, 0.0)
+    own = np.maximum(own, square(time, 1 / T_REF, short))
+    div = own.copy() if false_div else square(time, 1 / T_REF, first_real + 30e-12)
+    ref = square(time, 1 / T_REF, first_real - 30e-12)
+    return {"time": time, "v(ref)": ref, "v(div)": div, "v(xtop.xdiv.oc)": own,
+            "v(xtop.ring)": ring}, short, first_real
+
+
+def test_start_check_finds_false_edges():
+    waves, _, first_real = start_waves(false_div=False)
+    first = loop.start_check(waves, VDD, first_real - 30e-12, 3e-9)
+    assert first["start_false_edges"] == 0
+    assert first["start_first_count"] == 19
+    assert first["start_first_div_ns"] == pytest.approx((first_real + 30e-12) * 1e9, abs=2e-3)
+    waves, _, first_real = start_waves(false_div=True)
+    assert loop.start_check(waves, VDD, first_real - 30e-12, 3e-9)["start_false_edges"] == 2
+
+
+def test_start_check_missing_first_edge_is_a_fault():
+    waves, _, first_real = start_waves(false_div=False)
+    late = square(waves["time"], 1 / T_REF, first_real + T_REF + 30e-12)
+    assert loop.start_check({**waves, "v(div)": late}, VDD, first_real, 3e-9)[
+        "start_false_edges"] == 1
+
+
+def test_release_time_in_the_low_phase_before_the_real_edge():
+    waves, short, first_real = start_waves(false_div=False)
+    edge, release = loop.release_time(waves, VDD)
+    assert edge == pytest.approx(first_real, abs=2e-12)
+    fall = short + T_REF / 2
+    assert release == pytest.approx((fall + first_real) / 2, abs=5e-12)
+
+
+def test_hold_line_only_when_asked():
+    assert loop.hold_line(None, 0.0) == ""
+    line = loop.hold_line(2e-9, 20e-9)
+    assert line.startswith("Bhold div 0 I = ")
+    assert "2.000000000e-09" in line and "2.000000000e-08" in line
+
+
+def test_model_input_runs_cover_the_models_figures():
+    import blocks
+    from model import params
+    runs = set(blocks.MODEL_INPUT_RUNS) | {"ring", "converter"}
+    for key in params.REQUIRED_FIGURES:
+        owner = [run for prefix, run in blocks.FIGURE_RUNS.items() if key.startswith(prefix)]
+        assert owner and owner[0] in runs, f"{key} comes from no run the loop bench makes"
 
 
 def test_pick_band_interpolates_and_refuses():
@@ -124,21 +271,3 @@ def test_divider_start_holds_every_net():
     assert len(held) > 20
     assert all(name.startswith("xtop.xdiv.") for name in held)
     assert "div" not in held and "xtop.xdiv.od" not in held
-
-
-def test_lock_vt_solves_line_both_signs():
-    low = np.full(10, -60e-12)
-    high = np.full(10, -100e-12)
-    assert loop.lock_vt(low, high, 0.310, 0.313) == pytest.approx(0.310 - 0.0045, abs=1e-6)
-    assert loop.lock_vt(-low, -high, 0.310, 0.313) == pytest.approx(0.310 - 0.0045, abs=1e-6)
-    assert loop.lock_vt(high, low, 0.313, 0.310) == pytest.approx(0.310 - 0.0045, abs=1e-6)
-
-
-def test_lock_vt_refuses_flat_short_or_far():
-    flat = np.full(10, -60e-12)
-    with pytest.raises(RuntimeError):
-        loop.lock_vt(flat, flat, 0.310, 0.313)
-    with pytest.raises(RuntimeError):
-        loop.lock_vt(flat[:2], flat[:2] * 2, 0.310, 0.313)
-    with pytest.raises(RuntimeError):
-        loop.lock_vt(np.full(10, -600e-12), np.full(10, -610e-12), 0.310, 0.313)

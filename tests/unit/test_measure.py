@@ -41,12 +41,72 @@ def test_crossings_interpolate_and_edge():
     assert measure.crossings(time, value, 0.25, "fall") == pytest.approx([1.75])
 
 
-def test_edge_errors_sign():
-    ref = np.array([0.0, 4e-9, 8e-9])
-    late = ref + 30e-12
-    early = ref - 20e-12
-    assert measure.edge_errors(ref, late) == pytest.approx([30e-12] * 3)
-    assert measure.edge_errors(ref, early) == pytest.approx([-20e-12] * 3)
+REF = 1e-9 + 4e-9 * np.arange(12)
+
+
+def test_edge_errors_known_answer():
+    errors = np.linspace(-300e-12, 600e-12, REF.size)
+    assert measure.edge_errors(REF, REF + errors) == pytest.approx(errors, abs=1e-18)
+
+
+def test_edge_errors_sign_divider_late_is_positive():
+    assert measure.edge_errors(REF, REF + 30e-12) == pytest.approx([30e-12] * REF.size)
+    assert measure.edge_errors(REF, REF - 20e-12) == pytest.approx([-20e-12] * REF.size)
+
+
+def test_edge_errors_ignores_divider_edges_outside_the_intervals():
+    div = np.concatenate([[REF[0] - 2.5e-9], REF + 50e-12, [REF[-1] + 2.5e-9]])
+    assert measure.edge_errors(REF, div) == pytest.approx([50e-12] * REF.size)
+
+
+def test_edge_errors_stopped_divider_fails():
+    div = (REF + 40e-12)[:7]
+    with pytest.raises(measure.MeasureError, match="holds 0 divider edges"):
+        measure.edge_errors(REF, div)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_errors(REF, div[:1])
+
+
+def test_edge_errors_doubled_divider_fails():
+    div = 1e-9 + 10e-12 + 2e-9 * np.arange(2 * REF.size)
+    with pytest.raises(measure.MeasureError, match="holds 2 divider edges"):
+        measure.edge_errors(REF, div)
+
+
+def test_edge_errors_slow_divider_fails():
+    div = 1e-9 + 10e-12 + 8e-9 * np.arange(REF.size // 2)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_errors(REF, div)
+
+
+def test_edge_errors_slipped_edge_fails():
+    div = REF + 30e-12
+    div[5] = REF[5] + 2.2e-9
+    with pytest.raises(measure.MeasureError):
+        measure.edge_errors(REF, np.sort(div))
+
+
+@pytest.mark.parametrize("ref, div", [
+    (np.array([]), REF),
+    (REF[:1], REF[:1]),
+    (REF, np.array([])),
+    (REF[::-1], REF),
+    (REF, (REF + 30e-12)[::-1]),
+    (np.where(np.arange(REF.size) == 3, np.nan, REF), REF),
+    (REF, np.where(np.arange(REF.size) == 3, np.inf, REF)),
+    (REF.reshape(3, 4), REF),
+    (["a", "b"], REF),
+    (None, REF),
+])
+def test_edge_errors_missing_or_garbled_input_fails(ref, div):
+    with pytest.raises(measure.MeasureError):
+        measure.edge_errors(ref, div)
+
+
+def test_reference_windows_halfway():
+    starts, stops = measure.reference_windows([0.0, 4.0, 8.0])
+    assert list(starts) == [-2.0, 2.0, 6.0]
+    assert list(stops) == [2.0, 6.0, 10.0]
 
 
 def test_count_between():
