@@ -100,13 +100,6 @@ def fit_model(corner, figures):
     return model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
 
 
-def model_inputs(corner, folder, emit, given):
-    """The loop bench's block runs for the model, and the model's parameters."""
-    figures = block_runs(corner, folder, emit, dict(given), MODEL_INPUT_RUNS)
-    figures["_params"] = fit_model(corner, figures)
-    return figures
-
-
 def measure_all(corner, folder, emit):
     """Every block run and the model's rows."""
     figures = measure_ring_and_converter(corner, folder, emit)

@@ -44,7 +44,6 @@ CHECK_CYCLES = 10
 PROBE_S = 10e-9
 CYCLES_STEP_S = 2e-12
 CYCLES_PHASE_S = 30e-12
-ALIGN_PASSES = 3
 ALIGN_TOLERANCE_S = 20e-12
 HOLD_EDGE_S = 10e-12
 HOLD_OHM = 2.0
@@ -366,21 +365,15 @@ def aligned_start(corner, folder, start, lead_s):
     """Reference delay and DIV release that put REF lead_s ahead of the first real
     divider edge, with nothing on DIV before it.
 
-    A short probe finds the first real edge (the first pass without the hold);
-    the reference is placed lead_s ahead, DIV released before it, and the probe
-    repeated, a bounded number of times, until the edges are within
-    ALIGN_TOLERANCE_S of that lead.
+    One probe with DIV held and REF low throughout is the run itself up to a
+    quarter period before REF's first edge, so the first real divider edge it
+    finds is where the run will have it; start_check verifies the lead.
     """
-    delay, release = REF_DELAY_S, None
-    for attempt in range(ALIGN_PASSES):
-        probe = cycles_deck(corner, folder / f"align{attempt}", f"align{attempt}", start,
-                            delay, release, PROBE_S)
-        first_edge, new_release = release_time(probe, corner.vdd)
-        if release is not None and abs(first_edge - delay - lead_s) < ALIGN_TOLERANCE_S:
-            return delay, release
-        delay, release = first_edge - lead_s, new_release
-    raise RuntimeError(f"the reference could not be aligned to the divider's first real edge "
-                       f"in {ALIGN_PASSES} probes")
+    probe = cycles_deck(corner, folder / "probe", "probe", start, 2 * PROBE_S, PROBE_S, PROBE_S)
+    first_edge, release = release_time(probe, corner.vdd)
+    if first_edge - lead_s - T_REF_S / 4 < 0:
+        raise RuntimeError("the divider's first real edge comes too early to place REF ahead")
+    return first_edge - lead_s, release
 
 
 def start_check(result, vdd, ref_delay_s, release_s, n_div=N_DIV):
@@ -400,9 +393,11 @@ def start_check(result, vdd, ref_delay_s, release_s, n_div=N_DIV):
     false_edges = int(np.sum(div < own[k]))
     missing = int(not np.any((div >= own[k]) & (div <= own[k] + 0.1e-9)))
     count = int(measure.count_between(ring, own[k - 1:k + 1])[0])
+    lead = div[0] - ref[0]
     return {"start_first_ref_ns": ref[0] * 1e9, "start_first_div_ns": div[0] * 1e9,
             "start_first_own_ns": own[k] * 1e9, "start_release_ns": release_s * 1e9,
             "start_ref_delay_ns": ref_delay_s * 1e9, "start_first_count": count,
+            "start_lead_ps": lead * 1e12,
             "start_false_edges": false_edges + missing}
 
 
@@ -412,6 +407,9 @@ def cycles_run(corner, folder, start):
     tstop = delay + (CHECK_CYCLES + 0.5) * T_REF_S
     result = cycles_deck(corner, folder / "cycles", "cycles", start, delay, release, tstop)
     first = start_check(result, corner.vdd, delay, release)
+    if abs(first["start_lead_ps"] * 1e-12 - CYCLES_PHASE_S) > ALIGN_TOLERANCE_S:
+        raise RuntimeError(f"REF leads the first DIV edge by {first['start_lead_ps']:.1f} ps, "
+                           f"not {CYCLES_PHASE_S * 1e12:.0f} ps: the probe did not hold")
     checked = check_cycles(result, corner, delay - T_REF_S / 2)
     checked["cycle_faults"] += first["start_false_edges"]
     return {**first, **checked}
@@ -506,23 +504,18 @@ def timed(label, function, *args):
     return result
 
 
-def run(corner, folder, measured, emit, full=False, rest=None):
+def run(corner, folder, measured, emit, full=False):
     """Settling run and transistor cycles side by side, then the comparison.
 
-    measured holds the ring and converter runs the presets come from; rest()
-    makes the block runs the model needs and fits its parameters, after the
-    cycles run and beside the settling run, so no more than two simulations
-    run at once.
+    measured holds the ring and converter runs the presets come from, and the
+    model's parameters fitted to this bench's block runs.
     """
     start = start_state(measured, corner)
     emit({"start_band": start["band"], "start_vctrl_mv": start["vctrl"] * 1e3,
           "start_vt_mv": start["v_t"] * 1e3},
          f"start: presets of every loop run, from {start['source']}")
     if full:
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            full_job = pool.submit(timed, "full", full_run, corner, folder / "full", start)
-            measured = rest() if rest else measured
-            result, errors = full_job.result()
+        result, errors = timed("full", full_run, corner, folder / "full", start)
         agreement, _, _ = model_agreement(measured, errors)
         figures = {"full_lock_error_ps": float(np.max(np.abs(errors[-LAST_CYCLES:]))) * 1e12,
                    "full_start_error_ps": errors[0] * 1e12,
@@ -532,16 +525,11 @@ def run(corner, folder, measured, emit, full=False, rest=None):
         return figures
 
     tstop = REF_DELAY_S + SETTLE_CYCLES * T_REF_S
-
-    def cycles_then_rest():
-        cycles = timed("cycles", cycles_run, corner, folder / "cycles", start)
-        return cycles, (rest() if rest else measured)
-
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(timed, "settle", settle_run, corner, folder / "settle", start,
                                  tstop)
-        other_job = pool.submit(cycles_then_rest)
-        cycles, measured = other_job.result()
+        cycles_job = pool.submit(timed, "cycles", cycles_run, corner, folder / "cycles", start)
+        cycles = cycles_job.result()
         result = settle_job.result()
 
     errors, v_t, worst = lock_error(result, corner.vdd)
