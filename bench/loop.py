@@ -186,7 +186,8 @@ def covered(ref, start_s, stop_s):
     return ref[(ref >= start_s) & (ref + T_REF_S / 2 <= stop_s)]
 
 
-def settle_run(corner, folder, start, tstop, start_error_s=START_ERROR_S, name="settle"):
+def settle_run(corner, folder, start, tstop, start_error_s=START_ERROR_S, name="settle",
+               step_s=SETTLE_STEP_S, segment_s=SEGMENT_S):
     """clvf_core on transistors around the behavioural oscillator and divider."""
     volts, freqs, vctrl = start["volts"], start["freqs"], start["vctrl"]
     # three tuning points around the target, for the behavioural stand-in
@@ -212,8 +213,8 @@ def settle_run(corner, folder, start, tstop, start_error_s=START_ERROR_S, name="
         ])
 
     vectors = ["v(ref)", "v(div)"] + [f"v({node})" for node in STATE_NODES]
-    return spice.segmented_tran(corner, folder, name, body_of, SETTLE_STEP_S, tstop,
-                                SEGMENT_S, vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
+    return spice.segmented_tran(corner, folder, name, body_of, step_s, tstop, segment_s,
+                                vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
 
 
 def lock_error(result, vdd):
