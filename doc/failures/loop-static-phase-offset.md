@@ -29,3 +29,13 @@ falling edge, so both leave the summing node at the same instant (no gain over
 the first ten cycles, not run further), and the acquisition gear for the first
 60 cycles (no faster). The lasting cure is an auto-zeroed, faster first
 integrator that holds SUM within a few mV during transfers.
+
+**Later.** The two trim runs are gone: a preset found by trial runs of the loop
+itself hides how far the converter bench's balance is from the loop's, and cost
+about ten minutes a corner. The settling run now starts from the converter
+bench's balance and prints how far V_T moves over the run
+(`settle_vt_drift_mv`) and where it ends against that balance
+(`settle_vt_gap_mv`). The lasting cure stays the converter's: a charge slope
+small enough that a V_T error is a frequency error the outer loop removes, and
+a converter bench on the core's own wiring that finds the balance within
+0.2 mV.
