@@ -1,5 +1,5 @@
 * inner_convlock: fv_conv in lock on an OTA1 integrator
-* vref (code 4) makes V_X and VCM; V_TB is V_T0 through a second vbuf into
+* vref (code 8) makes V_X and VCM; V_TB is V_T0 through a second vbuf into
 * 200 pF. REF and DIV at 250 MHz with aligned rising edges, both 0/VDD through
 * 50 Ohm with 20 ps edges, DIV high 0.8 ns. SUM is held by OTA1 on 40 pF with
 * 120 pF from SUM to ground, as in loop_int; a
@@ -14,14 +14,20 @@ Ib2   0 ib2 10u
 Ib3   0 ib3 10u
 Vt0   t0 0 0
 Vt1   t1 0 0
-Vt2   t2 0 {vdd}
-Xref  VDDR 0 vx vcm vt0 t0 t1 t2 ib1 vref
+Vt2   t2 0 0
+Vt3   t3 0 {vdd}
+Xref  VDDR 0 vx vcm vt0 t0 t1 t2 t3 ib1 vref
 Xbt   VDD 0 vt0 vtbo ib2 vbuf
 Rtz   vtbo vtb {0.5*res_scale}
 Ctb   vtb 0 {200p*cap_scale}
 $ref
 $div
-Xc    VDDC 0 ref div vx vtb vcm sum fv_conv
+Vcf0  cf0 0 0
+Vcf1  cf1 0 0
+Vcf2  cf2 0 0
+Vcf3  cf3 0 0
+Vcf4  cf4 0 {vdd}
+Xc    VDDC 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv
 Xo1   VDD 0 vcm sum v1 ib3 ota
 Ci1   v1 sum {40p*cap_scale}
 Cs    sum 0 {120p*cap_scale}
