@@ -14,8 +14,11 @@ import time
 
 import ring_div
 import inner
+import lockrange
 import outer
+import trims
 
+from model import calibration
 from model import params as model_params
 from model import report as model_report
 
@@ -42,6 +45,14 @@ BLOCK_RUNS = [
     ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
     ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
     ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
+    ("vref", trims.measure_vref, None, "vref: the sixteen V_T0 taps, dc, transistors"),
+    ("ota2", trims.measure_ota2, None,
+     "ota2: gain over V_CTRL's range, bandwidth and noise, transistors"),
+    ("os_cmp", trims.measure_os_cmp, None,
+     "os_cmp: offset comparator decisions and delay, transistors"),
+    ("lockrange", lockrange.measure_lockrange, None,
+     "lockrange: converter, OTA1 and buffers over sixteen mismatch seeds, calibrated, "
+     "transistors"),
 ]
 
 # The block runs whose figures the loop model's parameters take (with ring and
@@ -100,10 +111,56 @@ def fit_model(corner, figures):
     return model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
 
 
+# Calibration input -> (bench figures it is made from, how); inputs no block
+# run gives yet are absent, and the calibration is then not run.
+CALIBRATION_SOURCES = {
+    "vx_v": (("conv_vx_mv",), lambda f: f["conv_vx_mv"] * 1e-3),
+    "ring_tuning": (("_tuning",), lambda f: f["_tuning"]),
+    "li_igain_gains": (("_li_igain_gains",), lambda f: list(f["_li_igain_gains"])),
+    "vref_taps_v": (("_vref_taps_v",), lambda f: f["_vref_taps_v"]),
+    "vt_balance_v": (("conv_balance_vt_mv",), lambda f: f["conv_balance_vt_mv"] * 1e-3),
+    # d(C_F/C_D + C_T V_TB / (C_D V_X)) / dV_TB from the packet charges
+    "vt_gain_per_v": (("conv_qt_pc", "conv_qd_pc", "conv_vt_mv"),
+                      lambda f: f["conv_qt_pc"] / (f["conv_qd_pc"] * f["conv_vt_mv"] * 1e-3)),
+}
+
+
+def calibration_figures(corner, figures):
+    """The calibration's inputs from the block runs' figures, and those missing."""
+    table, missing = {"vdd_v": corner.vdd}, []
+    for key in calibration.REQUIRED:
+        if key in table:
+            continue
+        if key not in CALIBRATION_SOURCES:
+            missing.append(f"{key} (no block run)")
+            continue
+        needs, make = CALIBRATION_SOURCES[key]
+        absent = [name for name in needs if name not in figures]
+        if absent:
+            missing.append(f"{key} (needs {', '.join(absent)})")
+            continue
+        table[key] = make(figures)
+    return table, missing
+
+
+def calibration_codes(corner, figures, n_div):
+    """The calibration's codes, or None and the reason while an input is missing."""
+    table, missing = calibration_figures(corner, figures)
+    if missing:
+        return None, "the calibration lacks " + "; ".join(missing)
+    return calibration.calibrate(table, n_div), "the calibration's codes"
+
+
 def measure_all(corner, folder, emit):
     """Every block run and the model's rows."""
     figures = measure_ring_and_converter(corner, folder, emit)
     block_runs(corner, folder, emit, figures, [name for name, *_ in BLOCK_RUNS])
+    codes, reason = calibration_codes(corner, figures, 19)
+    if codes is None:
+        print(f"calibration not run: {reason}", file=sys.stderr, flush=True)
+    else:
+        emit({f"cal_{key}": value for key, value in codes.items()},
+             "calibration: the codes the start-up logic picks from the block runs above, N = 19")
     params = fit_model(corner, figures)
     rows = model_report.rows(params)
     emit(rows, "model: loop model fitted to the block runs above at this corner")

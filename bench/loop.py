@@ -5,8 +5,8 @@
 
 settle  clvf_core on transistors closed around a behavioural oscillator and
         divider fitted to the ring bench at this corner; N = 19, the codes the
-        calibration picks (until it exists, the nominal codes and the ring
-        bench's band), V_CTRL preset from the ring bench and V_T from the
+        calibration picks (while an input of it is missing, the nominal codes
+        and the ring bench's band), V_CTRL preset from the ring bench and V_T from the
         converter bench's balance, DIV started late by at least 0.5 ns. Gives
         lock_error_ps, V_T's drift and, against the model, model_error_pct.
 cycles  clvf_top wholly on transistors, started from the same presets with a
@@ -16,7 +16,6 @@ cycles  clvf_top wholly on transistors, started from the same presets with a
 full    (make loop-full) clvf_top wholly on transistors from a phase step.
 """
 
-import importlib.util
 import re
 import sys
 import time
@@ -24,6 +23,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import blocks
 import measure
 import spice
 from corner import ROOT
@@ -116,19 +116,7 @@ def pick_band(ring, band=None):
 
 
 # Calibration code -> (pin prefix, bits); pins named prefix0 (LSB) upward.
-CODE_PINS = {"igain": ("IG", 4), "vtrim": ("T", 4), "cftrim": ("CF", 5), "ostrim": ("OS", 6)}
-
-
-def calibration_codes(measured):
-    """The codes the start-up calibration picks from this run's figures, or None.
-
-    None only while the project has no calibration model; once it exists its
-    answer is used or its failure ends the bench.
-    """
-    if importlib.util.find_spec("model.calibration") is None:
-        return None
-    from model import calibration
-    return calibration.calibrate(measured, N_DIV)
+CODE_PINS = {"igain": ("IG", 4), "vtrim": ("T", 4), "cf": ("CF", 5), "ostrim": ("OS", 6)}
 
 
 def code_levels(codes, controls=None):
@@ -161,13 +149,13 @@ def start_state(measured, corner):
     calibration's (nominal while it does not exist), V_CTRL comes from the
     ring bench's tuning at the chosen band and V_T from the converter bench.
     """
-    codes = calibration_codes(measured)
+    codes, reason = blocks.calibration_codes(corner, measured, N_DIV)
     if codes is None:
         band, vctrl, volts, freqs = pick_band(measured)
-        levels, source = dict(CONTROLS), "nominal codes, the ring bench's band"
+        levels, source = dict(CONTROLS), f"nominal codes and the ring bench's band ({reason})"
     else:
         band, vctrl, volts, freqs = pick_band(measured, codes["band"])
-        levels, source = code_levels(codes), "the calibration's codes"
+        levels, source = code_levels(codes), reason
     v_t, vt_source = balance_vt(measured)
     presets = {"vctrl": vctrl, "xcore.vt": v_t, "xcore.xlf.c1top": v_t,
                "xcore.xint.v1": corner.vdd / 2, "xcore.xint.v2": vctrl, "xcore.xint.zc": vctrl,

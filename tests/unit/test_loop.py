@@ -166,7 +166,7 @@ def test_balance_vt_prefers_the_shift_bench():
 def test_code_levels_sets_bits_and_refuses():
     controls = {"EN": 1, **{f"IG{i}": 0 for i in range(4)}, **{f"T{i}": 0 for i in range(4)},
                 **{f"CF{i}": 0 for i in range(5)}, **{f"OS{i}": 0 for i in range(6)}}
-    codes = {"band": 9, "igain": 9, "vtrim": 6, "cftrim": 16, "ostrim": 33}
+    codes = {"band": 9, "igain": 9, "vtrim": 6, "cf": 16, "ostrim": 33}
     levels = loop.code_levels(codes, controls)
     assert [levels[f"IG{i}"] for i in range(4)] == [1, 0, 0, 1]
     assert [levels[f"T{i}"] for i in range(4)] == [0, 1, 1, 0]
@@ -271,3 +271,19 @@ def test_divider_start_holds_every_net():
     assert len(held) > 20
     assert all(name.startswith("xtop.xdiv.") for name in held)
     assert "div" not in held and "xtop.xdiv.od" not in held
+
+
+def test_calibration_figures_known_and_missing():
+    import blocks
+    figures = {"conv_vx_mv": 350.0, "_tuning": {8: [(0.15, 4e9), (0.55, 5.6e9)]},
+               "_li_igain_gains": [1.0] * 16, "conv_qt_pc": 1.0, "conv_qd_pc": 7.0,
+               "conv_vt_mv": 350.0}
+    table, missing = blocks.calibration_figures(tt_corner(), figures)
+    assert table["vt_gain_per_v"] == pytest.approx(1.0 / (7.0 * 0.35))
+    assert table["vx_v"] == pytest.approx(0.35)
+    assert table["vdd_v"] == pytest.approx(0.7)
+    absent = " ".join(missing)
+    for key in ("vref_taps_v", "vt_balance_v", "ota1_offset_mv_by_code", "cf_dratio_by_code"):
+        assert key in absent
+    codes, reason = blocks.calibration_codes(tt_corner(), figures, 19)
+    assert codes is None and "vt_balance_v" in reason
