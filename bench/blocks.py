@@ -11,11 +11,13 @@ ring and converter for its presets, and the model's inputs for the comparison.
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import ring_div
 import inner
 import lockrange
 import outer
+import spur
 import trims
 
 from model import calibration
@@ -31,6 +33,31 @@ def kvco_option(figures):
     return {"kvco_hz_per_v": figures["ring_kvco_max_ghz_per_v"] * 1e9}
 
 
+def balance_option(figures):
+    """The converter's balance V_T: the shift bench's once it exists, else the converter run's."""
+    if "conv_balance_vt_mv" in figures:
+        vt_v = figures["conv_balance_vt_mv"] * 1e-3
+    else:
+        vt_v = figures["_spur_vtlock_v"]
+    return {**kvco_option(figures), "vt_v": vt_v, "vctrl_v": figures["ring_vctrl_4g75_v"]}
+
+
+# Figures of a block run that another run now gives through the real path:
+# run -> {printed name: name it is printed under instead}.
+SUPERSEDED = {
+    # V_T's ripple times the ring's gain: V_T does not reach the ring that way
+    "vt_ripple": {"spur_pfdcp_dbc": "vt_ripple_spur_dbc"},
+    # the converter bench's own wiring; the spur run is on the core's
+    "converter": {"spur_fv_dbc": "conv_spur_fv_dbc"},
+}
+
+
+def renamed(name, result):
+    """A block run's figures with the superseded ones printed under their new names."""
+    names = SUPERSEDED.get(name, {})
+    return {names.get(key, key): value for key, value in result.items()}
+
+
 # name, function, options from the figures so far, run description
 BLOCK_RUNS = [
     ("divider", ring_div.measure_divider, None,
@@ -42,6 +69,9 @@ BLOCK_RUNS = [
      "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
     ("vt_ripple", outer.measure_vt_ripple, kvco_option,
      "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
+    ("spur", spur.measure_pump_spur, balance_option,
+     "spur: clvf_core with REF_IN and DIV aligned at 250 MHz, V_T at the converter's balance, "
+     "pump on and off, V_CTRL's 250 MHz phasors times the largest band gain, transistors"),
     ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
     ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
     ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
@@ -76,8 +106,8 @@ def measure_ring_and_converter(corner, folder, emit):
     """The two block runs the loop's presets come from."""
     ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
     emit(ring, RING_RUN)
-    converter = timed("converter", inner.measure_converter, corner, folder / "converter",
-                      **kvco_option(ring))
+    converter = renamed("converter", timed("converter", inner.measure_converter, corner,
+                                           folder / "converter", **kvco_option(ring)))
     emit(converter, CONVERTER_RUN)
     return {**ring, **converter}
 
@@ -91,11 +121,31 @@ def block_runs(corner, folder, emit, figures, names):
     for name, function, options, run in BLOCK_RUNS:
         if name not in names:
             continue
-        result = timed(name, function, corner, folder / name,
-                       **(options(figures) if options else {}))
+        result = renamed(name, timed(name, function, corner, folder / name,
+                                     **(options(figures) if options else {})))
         emit(result, run)
         figures.update(result)
     return figures
+
+
+def loop_block_runs(corner, folder, emit):
+    """The loop bench's block runs, two at a time: the converter beside the ring
+    and the model's other inputs; printed in that order once all are done."""
+    held = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        # the loop bench prints no spur, so the converter needs no band gain
+        converter_job = pool.submit(timed, "converter", inner.measure_converter, corner,
+                                    folder / "converter")
+        ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
+        inputs = block_runs(corner, folder, lambda figures, run: held.append((figures, run)),
+                            {}, MODEL_INPUT_RUNS)
+        converter = converter_job.result()
+    converter = {key: value for key, value in converter.items() if key != "spur_fv_dbc"}
+    emit(ring, RING_RUN)
+    emit(converter, CONVERTER_RUN)
+    for figures, run in held:
+        emit(figures, run)
+    return {**inputs, **ring, **converter}
 
 
 def fit_model(corner, figures):

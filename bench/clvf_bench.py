@@ -62,21 +62,10 @@ def duty_bench(corner, folder):
 # loop bench
 # ------------------------------------------------------------------------------
 def loop_bench(corner, folder, full=False):
-    """The block runs the loop needs, two at a time: ring and converter for the
-    presets, beside the model's other inputs; then the loop's runs."""
+    """The block runs the loop needs, two at a time, then the loop's runs."""
     import blocks
     import loop
-    from concurrent.futures import ThreadPoolExecutor
-    held = []
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_job = pool.submit(blocks.block_runs, corner, folder,
-                                lambda figures, run: held.append((figures, run)), {},
-                                blocks.MODEL_INPUT_RUNS)
-        first = blocks.measure_ring_and_converter(corner, folder, emit)
-        inputs = model_job.result()
-    for figures, run in held:
-        emit(figures, run)
-    measured = {**inputs, **first}
+    measured = blocks.loop_block_runs(corner, folder, emit)
     measured["_params"] = blocks.fit_model(corner, measured)
     return loop.run(corner, folder, measured, emit, full=full)
 

@@ -287,3 +287,14 @@ def test_calibration_figures_known_and_missing():
         assert key in absent
     codes, reason = blocks.calibration_codes(tt_corner(), figures, 19)
     assert codes is None and "vt_balance_v" in reason
+
+
+def test_superseded_figures_printed_under_new_names():
+    import blocks
+    result = blocks.renamed("vt_ripple", {"vt_ripple_uv": 1.0, "spur_pfdcp_dbc": -100.0})
+    assert result == {"vt_ripple_uv": 1.0, "vt_ripple_spur_dbc": -100.0}
+    result = blocks.renamed("converter", {"spur_fv_dbc": -47.0, "conv_qd_pc": 7.0})
+    assert result == {"conv_spur_fv_dbc": -47.0, "conv_qd_pc": 7.0}
+    assert blocks.renamed("ota", {"spur_fv_dbc": 1.0}) == {"spur_fv_dbc": 1.0}
+    names = [name for name, *_ in blocks.BLOCK_RUNS]
+    assert names.index("spur") > names.index("vt_ripple")
