@@ -23,7 +23,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-import blocks
 import measure
 import spice
 from corner import ROOT
@@ -149,6 +148,7 @@ def start_state(measured, corner):
     calibration's (nominal while it does not exist), V_CTRL comes from the
     ring bench's tuning at the chosen band and V_T from the converter bench.
     """
+    import blocks  # blocks imports spur, which imports this module
     codes, reason = blocks.calibration_codes(corner, measured, N_DIV)
     if codes is None:
         band, vctrl, volts, freqs = pick_band(measured)
