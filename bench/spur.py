@@ -8,7 +8,10 @@ the pump's spur is read on V_CTRL of clvf_core, not on V_T. Two runs of the
 core's own wiring, REF_IN and DIV at 250 MHz with edges aligned and V_T preset
 to the converter's balance, differ only in PLLEN: the pump's contribution is
 the difference of V_CTRL's phasors at 250 MHz over whole periods, and the
-pump-off run alone gives the converter's own spur.
+pump-off run alone gives the converter's own spur. A third run, pump off at a
+step 5 % shorter, gives the difference that numerics alone make; the spur is
+printed from the larger of the two, so it is never below what the runs can
+resolve.
 """
 
 import math
@@ -26,6 +29,7 @@ REF_DELAY_S = 1e-9
 WARM_CYCLES = 2
 CYCLES = 6
 STEP_S = 2e-12
+FLOOR_STEP_RATIO = 0.95
 PER_CYCLE = 256
 CORE_PINS = ("EN", "FLLEN", "PLLEN", "GEAR", "PRE", "F0", "F1", "OSEN",
              "IG0", "IG1", "IG2", "IG3", "T0", "T1", "T2", "T3",
@@ -118,32 +122,47 @@ def deck(corner, vt_v, vctrl_v, pump_on):
 
 
 def pump_runs(corner, folder, vt_v, vctrl_v):
-    """V_CTRL with the pump on and off, side by side."""
+    """V_CTRL with the pump on, off, and off again at a shorter step; two at a time."""
     folder = Path(folder)
     tstop = REF_DELAY_S + (WARM_CYCLES + CYCLES) * T_REF_S
     vectors = ["v(vctrl)", "v(vt)", "v(ref)", "v(div)"]
+    plans = {"on": (True, STEP_S), "off": (False, STEP_S),
+             "floor": (False, STEP_S * FLOOR_STEP_RATIO)}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {state: pool.submit(spice.tran_retried, corner, folder, f"pump_{state}",
-                                   deck(corner, vt_v, vctrl_v, state == "on"), STEP_S, tstop,
-                                   vectors, options="method=trap")
-                for state in ("on", "off")}
-        return {state: job.result() for state, job in jobs.items()}
+        jobs = {name: pool.submit(spice.tran, corner, folder, f"pump_{name}",
+                                  deck(corner, vt_v, vctrl_v, pump_on), step, tstop, vectors)
+                for name, (pump_on, step) in plans.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def resolved(pump_v, floor_v):
+    """The pump's ripple if the runs resolve it, else the floor; and whether they do."""
+    if not (math.isfinite(pump_v) and math.isfinite(floor_v)) or pump_v < 0 or floor_v < 0:
+        raise SpurError("ripples must be finite and not negative")
+    return max(pump_v, floor_v), pump_v > 2 * floor_v
 
 
 def measure_pump_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None):
     """spur_pfdcp_dbc and spur_fv_dbc on the core's own wiring.
+
+    spur_pfdcp_dbc comes from the larger of the pump's ripple and the numerical
+    floor; spur_pump_resolved says whether the pump's stood above twice the floor.
 
     kvco_hz_per_v is the largest band gain; vt_v the converter's balance V_T;
     vctrl_v V_CTRL's preset (mid-supply unless given).
     """
     vctrl_v = corner.vdd / 2 if vctrl_v is None else vctrl_v
     runs = pump_runs(corner, folder, vt_v, vctrl_v)
-    on = phasor(runs["on"]["time"], runs["on"]["v(vctrl)"], F_REF_HZ, CYCLES)
-    off = phasor(runs["off"]["time"], runs["off"]["v(vctrl)"], F_REF_HZ, CYCLES)
+    on, off, again = (phasor(runs[name]["time"], runs[name]["v(vctrl)"], F_REF_HZ, CYCLES)
+                      for name in ("on", "off", "floor"))
     pump = contribution(on, off)
+    floor = contribution(again, off)
+    ripple, clear = resolved(pump, floor)
     vt_on = phasor(runs["on"]["time"], runs["on"]["v(vt)"], F_REF_HZ, CYCLES)
     return {
-        "spur_pfdcp_dbc": spur_dbc(kvco_hz_per_v, pump),
+        "spur_pfdcp_dbc": spur_dbc(kvco_hz_per_v, ripple),
+        "spur_pump_resolved": int(clear),
+        "spur_pump_floor_uv": floor * 1e6,
         "spur_fv_dbc": spur_dbc(kvco_hz_per_v, abs(off)),
         "spur_pump_ripple_uv": pump * 1e6,
         "spur_conv_ripple_uv": abs(off) * 1e6,

@@ -81,3 +81,12 @@ def test_contribution_refuses_non_finite():
         spur.contribution(complex(float("nan"), 0), 1e-6 + 0j)
     with pytest.raises(spur.SpurError):
         spur.contribution(1e-6, 1e-6 + 0j)
+
+
+def test_resolved_takes_the_larger_both_ways():
+    assert spur.resolved(1e-6, 1e-8) == (1e-6, True)
+    assert spur.resolved(1e-8, 1e-6) == (1e-6, False)
+    assert spur.resolved(1.5e-7, 1e-7) == (1.5e-7, False)
+    for bad in [(float("nan"), 1e-7), (1e-7, float("inf")), (-1e-7, 1e-7)]:
+        with pytest.raises(spur.SpurError):
+            spur.resolved(*bad)
