@@ -129,7 +129,7 @@ def pump_runs(corner, folder, vt_v, vctrl_v):
     plans = {"on": (True, STEP_S), "off": (False, STEP_S),
              "floor": (False, STEP_S * FLOOR_STEP_RATIO)}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(spice.tran, corner, folder, f"pump_{name}",
+        jobs = {name: pool.submit(spice.tran_retried, corner, folder, f"pump_{name}",
                                   deck(corner, vt_v, vctrl_v, pump_on), step, tstop, vectors)
                 for name, (pump_on, step) in plans.items()}
         return {name: job.result() for name, job in jobs.items()}
