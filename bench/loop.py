@@ -214,15 +214,16 @@ def lock_error(result, vdd):
     worst error of the last LAST_CYCLES.
 
     Every reference edge whose interval the run covers must hold exactly one
-    divider edge (measure.edge_errors), or the run fails. V_T is read a
-    quarter period before each reference edge, where the pump is idle.
+    divider edge (measure.edge_errors), or the run fails. V_T is read half a
+    period before each reference edge (the run's start for the first), where
+    the pump is idle, as the loop model reads it.
     """
     ref, div = edge_trains(result, vdd)
     ref = covered(ref, 0.0, result["time"][-1])
     errors = measure.edge_errors(ref, div)
     if errors.size < LAST_CYCLES + 5:
         raise RuntimeError("settling run too short for the last 20 reference cycles")
-    v_t = np.interp(ref - T_REF_S / 4, result["time"], result["v(xcore.vt)"])
+    v_t = np.interp(np.maximum(ref - T_REF_S / 2, 0.0), result["time"], result["v(xcore.vt)"])
     return errors, v_t, float(np.max(np.abs(errors[-LAST_CYCLES:])))
 
 

@@ -109,7 +109,7 @@ def test_lock_error_reads_vt_before_each_reference_edge():
     errors = np.full(40, 20e-12)
     _, vt, _ = loop.lock_error(settle_waves(errors, vt=lambda t: 0.3 + 1e3 * t), VDD)
     edges = 1e-9 + np.arange(40) * T_REF
-    assert vt == pytest.approx(0.3 + 1e3 * (edges - T_REF / 4), abs=1e-6)
+    assert vt == pytest.approx(0.3 + 1e3 * np.maximum(edges - T_REF / 2, 0.0), abs=1e-9)
 
 
 def test_lock_error_stopped_or_doubled_divider_fails():
