@@ -5,13 +5,22 @@
 
 Every measurement is a transistor-level run of that block (schematic, with
 estimated wire loads); the rows inner_bw_mhz and the rest come from the model
-fitted to them.
+fitted to them. The loop bench makes its own runs of the blocks it needs: the
+ring and converter for its presets, and the model's inputs for the comparison.
 """
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import ring_div
 import inner
+import lockrange
 import outer
+import spur
+import trims
 
+from model import calibration
 from model import params as model_params
 from model import report as model_report
 
@@ -20,40 +29,127 @@ RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
 
 
+def kvco_option(figures):
+    return {"kvco_hz_per_v": figures["ring_kvco_max_ghz_per_v"] * 1e9}
+
+
+def balance_option(figures):
+    """The converter's balance V_T: the shift bench's once it exists, else the converter run's."""
+    if "conv_balance_vt_mv" in figures:
+        vt_v = figures["conv_balance_vt_mv"] * 1e-3
+    else:
+        vt_v = figures["_spur_vtlock_v"]
+    return {**kvco_option(figures), "vt_v": vt_v, "vctrl_v": figures["ring_vctrl_4g75_v"]}
+
+
+# Figures of a block run that another run now gives through the real path:
+# run -> {printed name: name it is printed under instead}.
+SUPERSEDED = {
+    # V_T's ripple times the ring's gain: V_T does not reach the ring that way
+    "vt_ripple": {"spur_pfdcp_dbc": "vt_ripple_spur_dbc"},
+    # the converter bench's own wiring; the spur run is on the core's
+    "converter": {"spur_fv_dbc": "conv_spur_fv_dbc"},
+}
+
+
+def renamed(name, result):
+    """A block run's figures with the superseded ones printed under their new names."""
+    names = SUPERSEDED.get(name, {})
+    return {names.get(key, key): value for key, value in result.items()}
+
+
+# name, function, options from the figures so far, run description
+BLOCK_RUNS = [
+    ("divider", ring_div.measure_divider, None,
+     "divider: divider driven at up to 1.1 x the top band, transistors"),
+    ("ota", inner.measure_ota, None, "ota: ota alone, ac, noise and power, transistors"),
+    ("vbuf", inner.measure_vbuf, None, "vbuf: vbuf alone, offset, noise and power, transistors"),
+    ("loop_int", inner.measure_loop_int, None, "loop_int: filter ac fit, transistors"),
+    ("pfd_pump", outer.measure_pfd_pump, None,
+     "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
+    ("vt_ripple", outer.measure_vt_ripple, kvco_option,
+     "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
+    ("spur", spur.measure_pump_spur, balance_option,
+     "spur: clvf_core with REF_IN and DIV aligned at 250 MHz, V_T at the converter's balance, "
+     "pump on and off, V_CTRL's 250 MHz phasors times the largest band gain, transistors"),
+    ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
+    ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
+    ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
+    ("vref", trims.measure_vref, None, "vref: the sixteen V_T0 taps, dc, transistors"),
+    ("ota2", trims.measure_ota2, None,
+     "ota2: gain over V_CTRL's range, bandwidth and noise, transistors"),
+    ("os_cmp", trims.measure_os_cmp, None,
+     "os_cmp: offset comparator decisions and delay, transistors"),
+    ("lockrange", lockrange.measure_lockrange, None,
+     "lockrange: converter, OTA1 and buffers over sixteen mismatch seeds, calibrated, "
+     "transistors"),
+]
+
+# The block runs whose figures the loop model's parameters take (with ring and
+# converter); the loop bench makes these and no others.
+MODEL_INPUT_RUNS = ("ota", "loop_int", "pfd_pump")
+
+# Figure name prefix -> the block run that prints it, for the model's inputs.
+FIGURE_RUNS = {"ring_": "ring", "conv_": "converter", "ota_": "ota", "li_": "loop_int",
+               "cp_": "pfd_pump"}
+
+
+def timed(label, function, *args, **options):
+    """A block run, its wall time to stderr."""
+    begin = time.monotonic()
+    result = function(*args, **options)
+    print(f"time: {label} {time.monotonic() - begin:.0f} s", file=sys.stderr, flush=True)
+    return result
+
+
 def measure_ring_and_converter(corner, folder, emit):
     """The two block runs the loop's presets come from."""
-    ring = ring_div.measure_ring(corner, folder / "ring")
+    ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
     emit(ring, RING_RUN)
-    kvco_max_hz = ring["ring_kvco_max_ghz_per_v"] * 1e9
-    converter = inner.measure_converter(corner, folder / "converter", kvco_hz_per_v=kvco_max_hz)
+    converter = renamed("converter", timed("converter", inner.measure_converter, corner,
+                                           folder / "converter", **kvco_option(ring)))
     emit(converter, CONVERTER_RUN)
     return {**ring, **converter}
 
 
-def measure_all(corner, folder, emit, given=None):
-    """Every block run and the model's rows; given holds ring and converter runs made already."""
-    figures = dict(given) if given else measure_ring_and_converter(corner, folder, emit)
-
-    kvco = {"kvco_hz_per_v": figures["ring_kvco_max_ghz_per_v"] * 1e9}
-    for name, function, options, run in [
-        ("divider", ring_div.measure_divider, {},
-         "divider: divider driven at up to 1.1 x the top band, transistors"),
-        ("ota", inner.measure_ota, {}, "ota: ota alone, ac, noise and power, transistors"),
-        ("vbuf", inner.measure_vbuf, {}, "vbuf: vbuf alone, offset, noise and power, transistors"),
-        ("loop_int", inner.measure_loop_int, {}, "loop_int: filter ac fit, transistors"),
-        ("pfd_pump", outer.measure_pfd_pump, {},
-         "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
-        ("vt_ripple", outer.measure_vt_ripple, kvco,
-         "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
-        ("bias", outer.measure_bias, {}, "bias: bias alone into 0.35 V loads, transistors"),
-        ("ctrl_mon", outer.measure_ctrl_mon, {}, "ctrl_mon: slow ramp of V_CTRL, transistors"),
-        ("refbuf", outer.measure_refbuf, {},
-         "refbuf: 50 Ohm source with 30 ps edges, transistors"),
-    ]:
-        result = function(corner, folder / name, **options)
+def block_runs(corner, folder, emit, figures, names):
+    """The named block runs of BLOCK_RUNS, in order, added to figures."""
+    known = {name for name, *_ in BLOCK_RUNS}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise KeyError("no such block run: " + ", ".join(unknown))
+    for name, function, options, run in BLOCK_RUNS:
+        if name not in names:
+            continue
+        result = renamed(name, timed(name, function, corner, folder / name,
+                                     **(options(figures) if options else {})))
         emit(result, run)
         figures.update(result)
+    return figures
 
+
+def loop_block_runs(corner, folder, emit):
+    """The loop bench's block runs, two at a time: the converter beside the ring
+    and the model's other inputs; printed in that order once all are done."""
+    held = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        # the loop bench prints no spur, so the converter needs no band gain
+        converter_job = pool.submit(timed, "converter", inner.measure_converter, corner,
+                                    folder / "converter")
+        ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
+        inputs = block_runs(corner, folder, lambda figures, run: held.append((figures, run)),
+                            {}, MODEL_INPUT_RUNS)
+        converter = converter_job.result()
+    converter = {key: value for key, value in converter.items() if key != "spur_fv_dbc"}
+    emit(ring, RING_RUN)
+    emit(converter, CONVERTER_RUN)
+    for figures, run in held:
+        emit(figures, run)
+    return {**inputs, **ring, **converter}
+
+
+def fit_model(corner, figures):
+    """The loop model's parameters from the block runs' figures."""
     # The noise inputs go to the model all together or not at all; until the ring's
     # phase noise is measured the jitter rows are not computed.
     noise = model_params.NOISE_FIGURES
@@ -62,7 +158,60 @@ def measure_all(corner, folder, emit, given=None):
     # OTA1 drives its integrating capacitor: its bandwidth into 20 pF is the one
     # that lags the loop, not the lightly loaded figure.
     inputs["ota_gbw_mhz"] = figures["ota_gbw_20pf_mhz"]
-    params = model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
+    return model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
+
+
+# Calibration input -> (bench figures it is made from, how); inputs no block
+# run gives yet are absent, and the calibration is then not run.
+CALIBRATION_SOURCES = {
+    "vx_v": (("conv_vx_mv",), lambda f: f["conv_vx_mv"] * 1e-3),
+    "ring_tuning": (("_tuning",), lambda f: f["_tuning"]),
+    "li_igain_gains": (("_li_igain_gains",), lambda f: list(f["_li_igain_gains"])),
+    "vref_taps_v": (("_vref_taps_v",), lambda f: f["_vref_taps_v"]),
+    "vt_balance_v": (("conv_balance_vt_mv",), lambda f: f["conv_balance_vt_mv"] * 1e-3),
+    # d(C_F/C_D + C_T V_TB / (C_D V_X)) / dV_TB from the packet charges
+    "vt_gain_per_v": (("conv_qt_pc", "conv_qd_pc", "conv_vt_mv"),
+                      lambda f: f["conv_qt_pc"] / (f["conv_qd_pc"] * f["conv_vt_mv"] * 1e-3)),
+}
+
+
+def calibration_figures(corner, figures):
+    """The calibration's inputs from the block runs' figures, and those missing."""
+    table, missing = {"vdd_v": corner.vdd}, []
+    for key in calibration.REQUIRED:
+        if key in table:
+            continue
+        if key not in CALIBRATION_SOURCES:
+            missing.append(f"{key} (no block run)")
+            continue
+        needs, make = CALIBRATION_SOURCES[key]
+        absent = [name for name in needs if name not in figures]
+        if absent:
+            missing.append(f"{key} (needs {', '.join(absent)})")
+            continue
+        table[key] = make(figures)
+    return table, missing
+
+
+def calibration_codes(corner, figures, n_div):
+    """The calibration's codes, or None and the reason while an input is missing."""
+    table, missing = calibration_figures(corner, figures)
+    if missing:
+        return None, "the calibration lacks " + "; ".join(missing)
+    return calibration.calibrate(table, n_div), "the calibration's codes"
+
+
+def measure_all(corner, folder, emit):
+    """Every block run and the model's rows."""
+    figures = measure_ring_and_converter(corner, folder, emit)
+    block_runs(corner, folder, emit, figures, [name for name, *_ in BLOCK_RUNS])
+    codes, reason = calibration_codes(corner, figures, 19)
+    if codes is None:
+        print(f"calibration not run: {reason}", file=sys.stderr, flush=True)
+    else:
+        emit({f"cal_{key}": value for key, value in codes.items()},
+             "calibration: the codes the start-up logic picks from the block runs above, N = 19")
+    params = fit_model(corner, figures)
     rows = model_report.rows(params)
     emit(rows, "model: loop model fitted to the block runs above at this corner")
     figures.update(rows)

@@ -62,13 +62,12 @@ def duty_bench(corner, folder):
 # loop bench
 # ------------------------------------------------------------------------------
 def loop_bench(corner, folder, full=False):
-    """The loop's runs start once the ring and converter are measured; the other
-    block runs and the model's rows are made while they go on."""
+    """The block runs the loop needs, two at a time, then the loop's runs."""
     import blocks
     import loop
-    first = blocks.measure_ring_and_converter(corner, folder, emit)
-    return loop.run(corner, folder, first, emit, full=full,
-                    rest=lambda: blocks.measure_all(corner, folder, emit, given=first))
+    measured = blocks.loop_block_runs(corner, folder, emit)
+    measured["_params"] = blocks.fit_model(corner, measured)
+    return loop.run(corner, folder, measured, emit, full=full)
 
 
 def main(argv):
