@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
 # inner.py  Benches and fits for the inner loop's analog blocks
 # ------------------------------------------------------------------------------
-"""Measurements of fv_conv, ota, vbuf, loop_int and vref, and the inner-loop
-settling run with the behavioural oscillator and divider.
+"""Measurements of fv_conv, ota, ota1, vbuf, loop_int and vref: packet charges,
+the C_F trim, OTA1 and its offset trim, SUM's step response, and the shift
+bench, clvf_core's net charge per cycle against the divider's timing (k).
 
 Every measure_* function takes a corner and a scratch folder and returns a
 dict of figures; keys starting with '_' carry arrays for the model.
@@ -160,16 +161,6 @@ def charge_per_cycle(time, charge, first, period, count):
     if samples_at[0] < time[0] or samples_at[-1] > time[-1]:
         raise FitError("sample outside the waveform")
     return np.diff(np.interp(samples_at, time, charge))
-
-
-def settled_mean(values, skip):
-    """Mean of values after skip, and the change between the two halves of that part."""
-    (values,) = _finite(values)
-    used = values[skip:]
-    if used.size < 4:
-        raise FitError("fewer than four cycles after the start-up")
-    half = used.size // 2
-    return float(np.mean(used)), float(np.mean(used[half:]) - np.mean(used[:half]))
 
 
 # an integrator output moving less than this over a run gives no slope to fit
@@ -571,10 +562,18 @@ def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_
                   cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S, levels=None):
     """Net charge per reference cycle against the divider's shift, on clvf_core.
 
-    Two runs at zero shift, V_T a few mV apart, give the balance V_T; the
-    shift points then run at that V_T, side by side in at most workers
-    ngspice processes. Prints the slope k, the largest neighbour slope and the
-    balance V_T.
+    The core runs with its own converter, integrators, V_T buffer and wiring,
+    the inner loop open, V_T forced at the VT pin. Each run holds the
+    integrators in reset for two cycles, then reads the net charge of each
+    later cycle from C_I1's voltage at one phase, and takes it at the
+    integrator's lock level, VCM (charge_at_level). Two runs at zero shift,
+    V_T SHIFT_VT_STEP_V apart, give the balance V_T (the charge is linear in
+    V_T through C_T); the shift points then run at that V_T, side by side in
+    at most workers ngspice processes. Figures: the least-squares slope k, the
+    largest slope between neighbouring points, the balance V_T, the charge
+    left at zero shift, the largest rms residual of a run's cycles, C_T's
+    charge per mV of V_T and the phase detector's gain (the charge pulse into
+    SUM grows by the DIV packet per second of shift).
     """
     folder = Path(folder)
     levels = dict(SHIFT_CONTROLS if levels is None else levels)

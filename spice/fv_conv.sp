@@ -18,8 +18,10 @@
 * are C_D*(V_X - 0.2 VDD), so dQ/dV_TB = C_T is 1.9 times larger against them.
 * A packet's charge depends on its own b-plate's end level, not on SUM: the
 * other packet's disturbance of SUM reaches it only through the common gate's
-* output conductance (gm/gds about 25 at its end, 0.14 V of drain-source), so
-* the net charge per cycle does not move with the divider's timing. The
+* output conductance (gm/gds about 35 at its end for 40 nm devices, 0.14 V of
+* drain-source), so the net charge per cycle hardly moves with the divider's
+* timing. Each side's level has its own decoupled divider and gate bias, and
+* V_X a local reservoir, so neither side's steps reach the other's levels. The
 * b-plates reset to the buffered V_X, not to VCM: out of lock the reset
 * charges do not balance, which the VCM ladder cannot absorb.
 * Every switch is sized in proportion to its capacitor, so each plate settles
@@ -35,6 +37,7 @@
 * packet capacitors
 *-------------------------------------------------------------------------------
 Cd    bd   ad   {20p*cap_scale}                  $ C_D: 4kT C_D noise budget
+Cvx   VX   VSS  {400p*cap_scale}                 $ local V_X reservoir: one side's draw sags the other's level less
 Cdb   bd   VSS  {0.705p*cap_scale}              $ C_bD = C_bR = C_F + C_T + every trim step
 Cf    br   af   {16.448p*cap_scale}              $ C_F = 0.86 C_D at trim code 16, less 16 steps
 Ct    br   at   {2.8p*cap_scale}                 $ C_T = 0.14 C_D, C_F + C_T = C_D
@@ -130,7 +133,7 @@ Nd30n dprb dr2x VSS VSS nmos_lvt nfin=75 l=20n
 * C_D switches, 1000 fins a side for 20 pF: about 5 Ohm each
 Nsd1n dcg  dpt  SUM VSS nmos_slvt nfin=1000 l=20n $ common gate to SUM in transfer
 Nsd1p dcg  dptb SUM VDD pmos_slvt nfin=1000 l=20n
-Ncgd  dcg  vgn  bd  VSS nmos_lvt nfin=800 l=20n  $ common gate: b ends near vxl, weakly inverted, SUM 0.14 V above
+Ncgd  dcg  vgn  bd  VSS nmos_lvt nfin=1400 l=40n $ common gate: b ends near vxl, weakly inverted; 40 nm for gm/gds
 Nsd2n bd   dpr  VX  VSS nmos_slvt nfin=1000 l=20n $ b to V_X in reset
 Nsd2p bd   dprb VX  VDD pmos_slvt nfin=1000 l=20n
 Nsd3n ad   dpt  VSS VSS nmos_slvt nfin=1000 l=20n $ a to VSS in transfer
@@ -221,7 +224,7 @@ Nr30n rprb rr2x VSS VSS nmos_lvt nfin=50 l=20n
 * C_F + C_T shared b-plate switches, 1000 fins for 20 pF
 Nsr1n rcg  rpt  SUM VSS nmos_slvt nfin=1000 l=20n $ common gate to SUM in transfer
 Nsr1p rcg  rptb SUM VDD pmos_slvt nfin=1000 l=20n
-Ncgr  rcg  vgp  br  VDD pmos_lvt nfin=800 l=20n  $ common gate: b ends near vxh, SUM 0.14 V below
+Ncgr  rcg  vgp  br  VDD pmos_lvt nfin=1400 l=40n $ common gate: b ends near vxh; 40 nm for gm/gds
 Nsr2n br   rpr  VX  VSS nmos_slvt nfin=1000 l=20n $ b to V_X in reset
 Nsr2p br   rprb VX  VDD pmos_slvt nfin=1000 l=20n
 * C_F a-plate, 920 fins for 18.4 pF (C_F with every trim step)
@@ -275,15 +278,18 @@ Nc4h  ac4  cb4  VSS VSS nmos_slvt nfin=38 l=20n
 * ratio-metric levels V_L and V_H (V_X -+ 0.2 VDD); V_L sits 4.6 mV lower to
 * match the two common gates' end levels at tt (their tails differ)
 *-------------------------------------------------------------------------------
-Rl1   VDD  vxh  {4.2k*res_scale}                $ 50 uA string: levels within 15 mV under the replicas
-Rl2   vxh  vxl  {5.692k*res_scale}
-Rl3   vxl  VSS  {4.108k*res_scale}
-Rgn   VDD  vgn  {120k*res_scale}                $ about 2 uA: 0.5 uA a fin, weak inversion like the common gate's end
-Nrn   vgn  vgn  vxl VSS nmos_lvt nfin=4 l=20n
-Cgn   vgn  VSS  {4p*cap_scale}                  $ holds the gate under the plate's step
-Rgp   vgp  VSS  {110k*res_scale}
-Nrp   vgp  vgp  vxh VDD pmos_lvt nfin=4 l=20n
-Cgp   vgp  VSS  {4p*cap_scale}
+Rh1   VDD  vxh  {4.2k*res_scale}                $ 0.7 VDD, 50 uA: its own divider, so the REF side's
+Rh2   vxh  VSS  {9.8k*res_scale}                $ gate kicks do not reach the DIV side's level
+Cxh   vxh  VSS  {10p*cap_scale}
+Rl1   VDD  vxl  {9.892k*res_scale}              $ 0.2934 VDD, 50 uA
+Rl2   vxl  VSS  {4.108k*res_scale}
+Cxl   vxl  VSS  {10p*cap_scale}
+Rgn   VDD  vgn  {120k*res_scale}                $ about 2 uA, 0.29 uA a fin: the common gate's density near its end
+Nrn   vgn  vgn  vxl VSS nmos_lvt nfin=7 l=40n   $ replica, 1/200 of the common gate
+Cgn   vgn  VSS  {10p*cap_scale}                 $ holds the gate within 5 mV under the plate's step
+Rgp   vgp  VSS  {110k*res_scale}                $ about 2 uA
+Nrp   vgp  vgp  vxh VDD pmos_lvt nfin=7 l=40n   $ replica, 1/200 of the common gate
+Cgp   vgp  VSS  {10p*cap_scale}
 
 *-------------------------------------------------------------------------------
 * wire loads

@@ -214,15 +214,6 @@ def test_charge_per_cycle_outside_or_garbled_fails():
         inner.charge_per_cycle(t, np.full_like(t, np.nan), 0, 4e-9, 1)
 
 
-def test_settled_mean_skips_start_and_reports_drift():
-    values = np.concatenate([[100.0, 50.0], np.full(4, 1.0), np.full(4, 3.0)])
-    mean, drift = inner.settled_mean(values, 2)
-    assert mean == pytest.approx(2.0)
-    assert drift == pytest.approx(2.0)
-    with pytest.raises(inner.FitError):
-        inner.settled_mean(values[:5], 2)
-
-
 def test_charge_slope_known_line_both_signs():
     dt = np.linspace(-1e-9, 1e-9, 9)
     k, local = inner.charge_slope(dt, 2.5e-6 * dt + 1e-15)
