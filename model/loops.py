@@ -131,7 +131,8 @@ def ring_suppression_db(p, f_hz=1e6):
 def phase_margin_deg(open_loop, f_cross_hz, points=4000):
     grid = np.logspace(math.log10(F_LOW_HZ), math.log10(f_cross_hz), points)
     phase = np.unwrap(np.angle(open_loop(grid)))
-    return float(180 + math.degrees(phase[-1]))
+    # the charge slope's phase path makes L1 start at -270 degrees: fold into +-180
+    return float((180 + math.degrees(phase[-1]) + 180) % 360 - 180)
 
 
 def inner_phase_margin_deg(p):

@@ -218,8 +218,24 @@ class _Run:
             tau = min(max(tau - error / rate, 0.0), dt)
         raise ModelError("DIV edge search did not converge")
 
-    def switch_time(self, a, h):
-        """Bisection for the first time in (0, h] at which the OTAs' modes change."""
+    def switch_time(self, a, h, end):
+        """First time in (0, h] at which the modes change, on the far side of the change.
+
+        A change of the ring's side alone is found by the secant on V_CTRL
+        (two steps); an OTA's by bisection.
+        """
+        new = self.modes_of(end)
+        if new[:2] == self.modes[:2]:
+            low, high, v_low, v_high = 0.0, h, self.state[VC], end[VC]
+            for _ in range(2):
+                middle = low + (high - low) * v_low / (v_low - v_high)
+                middle = min(max(middle, low + 1e-3 * (high - low)), high)
+                v_middle = (expm(a * middle) @ self.state)[VC]
+                if (v_middle < 0) == (v_low < 0):
+                    low, v_low = middle, v_middle
+                else:
+                    high, v_high = middle, v_middle
+            return high
         low, high = 0.0, h
         for _ in range(SWITCH_ITERATIONS):
             middle = 0.5 * (low + high)
@@ -242,7 +258,7 @@ class _Run:
             end = step @ self.state
             switched = self.modes_of(end) != self.modes
             if switched:
-                h = self.switch_time(a, h)
+                h = self.switch_time(a, h, end)
                 end = expm(a * h) @ self.state
             if end[P] >= 1:
                 tau, self.state = self.crossing(a, self.state, h, end)
@@ -466,13 +482,25 @@ def inner_bw_hz(p, f_low_hz=5e6, f_high_hz=80e6, **options):
                   f_low_hz, f_high_hz, iterations=12)
 
 
-def outer_step(p, step_s=10e-12, n_ref_cycles=4000, start_cycle=4):
-    """DIV response to a step in the PFD's REF phase alone, per cycle, over step_s."""
-    run = simulate(p, n_ref_cycles,
-                   pfd_offset_s=lambda index, time: step_s if index >= start_cycle else 0.0)
-    index = np.arange(1, n_ref_cycles + 1)
-    shift = run["div_time_s"] - index * p.t_ref_s
-    return shift / step_s
+def outer_step(p, step_s=10e-12, n_ref_cycles=4000, start_cycle=4, longer=10,
+               settled_within=0.02, tail=200):
+    """DIV response to a step in the PFD's REF phase alone, per cycle, over step_s.
+
+    The step is the difference from the same run without it, which takes out
+    the offset that the pump's mismatch builds up over the run. The transfer
+    is read from this step, so the step must have settled: if the mean of its
+    last tail cycles is off 1 by more than settled_within, the runs are made
+    once more, longer times as long (a slow outer loop, as a large charge slope
+    makes it), and it raises if it still has not.
+    """
+    for cycles in (n_ref_cycles, longer * n_ref_cycles):
+        run = simulate(p, cycles,
+                       pfd_offset_s=lambda index, time: step_s if index >= start_cycle else 0.0)
+        still = simulate(p, cycles)
+        step = (run["div_time_s"] - still["div_time_s"]) / step_s
+        if abs(np.mean(step[-tail:]) - 1) <= settled_within:
+            return step
+    raise ModelError(f"outer step not settled within {cycles} reference cycles")
 
 
 def outer_transfer_from_step(p, step, f_hz):
@@ -483,21 +511,23 @@ def outer_transfer_from_step(p, step, f_hz):
     return np.exp(-2j * np.pi * np.outer(f_hz, times)) @ impulse
 
 
-def outer_bw_hz(p, step=None, f_low_hz=10e3, f_high_hz=20e6):
+def outer_bw_hz(p, step=None, f_low_hz=1e3, f_high_hz=20e6, tail=200):
+    """-3 dB of the outer transfer read from a settled step, against its dc value."""
     if step is None:
         step = outer_step(p)
-    reference = abs(outer_transfer_from_step(p, step, f_low_hz)[0])
+    reference = float(np.mean(step[-tail:]))
     return bisect(lambda f: abs(outer_transfer_from_step(p, step, f)[0]) / reference
                   - 1 / math.sqrt(2), f_low_hz, f_high_hz)
 
 
-def outer_peaking_db(p, step=None, f_low_hz=10e3, f_high_hz=20e6, points_per_decade=100):
-    """Largest gain of the outer step's transfer above its value at f_low_hz, in dB."""
+def outer_peaking_db(p, step=None, f_low_hz=1e3, f_high_hz=20e6, points_per_decade=100,
+                     tail=200):
+    """Largest gain of the outer step's transfer above its dc value, in dB."""
     if step is None:
         step = outer_step(p)
     grid = log_grid(f_low_hz, f_high_hz, points_per_decade)
     gain = np.abs(outer_transfer_from_step(p, step, grid))
-    return float(max(0.0, 20 * math.log10(gain.max() / gain[0])))
+    return float(max(0.0, 20 * math.log10(gain.max() / np.mean(step[-tail:]))))
 
 
 # ------------------------------------------------------------------------------

@@ -248,3 +248,16 @@ def test_injected_rows_follow_the_s_domain_at_nominal(params):
     step = timedomain.outer_step(params)
     assert timedomain.outer_peaking_db(params, step) == pytest.approx(
         loops.outer_peaking_db(params), abs=0.1)
+
+
+def test_outer_step_takes_out_the_pump_mismatch_offset(params):
+    # 1 % mismatch builds a static offset over the run; the step is read against a run without it
+    p = params.with_changes(i_up_a=5.05e-6, i_dn_a=4.95e-6, t_reset_s=150e-12)
+    step = timedomain.outer_step(p)
+    assert np.mean(step[-200:]) == pytest.approx(1.0, abs=0.01)
+    assert timedomain.outer_bw_hz(p, step) == pytest.approx(loops.outer_bw_hz(p), rel=0.03)
+
+
+def test_unsettled_outer_step_raises(params):
+    with pytest.raises(timedomain.ModelError):
+        timedomain.outer_step(params, n_ref_cycles=40, longer=2)
