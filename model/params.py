@@ -331,6 +331,7 @@ def nominal(n_div=19, with_noise=True):
 # Bench figure -> (field, factor to SI); None: used in from_figures itself
 REQUIRED_FIGURES = {
     "ring_kvco_4g75_ghz_per_v": ("k_o_hz_per_v", 1e9),
+    "ring_vctrl_4g75_v": ("v_ctrl0_v", 1.0),
     "conv_qd_pc": (None, 1e-12),
     "conv_qt_pc": (None, 1e-12),
     "conv_vx_mv": ("v_x_v", 1e-3),
@@ -411,8 +412,7 @@ def _table(figures):
     return table
 
 
-def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_hz=250e6,
-                 v_ctrl0_v=0.35):
+def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_hz=250e6):
     """LoopParams from the block benches' figures at one corner.
 
     Every figure in REQUIRED_FIGURES must be present and a finite number. The
@@ -455,7 +455,6 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         n_div=n_div,
         f_ref_hz=f_ref_hz,
         temperature_k=temperature_c + 273.15,
-        v_ctrl0_v=v_ctrl0_v,
         c_d_f=si["conv_qd_pc"] / v_x_v,
         c_f_f=(si["conv_qd_pc"] - c_t_f * v_balance_v) / v_x_v,
         c_t_f=c_t_f,

@@ -415,7 +415,9 @@ def settle(p, start_error_s, n_ref_cycles, v_t_start_v=None, outer_closed=True):
     The state is the run's presets: V_CTRL at the ring's lock value, OTA1, SUM,
     OTA2 and the zero at lock, V_T and C1 at v_t_start_v (default: the model's
     balance, the converter bench's). A V_T off the balance is a frequency error
-    that the outer loop removes. Returns per reference cycle the DIV-minus-REF
+    that the outer loop removes. Against the settling run, p should carry its
+    behavioural oscillator's two gains (k_o_hz_per_v above the lock point,
+    k_o_below_hz_per_v below it). Returns per reference cycle the DIV-minus-REF
     edge error (s), V_CTRL at each REF edge and V_T half a period before it.
     """
     run = simulate(p, n_ref_cycles, start_error_s=start_error_s, outer_closed=outer_closed,

@@ -18,6 +18,7 @@ def figures():
     """Plausible bench figures at tt: the plan's converter and filter, ideal bias."""
     return {
         "ring_kvco_4g75_ghz_per_v": 3.6,
+        "ring_vctrl_4g75_v": 0.334,
         "conv_qd_pc": 7.0,
         "conv_qt_pc": 0.98,
         "conv_vx_mv": 350.0,
@@ -101,6 +102,7 @@ def test_new_inputs_reach_their_fields():
     assert (p.slew_1_v_per_s, p.slew_2_v_per_s) == pytest.approx((0.15e9, 0.6e9))
     assert p.t_sum_recovery_s == pytest.approx(0.3e-9)
     assert p.t_sample_s == pytest.approx(0.4e-9)
+    assert p.v_ctrl0_v == pytest.approx(0.334)
     # OTA1's feedback factor: 40 pF against 20 pF on SUM and the 20 pF packet
     assert p.beta_1 == pytest.approx(0.5)
     assert p.t_sum_model_s == pytest.approx(1 / (2 * math.pi * 1.2e9 * 0.5))

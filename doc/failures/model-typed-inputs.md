@@ -33,3 +33,8 @@ of the run's V_T excursion; with the OTA bench's 248 MHz into 20 pF instead, 35 
 and 51 %. The transistors
 still ring longer than the model from the second swing on; the shift bench's table,
 which holds how the net charge bends at large dt, is the next input to try.
+
+With the same inputs the model's rows, now measured on the edge model by injection,
+put the outer bandwidth at 6 kHz (the s-domain model agrees) and the inner bandwidth
+at 24.6 MHz: k = 288 fC/ns turns the outer loop into the slow trim that the settling
+run showed, where the typed model had given 0.73 MHz.
