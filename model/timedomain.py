@@ -225,7 +225,7 @@ class _Run:
         (two steps); an OTA's by bisection.
         """
         new = self.modes_of(end)
-        if new[:2] == self.modes[:2]:
+        if new[:2] == self.modes[:2] and (self.state[VC] < 0) != (end[VC] < 0):
             low, high, v_low, v_high = 0.0, h, self.state[VC], end[VC]
             for _ in range(2):
                 middle = low + (high - low) * v_low / (v_low - v_high)
@@ -283,7 +283,7 @@ class _Run:
 
 def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s=None,
              vt_drive=None, outer_closed=True, v_t_start_v=None, ref_offset_s=None,
-             ring_phase=None):
+             ring_phase=None, v_ctrl_start_v=None):
     """Run the loops for n_ref_cycles reference edges.
 
     start_error_s   DIV phase error at the start (positive = DIV late)
@@ -295,6 +295,7 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     vt_drive        function time -> V_T seen by the converter, for an open outer loop
     outer_closed    pump enabled; when False V_T holds (or follows vt_drive)
     v_t_start_v     V_T and C1 at t = 0 (default: the model's balance)
+    v_ctrl_start_v  V_CTRL at t = 0, held there by OTA2 (default: v_ctrl0_v)
 
     Returns arrays per reference cycle: ref_time_s (converter), pfd_ref_time_s,
     div_time_s, error_s (DIV minus PFD REF), v_ctrl_v at each REF edge and v_t_v,
@@ -314,6 +315,11 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     run = _Run(p, outer_closed, n_ref_cycles, ring_phase)
     run.state[P] = -start_error_s * p.f_ref_hz
     run.state[VC1] = run.state[VT] = v_t
+    if v_ctrl_start_v is not None:
+        if not math.isfinite(v_ctrl_start_v):
+            raise ModelError(f"bad V_CTRL start {v_ctrl_start_v!r}")
+        run.state[X2] = run.state[U] = run.state[VC] = v_ctrl_start_v - p.v_ctrl0_v
+    run.modes = run.modes_of(run.state)
 
     volts_ref_fixed = p.c_f_f * p.v_x_v / p.c_i1_f
     volts_div = p.c_d_f * p.v_x_v / p.c_i1_f
@@ -409,19 +415,21 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     return result
 
 
-def settle(p, start_error_s, n_ref_cycles, v_t_start_v=None, outer_closed=True):
+def settle(p, start_error_s, n_ref_cycles, v_t_start_v=None, outer_closed=True,
+           v_ctrl_start_v=None):
     """Both loops from the settling run's start: a DIV phase error (positive = DIV late).
 
-    The state is the run's presets: V_CTRL at the ring's lock value, OTA1, SUM,
-    OTA2 and the zero at lock, V_T and C1 at v_t_start_v (default: the model's
-    balance, the converter bench's). A V_T off the balance is a frequency error
+    The state is the run's presets: V_CTRL at v_ctrl_start_v (default: the
+    ring's lock value) and held there, OTA1, SUM, OTA2 and the zero at lock,
+    V_T and C1 at v_t_start_v (default: the model's balance, the converter
+    bench's). A V_T off the balance is a frequency error
     that the outer loop removes. Against the settling run, p should carry its
     behavioural oscillator's two gains (k_o_hz_per_v above the lock point,
     k_o_below_hz_per_v below it). Returns per reference cycle the DIV-minus-REF
     edge error (s), V_CTRL at each REF edge and V_T half a period before it.
     """
     run = simulate(p, n_ref_cycles, start_error_s=start_error_s, outer_closed=outer_closed,
-                   v_t_start_v=v_t_start_v)
+                   v_t_start_v=v_t_start_v, v_ctrl_start_v=v_ctrl_start_v)
     return {"error_s": run["error_s"], "v_ctrl_v": run["v_ctrl_v"], "v_t_v": run["v_t_v"],
             "time_s": run["ref_time_s"]}
 

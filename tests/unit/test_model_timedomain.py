@@ -125,6 +125,17 @@ def test_settle_starts_from_the_presets(params):
     assert run["v_ctrl_v"][0] == pytest.approx(params.v_ctrl0_v, abs=1e-12)
     with pytest.raises(timedomain.ModelError):
         timedomain.settle(params, 0.6e-9, 5, v_t_start_v=math.nan)
+    with pytest.raises(timedomain.ModelError):
+        timedomain.settle(params, 0.6e-9, 5, v_ctrl_start_v=math.nan)
+
+
+def test_vctrl_preset_off_lock_is_a_frequency_error(params):
+    # 1 mV low on V_CTRL: K_o / N x 1 mV = 189 kHz slow at DIV, 3.0 ps a cycle at first
+    run = timedomain.settle(params, 0.0, 3, v_ctrl_start_v=params.v_ctrl0_v - 1e-3,
+                            outer_closed=False)
+    assert run["v_ctrl_v"][0] == pytest.approx(params.v_ctrl0_v - 1e-3, abs=1e-5)
+    drift = params.k_o_hz_per_v / params.n_div * 1e-3 / params.f_ref_hz * params.t_ref_s
+    assert run["error_s"][0] == pytest.approx(drift, rel=0.05)
 
 
 def ota_run(params, **changes):
