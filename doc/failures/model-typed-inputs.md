@@ -32,7 +32,12 @@ start error (the first swing to -410 ps within 16 ps) and a V_T difference of 34
 of the run's V_T excursion; with the OTA bench's 248 MHz into 20 pF instead, 35 %
 and 51 %. The transistors
 still ring longer than the model from the second swing on; the shift bench's table,
-which holds how the net charge bends at large dt, is the next input to try.
+which holds how the net charge bends at large dt, is the next input to try. Two
+further differences are known: the settling run's V_CTRL is 7.9 mV below its preset
+at the first REF edge (its integrators start off their own equilibrium; started
+there, the model's edge-error difference is 17 %), and the transistors ring as if
+the zero were 10 to 20 % weaker (tau_z x 0.8 in the model gives 7 %), though
+neither OTA comes near its slew rate in that run (0.15 V/ns at most).
 
 With the same inputs the model's rows, now measured on the edge model by injection,
 put the outer bandwidth at 6 kHz (the s-domain model agrees) and the inner bandwidth
