@@ -340,7 +340,7 @@ REQUIRED_FIGURES = {
     "conv_delay_ns": ("t_sample_s", 1e-9),
     "conv_k_fc_per_ns": ("k_conv_c_per_s", 1e-6),
     "li_ci1_pf": ("c_i1_f", 1e-12),
-    "li_sum_pf": ("c_sum_f", 1e-12),
+    "li_sum_pf": (None, 1e-12),
     "li_tau2_ns": ("tau_2_s", 1e-9),
     "li_tauz_ns": ("tau_z_s", 1e-9),
     "li_ripple_pole_mhz": ("f_ripple_hz", 1e6),
@@ -420,6 +420,9 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     table (in s and C); a partial set raises, naming what is missing. The
     bench prints k as a magnitude: the table, when given, carries its sign.
 
+    SUM: li_sum_pf is the capacitance a charge step at SUM sees, C_I1 with it;
+    the model's c_sum_f is the rest, and the packet's C_D joins it in OTA1's
+    feedback factor.
     Converter: C_D = Q_D / V_X, C_T = Q_T / V_T at the bench's V_T, and C_F
     such that the packets balance at the converter bench's balance V_T, so the
     model's lock V_T is that balance. The charge slope k, or the table of net
@@ -449,6 +452,10 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         raise ParamError("bias_icp_ua and bias_iota_ua must be positive")
 
     c_t_f = si["conv_qt_pc"] / v_t_v
+    # the SUM step's capacitance holds C_I1 (OTA1's output still) and no packet
+    c_sum_f = si["li_sum_pf"] - si["li_ci1_pf"]
+    if c_sum_f < 0:
+        raise ParamError("li_sum_pf is below li_ci1_pf: SUM's capacitance must hold C_I1")
     pump_ratio = si["bias_icp_ua"] / (PUMP_BENCH_BIAS_A / res_scale)
     ota_ratio = si["bias_iota_ua"] / OTA_BENCH_BIAS_A
     settings = dict(
@@ -458,6 +465,7 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         c_d_f=si["conv_qd_pc"] / v_x_v,
         c_f_f=(si["conv_qd_pc"] - c_t_f * v_balance_v) / v_x_v,
         c_t_f=c_t_f,
+        c_sum_f=c_sum_f,
         i_up_a=si["cp_up_ua"] * pump_ratio,
         i_dn_a=si["cp_dn_ua"] * pump_ratio,
         f_gbw_1_hz=si["ota1_gbw_mhz"] * ota_ratio,

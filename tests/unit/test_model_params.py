@@ -27,7 +27,7 @@ def figures():
         "conv_delay_ns": 0.4,
         "conv_k_fc_per_ns": 2.0,
         "li_ci1_pf": 40.0,
-        "li_sum_pf": 20.0,
+        "li_sum_pf": 60.0,
         "li_tau2_ns": 28.0,
         "li_tauz_ns": 58.0,
         "li_ripple_pole_mhz": 60.0,
@@ -110,10 +110,14 @@ def test_new_inputs_reach_their_fields():
 
 
 def test_first_loop_feedback_factor():
-    # 240 pF on SUM: 40 / (40 + 240 + 20) = 0.133, not the 0.67 of C_I1 and C_D alone
+    # 240 pF on SUM: 40 / (40 + 240 + 20) = 0.133, not the 0.67 of C_I1 and C_D alone;
+    # the SUM step sees C_I1 beside the 240 pF
     values = figures()
-    values["li_sum_pf"] = 240.0
+    values["li_sum_pf"] = 280.0
     assert from_figures(values, 1.0, 1.0, 25).beta_1 == pytest.approx(0.1333, rel=1e-3)
+    values["li_sum_pf"] = 30.0
+    with pytest.raises(ParamError, match="li_sum_pf"):
+        from_figures(values, 1.0, 1.0, 25)
 
 
 def test_bias_currents_scale_pump_and_otas():
