@@ -1,9 +1,13 @@
 # ------------------------------------------------------------------------------
 # compare.py  Model against transistors on a settling response
 # ------------------------------------------------------------------------------
+import csv
 import math
+from pathlib import Path
 
 import numpy as np
+
+SETTLING_COLUMNS = ("cycle", "transistor_ps", "transistor_vt_mv")
 
 
 class CompareError(ValueError):
@@ -48,8 +52,7 @@ def model_error_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v):
 
     times 100. The V_T part holds the slow tail: with a small charge slope a
     V_T off balance is a frequency error that only the outer loop removes.
-    The sequences are compared over their common length, which must cover both
-    runs alike: all four must have one length.
+    All four sequences must have one length, cycle 0 being the start.
     """
     return max(model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v))
 
@@ -73,3 +76,38 @@ def model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v
     edge = float(np.max(np.abs(model_e - tran_e)) / start * 100)
     tune = float(np.max(np.abs(model_v - tran_v)) / excursion * 100)
     return edge, tune
+
+
+def read_settling_run(path):
+    """The transistor settling run's per-cycle edge error (s) and V_T (V) from its csv.
+
+    The loop bench writes one row a reference cycle with at least the columns
+    cycle, transistor_ps and transistor_vt_mv; cycles must run 0, 1, 2, ... A
+    missing file or column, an empty table, a gap in the cycles or a cell that
+    is not a finite number raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"no settling run at {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in SETTLING_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise CompareError(f"{path.name} lacks the columns " + ", ".join(missing))
+        rows = list(reader)
+    if not rows:
+        raise CompareError(f"{path.name} holds no cycles")
+    values = {name: [] for name in SETTLING_COLUMNS}
+    for line, row in enumerate(rows, start=2):
+        for name in SETTLING_COLUMNS:
+            try:
+                value = float(row[name])
+            except (TypeError, ValueError):
+                raise CompareError(f"{path.name} line {line}: {name} is {row[name]!r}") from None
+            if not math.isfinite(value):
+                raise CompareError(f"{path.name} line {line}: {name} is not finite")
+            values[name].append(value)
+    if values["cycle"] != list(range(len(rows))):
+        raise CompareError(f"{path.name}: cycles do not run 0, 1, 2, ...")
+    return (np.array(values["transistor_ps"]) * 1e-12,
+            np.array(values["transistor_vt_mv"]) * 1e-3)

@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from model.compare import (CompareError, agreement_pct, model_error_parts_pct,  # noqa: E402
-                           model_error_pct)
+                           model_error_pct, read_settling_run)
 
 
 def test_known_answer():
@@ -105,3 +105,41 @@ def test_scale_is_the_transistor_run():
 def test_garbled_input_raises(model_e, tran_e, model_v, tran_v):
     with pytest.raises(CompareError):
         model_error_pct(model_e, tran_e, model_v, tran_v)
+
+
+# ------------------------------------------------------------------------------
+# the loop bench's csv
+# ------------------------------------------------------------------------------
+HEADER = "cycle,transistor_ps,model_ps,transistor_vt_mv,model_vt_mv"
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "settle_errors.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_settling_csv_known_answer(tmp_path):
+    path = write(tmp_path, [HEADER, "0,600.000,600.000,298.6040,298.6040",
+                            "1,430.500,392.000,299.9590,299.8680"])
+    errors, v_t = read_settling_run(path)
+    assert errors == pytest.approx([600e-12, 430.5e-12])
+    assert v_t == pytest.approx([0.298604, 0.299959])
+
+
+@pytest.mark.parametrize("lines", [
+    [HEADER],
+    ["cycle,transistor_ps,model_ps", "0,600,600"],
+    [HEADER, "0,600,600,298.6,298.6", "2,430,392,299.9,299.8"],
+    [HEADER, "0,600,600,298.6,298.6", "1,abc,392,299.9,299.8"],
+    [HEADER, "0,600,600,298.6,298.6", "1,430,392,nan,299.8"],
+    [HEADER, "0,600,600"],
+])
+def test_garbled_settling_csv_raises(tmp_path, lines):
+    with pytest.raises(CompareError):
+        read_settling_run(write(tmp_path, lines))
+
+
+def test_missing_settling_csv_raises(tmp_path):
+    with pytest.raises(CompareError):
+        read_settling_run(tmp_path / "absent.csv")
