@@ -344,7 +344,6 @@ REQUIRED_FIGURES = {
     "li_tau2_ns": ("tau_2_s", 1e-9),
     "li_tauz_ns": ("tau_z_s", 1e-9),
     "li_ripple_pole_mhz": ("f_ripple_hz", 1e6),
-    "ota1_gbw_mhz": (None, 1e6),
     "ota1_slew_v_per_ns": (None, 1e9),
     "sum_recovery_ns": ("t_sum_recovery_s", 1e-9),
     "ota2_gbw_mhz": (None, 1e6),
@@ -422,7 +421,10 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
 
     SUM: li_sum_pf is the capacitance a charge step at SUM sees, C_I1 with it;
     the model's c_sum_f is the rest, and the packet's C_D joins it in OTA1's
-    feedback factor.
+    feedback factor. OTA1's bandwidth is the one SUM's recovery after that step
+    shows, GBW_1 = li_sum / (2 pi sum_recovery C_I1): in the circuit, into its
+    real load (the ac bench's ota1_gbw_mhz is not used; at tt it was 0.5 of this
+    on the first loop's OTA and on this one).
     Converter: C_D = Q_D / V_X, C_T = Q_T / V_T at the bench's V_T, and C_F
     such that the packets balance at the converter bench's balance V_T, so the
     model's lock V_T is that balance. The charge slope k, or the table of net
@@ -454,6 +456,8 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     c_t_f = si["conv_qt_pc"] / v_t_v
     # the SUM step's capacitance holds C_I1 (OTA1's output still) and no packet
     c_sum_f = si["li_sum_pf"] - si["li_ci1_pf"]
+    if not (si["sum_recovery_ns"] > 0 and si["li_ci1_pf"] > 0):
+        raise ParamError("sum_recovery_ns and li_ci1_pf must be positive")
     if c_sum_f < 0:
         raise ParamError("li_sum_pf is below li_ci1_pf: SUM's capacitance must hold C_I1")
     pump_ratio = si["bias_icp_ua"] / (PUMP_BENCH_BIAS_A / res_scale)
@@ -468,7 +472,8 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         c_sum_f=c_sum_f,
         i_up_a=si["cp_up_ua"] * pump_ratio,
         i_dn_a=si["cp_dn_ua"] * pump_ratio,
-        f_gbw_1_hz=si["ota1_gbw_mhz"] * ota_ratio,
+        f_gbw_1_hz=si["li_sum_pf"] / (2 * math.pi * si["sum_recovery_ns"] * si["li_ci1_pf"])
+        * ota_ratio,
         slew_1_v_per_s=si["ota1_slew_v_per_ns"] * ota_ratio,
         f_gbw_2_hz=si["ota2_gbw_mhz"] * ota_ratio,
         slew_2_v_per_s=si["ota2_slew_v_per_ns"] * ota_ratio,

@@ -13,8 +13,9 @@ def rows(params):
     outer loop from a step in the PFD's REF phase alone. The s-domain values
     follow under *_sdomain names, and the margins from the s-domain alone.
 
-    sum_recovery_model_ns is SUM's recovery that OTA1's GBW and feedback factor
-    give, to set beside the converter bench's sum_recovery_ns.
+    sum_recovery_model_ns is SUM's recovery in the model with a packet's C_D on
+    SUM, to set beside the converter bench's sum_recovery_ns (no packet), and
+    ota1_gbw_step_mhz OTA1's bandwidth from that recovery, beside ota1_gbw_mhz.
 
     A partial set of noise inputs raises rather than report a jitter with a
     source left out.
@@ -39,6 +40,7 @@ def rows(params):
         "outer_phase_margin_deg": loops.outer_phase_margin_deg(params),
         "ota1_beta": params.beta_1,
         "sum_recovery_model_ns": params.t_sum_model_s * 1e9,
+        "ota1_gbw_step_mhz": params.f_gbw_1_hz / 1e6,
     }
     result.update(jitter)
     return result

@@ -31,7 +31,6 @@ def figures():
         "li_tau2_ns": 28.0,
         "li_tauz_ns": 58.0,
         "li_ripple_pole_mhz": 60.0,
-        "ota1_gbw_mhz": 1200.0,
         "ota1_slew_v_per_ns": 0.15,
         "sum_recovery_ns": 0.3,
         "ota2_gbw_mhz": 300.0,
@@ -98,14 +97,17 @@ def test_new_inputs_reach_their_fields():
     assert p.t_reset_s == pytest.approx(150e-12)
     assert p.k_conv_c_per_s == pytest.approx(2.0e-6)
     assert p.c_sum_f == pytest.approx(20e-12)
-    assert (p.f_gbw_1_hz, p.f_gbw_2_hz) == pytest.approx((1.2e9, 300e6))
+    # SUM's 60 pF recovering in 0.3 ns with C_I1 = 40 pF: GBW_1 = 60 / (2 pi 0.3 ns 40)
+    f_gbw_1 = 60 / (2 * math.pi * 0.3e-9 * 40)
+    assert (p.f_gbw_1_hz, p.f_gbw_2_hz) == pytest.approx((f_gbw_1, 300e6))
     assert (p.slew_1_v_per_s, p.slew_2_v_per_s) == pytest.approx((0.15e9, 0.6e9))
     assert p.t_sum_recovery_s == pytest.approx(0.3e-9)
     assert p.t_sample_s == pytest.approx(0.4e-9)
     assert p.v_ctrl0_v == pytest.approx(0.334)
     # OTA1's feedback factor: 40 pF against 20 pF on SUM and the 20 pF packet
     assert p.beta_1 == pytest.approx(0.5)
-    assert p.t_sum_model_s == pytest.approx(1 / (2 * math.pi * 1.2e9 * 0.5))
+    # with the packet's 20 pF on SUM as well: 0.3 ns x 80 / 60
+    assert p.t_sum_model_s == pytest.approx(0.4e-9)
     assert p.conv_charge_table is None
 
 
@@ -121,12 +123,13 @@ def test_first_loop_feedback_factor():
 
 
 def test_bias_currents_scale_pump_and_otas():
+    f_gbw_1 = 60 / (2 * math.pi * 0.3e-9 * 40)
     values = figures()
     values["bias_icp_ua"] = 6.0         # 20 % over the pump bench's 5 uA
     values["bias_iota_ua"] = 5.0        # half the OTA benches' 10 uA
     p = from_figures(values, 1.0, 1.0, 25)
     assert (p.i_up_a, p.i_dn_a) == pytest.approx((6.24e-6, 5.76e-6))
-    assert (p.f_gbw_1_hz, p.slew_1_v_per_s) == pytest.approx((0.6e9, 0.075e9))
+    assert (p.f_gbw_1_hz, p.slew_1_v_per_s) == pytest.approx((f_gbw_1 / 2, 0.075e9))
     assert (p.f_gbw_2_hz, p.slew_2_v_per_s) == pytest.approx((150e6, 0.3e9))
     # the pump bench's source is 5 uA / res_scale: at res_scale 1.25 that is 4 uA
     values = figures()
@@ -212,7 +215,7 @@ def test_non_positive_values_raise():
 
 def test_not_a_dict_raises():
     with pytest.raises(ParamError):
-        from_figures([("ota1_gbw_mhz", 300.0)], 1.0, 1.0, 25)
+        from_figures([("ota2_gbw_mhz", 300.0)], 1.0, 1.0, 25)
 
 
 def test_corner_scaling_keeps_products():

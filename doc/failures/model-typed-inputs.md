@@ -27,7 +27,7 @@ of each pair, each packet as a first-order flow into SUM, OTA slew as a mode wit
 sub-steps, and a two-slope ring gain. The settling run regenerated at tt (15.2 ps
 over the last 20 cycles, as before) against the model with the stand-in's two gains,
 k = 288 fC/ns and OTA1's bandwidth set by SUM's recovery after a 7 pC packet into
-`loop_int` alone (2.3 ns, 490 MHz) gives an edge-error difference of 25 % of the
+`loop_int` alone (2.27 ns, 473 MHz) gives an edge-error difference of 25 % of the
 start error (the first swing to -410 ps within 16 ps) and a V_T difference of 34 %
 of the run's V_T excursion; with the OTA bench's 248 MHz into 20 pF instead, 35 %
 and 51 %. The transistors
