@@ -218,8 +218,24 @@ class _Run:
             tau = min(max(tau - error / rate, 0.0), dt)
         raise ModelError("DIV edge search did not converge")
 
-    def switch_time(self, a, h):
-        """Bisection for the first time in (0, h] at which the OTAs' modes change."""
+    def switch_time(self, a, h, end):
+        """First time in (0, h] at which the modes change, on the far side of the change.
+
+        A change of the ring's side alone is found by the secant on V_CTRL
+        (two steps); an OTA's by bisection.
+        """
+        new = self.modes_of(end)
+        if new[:2] == self.modes[:2] and (self.state[VC] < 0) != (end[VC] < 0):
+            low, high, v_low, v_high = 0.0, h, self.state[VC], end[VC]
+            for _ in range(2):
+                middle = low + (high - low) * v_low / (v_low - v_high)
+                middle = min(max(middle, low + 1e-3 * (high - low)), high)
+                v_middle = (expm(a * middle) @ self.state)[VC]
+                if (v_middle < 0) == (v_low < 0):
+                    low, v_low = middle, v_middle
+                else:
+                    high, v_high = middle, v_middle
+            return high
         low, high = 0.0, h
         for _ in range(SWITCH_ITERATIONS):
             middle = 0.5 * (low + high)
@@ -242,7 +258,7 @@ class _Run:
             end = step @ self.state
             switched = self.modes_of(end) != self.modes
             if switched:
-                h = self.switch_time(a, h)
+                h = self.switch_time(a, h, end)
                 end = expm(a * h) @ self.state
             if end[P] >= 1:
                 tau, self.state = self.crossing(a, self.state, h, end)
@@ -267,7 +283,7 @@ class _Run:
 
 def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s=None,
              vt_drive=None, outer_closed=True, v_t_start_v=None, ref_offset_s=None,
-             ring_phase=None):
+             ring_phase=None, v_ctrl_start_v=None):
     """Run the loops for n_ref_cycles reference edges.
 
     start_error_s   DIV phase error at the start (positive = DIV late)
@@ -279,6 +295,7 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     vt_drive        function time -> V_T seen by the converter, for an open outer loop
     outer_closed    pump enabled; when False V_T holds (or follows vt_drive)
     v_t_start_v     V_T and C1 at t = 0 (default: the model's balance)
+    v_ctrl_start_v  V_CTRL at t = 0, held there by OTA2 (default: v_ctrl0_v)
 
     Returns arrays per reference cycle: ref_time_s (converter), pfd_ref_time_s,
     div_time_s, error_s (DIV minus PFD REF), v_ctrl_v at each REF edge and v_t_v,
@@ -298,6 +315,11 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     run = _Run(p, outer_closed, n_ref_cycles, ring_phase)
     run.state[P] = -start_error_s * p.f_ref_hz
     run.state[VC1] = run.state[VT] = v_t
+    if v_ctrl_start_v is not None:
+        if not math.isfinite(v_ctrl_start_v):
+            raise ModelError(f"bad V_CTRL start {v_ctrl_start_v!r}")
+        run.state[X2] = run.state[U] = run.state[VC] = v_ctrl_start_v - p.v_ctrl0_v
+    run.modes = run.modes_of(run.state)
 
     volts_ref_fixed = p.c_f_f * p.v_x_v / p.c_i1_f
     volts_div = p.c_d_f * p.v_x_v / p.c_i1_f
@@ -393,17 +415,21 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     return result
 
 
-def settle(p, start_error_s, n_ref_cycles, v_t_start_v=None, outer_closed=True):
+def settle(p, start_error_s, n_ref_cycles, v_t_start_v=None, outer_closed=True,
+           v_ctrl_start_v=None):
     """Both loops from the settling run's start: a DIV phase error (positive = DIV late).
 
-    The state is the run's presets: V_CTRL at the ring's lock value, OTA1, SUM,
-    OTA2 and the zero at lock, V_T and C1 at v_t_start_v (default: the model's
-    balance, the converter bench's). A V_T off the balance is a frequency error
-    that the outer loop removes. Returns per reference cycle the DIV-minus-REF
+    The state is the run's presets: V_CTRL at v_ctrl_start_v (default: the
+    ring's lock value) and held there, OTA1, SUM, OTA2 and the zero at lock,
+    V_T and C1 at v_t_start_v (default: the model's balance, the converter
+    bench's). A V_T off the balance is a frequency error
+    that the outer loop removes. Against the settling run, p should carry its
+    behavioural oscillator's two gains (k_o_hz_per_v above the lock point,
+    k_o_below_hz_per_v below it). Returns per reference cycle the DIV-minus-REF
     edge error (s), V_CTRL at each REF edge and V_T half a period before it.
     """
     run = simulate(p, n_ref_cycles, start_error_s=start_error_s, outer_closed=outer_closed,
-                   v_t_start_v=v_t_start_v)
+                   v_t_start_v=v_t_start_v, v_ctrl_start_v=v_ctrl_start_v)
     return {"error_s": run["error_s"], "v_ctrl_v": run["v_ctrl_v"], "v_t_v": run["v_t_v"],
             "time_s": run["ref_time_s"]}
 
@@ -466,13 +492,25 @@ def inner_bw_hz(p, f_low_hz=5e6, f_high_hz=80e6, **options):
                   f_low_hz, f_high_hz, iterations=12)
 
 
-def outer_step(p, step_s=10e-12, n_ref_cycles=4000, start_cycle=4):
-    """DIV response to a step in the PFD's REF phase alone, per cycle, over step_s."""
-    run = simulate(p, n_ref_cycles,
-                   pfd_offset_s=lambda index, time: step_s if index >= start_cycle else 0.0)
-    index = np.arange(1, n_ref_cycles + 1)
-    shift = run["div_time_s"] - index * p.t_ref_s
-    return shift / step_s
+def outer_step(p, step_s=10e-12, n_ref_cycles=4000, start_cycle=4, longer=10,
+               settled_within=0.02, tail=200):
+    """DIV response to a step in the PFD's REF phase alone, per cycle, over step_s.
+
+    The step is the difference from the same run without it, which takes out
+    the offset that the pump's mismatch builds up over the run. The transfer
+    is read from this step, so the step must have settled: if the mean of its
+    last tail cycles is off 1 by more than settled_within, the runs are made
+    once more, longer times as long (a slow outer loop, as a large charge slope
+    makes it), and it raises if it still has not.
+    """
+    for cycles in (n_ref_cycles, longer * n_ref_cycles):
+        run = simulate(p, cycles,
+                       pfd_offset_s=lambda index, time: step_s if index >= start_cycle else 0.0)
+        still = simulate(p, cycles)
+        step = (run["div_time_s"] - still["div_time_s"]) / step_s
+        if abs(np.mean(step[-tail:]) - 1) <= settled_within:
+            return step
+    raise ModelError(f"outer step not settled within {cycles} reference cycles")
 
 
 def outer_transfer_from_step(p, step, f_hz):
@@ -483,21 +521,23 @@ def outer_transfer_from_step(p, step, f_hz):
     return np.exp(-2j * np.pi * np.outer(f_hz, times)) @ impulse
 
 
-def outer_bw_hz(p, step=None, f_low_hz=10e3, f_high_hz=20e6):
+def outer_bw_hz(p, step=None, f_low_hz=1e3, f_high_hz=20e6, tail=200):
+    """-3 dB of the outer transfer read from a settled step, against its dc value."""
     if step is None:
         step = outer_step(p)
-    reference = abs(outer_transfer_from_step(p, step, f_low_hz)[0])
+    reference = float(np.mean(step[-tail:]))
     return bisect(lambda f: abs(outer_transfer_from_step(p, step, f)[0]) / reference
                   - 1 / math.sqrt(2), f_low_hz, f_high_hz)
 
 
-def outer_peaking_db(p, step=None, f_low_hz=10e3, f_high_hz=20e6, points_per_decade=100):
-    """Largest gain of the outer step's transfer above its value at f_low_hz, in dB."""
+def outer_peaking_db(p, step=None, f_low_hz=1e3, f_high_hz=20e6, points_per_decade=100,
+                     tail=200):
+    """Largest gain of the outer step's transfer above its dc value, in dB."""
     if step is None:
         step = outer_step(p)
     grid = log_grid(f_low_hz, f_high_hz, points_per_decade)
     gain = np.abs(outer_transfer_from_step(p, step, grid))
-    return float(max(0.0, 20 * math.log10(gain.max() / gain[0])))
+    return float(max(0.0, 20 * math.log10(gain.max() / np.mean(step[-tail:]))))
 
 
 # ------------------------------------------------------------------------------

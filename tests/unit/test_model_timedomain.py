@@ -125,6 +125,17 @@ def test_settle_starts_from_the_presets(params):
     assert run["v_ctrl_v"][0] == pytest.approx(params.v_ctrl0_v, abs=1e-12)
     with pytest.raises(timedomain.ModelError):
         timedomain.settle(params, 0.6e-9, 5, v_t_start_v=math.nan)
+    with pytest.raises(timedomain.ModelError):
+        timedomain.settle(params, 0.6e-9, 5, v_ctrl_start_v=math.nan)
+
+
+def test_vctrl_preset_off_lock_is_a_frequency_error(params):
+    # 1 mV low on V_CTRL: K_o / N x 1 mV = 189 kHz slow at DIV, 3.0 ps a cycle at first
+    run = timedomain.settle(params, 0.0, 3, v_ctrl_start_v=params.v_ctrl0_v - 1e-3,
+                            outer_closed=False)
+    assert run["v_ctrl_v"][0] == pytest.approx(params.v_ctrl0_v - 1e-3, abs=1e-5)
+    drift = params.k_o_hz_per_v / params.n_div * 1e-3 / params.f_ref_hz * params.t_ref_s
+    assert run["error_s"][0] == pytest.approx(drift, rel=0.05)
 
 
 def ota_run(params, **changes):
@@ -248,3 +259,16 @@ def test_injected_rows_follow_the_s_domain_at_nominal(params):
     step = timedomain.outer_step(params)
     assert timedomain.outer_peaking_db(params, step) == pytest.approx(
         loops.outer_peaking_db(params), abs=0.1)
+
+
+def test_outer_step_takes_out_the_pump_mismatch_offset(params):
+    # 1 % mismatch builds a static offset over the run; the step is read against a run without it
+    p = params.with_changes(i_up_a=5.05e-6, i_dn_a=4.95e-6, t_reset_s=150e-12)
+    step = timedomain.outer_step(p)
+    assert np.mean(step[-200:]) == pytest.approx(1.0, abs=0.01)
+    assert timedomain.outer_bw_hz(p, step) == pytest.approx(loops.outer_bw_hz(p), rel=0.03)
+
+
+def test_unsettled_outer_step_raises(params):
+    with pytest.raises(timedomain.ModelError):
+        timedomain.outer_step(params, n_ref_cycles=40, longer=2)

@@ -27,9 +27,19 @@ of each pair, each packet as a first-order flow into SUM, OTA slew as a mode wit
 sub-steps, and a two-slope ring gain. The settling run regenerated at tt (15.2 ps
 over the last 20 cycles, as before) against the model with the stand-in's two gains,
 k = 288 fC/ns and OTA1's bandwidth set by SUM's recovery after a 7 pC packet into
-`loop_int` alone (2.3 ns, 490 MHz) gives an edge-error difference of 25 % of the
+`loop_int` alone (2.27 ns, 473 MHz) gives an edge-error difference of 25 % of the
 start error (the first swing to -410 ps within 16 ps) and a V_T difference of 34 %
 of the run's V_T excursion; with the OTA bench's 248 MHz into 20 pF instead, 35 %
 and 51 %. The transistors
 still ring longer than the model from the second swing on; the shift bench's table,
-which holds how the net charge bends at large dt, is the next input to try.
+which holds how the net charge bends at large dt, is the next input to try. Two
+further differences are known: the settling run's V_CTRL is 7.9 mV below its preset
+at the first REF edge (its integrators start off their own equilibrium; started
+there, the model's edge-error difference is 17 %), and the transistors ring as if
+the zero were 10 to 20 % weaker (tau_z x 0.8 in the model gives 7 %), though
+neither OTA comes near its slew rate in that run (0.15 V/ns at most).
+
+With the same inputs the model's rows, now measured on the edge model by injection,
+put the outer bandwidth at 6 kHz (the s-domain model agrees) and the inner bandwidth
+at 24.6 MHz: k = 288 fC/ns turns the outer loop into the slow trim that the settling
+run showed, where the typed model had given 0.73 MHz.
