@@ -65,19 +65,30 @@ BLOCK_RUNS = [
     ("ota", inner.measure_ota, None, "ota: ota alone, ac, noise and power, transistors"),
     ("vbuf", inner.measure_vbuf, None, "vbuf: vbuf alone, offset, noise and power, transistors"),
     ("loop_int", inner.measure_loop_int, None, "loop_int: filter ac fit, transistors"),
+    ("ota1", inner.measure_ota1, None,
+     "ota1: OTA1 in its real load, ac, noise, power and offset trim, transistors"),
+    ("sum_step", inner.measure_sum_step, None,
+     "sum_step: charge steps into SUM, its capacitance, recovery and OTA1's slew, transistors"),
+    ("ota2", trims.measure_ota2, None,
+     "ota2: gain over V_CTRL's range, bandwidth and noise, transistors"),
+    ("cf_trim", inner.measure_cf_trim, None,
+     "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"),
+    ("shift", inner.measure_shift, None,
+     "shift: clvf_core's converter and integrator with the divider shifted, the charge slope "
+     "and the balance V_T, transistors"),
     ("pfd_pump", outer.measure_pfd_pump, None,
      "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
     ("vt_ripple", outer.measure_vt_ripple, kvco_option,
      "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
+    ("lf_outer", outer.measure_lf_outer, None,
+     "lf_outer: R, C1 and C2 from an ac run of the filter alone, transistors"),
+    ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
     ("spur", spur.measure_pump_spur, balance_option,
      "spur: clvf_core with REF_IN and DIV aligned at 250 MHz, V_T at the converter's balance, "
      "pump on and off, V_CTRL's 250 MHz phasors times the largest band gain, transistors"),
-    ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
     ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
     ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
     ("vref", trims.measure_vref, None, "vref: the sixteen V_T0 taps, dc, transistors"),
-    ("ota2", trims.measure_ota2, None,
-     "ota2: gain over V_CTRL's range, bandwidth and noise, transistors"),
     ("os_cmp", trims.measure_os_cmp, None,
      "os_cmp: offset comparator decisions and delay, transistors"),
     ("lockrange", lockrange.measure_lockrange, None,
@@ -85,13 +96,23 @@ BLOCK_RUNS = [
      "transistors"),
 ]
 
-# The block runs whose figures the loop model's parameters take (with ring and
-# converter); the loop bench makes these and no others.
-MODEL_INPUT_RUNS = ("ota", "loop_int", "pfd_pump")
+# The block runs whose figures the loop model's parameters take, besides the
+# ring and converter; the loop bench makes these and no others. The shift run
+# also gives the settling run's V_T preset, so it comes first.
+MODEL_INPUT_RUNS = ("shift", "loop_int", "ota1", "sum_step", "ota2", "pfd_pump", "lf_outer",
+                    "bias")
 
-# Figure name prefix -> the block run that prints it, for the model's inputs.
-FIGURE_RUNS = {"ring_": "ring", "conv_": "converter", "ota_": "ota", "li_": "loop_int",
-               "cp_": "pfd_pump"}
+# Figure name prefix -> the block run that prints it; the longest prefix wins.
+FIGURE_RUNS = {"ring_": "ring", "conv_": "converter", "conv_k_": "shift",
+               "conv_balance_": "shift", "li_": "loop_int", "li_sum_": "sum_step",
+               "sum_": "sum_step", "ota1_": "ota1", "ota1_slew_": "sum_step", "ota2_": "ota2",
+               "pfd_": "pfd_pump", "cp_": "pfd_pump", "bias_": "bias", "lf_": "lf_outer"}
+
+
+def figure_run(key):
+    """The block run that prints a figure, by its longest known prefix."""
+    owners = [prefix for prefix in FIGURE_RUNS if key.startswith(prefix)]
+    return FIGURE_RUNS[max(owners, key=len)] if owners else None
 
 
 def timed(label, function, *args, **options):
@@ -112,8 +133,9 @@ def measure_ring_and_converter(corner, folder, emit):
     return {**ring, **converter}
 
 
-def block_runs(corner, folder, emit, figures, names):
-    """The named block runs of BLOCK_RUNS, in order, added to figures."""
+def block_runs(corner, folder, emit, figures, names, options_of=None):
+    """The named block runs of BLOCK_RUNS, in order, added to figures; options_of
+    adds options to a run by name."""
     known = {name for name, *_ in BLOCK_RUNS}
     unknown = [name for name in names if name not in known]
     if unknown:
@@ -121,31 +143,39 @@ def block_runs(corner, folder, emit, figures, names):
     for name, function, options, run in BLOCK_RUNS:
         if name not in names:
             continue
+        extra = (options_of or {}).get(name, {})
         result = renamed(name, timed(name, function, corner, folder / name,
-                                     **(options(figures) if options else {})))
+                                     **(options(figures) if options else {}), **extra))
         emit(result, run)
         figures.update(result)
     return figures
 
 
 def loop_block_runs(corner, folder, emit):
-    """The loop bench's block runs, two at a time: the converter beside the ring
-    and the model's other inputs; printed in that order once all are done."""
+    """The loop bench's block runs, two simulations at a time: the shift run
+    (which holds the V_T preset) first, with two processes of its own, then
+    the ring and converter beside the model's other inputs. Printed in order
+    once all are done."""
     held = []
+
+    def keep(figures, run):
+        held.append((figures, run))
+
+    shift = block_runs(corner, folder, keep, {}, ("shift",), {"shift": {"workers": 2}})
     with ThreadPoolExecutor(max_workers=1) as pool:
         # the loop bench prints no spur, so the converter needs no band gain
         converter_job = pool.submit(timed, "converter", inner.measure_converter, corner,
                                     folder / "converter")
         ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
-        inputs = block_runs(corner, folder, lambda figures, run: held.append((figures, run)),
-                            {}, MODEL_INPUT_RUNS)
+        inputs = block_runs(corner, folder, keep, {},
+                            [name for name in MODEL_INPUT_RUNS if name != "shift"])
         converter = converter_job.result()
     converter = {key: value for key, value in converter.items() if key != "spur_fv_dbc"}
     emit(ring, RING_RUN)
     emit(converter, CONVERTER_RUN)
     for figures, run in held:
         emit(figures, run)
-    return {**inputs, **ring, **converter}
+    return {**shift, **inputs, **ring, **converter}
 
 
 def fit_model(corner, figures):
@@ -155,9 +185,6 @@ def fit_model(corner, figures):
     noise = model_params.NOISE_FIGURES
     complete = all(key in figures for key in noise)
     inputs = {k: v for k, v in figures.items() if complete or k not in noise}
-    # OTA1 drives its integrating capacitor: its bandwidth into 20 pF is the one
-    # that lags the loop, not the lightly loaded figure.
-    inputs["ota_gbw_mhz"] = figures["ota_gbw_20pf_mhz"]
     return model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
 
 
@@ -169,6 +196,9 @@ CALIBRATION_SOURCES = {
     "li_igain_gains": (("_li_igain_gains",), lambda f: list(f["_li_igain_gains"])),
     "vref_taps_v": (("_vref_taps_v",), lambda f: f["_vref_taps_v"]),
     "vt_balance_v": (("conv_balance_vt_mv",), lambda f: f["conv_balance_vt_mv"] * 1e-3),
+    "cf_dratio_by_code": (("conv_ratio_cf0", "conv_ratio_cf16", "conv_ratio_cf31"),
+                          lambda f: {code: f[f"conv_ratio_cf{code}"] - f["conv_ratio_cf16"]
+                                     for code in (0, 16, 31)}),
     # d(C_F/C_D + C_T V_TB / (C_D V_X)) / dV_TB from the packet charges
     "vt_gain_per_v": (("conv_qt_pc", "conv_qd_pc", "conv_vt_mv"),
                       lambda f: f["conv_qt_pc"] / (f["conv_qd_pc"] * f["conv_vt_mv"] * 1e-3)),

@@ -66,8 +66,8 @@ def loop_bench(corner, folder, full=False):
     import blocks
     import loop
     measured = blocks.loop_block_runs(corner, folder, emit)
-    measured["_params"] = blocks.fit_model(corner, measured)
-    return loop.run(corner, folder, measured, emit, full=full)
+    return loop.run(corner, folder, measured, emit,
+                    lambda figures: blocks.fit_model(corner, figures), full=full)
 
 
 def main(argv):

@@ -227,13 +227,14 @@ def lock_error(result, vdd):
     return errors, v_t, float(np.max(np.abs(errors[-LAST_CYCLES:])))
 
 
-def model_agreement(measured, errors_s):
-    """Largest per-cycle error difference from the model, in % of the start error."""
+def model_agreement(params, errors_s, v_t_v):
+    """Model against the settling run on edge error and V_T, in %, from the run's start."""
     from model import compare, timedomain
-    params = measured["_params"]
-    predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size)
-    return (compare.agreement_pct(predicted["error_s"], errors_s, float(errors_s[0])),
-            predicted["error_s"], predicted["v_t_v"])
+    predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size,
+                                  v_t_start_v=float(v_t_v[0]))
+    edge, tune = compare.model_error_parts_pct(predicted["error_s"], errors_s,
+                                               predicted["v_t_v"], v_t_v)
+    return max(edge, tune), edge, tune, predicted["error_s"], predicted["v_t_v"]
 
 
 def top_lines(band, levels):
@@ -420,10 +421,11 @@ def full_run(corner, folder, start):
     if first["start_false_edges"]:
         raise RuntimeError("the whole-loop run starts with a false divider edge")
     ref, div = edge_trains(result, corner.vdd)
-    errors = measure.edge_errors(covered(ref, delay - T_REF_S / 2, result["time"][-1]), div)
+    ref = covered(ref, delay - T_REF_S / 2, result["time"][-1])
+    errors = measure.edge_errors(ref, div)
     if errors.size < LAST_CYCLES + 5:
         raise RuntimeError("whole-loop run too short for the last 20 reference cycles")
-    return result, errors
+    return result, errors, ref
 
 
 def check_cycles(result, corner, start_s):
@@ -500,25 +502,28 @@ def timed(label, function, *args):
     return result
 
 
-def run(corner, folder, measured, emit, full=False):
+def run(corner, folder, measured, emit, fit, full=False):
     """Settling run and transistor cycles side by side, then the comparison.
 
-    measured holds the ring and converter runs the presets come from, and the
-    model's parameters fitted to this bench's block runs.
+    measured holds the block runs the presets come from; fit(measured) gives
+    the model's parameters, after the loop's own figures are printed.
     """
     start = start_state(measured, corner)
     emit({"start_band": start["band"], "start_vctrl_mv": start["vctrl"] * 1e3,
           "start_vt_mv": start["v_t"] * 1e3},
          f"start: presets of every loop run, from {start['source']}")
     if full:
-        result, errors = timed("full", full_run, corner, folder / "full", start)
-        agreement, _, _ = model_agreement(measured, errors)
+        result, errors, ref = timed("full", full_run, corner, folder / "full", start)
+        v_t = np.interp(np.maximum(ref - T_REF_S / 2, 0.0), result["time"],
+                        result["v(xtop.xcore.vt)"])
         figures = {"full_lock_error_ps": float(np.max(np.abs(errors[-LAST_CYCLES:]))) * 1e12,
                    "full_start_error_ps": errors[0] * 1e12,
-                   "full_model_error_pct": agreement}
+                   "full_vt_drift_mv": (v_t[-1] - v_t[0]) * 1e3}
         emit(figures, f"full: clvf_top wholly on transistors from a phase step, N = {N_DIV}, "
                       f"{SETTLE_CYCLES} cycles")
-        return figures
+        agreement = model_agreement(fit(measured), errors, v_t)[0]
+        emit({"full_model_error_pct": agreement}, "full against the model")
+        return {**figures, "full_model_error_pct": agreement}
 
     tstop = REF_DELAY_S + SETTLE_CYCLES * T_REF_S
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -529,15 +534,20 @@ def run(corner, folder, measured, emit, full=False):
         result = settle_job.result()
 
     errors, v_t, worst = lock_error(result, corner.vdd)
-    agreement, predicted, predicted_vt = model_agreement(measured, errors)
-    write_errors(folder / "settle_errors.csv", errors, v_t, predicted, predicted_vt)
     settle = settle_figures(errors, v_t, worst, start, balance_vt(measured)[0])
     emit(settle, "settle: clvf_core on transistors around a behavioural oscillator and divider "
                  f"fitted to the ring bench at this corner, N = {N_DIV}, {SETTLE_CYCLES} cycles")
-    emit({"model_error_pct": agreement},
-         "settle against the model: largest per-cycle edge-error difference over the start error")
     emit(cycles, "cycles: clvf_top wholly on transistors, started from the presets with DIV "
                  "held until the divider's first real edge and the reference leading it by "
                  f"about {CYCLES_PHASE_S * 1e12:.0f} ps, {CHECK_CYCLES} reference cycles")
+    # the per-cycle record is written before the model, which may fail
+    write_errors(folder / "settle_errors.csv", errors, v_t, np.full(errors.size, np.nan),
+                 np.full(errors.size, np.nan))
+    agreement, edge, tune, predicted, predicted_vt = model_agreement(fit(measured), errors, v_t)
+    write_errors(folder / "settle_errors.csv", errors, v_t, predicted, predicted_vt)
+    emit({"model_error_pct": agreement, "model_edge_error_pct": edge,
+          "model_vt_error_pct": tune},
+         "settle against the model from the run's start: the larger of the largest edge-error "
+         "difference over the start error and the largest V_T difference over V_T's excursion")
     return {**settle, "model_error_pct": agreement, **cycles,
             "_settle": result, "_errors": errors, "_predicted": predicted}

@@ -252,8 +252,18 @@ def test_model_input_runs_cover_the_models_figures():
     from model import params
     runs = set(blocks.MODEL_INPUT_RUNS) | {"ring", "converter"}
     for key in params.REQUIRED_FIGURES:
-        owner = [run for prefix, run in blocks.FIGURE_RUNS.items() if key.startswith(prefix)]
-        assert owner and owner[0] in runs, f"{key} comes from no run the loop bench makes"
+        assert blocks.figure_run(key) in runs, f"{key} comes from no run the loop bench makes"
+
+
+def test_figure_run_takes_the_longest_prefix():
+    import blocks
+    assert blocks.figure_run("conv_qd_pc") == "converter"
+    assert blocks.figure_run("conv_k_fc_per_ns") == "shift"
+    assert blocks.figure_run("ota1_slew_v_per_ns") == "sum_step"
+    assert blocks.figure_run("ota1_gbw_mhz") == "ota1"
+    assert blocks.figure_run("li_sum_pf") == "sum_step"
+    assert blocks.figure_run("li_tau2_ns") == "loop_int"
+    assert blocks.figure_run("nothing_known") is None
 
 
 def test_pick_band_interpolates_and_refuses():
@@ -285,6 +295,9 @@ def test_calibration_figures_known_and_missing():
     absent = " ".join(missing)
     for key in ("vref_taps_v", "vt_balance_v", "ota1_offset_mv_by_code", "cf_dratio_by_code"):
         assert key in absent
+    figures.update({"conv_ratio_cf0": 0.95, "conv_ratio_cf16": 1.01, "conv_ratio_cf31": 1.07})
+    table, _ = blocks.calibration_figures(tt_corner(), figures)
+    assert table["cf_dratio_by_code"] == pytest.approx({0: -0.06, 16: 0.0, 31: 0.06})
     codes, reason = blocks.calibration_codes(tt_corner(), figures, 19)
     assert codes is None and "vt_balance_v" in reason
 
