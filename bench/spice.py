@@ -8,6 +8,7 @@ still exit 0, so the last time point written is compared with the stop time,
 and a run that falls short raises SimError.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -183,9 +184,14 @@ def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors
         except SimError:
             if attempt == len(OP_RETRIES) - 1:
                 raise
+    # the option the held operating point needed holds for every segment, so the
+    # first segment does not fail its way to it again
+    options = (options + " " + extra).strip()
     names = node_names(folder / f"{probe_name}.log")
     held = [n for n in names if n not in set(driven)]
     prints = "\n".join(f"print v({n})[length(time)-1]" for n in names)
+    # equal segments no longer than segment, so no short one is left at the end
+    segment = tstop / math.ceil(tstop / segment * (1 - 1e-9))
     pieces, t0, state, index = [], 0.0, None, 0
     while t0 < tstop * (1 - 1e-9):
         length = min(segment, tstop - t0)
