@@ -431,7 +431,8 @@ def full_run(corner, folder, start):
 def check_cycles(result, corner, start_s):
     """Cycle faults over CHECK_CYCLES reference cycles after the first edge pair.
 
-    A cycle is faulty when the ring made other than N rising edges between the
+    A cycle is faulty when its reference interval holds other than one divider
+    edge (a slip), when the ring made other than N rising edges between the
     two divider edges that bound it, or when the pump's net correction (UP high
     time less DN high time around the reference edge) has the other sign than
     the divider's edge error, beyond 2 ps of error.
@@ -443,26 +444,41 @@ def check_cycles(result, corner, start_s):
     ref = ref[ref > start_s][:CHECK_CYCLES + 1]
     if ref.size < CHECK_CYCLES + 1:
         raise RuntimeError("fewer than eleven reference edges in the cycles run")
-    errors = measure.edge_errors(ref, div)
-    div_at = ref + errors
-    counts = measure.count_between(ring, div_at)
+    starts, stops = measure.reference_windows(ref)
+    first = np.searchsorted(div, starts, side="left")
+    single = (np.searchsorted(div, stops, side="left") - first) == 1
+    if not single[0]:
+        raise RuntimeError("the first reference interval of the cycles run holds no single "
+                           "divider edge")
+    div_at = np.where(single, div[np.minimum(first, div.size - 1)], np.nan)
+    errors = div_at - ref
+    slipped = ~single[1:]
+    bounded = single[1:] & single[:-1]
+    counts = np.full(CHECK_CYCLES, -1)
+    counts[bounded] = [int(measure.count_between(ring, [a, b])[0])
+                       for a, b in zip(div_at[:-1][bounded], div_at[1:][bounded])]
     windows = [(t - T_REF_S / 2, t + T_REF_S / 2) for t in ref[1:]]
     up = pulse_widths(time, result["v(xtop.xcore.up)"], half, windows)
     dn = pulse_widths(time, result["v(xtop.xcore.dn)"], half, windows)
     net = up - dn
     checked = errors[1:]
-    wrong_count = counts != N_DIV
-    wrong_sign = (np.abs(checked) > 2e-12) & (np.sign(net) != np.sign(checked))
-    faults = int(np.sum(wrong_count | wrong_sign))
+    wrong_count = bounded & (counts != N_DIV)
+    wrong_sign = single[1:] & (np.abs(np.nan_to_num(checked)) > 2e-12) & (
+        np.sign(net) != np.sign(np.nan_to_num(checked)))
+    faults = int(np.sum(slipped | wrong_count | wrong_sign))
+    good = checked[single[1:]]
+    if good.size == 0:
+        raise RuntimeError("no cycle of the cycles run holds a single divider edge")
     inside = (time >= ref[1]) & (time <= ref[-1])
     power_w = -float(np.mean(result["i(vdd)"][inside])) * corner.vdd
     table = [(float(e), int(c), float(n)) for e, c, n in zip(checked, counts, net)]
     return {
         "cycle_faults": faults,
+        "cycles_slip_faults": int(np.sum(slipped)),
         "cycles_count_faults": int(np.sum(wrong_count)),
         "cycles_sign_faults": int(np.sum(wrong_sign)),
-        "cycles_error_mean_ps": float(np.mean(checked)) * 1e12,
-        "cycles_error_max_ps": float(np.max(np.abs(checked))) * 1e12,
+        "cycles_error_mean_ps": float(np.mean(good)) * 1e12,
+        "cycles_error_max_ps": float(np.max(np.abs(good))) * 1e12,
         "cycles_up_duty_pct": float(np.mean(up)) / T_REF_S * 100,
         "cycles_dn_duty_pct": float(np.mean(dn)) / T_REF_S * 100,
         "power_mw": power_w * 1e3,
@@ -493,6 +509,18 @@ def settle_figures(errors, v_t, worst, start, balance_v):
         "settle_vt_drift_mv": (v_t[-1] - v_t[0]) * 1e3,
         "settle_vt_gap_mv": (v_t[-1] - balance_v) * 1e3,
     }
+
+
+def slip_figures(result, vdd):
+    """How many reference intervals of a run hold other than one divider edge, and
+    where V_CTRL and V_T end."""
+    ref, div = edge_trains(result, vdd)
+    starts, stops = measure.reference_windows(covered(ref, 0.0, result["time"][-1]))
+    counts = np.searchsorted(div, stops) - np.searchsorted(div, starts)
+    return {"settle_bad_intervals": int(np.sum(counts != 1)),
+            "settle_first_bad_interval": int(np.argmax(counts != 1)),
+            "settle_vctrl_final_mv": float(result["v(vctrl)"][-1]) * 1e3,
+            "settle_vt_final_mv": float(result["v(xcore.vt)"][-1]) * 1e3}
 
 
 def timed(label, function, *args):
@@ -530,13 +558,19 @@ def run(corner, folder, measured, emit, fit, full=False):
         settle_job = pool.submit(timed, "settle", settle_run, corner, folder / "settle", start,
                                  tstop)
         cycles_job = pool.submit(timed, "cycles", cycles_run, corner, folder / "cycles", start)
-        cycles = cycles_job.result()
         result = settle_job.result()
-
-    errors, v_t, worst = lock_error(result, corner.vdd)
-    settle = settle_figures(errors, v_t, worst, start, balance_vt(measured)[0])
-    emit(settle, "settle: clvf_core on transistors around a behavioural oscillator and divider "
-                 f"fitted to the ring bench at this corner, N = {N_DIV}, {SETTLE_CYCLES} cycles")
+        try:
+            errors, v_t, worst = lock_error(result, corner.vdd)
+        except measure.MeasureError:
+            # the run fails; what it did is printed first
+            emit(slip_figures(result, corner.vdd), "settle: cycle slips, the run has no lock "
+                                                   "figure")
+            raise
+        settle = settle_figures(errors, v_t, worst, start, balance_vt(measured)[0])
+        emit(settle, "settle: clvf_core on transistors around a behavioural oscillator and "
+                     f"divider fitted to the ring bench at this corner, N = {N_DIV}, "
+                     f"{SETTLE_CYCLES} cycles")
+        cycles = cycles_job.result()
     emit(cycles, "cycles: clvf_top wholly on transistors, started from the presets with DIV "
                  "held until the divider's first real edge and the reference leading it by "
                  f"about {CYCLES_PHASE_S * 1e12:.0f} ps, {CHECK_CYCLES} reference cycles")

@@ -77,6 +77,33 @@ def test_check_cycles_wrong_count_caught():
     assert result["cycles_count_faults"] == 10
 
 
+def test_check_cycles_counts_a_slip_as_a_fault():
+    waves = cycles_waveforms(30e-12)
+    time = waves["time"]
+    extra = (time >= 1e-9 + 5 * T_REF - 1.5e-9) & (time < 1e-9 + 5 * T_REF - 1e-9)
+    div = waves["v(div)"].copy()
+    div[extra] = VDD
+    result = loop.check_cycles({**waves, "v(div)": div}, tt_corner(), 0.5e-9)
+    assert result["cycles_slip_faults"] == 1
+    assert result["cycle_faults"] == 1
+    assert result["cycles_count_faults"] == 0
+
+
+def test_slip_figures_count_bad_intervals():
+    errors = np.full(40, 20e-12)
+    waves = settle_waves(errors)
+    time = waves["time"]
+    extra = (time >= 1e-9 + 7 * T_REF - 1.5e-9) & (time < 1e-9 + 7 * T_REF - 1e-9)
+    div = waves["v(div)"].copy()
+    div[extra] = VDD
+    waves = {**waves, "v(div)": div, "v(vctrl)": np.full(time.shape, 0.33)}
+    figures = loop.slip_figures(waves, VDD)
+    assert figures["settle_bad_intervals"] == 1
+    assert figures["settle_first_bad_interval"] == 7
+    with pytest.raises(ValueError):
+        loop.lock_error(waves, VDD)
+
+
 def test_check_cycles_short_run_raises():
     waves = cycles_waveforms(30e-12, cycles=6)
     with pytest.raises(RuntimeError):
