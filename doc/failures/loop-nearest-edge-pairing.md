@@ -13,3 +13,11 @@ halfway to its neighbours and raises unless every interval holds exactly one
 divider edge; the settling run, the cycles run and the whole-loop run fail when
 it raises. Unit tests cover a stopped, a slow, a doubled and a slipped divider
 and the sign (positive = divider late).
+
+The first settling run at ss with the check in place (behavioural ring at band
+2, V_T preset from the converter run's lock value) held two divider edges in
+13 of its 90 reference intervals: the divider ran about 15 % fast from cycle 6
+on, with V_CTRL at 560 to 630 mV, slipping a cycle every seven. The nearest-edge
+figure had printed 608.6 ps for a run of that kind; it now fails, printing the
+slips (`settle_bad_intervals`). The transistor cycles count a slipped interval
+as a faulty cycle (`cycles_slip_faults`).
