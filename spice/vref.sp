@@ -44,14 +44,14 @@ Cx    xdec VSS  {400p*cap_scale}              $ 7 pC packet: 17 mV step
 Cxh   VX   VSS  {20p*cap_scale}               $ takes the switch-edge current spikes off the zero resistor
 
 * code inverters
-Nt0p  t0b  T0   VDD VDD pmos_lvt nfin=2 l=20n
-Nt0n  t0b  T0   VSS VSS nmos_lvt nfin=2 l=20n
-Nt1p  t1b  T1   VDD VDD pmos_lvt nfin=2 l=20n
-Nt1n  t1b  T1   VSS VSS nmos_lvt nfin=2 l=20n
-Nt2p  t2b  T2   VDD VDD pmos_lvt nfin=2 l=20n
-Nt2n  t2b  T2   VSS VSS nmos_lvt nfin=2 l=20n
-Nt3p  t3b  T3   VDD VDD pmos_lvt nfin=2 l=20n
-Nt3n  t3b  T3   VSS VSS nmos_lvt nfin=2 l=20n
+Nt0p  t0b  T0   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
+Nt0n  t0b  T0   VSS VSS nmos_lvt nfin=2 l=20n  $ code inverter
+Nt1p  t1b  T1   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
+Nt1n  t1b  T1   VSS VSS nmos_lvt nfin=2 l=20n  $ code inverter
+Nt2p  t2b  T2   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
+Nt2n  t2b  T2   VSS VSS nmos_lvt nfin=2 l=20n  $ code inverter
+Nt3p  t3b  T3   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
+Nt3n  t3b  T3   VSS VSS nmos_lvt nfin=2 l=20n  $ code inverter
 * T0 level: transmission gates of 20 fins, about 270 Ohm each
 Nm00n m0   t0b  n0   VSS nmos_slvt nfin=20 l=20n $ tap 0
 Nm00p m0   T0   n0   VDD pmos_slvt nfin=20 l=20n
@@ -86,36 +86,36 @@ Nm70p m7   T0   n14  VDD pmos_slvt nfin=20 l=20n
 Nm71n m7   T0   n15  VSS nmos_slvt nfin=20 l=20n $ tap 15
 Nm71p m7   t0b  n15  VDD pmos_slvt nfin=20 l=20n
 * T1 level
-Np00n p0   t1b  m0   VSS nmos_slvt nfin=20 l=20n
-Np00p p0   T1   m0   VDD pmos_slvt nfin=20 l=20n
-Np01n p0   T1   m1   VSS nmos_slvt nfin=20 l=20n
-Np01p p0   t1b  m1   VDD pmos_slvt nfin=20 l=20n
-Np10n p1   t1b  m2   VSS nmos_slvt nfin=20 l=20n
-Np10p p1   T1   m2   VDD pmos_slvt nfin=20 l=20n
-Np11n p1   T1   m3   VSS nmos_slvt nfin=20 l=20n
-Np11p p1   t1b  m3   VDD pmos_slvt nfin=20 l=20n
-Np20n p2   t1b  m4   VSS nmos_slvt nfin=20 l=20n
-Np20p p2   T1   m4   VDD pmos_slvt nfin=20 l=20n
-Np21n p2   T1   m5   VSS nmos_slvt nfin=20 l=20n
-Np21p p2   t1b  m5   VDD pmos_slvt nfin=20 l=20n
-Np30n p3   t1b  m6   VSS nmos_slvt nfin=20 l=20n
-Np30p p3   T1   m6   VDD pmos_slvt nfin=20 l=20n
-Np31n p3   T1   m7   VSS nmos_slvt nfin=20 l=20n
-Np31p p3   t1b  m7   VDD pmos_slvt nfin=20 l=20n
+Np00n p0   t1b  m0   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Np00p p0   T1   m0   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Np01n p0   T1   m1   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Np01p p0   t1b  m1   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Np10n p1   t1b  m2   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Np10p p1   T1   m2   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Np11n p1   T1   m3   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Np11p p1   t1b  m3   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Np20n p2   t1b  m4   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Np20p p2   T1   m4   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Np21n p2   T1   m5   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Np21p p2   t1b  m5   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Np30n p3   t1b  m6   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Np30p p3   T1   m6   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Np31n p3   T1   m7   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Np31p p3   t1b  m7   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
 * T2 level
-Nq00n q0   t2b  p0   VSS nmos_slvt nfin=20 l=20n
-Nq00p q0   T2   p0   VDD pmos_slvt nfin=20 l=20n
-Nq01n q0   T2   p1   VSS nmos_slvt nfin=20 l=20n
-Nq01p q0   t2b  p1   VDD pmos_slvt nfin=20 l=20n
-Nq10n q1   t2b  p2   VSS nmos_slvt nfin=20 l=20n
-Nq10p q1   T2   p2   VDD pmos_slvt nfin=20 l=20n
-Nq11n q1   T2   p3   VSS nmos_slvt nfin=20 l=20n
-Nq11p q1   t2b  p3   VDD pmos_slvt nfin=20 l=20n
+Nq00n q0   t2b  p0   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Nq00p q0   T2   p0   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Nq01n q0   T2   p1   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Nq01p q0   t2b  p1   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Nq10n q1   t2b  p2   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Nq10p q1   T2   p2   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Nq11n q1   T2   p3   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Nq11p q1   t2b  p3   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
 * T3 level
-Nr00n VT0  t3b  q0   VSS nmos_slvt nfin=20 l=20n
-Nr00p VT0  T3   q0   VDD pmos_slvt nfin=20 l=20n
-Nr01n VT0  T3   q1   VSS nmos_slvt nfin=20 l=20n
-Nr01p VT0  t3b  q1   VDD pmos_slvt nfin=20 l=20n
+Nr00n VT0  t3b  q0   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Nr00p VT0  T3   q0   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
+Nr01n VT0  T3   q1   VSS nmos_slvt nfin=20 l=20n $ as the T0 level
+Nr01p VT0  t3b  q1   VDD pmos_slvt nfin=20 l=20n $ as the T0 level
 
 * wire loads
 Cw_n0 n0 VSS {wire_ff*1f}
