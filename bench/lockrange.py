@@ -41,7 +41,7 @@ SEEDS = tuple(range(1, 17))
 THREADS = 3
 F_REF = 250e6
 PERIOD = 1 / F_REF
-CYCLES = 6
+CYCLES = 5
 C_D = 20e-12
 C_T = 2.8e-12
 C_I1 = 40e-12
@@ -150,7 +150,7 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf):
     body = f'.include "{sample}"\n' + _deck(
         "trim_lock", suffix=suffix, vt=f"{vt_v:.6f}", os=str(ostrim), cf=str(cf), codes=codes,
         ref=_clock("ref", "ref", 1e-9), div=_clock("div", "div", 1e-9, high=0.8e-9))
-    r = spice.tran_retried(corner, folder, name, body, 5e-12, (CYCLES + 1.5) * PERIOD,
+    r = spice.tran_retried(corner, folder, name, body, 3.5e-12, (CYCLES + 1.5) * PERIOD,
                            ["v(ref)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"], options=TRAN_OPTIONS)
     t = r["time"]
     refs = measure.crossings(t, r["v(ref)"], vdd / 2, "rise")
@@ -217,6 +217,8 @@ def measure_lockrange(corner, folder, seeds=SEEDS, threads=None):
         "lockrange_seeds": float(len(results)),
         "lockrange_worst_seed": float(worst_seed),
         "lockrange_cf16_margin_min_mv": untrimmed,
+        # seeds whose OSC never changed over the 64 codes: the ostrim did not reach OTA1
+        "lockrange_osc_flat_seeds": float(sum(1 for r in results if r["osc_flips"] == 0)),
         "_seeds": results,
     }
 
