@@ -4,16 +4,12 @@
 * with aligned rising edges, 0/VDD through 50 Ohm with 20 ps edges, DIV high
 * 0.8 ns. SUM is held by OTA1 (INP on V_X, ostrim $os) on 40 pF with 240 pF
 * from SUM to ground, as in loop_int; a servo with a 1 ms low-pass sets its dc
-* point and is constant over the run. The bias lines carry 1 pF, as
-* their decoupling in clvf_core. C_F trim $cf. Measures the drift of v1
+* point and is constant over the run. C_F trim $cf. Measures the drift of v1
 * (net charge per cycle), V_X, V_T and V_TB.
 Vdd   VDD 0 {vdd}
 Ib1   0 ib1 10u
 Ib2   0 ib2 10u
 Ib3   0 ib3 10u
-Cib1  ib1 0 1p
-Cib2  ib2 0 1p
-Cib3  ib3 0 1p
 Vtz   tz 0 0
 Vt3   t3 0 {vdd}
 Xref  VDD 0 vx vcm vt0 tz tz tz t3 ib1 vref$suffix

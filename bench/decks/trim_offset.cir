@@ -6,8 +6,6 @@
 Vdd   VDD 0 {vdd}
 Ib1   0 ib1 10u
 Ib3   0 ib3 10u
-Cib1  ib1 0 1p
-Cib3  ib3 0 1p
 Vtz   tz 0 0
 Vt3   t3 0 {vdd}
 Xref  VDD 0 vx vcm vt0 tz tz tz t3 ib1 vref$suffix
