@@ -14,6 +14,7 @@ edge of that cycle. k > 0 when the charge grows as DIV lags; the inner loop
 then holds a static phase error of -C_T dV_T / k for a V_T off its balance.
 """
 
+import functools
 import math
 from dataclasses import dataclass, fields, replace
 
@@ -50,6 +51,22 @@ NOISE_FIELDS = (
 
 class ParamError(ValueError):
     pass
+
+
+@functools.lru_cache(maxsize=16)
+def _cubic(table):
+    """Least-squares cubic (highest power first) of charge against dt, in ns inside."""
+    times, charges = (np.asarray(part) for part in table)
+    degree = min(3, times.size - 1)
+    coefficients = np.polyfit(times * 1e9, charges, degree)
+    scaled = coefficients * 1e9 ** np.arange(degree, -1, -1)
+    return tuple(np.concatenate([np.zeros(3 - degree), scaled]).tolist())
+
+
+def table_slope_c_per_s(table):
+    """Least-squares slope of the table's charge against dt (signed)."""
+    times, charges = (np.asarray(part) for part in table)
+    return float(np.polyfit(times * 1e9, charges, 1)[0] * 1e9)
 
 
 def _check_table(table):
@@ -200,13 +217,17 @@ class LoopParams:
     def conv_extra_charge_c(self, dt_s):
         """Net charge a cycle adds to SUM beyond the fixed packets, at DIV - REF = dt_s.
 
-        From the shift bench's table less its value at dt = 0 (the ends held
-        beyond its span), or k dt without a table.
+        From the shift bench's table, a least-squares cubic through its points
+        less its value at dt = 0, held at the ends beyond the table's span (the
+        points carry some 0.5 fC of noise, which a line through neighbours
+        would turn into slopes of 10 fC/ns); k dt without a table.
         """
         if self.conv_charge_table is None:
             return self.k_conv_c_per_s * dt_s
-        times, charges = self.conv_charge_table
-        return float(np.interp(dt_s, times, charges) - np.interp(0.0, times, charges))
+        times = self.conv_charge_table[0]
+        coefficients = _cubic(self.conv_charge_table)
+        dt = min(max(dt_s, times[0]), times[-1])
+        return float(np.polyval(coefficients, dt) - coefficients[-1])
 
     @property
     def i_cp_a(self):
@@ -417,7 +438,8 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     Every figure in REQUIRED_FIGURES must be present and a finite number. The
     noise figures are all present or all absent, and so is the shift bench's
     table (in s and C); a partial set raises, naming what is missing. The
-    bench prints k as a magnitude: the table, when given, carries its sign.
+    bench prints k as a magnitude: with the table, k is the table's own
+    least-squares slope, sign and all.
 
     SUM: li_sum_pf is the capacitance a charge step at SUM sees, C_I1 with it;
     the model's c_sum_f is the rest, and the packet's C_D joins it in OTA1's
@@ -453,6 +475,7 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     if not (si["bias_icp_ua"] > 0 and si["bias_iota_ua"] > 0):
         raise ParamError("bias_icp_ua and bias_iota_ua must be positive")
 
+    table = _table(figures)
     c_t_f = si["conv_qt_pc"] / v_t_v
     # the SUM step's capacitance holds C_I1 (OTA1's output still) and no packet
     c_sum_f = si["li_sum_pf"] - si["li_ci1_pf"]
@@ -477,11 +500,14 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         slew_1_v_per_s=si["ota1_slew_v_per_ns"] * ota_ratio,
         f_gbw_2_hz=si["ota2_gbw_mhz"] * ota_ratio,
         slew_2_v_per_s=si["ota2_slew_v_per_ns"] * ota_ratio,
-        conv_charge_table=_table(figures),
+        conv_charge_table=table,
     )
     for key, (name, _) in REQUIRED_FIGURES.items():
         if name is not None:
             settings[name] = si[key]
+    if table is not None:
+        # the bench prints k's size; the table's own slope carries its sign
+        settings["k_conv_c_per_s"] = table_slope_c_per_s(table)
     for key in noise_given:
         name, factor = NOISE_FIGURES[key]
         settings[name] = values[key] * factor

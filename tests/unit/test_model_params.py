@@ -149,6 +149,26 @@ def test_charge_table_sorted():
     assert p.conv_extra_charge_c(0.25e-9) == pytest.approx(0.5e-15)
     assert p.conv_extra_charge_c(-0.5e-9) == pytest.approx(-1e-15)
     assert p.conv_extra_charge_c(2e-9) == pytest.approx(1e-15)
+    # k from the table's slope, 2 fC/ns, not the printed 2.0 fC/ns by chance
+    assert p.k_conv_c_per_s == pytest.approx(2e-6)
+
+
+def test_charge_table_carries_the_sign_and_smooths_noise():
+    values = figures()                      # conv_k_fc_per_ns = 2.0, a magnitude
+    dt = np.linspace(-1e-9, 1e-9, 9)
+    noise = 0.5e-15 * np.array([1, -1, 1, -1, 1, -1, 1, -1, 1])
+    values["_shift_dt_s"] = dt
+    values["_shift_charge_c"] = -3e-6 * dt + 0.6e-15 + noise
+    p = from_figures(values, 1.0, 1.0, 25)
+    assert p.k_conv_c_per_s == pytest.approx(-3e-6, rel=0.1)
+    # the cubic through the noisy points keeps the line's slope near dt = 0
+    local = (p.conv_extra_charge_c(0.25e-9) - p.conv_extra_charge_c(-0.25e-9)) / 0.5e-9
+    assert local == pytest.approx(-3e-6, rel=0.3)
+    assert p.conv_extra_charge_c(0.0) == pytest.approx(0.0, abs=1e-20)
+    # a bend at large dt is kept: charge saturating as a cube
+    values["_shift_charge_c"] = 2e-6 * dt - 1e12 * dt ** 3
+    p = from_figures(values, 1.0, 1.0, 25)
+    assert p.conv_extra_charge_c(1e-9) == pytest.approx(1e-15, rel=1e-6)
 
 
 def test_linear_slope_without_a_table():
