@@ -43,3 +43,13 @@ With the same inputs the model's rows, now measured on the edge model by injecti
 put the outer bandwidth at 6 kHz (the s-domain model agrees) and the inner bandwidth
 at 24.6 MHz: k = 288 fC/ns turns the outer loop into the slow trim that the settling
 run showed, where the typed model had given 0.73 MHz.
+
+**Shift table taken point to point.** On the current converter at tt the shift
+bench's nine points (-1 to +1 ns) fall by 6.4 fC overall (k = -3.4 fC/ns, charge
+falling as DIV lags) but scatter by about 0.5 fC around that line, so neighbouring
+points give slopes of +2.7 and -11 fC/ns either side of dt = 0. Interpolated point
+to point, these kinks set the model's small-signal behaviour: inner bandwidth
+7.4 MHz and outer peaking 17 dB by injection. The model now takes a least-squares
+cubic through the points and k from their least-squares slope, with its sign (the
+bench prints k's size): 23.3 MHz inner, 0.90 MHz outer and 4.2 dB of outer peaking
+by injection, against 23.5 MHz, 0.88 MHz and 3.4 dB in the s-domain.
