@@ -25,16 +25,18 @@ F_REF = 250e6
 # trap with some damping: plain trap rings on the V_X buffer at the packet edges
 TRAN_OPTIONS = "method=trap xmu=0.4"
 
-# the bench's integrating capacitor before cap_scale
+# the lock bench's integrating capacitor and SUM's capacitor before cap_scale
 C_I1_BENCH = 40e-12
+C_S_BENCH = 240e-12
 # loop_int's C_I1 and C_S before cap_scale, read by the shift bench through the core
 C_I1_CORE = 40e-12
 C_S_CORE = 240e-12
 
 # shift bench: divider offsets from the reference, cycles run and cycles skipped
 SHIFT_POINTS_S = tuple(np.linspace(-1e-9, 1e-9, 9))
+# the charge into SUM settles within 3 cycles of the integrators' release at ss
 SHIFT_CYCLES = 16
-SHIFT_SKIP = 4
+SHIFT_SKIP = 6
 # FLLEN rises in this cycle, so the integrator starts from SUM's level
 SHIFT_RELEASE = 2
 SHIFT_STEP_S = 3.5e-12
@@ -447,16 +449,19 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
     out = {"conv_qd_pc": q_d * 1e12, "conv_qf_pc": q_f * 1e12, "conv_qt_pc": q_t * 1e12,
            "conv_vx_mv": vx * 1e3, "conv_vt_mv": vtb * 1e3, "conv_delay_ns": delay * 1e9}
 
-    # in lock on OTA1: net charge per cycle from the drift of v1
-    cycles = 5
+    # in lock on OTA1: net charge per cycle into SUM, on C_I1 and C_S, after
+    # three cycles of start-up
+    cycles = 8
     body = _deck("inner_convlock", ref=_clock("ref", "ref", 1e-9),
                  div=_clock("div", "div", 1e-9, high=0.8e-9))
     r = spice.tran_retried(corner, folder, "inner_convlock", body, 5e-12, (cycles + 1.5) * period,
-                   ["v(ref)", "v(v1)", "v(vx)", "v(vtb)", "i(Vconv)", "i(Vvref)"],
+                   ["v(ref)", "v(v1)", "v(sum)", "v(vx)", "v(vtb)", "i(Vconv)", "i(Vvref)"],
                    options=TRAN_OPTIONS)
     t = r["time"]
     refs = _edges(r, "v(ref)", vdd)
-    q_net = net_charge_per_cycle(t, r["v(v1)"], refs[1:], C_I1_BENCH * corner.cap_scale)
+    # a charge Q into SUM lowers v1 - (1 + C_S/C_I1) V_SUM by Q / C_I1
+    lowered = r["v(v1)"] - (1 + C_S_BENCH / C_I1_BENCH) * r["v(sum)"]
+    q_net = net_charge_per_cycle(t, lowered, refs[3:], C_I1_BENCH * corner.cap_scale)
     after = t > refs[1]
     vtb_lock = float(np.mean(r["v(vtb)"][after]))
     vx_lock = float(np.mean(r["v(vx)"][after]))
@@ -511,38 +516,39 @@ def _smooth_clock(name, first_rise_s, edge_s, freq=F_REF):
 SHIFT_VECTORS = ["v(xcore.xint.v1)", "v(xcore.sum)", "v(xcore.vx)", "v(xcore.vtb)", "v(xcore.vcm)"]
 
 
-def shift_figures(r, cycles, c_i1, c_s):
+def shift_figures(r, cycles, c_i1, c_s, skip=SHIFT_SKIP):
     """Net charge per cycle at the integrator's lock level (VCM), and the charge pulse.
 
     r holds the shift run's vectors with 'time'.
     """
     period = 1 / F_REF
     t = r["time"]
-    charge = c_i1 * (r["v(xcore.sum)"] - r["v(xcore.xint.v1)"])
+    # charge into SUM: on C_I1 and on C_S. C_I1's alone would also carry C_S's
+    # charge as SUM settles on OTA1's slow pole, some 100 fC a cycle at ss
+    charge = c_i1 * (r["v(xcore.sum)"] - r["v(xcore.xint.v1)"]) + c_s * r["v(xcore.sum)"]
     first = SHIFT_REF_START_S + SHIFT_SAMPLE_PHASE_S
     per_cycle = charge_per_cycle(t, charge, first, period, cycles - 1)
     at = first + period * np.arange(cycles)
     v1 = np.interp(at, t, r["v(xcore.xint.v1)"])
     v1_cycle = 0.5 * (v1[1:] + v1[:-1])
     vcm = float(np.mean(r["v(xcore.vcm)"]))
-    q_lock, residual = charge_at_level(per_cycle, v1_cycle, vcm, SHIFT_SKIP)
-    # the phase detector: the charge pulse into SUM (on C_I1 and C_S) around
-    # the last reference edge, from 1.2 ns before it, where no packet of
-    # either side runs, to 2.8 ns after; its area grows by the divider's
-    # packet per second of shift
-    into_sum = charge + c_s * r["v(xcore.sum)"]
+    q_lock, residual = charge_at_level(per_cycle, v1_cycle, vcm, skip)
+    # the phase detector: the charge pulse into SUM around the last reference
+    # edge, from 1.2 ns before it, where no packet of either side runs, to
+    # 2.8 ns after; its area grows by the divider's packet per second of shift
+    into_sum = charge
     edge = SHIFT_REF_START_S + (cycles - 1) * period
     window = (t >= edge - 1.2e-9) & (t <= edge + 2.8e-9)
     base = np.interp(edge - 1.2e-9, t, into_sum)
     pulse = float(np.trapezoid(into_sum[window] - base, t[window]))
-    late = t > SHIFT_REF_START_S + (SHIFT_SKIP + 1) * period
+    late = t > SHIFT_REF_START_S + (skip + 1) * period
     return {"per_cycle": per_cycle, "charge": q_lock, "residual": residual, "pulse": pulse,
             "sum": float(np.mean(r["v(xcore.sum)"][late])),
             "vx": float(np.mean(r["v(xcore.vx)"][late])),
             "vtb": float(np.mean(r["v(xcore.vtb)"][late]))}
 
 
-def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels):
+def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip=SHIFT_SKIP):
     """One shift run of the core at a divider shift and a forced V_T."""
     period = 1 / F_REF
     # the integrators start from reset, released just before a sample
@@ -555,11 +561,11 @@ def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels):
     tstop = SHIFT_REF_START_S + (cycles + 1) * period
     r = spice.tran_retried(corner, folder, name, body, step_s, tstop, SHIFT_VECTORS,
                            options=SHIFT_OPTIONS)
-    return shift_figures(r, cycles, C_I1_CORE * corner.cap_scale, C_S_CORE * corner.cap_scale)
+    return shift_figures(r, cycles, C_I1_CORE * corner.cap_scale, C_S_CORE * corner.cap_scale, skip)
 
 
 def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_S,
-                  cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S, levels=None):
+                  cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S, levels=None, skip=SHIFT_SKIP):
     """Net charge per reference cycle against the divider's shift, on clvf_core.
 
     The core runs with its own converter, integrators, V_T buffer and wiring,
@@ -581,13 +587,13 @@ def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_
     v_high = v_low + SHIFT_VT_STEP_V
     with ThreadPoolExecutor(max_workers=min(workers, 2)) as pool:
         jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_vt{k}", 0.0, v, cycles,
-                            step_s, levels) for k, v in enumerate((v_low, v_high))]
+                            step_s, levels, skip) for k, v in enumerate((v_low, v_high))]
         runs = [job.result() for job in jobs]
     q_low, q_high = runs[0]["charge"], runs[1]["charge"]
     v_bal = balance_vt(v_low, q_low, v_high, q_high)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_{k}", dt, v_bal, cycles,
-                            step_s, levels) for k, dt in enumerate(shifts)]
+                            step_s, levels, skip) for k, dt in enumerate(shifts)]
         points = [job.result() for job in jobs]
     charges = np.array([p["charge"] for p in points])
     residuals = np.array([p["residual"] for p in points + runs])
@@ -658,9 +664,8 @@ def measure_ota1(corner, folder):
     return out
 
 
-# SUM step bench: pulse start, its charge-weighted middle, and the two charges
+# SUM step bench: pulse start and the two charges
 SUMSTEP_AT_S = 6e-9
-SUMSTEP_MIDDLE_S = SUMSTEP_AT_S + 40e-12
 SUMSTEP_SMALL_C = 0.5e-12
 SUMSTEP_PACKET_C = 7e-12
 
@@ -702,12 +707,14 @@ def measure_sum_step(corner, folder):
             final = float(r["v(sum)"][-1])
             late = t > SUMSTEP_AT_S + 70e-12
             peak = float(t[late][np.argmax(np.abs(r["v(sum)"][late] - final))])
-            jump, tau = recovery_fit(t, r["v(sum)"], peak, final)
-            # back to the pulse's middle along the fitted decay
-            jump *= np.exp((peak - SUMSTEP_MIDDLE_S) / tau)
+            # the jump is read at its peak, within 40 ps of the pulse's end,
+            # before OTA1 has moved; the decay from there gives the time constant
+            jump = float(np.interp(peak, t, r["v(sum)"])) - before
+            _, tau = recovery_fit(t, r["v(sum)"], peak, final)
             out["li_sum_pf"] = charge / jump * 1e12
             out["sum_recovery_ns"] = tau * 1e9
-            out["sum_settle_offset_uv"] = (final - before) * 1e6
+            # what is left 24 ns on: OTA1's finite gain, settling at its dominant pole
+            out["sum_tail_uv"] = (final - before) * 1e6
         else:
             window = (t > SUMSTEP_AT_S) & (t < SUMSTEP_AT_S + 10e-9)
             slope = np.gradient(r["v(xli.v1)"][window], t[window])

@@ -7,11 +7,11 @@
 * resistor. The push-pull stage lets the first integrator absorb a whole
 * 7 pC packet within the transfer phase when DIV and REF are not aligned.
 * Offset trim: INP reaches the pair through R_os, and a current DAC drives
-* (code - 32) steps of 3.75 uA through it, 1.875 mV a step on the pair's input.
+* (code - 32) steps of 3.75 uA through it, 2 mV a step on the pair's input.
 * INP, INN  inputs around VDD/2 (0.33..0.35 V); INP is the buffered V_X
 * OUT       output, 0.15..0.55 V at 0.665 V
 * IB        10 uA sourced into the block at 0.25..0.45 V
-* OS0..OS5  0/VDD offset trim code o: input offset moved by (o - 32) * 1.875 mV
+* OS0..OS5  0/VDD offset trim code o: input offset moved by (o - 32) * 2 mV
 *-------------------------------------------------------------------------------
 .subckt ota1 VDD VSS INP INN OUT IB OS0 OS1 OS2 OS3 OS4 OS5
 * bias
@@ -31,7 +31,7 @@ Cab   y   g6  {1p*cap_scale}                  $ couples y's swing to the NMOS ga
 Rc    y   cz  {300*res_scale}                  $ moves the zero to about gm5
 Cc    cz  OUT {1.5p*cap_scale}                 $ sets GBW with gm1
 * offset trim DAC
-Ros   INP  inpt {500*res_scale}                $ 1.875 mV a step: 2.9 nV/rtHz, filtered by Cos
+Ros   INP  inpt {525*res_scale}                $ 1.97 mV a step of 3.75 uA: 2.9 nV/rtHz, filtered by Cos
 Cos   INP  inpt {50p*cap_scale}                $ 6 MHz: R_os's noise off the loop band's top
 Nmk   inpt IB VSS VSS nmos_lvt nfin=48 l=80n   $ 12x IB: 120 uA sink, the DAC's middle (32 steps)
 Nmq   pd  IB  VSS VSS nmos_lvt nfin=4  l=80n   $ 10 uA into the PMOS reference

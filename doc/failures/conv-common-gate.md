@@ -2,11 +2,11 @@
 
 **Symptom.** The first converter's net charge per reference cycle moves with
 the divider's timing: the shift bench (`measure_shift`, clvf_core at tt, V_T
-forced, DIV shifted by -1, 0 and +1 ns) gives -119, +34 and +215 fC a cycle,
-k = 167 fC/ns (local 181 fC/ns), against a limit of 2.5 fC/ns. With each
+forced, DIV shifted by -1, 0 and +1 ns) gives -119, -14 and +222 fC a cycle,
+k = 170 fC/ns (local 235 fC/ns), against a limit of 2.5 fC/ns. With each
 packet reaching SUM through its own common-gate device (attempt B below) the
-same bench gives -2.1, -3.4 and -9.7 fC a cycle: k = 3.8 fC/ns, local
-6.2 fC/ns on the late side, balance V_T 379.9 mV at tt. Still over the limit.
+same bench gives +1.9, +0.7 and -5.7 fC a cycle: k = 3.8 fC/ns, local
+6.4 fC/ns on the late side, balance V_T 378.2 mV at tt. Still over the limit.
 
 **Cause.** Every packet of the first converter ends with its b-plate on SUM,
 so it takes C V_SUM at the end of its own transfer, and the other packet's
@@ -30,7 +30,7 @@ inside the converter, which halves the sag one side's draw leaves for the
 other. See `conv-common-gate-long.md`.
 
 Runs: `measure_shift` at tt, three points and the two balance runs, 16
-cycles (4 skipped), 3.5 ps step; schematic (transistors). The common gates
+cycles (24 for the first converter), 3.5 ps step; schematic (transistors). The common gates
 also halve the packets (3.75 pC): loop_int's R_2 is scaled by 0.536 so the
 inner loop keeps its gain, and C_T's slope against the packets is 1.9 times
 the first converter's.

@@ -2,8 +2,8 @@
 
 **Symptom.** With the first converter's packets (b-plates straight onto SUM),
 the shift bench (`measure_shift`, clvf_core at tt, V_T forced at the balance,
-DIV shifted by -1 and +1 ns) gives -117 and +288 fC a cycle: k = 203 fC/ns,
-against 167 fC/ns for the first loop and a limit of 2.5 fC/ns. SUM swings
+DIV shifted by -1 and +1 ns) gives -135 and +295 fC a cycle: k = 215 fC/ns,
+against 170 fC/ns for the first converter and a limit of 2.5 fC/ns. SUM swings
 28 mV peak to peak a cycle with the edges aligned.
 
 **What was tried.** The plan's direction: OTA1 at four times its devices and
