@@ -4,8 +4,9 @@
 * rising $shift after REF_IN at the pins. PLLEN = 0, PRE = 0, FLLEN = 1 (low
 * for the first two cycles: the integrators start from reset), trims at
 * their nominal codes (T 8, CF 16, OS 32), V_T forced at the VT pin to $vt.
-* The inner loop is open: VCTRL loads 20 fF. Measures the integrating
-* capacitor's voltage (net charge into SUM), SUM, V_X and V_TB.
+* The inner loop is open: VCTRL loads 20 fF. Measures C_I1's output and SUM
+* (the net charge into SUM, on C_I1 and C_S), V_X, V_TB and VCM. No node is
+* preset: the reset integrators hold a dc point.
 Vdd   vdd 0 {vdd}
 * tanh of a sine: no breakpoints to stall the step control; both held low
 * until a quarter period before their first rising edge
@@ -21,6 +22,3 @@ Xcore vdd 0 ref_in div vctrl ref lo hi osc vt EN FLLEN PLLEN GEAR PRE F0 F1
 + OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 clvf_core
 Cl    vctrl 0 20f
 .nodeset v(xcore.xconv.dq)=0 v(xcore.xconv.rq)=0 v(xcore.xconv.dqb)={vdd} v(xcore.xconv.rqb)={vdd}
-* integrator states held for the operating point, as the loop bench presets them
-.ic v(xcore.xint.v1)={vdd/2} v(xcore.sum)={vdd/2} v(xcore.xint.inn2)={vdd/2}
-.ic v(xcore.xint.v2)={vdd/2} v(xcore.xint.zc)={vdd/2} v(vctrl)={vdd/2}
