@@ -8,8 +8,11 @@ k = 2.65 fC/ns against the 2.5 fC/ns limit, 6.4 fC/ns between 0 and
 is flat to 0.1 fC. At ss (-1, 0, +1 ns, balance 347.8 mV) the charges are
 -8.34, -8.70 and -12.68 fC: k = 2.17 fC/ns, 4.0 fC/ns on the late side. At
 ff the core's operating point fails at V_T = 374 mV on every retry, so the
-balance pair is missing; at 370 mV and zero shift the charge is +12.2 fC
-(about 365 mV of balance by C_T's slope). The ff shift points are not measured.
+balance pair is missing; at 370 mV (about 5 mV above the balance by C_T's
+slope) the charges at -1, 0 and +1 ns are +14.29, +12.18 and +7.74 fC:
+k = 3.3 fC/ns, over the limit, 4.4 fC/ns on the late side and 2.1 on the
+early one. This is the committed converter: k at tt 2.65, ss 2.17, ff 3.3
+fC/ns against 170 fC/ns for the first one; the limit is missed at tt and ff.
 
 **What was changed from attempt B** (`conv-common-gate.md`). The common
 gates are 40 nm long (1400 fins, replicas of 7 fins), which raises their
