@@ -137,11 +137,27 @@ def margins_summary(seeds, margins_mv):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+# The open-loop sweep can lose the operating point where OTA1's output swaps
+# rails; these options and a downward sweep are tried in turn.
+OFFSET_RETRIES = (("rshunt=1e10", "dc Vcode 0 63 1"), ("rshunt=1e10 gmin=1e-10", "dc Vcode 0 63 1"),
+                  ("rshunt=1e10", "dc Vcode 63 0 -1"), ("rshunt=1e9 gmin=1e-10", "dc Vcode 63 0 -1"))
+
+
 def _offset_sweep(corner, folder, suffix, sample):
     body = f'.include "{sample}"\n' + _deck("trim_offset", suffix=suffix)
-    r = spice.run_deck(corner, folder, "trim_offset", body, "dc Vcode 0 63 1",
-                       ["v(v1)", "v(vcm)", "v(vx)"], options="rshunt=1e10")
-    return osc_by_code(r["scale"], r["v(v1)"], r["v(vcm)"]), float(np.mean(r["v(vx)"]))
+    error = None
+    for attempt, (options, sweep) in enumerate(OFFSET_RETRIES):
+        name = "trim_offset" if attempt == 0 else f"trim_offset_retry{attempt}"
+        try:
+            r = spice.run_deck(corner, folder, name, body, sweep, ["v(v1)", "v(vcm)", "v(vx)"],
+                               options=options)
+        except spice.SimError as failure:
+            error = failure
+            continue
+        order = np.argsort(r["scale"])
+        return (osc_by_code(r["scale"][order], r["v(v1)"][order], r["v(vcm)"][order]),
+                float(np.mean(r["v(vx)"])))
+    raise error
 
 
 def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf):
@@ -195,6 +211,49 @@ def run_seed(corner, folder, seed, texts):
         "margin16_mv": calibration.window_margin_mv(first["vt_lock_v"], vdd),
         "margin_mv": calibration.window_margin_mv(final["vt_lock_v"], vdd),
         "vx_v": final["vx_v"],
+    }
+
+
+def cf_table(ratios_by_code):
+    """Ratio change from code 16 at each measured C_F code, and the mean step."""
+    if 16 not in ratios_by_code or len(ratios_by_code) < 2:
+        raise BenchError("the C_F table needs code 16 and one more code")
+    codes = sorted(ratios_by_code)
+    values = np.array([ratios_by_code[c] for c in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a ratio is not finite")
+    slope = float(np.polyfit(codes, values, 1)[0])
+    if slope <= 0:
+        raise BenchError("the ratio does not rise with the C_F code")
+    return {c: float(ratios_by_code[c] - ratios_by_code[16]) for c in codes}, slope
+
+
+def measure_cf_ratio(corner, folder, codes=(0, 16, 31), threads=None):
+    """The converter's ratio at C_F codes, without mismatch, at the count tap,
+    OTA1 trimmed by the SAR as in the lock-range runs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
+    texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
+    suffix, text = sample_text(0, 0.0, texts)
+    sample = folder / "sample.sp"
+    sample.write_text(text)
+    osc, _ = _offset_sweep(corner, folder, suffix, sample)
+    ostrim = ostrim_from_decisions(osc)
+    tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, corner.vdd / 2, corner.vdd)
+
+    def ratio(code):
+        run = _lock_run(corner, folder, f"trim_cf{code}", suffix, sample, tap, ostrim, code)
+        return 1 + run["q_net_c"] / (C_D * corner.cap_scale * run["vx_v"])
+
+    with ThreadPoolExecutor(max_workers=min(threads, len(codes))) as pool:
+        ratios = dict(zip(codes, pool.map(ratio, codes)))
+    table, slope = cf_table(ratios)
+    return {
+        "cf_step_pct": slope * 100,
+        "cf_ratio16_pct": (ratios[16] - 1) * 100,
+        "cf_ostrim": float(ostrim),
+        "_cf_dratio_by_code": table,
     }
 
 

@@ -279,10 +279,46 @@ def measure_os_cmp(corner, folder):
     }
 
 
+# ------------------------------------------------------------------------------
+# OTA1's offset trim
+# ------------------------------------------------------------------------------
+def trim_steps(codes, offsets_mv, count=64):
+    """Mean step and span of an offset-against-code table; raises unless the
+    table holds codes 0..count-1 and rises with the code."""
+    codes = np.asarray(codes, dtype=float)
+    offsets = np.asarray(offsets_mv, dtype=float)
+    if codes.shape != (count,) or np.any(np.round(codes) != np.arange(count)):
+        raise BenchError(f"trim table needs codes 0..{count - 1} in order")
+    if offsets.shape != codes.shape or not np.all(np.isfinite(offsets)):
+        raise BenchError("trim table garbled")
+    steps = np.diff(offsets)
+    if np.any(steps <= 0):
+        raise BenchError("the offset does not rise with the code at every step")
+    return float(np.mean(steps)), float(offsets[-1] - offsets[0]), float(np.max(steps))
+
+
+def measure_ostrim(corner, folder):
+    """OTA1's offset (SUM's balance point less V_X) at each ostrim code."""
+    r = spice.run_deck(corner, folder, "trim_ostrim", _deck("trim_ostrim"), "dc Vcode 0 63 1",
+                       ["v(out)", "v(vx)", "v(os5)"])
+    if abs(r["v(os5)"][31]) > 1e-6 or abs(r["v(os5)"][32] - corner.vdd) > 1e-6:
+        raise BenchError("code sweep did not set the trim bits")
+    offsets = (r["v(out)"] - r["v(vx)"]) * 1e3
+    step, span, largest = trim_steps(r["scale"], offsets)
+    return {
+        "ostrim_lsb_mv": step,
+        "ostrim_lsb_max_mv": largest,
+        "ostrim_span_mv": span,
+        "ostrim_offset_code32_mv": float(offsets[32]),
+        "_ota1_offset_mv_by_code": [float(v) for v in offsets],
+    }
+
+
 MEASUREMENTS = {
     "vref": measure_vref,
     "os_cmp": measure_os_cmp,
     "ota2": measure_ota2,
+    "ostrim": measure_ostrim,
 }
 
 

@@ -96,3 +96,22 @@ def test_margins_summary_both_orders():
         lockrange.margins_summary([1, 2], [10.0, float("nan")])
     with pytest.raises(lockrange.BenchError):
         lockrange.margins_summary([], [])
+
+
+def test_cf_table_known():
+    ratios = {0: 1.0 - 16 * 0.0039, 16: 1.0, 31: 1.0 + 15 * 0.0039}
+    table, slope = lockrange.cf_table(ratios)
+    assert slope == pytest.approx(0.0039)
+    assert table[0] == pytest.approx(-16 * 0.0039)
+    assert table[16] == 0.0
+    # twice the step, and a table that falls with the code
+    assert lockrange.cf_table({0: 1.0 - 32 * 0.0039, 16: 1.0})[1] == pytest.approx(0.0078)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.cf_table({0: 1.05, 16: 1.0, 31: 0.95})
+
+
+def test_cf_table_missing_or_garbled():
+    with pytest.raises(lockrange.BenchError):
+        lockrange.cf_table({0: 0.95, 31: 1.05})
+    with pytest.raises(lockrange.BenchError):
+        lockrange.cf_table({0: float("nan"), 16: 1.0})

@@ -174,3 +174,27 @@ def test_pwl_steps():
     assert np.interp(2e-9, times, levels) == pytest.approx(0.1)
     assert np.interp(6e-9, times, levels) == pytest.approx(0.2)
     assert np.interp(10e-9, times, levels) == pytest.approx(0.3)
+
+
+# OTA1's trim table
+
+def test_trim_steps_known():
+    codes = np.arange(64)
+    step, span, largest = trims.trim_steps(codes, -5.0 + (codes - 32) * 1.875)
+    assert step == pytest.approx(1.875)
+    assert span == pytest.approx(63 * 1.875)
+    offsets = (codes - 32) * 1.875
+    offsets[40:] += 1.0                       # one step of 2.875 mV
+    assert trims.trim_steps(codes, offsets)[2] == pytest.approx(2.875)
+
+
+def test_trim_steps_refuses_falling_or_garbled():
+    codes = np.arange(64)
+    with pytest.raises(trims.BenchError):
+        trims.trim_steps(codes, -(codes - 32) * 1.875)
+    bad = (codes - 32) * 1.875
+    bad[10] = np.nan
+    with pytest.raises(trims.BenchError):
+        trims.trim_steps(codes, bad)
+    with pytest.raises(trims.BenchError):
+        trims.trim_steps(codes[:63], bad[:63])
