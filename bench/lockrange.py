@@ -5,7 +5,9 @@
 OTA1 and the two buffers (V_X's inside vref, and V_T's), each calibrated as
 the start-up logic does it, and the lock V_T each then settles to.
 
-Per seed, with delvtrand of sigma vth_sigma on every transistor of fv_conv,
+Once per corner, on a sample without mismatch, the DIV packet's charge and the
+net charge's slope against V_TB turn a net charge per cycle into a ratio and a
+balance V_T. Per seed, with delvtrand of sigma vth_sigma on every transistor of fv_conv,
 ota1, vref and both vbufs:
 1. offset mode, a dc sweep of ostrim: OSC = 1 where OTA1's output lies above
    VCM; the calibration's SAR picks the code from these decisions;
@@ -42,10 +44,10 @@ THREADS = 3
 F_REF = 250e6
 PERIOD = 1 / F_REF
 CYCLES = 5
-C_D = 20e-12
-C_T = 2.8e-12
 C_I1 = 40e-12
 TRAN_OPTIONS = "method=trap xmu=0.4"
+# V_T step of the run that gives the net charge's slope against V_TB
+VT_STEP_V = 0.01
 # the blocks copied per seed, in the order their offsets are drawn
 BLOCKS = ("fv_conv", "ota1", "vref", "vbuf")
 
@@ -160,26 +162,60 @@ def _offset_sweep(corner, folder, suffix, sample):
     raise error
 
 
-def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf):
+def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None, ref_on=True):
+    """Net charge per cycle on SUM and the buffered levels; with the packet
+    scale, the V_T at which the packets balance. With ref_on False REF stays
+    low, so the net charge is the DIV packet's alone."""
     vdd = corner.vdd
     codes = code_sources("os", 6, ostrim, vdd) + code_sources("cf", 5, cf, vdd)
+    ref = _clock("ref", "ref", 1e-9) if ref_on else "Vref ref 0 0\n"
     body = f'.include "{sample}"\n' + _deck(
         "trim_lock", suffix=suffix, vt=f"{vt_v:.6f}", os=str(ostrim), cf=str(cf), codes=codes,
-        ref=_clock("ref", "ref", 1e-9), div=_clock("div", "div", 1e-9, high=0.8e-9))
+        ref=ref, div=_clock("div", "div", 1e-9, high=0.8e-9))
     r = spice.tran_retried(corner, folder, name, body, 3.5e-12, (CYCLES + 1.5) * PERIOD,
-                           ["v(ref)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"], options=TRAN_OPTIONS)
+                           ["v(div)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"], options=TRAN_OPTIONS)
     t = r["time"]
-    refs = measure.crossings(t, r["v(ref)"], vdd / 2, "rise")
-    if refs.size < CYCLES:
-        raise BenchError(f"{name}: {refs.size} reference edges, not {CYCLES}")
-    q_net = inner.net_charge_per_cycle(t, r["v(v1)"], refs[1:], C_I1 * corner.cap_scale)
-    after = t > refs[1]
+    edges = measure.crossings(t, r["v(div)"], vdd / 2, "rise")
+    if edges.size < CYCLES:
+        raise BenchError(f"{name}: {edges.size} clock edges, not {CYCLES}")
+    q_net = inner.net_charge_per_cycle(t, r["v(v1)"], edges[1:], C_I1 * corner.cap_scale)
+    after = t > edges[1]
     vtb, vt, vx = (float(np.mean(r[key][after])) for key in ("v(vtb)", "v(vt)", "v(vx)"))
-    return {"q_net_c": q_net, "vtb_v": vtb, "vt_v": vt, "vx_v": vx,
-            "vt_lock_v": balance_vt(q_net, vtb, vt, C_T * corner.cap_scale)}
+    out = {"q_net_c": q_net, "vtb_v": vtb, "vt_v": vt, "vx_v": vx}
+    if scale is not None:
+        out["vt_lock_v"] = balance_vt(q_net, vtb, vt, scale["c_t_f"])
+        out["ratio"] = 1 + q_net / scale["q_div_c"]
+    return out
 
 
-def run_seed(corner, folder, seed, texts):
+def packet_scale(corner, folder, threads=2):
+    """The DIV packet's charge and the net charge's slope against V_TB, on a
+    sample without mismatch: they turn a net charge into a ratio and a V_T."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
+    suffix, text = sample_text(0, 0.0, texts)
+    sample = folder / "sample.sp"
+    sample.write_text(text)
+    osc, _ = _offset_sweep(corner, folder, suffix, sample)
+    ostrim = ostrim_from_decisions(osc)
+    tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, corner.vdd / 2, corner.vdd)
+    jobs = {"div": (tap, False), "low": (tap, True), "high": (tap + VT_STEP_V, True)}
+    with ThreadPoolExecutor(max_workers=min(threads, len(jobs))) as pool:
+        runs = dict(zip(jobs, pool.map(
+            lambda key: _lock_run(corner, folder, f"trim_scale_{key}", suffix, sample,
+                                  jobs[key][0], ostrim, calibration.CF_NOMINAL_CODE,
+                                  ref_on=jobs[key][1]), jobs)))
+    q_div = -runs["div"]["q_net_c"]
+    c_t = ((runs["high"]["q_net_c"] - runs["low"]["q_net_c"])
+           / (runs["high"]["vtb_v"] - runs["low"]["vtb_v"]))
+    if not (q_div > 0 and c_t > 0):
+        raise BenchError(f"packet scale wrong: DIV packet {q_div:.3g} C, slope {c_t:.3g} F")
+    return {"q_div_c": q_div, "c_t_f": c_t, "ostrim": ostrim, "suffix": suffix, "sample": sample,
+            "tap_v": tap}
+
+
+def run_seed(corner, folder, seed, texts, scale):
     folder = Path(folder) / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     suffix, text = sample_text(seed, corner.vth_sigma, texts)
@@ -193,13 +229,12 @@ def run_seed(corner, folder, seed, texts):
     # the ratio count at code 16, V_T at the count tap
     tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, vdd / 2, vdd)
     first = _lock_run(corner, folder, "trim_lock16", suffix, sample, tap, ostrim,
-                      calibration.CF_NOMINAL_CODE)
-    ratio = 1 + first["q_net_c"] / (C_D * corner.cap_scale * first["vx_v"])
-    count = calibration.divider_count(ratio)
+                      calibration.CF_NOMINAL_CODE, scale)
+    count = calibration.divider_count(first["ratio"])
     cf = calibration.cf_code(count)
 
     final = first if cf == calibration.CF_NOMINAL_CODE else _lock_run(
-        corner, folder, "trim_lock", suffix, sample, tap, ostrim, cf)
+        corner, folder, "trim_lock", suffix, sample, tap, ostrim, cf, scale)
     return {
         "seed": seed,
         "ostrim": ostrim,
@@ -231,20 +266,12 @@ def cf_table(ratios_by_code):
 def measure_cf_ratio(corner, folder, codes=(0, 16, 31), threads=None):
     """The converter's ratio at C_F codes, without mismatch, at the count tap,
     OTA1 trimmed by the SAR as in the lock-range runs."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
-    texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
-    suffix, text = sample_text(0, 0.0, texts)
-    sample = folder / "sample.sp"
-    sample.write_text(text)
-    osc, _ = _offset_sweep(corner, folder, suffix, sample)
-    ostrim = ostrim_from_decisions(osc)
-    tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, corner.vdd / 2, corner.vdd)
+    scale = packet_scale(corner, folder, threads)
 
     def ratio(code):
-        run = _lock_run(corner, folder, f"trim_cf{code}", suffix, sample, tap, ostrim, code)
-        return 1 + run["q_net_c"] / (C_D * corner.cap_scale * run["vx_v"])
+        return _lock_run(corner, folder, f"trim_cf{code}", scale["suffix"], scale["sample"],
+                         scale["tap_v"], scale["ostrim"], code, scale)["ratio"]
 
     with ThreadPoolExecutor(max_workers=min(threads, len(codes))) as pool:
         ratios = dict(zip(codes, pool.map(ratio, codes)))
@@ -252,7 +279,9 @@ def measure_cf_ratio(corner, folder, codes=(0, 16, 31), threads=None):
     return {
         "cf_step_pct": slope * 100,
         "cf_ratio16_pct": (ratios[16] - 1) * 100,
-        "cf_ostrim": float(ostrim),
+        "cf_ostrim": float(scale["ostrim"]),
+        "cf_qdiv_pc": scale["q_div_c"] * 1e12,
+        "cf_ct_eff_pf": scale["c_t_f"] * 1e12,
         "_cf_dratio_by_code": table,
     }
 
@@ -265,8 +294,9 @@ def measure_lockrange(corner, folder, seeds=SEEDS, threads=None):
     if not 1 <= threads <= THREADS:
         raise BenchError(f"threads must be 1..{THREADS}")
     texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
+    scale = packet_scale(corner, folder / "scale", threads)
     with ThreadPoolExecutor(max_workers=threads) as pool:
-        results = list(pool.map(lambda seed: run_seed(corner, folder, seed, texts), seeds))
+        results = list(pool.map(lambda seed: run_seed(corner, folder, seed, texts, scale), seeds))
     worst, worst_seed = margins_summary([r["seed"] for r in results],
                                         [r["margin_mv"] for r in results])
     untrimmed, _ = margins_summary([r["seed"] for r in results],
@@ -276,6 +306,8 @@ def measure_lockrange(corner, folder, seeds=SEEDS, threads=None):
         "lockrange_seeds": float(len(results)),
         "lockrange_worst_seed": float(worst_seed),
         "lockrange_cf16_margin_min_mv": untrimmed,
+        "lockrange_qdiv_pc": scale["q_div_c"] * 1e12,
+        "lockrange_ct_eff_pf": scale["c_t_f"] * 1e12,
         # seeds whose OSC never changed over the 64 codes: the ostrim did not reach OTA1
         "lockrange_osc_flat_seeds": float(sum(1 for r in results if r["osc_flips"] == 0)),
         "_seeds": results,
