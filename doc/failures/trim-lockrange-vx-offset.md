@@ -5,7 +5,9 @@ transistor of fv_conv, ota1, vref and both vbufs; transistors) misses the
 +20 mV margin by far. With the offset DAC and the C_F trim in (common-gate
 converter), at tt: worst -526 mV (seed 9), five seeds of sixteen at 20 mV or
 more; the ratio count at the count tap spans 162 to 876 of 500 against the
-trim's reach (`lockrange` run, ratio from the measured DIV packet). Before the
+trim's reach (`lockrange` run, ratio from the measured DIV packet). At ss:
+worst -902 mV (seed 7), DIV packet 1.87 pC, slope 2.05 pF, three seeds with an
+OTA1 offset beyond the DAC. Before the
 trims reached the devices the worst margins were -288 mV at tt, -397 mV at ss
 and -245 mV at ff (ratio scaled by C_D V_X), OSC keeping one value over all 64
 codes in every seed.
