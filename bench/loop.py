@@ -227,13 +227,14 @@ def lock_error(result, vdd):
     return errors, v_t, float(np.max(np.abs(errors[-LAST_CYCLES:])))
 
 
-def model_agreement(measured, errors_s):
-    """Largest per-cycle error difference from the model, in % of the start error."""
+def model_agreement(params, errors_s, v_t_v):
+    """Model against the settling run on edge error and V_T, in %, from the run's start."""
     from model import compare, timedomain
-    params = measured["_params"]
-    predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size)
-    return (compare.agreement_pct(predicted["error_s"], errors_s, float(errors_s[0])),
-            predicted["error_s"], predicted["v_t_v"])
+    predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size,
+                                  v_t_start_v=float(v_t_v[0]))
+    edge, tune = compare.model_error_parts_pct(predicted["error_s"], errors_s,
+                                               predicted["v_t_v"], v_t_v)
+    return max(edge, tune), edge, tune, predicted["error_s"], predicted["v_t_v"]
 
 
 def top_lines(band, levels):
@@ -420,16 +421,18 @@ def full_run(corner, folder, start):
     if first["start_false_edges"]:
         raise RuntimeError("the whole-loop run starts with a false divider edge")
     ref, div = edge_trains(result, corner.vdd)
-    errors = measure.edge_errors(covered(ref, delay - T_REF_S / 2, result["time"][-1]), div)
+    ref = covered(ref, delay - T_REF_S / 2, result["time"][-1])
+    errors = measure.edge_errors(ref, div)
     if errors.size < LAST_CYCLES + 5:
         raise RuntimeError("whole-loop run too short for the last 20 reference cycles")
-    return result, errors
+    return result, errors, ref
 
 
 def check_cycles(result, corner, start_s):
     """Cycle faults over CHECK_CYCLES reference cycles after the first edge pair.
 
-    A cycle is faulty when the ring made other than N rising edges between the
+    A cycle is faulty when its reference interval holds other than one divider
+    edge (a slip), when the ring made other than N rising edges between the
     two divider edges that bound it, or when the pump's net correction (UP high
     time less DN high time around the reference edge) has the other sign than
     the divider's edge error, beyond 2 ps of error.
@@ -441,26 +444,41 @@ def check_cycles(result, corner, start_s):
     ref = ref[ref > start_s][:CHECK_CYCLES + 1]
     if ref.size < CHECK_CYCLES + 1:
         raise RuntimeError("fewer than eleven reference edges in the cycles run")
-    errors = measure.edge_errors(ref, div)
-    div_at = ref + errors
-    counts = measure.count_between(ring, div_at)
+    starts, stops = measure.reference_windows(ref)
+    first = np.searchsorted(div, starts, side="left")
+    single = (np.searchsorted(div, stops, side="left") - first) == 1
+    if not single[0]:
+        raise RuntimeError("the first reference interval of the cycles run holds no single "
+                           "divider edge")
+    div_at = np.where(single, div[np.minimum(first, div.size - 1)], np.nan)
+    errors = div_at - ref
+    slipped = ~single[1:]
+    bounded = single[1:] & single[:-1]
+    counts = np.full(CHECK_CYCLES, -1)
+    counts[bounded] = [int(measure.count_between(ring, [a, b])[0])
+                       for a, b in zip(div_at[:-1][bounded], div_at[1:][bounded])]
     windows = [(t - T_REF_S / 2, t + T_REF_S / 2) for t in ref[1:]]
     up = pulse_widths(time, result["v(xtop.xcore.up)"], half, windows)
     dn = pulse_widths(time, result["v(xtop.xcore.dn)"], half, windows)
     net = up - dn
     checked = errors[1:]
-    wrong_count = counts != N_DIV
-    wrong_sign = (np.abs(checked) > 2e-12) & (np.sign(net) != np.sign(checked))
-    faults = int(np.sum(wrong_count | wrong_sign))
+    wrong_count = bounded & (counts != N_DIV)
+    wrong_sign = single[1:] & (np.abs(np.nan_to_num(checked)) > 2e-12) & (
+        np.sign(net) != np.sign(np.nan_to_num(checked)))
+    faults = int(np.sum(slipped | wrong_count | wrong_sign))
+    good = checked[single[1:]]
+    if good.size == 0:
+        raise RuntimeError("no cycle of the cycles run holds a single divider edge")
     inside = (time >= ref[1]) & (time <= ref[-1])
     power_w = -float(np.mean(result["i(vdd)"][inside])) * corner.vdd
     table = [(float(e), int(c), float(n)) for e, c, n in zip(checked, counts, net)]
     return {
         "cycle_faults": faults,
+        "cycles_slip_faults": int(np.sum(slipped)),
         "cycles_count_faults": int(np.sum(wrong_count)),
         "cycles_sign_faults": int(np.sum(wrong_sign)),
-        "cycles_error_mean_ps": float(np.mean(checked)) * 1e12,
-        "cycles_error_max_ps": float(np.max(np.abs(checked))) * 1e12,
+        "cycles_error_mean_ps": float(np.mean(good)) * 1e12,
+        "cycles_error_max_ps": float(np.max(np.abs(good))) * 1e12,
         "cycles_up_duty_pct": float(np.mean(up)) / T_REF_S * 100,
         "cycles_dn_duty_pct": float(np.mean(dn)) / T_REF_S * 100,
         "power_mw": power_w * 1e3,
@@ -493,6 +511,18 @@ def settle_figures(errors, v_t, worst, start, balance_v):
     }
 
 
+def slip_figures(result, vdd):
+    """How many reference intervals of a run hold other than one divider edge, and
+    where V_CTRL and V_T end."""
+    ref, div = edge_trains(result, vdd)
+    starts, stops = measure.reference_windows(covered(ref, 0.0, result["time"][-1]))
+    counts = np.searchsorted(div, stops) - np.searchsorted(div, starts)
+    return {"settle_bad_intervals": int(np.sum(counts != 1)),
+            "settle_first_bad_interval": int(np.argmax(counts != 1)),
+            "settle_vctrl_final_mv": float(result["v(vctrl)"][-1]) * 1e3,
+            "settle_vt_final_mv": float(result["v(xcore.vt)"][-1]) * 1e3}
+
+
 def timed(label, function, *args):
     begin = time.monotonic()
     result = function(*args)
@@ -500,44 +530,58 @@ def timed(label, function, *args):
     return result
 
 
-def run(corner, folder, measured, emit, full=False):
+def run(corner, folder, measured, emit, fit, full=False):
     """Settling run and transistor cycles side by side, then the comparison.
 
-    measured holds the ring and converter runs the presets come from, and the
-    model's parameters fitted to this bench's block runs.
+    measured holds the block runs the presets come from; fit(measured) gives
+    the model's parameters, after the loop's own figures are printed.
     """
     start = start_state(measured, corner)
     emit({"start_band": start["band"], "start_vctrl_mv": start["vctrl"] * 1e3,
           "start_vt_mv": start["v_t"] * 1e3},
          f"start: presets of every loop run, from {start['source']}")
     if full:
-        result, errors = timed("full", full_run, corner, folder / "full", start)
-        agreement, _, _ = model_agreement(measured, errors)
+        result, errors, ref = timed("full", full_run, corner, folder / "full", start)
+        v_t = np.interp(np.maximum(ref - T_REF_S / 2, 0.0), result["time"],
+                        result["v(xtop.xcore.vt)"])
         figures = {"full_lock_error_ps": float(np.max(np.abs(errors[-LAST_CYCLES:]))) * 1e12,
                    "full_start_error_ps": errors[0] * 1e12,
-                   "full_model_error_pct": agreement}
+                   "full_vt_drift_mv": (v_t[-1] - v_t[0]) * 1e3}
         emit(figures, f"full: clvf_top wholly on transistors from a phase step, N = {N_DIV}, "
                       f"{SETTLE_CYCLES} cycles")
-        return figures
+        agreement = model_agreement(fit(measured), errors, v_t)[0]
+        emit({"full_model_error_pct": agreement}, "full against the model")
+        return {**figures, "full_model_error_pct": agreement}
 
     tstop = REF_DELAY_S + SETTLE_CYCLES * T_REF_S
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(timed, "settle", settle_run, corner, folder / "settle", start,
                                  tstop)
         cycles_job = pool.submit(timed, "cycles", cycles_run, corner, folder / "cycles", start)
-        cycles = cycles_job.result()
         result = settle_job.result()
-
-    errors, v_t, worst = lock_error(result, corner.vdd)
-    agreement, predicted, predicted_vt = model_agreement(measured, errors)
-    write_errors(folder / "settle_errors.csv", errors, v_t, predicted, predicted_vt)
-    settle = settle_figures(errors, v_t, worst, start, balance_vt(measured)[0])
-    emit(settle, "settle: clvf_core on transistors around a behavioural oscillator and divider "
-                 f"fitted to the ring bench at this corner, N = {N_DIV}, {SETTLE_CYCLES} cycles")
-    emit({"model_error_pct": agreement},
-         "settle against the model: largest per-cycle edge-error difference over the start error")
+        try:
+            errors, v_t, worst = lock_error(result, corner.vdd)
+        except measure.MeasureError:
+            # the run fails; what it did is printed first
+            emit(slip_figures(result, corner.vdd), "settle: cycle slips, the run has no lock "
+                                                   "figure")
+            raise
+        settle = settle_figures(errors, v_t, worst, start, balance_vt(measured)[0])
+        emit(settle, "settle: clvf_core on transistors around a behavioural oscillator and "
+                     f"divider fitted to the ring bench at this corner, N = {N_DIV}, "
+                     f"{SETTLE_CYCLES} cycles")
+        cycles = cycles_job.result()
     emit(cycles, "cycles: clvf_top wholly on transistors, started from the presets with DIV "
                  "held until the divider's first real edge and the reference leading it by "
                  f"about {CYCLES_PHASE_S * 1e12:.0f} ps, {CHECK_CYCLES} reference cycles")
+    # the per-cycle record is written before the model, which may fail
+    write_errors(folder / "settle_errors.csv", errors, v_t, np.full(errors.size, np.nan),
+                 np.full(errors.size, np.nan))
+    agreement, edge, tune, predicted, predicted_vt = model_agreement(fit(measured), errors, v_t)
+    write_errors(folder / "settle_errors.csv", errors, v_t, predicted, predicted_vt)
+    emit({"model_error_pct": agreement, "model_edge_error_pct": edge,
+          "model_vt_error_pct": tune},
+         "settle against the model from the run's start: the larger of the largest edge-error "
+         "difference over the start error and the largest V_T difference over V_T's excursion")
     return {**settle, "model_error_pct": agreement, **cycles,
             "_settle": result, "_errors": errors, "_predicted": predicted}

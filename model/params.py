@@ -14,6 +14,7 @@ edge of that cycle. k > 0 when the charge grows as DIV lags; the inner loop
 then holds a static phase error of -C_T dV_T / k for a V_T off its balance.
 """
 
+import functools
 import math
 from dataclasses import dataclass, fields, replace
 
@@ -50,6 +51,22 @@ NOISE_FIELDS = (
 
 class ParamError(ValueError):
     pass
+
+
+@functools.lru_cache(maxsize=16)
+def _cubic(table):
+    """Least-squares cubic (highest power first) of charge against dt, in ns inside."""
+    times, charges = (np.asarray(part) for part in table)
+    degree = min(3, times.size - 1)
+    coefficients = np.polyfit(times * 1e9, charges, degree)
+    scaled = coefficients * 1e9 ** np.arange(degree, -1, -1)
+    return tuple(np.concatenate([np.zeros(3 - degree), scaled]).tolist())
+
+
+def table_slope_c_per_s(table):
+    """Least-squares slope of the table's charge against dt (signed)."""
+    times, charges = (np.asarray(part) for part in table)
+    return float(np.polyfit(times * 1e9, charges, 1)[0] * 1e9)
 
 
 def _check_table(table):
@@ -200,13 +217,17 @@ class LoopParams:
     def conv_extra_charge_c(self, dt_s):
         """Net charge a cycle adds to SUM beyond the fixed packets, at DIV - REF = dt_s.
 
-        From the shift bench's table less its value at dt = 0 (the ends held
-        beyond its span), or k dt without a table.
+        From the shift bench's table, a least-squares cubic through its points
+        less its value at dt = 0, held at the ends beyond the table's span (the
+        points carry some 0.5 fC of noise, which a line through neighbours
+        would turn into slopes of 10 fC/ns); k dt without a table.
         """
         if self.conv_charge_table is None:
             return self.k_conv_c_per_s * dt_s
-        times, charges = self.conv_charge_table
-        return float(np.interp(dt_s, times, charges) - np.interp(0.0, times, charges))
+        times = self.conv_charge_table[0]
+        coefficients = _cubic(self.conv_charge_table)
+        dt = min(max(dt_s, times[0]), times[-1])
+        return float(np.polyval(coefficients, dt) - coefficients[-1])
 
     @property
     def i_cp_a(self):
@@ -331,6 +352,7 @@ def nominal(n_div=19, with_noise=True):
 # Bench figure -> (field, factor to SI); None: used in from_figures itself
 REQUIRED_FIGURES = {
     "ring_kvco_4g75_ghz_per_v": ("k_o_hz_per_v", 1e9),
+    "ring_vctrl_4g75_v": ("v_ctrl0_v", 1.0),
     "conv_qd_pc": (None, 1e-12),
     "conv_qt_pc": (None, 1e-12),
     "conv_vx_mv": ("v_x_v", 1e-3),
@@ -339,11 +361,10 @@ REQUIRED_FIGURES = {
     "conv_delay_ns": ("t_sample_s", 1e-9),
     "conv_k_fc_per_ns": ("k_conv_c_per_s", 1e-6),
     "li_ci1_pf": ("c_i1_f", 1e-12),
-    "li_sum_pf": ("c_sum_f", 1e-12),
+    "li_sum_pf": (None, 1e-12),
     "li_tau2_ns": ("tau_2_s", 1e-9),
     "li_tauz_ns": ("tau_z_s", 1e-9),
     "li_ripple_pole_mhz": ("f_ripple_hz", 1e6),
-    "ota1_gbw_mhz": (None, 1e6),
     "ota1_slew_v_per_ns": (None, 1e9),
     "sum_recovery_ns": ("t_sum_recovery_s", 1e-9),
     "ota2_gbw_mhz": (None, 1e6),
@@ -411,15 +432,21 @@ def _table(figures):
     return table
 
 
-def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_hz=250e6,
-                 v_ctrl0_v=0.35):
+def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_hz=250e6):
     """LoopParams from the block benches' figures at one corner.
 
     Every figure in REQUIRED_FIGURES must be present and a finite number. The
     noise figures are all present or all absent, and so is the shift bench's
     table (in s and C); a partial set raises, naming what is missing. The
-    bench prints k as a magnitude: the table, when given, carries its sign.
+    bench prints k as a magnitude: with the table, k is the table's own
+    least-squares slope, sign and all.
 
+    SUM: li_sum_pf is the capacitance a charge step at SUM sees, C_I1 with it;
+    the model's c_sum_f is the rest, and the packet's C_D joins it in OTA1's
+    feedback factor. OTA1's bandwidth is the one SUM's recovery after that step
+    shows, GBW_1 = li_sum / (2 pi sum_recovery C_I1): in the circuit, into its
+    real load (the ac bench's ota1_gbw_mhz is not used; at tt it was 0.5 of this
+    on the first loop's OTA and on this one).
     Converter: C_D = Q_D / V_X, C_T = Q_T / V_T at the bench's V_T, and C_F
     such that the packets balance at the converter bench's balance V_T, so the
     model's lock V_T is that balance. The charge slope k, or the table of net
@@ -448,28 +475,39 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     if not (si["bias_icp_ua"] > 0 and si["bias_iota_ua"] > 0):
         raise ParamError("bias_icp_ua and bias_iota_ua must be positive")
 
+    table = _table(figures)
     c_t_f = si["conv_qt_pc"] / v_t_v
+    # the SUM step's capacitance holds C_I1 (OTA1's output still) and no packet
+    c_sum_f = si["li_sum_pf"] - si["li_ci1_pf"]
+    if not (si["sum_recovery_ns"] > 0 and si["li_ci1_pf"] > 0):
+        raise ParamError("sum_recovery_ns and li_ci1_pf must be positive")
+    if c_sum_f < 0:
+        raise ParamError("li_sum_pf is below li_ci1_pf: SUM's capacitance must hold C_I1")
     pump_ratio = si["bias_icp_ua"] / (PUMP_BENCH_BIAS_A / res_scale)
     ota_ratio = si["bias_iota_ua"] / OTA_BENCH_BIAS_A
     settings = dict(
         n_div=n_div,
         f_ref_hz=f_ref_hz,
         temperature_k=temperature_c + 273.15,
-        v_ctrl0_v=v_ctrl0_v,
         c_d_f=si["conv_qd_pc"] / v_x_v,
         c_f_f=(si["conv_qd_pc"] - c_t_f * v_balance_v) / v_x_v,
         c_t_f=c_t_f,
+        c_sum_f=c_sum_f,
         i_up_a=si["cp_up_ua"] * pump_ratio,
         i_dn_a=si["cp_dn_ua"] * pump_ratio,
-        f_gbw_1_hz=si["ota1_gbw_mhz"] * ota_ratio,
+        f_gbw_1_hz=si["li_sum_pf"] / (2 * math.pi * si["sum_recovery_ns"] * si["li_ci1_pf"])
+        * ota_ratio,
         slew_1_v_per_s=si["ota1_slew_v_per_ns"] * ota_ratio,
         f_gbw_2_hz=si["ota2_gbw_mhz"] * ota_ratio,
         slew_2_v_per_s=si["ota2_slew_v_per_ns"] * ota_ratio,
-        conv_charge_table=_table(figures),
+        conv_charge_table=table,
     )
     for key, (name, _) in REQUIRED_FIGURES.items():
         if name is not None:
             settings[name] = si[key]
+    if table is not None:
+        # the bench prints k's size; the table's own slope carries its sign
+        settings["k_conv_c_per_s"] = table_slope_c_per_s(table)
     for key in noise_given:
         name, factor = NOISE_FIGURES[key]
         settings[name] = values[key] * factor

@@ -77,6 +77,33 @@ def test_check_cycles_wrong_count_caught():
     assert result["cycles_count_faults"] == 10
 
 
+def test_check_cycles_counts_a_slip_as_a_fault():
+    waves = cycles_waveforms(30e-12)
+    time = waves["time"]
+    extra = (time >= 1e-9 + 5 * T_REF - 1.5e-9) & (time < 1e-9 + 5 * T_REF - 1e-9)
+    div = waves["v(div)"].copy()
+    div[extra] = VDD
+    result = loop.check_cycles({**waves, "v(div)": div}, tt_corner(), 0.5e-9)
+    assert result["cycles_slip_faults"] == 1
+    assert result["cycle_faults"] == 1
+    assert result["cycles_count_faults"] == 0
+
+
+def test_slip_figures_count_bad_intervals():
+    errors = np.full(40, 20e-12)
+    waves = settle_waves(errors)
+    time = waves["time"]
+    extra = (time >= 1e-9 + 7 * T_REF - 1.5e-9) & (time < 1e-9 + 7 * T_REF - 1e-9)
+    div = waves["v(div)"].copy()
+    div[extra] = VDD
+    waves = {**waves, "v(div)": div, "v(vctrl)": np.full(time.shape, 0.33)}
+    figures = loop.slip_figures(waves, VDD)
+    assert figures["settle_bad_intervals"] == 1
+    assert figures["settle_first_bad_interval"] == 7
+    with pytest.raises(ValueError):
+        loop.lock_error(waves, VDD)
+
+
 def test_check_cycles_short_run_raises():
     waves = cycles_waveforms(30e-12, cycles=6)
     with pytest.raises(RuntimeError):
@@ -252,8 +279,18 @@ def test_model_input_runs_cover_the_models_figures():
     from model import params
     runs = set(blocks.MODEL_INPUT_RUNS) | {"ring", "converter"}
     for key in params.REQUIRED_FIGURES:
-        owner = [run for prefix, run in blocks.FIGURE_RUNS.items() if key.startswith(prefix)]
-        assert owner and owner[0] in runs, f"{key} comes from no run the loop bench makes"
+        assert blocks.figure_run(key) in runs, f"{key} comes from no run the loop bench makes"
+
+
+def test_figure_run_takes_the_longest_prefix():
+    import blocks
+    assert blocks.figure_run("conv_qd_pc") == "converter"
+    assert blocks.figure_run("conv_k_fc_per_ns") == "shift"
+    assert blocks.figure_run("ota1_slew_v_per_ns") == "sum_step"
+    assert blocks.figure_run("ota1_gbw_mhz") == "ota1"
+    assert blocks.figure_run("li_sum_pf") == "sum_step"
+    assert blocks.figure_run("li_tau2_ns") == "loop_int"
+    assert blocks.figure_run("nothing_known") is None
 
 
 def test_pick_band_interpolates_and_refuses():
@@ -285,6 +322,9 @@ def test_calibration_figures_known_and_missing():
     absent = " ".join(missing)
     for key in ("vref_taps_v", "vt_balance_v", "ota1_offset_mv_by_code", "cf_dratio_by_code"):
         assert key in absent
+    figures.update({"conv_ratio_cf0": 0.95, "conv_ratio_cf16": 1.01, "conv_ratio_cf31": 1.07})
+    table, _ = blocks.calibration_figures(tt_corner(), figures)
+    assert table["cf_dratio_by_code"] == pytest.approx({0: -0.06, 16: 0.0, 31: 0.06})
     codes, reason = blocks.calibration_codes(tt_corner(), figures, 19)
     assert codes is None and "vt_balance_v" in reason
 

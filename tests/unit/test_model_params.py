@@ -18,6 +18,7 @@ def figures():
     """Plausible bench figures at tt: the plan's converter and filter, ideal bias."""
     return {
         "ring_kvco_4g75_ghz_per_v": 3.6,
+        "ring_vctrl_4g75_v": 0.334,
         "conv_qd_pc": 7.0,
         "conv_qt_pc": 0.98,
         "conv_vx_mv": 350.0,
@@ -26,11 +27,10 @@ def figures():
         "conv_delay_ns": 0.4,
         "conv_k_fc_per_ns": 2.0,
         "li_ci1_pf": 40.0,
-        "li_sum_pf": 20.0,
+        "li_sum_pf": 60.0,
         "li_tau2_ns": 28.0,
         "li_tauz_ns": 58.0,
         "li_ripple_pole_mhz": 60.0,
-        "ota1_gbw_mhz": 1200.0,
         "ota1_slew_v_per_ns": 0.15,
         "sum_recovery_ns": 0.3,
         "ota2_gbw_mhz": 300.0,
@@ -97,30 +97,39 @@ def test_new_inputs_reach_their_fields():
     assert p.t_reset_s == pytest.approx(150e-12)
     assert p.k_conv_c_per_s == pytest.approx(2.0e-6)
     assert p.c_sum_f == pytest.approx(20e-12)
-    assert (p.f_gbw_1_hz, p.f_gbw_2_hz) == pytest.approx((1.2e9, 300e6))
+    # SUM's 60 pF recovering in 0.3 ns with C_I1 = 40 pF: GBW_1 = 60 / (2 pi 0.3 ns 40)
+    f_gbw_1 = 60 / (2 * math.pi * 0.3e-9 * 40)
+    assert (p.f_gbw_1_hz, p.f_gbw_2_hz) == pytest.approx((f_gbw_1, 300e6))
     assert (p.slew_1_v_per_s, p.slew_2_v_per_s) == pytest.approx((0.15e9, 0.6e9))
     assert p.t_sum_recovery_s == pytest.approx(0.3e-9)
     assert p.t_sample_s == pytest.approx(0.4e-9)
+    assert p.v_ctrl0_v == pytest.approx(0.334)
     # OTA1's feedback factor: 40 pF against 20 pF on SUM and the 20 pF packet
     assert p.beta_1 == pytest.approx(0.5)
-    assert p.t_sum_model_s == pytest.approx(1 / (2 * math.pi * 1.2e9 * 0.5))
+    # with the packet's 20 pF on SUM as well: 0.3 ns x 80 / 60
+    assert p.t_sum_model_s == pytest.approx(0.4e-9)
     assert p.conv_charge_table is None
 
 
 def test_first_loop_feedback_factor():
-    # 240 pF on SUM: 40 / (40 + 240 + 20) = 0.133, not the 0.67 of C_I1 and C_D alone
+    # 240 pF on SUM: 40 / (40 + 240 + 20) = 0.133, not the 0.67 of C_I1 and C_D alone;
+    # the SUM step sees C_I1 beside the 240 pF
     values = figures()
-    values["li_sum_pf"] = 240.0
+    values["li_sum_pf"] = 280.0
     assert from_figures(values, 1.0, 1.0, 25).beta_1 == pytest.approx(0.1333, rel=1e-3)
+    values["li_sum_pf"] = 30.0
+    with pytest.raises(ParamError, match="li_sum_pf"):
+        from_figures(values, 1.0, 1.0, 25)
 
 
 def test_bias_currents_scale_pump_and_otas():
+    f_gbw_1 = 60 / (2 * math.pi * 0.3e-9 * 40)
     values = figures()
     values["bias_icp_ua"] = 6.0         # 20 % over the pump bench's 5 uA
     values["bias_iota_ua"] = 5.0        # half the OTA benches' 10 uA
     p = from_figures(values, 1.0, 1.0, 25)
     assert (p.i_up_a, p.i_dn_a) == pytest.approx((6.24e-6, 5.76e-6))
-    assert (p.f_gbw_1_hz, p.slew_1_v_per_s) == pytest.approx((0.6e9, 0.075e9))
+    assert (p.f_gbw_1_hz, p.slew_1_v_per_s) == pytest.approx((f_gbw_1 / 2, 0.075e9))
     assert (p.f_gbw_2_hz, p.slew_2_v_per_s) == pytest.approx((150e6, 0.3e9))
     # the pump bench's source is 5 uA / res_scale: at res_scale 1.25 that is 4 uA
     values = figures()
@@ -140,6 +149,26 @@ def test_charge_table_sorted():
     assert p.conv_extra_charge_c(0.25e-9) == pytest.approx(0.5e-15)
     assert p.conv_extra_charge_c(-0.5e-9) == pytest.approx(-1e-15)
     assert p.conv_extra_charge_c(2e-9) == pytest.approx(1e-15)
+    # k from the table's slope, 2 fC/ns, not the printed 2.0 fC/ns by chance
+    assert p.k_conv_c_per_s == pytest.approx(2e-6)
+
+
+def test_charge_table_carries_the_sign_and_smooths_noise():
+    values = figures()                      # conv_k_fc_per_ns = 2.0, a magnitude
+    dt = np.linspace(-1e-9, 1e-9, 9)
+    noise = 0.5e-15 * np.array([1, -1, 1, -1, 1, -1, 1, -1, 1])
+    values["_shift_dt_s"] = dt
+    values["_shift_charge_c"] = -3e-6 * dt + 0.6e-15 + noise
+    p = from_figures(values, 1.0, 1.0, 25)
+    assert p.k_conv_c_per_s == pytest.approx(-3e-6, rel=0.1)
+    # the cubic through the noisy points keeps the line's slope near dt = 0
+    local = (p.conv_extra_charge_c(0.25e-9) - p.conv_extra_charge_c(-0.25e-9)) / 0.5e-9
+    assert local == pytest.approx(-3e-6, rel=0.3)
+    assert p.conv_extra_charge_c(0.0) == pytest.approx(0.0, abs=1e-20)
+    # a bend at large dt is kept: charge saturating as a cube
+    values["_shift_charge_c"] = 2e-6 * dt - 1e12 * dt ** 3
+    p = from_figures(values, 1.0, 1.0, 25)
+    assert p.conv_extra_charge_c(1e-9) == pytest.approx(1e-15, rel=1e-6)
 
 
 def test_linear_slope_without_a_table():
@@ -206,7 +235,7 @@ def test_non_positive_values_raise():
 
 def test_not_a_dict_raises():
     with pytest.raises(ParamError):
-        from_figures([("ota1_gbw_mhz", 300.0)], 1.0, 1.0, 25)
+        from_figures([("ota2_gbw_mhz", 300.0)], 1.0, 1.0, 25)
 
 
 def test_corner_scaling_keeps_products():
