@@ -151,31 +151,38 @@ def block_runs(corner, folder, emit, figures, names, options_of=None):
     return figures
 
 
-def loop_block_runs(corner, folder, emit):
-    """The loop bench's block runs, two simulations at a time: the shift run
-    (which holds the V_T preset) first, with two processes of its own, then
-    the ring and converter beside the model's other inputs. Printed in order
-    once all are done."""
-    held = []
-
-    def keep(figures, run):
-        held.append((figures, run))
-
-    shift = block_runs(corner, folder, keep, {}, ("shift",), {"shift": {"workers": 2}})
+def loop_preset_runs(corner, folder, emit):
+    """The runs the loop's presets come from: the converter's balance V_T on the
+    core (two processes) beside the ring."""
     with ThreadPoolExecutor(max_workers=1) as pool:
-        # the loop bench prints no spur, so the converter needs no band gain
-        converter_job = pool.submit(timed, "converter", inner.measure_converter, corner,
-                                    folder / "converter")
+        balance_job = pool.submit(timed, "balance", inner.measure_balance, corner,
+                                  folder / "shift")
         ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
-        inputs = block_runs(corner, folder, keep, {},
-                            [name for name in MODEL_INPUT_RUNS if name != "shift"])
-        converter = converter_job.result()
-    converter = {key: value for key, value in converter.items() if key != "spur_fv_dbc"}
+        balance = balance_job.result()
     emit(ring, RING_RUN)
+    emit(balance, "balance: clvf_core's converter and integrator at zero shift, V_T forced "
+                  "at two levels, the balance V_T between them, transistors")
+    return {**ring, **balance}
+
+
+# The loop bench's own charge table: five shifts, which the model's cubic fits;
+# the model bench's nine give the k row.
+LOOP_SHIFT_POINTS_S = (-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9)
+
+
+def loop_model_runs(corner, folder, emit, presets):
+    """The model's other inputs, one simulation at a time beside the loop's runs:
+    the shift points at the balance already measured, the converter and the
+    block runs the model's parameters take."""
+    shift = block_runs(corner, folder, emit, {}, ("shift",),
+                       {"shift": {"workers": 1, "balance": presets,
+                                  "shifts": LOOP_SHIFT_POINTS_S}})
+    converter = timed("converter", inner.measure_converter, corner, folder / "converter")
+    converter = {key: value for key, value in converter.items() if key != "spur_fv_dbc"}
     emit(converter, CONVERTER_RUN)
-    for figures, run in held:
-        emit(figures, run)
-    return {**shift, **inputs, **ring, **converter}
+    inputs = block_runs(corner, folder, emit, {},
+                        [name for name in MODEL_INPUT_RUNS if name != "shift"])
+    return {**presets, **shift, **converter, **inputs}
 
 
 def fit_model(corner, figures):

@@ -62,12 +62,13 @@ def duty_bench(corner, folder):
 # loop bench
 # ------------------------------------------------------------------------------
 def loop_bench(corner, folder, full=False):
-    """The block runs the loop needs, two at a time, then the loop's runs."""
+    """The preset runs, then the loop's runs beside the model's other inputs."""
     import blocks
     import loop
-    measured = blocks.loop_block_runs(corner, folder, emit)
-    return loop.run(corner, folder, measured, emit,
-                    lambda figures: blocks.fit_model(corner, figures), full=full)
+    presets = blocks.loop_preset_runs(corner, folder, emit)
+    return loop.run(corner, folder, presets, emit,
+                    lambda figures: blocks.fit_model(corner, figures), full=full,
+                    rest=lambda: blocks.loop_model_runs(corner, folder, emit, presets))
 
 
 def main(argv):

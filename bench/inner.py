@@ -35,7 +35,7 @@ C_S_CORE = 240e-12
 # shift bench: divider offsets from the reference, cycles run and cycles skipped
 SHIFT_POINTS_S = tuple(np.linspace(-1e-9, 1e-9, 9))
 # the charge into SUM settles within 3 cycles of the integrators' release at ss
-SHIFT_CYCLES = 16
+SHIFT_CYCLES = 11
 SHIFT_SKIP = 6
 # FLLEN rises in this cycle, so the integrator starts from SUM's level
 SHIFT_RELEASE = 2
@@ -564,8 +564,31 @@ def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip
     return shift_figures(r, cycles, C_I1_CORE * corner.cap_scale, C_S_CORE * corner.cap_scale, skip)
 
 
+def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S,
+                    levels=None, skip=SHIFT_SKIP):
+    """Balance V_T of clvf_core: two runs at zero shift, V_T SHIFT_VT_STEP_V apart,
+    side by side; the charge is linear in V_T through C_T. The first half of
+    measure_shift, which the loop bench runs alone for its V_T preset."""
+    folder = Path(folder)
+    levels = dict(SHIFT_CONTROLS if levels is None else levels)
+    v_low = corner.vdd / 2 * 0.985 if vt_guess is None else vt_guess
+    v_high = v_low + SHIFT_VT_STEP_V
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_vt{k}", 0.0, v, cycles,
+                            step_s, levels, skip) for k, v in enumerate((v_low, v_high))]
+        runs = [job.result() for job in jobs]
+    q_low, q_high = runs[0]["charge"], runs[1]["charge"]
+    v_bal = balance_vt(v_low, q_low, v_high, q_high)
+    return {
+        "conv_balance_vt_mv": v_bal * 1e3,
+        "conv_vt_slope_fc_per_mv": (q_high - q_low) / (v_high - v_low) * 1e15 * 1e-3,
+        "_balance_runs": runs,
+    }
+
+
 def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_S,
-                  cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S, levels=None, skip=SHIFT_SKIP):
+                  cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S, levels=None, skip=SHIFT_SKIP,
+                  balance=None):
     """Net charge per reference cycle against the divider's shift, on clvf_core.
 
     The core runs with its own converter, integrators, V_T buffer and wiring,
@@ -579,18 +602,15 @@ def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_
     largest slope between neighbouring points, the balance V_T, the charge
     left at zero shift, the largest rms residual of a run's cycles, C_T's
     charge per mV of V_T and the phase detector's gain (the charge pulse into
-    SUM grows by the DIV packet per second of shift).
+    SUM grows by the DIV packet per second of shift). A balance already measured
+    (measure_balance) is taken as it is.
     """
     folder = Path(folder)
     levels = dict(SHIFT_CONTROLS if levels is None else levels)
-    v_low = corner.vdd / 2 * 0.985 if vt_guess is None else vt_guess
-    v_high = v_low + SHIFT_VT_STEP_V
-    with ThreadPoolExecutor(max_workers=min(workers, 2)) as pool:
-        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_vt{k}", 0.0, v, cycles,
-                            step_s, levels, skip) for k, v in enumerate((v_low, v_high))]
-        runs = [job.result() for job in jobs]
-    q_low, q_high = runs[0]["charge"], runs[1]["charge"]
-    v_bal = balance_vt(v_low, q_low, v_high, q_high)
+    if balance is None:
+        balance = measure_balance(corner, folder, vt_guess, cycles, step_s, levels, skip)
+    runs = balance["_balance_runs"]
+    v_bal = balance["conv_balance_vt_mv"] * 1e-3
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_{k}", dt, v_bal, cycles,
                             step_s, levels, skip) for k, dt in enumerate(shifts)]
@@ -606,7 +626,7 @@ def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_
         "conv_balance_vt_mv": v_bal * 1e3,
         "conv_balance_check_fc": float(charges[zero]) * 1e15,
         "conv_shift_residual_fc": float(np.max(residuals)) * 1e15,
-        "conv_vt_slope_fc_per_mv": (q_high - q_low) / (v_high - v_low) * 1e15 * 1e-3,
+        "conv_vt_slope_fc_per_mv": balance["conv_vt_slope_fc_per_mv"],
         "conv_phase_gain_pc": float(abs(phase_gain)) * 1e12,
         "conv_shift_sum_mv": points[zero]["sum"] * 1e3,
         "conv_shift_vx_mv": points[zero]["vx"] * 1e3,

@@ -530,18 +530,23 @@ def timed(label, function, *args):
     return result
 
 
-def run(corner, folder, measured, emit, fit, full=False):
+def run(corner, folder, measured, emit, fit, full=False, rest=None):
     """Settling run and transistor cycles side by side, then the comparison.
 
-    measured holds the block runs the presets come from; fit(measured) gives
-    the model's parameters, after the loop's own figures are printed.
+    measured holds the block runs the presets come from; rest(), run beside
+    the loop's runs, returns every figure the model needs (measured when it is
+    None); fit(figures) gives the model's parameters, after the loop's own
+    figures are printed.
     """
     start = start_state(measured, corner)
     emit({"start_band": start["band"], "start_vctrl_mv": start["vctrl"] * 1e3,
           "start_vt_mv": start["v_t"] * 1e3},
          f"start: presets of every loop run, from {start['source']}")
     if full:
-        result, errors, ref = timed("full", full_run, corner, folder / "full", start)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            full_job = pool.submit(timed, "full", full_run, corner, folder / "full", start)
+            measured = rest() if rest else measured
+            result, errors, ref = full_job.result()
         v_t = np.interp(np.maximum(ref - T_REF_S / 2, 0.0), result["time"],
                         result["v(xtop.xcore.vt)"])
         figures = {"full_lock_error_ps": float(np.max(np.abs(errors[-LAST_CYCLES:]))) * 1e12,
@@ -558,6 +563,7 @@ def run(corner, folder, measured, emit, fit, full=False):
         settle_job = pool.submit(timed, "settle", settle_run, corner, folder / "settle", start,
                                  tstop)
         cycles_job = pool.submit(timed, "cycles", cycles_run, corner, folder / "cycles", start)
+        measured = rest() if rest else measured
         result = settle_job.result()
         try:
             errors, v_t, worst = lock_error(result, corner.vdd)

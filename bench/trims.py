@@ -160,9 +160,25 @@ def measure_vref(corner, folder):
 # ------------------------------------------------------------------------------
 # OTA2
 # ------------------------------------------------------------------------------
+def steepest_slope(time, value, start, stop, span=20e-12):
+    """Largest rate of change of value inside [start, stop], over span-wide steps (V/s).
+
+    The waveform is resampled on a span/4 grid and differenced over span, so a
+    single time step's glitch does not count as slew.
+    """
+    time, value = measure._check(time, value)
+    if not (time[0] <= start < stop <= time[-1]) or span <= 0 or stop - start < 2 * span:
+        raise BenchError("slope window outside the waveform or too short")
+    grid = np.arange(start, stop, span / 4)
+    v = np.interp(grid, time, value)
+    slopes = (v[4:] - v[:-4]) / (grid[4:] - grid[:-4])
+    return float(np.max(np.abs(slopes)))
+
+
 def measure_ota2(corner, folder):
     """Gain over V_CTRL's range, GBW and phase margin at mid output, the
-    largest input noise over 1-25 MHz, and power."""
+    largest input noise over 1-25 MHz, power, and the slew rate (the slower of
+    the steepest rise and fall of a follower after a 0.2 V step)."""
     vdd = corner.vdd
     low, high = OTA2_RANGE_MARGIN_V, vdd - OTA2_RANGE_MARGIN_V
     step = OTA2_SWEEP_STEP_V
@@ -190,7 +206,12 @@ def measure_ota2(corner, folder):
     if np.count_nonzero(band) < 10 or not np.all(np.isfinite(r["inoise_spectrum"][band])):
         raise BenchError("noise sweep garbled")
     r2 = spice.run_deck(corner, folder, "trim_ota2_op", body, "op", ["i(Vdd)"])
+    r3 = spice.tran(corner, folder, "trim_ota2_slew", _deck("trim_ota2_slew", load=OTA2_LOAD),
+                    2e-12, 22e-9, ["v(out)"])
+    rise = steepest_slope(r3["time"], r3["v(out)"], 1.9e-9, 11.9e-9)
+    fall = steepest_slope(r3["time"], r3["v(out)"], 11.9e-9, 21.9e-9)
     return {
+        "ota2_slew_v_per_ns": min(rise, fall) * 1e-9,
         "ota2_gain_min": float(np.min(gains)),
         "ota2_gbw_mhz": gbw / 1e6,
         "ota2_ugf_mhz": ugf / 1e6,

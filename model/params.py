@@ -476,7 +476,14 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         raise ParamError("bias_icp_ua and bias_iota_ua must be positive")
 
     table = _table(figures)
-    c_t_f = si["conv_qt_pc"] / v_t_v
+    # C_T's charge is affine in V_T once the packets end on fixed levels, so its
+    # slope comes from the shift bench where it ran; Q_T / V_T otherwise
+    if "conv_vt_slope_fc_per_mv" in figures:
+        c_t_f = _number(figures, "conv_vt_slope_fc_per_mv") * 1e-12
+        if not c_t_f > 0:
+            raise ParamError("conv_vt_slope_fc_per_mv must be positive")
+    else:
+        c_t_f = si["conv_qt_pc"] / v_t_v
     # the SUM step's capacitance holds C_I1 (OTA1's output still) and no packet
     c_sum_f = si["li_sum_pf"] - si["li_ci1_pf"]
     if not (si["sum_recovery_ns"] > 0 and si["li_ci1_pf"] > 0):

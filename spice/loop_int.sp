@@ -18,7 +18,7 @@
 *           OTA1 open loop, its output to the rail its offset and trim set
 * OS0..OS5  0/VDD OTA1 offset trim code, 32 nominal
 * VCTRL     ring control, 0.15..0.55 V
-* OSC       offset comparator output (a stub until the comparator lands)
+* OSC       offset comparator output, 1 when OTA1's output is above VCM
 * IB        10 uA sourced into the block; OTA1 takes it, OTA2 a mirrored 20 uA
 *-------------------------------------------------------------------------------
 .subckt loop_int VDD VSS SUM VX VCM REF IG0 IG1 IG2 IG3 FLLEN F0 F1 OSEN
@@ -34,13 +34,11 @@ X2    VDD VSS VCM inn2 v2 ib2 ota               $ second integrator
 Rz    v2   zc   {5.8k*res_scale}                $ tau_z = 58 ns: zero at 2.75 MHz
 Ci2   zc   inn2 {10p*cap_scale}                 $ C_I2, tau_2 = R_2*C_I2 = 15 ns
 C3    v2   inn2 {0.2p*cap_scale}                $ ripple pole 1/(R_z*C_3) = 137 MHz, 50 MHz with OTA2's lag
-* second OTA bias: twice IB through a PMOS mirror. The zero passes each
-* packet's charge pulse to VCTRL as a step of a few hundred mV lasting the
-* phase error; at 10 uA OTA2's slew rounds these off and the loop rings. At
-* four times IB the output stage loses its operating point at ss.
+* second OTA bias: IB through a PMOS mirror. OTA2 is sized for 10 uA: at
+* 20 uA its gain falls to 4 at a 0.5 V output at ss.
 Nb1   ib2p IB   VSS VSS nmos_lvt nfin=4 l=80n   $ same as the OTA's diode: 10 uA
 Nb2   ib2p ib2p VDD VDD pmos_lvt nfin=4 l=80n
-Nb3   ib2  ib2p VDD VDD pmos_lvt nfin=8 l=80n   $ 20 uA into OTA2's diode: slew for the zero's pulses
+Nb3   ib2  ib2p VDD VDD pmos_lvt nfin=4 l=80n   $ 10 uA into OTA2: the current its range and gain are sized for
 
 *-------------------------------------------------------------------------------
 * R_2: tapped string, tap k gives 1.5k*1.07^(8-k) with the 4-level mux: the
@@ -196,8 +194,8 @@ Nflp1 VCTRL lon flo VDD pmos_slvt nfin=10 l=20n
 Nfhn1 VCTRL hi  fhi VSS nmos_slvt nfin=10 l=20n
 Nfhp1 VCTRL hin fhi VDD pmos_slvt nfin=10 l=20n
 
-* offset comparator output: held low until the comparator lands
-Rosc  OSC  VSS  1G
+* offset comparator: OTA1's output against VCM on REF's rising edges
+Xcmp  VDD VSS REF v1 VCM OSC os_cmp
 
 * wire loads
 Cw_OSC OSC VSS {wire_ff*1f}

@@ -247,3 +247,17 @@ def test_corner_scaling_keeps_products():
     assert p.acquisition_gear().i_cp_a == pytest.approx(4 * p.i_cp_a)
     assert p.acquisition_gear().r_ohm == pytest.approx(p.r_ohm / 2)
     assert set(NOISE_FIGURES)  # the noise figure table is not empty
+
+
+def test_ct_is_the_shift_benchs_slope_where_it_ran():
+    values = figures()
+    values["conv_vt_slope_fc_per_mv"] = 2.5
+    p = from_figures(values, 1.0, 1.0, 25)
+    assert p.c_t_f == pytest.approx(2.5e-12)
+    assert p.v_t_lock_v == pytest.approx(0.350, rel=1e-9)
+    values["conv_vt_slope_fc_per_mv"] = "garbled"
+    with pytest.raises(ParamError):
+        from_figures(values, 1.0, 1.0, 25)
+    values["conv_vt_slope_fc_per_mv"] = -2.5
+    with pytest.raises(ParamError):
+        from_figures(values, 1.0, 1.0, 25)

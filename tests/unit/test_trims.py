@@ -198,3 +198,28 @@ def test_trim_steps_refuses_falling_or_garbled():
         trims.trim_steps(codes, bad)
     with pytest.raises(trims.BenchError):
         trims.trim_steps(codes[:63], bad[:63])
+
+
+def test_steepest_slope_reads_a_known_ramp_either_way():
+    time = np.linspace(0, 10e-9, 2001)
+    ramp = np.clip((time - 2e-9) * 0.5e9, 0, 0.2)        # 0.5 V/ns, 0.2 V step
+    assert trims.steepest_slope(time, ramp, 0, 10e-9) == pytest.approx(0.5e9, rel=0.02)
+    assert trims.steepest_slope(time, 0.2 - ramp, 0, 10e-9) == pytest.approx(0.5e9, rel=0.02)
+    double = np.clip((time - 2e-9) * 1.0e9, 0, 0.2)
+    assert trims.steepest_slope(time, double, 0, 10e-9) == pytest.approx(1.0e9, rel=0.02)
+
+
+def test_steepest_slope_ignores_a_one_step_glitch():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.full_like(time, 0.3)
+    value[5000] += 0.05                                   # one sample, 1 ps wide
+    assert trims.steepest_slope(time, value, 0, 10e-9) < 0.2 * 0.05 / 1e-12
+
+
+def test_steepest_slope_refuses_bad_windows():
+    time = np.linspace(0, 10e-9, 101)
+    value = np.zeros_like(time)
+    with pytest.raises(trims.BenchError):
+        trims.steepest_slope(time, value, 5e-9, 20e-9)
+    with pytest.raises(Exception):
+        trims.steepest_slope(time, value[:-1], 0, 5e-9)
