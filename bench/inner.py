@@ -44,6 +44,7 @@ SHIFT_STEP_S = 3.5e-12
 SHIFT_OPTIONS = "method=trap"
 SHIFT_REF_START_S = 2e-9
 SHIFT_VT_STEP_V = 4e-3
+SHIFT_VT_NUDGES_V = (0.0, 1e-3, -1e-3)
 # the integrator is sampled at this phase after each reference edge
 SHIFT_SAMPLE_PHASE_S = 3.6e-9
 # nominal trim codes: vtrim 8, C_F 16, ostrim 32
@@ -564,6 +565,22 @@ def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip
     return shift_figures(r, cycles, C_I1_CORE * corner.cap_scale, C_S_CORE * corner.cap_scale, skip)
 
 
+def _shift_run_nudged(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip):
+    """_shift_run, again at V_T moved by SHIFT_VT_NUDGES_V when the core's operating
+    point does not solve (at ff it fails at some V_T and solves 1 mV away); the
+    figures carry the V_T actually used under 'vt'."""
+    error = None
+    for nudge in SHIFT_VT_NUDGES_V:
+        try:
+            run = _shift_run(corner, folder, name if nudge == 0 else f"{name}_vt{nudge * 1e3:+.0f}mv",
+                             shift_s, vt_v + nudge, cycles, step_s, levels, skip)
+        except spice.SimError as failure:
+            error = failure
+            continue
+        return {**run, "vt": vt_v + nudge}
+    raise error
+
+
 def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S,
                     levels=None, skip=SHIFT_SKIP):
     """Balance V_T of clvf_core: two runs at zero shift, V_T SHIFT_VT_STEP_V apart,
@@ -574,10 +591,11 @@ def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=S
     v_low = corner.vdd / 2 * 0.985 if vt_guess is None else vt_guess
     v_high = v_low + SHIFT_VT_STEP_V
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_vt{k}", 0.0, v, cycles,
-                            step_s, levels, skip) for k, v in enumerate((v_low, v_high))]
+        jobs = [pool.submit(_shift_run_nudged, corner, folder, f"inner_shift_vt{k}", 0.0, v,
+                            cycles, step_s, levels, skip) for k, v in enumerate((v_low, v_high))]
         runs = [job.result() for job in jobs]
     q_low, q_high = runs[0]["charge"], runs[1]["charge"]
+    v_low, v_high = runs[0]["vt"], runs[1]["vt"]
     v_bal = balance_vt(v_low, q_low, v_high, q_high)
     return {
         "conv_balance_vt_mv": v_bal * 1e3,
@@ -612,10 +630,12 @@ def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_
     runs = balance["_balance_runs"]
     v_bal = balance["conv_balance_vt_mv"] * 1e-3
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_{k}", dt, v_bal, cycles,
-                            step_s, levels, skip) for k, dt in enumerate(shifts)]
+        jobs = [pool.submit(_shift_run_nudged, corner, folder, f"inner_shift_{k}", dt, v_bal,
+                            cycles, step_s, levels, skip) for k, dt in enumerate(shifts)]
         points = [job.result() for job in jobs]
-    charges = np.array([p["charge"] for p in points])
+    # a point run at a nudged V_T is brought back to the balance along C_T's slope
+    slope_c_per_v = balance["conv_vt_slope_fc_per_mv"] * 1e-15 / 1e-3
+    charges = np.array([p["charge"] - slope_c_per_v * (p["vt"] - v_bal) for p in points])
     residuals = np.array([p["residual"] for p in points + runs])
     k, k_local = charge_slope(np.array(shifts), charges)
     phase_gain = np.polyfit(np.array(shifts), [p["pulse"] for p in points], 1)[0]

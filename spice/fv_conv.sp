@@ -15,7 +15,7 @@
 *   C_T  a: VSS (reset) -> V_TB (transfer)   adds    C_T*V_TB
 *   REF b-plate (C_F, C_T, trim steps)       less    C_bR*(V_H - V_X)
 * C_bD = C_bR, so in lock C_F*V_X + C_T*V_TB = C_D*V_X as before; the packets
-* are C_D*(V_X - 0.2 VDD), so dQ/dV_TB = C_T is 1.9 times larger against them.
+* are C_D*(V_X - 0.2 VDD), so C_T is 0.085 C_D, not 0.14, for the same K_oeq.
 * A packet's charge depends on its own b-plate's end level, not on SUM: the
 * other packet's disturbance of SUM reaches it only through the common gate's
 * output conductance (gm/gds about 35 at its end for 40 nm devices, 0.14 V of
@@ -39,8 +39,8 @@
 Cd    bd   ad   {20p*cap_scale}                  $ C_D: 4kT C_D noise budget
 Cvx   VX   VSS  {400p*cap_scale}                 $ local V_X reservoir: one side's draw sags the other's level less
 Cdb   bd   VSS  {0.705p*cap_scale}              $ C_bD = C_bR = C_F + C_T + every trim step
-Cf    br   af   {16.448p*cap_scale}              $ C_F = 0.86 C_D at trim code 16, less 16 steps
-Ct    br   at   {2.8p*cap_scale}                 $ C_T = 0.14 C_D, C_F + C_T = C_D
+Cf    br   af   {17.548p*cap_scale}              $ C_F = C_D - C_T at trim code 16, less 16 steps
+Ct    br   at   {1.7p*cap_scale}                 $ C_T = 0.085 C_D: K_oeq / N of 100 MHz/V against packets of C_D (V_X - 0.2 VDD)
 
 *-------------------------------------------------------------------------------
 * DIV phase generator
@@ -227,14 +227,14 @@ Nsr1p rcg  rptb SUM VDD pmos_slvt nfin=1000 l=20n
 Ncgr  rcg  vgp  br  VDD pmos_lvt nfin=1400 l=40n $ common gate: b ends near vxh; 40 nm for gm/gds
 Nsr2n br   rpr  VX  VSS nmos_slvt nfin=1000 l=20n $ b to V_X in reset
 Nsr2p br   rprb VX  VDD pmos_slvt nfin=1000 l=20n
-* C_F a-plate, 920 fins for 18.4 pF (C_F with every trim step)
-Nsf3n af   rpt  VX  VSS nmos_slvt nfin=920 l=20n $ a to V_X in transfer
-Nsf3p af   rptb VX  VDD pmos_slvt nfin=920 l=20n
-Nsf4n af   rpr  VSS VSS nmos_slvt nfin=920 l=20n $ a to VSS in reset
-* C_T a-plate, 140 fins for 2.8 pF
-Nst3n at   rpt  VTB VSS nmos_slvt nfin=140 l=20n  $ a to V_TB in transfer
-Nst3p at   rptb VTB VDD pmos_slvt nfin=140 l=20n
-Nst4n at   rpr  VSS VSS nmos_slvt nfin=140 l=20n  $ a to VSS in reset
+* C_F a-plate, 950 fins for 19 pF (C_F with every trim step)
+Nsf3n af   rpt  VX  VSS nmos_slvt nfin=950 l=20n $ a to V_X in transfer
+Nsf3p af   rptb VX  VDD pmos_slvt nfin=950 l=20n
+Nsf4n af   rpr  VSS VSS nmos_slvt nfin=950 l=20n $ a to VSS in reset
+* C_T a-plate, 85 fins for 1.7 pF
+Nst3n at   rpt  VTB VSS nmos_slvt nfin=85 l=20n   $ a to V_TB in transfer
+Nst3p at   rptb VTB VDD pmos_slvt nfin=85 l=20n
+Nst4n at   rpr  VSS VSS nmos_slvt nfin=85 l=20n   $ a to VSS in reset
 
 *-------------------------------------------------------------------------------
 * C_F ratio trim: binary steps of 0.39 % of the ratio on C_F's b-plate. A step

@@ -22,3 +22,4 @@ Xcore vdd 0 ref_in div vctrl ref lo hi osc vt EN FLLEN PLLEN GEAR PRE F0 F1
 + OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 clvf_core
 Cl    vctrl 0 20f
 .nodeset v(xcore.xconv.dq)=0 v(xcore.xconv.rq)=0 v(xcore.xconv.dqb)={vdd} v(xcore.xconv.rqb)={vdd}
+.nodeset v(xcore.xint.xcmp.q)=0 v(xcore.xint.xcmp.qb)={vdd}
