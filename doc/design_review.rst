@@ -121,20 +121,24 @@ the design as built.
      - The C_D packet is timed by the divider's own rising edge and C_F and C_T
        by the reference's, into a continuous-time integrator, so an edge moved
        by dt leaves a charge pulse lasting dt.
-     - ``loop`` settling run, in which the inner loop pulls a 0.6 ns step in
-       within about 30 reference cycles; a converter bench with a sub-cycle
-       divider shift is pending. Timing the packets by their own edges also
-       lets the summing node's swing make a charge that grows with the phase
-       error (``doc/failures/loop-static-phase-offset.md``).
+     - ``model`` bench's shift run on ``clvf_core``: the charge pulse into
+       SUM grows by the DIV packet per ns of shift (``conv_phase_gain_pc``),
+       while the net charge per cycle moves by ``conv_k_fc_per_ns``. Timing
+       the packets by their own edges let the summing node's swing make a
+       charge that grew with the phase error in the first converter
+       (``doc/failures/loop-static-phase-offset.md``); the common-gate
+       packets cut that slope from 170 to about 2.5 fC/ns.
    * - R2-2
      - An OTA offset v_os at the summing node adds (C_D + C_F + C_T) v_os per
        cycle, an error of 2 v_os / V_X (9 % for 15 mV), far outside the
        pump's 2.8 % window.
      - serious
-     - Not fixed yet: the summing node needs auto-zeroing and a trim of the
-       converter's own ratio. The converter bench measures 1.6 % untrimmed
-       error at tt with no mismatch, already beyond the 1 % target.
-     - Pending (``converter_offset_trim``, ``lock_range_mismatch``); the
+     - OTA1 has a 6-bit offset DAC set through the comparator ``os_cmp`` and
+       the converter a 5-bit C_F ratio trim. With the common-gate packets
+       OTA1's offset barely reaches the ratio any more, but the common
+       gates' own levels and the V_X buffer's offset do, by far more than
+       the C_F trim covers; a level trim is designed, not built.
+     - Lock-range run over 16 seeds (own row ``lock_range``, pending); the
        ``model`` bench prints ``clvf_error_pct``.
    * - R2-3
      - The lock detector's 2-count miss in 64-cycle windows needs about 3 %

@@ -76,47 +76,67 @@ written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands 
 
 ## 2. How it works
 
-Each divider rising edge starts a packet that removes C_D V_X from the first integrator's summing
-node; each reference rising edge starts packets that add C_F V_X + C_T V_TB. The double
-integrator with a zero drives the ring until the packets balance, so in lock
+Each divider rising edge starts a packet that removes charge from the first integrator's summing
+node SUM; each reference rising edge starts one that adds charge. Every packet capacitor's
+b-plate resets to the buffered V_X and reaches SUM through a common-gate device of its own
+(NMOS on the divider's side, PMOS on the reference's), which stops the plate at a fixed level,
+V_L = V_X - 0.2 VDD or V_H = V_X + 0.2 VDD. A packet's charge is then set by its own plate's
+swing, not by SUM's voltage at the end of its transfer:
 
-    f_div / f_ref = C_F / C_D + (C_T / C_D) (V_TB / V_X)
+    Q_D = C_D V_L        Q_R = (C_F + C_T) V_L + C_T (V_TB - V_X)
 
-with C_D = 20 pF, C_F = 0.86 C_D, C_T = 0.14 C_D and V_X = VDD / 2. Because the divider's
-packet is timed by its own edge, a divider edge moved by dt leaves a charge pulse lasting dt, and
-the inner loop corrects the ring's timing within its bandwidth. The outer loop's PFD and pump
-move V_T, and through it the converter's ratio, with K_oeq = N f_ref C_T / (C_D V_X), about
-N x 100 MHz/V.
+(the plates' own capacitance to ground takes the same charge off both sides, so it is left
+out), and the double integrator with its zero drives the ring until, in lock,
+
+    f_div / f_ref = (C_F + C_T) / C_D + (C_T / C_D) (V_TB - V_X) / V_L
+
+with C_D = 20 pF, C_F = 17.5 pF plus a 5-bit trim about code 16 and C_T = 1.7 pF, so the balance sits at V_TB = V_X and K_oeq / N stays near 100 MHz/V with the
+smaller packets. Because the divider's packet is timed by its own edge, a divider edge moved by
+dt leaves a charge pulse lasting dt (the inner loop's phase detector), while the net charge per
+reference cycle barely moves with dt: the charge slope k that the shift bench measures. With
+the first converter, whose b-plates ended on SUM itself, k was 170 fC/ns, and the inner loop
+held 10 to 13 ps of static phase error per mV of V_T. The outer loop's PFD and pump move V_T,
+and through it the ratio.
+
+OTA1 is its own cell (`ota1`) with its non-inverting input on the buffered V_X and a 6-bit
+offset DAC. In offset-calibration mode (OSEN) SUM is tied to V_X, OTA1 runs open loop and the
+clocked comparator `os_cmp` reads its output against VCM on every reference edge (OSC). OTA2
+(`ota`) is sized for the 10 uA it is fed. `vref` gives V_X, VCM and sixteen V_T0 taps over
++-50 mV. The codes the start-up logic will pick, step for step, come from
+`model/calibration.py`.
 
 ## 3. Blocks
 
 One block a file in `spice/`, supplies first. Leaf blocks are listed in `signoff/clvf.toml`;
-`loop_int`, `vref`, `clvf_core` and `clvf_top` instantiate them.
+`loop_int`, `vref`, `clvf_core` and `clvf_top` instantiate them. Codes are 0/VDD static levels
+from the logic, bit 0 first.
 
 | block | ports after VDD VSS | function |
 |---|---|---|
 | ring_vco | VCTRL B0..B4 OUT | three-stage current-starved ring, 5-bit band capacitors |
 | divider | CLK N0..N4 DIV | four TSPC 2/3 cells with range extension, N = 8..31 |
-| fv_conv | REF DIV VX VTB VCM SUM | switched-capacitor packets, C_D by DIV, C_F and C_T by REF |
-| ota | INP INN OUT IB | two-stage integrator amplifier |
+| fv_conv | REF DIV VX VTB SUM CF0..CF4 | common-gate packets, C_D by DIV, C_F and C_T by REF, C_F trim (code 16 nominal) |
+| ota1 | INP INN OUT IB OS0..OS5 | first integrator's amplifier, offset DAC of about 1.9 mV a code (code 32 nominal) |
+| ota | INP INN OUT IB | second integrator's amplifier |
+| os_cmp | CLK INP INN OUT | clocked comparator, OUT = 1 after a CLK rising edge when INP > INN |
 | vbuf | IN OUT IB | unity-gain buffer for V_X and V_T, needs 200 pF or more on OUT |
-| loop_int | SUM VCM IG0..IG3 FLLEN F0 F1 VCTRL IB | double integrator, zero, 4-bit gain trim, force levels |
+| loop_int | SUM VX VCM REF IG0..IG3 FLLEN F0 F1 OSEN OS0..OS5 VCTRL OSC IB | double integrator, zero, 4-bit gain trim, force levels, offset-calibration mode |
 | pfd | REF DIV UP UPB DN DNB | three-state PFD with a delayed reset |
 | cpump | UP UPB DN DNB IB PLLEN GEAR OUT | cascoded current-steering pump, 5 uA, x4 in the gear |
 | lf_outer | IN PRE GEAR VT0 | R 7 kOhm (R/2 in the gear), C1 300 pF, C2 5 pF, preset to V_T0 |
 | ctrl_mon | CLK VCTRL LO HI | clocked comparators at 10 % of either end of V_CTRL's range |
 | bias | EN IBCP IBOTA IBBUF IBREF IBMON | V/R current reference with start-up |
-| vref | VX VCM VT0 T0..T2 IB | buffered V_X, VCM and eight V_T0 taps |
+| vref | VX VCM VT0 T0..T3 IB | buffered V_X, VCM and sixteen V_T0 taps, V_X + (k - 7.5) VDD / 105 |
 | refbuf | IN OUT | reference pin buffer |
 | outbuf | IN OUT | AC-coupled self-biased inverter chain into 30 fF |
-| clvf_core | see file | every block but ring, divider and output buffer, wired |
+| clvf_core | see file | every block but ring, divider and output buffer, wired; V_T on pin VT, V_TB with 200 pF and a series zero |
 | clvf_top | see file | the analog top |
 
 ## 4. Running it
 
 On a fresh machine with the image's tools (ngspice, the ASAP7 kit under `PDK_ROOT`, `signoff`),
-the first command runs the unit tests and the second the main job, the typical-corner loop bench
-(block runs, settling run, transistor cycles, about 30 minutes):
+the first command runs the unit tests and the second the typical-corner loop bench (preset runs,
+settling run, transistor cycles and the model's block runs):
 
     make setup test
     make setup loop
@@ -125,24 +145,40 @@ the first command runs the unit tests and the second the main job, the typical-c
 `tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
 allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
-the three corners' benches side by side and takes 45 to 60 minutes on 8 cores, which is over the
-30 minutes CI aims at, because the settling run alone is some 20 minutes of ngspice.
+the three corners' benches side by side. CI_TIME_PLACEHOLDER
+
+LOOP_FULL_PLACEHOLDER
 
 ## 5. Benches
 
 `bench/clvf_bench.py` is every analog command bench. `model` measures each block at the corner
-through signoff's header and netlist, fits the loop model and prints its rows. `loop` does the
-same, then runs the loop: a settling run of `clvf_core` on transistors around a behavioural
-oscillator and divider fitted to the ring bench at that corner (N = 19, the band that holds
-4.75 GHz, V_CTRL and V_T preset, the divider started 0.6 ns late), and ten reference cycles of
-`clvf_top` wholly on transistors, started near lock, which check the divider's count and the
-sign of the pump's correction in every cycle. `duty` runs the ring into the output buffer over
-sixteen fixed-seed threshold-mismatch samples.
+through signoff's header and netlist, fits the loop model and prints its rows. `loop` makes its
+own preset runs (the ring and the converter's balance), then runs the loop: a settling run of
+`clvf_core` on transistors around a behavioural oscillator and divider fitted to the ring bench
+at that corner (N = 19, the band that holds 4.75 GHz, V_CTRL preset from the ring's tuning, V_T
+preset at the converter's balance, the divider started 0.6 ns late, 90 cycles), and ten
+reference cycles of `clvf_top` wholly on transistors, with DIV held until the divider's first
+real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
+output buffer over sixteen fixed-seed threshold-mismatch samples.
 
-The settling run's V_T preset comes from the loop itself: two 45-cycle runs in lock, at the
-converter bench's lock value of V_T and 3 mV above it, settle to static edge errors, and the line
-through them gives the preset (`doc/failures/loop-static-phase-offset.md`). The ten transistor
-cycles start from the presets with the reference placed 30 ps ahead of the divider's first edge.
+The shift run drives `clvf_core` itself (its own converter, integrators, V_T buffer and wiring)
+with the inner loop open, V_T forced on the VT pin and the divider shifted by -1 to +1 ns in nine
+steps, and reads the net charge per reference cycle into SUM. Its least-squares slope is
+`conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). Two runs at zero shift, 4 mV of V_T apart, give
+the balance V_T, which presets the settling run: nothing in the loop's presets comes from a run
+of the loop itself. The lock-range run puts fixed-seed threshold mismatch on the converter,
+OTA1, vref and both buffers, applies the codes the calibration function picks for each seed, and
+prints the worst margin of lock V_T inside the pump's window (own row, at least 20 mV). The pump
+spur is measured on the core's own wiring, with the pump enabled and disabled, as the difference
+of V_CTRL's phasors at 250 MHz times the largest band gain.
+
+The lock figure pairs every reference edge with the divider edge in its interval and fails the
+run when an interval holds other than one; the settling run prints V_T's drift and its gap to
+the balance. `model_error_pct` is the larger of the model's worst per-cycle edge-error
+difference over the start error and its worst V_T difference over V_T's excursion, on the same
+run. The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
+phase injection, but that model does not yet agree with the transistors (`model_agreement`), so
+they are not yet evidence of the loop's dynamics.
 
 Long transients are run in segments that each start from the whole node state of the one before,
 because these device models can stop a run with "timestep too small" at a point that a slightly
