@@ -145,9 +145,16 @@ settling run, transistor cycles and the model's block runs):
 `tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
 allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
-the three corners' benches side by side. CI_TIME_PLACEHOLDER
+the three corners' benches side by side. It does not come under the 30 minutes CI aims at: in
+the validation run of this version on 8 cores (shared with one other long run) the loop bench
+took 35 to 60 minutes a corner, the settling run alone 34 minutes, and the model bench ran past
+its 30-minute limit in the shift run, which is now allowed 120 minutes (`ci_time` in
+`signoff/pending`).
 
-LOOP_FULL_PLACEHOLDER
+`make loop-full` was run once at tt, on the common-gate converter before C_T was reduced
+(commit d36b558): after 123 minutes of ngspice it failed, because reference interval 2 held no
+divider edge: the whole transistor loop slipped a cycle while pulling in the 0.6 ns step. The
+lock check now refuses such a run rather than pairing the nearest edges.
 
 ## 5. Benches
 
