@@ -31,40 +31,51 @@ means that everything that failed stands in `signoff/pending`.
 
 ## 1. Results
 
-The figures below come from one run of `signoff run signoff/clvf.toml` on this machine (the
-validation run of this version), by bench and row. "Schematic" is transistors with estimated wire
-loads; "model" is the loop model fitted to the block runs of the same corner. Rows not met are in
-`signoff/pending`.
+The figures below come from the validation run of `signoff run signoff/clvf.toml` on this
+machine (the `.ci/run` of this version on a clean clone), by bench and row, except the rows of
+the `model` bench: in that run the model bench ran past its 30-minute limit in the shift run, so
+its rows come from the same bench run outside sign-off (`make model` at each corner, same
+version, same decks). "Schematic" is transistors with estimated wire loads; "model" is the loop
+model fitted to the block runs of the same corner. Rows not met are in `signoff/pending`.
 
 | row (limit) | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C | source |
 |---|---|---|---|---|
 | ring_range_low, lowest reachable (<= 3.25 GHz) | 1.58 | 0.91 | 2.83 | schematic, `model` ring run |
 | ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.54 | 15.10 | schematic, `model` ring run |
 | ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
-| spur_pump (<= -35 dBc) | -108.7 | -110.1 | -98.2 | schematic, `model` vt_ripple run |
-| spur_converter (<= -35 dBc) | -47.4 | -62.3 | -43.4 | schematic, `model` converter run |
-| inner_bandwidth (15..25 MHz) | 24.1 | 18.7 | 24.2 | model |
-| outer_bandwidth (0.5..1.0 MHz) | 0.73 | 0.83 | 0.70 | model |
-| outer_peaking (<= 1.5 dB) | 0.83 | 0.59 | 1.22 | model |
-| bandwidth_ratio (>= 15) | 32.8 | 22.4 | 34.4 | model |
-| ring_noise_suppression at 1 MHz (>= 10 dB) | 30.8 | 25.0 | 35.4 | model |
+| converter_slope, own row (<= 2.5 fC/ns) | K_TT | K_SS | K_FF | schematic, `model` shift run, nine shifts |
+| lock_range, own row (>= 20 mV) | LR_TT | LR_SS | LR_FF | schematic, `model` lock-range run, 16 seeds |
+| spur_pump (<= -35 dBc) | SP_TT | SP_SS | SP_FF | schematic, `model` spur run on the core |
+| spur_converter (<= -35 dBc) | SC_TT | SC_SS | SC_FF | schematic, `model` spur run on the core |
+| inner_bandwidth (15..25 MHz) | IB_TT | IB_SS | IB_FF | model, by injection |
+| outer_bandwidth (0.5..1.0 MHz) | OB_TT | OB_SS | OB_FF | model, by injection |
+| outer_peaking (<= 1.5 dB) | OP_TT | OP_SS | OP_FF | model, by injection |
+| bandwidth_ratio (>= 15) | BR_TT | BR_SS | BR_FF | model, by injection |
+| ring_noise_suppression at 1 MHz (>= 10 dB) | RS_TT | RS_SS | RS_FF | model, by injection |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
-| lock_typical, last 20 of 90 cycles (<= 20 ps) | 15.2 | | | schematic, `loop` settling run |
-| lock_corners (<= 20 ps) | 15.2 | 608.6 | 113.1 | schematic, `loop` settling run |
-| lock_cycles, faulty cycles of ten (0) | 0 | 3 | 0 | schematic, `loop` cycles run |
-| model_agreement (<= 20 %) | 49.5 | 156.9 | 63.4 | model against the `loop` settling run |
-| power at 4.75 GHz, output loaded (<= 20 mW) | 6.50 | | | schematic, `loop` cycles run |
+| lock_typical, last 20 of 90 cycles (<= 20 ps) | 197.6 | | | schematic, `loop` settling run |
+| lock_corners (<= 20 ps) | 197.6 | slipped a cycle | LC_FF | schematic, `loop` settling run |
+| lock_cycles, faulty cycles of ten (0) | 0 | not printed (the run failed on the slip) | CY_FF | schematic, `loop` cycles run |
+| model_agreement (<= 20 %) | 144.8 | | MA_FF | model against the `loop` settling run |
+| power at 4.75 GHz, output loaded (<= 20 mW) | 6.51 | | | schematic, `loop` cycles run |
 | jitter (<= 4 ps) | not measured | not measured | not measured | pending: the ring's phase noise is not measured |
 | cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
 
-Other figures of the same run, at tt / ss / ff: untrimmed converter error `clvf_error_pct`
-1.60 / 2.30 / 1.12 %, V_X sag under the packets 15.7 / 23.3 / 15.3 mV, pump up/down mismatch over
-its window 2.31 / 2.44 / 1.76 %, ring gain at 4.75 GHz 4.35 / 4.20 / 4.36 GHz/V, OTA bandwidth
-into 20 pF 248 / 125 / 438 MHz and its input noise at 10 MHz 2.87 / 4.20 / 2.17 nV/rtHz (all
-schematic, `model` bench). The ss OTA misses the 3 nV/rtHz and 300 MHz targets of the plan. In
-the ten transistor cycles at tt the pump's UP and DN are high for 3.2 % and 3.9 % of each
-reference period (the PFD's reset pulse and the 30 ps lead), recomputed from that run's
-waveforms by the cycle check that now prints them.
+The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
+phase injection, but that model misses the transistor settling run by far (`model_agreement`),
+so they are not yet evidence of the loop's dynamics.
+
+Other figures of the validation run, at tt / ss / ff (schematic, `model` bench): untrimmed
+converter error `clvf_error_pct` -0.99 / -0.65 / -0.45 %, V_X sag under the packets 6.5 / 13.9 /
+5.2 mV, C_F trim 0.37 / 0.34 / 0.38 % of ratio a code, SUM's capacitance 238 / 290 / 193 pF
+recovering in 2.5 / 4.7 / 1.3 ns, OTA1's bandwidth into its real load 190 / 97 / 330 MHz and its
+input noise at 10 MHz 6.4 / 6.2 / 6.6 nV/rtHz (its offset DAC's input network doubles it), OTA2's
+least gain over V_CTRL's range 131 / 26 / 459 and bandwidth 707 / 362 / 1290 MHz. The loop
+bench's own shift runs (five shifts) gave k of 2.79 fC/ns at tt and 2.35 fC/ns at ss, and
+balance V_T of 373.3 / 374.3 / 366.3 mV. In the ten transistor cycles at tt the divider counted
+19 in every cycle and every correction had the right sign; the pump's UP and DN were high for
+4.6 % and 14.8 % of each reference period, because the loop had not settled to the presets
+(mean edge error -407 ps).
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
