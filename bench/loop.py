@@ -364,7 +364,7 @@ def aligned_start(corner, folder, start, lead_s):
 
     One probe with DIV held and REF low throughout is the run itself up to a
     quarter period before REF's first edge, so the first real divider edge it
-    finds is where the run will have it; start_check verifies the lead.
+    finds is where the run will have it; start_check checks that REF leads DIV.
     """
     probe = cycles_deck(corner, folder / "probe", "probe", start, 2 * PROBE_S, PROBE_S, PROBE_S)
     first_edge, release = release_time(probe, corner.vdd)

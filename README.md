@@ -32,26 +32,29 @@ means that everything that failed stands in `signoff/pending`.
 ## 1. Results
 
 The figures below come from the validation run of `signoff run signoff/clvf.toml` on this
-machine (the `.ci/run` of this version on a clean clone), by bench and row, except the rows of
-the `model` bench: in that run the model bench ran past its 30-minute limit in the shift run, so
-its rows come from the same bench run outside sign-off (`make model` at each corner, same
-version, same decks). "Schematic" is transistors with estimated wire loads; "model" is the loop
-model fitted to the block runs of the same corner. Rows not met are in `signoff/pending`.
+machine (the `.ci/run` of this version on a clean clone), by bench and row. In that run the
+`model` bench ran past its 30-minute limit in the nine-shift run (the limit is now 120 minutes),
+so its rows were not judged there: the rows marked "loop-bench inputs" below come from the loop
+model fitted to the block runs the `loop` bench made in the same validation run (ring,
+converter, five-shift run, loop_int, OTA1, SUM step, OTA2, pfd and pump, lf_outer, bias), and
+the converter slope from that five-shift run. "Schematic" is transistors with estimated wire
+loads; "model" is the loop model fitted to the block runs of the same corner. Rows not met are
+in `signoff/pending`.
 
 | row (limit) | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C | source |
 |---|---|---|---|---|
 | ring_range_low, lowest reachable (<= 3.25 GHz) | 1.58 | 0.91 | 2.83 | schematic, `model` ring run |
 | ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.54 | 15.10 | schematic, `model` ring run |
 | ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
-| converter_slope, own row (<= 2.5 fC/ns) | K_TT | K_SS | K_FF | schematic, `model` shift run, nine shifts |
-| lock_range, own row (>= 20 mV) | LR_TT | LR_SS | LR_FF | schematic, `model` lock-range run, 16 seeds |
+| converter_slope, own row (<= 2.5 fC/ns) | 2.79 | 2.35 | 3.35 | schematic, `loop` bench's five-shift run |
+| lock_range, own row (>= 20 mV) | -526 | -902 | not run | schematic, lock-range run, 16 seeds, on the trims' branch before C_T was cut (not in the validation run) |
 | spur_pump (<= -35 dBc) | SP_TT | SP_SS | SP_FF | schematic, `model` spur run on the core |
 | spur_converter (<= -35 dBc) | SC_TT | SC_SS | SC_FF | schematic, `model` spur run on the core |
-| inner_bandwidth (15..25 MHz) | IB_TT | IB_SS | IB_FF | model, by injection |
-| outer_bandwidth (0.5..1.0 MHz) | OB_TT | OB_SS | OB_FF | model, by injection |
-| outer_peaking (<= 1.5 dB) | OP_TT | OP_SS | OP_FF | model, by injection |
-| bandwidth_ratio (>= 15) | BR_TT | BR_SS | BR_FF | model, by injection |
-| ring_noise_suppression at 1 MHz (>= 10 dB) | RS_TT | RS_SS | RS_FF | model, by injection |
+| inner_bandwidth (15..25 MHz) | 23.9 | 15.6 | 25.7 | model, by injection, loop-bench inputs |
+| outer_bandwidth (0.5..1.0 MHz) | 0.58 | 0.59 | 0.52 | model, by injection, loop-bench inputs |
+| outer_peaking (<= 1.5 dB) | 0.0 (2.9 with k's measured sign) | 0.0 (2.3) | 0.0 (4.3) | model, by injection, loop-bench inputs |
+| bandwidth_ratio (>= 15) | 41.0 | 26.4 | 49.2 | model, by injection, loop-bench inputs |
+| ring_noise_suppression at 1 MHz (>= 10 dB) | 31.3 | 24.6 | 36.6 | model, by injection, loop-bench inputs |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
 | lock_typical, last 20 of 90 cycles (<= 20 ps) | 197.6 | | | schematic, `loop` settling run |
 | lock_corners (<= 20 ps) | 197.6 | slipped a cycle | LC_FF | schematic, `loop` settling run |
@@ -63,7 +66,9 @@ model fitted to the block runs of the same corner. Rows not met are in `signoff/
 
 The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
 phase injection, but that model misses the transistor settling run by far (`model_agreement`),
-so they are not yet evidence of the loop's dynamics.
+so they are not yet evidence of the loop's dynamics. The loop bench prints k's size only; the
+model bench's nine-shift table carries its sign, which is destabilising (the net charge falls
+as the divider lags), and with that sign the same model gives the peaking in brackets.
 
 Other figures of the validation run, at tt / ss / ff (schematic, `model` bench): untrimmed
 converter error `clvf_error_pct` -0.99 / -0.65 / -0.45 %, V_X sag under the packets 6.5 / 13.9 /
