@@ -48,8 +48,8 @@ in `signoff/pending`.
 | ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
 | converter_slope, own row (<= 2.5 fC/ns) | 2.79 | 2.35 | 3.35 | schematic, `loop` bench's five-shift run |
 | lock_range, own row (>= 20 mV) | -526 | -902 | not run | schematic, lock-range run, 16 seeds, on the trims' branch before C_T was cut (not in the validation run) |
-| spur_pump (<= -35 dBc) | SP_TT | SP_SS | SP_FF | schematic, `model` spur run on the core |
-| spur_converter (<= -35 dBc) | SC_TT | SC_SS | SC_FF | schematic, `model` spur run on the core |
+| spur_pump (<= -35 dBc) | -108.603 | -118.1 | not solved | schematic, spur run on the core outside sign-off (same version) |
+| spur_converter (<= -35 dBc) | -52.356 | -42.5 | not solved | schematic, spur run on the core outside sign-off (same version) |
 | inner_bandwidth (15..25 MHz) | 23.9 | 15.6 | 25.7 | model, by injection, loop-bench inputs |
 | outer_bandwidth (0.5..1.0 MHz) | 0.58 | 0.59 | 0.52 | model, by injection, loop-bench inputs |
 | outer_peaking (<= 1.5 dB) | 0.0 (2.9 with k's measured sign) | 0.0 (2.3) | 0.0 (4.3) | model, by injection, loop-bench inputs |
@@ -57,16 +57,20 @@ in `signoff/pending`.
 | ring_noise_suppression at 1 MHz (>= 10 dB) | 31.3 | 24.6 | 36.6 | model, by injection, loop-bench inputs |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
 | lock_typical, last 20 of 90 cycles (<= 20 ps) | 197.6 | | | schematic, `loop` settling run |
-| lock_corners (<= 20 ps) | 197.6 | slipped a cycle | LC_FF | schematic, `loop` settling run |
-| lock_cycles, faulty cycles of ten (0) | 0 | not printed (the run failed on the slip) | CY_FF | schematic, `loop` cycles run |
-| model_agreement (<= 20 %) | 144.8 | | MA_FF | model against the `loop` settling run |
+| lock_corners (<= 20 ps) | 197.6 | slipped a cycle | operating point not solved | schematic, `loop` settling run |
+| lock_cycles, faulty cycles of ten (0) | 0 | not printed (the bench failed on the slip) | not printed | schematic, `loop` cycles run |
+| model_agreement (<= 20 %) | 144.8 | not printed | not printed | model against the `loop` settling run |
 | power at 4.75 GHz, output loaded (<= 20 mW) | 6.51 | | | schematic, `loop` cycles run |
 | jitter (<= 4 ps) | not measured | not measured | not measured | pending: the ring's phase noise is not measured |
 | cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
 
 The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
 phase injection, but that model misses the transistor settling run by far (`model_agreement`),
-so they are not yet evidence of the loop's dynamics. The loop bench prints k's size only; the
+so they are not yet evidence of the loop's dynamics. At ff the core's operating point does not
+solve in every deck: the settling run's did not, nor the spur run's with the pump enabled, at the
+balance V_T and 1 mV either side; the shift runs solved after moving V_T by 1 mV. The model bench
+therefore stops at ff, and every one of its rows is pending there. The loop bench prints k's
+size only; the
 model bench's nine-shift table carries its sign, which is destabilising (the net charge falls
 as the divider lags), and with that sign the same model gives the peaking in brackets.
 
