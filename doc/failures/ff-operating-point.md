@@ -4,10 +4,10 @@
 hold `clvf_core` fails in gmin stepping, source stepping and the transient
 operating point ("trouble with node ref_in"), on every retry of step, trtol,
 chgtol, rshunt, gmin, itl1 and a full nodeset from a solved point 4 mV of V_T
-away. In the validation run the shift runs solved after V_T was moved by 1 mV,
-but the settling run's operating point did not, and the pump spur run with
-the pump enabled did not at the balance V_T or 1 mV above it. The loop and
-model benches therefore stop at ff.
+away. In the validation run the loop bench's shift runs solved after V_T was
+moved by 1 mV, but its settling run's operating point did not; in a spur run
+outside sign-off the deck with the pump enabled did not solve at the balance
+V_T or 1 mV above it. The loop and model benches therefore stop at ff.
 
 **Cause.** Not found. It came with the common-gate converter (the first
 loop's decks solved at ff), and it moves with V_T by a few mV, which points at
