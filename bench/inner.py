@@ -300,6 +300,18 @@ def _clock(name, node, delay, high=1.98e-9, period=4e-9, edge=20e-12):
             f"{high:.6g} {period:.6g})\nR{name} {node}_src {node} 50\n")
 
 
+def open_loop_figures(freq, gain_db, phase_rad):
+    """DC gain (dB), unity-gain frequency (Hz, log-interpolated) and phase margin
+    (degrees) of an open-loop ac sweep; the gain must cross 0 dB inside it."""
+    freq, gain_db, phase_rad = _finite(freq, gain_db, phase_rad)
+    if gain_db[0] < 20 or gain_db[-1] > 0:
+        raise FitError("open-loop gain does not cross 0 dB in the sweep")
+    k = int(np.argmax(gain_db < 0))
+    ugf = np.exp(np.interp(0, [-gain_db[k - 1], -gain_db[k]], np.log(freq[k - 1:k + 1])))
+    phase = np.unwrap(phase_rad) * 180 / np.pi
+    return float(gain_db[0]), float(ugf), float(180 - (phase[0] - np.interp(ugf, freq, phase)))
+
+
 def measure_ota(corner, folder):
     """GBW into 2 pF and 20 pF, dc gain, input noise at 10 MHz and power of one OTA."""
     out = {}
@@ -307,18 +319,12 @@ def measure_ota(corner, folder):
         body = _deck("inner_ota", load=load)
         r = spice.run_deck(corner, folder, f"inner_ota_ac_{load}", body,
                            "ac dec 40 1k 10G", ["vdb(out)", "vp(out)"])
-        freq, gain = r["scale"], r["vdb(out)"]
-        if gain[0] < 20 or gain[-1] > 0:
-            raise FitError("open-loop gain does not cross 0 dB in the sweep")
-        k = int(np.argmax(gain < 0))
-        ugf = np.exp(np.interp(0, [-gain[k - 1], -gain[k]], np.log(freq[k - 1:k + 1])))
-        phase = np.unwrap(r["vp(out)"]) * 180 / np.pi
-        margin = 180 - (phase[0] - np.interp(ugf, freq, phase))
+        dc_gain, ugf, margin = open_loop_figures(r["scale"], r["vdb(out)"], r["vp(out)"])
         key = "" if load == "2p" else "_20pf"
         out[f"ota_gbw{key}_mhz"] = float(ugf / 1e6)
         out[f"ota_pm{key}_deg"] = float(margin)
         if load == "2p":
-            out["ota_dc_gain_db"] = float(gain[0])
+            out["ota_dc_gain_db"] = dc_gain
     body = _deck("inner_ota", load="2p")
     r = spice.run_deck(corner, folder, "inner_ota_noise", body, "noise v(out) Vac dec 10 1meg 100meg",
                        ["inoise_spectrum"], extra_control="setplot noise1")
@@ -677,14 +683,8 @@ def measure_ota1(corner, folder):
     body = _deck("inner_ota1", os=_code_sources("os", 6, 32), code=32)
     r = spice.run_deck(corner, folder, "inner_ota1_ac", body, "ac dec 40 1k 10G",
                        ["vdb(out)", "vp(out)"])
-    freq, gain = r["scale"], r["vdb(out)"]
-    if gain[0] < 20 or gain[-1] > 0:
-        raise FitError("open-loop gain does not cross 0 dB in the sweep")
-    k = int(np.argmax(gain < 0))
-    ugf = np.exp(np.interp(0, [-gain[k - 1], -gain[k]], np.log(freq[k - 1:k + 1])))
-    phase = np.unwrap(r["vp(out)"]) * 180 / np.pi
-    out = {"ota1_gain_db": float(gain[0]), "ota1_gbw_mhz": float(ugf / 1e6),
-           "ota1_pm_deg": float(180 - (phase[0] - np.interp(ugf, freq, phase)))}
+    dc_gain, ugf, margin = open_loop_figures(r["scale"], r["vdb(out)"], r["vp(out)"])
+    out = {"ota1_gain_db": dc_gain, "ota1_gbw_mhz": ugf / 1e6, "ota1_pm_deg": margin}
     r = spice.run_deck(corner, folder, "inner_ota1_noise", body,
                        "noise v(out) Vac dec 10 1meg 100meg", ["inoise_spectrum"],
                        extra_control="setplot noise1")

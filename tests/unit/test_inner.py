@@ -326,3 +326,26 @@ def test_recovery_fit_growing_or_flat_fails():
         inner.recovery_fit(t, 0.35 + 1e-3 * np.exp(t / 5e-9), 1e-9, 0.35)
     with pytest.raises(inner.FitError):
         inner.recovery_fit(t, np.full_like(t, 0.35), 1e-9, 0.35)
+
+
+def test_open_loop_figures_of_a_single_pole_amplifier():
+    # 60 dB, pole at 1 MHz: unity gain near 1 GHz, phase margin near 90 degrees
+    freq = np.logspace(3, 11, 801)
+    h = 1000 / (1 + 1j * freq / 1e6)
+    gain_db, ugf, margin = inner.open_loop_figures(freq, 20 * np.log10(np.abs(h)), np.angle(h))
+    assert gain_db == pytest.approx(60, abs=0.01)
+    assert ugf == pytest.approx(1e9, rel=0.01)
+    assert margin == pytest.approx(90, abs=0.5)
+    # a second pole at the crossing takes 45 degrees off
+    h2 = h / (1 + 1j * freq / 1e9)
+    _, _, margin2 = inner.open_loop_figures(freq, 20 * np.log10(np.abs(h2)), np.angle(h2))
+    assert 45 < margin2 < 60
+
+
+def test_open_loop_figures_refuse_a_sweep_without_a_crossing():
+    freq = np.logspace(3, 6, 100)
+    gain = np.full(freq.size, 40.0)
+    with pytest.raises(inner.FitError):
+        inner.open_loop_figures(freq, gain, np.zeros(freq.size))
+    with pytest.raises(inner.FitError):
+        inner.open_loop_figures(freq, np.full(freq.size, np.nan), np.zeros(freq.size))
