@@ -9,9 +9,11 @@ fitted to them. The loop bench makes its own runs of the blocks it needs: the
 ring and converter for its presets, and the model's inputs for the comparison.
 """
 
+import os
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 import ring_div
 import inner
@@ -123,16 +125,6 @@ def timed(label, function, *args, **options):
     return result
 
 
-def measure_ring_and_converter(corner, folder, emit):
-    """The two block runs the loop's presets come from."""
-    ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
-    emit(ring, RING_RUN)
-    converter = renamed("converter", timed("converter", inner.measure_converter, corner,
-                                           folder / "converter", **kvco_option(ring)))
-    emit(converter, CONVERTER_RUN)
-    return {**ring, **converter}
-
-
 def block_runs(corner, folder, emit, figures, names, options_of=None):
     """The named block runs of BLOCK_RUNS, in order, added to figures; options_of
     adds options to a run by name."""
@@ -168,12 +160,16 @@ def loop_preset_runs(corner, folder, emit):
 # The loop bench's own charge table: five shifts, which the model's cubic fits;
 # the model bench's nine give the k row.
 LOOP_SHIFT_POINTS_S = (-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9)
+# niceness of the model-input runs beside the loop's own (Linux: per thread)
+LOOP_INPUT_NICE = 10
 
 
 def loop_model_runs(corner, folder, emit, presets):
     """The model's other inputs, one simulation at a time beside the loop's runs:
     the shift points at the balance already measured, the converter and the
-    block runs the model's parameters take."""
+    block runs the model's parameters take. They yield to the settling run
+    (clvf_bench.BLOCK_BENCH_NICE, this thread and its ngspice processes alone)."""
+    os.nice(LOOP_INPUT_NICE)
     shift = block_runs(corner, folder, emit, {}, ("shift",),
                        {"shift": {"workers": 1, "balance": presets,
                                   "shifts": LOOP_SHIFT_POINTS_S}})
@@ -238,10 +234,67 @@ def calibration_codes(corner, figures, n_div):
     return calibration.calibrate(table, n_div), "the calibration's codes"
 
 
-def measure_all(corner, folder, emit):
-    """Every block run and the model's rows."""
-    figures = measure_ring_and_converter(corner, folder, emit)
-    block_runs(corner, folder, emit, figures, [name for name, *_ in BLOCK_RUNS])
+# Block runs that take options from another run's figures: run -> the runs first.
+NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift")}
+# Block runs at once in the model bench; each may start its own ngspice processes
+# (the shift run's points and the lock-range seeds side by side).
+MODEL_WORKERS = 4
+MODEL_SHIFT_WORKERS = 5
+# The longest chains start first: shift before spur, then the many-run benches.
+MODEL_FIRST = ("shift", "ring", "lockrange", "cf_trim", "sum_step", "divider")
+
+
+def schedule(names, needs):
+    """Waves of run names, each run after every run it needs; raises on an unknown
+    or circular need."""
+    known, done, waves = set(names), set(), []
+    for name, wanted in needs.items():
+        if name in known and not set(wanted) <= known:
+            raise KeyError(f"{name} needs a run that is not listed: {', '.join(wanted)}")
+    left = list(names)
+    while left:
+        wave = [name for name in left if set(needs.get(name, ())) <= done]
+        if not wave:
+            raise KeyError("circular needs among: " + ", ".join(left))
+        waves.append(wave)
+        done |= set(wave)
+        left = [name for name in left if name not in done]
+    return waves
+
+
+def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
+    """Every block run, side by side as their needs allow, and the model's rows."""
+    table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
+    table["ring"] = (ring_div.measure_ring, None, RING_RUN)
+    table["converter"] = (inner.measure_converter, kvco_option, CONVERTER_RUN)
+    extra = {"shift": {"workers": MODEL_SHIFT_WORKERS}}
+    first = [name for name in MODEL_FIRST if name in table]
+    names = first + [name for name in ["ring", "converter"] + [name for name, *_ in BLOCK_RUNS]
+                     if name not in first]
+    figures, lock = {}, threading.Lock()
+
+    def one(name):
+        function, options, run = table[name]
+        with lock:
+            given = options(figures) if options else {}
+        result = renamed(name, timed(name, function, corner, folder / name, **given,
+                                     **extra.get(name, {})))
+        with lock:
+            emit(result, run)
+            figures.update(result)
+
+    order = [name for wave in schedule(names, NEEDS) for name in wave]
+    done, running = set(), {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while order or running:
+            for name in [name for name in order if set(NEEDS.get(name, ())) <= done]:
+                running[pool.submit(one, name)] = name
+                order.remove(name)
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                name = running.pop(future)
+                future.result()
+                done.add(name)
     codes, reason = calibration_codes(corner, figures, 19)
     if codes is None:
         print(f"calibration not run: {reason}", file=sys.stderr, flush=True)

@@ -19,6 +19,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import corner as corners  # noqa: E402
 
+# Scheduling weight of the block benches against the loop bench's settling run,
+# the longest single chain of runs when all benches run at once: a niceness of 10
+# gives a process about a tenth of a core that a niceness-0 process also wants.
+BLOCK_BENCH_NICE = 10
+
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
@@ -80,6 +85,8 @@ def main(argv):
     folder = work_folder(mode, corner)
     folder.mkdir(parents=True, exist_ok=True)
     say(f"{mode} bench at {corner.name} in {folder}")
+    if mode in ("model", "duty"):
+        os.nice(BLOCK_BENCH_NICE)
     try:
         if mode == "model":
             model_bench(corner, folder)

@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# test_blocks.py  Order of the model bench's block runs
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+import blocks  # noqa: E402
+
+
+def test_schedule_puts_each_run_after_its_needs():
+    waves = blocks.schedule(["spur", "ota", "shift", "ring"], {"spur": ("ring", "shift")})
+    assert waves == [["ota", "shift", "ring"], ["spur"]]
+
+
+def test_schedule_chain_in_either_listing_order():
+    needs = {"b": ("a",), "c": ("b",)}
+    assert blocks.schedule(["a", "b", "c"], needs) == [["a"], ["b"], ["c"]]
+    assert blocks.schedule(["c", "b", "a"], needs) == [["a"], ["b"], ["c"]]
+
+
+def test_schedule_refuses_a_circle_and_a_missing_run():
+    with pytest.raises(KeyError):
+        blocks.schedule(["a", "b"], {"a": ("b",), "b": ("a",)})
+    with pytest.raises(KeyError):
+        blocks.schedule(["spur"], {"spur": ("ring",)})
+
+
+def test_model_bench_needs_name_its_runs():
+    names = {"ring", "converter"} | {name for name, *_ in blocks.BLOCK_RUNS}
+    waves = blocks.schedule(sorted(names), blocks.NEEDS)
+    assert sum(len(wave) for wave in waves) == len(names)
+    position = {name: k for k, wave in enumerate(waves) for name in wave}
+    assert position["spur"] > position["shift"] and position["spur"] > position["ring"]
+    assert set(blocks.MODEL_FIRST) <= names
+
+
+def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(name):
+        def run(corner, folder, **options):
+            calls.append(name)
+            if name == "divider" and fail:
+                raise RuntimeError("divider run failed")
+            return {}
+        return run
+
+    fail = False
+    table = [(name, fake(name), options, run) for name, _, options, run in blocks.BLOCK_RUNS]
+    monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
+    monkeypatch.setattr(blocks.ring_div, "measure_ring", fake("ring"))
+    monkeypatch.setattr(blocks.inner, "measure_converter", fake("converter"))
+    monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
+    monkeypatch.setattr(blocks, "balance_option", lambda figures: {})
+    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (None, "test"))
+    monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
+    monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
+    table = [(name, function, (lambda f: {}) if options else None, run)
+             for name, function, options, run in table]
+    monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
+    blocks.measure_all(None, tmp_path, lambda figures, run: None)
+    assert sorted(calls) == sorted({"ring", "converter"} | {n for n, *_ in table})
+    assert calls.index("spur") > calls.index("shift")
+    fail, calls[:] = True, []
+    with pytest.raises(RuntimeError):
+        blocks.measure_all(None, tmp_path, lambda figures, run: None)
