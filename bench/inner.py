@@ -47,9 +47,10 @@ SHIFT_VT_STEP_V = 4e-3
 SHIFT_VT_NUDGES_V = (0.0, 1e-3, -1e-3)
 # the integrator is sampled at this phase after each reference edge
 SHIFT_SAMPLE_PHASE_S = 3.6e-9
-# nominal trim codes: vtrim 8, C_F 16, ostrim 32
+# nominal trim codes: vtrim 8, C_F 16, ostrim 32, level 8
 TRIM_CODES = {"T0": 0, "T1": 0, "T2": 0, "T3": 1, "CF0": 0, "CF1": 0, "CF2": 0, "CF3": 0,
-              "CF4": 1, "OS0": 0, "OS1": 0, "OS2": 0, "OS3": 0, "OS4": 0, "OS5": 1}
+              "CF4": 1, "OS0": 0, "OS1": 0, "OS2": 0, "OS3": 0, "OS4": 0, "OS5": 1,
+              "L0": 0, "L1": 0, "L2": 0, "L3": 1}
 SHIFT_CONTROLS = {"EN": 1, "FLLEN": 1, "PLLEN": 0, "GEAR": 0, "PRE": 0, "F0": 0, "F1": 0,
                   "OSEN": 0, "IG0": 0, "IG1": 0, "IG2": 0, "IG3": 1, **TRIM_CODES}
 

@@ -48,6 +48,8 @@ C_I1 = 40e-12
 TRAN_OPTIONS = "method=trap xmu=0.4"
 # V_T step of the run that gives the net charge's slope against V_TB
 VT_STEP_V = 0.01
+# DIV level trim code while fv_conv's level pins are tied at mid-scale
+LEVEL_NOMINAL_CODE = 8
 # the blocks copied per seed, in the order their offsets are drawn
 BLOCKS = ("fv_conv", "ota1", "vref", "vbuf")
 
@@ -162,15 +164,18 @@ def _offset_sweep(corner, folder, suffix, sample):
     raise error
 
 
-def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None, ref_on=True):
+def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None, ref_on=True,
+              level=LEVEL_NOMINAL_CODE):
     """Net charge per cycle on SUM and the buffered levels; with the packet
     scale, the V_T at which the packets balance. With ref_on False REF stays
     low, so the net charge is the DIV packet's alone."""
     vdd = corner.vdd
-    codes = code_sources("os", 6, ostrim, vdd) + code_sources("cf", 5, cf, vdd)
+    codes = (code_sources("os", 6, ostrim, vdd) + code_sources("cf", 5, cf, vdd)
+             + code_sources("l", 4, level, vdd))
     ref = _clock("ref", "ref", 1e-9) if ref_on else "Vref ref 0 0\n"
     body = f'.include "{sample}"\n' + _deck(
         "trim_lock", suffix=suffix, vt=f"{vt_v:.6f}", os=str(ostrim), cf=str(cf), codes=codes,
+        level=str(level),
         ref=ref, div=_clock("div", "div", 1e-9, high=0.8e-9))
     r = spice.tran_retried(corner, folder, name, body, 3.5e-12, (CYCLES + 1.5) * PERIOD,
                            ["v(div)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"], options=TRAN_OPTIONS)

@@ -51,7 +51,8 @@ HOLD_OHM = 2.0
 CONTROLS = {"EN": 1, "FLLEN": 1, "PLLEN": 1, "GEAR": 0, "PRE": 0, "F0": 0, "F1": 0,
             "OSEN": 0, "IG0": 0, "IG1": 0, "IG2": 0, "IG3": 1, "T0": 1, "T1": 1, "T2": 0,
             "T3": 0, "CF0": 0, "CF1": 0, "CF2": 0, "CF3": 0, "CF4": 1,
-            "OS0": 0, "OS1": 0, "OS2": 0, "OS3": 0, "OS4": 0, "OS5": 1}
+            "OS0": 0, "OS1": 0, "OS2": 0, "OS3": 0, "OS4": 0, "OS5": 1,
+            "L0": 0, "L1": 0, "L2": 0, "L3": 1}
 
 # The divider's output select and buffer, which follow its cells.
 DIVIDER_OUTPUT_NETS = ("nb4", "os", "ob", "ot", "ou", "oc", "od")
@@ -195,7 +196,7 @@ def settle_run(corner, folder, start, tstop, start_error_s=START_ERROR_S, name="
             # the VT pin's net keeps the name of the core's filter node, which the presets use
             "Xcore vdd 0 ref_in div vctrl ref lo hi osc xcore.vt EN FLLEN PLLEN GEAR PRE F0 F1 "
             "OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 "
-            "clvf_core",
+            "L0 L1 L2 L3 clvf_core",
             f"Xvco vdd 0 vctrl div behav_vcodiv ndiv={N_DIV} ph0={ph0:.6f} "
             f"tgate={0 if first else -1} "
             f"v0={volts[0]:.5f} f0={picks[0]:.6g} v1={vctrl:.5f} f1={picks[1]:.6g} "
@@ -244,7 +245,7 @@ def top_lines(band, levels):
         # the VT pin's net keeps the name of the core's filter node, which the presets use
         "Xtop vdd 0 ref_in clk_out div ref lo hi osc xtop.xcore.vt B0 B1 B2 B3 B4 N0 N1 N2 N3 N4 "
         "IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 "
-        "EN FLLEN PLLEN GEAR PRE F0 F1 OSEN clvf_top",
+        "EN FLLEN PLLEN GEAR PRE F0 F1 OSEN L0 L1 L2 L3 clvf_top",
         "Cload clk_out 0 30f",
     ]
 

@@ -33,7 +33,8 @@ FLOOR_STEP_RATIO = 0.95
 PER_CYCLE = 256
 CORE_PINS = ("EN", "FLLEN", "PLLEN", "GEAR", "PRE", "F0", "F1", "OSEN",
              "IG0", "IG1", "IG2", "IG3", "T0", "T1", "T2", "T3",
-             "CF0", "CF1", "CF2", "CF3", "CF4", "OS0", "OS1", "OS2", "OS3", "OS4", "OS5")
+             "CF0", "CF1", "CF2", "CF3", "CF4", "OS0", "OS1", "OS2", "OS3", "OS4", "OS5",
+             "L0", "L1", "L2", "L3")
 
 
 class SpurError(ValueError):

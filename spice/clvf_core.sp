@@ -13,11 +13,11 @@
 * OSC      OTA1 offset comparator (output)
 * VT       outer filter node V_T, analog test pin; a bench may force it
 *          when PLLEN = 0 and PRE = 0
-* EN FLLEN PLLEN GEAR PRE F0 F1 OSEN IG0..IG3 T0..T3 CF0..CF4 OS0..OS5
+* EN FLLEN PLLEN GEAR PRE F0 F1 OSEN IG0..IG3 T0..T3 CF0..CF4 OS0..OS5 L0..L3
 *          static controls, 0/VDD
 *-------------------------------------------------------------------------------
 .subckt clvf_core VDD VSS REF_IN DIV VCTRL REF LO HI OSC VT EN FLLEN PLLEN GEAR PRE F0 F1
-+ OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5
++ OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 L0 L1 L2 L3
 
 * reference and bias
 Xrefbuf VDD VSS REF_IN REF refbuf
@@ -25,7 +25,7 @@ Xbias   VDD VSS EN IBCP IBOTA IBBUF IBREF IBMON bias
 Xvref   VDD VSS VX VCM VT0 T0 T1 T2 T3 IBREF vref
 
 * inner loop
-Xconv   VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4 fv_conv
+Xconv   VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4 L0 L1 L2 L3 fv_conv
 Xint    VDD VSS SUM VX VCM REF IG0 IG1 IG2 IG3 FLLEN F0 F1 OSEN OS0 OS1 OS2 OS3 OS4 OS5
 + VCTRL OSC IBOTA loop_int
 Xmon    VDD VSS REF VCTRL LO HI ctrl_mon

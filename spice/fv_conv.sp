@@ -30,8 +30,9 @@
 * VX, VTB   buffered packet voltages, about VDD/2
 * SUM       summing node of the first integrator
 * CF0..CF4  0/VDD C_F ratio trim code c: ratio moved by (c - 16) * 0.39 %
+* L0..L3    0/VDD DIV level trim code l, code 8 nominal
 *-------------------------------------------------------------------------------
-.subckt fv_conv VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4
+.subckt fv_conv VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4 L0 L1 L2 L3
 
 *-------------------------------------------------------------------------------
 * packet capacitors

@@ -21,6 +21,10 @@ Vvtb  vtbo vtb 0
 $ref
 $div
 $cf
-Xc    VDDC 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv
+Vl0   l0 0 0
+Vl1   l1 0 0
+Vl2   l2 0 0
+Vl3   l3 0 {vdd}
+Xc    VDDC 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 l0 l1 l2 l3 fv_conv
 Vsum  sum 0 {vdd/2}
 .nodeset v(xc.dq)=0 v(xc.rq)=0 v(xc.dqb)={vdd} v(xc.rqb)={vdd}

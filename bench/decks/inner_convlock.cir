@@ -27,7 +27,11 @@ Vcf1  cf1 0 0
 Vcf2  cf2 0 0
 Vcf3  cf3 0 0
 Vcf4  cf4 0 {vdd}
-Xc    VDDC 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv
+Vl0   l0 0 0
+Vl1   l1 0 0
+Vl2   l2 0 0
+Vl3   l3 0 {vdd}
+Xc    VDDC 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 l0 l1 l2 l3 fv_conv
 Vos0  os0 0 0
 Vos1  os1 0 0
 Vos2  os2 0 0

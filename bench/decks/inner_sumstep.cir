@@ -17,7 +17,11 @@ Vf0   f0 0 0
 Vf1   f1 0 0
 Vosen osen 0 0
 Vig3  ig3 0 {vdd}
-Xc    VDD 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv
+Vl0   l0 0 0
+Vl1   l1 0 0
+Vl2   l2 0 0
+Vl3   l3 0 {vdd}
+Xc    VDD 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 l0 l1 l2 l3 fv_conv
 Xli   VDD 0 sum vx vcm ref 0 0 0 ig3 fl f0 f1 osen os0 os1 os2 os3 os4 os5
 + vctrl osc ib loop_int
 Cl    vctrl 0 20f

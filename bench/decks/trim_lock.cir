@@ -2,7 +2,7 @@
 * vref$suffix makes V_X and VCM (tap code 8); V_T is an ideal source at $vt,
 * buffered by vbuf$suffix into V_TB as in clvf_core. REF and DIV at 250 MHz
 * with aligned rising edges, 0/VDD through 50 Ohm with 20 ps edges, DIV high
-* 0.8 ns. SUM is held by OTA1 (INP on V_X, ostrim $os) on 40 pF with 240 pF
+* 0.8 ns. DIV level trim $level. SUM is held by OTA1 (INP on V_X, ostrim $os) on 40 pF with 240 pF
 * from SUM to ground, as in loop_int; a servo with a 1 ms low-pass sets its dc
 * point and is constant over the run. C_F trim $cf. Measures the drift of v1
 * (net charge per cycle), V_X, V_T and V_TB.
@@ -20,7 +20,7 @@ Ctb   vtb 0 {200p*cap_scale}
 $ref
 $div
 $codes
-Xc    VDD 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 fv_conv$suffix
+Xc    VDD 0 ref div vx vtb sum cf0 cf1 cf2 cf3 cf4 l0 l1 l2 l3 fv_conv$suffix
 Xo1   VDD 0 vx sum v1 ib3 os0 os1 os2 os3 os4 os5 ota1$suffix
 Ci1   v1 sum {40p*cap_scale}
 Cs    sum 0 {240p*cap_scale}
