@@ -27,13 +27,21 @@ w("*----------------------------------------------------------------------------
 w(".subckt divider VDD VSS CLK N0 N1 N2 N3 N4 DIV")
 # fins per cell: (stage pmos, stage nmos, inverter) -- cell 1 sees the full clock
 size = {1: (4, 4, 8), 2: (3, 3, 6), 3: (2, 2, 4), 4: (2, 2, 2)}
+# why each cell's stage fins are what they are: the rate it is clocked at
+stage_reason = {1: "clocked at up to 1.1 x the top band (5.2 GHz)",
+                2: "clocked at half rate",
+                3: "clocked at a quarter rate: minimum for a stacked stage",
+                4: "clocked at an eighth rate: minimum for a stacked stage"}
+inverter_reason = {1: "sharp clock edge for cell 2", 2: "sharp clock edge for cell 3",
+                   3: "clock for cell 4 and the output select", 4: "output select only"}
 nets = []
-def dev(name, d, g, s, kind, nfin, comment=""):
+reason = [""]
+def dev(name, d, g, s, kind, nfin, comment="", why=None):
+    """One device; every line carries its fins' reason (why, else the current one)."""
     b = "VDD" if kind.startswith("p") else "VSS"
     line = f"Nm{name:<6} {d:<5} {g:<5} {s:<5} {b} {kind}_lvt nfin={nfin} l=20n"
-    if comment:
-        line = f"{line:<62}$ {comment}"
-    w(line)
+    text = f"{nfin} fin{'s' if nfin > 1 else ''}: {why or reason[0]}"
+    w(f"{line:<62}$ {comment + '; ' if comment else ''}{text}")
 def local(*names):
     for n in names:
         if n not in nets:
@@ -50,6 +58,7 @@ def flop_tail(k, tag, x, ck, q, p, n, first):
     local(y, z, r)
 for k in (1, 2, 3, 4):
     p, n, inv = size[k]
+    reason[0] = stage_reason[k]
     ck = "CLK" if k == 1 else f"a{k-1}"
     first = k == 1
     w("")
@@ -68,8 +77,9 @@ for k in (1, 2, 3, 4):
     dev(f"nap{k}", wn, f"pb{k}", "VSS", "nmos", n)
     local(u, v, wn, x)
     flop_tail(k, "a", x, ck, f"ab{k}", p, n, first)
-    dev(f"pai{k}", f"a{k}", f"ab{k}", "VDD", "pmos", inv, "A: next cell's clock, sharp: a slow edge lets the toggle race" if first else "")
-    dev(f"nai{k}", f"a{k}", f"ab{k}", "VSS", "nmos", inv)
+    dev(f"pai{k}", f"a{k}", f"ab{k}", "VDD", "pmos", inv, "A: a slow edge lets the next cell's toggle race" if first else "",
+        why=inverter_reason[k])
+    dev(f"nai{k}", f"a{k}", f"ab{k}", "VSS", "nmos", inv, why=inverter_reason[k])
     local(f"ab{k}", f"a{k}")
     w("* mod flop: next M = mod_in AND A")
     u, v, wn, x = f"um{k}", f"vm{k}", f"wm{k}", f"xm{k}"
@@ -96,18 +106,21 @@ for k in (1, 2, 3, 4):
     flop_tail(k, "m", x, ck, f"mb{k}", p, n, False)
     local(f"mb{k}")
     if k > 1:
-        dev(f"pmo{k}", f"m{k}", f"mb{k}", "VDD", "pmos", 2, "mod_out to the previous cell" if k == 2 else "")
-        dev(f"nmo{k}", f"m{k}", f"mb{k}", "VSS", "nmos", 2)
+        dev(f"pmo{k}", f"m{k}", f"mb{k}", "VDD", "pmos", 2, "mod_out to the previous cell" if k == 2 else "",
+            why="drives one mod input")
+        dev(f"nmo{k}", f"m{k}", f"mb{k}", "VSS", "nmos", 2, why="drives one mod input")
         local(f"m{k}")
-    dev(f"ppb{k}", f"pb{k}", f"N{k-1}", "VDD", "pmos", 1, "static bit inverse" if first else "")
-    dev(f"npb{k}", f"pb{k}", f"N{k-1}", "VSS", "nmos", 1)
+    dev(f"ppb{k}", f"pb{k}", f"N{k-1}", "VDD", "pmos", 1, "static bit inverse" if first else "",
+        why="static level")
+    dev(f"npb{k}", f"pb{k}", f"N{k-1}", "VSS", "nmos", 1, why="static level")
     local(f"pb{k}")
 w("")
 w("*-------------------------------------------------------------------------------")
 w("* output: DIV = N4 ? A4 : A3")
 w("*-------------------------------------------------------------------------------")
-dev("pnb4", "nb4", "N4", "VDD", "pmos", 1, "static N4 inverse")
-dev("nnb4", "nb4", "N4", "VSS", "nmos", 1)
+reason[0] = "two in series, as fast as one 1.5-fin inverter into the taper"
+dev("pnb4", "nb4", "N4", "VDD", "pmos", 1, "static N4 inverse", why="static level")
+dev("nnb4", "nb4", "N4", "VSS", "nmos", 1, why="static level")
 dev("pos1", "os", "N4", "VDD", "pmos", 3, "AOI22 select, off the clock path")
 dev("pos2", "os", "a4", "VDD", "pmos", 3)
 dev("pos3", "ob", "nb4", "os", "pmos", 3)
@@ -116,12 +129,12 @@ dev("nos1", "ob", "N4", "ot", "nmos", 3)
 dev("nos2", "ot", "a4", "VSS", "nmos", 3)
 dev("nos3", "ob", "nb4", "ou", "nmos", 3)
 dev("nos4", "ou", "a3", "VSS", "nmos", 3)
-dev("pob1", "oc", "ob", "VDD", "pmos", 3, "taper x 2.5 a stage to the 10 fF load")
-dev("nob1", "oc", "ob", "VSS", "nmos", 3)
-dev("pob2", "od", "oc", "VDD", "pmos", 8)
-dev("nob2", "od", "oc", "VSS", "nmos", 8)
-dev("podv", "DIV", "od", "VDD", "pmos", 20, "under 30 ps edges into 10 fF at ss")
-dev("nodv", "DIV", "od", "VSS", "nmos", 20)
+dev("pob1", "oc", "ob", "VDD", "pmos", 3, "taper to the 10 fF load", why="first of x 2.5 a stage")
+dev("nob1", "oc", "ob", "VSS", "nmos", 3, why="first of x 2.5 a stage")
+dev("pob2", "od", "oc", "VDD", "pmos", 8, why="x 2.5 the stage before")
+dev("nob2", "od", "oc", "VSS", "nmos", 8, why="x 2.5 the stage before")
+dev("podv", "DIV", "od", "VDD", "pmos", 20, why="under 30 ps edges into 10 fF at ss")
+dev("nodv", "DIV", "od", "VSS", "nmos", 20, why="under 30 ps edges into 10 fF at ss")
 local("nb4", "os", "ob", "ot", "ou", "oc", "od")
 w("")
 w("* wiring")
