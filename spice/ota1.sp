@@ -37,29 +37,29 @@ Nmk   inpt IB VSS VSS nmos_lvt nfin=48 l=80n   $ 12x IB: 120 uA sink, the DAC's 
 Nmq   pd  IB  VSS VSS nmos_lvt nfin=4  l=80n   $ 10 uA into the PMOS reference
 Npd   pd  pd  VDD VDD pmos_lvt nfin=8  l=80n   $ 1.25 uA a fin
 Np0   s0  pd  VDD VDD pmos_lvt nfin=3  l=80n   $ 3.75 uA: one step
-Np1   s1  pd  VDD VDD pmos_lvt nfin=6  l=80n
-Np2   s2  pd  VDD VDD pmos_lvt nfin=12 l=80n
-Np3   s3  pd  VDD VDD pmos_lvt nfin=24 l=80n
-Np4   s4  pd  VDD VDD pmos_lvt nfin=48 l=80n
-Np5   s5  pd  VDD VDD pmos_lvt nfin=96 l=80n
-Ni0p  ob0 OS0 VDD VDD pmos_lvt nfin=2 l=20n
-Ni0n  ob0 OS0 VSS VSS nmos_lvt nfin=2 l=20n
-Ni1p  ob1 OS1 VDD VDD pmos_lvt nfin=2 l=20n
-Ni1n  ob1 OS1 VSS VSS nmos_lvt nfin=2 l=20n
-Ni2p  ob2 OS2 VDD VDD pmos_lvt nfin=2 l=20n
-Ni2n  ob2 OS2 VSS VSS nmos_lvt nfin=2 l=20n
-Ni3p  ob3 OS3 VDD VDD pmos_lvt nfin=2 l=20n
-Ni3n  ob3 OS3 VSS VSS nmos_lvt nfin=2 l=20n
-Ni4p  ob4 OS4 VDD VDD pmos_lvt nfin=2 l=20n
-Ni4n  ob4 OS4 VSS VSS nmos_lvt nfin=2 l=20n
-Ni5p  ob5 OS5 VDD VDD pmos_lvt nfin=2 l=20n
-Ni5n  ob5 OS5 VSS VSS nmos_lvt nfin=2 l=20n
+Np1   s1  pd  VDD VDD pmos_lvt nfin=6  l=80n    $ 6 fins: 2^1 steps, binary weighted
+Np2   s2  pd  VDD VDD pmos_lvt nfin=12 l=80n    $ 12 fins: 2^2 steps, binary weighted
+Np3   s3  pd  VDD VDD pmos_lvt nfin=24 l=80n    $ 24 fins: 2^3 steps, binary weighted
+Np4   s4  pd  VDD VDD pmos_lvt nfin=48 l=80n    $ 48 fins: 2^4 steps, binary weighted
+Np5   s5  pd  VDD VDD pmos_lvt nfin=96 l=80n    $ 96 fins: 2^5 steps, binary weighted
+Ni0p  ob0 OS0 VDD VDD pmos_lvt nfin=2 l=20n     $ 2 fins: inverts a static code bit
+Ni0n  ob0 OS0 VSS VSS nmos_lvt nfin=2 l=20n     $ paired with the PMOS
+Ni1p  ob1 OS1 VDD VDD pmos_lvt nfin=2 l=20n     $ 2 fins: inverts a static code bit
+Ni1n  ob1 OS1 VSS VSS nmos_lvt nfin=2 l=20n     $ paired with the PMOS
+Ni2p  ob2 OS2 VDD VDD pmos_lvt nfin=2 l=20n     $ 2 fins: inverts a static code bit
+Ni2n  ob2 OS2 VSS VSS nmos_lvt nfin=2 l=20n     $ paired with the PMOS
+Ni3p  ob3 OS3 VDD VDD pmos_lvt nfin=2 l=20n     $ 2 fins: inverts a static code bit
+Ni3n  ob3 OS3 VSS VSS nmos_lvt nfin=2 l=20n     $ paired with the PMOS
+Ni4p  ob4 OS4 VDD VDD pmos_lvt nfin=2 l=20n     $ 2 fins: inverts a static code bit
+Ni4n  ob4 OS4 VSS VSS nmos_lvt nfin=2 l=20n     $ paired with the PMOS
+Ni5p  ob5 OS5 VDD VDD pmos_lvt nfin=2 l=20n     $ 2 fins: inverts a static code bit
+Ni5n  ob5 OS5 VSS VSS nmos_lvt nfin=2 l=20n     $ paired with the PMOS
 Nw0   inpt ob0 s0 VDD pmos_lvt nfin=2  l=20n   $ step on when its bit is set
-Nw1   inpt ob1 s1 VDD pmos_lvt nfin=2  l=20n
-Nw2   inpt ob2 s2 VDD pmos_lvt nfin=4  l=20n
-Nw3   inpt ob3 s3 VDD pmos_lvt nfin=8  l=20n
-Nw4   inpt ob4 s4 VDD pmos_lvt nfin=16 l=20n
-Nw5   inpt ob5 s5 VDD pmos_lvt nfin=32 l=20n
+Nw1   inpt ob1 s1 VDD pmos_lvt nfin=2  l=20n    $ 2 fins: grows with its step: a small drop keeps the source saturated
+Nw2   inpt ob2 s2 VDD pmos_lvt nfin=4  l=20n    $ 4 fins: grows with its step: a small drop keeps the source saturated
+Nw3   inpt ob3 s3 VDD pmos_lvt nfin=8  l=20n    $ 8 fins: grows with its step: a small drop keeps the source saturated
+Nw4   inpt ob4 s4 VDD pmos_lvt nfin=16 l=20n    $ 16 fins: grows with its step: a small drop keeps the source saturated
+Nw5   inpt ob5 s5 VDD pmos_lvt nfin=32 l=20n    $ 32 fins: grows with its step: a small drop keeps the source saturated
 Cw_inpt inpt VSS {wire_ff*1f}
 Cw_pd   pd   VSS {wire_ff*1f}
 Cw_s0   s0   VSS {wire_ff*1f}

@@ -15,13 +15,13 @@
 Cc    IN  g   {40f*cap_scale}                 $ 10x the stage's gate: 90 % of the swing passes
 Rf    o1  g   {20k*res_scale}                 $ bias settles in about 2 ns; its ripple is symmetric
 Nmp1  o1  g   VDD VDD pmos_lvt nfin=5 l=20n   $ p 5 : n 4 puts the switching point near mid-supply
-Nmn1  o1  g   VSS VSS nmos_lvt nfin=4 l=20n
+Nmn1  o1  g   VSS VSS nmos_lvt nfin=4 l=20n   $ paired with Nmp1
 
 * drivers, x 3 a stage
 Nmp2  o2  o1  VDD VDD pmos_lvt nfin=14 l=20n  $ p/n 1.1 for equal rise and fall delays
-Nmn2  o2  o1  VSS VSS nmos_lvt nfin=12 l=20n
+Nmn2  o2  o1  VSS VSS nmos_lvt nfin=12 l=20n  $ x 3 the first stage
 Nmp3  OUT o2  VDD VDD pmos_lvt nfin=40 l=20n  $ sharp edges into 30 fF
-Nmn3  OUT o2  VSS VSS nmos_lvt nfin=36 l=20n
+Nmn3  OUT o2  VSS VSS nmos_lvt nfin=36 l=20n  $ x 3 the stage before
 
 * wiring
 Cw_g  g   VSS {wire_ff*1f}
