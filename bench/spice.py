@@ -6,6 +6,9 @@
 Every run must reach its stop time: ngspice with OSDI models can abort and
 still exit 0, so the last time point written is compared with the stop time,
 and a run that falls short raises SimError.
+
+Every transient starts its bistable cells in a defined state (LATCH_STATES):
+without it the operating point can land on a latch's metastable point.
 """
 
 import math
@@ -16,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from corner import Corner
+from corner import ROOT, Corner
 
 
 class SimError(RuntimeError):
@@ -85,11 +88,17 @@ def read_wrdata(path, vectors):
 
 def tran(corner, folder, name, body, tstep, tstop, vectors, tstart=0.0, uic=False,
          options="method=trap", extra_control="", tmax=None):
-    """Transient run that must reach tstop; returns vectors with 'time'."""
+    """Transient run that must reach tstop; returns vectors with 'time'.
+
+    Unless uic is set, the latches of the cells the body instantiates start
+    in their power-up state (latch_ics), where the body does not set them.
+    """
     cmd = f"tran {tstep:.6g} {tstop:.6g} {tstart:.6g}"
     if tmax is not None:
         cmd += f" {tmax:.6g}"
     cmd += " uic" if uic else ""
+    if not uic:
+        body = body + "\n" + latch_ics(body, corner.vdd)
     result = run_deck(corner, folder, name, body, cmd, vectors, options, extra_control)
     result["time"] = result["scale"]
     if result["time"][-1] < tstop * (1 - 1e-6):
@@ -112,6 +121,111 @@ def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
         except SimError as failure:
             error = failure
     raise error
+
+
+# ------------------------------------------------------------------------------
+# power-up states of the bistable cells
+# ------------------------------------------------------------------------------
+# Each latch has a metastable dc solution besides its two states, and with
+# every clock low ngspice's operating point can land on it: source stepping
+# keeps a symmetric latch exactly balanced, and the PFD's reset loop (an odd
+# ring through both set stages) has a mid-rail point. A transient from there
+# resolves the latches in a few ps, which a step of 10 ps does not follow, and
+# at ff the stepping paths fold at these points and no operating point is
+# found. So every transient holds these nodes at the state the cell takes with
+# its clocks low (1 = VDD) while its operating point is solved, unless the
+# body sets them itself, then lets them go. Levels: transfers idle, PFD armed
+# with UP and DN low, comparator outputs low.
+LATCH_STATES = {
+    "fv_conv": {"dq": 0, "dqb": 1, "rq": 0, "rqb": 1},
+    "pfd": {"xu": 1, "xd": 1, "upi": 0, "dni": 0, "rst": 0},
+    "os_cmp": {"q": 0, "qb": 1},
+    "ctrl_mon": {"hq": 0, "hqb": 1, "lq": 0, "lqb": 1},
+}
+
+
+def _logical_lines(text):
+    """Netlist lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _instances(lines):
+    """(instance, cell) of the X lines given, names in lower case."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "xX":
+            cells = [w for w in words[1:] if "=" not in w]
+            if cells:
+                found.append((words[0].lower(), cells[-1].lower()))
+    return found
+
+
+def cell_library(texts):
+    """{cell: (instances inside it, its netlist text)} from netlist texts."""
+    library, name, inside = {}, None, []
+    for text in texts:
+        for line in _logical_lines(text):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                name, inside = words[1].lower(), []
+            elif words[0].lower() == ".ends" and name is not None:
+                library[name] = (_instances(inside), "\n".join(inside).lower())
+                name = None
+            elif name is not None:
+                inside.append(line)
+    return library
+
+
+def latch_ics(body, vdd, library=None, states=None):
+    """.ic lines holding the latches under the body's instances at their power-up
+    state, less the nodes the body's own .ic lines set; '' when none.
+
+    library maps a cell to (instances, text) as cell_library gives; by default
+    it is read from spice/*.sp. A latch node missing from its cell raises.
+    """
+    if library is None:
+        library = cell_library(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")))
+    states = LATCH_STATES if states is None else states
+    for cell, nodes in states.items():
+        if cell in library:
+            text = library[cell][1]
+            missing = [node for node in nodes if not re.search(rf"(?<![\w.]){node}(?![\w.])", text)]
+            if missing:
+                raise SimError(f"latch node {missing[0]} not found in cell {cell}")
+    lines, top, depth = _logical_lines(body), [], 0
+    for line in lines:
+        word = line.split()[0].lower()
+        depth += word == ".subckt"
+        if depth == 0:
+            top.append(line)
+        depth -= word == ".ends"
+    preset = {m.lower() for line in lines if line.lower().startswith(".ic")
+              for m in re.findall(r"v\(([^)]+)\)", line, re.I)}
+    held = []
+
+    def walk(prefix, cell, depth):
+        if depth > 20:
+            raise SimError(f"cell hierarchy too deep at {prefix}")
+        if cell in states:
+            held.extend((f"{prefix}.{node}", level) for node, level in states[cell].items())
+        for instance, child in library.get(cell, ((), ""))[0]:
+            walk(f"{prefix}.{instance}", child, depth + 1)
+
+    for instance, cell in _instances(top):
+        walk(instance, cell, 0)
+    held = [(node, level) for node, level in held if node not in preset]
+    return "\n".join(".ic " + " ".join(f"v({node})={level * vdd:.6g}" for node, level in chunk)
+                     for chunk in _chunks(held, 8))
 
 
 # ------------------------------------------------------------------------------

@@ -65,3 +65,50 @@ def test_node_names_without_table_raises(tmp_path):
     path.write_text("no table here\n")
     with pytest.raises(spice.SimError):
         spice.node_names(path)
+
+
+LIBRARY = """
+.subckt latch VDD VSS S R Q
+Nq1 q s VSS VSS nmos_lvt nfin=1 l=20n
+Nq2 qb r VSS VSS nmos_lvt nfin=1 l=20n
+.ends latch
+.subckt block VDD VSS A B
+Xl1 VDD VSS A B Q latch
+Xl2 VDD VSS B A
++ Q2 latch
+.ends block
+"""
+
+
+def test_latch_ics_walks_the_hierarchy():
+    library = spice.cell_library([LIBRARY])
+    body = "Vdd vdd 0 0.7\nXtop vdd 0 a b block\n"
+    text = spice.latch_ics(body, 0.7, library, {"latch": {"q": 0, "qb": 1}})
+    assert text.startswith(".ic ")
+    assert "v(xtop.xl1.q)=0 " in text and "v(xtop.xl1.qb)=0.7" in text
+    assert "v(xtop.xl2.q)=0 " in text and "v(xtop.xl2.qb)=0.7" in text
+    # the level follows the supply, and a high node is not taken for a low one
+    text = spice.latch_ics(body, 0.665, library, {"latch": {"q": 1, "qb": 0}})
+    assert "v(xtop.xl1.q)=0.665" in text and "v(xtop.xl1.qb)=0 " in text
+
+
+def test_latch_ics_leave_the_body_presets_and_subckts():
+    library = spice.cell_library([LIBRARY])
+    body = ("Xtop vdd 0 a b block\n.ic v(xtop.xl1.q)=0.7\n"
+            ".subckt local VDD VSS\nXin VDD VSS n1 n2 n3 latch\n.ends local\n")
+    text = spice.latch_ics(body, 0.7, library, {"latch": {"q": 0, "qb": 1}})
+    assert "xtop.xl1.q)" not in text
+    assert "xtop.xl1.qb" in text and "xin." not in text
+    assert spice.latch_ics("R1 a 0 1k\n", 0.7, library, {"latch": {"q": 0}}) == ""
+
+
+def test_latch_ics_missing_node_raises():
+    library = spice.cell_library([LIBRARY])
+    with pytest.raises(spice.SimError):
+        spice.latch_ics("Xtop vdd 0 a b block\n", 0.7, library, {"latch": {"qq": 0}})
+
+
+def test_latch_states_name_real_nodes():
+    # every listed node exists in today's cells (latch_ics raises otherwise)
+    text = spice.latch_ics("Xcore vdd 0 clvf_core\n", 0.7)
+    assert text.count("v(xcore.") == sum(len(nodes) for nodes in spice.LATCH_STATES.values())
