@@ -44,7 +44,7 @@ SHIFT_STEP_S = 3.5e-12
 SHIFT_OPTIONS = "method=trap"
 SHIFT_REF_START_S = 2e-9
 SHIFT_VT_STEP_V = 4e-3
-SHIFT_VT_NUDGES_V = (0.0, 1e-3, -1e-3)
+SHIFT_VT_NUDGES_V = (0.0,)
 # the integrator is sampled at this phase after each reference edge
 SHIFT_SAMPLE_PHASE_S = 3.6e-9
 # nominal trim codes: vtrim 8, C_F 16, ostrim 32

@@ -238,8 +238,12 @@ def latch_ics(body, vdd, library=None, states=None):
 # models have no internal nodes, so the node voltages are the whole state. The
 # voltages are imposed as .ic on the operating point, not with uic: uic does not
 # set the charges of OSDI devices, so their nodes would start elsewhere.
-SEGMENT_RETRIES = ((1.0, ""), (0.7, ""), (0.5, "trtol=30"), (0.35, "trtol=30 chgtol=1e-15"),
-                   (0.7, "rshunt=1e10"))
+# The first retry also moves the operating point's stepping path: with the
+# latches held it still fails now and then, at ff about once in ten V_T
+# values, and solves with a 10 GOhm shunt on every node (35 pA, no packet
+# charge moves by an aC).
+SEGMENT_RETRIES = ((1.0, ""), (0.7, "rshunt=1e10"), (0.5, "trtol=30"),
+                   (0.35, "trtol=30 chgtol=1e-15"), (0.7, "gmin=1e-10"))
 # The operating point held by .ic can come out as nan at some corners; a 10 GOhm
 # shunt on every node (35 pA at 0.35 V) or a larger gmin lets it solve.
 OP_RETRIES = ("", "rshunt=1e10", "gmin=1e-10")

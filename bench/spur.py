@@ -121,7 +121,7 @@ def deck(corner, vt_v, vctrl_v, pump_on):
     ])
 
 
-VT_NUDGES_V = (0.0, 1e-3, -1e-3)
+VT_NUDGES_V = (0.0,)
 
 
 def pump_runs(corner, folder, vt_v, vctrl_v):

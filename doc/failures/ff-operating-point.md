@@ -7,15 +7,24 @@ chgtol, rshunt, gmin, itl1 and a full nodeset from a solved point 4 mV of V_T
 away. In the validation run the loop bench's shift runs solved after V_T was
 moved by 1 mV, but its settling run's operating point did not; in a spur run
 outside sign-off the deck with the pump enabled did not solve at the balance
-V_T or 1 mV above it. The loop and model benches therefore stop at ff.
+V_T or 1 mV above it. The loop and model benches therefore stopped at ff.
 
-**Cause.** Not found. It came with the common-gate converter (the first
-loop's decks solved at ff), and it moves with V_T by a few mV, which points at
-a near-singular node the common gates leave between two off devices in the
-reset phase (their drains dcg and rcg), or at the pump's cascodes with the
-pump enabled against a forced V_T.
+**Cause.** The core's latches. With both clocks low each latch has a
+metastable dc point besides its two states, and the PFD's reset loop (UP's
+set stage, the reset NAND, eight delay stages, the reset driver and the armed
+latch: 13 inversions) has a mid-rail one. At tt source stepping solved, but
+landed several latches on those points (`core-time-step.md`); at ff the
+stepping paths fold at them and none is followed to the end. Which fold a
+path meets changes with any input, so the failure moved with V_T by a few mV.
+`ref_in` is only the first free node of the deck, which ngspice names when
+the solution is lost. The suspects of the first note were not it: with the
+latches held, the operating point solves with the common gates' drains and
+the pump's cascodes as they are.
 
-**Fix.** Not made. The shift and spur runs retry at V_T 1 mV either side of
-the one asked for, and the measured charge is brought back along C_T's slope.
-Next: a weak keeper on the common gates' drains, and a supply-ramped start for
-the core's decks.
+**Fix.** Every transient holds the latches of the converter, the PFD and the
+comparators at their power-up state while its operating point is solved
+(`LATCH_STATES` in `bench/spice.py`), then lets them go. At ff the shift deck
+then solves at the balance V_T of 366.3 mV by dynamic gmin stepping, and the
+11-cycle shift run reaches its end (trap, 3.5 ps, 240 s); the spur deck with
+the pump enabled solves at the same V_T. The V_T nudges of the shift and spur
+runs are removed.
