@@ -171,7 +171,7 @@ def loop_model_runs(corner, folder, emit, presets):
     (clvf_bench.BLOCK_BENCH_NICE, this thread and its ngspice processes alone)."""
     os.nice(LOOP_INPUT_NICE)
     shift = block_runs(corner, folder, emit, {}, ("shift",),
-                       {"shift": {"workers": 1, "balance": presets,
+                       {"shift": {"balance": presets,
                                   "shifts": LOOP_SHIFT_POINTS_S}})
     converter = timed("converter", inner.measure_converter, corner, folder / "converter")
     converter = {key: value for key, value in converter.items() if key != "spur_fv_dbc"}
@@ -237,9 +237,8 @@ def calibration_codes(corner, figures, n_div):
 # Block runs that take options from another run's figures: run -> the runs first.
 NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift")}
 # Block runs at once in the model bench; each may start its own ngspice processes
-# (the shift run's points and the lock-range seeds side by side).
+# (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
-MODEL_SHIFT_WORKERS = 5
 # The longest chains start first: shift before spur, then the many-run benches.
 MODEL_FIRST = ("shift", "ring", "lockrange", "cf_trim", "sum_step", "divider")
 
@@ -267,7 +266,7 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
     table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
     table["ring"] = (ring_div.measure_ring, None, RING_RUN)
     table["converter"] = (inner.measure_converter, kvco_option, CONVERTER_RUN)
-    extra = {"shift": {"workers": MODEL_SHIFT_WORKERS}}
+    extra = {}
     first = [name for name in MODEL_FIRST if name in table]
     names = first + [name for name in ["ring", "converter"] + [name for name, *_ in BLOCK_RUNS]
                      if name not in first]

@@ -44,6 +44,22 @@ SHIFT_STEP_S = 3.5e-12
 SHIFT_OPTIONS = "method=trap"
 SHIFT_REF_START_S = 2e-9
 SHIFT_VT_STEP_V = 4e-3
+# staircase of shifts in one run: the first shift holds through the integrators'
+# release and SHIFT_SKIP cycles; each later one holds for STAIR_SETTLE divider
+# edges, whose cycles are dropped, and STAIR_MEASURE that are read. At ss a
+# 0.5 ns step leaves an error that falls about ninefold a cycle (-9.8 fC in the
+# second cycle after it, -1.1 fC in the third), so three cycles are dropped. A change of
+# shift is a smooth step of the divider's delay, midway between two of its
+# rising edges, with this time constant.
+STAIR_SETTLE = 3
+STAIR_MEASURE = 2
+STAIR_TAU_S = 0.15e-9
+# the widest step: the change and its tails fit in the divider's 2 ns low phase
+STAIR_MAX_STEP_S = 0.5e-9
+# a staircase's cycles are read at this phase after each reference edge: after
+# the last divider packet of a +1 ns shift has landed and before the first of a
+# -1 ns one, so a change of shift never splits a packet across two cycles
+STAIR_SAMPLE_PHASE_S = 2.4e-9
 SHIFT_VT_NUDGES_V = (0.0,)
 # the integrator is sampled at this phase after each reference edge
 SHIFT_SAMPLE_PHASE_S = 3.6e-9
@@ -521,6 +537,52 @@ def _smooth_clock(name, first_rise_s, edge_s, freq=F_REF):
     return f"B{name} {name} 0 V = 'time < {start:.9e} ? 0 : {wave}'"
 
 
+def stair_plan(shifts, period=1 / F_REF, release=SHIFT_RELEASE, skip=SHIFT_SKIP,
+               settle=STAIR_SETTLE, measure_count=STAIR_MEASURE):
+    """The divider edges of a staircase run: for each shift, its first edge and the
+    cycles (windows) read for it, and the number of reference cycles run.
+
+    Divider edge m comes at REF_START + m * period + shift; the cycle window j
+    runs from the sample STAIR_SAMPLE_PHASE_S after reference edge j to the one
+    after edge j + 1 and holds divider edge j + 1 for shifts of -1..+1 ns. The first shift holds for the release cycles,
+    the skipped ones and measure_count more; each later one for settle +
+    measure_count edges.
+    """
+    shifts = [float(x) for x in shifts]
+    if not shifts or measure_count < 1 or settle < 0:
+        raise FitError("need one shift or more and one read cycle or more")
+    first = release + skip + measure_count
+    starts = [0] + [first + i * (settle + measure_count) for i in range(len(shifts) - 1)]
+    ends = starts[1:] + [first + (len(shifts) - 1) * (settle + measure_count)]
+    windows = [list(range(end - measure_count - 1, end - 1)) for end in ends]
+    return {"starts": starts, "windows": windows, "cycles": ends[-1] + 1}
+
+
+def stair_delay(shifts, starts, ref_start, period=1 / F_REF, tau=STAIR_TAU_S):
+    """Expression of the divider's delay: smooth steps in the middle of the divider's
+    low phase, between the falling edge after the last rise of one shift and the
+    first rise of the next (a step across an edge would add or drop one)."""
+    if np.any(np.abs(np.diff(shifts)) > STAIR_MAX_STEP_S * (1 + 1e-9)):
+        raise FitError(f"a step of shift wider than {STAIR_MAX_STEP_S * 1e9:g} ns")
+    terms = [f"{shifts[0]:.6e}"]
+    for i in range(1, len(shifts)):
+        last_rise = ref_start + (starts[i] - 1) * period + shifts[i - 1]
+        at = last_rise + 0.75 * period + 0.5 * (shifts[i] - shifts[i - 1])
+        terms.append(f"{shifts[i] - shifts[i - 1]:.6e}*0.5*(1+tanh((time-{at:.9e})/{tau:.3e}))")
+    return "+".join(terms)
+
+
+def _moving_clock(name, first_rise_s, edge_s, delay_expr, first_delay_s, freq=F_REF):
+    """_smooth_clock with its edges moved by a delay that is an expression of time,
+    first_delay_s at the start; held low until a quarter period before its first
+    rise."""
+    sharpness = 2.197 / (2 * np.pi * freq * edge_s)
+    start = first_rise_s + first_delay_s - 1 / (4 * freq)
+    wave = (f"{{vdd}}*0.5*(1+tanh({sharpness:.4f}*"
+            f"sin({2 * np.pi * freq:.9g}*(time-{first_rise_s:.9e}-({delay_expr})))))")
+    return f"B{name} {name} 0 V = 'time < {start:.9e} ? 0 : {wave}'"
+
+
 SHIFT_VECTORS = ["v(xcore.xint.v1)", "v(xcore.sum)", "v(xcore.vx)", "v(xcore.vtb)", "v(xcore.vcm)"]
 
 
@@ -572,6 +634,66 @@ def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip
     return shift_figures(r, cycles, C_I1_CORE * corner.cap_scale, C_S_CORE * corner.cap_scale, skip)
 
 
+def stair_figures(r, plan, shifts, c_i1, c_s):
+    """Net charge per cycle at each shift of a staircase run: the mean of its read
+    cycles, their spread, and the charge pulse around its last reference edge."""
+    period = 1 / F_REF
+    t = r["time"]
+    charge = c_i1 * (r["v(xcore.sum)"] - r["v(xcore.xint.v1)"]) + c_s * r["v(xcore.sum)"]
+    first = SHIFT_REF_START_S + STAIR_SAMPLE_PHASE_S
+    per_cycle = charge_per_cycle(t, charge, first, period, plan["cycles"] - 1)
+    points = []
+    for shift, windows in zip(shifts, plan["windows"]):
+        q = per_cycle[windows]
+        edge = SHIFT_REF_START_S + (windows[-1] + 1) * period
+        window = (t >= edge - 1.2e-9) & (t <= edge + 2.8e-9)
+        base = np.interp(edge - 1.2e-9, t, charge)
+        span = (t >= first + windows[0] * period) & (t <= first + (windows[-1] + 1) * period)
+        points.append({"shift": shift, "charge": float(np.mean(q)),
+                       "residual": float(np.std(q)),
+                       "pulse": float(np.trapezoid(charge[window] - base, t[window])),
+                       "per_cycle": q,
+                       "sum": float(np.mean(r["v(xcore.sum)"][span])),
+                       "vx": float(np.mean(r["v(xcore.vx)"][span])),
+                       "vtb": float(np.mean(r["v(xcore.vtb)"][span]))})
+    return points
+
+
+def _stair_run(corner, folder, name, shifts, vt_v, step_s, levels):
+    """One run of the core through every shift in turn, at a forced V_T."""
+    plan = stair_plan(shifts)
+    period = 1 / F_REF
+    release = SHIFT_REF_START_S + SHIFT_SAMPLE_PHASE_S + (SHIFT_RELEASE - 1) * period - 0.2e-9
+    delay = stair_delay(shifts, plan["starts"], SHIFT_REF_START_S)
+    body = _deck("inner_shift", ref_start=f"{SHIFT_REF_START_S * 1e9:g} ns",
+                 shift=" then ".join(f"{x * 1e9:+.3f}" for x in shifts) + " ns in turn",
+                 ref_source=_smooth_clock("refsrc", SHIFT_REF_START_S, 30e-12),
+                 div_source=_moving_clock("divsrc", SHIFT_REF_START_S, 20e-12, delay,
+                                           shifts[0]),
+                 vt=f"{vt_v:.6f}", controls=_controls(levels, release))
+    tstop = SHIFT_REF_START_S + (plan["cycles"] + 1) * period
+    r = spice.tran_retried(corner, folder, name, body, step_s, tstop, SHIFT_VECTORS,
+                           options=SHIFT_OPTIONS)
+    return stair_figures(r, plan, shifts, C_I1_CORE * corner.cap_scale,
+                         C_S_CORE * corner.cap_scale)
+
+
+def _stair_run_nudged(corner, folder, name, shifts, vt_v, step_s, levels):
+    """_stair_run, again at V_T moved by SHIFT_VT_NUDGES_V when the operating point
+    does not solve; each point carries the V_T used under 'vt'."""
+    error = None
+    for nudge in SHIFT_VT_NUDGES_V:
+        try:
+            points = _stair_run(corner, folder,
+                                name if nudge == 0 else f"{name}_vt{nudge * 1e3:+.0f}mv",
+                                shifts, vt_v + nudge, step_s, levels)
+        except spice.SimError as failure:
+            error = failure
+            continue
+        return [{**point, "vt": vt_v + nudge} for point in points]
+    raise error
+
+
 def _shift_run_nudged(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip):
     """_shift_run, again at V_T moved by SHIFT_VT_NUDGES_V when the core's operating
     point does not solve (at ff it fails at some V_T and solves 1 mV away); the
@@ -611,7 +733,7 @@ def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=S
     }
 
 
-def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_S,
+def measure_shift(corner, folder, vt_guess=None, shifts=SHIFT_POINTS_S,
                   cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S, levels=None, skip=SHIFT_SKIP,
                   balance=None):
     """Net charge per reference cycle against the divider's shift, on clvf_core.
@@ -622,10 +744,13 @@ def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_
     later cycle from C_I1's voltage at one phase, and takes it at the
     integrator's lock level, VCM (charge_at_level). Two runs at zero shift,
     V_T SHIFT_VT_STEP_V apart, give the balance V_T (the charge is linear in
-    V_T through C_T); the shift points then run at that V_T, side by side in
-    at most workers ngspice processes. Figures: the least-squares slope k, the
+    V_T through C_T); the shift points then run at that V_T as one staircase
+    run (stair_plan): the divider's delay steps through the shifts in turn,
+    and each shift's charge is the mean of its read cycles after one cycle
+    dropped; the integrator's output moves well under LEVEL_SPAN_V over the
+    run, so no level fit is needed. Figures: the least-squares slope k, the
     largest slope between neighbouring points, the balance V_T, the charge
-    left at zero shift, the largest rms residual of a run's cycles, C_T's
+    left at zero shift, the largest rms spread of a point's cycles, C_T's
     charge per mV of V_T and the phase detector's gain (the charge pulse into
     SUM grows by the DIV packet per second of shift). A balance already measured
     (measure_balance) is taken as it is.
@@ -636,10 +761,8 @@ def measure_shift(corner, folder, vt_guess=None, workers=3, shifts=SHIFT_POINTS_
         balance = measure_balance(corner, folder, vt_guess, cycles, step_s, levels, skip)
     runs = balance["_balance_runs"]
     v_bal = balance["conv_balance_vt_mv"] * 1e-3
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(_shift_run_nudged, corner, folder, f"inner_shift_{k}", dt, v_bal,
-                            cycles, step_s, levels, skip) for k, dt in enumerate(shifts)]
-        points = [job.result() for job in jobs]
+    points = _stair_run_nudged(corner, folder, "inner_shift_stair", list(shifts), v_bal,
+                               step_s, levels)
     # a point run at a nudged V_T is brought back to the balance along C_T's slope
     slope_c_per_v = balance["conv_vt_slope_fc_per_mv"] * 1e-15 / 1e-3
     charges = np.array([p["charge"] - slope_c_per_v * (p["vt"] - v_bal) for p in points])

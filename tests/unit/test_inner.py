@@ -349,3 +349,89 @@ def test_open_loop_figures_refuse_a_sweep_without_a_crossing():
         inner.open_loop_figures(freq, gain, np.zeros(freq.size))
     with pytest.raises(inner.FitError):
         inner.open_loop_figures(freq, np.full(freq.size, np.nan), np.zeros(freq.size))
+
+
+# ------------------------------------------------------------------------------
+# staircase shift run
+# ------------------------------------------------------------------------------
+
+def test_stair_plan_known_edges():
+    plan = inner.stair_plan([-1e-9, 0.0, 1e-9], release=2, skip=6, settle=1, measure_count=2)
+    assert plan["starts"] == [0, 10, 13]
+    assert plan["windows"] == [[7, 8], [10, 11], [13, 14]]
+    assert plan["cycles"] == 17
+    with pytest.raises(inner.FitError):
+        inner.stair_plan([], release=2, skip=6)
+    with pytest.raises(inner.FitError):
+        inner.stair_plan([0.0], measure_count=0)
+
+
+def _delay_at(expression, time):
+    return eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": time})
+
+
+def test_stair_delay_steps_between_edges_in_either_direction():
+    period = 4e-9
+    for shifts in ([-1e-9, -0.5e-9, -0.25e-9], [0.5e-9, 0.0, -0.5e-9]):
+        starts = [0, 10, 13]
+        expr = inner.stair_delay(shifts, starts, 2e-9, period=period, tau=0.15e-9)
+        for i, start in enumerate(starts):
+            # every divider edge of shift i lands at its own delay
+            for m in range(start, (starts + [16])[i + 1]):
+                nominal = 2e-9 + m * period
+                assert _delay_at(expr, nominal + shifts[i]) == pytest.approx(shifts[i], abs=1e-13)
+                # and across the falling edge half a period later
+                falling = nominal + shifts[i] + period / 2
+                assert _delay_at(expr, falling) == pytest.approx(shifts[i], abs=1e-13)
+
+
+def _stair_waveform(charges_by_window, c_i1, period=4e-9):
+    """v1 falling by each window's charge / c_i1 at the window's sample, SUM at 0."""
+    first = inner.SHIFT_REF_START_S + inner.STAIR_SAMPLE_PHASE_S
+    time = np.arange(0.0, first + (len(charges_by_window) + 2) * period, 10e-12)
+    v1 = np.zeros_like(time)
+    for j, q in enumerate(charges_by_window):
+        # the window's charge arrives mid-window: v1 falls by q / c_i1 there
+        v1 -= np.where(time >= first + (j + 0.5) * period, q / c_i1, 0.0)
+    return {"time": time, "v(xcore.xint.v1)": v1, "v(xcore.sum)": np.zeros_like(time),
+            "v(xcore.vx)": np.full_like(time, 0.35), "v(xcore.vtb)": np.full_like(time, 0.37)}
+
+
+def test_stair_delay_refuses_a_step_too_wide_for_the_low_phase():
+    with pytest.raises(inner.FitError):
+        inner.stair_delay([0.0, 0.75e-9], [0, 10], 2e-9)
+    with pytest.raises(inner.FitError):
+        inner.stair_delay([0.0, -0.75e-9], [0, 10], 2e-9)
+
+
+def test_stair_figures_reads_each_shift_and_drops_the_rest():
+    plan = inner.stair_plan([-1e-9, 0.0, 1e-9], release=2, skip=6, settle=1, measure_count=2)
+    c_i1 = 40e-12
+    for values in ((3e-15, -1e-15, -6e-15), (-6e-15, -1e-15, 3e-15)):
+        charges = np.full(plan["cycles"] - 1, 50e-15)   # dropped cycles: far off
+        for value, windows in zip(values, plan["windows"]):
+            charges[windows] = value
+        points = inner.stair_figures(_stair_waveform(charges, c_i1), plan,
+                                     [-1e-9, 0.0, 1e-9], c_i1, 0.0)
+        assert [p["charge"] for p in points] == pytest.approx(values, abs=1e-18)
+        assert all(p["residual"] < 1e-18 for p in points)
+        assert points[0]["vx"] == pytest.approx(0.35)
+
+
+def test_stair_figures_fail_on_a_short_run():
+    plan = inner.stair_plan([-1e-9, 0.0, 1e-9])
+    r = _stair_waveform(np.zeros(5), 40e-12)
+    with pytest.raises(inner.FitError):
+        inner.stair_figures(r, plan, [-1e-9, 0.0, 1e-9], 40e-12, 0.0)
+
+
+def test_stair_windows_hold_one_divider_edge_with_margin():
+    shifts = list(inner.SHIFT_POINTS_S)
+    plan = inner.stair_plan(shifts)
+    period = 4e-9
+    ends = plan["starts"][1:] + [plan["cycles"] - 1]
+    for i, shift in enumerate(shifts):
+        for m in range(max(plan["starts"][i], 1), ends[i]):
+            edge = inner.SHIFT_REF_START_S + m * period + shift
+            start = inner.SHIFT_REF_START_S + inner.STAIR_SAMPLE_PHASE_S + (m - 1) * period
+            assert start + 0.5e-9 < edge < start + period - 0.5e-9
