@@ -41,7 +41,8 @@ SEGMENT_S = 60e-9
 SETTLE_CYCLES = 90
 CHECK_CYCLES = 10
 PROBE_S = 10e-9
-CYCLES_STEP_S = 2e-12
+# the core's step (doc/failures/core-time-step.md): 60 steps a ring cycle at 4.75 GHz
+CYCLES_STEP_S = 3.5e-12
 CYCLES_PHASE_S = 30e-12
 ALIGN_TOLERANCE_S = 20e-12
 HOLD_EDGE_S = 10e-12
