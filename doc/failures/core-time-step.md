@@ -27,9 +27,10 @@ edge (2.013 ns). So do fv_conv, pfd and ctrl_mon each alone, driven by an
 ideal 30 ps clock (the PFD alone also at 3.5 ps, 10 ns in); an inverter chain
 and os_cmp alone do not. When a latch or gate switches inside one step, the
 first Newton iterates overshoot (the BSIM-CMG model takes no voltage
-limiting), and after a failed step ngspice starts the shorter step from that
-lost iterate, since its OSDI devices have no predictor: every cut fails down
-to 1e-23 s. The step stays at its maximum because the truncation-error
+limiting, and its gate tunnelling current grows without bound: 27 A for a
+2-fin device at 30 V on its gate), and after a failed step ngspice starts the
+shorter step from that lost iterate, since its OSDI devices have no
+predictor: every cut fails down to 1e-23 s. The step stays at its maximum because the truncation-error
 control never acts: chgtol (1e-14 C) is above every FinFET node charge
 (about 1e-16 C for 2 fins).
 

@@ -25,6 +25,13 @@ the pump's cascodes as they are.
 comparators at their power-up state while its operating point is solved
 (`LATCH_STATES` in `bench/spice.py`), then lets them go. At ff the shift deck
 then solves at the balance V_T of 366.3 mV by dynamic gmin stepping, and the
-11-cycle shift run reaches its end (trap, 3.5 ps, 240 s); the spur deck with
-the pump enabled solves at the same V_T. The V_T nudges of the shift and spur
-runs are removed.
+11-cycle shift run reaches its end (trap, 3.5 ps, 240 s, 0.55 fC at the lock
+level); the spur deck with the pump enabled and the loop bench's settling
+deck solve there too (short runs of 2 and 1 ns). Over V_T of 360 to 372 mV in 2 mV steps the shift deck solved
+at all seven points and the pump-on spur deck at six; the seventh (362 mV),
+and the shift deck at 361.99 mV (the balance pair's lower run), solve with a
+10 GOhm shunt on every node, which is now the first retry of
+`SEGMENT_RETRIES`. What is left is numerical: an overshooting Newton iterate
+with the gate tunnelling current (27 A for a 2-fin device at 30 V on its gate)
+is lost, as in `core-time-step.md`, and a slightly different stepping path
+avoids it. The V_T nudges of the shift and spur runs are removed.
