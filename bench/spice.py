@@ -92,6 +92,7 @@ def tran(corner, folder, name, body, tstep, tstop, vectors, tstart=0.0, uic=Fals
 
     Unless uic is set, the latches of the cells the body instantiates start
     in their power-up state (latch_ics), where the body does not set them.
+    The nodes of LEAKAGE_NODES carry their shunts (leakage_shunts).
     """
     cmd = f"tran {tstep:.6g} {tstop:.6g} {tstart:.6g}"
     if tmax is not None:
@@ -99,6 +100,7 @@ def tran(corner, folder, name, body, tstep, tstop, vectors, tstart=0.0, uic=Fals
     cmd += " uic" if uic else ""
     if not uic:
         body = body + "\n" + latch_ics(body, corner.vdd)
+    body = body + "\n" + leakage_shunts(body)
     result = run_deck(corner, folder, name, body, cmd, vectors, options, extra_control)
     result["time"] = result["scale"]
     if result["time"][-1] < tstop * (1 - 1e-6):
@@ -186,6 +188,40 @@ def cell_library(texts):
     return library
 
 
+def _default_library():
+    return cell_library(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")))
+
+
+def _cell_nodes(body, library, table, what):
+    """[(hierarchical node, value)] of table {cell: {node: value}} under the
+    instances at the body's top level; a node missing from its cell raises."""
+    for cell, nodes in table.items():
+        if cell in library:
+            text = library[cell][1]
+            missing = [node for node in nodes if not re.search(rf"(?<![\w.]){node}(?![\w.])", text)]
+            if missing:
+                raise SimError(f"{what} node {missing[0]} not found in cell {cell}")
+    top, depth = [], 0
+    for line in _logical_lines(body):
+        word = line.split()[0].lower()
+        depth += word == ".subckt"
+        if depth == 0:
+            top.append(line)
+        depth -= word == ".ends"
+    found = []
+
+    def walk(prefix, cell, depth):
+        if depth > 20:
+            raise SimError(f"cell hierarchy too deep at {prefix}")
+        found.extend((f"{prefix}.{node}", value) for node, value in table.get(cell, {}).items())
+        for instance, child in library.get(cell, ((), ""))[0]:
+            walk(f"{prefix}.{instance}", child, depth + 1)
+
+    for instance, cell in _instances(top):
+        walk(instance, cell, 0)
+    return found
+
+
 def latch_ics(body, vdd, library=None, states=None):
     """.ic lines holding the latches under the body's instances at their power-up
     state, less the nodes the body's own .ic lines set; '' when none.
@@ -193,39 +229,41 @@ def latch_ics(body, vdd, library=None, states=None):
     library maps a cell to (instances, text) as cell_library gives; by default
     it is read from spice/*.sp. A latch node missing from its cell raises.
     """
-    if library is None:
-        library = cell_library(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")))
+    library = _default_library() if library is None else library
     states = LATCH_STATES if states is None else states
-    for cell, nodes in states.items():
-        if cell in library:
-            text = library[cell][1]
-            missing = [node for node in nodes if not re.search(rf"(?<![\w.]){node}(?![\w.])", text)]
-            if missing:
-                raise SimError(f"latch node {missing[0]} not found in cell {cell}")
-    lines, top, depth = _logical_lines(body), [], 0
-    for line in lines:
-        word = line.split()[0].lower()
-        depth += word == ".subckt"
-        if depth == 0:
-            top.append(line)
-        depth -= word == ".ends"
-    preset = {m.lower() for line in lines if line.lower().startswith(".ic")
+    preset = {m.lower() for line in _logical_lines(body) if line.lower().startswith(".ic")
               for m in re.findall(r"v\(([^)]+)\)", line, re.I)}
-    held = []
-
-    def walk(prefix, cell, depth):
-        if depth > 20:
-            raise SimError(f"cell hierarchy too deep at {prefix}")
-        if cell in states:
-            held.extend((f"{prefix}.{node}", level) for node, level in states[cell].items())
-        for instance, child in library.get(cell, ((), ""))[0]:
-            walk(f"{prefix}.{instance}", child, depth + 1)
-
-    for instance, cell in _instances(top):
-        walk(instance, cell, 0)
-    held = [(node, level) for node, level in held if node not in preset]
+    held = [(node, level) for node, level in _cell_nodes(body, library, states, "latch")
+            if node not in preset]
     return "\n".join(".ic " + " ".join(f"v({node})={level * vdd:.6g}" for node, level in chunk)
                      for chunk in _chunks(held, 8))
+
+
+# Nodes between two devices that are both off in some phase (inside gate
+# stacks, comparator tails, the pump's idle gear units). At ff (-40 C) nothing
+# but leakage holds them, and with them the core's operating point failed at
+# about one V_T in four (the ones tried: 361.99 mV for the shift deck, 362.0
+# and 366.24 mV for the spur decks). Each gets 10 GOhm to ground in every
+# transient: 70 pA at most, none of them on a packet's path.
+LEAKAGE_NODES = {
+    "fv_conv": ("dtp1", "rtp1", "drp1", "rrp1"),
+    "cpump": ("up_on_p", "dn_on_p", "up_onb_n", "dn_onb_n", "nx2", "px2"),
+    "ctrl_mon": ("hn_t", "lp_t", "hs_a", "hs_b", "ls_a", "ls_b"),
+    "os_cmp": ("tl", "sa", "sb"),
+    "pfd": ("xu_n", "xd_n", "yu_n", "yd_n", "rs_n"),
+    "loop_int": ("lo1", "hi1"),
+}
+LEAKAGE_SHUNT_OHM = 1e10
+
+
+def leakage_shunts(body, library=None, nodes=None):
+    """Resistor lines tying the LEAKAGE_NODES under the body's instances to
+    ground through LEAKAGE_SHUNT_OHM; '' when none."""
+    library = _default_library() if library is None else library
+    table = {cell: dict.fromkeys(names, LEAKAGE_SHUNT_OHM)
+             for cell, names in (LEAKAGE_NODES if nodes is None else nodes).items()}
+    return "\n".join(f"Rleak_{node.replace('.', '_')} {node} 0 {ohm:.3g}"
+                     for node, ohm in _cell_nodes(body, library, table, "leakage"))
 
 
 # ------------------------------------------------------------------------------
@@ -238,12 +276,8 @@ def latch_ics(body, vdd, library=None, states=None):
 # models have no internal nodes, so the node voltages are the whole state. The
 # voltages are imposed as .ic on the operating point, not with uic: uic does not
 # set the charges of OSDI devices, so their nodes would start elsewhere.
-# The first retry also moves the operating point's stepping path: with the
-# latches held it still fails now and then, at ff about once in ten V_T
-# values, and solves with a 10 GOhm shunt on every node (35 pA, no packet
-# charge moves by an aC).
-SEGMENT_RETRIES = ((1.0, ""), (0.7, "rshunt=1e10"), (0.5, "trtol=30"),
-                   (0.35, "trtol=30 chgtol=1e-15"), (0.7, "gmin=1e-10"))
+SEGMENT_RETRIES = ((1.0, ""), (0.7, ""), (0.5, "trtol=30"), (0.35, "trtol=30 chgtol=1e-15"),
+                   (0.7, "gmin=1e-10"))
 # The operating point held by .ic can come out as nan at some corners; a 10 GOhm
 # shunt on every node (35 pA at 0.35 V) or a larger gmin lets it solve.
 OP_RETRIES = ("", "rshunt=1e10", "gmin=1e-10")

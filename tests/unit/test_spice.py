@@ -112,3 +112,21 @@ def test_latch_states_name_real_nodes():
     # every listed node exists in today's cells (latch_ics raises otherwise)
     text = spice.latch_ics("Xcore vdd 0 clvf_core\n", 0.7)
     assert text.count("v(xcore.") == sum(len(nodes) for nodes in spice.LATCH_STATES.values())
+
+
+
+def test_leakage_shunts_reach_each_listed_node():
+    library = spice.cell_library([LIBRARY])
+    body = "Vdd vdd 0 0.7\nXtop vdd 0 a b block\n"
+    lines = spice.leakage_shunts(body, library, {"latch": ("qb",)}).splitlines()
+    assert lines == [f"Rleak_xtop_xl1_qb xtop.xl1.qb 0 {spice.LEAKAGE_SHUNT_OHM:.3g}",
+                     f"Rleak_xtop_xl2_qb xtop.xl2.qb 0 {spice.LEAKAGE_SHUNT_OHM:.3g}"]
+    assert spice.leakage_shunts("R1 a 0 1k\n", library, {"latch": ("qb",)}) == ""
+    with pytest.raises(spice.SimError):
+        spice.leakage_shunts(body, library, {"latch": ("nowhere",)})
+
+
+def test_leakage_nodes_name_real_nodes():
+    text = spice.leakage_shunts("Xcore vdd 0 clvf_core\n")
+    assert len(text.splitlines()) == sum(len(nodes) for nodes in spice.LEAKAGE_NODES.values())
+    assert all(line.split()[2] == "0" for line in text.splitlines())

@@ -54,8 +54,8 @@ and gear, the one that reached the end, moves the charge a cycle by up to
 **Fix.** Cause 1: every transient holds the latches of the cells it
 instantiates (converter, PFD, comparators) at their power-up state while its
 operating point is solved (`LATCH_STATES` in `bench/spice.py`), then lets
-them go. That also makes the operating point at ff solve
-(`ff-operating-point.md`). Cause 2 is not fixed: it needs voltage limiting in
+them go. With 10 GOhm shunts on the nodes that leakage alone holds, that also
+makes the operating point at ff solve (`ff-operating-point.md`). Cause 2 is not fixed: it needs voltage limiting in
 the device model or a predictor in the simulator. The core's runs keep their
 3.5 ps step with the retries of `SEGMENT_RETRIES`; a shorter run must come
 from fewer steps of the bench (cycles, shift points), not a longer step.

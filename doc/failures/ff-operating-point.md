@@ -9,29 +9,36 @@ moved by 1 mV, but its settling run's operating point did not; in a spur run
 outside sign-off the deck with the pump enabled did not solve at the balance
 V_T or 1 mV above it. The loop and model benches therefore stopped at ff.
 
-**Cause.** The core's latches. With both clocks low each latch has a
-metastable dc point besides its two states, and the PFD's reset loop (UP's
-set stage, the reset NAND, eight delay stages, the reset driver and the armed
-latch: 13 inversions) has a mid-rail one. At tt source stepping solved, but
-landed several latches on those points (`core-time-step.md`); at ff the
-stepping paths fold at them and none is followed to the end. Which fold a
-path meets changes with any input, so the failure moved with V_T by a few mV.
-`ref_in` is only the first free node of the deck, which ngspice names when
-the solution is lost. The suspects of the first note were not it: with the
-latches held, the operating point solves with the common gates' drains and
-the pump's cascodes as they are.
+**Cause.** Two, both in the operating point's stepping. First, the core's
+latches: with both clocks low each latch has a metastable dc point besides
+its two states, and the PFD's reset loop (UP's set stage, the reset NAND,
+eight delay stages, the reset driver and the armed latch: 13 inversions) has
+a mid-rail one. At tt source stepping solved, but landed several latches on
+those points (`core-time-step.md`); at ff no stepping path reached the end.
+Second, with the latches held the operating point still failed at about one
+V_T in four (shift deck at 361.99 mV, pump-on spur deck at 362.0 mV, all three
+spur decks at 366.24 mV). A 10 GOhm shunt on every node made each solve, and
+moved these nodes, and only these, by more than 2 mV at ff: the inner nodes of
+gate stacks whose two devices are both off with the clocks low (the
+converter's and the pump's NOR stacks by 650 mV), the comparators' tails and
+the pump's idle gear units. At -40 C nothing but leakage holds them. The
+common gates' drains were not among them: their common gate holds each in
+reset. Which V_T fails looks random, because it depends on where a stepping
+path meets a lost Newton iterate. `ref_in` is only the first free node of the
+deck, which ngspice names when the solution is lost.
 
 **Fix.** Every transient holds the latches of the converter, the PFD and the
 comparators at their power-up state while its operating point is solved
-(`LATCH_STATES` in `bench/spice.py`), then lets them go. At ff the shift deck
-then solves at the balance V_T of 366.3 mV by dynamic gmin stepping, and the
-11-cycle shift run reaches its end (trap, 3.5 ps, 240 s, 0.55 fC at the lock
-level); the spur deck with the pump enabled and the loop bench's settling
-deck solve there too (short runs of 2 and 1 ns). Over V_T of 360 to 372 mV in 2 mV steps the shift deck solved
-at all seven points and the pump-on spur deck at six; the seventh (362 mV),
-and the shift deck at 361.99 mV (the balance pair's lower run), solve with a
-10 GOhm shunt on every node, which is now the first retry of
-`SEGMENT_RETRIES`. What is left is numerical: an overshooting Newton iterate
-with the gate tunnelling current (27 A for a 2-fin device at 30 V on its gate)
-is lost, as in `core-time-step.md`, and a slightly different stepping path
-avoids it. The V_T nudges of the shift and spur runs are removed.
+(`LATCH_STATES` in `bench/spice.py`), then lets them go, and ties the
+leakage-held nodes (`LEAKAGE_NODES`, 26 in the core) to ground through
+10 GOhm each. The shunt on every node moved the net charge a cycle at tt by
+-0.30 fC (-0.027 fC at 100 GOhm); the 26 shunts move it by less than
+0.01 fC (shift run at tt, 3.5 ps: 0.054 fC at the lock level against 0.050
+fC with the latches alone and 0.044 fC before). With both, the operating
+point solved at every V_T tried, in 7 to 15 s: at ff the shift deck at
+361.99, 362.0 and 364.0 mV and the pump-on spur deck at 362.0, 366.24 and
+366.3 mV. With the latches held but no shunt, the 11-cycle shift run at ff
+reached its end at 366.3 mV (trap, 3.5 ps, 240 s, 0.55 fC at the lock
+level), the balance pair gave 366.24 mV (1.28 fC/mV), and the whole spur
+measurement ran at 366.24 mV, their failed operating points solving on a
+retry. The V_T nudges of the shift and spur runs are removed.
