@@ -108,20 +108,30 @@ def tran(corner, folder, name, body, tstep, tstop, vectors, tstart=0.0, uic=Fals
     return result
 
 
+def operating_point_failed(log_path):
+    """Whether a run's log shows its operating point failing (not a later stall)."""
+    path = Path(log_path)
+    return path.exists() and "initial timepoint" in path.read_text(errors="replace")
+
+
 def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
     """tran, run again on the SEGMENT_RETRIES schedule when it stops short.
 
-    A run that fails every attempt raises the last attempt's error.
+    An attempt whose operating point failed passes its step on to the next
+    one, which then changes the options alone. A run that fails every attempt
+    raises the last attempt's error.
     """
     base = options.pop("options", "method=trap")
-    error = None
+    error, kept = None, None
     for attempt, (scale, extra) in enumerate(SEGMENT_RETRIES):
+        scale = scale if kept is None else kept
+        attempt_name = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
-            return tran(corner, folder, name if attempt == 0 else f"{name}_retry{attempt}", body,
-                        tstep * scale, tstop, vectors, options=(base + " " + extra).strip(),
-                        **options)
+            return tran(corner, folder, attempt_name, body, tstep * scale, tstop, vectors,
+                        options=(base + " " + extra).strip(), **options)
         except SimError as failure:
             error = failure
+            kept = scale if operating_point_failed(Path(folder) / f"{attempt_name}.log") else None
     raise error
 
 
@@ -276,8 +286,12 @@ def leakage_shunts(body, library=None, nodes=None):
 # models have no internal nodes, so the node voltages are the whole state. The
 # voltages are imposed as .ic on the operating point, not with uic: uic does not
 # set the charges of OSDI devices, so their nodes would start elsewhere.
-SEGMENT_RETRIES = ((1.0, ""), (0.7, ""), (0.5, "trtol=30"), (0.35, "trtol=30 chgtol=1e-15"),
-                   (0.7, "gmin=1e-10"))
+# Each retry also moves the operating point's stepping path, which fails at
+# ff at about one V_T in ten and solves on another path: a shunt of 1 TOhm or
+# 300 GOhm on every node (the charge a cycle moves by 0.003 or about 0.01 fC;
+# 10 GOhm moves it by 0.3 fC) or a larger gmin.
+SEGMENT_RETRIES = ((1.0, ""), (0.7, "rshunt=1e12"), (0.5, "trtol=30 rshunt=3e11"),
+                   (0.35, "trtol=30 chgtol=1e-15 gmin=1e-11"), (0.7, "gmin=1e-10"))
 # The operating point held by .ic can come out as nan at some corners; a 10 GOhm
 # shunt on every node (35 pA at 0.35 V) or a larger gmin lets it solve.
 OP_RETRIES = ("", "rshunt=1e10", "gmin=1e-10")

@@ -130,3 +130,35 @@ def test_leakage_nodes_name_real_nodes():
     text = spice.leakage_shunts("Xcore vdd 0 clvf_core\n")
     assert len(text.splitlines()) == sum(len(nodes) for nodes in spice.LEAKAGE_NODES.values())
     assert all(line.split()[2] == "0" for line in text.splitlines())
+
+
+def test_retry_keeps_the_step_after_a_failed_operating_point(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
+        calls.append((name, tstep, options))
+        if len(calls) == 1:
+            (tmp_path / f"{name}.log").write_text(
+                "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble\n")
+            raise spice.SimError("op")
+        if len(calls) == 2:
+            (tmp_path / f"{name}.log").write_text("Timestep too small; time = 3e-08\n")
+            raise spice.SimError("stall")
+        return {"time": [0.0, tstop]}
+
+    monkeypatch.setattr(spice, "tran", fake_tran)
+    spice.tran_retried(None, tmp_path, "run", "", 3.5e-12, 1e-9, [], options="method=trap")
+    steps = [step for _, step, _ in calls]
+    # the failed operating point keeps 3.5 ps; the stall after it takes the schedule's step
+    assert steps[0] == pytest.approx(3.5e-12) and steps[1] == pytest.approx(3.5e-12)
+    assert steps[2] == pytest.approx(3.5e-12 * spice.SEGMENT_RETRIES[2][0])
+    assert calls[1][2] == ("method=trap " + spice.SEGMENT_RETRIES[1][1]).strip()
+
+
+def test_operating_point_failed_reads_the_log(tmp_path):
+    log = tmp_path / "a.log"
+    assert not spice.operating_point_failed(log)
+    log.write_text("Timestep too small; time = 2.0128e-09, timestep = 1.25e-23\n")
+    assert not spice.operating_point_failed(log)
+    log.write_text("Timestep too small; initial timepoint: trouble with node \"ref_in\"\n")
+    assert spice.operating_point_failed(log)

@@ -17,8 +17,8 @@ a mid-rail one. At tt source stepping solved, but landed several latches on
 those points (`core-time-step.md`); at ff no stepping path reached the end.
 Second, with the latches held the operating point still failed at about one
 V_T in four (shift deck at 361.99 mV, pump-on spur deck at 362.0 mV, all three
-spur decks at 366.24 mV). A 10 GOhm shunt on every node made each solve, and
-moved these nodes, and only these, by more than 2 mV at ff: the inner nodes of
+spur decks at 366.24 mV). A 10 GOhm shunt on every node made each solve; at
+ff it moved 21 nodes by 2 to 650 mV and no other by 0.1 mV: the inner nodes of
 gate stacks whose two devices are both off with the clocks low (the
 converter's and the pump's NOR stacks by 650 mV), the comparators' tails and
 the pump's idle gear units. At -40 C nothing but leakage holds them. The
@@ -32,13 +32,17 @@ comparators at their power-up state while its operating point is solved
 (`LATCH_STATES` in `bench/spice.py`), then lets them go, and ties the
 leakage-held nodes (`LEAKAGE_NODES`, 26 in the core) to ground through
 10 GOhm each. The shunt on every node moved the net charge a cycle at tt by
--0.30 fC (-0.027 fC at 100 GOhm); the 26 shunts move it by less than
-0.01 fC (shift run at tt, 3.5 ps: 0.054 fC at the lock level against 0.050
-fC with the latches alone and 0.044 fC before). With both, the operating
-point solved at every V_T tried, in 7 to 15 s: at ff the shift deck at
-361.99, 362.0 and 364.0 mV and the pump-on spur deck at 362.0, 366.24 and
-366.3 mV. With the latches held but no shunt, the 11-cycle shift run at ff
-reached its end at 366.3 mV (trap, 3.5 ps, 240 s, 0.55 fC at the lock
-level), the balance pair gave 366.24 mV (1.28 fC/mV), and the whole spur
-measurement ran at 366.24 mV, their failed operating points solving on a
+-0.30 fC (-0.027 fC at 100 GOhm, -0.003 fC at 1 TOhm); the 26 shunts move it
+by less than 0.01 fC (shift run at tt, 3.5 ps: 0.054 fC at the lock level
+against 0.050 fC with the latches alone and 0.044 fC before). With both, the
+operating point at ff failed at 2 of 21 decks tried (shift deck at 360.0 and
+366.0 mV of 13 from 360 to 370 mV; pump-on spur deck at none of 8 from 360 to
+372 mV, nor at the three V_T that failed before), against 5 of 19 with the
+latches alone. The rest is chaotic: each retry of `SEGMENT_RETRIES` now also
+moves the stepping path, with a shunt of 1 TOhm or 300 GOhm on every node
+(both solved the two failures) or a larger gmin, and keeps the step when only
+the operating point failed. With the latches held but no shunt, the 11-cycle
+shift run at ff reached its end at 366.3 mV (trap, 3.5 ps, 240 s, 0.55 fC at
+the lock level), the balance pair gave 366.24 mV (1.28 fC/mV), and the whole
+spur measurement ran at 366.24 mV, their failed operating points solving on a
 retry. The V_T nudges of the shift and spur runs are removed.
