@@ -30,23 +30,25 @@ first Newton iterates overshoot (the BSIM-CMG model takes no voltage
 limiting, and its gate tunnelling current grows without bound: 27 A for a
 2-fin device at 30 V on its gate), and after a failed step ngspice starts the
 shorter step from that lost iterate, since its OSDI devices have no
-predictor: every cut fails down to 1e-23 s. The step stays at its maximum because the truncation-error
-control never acts: chgtol (1e-14 C) is above every FinFET node charge
-(about 1e-16 C for 2 fins).
+predictor: every cut fails down to 1e-23 s. The step stays at its maximum
+because the truncation-error control never acts: chgtol (1e-14 C) is above
+every FinFET node charge (about 1e-16 C for 2 fins).
 
 | shift run at tt, 11 cycles (schematic) | end | charge at lock level | wall |
 |---|---|---|---|
 | trap, 3.5 ps, as before | reached | 0.044 fC | 301 s |
 | trap, 3.5 ps, latches started | reached | 0.050 fC | 248 s |
+| trap, 3.5 ps, latches started, leakage shunts | reached | 0.054 fC | 144 s |
 | trap, 5 ps, latches started | 28.0 ns | | 116 s |
 | trap, 10 ps, latches started | 2.013 ns | | |
 | trap, 10 ps, chgtol 1e-18 | 31.7 ns | | 139 s |
 | gear, 10 ps, chgtol 1e-17 | reached | 0.255 fC, cycles up to 0.59 fC off | 277 s |
 
-Wall times are of one process on the shared machine (up to four ngspice runs
-on eight cores). With chgtol low enough for the step control to see the edges
-(1e-17 to 1e-18 C) a 10 ps maximum passes more edges, but the step falls to
-1 to 2 ps at each of them: over the first 8 ns trap at chgtol 1e-18 took 6351
+Wall times are of one process on the shared machine, whose load (other runs
+on its eight cores) sets most of their spread: the same run with and without
+a 1 TOhm shunt on every node, side by side, took 179 and 176 s. With chgtol
+low enough for the step control to see the edges (1e-17 to 1e-18 C) a 10 ps
+maximum passes more edges, but the step falls to 1 to 2 ps at each of them: over the first 8 ns trap at chgtol 1e-18 took 6351
 Newton iterations (1725 points, 422 rejected) against 5905 at a fixed 3.5 ps,
 and gear, the one that reached the end, moves the charge a cycle by up to
 0.6 fC against the 0.3 fC the bench can afford.
@@ -55,7 +57,8 @@ and gear, the one that reached the end, moves the charge a cycle by up to
 instantiates (converter, PFD, comparators) at their power-up state while its
 operating point is solved (`LATCH_STATES` in `bench/spice.py`), then lets
 them go. With 10 GOhm shunts on the nodes that leakage alone holds, that also
-makes the operating point at ff solve (`ff-operating-point.md`). Cause 2 is not fixed: it needs voltage limiting in
-the device model or a predictor in the simulator. The core's runs keep their
+makes the operating point at ff solve (`ff-operating-point.md`). Cause 2 is
+not fixed: it needs voltage limiting in the device model or a predictor in
+the simulator. The core's runs keep their
 3.5 ps step with the retries of `SEGMENT_RETRIES`; a shorter run must come
 from fewer steps of the bench (cycles, shift points), not a longer step.
