@@ -44,14 +44,15 @@ every FinFET node charge (about 1e-16 C for 2 fins).
 | trap, 10 ps, chgtol 1e-18 | 31.7 ns | | 139 s |
 | gear, 10 ps, chgtol 1e-17 | reached | 0.255 fC, cycles up to 0.59 fC off | 277 s |
 
-Wall times are of one process on the shared machine, whose load (other runs
-on its eight cores) sets most of their spread: the same run with and without
-a 1 TOhm shunt on every node, side by side, took 179 and 176 s. With chgtol
-low enough for the step control to see the edges (1e-17 to 1e-18 C) a 10 ps
-maximum passes more edges, but the step falls to 1 to 2 ps at each of them: over the first 8 ns trap at chgtol 1e-18 took 6351
-Newton iterations (1725 points, 422 rejected) against 5905 at a fixed 3.5 ps,
-and gear, the one that reached the end, moves the charge a cycle by up to
-0.6 fC against the 0.3 fC the bench can afford.
+Wall times are of one process on the shared machine, whose load (other runs on
+its eight cores) sets most of their spread: the same run with and without a 1
+TOhm shunt on every node, side by side, took 179 and 176 s. With chgtol low
+enough for the step control to see the edges (1e-17 to 1e-18 C) a 10 ps
+maximum passes more edges, but the step falls to 1 to 2 ps at each of them:
+over the first 8 ns trap at chgtol 1e-18 took 6351 Newton iterations (1725
+points, 422 rejected) against 5905 at a fixed 3.5 ps, and gear, the one that
+reached the end, moves the charge a cycle by up to 0.6 fC against the 0.3 fC
+the bench can afford.
 
 **Fix.** Cause 1: every transient holds the latches of the cells it
 instantiates (converter, PFD, comparators) at their power-up state while its
