@@ -28,7 +28,9 @@ T_REF_S = 1.0 / F_REF_HZ
 REF_DELAY_S = 1e-9
 WARM_CYCLES = 2
 CYCLES = 6
-# below the core's 3.5 ps: at 3.5 ps the converter's ripple read 384 uV against 178 uV at 2 ps (tt)
+# 2 ps, not the core's 3.5 ps: a 3.5 ps run at tt read the converter's ripple at
+# 384 uV against 178 uV at 2 ps (that run also started the latches set, so the
+# two causes are not separated)
 STEP_S = 2e-12
 FLOOR_STEP_RATIO = 0.95
 PER_CYCLE = 256
