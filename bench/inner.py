@@ -60,7 +60,6 @@ STAIR_MAX_STEP_S = 0.5e-9
 # the last divider packet of a +1 ns shift has landed and before the first of a
 # -1 ns one, so a change of shift never splits a packet across two cycles
 STAIR_SAMPLE_PHASE_S = 2.4e-9
-SHIFT_VT_NUDGES_V = (0.0,)
 # the integrator is sampled at this phase after each reference edge
 SHIFT_SAMPLE_PHASE_S = 3.6e-9
 # nominal trim codes: vtrim 8, C_F 16, ostrim 32, level 8
@@ -678,36 +677,10 @@ def _stair_run(corner, folder, name, shifts, vt_v, step_s, levels):
                          C_S_CORE * corner.cap_scale)
 
 
-def _stair_run_nudged(corner, folder, name, shifts, vt_v, step_s, levels):
-    """_stair_run, again at V_T moved by SHIFT_VT_NUDGES_V when the operating point
-    does not solve; each point carries the V_T used under 'vt'."""
-    error = None
-    for nudge in SHIFT_VT_NUDGES_V:
-        try:
-            points = _stair_run(corner, folder,
-                                name if nudge == 0 else f"{name}_vt{nudge * 1e3:+.0f}mv",
-                                shifts, vt_v + nudge, step_s, levels)
-        except spice.SimError as failure:
-            error = failure
-            continue
-        return [{**point, "vt": vt_v + nudge} for point in points]
-    raise error
-
-
-def _shift_run_nudged(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip):
-    """_shift_run, again at V_T moved by SHIFT_VT_NUDGES_V when the core's operating
-    point does not solve (at ff it fails at some V_T and solves 1 mV away); the
-    figures carry the V_T actually used under 'vt'."""
-    error = None
-    for nudge in SHIFT_VT_NUDGES_V:
-        try:
-            run = _shift_run(corner, folder, name if nudge == 0 else f"{name}_vt{nudge * 1e3:+.0f}mv",
-                             shift_s, vt_v + nudge, cycles, step_s, levels, skip)
-        except spice.SimError as failure:
-            error = failure
-            continue
-        return {**run, "vt": vt_v + nudge}
-    raise error
+def _shift_run_at(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip):
+    """_shift_run, with the V_T it ran at under 'vt'."""
+    run = _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip)
+    return {**run, "vt": vt_v}
 
 
 def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S,
@@ -720,7 +693,7 @@ def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=S
     v_low = corner.vdd / 2 * 0.985 if vt_guess is None else vt_guess
     v_high = v_low + SHIFT_VT_STEP_V
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(_shift_run_nudged, corner, folder, f"inner_shift_vt{k}", 0.0, v,
+        jobs = [pool.submit(_shift_run_at, corner, folder, f"inner_shift_vt{k}", 0.0, v,
                             cycles, step_s, levels, skip) for k, v in enumerate((v_low, v_high))]
         runs = [job.result() for job in jobs]
     q_low, q_high = runs[0]["charge"], runs[1]["charge"]
@@ -761,11 +734,8 @@ def measure_shift(corner, folder, vt_guess=None, shifts=SHIFT_POINTS_S,
         balance = measure_balance(corner, folder, vt_guess, cycles, step_s, levels, skip)
     runs = balance["_balance_runs"]
     v_bal = balance["conv_balance_vt_mv"] * 1e-3
-    points = _stair_run_nudged(corner, folder, "inner_shift_stair", list(shifts), v_bal,
-                               step_s, levels)
-    # a point run at a nudged V_T is brought back to the balance along C_T's slope
-    slope_c_per_v = balance["conv_vt_slope_fc_per_mv"] * 1e-15 / 1e-3
-    charges = np.array([p["charge"] - slope_c_per_v * (p["vt"] - v_bal) for p in points])
+    points = _stair_run(corner, folder, "inner_shift_stair", list(shifts), v_bal, step_s, levels)
+    charges = np.array([p["charge"] for p in points])
     residuals = np.array([p["residual"] for p in points + runs])
     k, k_local = charge_slope(np.array(shifts), charges)
     phase_gain = np.polyfit(np.array(shifts), [p["pulse"] for p in points], 1)[0]

@@ -125,9 +125,6 @@ def deck(corner, vt_v, vctrl_v, pump_on):
     ])
 
 
-VT_NUDGES_V = (0.0,)
-
-
 def pump_runs(corner, folder, vt_v, vctrl_v):
     """V_CTRL with the pump on, off, and off again at a shorter step; two at a time."""
     folder = Path(folder)
@@ -159,19 +156,7 @@ def measure_pump_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None):
     vctrl_v V_CTRL's preset (mid-supply unless given).
     """
     vctrl_v = corner.vdd / 2 if vctrl_v is None else vctrl_v
-    # the core's operating point fails at some V_T at ff and solves 1 mV away;
-    # all three runs then move together, so their differences still hold
-    error = None
-    for nudge in VT_NUDGES_V:
-        try:
-            runs = pump_runs(corner, Path(folder) / f"vt{nudge * 1e3:+.0f}mv", vt_v + nudge,
-                             vctrl_v)
-        except spice.SimError as failure:
-            error = failure
-            continue
-        break
-    else:
-        raise error
+    runs = pump_runs(corner, Path(folder), vt_v, vctrl_v)
     on, off, again = (phasor(runs[name]["time"], runs[name]["v(vctrl)"], F_REF_HZ, CYCLES)
                       for name in ("on", "off", "floor"))
     pump = contribution(on, off)
