@@ -8,13 +8,14 @@ the start-up logic does it, and the lock V_T each then settles to.
 Once per corner, on a sample without mismatch, the DIV packet's charge and the
 net charge's slope against V_TB turn a net charge per cycle into a ratio and a
 balance V_T. Per seed, with delvtrand of sigma vth_sigma on every transistor of fv_conv,
-ota1, vref and both vbufs:
+ota1, vref and both vbufs (each block drawn from its own stream of the seed):
 1. offset mode, a dc sweep of ostrim: OSC = 1 where OTA1's output lies above
    VCM; the calibration's SAR picks the code from these decisions;
-2. a short transient at C_F code 16 with V_T at the count tap gives the net
-   charge per cycle, so the ratio f_div / f_ref the 2 us count would see;
-   the calibration turns its count into a C_F code;
-3. a short transient at the picked codes gives the lock V_T, the V_T at which
+2. a short transient at DIV level code 8 and C_F code 16 with V_T at the
+   count tap gives the net charge per cycle, so the ratio f_div / f_ref the
+   2 us count would see; the calibration turns its count into a level code;
+3. the same at the picked level code gives the second count and the C_F code;
+4. a short transient at the picked codes gives the lock V_T, the V_T at which
    the packets balance, read through the real V_T buffer.
 The figure is the worst margin of lock V_T inside the pump's window.
 """
@@ -46,8 +47,13 @@ PERIOD = 1 / F_REF
 CYCLES = 5
 C_I1 = 40e-12
 TRAN_OPTIONS = "method=trap xmu=0.4"
-# V_T step of the run that gives the net charge's slope against V_TB
-VT_STEP_V = 0.01
+# V_T step of the run that gives the net charge's slope against V_TB: large
+# against the few fC that the short runs' drift leaves
+VT_STEP_V = 0.04
+# cycles of the DIV-only run read for its packet, before OTA1's output nears
+# its rail, and how far apart their steps may lie
+DIV_PACKET_CYCLES = 2
+DIV_PACKET_SPREAD = 0.05
 # DIV level trim code while fv_conv's level pins are tied at mid-scale
 LEVEL_NOMINAL_CODE = 8
 # the blocks copied per seed, in the order their offsets are drawn
@@ -81,16 +87,17 @@ def code_sources(prefix, bits, code, vdd):
 def sample_text(seed, sigma, texts):
     """The seed's mismatched copies: fv_conv, ota1, vref with its own V_X
     buffer (vbuf<suffix>x) and the V_T buffer (vbuf<suffix>)."""
-    rng = np.random.default_rng(seed)
+    # one stream a block, so a device added to one block leaves the others' draws
+    streams = [np.random.default_rng([seed, block]) for block in range(5)]
     suffix = f"_s{seed}"
-    conv, _ = mismatch_copy(texts["fv_conv"], "fv_conv", suffix, rng, sigma)
-    ota1, _ = mismatch_copy(texts["ota1"], "ota1", suffix, rng, sigma)
-    vref, _ = mismatch_copy(texts["vref"], "vref", suffix, rng, sigma)
+    conv, _ = mismatch_copy(texts["fv_conv"], "fv_conv", suffix, streams[0], sigma)
+    ota1, _ = mismatch_copy(texts["ota1"], "ota1", suffix, streams[1], sigma)
+    vref, _ = mismatch_copy(texts["vref"], "vref", suffix, streams[2], sigma)
     vref, count = re.subn(r"(?im)^(x\S*\s.*\s)vbuf(\s*(\$.*)?)$", rf"\g<1>vbuf{suffix}x\g<2>", vref)
     if count != 1:
         raise BenchError(f"vref holds {count} vbuf instances, not one")
-    buffer_x, _ = mismatch_copy(texts["vbuf"], "vbuf", suffix + "x", rng, sigma)
-    buffer_t, _ = mismatch_copy(texts["vbuf"], "vbuf", suffix, rng, sigma)
+    buffer_x, _ = mismatch_copy(texts["vbuf"], "vbuf", suffix + "x", streams[3], sigma)
+    buffer_t, _ = mismatch_copy(texts["vbuf"], "vbuf", suffix, streams[4], sigma)
     return suffix, conv + ota1 + vref + buffer_x + buffer_t
 
 
@@ -125,6 +132,22 @@ def balance_vt(q_net_c, vtb_v, vt_v, c_t_f):
     if not c_t_f > 0:
         raise BenchError("C_T must be positive")
     return vtb_v - q_net_c / c_t_f - (vtb_v - vt_v)
+
+
+def packet_per_cycle(time, v1, edges, c_int, cycles=DIV_PACKET_CYCLES, spread=DIV_PACKET_SPREAD):
+    """The DIV packet from a run with REF held low: the charge taken from SUM in
+    each of the first cycles after the first (whole) one, while OTA1's output
+    still follows; refused when those cycles disagree by more than spread."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < cycles + 2:
+        raise BenchError(f"DIV packet: {edges.size} edges, need {cycles + 2}")
+    steps = [-inner.net_charge_per_cycle(time, v1, edges[k:k + 2], c_int)
+             for k in range(1, cycles + 1)]
+    mean = float(np.mean(steps))
+    if not mean > 0 or (max(steps) - min(steps)) > spread * mean:
+        raise BenchError("DIV packet: per-cycle charges " + ", ".join(f"{s:.4g}" for s in steps)
+                         + " C disagree or have the wrong sign")
+    return mean
 
 
 def margins_summary(seeds, margins_mv):
@@ -183,7 +206,10 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
     edges = measure.crossings(t, r["v(div)"], vdd / 2, "rise")
     if edges.size < CYCLES:
         raise BenchError(f"{name}: {edges.size} clock edges, not {CYCLES}")
-    q_net = inner.net_charge_per_cycle(t, r["v(v1)"], edges[1:], C_I1 * corner.cap_scale)
+    if ref_on:
+        q_net = inner.net_charge_per_cycle(t, r["v(v1)"], edges[1:], C_I1 * corner.cap_scale)
+    else:
+        q_net = -packet_per_cycle(t, r["v(v1)"], edges, C_I1 * corner.cap_scale)
     after = t > edges[1]
     vtb, vt, vx = (float(np.mean(r[key][after])) for key in ("v(vtb)", "v(vt)", "v(vx)"))
     out = {"q_net_c": q_net, "vtb_v": vtb, "vt_v": vt, "vx_v": vx}
@@ -231,24 +257,35 @@ def run_seed(corner, folder, seed, texts, scale):
     osc, vx = _offset_sweep(corner, folder, suffix, sample)
     ostrim = ostrim_from_decisions(osc)
 
-    # the ratio count at code 16, V_T at the count tap
+    # the first ratio count at level 8 and C_F 16, V_T at the count tap
     tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, vdd / 2, vdd)
-    first = _lock_run(corner, folder, "trim_lock16", suffix, sample, tap, ostrim,
-                      calibration.CF_NOMINAL_CODE, scale)
-    count = calibration.divider_count(first["ratio"])
+    cf16 = calibration.CF_NOMINAL_CODE
+    first = _lock_run(corner, folder, "trim_lock16", suffix, sample, tap, ostrim, cf16, scale,
+                      level=calibration.LEVEL_NOMINAL_CODE)
+    level_count = calibration.divider_count(first["ratio"])
+    level = calibration.level_code(level_count)
+
+    # the second count at the picked level, C_F 16
+    second = first if level == calibration.LEVEL_NOMINAL_CODE else _lock_run(
+        corner, folder, "trim_level", suffix, sample, tap, ostrim, cf16, scale, level=level)
+    count = calibration.divider_count(second["ratio"])
     cf = calibration.cf_code(count)
 
-    final = first if cf == calibration.CF_NOMINAL_CODE else _lock_run(
-        corner, folder, "trim_lock", suffix, sample, tap, ostrim, cf, scale)
+    final = second if cf == cf16 else _lock_run(
+        corner, folder, "trim_lock", suffix, sample, tap, ostrim, cf, scale, level=level)
     return {
         "seed": seed,
         "ostrim": ostrim,
         "osc_flips": int(sum(a != b for a, b in zip(osc[:-1], osc[1:]))),
+        "level_count": level_count,
+        "level": level,
         "count": count,
         "cf": cf,
         "vt_lock16_v": first["vt_lock_v"],
+        "vt_level_v": second["vt_lock_v"],
         "vt_lock_v": final["vt_lock_v"],
         "margin16_mv": calibration.window_margin_mv(first["vt_lock_v"], vdd),
+        "margin_level_mv": calibration.window_margin_mv(second["vt_lock_v"], vdd),
         "margin_mv": calibration.window_margin_mv(final["vt_lock_v"], vdd),
         "vx_v": final["vx_v"],
     }
@@ -291,6 +328,43 @@ def measure_cf_ratio(corner, folder, codes=(0, 16, 31), threads=None):
     }
 
 
+def level_table(ratios_by_code):
+    """Ratio change from level code 8 at each measured level code, and the mean
+    step (negative: a higher level code lowers the ratio)."""
+    nominal = calibration.LEVEL_NOMINAL_CODE
+    if nominal not in ratios_by_code or len(ratios_by_code) < 2:
+        raise BenchError(f"the level table needs code {nominal} and one more code")
+    codes = sorted(ratios_by_code)
+    values = np.array([ratios_by_code[c] for c in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a ratio is not finite")
+    if np.any(np.diff(values) >= 0):
+        raise BenchError("the ratio does not fall with every level code")
+    slope = float(np.polyfit(codes, values, 1)[0])
+    return {c: float(ratios_by_code[c] - ratios_by_code[nominal]) for c in codes}, slope
+
+
+def measure_level_ratio(corner, folder, codes=(0, 8, 15), threads=None):
+    """The converter's ratio at DIV level codes, without mismatch, at the count
+    tap and C_F code 16, OTA1 trimmed by the SAR as in the lock-range runs."""
+    threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
+    scale = packet_scale(corner, folder, threads)
+
+    def ratio(code):
+        return _lock_run(corner, folder, f"trim_level{code}", scale["suffix"], scale["sample"],
+                         scale["tap_v"], scale["ostrim"], calibration.CF_NOMINAL_CODE, scale,
+                         level=code)["ratio"]
+
+    with ThreadPoolExecutor(max_workers=min(threads, len(codes))) as pool:
+        ratios = dict(zip(codes, pool.map(ratio, codes)))
+    table, slope = level_table(ratios)
+    return {
+        "level_step_pct": slope * 100,
+        "level_ratio8_pct": (ratios[calibration.LEVEL_NOMINAL_CODE] - 1) * 100,
+        "_level_dratio_by_code": table,
+    }
+
+
 def measure_lockrange(corner, folder, seeds=SEEDS, threads=None):
     """Worst lock V_T margin inside the pump's window over the seeds."""
     folder = Path(folder)
@@ -306,11 +380,15 @@ def measure_lockrange(corner, folder, seeds=SEEDS, threads=None):
                                         [r["margin_mv"] for r in results])
     untrimmed, _ = margins_summary([r["seed"] for r in results],
                                    [r["margin16_mv"] for r in results])
+    level_only, _ = margins_summary([r["seed"] for r in results],
+                                    [r["margin_level_mv"] for r in results])
     return {
         "lockrange_margin_min_mv": worst,
         "lockrange_seeds": float(len(results)),
         "lockrange_worst_seed": float(worst_seed),
         "lockrange_cf16_margin_min_mv": untrimmed,
+        "lockrange_level_margin_min_mv": level_only,
+        "lockrange_level_codes_at_ends": float(sum(1 for r in results if r["level"] in (0, 15))),
         "lockrange_qdiv_pc": scale["q_div_c"] * 1e12,
         "lockrange_ct_eff_pf": scale["c_t_f"] * 1e12,
         # seeds whose OSC never changed over the 64 codes: the ostrim did not reach OTA1

@@ -16,11 +16,15 @@ The steps, in the logic's order:
 3. igain (4 bits): ring cycles counted over 256 reference cycles at the two
    force levels of loop_int (0.357 and 0.643 VDD) give the band's gain; the
    code puts K_o V_X g(code) / N nearest the nominal inner loop gain.
-4. C_F trim (5 bits): with the inner loop closed and V_T preset to the count
-   tap, divider edges are counted over 2 us (500 reference cycles); the code
-   moves the ratio by the counted error at the nominal 0.39 % a step, so that
-   lock V_T lands mid-window.
-5. vtrim (4 bits): the tap nearest the predicted lock V_T.
+4. DIV level trim (4 bits): with the inner loop closed, V_T preset to the
+   count tap and the C_F trim at code 16, divider edges are counted over 2 us
+   (500 reference cycles); the code moves the ratio by the counted error at
+   the nominal 5.3 % a step (a higher code raises the DIV packet's level, so
+   lowers the ratio). It takes up the common gates' threshold mismatch.
+5. C_F trim (5 bits): a second count at the picked level code; the code moves
+   the ratio by the counted error at the nominal 0.39 % a step, so that lock
+   V_T lands mid-window.
+6. vtrim (4 bits): the tap nearest the predicted lock V_T.
 
 Ratios are f_div / f_ref with the inner loop closed. The ratio rises with V_T
 by vt_gain_per_v (C_T V_TB / (C_D V_X) per volt of V_TB, K_oeq / (N f_ref)).
@@ -38,6 +42,8 @@ IGAIN_CODES = 16
 IGAIN_NOMINAL_CODE = 8
 CF_CODES = 32
 CF_NOMINAL_CODE = 16
+LEVEL_CODES = 16
+LEVEL_NOMINAL_CODE = 8
 VTRIM_TAPS = 16
 
 BAND_CYCLES = 64
@@ -54,6 +60,7 @@ IGAIN_TOLERANCE_PCT = 15.0
 
 COUNT_CYCLES = 500              # 2 us at 250 MHz
 CF_STEP_RATIO = 0.0039          # nominal ratio step of one C_F code
+LEVEL_STEP_RATIO = 0.053        # nominal ratio fall of one DIV level code
 VTRIM_COUNT_TAP = 8             # V_T0 tap held during the ratio count
 
 # the pump's window: V_T from 0.26 V to VDD - 0.26 V
@@ -205,7 +212,7 @@ def igain_code(kvco_hz_per_v, vx_v, n_div, gains_by_code):
 
 
 # ------------------------------------------------------------------------------
-# 4. C_F trim and the lock V_T
+# 4. DIV level trim, 5. C_F trim and the lock V_T
 # ------------------------------------------------------------------------------
 def vtrim_tap_v(code, vx_v, vdd_v):
     """The nominal V_T0 of a tap: V_X + (k - 7.5) x 6.67 mV at 0.7 V."""
@@ -220,6 +227,25 @@ def ratio_at(vt_v, vt_balance_v, vt_gain_per_v, dratio=0.0):
 def divider_count(ratio, cycles=COUNT_CYCLES):
     """Divider edges counted over the window of reference cycles."""
     return int(math.floor(_number(ratio, "ratio") * cycles))
+
+
+def level_code(count, cycles=COUNT_CYCLES):
+    """DIV level code from the count at level 8, C_F 16: a ratio too high
+    raises the level (a larger DIV packet), by the error in nominal steps."""
+    error_steps = (_number(count, "level count") - cycles) / (cycles * LEVEL_STEP_RATIO)
+    return min(LEVEL_CODES - 1, max(0, LEVEL_NOMINAL_CODE + _round_half_away(error_steps)))
+
+
+def level_dratio(dratio_by_code, code):
+    """Ratio change of a level code from code 8, linear between measured codes."""
+    codes, values = _code_table(dratio_by_code, "level_dratio_by_code", LEVEL_CODES)
+    if LEVEL_NOMINAL_CODE not in codes or codes.size < 2:
+        raise CalibrationError("level_dratio_by_code needs code 8 and one more code")
+    if np.any(np.diff(values) >= 0):
+        raise CalibrationError("level_dratio_by_code must fall as the code rises")
+    if not codes[0] <= code <= codes[-1]:
+        raise CalibrationError(f"level code {code} lies outside the measured codes")
+    return float(np.interp(code, codes, values) - np.interp(LEVEL_NOMINAL_CODE, codes, values))
 
 
 def cf_code(count, cycles=COUNT_CYCLES):
@@ -249,7 +275,7 @@ def window_margin_mv(vt_v, vdd_v):
 
 
 # ------------------------------------------------------------------------------
-# 5. vtrim
+# 6. vtrim
 # ------------------------------------------------------------------------------
 def vtrim_code(taps_v, vt_v):
     """The tap nearest the lock V_T; the lower tap on a tie."""
@@ -261,7 +287,8 @@ def vtrim_code(taps_v, vt_v):
 # All steps
 # ------------------------------------------------------------------------------
 REQUIRED = ("vdd_v", "vx_v", "ring_tuning", "li_igain_gains", "ota1_offset_mv_by_code",
-            "vt_balance_v", "vt_gain_per_v", "cf_dratio_by_code", "vref_taps_v")
+            "vt_balance_v", "vt_gain_per_v", "level_dratio_by_code", "cf_dratio_by_code",
+            "vref_taps_v")
 
 
 def calibrate(figures, n_div):
@@ -272,9 +299,10 @@ def calibrate(figures, n_div):
       ring_tuning               {band: [(vctrl_v, f_hz), ...]}
       li_igain_gains            loop_int gain at igain codes 0..15
       ota1_offset_mv_by_code    SUM's balance minus V_X at ostrim 0..63, mV
-      vt_balance_v              the converter's lock V_T at C_F code 16
+      vt_balance_v              the converter's lock V_T at level 8 and C_F 16
       vt_gain_per_v             d(f_div/f_ref)/dV_T
-      cf_dratio_by_code         {code: ratio change from code 16}
+      level_dratio_by_code      {code: ratio change from level code 8}
+      cf_dratio_by_code         {code: ratio change from C_F code 16}
       vref_taps_v               the 16 V_T0 taps
     """
     if not isinstance(figures, dict):
@@ -297,9 +325,12 @@ def calibrate(figures, n_div):
     igain, igain_error = igain_code(kvco, vx, n_div, figures["li_igain_gains"])
 
     count_tap = vtrim_tap_v(VTRIM_COUNT_TAP, vx, vdd)
-    count = divider_count(ratio_at(count_tap, balance, gain))
+    level_count = divider_count(ratio_at(count_tap, balance, gain))
+    level = level_code(level_count)
+    level_change = level_dratio(figures["level_dratio_by_code"], level)
+    count = divider_count(ratio_at(count_tap, balance, gain, level_change))
     cf = cf_code(count)
-    vt_lock = lock_vt_v(balance, gain, cf_dratio(figures["cf_dratio_by_code"], cf))
+    vt_lock = lock_vt_v(balance, gain, level_change + cf_dratio(figures["cf_dratio_by_code"], cf))
     vtrim = vtrim_code(figures["vref_taps_v"], vt_lock)
     return {
         "ostrim": ostrim,
@@ -309,6 +340,8 @@ def calibrate(figures, n_div):
         "igain": igain,
         "igain_error_pct": igain_error,
         "igain_within": abs(igain_error) <= IGAIN_TOLERANCE_PCT,
+        "level_count": level_count,
+        "level": level,
         "ratio_count": count,
         "cf": cf,
         "vt_lock_v": vt_lock,

@@ -10,12 +10,19 @@
 *           its own common-gate device, which stops it at a fixed level
 *           (DIV: NMOS, b ends near V_L = 0.3 VDD; REF: PMOS, near V_H = 0.7 VDD).
 * Reset:    b-plates on V_X, a-plates on their reset level.
-*   C_D  a: V_X (reset) -> VSS (transfer)    removes C_D*V_X - C_bD*(V_X - V_L)
-*   C_F  a: VSS (reset) -> V_X (transfer)    adds    C_F*V_X
-*   C_T  a: VSS (reset) -> V_TB (transfer)   adds    C_T*V_TB
+*   C_D  a: V_X (reset) -> VSS (transfer)    removes C_D*V_L + C_bD*(V_L - V_X)
+*   C_F  a: V_X (reset) -> VDD (transfer)    adds    C_F*(VDD - V_H)
+*   C_T  a: VSS (reset) -> V_TB (transfer)   adds    C_T*(V_TB + V_X - V_H)
 *   REF b-plate (C_F, C_T, trim steps)       less    C_bR*(V_H - V_X)
-* C_bD = C_bR, so in lock C_F*V_X + C_T*V_TB = C_D*V_X as before; the packets
-* are C_D*(V_X - 0.2 VDD), so C_T is 0.085 C_D, not 0.14, for the same K_oeq.
+* Each plate's swing starts from V_X on both plates, so V_X cancels from C_D's
+* and C_F's packets: both are set by VDD and the levels alone, and V_X (its
+* buffer's offset) reaches the net charge only through C_T, C_bD and C_bR
+* (3 pF against 37 pF when C_F's a-plate swung from VSS to V_X). The packets
+* are C_D*0.3 VDD, so C_T is 0.085 C_D, not 0.14, for the same K_oeq.
+* V_L comes from a 16-tap string through the DIV level trim (L3..L0, 10.9 mV
+* a code at 0.7 V, code 8 nominal), which the calibration sets from a ratio
+* count before the C_F trim: it takes up the common gates' threshold mismatch
+* (a level's error moves the ratio by about 6 % a code's worth).
 * A packet's charge depends on its own b-plate's end level, not on SUM: the
 * other packet's disturbance of SUM reaches it only through the common gate's
 * output conductance (gm/gds about 35 at its end for 40 nm devices, 0.14 V of
@@ -30,7 +37,8 @@
 * VX, VTB   buffered packet voltages, about VDD/2
 * SUM       summing node of the first integrator
 * CF0..CF4  0/VDD C_F ratio trim code c: ratio moved by (c - 16) * 0.39 %
-* L0..L3    0/VDD DIV level trim code l, code 8 nominal
+* L0..L3    0/VDD DIV level trim code l: V_L moved by (l - 8) * VDD/64, ratio
+*           down by about 6 % a code
 *-------------------------------------------------------------------------------
 .subckt fv_conv VDD VSS REF DIV VX VTB SUM CF0 CF1 CF2 CF3 CF4 L0 L1 L2 L3
 
@@ -204,7 +212,7 @@ Nr20pa rrp1 rq   VDD VDD pmos_lvt nfin=4 l=20n
 Nr20pb rrpre rpt rrp1 VDD pmos_lvt nfin=4 l=20n
 Nr20na rrpre rq  VSS VSS nmos_lvt nfin=2 l=20n
 Nr20nb rrpre rpt VSS VSS nmos_lvt nfin=2 l=20n
-* transfer drivers: rpt (NMOS gates, 2000 fins), rptb (PMOS gates, 2000 fins)
+* transfer drivers: rpt (NMOS gates, 1100 fins), rptb (PMOS gates, 2000 fins)
 Nr21p rt1  rtpre VDD VDD pmos_lvt nfin=12 l=20n
 Nr21n rt1  rtpre VSS VSS nmos_lvt nfin=12 l=20n
 Nr22p rpt  rt1  VDD VDD pmos_lvt nfin=150 l=20n
@@ -213,15 +221,15 @@ Nr23p rt2  rt1  VDD VDD pmos_lvt nfin=16 l=20n
 Nr23n rt2  rt1  VSS VSS nmos_lvt nfin=16 l=20n
 Nr25p rptb rt2  VDD VDD pmos_lvt nfin=112 l=20n
 Nr25n rptb rt2  VSS VSS nmos_lvt nfin=75 l=20n
-* reset drivers: rpr (NMOS gates, 2000 fins), rprb (PMOS gates, 1000 fins)
+* reset drivers: rpr (NMOS gates, 2000 fins), rprb (PMOS gates, 2000 fins)
 Nr26p rr1x rrpre VDD VDD pmos_lvt nfin=12 l=20n
 Nr26n rr1x rrpre VSS VSS nmos_lvt nfin=12 l=20n
 Nr27p rpr  rr1x VDD VDD pmos_lvt nfin=150 l=20n
 Nr27n rpr  rr1x VSS VSS nmos_lvt nfin=100 l=20n
 Nr28p rr2x rr1x VDD VDD pmos_lvt nfin=16 l=20n
 Nr28n rr2x rr1x VSS VSS nmos_lvt nfin=16 l=20n
-Nr30p rprb rr2x VDD VDD pmos_lvt nfin=75 l=20n
-Nr30n rprb rr2x VSS VSS nmos_lvt nfin=50 l=20n
+Nr30p rprb rr2x VDD VDD pmos_lvt nfin=112 l=20n $ drives 2000 PMOS fins
+Nr30n rprb rr2x VSS VSS nmos_lvt nfin=75 l=20n
 * C_F + C_T shared b-plate switches, 1000 fins for 20 pF
 Nsr1n rcg  rpt  SUM VSS nmos_slvt nfin=1000 l=20n $ common gate to SUM in transfer
 Nsr1p rcg  rptb SUM VDD pmos_slvt nfin=1000 l=20n
@@ -229,9 +237,9 @@ Ncgr  rcg  vgp  br  VDD pmos_lvt nfin=1400 l=40n $ common gate: b ends near vxh;
 Nsr2n br   rpr  VX  VSS nmos_slvt nfin=1000 l=20n $ b to V_X in reset
 Nsr2p br   rprb VX  VDD pmos_slvt nfin=1000 l=20n
 * C_F a-plate, 950 fins for 19 pF (C_F with every trim step)
-Nsf3n af   rpt  VX  VSS nmos_slvt nfin=950 l=20n $ a to V_X in transfer
-Nsf3p af   rptb VX  VDD pmos_slvt nfin=950 l=20n
-Nsf4n af   rpr  VSS VSS nmos_slvt nfin=950 l=20n $ a to VSS in reset
+Nsf3p af   rptb VDD VDD pmos_slvt nfin=950 l=20n $ a to VDD in transfer: VDD, not V_X, sets the swing
+Nsf4n af   rpr  VX  VSS nmos_slvt nfin=950 l=20n $ a to V_X in reset
+Nsf4p af   rprb VX  VDD pmos_slvt nfin=950 l=20n
 * C_T a-plate, 85 fins for 1.7 pF
 Nst3n at   rpt  VTB VSS nmos_slvt nfin=85 l=20n   $ a to V_TB in transfer
 Nst3p at   rptb VTB VDD pmos_slvt nfin=85 l=20n
@@ -275,16 +283,112 @@ Nc4tp ac4  cb4  af  VDD pmos_slvt nfin=75 l=20n
 Nc4h  ac4  cb4  VSS VSS nmos_slvt nfin=38 l=20n
 
 *-------------------------------------------------------------------------------
-* common-gate biases: replicas at 1/200 of the common gates, sources on
-* ratio-metric levels V_L and V_H (V_X -+ 0.2 VDD); V_L sits 4.6 mV lower to
-* match the two common gates' end levels at tt (their tails differ)
+* common-gate biases: replicas at 1/200 of the common gates, sources on levels
+* that are fractions of VDD, V_H = 0.7 VDD and V_L = 0.2778 VDD at code 8
+* (15.6 mV under 0.3 VDD: the two common gates' end levels differ, and C_F's
+* a-plate rises through a PMOS alone; code 8 balances at tap 8 at tt)
 *-------------------------------------------------------------------------------
 Rh1   VDD  vxh  {4.2k*res_scale}                $ 0.7 VDD, 50 uA: its own divider, so the REF side's
 Rh2   vxh  VSS  {9.8k*res_scale}                $ gate kicks do not reach the DIV side's level
 Cxh   vxh  VSS  {10p*cap_scale}
-Rl1   VDD  vxl  {9.892k*res_scale}              $ 0.2934 VDD, 50 uA
-Rl2   vxl  VSS  {4.108k*res_scale}
 Cxl   vxl  VSS  {10p*cap_scale}
+
+*-------------------------------------------------------------------------------
+* DIV level trim: a 14 kOhm string (50 uA) with sixteen taps VDD/64 apart,
+* tap 8 at 0.2778 VDD (taps 0..15: 0.153 .. 0.387 VDD, 0.107 .. 0.271 V at 0.7 V),
+* and a four-level tree of transmission gates from tap l to vxl. The replica
+* draws 2 uA through the tree, so the gates add about 2 mV at every code.
+*-------------------------------------------------------------------------------
+Rlt   VDD  lv15 {8.58k*res_scale}               $ 14 kOhm less 2.139 kOhm less 15 steps
+Rl15  lv15 lv14 {218.75*res_scale}              $ one step: VDD/64
+Rl14  lv14 lv13 {218.75*res_scale}
+Rl13  lv13 lv12 {218.75*res_scale}
+Rl12  lv12 lv11 {218.75*res_scale}
+Rl11  lv11 lv10 {218.75*res_scale}
+Rl10  lv10 lv9  {218.75*res_scale}
+Rl09  lv9  lv8  {218.75*res_scale}
+Rl08  lv8  lv7  {218.75*res_scale}
+Rl07  lv7  lv6  {218.75*res_scale}
+Rl06  lv6  lv5  {218.75*res_scale}
+Rl05  lv5  lv4  {218.75*res_scale}
+Rl04  lv4  lv3  {218.75*res_scale}
+Rl03  lv3  lv2  {218.75*res_scale}
+Rl02  lv2  lv1  {218.75*res_scale}
+Rl01  lv1  lv0  {218.75*res_scale}
+Rlb   lv0  VSS  {2.13875k*res_scale}            $ tap 8 at 0.2778 VDD
+* code inverters
+Nl0p  lb0  L0   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
+Nl0n  lb0  L0   VSS VSS nmos_lvt nfin=2 l=20n
+Nl1p  lb1  L1   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
+Nl1n  lb1  L1   VSS VSS nmos_lvt nfin=2 l=20n
+Nl2p  lb2  L2   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
+Nl2n  lb2  L2   VSS VSS nmos_lvt nfin=2 l=20n
+Nl3p  lb3  L3   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
+Nl3n  lb3  L3   VSS VSS nmos_lvt nfin=2 l=20n
+* L0 level: transmission gates of 20 fins, about 270 Ohm each
+Nlm0an lm0 lb0 lv0 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm0ap lm0 L0  lv0 VDD pmos_slvt nfin=20 l=20n
+Nlm0bn lm0 L0  lv1 VSS nmos_slvt nfin=20 l=20n
+Nlm0bp lm0 lb0 lv1 VDD pmos_slvt nfin=20 l=20n
+Nlm1an lm1 lb0 lv2 VSS nmos_slvt nfin=20 l=20n
+Nlm1ap lm1 L0  lv2 VDD pmos_slvt nfin=20 l=20n
+Nlm1bn lm1 L0  lv3 VSS nmos_slvt nfin=20 l=20n
+Nlm1bp lm1 lb0 lv3 VDD pmos_slvt nfin=20 l=20n
+Nlm2an lm2 lb0 lv4 VSS nmos_slvt nfin=20 l=20n
+Nlm2ap lm2 L0  lv4 VDD pmos_slvt nfin=20 l=20n
+Nlm2bn lm2 L0  lv5 VSS nmos_slvt nfin=20 l=20n
+Nlm2bp lm2 lb0 lv5 VDD pmos_slvt nfin=20 l=20n
+Nlm3an lm3 lb0 lv6 VSS nmos_slvt nfin=20 l=20n
+Nlm3ap lm3 L0  lv6 VDD pmos_slvt nfin=20 l=20n
+Nlm3bn lm3 L0  lv7 VSS nmos_slvt nfin=20 l=20n
+Nlm3bp lm3 lb0 lv7 VDD pmos_slvt nfin=20 l=20n
+Nlm4an lm4 lb0 lv8 VSS nmos_slvt nfin=20 l=20n
+Nlm4ap lm4 L0  lv8 VDD pmos_slvt nfin=20 l=20n
+Nlm4bn lm4 L0  lv9 VSS nmos_slvt nfin=20 l=20n
+Nlm4bp lm4 lb0 lv9 VDD pmos_slvt nfin=20 l=20n
+Nlm5an lm5 lb0 lv10 VSS nmos_slvt nfin=20 l=20n
+Nlm5ap lm5 L0  lv10 VDD pmos_slvt nfin=20 l=20n
+Nlm5bn lm5 L0  lv11 VSS nmos_slvt nfin=20 l=20n
+Nlm5bp lm5 lb0 lv11 VDD pmos_slvt nfin=20 l=20n
+Nlm6an lm6 lb0 lv12 VSS nmos_slvt nfin=20 l=20n
+Nlm6ap lm6 L0  lv12 VDD pmos_slvt nfin=20 l=20n
+Nlm6bn lm6 L0  lv13 VSS nmos_slvt nfin=20 l=20n
+Nlm6bp lm6 lb0 lv13 VDD pmos_slvt nfin=20 l=20n
+Nlm7an lm7 lb0 lv14 VSS nmos_slvt nfin=20 l=20n
+Nlm7ap lm7 L0  lv14 VDD pmos_slvt nfin=20 l=20n
+Nlm7bn lm7 L0  lv15 VSS nmos_slvt nfin=20 l=20n
+Nlm7bp lm7 lb0 lv15 VDD pmos_slvt nfin=20 l=20n
+* L1 level
+Nlp0an lp0 lb1 lm0 VSS nmos_slvt nfin=20 l=20n
+Nlp0ap lp0 L1  lm0 VDD pmos_slvt nfin=20 l=20n
+Nlp0bn lp0 L1  lm1 VSS nmos_slvt nfin=20 l=20n
+Nlp0bp lp0 lb1 lm1 VDD pmos_slvt nfin=20 l=20n
+Nlp1an lp1 lb1 lm2 VSS nmos_slvt nfin=20 l=20n
+Nlp1ap lp1 L1  lm2 VDD pmos_slvt nfin=20 l=20n
+Nlp1bn lp1 L1  lm3 VSS nmos_slvt nfin=20 l=20n
+Nlp1bp lp1 lb1 lm3 VDD pmos_slvt nfin=20 l=20n
+Nlp2an lp2 lb1 lm4 VSS nmos_slvt nfin=20 l=20n
+Nlp2ap lp2 L1  lm4 VDD pmos_slvt nfin=20 l=20n
+Nlp2bn lp2 L1  lm5 VSS nmos_slvt nfin=20 l=20n
+Nlp2bp lp2 lb1 lm5 VDD pmos_slvt nfin=20 l=20n
+Nlp3an lp3 lb1 lm6 VSS nmos_slvt nfin=20 l=20n
+Nlp3ap lp3 L1  lm6 VDD pmos_slvt nfin=20 l=20n
+Nlp3bn lp3 L1  lm7 VSS nmos_slvt nfin=20 l=20n
+Nlp3bp lp3 lb1 lm7 VDD pmos_slvt nfin=20 l=20n
+* L2 level
+Nlq0an lq0 lb2 lp0 VSS nmos_slvt nfin=20 l=20n
+Nlq0ap lq0 L2  lp0 VDD pmos_slvt nfin=20 l=20n
+Nlq0bn lq0 L2  lp1 VSS nmos_slvt nfin=20 l=20n
+Nlq0bp lq0 lb2 lp1 VDD pmos_slvt nfin=20 l=20n
+Nlq1an lq1 lb2 lp2 VSS nmos_slvt nfin=20 l=20n
+Nlq1ap lq1 L2  lp2 VDD pmos_slvt nfin=20 l=20n
+Nlq1bn lq1 L2  lp3 VSS nmos_slvt nfin=20 l=20n
+Nlq1bp lq1 lb2 lp3 VDD pmos_slvt nfin=20 l=20n
+* L3 level
+Nlr0an vxl lb3 lq0 VSS nmos_slvt nfin=20 l=20n
+Nlr0ap vxl L3  lq0 VDD pmos_slvt nfin=20 l=20n
+Nlr0bn vxl L3  lq1 VSS nmos_slvt nfin=20 l=20n
+Nlr0bp vxl lb3 lq1 VDD pmos_slvt nfin=20 l=20n
 Rgn   VDD  vgn  {120k*res_scale}                $ about 2 uA, 0.29 uA a fin: the common gate's density near its end
 Nrn   vgn  vgn  vxl VSS nmos_lvt nfin=7 l=40n   $ replica, 1/200 of the common gate
 Cgn   vgn  VSS  {10p*cap_scale}                 $ holds the gate within 5 mV under the plate's step
@@ -299,6 +403,40 @@ Cw_dcg dcg VSS {wire_ff*1f}
 Cw_rcg rcg VSS {wire_ff*1f}
 Cw_vxh vxh VSS {wire_ff*1f}
 Cw_vxl vxl VSS {wire_ff*1f}
+Cw_lv0 lv0 VSS {wire_ff*1f}
+Cw_lv1 lv1 VSS {wire_ff*1f}
+Cw_lv2 lv2 VSS {wire_ff*1f}
+Cw_lv3 lv3 VSS {wire_ff*1f}
+Cw_lv4 lv4 VSS {wire_ff*1f}
+Cw_lv5 lv5 VSS {wire_ff*1f}
+Cw_lv6 lv6 VSS {wire_ff*1f}
+Cw_lv7 lv7 VSS {wire_ff*1f}
+Cw_lv8 lv8 VSS {wire_ff*1f}
+Cw_lv9 lv9 VSS {wire_ff*1f}
+Cw_lv10 lv10 VSS {wire_ff*1f}
+Cw_lv11 lv11 VSS {wire_ff*1f}
+Cw_lv12 lv12 VSS {wire_ff*1f}
+Cw_lv13 lv13 VSS {wire_ff*1f}
+Cw_lv14 lv14 VSS {wire_ff*1f}
+Cw_lv15 lv15 VSS {wire_ff*1f}
+Cw_lb0 lb0 VSS {wire_ff*1f}
+Cw_lb1 lb1 VSS {wire_ff*1f}
+Cw_lb2 lb2 VSS {wire_ff*1f}
+Cw_lb3 lb3 VSS {wire_ff*1f}
+Cw_lm0 lm0 VSS {wire_ff*1f}
+Cw_lm1 lm1 VSS {wire_ff*1f}
+Cw_lm2 lm2 VSS {wire_ff*1f}
+Cw_lm3 lm3 VSS {wire_ff*1f}
+Cw_lm4 lm4 VSS {wire_ff*1f}
+Cw_lm5 lm5 VSS {wire_ff*1f}
+Cw_lm6 lm6 VSS {wire_ff*1f}
+Cw_lm7 lm7 VSS {wire_ff*1f}
+Cw_lp0 lp0 VSS {wire_ff*1f}
+Cw_lp1 lp1 VSS {wire_ff*1f}
+Cw_lp2 lp2 VSS {wire_ff*1f}
+Cw_lp3 lp3 VSS {wire_ff*1f}
+Cw_lq0 lq0 VSS {wire_ff*1f}
+Cw_lq1 lq1 VSS {wire_ff*1f}
 Cw_vgn vgn VSS {wire_ff*1f}
 Cw_vgp vgp VSS {wire_ff*1f}
 Cw_ac0 ac0 VSS {wire_ff*1f}

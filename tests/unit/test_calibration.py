@@ -38,6 +38,7 @@ def figures(**changes):
         "ota1_offset_mv_by_code": offsets(-20.0),
         "vt_balance_v": VX,
         "vt_gain_per_v": 0.4,
+        "level_dratio_by_code": {0: 8 * 0.053, 8: 0.0, 15: -7 * 0.053},
         "cf_dratio_by_code": {0: -16 * 0.0039, 16: 0.0, 31: 15 * 0.0039},
         "vref_taps_v": [cal.vtrim_tap_v(k, VX, VDD) for k in range(16)],
     }
@@ -154,6 +155,33 @@ def test_cf_code_both_signs():
     assert cal.cf_code(400) == 31
 
 
+def test_level_code_known():
+    # ratio 10.6 % high: 553 counts, +2.0 steps -> code 10; low -> code 6
+    assert cal.level_code(cal.divider_count(1.106)) == 10
+    assert cal.level_code(cal.divider_count(0.894)) == 6
+    assert cal.level_code(500) == 8
+    # within half a step stays; beyond the ends clips
+    assert cal.level_code(cal.divider_count(1.02)) == 8
+    assert cal.level_code(1000) == 15
+    assert cal.level_code(100) == 0
+    with pytest.raises(cal.CalibrationError):
+        cal.level_code("garbled")
+
+
+def test_level_dratio_interpolates_and_refuses():
+    table = {0: 8 * 0.053, 8: 0.0, 15: -7 * 0.053}
+    assert cal.level_dratio(table, 10) == pytest.approx(-2 * 0.053)
+    assert cal.level_dratio(table, 4) == pytest.approx(4 * 0.053)
+    with pytest.raises(cal.CalibrationError):
+        cal.level_dratio({0: 0.4, 15: -0.4}, 8)             # no code 8
+    with pytest.raises(cal.CalibrationError):
+        cal.level_dratio({0: -0.4, 8: 0.0, 15: 0.4}, 10)    # rising: wrong sign
+    with pytest.raises(cal.CalibrationError):
+        cal.level_dratio({8: 0.0, 15: -0.37}, 4)            # outside the measured codes
+    with pytest.raises(cal.CalibrationError):
+        cal.level_dratio({8: 0.0, 16: -0.4}, 8)             # no code 16 in 4 bits
+
+
 def test_lock_vt_moves_against_ratio():
     # a trim adding 1 % of ratio lowers lock by 25 mV at 0.4 / V
     assert cal.lock_vt_v(0.35, 0.4, 0.01) == pytest.approx(0.325)
@@ -202,6 +230,22 @@ def test_calibrate_known():
     assert result["igain_within"]
 
 
+def test_calibrate_level_then_cf():
+    # balance 300 mV above the count tap at 0.4 / V: ratio 12 % low, count 440
+    # -> level 8 - 2.26 steps = 6 (+10.6 %); second count at 1 - 0.12 + 0.106:
+    # 493 -> C_F 16 + 3.6 = 20 (+1.56 %)
+    result = cal.calibrate(figures(vt_balance_v=0.35 + 0.0033 + 0.3), 19)
+    assert result["level_count"] == 440
+    assert result["level"] == 6
+    assert result["ratio_count"] == 493
+    assert result["cf"] == 20
+    assert result["vt_lock_v"] == pytest.approx(0.6533 - (2 * 0.053 + 4 * 0.0039) / 0.4, abs=1e-4)
+    # the mirror image: 12 % high -> level 10, C_F 12
+    result = cal.calibrate(figures(vt_balance_v=0.35 + 0.0033 - 0.3), 19)
+    assert result["level"] == 10
+    assert result["cf"] == 12
+
+
 def test_calibrate_balance_below():
     result = cal.calibrate(figures(vt_balance_v=0.32), 19)
     assert result["cf"] < 16
@@ -212,6 +256,10 @@ def test_calibrate_missing_or_garbled():
     broken = figures()
     del broken["vt_gain_per_v"]
     with pytest.raises(cal.CalibrationError, match="vt_gain_per_v"):
+        cal.calibrate(broken, 19)
+    broken = figures()
+    del broken["level_dratio_by_code"]
+    with pytest.raises(cal.CalibrationError, match="level_dratio_by_code"):
         cal.calibrate(broken, 19)
     with pytest.raises(cal.CalibrationError):
         cal.calibrate(figures(vt_balance_v="garbled"), 19)

@@ -115,3 +115,68 @@ def test_cf_table_missing_or_garbled():
         lockrange.cf_table({0: 0.95, 31: 1.05})
     with pytest.raises(lockrange.BenchError):
         lockrange.cf_table({0: float("nan"), 16: 1.0})
+
+
+def test_blocks_draw_from_their_own_streams():
+    # a device added to fv_conv leaves every other block's offsets as they were
+    base = texts()
+    grown = dict(base)
+    grown["fv_conv"] = base["fv_conv"].replace(".ends fv_conv",
+                                               "Nz A A VSS VSS nmos_lvt nfin=1 l=20n\n.ends fv_conv")
+    _, one = lockrange.sample_text(5, 0.015, base)
+    _, two = lockrange.sample_text(5, 0.015, grown)
+    rest = lambda text: text[text.index(".subckt ota1_s5"):]   # noqa: E731
+    assert rest(one) == rest(two)
+    assert one != two
+
+
+def div_only_run(packet, cycles=6, c_int=40e-12, saturate_after=None):
+    """v1 of a DIV-only run: a packet taken from SUM just after each edge."""
+    edges = 1e-9 + 4e-9 * np.arange(cycles)
+    time = np.linspace(0, edges[-1] + 2e-9, 20001)
+    v1 = np.full_like(time, 0.35)
+    for k, edge in enumerate(edges):
+        step = packet / c_int
+        if saturate_after is not None and k >= saturate_after:
+            step *= 0.3
+        v1 = v1 + step * (time > edge + 1e-9)
+    return time, v1, edges
+
+
+def test_packet_per_cycle_known():
+    time, v1, edges = div_only_run(3.3e-12)
+    assert lockrange.packet_per_cycle(time, v1, edges, 40e-12) == pytest.approx(3.3e-12, rel=1e-6)
+    # twice the integrating capacitor reads twice the packet
+    assert lockrange.packet_per_cycle(time, v1, edges, 80e-12) == pytest.approx(6.6e-12, rel=1e-6)
+
+
+def test_packet_per_cycle_refuses_saturation_sign_and_short_runs():
+    time, v1, edges = div_only_run(3.3e-12, saturate_after=2)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.packet_per_cycle(time, v1, edges, 40e-12)
+    time, v1, edges = div_only_run(-3.3e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.packet_per_cycle(time, v1, edges, 40e-12)
+    time, v1, edges = div_only_run(3.3e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.packet_per_cycle(time, v1, edges[:3], 40e-12)
+
+
+def test_level_table_known():
+    ratios = {0: 1.0 + 8 * 0.053, 8: 1.0, 15: 1.0 - 7 * 0.053}
+    table, slope = lockrange.level_table(ratios)
+    assert slope == pytest.approx(-0.053)
+    assert table[0] == pytest.approx(8 * 0.053)
+    assert table[15] == pytest.approx(-7 * 0.053)
+    assert table[8] == 0.0
+    # twice the step
+    assert lockrange.level_table({0: 1.0 + 16 * 0.053, 8: 1.0})[1] == pytest.approx(-0.106)
+
+
+def test_level_table_missing_or_garbled():
+    with pytest.raises(lockrange.BenchError):
+        lockrange.level_table({0: 1.4, 15: 0.6})                  # no code 8
+    with pytest.raises(lockrange.BenchError):
+        lockrange.level_table({0: 0.6, 8: 1.0, 15: 1.4})          # rises: wrong sign
+    with pytest.raises(lockrange.BenchError):
+        lockrange.level_table({0: float("nan"), 8: 1.0})
