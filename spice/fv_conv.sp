@@ -229,7 +229,7 @@ Nr27n rpr  rr1x VSS VSS nmos_lvt nfin=100 l=20n
 Nr28p rr2x rr1x VDD VDD pmos_lvt nfin=16 l=20n
 Nr28n rr2x rr1x VSS VSS nmos_lvt nfin=16 l=20n
 Nr30p rprb rr2x VDD VDD pmos_lvt nfin=112 l=20n $ drives 2000 PMOS fins
-Nr30n rprb rr2x VSS VSS nmos_lvt nfin=75 l=20n
+Nr30n rprb rr2x VSS VSS nmos_lvt nfin=75 l=20n  $ as Nd30n
 * C_F + C_T shared b-plate switches, 1000 fins for 20 pF
 Nsr1n rcg  rpt  SUM VSS nmos_slvt nfin=1000 l=20n $ common gate to SUM in transfer
 Nsr1p rcg  rptb SUM VDD pmos_slvt nfin=1000 l=20n
@@ -239,7 +239,7 @@ Nsr2p br   rprb VX  VDD pmos_slvt nfin=1000 l=20n
 * C_F a-plate, 950 fins for 19 pF (C_F with every trim step)
 Nsf3p af   rptb VDD VDD pmos_slvt nfin=950 l=20n $ a to VDD in transfer: VDD, not V_X, sets the swing
 Nsf4n af   rpr  VX  VSS nmos_slvt nfin=950 l=20n $ a to V_X in reset
-Nsf4p af   rprb VX  VDD pmos_slvt nfin=950 l=20n
+Nsf4p af   rprb VX  VDD pmos_slvt nfin=950 l=20n $ with Nsf4n: a near V_X, both devices conduct
 * C_T a-plate, 85 fins for 1.7 pF
 Nst3n at   rpt  VTB VSS nmos_slvt nfin=85 l=20n   $ a to V_TB in transfer
 Nst3p at   rptb VTB VDD pmos_slvt nfin=85 l=20n
@@ -251,7 +251,7 @@ Nst4n at   rpr  VSS VSS nmos_slvt nfin=85 l=20n   $ a to VSS in reset
 * transmission gate (100 fins a pF: it sits in series with C_F's own switch),
 * else held on VSS; its b-plate step is in C_bR whatever the code.
 *-------------------------------------------------------------------------------
-Ccf0  br   ac0  {47f*cap_scale}                 $ one step: 47f*V_X is 0.39 % of the DIV packet
+Ccf0  br   ac0  {47f*cap_scale}                 $ one step: 47f*(VDD - V_X) is 0.4 % of the DIV packet
 Ccf1  br   ac1  {94f*cap_scale}
 Ccf2  br   ac2  {188f*cap_scale}
 Ccf3  br   ac3  {376f*cap_scale}
@@ -317,78 +317,78 @@ Rl02  lv2  lv1  {218.75*res_scale}
 Rl01  lv1  lv0  {218.75*res_scale}
 Rlb   lv0  VSS  {2.13875k*res_scale}            $ tap 8 at 0.2778 VDD
 * code inverters
-Nl0p  lb0  L0   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
-Nl0n  lb0  L0   VSS VSS nmos_lvt nfin=2 l=20n
-Nl1p  lb1  L1   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
-Nl1n  lb1  L1   VSS VSS nmos_lvt nfin=2 l=20n
-Nl2p  lb2  L2   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
-Nl2n  lb2  L2   VSS VSS nmos_lvt nfin=2 l=20n
-Nl3p  lb3  L3   VDD VDD pmos_lvt nfin=2 l=20n  $ code inverter: static, minimum drive
-Nl3n  lb3  L3   VSS VSS nmos_lvt nfin=2 l=20n
+Nl0p  lb0  L0   VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nl0n  lb0  L0   VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nl1p  lb1  L1   VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nl1n  lb1  L1   VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nl2p  lb2  L2   VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nl2n  lb2  L2   VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nl3p  lb3  L3   VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nl3n  lb3  L3   VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
 * L0 level: transmission gates of 20 fins, about 270 Ohm each
-Nlm0an lm0 lb0 lv0 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm0ap lm0 L0  lv0 VDD pmos_slvt nfin=20 l=20n
-Nlm0bn lm0 L0  lv1 VSS nmos_slvt nfin=20 l=20n
-Nlm0bp lm0 lb0 lv1 VDD pmos_slvt nfin=20 l=20n
-Nlm1an lm1 lb0 lv2 VSS nmos_slvt nfin=20 l=20n
-Nlm1ap lm1 L0  lv2 VDD pmos_slvt nfin=20 l=20n
-Nlm1bn lm1 L0  lv3 VSS nmos_slvt nfin=20 l=20n
-Nlm1bp lm1 lb0 lv3 VDD pmos_slvt nfin=20 l=20n
-Nlm2an lm2 lb0 lv4 VSS nmos_slvt nfin=20 l=20n
-Nlm2ap lm2 L0  lv4 VDD pmos_slvt nfin=20 l=20n
-Nlm2bn lm2 L0  lv5 VSS nmos_slvt nfin=20 l=20n
-Nlm2bp lm2 lb0 lv5 VDD pmos_slvt nfin=20 l=20n
-Nlm3an lm3 lb0 lv6 VSS nmos_slvt nfin=20 l=20n
-Nlm3ap lm3 L0  lv6 VDD pmos_slvt nfin=20 l=20n
-Nlm3bn lm3 L0  lv7 VSS nmos_slvt nfin=20 l=20n
-Nlm3bp lm3 lb0 lv7 VDD pmos_slvt nfin=20 l=20n
-Nlm4an lm4 lb0 lv8 VSS nmos_slvt nfin=20 l=20n
-Nlm4ap lm4 L0  lv8 VDD pmos_slvt nfin=20 l=20n
-Nlm4bn lm4 L0  lv9 VSS nmos_slvt nfin=20 l=20n
-Nlm4bp lm4 lb0 lv9 VDD pmos_slvt nfin=20 l=20n
-Nlm5an lm5 lb0 lv10 VSS nmos_slvt nfin=20 l=20n
-Nlm5ap lm5 L0  lv10 VDD pmos_slvt nfin=20 l=20n
-Nlm5bn lm5 L0  lv11 VSS nmos_slvt nfin=20 l=20n
-Nlm5bp lm5 lb0 lv11 VDD pmos_slvt nfin=20 l=20n
-Nlm6an lm6 lb0 lv12 VSS nmos_slvt nfin=20 l=20n
-Nlm6ap lm6 L0  lv12 VDD pmos_slvt nfin=20 l=20n
-Nlm6bn lm6 L0  lv13 VSS nmos_slvt nfin=20 l=20n
-Nlm6bp lm6 lb0 lv13 VDD pmos_slvt nfin=20 l=20n
-Nlm7an lm7 lb0 lv14 VSS nmos_slvt nfin=20 l=20n
-Nlm7ap lm7 L0  lv14 VDD pmos_slvt nfin=20 l=20n
-Nlm7bn lm7 L0  lv15 VSS nmos_slvt nfin=20 l=20n
-Nlm7bp lm7 lb0 lv15 VDD pmos_slvt nfin=20 l=20n
+Nlm0an lm0 lb0 lv0 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm0ap lm0 L0  lv0 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm0bn lm0 L0  lv1 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm0bp lm0 lb0 lv1 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm1an lm1 lb0 lv2 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm1ap lm1 L0  lv2 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm1bn lm1 L0  lv3 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm1bp lm1 lb0 lv3 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm2an lm2 lb0 lv4 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm2ap lm2 L0  lv4 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm2bn lm2 L0  lv5 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm2bp lm2 lb0 lv5 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm3an lm3 lb0 lv6 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm3ap lm3 L0  lv6 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm3bn lm3 L0  lv7 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm3bp lm3 lb0 lv7 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm4an lm4 lb0 lv8 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm4ap lm4 L0  lv8 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm4bn lm4 L0  lv9 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm4bp lm4 lb0 lv9 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm5an lm5 lb0 lv10 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm5ap lm5 L0  lv10 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm5bn lm5 L0  lv11 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm5bp lm5 lb0 lv11 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm6an lm6 lb0 lv12 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm6ap lm6 L0  lv12 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm6bn lm6 L0  lv13 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm6bp lm6 lb0 lv13 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm7an lm7 lb0 lv14 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm7ap lm7 L0  lv14 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm7bn lm7 L0  lv15 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+Nlm7bp lm7 lb0 lv15 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
 * L1 level
-Nlp0an lp0 lb1 lm0 VSS nmos_slvt nfin=20 l=20n
-Nlp0ap lp0 L1  lm0 VDD pmos_slvt nfin=20 l=20n
-Nlp0bn lp0 L1  lm1 VSS nmos_slvt nfin=20 l=20n
-Nlp0bp lp0 lb1 lm1 VDD pmos_slvt nfin=20 l=20n
-Nlp1an lp1 lb1 lm2 VSS nmos_slvt nfin=20 l=20n
-Nlp1ap lp1 L1  lm2 VDD pmos_slvt nfin=20 l=20n
-Nlp1bn lp1 L1  lm3 VSS nmos_slvt nfin=20 l=20n
-Nlp1bp lp1 lb1 lm3 VDD pmos_slvt nfin=20 l=20n
-Nlp2an lp2 lb1 lm4 VSS nmos_slvt nfin=20 l=20n
-Nlp2ap lp2 L1  lm4 VDD pmos_slvt nfin=20 l=20n
-Nlp2bn lp2 L1  lm5 VSS nmos_slvt nfin=20 l=20n
-Nlp2bp lp2 lb1 lm5 VDD pmos_slvt nfin=20 l=20n
-Nlp3an lp3 lb1 lm6 VSS nmos_slvt nfin=20 l=20n
-Nlp3ap lp3 L1  lm6 VDD pmos_slvt nfin=20 l=20n
-Nlp3bn lp3 L1  lm7 VSS nmos_slvt nfin=20 l=20n
-Nlp3bp lp3 lb1 lm7 VDD pmos_slvt nfin=20 l=20n
+Nlp0an lp0 lb1 lm0 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp0ap lp0 L1  lm0 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp0bn lp0 L1  lm1 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp0bp lp0 lb1 lm1 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp1an lp1 lb1 lm2 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp1ap lp1 L1  lm2 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp1bn lp1 L1  lm3 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp1bp lp1 lb1 lm3 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp2an lp2 lb1 lm4 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp2ap lp2 L1  lm4 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp2bn lp2 L1  lm5 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp2bp lp2 lb1 lm5 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp3an lp3 lb1 lm6 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp3ap lp3 L1  lm6 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp3bn lp3 L1  lm7 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp3bp lp3 lb1 lm7 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
 * L2 level
-Nlq0an lq0 lb2 lp0 VSS nmos_slvt nfin=20 l=20n
-Nlq0ap lq0 L2  lp0 VDD pmos_slvt nfin=20 l=20n
-Nlq0bn lq0 L2  lp1 VSS nmos_slvt nfin=20 l=20n
-Nlq0bp lq0 lb2 lp1 VDD pmos_slvt nfin=20 l=20n
-Nlq1an lq1 lb2 lp2 VSS nmos_slvt nfin=20 l=20n
-Nlq1ap lq1 L2  lp2 VDD pmos_slvt nfin=20 l=20n
-Nlq1bn lq1 L2  lp3 VSS nmos_slvt nfin=20 l=20n
-Nlq1bp lq1 lb2 lp3 VDD pmos_slvt nfin=20 l=20n
+Nlq0an lq0 lb2 lp0 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlq0ap lq0 L2  lp0 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlq0bn lq0 L2  lp1 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlq0bp lq0 lb2 lp1 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlq1an lq1 lb2 lp2 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlq1ap lq1 L2  lp2 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlq1bn lq1 L2  lp3 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlq1bp lq1 lb2 lp3 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
 * L3 level
-Nlr0an vxl lb3 lq0 VSS nmos_slvt nfin=20 l=20n
-Nlr0ap vxl L3  lq0 VDD pmos_slvt nfin=20 l=20n
-Nlr0bn vxl L3  lq1 VSS nmos_slvt nfin=20 l=20n
-Nlr0bp vxl lb3 lq1 VDD pmos_slvt nfin=20 l=20n
+Nlr0an vxl lb3 lq0 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlr0ap vxl L3  lq0 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlr0bn vxl L3  lq1 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlr0bp vxl lb3 lq1 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
 Rgn   VDD  vgn  {120k*res_scale}                $ about 2 uA, 0.29 uA a fin: the common gate's density near its end
 Nrn   vgn  vgn  vxl VSS nmos_lvt nfin=7 l=40n   $ replica, 1/200 of the common gate
 Cgn   vgn  VSS  {10p*cap_scale}                 $ holds the gate within 5 mV under the plate's step

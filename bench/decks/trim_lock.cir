@@ -28,3 +28,5 @@ Eserv es 0 v1 0 1
 Rlp   es esf 1meg
 Clp   esf 0 1n
 Rserv esf sum 100k
+* the packets' latches start reset: without it the operating point can fail
+.nodeset v(xc.dq)=0 v(xc.rq)=0 v(xc.dqb)={vdd} v(xc.rqb)={vdd}
