@@ -50,10 +50,14 @@ TRAN_OPTIONS = "method=trap xmu=0.4"
 # V_T step of the run that gives the net charge's slope against V_TB: large
 # against the few fC that the short runs' drift leaves
 VT_STEP_V = 0.04
-# cycles of the DIV-only run read for its packet, before OTA1's output nears
-# its rail, and how far apart their steps may lie
-DIV_PACKET_CYCLES = 2
-DIV_PACKET_SPREAD = 0.05
+# cycles of the DIV-only run read for its packet, and how far apart their
+# charges may lie. That run holds SUM on V_X by an ideal source and reads the
+# packet from its current: through OTA1 alone the integrator's output reaches
+# its rail within five cycles, and at ss it lags the packets by several. At ss
+# the packet still creeps up by about 6 % a cycle while the common gate's bias
+# settles (its 10 pF and 120 kOhm hold 1.2 us).
+DIV_PACKET_CYCLES = 3
+DIV_PACKET_SPREAD = 0.15
 # DIV level trim code while fv_conv's level pins are tied at mid-scale
 LEVEL_NOMINAL_CODE = 8
 # the blocks copied per seed, in the order their offsets are drawn
@@ -134,15 +138,27 @@ def balance_vt(q_net_c, vtb_v, vt_v, c_t_f):
     return vtb_v - q_net_c / c_t_f - (vtb_v - vt_v)
 
 
-def packet_per_cycle(time, v1, edges, c_int, cycles=DIV_PACKET_CYCLES, spread=DIV_PACKET_SPREAD):
-    """The DIV packet from a run with REF held low: the charge taken from SUM in
-    each of the first cycles after the first (whole) one, while OTA1's output
-    still follows; refused when those cycles disagree by more than spread."""
+def packet_per_cycle(time, i_hold, v1, edges, c_int, cycles=DIV_PACKET_CYCLES,
+                     spread=DIV_PACKET_SPREAD, guard=0.1e-9):
+    """The DIV packet from a run with REF held low and SUM held on V_X by an
+    ideal source (i_hold its current, + terminal on SUM): the charge taken from
+    SUM in each of the cycles after the first, what the source gives less what
+    OTA1's output pushes in through C_I1; refused when those cycles disagree by
+    more than spread or the packet does not take charge."""
+    time, i_hold = measure._check(time, i_hold)
+    v1 = np.asarray(v1, dtype=float)
     edges = np.asarray(edges, dtype=float)
+    if v1.shape != time.shape or not np.all(np.isfinite(v1)):
+        raise BenchError("DIV packet: OTA1's output garbled")
     if edges.size < cycles + 2:
         raise BenchError(f"DIV packet: {edges.size} edges, need {cycles + 2}")
-    steps = [-inner.net_charge_per_cycle(time, v1, edges[k:k + 2], c_int)
-             for k in range(1, cycles + 1)]
+    given = np.concatenate([[0.0], np.cumsum(-0.5 * (i_hold[1:] + i_hold[:-1]) * np.diff(time))])
+    marks = edges[1:cycles + 2] - guard
+    if marks[0] < time[0] or marks[-1] > time[-1]:
+        raise BenchError("DIV packet: edge outside the waveform")
+    source = np.diff(np.interp(marks, time, given))
+    pushed = c_int * np.diff(np.interp(marks, time, v1))
+    steps = list(source + pushed)
     mean = float(np.mean(steps))
     if not mean > 0 or (max(steps) - min(steps)) > spread * mean:
         raise BenchError("DIV packet: per-cycle charges " + ", ".join(f"{s:.4g}" for s in steps)
@@ -195,13 +211,14 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
     vdd = corner.vdd
     codes = (code_sources("os", 6, ostrim, vdd) + code_sources("cf", 5, cf, vdd)
              + code_sources("l", 4, level, vdd))
-    ref = _clock("ref", "ref", 1e-9) if ref_on else "Vref ref 0 0\n"
+    ref = _clock("ref", "ref", 1e-9) if ref_on else "Vref ref 0 0\nVhold sum vx 0\n"
     body = f'.include "{sample}"\n' + _deck(
         "trim_lock", suffix=suffix, vt=f"{vt_v:.6f}", os=str(ostrim), cf=str(cf), codes=codes,
         level=str(level),
         ref=ref, div=_clock("div", "div", 1e-9, high=0.8e-9))
-    r = spice.tran_retried(corner, folder, name, body, 3.5e-12, (CYCLES + 1.5) * PERIOD,
-                           ["v(div)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"], options=TRAN_OPTIONS)
+    vectors = ["v(div)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"] + ([] if ref_on else ["i(Vhold)"])
+    r = spice.tran_retried(corner, folder, name, body, 3.5e-12, (CYCLES + 1.5) * PERIOD, vectors,
+                           options=TRAN_OPTIONS)
     t = r["time"]
     edges = measure.crossings(t, r["v(div)"], vdd / 2, "rise")
     if edges.size < CYCLES:
@@ -209,7 +226,7 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
     if ref_on:
         q_net = inner.net_charge_per_cycle(t, r["v(v1)"], edges[1:], C_I1 * corner.cap_scale)
     else:
-        q_net = -packet_per_cycle(t, r["v(v1)"], edges, C_I1 * corner.cap_scale)
+        q_net = -packet_per_cycle(t, r["i(Vhold)"], r["v(v1)"], edges, C_I1 * corner.cap_scale)
     after = t > edges[1]
     vtb, vt, vx = (float(np.mean(r[key][after])) for key in ("v(vtb)", "v(vt)", "v(vx)"))
     out = {"q_net_c": q_net, "vtb_v": vtb, "vt_v": vt, "vx_v": vx}

@@ -130,36 +130,42 @@ def test_blocks_draw_from_their_own_streams():
     assert one != two
 
 
-def div_only_run(packet, cycles=6, c_int=40e-12, saturate_after=None):
-    """v1 of a DIV-only run: a packet taken from SUM just after each edge."""
+def div_only_run(packet, cycles=6, saturate_after=None, v1_ramp=0.0):
+    """A DIV-only run with SUM held: the holding source gives each packet as a
+    0.5 ns current pulse just after each edge (its current, + on SUM, is
+    negative while it gives charge); v1 ramps by v1_ramp a cycle."""
     edges = 1e-9 + 4e-9 * np.arange(cycles)
-    time = np.linspace(0, edges[-1] + 2e-9, 20001)
-    v1 = np.full_like(time, 0.35)
+    time = np.linspace(0, edges[-1] + 2e-9, 40001)
+    current = np.zeros_like(time)
     for k, edge in enumerate(edges):
-        step = packet / c_int
-        if saturate_after is not None and k >= saturate_after:
-            step *= 0.3
-        v1 = v1 + step * (time > edge + 1e-9)
-    return time, v1, edges
+        size = packet * (0.3 if saturate_after is not None and k >= saturate_after else 1.0)
+        current -= size / 0.5e-9 * ((time > edge + 0.2e-9) & (time < edge + 0.7e-9))
+    v1 = 0.35 + v1_ramp * (time - time[0]) / 4e-9
+    return time, current, v1, edges
 
 
 def test_packet_per_cycle_known():
-    time, v1, edges = div_only_run(3.3e-12)
-    assert lockrange.packet_per_cycle(time, v1, edges, 40e-12) == pytest.approx(3.3e-12, rel=1e-6)
-    # twice the integrating capacitor reads twice the packet
-    assert lockrange.packet_per_cycle(time, v1, edges, 80e-12) == pytest.approx(6.6e-12, rel=1e-6)
+    time, current, v1, edges = div_only_run(3.3e-12)
+    q = lockrange.packet_per_cycle(time, current, v1, edges, 40e-12)
+    assert q == pytest.approx(3.3e-12, rel=2e-3)
+    # OTA1's output rising 10 mV a cycle pushes 0.4 pC a cycle into SUM through C_I1
+    time, current, v1, edges = div_only_run(3.3e-12, v1_ramp=0.01)
+    assert lockrange.packet_per_cycle(time, current, v1, edges, 40e-12) == pytest.approx(3.7e-12, rel=2e-3)
+    assert lockrange.packet_per_cycle(time, current, v1, edges, 80e-12) == pytest.approx(4.1e-12, rel=2e-3)
 
 
-def test_packet_per_cycle_refuses_saturation_sign_and_short_runs():
-    time, v1, edges = div_only_run(3.3e-12, saturate_after=2)
+def test_packet_per_cycle_refuses_spread_sign_and_short_runs():
+    time, current, v1, edges = div_only_run(3.3e-12, saturate_after=2)
     with pytest.raises(lockrange.BenchError):
-        lockrange.packet_per_cycle(time, v1, edges, 40e-12)
-    time, v1, edges = div_only_run(-3.3e-12)
+        lockrange.packet_per_cycle(time, current, v1, edges, 40e-12)
+    time, current, v1, edges = div_only_run(-3.3e-12)
     with pytest.raises(lockrange.BenchError):
-        lockrange.packet_per_cycle(time, v1, edges, 40e-12)
-    time, v1, edges = div_only_run(3.3e-12)
+        lockrange.packet_per_cycle(time, current, v1, edges, 40e-12)
+    time, current, v1, edges = div_only_run(3.3e-12)
     with pytest.raises(lockrange.BenchError):
-        lockrange.packet_per_cycle(time, v1, edges[:3], 40e-12)
+        lockrange.packet_per_cycle(time, current, v1, edges[:4], 40e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.packet_per_cycle(time, current, v1[:-1], edges, 40e-12)
 
 
 def test_level_table_known():
