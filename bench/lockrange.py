@@ -45,6 +45,10 @@ THREADS = 3
 F_REF = 250e6
 PERIOD = 1 / F_REF
 CYCLES = 5
+# the net charge is read over the last cycles of a run: at ss OTA1 and SUM take
+# three or four cycles to follow a net charge (the mean over all cycles read
+# 30 % low), at tt one
+SETTLED_CYCLES = 3
 C_I1 = 40e-12
 TRAN_OPTIONS = "method=trap xmu=0.4"
 # V_T step of the run that gives the net charge's slope against V_TB: large
@@ -224,7 +228,8 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
     if edges.size < CYCLES:
         raise BenchError(f"{name}: {edges.size} clock edges, not {CYCLES}")
     if ref_on:
-        q_net = inner.net_charge_per_cycle(t, r["v(v1)"], edges[1:], C_I1 * corner.cap_scale)
+        q_net = inner.net_charge_per_cycle(t, r["v(v1)"], edges[-(SETTLED_CYCLES + 1):],
+                                           C_I1 * corner.cap_scale)
     else:
         q_net = -packet_per_cycle(t, r["i(Vhold)"], r["v(v1)"], edges, C_I1 * corner.cap_scale)
     after = t > edges[1]
