@@ -14,7 +14,9 @@ ota1, vref and both vbufs (each block drawn from its own stream of the seed):
 2. a short transient at DIV level code 8 and C_F code 16 with V_T at the
    count tap gives the net charge per cycle, so the ratio f_div / f_ref the
    2 us count would see; the calibration turns its count into a level code;
-3. the same at the picked level code gives the second count and the C_F code;
+3. the same at the picked level code gives the second count, and with the
+   first the level step's measured size, which scales the C_F step; the
+   calibration turns both into the C_F code;
 4. a short transient at the picked codes gives the lock V_T, the V_T at which
    the packets balance, read through the real V_T buffer.
 The figure is the worst margin of lock V_T inside the pump's window.
@@ -291,7 +293,8 @@ def run_seed(corner, folder, seed, texts, scale):
     second = first if level == calibration.LEVEL_NOMINAL_CODE else _lock_run(
         corner, folder, "trim_level", suffix, sample, tap, ostrim, cf16, scale, level=level)
     count = calibration.divider_count(second["ratio"])
-    cf = calibration.cf_code(count)
+    gain = calibration.trim_gain(level_count, count, level)
+    cf = calibration.cf_code(count, gain=gain)
 
     final = second if cf == cf16 else _lock_run(
         corner, folder, "trim_lock", suffix, sample, tap, ostrim, cf, scale, level=level)
@@ -302,6 +305,7 @@ def run_seed(corner, folder, seed, texts, scale):
         "level_count": level_count,
         "level": level,
         "count": count,
+        "trim_gain": gain,
         "cf": cf,
         "vt_lock16_v": first["vt_lock_v"],
         "vt_level_v": second["vt_lock_v"],

@@ -23,7 +23,11 @@ The steps, in the logic's order:
    lowers the ratio). It takes up the common gates' threshold mismatch.
 5. C_F trim (5 bits): a second count at the picked level code; the code moves
    the ratio by the counted error at the nominal 0.39 % a step, so that lock
-   V_T lands mid-window.
+   V_T lands mid-window. When the level moved, the two counts measure its
+   step, and the C_F step is taken in the same proportion to its nominal: at
+   ss both trims move the packets by about half as much as at tt, and by the
+   same fraction in a seed (a packet's end level there depends on its charge).
+   The proportion is held within 0.25 .. 2.
 6. vtrim (4 bits): the tap nearest the predicted lock V_T.
 
 Ratios are f_div / f_ref with the inner loop closed. The ratio rises with V_T
@@ -61,6 +65,7 @@ IGAIN_TOLERANCE_PCT = 15.0
 COUNT_CYCLES = 500              # 2 us at 250 MHz
 CF_STEP_RATIO = 0.0039          # nominal ratio step of one C_F code
 LEVEL_STEP_RATIO = 0.053        # nominal ratio fall of one DIV level code
+TRIM_GAIN_LIMITS = (0.25, 2.0)  # measured over nominal level step, as used
 VTRIM_COUNT_TAP = 8             # V_T0 tap held during the ratio count
 
 # the pump's window: V_T from 0.26 V to VDD - 0.26 V
@@ -248,9 +253,21 @@ def level_dratio(dratio_by_code, code):
     return float(np.interp(code, codes, values) - np.interp(LEVEL_NOMINAL_CODE, codes, values))
 
 
-def cf_code(count, cycles=COUNT_CYCLES):
-    """C_F code from the count at code 16: the error in nominal steps, removed."""
-    error_steps = (count - cycles) / (cycles * CF_STEP_RATIO)
+def trim_gain(level_count, count, level, cycles=COUNT_CYCLES):
+    """The level step the two counts measured over its nominal, held within
+    TRIM_GAIN_LIMITS; 1 when the level stayed at its nominal code."""
+    level_count, count = _number(level_count, "level count"), _number(count, "count")
+    if level == LEVEL_NOMINAL_CODE:
+        return 1.0
+    gain = (level_count - count) / ((level - LEVEL_NOMINAL_CODE) * cycles * LEVEL_STEP_RATIO)
+    low, high = TRIM_GAIN_LIMITS
+    return min(high, max(low, gain))
+
+
+def cf_code(count, cycles=COUNT_CYCLES, gain=1.0):
+    """C_F code from the count at code 16: the error in steps of the nominal
+    size times gain, removed."""
+    error_steps = (_number(count, "count") - cycles) / (cycles * CF_STEP_RATIO * gain)
     return min(CF_CODES - 1, max(0, CF_NOMINAL_CODE - _round_half_away(error_steps)))
 
 
@@ -329,7 +346,8 @@ def calibrate(figures, n_div):
     level = level_code(level_count)
     level_change = level_dratio(figures["level_dratio_by_code"], level)
     count = divider_count(ratio_at(count_tap, balance, gain, level_change))
-    cf = cf_code(count)
+    measured = trim_gain(level_count, count, level)
+    cf = cf_code(count, gain=measured)
     vt_lock = lock_vt_v(balance, gain, level_change + cf_dratio(figures["cf_dratio_by_code"], cf))
     vtrim = vtrim_code(figures["vref_taps_v"], vt_lock)
     return {
@@ -343,6 +361,7 @@ def calibrate(figures, n_div):
         "level_count": level_count,
         "level": level,
         "ratio_count": count,
+        "trim_gain": measured,
         "cf": cf,
         "vt_lock_v": vt_lock,
         "vt_margin_mv": window_margin_mv(vt_lock, vdd),

@@ -182,6 +182,28 @@ def test_level_dratio_interpolates_and_refuses():
         cal.level_dratio({8: 0.0, 16: -0.4}, 8)             # no code 16 in 4 bits
 
 
+def test_trim_gain_known():
+    # level 8 -> 11 moved the count from 580 to 540: 40 counts against the
+    # nominal 3 x 26.5, gain 0.503; the other way round, 580 -> 500 over 3: 1.006
+    assert cal.trim_gain(580, 540, 11) == pytest.approx(40 / 79.5)
+    assert cal.trim_gain(580, 500, 11) == pytest.approx(80 / 79.5)
+    # a level below 8 with the count rising
+    assert cal.trim_gain(440, 493, 6) == pytest.approx(1.0)
+    # level unchanged: nominal; a count moving the wrong way or far: held in the limits
+    assert cal.trim_gain(520, 520, 8) == 1.0
+    assert cal.trim_gain(580, 590, 11) == cal.TRIM_GAIN_LIMITS[0]
+    assert cal.trim_gain(700, 400, 9) == cal.TRIM_GAIN_LIMITS[1]
+    with pytest.raises(cal.CalibrationError):
+        cal.trim_gain("garbled", 500, 9)
+
+
+def test_cf_code_scaled_by_gain():
+    # 2 % high at half the nominal step: 10.3 steps of 0.195 % -> code 6, not 11
+    assert cal.cf_code(510) == 11
+    assert cal.cf_code(510, gain=0.5) == 6
+    assert cal.cf_code(490, gain=0.5) == 26
+
+
 def test_lock_vt_moves_against_ratio():
     # a trim adding 1 % of ratio lowers lock by 25 mV at 0.4 / V
     assert cal.lock_vt_v(0.35, 0.4, 0.01) == pytest.approx(0.325)
@@ -244,6 +266,18 @@ def test_calibrate_level_then_cf():
     result = cal.calibrate(figures(vt_balance_v=0.35 + 0.0033 - 0.3), 19)
     assert result["level"] == 10
     assert result["cf"] == 12
+
+
+def test_calibrate_weak_trims():
+    # the level moves the ratio by half its nominal step: 12 % low, count 440,
+    # level 6 moves it +5.3 % to 466.5 -> 466; gain (440 - 466) / (-2 x 26.5) = 0.49;
+    # C_F: -6.8 % at 0.39 % x 0.49 a step = 17.8 steps -> clipped at 31
+    half = {0: 4 * 0.053, 8: 0.0, 15: -3.5 * 0.053}
+    result = cal.calibrate(figures(vt_balance_v=0.35 + 0.0033 + 0.3, level_dratio_by_code=half), 19)
+    assert result["level"] == 6
+    assert result["ratio_count"] == 466
+    assert result["trim_gain"] == pytest.approx(26 / 53)
+    assert result["cf"] == 31
 
 
 def test_calibrate_balance_below():

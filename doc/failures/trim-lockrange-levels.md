@@ -30,9 +30,9 @@ packet was C_F (2 V_X - V_H), the DIV packet C_D V_L, and the levels V_L and V_H
 come from dividers on VDD: 2 C_F + C_T + C_bD + C_bR is about 40 pF a volt of
 V_X. The common gates' levels are the other half: each level is a difference of
 two thresholds (gate and replica), 15 mV each, and moves the net charge by
-about 17 fC a mV, the whole packet's 5 % a code of 10.9 mV. Through C_T's
-1.5 pF that is 0.2 V of lock V_T a level at one sigma, far beyond the C_F trim's
-+-6 %. The DIV packet is 3.33 pC at tt (SUM held, cycles 2 and 3); the bench
+14 to 18 fC a mV of threshold: at one sigma (21 mV a level) 0.36 pC, 11 % of the
+DIV packet and 0.24 V of lock V_T through C_T's 1.5 pF, far beyond the C_F
+trim's +-6 %. The DIV packet is 3.33 pC at tt (SUM held, cycles 2 and 3); the bench
 read 2.29 pC, because it averaged OTA1's output over cycles in which it had
 reached its rail, so its ratios were 1.45 times too large.
 
@@ -70,6 +70,84 @@ reached its rail, so its ratios were 1.45 times too large.
   without it seed 4's operating point failed at every retry ("trouble with
   node ib1").
 
-**Result.** RESULTS
+**Result.** `measure_lockrange`, sixteen seeds, schematic, one ngspice
+process a corner:
 
-**What is left.** LEFT
+| corner | worst margin | seed | at level 8, C_F 16 | after the level step | DIV packet | C_T's slope | bench at |
+|---|---|---|---|---|---|---|---|
+| tt 0.70 V 25 C | +76.4 mV | 11 | -553.6 mV | +27.6 mV | 3.21 pC | 1.53 pF | fb66916 |
+| ss 0.665 V 125 C | +23.8 mV | 8 | -477.8 mV | -32.6 mV | 3.27 pC | 1.61 pF | 1f6eef6 |
+
+Every seed locks inside the window at both corners, and the row's 20 mV is met
+at tt and, by 3.8 mV, at ss. No level code reached an end of its range (codes 6
+to 14 at tt, 7 to 13 at ss). The tt run was made before the bench's last two
+changes (DIV packet through OTA1's output over cycles 2 and 3, which agreed
+within 5 % at tt; net charge over all cycles after the first): read again from
+its own waveforms over the last three cycles, the worst margin is 71.0 mV
+(seed 11). One seed a corner has an OTA1 offset beyond ostrim's reach (`*`,
+OSC never changes) and still locks.
+
+tt (lock V_T in mV; the count tap is 353.3 mV, the window 260..440 mV):
+
+| seed | ostrim | level count | level | C_F count | C_F | lock V_T at L8, CF16 | after the level step | lock V_T | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 39 | 653 | 14 | 488 | 22 | -289 | 400 | 346.7 | 86.7 |
+| 2 | 55 | 495 | 8 | 495 | 19 | 373 | 373 | 347.5 | 87.5 |
+| 3 | 9 | 654 | 14 | 493 | 20 | -294 | 379 | 342.5 | 82.5 |
+| 4 | 31 | 576 | 11 | 494 | 19 | 32 | 376 | 348.9 | 88.9 |
+| 5 | 35 | 539 | 9 | 512 | 10 | 187 | 300 | 349.6 | 89.6 |
+| 6 | 60 | 523 | 9 | 496 | 18 | 254 | 368 | 348.6 | 88.6 |
+| 7 | 22 | 503 | 8 | 503 | 14 | 338 | 338 | 357.9 | 82.1 |
+| 8 | 40 | 608 | 12 | 500 | 16 | -102 | 350 | 349.5 | 89.5 |
+| 9 | 63* | 558 | 10 | 503 | 14 | 109 | 340 | 357.4 | 82.6 |
+| 10 | 42 | 552 | 10 | 498 | 17 | 133 | 362 | 352.8 | 87.2 |
+| 11 | 31 | 460 | 6 | 515 | 8 | 518 | 288 | 363.6 | 76.4 |
+| 12 | 15 | 557 | 10 | 503 | 14 | 111 | 340 | 357.5 | 82.5 |
+| 13 | 15 | 559 | 10 | 504 | 14 | 104 | 336 | 350.9 | 89.1 |
+| 14 | 23 | 446 | 6 | 492 | 20 | 579 | 384 | 356.0 | 84.0 |
+| 15 | 39 | 578 | 11 | 496 | 18 | 25 | 367 | 348.9 | 88.9 |
+| 16 | 42 | 569 | 11 | 489 | 22 | 62 | 398 | 341.2 | 81.2 |
+
+ss (count tap 335.7 mV, window 260..405 mV):
+
+| seed | ostrim | level count | level | C_F count | C_F | lock V_T at L8, CF16 | after the level step | lock V_T | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 41 | 636 | 13 | 519 | 6 | -218 | 257 | 325.8 | 65.8 |
+| 2 | 51 | 495 | 8 | 495 | 19 | 353 | 353 | 334.9 | 70.1 |
+| 3 | 16 | 633 | 13 | 519 | 6 | -207 | 255 | 324.8 | 64.8 |
+| 4 | 34 | 571 | 11 | 499 | 17 | 47 | 340 | 332.3 | 72.3 |
+| 5 | 47 | 524 | 9 | 507 | 12 | 235 | 306 | 326.0 | 66.0 |
+| 6 | 60 | 522 | 9 | 498 | 17 | 245 | 340 | 332.2 | 72.2 |
+| 7 | 28 | 509 | 8 | 509 | 11 | 296 | 296 | 337.3 | 67.7 |
+| 8 | 49 | 557 | 10 | 526 | 3 | 103 | 227 | 283.8 | 23.8 |
+| 9 | 56 | 557 | 10 | 506 | 13 | 101 | 309 | 332.3 | 72.3 |
+| 10 | 44 | 538 | 9 | 517 | 7 | 180 | 264 | 317.7 | 57.7 |
+| 11 | 40 | 471 | 7 | 490 | 21 | 450 | 373 | 340.8 | 64.2 |
+| 12 | 22 | 548 | 10 | 507 | 12 | 137 | 306 | 331.4 | 71.4 |
+| 13 | 20 | 554 | 10 | 510 | 11 | 115 | 292 | 319.8 | 59.8 |
+| 14 | 63* | 476 | 7 | 486 | 23 | 433 | 390 | 370.7 | 34.4 |
+| 15 | 43 | 581 | 11 | 508 | 12 | 4 | 303 | 335.2 | 69.8 |
+| 16 | 51 | 548 | 10 | 511 | 10 | 139 | 290 | 327.0 | 67.0 |
+
+At ss the two trims move the ratio less than at tt, and by different amounts a
+seed: from the seeds' own runs, a C_F code moved 4 to 11 fC (13.5 fC at tt)
+and a level code 70 to 150 fC (177 fC at tt). The counts therefore leave part
+of the error: seed 8 counted +5.2 % after its level step, the C_F trim took 13
+codes and moved 91 fC of the 170 fC, and lock sits 52 mV below the count tap.
+A likely cause is that at 125 C the common gates' subthreshold settling does
+not reach its level within the transfer, so a packet's end level depends on
+its charge; it was not isolated.
+
+**What is left.**
+- ss holds 3.8 mV of margin. The calibration could count a third time after
+  the C_F trim and correct by the step it measured between the two counts
+  (2 us more of start-up), or the common gates could be given more current at
+  the end of their transfer so that the steps hold at ss; neither is tried.
+- ff was not run here before the deadline of this attempt, or only as far as
+  the runs named in the report.
+- The common gates' bias nodes settle with 1.2 us (10 pF, 120 kOhm), longer
+  than the bench's 26 ns runs: the net charge per cycle still drifts by a few
+  fC a cycle at the end of a run (the last three cycles are read).
+- The loop bench's calibration lacks the level table (`level_dratio_by_code`,
+  `measure_level_ratio` in the lock-range bench gives it), so it stays at the
+  nominal codes; `code_levels` does not yet set the L pins.
