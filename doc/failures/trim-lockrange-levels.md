@@ -1,0 +1,153 @@
+# Lock range, third attempt: V_X out of the packets, a level trim for the common gates
+
+**Symptom.** The lock-range row (worst margin of lock V_T inside the pump's
+window over sixteen seeds, at least 20 mV) missed by far with the common-gate
+converter: -526 mV at tt and -902 mV at ss (`trim-lockrange-vx-offset.md`).
+
+**Cause, in figures.** Short `trim_lock` runs at tt (schematic, the sample
+without mismatch but for one device at +20 mV of delvtrand, ostrim 32, C_F
+code 16, V_T at the count tap, net charge per cycle into SUM; runs `sens_base`
+on the converter before this change, `sens_new` after):
+
+| device at +20 mV | moves | net charge, before | after |
+|---|---|---|---|
+| none (the sample's own balance) | | +62 fC | +15 fC |
+| V_X buffer, input device | V_X +19.9 mV | +687 fC | +38 fC |
+| V_X buffer, mirror device | V_X -11.5 mV | -375 fC | -19 fC |
+| V_X buffer, output device | V_X +0.7 mV | +35 fC | |
+| V_T buffer, input device | V_TB +20.5 mV | +30 fC | +32 fC |
+| DIV common gate | V_L | -366 fC | -367 fC |
+| DIV common gate's replica | V_L | +317 fC | +316 fC |
+| REF common gate | V_H | +344 fC | +343 fC |
+| REF common gate's replica | V_H | -288 fC | -287 fC |
+| a reset switch (either side) | | below 0.1 fC | |
+
+Against C_T's slope (1.46 pF from a 40 mV step of V_T; the bench's 10 mV step
+gave 2.38 pF) V_X moved lock V_T 23 times its own move (34.6 pF per volt of
+V_X; the earlier note's 13.5 came from the 10 mV slope). The reason: C_F's
+a-plate swung from VSS to V_X while both b-plates reset to V_X, so the REF
+packet was C_F (2 V_X - V_H), the DIV packet C_D V_L, and the levels V_L and V_H
+come from dividers on VDD: 2 C_F + C_T + C_bD + C_bR is about 40 pF a volt of
+V_X. The common gates' levels are the other half: each level is a difference of
+two thresholds (gate and replica), 15 mV each, and moves the net charge by
+14 to 18 fC a mV of threshold: at one sigma (21 mV a level) 0.36 pC, 11 % of the
+DIV packet and 0.24 V of lock V_T through C_T's 1.5 pF, far beyond the C_F
+trim's +-6 %. The DIV packet is 3.33 pC at tt (SUM held, cycles 2 and 3); the bench
+read 2.29 pC, because it averaged OTA1's output over cycles in which it had
+reached its rail, so its ratios were 1.45 times too large.
+
+**Change.**
+- C_F's a-plate (and every C_F trim step that is on) now resets to V_X and
+  rises to VDD in transfer (a PMOS switch; the reset switch is a transmission
+  gate). Both plates of every packet capacitor start from V_X, so V_X cancels
+  from C_D's and C_F's packets: the REF packet is C_F (VDD - V_H), the DIV one
+  C_D V_L, all three fractions of VDD, like the taps and the pump's window. V_X
+  still reaches the net charge through C_T, C_bD and C_bR: 1.85 pF a volt
+  (measured above), 19 times less than before, about 1.2 times V_X's move in
+  lock V_T. The REF reset driver grows to the DIV one's size for the added
+  950 PMOS fins.
+- The DIV level V_L now comes from a 16-tap string (VDD/64 a tap, 10.9 mV at
+  0.7 V, 50 uA as before) through a tree of transmission gates: the level trim
+  L3..L0, code 8 nominal. One code moves the net charge by 177 fC, 5.3 % of
+  the ratio (codes 7, 8 and 9 at tt: +15, -162, -338 fC); the C_F trim
+  moves 13.5 fC a code (0.41 %, codes 0, 16, 31: -378, -162, +42 fC), so its
+  +-16 codes cover 1.2 level codes. The string's tap 8 sits one tap lower than
+  the old divider (0.2778 VDD): with the a-plate rising through a PMOS alone
+  code 8 balanced 105 mV above the count tap, code 7 at it.
+- The calibration (model/calibration.py, step 4) counts at level 8 and C_F 16
+  first and sets the level code from that count at 5.3 % a step, then counts
+  again and sets the C_F code as before. With the seeds' draws and the
+  per-device figures above the sixteen seeds need level codes from -2.4 to
+  +6.0 steps from 8 (a linear estimate; seeds 1, 3 and 4 measured +982, +989
+  and +492 fC at code 8 against +996, +1058 and +463 fC estimated). The range,
+  -8 to +7 codes, is about +-2.9 sigma of the two levels' mismatch.
+- The lock-range bench runs the level step (a second count), reads the DIV
+  packet from the current of an ideal source holding SUM on V_X (cycles 2 to 4,
+  which must agree within 15 %), takes C_T's slope over 40 mV, and draws each
+  block's offsets from its own stream of the seed, so a device added to one
+  block leaves the others' draws. The seeds' samples therefore differ from
+  the earlier notes' ones. The lock deck presets the packets' latches reset:
+  without it seed 4's operating point failed at every retry ("trouble with
+  node ib1").
+
+**Result.** `measure_lockrange`, sixteen seeds, schematic, one ngspice
+process a corner:
+
+| corner | worst margin | seed | at level 8, C_F 16 | after the level step | DIV packet | C_T's slope | bench at |
+|---|---|---|---|---|---|---|---|
+| tt 0.70 V 25 C | +76.4 mV | 11 | -553.6 mV | +27.6 mV | 3.21 pC | 1.53 pF | fb66916 |
+| ss 0.665 V 125 C | +23.8 mV | 8 | -477.8 mV | -32.6 mV | 3.27 pC | 1.61 pF | 1f6eef6 |
+
+Every seed locks inside the window at both corners, and the row's 20 mV is met
+at tt and, by 3.8 mV, at ss. No level code reached an end of its range (codes 6
+to 14 at tt, 7 to 13 at ss). The tt run was made before the bench's last two
+changes (DIV packet through OTA1's output over cycles 2 and 3, which agreed
+within 5 % at tt; net charge over all cycles after the first): read again from
+its own waveforms over the last three cycles, the worst margin is 71.0 mV
+(seed 11). One seed a corner has an OTA1 offset beyond ostrim's reach (`*`,
+OSC never changes) and still locks.
+
+tt (lock V_T in mV; the count tap is 353.3 mV, the window 260..440 mV):
+
+| seed | ostrim | level count | level | C_F count | C_F | lock V_T at L8, CF16 | after the level step | lock V_T | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 39 | 653 | 14 | 488 | 22 | -289 | 400 | 346.7 | 86.7 |
+| 2 | 55 | 495 | 8 | 495 | 19 | 373 | 373 | 347.5 | 87.5 |
+| 3 | 9 | 654 | 14 | 493 | 20 | -294 | 379 | 342.5 | 82.5 |
+| 4 | 31 | 576 | 11 | 494 | 19 | 32 | 376 | 348.9 | 88.9 |
+| 5 | 35 | 539 | 9 | 512 | 10 | 187 | 300 | 349.6 | 89.6 |
+| 6 | 60 | 523 | 9 | 496 | 18 | 254 | 368 | 348.6 | 88.6 |
+| 7 | 22 | 503 | 8 | 503 | 14 | 338 | 338 | 357.9 | 82.1 |
+| 8 | 40 | 608 | 12 | 500 | 16 | -102 | 350 | 349.5 | 89.5 |
+| 9 | 63* | 558 | 10 | 503 | 14 | 109 | 340 | 357.4 | 82.6 |
+| 10 | 42 | 552 | 10 | 498 | 17 | 133 | 362 | 352.8 | 87.2 |
+| 11 | 31 | 460 | 6 | 515 | 8 | 518 | 288 | 363.6 | 76.4 |
+| 12 | 15 | 557 | 10 | 503 | 14 | 111 | 340 | 357.5 | 82.5 |
+| 13 | 15 | 559 | 10 | 504 | 14 | 104 | 336 | 350.9 | 89.1 |
+| 14 | 23 | 446 | 6 | 492 | 20 | 579 | 384 | 356.0 | 84.0 |
+| 15 | 39 | 578 | 11 | 496 | 18 | 25 | 367 | 348.9 | 88.9 |
+| 16 | 42 | 569 | 11 | 489 | 22 | 62 | 398 | 341.2 | 81.2 |
+
+ss (count tap 335.7 mV, window 260..405 mV):
+
+| seed | ostrim | level count | level | C_F count | C_F | lock V_T at L8, CF16 | after the level step | lock V_T | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 41 | 636 | 13 | 519 | 6 | -218 | 257 | 325.8 | 65.8 |
+| 2 | 51 | 495 | 8 | 495 | 19 | 353 | 353 | 334.9 | 70.1 |
+| 3 | 16 | 633 | 13 | 519 | 6 | -207 | 255 | 324.8 | 64.8 |
+| 4 | 34 | 571 | 11 | 499 | 17 | 47 | 340 | 332.3 | 72.3 |
+| 5 | 47 | 524 | 9 | 507 | 12 | 235 | 306 | 326.0 | 66.0 |
+| 6 | 60 | 522 | 9 | 498 | 17 | 245 | 340 | 332.2 | 72.2 |
+| 7 | 28 | 509 | 8 | 509 | 11 | 296 | 296 | 337.3 | 67.7 |
+| 8 | 49 | 557 | 10 | 526 | 3 | 103 | 227 | 283.8 | 23.8 |
+| 9 | 56 | 557 | 10 | 506 | 13 | 101 | 309 | 332.3 | 72.3 |
+| 10 | 44 | 538 | 9 | 517 | 7 | 180 | 264 | 317.7 | 57.7 |
+| 11 | 40 | 471 | 7 | 490 | 21 | 450 | 373 | 340.8 | 64.2 |
+| 12 | 22 | 548 | 10 | 507 | 12 | 137 | 306 | 331.4 | 71.4 |
+| 13 | 20 | 554 | 10 | 510 | 11 | 115 | 292 | 319.8 | 59.8 |
+| 14 | 63* | 476 | 7 | 486 | 23 | 433 | 390 | 370.7 | 34.4 |
+| 15 | 43 | 581 | 11 | 508 | 12 | 4 | 303 | 335.2 | 69.8 |
+| 16 | 51 | 548 | 10 | 511 | 10 | 139 | 290 | 327.0 | 67.0 |
+
+At ss the two trims move the ratio less than at tt, and by different amounts a
+seed: from the seeds' own runs, a C_F code moved 4 to 11 fC (13.5 fC at tt)
+and a level code 70 to 150 fC (177 fC at tt). The counts therefore leave part
+of the error: seed 8 counted +5.2 % after its level step, the C_F trim took 13
+codes and moved 91 fC of the 170 fC, and lock sits 52 mV below the count tap.
+A likely cause is that at 125 C the common gates' subthreshold settling does
+not reach its level within the transfer, so a packet's end level depends on
+its charge; it was not isolated.
+
+**What is left.**
+- ss holds 3.8 mV of margin. The calibration could count a third time after
+  the C_F trim and correct by the step it measured between the two counts
+  (2 us more of start-up), or the common gates could be given more current at
+  the end of their transfer so that the steps hold at ss; neither is tried.
+- ff was not run here before the deadline of this attempt, or only as far as
+  the runs named in the report.
+- The common gates' bias nodes settle with 1.2 us (10 pF, 120 kOhm), longer
+  than the bench's 26 ns runs: the net charge per cycle still drifts by a few
+  fC a cycle at the end of a run (the last three cycles are read).
+- The loop bench's calibration lacks the level table (`level_dratio_by_code`,
+  `measure_level_ratio` in the lock-range bench gives it), so it stays at the
+  nominal codes; `code_levels` does not yet set the L pins.
