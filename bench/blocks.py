@@ -18,6 +18,7 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 import ring_div
 import inner
 import lockrange
+import loop
 import outer
 import spur
 import trims
@@ -143,18 +144,65 @@ def block_runs(corner, folder, emit, figures, names, options_of=None):
     return figures
 
 
+# The calibration's block runs in the loop bench, in two chains side by side:
+# the ring and the short ones, and the converter's packet runs.
+CALIBRATION_CHAINS = (
+    (("ring", ring_div.measure_ring, RING_RUN),
+     ("loop_int", inner.measure_loop_int, "loop_int: filter ac fit, transistors"),
+     ("ostrim", trims.measure_ostrim,
+      "ostrim: OTA1's offset at each of the 64 trim codes, dc, transistors"),
+     ("vref", trims.measure_vref, "vref: the sixteen V_T0 taps, dc, transistors")),
+    (("converter", inner.measure_converter, CONVERTER_RUN),
+     ("cf_trim", inner.measure_cf_trim,
+      "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors")),
+)
+
+
+def calibration_runs(corner, folder, emit):
+    """The block runs the calibration's inputs come from, two chains side by side."""
+    def chain(runs):
+        results = []
+        for name, function, run in runs:
+            results.append((timed(name, function, corner, folder / name), run))
+        return results
+
+    with ThreadPoolExecutor(max_workers=len(CALIBRATION_CHAINS)) as pool:
+        jobs = [pool.submit(chain, runs) for runs in CALIBRATION_CHAINS]
+        finished = [job.result() for job in jobs]
+    figures = {}
+    for results in finished:
+        for result, run in results:
+            # the converter's spur figure needs the ring's gain; the core's spur run gives it
+            result = {key: value for key, value in result.items() if key != "spur_fv_dbc"}
+            emit(result, run)
+            figures.update(result)
+    return figures
+
+
 def loop_preset_runs(corner, folder, emit):
-    """The runs the loop's presets come from: the converter's balance V_T on the
-    core (two processes) beside the ring."""
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        balance_job = pool.submit(timed, "balance", inner.measure_balance, corner,
-                                  folder / "shift")
-        ring = timed("ring", ring_div.measure_ring, corner, folder / "ring")
-        balance = balance_job.result()
-    emit(ring, RING_RUN)
-    emit(balance, "balance: clvf_core's converter and integrator at zero shift, V_T forced "
-                  "at two levels, the balance V_T between them, transistors")
-    return {**ring, **balance}
+    """The runs the loop's presets come from: the calibration's block runs, its
+    codes, and the converter's balance V_T on the core at those codes.
+
+    The calibration takes the converter bench's lock V_T for its count at C_F
+    code 16 (the core's balance at code 16 would cost a run of its own); the
+    settling run's V_T preset is the core's balance at the picked codes (two
+    processes), started from the calibration's predicted lock V_T. The codes
+    and the balance's control levels are returned under '_cal_codes' and
+    '_cal_levels'.
+    """
+    figures = calibration_runs(corner, folder, emit)
+    codes, reason = calibration_codes(corner, figures, 19)
+    if codes is None:
+        raise RuntimeError(f"the loop's presets need the calibration: {reason}")
+    emit({f"cal_{key}": value for key, value in codes.items()},
+         "calibration: the codes the start-up logic picks from the block runs above, N = 19")
+    levels = loop.code_levels(codes, inner.SHIFT_CONTROLS)
+    balance = timed("balance", inner.measure_balance, corner, folder / "shift",
+                    vt_guess=codes["vt_lock_v"] - inner.SHIFT_VT_STEP_V / 2, levels=levels)
+    emit(balance, "balance: clvf_core's converter and integrator at zero shift and the "
+                  "calibration's codes, V_T forced at two levels, the balance V_T between "
+                  "them, transistors")
+    return {**figures, **balance, "_cal_codes": codes, "_cal_levels": dict(levels)}
 
 
 # The loop bench's own charge table: five shifts, which the model's cubic fits;
@@ -166,19 +214,19 @@ LOOP_INPUT_NICE = 10
 
 def loop_model_runs(corner, folder, emit, presets):
     """The model's other inputs, one simulation at a time beside the loop's runs:
-    the shift points at the balance already measured, the converter and the
-    block runs the model's parameters take. They yield to the settling run
-    (clvf_bench.BLOCK_BENCH_NICE, this thread and its ngspice processes alone)."""
+    the shift points at the balance and codes already measured, and the block
+    runs the model's parameters take that the presets did not make. They yield
+    to the settling run (clvf_bench.BLOCK_BENCH_NICE, this thread and its ngspice
+    processes alone)."""
     os.nice(LOOP_INPUT_NICE)
     shift = block_runs(corner, folder, emit, {}, ("shift",),
                        {"shift": {"workers": 1, "balance": presets,
-                                  "shifts": LOOP_SHIFT_POINTS_S}})
-    converter = timed("converter", inner.measure_converter, corner, folder / "converter")
-    converter = {key: value for key, value in converter.items() if key != "spur_fv_dbc"}
-    emit(converter, CONVERTER_RUN)
+                                  "shifts": LOOP_SHIFT_POINTS_S,
+                                  "levels": presets.get("_cal_levels")}})
+    made = {name for chain in CALIBRATION_CHAINS for name, *_ in chain}
     inputs = block_runs(corner, folder, emit, {},
-                        [name for name in MODEL_INPUT_RUNS if name != "shift"])
-    return {**presets, **shift, **converter, **inputs}
+                        [name for name in MODEL_INPUT_RUNS if name not in made | {"shift"}])
+    return {**presets, **shift, **inputs}
 
 
 def fit_model(corner, figures):
@@ -191,14 +239,20 @@ def fit_model(corner, figures):
     return model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
 
 
-# Calibration input -> (bench figures it is made from, how); inputs no block
-# run gives yet are absent, and the calibration is then not run.
+# Calibration input -> (bench figures it is made from, how), or a tuple of such
+# sources, the first whose figures are all present taken; inputs no block run
+# gives are absent, and the calibration is then not run.
 CALIBRATION_SOURCES = {
     "vx_v": (("conv_vx_mv",), lambda f: f["conv_vx_mv"] * 1e-3),
     "ring_tuning": (("_tuning",), lambda f: f["_tuning"]),
     "li_igain_gains": (("_li_igain_gains",), lambda f: list(f["_li_igain_gains"])),
+    "ota1_offset_mv_by_code": (("_ota1_offset_mv_by_code",),
+                               lambda f: list(f["_ota1_offset_mv_by_code"])),
     "vref_taps_v": (("_vref_taps_v",), lambda f: f["_vref_taps_v"]),
-    "vt_balance_v": (("conv_balance_vt_mv",), lambda f: f["conv_balance_vt_mv"] * 1e-3),
+    # the core's balance at the nominal codes (model bench), else the converter
+    # bench's lock V_T at code 16 (loop bench, whose balance runs at the picked codes)
+    "vt_balance_v": ((("conv_balance_vt_mv",), lambda f: f["conv_balance_vt_mv"] * 1e-3),
+                     (("_spur_vtlock_v",), lambda f: float(f["_spur_vtlock_v"]))),
     "cf_dratio_by_code": (("conv_ratio_cf0", "conv_ratio_cf16", "conv_ratio_cf31"),
                           lambda f: {code: f[f"conv_ratio_cf{code}"] - f["conv_ratio_cf16"]
                                      for code in (0, 16, 31)}),
@@ -206,6 +260,11 @@ CALIBRATION_SOURCES = {
     "vt_gain_per_v": (("conv_qt_pc", "conv_qd_pc", "conv_vt_mv"),
                       lambda f: f["conv_qt_pc"] / (f["conv_qd_pc"] * f["conv_vt_mv"] * 1e-3)),
 }
+
+
+def _sources(entry):
+    """A CALIBRATION_SOURCES entry as a tuple of (needs, make) sources."""
+    return (entry,) if callable(entry[1]) else entry
 
 
 def calibration_figures(corner, figures):
@@ -217,12 +276,13 @@ def calibration_figures(corner, figures):
         if key not in CALIBRATION_SOURCES:
             missing.append(f"{key} (no block run)")
             continue
-        needs, make = CALIBRATION_SOURCES[key]
-        absent = [name for name in needs if name not in figures]
-        if absent:
+        sources = _sources(CALIBRATION_SOURCES[key])
+        usable = [make for needs, make in sources if all(name in figures for name in needs)]
+        if not usable:
+            absent = [name for name in sources[0][0] if name not in figures]
             missing.append(f"{key} (needs {', '.join(absent)})")
             continue
-        table[key] = make(figures)
+        table[key] = usable[0](figures)
     return table, missing
 
 

@@ -19,6 +19,7 @@ full    (make loop-full) clvf_top wholly on transistors from a phase step.
 import re
 import sys
 import time
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -141,6 +142,56 @@ def balance_vt(measured):
     return float(measured["_spur_vtlock_v"]), "converter run's lock value"
 
 
+# The converter's two phase generators' latches (output, inverse). With both
+# clocks low the operating point may hold a latch at its metastable point; it
+# then resolves after the start, into a transfer on one side: a packet nobody
+# sent, which shifts the inner loop's phase equilibrium.
+PHASE_LATCHES = (("xcore.xconv.dq", "xcore.xconv.dqb"), ("xcore.xconv.rq", "xcore.xconv.rqb"))
+
+
+def idle_phase_generators(vdd):
+    """Presets holding both phase generators' latches reset, as between packets."""
+    presets = {}
+    for output, inverse in PHASE_LATCHES:
+        presets[output], presets[inverse] = 0.0, vdd
+    return presets
+
+
+# Nets the balance runs give in lock, and the nodes each presets (the
+# decoupling behind its 0.5 Ohm zero resistor as well).
+LOCK_NETS = {"sum": ("xcore.sum",), "vx": ("xcore.vx", "xcore.xvref.xdec"),
+             "vtb": ("xcore.vtb", "xcore.vtbd")}
+
+
+def lock_levels(measured, v_t):
+    """SUM, V_X and V_TB at their lock means, from the balance runs on the core;
+    V_TB, which follows V_T, taken along the two runs' line to v_t.
+
+    The operating point has no packets: V_X stands some 4 mV above its loaded
+    level, and SUM, which OTA1 holds on V_X, follows it down once the packets
+    run; the charge that leaves C_S moves v1 by (1 + C_S / C_I1) times as much,
+    a start the model does not have. None when the balance runs are absent.
+    """
+    runs = measured.get("_balance_runs")
+    if not runs:
+        return {}
+    levels = {}
+    for net, nodes in LOCK_NETS.items():
+        values = np.array([float(run[net]) for run in runs])
+        if not np.all(np.isfinite(values)):
+            raise RuntimeError(f"the balance runs' {net} is not finite")
+        value = float(np.mean(values))
+        if net == "vtb":
+            levels_vt = np.array([float(run["vt"]) for run in runs])
+            if len(runs) < 2 or np.ptp(levels_vt) <= 0:
+                raise RuntimeError("the balance runs do not span V_T")
+            slope, offset = np.polyfit(levels_vt, values, 1)
+            value = float(slope * v_t + offset)
+        for node in nodes:
+            levels[node] = value
+    return levels
+
+
 def start_state(measured, corner):
     """Band, codes, control levels and node presets every loop run starts from.
 
@@ -149,7 +200,10 @@ def start_state(measured, corner):
     ring bench's tuning at the chosen band and V_T from the converter bench.
     """
     import blocks  # blocks imports spur, which imports this module
-    codes, reason = blocks.calibration_codes(corner, measured, N_DIV)
+    if "_cal_codes" in measured:
+        codes, reason = measured["_cal_codes"], "the calibration's codes"
+    else:
+        codes, reason = blocks.calibration_codes(corner, measured, N_DIV)
     if codes is None:
         band, vctrl, volts, freqs = pick_band(measured)
         levels, source = dict(CONTROLS), f"nominal codes and the ring bench's band ({reason})"
@@ -159,9 +213,10 @@ def start_state(measured, corner):
     v_t, vt_source = balance_vt(measured)
     presets = {"vctrl": vctrl, "xcore.vt": v_t, "xcore.xlf.c1top": v_t,
                "xcore.xint.v1": corner.vdd / 2, "xcore.xint.v2": vctrl, "xcore.xint.zc": vctrl,
-               "xcore.sum": corner.vdd / 2, "xcore.xint.inn2": corner.vdd / 2}
+               "xcore.sum": corner.vdd / 2, "xcore.xint.inn2": corner.vdd / 2,
+               **idle_phase_generators(corner.vdd), **lock_levels(measured, v_t)}
     return {"band": band, "vctrl": vctrl, "volts": volts, "freqs": freqs, "v_t": v_t,
-            "levels": levels, "presets": presets,
+            "levels": levels, "presets": presets, "codes": codes,
             "source": f"{source}, V_T from the {vt_source}"}
 
 
@@ -176,37 +231,93 @@ def covered(ref, start_s, stop_s):
     return ref[(ref >= start_s) & (ref + T_REF_S / 2 <= stop_s)]
 
 
-def settle_run(corner, folder, start, tstop, start_error_s=START_ERROR_S, name="settle",
-               step_s=SETTLE_STEP_S, segment_s=SEGMENT_S):
-    """clvf_core on transistors around the behavioural oscillator and divider."""
+def settle_body(start, start_error_s, t0, first, levels=None, presets=None):
+    """The settling run's deck body from t0; levels and presets default to the start's."""
     volts, freqs, vctrl = start["volts"], start["freqs"], start["vctrl"]
     # three tuning points around the target, for the behavioural stand-in
     picks = np.interp([volts[0], vctrl, volts[-1]], volts, freqs)
     first_div = REF_DELAY_S + start_error_s
     ph0 = 1.0 - (first_div * F_REF_HZ) % 1.0
+    return "\n".join([
+        f'.include "{ROOT / "bench" / "decks" / "behav_vcodiv.cir"}"',
+        "* settle: transistor core, behavioural ring and divider fitted at this corner",
+        "Vdd vdd 0 {vdd}",
+        *reference_lines(REF_DELAY_S, t0),
+        *control_lines(start["levels"] if levels is None else levels),
+        # the VT pin's net keeps the name of the core's filter node, which the presets use
+        "Xcore vdd 0 ref_in div vctrl ref lo hi osc xcore.vt EN FLLEN PLLEN GEAR PRE F0 F1 "
+        "OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 "
+        "clvf_core",
+        f"Xvco vdd 0 vctrl div behav_vcodiv ndiv={N_DIV} ph0={ph0:.6f} "
+        f"tgate={0 if first else -1} "
+        f"v0={volts[0]:.5f} f0={picks[0]:.6g} v1={vctrl:.5f} f1={picks[1]:.6g} "
+        f"v2={volts[-1]:.5f} f2={picks[2]:.6g}",
+        "Cdiv div 0 5f",
+        ic_line(start["presets"] if presets is None else presets) if first else "",
+    ])
 
+
+def settle_run(corner, folder, start, tstop, start_error_s=START_ERROR_S, name="settle",
+               step_s=SETTLE_STEP_S, segment_s=SEGMENT_S):
+    """clvf_core on transistors around the behavioural oscillator and divider."""
     def body_of(t0, first):
-        return "\n".join([
-            f'.include "{ROOT / "bench" / "decks" / "behav_vcodiv.cir"}"',
-            "* settle: transistor core, behavioural ring and divider fitted at this corner",
-            "Vdd vdd 0 {vdd}",
-            *reference_lines(REF_DELAY_S, t0),
-            *control_lines(start["levels"]),
-            # the VT pin's net keeps the name of the core's filter node, which the presets use
-            "Xcore vdd 0 ref_in div vctrl ref lo hi osc xcore.vt EN FLLEN PLLEN GEAR PRE F0 F1 "
-            "OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 "
-            "clvf_core",
-            f"Xvco vdd 0 vctrl div behav_vcodiv ndiv={N_DIV} ph0={ph0:.6f} "
-            f"tgate={0 if first else -1} "
-            f"v0={volts[0]:.5f} f0={picks[0]:.6g} v1={vctrl:.5f} f1={picks[1]:.6g} "
-            f"v2={volts[-1]:.5f} f2={picks[2]:.6g}",
-            "Cdiv div 0 5f",
-            ic_line(start["presets"]) if first else "",
-        ])
+        return settle_body(start, start_error_s, t0, first)
 
     vectors = ["v(ref)", "v(div)"] + [f"v({node})" for node in STATE_NODES]
     return spice.segmented_tran(corner, folder, name, body_of, step_s, tstop, segment_s,
                                 vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
+
+
+# The OTAs' own nodes. Solved with v1 and V_CTRL held by the presets, each OTA's
+# output stage starts off its own balance; OTA1's class-AB gate then holds the
+# error on its 200 ns coupling network, its offset moves by some 2 mV for
+# hundreds of ns, and SUM's 280 pF turn that into 0.6 ns of phase. So they are
+# solved with the integrators in reset, where each OTA closes on itself, as at
+# the logic's start, and imposed with the presets.
+OTA_PREFIXES = ("xcore.xint.x1.", "xcore.xint.x2.")
+# the presets the reset replaces: the integrators' own nodes
+INTEGRATOR_NODES = ("vctrl", "xcore.xint.v1", "xcore.xint.v2", "xcore.xint.zc", "xcore.sum",
+                    "xcore.xint.inn2")
+
+
+def node_table(log_path):
+    """Every node voltage of a log's 'Initial Transient Solution' table."""
+    values = {}
+    for name in spice.node_names(log_path):
+        values[name] = None
+    inside = False
+    for line in Path(log_path).read_text(errors="replace").splitlines():
+        if line.startswith("Node") and "Voltage" in line:
+            inside = True
+            continue
+        parts = line.split()
+        if inside and len(parts) == 2 and parts[0] in values:
+            try:
+                values[parts[0]] = float(parts[1])
+            except ValueError:
+                raise spice.SimError(f"{log_path}: node {parts[0]} reads {parts[1]!r}") from None
+    missing = [name for name, value in values.items() if value is None]
+    if missing:
+        raise spice.SimError(f"{log_path}: no value for {missing[0]}")
+    return values
+
+
+def ota_state(corner, folder, start):
+    """The OTAs' own nodes at the operating point with the integrators in reset."""
+    levels = {**start["levels"], "FLLEN": 0}
+    presets = {node: volts for node, volts in start["presets"].items()
+               if node not in INTEGRATOR_NODES}
+    body = settle_body(start, START_ERROR_S, 0.0, True, levels=levels, presets=presets)
+    folder = Path(folder)
+    spice.tran(corner, folder, "ota_reset", body, SETTLE_STEP_S, SETTLE_STEP_S, ["v(vctrl)"],
+               options=SETTLE_OPTIONS)
+    table = node_table(folder / "ota_reset.log")
+    state = {node: volts for node, volts in table.items() if node.startswith(OTA_PREFIXES)}
+    if len(state) < 2 * len(OTA_PREFIXES) or "xcore.xint.inn2" not in table:
+        raise RuntimeError("the reset operating point lists no OTA nodes")
+    # OTA2 closed on itself stands at its own balance, VCM and its offset: v1's lock level
+    balance = table["xcore.xint.inn2"]
+    return {**state, "xcore.xint.v1": balance, "xcore.xint.inn2": balance}
 
 
 def lock_error(result, vdd):
@@ -227,14 +338,47 @@ def lock_error(result, vdd):
     return errors, v_t, float(np.max(np.abs(errors[-LAST_CYCLES:])))
 
 
-def model_agreement(params, errors_s, v_t_v):
-    """Model against the settling run on edge error and V_T, in %, from the run's start."""
+def stand_in_gains(start):
+    """The behavioural oscillator's gains above and below V_CTRL's preset (Hz/V),
+    from the same three tuning points settle_run gives it."""
+    volts, freqs, vctrl = start["volts"], start["freqs"], start["vctrl"]
+    low, lock, high = np.interp([volts[0], vctrl, volts[-1]], volts, freqs)
+    if not (volts[0] < vctrl < volts[-1]):
+        raise RuntimeError("V_CTRL's preset lies at an end of the band's tuning")
+    return (high - lock) / (volts[-1] - vctrl), (lock - low) / (vctrl - volts[0])
+
+
+def model_agreement(params, errors_s, v_t_v, start=None):
+    """Model against the settling run on edge error and V_T, in %, from the run's start.
+
+    With start given, the model's ring is the run's behavioural oscillator:
+    its two gains about V_CTRL's preset.
+    """
     from model import compare, timedomain
+    if start is not None:
+        above, below = stand_in_gains(start)
+        params = params.with_changes(k_o_hz_per_v=above, k_o_below_hz_per_v=below,
+                                     v_ctrl0_v=start["vctrl"])
     predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size,
                                   v_t_start_v=float(v_t_v[0]))
     edge, tune = compare.model_error_parts_pct(predicted["error_s"], errors_s,
                                                predicted["v_t_v"], v_t_v)
     return max(edge, tune), edge, tune, predicted["error_s"], predicted["v_t_v"]
+
+
+def at_gain_code(figures, codes):
+    """The model's figures with tau_2 at the calibration's igain code.
+
+    The loop_int bench fits tau_2 at code 8; the gain code scales the loop's
+    gain, tau_2 inversely, by its measured gain against code 8.
+    """
+    if codes is None or int(codes["igain"]) == 8:
+        return figures
+    gains = np.asarray(figures["_li_igain_gains"], dtype=float)
+    if gains.shape != (16,) or not np.all(gains > 0):
+        raise RuntimeError("loop_int's gains by code are garbled")
+    scale = gains[int(codes["igain"])] / gains[8]
+    return {**figures, "li_tau2_ns": figures["li_tau2_ns"] / scale}
 
 
 def top_lines(band, levels):
@@ -539,6 +683,7 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
     figures are printed.
     """
     start = start_state(measured, corner)
+    start["presets"].update(timed("ota_reset", ota_state, corner, folder / "settle", start))
     emit({"start_band": start["band"], "start_vctrl_mv": start["vctrl"] * 1e3,
           "start_vt_mv": start["v_t"] * 1e3},
          f"start: presets of every loop run, from {start['source']}")
@@ -554,7 +699,7 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
                    "full_vt_drift_mv": (v_t[-1] - v_t[0]) * 1e3}
         emit(figures, f"full: clvf_top wholly on transistors from a phase step, N = {N_DIV}, "
                       f"{SETTLE_CYCLES} cycles")
-        agreement = model_agreement(fit(measured), errors, v_t)[0]
+        agreement = model_agreement(fit(at_gain_code(measured, start["codes"])), errors, v_t)[0]
         emit({"full_model_error_pct": agreement}, "full against the model")
         return {**figures, "full_model_error_pct": agreement}
 
@@ -583,7 +728,8 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
     # the per-cycle record is written before the model, which may fail
     write_errors(folder / "settle_errors.csv", errors, v_t, np.full(errors.size, np.nan),
                  np.full(errors.size, np.nan))
-    agreement, edge, tune, predicted, predicted_vt = model_agreement(fit(measured), errors, v_t)
+    agreement, edge, tune, predicted, predicted_vt = model_agreement(
+        fit(at_gain_code(measured, start["codes"])), errors, v_t, start)
     write_errors(folder / "settle_errors.csv", errors, v_t, predicted, predicted_vt)
     emit({"model_error_pct": agreement, "model_edge_error_pct": edge,
           "model_vt_error_pct": tune},

@@ -327,6 +327,17 @@ def test_calibration_figures_known_and_missing():
     assert table["cf_dratio_by_code"] == pytest.approx({0: -0.06, 16: 0.0, 31: 0.06})
     codes, reason = blocks.calibration_codes(tt_corner(), figures, 19)
     assert codes is None and "vt_balance_v" in reason
+    # the core's balance is taken before the converter bench's lock value
+    table, _ = blocks.calibration_figures(tt_corner(), {**figures, "_spur_vtlock_v": 0.36})
+    assert table["vt_balance_v"] == pytest.approx(0.36)
+    table, _ = blocks.calibration_figures(tt_corner(), {**figures, "_spur_vtlock_v": 0.36,
+                                                        "conv_balance_vt_mv": 340.0})
+    assert table["vt_balance_v"] == pytest.approx(0.34)
+    offsets = [(code - 32.5) * 1.9 for code in range(64)]
+    table, missing = blocks.calibration_figures(
+        tt_corner(), {**figures, "_ota1_offset_mv_by_code": offsets})
+    assert table["ota1_offset_mv_by_code"] == pytest.approx(offsets)
+    assert "ota1_offset_mv_by_code" not in " ".join(missing)
 
 
 def test_superseded_figures_printed_under_new_names():
@@ -338,3 +349,52 @@ def test_superseded_figures_printed_under_new_names():
     assert blocks.renamed("ota", {"spur_fv_dbc": 1.0}) == {"spur_fv_dbc": 1.0}
     names = [name for name, *_ in blocks.BLOCK_RUNS]
     assert names.index("spur") > names.index("vt_ripple")
+
+
+def test_idle_phase_generators_hold_both_latches_reset():
+    presets = loop.idle_phase_generators(0.7)
+    assert presets["xcore.xconv.dq"] == 0.0 and presets["xcore.xconv.dqb"] == 0.7
+    assert presets["xcore.xconv.rq"] == 0.0 and presets["xcore.xconv.rqb"] == 0.7
+
+
+def test_node_table_reads_values_and_refuses_garbled(tmp_path):
+    log = tmp_path / "op.log"
+    table = ("Initial Transient Solution\n--------------------------\n\n"
+             "Node                                   Voltage\n----                                   -------\n"
+             "xcore.xint.x1.y                       0.282758\n"
+             "xcore.xint.x2.g6                      0.354054\n"
+             "vdd#branch                         -0.00389207\n\n")
+    log.write_text(table)
+    values = loop.node_table(log)
+    assert values["xcore.xint.x1.y"] == pytest.approx(0.282758)
+    assert values["xcore.xint.x2.g6"] == pytest.approx(0.354054)
+    log.write_text(table.replace("0.282758", "nan?x"))
+    with pytest.raises(Exception):
+        loop.node_table(log)
+    log.write_text("no table here\n")
+    with pytest.raises(Exception):
+        loop.node_table(log)
+
+
+def test_stand_in_gains_above_and_below_the_preset():
+    start = {"volts": np.array([0.15, 0.55]), "freqs": np.array([4.0e9, 5.6e9]), "vctrl": 0.35}
+    above, below = loop.stand_in_gains(start)
+    assert above == pytest.approx(4e9) and below == pytest.approx(4e9)
+    start = {"volts": np.array([0.15, 0.35, 0.55]), "freqs": np.array([3.6e9, 4.6e9, 5.2e9]),
+             "vctrl": 0.35}
+    above, below = loop.stand_in_gains(start)
+    assert above == pytest.approx(3e9) and below == pytest.approx(5e9)
+    with pytest.raises(RuntimeError):
+        loop.stand_in_gains({**start, "vctrl": 0.55})
+
+
+def test_at_gain_code_scales_tau2_by_the_measured_gain():
+    gains = [1.07 ** (code - 8) for code in range(16)]
+    figures = {"li_tau2_ns": 15.0, "_li_igain_gains": gains}
+    assert loop.at_gain_code(figures, None)["li_tau2_ns"] == 15.0
+    assert loop.at_gain_code(figures, {"igain": 8})["li_tau2_ns"] == 15.0
+    # a lower code is a lower gain: tau_2 grows
+    assert loop.at_gain_code(figures, {"igain": 2})["li_tau2_ns"] == pytest.approx(15.0 * 1.07 ** 6)
+    assert loop.at_gain_code(figures, {"igain": 10})["li_tau2_ns"] == pytest.approx(15.0 / 1.07 ** 2)
+    with pytest.raises(RuntimeError):
+        loop.at_gain_code({**figures, "_li_igain_gains": gains[:15]}, {"igain": 2})
