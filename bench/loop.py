@@ -6,8 +6,10 @@
 settle  clvf_core on transistors closed around a behavioural oscillator and
         divider fitted to the ring bench at this corner; N = 19, the codes the
         calibration picks (while an input of it is missing, the nominal codes
-        and the ring bench's band), V_CTRL preset from the ring bench and V_T from the
-        converter bench's balance, DIV started late by at least 0.5 ns. Gives
+        and the ring bench's band), V_CTRL preset from the ring bench, V_T from
+        the converter bench's balance at those codes, SUM, V_X and V_TB at the
+        balance runs' lock levels, the OTAs at their reset state and the
+        converter's latches idle, DIV started late by at least 0.5 ns. Gives
         lock_error_ps, V_T's drift and, against the model, model_error_pct.
 cycles  clvf_top wholly on transistors, started from the same presets with a
         small phase error, DIV held low until the divider's first real edge,

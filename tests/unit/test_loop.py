@@ -398,3 +398,89 @@ def test_at_gain_code_scales_tau2_by_the_measured_gain():
     assert loop.at_gain_code(figures, {"igain": 10})["li_tau2_ns"] == pytest.approx(15.0 / 1.07 ** 2)
     with pytest.raises(RuntimeError):
         loop.at_gain_code({**figures, "_li_igain_gains": gains[:15]}, {"igain": 2})
+
+
+def fake_calibration_chains(calls):
+    """The calibration's block runs replaced by canned figures, in two chains."""
+    def band_tuning():
+        return {band: [(0.15, 9.0e9 - 0.2e9 * band), (0.55, 10.6e9 - 0.2e9 * band)]
+                for band in range(32)}
+
+    def run(name, figures):
+        def function(corner, folder):
+            calls.append(name)
+            return dict(figures)
+        return name, function, f"{name}: canned"
+
+    return (
+        (run("ring", {"_tuning": band_tuning(), "ring_band_4g75": 22}),
+         run("loop_int", {"_li_igain_gains": [1.07 ** (code - 8) for code in range(16)]}),
+         run("ostrim", {"_ota1_offset_mv_by_code": [(code - 32.5) * 1.9 for code in range(64)]}),
+         run("vref", {"_vref_taps_v": [0.35 + (tap - 7.5) * 0.00667 for tap in range(16)]})),
+        (run("converter", {"conv_vx_mv": 350.0, "conv_qt_pc": 0.34, "conv_qd_pc": 3.78,
+                           "conv_vt_mv": 358.0, "_spur_vtlock_v": 0.36, "spur_fv_dbc": -40.0}),
+         run("cf_trim", {"conv_ratio_cf0": 0.94, "conv_ratio_cf16": 1.0,
+                         "conv_ratio_cf31": 1.06})),
+    )
+
+
+def test_loop_preset_runs_calibrates_then_balances_at_the_codes(monkeypatch, tmp_path):
+    import blocks
+    import inner
+    calls, printed, balance_args = [], [], {}
+    monkeypatch.setattr(blocks, "CALIBRATION_CHAINS", fake_calibration_chains(calls))
+
+    def balance(corner, folder, vt_guess=None, levels=None):
+        balance_args.update(vt_guess=vt_guess, levels=dict(levels))
+        return {"conv_balance_vt_mv": vt_guess * 1e3 + 1.0, "conv_vt_slope_fc_per_mv": 1.5,
+                "_balance_runs": []}
+
+    monkeypatch.setattr(inner, "measure_balance", balance)
+    presets = blocks.loop_preset_runs(tt_corner(), tmp_path,
+                                      lambda figures, run: printed.append((run, figures)))
+    assert sorted(calls) == sorted(["ring", "loop_int", "ostrim", "vref", "converter", "cf_trim"])
+    codes = presets["_cal_codes"]
+    # the converter bench's lock value stands in for the core's balance at code 16
+    assert codes["vt_lock_v"] == pytest.approx(
+        0.36 - (codes["cf"] - 16) * 0.06 / 15.5 * 1.0 / (0.34 / (3.78 * 0.358)), rel=0.05)
+    assert balance_args["vt_guess"] == pytest.approx(codes["vt_lock_v"] - 2e-3)
+    levels = balance_args["levels"]
+    assert [levels[f"CF{i}"] for i in range(5)] == [(codes["cf"] >> i) & 1 for i in range(5)]
+    assert [levels[f"IG{i}"] for i in range(4)] == [(codes["igain"] >> i) & 1 for i in range(4)]
+    assert levels["PLLEN"] == 0 and presets["_cal_levels"] == levels
+    assert presets["conv_balance_vt_mv"] == pytest.approx(codes["vt_lock_v"] * 1e3 - 1.0)
+    emitted = {key for _, figures in printed for key in figures}
+    assert "spur_fv_dbc" not in emitted and "cal_igain" in emitted
+
+
+def test_loop_preset_runs_refuse_without_the_calibration(monkeypatch, tmp_path):
+    import blocks
+    chains = fake_calibration_chains([])
+    broken = (chains[0][:3], chains[1])  # no vref run: the taps are missing
+    monkeypatch.setattr(blocks, "CALIBRATION_CHAINS", broken)
+    with pytest.raises(RuntimeError, match="vref_taps_v"):
+        blocks.loop_preset_runs(tt_corner(), tmp_path, lambda figures, run: None)
+
+
+def test_loop_model_runs_shift_at_the_codes_and_no_preset_run_twice(monkeypatch, tmp_path):
+    import blocks
+    calls, shift_options = [], {}
+
+    def fake(name):
+        def function(corner, folder, **options):
+            calls.append(name)
+            if name == "shift":
+                shift_options.update(options)
+            return {f"{name}_figure": 1.0}
+        return function
+
+    runs = [(name, fake(name), None, f"{name}: canned") for name, *_ in blocks.BLOCK_RUNS]
+    monkeypatch.setattr(blocks, "BLOCK_RUNS", runs)
+    monkeypatch.setattr(blocks.os, "nice", lambda step: 0)
+    presets = {"_cal_levels": {"CF4": 1, "IG1": 1}, "conv_balance_vt_mv": 346.0}
+    figures = blocks.loop_model_runs(tt_corner(), tmp_path, lambda f, run: None, presets)
+    assert shift_options["levels"] == {"CF4": 1, "IG1": 1}
+    assert shift_options["balance"] is presets
+    assert "loop_int" not in calls and "converter" not in calls
+    assert set(calls) == set(blocks.MODEL_INPUT_RUNS) - {"loop_int"}
+    assert figures["conv_balance_vt_mv"] == 346.0 and figures["ota1_figure"] == 1.0
