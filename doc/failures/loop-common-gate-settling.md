@@ -26,3 +26,9 @@ cycles says the loop's first correction comes late. C_T was cut from 2.8 to
 **Next.** Run the settling run with the inner loop's damping as the only
 change (igain code, the zero), and a SUM step bench that measures OTA1's slew
 with the packets' own current, so that the model carries the first swing.
+
+**Found since.** The swing was the run's start, not the loop: a converter latch
+left metastable by the operating point, the OTAs solved off their own balance
+and V_X at its unloaded level (`loop-settle-start-state.md`). From a consistent
+start and the calibration's codes the same run gives 15.8 ps at tt and 22.5 ps
+at ss (`loop-settling-calibrated-codes.md`).

@@ -1,0 +1,56 @@
+# Settling run at the calibration's codes: tt meets 20 ps, ss misses
+
+Second recorded attempt at `lock_typical` and `lock_corners` (the first is
+`loop-common-gate-settling.md`).
+
+**What was changed.** The settling run (transistor `clvf_core`, behavioural ring
+and divider fitted at the corner, N = 19, 0.6 ns start, 90 cycles) now starts
+from the codes the calibration (`model/calibration.py`) picks from the corner's
+block runs, with V_T preset to the core's balance at those codes, and from a
+consistent state (`loop-settle-start-state.md`). The calibration's gain code is
+the designer's lever on the inner loop's damping: it sets the loop gain to the
+plan's from the band's counted gain, where the first attempt ran the nominal
+code 8 whatever the ring's gain.
+
+| corner | codes (band, igain, cf, ostrim, vtrim) | balance V_T | lock error, last 20 of 90 | first swing |
+|---|---|---|---|---|
+| tt 0.70 V 25 C | 8, 2, 19, 32, 7 | 346.0 mV | 15.8 ps | 585 ps to -72 ps at cycle 17, +33 ps at 48 |
+| ss 0.665 V 125 C | 2, 4, 18, 36, 8 | 367.4 mV | 22.5 ps | 582 ps to -269 ps at cycle 28 |
+
+Both are transistor runs (scratch runs of the bench's own functions at the
+bench's settings), neither slipped a cycle, and V_T ends within 0.06 mV (tt) and
+0.33 mV (ss) of its preset. At tt the error crosses zero at cycle 78 and is
+still moving 1.4 ps a cycle at cycle 89: the 15.8 ps is the low point of a
+slow swing, not a settled floor. ff was not run: the core's operating point
+does not solve there (`ff-operating-point.md`).
+
+The loop model, fitted to the same corner's block runs (the validation run's
+model inputs, the balance at the codes, loop_int's tau_2 at the picked code,
+the stand-in's two gains), against these runs: `model_error_pct` 41.9 % at tt
+(edge error 15.0 % of the start error, V_T 41.9 % of its 1.8 mV excursion) and
+38.2 % at ss (edge 21.9 %, V_T 38.2 %). The model undershoots more at tt
+(-160 ps) and less at ss (-210 ps), and settles faster at both; its V_T,
+which follows the pump's integral of the error, follows that difference.
+
+**Also tried: the zero.** R_z 5.8 to 7.5 kOhm with C_3 0.2 to 0.155 pF
+(tau_z 77 ns at tt and 115 ns at ss by the loop_int bench, ripple pole about
+kept). In the model, fitted with those figures, the undershoot fell from 159 to
+122 ps at tt and stayed at 209 ps at ss, the last 20 cycles within 5 and 11 ps.
+On transistors at the same codes: tt 14.3 ps (undershoot -37 ps), ss 43.3 ps
+(undershoot -225 ps, then a slower tail: -43 ps at cycle 70);
+`model_error_pct` 41.4 % at tt (edge 15.1 %) and 36.1 % at ss (edge 22.9 %).
+The slower tail at ss outweighs the smaller swing, so the zero stays at
+5.8 kOhm and `spice/loop_int.sp` is unchanged.
+
+**Cause of the miss at ss.** The tail decays by about 4 % a cycle (some 100 ns)
+at ss, slower than the model's. The SUM step bench at ss leaves 42 % of a
+0.5 pC step on SUM after 24 ns, still settling (24 % at tt): OTA1's gain into
+its real load is some 7 at ss and 17 at tt at low frequency, and its class-AB
+gate settles on a 200 ns coupling network. Neither is in the model, and the
+slow part cannot be measured from the 30 ns SUM step run.
+
+**Next.** A SUM step run long enough (300 ns) to give OTA1's slow settling,
+and that settling as a second pole in the model's OTA1; then the damping
+judged again in the model at ss. In OTA1, a faster class-AB bias (R_ab C_ab of
+20 ns instead of 200 ns) and more low-frequency gain into loop_int's R_2 are
+the circuit candidates.
