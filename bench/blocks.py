@@ -6,7 +6,9 @@
 Every measurement is a transistor-level run of that block (schematic, with
 estimated wire loads); the rows inner_bw_mhz and the rest come from the model
 fitted to them. The loop bench makes its own runs of the blocks it needs: the
-ring and converter for its presets, and the model's inputs for the comparison.
+calibration's inputs (ring, converter, loop_int, OTA1's trim, the taps and the
+C_F trim) and the core's balance at the picked codes for its presets, and the
+model's other inputs for the comparison.
 """
 
 import os
