@@ -192,9 +192,11 @@ def test_balance_vt_prefers_the_shift_bench():
 
 def test_code_levels_sets_bits_and_refuses():
     controls = {"EN": 1, **{f"IG{i}": 0 for i in range(4)}, **{f"T{i}": 0 for i in range(4)},
-                **{f"CF{i}": 0 for i in range(5)}, **{f"OS{i}": 0 for i in range(6)}}
-    codes = {"band": 9, "igain": 9, "vtrim": 6, "cf": 16, "ostrim": 33}
+                **{f"CF{i}": 0 for i in range(5)}, **{f"OS{i}": 0 for i in range(6)},
+                **{f"L{i}": 0 for i in range(4)}}
+    codes = {"band": 9, "igain": 9, "vtrim": 6, "cf": 16, "ostrim": 33, "level": 10}
     levels = loop.code_levels(codes, controls)
+    assert [levels[f"L{i}"] for i in range(4)] == [0, 1, 0, 1]
     assert [levels[f"IG{i}"] for i in range(4)] == [1, 0, 0, 1]
     assert [levels[f"T{i}"] for i in range(4)] == [0, 1, 1, 0]
     assert [levels[f"CF{i}"] for i in range(5)] == [0, 0, 0, 0, 1]
@@ -204,6 +206,8 @@ def test_code_levels_sets_bits_and_refuses():
         loop.code_levels({**codes, "vtrim": 16}, controls)
     with pytest.raises(RuntimeError):
         loop.code_levels({k: v for k, v in codes.items() if k != "ostrim"}, controls)
+    with pytest.raises(RuntimeError):
+        loop.code_levels({k: v for k, v in codes.items() if k != "level"}, controls)
     with pytest.raises(RuntimeError):
         loop.code_levels(codes, {k: v for k, v in controls.items() if k != "T3"})
 
@@ -327,6 +331,17 @@ def test_calibration_figures_known_and_missing():
     assert table["cf_dratio_by_code"] == pytest.approx({0: -0.06, 16: 0.0, 31: 0.06})
     codes, reason = blocks.calibration_codes(tt_corner(), figures, 19)
     assert codes is None and "vt_balance_v" in reason
+    # the core's balance is taken before the converter bench's lock value
+    table, _ = blocks.calibration_figures(tt_corner(), {**figures, "_spur_vtlock_v": 0.36})
+    assert table["vt_balance_v"] == pytest.approx(0.36)
+    table, _ = blocks.calibration_figures(tt_corner(), {**figures, "_spur_vtlock_v": 0.36,
+                                                        "conv_balance_vt_mv": 340.0})
+    assert table["vt_balance_v"] == pytest.approx(0.34)
+    offsets = [(code - 32.5) * 1.9 for code in range(64)]
+    table, missing = blocks.calibration_figures(
+        tt_corner(), {**figures, "_ota1_offset_mv_by_code": offsets})
+    assert table["ota1_offset_mv_by_code"] == pytest.approx(offsets)
+    assert "ota1_offset_mv_by_code" not in " ".join(missing)
 
 
 def test_superseded_figures_printed_under_new_names():
@@ -338,3 +353,147 @@ def test_superseded_figures_printed_under_new_names():
     assert blocks.renamed("ota", {"spur_fv_dbc": 1.0}) == {"spur_fv_dbc": 1.0}
     names = [name for name, *_ in blocks.BLOCK_RUNS]
     assert names.index("spur") > names.index("vt_ripple")
+
+
+def test_idle_phase_generators_hold_both_latches_reset():
+    presets = loop.idle_phase_generators(0.7)
+    assert presets["xcore.xconv.dq"] == 0.0 and presets["xcore.xconv.dqb"] == 0.7
+    assert presets["xcore.xconv.rq"] == 0.0 and presets["xcore.xconv.rqb"] == 0.7
+
+
+def test_node_table_reads_values_and_refuses_garbled(tmp_path):
+    log = tmp_path / "op.log"
+    table = ("Initial Transient Solution\n--------------------------\n\n"
+             "Node                                   Voltage\n----                                   -------\n"
+             "xcore.xint.x1.y                       0.282758\n"
+             "xcore.xint.x2.g6                      0.354054\n"
+             "vdd#branch                         -0.00389207\n\n")
+    log.write_text(table)
+    values = loop.node_table(log)
+    assert values["xcore.xint.x1.y"] == pytest.approx(0.282758)
+    assert values["xcore.xint.x2.g6"] == pytest.approx(0.354054)
+    log.write_text(table.replace("0.282758", "nan?x"))
+    with pytest.raises(Exception):
+        loop.node_table(log)
+    log.write_text("no table here\n")
+    with pytest.raises(Exception):
+        loop.node_table(log)
+
+
+def test_stand_in_gains_above_and_below_the_preset():
+    start = {"volts": np.array([0.15, 0.55]), "freqs": np.array([4.0e9, 5.6e9]), "vctrl": 0.35}
+    above, below = loop.stand_in_gains(start)
+    assert above == pytest.approx(4e9) and below == pytest.approx(4e9)
+    start = {"volts": np.array([0.15, 0.35, 0.55]), "freqs": np.array([3.6e9, 4.6e9, 5.2e9]),
+             "vctrl": 0.35}
+    above, below = loop.stand_in_gains(start)
+    assert above == pytest.approx(3e9) and below == pytest.approx(5e9)
+    with pytest.raises(RuntimeError):
+        loop.stand_in_gains({**start, "vctrl": 0.55})
+
+
+def test_at_gain_code_scales_tau2_by_the_measured_gain():
+    gains = [1.07 ** (code - 8) for code in range(16)]
+    figures = {"li_tau2_ns": 15.0, "_li_igain_gains": gains}
+    assert loop.at_gain_code(figures, None)["li_tau2_ns"] == 15.0
+    assert loop.at_gain_code(figures, {"igain": 8})["li_tau2_ns"] == 15.0
+    # a lower code is a lower gain: tau_2 grows
+    assert loop.at_gain_code(figures, {"igain": 2})["li_tau2_ns"] == pytest.approx(15.0 * 1.07 ** 6)
+    assert loop.at_gain_code(figures, {"igain": 10})["li_tau2_ns"] == pytest.approx(15.0 / 1.07 ** 2)
+    with pytest.raises(RuntimeError):
+        loop.at_gain_code({**figures, "_li_igain_gains": gains[:15]}, {"igain": 2})
+
+
+def fake_calibration_chains(calls):
+    """The calibration's block runs replaced by canned figures, in two chains."""
+    def band_tuning():
+        return {band: [(0.15, 9.0e9 - 0.2e9 * band), (0.55, 10.6e9 - 0.2e9 * band)]
+                for band in range(32)}
+
+    def run(name, figures):
+        def function(corner, folder):
+            calls.append(name)
+            return dict(figures)
+        return name, function, f"{name}: canned"
+
+    return (
+        (run("ring", {"_tuning": band_tuning(), "ring_band_4g75": 22}),
+         run("loop_int", {"_li_igain_gains": [1.07 ** (code - 8) for code in range(16)]}),
+         run("ostrim", {"_ota1_offset_mv_by_code": [(code - 32.5) * 1.9 for code in range(64)]}),
+         run("vref", {"_vref_taps_v": [0.35 + (tap - 7.5) * 0.00667 for tap in range(16)]})),
+        (run("converter", {"conv_vx_mv": 350.0, "conv_qt_pc": 0.34, "conv_qd_pc": 3.78,
+                           "conv_vt_mv": 358.0, "_spur_vtlock_v": 0.36, "spur_fv_dbc": -40.0}),
+         run("cf_trim", {"conv_ratio_cf0": 0.94, "conv_ratio_cf16": 1.0,
+                         "conv_ratio_cf31": 1.06}),
+         run("level_trim", {"_level_dratio_by_code": {0: 0.424, 8: 0.0, 15: -0.371}})),
+    )
+
+
+def test_loop_preset_runs_calibrates_then_balances_at_the_codes(monkeypatch, tmp_path):
+    import blocks
+    import inner
+    calls, printed, balance_args = [], [], {}
+    monkeypatch.setattr(blocks, "CALIBRATION_CHAINS", fake_calibration_chains(calls))
+
+    def balance(corner, folder, vt_guess=None, levels=None):
+        balance_args.update(vt_guess=vt_guess, levels=dict(levels))
+        return {"conv_balance_vt_mv": vt_guess * 1e3 + 1.0, "conv_vt_slope_fc_per_mv": 1.5,
+                "_balance_runs": []}
+
+    monkeypatch.setattr(inner, "measure_balance", balance)
+    presets = blocks.loop_preset_runs(tt_corner(), tmp_path,
+                                      lambda figures, run: printed.append((run, figures)))
+    assert sorted(calls) == sorted(["ring", "loop_int", "ostrim", "vref", "converter", "cf_trim",
+                                    "level_trim"])
+    assert codes_level_pins(presets)
+    codes = presets["_cal_codes"]
+    # the converter bench's lock value stands in for the core's balance at code 16
+    assert codes["vt_lock_v"] == pytest.approx(
+        0.36 - (codes["cf"] - 16) * 0.06 / 15.5 * 1.0 / (0.34 / (3.78 * 0.358)), rel=0.05)
+    assert balance_args["vt_guess"] == pytest.approx(codes["vt_lock_v"] - 2e-3)
+    levels = balance_args["levels"]
+    assert [levels[f"CF{i}"] for i in range(5)] == [(codes["cf"] >> i) & 1 for i in range(5)]
+    assert [levels[f"IG{i}"] for i in range(4)] == [(codes["igain"] >> i) & 1 for i in range(4)]
+    assert levels["PLLEN"] == 0 and presets["_cal_levels"] == levels
+    assert presets["conv_balance_vt_mv"] == pytest.approx(codes["vt_lock_v"] * 1e3 - 1.0)
+    emitted = {key for _, figures in printed for key in figures}
+    assert "spur_fv_dbc" not in emitted and "cal_igain" in emitted
+
+
+def codes_level_pins(presets):
+    """The balance's levels carry the calibration's level code on L0..L3."""
+    code, levels = presets["_cal_codes"]["level"], presets["_cal_levels"]
+    return [levels[f"L{i}"] for i in range(4)] == [(code >> i) & 1 for i in range(4)]
+
+
+def test_loop_preset_runs_refuse_without_the_calibration(monkeypatch, tmp_path):
+    import blocks
+    chains = fake_calibration_chains([])
+    broken = (chains[0][:3], chains[1])  # no vref run: the taps are missing
+    monkeypatch.setattr(blocks, "CALIBRATION_CHAINS", broken)
+    with pytest.raises(RuntimeError, match="vref_taps_v"):
+        blocks.loop_preset_runs(tt_corner(), tmp_path, lambda figures, run: None)
+
+
+def test_loop_model_runs_shift_at_the_codes_and_no_preset_run_twice(monkeypatch, tmp_path):
+    import blocks
+    calls, shift_options = [], {}
+
+    def fake(name):
+        def function(corner, folder, **options):
+            calls.append(name)
+            if name == "shift":
+                shift_options.update(options)
+            return {f"{name}_figure": 1.0}
+        return function
+
+    runs = [(name, fake(name), None, f"{name}: canned") for name, *_ in blocks.BLOCK_RUNS]
+    monkeypatch.setattr(blocks, "BLOCK_RUNS", runs)
+    monkeypatch.setattr(blocks.os, "nice", lambda step: 0)
+    presets = {"_cal_levels": {"CF4": 1, "IG1": 1}, "conv_balance_vt_mv": 346.0}
+    figures = blocks.loop_model_runs(tt_corner(), tmp_path, lambda f, run: None, presets)
+    assert shift_options["levels"] == {"CF4": 1, "IG1": 1}
+    assert shift_options["balance"] is presets
+    assert "loop_int" not in calls and "converter" not in calls
+    assert set(calls) == set(blocks.MODEL_INPUT_RUNS) - {"loop_int"}
+    assert figures["conv_balance_vt_mv"] == 346.0 and figures["ota1_figure"] == 1.0
