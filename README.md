@@ -100,30 +100,33 @@ Each divider rising edge starts a packet that removes charge from the first inte
 node SUM; each reference rising edge starts one that adds charge. Every packet capacitor's
 b-plate resets to the buffered V_X and reaches SUM through a common-gate device of its own
 (NMOS on the divider's side, PMOS on the reference's), which stops the plate at a fixed level,
-V_L = V_X - 0.2 VDD or V_H = V_X + 0.2 VDD. A packet's charge is then set by its own plate's
-swing, not by SUM's voltage at the end of its transfer:
+V_L (about 0.3 VDD, from a 16-tap string through the level trim L3..L0) or V_H (about 0.7 VDD).
+Both plates of C_D and C_F start every transfer from V_X, so V_X cancels from their packets:
 
-    Q_D = C_D V_L        Q_R = (C_F + C_T) V_L + C_T (V_TB - V_X)
+    Q_D = C_D V_L          Q_R = C_F (VDD - V_H) + C_T (V_TB + V_X - V_H)
 
-(the plates' own capacitance to ground takes the same charge off both sides, so it is left
-out), and the double integrator with its zero drives the ring until, in lock,
+(less the b-plates' own capacitance times their swing, a few pF a volt), and the double
+integrator with its zero drives the ring until, in lock,
 
-    f_div / f_ref = (C_F + C_T) / C_D + (C_T / C_D) (V_TB - V_X) / V_L
+    f_div / f_ref = Q_R / Q_D
 
-with C_D = 20 pF, C_F = 17.5 pF plus a 5-bit trim about code 16 and C_T = 1.7 pF, so the balance sits at V_TB = V_X and K_oeq / N stays near 100 MHz/V with the
-smaller packets. Because the divider's packet is timed by its own edge, a divider edge moved by
-dt leaves a charge pulse lasting dt (the inner loop's phase detector), while the net charge per
-reference cycle barely moves with dt: the charge slope k that the shift bench measures. With
-the first converter, whose b-plates ended on SUM itself, k was 170 fC/ns, and the inner loop
-held 10 to 13 ps of static phase error per mV of V_T. The outer loop's PFD and pump move V_T,
-and through it the ratio.
+with C_D = 20 pF, C_F plus a 5-bit trim about code 16 and C_T about 0.085 C_D, so the packets
+are fractions of VDD like the V_T0 taps and the pump's window, and V_X's buffer offset reaches
+the ratio only through C_T and the b-plates. Because the divider's packet is timed by its own
+edge, a divider edge moved by dt leaves a charge pulse lasting dt (the inner loop's phase
+detector), while the net charge per reference cycle barely moves with dt: the charge slope k
+that the shift bench measures. With the first converter, whose b-plates ended on SUM itself, k
+was 170 fC/ns, and the inner loop held 10 to 13 ps of static phase error per mV of V_T. The
+outer loop's PFD and pump move V_T, and through it the ratio.
 
 OTA1 is its own cell (`ota1`) with its non-inverting input on the buffered V_X and a 6-bit
 offset DAC. In offset-calibration mode (OSEN) SUM is tied to V_X, OTA1 runs open loop and the
 clocked comparator `os_cmp` reads its output against VCM on every reference edge (OSC). OTA2
 (`ota`) is sized for the 10 uA it is fed. `vref` gives V_X, VCM and sixteen V_T0 taps over
 +-50 mV. The codes the start-up logic will pick, step for step, come from
-`model/calibration.py`.
+`model/calibration.py`: OTA1's offset code, the band, the integrator gain, the DIV level
+(from a ratio count at level 8 and C_F code 16), the C_F code (from a second count) and the
+V_T0 tap.
 
 ## 3. Blocks
 
@@ -135,7 +138,7 @@ from the logic, bit 0 first.
 |---|---|---|
 | ring_vco | VCTRL B0..B4 OUT | three-stage current-starved ring, 5-bit band capacitors |
 | divider | CLK N0..N4 DIV | four TSPC 2/3 cells with range extension, N = 8..31 |
-| fv_conv | REF DIV VX VTB SUM CF0..CF4 | common-gate packets, C_D by DIV, C_F and C_T by REF, C_F trim (code 16 nominal) |
+| fv_conv | REF DIV VX VTB SUM CF0..CF4 L0..L3 | common-gate packets, C_D by DIV, C_F and C_T by REF, C_F trim (code 16 nominal), DIV level trim (code 8 nominal) |
 | ota1 | INP INN OUT IB OS0..OS5 | first integrator's amplifier, offset DAC of about 1.9 mV a code (code 32 nominal) |
 | ota | INP INN OUT IB | second integrator's amplifier |
 | os_cmp | CLK INP INN OUT | clocked comparator, OUT = 1 after a CLK rising edge when INP > INN |
@@ -179,25 +182,40 @@ lock check now refuses such a run rather than pairing the nearest edges.
 ## 5. Benches
 
 `bench/clvf_bench.py` is every analog command bench. `model` measures each block at the corner
-through signoff's header and netlist, fits the loop model and prints its rows. `loop` makes its
-own preset runs (the ring and the converter's balance), then runs the loop: a settling run of
-`clvf_core` on transistors around a behavioural oscillator and divider fitted to the ring bench
-at that corner (N = 19, the band that holds 4.75 GHz, V_CTRL preset from the ring's tuning, V_T
-preset at the converter's balance, the divider started 0.6 ns late, 90 cycles), and ten
+through signoff's header and netlist, side by side as far as one run's options need another's
+figures (`bench/blocks.py`, `schedule`), fits the loop model and prints its rows. `loop` makes
+its own preset runs: the calibration's block runs in two chains side by side (ring, loop_int,
+OTA1's offset at every code and the V_T0 taps; the converter, the C_F trim's ratios and the
+level trim's ratios), the codes `model/calibration.py` picks from them, and the converter's
+balance V_T on the core at those codes. It then runs the loop: a settling run of `clvf_core`
+on transistors around a behavioural oscillator and divider fitted to the ring bench at that
+corner (N = 19, the band and codes the calibration picked, V_CTRL preset from the ring's
+tuning, V_T preset at the balance, the divider started 0.6 ns late, 90 cycles), and ten
 reference cycles of `clvf_top` wholly on transistors, with DIV held until the divider's first
-real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
-output buffer over sixteen fixed-seed threshold-mismatch samples.
+real edge. Beside them it makes the block runs the model needs, at a lower scheduling priority
+than the settling run. `duty` runs the ring into the output buffer over sixteen fixed-seed
+threshold-mismatch samples; `model` and `duty` also run at the lower priority.
 
 The shift run drives `clvf_core` itself (its own converter, integrators, V_T buffer and wiring)
-with the inner loop open, V_T forced on the VT pin and the divider shifted by -1 to +1 ns in nine
-steps, and reads the net charge per reference cycle into SUM. Its least-squares slope is
-`conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). Two runs at zero shift, 4 mV of V_T apart, give
-the balance V_T, which presets the settling run: nothing in the loop's presets comes from a run
-of the loop itself. The lock-range run puts fixed-seed threshold mismatch on the converter,
-OTA1, vref and both buffers, applies the codes the calibration function picks for each seed, and
-prints the worst margin of lock V_T inside the pump's window (own row, at least 20 mV). The pump
-spur is measured on the core's own wiring, with the pump enabled and disabled, as the difference
-of V_CTRL's phasors at 250 MHz times the largest band gain.
+with the inner loop open and V_T forced on the VT pin. Two runs at zero shift, 4 mV of V_T apart,
+give the balance V_T, which presets the settling run: nothing in the loop's presets comes from a
+run of the loop itself. At that V_T one staircase run then steps the divider's delay from -1 to
++1 ns (nine shifts in the model bench, five in the loop bench) in the middle of the divider's low
+phase, drops three cycles after each step and reads the net charge per reference cycle into SUM
+over the next two, in the quiet part of each cycle so that no packet is split between two
+cycles. Its least-squares slope is `conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). A five-shift
+staircase run at tt (schematic, the common-gate converter before the level trim, V_T at the
+balance of the earlier validation run at commit 90fff54) gave that run's separate per-shift
+charges within 0.19 fC (k 2.68 against 2.79 fC/ns); at ss it gave 2.70 against 2.35 fC/ns, where
+the separate runs read cycles 6 to 9 after the integrators' release while their charge still
+drifted.
+
+The lock-range run puts fixed-seed threshold mismatch on the converter, OTA1, vref and both
+buffers, runs each seed's calibration as the logic will (OTA1's offset SAR, a ratio count at
+level 8 and C_F 16, the level step, a second count, the C_F code), and prints the worst margin
+of lock V_T inside the pump's window (own row, at least 20 mV). The pump spur is measured on the
+core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at
+250 MHz times the largest band gain.
 
 The lock figure pairs every reference edge with the divider edge in its interval and fails the
 run when an interval holds other than one; the settling run prints V_T's drift and its gap to
@@ -209,7 +227,12 @@ they are not yet evidence of the loop's dynamics.
 
 Long transients are run in segments that each start from the whole node state of the one before,
 because these device models can stop a run with "timestep too small" at a point that a slightly
-different step avoids (`doc/failures/`).
+different step avoids. Every transient starts the latches of the converter, the PFD and the
+comparators in their power-up state while its operating point is solved, and puts 10 GOhm on
+the few nodes held only by leakage, which is what makes the operating point solve at ff
+(`doc/failures/ff-operating-point.md`). No deck that holds the core runs with a step above
+3.5 ps: longer steps fail at the clock edges, where Newton's first iterates of these device
+models overshoot (`doc/failures/core-time-step.md`), so the core costs some 20 ms a step.
 
 ## 6. Documents
 
