@@ -49,9 +49,14 @@ V_CTRL excursions agree within 3 mV over the first four cycles.
 
 **Left.** The transistors settle to about +60 ps at cycle 29 and drift on,
 where the model undershoots to -148 ps and returns: the inner loop's phase
-equilibrium holds any charge error of the start (30 fC is 32 ps), and SUM's
-level in the closed loop sits 0.12 mV above the balance runs' mean, which is
-some 34 fC on SUM. OTA1's gain into its real load is low: the SUM step bench
-leaves 24 % of a 0.5 pC step on SUM after 24 ns at tt (`sum_tail_uv` 512 uV of a
-2.1 mV jump) and 42 % at ss, a gain of about 17 at tt and 7 at ss; taken into
-the model as a charge fraction it did not bring the model nearer this run.
+equilibrium holds any charge the start leaves on SUM (30 fC is 32 ps). One such
+charge was found after this run: OTA1 and OTA2 started at their reset state
+move SUM on their own once released. In the SUM step bench's deck run to
+300 ns with no charge step at all, SUM rises by 0.50 mV within 14 ns of the
+integrators' release at tt and falls back over some 300 ns (0.13 mV left at
+300 ns); at ss it rises by 0.64 mV, crosses zero at about 200 ns and stands at
+-0.40 mV at 300 ns. On 240 to 290 pF that is 120 to 185 fC, 125 to 195 ps of
+divider phase, over the settling run's first 50 to 75 cycles: the same
+time scale as the tail the model misses. The SUM step bench's `sum_tail_uv`
+(512 uV at tt) is this release transient, not OTA1's response: with it taken
+out, OTA1 leaves 1.6 % (tt) and 5.6 % (ss) of a 0.5 pC step on SUM 20 ns on.

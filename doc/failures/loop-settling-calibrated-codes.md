@@ -42,15 +42,21 @@ On transistors at the same codes: tt 14.3 ps (undershoot -37 ps), ss 43.3 ps
 The slower tail at ss outweighs the smaller swing, so the zero stays at
 5.8 kOhm and `spice/loop_int.sp` is unchanged.
 
-**Cause of the miss at ss.** The tail decays by about 4 % a cycle (some 100 ns)
-at ss, slower than the model's. The SUM step bench at ss leaves 42 % of a
-0.5 pC step on SUM after 24 ns, still settling (24 % at tt): OTA1's gain into
-its real load is some 7 at ss and 17 at tt at low frequency, and its class-AB
-gate settles on a 200 ns coupling network. Neither is in the model, and the
-slow part cannot be measured from the 30 ns SUM step run.
+**Cause of the miss at ss.** The tail decays by about 4 % a cycle (some
+100 ns) at ss, slower than the model's, and at tt the error swings back to
++33 ps at cycle 48 where the model's stays below +7 ps. The OTAs, started at
+their reset state as the logic releases them, move SUM on their own after the
+release: 0.50 mV within 14 ns at tt, relaxing over some 300 ns; 0.64 mV at ss,
+then through zero to -0.40 mV at 300 ns (the SUM step bench's deck run to
+300 ns without a step). That is 120 to 185 fC on SUM, 125 to 195 ps of
+divider phase over the first 50 to 75 cycles, and the model has no such
+disturbance. OTA1's class-AB gate, biased through 200 kOhm on 1 pF, is the
+likely slow node.
 
-**Next.** A SUM step run long enough (300 ns) to give OTA1's slow settling,
-and that settling as a second pole in the model's OTA1; then the damping
-judged again in the model at ss. In OTA1, a faster class-AB bias (R_ab C_ab of
-20 ns instead of 200 ns) and more low-frequency gain into loop_int's R_2 are
-the circuit candidates.
+**Next.** That release transient measured at each corner (a block run of
+loop_int alone, released from reset with no charge, 300 ns) and carried by the
+model as a charge disturbance on SUM; then the damping judged again in the
+model at ss. In OTA1, a faster class-AB bias (R_ab C_ab of 20 ns instead of
+200 ns) is the circuit candidate, and the settling run could start after the
+release transient, as the logic may hold the inner loop open until it has
+passed.
