@@ -19,9 +19,10 @@ code 8 whatever the ring's gain.
 
 Both are transistor runs (scratch runs of the bench's own functions at the
 bench's settings), neither slipped a cycle, and V_T ends within 0.06 mV (tt) and
-0.33 mV (ss) of its preset. At tt the error crosses zero at cycle 78 and is
-still moving 1.4 ps a cycle at cycle 89: the 15.8 ps is the low point of a
-slow swing, not a settled floor. ff was not run: the core's operating point
+0.33 mV (ss) of its preset. At tt the last 20 cycles run from +11.9 ps down
+through zero (cycle 78) to -15.8 ps at cycle 89, still moving 1.4 ps a cycle:
+the figure is the last cycle's, on a slow swing, not a settled floor, and a
+longer run would give more. ff was not run: the core's operating point
 does not solve there (`ff-operating-point.md`).
 
 The loop model, fitted to the same corner's block runs (the validation run's
