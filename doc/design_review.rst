@@ -202,9 +202,15 @@ Rows whose bench belongs to later work name that bench and stand in
        12 % at one sigma, against the pump window's 2.9 %.
      - serious
      - OTA1 gets an offset DAC set through a comparator before the inner loop
-       closes, and the converter a C_F ratio trim.
+       closes, and the converter a C_F ratio trim. The lock-range runs then
+       showed V_X moving lock V_T 23 times its own move and the common gates'
+       levels 0.36 pC a sigma, so C_F's a-plate now swings from V_X to VDD (V_X
+       cancels from C_D's and C_F's packets) and a 4-bit DIV level trim, set
+       from a ratio count before the C_F trim, takes up the levels' mismatch
+       (``doc/failures/trim-lockrange-levels.md``).
      - Lock-range bench over 16 fixed seeds at every corner (own row
-       ``lock_range``, margin at least 20 mV).
+       ``lock_range``, margin at least 20 mV); ``level_trim`` run of the
+       ``model`` and ``loop`` benches.
    * - DR-14
      - The V_T buffer drove V_TB with no decoupling, with 6 to 21 degrees of
        phase margin, while the converter benches added 200 pF the core lacked.
