@@ -847,7 +847,9 @@ def measure_sum_step(corner, folder):
             _, tau = recovery_fit(t, r["v(sum)"], peak, final)
             out["li_sum_pf"] = charge / jump * 1e12
             out["sum_recovery_ns"] = tau * 1e9
-            # what is left 24 ns on: OTA1's finite gain, settling at its dominant pole
+            # what is left 24 ns on: mostly the integrators' release moving SUM (0.5 mV
+            # over some 300 ns at tt, doc/failures/loop-settle-start-state.md), not
+            # OTA1's response to the step
             out["sum_tail_uv"] = (final - before) * 1e6
         else:
             window = (t > SUMSTEP_AT_S) & (t < SUMSTEP_AT_S + 10e-9)
