@@ -71,21 +71,23 @@ reached its rail, so its ratios were 1.45 times too large.
   node ib1").
 
 **Result.** `measure_lockrange`, sixteen seeds, schematic, one ngspice
-process a corner:
+process a corner. ss was run twice: first with the C_F step at its nominal
+size (bench 1f6eef6), then with it scaled by the measured level step
+(7e917f8, step 5 of the calibration):
 
 | corner | worst margin | seed | at level 8, C_F 16 | after the level step | DIV packet | C_T's slope | bench at |
 |---|---|---|---|---|---|---|---|
 | tt 0.70 V 25 C | +76.4 mV | 11 | -553.6 mV | +27.6 mV | 3.21 pC | 1.53 pF | fb66916 |
-| ss 0.665 V 125 C | +23.8 mV | 8 | -477.8 mV | -32.6 mV | 3.27 pC | 1.61 pF | 1f6eef6 |
+| ss 0.665 V 125 C, nominal C_F step | +23.8 mV | 8 | -477.8 mV | -32.6 mV | 3.27 pC | 1.61 pF | 1f6eef6 |
+| ss 0.665 V 125 C, scaled C_F step | +36.6 mV | 8 | -477.8 mV | -32.6 mV | 3.27 pC | 1.61 pF | 7e917f8 |
 
-Every seed locks inside the window at both corners, and the row's 20 mV is met
-at tt and, by 3.8 mV, at ss. No level code reached an end of its range (codes 6
-to 14 at tt, 7 to 13 at ss). The tt run was made before the bench's last two
-changes (DIV packet through OTA1's output over cycles 2 and 3, which agreed
-within 5 % at tt; net charge over all cycles after the first): read again from
-its own waveforms over the last three cycles, the worst margin is 71.0 mV
-(seed 11). One seed a corner has an OTA1 offset beyond ostrim's reach (`*`,
-OSC never changes) and still locks.
+The tt run was made before the bench's last three changes (DIV packet through
+OTA1's output over cycles 2 and 3, which agreed within 5 % at tt; net charge
+over all cycles after the first; C_F step not scaled): read again from its own
+waveforms over the last three cycles, its worst margin is 71.0 mV (seed 11);
+its level steps measured close to nominal, so the scaling would have changed
+little. One seed a corner has an OTA1 offset beyond ostrim's reach (`*`, OSC
+never changes) and still locks.
 
 tt (lock V_T in mV; the count tap is 353.3 mV, the window 260..440 mV):
 
@@ -108,7 +110,7 @@ tt (lock V_T in mV; the count tap is 353.3 mV, the window 260..440 mV):
 | 15 | 39 | 578 | 11 | 496 | 18 | 25 | 367 | 348.9 | 88.9 |
 | 16 | 42 | 569 | 11 | 489 | 22 | 62 | 398 | 341.2 | 81.2 |
 
-ss (count tap 335.7 mV, window 260..405 mV):
+ss, nominal C_F step (count tap 335.7 mV, window 260..405 mV):
 
 | seed | ostrim | level count | level | C_F count | C_F | lock V_T at L8, CF16 | after the level step | lock V_T | margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -130,24 +132,66 @@ ss (count tap 335.7 mV, window 260..405 mV):
 | 16 | 51 | 548 | 10 | 511 | 10 | 139 | 290 | 327.0 | 67.0 |
 
 At ss the two trims move the ratio less than at tt, and by different amounts a
-seed: from the seeds' own runs, a C_F code moved 4 to 11 fC (13.5 fC at tt)
-and a level code 70 to 150 fC (177 fC at tt). The counts therefore leave part
-of the error: seed 8 counted +5.2 % after its level step, the C_F trim took 13
-codes and moved 91 fC of the 170 fC, and lock sits 52 mV below the count tap.
-A likely cause is that at 125 C the common gates' subthreshold settling does
-not reach its level within the transfer, so a packet's end level depends on
-its charge; it was not isolated.
+seed, but by the same fraction for both trims in a seed: from the seeds' own
+runs a C_F code moved 4.3, 7.0, 9.7 and 11 fC (seeds 14, 8, 10, 1; 13.5 fC at
+tt) and a level code 70, 100, 135 and 153 fC (177 fC at tt), 0.32/0.40,
+0.52/0.56, 0.72/0.76 and 0.81/0.86 of their tt sizes. With the nominal step the
+C_F count left part of the error: seed 8 counted +5.2 % after its level step,
+the C_F trim took 13 codes and moved 91 fC of the 170 fC, and lock sat 52 mV
+below the count tap. A likely cause is that at 125 C the common gates'
+subthreshold settling does not reach its level within the transfer, so a
+packet's end level depends on its charge; it was not isolated. The
+calibration now divides the C_F step by the level step's measured fraction
+(the two counts it already makes give it; held within 0.25..2).
+
+ss, C_F step scaled by the measured level step (trim gain):
+
+| seed | ostrim | level count | level | C_F count | trim gain | C_F | lock V_T at L8, CF16 | after the level step | lock V_T | margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 41 | 636 | 13 | 519 | 0.88 | 5 | -218 | 257 | 332.6 | 72.5 |
+| 2 | 51 | 495 | 8 | 495 | 1.00 | 19 | 353 | 353 | 334.9 | 70.1 |
+| 3 | 16 | 633 | 13 | 519 | 0.86 | 5 | -207 | 255 | 331.6 | 71.6 |
+| 4 | 34 | 571 | 11 | 499 | 0.91 | 17 | 47 | 340 | 332.3 | 72.3 |
+| 5 | 47 | 524 | 9 | 507 | 0.64 | 10 | 235 | 306 | 335.9 | 69.1 |
+| 6 | 60 | 522 | 9 | 498 | 0.91 | 17 | 245 | 340 | 332.2 | 72.2 |
+| 7 | 28 | 509 | 8 | 509 | 1.00 | 11 | 296 | 296 | 337.3 | 67.7 |
+| 8 | 49 | 557 | 10 | 526 | 0.58 | 0 | 103 | 227 | 296.6 | 36.6 |
+| 9 | 56 | 557 | 10 | 506 | 0.96 | 13 | 101 | 309 | 332.3 | 72.3 |
+| 10 | 44 | 538 | 9 | 517 | 0.79 | 5 | 180 | 264 | 329.5 | 69.5 |
+| 11 | 40 | 471 | 7 | 490 | 0.72 | 23 | 450 | 373 | 327.9 | 67.9 |
+| 12 | 22 | 548 | 10 | 507 | 0.77 | 11 | 137 | 306 | 337.9 | 67.2 |
+| 13 | 20 | 554 | 10 | 510 | 0.83 | 10 | 115 | 292 | 325.2 | 65.2 |
+| 14 | 63* | 476 | 7 | 486 | 0.38 | 31 | 433 | 390 | 348.8 | 56.2 |
+| 15 | 43 | 581 | 11 | 508 | 0.92 | 12 | 4 | 303 | 335.2 | 69.8 |
+| 16 | 51 | 548 | 10 | 511 | 0.70 | 8 | 139 | 290 | 339.1 | 66.0 |
+
+FF_TEXT
+
+**The converter's other figures** (tt, schematic, before = the converter
+without this change, after = this one). Shift runs of clvf_core (the shift
+bench's deck and reading, balance pair 4 mV apart, then -1, 0 and +1 ns):
+balance V_T 373.3 -> 354.3 mV, charges -0.45, +0.02, -5.12 -> +1.54, 0.00,
+-3.46 fC, k from the three points 2.34 -> 2.50 fC/ns (the limit is 2.5; the
+late side's slope 5.1 -> 3.5 fC/ns, the early side's 0.5 -> 1.5), C_T's
+charge 1.525 -> 1.528 fC a mV. The nine-point run was not made. Converter run
+(`measure_converter`): DIV packet on an ideal SUM 3.78 -> 3.64 pC, V_X's sag
+under the packets 6.5 -> 0.7 mV, untrimmed ratio error -0.99 -> -0.14 %,
+converter spur -39.7 -> -43.3 dBc, power of converter plus vref 0.17 + 1.79 ->
+0.81 + 0.56 mW (the REF packet's charge now comes from VDD, not through the
+V_X buffer).
 
 **What is left.**
-- ss holds 3.8 mV of margin. The calibration could count a third time after
-  the C_F trim and correct by the step it measured between the two counts
-  (2 us more of start-up), or the common gates could be given more current at
-  the end of their transfer so that the steps hold at ss; neither is tried.
-- ff was not run here before the deadline of this attempt, or only as far as
-  the runs named in the report.
+- With the scaled step, ss holds 16.6 mV over the row (seed 8, whose C_F code
+  reached 0: at its trim gain of 0.58 the C_F trim's reach is short). The tt
+  run predates the scaled step. A third count after the C_F trim (2 us more of
+  start-up), or common gates with more current at the end of their transfer
+  so that the trims keep their tt steps at ss, would widen it; neither is tried.
+- ff: see above; the row needs all sixteen seeds from one run.
+- k from three points sits at its limit (2.50 fC/ns); the nine-point shift
+  run of this converter is still to make.
 - The common gates' bias nodes settle with 1.2 us (10 pF, 120 kOhm), longer
   than the bench's 26 ns runs: the net charge per cycle still drifts by a few
   fC a cycle at the end of a run (the last three cycles are read).
 - The loop bench's calibration lacks the level table (`level_dratio_by_code`,
-  `measure_level_ratio` in the lock-range bench gives it), so it stays at the
-  nominal codes; `code_levels` does not yet set the L pins.
+  which `measure_level_ratio` in the lock-range bench gives), so it stays at
+  the nominal codes; `code_levels` does not yet set the L pins.
