@@ -165,7 +165,15 @@ ss, C_F step scaled by the measured level step (trim gain):
 | 15 | 43 | 581 | 11 | 508 | 0.92 | 12 | 4 | 303 | 335.2 | 69.8 |
 | 16 | 51 | 548 | 10 | 511 | 0.70 | 8 | 139 | 290 | 339.1 | 66.0 |
 
-FF_TEXT
+ff 0.735 V -40 C (bench 7e917f8, scaled C_F step; count tap 371.0 mV, window
+260..475 mV): the decks solve there. The run did not finish before this note:
+seeds 1 to 12, read from the run's own waveforms with the bench's readings
+(DIV packet 3.17 pC, C_T's slope 1.25 pF), lock at 362 to 377 mV, margins 98.0
+(seed 7) to 107.2 mV; the ratio at level 8 and C_F 16 spread from 0.939 to
+1.286. Seeds 13 to 16, from a second run of the
+bench on those seeds alone (same DIV packet and slope): margins 101.5, 106.4,
+104.0 and 92.3 mV (seed 16), levels 10, 6, 11, 10. Over the sixteen seeds the
+worst ff margin is 92.3 mV (seed 16), from two runs, not one.
 
 **The converter's other figures** (tt, schematic, before = the converter
 without this change, after = this one). Shift runs of clvf_core (the shift
@@ -186,7 +194,7 @@ V_X buffer).
   run predates the scaled step. A third count after the C_F trim (2 us more of
   start-up), or common gates with more current at the end of their transfer
   so that the trims keep their tt steps at ss, would widen it; neither is tried.
-- ff: see above; the row needs all sixteen seeds from one run.
+- ff: sixteen seeds came from two runs (above); one whole run is still to make.
 - k from three points sits at its limit (2.50 fC/ns); the nine-point shift
   run of this converter is still to make.
 - The common gates' bias nodes settle with 1.2 us (10 pF, 120 kOhm), longer
