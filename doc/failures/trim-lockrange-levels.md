@@ -200,6 +200,6 @@ V_X buffer).
 - The common gates' bias nodes settle with 1.2 us (10 pF, 120 kOhm), longer
   than the bench's 26 ns runs: the net charge per cycle still drifts by a few
   fC a cycle at the end of a run (the last three cycles are read).
-- The loop bench's calibration lacks the level table (`level_dratio_by_code`,
-  which `measure_level_ratio` in the lock-range bench gives), so it stays at
-  the nominal codes; `code_levels` does not yet set the L pins.
+- Since this note, the model and loop benches run `measure_level_ratio` as
+  their `level_trim` block run, so their calibration takes the level table,
+  and the loop's presets set the L pins.
