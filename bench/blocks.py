@@ -11,7 +11,6 @@ C_F trim) and the core's balance at the picked codes for its presets, and the
 model's other inputs for the comparison.
 """
 
-import os
 import sys
 import threading
 import time
@@ -213,17 +212,14 @@ def loop_preset_runs(corner, folder, emit):
 # The loop bench's own charge table: five shifts, which the model's cubic fits;
 # the model bench's nine give the k row.
 LOOP_SHIFT_POINTS_S = (-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9)
-# niceness of the model-input runs beside the loop's own (Linux: per thread)
-LOOP_INPUT_NICE = 10
 
 
 def loop_model_runs(corner, folder, emit, presets):
     """The model's other inputs, one simulation at a time beside the loop's runs:
     the shift points at the balance and codes already measured, and the block
-    runs the model's parameters take that the presets did not make. They yield
-    to the settling run (clvf_bench.BLOCK_BENCH_NICE, this thread and its ngspice
-    processes alone)."""
-    os.nice(LOOP_INPUT_NICE)
+    runs the model's parameters take that the presets did not make. They run at
+    the settling run's priority: once it ends they are the loop bench's longest
+    chain (the model and duty benches yield to both, clvf_bench.BLOCK_BENCH_NICE)."""
     shift = block_runs(corner, folder, emit, {}, ("shift",),
                        {"shift": {"balance": presets,
                                   "shifts": LOOP_SHIFT_POINTS_S,

@@ -192,9 +192,10 @@ on transistors around a behavioural oscillator and divider fitted to the ring be
 corner (N = 19, the band and codes the calibration picked, V_CTRL preset from the ring's
 tuning, V_T preset at the balance, the divider started 0.6 ns late, 90 cycles), and ten
 reference cycles of `clvf_top` wholly on transistors, with DIV held until the divider's first
-real edge. Beside them it makes the block runs the model needs, at a lower scheduling priority
-than the settling run. `duty` runs the ring into the output buffer over sixteen fixed-seed
-threshold-mismatch samples; `model` and `duty` also run at the lower priority.
+real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
+output buffer over sixteen fixed-seed threshold-mismatch samples. `model` and `duty` run at a
+lower scheduling priority (niceness 10) than the loop bench, whose settling run is the longest
+single chain of runs.
 
 The shift run drives `clvf_core` itself (its own converter, integrators, V_T buffer and wiring)
 with the inner loop open and V_T forced on the VT pin. Two runs at zero shift, 4 mV of V_T apart,
