@@ -489,7 +489,6 @@ def test_loop_model_runs_shift_at_the_codes_and_no_preset_run_twice(monkeypatch,
 
     runs = [(name, fake(name), None, f"{name}: canned") for name, *_ in blocks.BLOCK_RUNS]
     monkeypatch.setattr(blocks, "BLOCK_RUNS", runs)
-    monkeypatch.setattr(blocks.os, "nice", lambda step: 0)
     presets = {"_cal_levels": {"CF4": 1, "IG1": 1}, "conv_balance_vt_mv": 346.0}
     figures = blocks.loop_model_runs(tt_corner(), tmp_path, lambda f, run: None, presets)
     assert shift_options["levels"] == {"CF4": 1, "IG1": 1}
