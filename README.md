@@ -31,60 +31,51 @@ means that everything that failed stands in `signoff/pending`.
 
 ## 1. Results
 
-The figures below come from the validation run of `signoff run signoff/clvf.toml` on this
-machine (the `.ci/run` of this version on a clean clone), by bench and row. In that run the
-`model` bench ran past its 30-minute limit in the nine-shift run (the limit is now 120 minutes),
-so its rows were not judged there: the rows marked "loop-bench inputs" below come from the loop
-model fitted to the block runs the `loop` bench made in the same validation run (ring,
-converter, five-shift run, loop_int, OTA1, SUM step, OTA2, pfd and pump, lf_outer, bias), and
-the converter slope from that five-shift run. "Schematic" is transistors with estimated wire
-loads; "model" is the loop model fitted to the block runs of the same corner. Rows not met are
-in `signoff/pending`.
+The figures below come from the sign-off run of this version: `.ci/run` on a clean clone of
+commit 5533d00 on this machine (8 cores), which ran `signoff run signoff/clvf.toml` whole. The
+later commits change documents, comments, `signoff/pending` and the loop bench's scheduling
+priority only. That run's verdict was SIGNOFF FAIL only because eleven rows of the pending list
+it carried had nothing failing under them (they passed); the list now holds exactly the rows
+that failed in it.
+"Schematic" is transistors with estimated wire loads; "model" is the loop model fitted to the
+block runs of the same bench at the same corner, its rows measured by phase injection. Rows not
+met are in `signoff/pending`.
 
 | row (limit) | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C | source |
 |---|---|---|---|---|
 | ring_range_low, lowest reachable (<= 3.25 GHz) | 1.58 | 0.91 | 2.83 | schematic, `model` ring run |
 | ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.54 | 15.10 | schematic, `model` ring run |
 | ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
-| converter_slope, own row (<= 2.5 fC/ns) | 2.79 | 2.35 | 3.35 | schematic, `loop` bench's five-shift run |
-| lock_range, own row (>= 20 mV) | -526 | -902 | not run | schematic, lock-range run, 16 seeds, on the trims' branch before C_T was cut (not in the validation run) |
-| spur_pump (<= -35 dBc) | -108.603 | -118.1 | not solved | schematic, spur run on the core outside sign-off (same version) |
-| spur_converter (<= -35 dBc) | -52.356 | -42.5 | not solved | schematic, spur run on the core outside sign-off (same version) |
-| inner_bandwidth (15..25 MHz) | 23.9 | 15.6 | 25.7 | model, by injection, loop-bench inputs |
-| outer_bandwidth (0.5..1.0 MHz) | 0.58 | 0.59 | 0.52 | model, by injection, loop-bench inputs |
-| outer_peaking (<= 1.5 dB) | 0.0 (2.9 with k's measured sign) | 0.0 (2.3) | 0.0 (4.3) | model, by injection, loop-bench inputs |
-| bandwidth_ratio (>= 15) | 41.0 | 26.4 | 49.2 | model, by injection, loop-bench inputs |
-| ring_noise_suppression at 1 MHz (>= 10 dB) | 31.3 | 24.6 | 36.6 | model, by injection, loop-bench inputs |
+| converter_slope, own row (<= 2.5 fC/ns) | 2.61 | 2.09 | 2.94 | schematic, `model` nine-shift staircase |
+| lock_range, own row (>= 20 mV) | 77.0 | 36.6 | 92.3 | schematic, `model` lock-range run, 16 seeds |
+| spur_pump (<= -35 dBc) | -118.9 | -124.1 | -92.0 | schematic, `model` spur run on the core |
+| spur_converter (<= -35 dBc) | -40.4 | -45.8 | -31.9 | schematic, `model` spur run on the core |
+| inner_bandwidth (15..25 MHz) | 22.9 | 15.2 | 24.3 | model, by injection |
+| outer_bandwidth (0.5..1.0 MHz) | 0.88 | 0.86 | 0.90 | model, by injection |
+| outer_peaking (<= 1.5 dB) | 3.50 | 2.68 | 4.58 | model, by injection |
+| bandwidth_ratio (>= 15) | 26.0 | 17.7 | 26.9 | model, by injection |
+| ring_noise_suppression at 1 MHz (>= 10 dB) | 29.7 | 23.3 | 34.8 | model, by injection |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
-| lock_typical, last 20 of 90 cycles (<= 20 ps) | 197.6 | | | schematic, `loop` settling run |
-| lock_corners (<= 20 ps) | 197.6 | slipped a cycle | operating point not solved | schematic, `loop` settling run |
-| lock_cycles, faulty cycles of ten (0) | 0 | not printed (the bench failed on the slip) | not printed | schematic, `loop` cycles run |
-| model_agreement (<= 20 %) | 144.8 | not printed | not printed | model against the `loop` settling run |
-| power at 4.75 GHz, output loaded (<= 20 mW) | 6.51 | | | schematic, `loop` cycles run |
+| lock_typical, last 20 of 90 cycles (<= 20 ps) | 19.1 | | | schematic, `loop` settling run |
+| lock_corners (<= 20 ps) | 19.1 | 69.2 | 48.7 | schematic, `loop` settling run |
+| lock_cycles, faulty cycles of ten (0) | 0 | 0 | 0 | schematic, `loop` cycles run |
+| model_agreement (<= 20 %) | 44.6 | 86.6 | 23.7 | model against the `loop` settling run |
+| power at 4.75 GHz, output loaded (<= 20 mW) | 5.42 | | | schematic, `loop` cycles run |
 | jitter (<= 4 ps) | not measured | not measured | not measured | pending: the ring's phase noise is not measured |
 | cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
 
 The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
-phase injection, but that model misses the transistor settling run by far (`model_agreement`),
-so they are not yet evidence of the loop's dynamics. At ff the core's operating point does not
-solve in every deck: the settling run's did not, nor the spur run's with the pump enabled, at the
-balance V_T and 1 mV either side; the shift runs solved after moving V_T by 1 mV. The model bench
-therefore stops at ff, and every one of its rows is pending there. The loop bench prints k's
-size only; the
-model bench's nine-shift table carries its sign, which is destabilising (the net charge falls
-as the divider lags), and with that sign the same model gives the peaking in brackets.
+phase injection, but that model still misses the transistor settling run (`model_agreement`),
+so they are not yet evidence of the loop's dynamics. The settling run at tt meets 20 ps only
+just: its error is still swinging slowly (-14 ps at cycle 90). At ss the error swings to
+-663 ps and decays with the outer loop; the loop model lacks the integrators' release drift of
+SUM and the slower settling there (`doc/failures/loop-settle-start-state.md`).
 
-Other figures of the validation run, at tt / ss / ff (schematic, `model` bench): untrimmed
-converter error `clvf_error_pct` -0.99 / -0.65 / -0.45 %, V_X sag under the packets 6.5 / 13.9 /
-5.2 mV, C_F trim 0.37 / 0.34 / 0.38 % of ratio a code, SUM's capacitance 238 / 290 / 193 pF
-recovering in 2.5 / 4.7 / 1.3 ns, OTA1's bandwidth into its real load 190 / 97 / 330 MHz and its
-input noise at 10 MHz 6.4 / 6.2 / 6.6 nV/rtHz (its offset DAC's input network doubles it), OTA2's
-least gain over V_CTRL's range 131 / 26 / 459 and bandwidth 707 / 362 / 1290 MHz. The loop
-bench's own shift runs (five shifts) gave k of 2.79 fC/ns at tt and 2.35 fC/ns at ss, and
-balance V_T of 373.3 / 374.3 / 366.3 mV. In the ten transistor cycles at tt the divider counted
-19 in every cycle and every correction had the right sign; the pump's UP and DN were high for
-4.6 % and 14.8 % of each reference period, because the loop had not settled to the presets
-(mean edge error -407 ps).
+Other figures of the same run, at tt / ss / ff (schematic): the calibration's codes in the loop
+bench at tt band 8, igain 2, level 8, C_F 17, ostrim 32 and tap 7 (the `cal_` lines of the
+loop bench's log); balance V_T at those codes 345.4 / 359.0 / 364.2 mV, V_T's drift over the
+settling run +0.04 / -0.73 / -0.30 mV; the shift staircase's balance at nominal codes 354.3 /
+364.6 mV (tt / ss), the largest rms spread of a point's read cycles 0.06 / 0.07 / 0.14 fC.
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
@@ -168,11 +159,13 @@ settling run, transistor cycles and the model's block runs):
 `tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
 allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
-the three corners' benches side by side. It does not come under the 30 minutes CI aims at: in
-the validation run of this version on 8 cores (shared with one other long run) the loop bench
-took 35 to 60 minutes a corner, the settling run alone 34 minutes, and the model bench ran past
-its 30-minute limit in the shift run, which is now allowed 120 minutes (`ci_time` in
-`signoff/pending`).
+the three corners' benches side by side. It does not come under the 30 minutes CI aims at:
+the sign-off run of this version took 112 minutes on 8 cores. The loop bench's settling run alone
+took 2356 s at tt and 2481 s at ss under that load: no deck that holds the core runs with a
+step above 3.5 ps (`doc/failures/core-time-step.md`), and the core costs some 20 ms a step. In
+that run the loop benches' model-input runs and the model benches' shift and spur runs were
+raised by hand to the settling run's priority once the settling runs had ended at tt and ss,
+as the loop bench now does itself for its own (`ci_time` in `signoff/pending`).
 
 `make loop-full` was run once at tt, on the common-gate converter before C_T was reduced
 (commit d36b558): after 123 minutes of ngspice it failed, because reference interval 2 held no
