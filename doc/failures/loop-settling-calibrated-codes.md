@@ -61,3 +61,10 @@ model at ss. In OTA1, a faster class-AB bias (R_ab C_ab of 20 ns instead of
 200 ns) is the circuit candidate, and the settling run could start after the
 release transient, as the logic may hold the inner loop open until it has
 passed.
+
+**In the sign-off run of this version** (the converter with the level trim,
+`.ci/run` on a clean clone of commit 5533d00, schematic): 19.1 ps at tt,
+69.2 ps at ss (the error swings to -663 ps and decays with the outer loop) and
+48.7 ps at ff, where the core's operating point now solves; no cycle slipped;
+`model_error_pct` 44.6 / 86.6 / 23.7 %; ten transistor cycles with no fault at
+every corner.
