@@ -6,8 +6,8 @@
 Every measurement is a transistor-level run of that block (schematic, with
 estimated wire loads); the rows inner_bw_mhz and the rest come from the model
 fitted to them. The loop bench makes its own runs of the blocks it needs: the
-calibration's inputs (ring, converter, loop_int, OTA1's trim, the taps and the
-C_F trim) and the core's balance at the picked codes for its presets, and the
+calibration's inputs (ring, converter, loop_int, OTA1's trim, the taps, the
+C_F trim and the level trim) and the core's balance at the picked codes for its presets, and the
 model's other inputs for the comparison.
 """
 
@@ -29,7 +29,9 @@ from model import params as model_params
 from model import report as model_report
 
 
-LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count tap, OTA1 trimmed, transistors")
+CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
+LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
+             "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
 
@@ -76,8 +78,7 @@ BLOCK_RUNS = [
      "sum_step: charge steps into SUM, its capacitance, recovery and OTA1's slew, transistors"),
     ("ota2", trims.measure_ota2, None,
      "ota2: gain over V_CTRL's range, bandwidth and noise, transistors"),
-    ("cf_trim", inner.measure_cf_trim, None,
-     "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"),
+    ("cf_trim", inner.measure_cf_trim, None, CF_TRIM_RUN),
     ("level_trim", lockrange.measure_level_ratio, None, LEVEL_RUN),
     ("shift", inner.measure_shift, None,
      "shift: clvf_core's converter and integrator with the divider shifted, the charge slope "
@@ -156,8 +157,7 @@ CALIBRATION_CHAINS = (
       "ostrim: OTA1's offset at each of the 64 trim codes, dc, transistors"),
      ("vref", trims.measure_vref, "vref: the sixteen V_T0 taps, dc, transistors")),
     (("converter", inner.measure_converter, CONVERTER_RUN),
-     ("cf_trim", inner.measure_cf_trim,
-      "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"),
+     ("cf_trim", inner.measure_cf_trim, CF_TRIM_RUN),
      ("level_trim", lockrange.measure_level_ratio, LEVEL_RUN)),
 )
 
@@ -329,7 +329,6 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
     table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
     table["ring"] = (ring_div.measure_ring, None, RING_RUN)
     table["converter"] = (inner.measure_converter, kvco_option, CONVERTER_RUN)
-    extra = {}
     first = [name for name in MODEL_FIRST if name in table]
     names = first + [name for name in ["ring", "converter"] + [name for name, *_ in BLOCK_RUNS]
                      if name not in first]
@@ -339,8 +338,7 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
         function, options, run = table[name]
         with lock:
             given = options(figures) if options else {}
-        result = renamed(name, timed(name, function, corner, folder / name, **given,
-                                     **extra.get(name, {})))
+        result = renamed(name, timed(name, function, corner, folder / name, **given))
         with lock:
             emit(result, run)
             figures.update(result)

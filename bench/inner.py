@@ -677,12 +677,6 @@ def _stair_run(corner, folder, name, shifts, vt_v, step_s, levels):
                          C_S_CORE * corner.cap_scale)
 
 
-def _shift_run_at(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip):
-    """_shift_run, with the V_T it ran at under 'vt'."""
-    run = _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip)
-    return {**run, "vt": vt_v}
-
-
 def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S,
                     levels=None, skip=SHIFT_SKIP):
     """Balance V_T of clvf_core: two runs at zero shift, V_T SHIFT_VT_STEP_V apart,
@@ -693,11 +687,10 @@ def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=S
     v_low = corner.vdd / 2 * 0.985 if vt_guess is None else vt_guess
     v_high = v_low + SHIFT_VT_STEP_V
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(_shift_run_at, corner, folder, f"inner_shift_vt{k}", 0.0, v,
+        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_vt{k}", 0.0, v,
                             cycles, step_s, levels, skip) for k, v in enumerate((v_low, v_high))]
-        runs = [job.result() for job in jobs]
+        runs = [{**job.result(), "vt": v} for job, v in zip(jobs, (v_low, v_high))]
     q_low, q_high = runs[0]["charge"], runs[1]["charge"]
-    v_low, v_high = runs[0]["vt"], runs[1]["vt"]
     v_bal = balance_vt(v_low, q_low, v_high, q_high)
     return {
         "conv_balance_vt_mv": v_bal * 1e3,
