@@ -2,10 +2,11 @@
 * fv_conv.sp  Switched-capacitor frequency-to-voltage converter packets
 *-------------------------------------------------------------------------------
 * Each DIV rising edge starts a transfer that removes a packet from SUM; each
-* REF rising edge starts one that adds one. Both clocks run through identical
+* REF rising edge starts one that adds one. Both clocks run through matching
 * phase generators: an edge-set latch held for a fixed transfer time (RC delay
 * line, about 1.5 ns at tt, cleared at once when the latch falls), then a
-* non-overlapping transfer/reset pair with tapered switch drivers.
+* non-overlapping transfer/reset pair with tapered switch drivers. DIV's input
+* pair alone is slow (Nd1n, Nd2p), so that its packets sit on REF's slower ones.
 * Transfer: a-plates on their transfer level; each b-plate reaches SUM through
 *           its own common-gate device, which stops it at a fixed level
 *           (DIV: NMOS, b ends near V_L = 0.3 VDD; REF: PMOS, near V_H = 0.7 VDD).
@@ -56,9 +57,9 @@ Ct    br   at   {1.7p*cap_scale}                 $ C_T = 0.085 C_D: K_oeq / N of
 *-------------------------------------------------------------------------------
 * input buffer, 2-fin gate load on DIV
 Nd1p  dk1b DIV  VDD VDD pmos_lvt nfin=2 l=20n   $ <= 5 fF on the pin
-Nd1n  dk1b DIV  VSS VSS nmos_lvt nfin=2 l=20n
-Nd2p  dk1  dk1b VDD VDD pmos_lvt nfin=4 l=20n
-Nd2n  dk1  dk1b VSS VSS nmos_lvt nfin=4 l=20n
+Nd1n  dk1b DIV  VSS VSS nmos_lvt nfin=1 l=80n   $ weak, long, into Nd2n's gate: DIV's packets 38/51/71 ps (ff/tt/ss) later, onto REF's slower ones
+Nd2p  dk1  dk1b VDD VDD pmos_lvt nfin=1 l=80n   $ weak, long: dk1's slow rise, the rest of that delay
+Nd2n  dk1  dk1b VSS VSS nmos_lvt nfin=16 l=20n  $ 16 fins: the delay's load on dk1b; dk1's fall stays fast
 * rising-edge pulse: dk1 and not(dk1 delayed by three stages)
 Nd3p  dke1 dk1  VDD VDD pmos_lvt nfin=1 l=40n   $ slow, loaded: sets the set-pulse width
 Nd3n  dke1 dk1  VSS VSS nmos_lvt nfin=1 l=40n
