@@ -40,23 +40,25 @@ net 250 MHz current at ff for 40 ps (105 uA unshifted), 32 uA at tt for
 70 ps, and falls steadily at ss up to 100 ps: the timing, not the packets'
 charge, is the fault.
 
-**Tried first: a stronger REF common gate.** Ncgr 1800 and 2000 fins
-with the replica Nrp at 9 and 10 fins (ratio 200 kept): REF lag at ff 29 and
-24 ps, -35.5 and -35.9 dBc (V_T not rebalanced), but Q_R rose by 68 and
-93 fC (2.1 and 2.9 %); why it rose was not separated. By C_T's slope (1.28 fC/mV) that moves the balance V_T at ff down by 50 to
-70 mV, toward the pump window's floor. Not kept.
+**Tried first: a stronger REF common gate.** Ncgr 1800 and 2000 fins with the
+replica Nrp at 9 and 10 fins (ratio 200 kept): REF lag at ff 29 and 24 ps,
+-35.5 and -35.9 dBc (V_T not rebalanced), but Q_R rose by 68 and 93 fC (2.1
+and 2.9 %); why it rose was not separated. By C_T's slope (1.28 fC/mV) that
+moves the balance V_T at ff down by 50 to 70 mV, toward the pump window's
+floor. Not kept.
 
 **Fix.** DIV's packets are delayed as a whole: DIV's input pair (Nd1n and
 Nd2p: 1 fin, 80 nm, where they were 2 and 4 fins of 20 nm; Nd2n 16 fins as
 their load) is slow, so dk1 rises later and the latch, the transfer and the
 transfer's end all move with it. The DIV packet keeps its length and its
-charge; it now sits on the REF one. A gate delay grows from ff to ss, though
-less than the packets' own time: it is 38 / 51 / 71 ps (ff / tt / ss), from
-the DIV centroid of the same probed runs, against lags of 42 / 72 / 108 ps. Screening at ff on the same deck:
-Nd1n and Nd2p at 1 fin, 20 nm, gave 7.5 ps and -34.9 dBc; Nd2p at 60 nm,
-12 ps and -36.0 dBc; both at 80 nm, 20 ps and -38.0 dBc; with Nd2n's 16 fins,
-38 ps and -46.0 dBc. DIV's pin load stays under 0.35 fF (ac at 1 GHz, DIV at
-either rail; 5 fF allowed).
+charge; it now sits on the REF one, as DR-18 asks (packets coincident in
+lock). A gate delay grows from ff to ss, though less than the packets' own
+time: it is 38 / 51 / 71 ps (ff / tt / ss), from the DIV centroid of the same
+probed runs, against lags of 42 / 72 / 108 ps. Screening at ff on the same
+deck: Nd1n and Nd2p at 1 fin, 20 nm, gave 7.5 ps and -34.9 dBc; Nd2p at
+60 nm, 12 ps and -36.0 dBc; both at 80 nm, 20 ps and -38.0 dBc; with Nd2n's 16
+fins, 38 ps and -46.0 dBc. DIV's pin load stays under 0.35 fF (ac at 1 GHz,
+DIV at either rail; 5 fF allowed).
 
 With the fix, the probed runs give a REF lag of 4 / 21 / 37 ps (ff / tt / ss)
 and a net 250 MHz current of 7 / 63 / 105 uA (from 103 / 176 / 227 uA).
