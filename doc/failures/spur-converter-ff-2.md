@@ -42,10 +42,10 @@ charge, is the fault.
 
 **Tried first: a stronger REF common gate.** Ncgr 1800 and 2000 fins with the
 replica Nrp at 9 and 10 fins (ratio 200 kept): REF lag at ff 29 and 24 ps,
--35.5 and -35.9 dBc (V_T not rebalanced), but Q_R rose by 68 and 93 fC (2.1
-and 2.9 %); why it rose was not separated. By C_T's slope (1.28 fC/mV) that
-moves the balance V_T at ff down by 50 to 70 mV, toward the pump window's
-floor. Not kept.
+-35.5 and -35.9 dBc on the same deck (V_T not rebalanced), but Q_R rose by 68
+and 93 fC (2.1 and 2.9 %); why it rose was not separated. By C_T's slope
+(1.28 fC/mV) that moves the balance V_T at ff down by 50 to 70 mV, toward the
+pump window's floor. Not kept.
 
 **Fix.** DIV's packets are delayed as a whole: DIV's input pair (Nd1n and
 Nd2p: 1 fin, 80 nm, where they were 2 and 4 fins of 20 nm; Nd2n 16 fins as
@@ -71,14 +71,17 @@ sign-off build's ring run, the ring being unchanged):
 | converter spur, old (dBc) | sign-off build, `measure_converter` | -38.8 | -56.6 | -33.4 |
 | converter spur, new (dBc) | `measure_converter` | -45.2 | -55.7 | -46.0 |
 | core spur, old (dBc) | sign-off build, `measure_pump_spur` | -40.4 | -45.8 | -31.9 |
-| core spur, new (dBc) | `measure_pump_spur` at the new balance | -47.9 | not run | -43.4 |
-| core ripple at 250 MHz, old / new (uV) | `measure_pump_spur`, pump off | 710 / 299 | 431 / not run | 1813 / 483 |
+| core spur, new (dBc) | `measure_pump_spur` at the new balance (ss: its pump-off run alone, at the old balance) | -47.9 | -47.0 | -43.4 |
+| core ripple at 250 MHz, old / new (uV) | `measure_pump_spur`, pump off | 710 / 299 | 431 / 376 | 1813 / 483 |
 | pump spur, old / new (dBc) | `measure_pump_spur`, from the numerical floor (pump not resolved) | -118.9 / -111.7 | | -92.0 / -83.9 |
 | numerical floor, old / new (uV) | `measure_pump_spur`, pump off at 2 and 1.9 ps | 0.08 / 0.19 | | 1.79 / 4.55 |
 | balance V_T, old / new (mV) | `measure_balance`, nominal codes | 354.26 / 354.40 | | 335.80 / 336.51 |
 | charge of the balance pair, old / new (fC) | `measure_balance`, V_T 344.75 and 348.75 mV (tt), 361.99 and 365.99 mV (ff) | -14.53, -8.41 / -14.75, -8.63 | | 33.54, 38.66 / 33.27, 38.49 |
 | Q_D, Q_F, Q_T, old / new (pC) | `measure_converter` packet run | 3.636, 3.295, 0.343 / 3.635, 3.295, 0.343 | 3.912, 3.476, 0.411 / 3.912, 3.476, 0.411 | 3.166, 2.915, 0.295 / 3.166, 2.915, 0.295 |
 | untrimmed ratio error, old / new (%) | `measure_converter` | -0.14 / -0.15 | -0.87 / -0.87 | 1.23 / 1.22 |
+| charge slope k, old / new (fC/ns) | `measure_shift` staircase at the balance | 2.61 / 2.61 | | 2.94 / 3.00 |
+| largest slope between neighbours, old / new (fC/ns) | `measure_shift` | 4.03 / 4.35 | | 4.69 / 5.44 |
+| charge at zero shift, old / new (fC) | `measure_shift` | 0.20 / 0.36 | | 0.43 / 0.91 |
 
 At ss the converter spur moves from -56.6 to -55.7 dBc: the probed runs'
 net 250 MHz current halves (227 to 105 uA) and V_1's ripple with it (599 to
@@ -93,6 +96,16 @@ tt and by -0.17 and -0.27 fC at ff. At ff the balance itself moved by
 0.7 mV because C_T's slope read 2 % higher (1.281 to 1.306 fC/mV) over the
 26 mV from the pair to the balance; the two runs of each ff pair ended on
 different retries (step and shunt), old and new alike.
+
+The shift staircase keeps k: 2.61 fC/ns at tt before and after (both runs on
+their first attempt; the nine charges 0.08 to 0.26 fC above the old ones),
+2.94 and 3.00 fC/ns at ff, where the old run ended on its second retry
+(shunt 300 GOhm, trtol 30) and the new one on its first (shunt 1 TOhm), both
+at 2.45 ps. At ff the new charges sit 0.5 to 1.0 fC above the old ones at
+every shift (the 0.7 mV between the balance and the lock point is 0.9 fC),
+and the slope between neighbours peaks at 5.4 against 4.7 fC/ns. The
+converter_slope row was over its 2.5 fC/ns limit at tt and ff before this
+change and still is.
 
 **Not simulated.** The slower DIV input adds timing noise to the DIV
 packets; by hand (kT/C of a femtofarad node over an edge of a few V/ns) it
