@@ -55,8 +55,8 @@ charge; it now sits on the REF one, as DR-18 asks (packets coincident in
 lock). A gate delay grows from ff to ss, though less than the packets' own
 time: it is 38 / 51 / 71 ps (ff / tt / ss), from the DIV centroid of the same
 probed runs, against lags of 42 / 72 / 108 ps. Screening at ff on the same
-deck: Nd1n and Nd2p at 1 fin, 20 nm, gave 7.5 ps and -34.9 dBc; Nd2p at 60
-nm, 12 ps and -36.0 dBc; both at 80 nm, 20 ps and -38.0 dBc; with Nd2n's 16
+deck: Nd1n and Nd2p at 1 fin, 20 nm, gave 7.5 ps and -34.9 dBc; Nd2p at
+60 nm, 12 ps and -36.0 dBc; both at 80 nm, 20 ps and -38.0 dBc; with Nd2n's 16
 fins, 38 ps and -46.0 dBc. DIV's pin load stays under 0.35 fF (ac at 1 GHz,
 ff and ss, DIV at either rail; 5 fF allowed).
 
