@@ -83,6 +83,10 @@ sign-off build's ring run, the ring being unchanged):
 | largest slope between neighbours, old / new (fC/ns) | `measure_shift` | 4.03 / 4.35 | | 4.69 / 5.44 |
 | charge at zero shift, old / new (fC) | `measure_shift` | 0.20 / 0.36 | | 0.43 / 0.91 |
 
+With the wire loads doubled (0.3 fF a net) at ff: the converter bench gives
+-48.4 dBc, and the core spur run's pump-off half, V_T at the balance found
+with nominal wiring, -45.0 dBc (398 uV). Neither was run before the change.
+
 At ss the converter spur moves from -56.6 to -55.7 dBc: the probed runs'
 net 250 MHz current halves (227 to 105 uA) and V_1's ripple with it (599 to
 305 uV), but V_CTRL's does not follow (122 to 138 uV). What else reaches
