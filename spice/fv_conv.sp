@@ -56,193 +56,193 @@ Ct    br   at   {1.7p*cap_scale}                 $ C_T = 0.085 C_D: K_oeq / N of
 *-------------------------------------------------------------------------------
 * input buffer, 2-fin gate load on DIV
 Nd1p  dk1b DIV  VDD VDD pmos_lvt nfin=2 l=20n   $ <= 5 fF on the pin
-Nd1n  dk1b DIV  VSS VSS nmos_lvt nfin=2 l=20n
-Nd2p  dk1  dk1b VDD VDD pmos_lvt nfin=4 l=20n
-Nd2n  dk1  dk1b VSS VSS nmos_lvt nfin=4 l=20n
+Nd1n  dk1b DIV  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd1p: one 2-fin inverter on the pin
+Nd2p  dk1  dk1b VDD VDD pmos_lvt nfin=4 l=20n   $ 4 fins: x 2 the first, drives the edge gate and delay
+Nd2n  dk1  dk1b VSS VSS nmos_lvt nfin=4 l=20n   $ as Nd2p: equal drive both edges
 * rising-edge pulse: dk1 and not(dk1 delayed by three stages)
 Nd3p  dke1 dk1  VDD VDD pmos_lvt nfin=1 l=40n   $ slow, loaded: sets the set-pulse width
-Nd3n  dke1 dk1  VSS VSS nmos_lvt nfin=1 l=40n
-Nd4p  dke2 dke1 VDD VDD pmos_lvt nfin=1 l=40n
-Nd4n  dke2 dke1 VSS VSS nmos_lvt nfin=1 l=40n
-Nd5p  dke3 dke2 VDD VDD pmos_lvt nfin=1 l=40n
-Nd5n  dke3 dke2 VSS VSS nmos_lvt nfin=1 l=40n
+Nd3n  dke1 dk1  VSS VSS nmos_lvt nfin=1 l=40n   $ as Nd3p: 1 fin, 40 nm, slow edge for the pulse width
+Nd4p  dke2 dke1 VDD VDD pmos_lvt nfin=1 l=40n   $ 1 fin, 40 nm: second slow stage of the set-pulse delay
+Nd4n  dke2 dke1 VSS VSS nmos_lvt nfin=1 l=40n   $ as Nd4p: slow, for the pulse width
+Nd5p  dke3 dke2 VDD VDD pmos_lvt nfin=1 l=40n   $ 1 fin, 40 nm: third slow stage, its edge ends the pulse
+Nd5n  dke3 dke2 VSS VSS nmos_lvt nfin=1 l=40n   $ as Nd5p: slow, for the pulse width
 Cde1  dke1 VSS  {2f*cap_scale}                   $ about 100 ps set pulse
-Cde2  dke2 VSS  {2f*cap_scale}
+Cde2  dke2 VSS  {2f*cap_scale}                   $ as Cde1: the second stage's share of the pulse
 Nd6pa dsb  dk1  VDD VDD pmos_lvt nfin=2 l=20n   $ set_b = nand(dk1, dke3)
-Nd6pb dsb  dke3 VDD VDD pmos_lvt nfin=2 l=20n
-Nd6na dsb  dk1  d6m VSS nmos_lvt nfin=4 l=20n
-Nd6nb d6m  dke3 VSS VSS nmos_lvt nfin=4 l=20n
+Nd6pb dsb  dke3 VDD VDD pmos_lvt nfin=2 l=20n   $ 2 fins: NAND pull-ups in parallel, each as a 2-fin inverter
+Nd6na dsb  dk1  d6m VSS nmos_lvt nfin=4 l=20n   $ 4 fins: two in series, x 2 the pull-up for equal edges
+Nd6nb d6m  dke3 VSS VSS nmos_lvt nfin=4 l=20n   $ as Nd6na: series pair
 * set/reset latch: dq = nand(dsb, dqb), dqb = nand(dq, drb)
-Nd7pa dq   dsb  VDD VDD pmos_lvt nfin=2 l=20n
-Nd7pb dq   dqb  VDD VDD pmos_lvt nfin=2 l=20n
-Nd7na dq   dsb  d7m VSS nmos_lvt nfin=4 l=20n
-Nd7nb d7m  dqb  VSS VSS nmos_lvt nfin=4 l=20n
-Nd8pa dqb  dq   VDD VDD pmos_lvt nfin=2 l=20n
-Nd8pb dqb  drb  VDD VDD pmos_lvt nfin=2 l=20n
-Nd8na dqb  dq   d8m VSS nmos_lvt nfin=4 l=20n
-Nd8nb d8m  drb  VSS VSS nmos_lvt nfin=4 l=20n
+Nd7pa dq   dsb  VDD VDD pmos_lvt nfin=2 l=20n   $ 2 fins: NAND pull-up, as the set gate's
+Nd7pb dq   dqb  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd7pa: cross-coupled
+Nd7na dq   dsb  d7m VSS nmos_lvt nfin=4 l=20n   $ 4 fins: two in series, x 2 the pull-up for equal edges
+Nd7nb d7m  dqb  VSS VSS nmos_lvt nfin=4 l=20n   $ as Nd7na: series pair
+Nd8pa dqb  dq   VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd7pa: symmetric latch
+Nd8pb dqb  drb  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd7pb: symmetric latch
+Nd8na dqb  dq   d8m VSS nmos_lvt nfin=4 l=20n   $ as Nd7na: symmetric latch
+Nd8nb d8m  drb  VSS VSS nmos_lvt nfin=4 l=20n   $ as Nd7nb: symmetric latch
 * transfer-time line: four slow-fall RC stages, each followed by an inverter
 Nd9p  dl1  dq   VDD VDD pmos_lvt nfin=2 l=20n   $ fast rise clears the line
-Nd9n  dl1  dq   dr1 VSS nmos_lvt nfin=2 l=20n
+Nd9n  dl1  dq   dr1 VSS nmos_lvt nfin=2 l=20n   $ 2 fins: a switch only, Rd1 sets the slow fall
 Rd1   dr1  VSS  {28k*res_scale}                  $ RC fall, 0.3 ns a stage
-Cdl1  dl1  VSS  {12f*cap_scale}
-Nd10p dl1b dl1  VDD VDD pmos_lvt nfin=2 l=20n
-Nd10n dl1b dl1  VSS VSS nmos_lvt nfin=2 l=20n
-Nd11p dl2  dl1b VDD VDD pmos_lvt nfin=2 l=20n
-Nd11n dl2  dl1b dr2 VSS nmos_lvt nfin=2 l=20n
-Rd2   dr2  VSS  {28k*res_scale}
-Cdl2  dl2  VSS  {12f*cap_scale}
-Nd12p dl2b dl2  VDD VDD pmos_lvt nfin=2 l=20n
-Nd12n dl2b dl2  VSS VSS nmos_lvt nfin=2 l=20n
-Nd13p dl3  dl2b VDD VDD pmos_lvt nfin=2 l=20n
-Nd13n dl3  dl2b dr3 VSS nmos_lvt nfin=2 l=20n
-Rd3   dr3  VSS  {28k*res_scale}
-Cdl3  dl3  VSS  {12f*cap_scale}
-Nd14p dl3b dl3  VDD VDD pmos_lvt nfin=2 l=20n
-Nd14n dl3b dl3  VSS VSS nmos_lvt nfin=2 l=20n
-Nd15p dl4  dl3b VDD VDD pmos_lvt nfin=2 l=20n
-Nd15n dl4  dl3b dr4 VSS nmos_lvt nfin=2 l=20n
-Rd4   dr4  VSS  {28k*res_scale}
-Cdl4  dl4  VSS  {12f*cap_scale}
-Nd16p dqd  dl4  VDD VDD pmos_lvt nfin=2 l=20n
-Nd16n dqd  dl4  VSS VSS nmos_lvt nfin=2 l=20n
+Cdl1  dl1  VSS  {12f*cap_scale}                  $ RC with Rd1: 28k x 12f = 0.34 ns
+Nd10p dl1b dl1  VDD VDD pmos_lvt nfin=2 l=20n   $ 2 fins: squares the slow RC edge
+Nd10n dl1b dl1  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd10p: equal drive both edges
+Nd11p dl2  dl1b VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd9p: fast rise clears the stage
+Nd11n dl2  dl1b dr2 VSS nmos_lvt nfin=2 l=20n   $ as Nd9n: Rd2 sets the fall
+Rd2   dr2  VSS  {28k*res_scale}                  $ as Rd1: 0.3 ns a stage
+Cdl2  dl2  VSS  {12f*cap_scale}                  $ as Cdl1
+Nd12p dl2b dl2  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd10p: squares the RC edge
+Nd12n dl2b dl2  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd10n: equal drive both edges
+Nd13p dl3  dl2b VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd9p: fast rise clears the stage
+Nd13n dl3  dl2b dr3 VSS nmos_lvt nfin=2 l=20n   $ as Nd9n: Rd3 sets the fall
+Rd3   dr3  VSS  {28k*res_scale}                  $ as Rd1: 0.3 ns a stage
+Cdl3  dl3  VSS  {12f*cap_scale}                  $ as Cdl1
+Nd14p dl3b dl3  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd10p: squares the RC edge
+Nd14n dl3b dl3  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd10n: equal drive both edges
+Nd15p dl4  dl3b VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd9p: fast rise clears the stage
+Nd15n dl4  dl3b dr4 VSS nmos_lvt nfin=2 l=20n   $ as Nd9n: Rd4 sets the fall
+Rd4   dr4  VSS  {28k*res_scale}                  $ as Rd1: 0.3 ns a stage
+Cdl4  dl4  VSS  {12f*cap_scale}                  $ as Cdl1
+Nd16p dqd  dl4  VDD VDD pmos_lvt nfin=2 l=20n   $ 2 fins: squares the last RC edge into dqd
+Nd16n dqd  dl4  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd16p: equal drive both edges
 * reset_b = not(dqd): held until the line has cleared behind the falling
 * latch (about 80 ps), so the latch cannot race back
-Nd17p drb dqd  VDD VDD pmos_lvt nfin=2 l=20n
-Nd17n drb dqd  VSS VSS nmos_lvt nfin=2 l=20n
+Nd17p drb dqd  VDD VDD pmos_lvt nfin=2 l=20n    $ 2 fins: reset_b into the latch's 6 fins of gate
+Nd17n drb dqd  VSS VSS nmos_lvt nfin=2 l=20n    $ as Nd17p: equal drive both edges
 * non-overlap: tpre = nor(dqn, dpr), rpre = nor(dq, dpt), fed back from the drivers
-Nd18p dqn  dq   VDD VDD pmos_lvt nfin=2 l=20n
-Nd18n dqn  dq   VSS VSS nmos_lvt nfin=2 l=20n
-Nd19pa dtp1 dqn  VDD VDD pmos_lvt nfin=4 l=20n
-Nd19pb dtpre dpr dtp1 VDD pmos_lvt nfin=4 l=20n
-Nd19na dtpre dqn VSS VSS nmos_lvt nfin=2 l=20n
-Nd19nb dtpre dpr VSS VSS nmos_lvt nfin=2 l=20n
-Nd20pa drp1 dq   VDD VDD pmos_lvt nfin=4 l=20n
-Nd20pb drpre dpt drp1 VDD pmos_lvt nfin=4 l=20n
-Nd20na drpre dq  VSS VSS nmos_lvt nfin=2 l=20n
-Nd20nb drpre dpt VSS VSS nmos_lvt nfin=2 l=20n
+Nd18p dqn  dq   VDD VDD pmos_lvt nfin=2 l=20n   $ 2 fins: dqn into the NOR's 6 fins of gate
+Nd18n dqn  dq   VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd18p: equal drive both edges
+Nd19pa dtp1 dqn  VDD VDD pmos_lvt nfin=4 l=20n  $ 4 fins: two in series, x 2 the pull-downs for equal edges
+Nd19pb dtpre dpr dtp1 VDD pmos_lvt nfin=4 l=20n $ as Nd19pa: series pair
+Nd19na dtpre dqn VSS VSS nmos_lvt nfin=2 l=20n  $ 2 fins: NOR pull-down, each as a 2-fin inverter
+Nd19nb dtpre dpr VSS VSS nmos_lvt nfin=2 l=20n  $ as Nd19na: dpr high holds the transfer off
+Nd20pa drp1 dq   VDD VDD pmos_lvt nfin=4 l=20n  $ as Nd19pa: series pair, x 2 the pull-downs
+Nd20pb drpre dpt drp1 VDD pmos_lvt nfin=4 l=20n $ as Nd19pb: series pair
+Nd20na drpre dq  VSS VSS nmos_lvt nfin=2 l=20n  $ as Nd19na: NOR pull-down
+Nd20nb drpre dpt VSS VSS nmos_lvt nfin=2 l=20n  $ as Nd19na: dpt high holds the reset off
 * transfer drivers: dpt (NMOS gates, 2000 fins), dptb (PMOS gates, 1000 fins)
-Nd21p dt1  dtpre VDD VDD pmos_lvt nfin=12 l=20n
-Nd21n dt1  dtpre VSS VSS nmos_lvt nfin=12 l=20n
+Nd21p dt1  dtpre VDD VDD pmos_lvt nfin=12 l=20n $ 12 fins: first taper step, into 282 fins of driver gates
+Nd21n dt1  dtpre VSS VSS nmos_lvt nfin=12 l=20n $ as Nd21p: equal drive both edges
 Nd22p dpt  dt1  VDD VDD pmos_lvt nfin=150 l=20n  $ drives 2000 NMOS fins
-Nd22n dpt  dt1  VSS VSS nmos_lvt nfin=100 l=20n
-Nd23p dt2  dt1  VDD VDD pmos_lvt nfin=16 l=20n
-Nd23n dt2  dt1  VSS VSS nmos_lvt nfin=16 l=20n
+Nd22n dpt  dt1  VSS VSS nmos_lvt nfin=100 l=20n  $ 100 fins: 250 with Nd22p, fan-out 8 into 2000 fins
+Nd23p dt2  dt1  VDD VDD pmos_lvt nfin=16 l=20n   $ 16 fins: third inversion for the PMOS gates, into 125 fins
+Nd23n dt2  dt1  VSS VSS nmos_lvt nfin=16 l=20n   $ as Nd23p: equal drive both edges
 Nd25p dptb dt2  VDD VDD pmos_lvt nfin=75 l=20n  $ drives 1000 PMOS fins
-Nd25n dptb dt2  VSS VSS nmos_lvt nfin=50 l=20n
+Nd25n dptb dt2  VSS VSS nmos_lvt nfin=50 l=20n  $ 50 fins: 125 with Nd25p, fan-out 8 into 1000 fins
 * reset drivers: dpr (NMOS gates, 2000 fins), dprb (PMOS gates, 2000 fins)
-Nd26p dr1x drpre VDD VDD pmos_lvt nfin=12 l=20n
-Nd26n dr1x drpre VSS VSS nmos_lvt nfin=12 l=20n
+Nd26p dr1x drpre VDD VDD pmos_lvt nfin=12 l=20n $ as Nd21p: first taper step, into 219 fins of driver gates
+Nd26n dr1x drpre VSS VSS nmos_lvt nfin=12 l=20n $ as Nd26p: equal drive both edges
 Nd27p dpr  dr1x VDD VDD pmos_lvt nfin=112 l=20n  $ drives 2000 NMOS fins
-Nd27n dpr  dr1x VSS VSS nmos_lvt nfin=75 l=20n
-Nd28p dr2x dr1x VDD VDD pmos_lvt nfin=16 l=20n
-Nd28n dr2x dr1x VSS VSS nmos_lvt nfin=16 l=20n
+Nd27n dpr  dr1x VSS VSS nmos_lvt nfin=75 l=20n   $ 75 fins: 187 with Nd27p, fan-out 11 into 2000 fins
+Nd28p dr2x dr1x VDD VDD pmos_lvt nfin=16 l=20n   $ as Nd23p: third inversion for the PMOS gates
+Nd28n dr2x dr1x VSS VSS nmos_lvt nfin=16 l=20n   $ as Nd28p: equal drive both edges
 Nd30p dprb dr2x VDD VDD pmos_lvt nfin=112 l=20n $ drives 2000 PMOS fins
-Nd30n dprb dr2x VSS VSS nmos_lvt nfin=75 l=20n
+Nd30n dprb dr2x VSS VSS nmos_lvt nfin=75 l=20n  $ 75 fins: 187 with Nd30p, fan-out 11 into 2000 fins
 * C_D switches, 1000 fins a side for 20 pF: about 5 Ohm each
 Nsd1n dcg  dpt  SUM VSS nmos_slvt nfin=1000 l=20n $ common gate to SUM in transfer
-Nsd1p dcg  dptb SUM VDD pmos_slvt nfin=1000 l=20n
+Nsd1p dcg  dptb SUM VDD pmos_slvt nfin=1000 l=20n $ PMOS half, as Nsd1n: 50 fins a pF of C_D
 Ncgd  dcg  vgn  bd  VSS nmos_lvt nfin=1400 l=40n $ common gate: b ends near vxl, weakly inverted; 40 nm for gm/gds
 Nsd2n bd   dpr  VX  VSS nmos_slvt nfin=1000 l=20n $ b to V_X in reset
-Nsd2p bd   dprb VX  VDD pmos_slvt nfin=1000 l=20n
+Nsd2p bd   dprb VX  VDD pmos_slvt nfin=1000 l=20n $ PMOS half, as Nsd2n: b near V_X, both halves conduct
 Nsd3n ad   dpt  VSS VSS nmos_slvt nfin=1000 l=20n $ a to VSS in transfer
 Nsd4n ad   dpr  VX  VSS nmos_slvt nfin=1000 l=20n $ a to V_X in reset
-Nsd4p ad   dprb VX  VDD pmos_slvt nfin=1000 l=20n
+Nsd4p ad   dprb VX  VDD pmos_slvt nfin=1000 l=20n $ PMOS half, as Nsd4n: a near V_X, both halves conduct
 
 *-------------------------------------------------------------------------------
 * REF phase generator, a copy of the DIV one
 *-------------------------------------------------------------------------------
 Nr1p  rk1b REF  VDD VDD pmos_lvt nfin=2 l=20n   $ <= 5 fF on the pin
-Nr1n  rk1b REF  VSS VSS nmos_lvt nfin=2 l=20n
-Nr2p  rk1  rk1b VDD VDD pmos_lvt nfin=4 l=20n
-Nr2n  rk1  rk1b VSS VSS nmos_lvt nfin=4 l=20n
-Nr3p  rke1 rk1  VDD VDD pmos_lvt nfin=1 l=40n
-Nr3n  rke1 rk1  VSS VSS nmos_lvt nfin=1 l=40n
-Nr4p  rke2 rke1 VDD VDD pmos_lvt nfin=1 l=40n
-Nr4n  rke2 rke1 VSS VSS nmos_lvt nfin=1 l=40n
-Nr5p  rke3 rke2 VDD VDD pmos_lvt nfin=1 l=40n
-Nr5n  rke3 rke2 VSS VSS nmos_lvt nfin=1 l=40n
-Cre1  rke1 VSS  {2f*cap_scale}
-Cre2  rke2 VSS  {2f*cap_scale}
-Nr6pa rsb  rk1  VDD VDD pmos_lvt nfin=2 l=20n
-Nr6pb rsb  rke3 VDD VDD pmos_lvt nfin=2 l=20n
-Nr6na rsb  rk1  r6m VSS nmos_lvt nfin=4 l=20n
-Nr6nb r6m  rke3 VSS VSS nmos_lvt nfin=4 l=20n
-Nr7pa rq   rsb  VDD VDD pmos_lvt nfin=2 l=20n
-Nr7pb rq   rqb  VDD VDD pmos_lvt nfin=2 l=20n
-Nr7na rq   rsb  r7m VSS nmos_lvt nfin=4 l=20n
-Nr7nb r7m  rqb  VSS VSS nmos_lvt nfin=4 l=20n
-Nr8pa rqb  rq   VDD VDD pmos_lvt nfin=2 l=20n
-Nr8pb rqb  rrb  VDD VDD pmos_lvt nfin=2 l=20n
-Nr8na rqb  rq   r8m VSS nmos_lvt nfin=4 l=20n
-Nr8nb r8m  rrb  VSS VSS nmos_lvt nfin=4 l=20n
-Nr9p  rl1  rq   VDD VDD pmos_lvt nfin=2 l=20n
-Nr9n  rl1  rq   rr1 VSS nmos_lvt nfin=2 l=20n
-Rr1   rr1  VSS  {28k*res_scale}
-Crl1  rl1  VSS  {12f*cap_scale}
-Nr10p rl1b rl1  VDD VDD pmos_lvt nfin=2 l=20n
-Nr10n rl1b rl1  VSS VSS nmos_lvt nfin=2 l=20n
-Nr11p rl2  rl1b VDD VDD pmos_lvt nfin=2 l=20n
-Nr11n rl2  rl1b rr2 VSS nmos_lvt nfin=2 l=20n
-Rr2   rr2  VSS  {28k*res_scale}
-Crl2  rl2  VSS  {12f*cap_scale}
-Nr12p rl2b rl2  VDD VDD pmos_lvt nfin=2 l=20n
-Nr12n rl2b rl2  VSS VSS nmos_lvt nfin=2 l=20n
-Nr13p rl3  rl2b VDD VDD pmos_lvt nfin=2 l=20n
-Nr13n rl3  rl2b rr3 VSS nmos_lvt nfin=2 l=20n
-Rr3   rr3  VSS  {28k*res_scale}
-Crl3  rl3  VSS  {12f*cap_scale}
-Nr14p rl3b rl3  VDD VDD pmos_lvt nfin=2 l=20n
-Nr14n rl3b rl3  VSS VSS nmos_lvt nfin=2 l=20n
-Nr15p rl4  rl3b VDD VDD pmos_lvt nfin=2 l=20n
-Nr15n rl4  rl3b rr4 VSS nmos_lvt nfin=2 l=20n
-Rr4   rr4  VSS  {28k*res_scale}
-Crl4  rl4  VSS  {12f*cap_scale}
-Nr16p rqd  rl4  VDD VDD pmos_lvt nfin=2 l=20n
-Nr16n rqd  rl4  VSS VSS nmos_lvt nfin=2 l=20n
-Nr17p rrb rqd  VDD VDD pmos_lvt nfin=2 l=20n
-Nr17n rrb rqd  VSS VSS nmos_lvt nfin=2 l=20n
-Nr18p rqn  rq   VDD VDD pmos_lvt nfin=2 l=20n
-Nr18n rqn  rq   VSS VSS nmos_lvt nfin=2 l=20n
-Nr19pa rtp1 rqn  VDD VDD pmos_lvt nfin=4 l=20n
-Nr19pb rtpre rpr rtp1 VDD pmos_lvt nfin=4 l=20n
-Nr19na rtpre rqn VSS VSS nmos_lvt nfin=2 l=20n
-Nr19nb rtpre rpr VSS VSS nmos_lvt nfin=2 l=20n
-Nr20pa rrp1 rq   VDD VDD pmos_lvt nfin=4 l=20n
-Nr20pb rrpre rpt rrp1 VDD pmos_lvt nfin=4 l=20n
-Nr20na rrpre rq  VSS VSS nmos_lvt nfin=2 l=20n
-Nr20nb rrpre rpt VSS VSS nmos_lvt nfin=2 l=20n
+Nr1n  rk1b REF  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd1n: one 2-fin inverter on the pin
+Nr2p  rk1  rk1b VDD VDD pmos_lvt nfin=4 l=20n   $ as Nd2p: drives the edge gate and delay
+Nr2n  rk1  rk1b VSS VSS nmos_lvt nfin=4 l=20n   $ as Nd2n: equal drive both edges
+Nr3p  rke1 rk1  VDD VDD pmos_lvt nfin=1 l=40n   $ as Nd3p: same set-pulse width as DIV
+Nr3n  rke1 rk1  VSS VSS nmos_lvt nfin=1 l=40n   $ as Nd3n: same set-pulse width as DIV
+Nr4p  rke2 rke1 VDD VDD pmos_lvt nfin=1 l=40n   $ as Nd4p: same set-pulse width as DIV
+Nr4n  rke2 rke1 VSS VSS nmos_lvt nfin=1 l=40n   $ as Nd4n: same set-pulse width as DIV
+Nr5p  rke3 rke2 VDD VDD pmos_lvt nfin=1 l=40n   $ as Nd5p: same set-pulse width as DIV
+Nr5n  rke3 rke2 VSS VSS nmos_lvt nfin=1 l=40n   $ as Nd5n: same set-pulse width as DIV
+Cre1  rke1 VSS  {2f*cap_scale}                   $ as Cde1: about 100 ps set pulse
+Cre2  rke2 VSS  {2f*cap_scale}                   $ as Cde2
+Nr6pa rsb  rk1  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd6pa: set_b = nand(rk1, rke3)
+Nr6pb rsb  rke3 VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd6pb: NAND pull-up
+Nr6na rsb  rk1  r6m VSS nmos_lvt nfin=4 l=20n   $ as Nd6na: series pair, x 2 the pull-up
+Nr6nb r6m  rke3 VSS VSS nmos_lvt nfin=4 l=20n   $ as Nd6nb: series pair
+Nr7pa rq   rsb  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd7pa: same latch as DIV
+Nr7pb rq   rqb  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd7pb: same latch as DIV
+Nr7na rq   rsb  r7m VSS nmos_lvt nfin=4 l=20n   $ as Nd7na: same latch as DIV
+Nr7nb r7m  rqb  VSS VSS nmos_lvt nfin=4 l=20n   $ as Nd7nb: same latch as DIV
+Nr8pa rqb  rq   VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd8pa: same latch as DIV
+Nr8pb rqb  rrb  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd8pb: same latch as DIV
+Nr8na rqb  rq   r8m VSS nmos_lvt nfin=4 l=20n   $ as Nd8na: same latch as DIV
+Nr8nb r8m  rrb  VSS VSS nmos_lvt nfin=4 l=20n   $ as Nd8nb: same latch as DIV
+Nr9p  rl1  rq   VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd9p: fast rise clears the line
+Nr9n  rl1  rq   rr1 VSS nmos_lvt nfin=2 l=20n   $ as Nd9n: Rr1 sets the fall
+Rr1   rr1  VSS  {28k*res_scale}                  $ as Rd1: same transfer time as DIV
+Crl1  rl1  VSS  {12f*cap_scale}                  $ as Cdl1: RC 0.34 ns with Rr1
+Nr10p rl1b rl1  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd10p: squares the RC edge
+Nr10n rl1b rl1  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd10n: equal drive both edges
+Nr11p rl2  rl1b VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd11p: fast rise clears the stage
+Nr11n rl2  rl1b rr2 VSS nmos_lvt nfin=2 l=20n   $ as Nd11n: Rr2 sets the fall
+Rr2   rr2  VSS  {28k*res_scale}                  $ as Rd2: same transfer time as DIV
+Crl2  rl2  VSS  {12f*cap_scale}                  $ as Cdl2
+Nr12p rl2b rl2  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd12p: squares the RC edge
+Nr12n rl2b rl2  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd12n: equal drive both edges
+Nr13p rl3  rl2b VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd13p: fast rise clears the stage
+Nr13n rl3  rl2b rr3 VSS nmos_lvt nfin=2 l=20n   $ as Nd13n: Rr3 sets the fall
+Rr3   rr3  VSS  {28k*res_scale}                  $ as Rd3: same transfer time as DIV
+Crl3  rl3  VSS  {12f*cap_scale}                  $ as Cdl3
+Nr14p rl3b rl3  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd14p: squares the RC edge
+Nr14n rl3b rl3  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd14n: equal drive both edges
+Nr15p rl4  rl3b VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd15p: fast rise clears the stage
+Nr15n rl4  rl3b rr4 VSS nmos_lvt nfin=2 l=20n   $ as Nd15n: Rr4 sets the fall
+Rr4   rr4  VSS  {28k*res_scale}                  $ as Rd4: same transfer time as DIV
+Crl4  rl4  VSS  {12f*cap_scale}                  $ as Cdl4
+Nr16p rqd  rl4  VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd16p: squares the last RC edge into rqd
+Nr16n rqd  rl4  VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd16n: equal drive both edges
+Nr17p rrb rqd  VDD VDD pmos_lvt nfin=2 l=20n    $ as Nd17p: reset_b into the latch
+Nr17n rrb rqd  VSS VSS nmos_lvt nfin=2 l=20n    $ as Nd17n: equal drive both edges
+Nr18p rqn  rq   VDD VDD pmos_lvt nfin=2 l=20n   $ as Nd18p: rqn into the NOR
+Nr18n rqn  rq   VSS VSS nmos_lvt nfin=2 l=20n   $ as Nd18n: equal drive both edges
+Nr19pa rtp1 rqn  VDD VDD pmos_lvt nfin=4 l=20n  $ as Nd19pa: series pair, x 2 the pull-downs
+Nr19pb rtpre rpr rtp1 VDD pmos_lvt nfin=4 l=20n $ as Nd19pb: series pair
+Nr19na rtpre rqn VSS VSS nmos_lvt nfin=2 l=20n  $ as Nd19na: NOR pull-down
+Nr19nb rtpre rpr VSS VSS nmos_lvt nfin=2 l=20n  $ as Nd19nb: rpr high holds the transfer off
+Nr20pa rrp1 rq   VDD VDD pmos_lvt nfin=4 l=20n  $ as Nd20pa: series pair, x 2 the pull-downs
+Nr20pb rrpre rpt rrp1 VDD pmos_lvt nfin=4 l=20n $ as Nd20pb: series pair
+Nr20na rrpre rq  VSS VSS nmos_lvt nfin=2 l=20n  $ as Nd20na: NOR pull-down
+Nr20nb rrpre rpt VSS VSS nmos_lvt nfin=2 l=20n  $ as Nd20nb: rpt high holds the reset off
 * transfer drivers: rpt (NMOS gates, 1100 fins), rptb (PMOS gates, 2000 fins)
-Nr21p rt1  rtpre VDD VDD pmos_lvt nfin=12 l=20n
-Nr21n rt1  rtpre VSS VSS nmos_lvt nfin=12 l=20n
-Nr22p rpt  rt1  VDD VDD pmos_lvt nfin=150 l=20n
-Nr22n rpt  rt1  VSS VSS nmos_lvt nfin=100 l=20n
-Nr23p rt2  rt1  VDD VDD pmos_lvt nfin=16 l=20n
-Nr23n rt2  rt1  VSS VSS nmos_lvt nfin=16 l=20n
-Nr25p rptb rt2  VDD VDD pmos_lvt nfin=112 l=20n
-Nr25n rptb rt2  VSS VSS nmos_lvt nfin=75 l=20n
+Nr21p rt1  rtpre VDD VDD pmos_lvt nfin=12 l=20n $ as Nd21p: first taper step, into 282 fins of driver gates
+Nr21n rt1  rtpre VSS VSS nmos_lvt nfin=12 l=20n $ as Nd21n: equal drive both edges
+Nr22p rpt  rt1  VDD VDD pmos_lvt nfin=150 l=20n $ as Nd22p; rpt drives 1085 fins, fan-out 4
+Nr22n rpt  rt1  VSS VSS nmos_lvt nfin=100 l=20n $ as Nd22n: 250 fins with Nr22p
+Nr23p rt2  rt1  VDD VDD pmos_lvt nfin=16 l=20n  $ as Nd23p: third inversion for the PMOS gates, into 187 fins
+Nr23n rt2  rt1  VSS VSS nmos_lvt nfin=16 l=20n  $ as Nd23n: equal drive both edges
+Nr25p rptb rt2  VDD VDD pmos_lvt nfin=112 l=20n $ drives 2035 PMOS fins: b-plate, C_F and C_T a-plates
+Nr25n rptb rt2  VSS VSS nmos_lvt nfin=75 l=20n  $ 75 fins: 187 with Nr25p, fan-out 11 into 2035 fins
 * reset drivers: rpr (NMOS gates, 2000 fins), rprb (PMOS gates, 2000 fins)
-Nr26p rr1x rrpre VDD VDD pmos_lvt nfin=12 l=20n
-Nr26n rr1x rrpre VSS VSS nmos_lvt nfin=12 l=20n
-Nr27p rpr  rr1x VDD VDD pmos_lvt nfin=150 l=20n
-Nr27n rpr  rr1x VSS VSS nmos_lvt nfin=100 l=20n
-Nr28p rr2x rr1x VDD VDD pmos_lvt nfin=16 l=20n
-Nr28n rr2x rr1x VSS VSS nmos_lvt nfin=16 l=20n
+Nr26p rr1x rrpre VDD VDD pmos_lvt nfin=12 l=20n $ as Nd26p: first taper step, into 282 fins of driver gates
+Nr26n rr1x rrpre VSS VSS nmos_lvt nfin=12 l=20n $ as Nd26n: equal drive both edges
+Nr27p rpr  rr1x VDD VDD pmos_lvt nfin=150 l=20n $ drives 2035 NMOS fins: b-plate, C_F and C_T a-plates
+Nr27n rpr  rr1x VSS VSS nmos_lvt nfin=100 l=20n $ 100 fins: 250 with Nr27p, fan-out 8 into 2035 fins
+Nr28p rr2x rr1x VDD VDD pmos_lvt nfin=16 l=20n  $ as Nd28p: third inversion for the PMOS gates
+Nr28n rr2x rr1x VSS VSS nmos_lvt nfin=16 l=20n  $ as Nd28n: equal drive both edges
 Nr30p rprb rr2x VDD VDD pmos_lvt nfin=112 l=20n $ drives 2000 PMOS fins
 Nr30n rprb rr2x VSS VSS nmos_lvt nfin=75 l=20n  $ as Nd30n
 * C_F + C_T shared b-plate switches, 1000 fins for 20 pF
 Nsr1n rcg  rpt  SUM VSS nmos_slvt nfin=1000 l=20n $ common gate to SUM in transfer
-Nsr1p rcg  rptb SUM VDD pmos_slvt nfin=1000 l=20n
+Nsr1p rcg  rptb SUM VDD pmos_slvt nfin=1000 l=20n $ PMOS half, as Nsr1n: 1000 fins for about 20 pF
 Ncgr  rcg  vgp  br  VDD pmos_lvt nfin=1400 l=40n $ common gate: b ends near vxh; 40 nm for gm/gds
 Nsr2n br   rpr  VX  VSS nmos_slvt nfin=1000 l=20n $ b to V_X in reset
-Nsr2p br   rprb VX  VDD pmos_slvt nfin=1000 l=20n
+Nsr2p br   rprb VX  VDD pmos_slvt nfin=1000 l=20n $ PMOS half, as Nsr2n: b near V_X, both halves conduct
 * C_F a-plate, 950 fins for 19 pF (C_F with every trim step)
 Nsf3p af   rptb VDD VDD pmos_slvt nfin=950 l=20n $ a to VDD in transfer: VDD, not V_X, sets the swing
 Nsf4n af   rpr  VX  VSS nmos_slvt nfin=950 l=20n $ a to V_X in reset
 Nsf4p af   rprb VX  VDD pmos_slvt nfin=950 l=20n $ with Nsf4n: a near V_X, both devices conduct
 * C_T a-plate, 85 fins for 1.7 pF
 Nst3n at   rpt  VTB VSS nmos_slvt nfin=85 l=20n   $ a to V_TB in transfer
-Nst3p at   rptb VTB VDD pmos_slvt nfin=85 l=20n
+Nst3p at   rptb VTB VDD pmos_slvt nfin=85 l=20n   $ PMOS half, as Nst3n: 50 fins a pF of C_T
 Nst4n at   rpr  VSS VSS nmos_slvt nfin=85 l=20n   $ a to VSS in reset
 
 *-------------------------------------------------------------------------------
@@ -252,35 +252,35 @@ Nst4n at   rpr  VSS VSS nmos_slvt nfin=85 l=20n   $ a to VSS in reset
 * else held on VSS; its b-plate step is in C_bR whatever the code.
 *-------------------------------------------------------------------------------
 Ccf0  br   ac0  {47f*cap_scale}                 $ one step: 47f*(VDD - V_X) is 0.4 % of the DIV packet
-Ccf1  br   ac1  {94f*cap_scale}
-Ccf2  br   ac2  {188f*cap_scale}
-Ccf3  br   ac3  {376f*cap_scale}
+Ccf1  br   ac1  {94f*cap_scale}                 $ 2 steps, binary
+Ccf2  br   ac2  {188f*cap_scale}                $ 4 steps, binary
+Ccf3  br   ac3  {376f*cap_scale}                $ 8 steps, binary
 Ccf4  br   ac4  {752f*cap_scale}                $ on at code 16
-Nc0p  cb0  CF0  VDD VDD pmos_lvt nfin=2 l=20n
-Nc0n  cb0  CF0  VSS VSS nmos_lvt nfin=2 l=20n
-Nc1p  cb1  CF1  VDD VDD pmos_lvt nfin=2 l=20n
-Nc1n  cb1  CF1  VSS VSS nmos_lvt nfin=2 l=20n
-Nc2p  cb2  CF2  VDD VDD pmos_lvt nfin=2 l=20n
-Nc2n  cb2  CF2  VSS VSS nmos_lvt nfin=2 l=20n
-Nc3p  cb3  CF3  VDD VDD pmos_lvt nfin=2 l=20n
-Nc3n  cb3  CF3  VSS VSS nmos_lvt nfin=2 l=20n
-Nc4p  cb4  CF4  VDD VDD pmos_lvt nfin=2 l=20n
-Nc4n  cb4  CF4  VSS VSS nmos_lvt nfin=2 l=20n
+Nc0p  cb0  CF0  VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc0n  cb0  CF0  VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc1p  cb1  CF1  VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc1n  cb1  CF1  VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc2p  cb2  CF2  VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc2n  cb2  CF2  VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc3p  cb3  CF3  VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc3n  cb3  CF3  VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc4p  cb4  CF4  VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
+Nc4n  cb4  CF4  VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
 Nc0tn ac0  CF0  af  VSS nmos_slvt nfin=5 l=20n   $ 100 fins a pF: in series with C_F's own switch
-Nc0tp ac0  cb0  af  VDD pmos_slvt nfin=5 l=20n
+Nc0tp ac0  cb0  af  VDD pmos_slvt nfin=5 l=20n   $ PMOS half, as Nc0tn: passes af's rise to VDD
 Nc0h  ac0  cb0  VSS VSS nmos_slvt nfin=2 l=20n   $ holds the step off
-Nc1tn ac1  CF1  af  VSS nmos_slvt nfin=9 l=20n
-Nc1tp ac1  cb1  af  VDD pmos_slvt nfin=9 l=20n
-Nc1h  ac1  cb1  VSS VSS nmos_slvt nfin=4 l=20n
-Nc2tn ac2  CF2  af  VSS nmos_slvt nfin=19 l=20n
-Nc2tp ac2  cb2  af  VDD pmos_slvt nfin=19 l=20n
-Nc2h  ac2  cb2  VSS VSS nmos_slvt nfin=9 l=20n
-Nc3tn ac3  CF3  af  VSS nmos_slvt nfin=38 l=20n
-Nc3tp ac3  cb3  af  VDD pmos_slvt nfin=38 l=20n
-Nc3h  ac3  cb3  VSS VSS nmos_slvt nfin=19 l=20n
-Nc4tn ac4  CF4  af  VSS nmos_slvt nfin=75 l=20n
-Nc4tp ac4  cb4  af  VDD pmos_slvt nfin=75 l=20n
-Nc4h  ac4  cb4  VSS VSS nmos_slvt nfin=38 l=20n
+Nc1tn ac1  CF1  af  VSS nmos_slvt nfin=9 l=20n   $ 100 fins a pF: 9 for 94 fF
+Nc1tp ac1  cb1  af  VDD pmos_slvt nfin=9 l=20n   $ PMOS half, as Nc1tn: passes af's rise to VDD
+Nc1h  ac1  cb1  VSS VSS nmos_slvt nfin=4 l=20n   $ about half its gate's fins, as Nc0h: holds the step off
+Nc2tn ac2  CF2  af  VSS nmos_slvt nfin=19 l=20n  $ 100 fins a pF: 19 for 188 fF
+Nc2tp ac2  cb2  af  VDD pmos_slvt nfin=19 l=20n  $ PMOS half, as Nc2tn: passes af's rise to VDD
+Nc2h  ac2  cb2  VSS VSS nmos_slvt nfin=9 l=20n   $ about half its gate's fins, as Nc0h: holds the step off
+Nc3tn ac3  CF3  af  VSS nmos_slvt nfin=38 l=20n  $ 100 fins a pF: 38 for 376 fF
+Nc3tp ac3  cb3  af  VDD pmos_slvt nfin=38 l=20n  $ PMOS half, as Nc3tn: passes af's rise to VDD
+Nc3h  ac3  cb3  VSS VSS nmos_slvt nfin=19 l=20n  $ half its gate's fins, as Nc0h: holds the step off
+Nc4tn ac4  CF4  af  VSS nmos_slvt nfin=75 l=20n  $ 100 fins a pF: 75 for 752 fF
+Nc4tp ac4  cb4  af  VDD pmos_slvt nfin=75 l=20n  $ PMOS half, as Nc4tn: passes af's rise to VDD
+Nc4h  ac4  cb4  VSS VSS nmos_slvt nfin=38 l=20n  $ half its gate's fins, as Nc0h: holds the step off
 
 *-------------------------------------------------------------------------------
 * common-gate biases: replicas at 1/200 of the common gates, sources on levels
@@ -290,8 +290,8 @@ Nc4h  ac4  cb4  VSS VSS nmos_slvt nfin=38 l=20n
 *-------------------------------------------------------------------------------
 Rh1   VDD  vxh  {4.2k*res_scale}                $ 0.7 VDD, 50 uA: its own divider, so the REF side's
 Rh2   vxh  VSS  {9.8k*res_scale}                $ gate kicks do not reach the DIV side's level
-Cxh   vxh  VSS  {10p*cap_scale}
-Cxl   vxl  VSS  {10p*cap_scale}
+Cxh   vxh  VSS  {10p*cap_scale}                 $ V_H's own 10 pF: the REF replica's kicks stay on its side
+Cxl   vxl  VSS  {10p*cap_scale}                 $ as Cxh: V_L's own 10 pF behind the level tree
 
 *-------------------------------------------------------------------------------
 * DIV level trim: a 14 kOhm string (50 uA) with sixteen taps VDD/64 apart,
@@ -301,20 +301,20 @@ Cxl   vxl  VSS  {10p*cap_scale}
 *-------------------------------------------------------------------------------
 Rlt   VDD  lv15 {8.58k*res_scale}               $ 14 kOhm less 2.139 kOhm less 15 steps
 Rl15  lv15 lv14 {218.75*res_scale}              $ one step: VDD/64
-Rl14  lv14 lv13 {218.75*res_scale}
-Rl13  lv13 lv12 {218.75*res_scale}
-Rl12  lv12 lv11 {218.75*res_scale}
-Rl11  lv11 lv10 {218.75*res_scale}
-Rl10  lv10 lv9  {218.75*res_scale}
-Rl09  lv9  lv8  {218.75*res_scale}
-Rl08  lv8  lv7  {218.75*res_scale}
-Rl07  lv7  lv6  {218.75*res_scale}
-Rl06  lv6  lv5  {218.75*res_scale}
-Rl05  lv5  lv4  {218.75*res_scale}
-Rl04  lv4  lv3  {218.75*res_scale}
-Rl03  lv3  lv2  {218.75*res_scale}
-Rl02  lv2  lv1  {218.75*res_scale}
-Rl01  lv1  lv0  {218.75*res_scale}
+Rl14  lv14 lv13 {218.75*res_scale}              $ as Rl15: VDD/64
+Rl13  lv13 lv12 {218.75*res_scale}              $ as Rl15: VDD/64
+Rl12  lv12 lv11 {218.75*res_scale}              $ as Rl15: VDD/64
+Rl11  lv11 lv10 {218.75*res_scale}              $ as Rl15: VDD/64
+Rl10  lv10 lv9  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl09  lv9  lv8  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl08  lv8  lv7  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl07  lv7  lv6  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl06  lv6  lv5  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl05  lv5  lv4  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl04  lv4  lv3  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl03  lv3  lv2  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl02  lv2  lv1  {218.75*res_scale}              $ as Rl15: VDD/64
+Rl01  lv1  lv0  {218.75*res_scale}              $ as Rl15: VDD/64
 Rlb   lv0  VSS  {2.13875k*res_scale}            $ tap 8 at 0.2778 VDD
 * code inverters
 Nl0p  lb0  L0   VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
@@ -394,7 +394,7 @@ Nrn   vgn  vgn  vxl VSS nmos_lvt nfin=7 l=40n   $ replica, 1/200 of the common g
 Cgn   vgn  VSS  {10p*cap_scale}                 $ holds the gate within 5 mV under the plate's step
 Rgp   vgp  VSS  {110k*res_scale}                $ about 2 uA
 Nrp   vgp  vgp  vxh VDD pmos_lvt nfin=7 l=40n   $ replica, 1/200 of the common gate
-Cgp   vgp  VSS  {10p*cap_scale}
+Cgp   vgp  VSS  {10p*cap_scale}                 $ as Cgn: holds the gate under the plate's step
 
 *-------------------------------------------------------------------------------
 * wire loads
