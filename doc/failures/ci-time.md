@@ -1,0 +1,56 @@
+# Sign-off run over the 30 minutes CI aims at
+
+**Symptom.** `.ci/run` on a clean clone took 112 minutes on 8 cores (commit
+5533d00); the landing run of that version took 107. CI aims at 30 minutes.
+
+**Profile.** The three command benches at tt alone (`signoff sim` of `model`,
+`loop` and `duty` side by side, commit 870d423, every ngspice process timed
+by `/usr/bin/time`; CPU is user plus system time, schematic decks):
+
+| runs at tt | ngspice runs | CPU minutes |
+|---|---|---|
+| model: lock range, 16 seeds x 4 runs + 4 scale runs | 65 | 62.8 |
+| loop: settling run, 90 cycles in 7 segments + start runs | 9 | 31.3 |
+| model: balance (2 runs) and nine-shift staircase on the core | 3 | 29.2 |
+| loop: balance (2 runs) and five-shift staircase on the core | 3 | 21.8 |
+| loop: transistor cycles | 4 | 15.5 |
+| model: spur runs on the core (pump on, off, floor) | 3 | 13.3 |
+| both: level trim, C_F trim, converter, sum step (each bench) | 25 | 32.6 |
+| every other block run, both benches, and duty | 160 | 16 |
+| **total at tt** | | **222** |
+
+Wall times at tt with nothing else of the sign-off running: model bench 42
+minutes, loop bench 45 minutes (presets 10 minutes, balance 5, then the
+settling run 31 minutes, 1868 s). With ss and ff the sign-off is about 650
+CPU minutes, 81 minutes of 8 cores if they were never idle.
+
+**Cause.** Two things, neither a bench's waste:
+- the settling run that the loop rows need (90 to 120 cycles of the core on
+  transistors) is one serial ngspice process of 31 CPU minutes at tt, since no
+  deck holding the core takes a step above 3.5 ps and the core costs about
+  18 ms a step (`core-time-step.md`); with the presets it must follow, the
+  loop bench's shortest path is about 46 minutes at one corner on an idle
+  machine, whatever the number of cores;
+- every run of the core or the converter costs 9 to 18 ms a step of CPU
+  (400 to 680 BSIM-CMG devices at about 2.6 Newton iterations a step), and
+  the lock range alone needs 64 runs a corner (16 seeds, each the
+  calibration's offset run, two counts and the lock run).
+
+**Attempts.**
+1. One staircase run for the shift points instead of nine runs
+   (`shift-staircase-split-packets.md`): the model bench's shift group from
+   eleven core runs (two balance runs, nine shifts) to three.
+2. Block runs side by side as their inputs allow (`blocks.schedule`), the
+   model and duty benches at niceness 10 so the loop bench's chain runs first
+   (no whole sign-off run was timed with and without it).
+3. Latches held at their power-up state and leakage shunts, so the core's
+   runs pass at their 3.5 ps step on the first try at tt and ss; a longer
+   step was tried on the shift deck (5 and 10 ps, trap and gear, chgtol
+   1e-17 and 1e-18) and either stopped at a clock edge or took more Newton
+   iterations than the fixed 3.5 ps (`core-time-step.md`).
+
+**Fix.** Not found. A sign-off inside 30 minutes needs the settling run
+below about 20 minutes, so a core step near 6 ps or a device evaluation at
+half its cost: Newton limiting in the device model or a predictor in the
+simulator, neither of which the project can change. The item stands in
+`signoff/pending` as `ci_time`.
