@@ -22,7 +22,8 @@ import numpy as np
 
 BOLTZMANN_J_PER_K = 1.380649e-23
 
-# Outer filter design values (lf_outer)
+# Outer filter of the nominal parameter set (the first lf_outer: 7 kOhm, 300 pF,
+# 5 pF); the fitted model takes the cell's own from the lf_outer bench
 LF_R_OHM = 7.0e3
 LF_C1_F = 300e-12
 LF_C2_F = 5e-12

@@ -92,3 +92,10 @@ rows (`report.rows`) with the sign-off run's other block figures and the shift b
 charge table read back from its staircase run. The model does not yet agree with the
 transistor settling run (`model_agreement`), so these rows are not yet evidence of the
 loop's dynamics.
+
+**The loop on the new filter.** The loop bench at tt and ss (`signoff sim signoff/clvf.toml
+loop`, schematic, on this filter with every other cell as in the sign-off run of commit
+5533d00): the settling run's last 20 of 90 cycles 18.5 ps at tt and 40.0 ps at ss (19.1 and
+69.2 ps on the old filter), model_agreement 24.2 % and 82.0 % (44.6 and 86.6 %), ten
+transistor cycles without a fault at both. The filter stays; the peaking row stays pending
+(second attempt) until the converter's slope comes down.
