@@ -52,8 +52,11 @@ Rows whose bench is not built yet stand in ``signoff/pending``.
        the peaking 1.69 dB at ff.
      - serious
      - I_cp from a V/R reference on the filter's resistor type, so I_cp R holds;
-       R 7 kOhm, C1 300 pF, C2 = C1/60, I_cp 5 uA.
-     - ``model`` rows ``outer_bandwidth`` and ``outer_peaking`` at every corner.
+       R 7 kOhm, C1 300 pF, C2 = C1/60, I_cp 5 uA; since then R 8 kOhm, C1
+       500 pF, C2 1 pF, which damp the slow pole the converter's charge slope
+       gives (``doc/failures/outer-peaking-damping.md``).
+     - ``model`` rows ``outer_bandwidth`` and ``outer_peaking`` at every corner
+       (peaking pending: no filter meets it with today's slope).
    * - DR-5
      - The OTAs' lags push the inner bandwidth to 24 to 27 MHz, over its limit
        at +10 % gain, and two short counts resolve the gain to only 7 %.

@@ -137,7 +137,7 @@ from the logic, bit 0 first.
 | loop_int | SUM VX VCM REF IG0..IG3 FLLEN F0 F1 OSEN OS0..OS5 VCTRL OSC IB | double integrator, zero, 4-bit gain trim, force levels, offset-calibration mode |
 | pfd | REF DIV UP UPB DN DNB | three-state PFD with a delayed reset |
 | cpump | UP UPB DN DNB IB PLLEN GEAR OUT | cascoded current-steering pump, 5 uA, x4 in the gear |
-| lf_outer | IN PRE GEAR VT0 | R 7 kOhm (R/2 in the gear), C1 300 pF, C2 5 pF, preset to V_T0 |
+| lf_outer | IN PRE GEAR VT0 | R 8 kOhm (R/2 in the gear), C1 500 pF, C2 1 pF, preset to V_T0 |
 | ctrl_mon | CLK VCTRL LO HI | clocked comparators at 10 % of either end of V_CTRL's range |
 | bias | EN IBCP IBOTA IBBUF IBREF IBMON | V/R current reference with start-up |
 | vref | VX VCM VT0 T0..T3 IB | buffered V_X, VCM and sixteen V_T0 taps, V_X + (k - 7.5) VDD / 105 |
