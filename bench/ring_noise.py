@@ -9,10 +9,11 @@ transient, so the estimate follows Hajimiri and Lee, "A general theory of
 phase noise in electrical oscillators", IEEE JSSC, 1998:
 
 - impulse sensitivity (ISF): the ring on its 4.75 GHz band at the control that
-  gives 4.75 GHz, one transient with KICKS charge kicks of 1 % of C VDD into
-  stage node n1, one every six periods and 1/KICKS of a period later in phase
-  each, beside the same run unkicked (one process, one step); the edges' shift
-  after each kick has settled gives Gamma at that kick's phase;
+  gives 4.75 GHz, one transient with KICKS charge kicks of about 1 % of C VDD
+  into stage node n1, one every six periods, placed on a first unkicked run's
+  own rising edges at phases (j + 1/2) / KICKS of the period, beside the same
+  run unkicked (one process, one step, the same breakpoints); the edges' shift
+  after each kick has settled gives Gamma at the phase the kick met;
 - device noise: the ring opened at stage 1, whose input is held at n3's
   voltage and whose output n1 at its own, at BIAS_POINTS instants of one
   period of the unkicked run; .noise of the holding source's current is the
@@ -108,12 +109,19 @@ def _vector(name, values):
     return values
 
 
-def kick_times(start, period, kicks, spacing):
-    """Kick centres: one every spacing periods, each 1/kicks of a period later in phase."""
-    if kicks < 1 or not (period > 0 and spacing > 1):
-        raise RingNoiseError("kick schedule needs kicks, a period and a spacing above one period")
-    index = np.arange(kicks)
-    return start + index * spacing * period + index * period / kicks
+def kick_times(rises, start, kicks, spacing):
+    """Kick centres on the unkicked run's own rising edges: from the first rise
+    after start, one every spacing periods, kick j (j + 1/2) / kicks of the
+    period after its rise, so the kicks meet evenly spread phases."""
+    rises = _vector("rising edges", rises)
+    if kicks < 1 or spacing < 2 or int(spacing) != spacing:
+        raise RingNoiseError("kick schedule needs kicks and a whole spacing of two periods or more")
+    first = int(np.searchsorted(rises, start))
+    index = first + int(spacing) * np.arange(kicks)
+    if index[-1] + int(spacing) >= rises.size:
+        raise RingNoiseError(f"the unkicked run holds {rises.size} rising edges, too few for "
+                             f"{kicks} kicks every {int(spacing)} periods")
+    return rises[index] + (np.arange(kicks) + 0.5) / kicks * (rises[index + 1] - rises[index])
 
 
 def pwl_pulses(centres, width, edge):
@@ -130,30 +138,50 @@ def pwl_pulses(centres, width, edge):
 
 
 def paired_shifts(ref_edges, kick_edges, period):
-    """Kicked-minus-unkicked time of every edge, paired in order.
+    """Kicked-minus-unkicked time of every unkicked edge, each paired with the
+    kicked edge nearest it.
 
-    Both runs must hold the same edges; a pair further apart than an eighth of
-    a period means an edge was lost or added, and raises.
+    Every pair must lie within an eighth of a period, and the kicked run must
+    hold exactly as many edges over the unkicked edges' span: a lost, added or
+    doubled edge raises.
     """
     ref_edges = _vector("unkicked edges", ref_edges)
     kick_edges = _vector("kicked edges", kick_edges)
-    if ref_edges.size != kick_edges.size:
-        raise RingNoiseError(f"the runs hold {ref_edges.size} and {kick_edges.size} edges")
-    shifts = kick_edges - ref_edges
+    if np.any(np.diff(kick_edges) <= 0) or np.any(np.diff(ref_edges) <= 0):
+        raise RingNoiseError("edges must rise strictly")
+    after = np.clip(np.searchsorted(kick_edges, ref_edges), 1, kick_edges.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(kick_edges[after] - ref_edges) < np.abs(kick_edges[before] - ref_edges),
+                       after, before)
+    if kick_edges.size == 1:
+        nearest = np.zeros(ref_edges.size, dtype=int)
+    shifts = kick_edges[nearest] - ref_edges
     if np.any(np.abs(shifts) > period / 8):
-        raise RingNoiseError("an edge moved by more than an eighth of a period")
+        raise RingNoiseError("an edge moved by more than an eighth of a period, or was lost")
+    span = (kick_edges >= ref_edges[0] - period / 8) & (kick_edges <= ref_edges[-1] + period / 8)
+    if np.count_nonzero(span) != ref_edges.size or np.unique(nearest).size != nearest.size:
+        raise RingNoiseError(f"the kicked run holds {np.count_nonzero(span)} edges where the "
+                             f"unkicked holds {ref_edges.size}")
     return shifts
 
 
-def kick_phases(ref_rises, centres):
-    """Each kick's phase in [0, 2 pi), from the unkicked node's last rising crossing."""
-    ref_rises = _vector("unkicked rising edges", ref_rises)
+def kick_phases(rises, centres):
+    """Each kick's phase in [0, 2 pi): its time after the node's last rising
+    crossing before it, over the whole period before that crossing.
+
+    The rises are the kicked run's own: earlier kicks have shifted them, and
+    the phase a kick meets is the kicked oscillator's.
+    """
+    rises = _vector("rising edges", rises)
     centres = _vector("kick times", centres)
-    slot = np.searchsorted(ref_rises, centres, side="right") - 1
-    if np.any(slot < 0) or np.any(slot + 1 >= ref_rises.size):
-        raise RingNoiseError("a kick lies outside the unkicked run's whole periods")
-    local = ref_rises[slot + 1] - ref_rises[slot]
-    return 2 * np.pi * (centres - ref_rises[slot]) / local
+    slot = np.searchsorted(rises, centres, side="right") - 1
+    if np.any(slot < 1):
+        raise RingNoiseError("a kick comes before a whole period of rising edges")
+    local = rises[slot] - rises[slot - 1]
+    phases = 2 * np.pi * (centres - rises[slot]) / local
+    if np.any(phases >= 2 * np.pi):
+        raise RingNoiseError("a kick lies a whole period or more after the last rising edge")
+    return phases
 
 
 def shift_levels(edges, shifts, centres, period, stop, pulse):
@@ -161,11 +189,13 @@ def shift_levels(edges, shifts, centres, period, stop, pulse):
     seconds (positive: edges later); a kick's step is the difference of its
     level and the one before.
 
-    A kick's window holds the edges from READ_SKIP_PERIODS after it to the next
-    kick (the last: to stop); the first window, before any kick, holds the
-    edges after start-up. Every window must be flat to SETTLE_TOL of the
-    largest step or SETTLE_FLOOR_S, whichever is larger, and hold four edges
-    or more.
+    A kick's window holds the unkicked run's edges from READ_SKIP_PERIODS
+    after it to a quarter period before the next kick (the last: before stop),
+    so that no edge the next kick has moved counts, whatever shift the kicked
+    run holds by then (less than an eighth of a period, paired_shifts); the
+    first window, before any kick, holds the edges after start-up. Every
+    window must be flat to SETTLE_TOL of the largest step or SETTLE_FLOOR_S,
+    whichever is larger, and hold four edges or more.
     """
     edges, shifts = _vector("edges", edges), _vector("shifts", shifts)
     centres = _vector("kick times", centres)
@@ -174,8 +204,9 @@ def shift_levels(edges, shifts, centres, period, stop, pulse):
     if np.any(np.diff(centres) <= READ_SKIP_PERIODS * period):
         raise RingNoiseError("kicks closer than the read window's start")
     bounds = list(centres) + [stop]
-    windows = [(edges < centres[0] - pulse)]
-    windows += [(edges >= c + READ_SKIP_PERIODS * period) & (edges < b - pulse)
+    guard = max(period / 4, pulse)
+    windows = [(edges < centres[0] - guard)]
+    windows += [(edges >= c + READ_SKIP_PERIODS * period) & (edges < b - guard)
                 for c, b in zip(bounds[:-1], bounds[1:])]
     for index, window in enumerate(windows):
         if np.count_nonzero(window) < 4:
@@ -269,7 +300,7 @@ def node_capacitance(t_ref, v_ref, t_kick, v_kick, ends, charges, delays):
 # Kick runs
 # ------------------------------------------------------------------------------
 KICKS = 32
-KICK_SPACING = 6.0            # whole periods between kicks
+KICK_SPACING = 6              # whole periods between kicks
 # start-up before the first kick: the header bias settles over some 30 periods
 # (the period within 0.03 % of its end value at tt)
 SETTLE_PERIODS = 40.0
@@ -318,13 +349,14 @@ def extract(t_ref, v_ref, t_kick, v_kick, centres, period, stop, level, pulse=KI
     kicked node's waveform in the unkicked and kicked runs."""
     try:
         ref_edges = node_edges(t_ref, v_ref, level, 2 * period)
+        ref_edges = ref_edges[ref_edges < min(t_ref[-1], t_kick[-1]) - period / 4]
         kick_edges = node_edges(t_kick, v_kick, level, 2 * period)
-        ref_rises = measure.crossings(t_ref, v_ref, level, "rise")
+        kick_rises = measure.crossings(t_kick, v_kick, level, "rise")
     except measure.MeasureError as error:
         raise RingNoiseError(f"kick run waveform: {error}") from None
     shifts = paired_shifts(ref_edges, kick_edges, period)
     levels = shift_levels(ref_edges, shifts, centres, period, stop, pulse)
-    return kick_phases(ref_rises, centres), np.diff(levels), levels
+    return kick_phases(kick_rises, centres), np.diff(levels), levels
 
 
 def _paired_runs(corner, folder, name, body, amp_a, tstep, tstop):
@@ -344,24 +376,20 @@ def _paired_runs(corner, folder, name, body, amp_a, tstep, tstop):
     raise RingNoiseError(f"{name}: the kick runs stalled on every retry; see {folder}")
 
 
-PERIOD_RUN_PERIODS = 50
-
-
-def period_run(corner, folder, copy, band, vctrl, tstep):
-    """The ring's period in the kick deck, unkicked, at the kick runs' step,
-    over its last ten periods: the kicks' phases drift with any error in it."""
-    stop = PERIOD_RUN_PERIODS / ring_div.F_TOP
+def unkicked_rises(corner, folder, copy, band, vctrl, tstep, stop):
+    """Rising edges of node n1 in the kick deck, unkicked, at the kick runs'
+    step: the kicks are placed on them, so no period estimate can drift."""
     body = kick_body(copy, corner, band, vctrl, "0 0", 0.0, ring_div.RING_LOAD_FF)
     for attempt, (scale, options) in enumerate(ring_div.RETRIES):
-        tag = "isf_period" if attempt == 0 else f"isf_period_retry{attempt}"
+        tag = "isf_plan" if attempt == 0 else f"isf_plan_retry{attempt}"
         run = ring_div._deck_once(corner, folder, tag, body, [([], tstep, stop, False)],
                                   ["v(n1)", "v(n3)"], scale, options)[0]
         if run is not None:
-            rises = measure.crossings(run["scale"], run["v(n1)"], corner.vdd / 2, "rise")
-            if rises.size < PERIOD_RUN_PERIODS - 5:
-                raise RingNoiseError(f"the period run gave {rises.size} rising edges")
-            return float(np.mean(np.diff(rises[-11:])))
-    raise RingNoiseError(f"the period run stalled on every retry; see {folder}")
+            try:
+                return measure.crossings(run["scale"], run["v(n1)"], corner.vdd / 2, "rise")
+            except measure.MeasureError as error:
+                raise RingNoiseError(f"unkicked run: {error}") from None
+    raise RingNoiseError(f"the unkicked run stalled on every retry; see {folder}")
 
 
 def measure_kicks(corner, folder, band, vctrl):
@@ -379,9 +407,13 @@ def measure_kicks(corner, folder, band, vctrl):
     copy.write_text(kick_copy((SPICE_DIR / "ring_vco.sp").read_text()))
     # one step for both runs, from the band's target: the period must not move between them
     tstep = float(f"{1 / (ring_div.F_TOP * STEPS_PER_PERIOD):.3g}")
-    period = period_run(corner, folder, copy, band, vctrl, tstep)
+    # long enough at 10 % below the target frequency
+    planned = 1.1 * (SETTLE_PERIODS + (KICKS + 1) * KICK_SPACING + 2) / ring_div.F_TOP
+    rises = unkicked_rises(corner, folder, copy, band, vctrl, tstep, planned)
+    start = rises[0] + SETTLE_PERIODS / ring_div.F_TOP
+    period = float(np.median(np.diff(rises[rises > start])))
     f_hz = 1 / period
-    centres = kick_times(SETTLE_PERIODS * period, period, KICKS, KICK_SPACING)
+    centres = kick_times(rises, start, KICKS, KICK_SPACING)
     stop = centres[-1] + KICK_SPACING * period
     c_guess = (NODE_FIXED_FF + NODE_BAND_LSB_FF * band) * 1e-15 * corner.cap_scale
     charge = KICK_FRACTION * c_guess * corner.vdd

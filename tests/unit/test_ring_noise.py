@@ -28,7 +28,7 @@ def gamma_true(x):
 
 def schedule(kicks=N):
     # kicks half a spacing off the crossings, six periods apart
-    return rn.kick_times(10 * T + 0.5 * T / kicks, T, kicks, 6.0)
+    return rn.kick_times(T * np.arange(300), 10 * T, kicks, 6)
 
 
 def waveforms(centres, charges, gamma=gamma_true, ramp=2e-12, dt=0.25e-12, slow=None):
@@ -42,7 +42,8 @@ def waveforms(centres, charges, gamma=gamma_true, ramp=2e-12, dt=0.25e-12, slow=
     time = np.arange(0.0, stop, dt)
     phi = np.zeros_like(time)
     for index, (centre, charge) in enumerate(zip(centres, charges)):
-        x = (2 * np.pi * centre / T) % (2 * np.pi)
+        # the phase the kicked oscillator has reached, earlier kicks' steps included
+        x = (2 * np.pi * centre / T + np.interp(centre - ramp, time, phi)) % (2 * np.pi)
         width = slow[1] if slow and slow[0] == index else ramp
         phi += gamma(x) * charge / Q_MAX * np.clip((time - centre + ramp / 2) / width, 0, 1)
     omega = 2 * np.pi / T
@@ -62,8 +63,16 @@ def extracted(charges=None, **options):
 # ------------------------------------------------------------------------------
 def test_isf_known_answer_sign_and_size():
     phases, gamma = extracted()
-    assert phases == pytest.approx(2 * np.pi * (np.arange(N) + 0.5) / N, abs=1e-6)
     assert gamma == pytest.approx(gamma_true(phases), abs=0.01)
+
+
+def test_kick_phase_is_the_kicked_oscillators():
+    # three times the charge: earlier steps move the later kicks' phases by up to
+    # 0.4 rad from the unkicked schedule's, which the extraction must follow
+    phases, gamma = extracted(charges=np.full(N, 3 * KICK))
+    nominal = 2 * np.pi * (np.arange(N) + 0.5) / N
+    assert np.max(np.abs(np.angle(np.exp(1j * (phases - nominal))))) > 0.1
+    assert gamma == pytest.approx(gamma_true(phases), abs=0.03)
 
 
 def test_isf_from_negative_kicks_is_the_same():
@@ -96,7 +105,9 @@ def test_kick_phase_from_the_last_rise():
     centres = np.array([2.25 * T, 5.75 * T])
     assert rn.kick_phases(rises, centres) == pytest.approx([np.pi / 2, 1.5 * np.pi], rel=1e-9, abs=0)
     with pytest.raises(RingNoiseError):
-        rn.kick_phases(rises, np.array([9.5 * T]))
+        rn.kick_phases(rises, np.array([10.5 * T]))
+    with pytest.raises(RingNoiseError):
+        rn.kick_phases(rises, np.array([0.5 * T]))
 
 
 def test_kick_that_does_not_settle_fails():
@@ -125,10 +136,17 @@ def test_lost_edge_fails():
     edges = T / 2 * np.arange(40)
     with pytest.raises(RingNoiseError):
         rn.paired_shifts(edges, edges[:-1], T)
+    with pytest.raises(RingNoiseError):
+        rn.paired_shifts(edges, np.delete(edges, 20), T)
     moved = edges.copy()
     moved[20] += T / 4
     with pytest.raises(RingNoiseError):
         rn.paired_shifts(edges, moved, T)
+    with pytest.raises(RingNoiseError):
+        rn.paired_shifts(edges, np.sort(np.append(edges, edges[20] + T / 20)), T)
+    # an extra kicked edge past the unkicked run's last is no fault
+    assert rn.paired_shifts(edges, np.append(edges, edges[-1] + T / 2), T) == \
+        pytest.approx(np.zeros(edges.size), abs=1e-18)
 
 
 def test_phases_bunched_in_half_a_cycle_fail():
@@ -160,9 +178,14 @@ def test_pwl_pulses_carry_unit_area_each():
         rn.pwl_pulses([10e-12, 11e-12], 2e-12, 0.5e-12)
 
 
-def test_kick_times_spread_one_period():
-    centres = rn.kick_times(0.0, T, 4, 6.0)
-    assert np.diff(centres) == pytest.approx([6.25 * T] * 3, rel=1e-9, abs=0)
+def test_kick_times_on_the_rises():
+    rises = T * np.arange(40) + 1e-12 * np.arange(40) ** 2 / 40
+    centres = rn.kick_times(rises, 5 * T, 4, 6)
+    index = 5 + 6 * np.arange(4)
+    expected = rises[index] + (np.arange(4) + 0.5) / 4 * (rises[index + 1] - rises[index])
+    assert centres == pytest.approx(expected, rel=1e-12, abs=0)
+    with pytest.raises(RingNoiseError, match="too few"):
+        rn.kick_times(rises, 5 * T, 6, 6)
 
 
 # ------------------------------------------------------------------------------
@@ -318,3 +341,13 @@ def test_phase_noise_garbled_inputs_fail():
         rn.phase_noise(PHASES, np.where(PHASES > 3, np.nan, gamma), BIAS, flat(1e-22, 0.0), Q_MAX)
     with pytest.raises(RingNoiseError):
         rn.phase_noise(PHASES, gamma, BIAS, flat(1e-22, 0.0), 0.0)
+
+
+def test_window_ends_a_quarter_period_before_the_next_kick():
+    # an edge 3 ps before kick 1 whose kicked copy the kick already moved (the run
+    # holding a large shift) must not count in kick 0's window
+    edges = T / 2 * np.arange(1, 60)
+    centres = np.array([10.1 * T, 20 * T + 1.5e-12])
+    shifts = np.where(edges > centres[0], 1e-12, 0.0) + np.where(edges > centres[1] - 3e-12, 1e-12, 0.0)
+    levels = rn.shift_levels(edges, shifts, centres, T, 29.9 * T, 0.5e-12)
+    assert np.diff(levels) == pytest.approx([1e-12, 1e-12], rel=1e-9, abs=0)
