@@ -21,6 +21,8 @@ phase noise in electrical oscillators", IEEE JSSC, 1998:
   both nodes gives each device its instantaneous bias; forcing the nodes
   through large resistors cannot, since an instant on an edge is no dc
   solution (its current charges the node), and the dc point would drift off it;
+- a check: Gamma's mean from the kicks must match the one a dc current of
+  +-DC_CHECK_A into n1 gives through the frequency it moves (two more runs);
 - phase noise: phase_noise, cycle by cycle weighted by Gamma.
 """
 
@@ -359,37 +361,28 @@ def extract(t_ref, v_ref, t_kick, v_kick, centres, period, stop, level, pulse=KI
     return kick_phases(kick_rises, centres), np.diff(levels), levels
 
 
-def _paired_runs(corner, folder, name, body, amp_a, tstep, tstop):
-    """The unkicked and kicked runs in one process at one step, retried together.
-
-    Both runs share every source and breakpoint, the kick's level aside, so
-    their edges differ by the kicks and the numerical floor alone.
-    """
-    plans = [(["alter vkamp dc=0"], tstep, tstop, False),
-             ([f"alter vkamp dc={amp_a:.6e}"], tstep, tstop, False)]
+def runs_together(corner, folder, name, body, plans, what):
+    """Plans (setup lines, tstep, tstop, uic) in one process at one step, the
+    whole group retried at the next step when any stops short."""
     for attempt, (scale, options) in enumerate(ring_div.RETRIES):
         tag = name if attempt == 0 else f"{name}_retry{attempt}"
         found = ring_div._deck_once(corner, folder, tag, body, plans, ["v(n1)", "v(n3)"],
                                     scale, options)
         if all(run is not None for run in found):
             return found
-    raise RingNoiseError(f"{name}: the kick runs stalled on every retry; see {folder}")
+    raise RingNoiseError(f"{what} stalled on every retry; see {folder}")
 
 
 def unkicked_rises(corner, folder, copy, band, vctrl, tstep, stop):
     """Rising edges of node n1 in the kick deck, unkicked, at the kick runs'
     step: the kicks are placed on them, so no period estimate can drift."""
     body = kick_body(copy, corner, band, vctrl, "0 0", 0.0, ring_div.RING_LOAD_FF)
-    for attempt, (scale, options) in enumerate(ring_div.RETRIES):
-        tag = "isf_plan" if attempt == 0 else f"isf_plan_retry{attempt}"
-        run = ring_div._deck_once(corner, folder, tag, body, [([], tstep, stop, False)],
-                                  ["v(n1)", "v(n3)"], scale, options)[0]
-        if run is not None:
-            try:
-                return measure.crossings(run["scale"], run["v(n1)"], corner.vdd / 2, "rise")
-            except measure.MeasureError as error:
-                raise RingNoiseError(f"unkicked run: {error}") from None
-    raise RingNoiseError(f"the unkicked run stalled on every retry; see {folder}")
+    run = runs_together(corner, folder, "isf_plan", body, [([], tstep, stop, False)],
+                        "the unkicked run")[0]
+    try:
+        return measure.crossings(run["scale"], run["v(n1)"], corner.vdd / 2, "rise")
+    except measure.MeasureError as error:
+        raise RingNoiseError(f"unkicked run: {error}") from None
 
 
 def measure_kicks(corner, folder, band, vctrl):
@@ -421,21 +414,73 @@ def measure_kicks(corner, folder, band, vctrl):
     amp = charge / KICK_WIDTH_S
     body = kick_body(copy, corner, band, vctrl, pwl_pulses(centres, KICK_WIDTH_S, KICK_EDGE_S),
                      amp, ring_div.RING_LOAD_FF)
-    ref, kicked = _paired_runs(corner, folder, "isf_kicks", body, amp, tstep, stop)
+    # both runs share every source and breakpoint, the kick's level aside, so
+    # their edges differ by the kicks and the numerical floor alone
+    plans = [(["alter vkamp dc=0"], tstep, stop, False),
+             ([f"alter vkamp dc={amp:.6e}"], tstep, stop, False)]
+    ref, kicked = runs_together(corner, folder, "isf_kicks", body, plans, "the kick runs")
 
     phases, steps, levels = extract(ref["scale"], ref["v(n1)"], kicked["scale"], kicked["v(n1)"],
                                     centres, period, stop, level)
     charges = np.full(KICKS, charge)
+    # each kick must move n1 its own way (the capacitance it sees is not used)
     ends = centres + KICK_WIDTH_S / 2 + KICK_EDGE_S / 2
-    fast_cap = node_capacitance(ref["scale"], ref["v(n1)"], kicked["scale"], kicked["v(n1)"],
-                                ends, charges, levels[:-1])
+    node_capacitance(ref["scale"], ref["v(n1)"], kicked["scale"], kicked["v(n1)"],
+                     ends, charges, levels[:-1])
     settled = ref["scale"] > 2 * period
-    slopes = np.interp(centres, ref["scale"], np.gradient(ref["v(n1)"], ref["scale"]))
+    # the kicked node's slope just before each kick starts
+    slopes = np.interp(centres - KICK_WIDTH_S, kicked["scale"],
+                       np.gradient(kicked["v(n1)"], kicked["scale"]))
     return {
         "f_hz": f_hz, "period": period, "phases": phases, "steps": steps, "charges": charges,
-        "slopes": slopes, "centres": centres, "ref": ref,
-        "swing": float(np.ptp(ref["v(n1)"][settled])), "fast_cap": fast_cap,
+        "slopes": slopes, "centres": centres, "ref": ref, "copy": copy, "tstep": tstep,
+        "swing": float(np.ptp(ref["v(n1)"][settled])),
     }
+
+
+# ------------------------------------------------------------------------------
+# Gamma's dc value from a dc current, a check on the kicks
+# ------------------------------------------------------------------------------
+DC_CHECK_A = 20e-6
+DC_CHECK_PERIODS = 120
+DC_CHECK_READ_FROM = 70       # periods: the header bias has settled
+# kicks' Gamma_dc and the dc current's agree to this (0.0004 on the runs so far)
+DC_CHECK_TOL = 0.03
+
+
+def gamma_dc_from_current(f_plus, f_minus, current, q_max):
+    """Gamma's mean from the frequencies with a dc current +I and -I into the node.
+
+    A current I into a node of ISF Gamma moves the phase by Gamma I / q_max a
+    radian a second, so its mean moves the frequency by Gamma_dc I / (2 pi q_max).
+    """
+    if not (current > 0 and q_max > 0 and f_plus > 0 and f_minus > 0):
+        raise RingNoiseError("frequencies, current and q_max must be positive")
+    return 2 * np.pi * q_max * (f_plus - f_minus) / (2 * current)
+
+
+def check_gamma_dc(from_kicks, from_current, tol=DC_CHECK_TOL):
+    """Raises unless the kicks' Gamma_dc and the dc current's agree within tol."""
+    if not (np.isfinite(from_kicks) and np.isfinite(from_current)):
+        raise RingNoiseError("Gamma_dc is not finite")
+    if abs(from_kicks - from_current) > tol:
+        raise RingNoiseError(f"Gamma_dc {from_kicks:.4f} from the kicks, {from_current:.4f} from "
+                             f"a dc current: more than {tol} apart")
+
+
+def dc_current_frequencies(corner, folder, copy, band, vctrl, tstep):
+    """The ring's frequency with DC_CHECK_A into n1 and out of it, one process."""
+    body = kick_body(copy, corner, band, vctrl, "0 1", 0.0, ring_div.RING_LOAD_FF)
+    stop = DC_CHECK_PERIODS / ring_div.F_TOP
+    plans = [([f"alter vkamp dc={sign * DC_CHECK_A:.6e}"], tstep, stop, False) for sign in (1, -1)]
+    freqs = []
+    for run in runs_together(corner, folder, "isf_dc", body, plans, "the dc current runs"):
+        late = run["scale"] > DC_CHECK_READ_FROM / ring_div.F_TOP
+        try:
+            freqs.append(measure.frequency(run["scale"][late], run["v(n1)"][late], corner.vdd / 2))
+        except measure.MeasureError as error:
+            raise RingNoiseError(f"dc current run: {error}") from None
+    return freqs
 
 
 # ------------------------------------------------------------------------------
@@ -675,8 +720,25 @@ def phase_noise(gamma_phases, gamma, bias_phases, points, q_max, common=COMMON_D
 def measure_ring_noise(corner, folder, band, vctrl):
     """The ring's phase noise at its 4.75 GHz band and control: an estimate from
     its simulated ISF (charge kicks) and device noise (.noise at frozen bias
-    points). Figures per phase_noise; Gamma normalised to q_max = C V_swing,
-    C being node n1's small-signal capacitance averaged over the bias points.
+    points), per phase_noise.
+
+    Gamma is normalised to q_max = C V_swing, C being node n1's small-signal
+    capacitance at 100 MHz averaged over the bias points and V_swing its swing;
+    L does not depend on that choice. Figures:
+      ring_l1mhz_dbc_hz        L(1 MHz), the 1/f^2 line alone
+      ring_flicker_corner_mhz  its 1/f^3 corner
+      ring_gamma_rms, _dc      Gamma's rms and mean (c0 / 2) from the kicks
+      ring_gamma_dc_check      Gamma's mean from a dc current instead
+      ring_inoise_white_pa_rthz, ring_inoise_flicker_pa_rthz
+                               the white and 1/f (at 10 kHz) noise current
+                               into n1, averaged over the cycle
+      ring_flicker_device_mhz  their corner
+      ring_gamma_rms_eff, _dc_eff  the effective Gamma that those averages
+                               need: L and the corner follow Hajimiri and Lee's
+                               stationary formulae with them and three nodes
+      ring_qmax_fc, ring_isf_node_ff, ring_isf_kick_fc, ring_isf_f_ghz,
+      ring_isf_kicks           q_max, C, the kick's charge, the frequency of
+                               the kick runs and the kicks counted
     """
     folder = Path(folder)
     kicks = measure_kicks(corner, folder, int(band), float(vctrl))
@@ -704,6 +766,10 @@ def measure_ring_noise(corner, folder, band, vctrl):
     gamma = isf_samples(kicks["phases"], kicks["steps"], kicks["charges"], period, q_max)
     check_sign(gamma, kicks["slopes"])
     gamma_rms, gamma_dc = isf_figures(kicks["phases"], gamma)
+    f_plus, f_minus = dc_current_frequencies(corner, folder, kicks["copy"], int(band), float(vctrl),
+                                             kicks["tstep"])
+    gamma_dc_check = gamma_dc_from_current(f_plus, f_minus, DC_CHECK_A, q_max)
+    check_gamma_dc(gamma_dc, gamma_dc_check)
     noise = phase_noise(kicks["phases"], gamma, bias_phases, points, q_max)
     white_eff = np.sqrt(noise["white_sum"] / (N_STAGES * noise["white_avg"]))
     flicker_eff = np.sqrt(noise["flicker_sum"] / (N_STAGES * noise["flicker_avg"]))
@@ -712,6 +778,7 @@ def measure_ring_noise(corner, folder, band, vctrl):
         "ring_flicker_corner_mhz": noise["corner_hz"] / 1e6,
         "ring_gamma_rms": gamma_rms,
         "ring_gamma_dc": gamma_dc,
+        "ring_gamma_dc_check": gamma_dc_check,
         "ring_gamma_rms_eff": float(white_eff),
         "ring_gamma_dc_eff": float(flicker_eff),
         "ring_qmax_fc": q_max * 1e15,

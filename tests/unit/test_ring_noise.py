@@ -351,3 +351,24 @@ def test_window_ends_a_quarter_period_before_the_next_kick():
     shifts = np.where(edges > centres[0], 1e-12, 0.0) + np.where(edges > centres[1] - 3e-12, 1e-12, 0.0)
     levels = rn.shift_levels(edges, shifts, centres, T, 29.9 * T, 0.5e-12)
     assert np.diff(levels) == pytest.approx([1e-12, 1e-12], rel=1e-9, abs=0)
+
+
+def test_gamma_dc_from_a_dc_current_hand_computed():
+    # Gamma_dc 0.1, q_max 56 fC, +-20 uA: f moves by +-0.1 x 20 uA / (2 pi 56 fC) = 5.684 MHz
+    shift = 0.1 * 20e-6 / (2 * np.pi * 56e-15)
+    value = rn.gamma_dc_from_current(4.75e9 + shift, 4.75e9 - shift, 20e-6, 56e-15)
+    assert value == pytest.approx(0.1, rel=1e-6, abs=0)
+    assert rn.gamma_dc_from_current(4.75e9 - shift, 4.75e9 + shift, 20e-6, 56e-15) == \
+        pytest.approx(-0.1, rel=1e-6, abs=0)
+    with pytest.raises(RingNoiseError):
+        rn.gamma_dc_from_current(4.75e9, 4.75e9, 0.0, 56e-15)
+
+
+def test_gamma_dc_check_catches_a_sign_or_factor_of_two():
+    rn.check_gamma_dc(0.101, 0.100)
+    with pytest.raises(RingNoiseError, match="apart"):
+        rn.check_gamma_dc(-0.1, 0.1)
+    with pytest.raises(RingNoiseError, match="apart"):
+        rn.check_gamma_dc(0.2, 0.1)
+    with pytest.raises(RingNoiseError, match="finite"):
+        rn.check_gamma_dc(np.nan, 0.1)
