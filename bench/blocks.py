@@ -21,6 +21,7 @@ import inner
 import lockrange
 import loop
 import outer
+import ring_noise
 import spur
 import trims
 
@@ -34,10 +35,18 @@ LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 a
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
+RING_NOISE_RUN = ("ring_noise: ring_vco on its 4.75 GHz band, phase noise an estimate from its "
+                  "simulated impulse sensitivity (charge kicks) and device noise (.noise at bias "
+                  "points along the cycle), transistors")
 
 
 def kvco_option(figures):
     return {"kvco_hz_per_v": figures["ring_kvco_max_ghz_per_v"] * 1e9}
+
+
+def ring_option(figures):
+    """The band and control the ring run found for 4.75 GHz."""
+    return {"band": figures["ring_band_4g75"], "vctrl": figures["ring_vctrl_4g75_v"]}
 
 
 def balance_option(figures):
@@ -101,6 +110,7 @@ BLOCK_RUNS = [
     ("lockrange", lockrange.measure_lockrange, None,
      "lockrange: converter, OTA1 and buffers over sixteen mismatch seeds, calibrated, "
      "transistors"),
+    ("ring_noise", ring_noise.measure_ring_noise, ring_option, RING_NOISE_RUN),
 ]
 
 # The block runs whose figures the loop model's parameters take, besides the
@@ -113,7 +123,10 @@ MODEL_INPUT_RUNS = ("shift", "loop_int", "ota1", "sum_step", "ota2", "pfd_pump",
 FIGURE_RUNS = {"ring_": "ring", "conv_": "converter", "conv_k_": "shift",
                "conv_balance_": "shift", "li_": "loop_int", "li_sum_": "sum_step",
                "sum_": "sum_step", "ota1_": "ota1", "ota1_slew_": "sum_step", "ota2_": "ota2",
-               "pfd_": "pfd_pump", "cp_": "pfd_pump", "bias_": "bias", "lf_": "lf_outer"}
+               "pfd_": "pfd_pump", "cp_": "pfd_pump", "bias_": "bias", "lf_": "lf_outer",
+               "ring_l1mhz_": "ring_noise", "ring_flicker_": "ring_noise",
+               "ring_gamma_": "ring_noise", "ring_qmax_": "ring_noise",
+               "ring_inoise_": "ring_noise", "ring_isf_": "ring_noise"}
 
 
 def figure_run(key):
@@ -232,8 +245,9 @@ def loop_model_runs(corner, folder, emit, presets):
 
 def fit_model(corner, figures):
     """The loop model's parameters from the block runs' figures."""
-    # The noise inputs go to the model all together or not at all; until the ring's
-    # phase noise is measured the jitter rows are not computed.
+    # The noise inputs go to the model all together or not at all; until every
+    # source has its block run (the ring's has, an estimate) the jitter rows are
+    # not computed.
     noise = model_params.NOISE_FIGURES
     complete = all(key in figures for key in noise)
     inputs = {k: v for k, v in figures.items() if complete or k not in noise}
@@ -298,7 +312,8 @@ def calibration_codes(corner, figures, n_div):
 
 
 # Block runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift")}
+NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift"),
+         "ring_noise": ("ring",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
