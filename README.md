@@ -129,7 +129,7 @@ from the logic, bit 0 first.
 |---|---|---|
 | ring_vco | VCTRL B0..B4 OUT | three-stage current-starved ring, 5-bit band capacitors |
 | divider | CLK N0..N4 DIV | four TSPC 2/3 cells with range extension, N = 8..31 |
-| fv_conv | REF DIV VX VTB SUM CF0..CF4 L0..L3 | common-gate packets, C_D by DIV, C_F and C_T by REF, C_F trim (code 16 nominal), DIV level trim (code 8 nominal) |
+| fv_conv | REF DIV VX VTB SUM CF0..CF4 L0..L3 | common-gate packets, C_D by DIV, C_F and C_T by REF, C_F trim (code 16 nominal), DIV level trim (code 8 nominal); DIV's input pair slowed so the DIV packet sits on the slower REF one |
 | ota1 | INP INN OUT IB OS0..OS5 | first integrator's amplifier, offset DAC of about 1.9 mV a code (code 32 nominal) |
 | ota | INP INN OUT IB | second integrator's amplifier |
 | os_cmp | CLK INP INN OUT | clocked comparator, OUT = 1 after a CLK rising edge when INP > INN |
@@ -210,6 +210,14 @@ level 8 and C_F 16, the level step, a second count, the C_F code), and prints th
 of lock V_T inside the pump's window (own row, at least 20 mV). The pump spur is measured on the
 core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at
 250 MHz times the largest band gain.
+
+The ring noise run (`bench/ring_noise.py`) estimates the ring's phase noise on its 4.75 GHz band
+from its simulated impulse sensitivity (32 charge kicks in one transient, beside the same run
+unkicked) and its devices' simulated noise (`.noise` of the ring opened at stage 1 and held at
+ten instants of one period), in the form of Hajimiri and Lee, "A general theory of phase noise
+in electrical oscillators" (IEEE JSSC, 1998); Gamma's mean is checked against the frequency
+shift a dc current gives. It prints `ring_l1mhz_dbc_hz` and `ring_flicker_corner_mhz`, two of
+the model's noise inputs; the jitter row waits for the others (`signoff/pending`).
 
 The lock figure pairs every reference edge with the divider edge in its interval and fails the
 run when an interval holds other than one; the settling run prints V_T's drift and its gap to
