@@ -32,11 +32,10 @@ means that everything that failed stands in `signoff/pending`.
 ## 1. Results
 
 The figures below come from the sign-off run of this version: `.ci/run` on a clean clone of
-commit 5533d00 on this machine (8 cores), which ran `signoff run signoff/clvf.toml` whole. The
-later commits change documents, comments, `signoff/pending` and the loop bench's scheduling
-priority only. That run's verdict was SIGNOFF FAIL only because eleven rows of the pending list
-it carried had nothing failing under them (they passed); the list now holds exactly the rows
-that failed in it.
+commit e48277c on this machine (8 cores, 110 minutes), which ran `signoff run
+signoff/clvf.toml` whole. The later commits change documents and `signoff/pending` only. That
+run's verdict was SIGNOFF FAIL because lock_typical, which had been met, failed and was not in
+the pending list; the list now holds exactly the rows that failed in it.
 "Schematic" is transistors with estimated wire loads; "model" is the loop model fitted to the
 block runs of the same bench at the same corner, its rows measured by phase injection. Rows not
 met are in `signoff/pending`.
@@ -46,36 +45,40 @@ met are in `signoff/pending`.
 | ring_range_low, lowest reachable (<= 3.25 GHz) | 1.58 | 0.91 | 2.83 | schematic, `model` ring run |
 | ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.54 | 15.10 | schematic, `model` ring run |
 | ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
-| converter_slope, own row (<= 2.5 fC/ns) | 2.61 | 2.09 | 2.94 | schematic, `model` nine-shift staircase |
-| lock_range, own row (>= 20 mV) | 77.0 | 36.6 | 92.3 | schematic, `model` lock-range run, 16 seeds |
-| spur_pump (<= -35 dBc) | -118.9 | -124.1 | -92.0 | schematic, `model` spur run on the core |
-| spur_converter (<= -35 dBc) | -40.4 | -45.8 | -31.9 | schematic, `model` spur run on the core |
-| inner_bandwidth (15..25 MHz) | 22.9 | 15.2 | 24.3 | model, by injection |
-| outer_bandwidth (0.5..1.0 MHz) | 0.88 | 0.86 | 0.90 | model, by injection |
-| outer_peaking (<= 1.5 dB) | 3.50 | 2.68 | 4.58 | model, by injection |
-| bandwidth_ratio (>= 15) | 26.0 | 17.7 | 26.9 | model, by injection |
-| ring_noise_suppression at 1 MHz (>= 10 dB) | 29.7 | 23.3 | 34.8 | model, by injection |
+| converter_slope, own row (<= 2.5 fC/ns) | 2.61 | 2.19 | 3.00 | schematic, `model` nine-shift staircase |
+| lock_range, own row (>= 20 mV) | 76.8 | 34.2 | 92.1 | schematic, `model` lock-range run, 16 seeds |
+| spur_pump (<= -35 dBc) | -111.3 | -114.0 | -83.9 | schematic, `model` spur run on the core |
+| spur_converter (<= -35 dBc) | -47.9 | -47.0 | -43.4 | schematic, `model` spur run on the core |
+| inner_bandwidth (15..25 MHz) | 22.9 | 15.3 | 24.3 | model, by injection |
+| outer_bandwidth (0.5..1.0 MHz) | 0.88 | 0.83 | 0.92 | model, by injection |
+| outer_peaking (<= 1.5 dB) | 2.68 | 2.05 | 3.78 | model, by injection |
+| bandwidth_ratio (>= 15) | 26.2 | 18.4 | 26.4 | model, by injection |
+| ring_noise_suppression at 1 MHz (>= 10 dB) | 30.9 | 24.8 | 35.7 | model, by injection |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
-| lock_typical, last 20 of 90 cycles (<= 20 ps) | 19.1 | | | schematic, `loop` settling run |
-| lock_corners (<= 20 ps) | 19.1 | 69.2 | 48.7 | schematic, `loop` settling run |
+| lock_typical, last 20 of 90 cycles (<= 20 ps) | 35.3 | | | schematic, `loop` settling run |
+| lock_corners (<= 20 ps) | 35.3 | 73.5 | 49.6 | schematic, `loop` settling run |
 | lock_cycles, faulty cycles of ten (0) | 0 | 0 | 0 | schematic, `loop` cycles run |
-| model_agreement (<= 20 %) | 44.6 | 86.6 | 23.7 | model against the `loop` settling run |
+| model_agreement (<= 20 %) | 9.8 | 102.6 | 9.7 | model against the `loop` settling run |
 | power at 4.75 GHz, output loaded (<= 20 mW) | 5.42 | | | schematic, `loop` cycles run |
-| jitter (<= 4 ps) | not measured | not measured | not measured | pending: the ring's phase noise is not measured |
+| jitter (<= 4 ps) | not measured | not measured | not measured | pending: of the noise inputs only the ring's is estimated |
 | cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
 
+The ring's phase noise at 1 MHz, an estimate from its simulated impulse sensitivity and device
+noise (schematic, `model` ring noise run of the same sign-off run): -87.7 / -84.9 / -90.8
+dBc/Hz at tt / ss / ff, 1/f^3 corner 0.36 / 0.23 / 0.53 MHz.
+
 The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
-phase injection, but that model still misses the transistor settling run (`model_agreement`),
-so they are not yet evidence of the loop's dynamics. The settling run at tt meets 20 ps only
-just: its error is still swinging slowly (-14 ps at cycle 90). At ss the error swings to
--663 ps and decays with the outer loop; the loop model lacks the integrators' release drift of
-SUM and the slower settling there (`doc/failures/loop-settle-start-state.md`).
+phase injection; the model now follows the transistor settling run within 10 % at tt and ff,
+but not at ss (`model_agreement`), so they are not yet evidence of the loop's dynamics there.
+At tt the settling run's error is down to -2 ps at cycle 48 and then walks away at about 1 ps
+a cycle, which the model does not do (`doc/failures/loop-tt-drift-div-delay.md`); at ss the
+error swings to -792 ps, where the model swings to -251 ps (`doc/failures/loop-settle-start-state.md`).
 
 Other figures of the same run, at tt / ss / ff (schematic): the calibration's codes in the loop
 bench at tt band 8, igain 2, level 8, C_F 17, ostrim 32 and tap 7 (the `cal_` lines of the
-loop bench's log); balance V_T at those codes 345.4 / 359.0 / 364.2 mV, V_T's drift over the
-settling run +0.04 / -0.73 / -0.30 mV; the shift staircase's balance at nominal codes 354.3 /
-364.6 mV (tt / ss), the largest rms spread of a point's read cycles 0.06 / 0.07 / 0.14 fC.
+loop bench's log); balance V_T at those codes 345.6 / 359.2 / 364.3 mV, V_T's drift over the
+settling run -0.23 / -0.70 / -0.43 mV; the shift staircase's balance at nominal codes 354.4 /
+364.8 / 336.3 mV.
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
@@ -160,12 +163,12 @@ settling run, transistor cycles and the model's block runs):
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
 allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
 the three corners' benches side by side. It does not come under the 30 minutes CI aims at:
-the sign-off run of this version took 112 minutes on 8 cores. The loop bench's settling run alone
-took 2356 s at tt and 2481 s at ss under that load: no deck that holds the core runs with a
-step above 3.5 ps (`doc/failures/core-time-step.md`), and the core costs some 20 ms a step. In
-that run the loop benches' model-input runs and the model benches' shift and spur runs were
-raised by hand to the settling run's priority once the settling runs had ended at tt and ss,
-as the loop bench now does itself for its own (`ci_time` in `signoff/pending`).
+the sign-off run of this version took 110 minutes on 8 cores (768 CPU minutes). Profiled at tt,
+the three benches take 222 CPU minutes; the loop bench's settling run alone is one serial
+ngspice process of 31 CPU minutes, since no deck that holds the core runs with a step above
+3.5 ps (`doc/failures/core-time-step.md`) and the core costs some 18 ms a step, so no number of
+cores brings the sign-off under 30 minutes (`doc/failures/ci-time.md`, `ci_time` in
+`signoff/pending`). On a machine of 2 cores the same run would take several hours.
 
 `make loop-full` was run once at tt, on the common-gate converter before C_T was reduced
 (commit d36b558): after 123 minutes of ngspice it failed, because reference interval 2 held no

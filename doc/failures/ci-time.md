@@ -1,7 +1,8 @@
 # Sign-off run over the 30 minutes CI aims at
 
 **Symptom.** `.ci/run` on a clean clone took 112 minutes on 8 cores (commit
-5533d00); the landing run of that version took 107. CI aims at 30 minutes.
+5533d00); the landing run of that version took 107, and the run of commit
+e48277c 110 minutes (768 CPU minutes). CI aims at 30 minutes.
 
 **Profile.** The three command benches at tt alone (`signoff sim` of `model`,
 `loop` and `duty` side by side, commit 870d423, every ngspice process timed

@@ -99,3 +99,8 @@ loop`, schematic, on this filter with every other cell as in the sign-off run of
 69.2 ps on the old filter), model_agreement 24.2 % and 82.0 % (44.6 and 86.6 %), ten
 transistor cycles without a fault at both. The filter stays; the peaking row stays pending
 (second attempt) until the converter's slope comes down.
+
+**Sign-off run of commit e48277c** (this filter and the converter's delayed DIV input; model by
+injection): outer peaking 2.68 / 2.05 / 3.78 dB at tt / ss / ff, outer bandwidth 0.88 / 0.83 /
+0.92 MHz, ratio 26.2 / 18.4 / 26.4. The peaking at ff is 0.28 dB above the estimate from the
+old run's figures: the DIV delay steepened the converter's local charge slope at lock.

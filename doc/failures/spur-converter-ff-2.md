@@ -115,3 +115,7 @@ change and still is.
 packets; by hand (kT/C of a femtofarad node over an edge of a few V/ns) it
 is a fraction of a picosecond, far below the converter's share of the jitter
 budget.
+
+**Sign-off run of commit e48277c** (schematic, spur run on the core): spur_converter -47.9 /
+-47.0 / -43.4 dBc at tt / ss / ff, met at every corner. The same run's settling run at tt rose
+from 18.5 to 35.3 ps over its last 20 cycles (`loop-tt-drift-div-delay.md`).
