@@ -316,21 +316,18 @@ KICK_FRACTION_RANGE = (0.002, 0.03)
 NODE_FIXED_FF, NODE_BAND_LSB_FF = 60.0, 5.2
 
 
-def _bands(code, vdd):
-    if not 0 <= code <= 31:
-        raise RingNoiseError(f"band code {code} outside 0..31")
-    return "\n".join(f"Vb{bit} b{bit} 0 {vdd if (code >> bit) & 1 else 0.0:.4f}" for bit in range(5))
+def _supplies(copy_path, corner, band, vctrl):
+    """A ring copy's include, its supply, its control and its band code's sources."""
+    levels = ring_div._bit_levels(band, corner.vdd)
+    bands = [f"V{name[1:]} {name[1:]} 0 {level:.4f}" for name, level in levels.items()]
+    return [f'.include "{copy_path}"', "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}"] + bands
 
 
-def kick_body(copy_path, corner, band, vctrl, pwl, amp_a, load_ff):
+def kick_body(copy_path, corner, band, vctrl, pwl, amp_a):
     """The ring with a kick source into n1; the kick's amplitude is Vkamp's level."""
-    return "\n".join([
-        f'.include "{copy_path}"',
-        "Vdd vdd 0 {vdd}",
-        f"Vctrl vctrl 0 {vctrl:.5f}",
-        _bands(band, corner.vdd),
+    return "\n".join(_supplies(copy_path, corner, band, vctrl) + [
         "Xring vdd 0 vctrl b0 b1 b2 b3 b4 out n1 n3 ring_vco_kick",
-        f"Cload out 0 {load_ff:.3f}f",
+        f"Cload out 0 {ring_div.RING_LOAD_FF:.3f}f",
         f"Vkshape ks 0 PWL({pwl})",
         f"Vkamp ka 0 {amp_a:.6e}",
         "Bkick 0 n1 I = v(ks)*v(ka)",
@@ -376,7 +373,7 @@ def runs_together(corner, folder, name, body, plans, what):
 def unkicked_rises(corner, folder, copy, band, vctrl, tstep, stop):
     """Rising edges of node n1 in the kick deck, unkicked, at the kick runs'
     step: the kicks are placed on them, so no period estimate can drift."""
-    body = kick_body(copy, corner, band, vctrl, "0 0", 0.0, ring_div.RING_LOAD_FF)
+    body = kick_body(copy, corner, band, vctrl, "0 0", 0.0)
     run = runs_together(corner, folder, "isf_plan", body, [([], tstep, stop, False)],
                         "the unkicked run")[0]
     try:
@@ -413,7 +410,7 @@ def measure_kicks(corner, folder, band, vctrl):
     # unit trapezoid: area width, so the amplitude is charge / width
     amp = charge / KICK_WIDTH_S
     body = kick_body(copy, corner, band, vctrl, pwl_pulses(centres, KICK_WIDTH_S, KICK_EDGE_S),
-                     amp, ring_div.RING_LOAD_FF)
+                     amp)
     # both runs share every source and breakpoint, the kick's level aside, so
     # their edges differ by the kicks and the numerical floor alone
     plans = [(["alter vkamp dc=0"], tstep, stop, False),
@@ -470,7 +467,7 @@ def check_gamma_dc(from_kicks, from_current, tol=DC_CHECK_TOL):
 
 def dc_current_frequencies(corner, folder, copy, band, vctrl, tstep):
     """The ring's frequency with DC_CHECK_A into n1 and out of it, one process."""
-    body = kick_body(copy, corner, band, vctrl, "0 1", 0.0, ring_div.RING_LOAD_FF)
+    body = kick_body(copy, corner, band, vctrl, "0 1", 0.0)
     stop = DC_CHECK_PERIODS / ring_div.F_TOP
     plans = [([f"alter vkamp dc={sign * DC_CHECK_A:.6e}"], tstep, stop, False) for sign in (1, -1)]
     freqs = []
@@ -538,19 +535,15 @@ def stage_devices(text, node="n1"):
     return sorted(reached) + list(COMMON_DEVICES)
 
 
-def noise_body(copy_path, corner, band, vctrl, v_in, v_out, load_ff):
+def noise_body(copy_path, corner, band, vctrl, v_in, v_out):
     """Stage 1 with its input at v_in and its output n1 held at v_out.
 
     The holding source's current is every device's noise into n1 (the node's
     short-circuit noise current), read as volts across a 1 Ohm CCVS.
     """
-    return "\n".join([
-        f'.include "{copy_path}"',
-        "Vdd vdd 0 {vdd}",
-        f"Vctrl vctrl 0 {vctrl:.5f}",
-        _bands(band, corner.vdd),
+    return "\n".join(_supplies(copy_path, corner, band, vctrl) + [
         "Xr vdd 0 vctrl b0 b1 b2 b3 b4 out n1 in1 ring_vco_open",
-        f"Cload out 0 {load_ff:.3f}f",
+        f"Cload out 0 {ring_div.RING_LOAD_FF:.3f}f",
         f"Vin in1 0 dc {v_in:.6f}",
         f"Vhold h 0 dc {v_out:.6f} ac 1",
         "Vmeas n1 h dc 0",
@@ -604,7 +597,7 @@ def point_noise(freqs, total, devices, flickers):
 
 def bias_point(corner, folder, name, copy, band, vctrl, v_in, v_out, devices):
     """Node n1's capacitance (ac, F_CAP_HZ) and point_noise at one frozen bias."""
-    body = noise_body(copy, corner, band, vctrl, v_in, v_out, ring_div.RING_LOAD_FF)
+    body = noise_body(copy, corner, band, vctrl, v_in, v_out)
     vectors = (["onoise_spectrum"] + [f"onoise_n.xr.{d}" for d in devices]
                + [f"onoise_n.xr.{d}_1overf" for d in devices])
     ac_file = Path(folder) / f"{name}_ac.dat"
