@@ -33,7 +33,9 @@ means that everything that failed stands in `signoff/pending`.
 
 The figures below come from the sign-off run of this version: `.ci/run` on a clean clone of
 commit e48277c on this machine (8 cores, 110 minutes), which ran `signoff run
-signoff/clvf.toml` whole. The later commits change documents and `signoff/pending` only. That
+signoff/clvf.toml` whole. The later commits change documents, `signoff/pending` and
+the way the ring noise run writes its decks (their text is unchanged; that run at tt, run again,
+gave the same figures). That
 run's verdict was SIGNOFF FAIL because lock_typical, which had been met, failed and was not in
 the pending list; the list now holds exactly the rows that failed in it.
 "Schematic" is transistors with estimated wire loads; "model" is the loop model fitted to the
