@@ -10,6 +10,8 @@ ends the bench with a non-zero exit.
 """
 
 import os
+import re
+import resource
 import sys
 import traceback
 from pathlib import Path
@@ -36,6 +38,27 @@ def emit(figures, run):
         if key.startswith("_"):
             continue
         print(f"{key} = {float(value):.6g}", flush=True)
+
+
+def cpu_figures(table, own_seconds):
+    """CPU seconds of the bench's ngspice runs by group, their total, and the
+    bench's own Python time."""
+    figures = {}
+    for group, seconds in sorted(table.items()):
+        name = "cpu_s_" + re.sub(r"[^a-z0-9_]", "_", group.lower())
+        figures[name] = figures.get(name, 0.0) + seconds
+    figures["cpu_s_ngspice"] = sum(table.values())
+    figures["cpu_s_python"] = own_seconds
+    figures["cpu_s_total"] = figures["cpu_s_ngspice"] + own_seconds
+    return figures
+
+
+def emit_cpu():
+    import spice
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    emit(cpu_figures(spice.cpu_table(), usage.ru_utime + usage.ru_stime),
+         "cpu: user plus system seconds of every ngspice process of this bench by run group, "
+         "and of the bench's own Python")
 
 
 def work_folder(mode, corner):
@@ -87,6 +110,8 @@ def main(argv):
     say(f"{mode} bench at {corner.name} in {folder}")
     if mode in ("model", "duty"):
         os.nice(BLOCK_BENCH_NICE)
+    import spice
+    spice.CPU_ROOT = folder
     try:
         if mode == "model":
             model_bench(corner, folder)
@@ -96,8 +121,10 @@ def main(argv):
             loop_bench(corner, folder, full=(mode == "loop-full"))
     except Exception:
         traceback.print_exc()
+        emit_cpu()
         say(f"{mode} bench failed at {corner.name}")
         return 1
+    emit_cpu()
     return 0
 
 

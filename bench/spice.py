@@ -15,6 +15,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,55 @@ from corner import ROOT, Corner
 
 class SimError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# CPU time of the runs, by group
+# ------------------------------------------------------------------------------
+# Each ngspice process's user plus system time, added to the group its folder
+# belongs to: the first folder below CPU_ROOT (the bench's own folder), or the
+# run folder's name where the run lies outside it.
+CPU_ROOT = None
+_cpu_seconds = {}
+_cpu_lock = threading.Lock()
+
+
+def cpu_group(folder, root=None):
+    """The group a run folder's CPU time counts under."""
+    folder = Path(folder).resolve()
+    root = CPU_ROOT if root is None else root
+    if root is not None:
+        try:
+            parts = folder.relative_to(Path(root).resolve()).parts
+        except ValueError:
+            parts = ()
+        if parts:
+            return parts[0]
+    return folder.name
+
+
+def add_cpu(group, seconds):
+    if not (isinstance(seconds, (int, float)) and math.isfinite(seconds) and seconds >= 0):
+        raise ValueError(f"CPU time must be a finite number of seconds, not {seconds!r}")
+    with _cpu_lock:
+        _cpu_seconds[group] = _cpu_seconds.get(group, 0.0) + float(seconds)
+
+
+def cpu_table():
+    """{group: CPU seconds} of every ngspice process run so far."""
+    with _cpu_lock:
+        return dict(_cpu_seconds)
+
+
+def run_counted(command, folder, out):
+    """Runs a command to its end in folder, output to out; its CPU time is counted
+    under the folder's group. Returns the exit code."""
+    proc = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL)
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    add_cpu(cpu_group(folder), usage.ru_utime + usage.ru_stime)
+    return proc.returncode
 
 
 def _spiceinit(folder: Path):
@@ -58,11 +108,10 @@ def run_deck(corner: Corner, folder, name, body, analysis, vectors, options="", 
     (folder / f"{name}.sp").write_text("\n".join(deck))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        code = run_counted(["ngspice", "-b", f"{name}.sp"], folder, out)
     text = log.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise SimError(f"{name}: ngspice exit {proc.returncode}; see {log}")
+    if code != 0:
+        raise SimError(f"{name}: ngspice exit {code}; see {log}")
     # a singular matrix met during gmin stepping is a warning: the stepping goes on
     for bad in ("Error:", "error:", "Timestep too small", "aborted"):
         if bad in text:

@@ -162,3 +162,43 @@ def test_operating_point_failed_reads_the_log(tmp_path):
     assert not spice.operating_point_failed(log)
     log.write_text("Timestep too small; initial timepoint: trouble with node \"ref_in\"\n")
     assert spice.operating_point_failed(log)
+
+
+# CPU time by group
+def test_cpu_group_is_the_first_folder_below_the_root(tmp_path):
+    assert spice.cpu_group(tmp_path / "lockrange" / "seed3", root=tmp_path) == "lockrange"
+    assert spice.cpu_group(tmp_path / "settle", root=tmp_path) == "settle"
+    # outside the root: the run folder's own name
+    assert spice.cpu_group(tmp_path / "elsewhere" / "probe", root=tmp_path / "bench") == "probe"
+
+
+def test_run_counted_adds_a_busy_process_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_cpu_seconds", {})
+    monkeypatch.setattr(spice, "CPU_ROOT", tmp_path)
+    folder = tmp_path / "busy"
+    folder.mkdir()
+    burn = [sys.executable, "-c", "import time\nt = time.process_time()\n"
+            "while time.process_time() - t < 0.3: pass"]
+    with open(folder / "log", "w") as out:
+        assert spice.run_counted(burn, folder, out) == 0
+    seconds = spice.cpu_table()["busy"]
+    # 0.3 s of work and an interpreter's start: neither half nor double
+    assert 0.3 <= seconds < 0.6
+
+
+def test_run_counted_returns_a_failing_exit_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_cpu_seconds", {})
+    with open(tmp_path / "log", "w") as out:
+        assert spice.run_counted([sys.executable, "-c", "raise SystemExit(3)"], tmp_path,
+                                 out) == 3
+    assert tmp_path.name in spice.cpu_table()
+
+
+def test_add_cpu_refuses_garbled_times(monkeypatch):
+    monkeypatch.setattr(spice, "_cpu_seconds", {})
+    for bad in (-1.0, float("nan"), float("inf"), "12"):
+        with pytest.raises(ValueError):
+            spice.add_cpu("group", bad)
+    spice.add_cpu("group", 2.0)
+    spice.add_cpu("group", 3.5)
+    assert spice.cpu_table() == {"group": 5.5}
