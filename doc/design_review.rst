@@ -301,3 +301,183 @@ Rows whose bench belongs to later work name that bench and stand in
        residues; ports and codes are named (``OS0``..``OS5``,
        ``CF0``..``CF4``, ``T0``..``T3``).
      - Lock-range bench; logic bench (later work).
+
+4. Review of the corners' work
+==============================
+
+The corners' work (the level-trim converter with its delayed DIV input, the
+second outer filter, the ring's noise run and the sign-off run of commit
+e48277c) was read for the loop's dynamics and noise, for the benches'
+measurements and for the sign-off's CPU time; one simulation checked the
+converter's levels for noise. The plan was revised and read again against the
+specification. Rows that the converter's redesign or the jitter estimate cover
+name their bench and stand in ``signoff/pending`` until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-24
+     - The two packets are stopped at two different levels (DIV's at V_L by
+       NMOS common gates, REF's at V_H by PMOS ones, each with its own replica
+       and tap string), so neither level's noise cancels in the ratio. Each
+       level tunes the output by about 22 GHz/V; ``.noise`` of the two gate
+       bias nodes gives 14 to 20 nV/rtHz, 8.3 to 8.5 ps of output jitter from
+       the two, against 4 ps for the whole synthesiser.
+     - serious
+     - Ratiometric packets: both set by one level, through devices of one
+       kind, at the same instant; whatever sets one packet alone stays under
+       0.5 nV/rtHz from 0.1 to 20 MHz.
+     - Converter redesign: block ``.noise`` of every node that sets a packet
+       at every corner, the jitter estimate by source and the ``jitter`` row
+       (pending).
+   * - DR-25
+     - The net charge per cycle falls as the divider lags (signed local slope
+       -2.9 to -3.8 fC/ns at lock), a right-half-plane pole of 116 to 193 kHz
+       in the inner loop; no outer filter under 1 MHz brings the peaking
+       under 2.57 dB at ff.
+     - serious
+     - Signed slope of the damping sign at every corner, by regulated common
+       gates or a damping pump on UP/DN into SUM in the normal gear.
+     - Converter redesign: a signed-slope row of the project's own beside
+       ``converter_slope``; ``outer_peaking`` and ``outer_bandwidth`` (pending).
+   * - DR-26
+     - Both OTAs' class-AB bias (200 ns) and the common gates' bias (0.15 to
+       1.2 us) hold slow memories; SUM drifts 0.5 to 0.64 mV after release
+       (0.31 ps of phase a uV), which the model lacks, so the settling run at
+       ss swings to -792 ps where the model swings to -251 ps.
+     - serious
+     - Every node that sets a packet or SUM's level settles within 20 ns.
+     - A settling run at zero phase error at ss with those nodes probed;
+       ``lock_typical``, ``lock_corners``, ``model_agreement``.
+   * - DR-27
+     - At ss, 0.665 V and 125 C the DIV common gate ends its transfer with
+       3.9 kT/q at level code 8 and 2.4 kT/q at code 13, which mismatch seeds
+       pick; slope and SUM sensitivity rise three to five times for them.
+     - serious
+     - Every common gate keeps at least 5 kT/q at the end of its transfer at
+       ss at the highest trim code that mismatch needs.
+     - Converter redesign: the ss staircase and balance at the highest and
+       nominal trim codes (pending).
+   * - DR-28
+     - OTA1's input noise reaches SUM with a gain of 1 + C_S/C_I1 (about 7),
+       not the 1.5 the noise model used; with the V_X buffer as OTA1's
+       reference and the offset DAC's resistor, the converter gives about
+       13 ps by hand.
+     - serious
+     - Capacitance on SUM kept to what the transfers need; OTA1's reference
+       common to both packets or VCM through a filter; the noise model takes
+       the circuit's gains.
+     - Jitter estimate by source: ``jitter_ota1_ps``, ``jitter_vx_ps`` and the
+       rest at every corner (pending).
+   * - DR-29
+     - The settling run starts 0.23 to 0.70 mV off balance, the integrators
+       are released with the phase step, and the converter's bias nodes start
+       from a state without packets.
+     - serious
+     - One continuous run: release, a zero-error warm-up of three times the
+       slowest memory, then the phase step; V_T's drift printed.
+     - ``loop`` settling run (``settle_vt_drift_mv``, ``settle_vt_gap_mv``);
+       ``lock_typical``, ``lock_corners``.
+   * - DR-30
+     - The sign-off takes 768 CPU minutes and 110 minutes on 8 cores, close to
+       CI's 120-minute cut-off before the logic and its flow join it.
+     - serious
+     - Bench economy (smallest deck, no repeated run, spur rows from their own
+       benches, fewer runs a lock-range seed); the loop chain first.
+     - Each bench's ``cpu_s_*`` figures; the CPU table in the README.
+   * - DR-31
+     - The model's rows were fitted at integrator gain code 8 while the
+       calibration picks 2 at tt and 4 at ss; the model bench had no OTA1
+       offset run and could not run the calibration.
+     - serious
+     - Rows fitted at the codes the calibration picks at the corner; a
+       calibration that cannot run fails the bench.
+     - ``model`` bench prints its ``cal_*`` codes; ``inner_bandwidth``,
+       ``bandwidth_ratio`` and the other model rows.
+   * - DR-32
+     - The shift staircase read its points in one direction, five cycles
+       apart, so a charge drift passes for a slope; the first point was read
+       inside the release transient.
+     - moderate
+     - The staircase goes up and back down in one run, each point the mean
+       of its two readings, their difference printed.
+     - ``model`` shift run (``conv_stair_updown_max_fc``);
+       ``converter_slope``.
+   * - DR-33
+     - The divider's count check, the PFD's gain check and the bias start
+       check printed figures that no row read; every lock run uses N = 19.
+     - serious
+     - Each is a row of the project's own, at every corner.
+     - Rows ``divider_counts``, ``pfd_gain`` and ``bias_start`` in
+       ``signoff/clvf.toml``.
+   * - DR-34
+     - ``lock_typical``, once met, was put back into ``signoff/pending`` after
+       the converter's DIV input was slowed for the spur.
+     - serious
+     - A met row never returns to the pending list; the change that breaks it
+       is mended first.
+     - ``lock_typical`` out of ``signoff/pending``.
+   * - DR-35
+     - A V_T preset 0.2 mV off balance holds the divider T dV/(I_cp R), about
+       20 ps, off, decaying only with C1 over microseconds.
+     - serious
+     - Balance within 0.05 mV of the loop's, never looser than 0.1 mV; the
+       settling run prints the offset it implies beside its lock error.
+     - ``loop`` settling run; ``lock_typical``, ``lock_corners``.
+   * - DR-36
+     - Two common gates carrying the two packets differ by 21 mV sigma in
+       threshold, 10.6 % of ratio at a 0.2 V level, beyond what the other
+       trims cover; a shared level's noise cancels only to the mismatch's
+       share.
+     - serious
+     - A level trim with its own register and calibration step over
+       +-85 mV; the shared level under 3 nV/rtHz; headroom at the extreme
+       seed.
+     - Lock-range row over 16 seeds; the jitter estimate with the worst
+       seed's residue (pending).
+   * - DR-37
+     - The slope window and a 5 uA damping pump sized for a 3.5 pC packet
+       leave -4 to -5 fC/ns net at a 10 pC packet.
+     - serious
+     - The window stated per unit of packet (-0.40 to +0.86 per us); the
+       damping current a switched-capacitor copy of the packet.
+     - Converter redesign: the signed-slope row; ``outer_peaking`` (pending).
+   * - DR-38
+     - A differential first integrator must return each side's whole packet
+       every cycle; a continuous return is a level of its own, about 4.8 ps.
+     - serious
+     - The common mode returned by packets from the same level at the same
+       instant, C_D 60 pF for the doubled kT/C; power redone.
+     - Converter redesign: jitter estimate by source; ``power`` (pending).
+   * - DR-39
+     - 1 nV/rtHz on whatever sets one packet alone gives 0.95 ps, not 0.5.
+     - moderate
+     - 0.5 nV/rtHz for whatever sets one packet alone.
+     - Jitter estimate by source (pending).
+   * - DR-40
+     - 450 CPU minutes at the measured 87 % core use take about 65 minutes on
+       8 cores and 129 on 4.
+     - serious
+     - 400 CPU minutes for the whole sign-off.
+     - Each bench's ``cpu_s_*`` figures; the CPU table in the README.
+   * - DR-41
+     - A warm-up shorter than the inner loop's own slowest mode (about 38 ns)
+       leaves 84 to 124 ps of the release transient at the step, which a
+       model started at the step lacks.
+     - moderate
+     - The model runs from the same release with the same presets.
+     - ``model_agreement`` on the settling run.
+   * - DR-42
+     - The inner loop meets 15 MHz at -15 % gain only at exactly a 60 MHz
+       ripple pole and 2 ns delay; the smaller capacitance on SUM removes
+       OTA1's lag that lifted the corners' work to 22 MHz.
+     - moderate
+     - -3 dB 20 MHz at nominal gain with the ripple pole and delay as built,
+       15 to 25 MHz over +-15 % gain.
+     - ``inner_bandwidth`` at the calibration's codes.
