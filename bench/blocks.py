@@ -35,6 +35,12 @@ LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 a
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
+SPUR_RUN = ("spur: a detector-and-pump bench (refbuf, pfd, cpump, lf_outer, the V_T buffer "
+            "and fv_conv sampling V_TB) and a converter bench (refbuf, vref, fv_conv, loop_int, "
+            "the V_T buffer, the core's wiring), both in lock at 250 MHz with edges aligned at "
+            "the converter's balance V_T; the converter bench with V_T constant, with the pump "
+            "bench's V_T ripple, and constant at a 5 % shorter step; V_CTRL's 250 MHz phasors "
+            "times the largest band gain, transistors")
 RING_NOISE_RUN = ("ring_noise: ring_vco on its 4.75 GHz band, phase noise an estimate from its "
                   "simulated impulse sensitivity (charge kicks) and device noise (.noise at bias "
                   "points along the cycle), transistors")
@@ -61,9 +67,7 @@ def balance_option(figures):
 # Figures of a block run that another run now gives through the real path:
 # run -> {printed name: name it is printed under instead}.
 SUPERSEDED = {
-    # V_T's ripple times the ring's gain: V_T does not reach the ring that way
-    "vt_ripple": {"spur_pfdcp_dbc": "vt_ripple_spur_dbc"},
-    # the converter bench's own wiring; the spur run is on the core's
+    # the converter bench's own wiring; the spur run's converter bench is on the core's
     "converter": {"spur_fv_dbc": "conv_spur_fv_dbc"},
 }
 
@@ -94,14 +98,10 @@ BLOCK_RUNS = [
      "and the balance V_T, transistors"),
     ("pfd_pump", outer.measure_pfd_pump, None,
      "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
-    ("vt_ripple", outer.measure_vt_ripple, kvco_option,
-     "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
     ("lf_outer", outer.measure_lf_outer, None,
      "lf_outer: R, C1 and C2 from an ac run of the filter alone, transistors"),
     ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
-    ("spur", spur.measure_pump_spur, balance_option,
-     "spur: clvf_core with REF_IN and DIV aligned at 250 MHz, V_T at the converter's balance, "
-     "pump on and off, V_CTRL's 250 MHz phasors times the largest band gain, transistors"),
+    ("spur", spur.measure_spur, balance_option, SPUR_RUN),
     ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
     ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
     ("vref", trims.measure_vref, None, "vref: the sixteen V_T0 taps, dc, transistors"),
@@ -312,7 +312,7 @@ def calibration_codes(corner, figures, n_div):
 
 
 # Block runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift"),
+NEEDS = {"converter": ("ring",), "spur": ("ring", "shift"),
          "ring_noise": ("ring",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).

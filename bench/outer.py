@@ -9,6 +9,7 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -274,12 +275,24 @@ def measure_pfd_pump(corner, folder):
     }
 
 
-def measure_vt_ripple(corner, folder, kvco_hz_per_v=4e9):
+def measure_vt_ripple(corner, folder, vt_v=None, warm=2, cycles=6, step=2e-12, ref_start=1e-9):
+    """The detector-and-pump bench: V_T and V_TB in lock with the real load.
+
+    refbuf, pfd, cpump, lf_outer and the V_T buffer, V_TB sampled by fv_conv,
+    REF and DIV aligned; V_T and C1 preset to vt_v (mid-supply unless given).
+    Figures: V_T's and V_TB's 250 MHz ripple over the last whole cycles and
+    V_T's drift; '_vt_wave' carries the waveforms, timed from the first
+    reference edge at ref_start, for the converter bench.
+    """
     folder = Path(folder)
-    cycles = 4
-    tstop = 1e-9 + (cycles + 2) * T_REF
-    wave = spice.tran(corner, folder, "outer_vt_ripple", deck("outer_vt_ripple"), 2e-12, tstop,
-                      ["v(vt)"], options=OPTIONS_TRAN, uic=True)
+    vt_v = corner.vdd / 2 if vt_v is None else vt_v
+    if not WINDOW_MARGIN <= vt_v <= corner.vdd - WINDOW_MARGIN:
+        raise BenchError(f"V_T preset {vt_v:.4f} V outside the pump's window")
+    tstop = ref_start + (warm + cycles) * T_REF
+    body = deck("outer_vt_ripple", ref_start=f"{ref_start * 1e9:g} ns", vt=f"{vt_v:.6f}",
+                reference="\n".join(loop.reference_lines(ref_start)))
+    wave = spice.tran_retried(corner, folder, "outer_vt_ripple", body, step, tstop,
+                              ["v(vt)", "v(vtb)", "v(ref)"], options=OPTIONS_TRAN)
     amplitude = fundamental_amplitude(wave["time"], wave["v(vt)"], F_REF, cycles)
     if amplitude <= 0:
         raise BenchError("no ripple found on V_T")
@@ -287,8 +300,9 @@ def measure_vt_ripple(corner, folder, kvco_hz_per_v=4e9):
     drift = wave["v(vt)"][settled]
     return {
         "vt_ripple_uv": amplitude * 1e6,
-        "spur_pfdcp_dbc": spur_dbc(kvco_hz_per_v, amplitude, F_REF),
+        "vtb_ripple_uv": fundamental_amplitude(wave["time"], wave["v(vtb)"], F_REF, cycles) * 1e6,
         "_vt_drift_mv": float(drift[-1] - drift[0]) * 1e3,
+        "_vt_wave": wave,
     }
 
 

@@ -346,13 +346,13 @@ def test_calibration_figures_known_and_missing():
 
 def test_superseded_figures_printed_under_new_names():
     import blocks
-    result = blocks.renamed("vt_ripple", {"vt_ripple_uv": 1.0, "spur_pfdcp_dbc": -100.0})
-    assert result == {"vt_ripple_uv": 1.0, "vt_ripple_spur_dbc": -100.0}
     result = blocks.renamed("converter", {"spur_fv_dbc": -47.0, "conv_qd_pc": 7.0})
     assert result == {"conv_spur_fv_dbc": -47.0, "conv_qd_pc": 7.0}
     assert blocks.renamed("ota", {"spur_fv_dbc": 1.0}) == {"spur_fv_dbc": 1.0}
-    names = [name for name, *_ in blocks.BLOCK_RUNS]
-    assert names.index("spur") > names.index("vt_ripple")
+    # both spur rows come from the spur run's two benches, and only from it
+    assert blocks.renamed("spur", {"spur_pfdcp_dbc": -90.0}) == {"spur_pfdcp_dbc": -90.0}
+    runs = {name: function for name, function, *_ in blocks.BLOCK_RUNS}
+    assert runs["spur"] is blocks.spur.measure_spur and "vt_ripple" not in runs
 
 
 def test_idle_phase_generators_hold_both_latches_reset():
