@@ -119,6 +119,15 @@ def phasor(time, value, freq, cycles, origin=None):
     return complex(2 * np.mean(sample * np.exp(-2j * np.pi * freq * (grid - zero))))
 
 
+def folded(time, value, freq, cycles, origin):
+    """The mean cycle of a waveform's last whole cycles after origin, drift line
+    off: PER_CYCLE points from one reference edge to the next."""
+    if origin is None:
+        raise SpurError("a folded ripple needs the reference edge it is timed from")
+    _, sample, _ = _window(time, value, freq, cycles, origin)
+    return sample.reshape(int(cycles), PER_CYCLE).mean(axis=0)
+
+
 def periodic_ripple(time, value, freq, cycles, origin, harmonics=HARMONICS):
     """A waveform's ripple folded into one period after origin: the complex
     amplitudes (peak, cosine phase from origin) of harmonics 1..harmonics of
@@ -128,11 +137,7 @@ def periodic_ripple(time, value, freq, cycles, origin, harmonics=HARMONICS):
     """
     if int(harmonics) != harmonics or not 1 <= harmonics < PER_CYCLE // 2:
         raise SpurError(f"harmonics must be whole, 1 to {PER_CYCLE // 2 - 1}")
-    if origin is None:
-        raise SpurError("a replayed ripple needs the reference edge it is timed from")
-    _, sample, _ = _window(time, value, freq, cycles, origin)
-    period = sample.reshape(int(cycles), PER_CYCLE).mean(axis=0)
-    spectrum = np.fft.rfft(period) / PER_CYCLE
+    spectrum = np.fft.rfft(folded(time, value, freq, cycles, origin)) / PER_CYCLE
     coefficients = 2 * spectrum[1:int(harmonics) + 1]
     rest = 2 * spectrum[int(harmonics) + 1:]
     # the Nyquist bin holds its whole amplitude once

@@ -82,6 +82,25 @@ loop bench's log); balance V_T at those codes 345.6 / 359.2 / 364.3 mV, V_T's dr
 settling run -0.23 / -0.70 / -0.43 mV; the shift staircase's balance at nominal codes 354.4 /
 364.8 / 336.3 mV.
 
+The spur rows from the model bench's spur run, its two benches (commit 3649873, schematic;
+`spur.measure_spur` called alone with the same commit's ring run for the largest band gain,
+6.75 / 7.03 GHz/V, and V_CTRL at 4.75 GHz; V_T at the core's balance at nominal codes, at ff
+336.28 mV from the balance run of `make spur-core`, at tt 354.40 mV from the sign-off run of
+e48277c, whose circuits this commit keeps), at tt / ff: spur_converter -47.7 / -45.1 dBc
+(V_CTRL's 250 MHz ripple 304 / 397 uV) and spur_pump -106.8 / -83.3 dBc. The pump's figure is
+the numerical floor at both corners (0.34 / 4.89 uV), since V_T's ripple (13.2 / 4.8 uV at
+250 MHz in the pump bench) moved V_CTRL's phasor by only 0.27 / 0.08 uV. V_T's ripple above
+its 32nd harmonic (8 GHz), 1.5 / 5.0 uV rms, is not replayed; the 12 uV rms replayed at ff,
+the lower harmonics among them, moved V_CTRL by that 0.08 uV. The core's three runs
+at the same inputs (`spur.measure_pump_spur` at tt, `make spur-core` at ff): spur_converter
+-47.9 / -43.4 dBc (299 / 481 uV), spur_pump -111.7 / -83.9 dBc, also from the floor (0.19 /
+4.55 uV); V_T's ripple in the core's pump-on run is 13.9 uV at tt. The two benches cost 937 /
+909 CPU seconds (the pump bench 168 / 143) against the core runs' 1093 / 1137, all measured on
+this machine under the same load. The plot shows the ff run's pump bench and converter bench
+(`tools/plot_spur.py`).
+
+![Spur run at ff](doc/plots/spur_ff.png)
+
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
 The plot shows the settling run at tt against the model (`doc/plots/lock_transient_tt.png`,
@@ -163,7 +182,8 @@ settling run, transistor cycles and the model's block runs):
 `make model`, `make duty` and `make loop` run one command bench at `CORNER` (default
 `tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
-allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
+allows. `make spur-core` makes both spur rows on the whole core (the ring run, the core's balance
+and three core runs), outside CI. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
 the three corners' benches side by side. It does not come under the 30 minutes CI aims at:
 the sign-off run of this version took 110 minutes on 8 cores (768 CPU minutes). Profiled at tt,
 the three benches take 222 CPU minutes; the loop bench's settling run alone is one serial
@@ -212,9 +232,24 @@ drifted.
 The lock-range run puts fixed-seed threshold mismatch on the converter, OTA1, vref and both
 buffers, runs each seed's calibration as the logic will (OTA1's offset SAR, a ratio count at
 level 8 and C_F 16, the level step, a second count, the C_F code), and prints the worst margin
-of lock V_T inside the pump's window (own row, at least 20 mV). The pump spur is measured on the
-core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at
-250 MHz times the largest band gain.
+of lock V_T inside the pump's window (own row, at least 20 mV).
+
+The spur rows come from two smaller benches, as the specification defines them (`bench/spur.py`).
+The detector-and-pump bench (`outer.measure_vt_ripple`) runs refbuf, the PFD, the pump, the outer
+filter and the V_T buffer, V_TB carrying the core's 200 pF and the converter's own sampling
+(fv_conv with V_X and SUM held), in lock at the converter's balance V_T. V_T does not reach the
+ring directly: its ripple reaches V_CTRL only through the buffer, C_T and both integrators. So the
+converter bench (`bench/decks/spur_conv.cir`: refbuf, vref, fv_conv, loop_int and the V_T buffer
+on the core's wiring, REF and DIV aligned at 250 MHz) runs three times with V_T forced: constant
+(V_CTRL's 250 MHz ripple there is `spur_fv_dbc`), carrying the pump bench's periodic V_T ripple
+(32 harmonics, timed from the same reference edges; the run fails unless its V_T ripple is the
+pump bench's within 2 %), and constant at a 5 % shorter step. The difference of V_CTRL's phasors
+between the first two is the pump's path, printed as `spur_pfdcp_dbc` from the larger of it and
+the third run's difference from the first (the numerical floor; `spur_pump_resolved` says which).
+Each is multiplied by the ring's largest band gain. V_T's ripple in the pump bench holds the
+sampling's kick back through the buffer as well as the pump's pulses, so that share is counted
+with the pump. `make spur-core CORNER=...` makes the same two rows on the whole `clvf_core`
+(pump on, off, and off at the shorter step), outside CI.
 
 The ring noise run (`bench/ring_noise.py`) estimates the ring's phase noise on its 4.75 GHz band
 from its simulated impulse sensitivity (32 charge kicks in one transient, beside the same run
