@@ -94,9 +94,10 @@ def spur_dbc(kvco_hz_per_v, amplitude_v, f_ref_hz=F_REF_HZ):
     return 20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * f_ref_hz))
 
 
-def core_levels(pump_on):
-    """The loop bench's static controls with the pump on or off; every core pin set."""
-    levels = dict(loop.CONTROLS)
+def core_levels(pump_on, controls=None):
+    """The loop bench's static controls (or the controls given) with the pump on or
+    off; every core pin set."""
+    levels = dict(loop.CONTROLS if controls is None else controls)
     missing = [pin for pin in CORE_PINS if pin not in levels]
     if missing:
         raise SpurError("the loop's controls lack core pins: " + " ".join(missing))
@@ -104,12 +105,12 @@ def core_levels(pump_on):
     return levels
 
 
-def deck(corner, vt_v, vctrl_v, pump_on):
+def deck(corner, vt_v, vctrl_v, pump_on, controls=None):
     """clvf_core alone, REF_IN from the pin source, DIV a copy of the buffered REF."""
     presets = {"vt": vt_v, "xcore.xlf.c1top": vt_v, "vctrl": vctrl_v,
                "xcore.xint.v1": corner.vdd / 2, "xcore.xint.v2": vctrl_v,
                "xcore.xint.zc": vctrl_v, "xcore.sum": corner.vdd / 2}
-    levels = core_levels(pump_on)
+    levels = core_levels(pump_on, controls)
     return "\n".join([
         f"* pump spur: clvf_core, PLLEN = {levels['PLLEN']}, edges aligned",
         "Vdd vdd 0 {vdd}",
@@ -125,7 +126,7 @@ def deck(corner, vt_v, vctrl_v, pump_on):
     ])
 
 
-def pump_runs(corner, folder, vt_v, vctrl_v):
+def pump_runs(corner, folder, vt_v, vctrl_v, controls=None):
     """V_CTRL with the pump on, off, and off again at a shorter step; two at a time."""
     folder = Path(folder)
     tstop = REF_DELAY_S + (WARM_CYCLES + CYCLES) * T_REF_S
@@ -134,7 +135,8 @@ def pump_runs(corner, folder, vt_v, vctrl_v):
              "floor": (False, STEP_S * FLOOR_STEP_RATIO)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(spice.tran_retried, corner, folder, f"pump_{name}",
-                                  deck(corner, vt_v, vctrl_v, pump_on), step, tstop, vectors)
+                                  deck(corner, vt_v, vctrl_v, pump_on, controls), step, tstop,
+                                  vectors)
                 for name, (pump_on, step) in plans.items()}
         return {name: job.result() for name, job in jobs.items()}
 
@@ -146,17 +148,18 @@ def resolved(pump_v, floor_v):
     return max(pump_v, floor_v), pump_v > 2 * floor_v
 
 
-def measure_pump_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None):
+def measure_pump_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None, levels=None):
     """spur_pfdcp_dbc and spur_fv_dbc on the core's own wiring.
 
     spur_pfdcp_dbc comes from the larger of the pump's ripple and the numerical
     floor; spur_pump_resolved says whether the pump's stood above twice the floor.
 
     kvco_hz_per_v is the largest band gain; vt_v the converter's balance V_T;
-    vctrl_v V_CTRL's preset (mid-supply unless given).
+    vctrl_v V_CTRL's preset (mid-supply unless given); levels the static
+    controls (the loop bench's nominal codes unless given).
     """
     vctrl_v = corner.vdd / 2 if vctrl_v is None else vctrl_v
-    runs = pump_runs(corner, Path(folder), vt_v, vctrl_v)
+    runs = pump_runs(corner, Path(folder), vt_v, vctrl_v, levels)
     on, off, again = (phasor(runs[name]["time"], runs[name]["v(vctrl)"], F_REF_HZ, CYCLES)
                       for name in ("on", "off", "floor"))
     pump = contribution(on, off)

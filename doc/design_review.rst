@@ -301,3 +301,16 @@ Rows whose bench belongs to later work name that bench and stand in
        residues; ports and codes are named (``OS0``..``OS5``,
        ``CF0``..``CF4``, ``T0``..``T3``).
      - Lock-range bench; logic bench (later work).
+   * - DR-31
+     - The model's rows were fitted at integrator gain code 8 while the
+       calibration picks another code (2 at tt in the sign-off run), and the
+       model bench had no OTA1 offset run, so it could not run the
+       calibration.
+     - serious
+     - The model bench runs OTA1's offset run and the calibration, prints its
+       codes, runs the core's balance, shift staircase and spur runs at them
+       and fits the model with tau_2 at the picked gain code and the ring's
+       gain at the picked band; a calibration that cannot run fails the
+       bench.
+     - ``model`` bench's ``cal_`` figures and every model row;
+       ``tests/unit/test_blocks.py``.

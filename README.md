@@ -181,7 +181,13 @@ lock check now refuses such a run rather than pairing the nearest edges.
 
 `bench/clvf_bench.py` is every analog command bench. `model` measures each block at the corner
 through signoff's header and netlist, side by side as far as one run's options need another's
-figures (`bench/blocks.py`, `schedule`), fits the loop model and prints its rows. `loop` makes
+figures (`bench/blocks.py`, `schedule`), runs the calibration from them (OTA1's offset at every
+code among them) and prints its codes, then runs the core's balance, nine-shift staircase and
+spur runs at those codes and fits the loop model at them: tau_2 at the picked integrator gain,
+the ring's gain at the picked band. A calibration that cannot run fails the bench. Its longest
+chain (ring, converter, calibration, balance, then the staircase beside the spur runs) starts
+each run as soon as its inputs exist; the other runs share four workers, the calibration's
+inputs and the lock range first. `loop` makes
 its own preset runs: the calibration's block runs in two chains side by side (ring, loop_int,
 OTA1's offset at every code and the V_T0 taps; the converter, the C_F trim's ratios and the
 level trim's ratios), the codes `model/calibration.py` picks from them, and the converter's
@@ -212,7 +218,11 @@ drifted.
 The lock-range run puts fixed-seed threshold mismatch on the converter, OTA1, vref and both
 buffers, runs each seed's calibration as the logic will (OTA1's offset SAR, a ratio count at
 level 8 and C_F 16, the level step, a second count, the C_F code), and prints the worst margin
-of lock V_T inside the pump's window (own row, at least 20 mV). The pump spur is measured on the
+of lock V_T inside the pump's window (own row, at least 20 mV). A seed's lock V_T is its
+second count's net charge moved by the C_F table's ratio change at the picked code (the
+calibration's own assumption), through C_T, not a run of its own. The packet scale that turns
+net charge into ratio and V_T is made once a bench and shared by the level trim and the lock
+range; its run at level 8 and C_F 16 is the level table's point at code 8. The pump spur is measured on the
 core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at
 250 MHz times the largest band gain.
 
