@@ -114,7 +114,7 @@ def fake_model_bench(monkeypatch, tmp_path, calls, options, scales):
         calls.append("seed")
         options.setdefault("seeds", []).append((scale["q_div_c"], table[31]))
         return {"seed": seed, "margin_mv": 40.0, "margin16_mv": 10.0, "margin_level_mv": 20.0,
-                "level": 8, "osc_flips": 1}
+                "level": 8, "cf": 16, "osc_flips": 1, "vt_lock_run": True}
 
     monkeypatch.setattr(lockrange, "packet_scale", scale)
     monkeypatch.setattr(lockrange, "_lock_run", lock_run)
