@@ -29,12 +29,14 @@ ota1, vref and both vbufs (each block drawn from its own stream of the seed):
 The figure is the worst margin of lock V_T inside the pump's window.
 
 PREDICTION_CHECK: the prediction against the run at the picked codes
-(schematic, lock-range run at commit 2d81580, LOCKRANGE_THREADS=2), predicted
+(schematic, lock-range runs of commit 6a62c97, LOCKRANGE_THREADS=2), predicted
 less run: at tt seed 3 (level 13, C_F 16 -> 6) -3.24 mV, seed 4 (level 10,
-C_F 7) -1.38 mV, seed 1 (level 13, C_F 9) +0.56 mV. The seed's C_F step
-differs from the table's, made without mismatch, by a few %: about 0.35 mV a
-code moved, mostly on the optimistic side, so the prediction alone would
-read the worst margin up to 3.2 mV high (80.0 against 76.8 mV at tt).
+C_F 7) -1.38 mV, seed 1 (level 13, C_F 9) +0.56 mV; at ss seed 14 (level 7,
+C_F 31) -64.20 mV, seed 10 (level 9, C_F 4) +11.41 mV, seed 16 (level 10,
+C_F 8) +6.77 mV. A seed's C_F step is not the table's, made without mismatch:
+at ss it was 0.39 to 0.88 of it. So the prediction only picks the seeds to
+run; at ss the first one misses and every seed runs
+(doc/failures/lockrange-predicted-lock-vt.md).
 
 The scale's run at the count tap, level 8 and C_F 16 is the level and C_F
 tables' point at their nominal codes (the same deck), so those tables take it
@@ -88,8 +90,9 @@ LEVEL_NOMINAL_CODE = 8
 # the blocks copied per seed, in the order their offsets are drawn
 BLOCKS = ("fv_conv", "ota1", "vref", "vbuf")
 # How far a predicted lock V_T's margin may lie above the worst margin and still
-# be run at its picked codes (PREDICTION_CHECK in the module's docstring: the
-# prediction missed the run by up to 3.2 mV, on the optimistic side).
+# be run at its picked codes, and the largest miss of a run against its
+# prediction before every seed is run (PREDICTION_CHECK in the docstring: at tt
+# the prediction missed by up to 3.2 mV, at ss by up to 64 mV).
 PREDICTION_GUARD_MV = 6.0
 
 
@@ -293,7 +296,8 @@ def packet_scale(corner, folder, threads=2):
     folder.mkdir(parents=True, exist_ok=True)
     texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
     suffix, text = sample_text(0, 0.0, texts)
-    sample = folder / "sample.sp"
+    # shared with runs in other folders: an absolute path
+    sample = (folder / "sample.sp").resolve()
     sample.write_text(text)
     osc, _ = _offset_sweep(corner, folder, suffix, sample)
     ostrim = ostrim_from_decisions(osc)
@@ -337,7 +341,9 @@ def checked_scale(scale):
             raise BenchError(f"the packet scale's {key} is not a positive number: {value!r}")
     if not Path(scale["sample"]).is_file():
         raise BenchError(f"the packet scale's sample {scale['sample']} is not there")
-    if not np.isfinite(float(scale["nominal"].get("q_net_c", np.nan))):
+    nominal = scale["nominal"]
+    if not (isinstance(nominal, dict) and isinstance(nominal.get("q_net_c"), float)
+            and np.isfinite(nominal["q_net_c"])):
         raise BenchError("the packet scale's nominal run holds no net charge")
     return scale
 

@@ -256,7 +256,8 @@ def test_shared_scale_refused_when_garbled(monkeypatch, tmp_path):
     scale = fake_scale(tmp_path)
     for broken in ({k: v for k, v in scale.items() if k != "nominal"},
                    {**scale, "c_t_f": float("nan")}, {**scale, "q_div_c": -1e-12},
-                   {**scale, "sample": tmp_path / "absent.sp"}, "scale"):
+                   {**scale, "sample": tmp_path / "absent.sp"}, {**scale, "nominal": None},
+                   {**scale, "nominal": {"q_net_c": float("nan")}}, "scale"):
         with pytest.raises(lockrange.BenchError):
             lockrange.measure_level_ratio(None, tmp_path, threads=2, scale=broken)
 
