@@ -222,7 +222,8 @@ of lock V_T inside the pump's window (own row, at least 20 mV). A seed's lock V_
 predicted from its second count's net charge moved by the C_F table's ratio change at the
 picked code (the calibration's own assumption), through C_T; the seeds whose predicted margin
 lies within 6 mV of the worst are then run at their picked codes until the worst margin is a
-run's (`doc/failures/lockrange-predicted-lock-vt.md`). The packet scale that turns
+run's, and every seed once a run misses its prediction by more
+(`doc/failures/lockrange-predicted-lock-vt.md`: at ss that is every seed). The packet scale that turns
 net charge into ratio and V_T is made once a bench and shared by the level trim and the lock
 range; its run at level 8 and C_F 16 is the level table's point at code 8. The pump spur is measured on the
 core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at

@@ -50,6 +50,15 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    1e-17 and 1e-18) and either stopped at a clock edge or took more Newton
    iterations than the fixed 3.5 ps (`core-time-step.md`).
 
+4. The packet scale once a bench, shared by the level trim and the lock range,
+   and its level 8 / C_F 16 run taken as the level table's code 8; a seed's
+   lock V_T predicted and only the seeds near the worst margin run at their
+   codes (`lockrange-predicted-lock-vt.md`). At tt (schematic, lock-range run
+   of commit 6a62c97 and `confirm_worst` of ddbbb9c on its seeds, two ngspice
+   processes, the machine shared) the lock range took 3826 CPU seconds, where
+   the same runs with every seed's lock run would have taken about 4937 (15
+   lock runs of 89 s each at that load); at ss every seed still runs.
+
 **Fix.** Not found. A sign-off inside 30 minutes needs the settling run
 below about 20 minutes, so a core step near 6 ps or a device evaluation at
 half its cost: Newton limiting in the device model or a predictor in the
