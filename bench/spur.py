@@ -208,16 +208,17 @@ def combine(kvco_hz_per_v, without, with_ripple, again):
 # ------------------------------------------------------------------------------
 # the converter bench
 # ------------------------------------------------------------------------------
-def converter_levels():
-    """The loop bench's static controls on the converter bench's pins."""
-    levels = dict(loop.CONTROLS)
+def converter_levels(controls=None):
+    """The loop bench's static controls (or the controls given) on the converter
+    bench's pins."""
+    levels = dict(loop.CONTROLS if controls is None else controls)
     missing = [pin for pin in CONVERTER_PINS if pin not in levels]
     if missing:
         raise SpurError("the loop's controls lack converter pins: " + " ".join(missing))
     return {pin: levels[pin] for pin in CONVERTER_PINS}
 
 
-def converter_deck(corner, vt_v, vctrl_v, ripple=None):
+def converter_deck(corner, vt_v, vctrl_v, ripple=None, levels=None):
     """The converter bench with V_T at vt_v, plus the pump bench's ripple if given
     (its coefficients, timed from the first reference edge)."""
     if ripple is None:
@@ -231,16 +232,17 @@ def converter_deck(corner, vt_v, vctrl_v, ripple=None):
     return string.Template((DECKS / "spur_conv.cir").read_text()).substitute(
         ref_start=f"{REF_DELAY_S * 1e9:g} ns", vt_note=note,
         reference="\n".join(loop.reference_lines(REF_DELAY_S)),
-        controls="\n".join(loop.control_lines(converter_levels())),
+        controls="\n".join(loop.control_lines(converter_levels(levels))),
         vt_source=vt_source, presets=loop.ic_line(presets))
 
 
 CONVERTER_VECTORS = ["v(vctrl)", "v(vt)", "v(vtb)", "v(ref)"]
 
 
-def converter_run(corner, folder, name, vt_v, vctrl_v, ripple=None, step=STEP_S):
+def converter_run(corner, folder, name, vt_v, vctrl_v, ripple=None, step=STEP_S, levels=None):
     tstop = REF_DELAY_S + (WARM_CYCLES + CYCLES) * T_REF_S
-    return spice.tran_retried(corner, folder, name, converter_deck(corner, vt_v, vctrl_v, ripple),
+    return spice.tran_retried(corner, folder, name,
+                              converter_deck(corner, vt_v, vctrl_v, ripple, levels),
                               step, tstop, CONVERTER_VECTORS)
 
 
@@ -282,13 +284,15 @@ def spur_figures(kvco_hz_per_v, pump, runs):
     }
 
 
-def measure_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None):
+def measure_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None, levels=None):
     """spur_fv_dbc and spur_pfdcp_dbc from the converter bench and the pump bench.
 
     The pump bench and the converter bench's constant-V_T run go side by side,
     then the run with the pump bench's ripple and the floor run. kvco_hz_per_v
     is the largest band gain; vt_v the converter's balance V_T, at which both
-    benches run; vctrl_v V_CTRL's preset (mid-supply unless given).
+    benches run; vctrl_v V_CTRL's preset (mid-supply unless given); levels the
+    converter bench's static controls (the loop bench's nominal codes unless
+    given).
     """
     folder = Path(folder)
     vctrl_v = corner.vdd / 2 if vctrl_v is None else vctrl_v
@@ -296,14 +300,15 @@ def measure_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None):
         pump_job = pool.submit(outer.measure_vt_ripple, corner, folder / "pump", vt_v,
                                warm=WARM_CYCLES, cycles=CYCLES, step=STEP_S,
                                ref_start=REF_DELAY_S)
-        off_job = pool.submit(converter_run, corner, folder, "spur_conv_off", vt_v, vctrl_v)
+        off_job = pool.submit(converter_run, corner, folder, "spur_conv_off", vt_v, vctrl_v,
+                              levels=levels)
         pump = pump_job.result()
         ripple, _ = periodic_ripple(*_vector(pump["_vt_wave"], "v(vt)"), F_REF_HZ, CYCLES,
                                     REF_DELAY_S)
         on_job = pool.submit(converter_run, corner, folder, "spur_conv_on", vt_v, vctrl_v,
-                             ripple)
+                             ripple, levels=levels)
         again_job = pool.submit(converter_run, corner, folder, "spur_conv_floor", vt_v, vctrl_v,
-                                None, STEP_S * FLOOR_STEP_RATIO)
+                                None, STEP_S * FLOOR_STEP_RATIO, levels)
         runs = {"off": off_job.result(), "on": on_job.result(), "floor": again_job.result()}
     return spur_figures(kvco_hz_per_v, pump, runs)
 
@@ -311,9 +316,10 @@ def measure_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None):
 # ------------------------------------------------------------------------------
 # the same rows on the whole core, outside CI
 # ------------------------------------------------------------------------------
-def core_levels(pump_on):
-    """The loop bench's static controls with the pump on or off; every core pin set."""
-    levels = dict(loop.CONTROLS)
+def core_levels(pump_on, controls=None):
+    """The loop bench's static controls (or the controls given) with the pump on or
+    off; every core pin set."""
+    levels = dict(loop.CONTROLS if controls is None else controls)
     missing = [pin for pin in CORE_PINS if pin not in levels]
     if missing:
         raise SpurError("the loop's controls lack core pins: " + " ".join(missing))
@@ -321,12 +327,12 @@ def core_levels(pump_on):
     return levels
 
 
-def deck(corner, vt_v, vctrl_v, pump_on):
+def deck(corner, vt_v, vctrl_v, pump_on, controls=None):
     """clvf_core alone, REF_IN from the pin source, DIV a copy of the buffered REF."""
     presets = {"vt": vt_v, "xcore.xlf.c1top": vt_v, "vctrl": vctrl_v,
                "xcore.xint.v1": corner.vdd / 2, "xcore.xint.v2": vctrl_v,
                "xcore.xint.zc": vctrl_v, "xcore.sum": corner.vdd / 2}
-    levels = core_levels(pump_on)
+    levels = core_levels(pump_on, controls)
     return "\n".join([
         f"* pump spur: clvf_core, PLLEN = {levels['PLLEN']}, edges aligned",
         "Vdd vdd 0 {vdd}",
@@ -342,7 +348,7 @@ def deck(corner, vt_v, vctrl_v, pump_on):
     ])
 
 
-def pump_runs(corner, folder, vt_v, vctrl_v):
+def pump_runs(corner, folder, vt_v, vctrl_v, controls=None):
     """V_CTRL with the pump on, off, and off again at a shorter step; two at a time."""
     folder = Path(folder)
     tstop = REF_DELAY_S + (WARM_CYCLES + CYCLES) * T_REF_S
@@ -351,12 +357,13 @@ def pump_runs(corner, folder, vt_v, vctrl_v):
              "floor": (False, STEP_S * FLOOR_STEP_RATIO)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(spice.tran_retried, corner, folder, f"pump_{name}",
-                                  deck(corner, vt_v, vctrl_v, pump_on), step, tstop, vectors)
+                                  deck(corner, vt_v, vctrl_v, pump_on, controls), step, tstop,
+                                  vectors)
                 for name, (pump_on, step) in plans.items()}
         return {name: job.result() for name, job in jobs.items()}
 
 
-def measure_pump_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None):
+def measure_pump_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None, levels=None):
     """spur_pfdcp_dbc and spur_fv_dbc on the core's own wiring (make spur-core).
 
     spur_pfdcp_dbc comes from the larger of the pump's ripple and the numerical
@@ -364,10 +371,11 @@ def measure_pump_spur(corner, folder, kvco_hz_per_v, vt_v, vctrl_v=None):
     spur_fv_dbc from the pump-off run (V_T floating on the filter).
 
     kvco_hz_per_v is the largest band gain; vt_v the converter's balance V_T;
-    vctrl_v V_CTRL's preset (mid-supply unless given).
+    vctrl_v V_CTRL's preset (mid-supply unless given); levels the static
+    controls (the loop bench's nominal codes unless given).
     """
     vctrl_v = corner.vdd / 2 if vctrl_v is None else vctrl_v
-    runs = pump_runs(corner, Path(folder), vt_v, vctrl_v)
+    runs = pump_runs(corner, Path(folder), vt_v, vctrl_v, levels)
     on, off, again = (phasor(runs[name]["time"], runs[name]["v(vctrl)"], F_REF_HZ, CYCLES)
                       for name in ("on", "off", "floor"))
     pump = contribution(on, off)

@@ -393,13 +393,17 @@ name their bench and stand in ``signoff/pending`` until those are built.
      - Each bench's ``cpu_s_*`` figures; the CPU table in the README.
    * - DR-31
      - The model's rows were fitted at integrator gain code 8 while the
-       calibration picks 2 at tt and 4 at ss; the model bench had no OTA1
-       offset run and could not run the calibration.
+       calibration picks another code (2 at tt in the sign-off run), and the
+       model bench had no OTA1 offset run, so it could not run the
+       calibration.
      - serious
-     - Rows fitted at the codes the calibration picks at the corner; a
-       calibration that cannot run fails the bench.
-     - ``model`` bench prints its ``cal_*`` codes; ``inner_bandwidth``,
-       ``bandwidth_ratio`` and the other model rows.
+     - The model bench runs OTA1's offset run and the calibration, prints its
+       codes, runs the core's balance, shift staircase and spur runs at them
+       and fits the model with tau_2 at the picked gain code and the ring's
+       gain at the picked band; a calibration that cannot run fails the
+       bench.
+     - ``model`` bench's ``cal_`` figures and every model row;
+       ``tests/unit/test_blocks.py``.
    * - DR-32
      - The shift staircase read its points in one direction, five cycles
        apart, so a charge drift passes for a slope; the first point was read

@@ -186,3 +186,168 @@ def test_level_table_missing_or_garbled():
         lockrange.level_table({0: 0.6, 8: 1.0, 15: 1.4})          # rises: wrong sign
     with pytest.raises(lockrange.BenchError):
         lockrange.level_table({0: float("nan"), 8: 1.0})
+
+
+def test_predicted_lock_vt_known():
+    # 2 fC left at code 16; C_F code moves the ratio by +0.78 %, 27.3 fC of a 3.5 pC
+    # packet; 29.3 fC over C_T 0.3 pF lowers V_TB by 97.67 mV; the buffer's 2 mV offset
+    counted = {"q_net_c": 2e-15, "vtb_v": 0.36, "vt_v": 0.358}
+    vt = lockrange.predicted_lock_vt(counted, 0.0078, 3.5e-12, 0.3e-12)
+    assert vt == pytest.approx(0.36 - 29.3e-15 / 0.3e-12 - 0.002, abs=1e-6)
+    # the code change's sign and size both count: a slip of either fails
+    down = lockrange.predicted_lock_vt(counted, -0.0078, 3.5e-12, 0.3e-12)
+    assert down == pytest.approx(0.36 - (2e-15 - 27.3e-15) / 0.3e-12 - 0.002, abs=1e-6)
+    double = lockrange.predicted_lock_vt(counted, 0.0156, 3.5e-12, 0.3e-12)
+    assert double == pytest.approx(0.36 - 56.6e-15 / 0.3e-12 - 0.002, abs=1e-6)
+    assert abs(double - vt) > 0.09 and abs(down - vt) > 0.18
+    # no code change leaves the counted run's own balance
+    same = lockrange.predicted_lock_vt(counted, 0.0, 3.5e-12, 0.3e-12)
+    assert same == pytest.approx(lockrange.balance_vt(2e-15, 0.36, 0.358, 0.3e-12))
+
+
+def test_predicted_lock_vt_refuses_missing_or_garbled():
+    counted = {"q_net_c": 2e-15, "vtb_v": 0.36, "vt_v": 0.358}
+    for broken in ({"vtb_v": 0.36, "vt_v": 0.358}, {**counted, "vt_v": float("nan")},
+                   {**counted, "q_net_c": "x"}, None):
+        with pytest.raises(lockrange.BenchError):
+            lockrange.predicted_lock_vt(broken, 0.0078, 3.5e-12, 0.3e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.predicted_lock_vt(counted, float("nan"), 3.5e-12, 0.3e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.predicted_lock_vt(counted, 0.0078, -3.5e-12, 0.3e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.predicted_lock_vt(counted, 0.0078, 3.5e-12, 0.0)
+
+
+def fake_scale(tmp_path, q_nominal=7e-15):
+    sample = tmp_path / "sample.sp"
+    sample.write_text("* sample\n")
+    return {"q_div_c": 3.5e-12, "c_t_f": 0.3e-12, "ostrim": 32, "suffix": "_s0",
+            "sample": sample, "tap_v": 0.3533, "nominal": {"q_net_c": q_nominal}}
+
+
+def fake_lock_runs(monkeypatch, calls, step=-0.05):
+    """_lock_run replaced: the ratio falls by step a level code below and above 8."""
+    def run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None, ref_on=True,
+            level=lockrange.LEVEL_NOMINAL_CODE):
+        calls.append((name, cf, level))
+        return {"ratio": 1.002 + step * (level - 8) + 0.004 * (cf - 16)}
+    monkeypatch.setattr(lockrange, "_lock_run", run)
+
+
+def test_level_ratio_takes_code_8_from_the_scale(monkeypatch, tmp_path):
+    calls = []
+    fake_lock_runs(monkeypatch, calls)
+    monkeypatch.setattr(lockrange, "packet_scale", lambda *a, **k: pytest.fail("scale made twice"))
+    out = lockrange.measure_level_ratio(None, tmp_path, threads=2,
+                                        scale=fake_scale(tmp_path, q_nominal=14e-15))
+    assert sorted(level for _, _, level in calls) == [0, 15]
+    # code 8's ratio is the scale's nominal run, 1 + 14 fC / 3.5 pC, not a run's 1.002
+    assert out["level_ratio8_pct"] == pytest.approx(0.4)
+    assert out["_level_dratio_by_code"][0] == pytest.approx(1.402 - 1.004)
+    calls.clear()
+    out = lockrange.measure_cf_ratio(None, tmp_path, threads=2, scale=fake_scale(tmp_path))
+    assert sorted(cf for _, cf, _ in calls) == [0, 31]
+    assert out["cf_ratio16_pct"] == pytest.approx(0.2)
+
+
+def test_shared_scale_refused_when_garbled(monkeypatch, tmp_path):
+    fake_lock_runs(monkeypatch, [])
+    scale = fake_scale(tmp_path)
+    for broken in ({k: v for k, v in scale.items() if k != "nominal"},
+                   {**scale, "c_t_f": float("nan")}, {**scale, "q_div_c": -1e-12},
+                   {**scale, "sample": tmp_path / "absent.sp"}, {**scale, "nominal": None},
+                   {**scale, "nominal": {"q_net_c": float("nan")}}, "scale"):
+        with pytest.raises(lockrange.BenchError):
+            lockrange.measure_level_ratio(None, tmp_path, threads=2, scale=broken)
+
+
+class Corner:
+    vdd = 0.7
+    vth_sigma = 0.015
+
+
+def test_lockrange_uses_the_scale_given_and_needs_the_cf_table(monkeypatch, tmp_path):
+    seen = []
+
+    def seed_run(corner, folder, seed, texts, scale, table):
+        seen.append((seed, scale["q_div_c"], table[31]))
+        return {"seed": seed, "margin_mv": 30.0 + seed, "margin16_mv": 10.0 - seed,
+                "margin_level_mv": 20.0, "level": 8, "osc_flips": 1, "vt_lock_run": True,
+                "cf": 16}
+
+    monkeypatch.setattr(lockrange, "run_seed", seed_run)
+    monkeypatch.setattr(lockrange, "packet_scale", lambda *a, **k: pytest.fail("scale made twice"))
+    table = {0: -0.0624, 16: 0.0, 31: 0.0585}
+    out = lockrange.measure_lockrange(Corner(), tmp_path, table, seeds=(3, 1, 2), threads=2,
+                                      scale=fake_scale(tmp_path))
+    assert sorted(seen) == [(1, 3.5e-12, 0.0585), (2, 3.5e-12, 0.0585), (3, 3.5e-12, 0.0585)]
+    assert out["lockrange_margin_min_mv"] == 31.0 and out["lockrange_worst_seed"] == 1.0
+    assert out["lockrange_cf16_margin_min_mv"] == 7.0
+    with pytest.raises(lockrange.BenchError):
+        lockrange.measure_lockrange(Corner(), tmp_path, None, seeds=(1,), threads=2,
+                                    scale=fake_scale(tmp_path))
+    with pytest.raises(Exception):
+        lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 31: 0.06}, seeds=(1,),
+                                    threads=2, scale=fake_scale(tmp_path))
+
+
+def seed_row(seed, margin_mv, run=False, cf=10, predicted_v=None):
+    vt = 0.26 + margin_mv * 1e-3
+    return {"seed": seed, "suffix": f"_s{seed}", "ostrim": 32, "level": 9, "cf": cf,
+            "vt_lock_v": vt, "vt_predicted_v": vt if predicted_v is None else predicted_v,
+            "vt_lock_run": run, "margin_mv": margin_mv, "margin16_mv": 0.0,
+            "margin_level_mv": 0.0, "osc_flips": 1}
+
+
+def test_to_confirm_picks_the_seeds_near_the_worst_in_either_order():
+    rows = [seed_row(1, 90.0), seed_row(2, 80.0), seed_row(3, 84.0), seed_row(4, 81.0, run=True)]
+    for listing in (rows, rows[::-1]):
+        picked = lockrange.to_confirm(listing, guard_mv=6.0, batch=3)
+        assert [r["seed"] for r in picked] == [2, 3]
+    # once seed 2's run reads 76 mV, seed 3 lies 8 mV above it: nothing left
+    done = [seed_row(2, 76.0, run=True) if r["seed"] == 2 else r for r in rows]
+    assert lockrange.to_confirm(done, guard_mv=6.0) == []
+    assert [r["seed"] for r in lockrange.to_confirm(done, guard_mv=6.0, every=True)] == [3, 1]
+    assert [r["seed"] for r in lockrange.to_confirm(rows, guard_mv=20.0, batch=1)] == [2]
+    with pytest.raises(lockrange.BenchError):
+        lockrange.to_confirm([])
+
+
+def fake_confirm_runs(monkeypatch, calls, real_vt):
+    def run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None, ref_on=True,
+            level=lockrange.LEVEL_NOMINAL_CODE):
+        seed = int(suffix[2:])
+        calls.append(seed)
+        return {"vt_lock_v": real_vt[seed], "vx_v": 0.35}
+    monkeypatch.setattr(lockrange, "_lock_run", run)
+
+
+def test_lockrange_runs_the_worst_seeds_and_reports_the_miss(monkeypatch, tmp_path):
+    rows = {1: seed_row(1, 90.0), 2: seed_row(2, 80.0), 3: seed_row(3, 84.0),
+            4: seed_row(4, 82.0, cf=16, run=True)}
+    monkeypatch.setattr(lockrange, "run_seed", lambda c, f, seed, t, s, table: rows[seed])
+    calls = []
+    # seed 2 runs 3 mV lower than predicted, seed 3 2 mV lower
+    fake_confirm_runs(monkeypatch, calls, {2: 0.337, 3: 0.342, 1: 0.35})
+    out = lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 16: 0.0, 31: 0.06},
+                                      seeds=(1, 2, 3, 4), threads=2, scale=fake_scale(tmp_path))
+    assert sorted(calls) == [2, 3]
+    assert out["lockrange_margin_min_mv"] == pytest.approx(77.0)
+    assert out["lockrange_worst_seed"] == 2.0
+    assert out["lockrange_confirmed_seeds"] == 2.0
+    assert out["lockrange_prediction_error_max_mv"] == pytest.approx(3.0)
+
+
+def test_lockrange_runs_every_seed_when_a_prediction_misses(monkeypatch, tmp_path):
+    rows = {1: seed_row(1, 90.0), 2: seed_row(2, 80.0), 3: seed_row(3, 95.0)}
+    monkeypatch.setattr(lockrange, "run_seed", lambda c, f, seed, t, s, table: rows[seed])
+    calls = []
+    # seed 2 runs 10 mV above its prediction: the guard does not hold
+    fake_confirm_runs(monkeypatch, calls, {2: 0.35, 1: 0.33, 3: 0.355})
+    out = lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 16: 0.0, 31: 0.06},
+                                      seeds=(1, 2, 3), threads=1, scale=fake_scale(tmp_path))
+    assert sorted(calls) == [1, 2, 3]
+    assert out["lockrange_margin_min_mv"] == pytest.approx(70.0)
+    assert out["lockrange_worst_seed"] == 1.0
+    assert out["lockrange_prediction_error_max_mv"] == pytest.approx(20.0)

@@ -278,14 +278,18 @@ def test_measure_spur_replays_the_pump_bench_in_the_on_run_alone(monkeypatch, tm
         calls["pump"] = (vt_v, options)
         return pump
 
-    def fake_run(corner, folder, name, vt_v, vctrl_v, ripple=None, step=spur.STEP_S):
+    def fake_run(corner, folder, name, vt_v, vctrl_v, ripple=None, step=spur.STEP_S,
+                 levels=None):
         key = name.rsplit("_", 1)[-1]
-        calls[key] = (vt_v, vctrl_v, ripple, step)
+        calls[key] = (vt_v, vctrl_v, ripple, step, levels)
         return runs[key]
 
     monkeypatch.setattr(spur.outer, "measure_vt_ripple", fake_pump)
     monkeypatch.setattr(spur, "converter_run", fake_run)
-    figures = spur.measure_spur(None, tmp_path, 6.75e9, 0.3544, 0.334)
+    levels = {"CF4": 1, "L3": 0}
+    figures = spur.measure_spur(None, tmp_path, 6.75e9, 0.3544, 0.334, levels=levels)
+    # every converter run at the controls given
+    assert all(calls[key][4] is levels for key in ("off", "on", "floor"))
     assert calls["pump"][0] == 0.3544 and calls["pump"][1]["ref_start"] == spur.REF_DELAY_S
     assert calls["off"][2] is None and calls["floor"][2] is None
     assert calls["on"][2] is not None and abs(calls["on"][2][0]) == pytest.approx(200e-6, rel=1e-2)
