@@ -34,6 +34,8 @@ CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
 LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
+RING_RANGE_RUN = ("ring: ring_vco alone, every band at both control ends, the range rows at the "
+                  "ends of the V_CTRL range OTA2 reaches (ota2 run), transistors")
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
 RING_NOISE_RUN = ("ring_noise: ring_vco on its 4.75 GHz band, phase noise an estimate from its "
                   "simulated impulse sensitivity (charge kicks) and device noise (.noise at bias "
@@ -47,6 +49,11 @@ def kvco_option(figures):
 def ring_option(figures):
     """The band and control the ring run found for 4.75 GHz."""
     return {"band": figures["ring_band_4g75"], "vctrl": figures["ring_vctrl_4g75_v"]}
+
+
+def ota2_range_option(figures):
+    """The part of V_CTRL's range that OTA2 reaches, which the ring's range rows are read over."""
+    return {"vctrl_range": (figures["ota2_vctrl_low_v"], figures["ota2_vctrl_high_v"])}
 
 
 def balance_option(figures):
@@ -312,13 +319,14 @@ def calibration_codes(corner, figures, n_div):
 
 
 # Block runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift"),
-         "ring_noise": ("ring",)}
+NEEDS = {"ring": ("ota2",), "converter": ("ring",), "vt_ripple": ("ring",),
+         "spur": ("ring", "shift"), "ring_noise": ("ring",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
-# The longest chains start first: shift before spur, then the many-run benches.
-MODEL_FIRST = ("shift", "ring", "lockrange", "cf_trim", "level_trim", "sum_step", "divider")
+# The longest chains start first: shift before spur, OTA2's short run before the
+# ring's, then the many-run benches.
+MODEL_FIRST = ("shift", "ota2", "ring", "lockrange", "cf_trim", "level_trim", "sum_step", "divider")
 
 
 def schedule(names, needs):
@@ -342,7 +350,7 @@ def schedule(names, needs):
 def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
     """Every block run, side by side as their needs allow, and the model's rows."""
     table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
-    table["ring"] = (ring_div.measure_ring, None, RING_RUN)
+    table["ring"] = (ring_div.measure_ring, ota2_range_option, RING_RANGE_RUN)
     table["converter"] = (inner.measure_converter, kvco_option, CONVERTER_RUN)
     first = [name for name in MODEL_FIRST if name in table]
     names = first + [name for name in ["ring", "converter"] + [name for name, *_ in BLOCK_RUNS]

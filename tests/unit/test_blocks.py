@@ -39,13 +39,16 @@ def test_model_bench_needs_name_its_runs():
 
 
 def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch, tmp_path):
-    calls = []
+    calls, given = [], {}
 
     def fake(name):
         def run(corner, folder, **options):
             calls.append(name)
+            given[name] = options
             if name == "divider" and fail:
                 raise RuntimeError("divider run failed")
+            if name == "ota2":
+                return {"ota2_vctrl_low_v": 0.15, "ota2_vctrl_high_v": 0.505}
             return {}
         return run
 
@@ -65,6 +68,9 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     blocks.measure_all(None, tmp_path, lambda figures, run: None)
     assert sorted(calls) == sorted({"ring", "converter"} | {n for n, *_ in table})
     assert calls.index("spur") > calls.index("shift")
+    # the ring's range rows over OTA2's reach: the ring runs after it, with its figures
+    assert calls.index("ring") > calls.index("ota2")
+    assert given["ring"] == {"vctrl_range": (0.15, 0.505)}
     fail, calls[:] = True, []
     with pytest.raises(RuntimeError):
         blocks.measure_all(None, tmp_path, lambda figures, run: None)
