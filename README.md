@@ -69,6 +69,19 @@ The ring's phase noise at 1 MHz, an estimate from its simulated impulse sensitiv
 noise (schematic, `model` ring noise run of the same sign-off run): -87.7 / -84.9 / -90.8
 dBc/Hz at tt / ss / ff, 1/f^3 corner 0.36 / 0.23 / 0.53 MHz.
 
+Since that run the shift staircase goes up and back down (section 5). Run alone at tt at the
+sign-off run's balance V_T of 354.4 mV (schematic), it gives `conv_k_fc_per_ns` 2.99 fC/ns with
+the two readings of a shift at most 0.93 fC apart, where the one-direction staircase of the
+sign-off run's code gives 2.61 fC/ns at the same V_T. At ss, at 364.8 mV, it gives 2.16 fC/ns
+(readings at most 0.69 fC apart) against 2.19 fC/ns in the sign-off run. The row stays pending.
+The run takes 69 reference cycles and 2151 CPU seconds at tt, where the one-direction run took
+51 cycles and 1569 seconds. The three rows of the project's own added since (section 5) read 0
+at tt, ss and ff (`div_count_faults` with the divider clocked at 11.2, 7.2 and 16.7 GHz,
+`pfd_gain_faults`, `bias_start_faults`; schematic, each block run alone). Over the V_CTRL range
+that OTA2 reaches, 0.15 to 0.515 V at ss, the ring's range rows read 0.91 GHz, 6.48 GHz and
+18.7 % there (schematic, the ring and ota2 block runs alone); at tt that range is 0.15 to 0.55 V
+and the rows are unchanged.
+
 The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
 phase injection; the model now follows the transistor settling run within 10 % at tt and ff,
 but not at ss (`model_agreement`), so they are not yet evidence of the loop's dynamics there.
@@ -199,15 +212,16 @@ The shift run drives `clvf_core` itself (its own converter, integrators, V_T buf
 with the inner loop open and V_T forced on the VT pin. Two runs at zero shift, 4 mV of V_T apart,
 give the balance V_T, which presets the settling run: nothing in the loop's presets comes from a
 run of the loop itself. At that V_T one staircase run then steps the divider's delay from -1 to
-+1 ns (nine shifts in the model bench, five in the loop bench) in the middle of the divider's low
-phase, drops three cycles after each step and reads the net charge per reference cycle into SUM
-over the next two, in the quiet part of each cycle so that no packet is split between two
-cycles. Its least-squares slope is `conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). A five-shift
-staircase run at tt (schematic, the common-gate converter before the level trim, V_T at the
-balance of the earlier validation run at commit 90fff54) gave that run's separate per-shift
-charges within 0.19 fC (k 2.68 against 2.79 fC/ns); at ss it gave 2.70 against 2.35 fC/ns, where
-the separate runs read cycles 6 to 9 after the integrators' release while their charge still
-drifted.
++1 ns and back down (nine shifts in the model bench, five in the loop bench), in the middle of the
+divider's low phase, between guard shifts one step beyond either end. After each step it drops
+two cycles and reads the net charge into SUM over the third, in the quiet part of the cycle so
+that no packet is split between two cycles. Every shift is thus entered once by a step up and
+once by a step down of the same size, at times symmetric about the turn, and its charge is the
+mean of its two readings, which cancels a drift linear in time and the step's residue; the
+largest difference of the two is printed as `conv_stair_updown_max_fc`. The first shift is read
+11 cycles after the integrators' release. The least-squares slope of the means is
+`conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). Read in one direction, a drift of 0.014 fC a
+cycle at tt had taken 0.2 to 0.4 fC/ns off the slope (`doc/failures/shift-staircase-drift.md`).
 
 The lock-range run puts fixed-seed threshold mismatch on the converter, OTA1, vref and both
 buffers, runs each seed's calibration as the logic will (OTA1's offset SAR, a ratio count at
@@ -215,6 +229,19 @@ level 8 and C_F 16, the level step, a second count, the C_F code), and prints th
 of lock V_T inside the pump's window (own row, at least 20 mV). The pump spur is measured on the
 core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at
 250 MHz times the largest band gain.
+
+Three rows of the project's own check that the blocks work at all, at every corner: the
+divider's count at every N from 13 to 19 when clocked at 1.1 times the ring's top band
+(`div_count_faults`, the ratios it miscounts), the PFD and pump's gain (`pfd_gain_faults`, the
+phase errors of +-5, +-20 and +-100 ps whose net charge has the wrong sign, and neighbouring
+errors whose charge does not rise), and the bias's start (`bias_start_faults`, the outputs under
+half their nominal current or not settled within 2 % 1 us after the enable); each must be 0.
+The ring's range and overlap rows are read at the ends of the part of V_CTRL's range (0.15 V to
+VDD - 0.15 V) where OTA2 keeps a gain of 20 (`ota2_vctrl_low_v`, `ota2_vctrl_high_v`), so the
+model bench runs OTA2's bench before the ring's, which measures every band again at an end its
+0.15 V and 0.55 V table does not hold. An ngspice error other than a stalled step fails a ring
+or divider run at once rather than being retried. The loop bench's power is the time integral
+of the supply current over whole reference periods.
 
 The ring noise run (`bench/ring_noise.py`) estimates the ring's phase noise on its 4.75 GHz band
 from its simulated impulse sensitivity (32 charge kicks in one transient, beside the same run

@@ -21,4 +21,7 @@ linear in time and, to about 0.05 fC, a step's residue. Each step drops two cycl
 the third: from the same runs, the third cycle's means give 3.006 / 2.126 fC/ns at tt / ss
 against 3.000 / 2.116 from the fourth; the second cycle's give 0.87 fC/ns at ss. The first
 shift is read 11 cycles after the release. The largest difference of a shift's two readings is
-printed (`conv_stair_updown_max_fc`). The run is 69 cycles long where it was 51.
+printed (`conv_stair_updown_max_fc`). With that the run gives 2.99 / 2.16 fC/ns at tt / ss
+(readings at most 0.93 / 0.69 fC apart), where the one-direction run gives 2.61 fC/ns at tt. It is
+69 cycles long where it was 51, 2151 CPU seconds against 1569 at tt: one read cycle after two
+dropped is the least that the residue at ss allows, and every shift is now read twice.
