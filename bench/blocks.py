@@ -38,6 +38,8 @@ CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
 LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
+RING_RANGE_RUN = ("ring: ring_vco alone, every band at both control ends, the range rows at the "
+                  "ends of the V_CTRL range OTA2 reaches (ota2 run), transistors")
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
 SPUR_RUN = ("spur: a detector-and-pump bench (refbuf, pfd, cpump, lf_outer, the V_T buffer "
             "and fv_conv sampling V_TB) and a converter bench (refbuf, vref, fv_conv, loop_int, "
@@ -66,6 +68,11 @@ def kvco_option(figures):
 def ring_option(figures):
     """The band and control the ring run found for 4.75 GHz."""
     return {"band": figures["ring_band_4g75"], "vctrl": figures["ring_vctrl_4g75_v"]}
+
+
+def ota2_range_option(figures):
+    """The part of V_CTRL's range that OTA2 reaches, which the ring's range rows are read over."""
+    return {"vctrl_range": (figures["ota2_vctrl_low_v"], figures["ota2_vctrl_high_v"])}
 
 
 def balance_option(figures):
@@ -399,7 +406,7 @@ def model_runs():
     BLOCK_RUNS, the calibration's own runs, and the core's runs at its codes."""
     table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
     table.update({
-        "ring": (ring_div.measure_ring, None, RING_RUN),
+        "ring": (ring_div.measure_ring, ota2_range_option, RING_RANGE_RUN),
         "converter": (converter_alone, None, CONVERTER_RUN),
         "converter_spur": (converter_spur, converter_spur_option, CONVERTER_RUN),
         "ostrim": (trims.measure_ostrim, None, OSTRIM_RUN),
@@ -416,7 +423,7 @@ def model_runs():
 
 
 # Model bench runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"converter_spur": ("ring", "converter"),
+NEEDS = {"ring": ("ota2",), "converter_spur": ("ring", "converter"),
          "ring_noise": ("ring",),
          "level_trim": ("packet_scale",), "lockrange": ("packet_scale", "cf_trim"),
          "calibration": ("ring", "converter", "loop_int", "ostrim", "vref", "cf_trim",
@@ -426,9 +433,10 @@ NEEDS = {"converter_spur": ("ring", "converter"),
 # own ngspice processes (the lock-range seeds side by side, LOCKRANGE_THREADS).
 MODEL_WORKERS = 4
 # The longest chain, started as soon as its needs are met whatever else runs:
-# the ring and the converter side by side, the calibration, the balance pair,
+# OTA2's short run (the ring's range is read over its reach), the ring and the
+# converter side by side, the calibration, the balance pair,
 # then the staircase beside the spur runs.
-MODEL_CHAIN = ("ring", "converter", "calibration", "balance", "shift", "spur")
+MODEL_CHAIN = ("ota2", "ring", "converter", "calibration", "balance", "shift", "spur")
 # The others in this order as workers come free: the calibration's inputs, the
 # packet scale and the lock range that needs it, then the longer block runs.
 MODEL_FIRST = ("packet_scale", "cf_trim", "level_trim", "ostrim", "loop_int", "vref",

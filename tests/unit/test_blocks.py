@@ -67,6 +67,7 @@ CANNED = {
                   "conv_vt_mv": 358.0, "_spur_vtlock_v": 0.36, "_spur_ripple_v": 1e-4,
                   "spur_fv_dbc": -40.0},
     "cf_trim": {"conv_ratio_cf0": 0.94, "conv_ratio_cf16": 1.0, "conv_ratio_cf31": 1.06},
+    "ota2": {"ota2_vctrl_low_v": 0.15, "ota2_vctrl_high_v": 0.505},
 }
 
 
@@ -137,6 +138,9 @@ def test_measure_all_calibrates_and_runs_the_core_at_its_codes(monkeypatch, tmp_
                                                                     "lock_run level 15"]
     assert calls.count("seed") == 16
     assert all(q == 3.5e-12 and step == pytest.approx(0.06) for q, step in options["seeds"])
+    # the ring's range rows over OTA2's reach: the ring runs after it, with its figures
+    assert calls.index("ring") > calls.index("ota2")
+    assert options["ring"] == {"vctrl_range": (0.15, 0.505)}
     codes = figures["_cal_codes"]
     assert any("cal_igain" in p for p in printed) and any("cal_band" in p for p in printed)
     # the core's runs at the calibration's codes, after it
