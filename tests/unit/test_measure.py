@@ -133,3 +133,63 @@ def test_no_edges_raises():
         measure.edge_errors([], [1.0])
     with pytest.raises(measure.MeasureError):
         measure.crossings(time, np.zeros(100), 0.35, "both")
+
+
+def decaying(tau, amplitude, tstop=200e-9, period=4e-9, ripple=5e-3, step=10e-12):
+    """A 250 MHz ripple riding on an exponential decay toward 0.3 V."""
+    time = np.arange(0.0, tstop + step / 2, step)
+    value = 0.3 + amplitude * np.exp(-time / tau) + ripple * np.sin(2 * np.pi * time / period)
+    return time, value, np.arange(50) * period
+
+
+def test_cycle_means_remove_ripple():
+    time, value, edges = decaying(1.0, 0.0)
+    means = measure.cycle_means(time, value, edges)
+    assert means == pytest.approx(np.full(edges.size - 1, 0.3), abs=1e-7)
+
+
+def test_settling_time_known_decay():
+    # 10 mV decaying with 5 ns to 0.1 mV: ln(100) * 5 ns = 23 ns, to a cycle
+    time, value, edges = decaying(5e-9, 10e-3)
+    settle, final = measure.settling_time(time, value, edges, 0.1e-3)
+    assert final == pytest.approx(0.3, abs=1e-6)
+    assert 20e-9 <= settle <= 28e-9
+    # twice the time constant, twice the time: a factor of 2 shows
+    settle2, _ = measure.settling_time(time, value, edges, 0.1e-3)
+    slow, _ = measure.settling_time(*decaying(10e-9, 10e-3), 0.1e-3)
+    assert 40e-9 <= slow <= 52e-9 and slow > 1.5 * settle2
+
+
+def test_settling_time_sign_and_start():
+    time, value, edges = decaying(5e-9, -10e-3)
+    settle, _ = measure.settling_time(time, value, edges, 0.1e-3)
+    assert 20e-9 <= settle <= 28e-9
+    later, _ = measure.settling_time(time, value, edges, 0.1e-3, start=-10e-9)
+    assert later == pytest.approx(settle + 10e-9)
+
+
+def test_settling_time_zero_when_settled():
+    time, value, edges = decaying(5e-9, 0.0)
+    assert measure.settling_time(time, value, edges, 0.1e-3)[0] == 0.0
+
+
+def test_settling_time_unsettled_fails():
+    time, value, edges = decaying(200e-9, 10e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, edges, 0.1e-3)
+
+
+def test_settling_time_bad_inputs_fail():
+    time, value, edges = decaying(5e-9, 10e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, edges, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, edges[:4], 0.1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, edges + 10e-9, 0.1e-3)
+    bad = value.copy()
+    bad[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, bad, edges, 0.1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, edges[::-1], 0.1e-3)

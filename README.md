@@ -115,6 +115,14 @@ that the shift bench measures. With the first converter, whose b-plates ended on
 was 170 fC/ns, and the inner loop held 10 to 13 ps of static phase error per mV of V_T. The
 outer loop's PFD and pump move V_T, and through it the ratio.
 
+No node that sets a packet or SUM's level holds a slow memory (review row DR-26): SUM's level
+is divider phase (0.31 ps per uV on its 240 pF), so a bias that drifts 0.1 mV over hundreds
+of ns walks the loop 30 ps off. Both OTAs' class-AB gates (`g6`) sit on a diode of their own
+through a few kOhm, ac-coupled to the PMOS gate by 0.5 to 1 pF (2.3 to 2.5 ns at tt, 3.3 to
+3.6 ns at ss, where the old 200 kOhm and 1 pF took 200 ns), and the converter's common gates
+sit on 40 uA replicas at 1/10 of their size behind stiff level dividers (1.4 kOhm strings,
+1.5 pF on each gate: about 2.5 ns, where 2 uA replicas on 10 pF took 0.15 to 1.2 us).
+
 OTA1 is its own cell (`ota1`) with its non-inverting input on the buffered V_X and a 6-bit
 offset DAC. In offset-calibration mode (OSEN) SUM is tied to V_X, OTA1 runs open loop and the
 clocked comparator `os_cmp` reads its output against VCM on every reference edge (OSC). OTA2
