@@ -27,8 +27,6 @@ Nmp4  y   x   VDD VDD pmos_lvt nfin=80 l=80n   $ matched to Nmp3
 * second stage
 Nmp5  OUT y   VDD VDD pmos_lvt nfin=450 l=80n  $ 5.6x the mirror: 1.35 mA at no offset, gm for C_I1 and C_S's pole
 Nm6   OUT g6  VSS VSS nmos_lvt nfin=540 l=80n  $ 13.5x Nm6b: 1.35 mA standing, several mA peak
-Nab   gb  pd  VDD VDD pmos_lvt nfin=80 l=80n   $ 10x Npd: 100 uA into the gate's bias diode
-Nm6b  gb  gb  VSS VSS nmos_lvt nfin=40 l=80n   $ Nm6/13.5 at 2.5 uA a fin: sets the 1.35 mA standing
 Rab   gb  g6  {4k*res_scale}                  $ dc bias: 3.6 ns with Cab at ss (2.5 at tt), no slow memory
 Cab   y   g6  {0.5p*cap_scale}                $ couples y's swing to the NMOS gate above 45 MHz; more loads y: GBW and noise
 * compensation
@@ -64,6 +62,10 @@ Nw2   inpt ob2 s2 VDD pmos_lvt nfin=4  l=20n    $ 4 fins: grows with its step: a
 Nw3   inpt ob3 s3 VDD pmos_lvt nfin=8  l=20n    $ 8 fins: grows with its step: a small drop keeps the source saturated
 Nw4   inpt ob4 s4 VDD pmos_lvt nfin=16 l=20n    $ 16 fins: grows with its step: a small drop keeps the source saturated
 Nw5   inpt ob5 s5 VDD pmos_lvt nfin=32 l=20n    $ 32 fins: grows with its step: a small drop keeps the source saturated
+* class-AB gate bias, after the devices above so that a mismatch sample's
+* draws for them stay as they were
+Nab   gb  pd  VDD VDD pmos_lvt nfin=80 l=80n   $ 10x Npd: 100 uA into the gate's bias diode
+Nm6b  gb  gb  VSS VSS nmos_lvt nfin=40 l=80n   $ Nm6/13.5 at 2.5 uA a fin: sets the 1.35 mA standing
 Cw_inpt inpt VSS {wire_ff*1f}
 Cw_pd   pd   VSS {wire_ff*1f}
 Cw_s0   s0   VSS {wire_ff*1f}
