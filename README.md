@@ -90,6 +90,46 @@ written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands 
 
 ![Settling run at tt](doc/plots/lock_transient_tt.png)
 
+### 1.1 No slow memory in the charge path (after the sign-off run)
+
+The OTAs' class-AB bias and the converter's common-gate biases were made fast (section 2);
+the sign-off figures above predate it. Block runs of the new circuits (schematic, single
+block functions at each corner; "was" is the same run on the commit before):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| OTA2 GBW, MHz (>= 300) | 651 (was 692) | 327 (351) | 1209 (1278) |
+| OTA2 noise max 1-25 MHz, nV/rtHz (<= 3) | 1.70 (1.87) | 2.75 (2.87) | 1.21 (1.36) |
+| OTA2 gain over V_CTRL's range, min (>= 20) | 131 | 27.5 (26.4) | 450 |
+| OTA1 GBW in its load, MHz | 204 (190) | 101.0 (97.3) | 363 (330) |
+| OTA1 noise at 10 MHz, nV/rtHz | 6.29 (6.36) | 6.74 (6.22) | 6.55 (6.64) |
+| OTA1 trim step / range, mV | 1.87 / 56.8 | 1.99 / 56.6 (same) | 1.55 / 47.6 |
+| OTA1 + OTA2 power, mW | 1.39 + 1.88 (1.00 + 1.80) | 1.25 + 1.60 | 1.51 + 2.16 |
+
+At ss (`inner.measure_converter`, `inner.measure_cf_trim`, `lockrange.measure_level_ratio`):
+Q_D 3.933 pC (3.912), Q_F 3.472 (3.476), Q_T 0.411 (0.411), converter plus bias 1.28 mW
+(0.77), spur on OTA1 -61.4 dBc (-59.1); C_F trim 0.3454 % a code, +-5.21 % (0.3457, +-5.21);
+DIV level step -3.72 % a code (-4.52, `doc/failures/conv-level-step-gate-kick.md`). At ff the
+converter's spur on OTA1 is -51.0 dBc (row -35) and at tt -50.3 dBc, Q_D 3.618 pC; at ff each of
+the converter bench's decks solved its operating point only on its second retry (the core's
+shift deck solves at once). Lock range at ss on seeds 8 and 11 (`lockrange.measure_lockrange`):
+24.7 and 52.0 mV over the row's 20 mV (16 seeds not run); seed 8's OTA1 offset lies beyond its
+trim (`doc/failures/ota1-trim-reach-class-ab-mirrors.md`).
+
+`tools/settle_probe.py` runs the loop's settling deck at zero phase error with the nodes that set
+a packet or SUM's level probed, and prints each one's settling time to 0.1 mV (20 uV for SUM)
+of its final per-cycle mean. At ss, closed loop (25 cycles, V_T at the balance), before / after:
+OTA1's gate 56 / 32 ns, OTA2's 72 / 52 ns, DIV and REF gates 0 and 4 / 8 and 8 ns (the old ones
+drift under 0.1 mV in 100 ns: their 0.15-1.2 us are too slow to show), V_X 40 / 44 ns, SUM 56 /
+72 ns; the divider's error still swings to +62 / +121 ps and -260 / -242 ps
+(`doc/plots/settle_probe_ss.png`): the swing comes from the integrators' release and the
+loop's own settling, which move SUM by 0.75 mV in both. With the inner loop open (`open`, the
+shift deck at zero shift) every converter bias and level node settles in the first cycle
+after the release; V_X does not (56.6 ns, `doc/failures/vx-buffer-memory.md`), and SUM and
+both OTA gates follow it.
+
+![Zero-error settling probe at ss](doc/plots/settle_probe_ss.png)
+
 ## 2. How it works
 
 Each divider rising edge starts a packet that removes charge from the first integrator's summing
