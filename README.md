@@ -116,6 +116,11 @@ shift deck solves at once). Lock range at ss on seeds 8 and 11 (`lockrange.measu
 24.7 and 52.0 mV over the row's 20 mV (16 seeds not run); seed 8's OTA1 offset lies beyond its
 trim (`doc/failures/ota1-trim-reach-class-ab-mirrors.md`).
 
+OTA1 below its class-AB corner is weaker: at ss its SUM step bench reads a recovery of 5.51 ns
+(4.75) and SUM 1.24 mV off 24 ns on (0.72 mV), and `inner.measure_loop_int` fits C_I1 at
+66.4 pF (58.8) (`doc/failures/ota1-low-band-gm.md`). Power at tt: OTA1 +0.38 mW, OTA2 +0.08,
+converter +0.67 (1.48 against 0.81 mW), about 6.55 mW for the IP against the 5.42 above.
+
 `tools/settle_probe.py` runs the loop's settling deck at zero phase error with the nodes that set
 a packet or SUM's level probed, and prints each one's settling time to 0.1 mV (20 uV for SUM)
 of its final per-cycle mean. At ss, closed loop (25 cycles, V_T at the balance), before / after:
