@@ -122,6 +122,51 @@ written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands 
 
 ![Settling run at tt](doc/plots/lock_transient_tt.png)
 
+### 1.1 No slow memory in the charge path (after the sign-off run)
+
+The OTAs' class-AB bias and the converter's common-gate biases were made fast (section 2);
+the sign-off figures above predate it. Block runs of the new circuits (schematic, single
+block functions at each corner; "was" is the same run on the commit before):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| OTA2 GBW, MHz (>= 300) | 651 (was 692) | 327 (351) | 1209 (1278) |
+| OTA2 noise max 1-25 MHz, nV/rtHz (<= 3) | 1.70 (1.87) | 2.75 (2.87) | 1.21 (1.36) |
+| OTA2 gain over V_CTRL's range, min (>= 20) | 131 | 27.5 (26.4) | 450 |
+| OTA1 GBW in its load, MHz | 204 (190) | 101.0 (97.3) | 363 (330) |
+| OTA1 noise at 10 MHz, nV/rtHz | 6.29 (6.36) | 6.74 (6.22) | 6.55 (6.64) |
+| OTA1 trim step / range, mV | 1.87 / 56.8 | 1.99 / 56.6 (same) | 1.55 / 47.6 |
+| OTA1 + OTA2 power, mW | 1.39 + 1.88 (1.00 + 1.80) | 1.25 + 1.60 | 1.51 + 2.16 |
+
+At ss (`inner.measure_converter`, `inner.measure_cf_trim`, `lockrange.measure_level_ratio`):
+Q_D 3.933 pC (3.912), Q_F 3.472 (3.476), Q_T 0.411 (0.411), converter plus bias 1.28 mW
+(0.77), spur on OTA1 -61.4 dBc (-59.1); C_F trim 0.3454 % a code, +-5.21 % (0.3457, +-5.21);
+DIV level step -3.72 % a code (-4.52, `doc/failures/conv-level-step-gate-kick.md`). At ff the
+converter's spur on OTA1 is -51.0 dBc (row -35) and at tt -50.3 dBc, Q_D 3.618 pC; at ff each of
+the converter bench's decks solved its operating point only on its second retry (the core's
+shift deck solves at once). Lock range at ss on seeds 8 and 11 (`lockrange.measure_lockrange`):
+24.7 and 52.0 mV over the row's 20 mV (16 seeds not run); seed 8's OTA1 offset lies beyond its
+trim (`doc/failures/ota1-trim-reach-class-ab-mirrors.md`).
+
+OTA1 below its class-AB corner is weaker: at ss its SUM step bench reads a recovery of 5.51 ns
+(4.75) and SUM 1.24 mV off 24 ns on (0.72 mV), and `inner.measure_loop_int` fits C_I1 at
+66.4 pF (58.8) (`doc/failures/ota1-low-band-gm.md`). Power at tt: OTA1 +0.38 mW, OTA2 +0.08,
+converter +0.67 (1.48 against 0.81 mW), about 6.55 mW for the IP against the 5.42 above.
+
+`tools/settle_probe.py` runs the loop's settling deck at zero phase error with the nodes that set
+a packet or SUM's level probed, and prints each one's settling time to 0.1 mV (20 uV for SUM)
+of its final per-cycle mean. At ss, closed loop (25 cycles, V_T at the balance), before / after:
+OTA1's gate 56 / 32 ns, OTA2's 72 / 52 ns, DIV and REF gates 0 and 4 / 8 and 8 ns (the old ones
+drift under 0.1 mV in 100 ns: their 0.15-1.2 us are too slow to show), V_X 40 / 44 ns, SUM 56 /
+72 ns; the divider's error still swings to +62 / +121 ps and -260 / -242 ps
+(`doc/plots/settle_probe_ss.png`): the swing comes from the integrators' release and the
+loop's own settling, which move SUM by 0.75 mV in both. With the inner loop open (`open`, the
+shift deck at zero shift) every converter bias and level node settles in the first cycle
+after the release; V_X does not (56.6 ns, `doc/failures/vx-buffer-memory.md`), and SUM and
+both OTA gates follow it.
+
+![Zero-error settling probe at ss](doc/plots/settle_probe_ss.png)
+
 ## 2. How it works
 
 Each divider rising edge starts a packet that removes charge from the first integrator's summing
@@ -146,6 +191,14 @@ detector), while the net charge per reference cycle barely moves with dt: the ch
 that the shift bench measures. With the first converter, whose b-plates ended on SUM itself, k
 was 170 fC/ns, and the inner loop held 10 to 13 ps of static phase error per mV of V_T. The
 outer loop's PFD and pump move V_T, and through it the ratio.
+
+No node that sets a packet or SUM's level holds a slow memory (review row DR-26): SUM's level
+is divider phase (0.31 ps per uV on its 240 pF), so a bias that drifts 0.1 mV over hundreds
+of ns walks the loop 30 ps off. Both OTAs' class-AB gates (`g6`) sit on a diode of their own
+through a few kOhm, ac-coupled to the PMOS gate by 0.5 to 1 pF (2.3 to 2.5 ns at tt, 3.3 to
+3.6 ns at ss, where the old 200 kOhm and 1 pF took 200 ns), and the converter's common gates
+sit on 40 uA replicas at 1/10 of their size behind stiff level dividers (1.4 kOhm strings,
+1.5 pF on each gate: about 2.5 ns, where 2 uA replicas on 10 pF took 0.15 to 1.2 us).
 
 OTA1 is its own cell (`ota1`) with its non-inverting input on the buffered V_X and a 6-bit
 offset DAC. In offset-calibration mode (OSEN) SUM is tied to V_X, OTA1 runs open loop and the
