@@ -158,17 +158,101 @@ def test_lock_error_short_run_raises():
                          "v(xcore.vt)": np.zeros_like(time)}, VDD)
 
 
-def test_settle_figures_drift_and_gap():
-    start = {"band": 7, "vctrl": 0.31, "v_t": 0.300}
-    figures = loop.settle_figures(np.array([600e-12, 15e-12]), np.array([0.300, 0.3042]),
-                                  15e-12, start, 0.3010)
+def test_settle_figures_drift_gap_and_offset():
+    start = {"band": 7, "vctrl": 0.31, "v_t": 0.300, "vctrl_load_f": 150e-15}
+    errors = np.array([0.0, 3e-12, -2e-12, 600e-12, 100e-12, 15e-12])
+    figures = loop.settle_figures(errors, np.array([0.300, 0.3001, 0.3, 0.3, 0.301, 0.3042]),
+                                  15e-12, start, 0.3010, 2, 0.3012, 5e-6, 8e3)
     assert figures["settle_vt_drift_mv"] == pytest.approx(4.2)
-    assert figures["settle_vt_gap_mv"] == pytest.approx(3.2)
-    assert figures["start_error_ps"] == pytest.approx(600.0)
-    figures = loop.settle_figures(np.array([600e-12, 15e-12]), np.array([0.3042, 0.300]),
-                                  15e-12, start, 0.3010)
+    assert figures["settle_vt_end_gap_mv"] == pytest.approx(3.2)
+    # the warm-up's mean 0.2 mV over the balance: 4 ns x 0.2 mV / 40 mV = 20 ps
+    assert figures["settle_vt_gap_mv"] == pytest.approx(0.2)
+    assert figures["settle_pump_offset_ps"] == pytest.approx(20.0)
+    assert figures["step_error_ps"] == pytest.approx(600.0)
+    assert figures["settle_warmup_error_max_ps"] == pytest.approx(3.0)
+    assert figures["settle_warmup_error_end_ps"] == pytest.approx(-2.0)
+    assert figures["settle_vctrl_load_ff"] == pytest.approx(150.0)
+    figures = loop.settle_figures(errors, np.array([0.3042, 0.3, 0.3, 0.3, 0.3, 0.300]),
+                                  15e-12, start, 0.3010, 2, 0.3009, 5e-6, 16e3)
     assert figures["settle_vt_drift_mv"] == pytest.approx(-4.2)
-    assert figures["settle_vt_gap_mv"] == pytest.approx(-1.0)
+    assert figures["settle_vt_end_gap_mv"] == pytest.approx(-1.0)
+    # 0.1 mV under it with twice the R: -5 ps
+    assert figures["settle_pump_offset_ps"] == pytest.approx(-5.0)
+    with pytest.raises(RuntimeError):
+        loop.settle_figures(errors, errors, 15e-12, start, 0.3010, 5, 0.3009, 5e-6, 8e3)
+
+
+@pytest.mark.parametrize("current, resistance, gap", [(0.0, 8e3, 1e-4), (5e-6, -8e3, 1e-4),
+                                                      (5e-6, 8e3, float("nan"))])
+def test_pump_offset_refuses_bad_inputs(current, resistance, gap):
+    with pytest.raises(RuntimeError):
+        loop.pump_offset_s(gap, current, resistance)
+
+
+def test_pump_figures_from_the_block_runs():
+    current, resistance = loop.pump_figures({"cp_up_ua": 5.2, "cp_dn_ua": 4.8, "lf_r_kohm": 8.1})
+    assert current == pytest.approx(5e-6) and resistance == pytest.approx(8.1e3)
+    with pytest.raises(RuntimeError):
+        loop.pump_figures({"cp_up_ua": 5.2, "lf_r_kohm": 8.1})
+
+
+def test_warmup_mean_known_answer():
+    time = np.linspace(0.0, 100e-9, 1001)
+    waves = {"time": time, "v(xcore.vt)": 0.3 + 1e4 * time}
+    # a ramp's mean to 60 ns is its value at 30 ns
+    assert loop.warmup_mean(waves, "xcore.vt", 60e-9) == pytest.approx(0.3 + 3e-4, abs=1e-9)
+    assert loop.warmup_mean(waves, "xcore.vt", 60.05e-9) == pytest.approx(0.3 + 3.0025e-4,
+                                                                          abs=1e-9)
+    with pytest.raises(RuntimeError):
+        loop.warmup_mean(waves, "xcore.vt", 200e-9)
+
+
+def test_step_comes_after_the_warm_up_mid_low_phase():
+    cycle = loop.step_cycle(60e-9)
+    assert cycle == 14
+    assert loop.step_time(cycle) == pytest.approx(60e-9)
+    assert loop.step_cycle(61e-9) == 15
+    assert loop.step_time(loop.step_cycle(61e-9)) >= 61e-9
+    assert loop.step_cycle(0.0) == 0
+
+
+def test_model_settling_counts_past_the_models_settling():
+    predicted = np.concatenate([np.zeros(15), [600e-12, 300e-12, 50e-12, 6e-12],
+                                np.full(30, 1e-12)])
+    figures = loop.model_settling(predicted, 14, predicted.size)
+    assert figures["settle_model_settling_cycles"] == 4
+    assert figures["settle_cycles_past_model"] == 30
+
+
+def test_input_capacitance_known_answer_and_sign():
+    f_mod, amplitude, farads = 0.5e9, 10e-3, 150e-15
+    time = np.linspace(0.0, 18e-9, 18001)
+    omega = 2 * np.pi * f_mod
+    ring = 50e-6 * np.sin(2 * np.pi * 4.75e9 * time)
+    current = farads * amplitude * omega * np.cos(omega * time) + ring + 2e-6
+    assert loop.input_capacitance(time, current, amplitude, f_mod, 2e-9) == pytest.approx(
+        farads, rel=0.03)
+    assert loop.input_capacitance(time, 2 * (current - ring), amplitude, f_mod,
+                                  2e-9) == pytest.approx(2 * farads, rel=1e-3)
+    with pytest.raises(RuntimeError):
+        loop.input_capacitance(time, -current, amplitude, f_mod, 2e-9)
+    with pytest.raises(RuntimeError):
+        loop.input_capacitance(time, current, amplitude, f_mod, 17.5e-9)
+    with pytest.raises(RuntimeError):
+        loop.input_capacitance(time, current[:-1], amplitude, f_mod, 2e-9)
+
+
+def test_settle_body_carries_the_step_and_the_load():
+    start = {"volts": np.array([0.15, 0.35, 0.55]), "freqs": np.array([3.6e9, 4.75e9, 5.2e9]),
+             "vctrl": 0.35, "levels": dict(loop.CONTROLS), "presets": {"vctrl": 0.35},
+             "vctrl_load_f": 150e-15}
+    body = loop.settle_body(start, 0.0, True, step=(60e-9, 0.6e-9))
+    assert "cin=1.5e-13" in body and "dph=0.150000" in body and "tstep=6.000000000e-08" in body
+    assert "ph0=0.750000" in body and "tgate=0" in body
+    later = loop.settle_body(start, 120e-9, False)
+    assert "dph=0.000000" in later and "t0=1.200000000e-07" in later and ".ic" not in later
+    with pytest.raises(RuntimeError):
+        loop.settle_body({**start, "vctrl_load_f": float("nan")}, 0.0, True)
 
 
 def test_write_errors_columns_and_lengths(tmp_path):
