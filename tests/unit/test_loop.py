@@ -217,8 +217,9 @@ def test_step_comes_after_the_warm_up_mid_low_phase():
 
 
 def test_model_settling_counts_past_the_models_settling():
-    predicted = np.concatenate([np.zeros(15), [600e-12, 300e-12, 50e-12, 6e-12],
-                                np.full(30, 1e-12)])
+    band = loop.SETTLED_BAND_S
+    predicted = np.concatenate([np.zeros(15), [60 * band, -30 * band, 5 * band, -1.5 * band],
+                                np.full(30, 0.1 * band)])
     figures = loop.model_settling(predicted, 14, predicted.size)
     assert figures["settle_model_settling_cycles"] == 4
     assert figures["settle_cycles_past_model"] == 30

@@ -188,7 +188,8 @@ level trim's ratios), the codes `model/calibration.py` picks from them, and the 
 balance V_T on the core at those codes. It then runs the loop: a settling run of `clvf_core`
 on transistors around a behavioural oscillator and divider fitted to the ring bench at that
 corner (N = 19, the band and codes the calibration picked, V_CTRL preset from the ring's
-tuning, V_T preset at the balance, the divider started 0.6 ns late, 90 cycles), and ten
+tuning and loaded with the ring's own input capacitance from a ring run at that band and
+V_CTRL, V_T preset at the balance), and ten
 reference cycles of `clvf_top` wholly on transistors, with DIV held until the divider's first
 real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
 output buffer over sixteen fixed-seed threshold-mismatch samples. `model` and `duty` run at a
@@ -224,11 +225,23 @@ in electrical oscillators" (IEEE JSSC, 1998); Gamma's mean is checked against th
 shift a dc current gives. It prints `ring_l1mhz_dbc_hz` and `ring_flicker_corner_mhz`, two of
 the model's noise inputs; the jitter row waits for the others (`signoff/pending`).
 
+The settling run is one continuous run (`bench/loop.py`, `WARMUP_S`, `STEP_S`,
+`AFTER_STEP_CYCLES`): the integrators are released at its start from the presets (SUM, V_X and
+V_TB at the balance runs' lock levels, the OTAs at their reset state, the converter's latches
+idle), the divider runs on the reference's edges for a warm-up of 60 ns (three times the 20 ns
+that every node setting a packet or SUM's level is to settle within), then the behavioural
+divider's phase steps 0.6 ns late in the middle of its low phase, and the run goes on until
+at least 20 cycles past the model's settling time (within 10 ps, half the row's limit), which every
+run checks. The
+loop model runs from the same release with the same presets, warm-up and step.
 The lock figure pairs every reference edge with the divider edge in its interval and fails the
-run when an interval holds other than one; the settling run prints V_T's drift and its gap to
-the balance. `model_error_pct` is the larger of the model's worst per-cycle edge-error
-difference over the start error and its worst V_T difference over V_T's excursion, on the same
-run. The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
+run when an interval holds other than one; it is the largest error of the last 20 cycles. The
+settling run prints V_T's drift, the gap from the balance to its own mean V_T over the warm-up
+(`settle_vt_gap_mv`) and the divider offset that gap holds through the pump's proportional
+path, T dV / (I_cp R) with the pump's current and filter R of the `pfd_pump` and `lf_outer`
+runs (`settle_pump_offset_ps`), beside its lock error. `model_error_pct` is the larger of the
+model's worst per-cycle edge-error difference over the phase step and its worst V_T difference
+over V_T's excursion, over the whole run from the release. The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
 phase injection, but that model does not yet agree with the transistors (`model_agreement`), so
 they are not yet evidence of the loop's dynamics.
 

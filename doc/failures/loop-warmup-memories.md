@@ -1,0 +1,53 @@
+# Settling run from the release at tt: 26.4 ps, the balance 0.16 mV under the loop's
+
+Third recorded attempt at `lock_typical` on the converter with the slowed DIV input (the
+others: `loop-settling-calibrated-codes.md`, `loop-tt-drift-div-delay.md`).
+
+**Run.** The loop bench's settling run as now built (commit 871d4e3 and the constants of
+this note's commit), at tt, schematic: `clvf_core` on transistors around the behavioural
+oscillator and divider, the calibration's codes (band 8, igain 2, C_F 17, ostrim 32, level 8,
+tap 7), V_T preset at the core's balance at those codes, 345.557 mV; the integrators released
+at the start, 60 ns at zero phase error, the divider's phase stepped 0.6 ns late after
+reference edge 14, 80 cycles, V_CTRL loaded with the ring's 12.8 fF. 2196 CPU s for the run
+(36.6 CPU min, on a machine loaded to 12 processes on 8 cores), 60 s for its operating points.
+
+| figure | value |
+|---|---|
+| lock_error_ps, last 20 of 80 cycles | 26.4 (limit 20) |
+| error at the end of the warm-up / after the step | +29.6 / +629.4 ps |
+| mean V_T over the warm-up less the balance | +0.156 mV, 15.6 ps through T dV / (I_cp R) |
+| V_T just before the step less C1's preset | +0.29 mV |
+| V_T's drift over the run | -0.152 mV |
+| model_error_pct (edge / V_T part) | 7.1 % (5.5 / 7.1) |
+| model's settling within 10 ps, cycles past it | 41, 24 |
+
+**What the waveforms show.** In the warm-up the error moves from -15 to +30 ps within
+12 cycles and holds there, with V_T 0.29 mV above C1: the loop's own balance lies some
+0.2 to 0.3 mV above the converter bench's. After the step the run follows the model within
+5.5 % of the step down to -15 ps at cycle 63, then walks at about 0.7 ps a cycle to -26.4 ps
+at cycle 79 while V_T falls 0.06 mV. Sampled once a cycle, 2 ns after each reference edge:
+
+- SUM rises 0.04 mV over the last 20 cycles (12 ps at 0.31 ps per uV), following OTA1's
+  class-AB gate `g6` (Rab 200 kOhm on Cab 1 pF), which the step's swing knocked 1.8 mV down
+  and 1 mV up and which returns over some 200 ns;
+- the common gates' biases drift through the whole run without settling: `vgn` (DIV side)
+  +0.20 mV, its slope falling 1.5 times every 40 ns (about 100 ns), `vgp` (REF side)
+  -0.29 mV (150 to 200 ns); 0.015 mV of a level is 0.3 fC on C_D's 20 pF;
+- V_X, V_TB, V_L and V_H settle within 0.03 mV in a few cycles.
+
+So the slowest memories of the charge path on these circuits are 100 to 200 ns, and
+three times them (300 to 600 ns of warm-up) does not fit the CPU budget: the warm-up is
+sized for the 20 ns those nodes are to settle within (DR-26).
+
+**The balance.** The balance deck agrees with the loop where both are settled: at the same
+phase of the cycle V_X matches within 0.004 mV and V_TB less V_T within 0.025 mV. Its
+charge at the balance V_T with the pump enabled, as in the loop, is -0.0003 fC (scratch run
+of `inner._shift_run` at tt, PLLEN = 1, 340 CPU s): the pump is not the gap. SUM, at the same
+phase, stands 0.13 mV lower in the loop's warm-up than in the balance runs, and the
+common-gate biases are still moving in both: the two runs read OTA1 and the levels at
+different points of their 100 to 200 ns settling (the balance runs from a reset release,
+the loop from the presets), which is the gap's likely cause; not separated by a run.
+
+**Fix.** The slow nodes themselves (DR-26, another branch: fast class-AB bias in both OTAs,
+stiff replicas for the common gates); then the same run again. The balance deck is left as
+it is until that run shows whether the gap remains with no slow memory.
