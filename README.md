@@ -82,9 +82,18 @@ loop bench's log); balance V_T at those codes 345.6 / 359.2 / 364.3 mV, V_T's dr
 settling run -0.23 / -0.70 / -0.43 mV; the shift staircase's balance at nominal codes 354.4 /
 364.8 / 336.3 mV.
 
+Since that run the settling run starts at the integrators' release with a zero-error warm-up
+before its phase step, and the model runs from the same release. Its first run at tt
+(schematic, the loop bench's settling run alone on this machine at commit 871d4e3 with 80
+cycles): `lock_error_ps` 26.4, `model_error_pct` 7.1 % (edge 5.5 %, V_T 7.1 %), V_T's drift
+-0.15 mV, the warm-up's mean V_T 0.16 mV above the balance (15.6 ps through the pump's
+proportional path). The error follows the model to -15 ps at cycle 63 and then walks with SUM,
+which follows OTA1's 200 ns class-AB bias, while the common gates' biases drift over the whole
+run (`doc/failures/loop-warmup-memories.md`).
+
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
-The plot shows the settling run at tt against the model (`doc/plots/lock_transient_tt.png`,
+The plot shows that run at tt against the model (`doc/plots/lock_transient_tt.png`,
 written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands at tt are in
 `doc/plots/ring_tuning_tt.png` (written by `plot_tuning` in `bench/ring_div.py`).
 
