@@ -581,3 +581,51 @@ def test_loop_model_runs_shift_at_the_codes_and_no_preset_run_twice(monkeypatch,
     assert "loop_int" not in calls and "converter" not in calls
     assert set(calls) == set(blocks.MODEL_INPUT_RUNS) - {"loop_int"}
     assert figures["conv_balance_vt_mv"] == 346.0 and figures["ota1_figure"] == 1.0
+
+
+def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
+    """The settling run's plumbing with stand-in runs: a run that is the model's own
+    answer, from the same release, warm-up and step, agrees with it and meets the
+    settling check; the figures name the step and the pump's offset."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+    from model import nominal, timedomain
+    params = nominal(with_noise=False)
+    volts = np.array([0.15, params.v_ctrl0_v, 0.55])
+    freqs = 4.75e9 + params.k_o_hz_per_v * (volts - params.v_ctrl0_v)
+    start = {"band": 8, "vctrl": params.v_ctrl0_v, "volts": volts, "freqs": freqs,
+             "v_t": params.v_t_lock_v, "levels": dict(loop.CONTROLS), "presets": {},
+             "codes": None, "source": "stand-ins"}
+    after = loop.step_cycle()
+    cycles = after + 1 + loop.AFTER_STEP_CYCLES
+    predicted = timedomain.settle(params.with_changes(k_o_below_hz_per_v=params.k_o_hz_per_v),
+                                  0.0, cycles, v_t_start_v=params.v_t_lock_v,
+                                  step=(after + 1, loop.STEP_S))
+    waves = settle_waves(predicted["error_s"], cycles=cycles)
+    sample = 1e-9 + np.arange(cycles) * T_REF - T_REF / 2
+    waves["v(xcore.vt)"] = np.interp(waves["time"], sample, predicted["v_t_v"])
+    waves["v(vctrl)"] = np.full(waves["time"].shape, params.v_ctrl0_v)
+    asked = {}
+
+    def settle_run(corner, folder, start_, length, step_after, probes):
+        asked.update(length=length, step_after=step_after, probes=probes)
+        return waves
+
+    monkeypatch.setattr(loop, "start_state", lambda measured, corner: start)
+    monkeypatch.setattr(loop, "ring_input_load", lambda *args: 12e-15)
+    monkeypatch.setattr(loop, "ota_state", lambda *args: {})
+    monkeypatch.setattr(loop.spice, "node_names", lambda path: ["vctrl", "xcore.vt"])
+    monkeypatch.setattr(loop, "settle_run", settle_run)
+    monkeypatch.setattr(loop, "cycles_run", lambda *args: {"cycle_faults": 0})
+    measured = {"conv_balance_vt_mv": params.v_t_lock_v * 1e3, "cp_up_ua": 5.0,
+                "cp_dn_ua": 5.0, "lf_r_kohm": 8.0}
+    printed = {}
+    figures = loop.run(tt_corner(), tmp_path, measured,
+                       lambda values, run: printed.update(values), lambda figures: params)
+    assert asked == {"length": cycles, "step_after": after, "probes": []}
+    assert printed["settle_cycles"] == cycles
+    assert printed["step_error_ps"] == pytest.approx(600.0, abs=2.0)
+    assert printed["settle_vctrl_load_ff"] == pytest.approx(12.0)
+    assert abs(printed["settle_pump_offset_ps"]) < 1.0
+    assert printed["model_error_pct"] < 1.0
+    assert figures["settle_cycles_past_model"] >= loop.LAST_CYCLES
+    assert (tmp_path / "settle_errors.csv").exists() and (tmp_path / "settle_nodes.csv").exists()
