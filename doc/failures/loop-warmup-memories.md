@@ -48,6 +48,23 @@ common-gate biases are still moving in both: the two runs read OTA1 and the leve
 different points of their 100 to 200 ns settling (the balance runs from a reset release,
 the loop from the presets), which is the gap's likely cause; not separated by a run.
 
-**Fix.** The slow nodes themselves (DR-26, another branch: fast class-AB bias in both OTAs,
-stiff replicas for the common gates); then the same run again. The balance deck is left as
-it is until that run shows whether the gap remains with no slow memory.
+**On the circuits without slow memory** (the fast class-AB biases and stiff common-gate
+replicas merged, the balance run again at the same codes: 348.082 mV; the same settling run,
+a diagnostic since the codes were not recalibrated): in the warm-up `vgn`, `vgp`, V_L, V_H and
+both OTAs' `g6` now settle within 0.01 mV in 8 to 10 cycles, yet the error moves from -15.5
+to +32 ps exactly as before and holds, with V_T 0.30 mV above C1. The gap is not the memories.
+
+**Cause of the gap.** Both the balance deck and the settling run place DIV on the reference's
+edges at the pins; the converter and the lock figure see the buffered REF, 15.5 ps later (the
+run's first error). So the balance is read with DIV 15.5 ps early. With a signed local charge
+slope k < 0 at lock (DR-25; the loop bench's staircase at tt: +1.66, +0.09, -1.76 fC at -0.5,
+0, +0.5 ns), the loop settles where the converter's balance, moved by k (e - e0) / s, meets the
+pump's proportional path, V_T - V_C1 = e I_cp R / T: e = (k/s) e0 / (I_cp R / T + k/s). With
+I_cp R / T = 10 mV/ns and s = 1.53 fC/mV, k = -10 fC/ns at lock gives e = +29 ps and
+V_T +0.29 mV, as both runs show. A balance read at DIV aligned with the buffered REF (e0 = 0)
+puts the loop's equilibrium at zero error.
+
+**Fix.** Not made in this version: the balance runs are to place DIV on the converter's own
+(buffered) REF, shifting the DIV source by the reference buffer's delay measured in the same
+deck, and the signed slope at lock is to come into the damping window (DR-25); the slow
+memories are removed (merged), and the walk after the step is to be checked again on them.
