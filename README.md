@@ -216,11 +216,7 @@ single chain of runs.
 The shift run drives `clvf_core` itself (its own converter, integrators, V_T buffer and wiring)
 with the inner loop open and V_T forced on the VT pin. Two runs at zero shift, 4 mV of V_T apart,
 give the balance V_T, which presets the settling run: nothing in the loop's presets comes from a
-run of the loop itself. In the loop bench zero shift is DIV on the converter's own buffered REF,
-where the lock figure times it (`align`): a three-cycle run of the same deck finds DIV's offset
-from it with both sources aligned at the pins (-15.5 ps at tt), and the pair runs with DIV moved
-by it; read at the pins, the balance sat 0.3 mV under the loop's
-(`doc/failures/loop-warmup-memories.md`). At that V_T one staircase run then steps the divider's delay from -1 to
+run of the loop itself. At that V_T one staircase run then steps the divider's delay from -1 to
 +1 ns (nine shifts in the model bench, five in the loop bench) in the middle of the divider's low
 phase, drops three cycles after each step and reads the net charge per reference cycle into SUM
 over the next two, in the quiet part of each cycle so that no packet is split between two
