@@ -214,10 +214,8 @@ def loop_preset_runs(corner, folder, emit):
     emit({f"cal_{key}": value for key, value in codes.items()},
          "calibration: the codes the start-up logic picks from the block runs above, N = 19")
     levels = loop.code_levels(codes, inner.SHIFT_CONTROLS)
-    # DIV on the converter's buffered REF, where the lock figure times it
     balance = timed("balance", inner.measure_balance, corner, folder / "shift",
-                    vt_guess=codes["vt_lock_v"] - inner.SHIFT_VT_STEP_V / 2, levels=levels,
-                    align=True)
+                    vt_guess=codes["vt_lock_v"] - inner.SHIFT_VT_STEP_V / 2, levels=levels)
     emit(balance, "balance: clvf_core's converter and integrator at zero shift and the "
                   "calibration's codes, V_T forced at two levels, the balance V_T between "
                   "them, transistors")

@@ -677,57 +677,17 @@ def _stair_run(corner, folder, name, shifts, vt_v, step_s, levels):
                          C_S_CORE * corner.cap_scale)
 
 
-def div_offset(time, ref, div, vdd, start_s):
-    """Mean time of DIV's rising edges after the buffered REF's, from start_s on;
-    every reference interval must hold exactly one DIV edge (measure.edge_errors)."""
-    ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
-    div_edges = measure.crossings(time, div, vdd / 2, "rise")
-    ref_edges = ref_edges[(ref_edges >= start_s) & (ref_edges + 0.5 / F_REF <= time[-1])]
-    if ref_edges.size < 1:
-        raise FitError("no whole reference interval after the start")
-    return float(np.mean(measure.edge_errors(ref_edges, div_edges)))
-
-
-OFFSET_CYCLES = 3
-
-
-def measure_div_offset(corner, folder, vt_v, step_s=SHIFT_STEP_S, levels=None):
-    """DIV's edge after the converter's own (buffered) REF in the shift deck at zero
-    shift, where both sources are aligned at the pins: the reference buffer's delay
-    less DIV's own path. A short run of the same deck, its last two edges read."""
-    period = 1 / F_REF
-    levels = dict(SHIFT_CONTROLS if levels is None else levels)
-    body = _deck("inner_shift", ref_start=f"{SHIFT_REF_START_S * 1e9:g} ns",
-                 shift="+0.000 ns",
-                 ref_source=_smooth_clock("refsrc", SHIFT_REF_START_S, 30e-12),
-                 div_source=_smooth_clock("divsrc", SHIFT_REF_START_S, 20e-12),
-                 vt=f"{vt_v:.6f}", controls=_controls(levels))
-    tstop = SHIFT_REF_START_S + (OFFSET_CYCLES + 0.75) * period
-    r = spice.tran_retried(corner, folder, "inner_div_offset", body, step_s, tstop,
-                           ["v(ref)", "v(div)"], options=SHIFT_OPTIONS)
-    return div_offset(r["time"], r["v(ref)"], r["v(div)"], corner.vdd,
-                      SHIFT_REF_START_S + (OFFSET_CYCLES - 2) * period - 0.25 * period)
-
-
 def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=SHIFT_STEP_S,
-                    levels=None, skip=SHIFT_SKIP, align=False):
+                    levels=None, skip=SHIFT_SKIP):
     """Balance V_T of clvf_core: two runs at zero shift, V_T SHIFT_VT_STEP_V apart,
     side by side; the charge is linear in V_T through C_T. The first half of
-    measure_shift, which the loop bench runs alone for its V_T preset.
-
-    With align, zero shift is DIV on the converter's own buffered REF, as the
-    loop's lock figure times it: a short run finds DIV's offset from it with
-    the sources aligned at the pins, and the pair runs with DIV moved by it.
-    With a charge slope at lock, a balance read off that timing is off the
-    loop's own balance, and the pump's proportional path holds the divider
-    away from zero error."""
+    measure_shift, which the loop bench runs alone for its V_T preset."""
     folder = Path(folder)
     levels = dict(SHIFT_CONTROLS if levels is None else levels)
     v_low = corner.vdd / 2 * 0.985 if vt_guess is None else vt_guess
     v_high = v_low + SHIFT_VT_STEP_V
-    shift = -measure_div_offset(corner, folder, v_low, step_s, levels) if align else 0.0
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_vt{k}", shift, v,
+        jobs = [pool.submit(_shift_run, corner, folder, f"inner_shift_vt{k}", 0.0, v,
                             cycles, step_s, levels, skip) for k, v in enumerate((v_low, v_high))]
         runs = [{**job.result(), "vt": v} for job, v in zip(jobs, (v_low, v_high))]
     q_low, q_high = runs[0]["charge"], runs[1]["charge"]
@@ -735,7 +695,6 @@ def measure_balance(corner, folder, vt_guess=None, cycles=SHIFT_CYCLES, step_s=S
     return {
         "conv_balance_vt_mv": v_bal * 1e3,
         "conv_vt_slope_fc_per_mv": (q_high - q_low) / (v_high - v_low) * 1e15 * 1e-3,
-        "conv_balance_div_shift_ps": shift * 1e12,
         "_balance_runs": runs,
     }
 

@@ -435,33 +435,3 @@ def test_stair_windows_hold_one_divider_edge_with_margin():
             edge = inner.SHIFT_REF_START_S + m * period + shift
             start = inner.SHIFT_REF_START_S + inner.STAIR_SAMPLE_PHASE_S + (m - 1) * period
             assert start + 0.5e-9 < edge < start + period - 0.5e-9
-
-
-# ------------------------------------------------------------------------------
-# DIV's offset from the buffered REF, for the balance's alignment
-# ------------------------------------------------------------------------------
-def pulse_train(time, delay, period=4e-9, vdd=0.7):
-    phase = ((time - delay) / period) % 1.0
-    return np.where((phase < 0.5) & (time >= delay), vdd, 0.0)
-
-
-def test_div_offset_known_answer_and_sign():
-    time = np.arange(0.0, 17e-9, 0.5e-12)
-    ref = pulse_train(time, 2.0155e-9)
-    early = pulse_train(time, 2.0e-9)
-    assert inner.div_offset(time, ref, early, 0.7, 5e-9) == pytest.approx(-15.5e-12, abs=1e-12)
-    late = pulse_train(time, 2.031e-9)
-    assert inner.div_offset(time, ref, late, 0.7, 5e-9) == pytest.approx(15.5e-12, abs=1e-12)
-    # swapped: REF after DIV reads the other sign
-    assert inner.div_offset(time, early, ref, 0.7, 5e-9) == pytest.approx(15.5e-12, abs=1e-12)
-
-
-def test_div_offset_refuses_a_stopped_or_doubled_divider():
-    time = np.arange(0.0, 17e-9, 0.5e-12)
-    ref = pulse_train(time, 2.0e-9)
-    with pytest.raises(ValueError):
-        inner.div_offset(time, ref, np.zeros_like(time), 0.7, 5e-9)
-    with pytest.raises(ValueError):
-        inner.div_offset(time, ref, pulse_train(time, 2.0e-9, period=2e-9), 0.7, 5e-9)
-    with pytest.raises(ValueError):
-        inner.div_offset(time, ref, ref, 0.7, 16e-9)

@@ -520,8 +520,8 @@ def test_loop_preset_runs_calibrates_then_balances_at_the_codes(monkeypatch, tmp
     calls, printed, balance_args = [], [], {}
     monkeypatch.setattr(blocks, "CALIBRATION_CHAINS", fake_calibration_chains(calls))
 
-    def balance(corner, folder, vt_guess=None, levels=None, align=False):
-        balance_args.update(vt_guess=vt_guess, levels=dict(levels), align=align)
+    def balance(corner, folder, vt_guess=None, levels=None):
+        balance_args.update(vt_guess=vt_guess, levels=dict(levels))
         return {"conv_balance_vt_mv": vt_guess * 1e3 + 1.0, "conv_vt_slope_fc_per_mv": 1.5,
                 "_balance_runs": []}
 
@@ -536,7 +536,6 @@ def test_loop_preset_runs_calibrates_then_balances_at_the_codes(monkeypatch, tmp
     assert codes["vt_lock_v"] == pytest.approx(
         0.36 - (codes["cf"] - 16) * 0.06 / 15.5 * 1.0 / (0.34 / (3.78 * 0.358)), rel=0.05)
     assert balance_args["vt_guess"] == pytest.approx(codes["vt_lock_v"] - 2e-3)
-    assert balance_args["align"] is True
     levels = balance_args["levels"]
     assert [levels[f"CF{i}"] for i in range(5)] == [(codes["cf"] >> i) & 1 for i in range(5)]
     assert [levels[f"IG{i}"] for i in range(4)] == [(codes["igain"] >> i) & 1 for i in range(4)]
