@@ -54,17 +54,20 @@ a diagnostic since the codes were not recalibrated): in the warm-up `vgn`, `vgp`
 both OTAs' `g6` now settle within 0.01 mV in 8 to 10 cycles, yet the error moves from -15.5
 to +32 ps exactly as before and holds, with V_T 0.30 mV above C1. The gap is not the memories.
 
-**Cause of the gap.** Both the balance deck and the settling run place DIV on the reference's
-edges at the pins; the converter and the lock figure see the buffered REF, 15.5 ps later (the
-run's first error). So the balance is read with DIV 15.5 ps early. With a signed local charge
-slope k < 0 at lock (DR-25; the loop bench's staircase at tt: +1.66, +0.09, -1.76 fC at -0.5,
-0, +0.5 ns), the loop settles where the converter's balance, moved by k (e - e0) / s, meets the
-pump's proportional path, V_T - V_C1 = e I_cp R / T: e = (k/s) e0 / (I_cp R / T + k/s). With
-I_cp R / T = 10 mV/ns and s = 1.53 fC/mV, k = -10 fC/ns at lock gives e = +29 ps and
-V_T +0.29 mV, as both runs show. A balance read at DIV aligned with the buffered REF (e0 = 0)
-puts the loop's equilibrium at zero error.
+**Cause of the gap: not found.** Ruled out by runs at tt (schematic, scratch runs of the
+bench's own functions): the pump (the balance deck with PLLEN = 1 gives -0.0003 fC at the
+balance V_T, 340 CPU s); the slow memories (the merged circuits above); and DIV's timing
+against the converter's own REF. Both decks place DIV on the reference's edges at the pins,
+and the converter sees the buffered REF 15.5 ps later (a three-cycle run of the balance deck:
+-15.53 ps, as the settling run's first error); the balance pair rerun on the merged circuits
+with DIV moved 15.53 ps later reads 348.073 mV against 348.082 mV at the pins (775 CPU s), so
+the charge slope there is under 1 fC/ns and the alignment is not the 0.3 mV. That change was
+reverted. Left to compare: the integrators' state (the balance deck holds the inner loop open,
+v1 ramping 0.04 to 0.1 mV a cycle, where the loop holds it), and the shape of V_T at C_T's
+transfer in the loop (the pump's kick on C2) against a forced V_T.
 
-**Fix.** Not made in this version: the balance runs are to place DIV on the converter's own
-(buffered) REF, shifting the DIV source by the reference buffer's delay measured in the same
-deck, and the signed slope at lock is to come into the damping window (DR-25); the slow
-memories are removed (merged), and the walk after the step is to be checked again on them.
+**Fix.** Not made in this version: the slow memories are removed (merged), and the balance
+deck still reads 0.3 mV under the loop's own balance. The next run is the balance deck with
+the inner loop closed around the same behavioural divider and V_T forced (a V_T sweep of two
+points, no outer loop), which is the loop less its pump: if its balance meets the loop's, the
+open integrator is the cause.
