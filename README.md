@@ -89,7 +89,9 @@ cycles): `lock_error_ps` 26.4, `model_error_pct` 7.1 % (edge 5.5 %, V_T 7.1 %), 
 -0.15 mV, the warm-up's mean V_T 0.16 mV above the balance (15.6 ps through the pump's
 proportional path). The error follows the model to -15 ps at cycle 63 and then walks with SUM,
 which follows OTA1's 200 ns class-AB bias, while the common gates' biases drift over the whole
-run (`doc/failures/loop-warmup-memories.md`).
+run (`doc/failures/loop-warmup-memories.md`). The same run on the circuits without slow
+memory (the other branch's OTA and common-gate biases, merged; the earlier codes, the balance
+run again: 348.1 mV) gives 13.2 ps with no walk, the warm-up still 0.16 mV over the balance.
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.

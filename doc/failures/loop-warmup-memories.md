@@ -52,7 +52,11 @@ the loop from the presets), which is the gap's likely cause; not separated by a 
 replicas merged, the balance run again at the same codes: 348.082 mV; the same settling run,
 a diagnostic since the codes were not recalibrated): in the warm-up `vgn`, `vgp`, V_L, V_H and
 both OTAs' `g6` now settle within 0.01 mV in 8 to 10 cycles, yet the error moves from -15.5
-to +32 ps exactly as before and holds, with V_T 0.30 mV above C1. The gap is not the memories.
+to +32 ps exactly as before and holds, with V_T 0.30 mV above C1. The gap is not the memories. After the
+step the run no longer walks: the error crosses zero at cycle 56, levels at +13.1 ps and ends at
++11.5 ps; lock 13.2 ps over the last 20 of 80 cycles, V_T's drift +0.155 mV, the warm-up's mean
+V_T 0.159 mV over the balance (15.9 ps through the pump's path), 2003 CPU s with the operating
+points (the pump's current and R from the first run's blocks; no model fitted to these circuits).
 
 **Cause of the gap: not found.** Ruled out by runs at tt (schematic, scratch runs of the
 bench's own functions): the pump (the balance deck with PLLEN = 1 gives -0.0003 fC at the
