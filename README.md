@@ -114,9 +114,20 @@ this machine under the same load. The plot shows the ff run's pump bench and con
 
 ![Spur run at ff](doc/plots/spur_ff.png)
 
+Since that run the settling run starts at the integrators' release with a zero-error warm-up
+before its phase step, and the model runs from the same release. Its first run at tt
+(schematic, the loop bench's settling run alone on this machine at commit 871d4e3 with 80
+cycles): `lock_error_ps` 26.4, `model_error_pct` 7.1 % (edge 5.5 %, V_T 7.1 %), V_T's drift
+-0.15 mV, the warm-up's mean V_T 0.16 mV above the balance (15.6 ps through the pump's
+proportional path). The error follows the model to -15 ps at cycle 63 and then walks with SUM,
+which follows OTA1's 200 ns class-AB bias, while the common gates' biases drift over the whole
+run (`doc/failures/loop-warmup-memories.md`). The same run on the circuits without slow
+memory (the other branch's OTA and common-gate biases, merged; the earlier codes, the balance
+run again: 348.1 mV) gives 13.2 ps with no walk, the warm-up still 0.16 mV over the balance.
+
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
-The plot shows the settling run at tt against the model (`doc/plots/lock_transient_tt.png`,
+The plot shows that run at tt against the model (`doc/plots/lock_transient_tt.png`,
 written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands at tt are in
 `doc/plots/ring_tuning_tt.png` (written by `plot_tuning` in `bench/ring_div.py`).
 
@@ -280,7 +291,8 @@ level trim's ratios), the codes `model/calibration.py` picks from them, and the 
 balance V_T on the core at those codes. It then runs the loop: a settling run of `clvf_core`
 on transistors around a behavioural oscillator and divider fitted to the ring bench at that
 corner (N = 19, the band and codes the calibration picked, V_CTRL preset from the ring's
-tuning, V_T preset at the balance, the divider started 0.6 ns late, 90 cycles), and ten
+tuning and loaded with the ring's own input capacitance from a ring run at that band and
+V_CTRL, V_T preset at the balance), and ten
 reference cycles of `clvf_top` wholly on transistors, with DIV held until the divider's first
 real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
 output buffer over sixteen fixed-seed threshold-mismatch samples. `model` and `duty` run at a
@@ -352,11 +364,23 @@ in electrical oscillators" (IEEE JSSC, 1998); Gamma's mean is checked against th
 shift a dc current gives. It prints `ring_l1mhz_dbc_hz` and `ring_flicker_corner_mhz`, two of
 the model's noise inputs; the jitter row waits for the others (`signoff/pending`).
 
+The settling run is one continuous run (`bench/loop.py`, `WARMUP_S`, `STEP_S`,
+`AFTER_STEP_CYCLES`): the integrators are released at its start from the presets (SUM, V_X and
+V_TB at the balance runs' lock levels, the OTAs at their reset state, the converter's latches
+idle), the divider runs on the reference's edges for a warm-up of 60 ns (three times the 20 ns
+that every node setting a packet or SUM's level is to settle within), then the behavioural
+divider's phase steps 0.6 ns late in the middle of its low phase, and the run goes on until
+at least 20 cycles past the model's settling time (within 10 ps, half the row's limit), which every
+run checks. The
+loop model runs from the same release with the same presets, warm-up and step.
 The lock figure pairs every reference edge with the divider edge in its interval and fails the
-run when an interval holds other than one; the settling run prints V_T's drift and its gap to
-the balance. `model_error_pct` is the larger of the model's worst per-cycle edge-error
-difference over the start error and its worst V_T difference over V_T's excursion, on the same
-run. The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
+run when an interval holds other than one; it is the largest error of the last 20 cycles. The
+settling run prints V_T's drift, the gap from the balance to its own mean V_T over the warm-up
+(`settle_vt_gap_mv`) and the divider offset that gap holds through the pump's proportional
+path, T dV / (I_cp R) with the pump's current and filter R of the `pfd_pump` and `lf_outer`
+runs (`settle_pump_offset_ps`), beside its lock error. `model_error_pct` is the larger of the
+model's worst per-cycle edge-error difference over the phase step and its worst V_T difference
+over V_T's excursion, over the whole run from the release. The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
 phase injection, but that model does not yet agree with the transistors (`model_agreement`), so
 they are not yet evidence of the loop's dynamics.
 
