@@ -20,7 +20,7 @@ PROCESS_MODEL = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # Levels above the leaf cells: signoff's netlist holds the leaves only, so
 # benches include these themselves, in this order.
-LEVELS = ["loop_int", "vref", "clvf_core", "clvf_top"]
+LEVELS = ["loop_int", "vref", "clvf_core", "clvf_inner", "clvf_top"]
 
 
 @dataclass

@@ -313,6 +313,29 @@ def spur_dbc(kvco_hz_per_v, ripple_v, f_ref=F_REF):
 # Benches
 # ------------------------------------------------------------------------------
 
+# The shift decks' core: the whole clvf_core for the balance, which presets the
+# loop's V_T; clvf_inner (clvf_core less the outer loop's blocks, generated from
+# it) for the staircase's slope, where the pump is off and V_T forced. The loop
+# bench's five-shift staircase at tt (schematic, V_T 354.4 mV) gave k 2.921 fC/ns
+# on clvf_core and 2.919 on clvf_inner, every charge within 0.03 fC, for 1077
+# and 850 CPU s.
+CORE_LINES = {
+    "clvf_core": ("Xcore vdd 0 ref_in div vctrl ref lo hi osc vt EN FLLEN PLLEN GEAR PRE F0 F1\n"
+                  "+ OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 "
+                  "L0 L1 L2 L3 clvf_core",
+                  "clvf_core whole"),
+    "clvf_inner": ("Xcore vdd 0 ref_in div vctrl ref osc vt EN FLLEN F0 F1\n"
+                   "+ OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 "
+                   "L0 L1 L2 L3 clvf_inner",
+                   "clvf_inner: clvf_core less the PFD, pump, outer filter and control monitor"),
+}
+
+
+def _core(name):
+    line, note = CORE_LINES[name]
+    return {"core": line, "core_note": note}
+
+
 def _deck(name, **values):
     return string.Template((DECKS / f"{name}.cir").read_text()).substitute(values)
 
@@ -654,7 +677,7 @@ def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip
                  shift=f"{shift_s * 1e9:+.3f} ns",
                  ref_source=_smooth_clock("refsrc", SHIFT_REF_START_S, 30e-12),
                  div_source=_smooth_clock("divsrc", SHIFT_REF_START_S + shift_s, 20e-12),
-                 vt=f"{vt_v:.6f}", controls=_controls(levels, release))
+                 vt=f"{vt_v:.6f}", controls=_controls(levels, release), **_core("clvf_core"))
     tstop = SHIFT_REF_START_S + (cycles + 1) * period
     r = spice.tran_retried(corner, folder, name, body, step_s, tstop, SHIFT_VECTORS,
                            options=SHIFT_OPTIONS)
@@ -704,7 +727,7 @@ def stair_figures(r, plan, shifts, c_i1, c_s):
     return points
 
 
-def _stair_deck(corner, shifts, vt_v, levels, plan):
+def _stair_deck(corner, shifts, vt_v, levels, plan, core="clvf_inner"):
     """The staircase run's deck and stop time."""
     period = 1 / F_REF
     release = SHIFT_REF_START_S + SHIFT_SAMPLE_PHASE_S + (SHIFT_RELEASE - 1) * period - 0.2e-9
@@ -715,14 +738,14 @@ def _stair_deck(corner, shifts, vt_v, levels, plan):
                  ref_source=_smooth_clock("refsrc", SHIFT_REF_START_S, 30e-12),
                  div_source=_moving_clock("divsrc", SHIFT_REF_START_S, 20e-12, delay,
                                            visits[0]),
-                 vt=f"{vt_v:.6f}", controls=_controls(levels, release))
+                 vt=f"{vt_v:.6f}", controls=_controls(levels, release), **_core(core))
     return body, SHIFT_REF_START_S + (plan["cycles"] + 1) * period
 
 
-def _stair_run(corner, folder, name, shifts, vt_v, step_s, levels):
+def _stair_run(corner, folder, name, shifts, vt_v, step_s, levels, core="clvf_inner"):
     """One run of the core through every shift up and back down, at a forced V_T."""
     plan = stair_plan(shifts)
-    body, tstop = _stair_deck(corner, shifts, vt_v, levels, plan)
+    body, tstop = _stair_deck(corner, shifts, vt_v, levels, plan, core)
     r = spice.tran_retried(corner, folder, name, body, step_s, tstop, SHIFT_VECTORS,
                            options=SHIFT_OPTIONS)
     return stair_figures(r, plan, shifts, C_I1_CORE * corner.cap_scale,

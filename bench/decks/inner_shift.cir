@@ -1,4 +1,4 @@
-* inner_shift: clvf_core's converter and first integrator against a shifted divider
+* inner_shift: the core's converter and first integrator against a shifted divider
 * REF_IN: 250 MHz, 0/VDD from 50 Ohm with 30 ps edges and a pad's 50 fF, first
 * rising edge at $ref_start. DIV: 250 MHz, 0/VDD through 100 Ohm with 20 ps edges,
 * rising $shift after REF_IN at the pins. PLLEN = 0, PRE = 0, FLLEN = 1 (low
@@ -18,6 +18,6 @@ Rdivs divsrc div 100
 Cdiv  div 0 5f
 Vvt   vt 0 $vt
 $controls
-Xcore vdd 0 ref_in div vctrl ref lo hi osc vt EN FLLEN PLLEN GEAR PRE F0 F1
-+ OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 L0 L1 L2 L3 clvf_core
+* $core_note
+$core
 Cl    vctrl 0 20f
