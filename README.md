@@ -245,6 +245,7 @@ from the logic, bit 0 first.
 | refbuf | IN OUT | reference pin buffer |
 | outbuf | IN OUT | AC-coupled self-biased inverter chain into 30 fF |
 | clvf_core | see file | every block but ring, divider and output buffer, wired; V_T on pin VT, V_TB with 200 pF and a series zero |
+| clvf_inner | see file | clvf_core less the PFD, pump, outer filter and control monitor, generated from it by `tools/gen_core_inner.py` for the shift staircase |
 | clvf_top | see file | the analog top |
 
 ## 4. Running it
@@ -299,8 +300,12 @@ output buffer over sixteen fixed-seed threshold-mismatch samples. `model` and `d
 lower scheduling priority (niceness 10) than the loop bench, whose settling run is the longest
 single chain of runs.
 
-The shift run drives `clvf_core` itself (its own converter, integrators, V_T buffer and wiring)
-with the inner loop open and V_T forced on the VT pin. Two runs at zero shift, 4 mV of V_T apart,
+The shift run drives the core itself (its own converter, integrators, V_T buffer and wiring)
+with the inner loop open and V_T forced on the VT pin: the balance runs `clvf_core` whole, the
+staircase `clvf_inner`, the same netlist less the outer loop's blocks, which take no part with
+the pump off and V_T forced. At tt the loop bench's five-shift staircase gave 2.921 fC/ns on
+`clvf_core` and 2.919 fC/ns on `clvf_inner`, every shift's charge within 0.03 fC, for 1077 and
+850 CPU seconds (schematic, V_T 354.4 mV, the benches of commit 342dcf2 and the circuits before the fast biases). Two runs at zero shift, 4 mV of V_T apart,
 give the balance V_T, which presets the settling run: nothing in the loop's presets comes from a
 run of the loop itself. At that V_T one staircase run then steps the divider's delay from -1 to
 +1 ns and back down (nine shifts in the model bench, five in the loop bench), in the middle of the
@@ -392,6 +397,10 @@ the few nodes held only by leakage, which is what makes the operating point solv
 (`doc/failures/ff-operating-point.md`). No deck that holds the core runs with a step above
 3.5 ps: longer steps fail at the clock edges, where Newton's first iterates of these device
 models overshoot (`doc/failures/core-time-step.md`), so the core costs some 20 ms a step.
+
+Every bench prints the CPU time of its ngspice processes by run group (`cpu_s_<group>`, user
+plus system seconds, counted by `bench/spice.py` as each process ends), their sum
+(`cpu_s_ngspice`) and its own Python time (`cpu_s_python`).
 
 ## 6. Documents
 
