@@ -353,10 +353,34 @@ def trim_steps(codes, offsets_mv, count=64):
     return float(np.mean(steps)), float(offsets[-1] - offsets[0]), float(np.max(steps))
 
 
+# The sweep can lose its operating point at a code where OTA1's class-AB stage
+# moves (at ff, code 48, with every stepping method failing): these options and
+# a downward sweep are tried in turn, the first as the sweep always ran. A shunt
+# of 10 GOhm on every node moves the follower's output by well under 1 uV.
+OSTRIM_RETRIES = (("", "dc Vcode 0 63 1"), ("rshunt=1e10", "dc Vcode 0 63 1"),
+                  ("rshunt=1e10 gmin=1e-10", "dc Vcode 0 63 1"), ("rshunt=1e10", "dc Vcode 63 0 -1"),
+                  ("rshunt=1e9 gmin=1e-10", "dc Vcode 63 0 -1"))
+
+
+def ostrim_sweep(corner, folder, retries=OSTRIM_RETRIES):
+    """The offset run's vectors in rising code order, from the first attempt that runs."""
+    error = None
+    for attempt, (options, sweep) in enumerate(retries):
+        name = "trim_ostrim" if attempt == 0 else f"trim_ostrim_retry{attempt}"
+        try:
+            r = spice.run_deck(corner, folder, name, _deck("trim_ostrim"), sweep,
+                               ["v(out)", "v(vx)", "v(os5)"], options=options)
+        except spice.SimError as failure:
+            error = failure
+            continue
+        order = np.argsort(r["scale"])
+        return {key: np.asarray(value)[order] for key, value in r.items()}
+    raise error
+
+
 def measure_ostrim(corner, folder):
     """OTA1's offset (SUM's balance point less V_X) at each ostrim code."""
-    r = spice.run_deck(corner, folder, "trim_ostrim", _deck("trim_ostrim"), "dc Vcode 0 63 1",
-                       ["v(out)", "v(vx)", "v(os5)"])
+    r = ostrim_sweep(corner, folder)
     if abs(r["v(os5)"][31]) > 1e-6 or abs(r["v(os5)"][32] - corner.vdd) > 1e-6:
         raise BenchError("code sweep did not set the trim bits")
     offsets = (r["v(out)"] - r["v(vx)"]) * 1e3

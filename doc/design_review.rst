@@ -352,9 +352,15 @@ name their bench and stand in ``signoff/pending`` until those are built.
        (0.31 ps of phase a uV), which the model lacks, so the settling run at
        ss swings to -792 ps where the model swings to -251 ps.
      - serious
-     - Every node that sets a packet or SUM's level settles within 20 ns.
-     - A settling run at zero phase error at ss with those nodes probed;
-       ``lock_typical``, ``lock_corners``, ``model_agreement``.
+     - Every node that sets a packet or SUM's level settles within 20 ns:
+       both OTAs' class-AB gates biased from a diode of their own through a
+       few kOhm (2.5 to 3.6 ns), the common gates on 40 uA replicas behind
+       1.4 kOhm level dividers (about 2.5 ns).
+     - ``tools/settle_probe.py`` at ss, inner loop open and closed, every node
+       probed (``doc/plots/settle_probe_ss.png``): the biases settle within a
+       cycle, V_X does not (56.6 ns, ``doc/failures/vx-buffer-memory.md``,
+       ``no_slow_memory`` in ``signoff/pending``); ``lock_typical``,
+       ``lock_corners``, ``model_agreement``.
    * - DR-27
      - At ss, 0.665 V and 125 C the DIV common gate ends its transfer with
        3.9 kT/q at level code 8 and 2.4 kT/q at code 13, which mismatch seeds
@@ -382,8 +388,8 @@ name their bench and stand in ``signoff/pending`` until those are built.
      - serious
      - One continuous run: release, a zero-error warm-up of three times the
        slowest memory, then the phase step; V_T's drift printed.
-     - ``loop`` settling run (``settle_vt_drift_mv``, ``settle_vt_gap_mv``);
-       ``lock_typical``, ``lock_corners``.
+     - ``loop`` settling run (``settle_vt_drift_mv``, ``settle_vt_gap_mv``,
+       ``settle_pump_offset_ps``); ``lock_typical``, ``lock_corners``.
    * - DR-30
      - The sign-off takes 768 CPU minutes and 110 minutes on 8 cores, close to
        CI's 120-minute cut-off before the logic and its flow join it.
@@ -418,7 +424,7 @@ name their bench and stand in ``signoff/pending`` until those are built.
        check printed figures that no row read; every lock run uses N = 19.
      - serious
      - Each is a row of the project's own, at every corner.
-     - Rows ``divider_counts``, ``pfd_gain`` and ``bias_start`` in
+     - Rows ``divider_count``, ``pfd_gain`` and ``bias_start`` in
        ``signoff/clvf.toml``.
    * - DR-34
      - ``lock_typical``, once met, was put back into ``signoff/pending`` after
@@ -433,7 +439,10 @@ name their bench and stand in ``signoff/pending`` until those are built.
      - serious
      - Balance within 0.05 mV of the loop's, never looser than 0.1 mV; the
        settling run prints the offset it implies beside its lock error.
-     - ``loop`` settling run; ``lock_typical``, ``lock_corners``.
+     - ``loop`` settling run (``settle_vt_gap_mv``, ``settle_pump_offset_ps``);
+       the gap stands at about 0.16 mV at tt, cause not found
+       (``doc/failures/loop-warmup-memories.md``, ``balance_gap`` in
+       ``signoff/pending``); ``lock_typical``, ``lock_corners``.
    * - DR-36
      - Two common gates carrying the two packets differ by 21 mV sigma in
        threshold, 10.6 % of ratio at a 0.2 V level, beyond what the other
@@ -475,8 +484,10 @@ name their bench and stand in ``signoff/pending`` until those are built.
        leaves 84 to 124 ps of the release transient at the step, which a
        model started at the step lacks.
      - moderate
-     - The model runs from the same release with the same presets.
-     - ``model_agreement`` on the settling run.
+     - The model runs from the same release with the same presets, warm-up
+       and phase step.
+     - ``model_agreement`` on the settling run, over the whole run from the
+       release; ``tests/unit/test_model_timedomain.py``.
    * - DR-42
      - The inner loop meets 15 MHz at -15 % gain only at exactly a 60 MHz
        ripple pole and 2 ns delay; the smaller capacitance on SUM removes

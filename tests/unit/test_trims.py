@@ -267,3 +267,34 @@ def test_steepest_slope_refuses_bad_windows():
         trims.steepest_slope(time, value, 5e-9, 20e-9)
     with pytest.raises(Exception):
         trims.steepest_slope(time, value[:-1], 0, 5e-9)
+
+
+# OTA1's offset run's retries
+def test_ostrim_sweep_retries_and_orders_a_downward_sweep(monkeypatch, tmp_path):
+    tried = []
+
+    def run_deck(corner, folder, name, body, sweep, vectors, options=""):
+        tried.append((name, options, sweep))
+        if len(tried) < 4:
+            raise trims.spice.SimError("operating point lost")
+        codes = np.arange(63, -1, -1.0)
+        return {"scale": codes, "v(out)": 0.35 + codes * 1e-3, "v(vx)": np.full(64, 0.35),
+                "v(os5)": np.where(codes >= 32, 0.7, 0.0)}
+
+    monkeypatch.setattr(trims.spice, "run_deck", run_deck)
+    r = trims.ostrim_sweep(None, tmp_path)
+    assert [name for name, *_ in tried] == ["trim_ostrim", "trim_ostrim_retry1",
+                                            "trim_ostrim_retry2", "trim_ostrim_retry3"]
+    assert tried[0][1] == "" and tried[3][2] == "dc Vcode 63 0 -1"
+    # rising code order, each value kept with its code
+    assert list(r["scale"]) == list(range(64))
+    assert r["v(out)"][10] == pytest.approx(0.36)
+
+
+def test_ostrim_sweep_fails_when_every_attempt_fails(monkeypatch, tmp_path):
+    def run_deck(*args, **options):
+        raise trims.spice.SimError("operating point lost")
+
+    monkeypatch.setattr(trims.spice, "run_deck", run_deck)
+    with pytest.raises(trims.spice.SimError):
+        trims.ostrim_sweep(None, tmp_path)
