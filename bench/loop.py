@@ -56,10 +56,12 @@ STEP_S = 0.6e-9
 STEP_TAU_S = 0.1e-9
 # Cycles after the step: the model's settling time (the last cycle outside
 # SETTLED_BAND_S, half the lock row's limit) plus LAST_CYCLES and a margin;
-# every run checks that it reached LAST_CYCLES past its model's. At tt the
-# model fitted to the loop bench's block runs takes 41 cycles (a 5 ps band
-# takes 88: the outer loop's overshoot of 7 ps decays over microseconds).
-AFTER_STEP_CYCLES = 65
+# every run checks that it reached LAST_CYCLES past its model's. The model
+# fitted to the loop bench's block runs takes 42 cycles at tt and 53 at ss
+# (sign-off run of commit a92eb0c, whose 65 cycles left ss 12 short); a 5 ps
+# band takes 88 at tt: the outer loop's overshoot of 7 ps decays over
+# microseconds.
+AFTER_STEP_CYCLES = 75
 SETTLED_BAND_S = 10e-12
 # the whole transistor loop (make loop-full) from a phase step at its start
 FULL_CYCLES = 90
