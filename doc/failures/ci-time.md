@@ -59,6 +59,21 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    the same runs with every seed's lock run would have taken about 4937 (15
    lock runs of 89 s each at that load); at ss every seed still runs.
 
+5. The spur rows from a detector-and-pump bench and a converter bench instead
+   of three runs of the whole core (`bench/spur.py`): 937 / 909 CPU seconds
+   at tt / ff against the core runs' 1093 / 1137, the converter bench costing
+   two thirds of a core run.
+
+6. The shift staircase on `clvf_inner`, the core less the PFD, pump, outer
+   filter and control monitor (generated from `clvf_core`): 850 against 1077
+   CPU seconds for the loop bench's five shifts at tt, k within 0.002 fC/ns.
+   The staircase going up and back down (DR-32) costs more than that saves:
+   69 cycles against 51 for the model bench's nine shifts.
+
+7. Every bench prints its ngspice processes' CPU seconds by run group
+   (`cpu_s_*`), and `tools/cpu_table.py` turns a sign-off run's logs into the
+   README's table.
+
 **Fix.** Not found. A sign-off inside 30 minutes needs the settling run
 below about 20 minutes, so a core step near 6 ps or a device evaluation at
 half its cost: Newton limiting in the device model or a predictor in the
