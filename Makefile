@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt_0p70v_25c
 RUNS    := build/bench
 
-.PHONY: setup test model duty loop loop-full spur-core signoff clean
+.PHONY: setup test model duty loop loop-full signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,10 +20,6 @@ model duty loop:
 # Whole transistor loop from a phase step, far longer than CI allows
 loop-full:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) bench/clvf_bench.py loop-full
-
-# Both spur rows on the whole clvf_core (ring, balance, three core runs), outside CI
-spur-core:
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) bench/clvf_bench.py spur-core
 
 signoff:
 	signoff run signoff/clvf.toml

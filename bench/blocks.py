@@ -5,14 +5,10 @@
 
 Every measurement is a transistor-level run of that block (schematic, with
 estimated wire loads); the rows inner_bw_mhz and the rest come from the model
-fitted to them. The model bench runs the calibration from its block runs and
-fits the model at the codes it picks: the core's balance, shift staircase and
-spur runs at those codes, tau_2 at the picked igain, the ring's gain at the
-picked band. The loop bench makes its own runs of the blocks it needs: the
+fitted to them. The loop bench makes its own runs of the blocks it needs: the
 calibration's inputs (ring, converter, loop_int, OTA1's trim, the taps, the
 C_F trim and the level trim) and the core's balance at the picked codes for its presets, and the
-model's other inputs for the comparison. Each bench makes the packet scale
-(lockrange.packet_scale) once and passes it on.
+model's other inputs for the comparison.
 """
 
 import sys
@@ -38,24 +34,7 @@ CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
 LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
-RING_RANGE_RUN = ("ring: ring_vco alone, every band at both control ends, the range rows at the "
-                  "ends of the V_CTRL range OTA2 reaches (ota2 run), transistors")
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
-SPUR_RUN = ("spur: a detector-and-pump bench (refbuf, pfd, cpump, lf_outer, the V_T buffer "
-            "and fv_conv sampling V_TB) and a converter bench (refbuf, vref, fv_conv, loop_int, "
-            "the V_T buffer, the core's wiring), both in lock at 250 MHz with edges aligned at "
-            "the converter's balance V_T; the converter bench with V_T constant, with the pump "
-            "bench's V_T ripple, and constant at a 5 % shorter step; V_CTRL's 250 MHz phasors "
-            "times the largest band gain, transistors")
-OSTRIM_RUN = "ostrim: OTA1's offset at each of the 64 trim codes, dc, transistors"
-VREF_RUN = "vref: the sixteen V_T0 taps, dc, transistors"
-SCALE_RUN = ("packet_scale: the DIV packet and the net charge's slope against V_TB on a sample "
-             "without mismatch, for the level trim and the lock range, transistors")
-CALIBRATION_RUN = ("calibration: the codes the start-up logic picks from the block runs above, "
-                   "N = 19")
-BALANCE_RUN = ("balance: clvf_core's converter and integrator at zero shift and the "
-               "calibration's codes, V_T forced at two levels, the balance V_T between "
-               "them, transistors")
 RING_NOISE_RUN = ("ring_noise: ring_vco on its 4.75 GHz band, phase noise an estimate from its "
                   "simulated impulse sensitivity (charge kicks) and device noise (.noise at bias "
                   "points along the cycle), transistors")
@@ -70,11 +49,6 @@ def ring_option(figures):
     return {"band": figures["ring_band_4g75"], "vctrl": figures["ring_vctrl_4g75_v"]}
 
 
-def ota2_range_option(figures):
-    """The part of V_CTRL's range that OTA2 reaches, which the ring's range rows are read over."""
-    return {"vctrl_range": (figures["ota2_vctrl_low_v"], figures["ota2_vctrl_high_v"])}
-
-
 def balance_option(figures):
     """The converter's balance V_T: the shift bench's once it exists, else the converter run's."""
     if "conv_balance_vt_mv" in figures:
@@ -87,7 +61,9 @@ def balance_option(figures):
 # Figures of a block run that another run now gives through the real path:
 # run -> {printed name: name it is printed under instead}.
 SUPERSEDED = {
-    # the converter bench's own wiring; the spur run's converter bench is on the core's
+    # V_T's ripple times the ring's gain: V_T does not reach the ring that way
+    "vt_ripple": {"spur_pfdcp_dbc": "vt_ripple_spur_dbc"},
+    # the converter bench's own wiring; the spur run is on the core's
     "converter": {"spur_fv_dbc": "conv_spur_fv_dbc"},
 }
 
@@ -118,13 +94,17 @@ BLOCK_RUNS = [
      "and the balance V_T, transistors"),
     ("pfd_pump", outer.measure_pfd_pump, None,
      "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
+    ("vt_ripple", outer.measure_vt_ripple, kvco_option,
+     "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
     ("lf_outer", outer.measure_lf_outer, None,
      "lf_outer: R, C1 and C2 from an ac run of the filter alone, transistors"),
     ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
-    ("spur", spur.measure_spur, balance_option, SPUR_RUN),
+    ("spur", spur.measure_pump_spur, balance_option,
+     "spur: clvf_core with REF_IN and DIV aligned at 250 MHz, V_T at the converter's balance, "
+     "pump on and off, V_CTRL's 250 MHz phasors times the largest band gain, transistors"),
     ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
     ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
-    ("vref", trims.measure_vref, None, VREF_RUN),
+    ("vref", trims.measure_vref, None, "vref: the sixteen V_T0 taps, dc, transistors"),
     ("os_cmp", trims.measure_os_cmp, None,
      "os_cmp: offset comparator decisions and delay, transistors"),
     ("lockrange", lockrange.measure_lockrange, None,
@@ -186,8 +166,9 @@ def block_runs(corner, folder, emit, figures, names, options_of=None):
 CALIBRATION_CHAINS = (
     (("ring", ring_div.measure_ring, RING_RUN),
      ("loop_int", inner.measure_loop_int, "loop_int: filter ac fit, transistors"),
-     ("ostrim", trims.measure_ostrim, OSTRIM_RUN),
-     ("vref", trims.measure_vref, VREF_RUN)),
+     ("ostrim", trims.measure_ostrim,
+      "ostrim: OTA1's offset at each of the 64 trim codes, dc, transistors"),
+     ("vref", trims.measure_vref, "vref: the sixteen V_T0 taps, dc, transistors")),
     (("converter", inner.measure_converter, CONVERTER_RUN),
      ("cf_trim", inner.measure_cf_trim, CF_TRIM_RUN),
      ("level_trim", lockrange.measure_level_ratio, LEVEL_RUN)),
@@ -227,13 +208,17 @@ def loop_preset_runs(corner, folder, emit):
     '_cal_levels'.
     """
     figures = calibration_runs(corner, folder, emit)
-    calibrated = run_calibration(corner, figures)
-    emit(calibrated, CALIBRATION_RUN)
-    codes = calibrated["_cal_codes"]
+    codes, reason = calibration_codes(corner, figures, 19)
+    if codes is None:
+        raise RuntimeError(f"the loop's presets need the calibration: {reason}")
+    emit({f"cal_{key}": value for key, value in codes.items()},
+         "calibration: the codes the start-up logic picks from the block runs above, N = 19")
     levels = loop.code_levels(codes, inner.SHIFT_CONTROLS)
     balance = timed("balance", inner.measure_balance, corner, folder / "shift",
-                    **balance_preset(codes))
-    emit(balance, BALANCE_RUN)
+                    vt_guess=codes["vt_lock_v"] - inner.SHIFT_VT_STEP_V / 2, levels=levels)
+    emit(balance, "balance: clvf_core's converter and integrator at zero shift and the "
+                  "calibration's codes, V_T forced at two levels, the balance V_T between "
+                  "them, transistors")
     return {**figures, **balance, "_cal_codes": codes, "_cal_levels": dict(levels)}
 
 
@@ -279,9 +264,10 @@ CALIBRATION_SOURCES = {
     "ota1_offset_mv_by_code": (("_ota1_offset_mv_by_code",),
                                lambda f: list(f["_ota1_offset_mv_by_code"])),
     "vref_taps_v": (("_vref_taps_v",), lambda f: f["_vref_taps_v"]),
-    # the converter bench's lock V_T at level 8 and C_F 16: both benches' core
-    # balance runs at the codes the calibration picks, so it cannot feed them
-    "vt_balance_v": (("_spur_vtlock_v",), lambda f: float(f["_spur_vtlock_v"])),
+    # the core's balance at the nominal codes (model bench), else the converter
+    # bench's lock V_T at code 16 (loop bench, whose balance runs at the picked codes)
+    "vt_balance_v": ((("conv_balance_vt_mv",), lambda f: f["conv_balance_vt_mv"] * 1e-3),
+                     (("_spur_vtlock_v",), lambda f: float(f["_spur_vtlock_v"]))),
     "level_dratio_by_code": (("_level_dratio_by_code",),
                              lambda f: dict(f["_level_dratio_by_code"])),
     "cf_dratio_by_code": (("conv_ratio_cf0", "conv_ratio_cf16", "conv_ratio_cf31"),
@@ -325,122 +311,14 @@ def calibration_codes(corner, figures, n_div):
     return calibration.calibrate(table, n_div), "the calibration's codes"
 
 
-def run_calibration(corner, figures, n_div=19):
-    """The calibration's codes under '_cal_codes'; raises when it cannot run."""
-    codes, reason = calibration_codes(corner, figures, n_div)
-    if codes is None:
-        raise RuntimeError(f"the calibration cannot run: {reason}")
-    return {"_cal_codes": codes, **{f"cal_{key}": value for key, value in codes.items()}}
-
-
-def balance_preset(codes):
-    """The balance runs' options at the calibration's codes, V_T about its predicted lock V_T."""
-    return {"vt_guess": codes["vt_lock_v"] - inner.SHIFT_VT_STEP_V / 2,
-            "levels": loop.code_levels(codes, inner.SHIFT_CONTROLS)}
-
-
-def cf_table(figures):
-    """The C_F table the calibration takes, from the C_F trim run."""
-    return _sources(CALIBRATION_SOURCES["cf_dratio_by_code"])[0][1](figures)
-
-
-def at_codes(figures, codes):
-    """The model's figures at the calibration's codes: tau_2 at its igain, and
-    the ring's gain and 4.75 GHz control at its band (the ring run prints its
-    own band's)."""
-    tuning = figures["_tuning"]
-    band = int(codes["band"])
-    if band not in tuning:
-        raise RuntimeError(f"the ring run did not measure band {band}")
-    return {**loop.at_gain_code(figures, codes),
-            "ring_kvco_4g75_ghz_per_v": ring_div.gain_at(tuning, band) / 1e9,
-            "ring_vctrl_4g75_v": ring_div.crossing_voltage(tuning, band)}
-
-
-def scale_option(figures):
-    return {"scale": figures["_packet_scale"]}
-
-
-def lockrange_option(figures):
-    return {"scale": figures["_packet_scale"], "cf_dratio_by_code": cf_table(figures)}
-
-
-def calibration_option(figures):
-    return {"figures": dict(figures)}
-
-
-def balance_option_at_codes(figures):
-    return balance_preset(figures["_cal_codes"])
-
-
-def shift_option(figures):
-    """The staircase at the balance already measured, at the calibration's codes."""
-    return {"balance": {key: figures[key] for key in
-                        ("conv_balance_vt_mv", "conv_vt_slope_fc_per_mv", "_balance_runs")},
-            "levels": balance_preset(figures["_cal_codes"])["levels"]}
-
-
-def spur_option(figures):
-    """The spur runs at the balance V_T and the loop's controls at the calibration's codes."""
-    return {**balance_option(figures), "levels": loop.code_levels(figures["_cal_codes"])}
-
-
-def converter_alone(corner, folder):
-    """The converter run without its spur figure, which needs the ring's gain:
-    so it need not wait for the ring run (converter_spur gives the figure)."""
-    result = inner.measure_converter(corner, folder)
-    return {key: value for key, value in result.items() if key != "spur_fv_dbc"}
-
-
-def converter_spur(corner, folder, kvco_hz_per_v, ripple_v):
-    """The converter bench's own spur figure from its ripple and the ring's gain."""
-    return {"conv_spur_fv_dbc": inner.spur_dbc(kvco_hz_per_v, ripple_v)}
-
-
-def converter_spur_option(figures):
-    return {**kvco_option(figures), "ripple_v": figures["_spur_ripple_v"]}
-
-
-def model_runs():
-    """The model bench's runs: name -> (function, options, run description).
-    BLOCK_RUNS, the calibration's own runs, and the core's runs at its codes."""
-    table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
-    table.update({
-        "ring": (ring_div.measure_ring, ota2_range_option, RING_RANGE_RUN),
-        "converter": (converter_alone, None, CONVERTER_RUN),
-        "converter_spur": (converter_spur, converter_spur_option, CONVERTER_RUN),
-        "ostrim": (trims.measure_ostrim, None, OSTRIM_RUN),
-        "packet_scale": (lockrange.measure_packet_scale, None, SCALE_RUN),
-        "level_trim": (lockrange.measure_level_ratio, scale_option, LEVEL_RUN),
-        "lockrange": (lockrange.measure_lockrange, lockrange_option, table["lockrange"][2]),
-        "calibration": (lambda corner, folder, figures: run_calibration(corner, figures),
-                        calibration_option, CALIBRATION_RUN),
-        "balance": (inner.measure_balance, balance_option_at_codes, BALANCE_RUN),
-        "shift": (inner.measure_shift, shift_option, table["shift"][2]),
-        "spur": (spur.measure_spur, spur_option, SPUR_RUN),
-    })
-    return table
-
-
-# Model bench runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"ring": ("ota2",), "converter_spur": ("ring", "converter"),
-         "ring_noise": ("ring",),
-         "level_trim": ("packet_scale",), "lockrange": ("packet_scale", "cf_trim"),
-         "calibration": ("ring", "converter", "loop_int", "ostrim", "vref", "cf_trim",
-                         "level_trim"),
-         "balance": ("calibration",), "shift": ("balance",), "spur": ("ring", "balance")}
-# Block runs at once in the model bench besides MODEL_CHAIN's; each may start its
-# own ngspice processes (the lock-range seeds side by side, LOCKRANGE_THREADS).
+# Block runs that take options from another run's figures: run -> the runs first.
+NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift"),
+         "ring_noise": ("ring",)}
+# Block runs at once in the model bench; each may start its own ngspice processes
+# (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
-# The longest chain, started as soon as its needs are met whatever else runs:
-# OTA2's short run (the ring's range is read over its reach), the ring and the
-# converter side by side, the calibration, the balance pair,
-# then the staircase beside the spur runs.
-MODEL_CHAIN = ("ota2", "ring", "converter", "calibration", "balance", "shift", "spur")
-# The others in this order as workers come free: the calibration's inputs, the
-# packet scale and the lock range that needs it, then the longer block runs.
-MODEL_FIRST = ("packet_scale", "cf_trim", "level_trim", "ostrim", "loop_int", "vref",
-               "lockrange", "ring_noise", "sum_step", "divider")
+# The longest chains start first: shift before spur, then the many-run benches.
+MODEL_FIRST = ("shift", "ring", "lockrange", "cf_trim", "level_trim", "sum_step", "divider")
 
 
 def schedule(names, needs):
@@ -461,19 +339,14 @@ def schedule(names, needs):
     return waves
 
 
-def run_order(names, chain=MODEL_CHAIN, first=MODEL_FIRST):
-    """Names in the order runs are picked as they come ready: the chain, the
-    first ones, then the rest as listed."""
-    ahead = [name for name in chain + first if name in names]
-    return ahead + [name for name in names if name not in ahead]
-
-
 def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
-    """Every block run, side by side as their needs allow, the calibration's
-    codes, and the model's rows fitted at those codes."""
-    table = model_runs()
-    schedule(list(table), NEEDS)
-    order = run_order(list(table))
+    """Every block run, side by side as their needs allow, and the model's rows."""
+    table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
+    table["ring"] = (ring_div.measure_ring, None, RING_RUN)
+    table["converter"] = (inner.measure_converter, kvco_option, CONVERTER_RUN)
+    first = [name for name in MODEL_FIRST if name in table]
+    names = first + [name for name in ["ring", "converter"] + [name for name, *_ in BLOCK_RUNS]
+                     if name not in first]
     figures, lock = {}, threading.Lock()
 
     def one(name):
@@ -485,20 +358,11 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
             emit(result, run)
             figures.update(result)
 
-    def ready(name):
-        return set(NEEDS.get(name, ())) <= done
-
+    order = [name for wave in schedule(names, NEEDS) for name in wave]
     done, running = set(), {}
-    with ThreadPoolExecutor(max_workers=workers + len(MODEL_CHAIN)) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         while order or running:
-            others = sum(1 for name in running.values() if name not in MODEL_CHAIN)
-            if not running and not any(ready(name) for name in order):
-                raise RuntimeError("no model run can start: " + ", ".join(order))
-            for name in [name for name in order if ready(name)]:
-                if name not in MODEL_CHAIN:
-                    if others >= workers:
-                        continue
-                    others += 1
+            for name in [name for name in order if set(NEEDS.get(name, ())) <= done]:
                 running[pool.submit(one, name)] = name
                 order.remove(name)
             finished, _ = wait(running, return_when=FIRST_COMPLETED)
@@ -506,12 +370,15 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
                 name = running.pop(future)
                 future.result()
                 done.add(name)
-    codes = figures["_cal_codes"]
-    figures_at_codes = at_codes(figures, codes)
-    params = fit_model(corner, figures_at_codes)
+    codes, reason = calibration_codes(corner, figures, 19)
+    if codes is None:
+        print(f"calibration not run: {reason}", file=sys.stderr, flush=True)
+    else:
+        emit({f"cal_{key}": value for key, value in codes.items()},
+             "calibration: the codes the start-up logic picks from the block runs above, N = 19")
+    params = fit_model(corner, figures)
     rows = model_report.rows(params)
-    emit(rows, f"model: loop model fitted to the block runs above at this corner, at the "
-               f"calibration's codes (band {int(codes['band'])}, igain {int(codes['igain'])})")
+    emit(rows, "model: loop model fitted to the block runs above at this corner")
     figures.update(rows)
     figures["_params"] = params
     return figures

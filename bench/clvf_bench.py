@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # clvf_bench.py  Every analog command bench: model, duty, loop
 # ------------------------------------------------------------------------------
-"""python3 bench/clvf_bench.py model|duty|loop|loop-full|spur-core
+"""python3 bench/clvf_bench.py model|duty|loop|loop-full
 
 Prints `name = number` lines for signoff on stdout, and a line naming the run
 behind each group of figures. Progress goes to stderr. Any failed simulation
@@ -99,30 +99,8 @@ def loop_bench(corner, folder, full=False):
                     rest=lambda: blocks.loop_model_runs(corner, folder, emit, presets))
 
 
-# ------------------------------------------------------------------------------
-# spur runs on the whole core, outside CI
-# ------------------------------------------------------------------------------
-def spur_core_bench(corner, folder):
-    """The ring run, the core's balance V_T and the core's three spur runs: the
-    spur rows' figures on the whole clvf_core, beside the model bench's two
-    smaller benches."""
-    import blocks
-    import inner
-    import ring_div
-    import spur
-    ring = ring_div.measure_ring(corner, folder / "ring")
-    emit(ring, blocks.RING_RUN)
-    balance = inner.measure_balance(corner, folder / "shift")
-    emit(balance, "balance: clvf_core's converter and integrator at zero shift and nominal "
-                  "codes, V_T forced at two levels, the balance V_T between them, transistors")
-    options = blocks.balance_option({**ring, **balance})
-    figures = spur.measure_pump_spur(corner, folder / "spur_core", **options)
-    emit(figures, spur.CORE_RUN)
-    return figures
-
-
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "duty", "loop", "loop-full", "spur-core"):
+    if len(argv) != 2 or argv[1] not in ("model", "duty", "loop", "loop-full"):
         say(__doc__)
         return 2
     mode = argv[1]
@@ -139,8 +117,6 @@ def main(argv):
             model_bench(corner, folder)
         elif mode == "duty":
             duty_bench(corner, folder)
-        elif mode == "spur-core":
-            spur_core_bench(corner, folder)
         else:
             loop_bench(corner, folder, full=(mode == "loop-full"))
     except Exception:

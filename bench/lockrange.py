@@ -17,30 +17,9 @@ ota1, vref and both vbufs (each block drawn from its own stream of the seed):
 3. the same at the picked level code gives the second count, and with the
    first the level step's measured size, which scales the C_F step; the
    calibration turns both into the C_F code;
-4. the lock V_T, the V_T at which the packets balance at the picked codes,
-   read through the real V_T buffer: predicted from the second count's net
-   charge moved by the C_F table's ratio change at the picked code times the
-   DIV packet, turned into V_T through C_T (predicted_lock_vt). The
-   calibration assumes the same: the ratio linear in the C_F code between the
-   table's codes. The seeds whose predicted margin lies within
-   PREDICTION_GUARD_MV of the worst are then run at their picked codes
-   (to_confirm), until the worst margin is a run's; a run that misses its
-   prediction by more than the guard has every seed run.
+4. a short transient at the picked codes gives the lock V_T, the V_T at which
+   the packets balance, read through the real V_T buffer.
 The figure is the worst margin of lock V_T inside the pump's window.
-
-PREDICTION_CHECK: the prediction against the run at the picked codes
-(schematic, lock-range runs of commit 6a62c97, LOCKRANGE_THREADS=2), predicted
-less run: at tt seed 3 (level 13, C_F 16 -> 6) -3.24 mV, seed 4 (level 10,
-C_F 7) -1.38 mV, seed 1 (level 13, C_F 9) +0.56 mV; at ss seed 14 (level 7,
-C_F 31) -64.20 mV, seed 10 (level 9, C_F 4) +11.41 mV, seed 16 (level 10,
-C_F 8) +6.77 mV. A seed's C_F step is not the table's, made without mismatch:
-at ss it was 0.39 to 0.88 of it. So the prediction only picks the seeds to
-run; at ss the first one misses and every seed runs
-(doc/failures/lockrange-predicted-lock-vt.md).
-
-The scale's run at the count tap, level 8 and C_F 16 is the level and C_F
-tables' point at their nominal codes (the same deck), so those tables take it
-from the scale; a bench makes the scale once and passes it on.
 """
 
 import os
@@ -89,11 +68,6 @@ DIV_PACKET_SPREAD = 0.15
 LEVEL_NOMINAL_CODE = 8
 # the blocks copied per seed, in the order their offsets are drawn
 BLOCKS = ("fv_conv", "ota1", "vref", "vbuf")
-# How far a predicted lock V_T's margin may lie above the worst margin and still
-# be run at its picked codes, and the largest miss of a run against its
-# prediction before every seed is run (PREDICTION_CHECK in the docstring: at tt
-# the prediction missed by up to 3.2 mV, at ss by up to 64 mV).
-PREDICTION_GUARD_MV = 6.0
 
 
 class BenchError(RuntimeError):
@@ -168,25 +142,6 @@ def balance_vt(q_net_c, vtb_v, vt_v, c_t_f):
     if not c_t_f > 0:
         raise BenchError("C_T must be positive")
     return vtb_v - q_net_c / c_t_f - (vtb_v - vt_v)
-
-
-def predicted_lock_vt(counted, dratio, q_div_c, c_t_f):
-    """Lock V_T at a C_F code from the run at code 16 (counted: its q_net_c,
-    vtb_v and vt_v): the C_F code moves the ratio by dratio, so the net
-    charge by dratio times the DIV packet; balance_vt turns that into V_T."""
-    if not isinstance(counted, dict):
-        raise BenchError("lock V_T prediction: the counted run must be a table")
-    values = [counted.get(key) for key in ("q_net_c", "vtb_v", "vt_v")] + [dratio, q_div_c]
-    try:
-        values = [float(value) for value in values]
-    except (TypeError, ValueError):
-        raise BenchError("lock V_T prediction: a figure is missing or not a number") from None
-    if not all(np.isfinite(values)):
-        raise BenchError("lock V_T prediction: a figure is not finite")
-    q_net, vtb, vt, dratio, q_div = values
-    if not q_div > 0:
-        raise BenchError("the DIV packet must be positive")
-    return balance_vt(q_net + dratio * q_div, vtb, vt, c_t_f)
 
 
 def packet_per_cycle(time, i_hold, v1, edges, c_int, cycles=DIV_PACKET_CYCLES,
@@ -290,14 +245,12 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
 
 def packet_scale(corner, folder, threads=2):
     """The DIV packet's charge and the net charge's slope against V_TB, on a
-    sample without mismatch: they turn a net charge into a ratio and a V_T.
-    Its run at the count tap, level 8 and C_F 16 is kept under 'nominal'."""
+    sample without mismatch: they turn a net charge into a ratio and a V_T."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
     suffix, text = sample_text(0, 0.0, texts)
-    # shared with runs in other folders: an absolute path
-    sample = (folder / "sample.sp").resolve()
+    sample = folder / "sample.sp"
     sample.write_text(text)
     osc, _ = _offset_sweep(corner, folder, suffix, sample)
     ostrim = ostrim_from_decisions(osc)
@@ -307,53 +260,17 @@ def packet_scale(corner, folder, threads=2):
         runs = dict(zip(jobs, pool.map(
             lambda key: _lock_run(corner, folder, f"trim_scale_{key}", suffix, sample,
                                   jobs[key][0], ostrim, calibration.CF_NOMINAL_CODE,
-                                  ref_on=jobs[key][1], level=LEVEL_NOMINAL_CODE), jobs)))
+                                  ref_on=jobs[key][1]), jobs)))
     q_div = -runs["div"]["q_net_c"]
     c_t = ((runs["high"]["q_net_c"] - runs["low"]["q_net_c"])
            / (runs["high"]["vtb_v"] - runs["low"]["vtb_v"]))
     if not (q_div > 0 and c_t > 0):
         raise BenchError(f"packet scale wrong: DIV packet {q_div:.3g} C, slope {c_t:.3g} F")
     return {"q_div_c": q_div, "c_t_f": c_t, "ostrim": ostrim, "suffix": suffix, "sample": sample,
-            "tap_v": tap, "nominal": runs["low"]}
+            "tap_v": tap}
 
 
-def measure_packet_scale(corner, folder, threads=None):
-    """The packet scale as a block run: shared by the level trim and the lock
-    range of one bench, so its figures are kept under '_packet_scale'."""
-    threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
-    return {"_packet_scale": packet_scale(corner, folder, threads)}
-
-
-SCALE_KEYS = ("q_div_c", "c_t_f", "ostrim", "suffix", "sample", "tap_v", "nominal")
-
-
-def checked_scale(scale):
-    """A packet scale passed on from another run, refused when incomplete or garbled."""
-    if not isinstance(scale, dict):
-        raise BenchError("the packet scale must be packet_scale's table")
-    missing = [key for key in SCALE_KEYS if key not in scale]
-    if missing:
-        raise BenchError("the packet scale lacks " + ", ".join(missing))
-    for key in ("q_div_c", "c_t_f"):
-        value = scale[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not np.isfinite(value) or not value > 0:
-            raise BenchError(f"the packet scale's {key} is not a positive number: {value!r}")
-    if not Path(scale["sample"]).is_file():
-        raise BenchError(f"the packet scale's sample {scale['sample']} is not there")
-    nominal = scale["nominal"]
-    if not (isinstance(nominal, dict) and isinstance(nominal.get("q_net_c"), float)
-            and np.isfinite(nominal["q_net_c"])):
-        raise BenchError("the packet scale's nominal run holds no net charge")
-    return scale
-
-
-def nominal_ratio(scale):
-    """The ratio at level 8 and C_F 16 from the scale's own run of that deck."""
-    return 1 + scale["nominal"]["q_net_c"] / scale["q_div_c"]
-
-
-def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
+def run_seed(corner, folder, seed, texts, scale):
     folder = Path(folder) / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     suffix, text = sample_text(seed, corner.vth_sigma, texts)
@@ -379,12 +296,10 @@ def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
     gain = calibration.trim_gain(level_count, count, level)
     cf = calibration.cf_code(count, gain=gain)
 
-    # the lock V_T at the picked C_F code, from the second count's run
-    vt_lock = predicted_lock_vt(second, calibration.cf_dratio(cf_dratio_by_code, cf),
-                                scale["q_div_c"], scale["c_t_f"])
+    final = second if cf == cf16 else _lock_run(
+        corner, folder, "trim_lock", suffix, sample, tap, ostrim, cf, scale, level=level)
     return {
         "seed": seed,
-        "suffix": suffix,
         "ostrim": ostrim,
         "osc_flips": int(sum(a != b for a, b in zip(osc[:-1], osc[1:]))),
         "level_count": level_count,
@@ -394,62 +309,12 @@ def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
         "cf": cf,
         "vt_lock16_v": first["vt_lock_v"],
         "vt_level_v": second["vt_lock_v"],
-        "vt_lock_v": vt_lock,
-        "vt_predicted_v": vt_lock,
-        # at C_F 16 the second count's run is the lock run itself
-        "vt_lock_run": cf == cf16,
+        "vt_lock_v": final["vt_lock_v"],
         "margin16_mv": calibration.window_margin_mv(first["vt_lock_v"], vdd),
         "margin_level_mv": calibration.window_margin_mv(second["vt_lock_v"], vdd),
-        "margin_mv": calibration.window_margin_mv(vt_lock, vdd),
-        "vx_v": second["vx_v"],
+        "margin_mv": calibration.window_margin_mv(final["vt_lock_v"], vdd),
+        "vx_v": final["vx_v"],
     }
-
-
-def to_confirm(results, guard_mv=PREDICTION_GUARD_MV, batch=THREADS, every=False):
-    """Seeds whose lock V_T is still a prediction and whose margin lies within
-    guard_mv of the worst margin so far (every such seed with every), lowest
-    margin first, at most batch. Once none is left the worst margin is a run's."""
-    if not results:
-        raise BenchError("no seed results")
-    worst = min(float(r["margin_mv"]) for r in results)
-    waiting = [r for r in results if not r["vt_lock_run"]
-               and (every or float(r["margin_mv"]) < worst + guard_mv)]
-    return sorted(waiting, key=lambda r: (float(r["margin_mv"]), r["seed"]))[:batch]
-
-
-def confirm_seed(corner, folder, result, scale):
-    """A seed's lock V_T from a run at its picked codes, in place of the prediction."""
-    seed_folder = Path(folder) / f"seed{result['seed']}"
-    tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, corner.vdd / 2, corner.vdd)
-    final = _lock_run(corner, seed_folder, "trim_lock", result["suffix"],
-                      seed_folder / "sample.sp", tap, result["ostrim"], result["cf"], scale,
-                      level=result["level"])
-    return {**result, "vt_lock_v": final["vt_lock_v"], "vt_lock_run": True,
-            "margin_mv": calibration.window_margin_mv(final["vt_lock_v"], corner.vdd),
-            "vx_v": final["vx_v"]}
-
-
-def confirm_worst(corner, folder, results, scale, threads):
-    """The seeds that may hold the worst margin run at their picked codes
-    (to_confirm), threads at a time; a prediction that misses its run by more
-    than the guard has every seed run."""
-    every = False
-    with ThreadPoolExecutor(max_workers=threads) as pool:
-        while True:
-            batch = to_confirm(results, batch=threads, every=every)
-            if not batch:
-                return results
-            confirmed = {r["seed"]: r for r in pool.map(
-                lambda r: confirm_seed(corner, folder, r, scale), batch)}
-            results = [confirmed.get(r["seed"], r) for r in results]
-            every = every or any(abs(e) > PREDICTION_GUARD_MV
-                                 for e in prediction_errors_mv(results))
-
-
-def prediction_errors_mv(results):
-    """Predicted less run lock V_T of the seeds run at a moved C_F code, in mV."""
-    return [(r["vt_predicted_v"] - r["vt_lock_v"]) * 1e3 for r in results
-            if r["vt_lock_run"] and r["cf"] != calibration.CF_NOMINAL_CODE]
 
 
 def cf_table(ratios_by_code):
@@ -466,22 +331,18 @@ def cf_table(ratios_by_code):
     return {c: float(ratios_by_code[c] - ratios_by_code[16]) for c in codes}, slope
 
 
-def measure_cf_ratio(corner, folder, codes=(0, 16, 31), threads=None, scale=None):
+def measure_cf_ratio(corner, folder, codes=(0, 16, 31), threads=None):
     """The converter's ratio at C_F codes, without mismatch, at the count tap,
-    OTA1 trimmed by the SAR as in the lock-range runs; code 16 from the
-    scale's own run of that deck."""
+    OTA1 trimmed by the SAR as in the lock-range runs."""
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
-    scale = packet_scale(corner, folder, threads) if scale is None else checked_scale(scale)
+    scale = packet_scale(corner, folder, threads)
 
     def ratio(code):
         return _lock_run(corner, folder, f"trim_cf{code}", scale["suffix"], scale["sample"],
                          scale["tap_v"], scale["ostrim"], code, scale)["ratio"]
 
-    ratios = {calibration.CF_NOMINAL_CODE: nominal_ratio(scale)} \
-        if calibration.CF_NOMINAL_CODE in codes else {}
-    left = [code for code in codes if code not in ratios]
-    with ThreadPoolExecutor(max_workers=max(1, min(threads, len(left)))) as pool:
-        ratios.update(zip(left, pool.map(ratio, left)))
+    with ThreadPoolExecutor(max_workers=min(threads, len(codes))) as pool:
+        ratios = dict(zip(codes, pool.map(ratio, codes)))
     table, slope = cf_table(ratios)
     return {
         "cf_step_pct": slope * 100,
@@ -509,55 +370,38 @@ def level_table(ratios_by_code):
     return {c: float(ratios_by_code[c] - ratios_by_code[nominal]) for c in codes}, slope
 
 
-def measure_level_ratio(corner, folder, codes=(0, 8, 15), threads=None, scale=None):
+def measure_level_ratio(corner, folder, codes=(0, 8, 15), threads=None):
     """The converter's ratio at DIV level codes, without mismatch, at the count
-    tap and C_F code 16, OTA1 trimmed by the SAR as in the lock-range runs;
-    code 8 from the scale's own run of that deck."""
+    tap and C_F code 16, OTA1 trimmed by the SAR as in the lock-range runs."""
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
-    scale = packet_scale(corner, folder, threads) if scale is None else checked_scale(scale)
+    scale = packet_scale(corner, folder, threads)
 
     def ratio(code):
         return _lock_run(corner, folder, f"trim_level{code}", scale["suffix"], scale["sample"],
                          scale["tap_v"], scale["ostrim"], calibration.CF_NOMINAL_CODE, scale,
                          level=code)["ratio"]
 
-    nominal = calibration.LEVEL_NOMINAL_CODE
-    ratios = {nominal: nominal_ratio(scale)} if nominal in codes else {}
-    left = [code for code in codes if code not in ratios]
-    with ThreadPoolExecutor(max_workers=max(1, min(threads, len(left)))) as pool:
-        ratios.update(zip(left, pool.map(ratio, left)))
+    with ThreadPoolExecutor(max_workers=min(threads, len(codes))) as pool:
+        ratios = dict(zip(codes, pool.map(ratio, codes)))
     table, slope = level_table(ratios)
     return {
         "level_step_pct": slope * 100,
-        "level_ratio8_pct": (ratios[nominal] - 1) * 100,
+        "level_ratio8_pct": (ratios[calibration.LEVEL_NOMINAL_CODE] - 1) * 100,
         "_level_dratio_by_code": table,
     }
 
 
-def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threads=None,
-                      scale=None):
-    """Worst lock V_T margin inside the pump's window over the seeds.
-
-    cf_dratio_by_code is the C_F table the calibration takes ({code: ratio
-    change from code 16}); scale a packet scale already made at this corner,
-    else one is made here."""
+def measure_lockrange(corner, folder, seeds=SEEDS, threads=None):
+    """Worst lock V_T margin inside the pump's window over the seeds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
     if not 1 <= threads <= THREADS:
         raise BenchError(f"threads must be 1..{THREADS}")
-    if cf_dratio_by_code is None:
-        raise BenchError("the lock range needs the C_F table (cf_dratio_by_code)")
-    # a garbled table fails here, before any run
-    calibration.cf_dratio(cf_dratio_by_code, calibration.CF_NOMINAL_CODE)
     texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
-    scale = packet_scale(corner, folder / "scale", threads) if scale is None \
-        else checked_scale(scale)
+    scale = packet_scale(corner, folder / "scale", threads)
     with ThreadPoolExecutor(max_workers=threads) as pool:
-        results = list(pool.map(
-            lambda seed: run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code), seeds))
-    results = confirm_worst(corner, folder, results, scale, threads)
-    errors = prediction_errors_mv(results)
+        results = list(pool.map(lambda seed: run_seed(corner, folder, seed, texts, scale), seeds))
     worst, worst_seed = margins_summary([r["seed"] for r in results],
                                         [r["margin_mv"] for r in results])
     untrimmed, _ = margins_summary([r["seed"] for r in results],
@@ -575,9 +419,6 @@ def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threa
         "lockrange_ct_eff_pf": scale["c_t_f"] * 1e12,
         # seeds whose OSC never changed over the 64 codes: the ostrim did not reach OTA1
         "lockrange_osc_flat_seeds": float(sum(1 for r in results if r["osc_flips"] == 0)),
-        # seeds whose lock V_T was predicted and then run, and the largest miss
-        "lockrange_confirmed_seeds": float(len(errors)),
-        **({"lockrange_prediction_error_max_mv": max(errors, key=abs)} if errors else {}),
         "_seeds": results,
     }
 
@@ -587,9 +428,7 @@ if __name__ == "__main__":
 
     run = corners.current(sys.argv[1] if len(sys.argv) > 1 else "tt_0p70v_25c")
     root = corners.ROOT / "build" / "bench" / "lockrange" / run.name
-    trim = inner.measure_cf_trim(run, root / "cf_trim")
-    table = {code: trim[f"conv_ratio_cf{code}"] - trim["conv_ratio_cf16"] for code in (0, 16, 31)}
-    for key, value in measure_lockrange(run, root, table).items():
+    for key, value in measure_lockrange(run, root).items():
         if key.startswith("_"):
             for row in value:
                 print("# " + " ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}"

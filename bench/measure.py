@@ -20,20 +20,6 @@ def _check(time, value):
     return time, value
 
 
-def average(time, value, start, stop):
-    """Time average of value over [start, stop]: its trapezoidal integral, the
-    ends interpolated, over the span, whatever the spacing of the points."""
-    time, value = _check(time, value)
-    start, stop = float(start), float(stop)
-    if not (np.isfinite(start) and np.isfinite(stop) and time[0] <= start < stop <= time[-1]):
-        raise MeasureError("the averaging window must lie inside the waveform and be positive")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, value)], value[inside],
-                        [np.interp(stop, time, value)]))
-    return float(np.trapezoid(v, t) / (stop - start))
-
-
 def crossings(time, value, level, edge="rise"):
     """Times where value crosses level, linearly interpolated."""
     time, value = _check(time, value)
@@ -133,51 +119,3 @@ def count_between(edges, starts):
     if starts.size < 2:
         raise MeasureError("fewer than two interval bounds")
     return np.diff(np.searchsorted(edges, starts, side="left"))
-
-
-def cycle_means(time, value, edges):
-    """Mean of value over each interval between successive edges (trapezoid,
-    interpolated at the edges); every interval must lie inside the waveform."""
-    time, value = _check(time, value)
-    edges = _edge_train("cycle", edges)
-    if edges.size < 2:
-        raise MeasureError("fewer than two edges: no cycle to average")
-    if edges[0] < time[0] or edges[-1] > time[-1]:
-        raise MeasureError("a cycle lies outside the waveform")
-    means = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time > start) & (time < stop)
-        t = np.concatenate([[start], time[inside], [stop]])
-        v = np.concatenate([[np.interp(start, time, value)], value[inside],
-                            [np.interp(stop, time, value)]])
-        means.append(np.trapezoid(v, t) / (stop - start))
-    return np.array(means)
-
-
-def settling_time(time, value, edges, tolerance, final_cycles=3, settled_cycles=5, start=None):
-    """Time from start (the first edge unless given) to the end of the last cycle
-    whose mean lies more than tolerance from the final mean, the mean of the
-    last final_cycles cycles, and that final mean; 0 when every cycle is inside.
-    Raises when fewer than settled_cycles cycles follow the settling time: a
-    drift slow beside the run then looks settled at its end.
-    """
-    if not (np.isfinite(tolerance) and tolerance > 0):
-        raise MeasureError("tolerance must be a positive number")
-    if final_cycles < 1:
-        raise MeasureError("final_cycles must be at least 1")
-    means = cycle_means(time, value, edges)
-    edges = np.asarray(edges, dtype=float)
-    if means.size < 2 * final_cycles:
-        raise MeasureError(f"{means.size} cycles: too few to judge settling over "
-                           f"the last {final_cycles}")
-    final = float(np.mean(means[-final_cycles:]))
-    start = float(edges[0]) if start is None else float(start)
-    outside = np.nonzero(np.abs(means - final) > tolerance)[0]
-    if outside.size and outside[-1] >= means.size - final_cycles:
-        raise MeasureError("not settled: a final cycle lies outside the tolerance")
-    if outside.size and means.size - 1 - outside[-1] < settled_cycles:
-        raise MeasureError(f"not settled: only {means.size - 1 - outside[-1]} cycles inside "
-                           f"the tolerance at the run's end")
-    if not outside.size:
-        return 0.0, final
-    return float(edges[outside[-1] + 1] - start), final

@@ -9,7 +9,6 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -92,10 +91,9 @@ def charge_between(time, current, start, stop):
     return float(np.trapezoid(i, t))
 
 
-def gain_faults(errors, charges):
-    """Faults of the PFD and pump's gain: each nonzero phase error whose net
-    charge has the wrong sign, and each pair of neighbouring errors (in order of
-    error) whose charge does not rise with it."""
+def gain_ok(errors, charges):
+    """True if the net charge has the sign of each nonzero phase error and
+    grows with it (strictly increasing in the error)."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
@@ -107,10 +105,10 @@ def gain_faults(errors, charges):
     nonzero = errors != 0
     if not np.any(nonzero):
         raise BenchError("no nonzero phase error")
-    signs = int(np.count_nonzero(np.sign(charges[nonzero]) != np.sign(errors[nonzero])))
+    signs = np.all(np.sign(charges[nonzero]) == np.sign(errors[nonzero]))
     order = np.argsort(errors)
-    steps = int(np.count_nonzero(np.diff(charges[order]) <= 0))
-    return signs + steps
+    monotonic = np.all(np.diff(charges[order]) > 0)
+    return bool(signs and monotonic)
 
 
 def fundamental_amplitude(time, value, freq, cycles):
@@ -267,7 +265,7 @@ def measure_pfd_pump(corner, folder):
         "cp_dn_ua": float(cp_dn) * 1e6,
         "cp_mismatch_max_pct": mismatch,
         "cp_gear_ratio": float(gear_ratio),
-        "pfd_gain_faults": float(gain_faults(errors, charges)),
+        "pfd_gain_ok": 1.0 if gain_ok(errors, charges) else 0.0,
         "pfdcp_power_mw": supply * vdd * 1e3,
         "_cp_mismatch_at_v": v_worst,
         "_pfd_offset_ps": charge_zero / ((cp_up + cp_dn) / 2) * 1e12,
@@ -276,24 +274,12 @@ def measure_pfd_pump(corner, folder):
     }
 
 
-def measure_vt_ripple(corner, folder, vt_v=None, warm=2, cycles=6, step=2e-12, ref_start=1e-9):
-    """The detector-and-pump bench: V_T and V_TB in lock with the real load.
-
-    refbuf, pfd, cpump, lf_outer and the V_T buffer, V_TB sampled by fv_conv,
-    REF and DIV aligned; V_T and C1 preset to vt_v (mid-supply unless given).
-    Figures: V_T's and V_TB's 250 MHz ripple over the last whole cycles and
-    V_T's drift; '_vt_wave' carries the waveforms, timed from the first
-    reference edge at ref_start, for the converter bench.
-    """
+def measure_vt_ripple(corner, folder, kvco_hz_per_v=4e9):
     folder = Path(folder)
-    vt_v = corner.vdd / 2 if vt_v is None else vt_v
-    if not WINDOW_MARGIN <= vt_v <= corner.vdd - WINDOW_MARGIN:
-        raise BenchError(f"V_T preset {vt_v:.4f} V outside the pump's window")
-    tstop = ref_start + (warm + cycles) * T_REF
-    body = deck("outer_vt_ripple", ref_start=f"{ref_start * 1e9:g} ns", vt=f"{vt_v:.6f}",
-                reference="\n".join(loop.reference_lines(ref_start)))
-    wave = spice.tran_retried(corner, folder, "outer_vt_ripple", body, step, tstop,
-                              ["v(vt)", "v(vtb)", "v(ref)"], options=OPTIONS_TRAN)
+    cycles = 4
+    tstop = 1e-9 + (cycles + 2) * T_REF
+    wave = spice.tran(corner, folder, "outer_vt_ripple", deck("outer_vt_ripple"), 2e-12, tstop,
+                      ["v(vt)"], options=OPTIONS_TRAN, uic=True)
     amplitude = fundamental_amplitude(wave["time"], wave["v(vt)"], F_REF, cycles)
     if amplitude <= 0:
         raise BenchError("no ripple found on V_T")
@@ -301,9 +287,8 @@ def measure_vt_ripple(corner, folder, vt_v=None, warm=2, cycles=6, step=2e-12, r
     drift = wave["v(vt)"][settled]
     return {
         "vt_ripple_uv": amplitude * 1e6,
-        "vtb_ripple_uv": fundamental_amplitude(wave["time"], wave["v(vtb)"], F_REF, cycles) * 1e6,
+        "spur_pfdcp_dbc": spur_dbc(kvco_hz_per_v, amplitude, F_REF),
         "_vt_drift_mv": float(drift[-1] - drift[0]) * 1e3,
-        "_vt_wave": wave,
     }
 
 
@@ -386,28 +371,6 @@ BIAS_OUTPUTS = (("icp", "Vcp", 5e-6), ("iota", "Vota", 10e-6), ("ibuf", "Vbuf", 
                 ("iref", "Vref", 10e-6), ("imon", "Vmon", 10e-6))
 
 
-def start_faults(time, currents, nominals, enable, final_start, res_scale):
-    """Bias outputs that do not start: each output whose current over the last
-    stretch (final_start to the end) is under half its nominal (scaled by the
-    corner's resistance), or that 1 us after the enable still differs from that
-    by more than 2 %. currents and nominals map every output to its waveform and
-    its nominal current (amperes, positive out of the block); returns the
-    faults and each output's final current."""
-    if set(currents) != set(nominals) or not currents:
-        raise BenchError("a current for exactly the outputs with a nominal is needed")
-    if not res_scale > 0:
-        raise BenchError("the resistance scale must be positive")
-    stop = float(np.asarray(time, dtype=float)[-1])
-    faults, finals = 0, {}
-    for name, current in currents.items():
-        final = charge_between(time, current, final_start, stop) / (stop - final_start)
-        at_limit = level_at(time, current, enable + 1e-6)
-        if final < nominals[name] / res_scale * 0.5 or abs(at_limit - final) > 0.02 * abs(final):
-            faults += 1
-        finals[name] = final
-    return faults, finals
-
-
 def measure_bias(corner, folder):
     folder = Path(folder)
     enable, tstop = 120e-9, 1.3e-6
@@ -416,15 +379,20 @@ def measure_bias(corner, folder):
                       options=OPTIONS_TRAN, uic=True)
     time = wave["time"]
     final_start = tstop - 100e-9
-    faults, finals = start_faults(
-        time, {name: wave[f"i({source})"] for name, source, _ in BIAS_OUTPUTS},
-        {name: nominal for name, _, nominal in BIAS_OUTPUTS}, enable, final_start,
-        corner.res_scale)
-    figures = {f"bias_{name}_ua": final * 1e6 for name, final in finals.items()}
+    figures, start_ok = {}, True
+    for name, source, nominal in BIAS_OUTPUTS:
+        current = wave[f"i({source})"]
+        final = charge_between(time, current, final_start, tstop) / (tstop - final_start)
+        at_limit = level_at(time, current, enable + 1e-6)
+        if final < nominal / corner.res_scale * 0.5:
+            start_ok = False
+        if abs(at_limit - final) > 0.02 * abs(final):
+            start_ok = False
+        figures[f"bias_{name}_ua"] = final * 1e6
     supply = -charge_between(time, wave["i(Vdd)"], final_start, tstop) / (tstop - final_start)
     off = -level_at(time, wave["i(Vdd)"], 90e-9)
     figures["bias_power_mw"] = supply * corner.vdd * 1e3
-    figures["bias_start_faults"] = float(faults)
+    figures["bias_start_ok"] = 1.0 if start_ok else 0.0
     figures["_bias_off_ua"] = off * 1e6
     return figures
 

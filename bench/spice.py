@@ -339,8 +339,8 @@ def leakage_shunts(body, library=None, nodes=None):
 # ff at about one V_T in ten and solves on another path: a shunt of 1 TOhm or
 # 300 GOhm on every node (the charge a cycle moves by 0.003 or about 0.01 fC;
 # 10 GOhm moves it by 0.3 fC) or a larger gmin.
-# Last, 10 GOhm on every node: with the fast common-gate biases the lock-range
-# decks at ff stalled at the bias input on every other attempt.
+# Last, 10 GOhm on every node: with faster common-gate biases a lock-range deck
+# at ff stalled at the bias input on every other attempt and ran with this one.
 SEGMENT_RETRIES = ((1.0, ""), (0.7, "rshunt=1e12"), (0.5, "trtol=30 rshunt=3e11"),
                    (0.35, "trtol=30 chgtol=1e-15 gmin=1e-11"), (0.7, "gmin=1e-10"),
                    (0.7, "rshunt=1e10"))

@@ -311,7 +311,12 @@ e48277c) was read for the loop's dynamics and noise, for the benches'
 measurements and for the sign-off's CPU time; one simulation checked the
 converter's levels for noise. The plan was revised and read again against the
 specification. Rows that the converter's redesign or the jitter estimate cover
-name their bench and stand in ``signoff/pending`` until those are built.
+name their bench and stand in ``signoff/pending`` until those are built. The
+fixes of DR-26, DR-29, DR-31 to DR-33, DR-35 and DR-41 were built and run once
+(the trial of commit a92eb0c, README section 1.1) and are held back from this
+version, because with them ``inner_bandwidth`` and ``bandwidth_ratio`` missed
+at the calibration's codes and the ff benches stopped; each stands in
+``signoff/pending`` under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -352,15 +357,14 @@ name their bench and stand in ``signoff/pending`` until those are built.
        (0.31 ps of phase a uV), which the model lacks, so the settling run at
        ss swings to -792 ps where the model swings to -251 ps.
      - serious
-     - Every node that sets a packet or SUM's level settles within 20 ns:
-       both OTAs' class-AB gates biased from a diode of their own through a
-       few kOhm (2.5 to 3.6 ns), the common gates on 40 uA replicas behind
-       1.4 kOhm level dividers (about 2.5 ns).
-     - ``tools/settle_probe.py`` at ss, inner loop open and closed, every node
-       probed (``doc/plots/settle_probe_ss.png``): the biases settle within a
-       cycle, V_X does not (56.6 ns, ``doc/failures/vx-buffer-memory.md``,
-       ``no_slow_memory`` in ``signoff/pending``); ``lock_typical``,
-       ``lock_corners``, ``model_agreement``.
+     - Every node that sets a packet or SUM's level settles within 20 ns.
+       Tried: both OTAs' class-AB gates biased from a diode of their own
+       through a few kOhm (2.5 to 3.6 ns), the common gates on 40 uA replicas
+       behind 1.4 kOhm level dividers (about 2.5 ns); V_X still took 56.6 ns
+       at ss and the converter decks at ff lost their operating point.
+     - Pending (``no_slow_memory``): a zero-error settling probe at ss with
+       every such node probed (commit a92eb0c's ``tools/settle_probe.py``);
+       ``lock_typical``, ``lock_corners``, ``model_agreement``.
    * - DR-27
      - At ss, 0.665 V and 125 C the DIV common gate ends its transfer with
        3.9 kT/q at level code 8 and 2.4 kT/q at code 13, which mismatch seeds
@@ -388,28 +392,30 @@ name their bench and stand in ``signoff/pending`` until those are built.
      - serious
      - One continuous run: release, a zero-error warm-up of three times the
        slowest memory, then the phase step; V_T's drift printed.
-     - ``loop`` settling run (``settle_vt_drift_mv``, ``settle_vt_gap_mv``,
-       ``settle_pump_offset_ps``); ``lock_typical``, ``lock_corners``.
+     - Pending (``settle_warm_start``): the trial's settling run
+       (``settle_vt_gap_mv``, ``settle_pump_offset_ps``); ``lock_typical``,
+       ``lock_corners``.
    * - DR-30
      - The sign-off takes 768 CPU minutes and 110 minutes on 8 cores, close to
        CI's 120-minute cut-off before the logic and its flow join it.
      - serious
      - Bench economy (smallest deck, no repeated run, spur rows from their own
-       benches, fewer runs a lock-range seed); the loop chain first.
-     - Each bench's ``cpu_s_*`` figures; the CPU table in the README.
+       benches, fewer runs a lock-range seed); the loop chain first. In this
+       version: the staircase on ``clvf_inner``, the loop bench listed first.
+     - Each bench's ``cpu_s_*`` figures and ``tools/cpu_table.py``; ``ci_time``
+       in ``signoff/pending``.
    * - DR-31
      - The model's rows were fitted at integrator gain code 8 while the
        calibration picks another code (2 at tt in the sign-off run), and the
        model bench had no OTA1 offset run, so it could not run the
        calibration.
      - serious
-     - The model bench runs OTA1's offset run and the calibration, prints its
-       codes, runs the core's balance, shift staircase and spur runs at them
-       and fits the model with tau_2 at the picked gain code and the ring's
-       gain at the picked band; a calibration that cannot run fails the
-       bench.
-     - ``model`` bench's ``cal_`` figures and every model row;
-       ``tests/unit/test_blocks.py``.
+     - The model bench runs OTA1's offset run and the calibration and fits
+       every row at the picked codes; a calibration that cannot run fails
+       the bench. Built in the trial, where the honest fit read
+       ``inner_bandwidth`` 13.9 / 11.2 MHz and ``bandwidth_ratio`` 15.6 / 13.0
+       at tt / ss: the calibration's gain target must move first (DR-42).
+     - Pending (``model_calibrated_codes``).
    * - DR-32
      - The shift staircase read its points in one direction, five cycles
        apart, so a charge drift passes for a slope; the first point was read
@@ -417,32 +423,33 @@ name their bench and stand in ``signoff/pending`` until those are built.
      - moderate
      - The staircase goes up and back down in one run, each point the mean
        of its two readings, their difference printed.
-     - ``model`` shift run (``conv_stair_updown_max_fc``);
-       ``converter_slope``.
+     - Pending (``measurement_repairs``); the trial's staircase read 2.99 /
+       2.16 fC/ns at tt / ss (``doc/failures/shift-staircase-drift.md``).
    * - DR-33
      - The divider's count check, the PFD's gain check and the bias start
        check printed figures that no row read; every lock run uses N = 19.
      - serious
      - Each is a row of the project's own, at every corner.
-     - Rows ``divider_count``, ``pfd_gain`` and ``bias_start`` in
-       ``signoff/clvf.toml``.
+     - Pending (``measurement_repairs``); in the trial all three read 0 at
+       every corner.
    * - DR-34
      - ``lock_typical``, once met, was put back into ``signoff/pending`` after
        the converter's DIV input was slowed for the spur.
      - serious
      - A met row never returns to the pending list; the change that breaks it
        is mended first.
-     - ``lock_typical`` out of ``signoff/pending``.
+     - Pending: the trial met ``lock_typical`` at tt (11.2 ps) only with the
+       held-back circuits and settling run; this version's settling run
+       still reads 35.3 ps.
    * - DR-35
      - A V_T preset 0.2 mV off balance holds the divider T dV/(I_cp R), about
        20 ps, off, decaying only with C1 over microseconds.
      - serious
      - Balance within 0.05 mV of the loop's, never looser than 0.1 mV; the
        settling run prints the offset it implies beside its lock error.
-     - ``loop`` settling run (``settle_vt_gap_mv``, ``settle_pump_offset_ps``);
-       the gap stands at about 0.16 mV at tt, cause not found
-       (``doc/failures/loop-warmup-memories.md``, ``balance_gap`` in
-       ``signoff/pending``); ``lock_typical``, ``lock_corners``.
+     - Pending (``balance_gap``): in the trial the gap stood at 0.12 to
+       0.16 mV at tt, cause not found
+       (``doc/failures/loop-warmup-memories.md``).
    * - DR-36
      - Two common gates carrying the two packets differ by 21 mV sigma in
        threshold, 10.6 % of ratio at a 0.2 V level, beyond what the other
@@ -478,7 +485,7 @@ name their bench and stand in ``signoff/pending`` until those are built.
        8 cores and 129 on 4.
      - serious
      - 400 CPU minutes for the whole sign-off.
-     - Each bench's ``cpu_s_*`` figures; the CPU table in the README.
+     - Each bench's ``cpu_s_*`` figures; ``ci_time`` in ``signoff/pending``.
    * - DR-41
      - A warm-up shorter than the inner loop's own slowest mode (about 38 ns)
        leaves 84 to 124 ps of the release transient at the step, which a
@@ -486,8 +493,8 @@ name their bench and stand in ``signoff/pending`` until those are built.
      - moderate
      - The model runs from the same release with the same presets, warm-up
        and phase step.
-     - ``model_agreement`` on the settling run, over the whole run from the
-       release; ``tests/unit/test_model_timedomain.py``.
+     - Pending (``settle_warm_start``): built in the trial, where
+       ``model_agreement`` read 7.6 % at tt and 68 % at ss.
    * - DR-42
      - The inner loop meets 15 MHz at -15 % gain only at exactly a 60 MHz
        ripple pole and 2 ns delay; the smaller capacitance on SUM removes
@@ -495,4 +502,5 @@ name their bench and stand in ``signoff/pending`` until those are built.
      - moderate
      - -3 dB 20 MHz at nominal gain with the ripple pole and delay as built,
        15 to 25 MHz over +-15 % gain.
-     - ``inner_bandwidth`` at the calibration's codes.
+     - Pending (``model_calibrated_codes``): ``inner_bandwidth`` at the
+       calibration's codes.

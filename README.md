@@ -31,13 +31,16 @@ means that everything that failed stands in `signoff/pending`.
 
 ## 1. Results
 
-The figures below come from the sign-off run of this version: `.ci/run` on a clean clone of
-commit e48277c on this machine (8 cores, 110 minutes), which ran `signoff run
-signoff/clvf.toml` whole. The later commits change documents, `signoff/pending` and
-the way the ring noise run writes its decks (their text is unchanged; that run at tt, run again,
-gave the same figures). That
-run's verdict was SIGNOFF FAIL because lock_typical, which had been met, failed and was not in
-the pending list; the list now holds exactly the rows that failed in it.
+The figures below come from the sign-off run of commit e48277c: `.ci/run` on a clean clone on
+this machine (8 cores, 110 minutes), which ran `signoff run signoff/clvf.toml` whole. No whole
+sign-off run of this version was made. Its circuits, and every bench figure but the shift
+staircase's, are those of that run: since then the benches print their CPU time
+(`cpu_s_*`), OTA1's offset run and the long transients have further retries that only runs
+which failed before reach, and the staircase runs on `clvf_inner` (section 5), which moved the
+loop bench's five-shift k at tt by 0.002 fC/ns in a trial. That run's verdict was SIGNOFF FAIL
+because lock_typical, which had been met, failed and was not in the pending list; the list holds
+exactly the rows that failed in it, and lock_typical stands there still, since this version's
+settling run is that run's. Section 1.1 gives the run of the held-back fixes.
 "Schematic" is transistors with estimated wire loads; "model" is the loop model fitted to the
 block runs of the same bench at the same corner, its rows measured by phase injection. Rows not
 met are in `signoff/pending`.
@@ -69,19 +72,6 @@ The ring's phase noise at 1 MHz, an estimate from its simulated impulse sensitiv
 noise (schematic, `model` ring noise run of the same sign-off run): -87.7 / -84.9 / -90.8
 dBc/Hz at tt / ss / ff, 1/f^3 corner 0.36 / 0.23 / 0.53 MHz.
 
-Since that run the shift staircase goes up and back down (section 5). Run alone at tt at the
-sign-off run's balance V_T of 354.4 mV (schematic), it gives `conv_k_fc_per_ns` 2.99 fC/ns with
-the two readings of a shift at most 0.93 fC apart, where the one-direction staircase of the
-sign-off run's code gives 2.61 fC/ns at the same V_T. At ss, at 364.8 mV, it gives 2.16 fC/ns
-(readings at most 0.69 fC apart) against 2.19 fC/ns in the sign-off run. The row stays pending.
-The run takes 69 reference cycles and 2151 CPU seconds at tt, where the one-direction run took
-51 cycles and 1569 seconds. The three rows of the project's own added since (section 5) read 0
-at tt, ss and ff (`div_count_faults` with the divider clocked at 11.2, 7.2 and 16.7 GHz,
-`pfd_gain_faults`, `bias_start_faults`; schematic, each block run alone). Over the V_CTRL range
-that OTA2 reaches, 0.15 to 0.515 V at ss, the ring's range rows read 0.91 GHz, 6.48 GHz and
-18.7 % there (schematic, the ring and ota2 block runs alone); at tt that range is 0.15 to 0.55 V
-and the rows are unchanged.
-
 The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
 phase injection; the model now follows the transistor settling run within 10 % at tt and ff,
 but not at ss (`model_agreement`), so they are not yet evidence of the loop's dynamics there.
@@ -95,88 +85,64 @@ loop bench's log); balance V_T at those codes 345.6 / 359.2 / 364.3 mV, V_T's dr
 settling run -0.23 / -0.70 / -0.43 mV; the shift staircase's balance at nominal codes 354.4 /
 364.8 / 336.3 mV.
 
-The spur rows from the model bench's spur run, its two benches (commit 3649873, schematic;
-`spur.measure_spur` called alone with the same commit's ring run for the largest band gain,
-6.75 / 7.03 GHz/V, and V_CTRL at 4.75 GHz; V_T at the core's balance at nominal codes, at ff
-336.28 mV from the balance run of `make spur-core`, at tt 354.40 mV from the sign-off run of
-e48277c, whose circuits this commit keeps), at tt / ff: spur_converter -47.7 / -45.1 dBc
-(V_CTRL's 250 MHz ripple 304 / 397 uV) and spur_pump -106.8 / -83.3 dBc. The pump's figure is
-the numerical floor at both corners (0.34 / 4.89 uV), since V_T's ripple (13.2 / 4.8 uV at
-250 MHz in the pump bench) moved V_CTRL's phasor by only 0.27 / 0.08 uV. V_T's ripple above
-its 32nd harmonic (8 GHz), 1.5 / 5.0 uV rms, is not replayed; the 12 uV rms replayed at ff,
-the lower harmonics among them, moved V_CTRL by that 0.08 uV. The core's three runs
-at the same inputs (`spur.measure_pump_spur` at tt, `make spur-core` at ff): spur_converter
--47.9 / -43.4 dBc (299 / 481 uV), spur_pump -111.7 / -83.9 dBc, also from the floor (0.19 /
-4.55 uV); V_T's ripple in the core's pump-on run is 13.9 uV at tt. The two benches cost 937 /
-909 CPU seconds (the pump bench 168 / 143) against the core runs' 1093 / 1137, all measured on
-this machine under the same load. The plot shows the ff run's pump bench and converter bench
-(`tools/plot_spur.py`).
-
-![Spur run at ff](doc/plots/spur_ff.png)
-
-Since that run the settling run starts at the integrators' release with a zero-error warm-up
-before its phase step, and the model runs from the same release. Its first run at tt
-(schematic, the loop bench's settling run alone on this machine at commit 871d4e3 with 80
-cycles): `lock_error_ps` 26.4, `model_error_pct` 7.1 % (edge 5.5 %, V_T 7.1 %), V_T's drift
--0.15 mV, the warm-up's mean V_T 0.16 mV above the balance (15.6 ps through the pump's
-proportional path). The error follows the model to -15 ps at cycle 63 and then walks with SUM,
-which follows OTA1's 200 ns class-AB bias, while the common gates' biases drift over the whole
-run (`doc/failures/loop-warmup-memories.md`). The same run on the circuits without slow
-memory (the other branch's OTA and common-gate biases, merged; the earlier codes, the balance
-run again: 348.1 mV) gives 13.2 ps with no walk, the warm-up still 0.16 mV over the balance.
-
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
-The plot shows that run at tt against the model (`doc/plots/lock_transient_tt.png`,
+The plot shows the settling run at tt against the model (`doc/plots/lock_transient_tt.png`,
 written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands at tt are in
 `doc/plots/ring_tuning_tt.png` (written by `plot_tuning` in `bench/ring_div.py`).
 
 ![Settling run at tt](doc/plots/lock_transient_tt.png)
 
-### 1.1 No slow memory in the charge path (after the sign-off run)
+### 1.1 The third revision's fixes, tried and held back
 
-The OTAs' class-AB bias and the converter's common-gate biases were made fast (section 2);
-the sign-off figures above predate it. Block runs of the new circuits (schematic, single
-block functions at each corner; "was" is the same run on the commit before):
+The review of that run (`doc/design_review.rst`, section 4) asked for fast bias nodes in the
+charge path, a settling run from the integrators' release, the model fitted at the
+calibration's codes, a staircase up and back down, three rows of the project's own, spur rows
+from a pump bench and a converter bench, and a cheaper sign-off. All of them were built and run
+once together, as commit a92eb0c (its `.ci/run` on a clean clone, 8 cores; schematic unless
+marked model). They are held back from this version, because that run showed rows met today
+missing with them, and each stands in `signoff/pending` under its own key:
 
-| figure | tt | ss | ff |
+- At the calibration's codes the model's `inner_bandwidth` read 13.9 / 11.2 MHz and
+  `bandwidth_ratio` 15.6 / 13.0 at tt / ss (model, by injection; rows 15 to 25 MHz and 15):
+  fitted at integrator gain code 8, as here, the rows read 22.9 / 15.3 MHz. The calibration's
+  gain target must move before that fit can land (`model_calibrated_codes`).
+- At ff OTA1's offset sweep and the lock-range decks lost their operating point with the fast
+  class-AB and common-gate biases, so the ff benches stopped; retries that run them were added
+  here (at ff the offset sweep runs with 10 GOhm on every node), but the ff benches of the trial
+  were not run again (`no_slow_memory`).
+- The settling run from the release, 60 ns of warm-up and a 0.6 ns divider step, met
+  `lock_typical` at tt with the fast biases: 11.2 ps over the last 20 of 80 cycles,
+  `model_error_pct` 7.6 %, V_T 0.12 mV above the balance over the warm-up (12.5 ps through the
+  pump's proportional path); at ss 180 ps and 68 %, and the run stopped 12 cycles short of 20
+  past the model's settling time of 53 cycles (`settle_warm_start`, `balance_gap`).
+- At tt / ss: power 6.55 mW at tt (loop cycles run, the integral over whole reference periods),
+  the lock range 77.2 / 23.2 mV (16 seeds), spur_converter -46.5 / -48.8 dBc and spur_pump
+  -111.4 / -128.2 dBc from the two benches, the up-and-down staircase 2.81 / 2.45 fC/ns at the
+  calibration's codes, outer peaking 2.67 / 2.24 dB (model), the divider, PFD and bias rows 0,
+  duty unchanged. At ss the warm-up's mean V_T stood 0.33 mV under the balance (-33 ps).
+
+CPU minutes of that run by bench and run group (`tools/cpu_table.py` over its benches' logs; the
+ff benches stopped, so their column is empty; user plus system time of each ngspice process,
+with about 24 processes on the 8 cores for most of the run):
+
+| bench | run group | tt | ss |
 |---|---|---|---|
-| OTA2 GBW, MHz (>= 300) | 651 (was 692) | 327 (351) | 1209 (1278) |
-| OTA2 noise max 1-25 MHz, nV/rtHz (<= 3) | 1.70 (1.87) | 2.75 (2.87) | 1.21 (1.36) |
-| OTA2 gain over V_CTRL's range, min (>= 20) | 131 | 27.5 (26.4) | 450 |
-| OTA1 GBW in its load, MHz | 204 (190) | 101.0 (97.3) | 363 (330) |
-| OTA1 noise at 10 MHz, nV/rtHz | 6.29 (6.36) | 6.74 (6.22) | 6.55 (6.64) |
-| OTA1 trim step / range, mV | 1.87 / 56.8 | 1.99 / 56.6 (same) | 1.55 / 47.6 |
-| OTA1 + OTA2 power, mW | 1.39 + 1.88 (1.00 + 1.80) | 1.25 + 1.60 | 1.51 + 2.16 |
+| loop | settle (80 cycles) | 37.6 | 38.2 |
+| loop | shift (balance pair and five-shift staircase up and down) | 23.9 | 23.6 |
+| loop | cycles (ten transistor cycles and the probe) | 15.7 | 13.6 |
+| loop | calibration's block runs and model inputs | 19.9 | 20.1 |
+| model | lockrange (16 seeds, the prediction's confirmations) | 81.7 | 78.0 |
+| model | shift (nine shifts up and down) and balance | 36.3 | 35.9 |
+| model | spur (pump bench and three converter-bench runs) | 17.1 | 17.7 |
+| model | every other block run | 31.6 | 31.5 |
+| duty | duty | 1.2 | 1.2 |
+| all | **total** | **264.9** | **259.8** |
 
-At ss (`inner.measure_converter`, `inner.measure_cf_trim`, `lockrange.measure_level_ratio`):
-Q_D 3.933 pC (3.912), Q_F 3.472 (3.476), Q_T 0.411 (0.411), converter plus bias 1.28 mW
-(0.77), spur on OTA1 -61.4 dBc (-59.1); C_F trim 0.3454 % a code, +-5.21 % (0.3457, +-5.21);
-DIV level step -3.72 % a code (-4.52, `doc/failures/conv-level-step-gate-kick.md`). At ff the
-converter's spur on OTA1 is -51.0 dBc (row -35) and at tt -50.3 dBc, Q_D 3.618 pC; at ff each of
-the converter bench's decks solved its operating point only on its second retry (the core's
-shift deck solves at once). Lock range at ss on seeds 8 and 11 (`lockrange.measure_lockrange`):
-24.7 and 52.0 mV over the row's 20 mV (16 seeds not run); seed 8's OTA1 offset lies beyond its
-trim (`doc/failures/ota1-trim-reach-class-ab-mirrors.md`).
-
-OTA1 below its class-AB corner is weaker: at ss its SUM step bench reads a recovery of 5.51 ns
-(4.75) and SUM 1.24 mV off 24 ns on (0.72 mV), and `inner.measure_loop_int` fits C_I1 at
-66.4 pF (58.8) (`doc/failures/ota1-low-band-gm.md`). Power at tt: OTA1 +0.38 mW, OTA2 +0.08,
-converter +0.67 (1.48 against 0.81 mW), about 6.55 mW for the IP against the 5.42 above.
-
-`tools/settle_probe.py` runs the loop's settling deck at zero phase error with the nodes that set
-a packet or SUM's level probed, and prints each one's settling time to 0.1 mV (20 uV for SUM)
-of its final per-cycle mean. At ss, closed loop (25 cycles, V_T at the balance), before / after:
-OTA1's gate 56 / 32 ns, OTA2's 72 / 52 ns, DIV and REF gates 0 and 4 / 8 and 8 ns (the old ones
-drift under 0.1 mV in 100 ns: their 0.15-1.2 us are too slow to show), V_X 40 / 44 ns, SUM 56 /
-72 ns; the divider's error still swings to +62 / +121 ps and -260 / -242 ps
-(`doc/plots/settle_probe_ss.png`): the swing comes from the integrators' release and the
-loop's own settling, which move SUM by 0.75 mV in both. With the inner loop open (`open`, the
-shift deck at zero shift) every converter bias and level node settles in the first cycle
-after the release; V_X does not (56.6 ns, `doc/failures/vx-buffer-memory.md`), and SUM and
-both OTA gates follow it.
-
-![Zero-error settling probe at ss](doc/plots/settle_probe_ss.png)
+Both corners together took 525 CPU minutes, so the three would take about 790, against the 400
+the plan allows: the lock range and the two staircases are the largest groups after the
+settling run, and the counts ran inflated by the load (the lock range took 63 CPU minutes at tt
+in the profile of `doc/failures/ci-time.md`, made with fewer processes side by side).
 
 ## 2. How it works
 
@@ -202,14 +168,6 @@ detector), while the net charge per reference cycle barely moves with dt: the ch
 that the shift bench measures. With the first converter, whose b-plates ended on SUM itself, k
 was 170 fC/ns, and the inner loop held 10 to 13 ps of static phase error per mV of V_T. The
 outer loop's PFD and pump move V_T, and through it the ratio.
-
-No node that sets a packet or SUM's level holds a slow memory (review row DR-26): SUM's level
-is divider phase (0.31 ps per uV on its 240 pF), so a bias that drifts 0.1 mV over hundreds
-of ns walks the loop 30 ps off. Both OTAs' class-AB gates (`g6`) sit on a diode of their own
-through a few kOhm, ac-coupled to the PMOS gate by 0.5 to 1 pF (2.3 to 2.5 ns at tt, 3.3 to
-3.6 ns at ss, where the old 200 kOhm and 1 pF took 200 ns), and the converter's common gates
-sit on 40 uA replicas at 1/10 of their size behind stiff level dividers (1.4 kOhm strings,
-1.5 pF on each gate: about 2.5 ns, where 2 uA replicas on 10 pF took 0.15 to 1.2 us).
 
 OTA1 is its own cell (`ota1`) with its non-inverting input on the buffered V_X and a 6-bit
 offset DAC. In offset-calibration mode (OSEN) SUM is tied to V_X, OTA1 runs open loop and the
@@ -260,8 +218,7 @@ settling run, transistor cycles and the model's block runs):
 `make model`, `make duty` and `make loop` run one command bench at `CORNER` (default
 `tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
-allows. `make spur-core` makes both spur rows on the whole core (the ring run, the core's balance
-and three core runs), outside CI. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
+allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
 the three corners' benches side by side. It does not come under the 30 minutes CI aims at:
 the sign-off run of this version took 110 minutes on 8 cores (768 CPU minutes). Profiled at tt,
 the three benches take 222 CPU minutes; the loop bench's settling run alone is one serial
@@ -279,21 +236,14 @@ lock check now refuses such a run rather than pairing the nearest edges.
 
 `bench/clvf_bench.py` is every analog command bench. `model` measures each block at the corner
 through signoff's header and netlist, side by side as far as one run's options need another's
-figures (`bench/blocks.py`, `schedule`), runs the calibration from them (OTA1's offset at every
-code among them) and prints its codes, then runs the core's balance, nine-shift staircase and
-spur runs at those codes and fits the loop model at them: tau_2 at the picked integrator gain,
-the ring's gain at the picked band. A calibration that cannot run fails the bench. Its longest
-chain (ring, converter, calibration, balance, then the staircase beside the spur runs) starts
-each run as soon as its inputs exist; the other runs share four workers, the calibration's
-inputs and the lock range first. `loop` makes
+figures (`bench/blocks.py`, `schedule`), fits the loop model and prints its rows. `loop` makes
 its own preset runs: the calibration's block runs in two chains side by side (ring, loop_int,
 OTA1's offset at every code and the V_T0 taps; the converter, the C_F trim's ratios and the
 level trim's ratios), the codes `model/calibration.py` picks from them, and the converter's
 balance V_T on the core at those codes. It then runs the loop: a settling run of `clvf_core`
 on transistors around a behavioural oscillator and divider fitted to the ring bench at that
 corner (N = 19, the band and codes the calibration picked, V_CTRL preset from the ring's
-tuning and loaded with the ring's own input capacitance from a ring run at that band and
-V_CTRL, V_T preset at the balance), and ten
+tuning, V_T preset at the balance, the divider started 0.6 ns late, 90 cycles), and ten
 reference cycles of `clvf_top` wholly on transistors, with DIV held until the divider's first
 real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
 output buffer over sixteen fixed-seed threshold-mismatch samples. `model` and `duty` run at a
@@ -302,64 +252,30 @@ single chain of runs.
 
 The shift run drives the core itself (its own converter, integrators, V_T buffer and wiring)
 with the inner loop open and V_T forced on the VT pin: the balance runs `clvf_core` whole, the
-staircase `clvf_inner`, the same netlist less the outer loop's blocks, which take no part with
-the pump off and V_T forced. At tt the loop bench's five-shift staircase gave 2.921 fC/ns on
-`clvf_core` and 2.919 fC/ns on `clvf_inner`, every shift's charge within 0.03 fC, for 1077 and
-850 CPU seconds (schematic, V_T 354.4 mV, the benches of commit 342dcf2 and the circuits before the fast biases). Two runs at zero shift, 4 mV of V_T apart,
+staircase `clvf_inner`, the same netlist less the PFD, pump, outer filter and control monitor,
+which take no part with the pump off and V_T forced (generated from `clvf_core` by
+`tools/gen_core_inner.py`; a unit test keeps the two equal). The loop bench's five-shift
+staircase, run up and back down at tt at 354.4 mV on both, gave 2.921 fC/ns on `clvf_core` and
+2.919 fC/ns on `clvf_inner`, every shift's charge within 0.03 fC, for 1077 and 850 CPU seconds
+(schematic, the benches of commit 342dcf2). Two runs at zero shift, 4 mV of V_T apart,
 give the balance V_T, which presets the settling run: nothing in the loop's presets comes from a
 run of the loop itself. At that V_T one staircase run then steps the divider's delay from -1 to
-+1 ns and back down (nine shifts in the model bench, five in the loop bench), in the middle of the
-divider's low phase, between guard shifts one step beyond either end. After each step it drops
-two cycles and reads the net charge into SUM over the third, in the quiet part of the cycle so
-that no packet is split between two cycles. Every shift is thus entered once by a step up and
-once by a step down of the same size, at times symmetric about the turn, and its charge is the
-mean of its two readings, which cancels a drift linear in time and the step's residue; the
-largest difference of the two is printed as `conv_stair_updown_max_fc`. The first shift is read
-11 cycles after the integrators' release. The least-squares slope of the means is
-`conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). Read in one direction, a drift of 0.014 fC a
-cycle at tt had taken 0.2 to 0.4 fC/ns off the slope (`doc/failures/shift-staircase-drift.md`).
++1 ns (nine shifts in the model bench, five in the loop bench) in the middle of the divider's low
+phase, drops three cycles after each step and reads the net charge per reference cycle into SUM
+over the next two, in the quiet part of each cycle so that no packet is split between two
+cycles. Its least-squares slope is `conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). A five-shift
+staircase run at tt (schematic, the common-gate converter before the level trim, V_T at the
+balance of the earlier validation run at commit 90fff54) gave that run's separate per-shift
+charges within 0.19 fC (k 2.68 against 2.79 fC/ns); at ss it gave 2.70 against 2.35 fC/ns, where
+the separate runs read cycles 6 to 9 after the integrators' release while their charge still
+drifted.
 
 The lock-range run puts fixed-seed threshold mismatch on the converter, OTA1, vref and both
 buffers, runs each seed's calibration as the logic will (OTA1's offset SAR, a ratio count at
 level 8 and C_F 16, the level step, a second count, the C_F code), and prints the worst margin
-of lock V_T inside the pump's window (own row, at least 20 mV). A seed's lock V_T is first
-predicted from its second count's net charge moved by the C_F table's ratio change at the
-picked code (the calibration's own assumption), through C_T; the seeds whose predicted margin
-lies within 6 mV of the worst are then run at their picked codes until the worst margin is a
-run's, and every seed once a run misses its prediction by more
-(`doc/failures/lockrange-predicted-lock-vt.md`: at ss that is every seed). The packet scale that turns
-net charge into ratio and V_T is made once a bench and shared by the level trim and the lock
-range; its run at level 8 and C_F 16 is the level table's point at code 8.
-
-The spur rows come from two smaller benches, as the specification defines them (`bench/spur.py`).
-The detector-and-pump bench (`outer.measure_vt_ripple`) runs refbuf, the PFD, the pump, the outer
-filter and the V_T buffer, V_TB carrying the core's 200 pF and the converter's own sampling
-(fv_conv with V_X and SUM held), in lock at the converter's balance V_T. V_T does not reach the
-ring directly: its ripple reaches V_CTRL only through the buffer, C_T and both integrators. So the
-converter bench (`bench/decks/spur_conv.cir`: refbuf, vref, fv_conv, loop_int and the V_T buffer
-on the core's wiring, REF and DIV aligned at 250 MHz) runs three times with V_T forced: constant
-(V_CTRL's 250 MHz ripple there is `spur_fv_dbc`), carrying the pump bench's periodic V_T ripple
-(32 harmonics, timed from the same reference edges; the run fails unless its V_T ripple is the
-pump bench's within 2 %), and constant at a 5 % shorter step. The difference of V_CTRL's phasors
-between the first two is the pump's path, printed as `spur_pfdcp_dbc` from the larger of it and
-the third run's difference from the first (the numerical floor; `spur_pump_resolved` says which).
-Each is multiplied by the ring's largest band gain. V_T's ripple in the pump bench holds the
-sampling's kick back through the buffer as well as the pump's pulses, so that share is counted
-with the pump. `make spur-core CORNER=...` makes the same two rows on the whole `clvf_core`
-(pump on, off, and off at the shorter step), outside CI.
-
-Three rows of the project's own check that the blocks work at all, at every corner: the
-divider's count at every N from 13 to 19 when clocked at 1.1 times the ring's top band
-(`div_count_faults`, the ratios it miscounts), the PFD and pump's gain (`pfd_gain_faults`, the
-phase errors of +-5, +-20 and +-100 ps whose net charge has the wrong sign, and neighbouring
-errors whose charge does not rise), and the bias's start (`bias_start_faults`, the outputs under
-half their nominal current or not settled within 2 % 1 us after the enable); each must be 0.
-The ring's range and overlap rows are read at the ends of the part of V_CTRL's range (0.15 V to
-VDD - 0.15 V) where OTA2 keeps a gain of 20 (`ota2_vctrl_low_v`, `ota2_vctrl_high_v`), so the
-model bench runs OTA2's bench before the ring's, which measures every band again at an end its
-0.15 V and 0.55 V table does not hold. An ngspice error other than a stalled step fails a ring
-or divider run at once rather than being retried. The loop bench's power is the time integral
-of the supply current over whole reference periods.
+of lock V_T inside the pump's window (own row, at least 20 mV). The pump spur is measured on the
+core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at
+250 MHz times the largest band gain.
 
 The ring noise run (`bench/ring_noise.py`) estimates the ring's phase noise on its 4.75 GHz band
 from its simulated impulse sensitivity (32 charge kicks in one transient, beside the same run
@@ -369,23 +285,11 @@ in electrical oscillators" (IEEE JSSC, 1998); Gamma's mean is checked against th
 shift a dc current gives. It prints `ring_l1mhz_dbc_hz` and `ring_flicker_corner_mhz`, two of
 the model's noise inputs; the jitter row waits for the others (`signoff/pending`).
 
-The settling run is one continuous run (`bench/loop.py`, `WARMUP_S`, `STEP_S`,
-`AFTER_STEP_CYCLES`): the integrators are released at its start from the presets (SUM, V_X and
-V_TB at the balance runs' lock levels, the OTAs at their reset state, the converter's latches
-idle), the divider runs on the reference's edges for a warm-up of 60 ns (three times the 20 ns
-that every node setting a packet or SUM's level is to settle within), then the behavioural
-divider's phase steps 0.6 ns late in the middle of its low phase, and the run goes on until
-at least 20 cycles past the model's settling time (within 10 ps, half the row's limit), which every
-run checks. The
-loop model runs from the same release with the same presets, warm-up and step.
 The lock figure pairs every reference edge with the divider edge in its interval and fails the
-run when an interval holds other than one; it is the largest error of the last 20 cycles. The
-settling run prints V_T's drift, the gap from the balance to its own mean V_T over the warm-up
-(`settle_vt_gap_mv`) and the divider offset that gap holds through the pump's proportional
-path, T dV / (I_cp R) with the pump's current and filter R of the `pfd_pump` and `lf_outer`
-runs (`settle_pump_offset_ps`), beside its lock error. `model_error_pct` is the larger of the
-model's worst per-cycle edge-error difference over the phase step and its worst V_T difference
-over V_T's excursion, over the whole run from the release. The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
+run when an interval holds other than one; the settling run prints V_T's drift and its gap to
+the balance. `model_error_pct` is the larger of the model's worst per-cycle edge-error
+difference over the start error and its worst V_T difference over V_T's excursion, on the same
+run. The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
 phase injection, but that model does not yet agree with the transistors (`model_agreement`), so
 they are not yet evidence of the loop's dynamics.
 
@@ -400,10 +304,15 @@ models overshoot (`doc/failures/core-time-step.md`), so the core costs some 20 m
 
 Every bench prints the CPU time of its ngspice processes by run group (`cpu_s_<group>`, user
 plus system seconds, counted by `bench/spice.py` as each process ends), their sum
-(`cpu_s_ngspice`) and its own Python time (`cpu_s_python`).
+(`cpu_s_ngspice`) and its own Python time (`cpu_s_python`); `tools/cpu_table.py` turns a
+sign-off run's logs into a table of CPU minutes.
 
 ## 6. Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
-- `doc/failures/`: each design failure met, with its cause and fix.
+- `doc/failures/`: each design failure met, with its cause and fix. The notes
+  `conv-level-step-gate-kick.md`, `lockrange-predicted-lock-vt.md`, `loop-warmup-memories.md`,
+  `ota-class-ab-fast-bias.md`, `ota1-low-band-gm.md`, `ota1-trim-reach-class-ab-mirrors.md`,
+  `shift-staircase-drift.md` and `vx-buffer-memory.md` describe the held-back trial of section
+  1.1 (commit a92eb0c), not the netlists and benches of this version.
 - `signoff/pending`: every row, cell and fault that is not met or not built yet.

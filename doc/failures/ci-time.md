@@ -50,7 +50,8 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    1e-17 and 1e-18) and either stopped at a clock edge or took more Newton
    iterations than the fixed 3.5 ps (`core-time-step.md`).
 
-4. The packet scale once a bench, shared by the level trim and the lock range,
+4. (Held back with the trial of commit a92eb0c, README section 1.1.) The
+   packet scale once a bench, shared by the level trim and the lock range,
    and its level 8 / C_F 16 run taken as the level table's code 8; a seed's
    lock V_T predicted and only the seeds near the worst margin run at their
    codes (`lockrange-predicted-lock-vt.md`). At tt (schematic, lock-range run
@@ -59,7 +60,8 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    the same runs with every seed's lock run would have taken about 4937 (15
    lock runs of 89 s each at that load); at ss every seed still runs.
 
-5. The spur rows from a detector-and-pump bench and a converter bench instead
+5. (Held back with the same trial.) The spur rows from a detector-and-pump
+   bench and a converter bench instead
    of three runs of the whole core (`bench/spur.py`): 937 / 909 CPU seconds
    at tt / ff against the core runs' 1093 / 1137, the converter bench costing
    two thirds of a core run.
@@ -67,12 +69,15 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
 6. The shift staircase on `clvf_inner`, the core less the PFD, pump, outer
    filter and control monitor (generated from `clvf_core`): 850 against 1077
    CPU seconds for the loop bench's five shifts at tt, k within 0.002 fC/ns.
-   The staircase going up and back down (DR-32) costs more than that saves:
-   69 cycles against 51 for the model bench's nine shifts.
+   In this version. The staircase going up and back down (DR-32, held back)
+   costs more than that saves: 69 cycles against 51 for the nine shifts.
 
 7. Every bench prints its ngspice processes' CPU seconds by run group
-   (`cpu_s_*`), and `tools/cpu_table.py` turns a sign-off run's logs into the
-   README's table.
+   (`cpu_s_*`), and `tools/cpu_table.py` turns a sign-off run's logs into a
+   table. The trial's run of commit a92eb0c took 265 / 260 CPU minutes at
+   tt / ss (README section 1.1): the lock range 82 / 78, the two staircases
+   and balances 60 / 60, the settling run 38 / 38, with about 24 processes on
+   the 8 cores, which inflates every count against the profile above.
 
 **Fix.** Not found. A sign-off inside 30 minutes needs the settling run
 below about 20 minutes, so a core step near 6 ps or a device evaluation at
