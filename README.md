@@ -105,7 +105,7 @@ missing with them, and each stands in `signoff/pending` under its own key:
 
 - At the calibration's codes the model's `inner_bandwidth` read 13.9 / 11.2 MHz and
   `bandwidth_ratio` 15.6 / 13.0 at tt / ss (model, by injection; rows 15 to 25 MHz and 15):
-  fitted at integrator gain code 8, as here, the rows read 22.9 / 15.3 MHz. The calibration's
+  fitted at integrator gain code 8, as in this version, the run of e48277c read 22.9 / 15.3 MHz. The calibration's
   gain target must move before that fit can land (`model_calibrated_codes`).
 - At ff OTA1's offset sweep and the lock-range decks lost their operating point with the fast
   class-AB and common-gate biases, so the ff benches stopped; retries that run them were added
