@@ -36,8 +36,11 @@ this machine (8 cores, 110 minutes), which ran `signoff run signoff/clvf.toml` w
 sign-off run of this version was made. Its circuits, and every bench figure but the shift
 staircase's, are those of that run: since then the benches print their CPU time
 (`cpu_s_*`), OTA1's offset run and the long transients have further retries that only runs
-which failed before reach, and the staircase runs on `clvf_inner` (section 5), which moved the
-loop bench's five-shift k at tt by 0.002 fC/ns in a trial. That run's verdict was SIGNOFF FAIL
+which failed before reach, and the staircase runs on `clvf_inner` (section 5). Run alone at that
+run's balance V_T on `clvf_inner` (schematic, commit e91dea0's benches), the model bench's
+nine-shift staircase reads `conv_k_fc_per_ns` 2.68 / 2.22 / 2.90 fC/ns at tt / ss / ff, against
+the table's 2.61 / 2.19 / 3.00 on the whole core, in 943 / 908 / 1317 CPU seconds (at ff the first
+attempt stalled at REF's first edge and the retry at 0.7 of the step ran). That run's verdict was SIGNOFF FAIL
 because lock_typical, which had been met, failed and was not in the pending list; the list holds
 exactly the rows that failed in it, and lock_typical stands there still, since this version's
 settling run is that run's. Section 1.1 gives the run of the held-back fixes.
