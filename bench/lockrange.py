@@ -17,9 +17,16 @@ ota1, vref and both vbufs (each block drawn from its own stream of the seed):
 3. the same at the picked level code gives the second count, and with the
    first the level step's measured size, which scales the C_F step; the
    calibration turns both into the C_F code;
-4. a short transient at the picked codes gives the lock V_T, the V_T at which
-   the packets balance, read through the real V_T buffer.
+4. the lock V_T, the V_T at which the packets balance at the picked codes,
+   read through the real V_T buffer: the second count's net charge moved by
+   the C_F table's ratio change at the picked code times the DIV packet, then
+   turned into V_T through C_T (predicted_lock_vt). The calibration assumes
+   the same: the ratio linear in the C_F code between the table's codes.
 The figure is the worst margin of lock V_T inside the pump's window.
+
+The scale's run at the count tap, level 8 and C_F 16 is the level and C_F
+tables' point at their nominal codes (the same deck), so those tables take it
+from the scale; a bench makes the scale once and passes it on.
 """
 
 import os
@@ -144,6 +151,25 @@ def balance_vt(q_net_c, vtb_v, vt_v, c_t_f):
     return vtb_v - q_net_c / c_t_f - (vtb_v - vt_v)
 
 
+def predicted_lock_vt(counted, dratio, q_div_c, c_t_f):
+    """Lock V_T at a C_F code from the run at code 16 (counted: its q_net_c,
+    vtb_v and vt_v): the C_F code moves the ratio by dratio, so the net
+    charge by dratio times the DIV packet; balance_vt turns that into V_T."""
+    if not isinstance(counted, dict):
+        raise BenchError("lock V_T prediction: the counted run must be a table")
+    values = [counted.get(key) for key in ("q_net_c", "vtb_v", "vt_v")] + [dratio, q_div_c]
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise BenchError("lock V_T prediction: a figure is missing or not a number") from None
+    if not all(np.isfinite(values)):
+        raise BenchError("lock V_T prediction: a figure is not finite")
+    q_net, vtb, vt, dratio, q_div = values
+    if not q_div > 0:
+        raise BenchError("the DIV packet must be positive")
+    return balance_vt(q_net + dratio * q_div, vtb, vt, c_t_f)
+
+
 def packet_per_cycle(time, i_hold, v1, edges, c_int, cycles=DIV_PACKET_CYCLES,
                      spread=DIV_PACKET_SPREAD, guard=0.1e-9):
     """The DIV packet from a run with REF held low and SUM held on V_X by an
@@ -245,7 +271,8 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
 
 def packet_scale(corner, folder, threads=2):
     """The DIV packet's charge and the net charge's slope against V_TB, on a
-    sample without mismatch: they turn a net charge into a ratio and a V_T."""
+    sample without mismatch: they turn a net charge into a ratio and a V_T.
+    Its run at the count tap, level 8 and C_F 16 is kept under 'nominal'."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
@@ -260,17 +287,51 @@ def packet_scale(corner, folder, threads=2):
         runs = dict(zip(jobs, pool.map(
             lambda key: _lock_run(corner, folder, f"trim_scale_{key}", suffix, sample,
                                   jobs[key][0], ostrim, calibration.CF_NOMINAL_CODE,
-                                  ref_on=jobs[key][1]), jobs)))
+                                  ref_on=jobs[key][1], level=LEVEL_NOMINAL_CODE), jobs)))
     q_div = -runs["div"]["q_net_c"]
     c_t = ((runs["high"]["q_net_c"] - runs["low"]["q_net_c"])
            / (runs["high"]["vtb_v"] - runs["low"]["vtb_v"]))
     if not (q_div > 0 and c_t > 0):
         raise BenchError(f"packet scale wrong: DIV packet {q_div:.3g} C, slope {c_t:.3g} F")
     return {"q_div_c": q_div, "c_t_f": c_t, "ostrim": ostrim, "suffix": suffix, "sample": sample,
-            "tap_v": tap}
+            "tap_v": tap, "nominal": runs["low"]}
 
 
-def run_seed(corner, folder, seed, texts, scale):
+def measure_packet_scale(corner, folder, threads=None):
+    """The packet scale as a block run: shared by the level trim and the lock
+    range of one bench, so its figures are kept under '_packet_scale'."""
+    threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
+    return {"_packet_scale": packet_scale(corner, folder, threads)}
+
+
+SCALE_KEYS = ("q_div_c", "c_t_f", "ostrim", "suffix", "sample", "tap_v", "nominal")
+
+
+def checked_scale(scale):
+    """A packet scale passed on from another run, refused when incomplete or garbled."""
+    if not isinstance(scale, dict):
+        raise BenchError("the packet scale must be packet_scale's table")
+    missing = [key for key in SCALE_KEYS if key not in scale]
+    if missing:
+        raise BenchError("the packet scale lacks " + ", ".join(missing))
+    for key in ("q_div_c", "c_t_f"):
+        value = scale[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not np.isfinite(value) or not value > 0:
+            raise BenchError(f"the packet scale's {key} is not a positive number: {value!r}")
+    if not Path(scale["sample"]).is_file():
+        raise BenchError(f"the packet scale's sample {scale['sample']} is not there")
+    if not np.isfinite(float(scale["nominal"].get("q_net_c", np.nan))):
+        raise BenchError("the packet scale's nominal run holds no net charge")
+    return scale
+
+
+def nominal_ratio(scale):
+    """The ratio at level 8 and C_F 16 from the scale's own run of that deck."""
+    return 1 + scale["nominal"]["q_net_c"] / scale["q_div_c"]
+
+
+def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
     folder = Path(folder) / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     suffix, text = sample_text(seed, corner.vth_sigma, texts)
@@ -296,8 +357,9 @@ def run_seed(corner, folder, seed, texts, scale):
     gain = calibration.trim_gain(level_count, count, level)
     cf = calibration.cf_code(count, gain=gain)
 
-    final = second if cf == cf16 else _lock_run(
-        corner, folder, "trim_lock", suffix, sample, tap, ostrim, cf, scale, level=level)
+    # the lock V_T at the picked C_F code, from the second count's run
+    vt_lock = predicted_lock_vt(second, calibration.cf_dratio(cf_dratio_by_code, cf),
+                                scale["q_div_c"], scale["c_t_f"])
     return {
         "seed": seed,
         "ostrim": ostrim,
@@ -309,11 +371,11 @@ def run_seed(corner, folder, seed, texts, scale):
         "cf": cf,
         "vt_lock16_v": first["vt_lock_v"],
         "vt_level_v": second["vt_lock_v"],
-        "vt_lock_v": final["vt_lock_v"],
+        "vt_lock_v": vt_lock,
         "margin16_mv": calibration.window_margin_mv(first["vt_lock_v"], vdd),
         "margin_level_mv": calibration.window_margin_mv(second["vt_lock_v"], vdd),
-        "margin_mv": calibration.window_margin_mv(final["vt_lock_v"], vdd),
-        "vx_v": final["vx_v"],
+        "margin_mv": calibration.window_margin_mv(vt_lock, vdd),
+        "vx_v": second["vx_v"],
     }
 
 
@@ -331,18 +393,22 @@ def cf_table(ratios_by_code):
     return {c: float(ratios_by_code[c] - ratios_by_code[16]) for c in codes}, slope
 
 
-def measure_cf_ratio(corner, folder, codes=(0, 16, 31), threads=None):
+def measure_cf_ratio(corner, folder, codes=(0, 16, 31), threads=None, scale=None):
     """The converter's ratio at C_F codes, without mismatch, at the count tap,
-    OTA1 trimmed by the SAR as in the lock-range runs."""
+    OTA1 trimmed by the SAR as in the lock-range runs; code 16 from the
+    scale's own run of that deck."""
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
-    scale = packet_scale(corner, folder, threads)
+    scale = packet_scale(corner, folder, threads) if scale is None else checked_scale(scale)
 
     def ratio(code):
         return _lock_run(corner, folder, f"trim_cf{code}", scale["suffix"], scale["sample"],
                          scale["tap_v"], scale["ostrim"], code, scale)["ratio"]
 
-    with ThreadPoolExecutor(max_workers=min(threads, len(codes))) as pool:
-        ratios = dict(zip(codes, pool.map(ratio, codes)))
+    ratios = {calibration.CF_NOMINAL_CODE: nominal_ratio(scale)} \
+        if calibration.CF_NOMINAL_CODE in codes else {}
+    left = [code for code in codes if code not in ratios]
+    with ThreadPoolExecutor(max_workers=max(1, min(threads, len(left)))) as pool:
+        ratios.update(zip(left, pool.map(ratio, left)))
     table, slope = cf_table(ratios)
     return {
         "cf_step_pct": slope * 100,
@@ -370,38 +436,53 @@ def level_table(ratios_by_code):
     return {c: float(ratios_by_code[c] - ratios_by_code[nominal]) for c in codes}, slope
 
 
-def measure_level_ratio(corner, folder, codes=(0, 8, 15), threads=None):
+def measure_level_ratio(corner, folder, codes=(0, 8, 15), threads=None, scale=None):
     """The converter's ratio at DIV level codes, without mismatch, at the count
-    tap and C_F code 16, OTA1 trimmed by the SAR as in the lock-range runs."""
+    tap and C_F code 16, OTA1 trimmed by the SAR as in the lock-range runs;
+    code 8 from the scale's own run of that deck."""
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
-    scale = packet_scale(corner, folder, threads)
+    scale = packet_scale(corner, folder, threads) if scale is None else checked_scale(scale)
 
     def ratio(code):
         return _lock_run(corner, folder, f"trim_level{code}", scale["suffix"], scale["sample"],
                          scale["tap_v"], scale["ostrim"], calibration.CF_NOMINAL_CODE, scale,
                          level=code)["ratio"]
 
-    with ThreadPoolExecutor(max_workers=min(threads, len(codes))) as pool:
-        ratios = dict(zip(codes, pool.map(ratio, codes)))
+    nominal = calibration.LEVEL_NOMINAL_CODE
+    ratios = {nominal: nominal_ratio(scale)} if nominal in codes else {}
+    left = [code for code in codes if code not in ratios]
+    with ThreadPoolExecutor(max_workers=max(1, min(threads, len(left)))) as pool:
+        ratios.update(zip(left, pool.map(ratio, left)))
     table, slope = level_table(ratios)
     return {
         "level_step_pct": slope * 100,
-        "level_ratio8_pct": (ratios[calibration.LEVEL_NOMINAL_CODE] - 1) * 100,
+        "level_ratio8_pct": (ratios[nominal] - 1) * 100,
         "_level_dratio_by_code": table,
     }
 
 
-def measure_lockrange(corner, folder, seeds=SEEDS, threads=None):
-    """Worst lock V_T margin inside the pump's window over the seeds."""
+def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threads=None,
+                      scale=None):
+    """Worst lock V_T margin inside the pump's window over the seeds.
+
+    cf_dratio_by_code is the C_F table the calibration takes ({code: ratio
+    change from code 16}); scale a packet scale already made at this corner,
+    else one is made here."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
     if not 1 <= threads <= THREADS:
         raise BenchError(f"threads must be 1..{THREADS}")
+    if cf_dratio_by_code is None:
+        raise BenchError("the lock range needs the C_F table (cf_dratio_by_code)")
+    # a garbled table fails here, before any run
+    calibration.cf_dratio(cf_dratio_by_code, calibration.CF_NOMINAL_CODE)
     texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
-    scale = packet_scale(corner, folder / "scale", threads)
+    scale = packet_scale(corner, folder / "scale", threads) if scale is None \
+        else checked_scale(scale)
     with ThreadPoolExecutor(max_workers=threads) as pool:
-        results = list(pool.map(lambda seed: run_seed(corner, folder, seed, texts, scale), seeds))
+        results = list(pool.map(
+            lambda seed: run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code), seeds))
     worst, worst_seed = margins_summary([r["seed"] for r in results],
                                         [r["margin_mv"] for r in results])
     untrimmed, _ = margins_summary([r["seed"] for r in results],
@@ -428,7 +509,9 @@ if __name__ == "__main__":
 
     run = corners.current(sys.argv[1] if len(sys.argv) > 1 else "tt_0p70v_25c")
     root = corners.ROOT / "build" / "bench" / "lockrange" / run.name
-    for key, value in measure_lockrange(run, root).items():
+    trim = inner.measure_cf_trim(run, root / "cf_trim")
+    table = {code: trim[f"conv_ratio_cf{code}"] - trim["conv_ratio_cf16"] for code in (0, 16, 31)}
+    for key, value in measure_lockrange(run, root, table).items():
         if key.startswith("_"):
             for row in value:
                 print("# " + " ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}"

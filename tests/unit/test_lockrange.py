@@ -186,3 +186,105 @@ def test_level_table_missing_or_garbled():
         lockrange.level_table({0: 0.6, 8: 1.0, 15: 1.4})          # rises: wrong sign
     with pytest.raises(lockrange.BenchError):
         lockrange.level_table({0: float("nan"), 8: 1.0})
+
+
+def test_predicted_lock_vt_known():
+    # 2 fC left at code 16; C_F code moves the ratio by +0.78 %, 27.3 fC of a 3.5 pC
+    # packet; 29.3 fC over C_T 0.3 pF lowers V_TB by 97.67 mV; the buffer's 2 mV offset
+    counted = {"q_net_c": 2e-15, "vtb_v": 0.36, "vt_v": 0.358}
+    vt = lockrange.predicted_lock_vt(counted, 0.0078, 3.5e-12, 0.3e-12)
+    assert vt == pytest.approx(0.36 - 29.3e-15 / 0.3e-12 - 0.002, abs=1e-6)
+    # the code change's sign and size both count: a slip of either fails
+    down = lockrange.predicted_lock_vt(counted, -0.0078, 3.5e-12, 0.3e-12)
+    assert down == pytest.approx(0.36 - (2e-15 - 27.3e-15) / 0.3e-12 - 0.002, abs=1e-6)
+    double = lockrange.predicted_lock_vt(counted, 0.0156, 3.5e-12, 0.3e-12)
+    assert double == pytest.approx(0.36 - 56.6e-15 / 0.3e-12 - 0.002, abs=1e-6)
+    assert abs(double - vt) > 0.09 and abs(down - vt) > 0.18
+    # no code change leaves the counted run's own balance
+    same = lockrange.predicted_lock_vt(counted, 0.0, 3.5e-12, 0.3e-12)
+    assert same == pytest.approx(lockrange.balance_vt(2e-15, 0.36, 0.358, 0.3e-12))
+
+
+def test_predicted_lock_vt_refuses_missing_or_garbled():
+    counted = {"q_net_c": 2e-15, "vtb_v": 0.36, "vt_v": 0.358}
+    for broken in ({"vtb_v": 0.36, "vt_v": 0.358}, {**counted, "vt_v": float("nan")},
+                   {**counted, "q_net_c": "x"}, None):
+        with pytest.raises(lockrange.BenchError):
+            lockrange.predicted_lock_vt(broken, 0.0078, 3.5e-12, 0.3e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.predicted_lock_vt(counted, float("nan"), 3.5e-12, 0.3e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.predicted_lock_vt(counted, 0.0078, -3.5e-12, 0.3e-12)
+    with pytest.raises(lockrange.BenchError):
+        lockrange.predicted_lock_vt(counted, 0.0078, 3.5e-12, 0.0)
+
+
+def fake_scale(tmp_path, q_nominal=7e-15):
+    sample = tmp_path / "sample.sp"
+    sample.write_text("* sample\n")
+    return {"q_div_c": 3.5e-12, "c_t_f": 0.3e-12, "ostrim": 32, "suffix": "_s0",
+            "sample": sample, "tap_v": 0.3533, "nominal": {"q_net_c": q_nominal}}
+
+
+def fake_lock_runs(monkeypatch, calls, step=-0.05):
+    """_lock_run replaced: the ratio falls by step a level code below and above 8."""
+    def run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None, ref_on=True,
+            level=lockrange.LEVEL_NOMINAL_CODE):
+        calls.append((name, cf, level))
+        return {"ratio": 1.002 + step * (level - 8) + 0.004 * (cf - 16)}
+    monkeypatch.setattr(lockrange, "_lock_run", run)
+
+
+def test_level_ratio_takes_code_8_from_the_scale(monkeypatch, tmp_path):
+    calls = []
+    fake_lock_runs(monkeypatch, calls)
+    monkeypatch.setattr(lockrange, "packet_scale", lambda *a, **k: pytest.fail("scale made twice"))
+    out = lockrange.measure_level_ratio(None, tmp_path, threads=2,
+                                        scale=fake_scale(tmp_path, q_nominal=14e-15))
+    assert sorted(level for _, _, level in calls) == [0, 15]
+    # code 8's ratio is the scale's nominal run, 1 + 14 fC / 3.5 pC, not a run's 1.002
+    assert out["level_ratio8_pct"] == pytest.approx(0.4)
+    assert out["_level_dratio_by_code"][0] == pytest.approx(1.402 - 1.004)
+    calls.clear()
+    out = lockrange.measure_cf_ratio(None, tmp_path, threads=2, scale=fake_scale(tmp_path))
+    assert sorted(cf for _, cf, _ in calls) == [0, 31]
+    assert out["cf_ratio16_pct"] == pytest.approx(0.2)
+
+
+def test_shared_scale_refused_when_garbled(monkeypatch, tmp_path):
+    fake_lock_runs(monkeypatch, [])
+    scale = fake_scale(tmp_path)
+    for broken in ({k: v for k, v in scale.items() if k != "nominal"},
+                   {**scale, "c_t_f": float("nan")}, {**scale, "q_div_c": -1e-12},
+                   {**scale, "sample": tmp_path / "absent.sp"}, "scale"):
+        with pytest.raises(lockrange.BenchError):
+            lockrange.measure_level_ratio(None, tmp_path, threads=2, scale=broken)
+
+
+class Corner:
+    vdd = 0.7
+    vth_sigma = 0.015
+
+
+def test_lockrange_uses_the_scale_given_and_needs_the_cf_table(monkeypatch, tmp_path):
+    seen = []
+
+    def seed_run(corner, folder, seed, texts, scale, table):
+        seen.append((seed, scale["q_div_c"], table[31]))
+        return {"seed": seed, "margin_mv": 30.0 + seed, "margin16_mv": 10.0 - seed,
+                "margin_level_mv": 20.0, "level": 8, "osc_flips": 1}
+
+    monkeypatch.setattr(lockrange, "run_seed", seed_run)
+    monkeypatch.setattr(lockrange, "packet_scale", lambda *a, **k: pytest.fail("scale made twice"))
+    table = {0: -0.0624, 16: 0.0, 31: 0.0585}
+    out = lockrange.measure_lockrange(Corner(), tmp_path, table, seeds=(3, 1, 2), threads=2,
+                                      scale=fake_scale(tmp_path))
+    assert sorted(seen) == [(1, 3.5e-12, 0.0585), (2, 3.5e-12, 0.0585), (3, 3.5e-12, 0.0585)]
+    assert out["lockrange_margin_min_mv"] == 31.0 and out["lockrange_worst_seed"] == 1.0
+    assert out["lockrange_cf16_margin_min_mv"] == 7.0
+    with pytest.raises(lockrange.BenchError):
+        lockrange.measure_lockrange(Corner(), tmp_path, None, seeds=(1,), threads=2,
+                                    scale=fake_scale(tmp_path))
+    with pytest.raises(Exception):
+        lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 31: 0.06}, seeds=(1,),
+                                    threads=2, scale=fake_scale(tmp_path))
