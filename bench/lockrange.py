@@ -18,11 +18,23 @@ ota1, vref and both vbufs (each block drawn from its own stream of the seed):
    first the level step's measured size, which scales the C_F step; the
    calibration turns both into the C_F code;
 4. the lock V_T, the V_T at which the packets balance at the picked codes,
-   read through the real V_T buffer: the second count's net charge moved by
-   the C_F table's ratio change at the picked code times the DIV packet, then
-   turned into V_T through C_T (predicted_lock_vt). The calibration assumes
-   the same: the ratio linear in the C_F code between the table's codes.
+   read through the real V_T buffer: predicted from the second count's net
+   charge moved by the C_F table's ratio change at the picked code times the
+   DIV packet, turned into V_T through C_T (predicted_lock_vt). The
+   calibration assumes the same: the ratio linear in the C_F code between the
+   table's codes. The seeds whose predicted margin lies within
+   PREDICTION_GUARD_MV of the worst are then run at their picked codes
+   (to_confirm), until the worst margin is a run's; a run that misses its
+   prediction by more than the guard has every seed run.
 The figure is the worst margin of lock V_T inside the pump's window.
+
+PREDICTION_CHECK: the prediction against the run at the picked codes
+(schematic, lock-range run at commit 2d81580, LOCKRANGE_THREADS=2), predicted
+less run: at tt seed 3 (level 13, C_F 16 -> 6) -3.24 mV, seed 4 (level 10,
+C_F 7) -1.38 mV, seed 1 (level 13, C_F 9) +0.56 mV. The seed's C_F step
+differs from the table's, made without mismatch, by a few %: about 0.35 mV a
+code moved, mostly on the optimistic side, so the prediction alone would
+read the worst margin up to 3.2 mV high (80.0 against 76.8 mV at tt).
 
 The scale's run at the count tap, level 8 and C_F 16 is the level and C_F
 tables' point at their nominal codes (the same deck), so those tables take it
@@ -75,6 +87,10 @@ DIV_PACKET_SPREAD = 0.15
 LEVEL_NOMINAL_CODE = 8
 # the blocks copied per seed, in the order their offsets are drawn
 BLOCKS = ("fv_conv", "ota1", "vref", "vbuf")
+# How far a predicted lock V_T's margin may lie above the worst margin and still
+# be run at its picked codes (PREDICTION_CHECK in the module's docstring: the
+# prediction missed the run by up to 3.2 mV, on the optimistic side).
+PREDICTION_GUARD_MV = 6.0
 
 
 class BenchError(RuntimeError):
@@ -362,6 +378,7 @@ def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
                                 scale["q_div_c"], scale["c_t_f"])
     return {
         "seed": seed,
+        "suffix": suffix,
         "ostrim": ostrim,
         "osc_flips": int(sum(a != b for a, b in zip(osc[:-1], osc[1:]))),
         "level_count": level_count,
@@ -372,11 +389,61 @@ def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
         "vt_lock16_v": first["vt_lock_v"],
         "vt_level_v": second["vt_lock_v"],
         "vt_lock_v": vt_lock,
+        "vt_predicted_v": vt_lock,
+        # at C_F 16 the second count's run is the lock run itself
+        "vt_lock_run": cf == cf16,
         "margin16_mv": calibration.window_margin_mv(first["vt_lock_v"], vdd),
         "margin_level_mv": calibration.window_margin_mv(second["vt_lock_v"], vdd),
         "margin_mv": calibration.window_margin_mv(vt_lock, vdd),
         "vx_v": second["vx_v"],
     }
+
+
+def to_confirm(results, guard_mv=PREDICTION_GUARD_MV, batch=THREADS, every=False):
+    """Seeds whose lock V_T is still a prediction and whose margin lies within
+    guard_mv of the worst margin so far (every such seed with every), lowest
+    margin first, at most batch. Once none is left the worst margin is a run's."""
+    if not results:
+        raise BenchError("no seed results")
+    worst = min(float(r["margin_mv"]) for r in results)
+    waiting = [r for r in results if not r["vt_lock_run"]
+               and (every or float(r["margin_mv"]) < worst + guard_mv)]
+    return sorted(waiting, key=lambda r: (float(r["margin_mv"]), r["seed"]))[:batch]
+
+
+def confirm_seed(corner, folder, result, scale):
+    """A seed's lock V_T from a run at its picked codes, in place of the prediction."""
+    seed_folder = Path(folder) / f"seed{result['seed']}"
+    tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, corner.vdd / 2, corner.vdd)
+    final = _lock_run(corner, seed_folder, "trim_lock", result["suffix"],
+                      seed_folder / "sample.sp", tap, result["ostrim"], result["cf"], scale,
+                      level=result["level"])
+    return {**result, "vt_lock_v": final["vt_lock_v"], "vt_lock_run": True,
+            "margin_mv": calibration.window_margin_mv(final["vt_lock_v"], corner.vdd),
+            "vx_v": final["vx_v"]}
+
+
+def confirm_worst(corner, folder, results, scale, threads):
+    """The seeds that may hold the worst margin run at their picked codes
+    (to_confirm), threads at a time; a prediction that misses its run by more
+    than the guard has every seed run."""
+    every = False
+    with ThreadPoolExecutor(max_workers=threads) as pool:
+        while True:
+            batch = to_confirm(results, batch=threads, every=every)
+            if not batch:
+                return results
+            confirmed = {r["seed"]: r for r in pool.map(
+                lambda r: confirm_seed(corner, folder, r, scale), batch)}
+            results = [confirmed.get(r["seed"], r) for r in results]
+            every = every or any(abs(e) > PREDICTION_GUARD_MV
+                                 for e in prediction_errors_mv(results))
+
+
+def prediction_errors_mv(results):
+    """Predicted less run lock V_T of the seeds run at a moved C_F code, in mV."""
+    return [(r["vt_predicted_v"] - r["vt_lock_v"]) * 1e3 for r in results
+            if r["vt_lock_run"] and r["cf"] != calibration.CF_NOMINAL_CODE]
 
 
 def cf_table(ratios_by_code):
@@ -483,6 +550,8 @@ def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threa
     with ThreadPoolExecutor(max_workers=threads) as pool:
         results = list(pool.map(
             lambda seed: run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code), seeds))
+    results = confirm_worst(corner, folder, results, scale, threads)
+    errors = prediction_errors_mv(results)
     worst, worst_seed = margins_summary([r["seed"] for r in results],
                                         [r["margin_mv"] for r in results])
     untrimmed, _ = margins_summary([r["seed"] for r in results],
@@ -500,6 +569,9 @@ def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threa
         "lockrange_ct_eff_pf": scale["c_t_f"] * 1e12,
         # seeds whose OSC never changed over the 64 codes: the ostrim did not reach OTA1
         "lockrange_osc_flat_seeds": float(sum(1 for r in results if r["osc_flips"] == 0)),
+        # seeds whose lock V_T was predicted and then run, and the largest miss
+        "lockrange_confirmed_seeds": float(len(errors)),
+        **({"lockrange_prediction_error_max_mv": max(errors, key=abs)} if errors else {}),
         "_seeds": results,
     }
 

@@ -272,7 +272,8 @@ def test_lockrange_uses_the_scale_given_and_needs_the_cf_table(monkeypatch, tmp_
     def seed_run(corner, folder, seed, texts, scale, table):
         seen.append((seed, scale["q_div_c"], table[31]))
         return {"seed": seed, "margin_mv": 30.0 + seed, "margin16_mv": 10.0 - seed,
-                "margin_level_mv": 20.0, "level": 8, "osc_flips": 1}
+                "margin_level_mv": 20.0, "level": 8, "osc_flips": 1, "vt_lock_run": True,
+                "cf": 16}
 
     monkeypatch.setattr(lockrange, "run_seed", seed_run)
     monkeypatch.setattr(lockrange, "packet_scale", lambda *a, **k: pytest.fail("scale made twice"))
@@ -288,3 +289,64 @@ def test_lockrange_uses_the_scale_given_and_needs_the_cf_table(monkeypatch, tmp_
     with pytest.raises(Exception):
         lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 31: 0.06}, seeds=(1,),
                                     threads=2, scale=fake_scale(tmp_path))
+
+
+def seed_row(seed, margin_mv, run=False, cf=10, predicted_v=None):
+    vt = 0.26 + margin_mv * 1e-3
+    return {"seed": seed, "suffix": f"_s{seed}", "ostrim": 32, "level": 9, "cf": cf,
+            "vt_lock_v": vt, "vt_predicted_v": vt if predicted_v is None else predicted_v,
+            "vt_lock_run": run, "margin_mv": margin_mv, "margin16_mv": 0.0,
+            "margin_level_mv": 0.0, "osc_flips": 1}
+
+
+def test_to_confirm_picks_the_seeds_near_the_worst_in_either_order():
+    rows = [seed_row(1, 90.0), seed_row(2, 80.0), seed_row(3, 84.0), seed_row(4, 81.0, run=True)]
+    for listing in (rows, rows[::-1]):
+        picked = lockrange.to_confirm(listing, guard_mv=6.0, batch=3)
+        assert [r["seed"] for r in picked] == [2, 3]
+    # once seed 2's run reads 76 mV, seed 3 lies 8 mV above it: nothing left
+    done = [seed_row(2, 76.0, run=True) if r["seed"] == 2 else r for r in rows]
+    assert lockrange.to_confirm(done, guard_mv=6.0) == []
+    assert [r["seed"] for r in lockrange.to_confirm(done, guard_mv=6.0, every=True)] == [3, 1]
+    assert [r["seed"] for r in lockrange.to_confirm(rows, guard_mv=20.0, batch=1)] == [2]
+    with pytest.raises(lockrange.BenchError):
+        lockrange.to_confirm([])
+
+
+def fake_confirm_runs(monkeypatch, calls, real_vt):
+    def run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None, ref_on=True,
+            level=lockrange.LEVEL_NOMINAL_CODE):
+        seed = int(suffix[2:])
+        calls.append(seed)
+        return {"vt_lock_v": real_vt[seed], "vx_v": 0.35}
+    monkeypatch.setattr(lockrange, "_lock_run", run)
+
+
+def test_lockrange_runs_the_worst_seeds_and_reports_the_miss(monkeypatch, tmp_path):
+    rows = {1: seed_row(1, 90.0), 2: seed_row(2, 80.0), 3: seed_row(3, 84.0),
+            4: seed_row(4, 82.0, cf=16, run=True)}
+    monkeypatch.setattr(lockrange, "run_seed", lambda c, f, seed, t, s, table: rows[seed])
+    calls = []
+    # seed 2 runs 3 mV lower than predicted, seed 3 2 mV lower
+    fake_confirm_runs(monkeypatch, calls, {2: 0.337, 3: 0.342, 1: 0.35})
+    out = lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 16: 0.0, 31: 0.06},
+                                      seeds=(1, 2, 3, 4), threads=2, scale=fake_scale(tmp_path))
+    assert sorted(calls) == [2, 3]
+    assert out["lockrange_margin_min_mv"] == pytest.approx(77.0)
+    assert out["lockrange_worst_seed"] == 2.0
+    assert out["lockrange_confirmed_seeds"] == 2.0
+    assert out["lockrange_prediction_error_max_mv"] == pytest.approx(3.0)
+
+
+def test_lockrange_runs_every_seed_when_a_prediction_misses(monkeypatch, tmp_path):
+    rows = {1: seed_row(1, 90.0), 2: seed_row(2, 80.0), 3: seed_row(3, 95.0)}
+    monkeypatch.setattr(lockrange, "run_seed", lambda c, f, seed, t, s, table: rows[seed])
+    calls = []
+    # seed 2 runs 10 mV above its prediction: the guard does not hold
+    fake_confirm_runs(monkeypatch, calls, {2: 0.35, 1: 0.33, 3: 0.355})
+    out = lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 16: 0.0, 31: 0.06},
+                                      seeds=(1, 2, 3), threads=1, scale=fake_scale(tmp_path))
+    assert sorted(calls) == [1, 2, 3]
+    assert out["lockrange_margin_min_mv"] == pytest.approx(70.0)
+    assert out["lockrange_worst_seed"] == 1.0
+    assert out["lockrange_prediction_error_max_mv"] == pytest.approx(20.0)

@@ -276,7 +276,13 @@ drifted.
 The lock-range run puts fixed-seed threshold mismatch on the converter, OTA1, vref and both
 buffers, runs each seed's calibration as the logic will (OTA1's offset SAR, a ratio count at
 level 8 and C_F 16, the level step, a second count, the C_F code), and prints the worst margin
-of lock V_T inside the pump's window (own row, at least 20 mV). The pump spur is measured on the
+of lock V_T inside the pump's window (own row, at least 20 mV). A seed's lock V_T is first
+predicted from its second count's net charge moved by the C_F table's ratio change at the
+picked code (the calibration's own assumption), through C_T; the seeds whose predicted margin
+lies within 6 mV of the worst are then run at their picked codes until the worst margin is a
+run's (`doc/failures/lockrange-predicted-lock-vt.md`). The packet scale that turns
+net charge into ratio and V_T is made once a bench and shared by the level trim and the lock
+range; its run at level 8 and C_F 16 is the level table's point at code 8. The pump spur is measured on the
 core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at
 250 MHz times the largest band gain.
 
