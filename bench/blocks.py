@@ -8,7 +8,8 @@ estimated wire loads); the rows inner_bw_mhz and the rest come from the model
 fitted to them. The loop bench makes its own runs of the blocks it needs: the
 calibration's inputs (ring, converter, loop_int, OTA1's trim, the taps, the
 C_F trim and the level trim) and the core's balance at the picked codes for its presets, and the
-model's other inputs for the comparison.
+model's other inputs for the comparison. The model bench makes the packet scale
+(lockrange.packet_scale) once, for the level trim and the lock range.
 """
 
 import sys
@@ -35,6 +36,8 @@ LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 a
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
+SCALE_RUN = ("packet_scale: the DIV packet and the net charge's slope against V_TB on a sample "
+             "without mismatch, for the level trim and the lock range, transistors")
 RING_NOISE_RUN = ("ring_noise: ring_vco on its 4.75 GHz band, phase noise an estimate from its "
                   "simulated impulse sensitivity (charge kicks) and device noise (.noise at bias "
                   "points along the cycle), transistors")
@@ -47,6 +50,20 @@ def kvco_option(figures):
 def ring_option(figures):
     """The band and control the ring run found for 4.75 GHz."""
     return {"band": figures["ring_band_4g75"], "vctrl": figures["ring_vctrl_4g75_v"]}
+
+
+def cf_table(figures):
+    """The C_F table the calibration takes, from the C_F trim run."""
+    return _sources(CALIBRATION_SOURCES["cf_dratio_by_code"])[0][1](figures)
+
+
+def scale_option(figures):
+    """The bench's one packet scale, which the level trim and the lock range share."""
+    return {"scale": figures["_packet_scale"]}
+
+
+def lockrange_option(figures):
+    return {"scale": figures["_packet_scale"], "cf_dratio_by_code": cf_table(figures)}
 
 
 def balance_option(figures):
@@ -88,7 +105,8 @@ BLOCK_RUNS = [
     ("ota2", trims.measure_ota2, None,
      "ota2: gain over V_CTRL's range, bandwidth and noise, transistors"),
     ("cf_trim", inner.measure_cf_trim, None, CF_TRIM_RUN),
-    ("level_trim", lockrange.measure_level_ratio, None, LEVEL_RUN),
+    ("packet_scale", lockrange.measure_packet_scale, None, SCALE_RUN),
+    ("level_trim", lockrange.measure_level_ratio, scale_option, LEVEL_RUN),
     ("shift", inner.measure_shift, None,
      "shift: clvf_core's converter and integrator with the divider shifted, the charge slope "
      "and the balance V_T, transistors"),
@@ -107,7 +125,7 @@ BLOCK_RUNS = [
     ("vref", trims.measure_vref, None, "vref: the sixteen V_T0 taps, dc, transistors"),
     ("os_cmp", trims.measure_os_cmp, None,
      "os_cmp: offset comparator decisions and delay, transistors"),
-    ("lockrange", lockrange.measure_lockrange, None,
+    ("lockrange", lockrange.measure_lockrange, lockrange_option,
      "lockrange: converter, OTA1 and buffers over sixteen mismatch seeds, calibrated, "
      "transistors"),
     ("ring_noise", ring_noise.measure_ring_noise, ring_option, RING_NOISE_RUN),
@@ -313,12 +331,14 @@ def calibration_codes(corner, figures, n_div):
 
 # Block runs that take options from another run's figures: run -> the runs first.
 NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift"),
-         "ring_noise": ("ring",)}
+         "ring_noise": ("ring",), "level_trim": ("packet_scale",),
+         "lockrange": ("packet_scale", "cf_trim")}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
 # The longest chains start first: shift before spur, then the many-run benches.
-MODEL_FIRST = ("shift", "ring", "lockrange", "cf_trim", "level_trim", "sum_step", "divider")
+MODEL_FIRST = ("shift", "ring", "packet_scale", "cf_trim", "lockrange", "level_trim", "sum_step",
+               "divider")
 
 
 def schedule(names, needs):
@@ -358,11 +378,16 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
             emit(result, run)
             figures.update(result)
 
-    order = [name for wave in schedule(names, NEEDS) for name in wave]
+    schedule(names, NEEDS)      # refuses an unknown or circular need before any run
+    order = list(names)         # priority: MODEL_FIRST, then the rest; each once its needs end
     done, running = set(), {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         while order or running:
+            # no more runs submitted than workers, so a run whose needs end late
+            # (the lock range) starts before the short ones still waiting
             for name in [name for name in order if set(NEEDS.get(name, ())) <= done]:
+                if len(running) >= workers:
+                    break
                 running[pool.submit(one, name)] = name
                 order.remove(name)
             finished, _ = wait(running, return_when=FIRST_COMPLETED)

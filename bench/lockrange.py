@@ -72,6 +72,13 @@ CYCLES = 5
 SETTLED_CYCLES = 3
 C_I1 = 40e-12
 TRAN_OPTIONS = "method=trap xmu=0.4"
+# Maximum step of the short transients. 5 ps against 3.5 ps on seed 3 (level 10,
+# C_F 16 at the count tap, schematic): net charge per cycle 647.51 / 647.65 fC at
+# tt and 571.95 / 572.12 fC at ss (0.1 mV of lock V_T through C_T), about a third
+# less CPU; at ff both steps stop at the first clock edge (about 2 ns in) and the
+# retry at 0.7 of the step runs, so 5 ps costs nothing there
+# (doc/failures/ci-time.md, attempt 8).
+LOCK_STEP_S = 5e-12
 # V_T step of the run that gives the net charge's slope against V_TB: large
 # against the few fC that the short runs' drift leaves
 VT_STEP_V = 0.04
@@ -265,7 +272,7 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
         level=str(level),
         ref=ref, div=_clock("div", "div", 1e-9, high=0.8e-9))
     vectors = ["v(div)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"] + ([] if ref_on else ["i(Vhold)"])
-    r = spice.tran_retried(corner, folder, name, body, 3.5e-12, (CYCLES + 1.5) * PERIOD, vectors,
+    r = spice.tran_retried(corner, folder, name, body, LOCK_STEP_S, (CYCLES + 1.5) * PERIOD, vectors,
                            options=TRAN_OPTIONS)
     t = r["time"]
     edges = measure.crossings(t, r["v(div)"], vdd / 2, "rise")

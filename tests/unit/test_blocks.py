@@ -68,3 +68,30 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     fail, calls[:] = True, []
     with pytest.raises(RuntimeError):
         blocks.measure_all(None, tmp_path, lambda figures, run: None)
+
+
+def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatch, tmp_path):
+    """One worker: once packet_scale and cf_trim end, the lock range runs next,
+    ahead of the short runs listed after it; the level trim waits for the scale."""
+    calls = []
+
+    def fake(name):
+        def run(corner, folder, **options):
+            calls.append(name)
+            return {}
+        return run
+
+    table = [(name, fake(name), (lambda f: {}) if options else None, run)
+             for name, _, options, run in blocks.BLOCK_RUNS]
+    monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
+    monkeypatch.setattr(blocks.ring_div, "measure_ring", fake("ring"))
+    monkeypatch.setattr(blocks.inner, "measure_converter", fake("converter"))
+    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (None, "test"))
+    monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
+    monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
+    monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
+    monkeypatch.setattr(blocks, "MODEL_FIRST", ("packet_scale", "cf_trim", "lockrange", "shift"))
+    blocks.measure_all(None, tmp_path, lambda figures, run: None, workers=1)
+    assert calls[:4] == ["packet_scale", "cf_trim", "lockrange", "shift"]
+    assert calls.index("level_trim") > calls.index("packet_scale")
+    assert len(calls) == len(set(calls))
