@@ -38,6 +38,8 @@ RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
 SCALE_RUN = ("packet_scale: the DIV packet and the net charge's slope against V_TB on a sample "
              "without mismatch, for the level trim and the lock range, transistors")
+BALANCE_RUN = ("balance: clvf_core's converter and integrator at zero shift and the nominal "
+               "codes, V_T forced at two levels, the balance V_T between them, transistors")
 RING_NOISE_RUN = ("ring_noise: ring_vco on its 4.75 GHz band, phase noise an estimate from its "
                   "simulated impulse sensitivity (charge kicks) and device noise (.noise at bias "
                   "points along the cycle), transistors")
@@ -64,6 +66,12 @@ def scale_option(figures):
 
 def lockrange_option(figures):
     return {"scale": figures["_packet_scale"], "cf_dratio_by_code": cf_table(figures)}
+
+
+def shift_option(figures):
+    """The model bench's staircase at the balance its own balance run found."""
+    return {"balance": {key: figures[key] for key in
+                        ("conv_balance_vt_mv", "conv_vt_slope_fc_per_mv", "_balance_runs")}}
 
 
 def balance_option(figures):
@@ -179,8 +187,9 @@ def block_runs(corner, folder, emit, figures, names, options_of=None):
     return figures
 
 
-# The calibration's block runs in the loop bench, in two chains side by side:
-# the ring and the short ones, and the converter's packet runs.
+# The calibration's block runs in the loop bench, in three chains side by side:
+# the ring and the short ones, the converter's packet runs, and the level trim
+# (its packet scale's three runs side by side, then two level codes).
 CALIBRATION_CHAINS = (
     (("ring", ring_div.measure_ring, RING_RUN),
      ("loop_int", inner.measure_loop_int, "loop_int: filter ac fit, transistors"),
@@ -188,13 +197,13 @@ CALIBRATION_CHAINS = (
       "ostrim: OTA1's offset at each of the 64 trim codes, dc, transistors"),
      ("vref", trims.measure_vref, "vref: the sixteen V_T0 taps, dc, transistors")),
     (("converter", inner.measure_converter, CONVERTER_RUN),
-     ("cf_trim", inner.measure_cf_trim, CF_TRIM_RUN),
-     ("level_trim", lockrange.measure_level_ratio, LEVEL_RUN)),
+     ("cf_trim", inner.measure_cf_trim, CF_TRIM_RUN)),
+    (("level_trim", lockrange.measure_level_ratio, LEVEL_RUN),),
 )
 
 
 def calibration_runs(corner, folder, emit):
-    """The block runs the calibration's inputs come from, two chains side by side."""
+    """The block runs the calibration's inputs come from, their chains side by side."""
     def chain(runs):
         results = []
         for name, function, run in runs:
@@ -330,15 +339,17 @@ def calibration_codes(corner, figures, n_div):
 
 
 # Block runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "shift"),
+NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "balance"),
+         "shift": ("balance",),
          "ring_noise": ("ring",), "level_trim": ("packet_scale",),
          "lockrange": ("packet_scale", "cf_trim")}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
-# The longest chains start first: shift before spur, then the many-run benches.
-MODEL_FIRST = ("shift", "ring", "packet_scale", "cf_trim", "lockrange", "level_trim", "sum_step",
-               "divider")
+# The longest chains start first: the balance, which the staircase and the spur
+# runs then take side by side, and the lock range after its packet scale.
+MODEL_FIRST = ("balance", "ring", "packet_scale", "cf_trim", "lockrange", "shift", "spur",
+               "level_trim", "sum_step", "divider")
 
 
 def schedule(names, needs):
@@ -364,8 +375,11 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
     table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
     table["ring"] = (ring_div.measure_ring, None, RING_RUN)
     table["converter"] = (inner.measure_converter, kvco_option, CONVERTER_RUN)
+    table["balance"] = (inner.measure_balance, None, BALANCE_RUN)
+    table["shift"] = (table["shift"][0], shift_option, table["shift"][2])
     first = [name for name in MODEL_FIRST if name in table]
-    names = first + [name for name in ["ring", "converter"] + [name for name, *_ in BLOCK_RUNS]
+    names = first + [name for name in ["ring", "converter", "balance"]
+                     + [name for name, *_ in BLOCK_RUNS]
                      if name not in first]
     figures, lock = {}, threading.Lock()
 

@@ -86,6 +86,16 @@ def _spiceinit(folder: Path):
         f"osdi {osdi}\n")
 
 
+def saved_only(analysis, extra_control):
+    """Whether a run keeps only the vectors it writes: a transient whose control
+    section reads nothing else. Keeping every node and branch of a core deck over
+    thousands of steps costs memory and about a tenth of the run's CPU; the
+    written data are the same to the last digit (doc/failures/ci-time.md,
+    attempt 9). A segment of a long run prints every node at its end, so it
+    keeps them all."""
+    return analysis.split()[0].lower() == "tran" and not extra_control.strip()
+
+
 def run_deck(corner: Corner, folder, name, body, analysis, vectors, options="", extra_control=""):
     """Runs one deck and returns {vector: array} for the listed vectors.
 
@@ -100,6 +110,8 @@ def run_deck(corner: Corner, folder, name, body, analysis, vectors, options="", 
     if data.exists():
         data.unlink()
     deck = [f"* {name}", corner.header_text(), corner.netlist_text(), body]
+    if saved_only(analysis, extra_control):
+        deck.append(".save " + " ".join(vectors))
     if options:
         deck.append(f".options {options}")
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

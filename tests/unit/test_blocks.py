@@ -30,11 +30,14 @@ def test_schedule_refuses_a_circle_and_a_missing_run():
 
 
 def test_model_bench_needs_name_its_runs():
-    names = {"ring", "converter"} | {name for name, *_ in blocks.BLOCK_RUNS}
+    names = {"ring", "converter", "balance"} | {name for name, *_ in blocks.BLOCK_RUNS}
     waves = blocks.schedule(sorted(names), blocks.NEEDS)
     assert sum(len(wave) for wave in waves) == len(names)
     position = {name: k for k, wave in enumerate(waves) for name in wave}
-    assert position["spur"] > position["shift"] and position["spur"] > position["ring"]
+    assert position["spur"] > position["balance"] and position["spur"] > position["ring"]
+    assert position["shift"] > position["balance"]
+    assert position["lockrange"] > position["packet_scale"]
+    assert position["lockrange"] > position["cf_trim"]
     assert set(blocks.MODEL_FIRST) <= names
 
 
@@ -54,7 +57,9 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
     monkeypatch.setattr(blocks.ring_div, "measure_ring", fake("ring"))
     monkeypatch.setattr(blocks.inner, "measure_converter", fake("converter"))
+    monkeypatch.setattr(blocks.inner, "measure_balance", fake("balance"))
     monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
+    monkeypatch.setattr(blocks, "shift_option", lambda figures: {})
     monkeypatch.setattr(blocks, "balance_option", lambda figures: {})
     monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (None, "test"))
     monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
@@ -63,8 +68,9 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
              for name, function, options, run in table]
     monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
     blocks.measure_all(None, tmp_path, lambda figures, run: None)
-    assert sorted(calls) == sorted({"ring", "converter"} | {n for n, *_ in table})
-    assert calls.index("spur") > calls.index("shift")
+    assert sorted(calls) == sorted({"ring", "converter", "balance"} | {n for n, *_ in table})
+    assert calls.index("spur") > calls.index("balance")
+    assert calls.index("shift") > calls.index("balance")
     fail, calls[:] = True, []
     with pytest.raises(RuntimeError):
         blocks.measure_all(None, tmp_path, lambda figures, run: None)
@@ -90,8 +96,21 @@ def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatc
     monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
     monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
     monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
-    monkeypatch.setattr(blocks, "MODEL_FIRST", ("packet_scale", "cf_trim", "lockrange", "shift"))
+    monkeypatch.setattr(blocks.inner, "measure_balance", fake("balance"))
+    monkeypatch.setattr(blocks, "shift_option", lambda figures: {})
+    monkeypatch.setattr(blocks, "MODEL_FIRST", ("packet_scale", "cf_trim", "lockrange", "balance"))
     blocks.measure_all(None, tmp_path, lambda figures, run: None, workers=1)
-    assert calls[:4] == ["packet_scale", "cf_trim", "lockrange", "shift"]
+    assert calls[:4] == ["packet_scale", "cf_trim", "lockrange", "balance"]
     assert calls.index("level_trim") > calls.index("packet_scale")
     assert len(calls) == len(set(calls))
+
+
+def test_shift_option_passes_the_balance_run_on():
+    runs = [{"charge": 1e-15, "vt": 0.35}, {"charge": -1e-15, "vt": 0.354}]
+    figures = {"conv_balance_vt_mv": 352.0, "conv_vt_slope_fc_per_mv": -0.5, "_balance_runs": runs,
+               "ring_band_4g75": 8.0}
+    option = blocks.shift_option(figures)["balance"]
+    assert option["conv_balance_vt_mv"] == 352.0 and option["_balance_runs"] is runs
+    assert "ring_band_4g75" not in option
+    with pytest.raises(KeyError):
+        blocks.shift_option({"conv_balance_vt_mv": 352.0})

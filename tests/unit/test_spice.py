@@ -202,3 +202,42 @@ def test_add_cpu_refuses_garbled_times(monkeypatch):
     spice.add_cpu("group", 2.0)
     spice.add_cpu("group", 3.5)
     assert spice.cpu_table() == {"group": 5.5}
+
+
+def test_saved_only_for_a_plain_transient():
+    assert spice.saved_only("tran 3.5e-12 2e-08 0", "")
+    assert spice.saved_only("TRAN 1p 1n", "  ")
+    # a segment prints every node at its end, so it keeps them all
+    assert not spice.saved_only("tran 3.5e-12 2e-08 0", "print v(a)[length(time)-1]")
+    assert not spice.saved_only("dc Vcode 0 63 1", "")
+    assert not spice.saved_only("noise v(out) Vac dec 10 1meg 100meg", "setplot noise1")
+
+
+def test_run_deck_saves_the_written_vectors_of_a_transient(tmp_path, monkeypatch):
+    written = {}
+
+    def fake_run(argv, folder, out):
+        deck = (Path(folder) / argv[-1]).read_text()
+        written["deck"] = deck
+        names = [line for line in deck.splitlines() if line.startswith("wrdata")][0].split()[2:]
+        rows = [[0.0] + [1.0 + k for k in range(len(names))],
+                [1e-9] + [3.0 + k for k in range(len(names))]]
+        (Path(folder) / "t.dat").write_text(" ".join(["time"] + names) + "\n" + "\n".join(
+            " ".join(str(x) for x in row) for row in rows) + "\n")
+        return 0
+
+    class Corner:
+        def header_text(self):
+            return "* header"
+
+        def netlist_text(self):
+            return "* cells"
+
+    monkeypatch.setattr(spice, "run_counted", fake_run)
+    monkeypatch.setattr(spice, "_spiceinit", lambda folder: None)
+    r = spice.run_deck(Corner(), tmp_path, "t", "R1 a 0 1k", "tran 1p 1n", ["v(a)", "i(Vs)"])
+    assert ".save v(a) i(Vs)" in written["deck"].splitlines()
+    assert list(r["v(a)"]) == [1, 3]
+    spice.run_deck(Corner(), tmp_path, "t", "R1 a 0 1k", "tran 1p 1n", ["v(a)"],
+                   extra_control="print v(a)[length(time)-1]")
+    assert not any(line.startswith(".save") for line in written["deck"].splitlines())
