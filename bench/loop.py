@@ -618,8 +618,8 @@ def check_cycles(result, corner, start_s):
     good = checked[single[1:]]
     if good.size == 0:
         raise RuntimeError("no cycle of the cycles run holds a single divider edge")
-    inside = (time >= ref[1]) & (time <= ref[-1])
-    power_w = -float(np.mean(result["i(vdd)"][inside])) * corner.vdd
+    # whole reference periods; the run's points crowd at the edges
+    power_w = -measure.average(time, result["i(vdd)"], ref[1], ref[-1]) * corner.vdd
     table = [(float(e), int(c), float(n)) for e, c, n in zip(checked, counts, net)]
     return {
         "cycle_faults": faults,

@@ -20,6 +20,20 @@ def _check(time, value):
     return time, value
 
 
+def average(time, value, start, stop):
+    """Time average of value over [start, stop]: its trapezoidal integral, the
+    ends interpolated, over the span, whatever the spacing of the points."""
+    time, value = _check(time, value)
+    start, stop = float(start), float(stop)
+    if not (np.isfinite(start) and np.isfinite(stop) and time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the averaging window must lie inside the waveform and be positive")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
 def crossings(time, value, level, edge="rise"):
     """Times where value crosses level, linearly interpolated."""
     time, value = _check(time, value)

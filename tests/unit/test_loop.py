@@ -63,6 +63,26 @@ def test_check_cycles_clean_and_power():
     assert result["cycles_dn_duty_pct"] == pytest.approx(80e-12 / T_REF * 100, abs=0.05)
 
 
+def test_check_cycles_power_over_whole_periods_of_unevenly_spaced_points():
+    waves = cycles_waveforms(30e-12)
+    time = waves["time"]
+    # 30 mA in the first tenth of each period, 10 mA the rest: 12 mA on average
+    burst = square(time, 1 / T_REF, 1e-9, 0.1) / VDD
+    waves["i(vdd)"] = -(10e-3 + 20e-3 * burst)
+    # dense points through each burst, one in fifty elsewhere, as a run's steps crowd at edges
+    phase = (time - 1e-9) % T_REF
+    keep = (phase < 0.45e-9) | (phase > T_REF - 0.05e-9) | (np.arange(time.size) % 50 == 0)
+    sparse = {key: value[keep] for key, value in waves.items()}
+    assert np.mean(-sparse["i(vdd)"]) > 20e-3           # a mean of the points reads high
+    for case in (waves, sparse):
+        result = loop.check_cycles(case, tt_corner(), 0.5e-9)
+        assert result["power_mw"] == pytest.approx(12e-3 * VDD * 1e3, rel=2e-3)
+    # twice the current, twice the power
+    double = {**sparse, "i(vdd)": 2 * sparse["i(vdd)"]}
+    assert loop.check_cycles(double, tt_corner(), 0.5e-9)["power_mw"] == pytest.approx(
+        2 * 12e-3 * VDD * 1e3, rel=2e-3)
+
+
 def test_check_cycles_wrong_sign_caught_both_ways():
     late_div_dn_first = cycles_waveforms(30e-12, up_first=False)
     assert loop.check_cycles(late_div_dn_first, tt_corner(), 0.5e-9)["cycles_sign_faults"] == 10

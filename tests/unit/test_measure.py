@@ -133,3 +133,37 @@ def test_no_edges_raises():
         measure.edge_errors([], [1.0])
     with pytest.raises(measure.MeasureError):
         measure.crossings(time, np.zeros(100), 0.35, "both")
+
+
+def test_average_known_and_independent_of_spacing():
+    time = np.linspace(0.0, 4e-9, 4001)
+    value = np.where(time < 1e-9, 3.0, 1.0)            # 3 for a quarter, 1 after: 1.5
+    assert measure.average(time, value, 0.0, 4e-9) == pytest.approx(1.5, rel=1e-3)
+    assert measure.average(time, 2 * value, 0.0, 4e-9) == pytest.approx(3.0, rel=1e-3)
+    keep = (time < 1.1e-9) | (np.arange(time.size) % 100 == 0)
+    assert np.mean(value[keep]) > 2.5                  # the points alone read high
+    assert measure.average(time[keep], value[keep], 0.0, 4e-9) == pytest.approx(1.5, rel=2e-3)
+
+
+def test_average_interpolates_the_window_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 2.0])
+    assert measure.average(time, value, 0.5, 1.5) == pytest.approx(1.0)
+    assert measure.average(time, value, 1.5, 2.0) == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 1.0), (0.5, 2.5), (1.0, 1.0), (1.5, 0.5),
+                                         (np.nan, 1.0)])
+def test_average_window_outside_or_empty_fails(start, stop):
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, time, start, stop)
+
+
+def test_average_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0, 2.0], [1.0, np.nan, 1.0], 0.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [1.0, 1.0, 1.0], 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0, 1.0], [1.0, 1.0, 1.0], 0.0, 1.0)
