@@ -92,8 +92,11 @@ def saved_only(analysis, extra_control):
     thousands of steps costs memory and about a tenth of the run's CPU; the
     written data are the same to the last digit (doc/failures/ci-time.md,
     attempt 9). A segment of a long run prints every node at its end, so it
-    keeps them all."""
-    return analysis.split()[0].lower() == "tran" and not extra_control.strip()
+    keeps them all, and so does a control section of several commands (the ring
+    runs write their own vectors after each transient)."""
+    lines = [line for line in analysis.splitlines() if line.strip()]
+    return (len(lines) == 1 and lines[0].split()[0].lower() == "tran"
+            and not extra_control.strip())
 
 
 def run_deck(corner: Corner, folder, name, body, analysis, vectors, options="", extra_control=""):

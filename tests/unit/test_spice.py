@@ -210,6 +210,8 @@ def test_saved_only_for_a_plain_transient():
     # a segment prints every node at its end, so it keeps them all
     assert not spice.saved_only("tran 3.5e-12 2e-08 0", "print v(a)[length(time)-1]")
     assert not spice.saved_only("dc Vcode 0 63 1", "")
+    # a ring run's own control: transients, each writing vectors of its own
+    assert not spice.saved_only("tran 1p 2n\nwrdata r_0.dat v(n1) v(n3)", "")
     assert not spice.saved_only("noise v(out) Vac dec 10 1meg 100meg", "setplot noise1")
 
 
