@@ -79,6 +79,36 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    and balances 60 / 60, the settling run 38 / 38, with about 24 processes on
    the 8 cores, which inflates every count against the profile above.
 
+8. The lock range's economy of attempt 4 taken into this version, with the
+   bench's one packet scale a block run of its own that the level trim and
+   the lock range share (`blocks.scale_option`, `lockrange_option`), and the
+   lock-range and level-trim decks (converter, OTA1, vref and buffers, no
+   ring) at a 5 ps step instead of 3.5 ps (`lockrange.LOCK_STEP_S`): on
+   seed 3 at the count tap the net charge per cycle read 647.51 against
+   647.65 fC at tt and 571.95 against 572.12 fC at ss (0.1 mV of lock V_T),
+   for about a third less CPU; at ff both steps stop at the first clock edge
+   and the retry at 0.7 of the step runs. A 5 ps step on the core's balance
+   deck stopped at the first reference edge at tt and ff, so the core's decks
+   stay at 3.5 ps. The lock range alone at ss (its C_F trim runs, the scale
+   and 16 seeds, every seed run since the prediction missed by 64 mV; three
+   ngspice processes; commit 4e404b3's benches) took 3410 CPU seconds and
+   24 minutes; in the model bench at tt (`signoff sim ... model --corner
+   tt_0p70v_25c`, same commit) 2580 CPU seconds with three seeds confirmed,
+   against 4900 in the trial's run (attempt 7) and 3780 in the profile.
+9. A transient of one command keeps only the vectors it writes (`.save`,
+   `spice.saved_only`): the written data are the same to the last digit;
+   68.1 against 62.0 CPU seconds on a lock-range deck and 372.6 against
+   365.0 on an 11-cycle balance deck of the core (memory 234 against 21 MB).
+   A settling segment prints every node at its end and keeps them all.
+10. The model bench's balance a block run of its own: the staircase and the
+   spur runs, which both start from its V_T, then run side by side instead of
+   one after the other (the trial's chain of balance, staircase and spur took
+   73 minutes of the model bench's 87 at nice 10), and the bench submits no
+   more block runs than its workers, so a run whose inputs end late (the lock
+   range) starts before the short ones queued after it.
+11. The loop bench's level trim in a chain of its own beside the converter's,
+   and its code-8 point taken from the packet scale's own run.
+
 **Fix.** Not found. A sign-off inside 30 minutes needs the settling run
 below about 20 minutes, so a core step near 6 ps or a device evaluation at
 half its cost: Newton limiting in the device model or a predictor in the
