@@ -25,6 +25,12 @@ import corner as corners  # noqa: E402
 # the longest single chain of runs when all benches run at once: a niceness of 10
 # gives a process about a tenth of a core that a niceness-0 process also wants.
 BLOCK_BENCH_NICE = 10
+# The benches that yield: the model bench. The duty bench (about a CPU minute a
+# corner) does not: signoff starts eight commands at once, the three duty benches
+# among the first, and the ninth, a loop bench, waits for one of them to end; at
+# niceness 10 under the model benches' load a duty bench held its slot for more
+# than ten minutes (doc/failures/ci-time.md, attempt 12).
+YIELDING_BENCHES = ("model",)
 
 
 def say(text):
@@ -108,7 +114,7 @@ def main(argv):
     folder = work_folder(mode, corner)
     folder.mkdir(parents=True, exist_ok=True)
     say(f"{mode} bench at {corner.name} in {folder}")
-    if mode in ("model", "duty"):
+    if mode in YIELDING_BENCHES:
         os.nice(BLOCK_BENCH_NICE)
     import spice
     spice.CPU_ROOT = folder

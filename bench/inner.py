@@ -467,11 +467,15 @@ def cf_trim_steps(ratios):
 
 
 def measure_cf_trim(corner, folder):
-    """The converter's ratio (Q_F + Q_T)/Q_D at C_F codes 0, 16 and 31."""
-    ratios = {}
-    for code in (0, 16, 31):
+    """The converter's ratio (Q_F + Q_T)/Q_D at C_F codes 0, 16 and 31, the
+    three runs side by side (the lock range waits for this table)."""
+    def ratio(code):
         _, _, q_d, q_f, q_t = _packets(corner, folder, f"inner_conv_cf{code}", code)
-        ratios[code] = (q_f + q_t) / q_d
+        return (q_f + q_t) / q_d
+
+    codes = (0, 16, 31)
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        ratios = dict(zip(codes, pool.map(ratio, codes)))
     step, span = cf_trim_steps(ratios)
     return {"conv_cf_step_pct": step, "conv_cf_range_pct": span,
             "conv_ratio_cf0": ratios[0], "conv_ratio_cf16": ratios[16], "conv_ratio_cf31": ratios[31]}

@@ -435,3 +435,21 @@ def test_stair_windows_hold_one_divider_edge_with_margin():
             edge = inner.SHIFT_REF_START_S + m * period + shift
             start = inner.SHIFT_REF_START_S + inner.STAIR_SAMPLE_PHASE_S + (m - 1) * period
             assert start + 0.5e-9 < edge < start + period - 0.5e-9
+
+
+def test_measure_cf_trim_runs_each_code_once(monkeypatch, tmp_path):
+    """Three codes, each one packet run; the ratio (Q_F + Q_T)/Q_D rises 0.4 % a code."""
+    seen = []
+
+    def packets(corner, folder, name, cf_code=16):
+        seen.append(cf_code)
+        q_d = 4e-12
+        return None, None, q_d, q_d * (0.9 + 0.004 * (cf_code - 16)), q_d * 0.1
+
+    monkeypatch.setattr(inner, "_packets", packets)
+    out = inner.measure_cf_trim(None, tmp_path)
+    assert sorted(seen) == [0, 16, 31]
+    assert out["conv_ratio_cf16"] == pytest.approx(1.0)
+    assert out["conv_ratio_cf0"] == pytest.approx(1.0 - 0.064)
+    assert out["conv_ratio_cf31"] == pytest.approx(1.0 + 0.06)
+    assert out["conv_cf_step_pct"] == pytest.approx(0.4)
