@@ -25,12 +25,29 @@ import corner as corners  # noqa: E402
 # the longest single chain of runs when all benches run at once: a niceness of 10
 # gives a process about a tenth of a core that a niceness-0 process also wants.
 BLOCK_BENCH_NICE = 10
-# The benches that yield: the model bench. The duty bench (about a CPU minute a
-# corner) does not: signoff starts eight commands at once, the three duty benches
-# among the first, and the ninth, a loop bench, waits for one of them to end; at
-# niceness 10 under the model benches' load a duty bench held its slot for more
-# than ten minutes (doc/failures/ci-time.md, attempt 12).
-YIELDING_BENCHES = ("model",)
+# The model bench's long chains (the balance, then the staircase and the spur
+# runs; the packet scale and C_F table, then the lock range) at a niceness
+# between the loop bench's and the model bench's short runs': at 10 the ff
+# balance took 63 minutes and the staircase after it 41, the last of the
+# sign-off (doc/failures/ci-time.md, attempt 12).
+MODEL_CHAIN_NICE = 5
+MODEL_CHAIN_GROUPS = ("balance", "shift", "spur", "packet_scale", "cf_trim", "lockrange")
+# The duty bench (about a CPU minute a corner) does not yield: signoff starts
+# eight commands at once, the three duty benches among the first, and the ninth,
+# a loop bench, waits for one of them to end; at niceness 10 under the model
+# benches' load a duty bench held its slot for eight minutes.
+
+
+def set_niceness(mode):
+    """Each run group's niceness in this bench: the model bench's short runs at
+    BLOCK_BENCH_NICE, its long chains at MODEL_CHAIN_NICE, every other bench's
+    runs at 0."""
+    import spice
+    if mode == "model":
+        spice.NICE_DEFAULT = BLOCK_BENCH_NICE
+        spice.NICE_BY_GROUP = {group: MODEL_CHAIN_NICE for group in MODEL_CHAIN_GROUPS}
+    else:
+        spice.NICE_DEFAULT, spice.NICE_BY_GROUP = 0, {}
 
 
 def say(text):
@@ -114,9 +131,8 @@ def main(argv):
     folder = work_folder(mode, corner)
     folder.mkdir(parents=True, exist_ok=True)
     say(f"{mode} bench at {corner.name} in {folder}")
-    if mode in YIELDING_BENCHES:
-        os.nice(BLOCK_BENCH_NICE)
     import spice
+    set_niceness(mode)
     spice.CPU_ROOT = folder
     try:
         if mode == "model":

@@ -65,11 +65,28 @@ def cpu_table():
         return dict(_cpu_seconds)
 
 
+# Niceness of a run's ngspice process, by its run group (cpu_group); a bench
+# sets these once at its start (clvf_bench.py).
+NICE_DEFAULT = 0
+NICE_BY_GROUP = {}
+
+
+def niceness(folder):
+    """The niceness a run in folder starts its ngspice process at."""
+    nice = NICE_BY_GROUP.get(cpu_group(folder), NICE_DEFAULT)
+    if not (isinstance(nice, int) and 0 <= nice <= 19):
+        raise ValueError(f"niceness {nice!r} is not 0..19")
+    return nice
+
+
 def run_counted(command, folder, out):
-    """Runs a command to its end in folder, output to out; its CPU time is counted
-    under the folder's group. Returns the exit code."""
+    """Runs a command to its end in folder, output to out, at the folder's
+    niceness; its CPU time is counted under the folder's group. Returns the
+    exit code."""
+    nice = niceness(folder)
     proc = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                            stdin=subprocess.DEVNULL)
+                            stdin=subprocess.DEVNULL,
+                            preexec_fn=(lambda: os.nice(nice)) if nice else None)
     _, status, usage = os.wait4(proc.pid, 0)
     proc.returncode = os.waitstatus_to_exitcode(status)
     add_cpu(cpu_group(folder), usage.ru_utime + usage.ru_stime)

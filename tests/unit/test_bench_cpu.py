@@ -26,3 +26,16 @@ def test_cpu_figures_names_are_figure_names():
 def test_cpu_figures_of_no_runs():
     assert clvf_bench.cpu_figures({}, 1.5) == {"cpu_s_ngspice": 0, "cpu_s_python": 1.5,
                                                "cpu_s_total": 1.5}
+
+
+def test_set_niceness_by_bench(monkeypatch):
+    import spice
+    monkeypatch.setattr(spice, "NICE_DEFAULT", 0)
+    monkeypatch.setattr(spice, "NICE_BY_GROUP", {})
+    clvf_bench.set_niceness("model")
+    assert spice.NICE_DEFAULT == clvf_bench.BLOCK_BENCH_NICE == 10
+    assert spice.NICE_BY_GROUP["lockrange"] == spice.NICE_BY_GROUP["balance"] == 5
+    assert "divider" not in spice.NICE_BY_GROUP
+    for mode in ("loop", "duty"):
+        clvf_bench.set_niceness(mode)
+        assert spice.NICE_DEFAULT == 0 and spice.NICE_BY_GROUP == {}

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_spice.py  Reading ngspice's data files and logs
 # ------------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -243,3 +244,29 @@ def test_run_deck_saves_the_written_vectors_of_a_transient(tmp_path, monkeypatch
     spice.run_deck(Corner(), tmp_path, "t", "R1 a 0 1k", "tran 1p 1n", ["v(a)"],
                    extra_control="print v(a)[length(time)-1]")
     assert not any(line.startswith(".save") for line in written["deck"].splitlines())
+
+
+def test_run_counted_starts_each_group_at_its_niceness(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_cpu_seconds", {})
+    monkeypatch.setattr(spice, "CPU_ROOT", tmp_path)
+    monkeypatch.setattr(spice, "NICE_DEFAULT", 3)
+    monkeypatch.setattr(spice, "NICE_BY_GROUP", {"chain": 1})
+    own = os.nice(0)
+    show = [sys.executable, "-c", "import os; print(os.nice(0))"]
+    read = {}
+    for group in ("chain", "rest"):
+        folder = tmp_path / group / "run"
+        folder.mkdir(parents=True)
+        with open(folder / "log", "w") as out:
+            assert spice.run_counted(show, folder, out) == 0
+        read[group] = int((folder / "log").read_text().split()[-1]) - own
+    # the group's own niceness, not the other's, added to this process's
+    assert read == {"chain": min(1, 19 - own), "rest": min(3, 19 - own)}
+
+
+def test_niceness_refuses_a_garbled_value(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CPU_ROOT", tmp_path)
+    for bad in (-1, 20, 2.5, "5"):
+        monkeypatch.setattr(spice, "NICE_BY_GROUP", {"g": bad})
+        with pytest.raises(ValueError):
+            spice.niceness(tmp_path / "g")
