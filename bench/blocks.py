@@ -64,8 +64,15 @@ def scale_option(figures):
     return {"scale": figures["_packet_scale"]}
 
 
-def lockrange_option(figures):
-    return {"scale": figures["_packet_scale"], "cf_dratio_by_code": cf_table(figures)}
+def lockrange_option(figures, cf_done=None):
+    """The lock range's packet scale, and its C_F table as a function that waits
+    for the C_F trim run (cf_done, set when that run ends), so the seeds' counts
+    start before the table exists."""
+    def table():
+        if cf_done is not None:
+            cf_done.wait()
+        return cf_table(figures)
+    return {"scale": figures["_packet_scale"], "cf_dratio_by_code": table}
 
 
 def shift_option(figures):
@@ -342,7 +349,7 @@ def calibration_codes(corner, figures, n_div):
 NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "balance"),
          "shift": ("balance",),
          "ring_noise": ("ring",), "level_trim": ("packet_scale",),
-         "lockrange": ("packet_scale", "cf_trim")}
+         "lockrange": ("packet_scale",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
@@ -382,17 +389,27 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
                      + [name for name, *_ in BLOCK_RUNS]
                      if name not in first]
     figures, lock = {}, threading.Lock()
+    ended = {name: threading.Event() for name in names}
 
     def one(name):
-        function, options, run = table[name]
-        with lock:
-            given = options(figures) if options else {}
-        result = renamed(name, timed(name, function, corner, folder / name, **given))
-        with lock:
-            emit(result, run)
-            figures.update(result)
+        try:
+            function, options, run = table[name]
+            with lock:
+                if options is lockrange_option:
+                    given = options(figures, ended["cf_trim"])
+                else:
+                    given = options(figures) if options else {}
+            result = renamed(name, timed(name, function, corner, folder / name, **given))
+            with lock:
+                emit(result, run)
+                figures.update(result)
+        finally:
+            ended[name].set()
 
     schedule(names, NEEDS)      # refuses an unknown or circular need before any run
+    if names.index("cf_trim") > names.index("lockrange"):
+        # the lock range waits for the C_F trim inside its worker
+        raise KeyError("the C_F trim must be listed before the lock range")
     order = list(names)         # priority: MODEL_FIRST, then the rest; each once its needs end
     done, running = set(), {}
     with ThreadPoolExecutor(max_workers=workers) as pool:

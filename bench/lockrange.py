@@ -45,6 +45,7 @@ import os
 import re
 import string
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -381,7 +382,8 @@ def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
     cf = calibration.cf_code(count, gain=gain)
 
     # the lock V_T at the picked C_F code, from the second count's run
-    vt_lock = predicted_lock_vt(second, calibration.cf_dratio(cf_dratio_by_code, cf),
+    table = cf_dratio_by_code() if callable(cf_dratio_by_code) else cf_dratio_by_code
+    vt_lock = predicted_lock_vt(second, calibration.cf_dratio(table, cf),
                                 scale["q_div_c"], scale["c_t_f"])
     return {
         "seed": seed,
@@ -535,12 +537,26 @@ def measure_level_ratio(corner, folder, codes=(0, 8, 15), threads=None, scale=No
     }
 
 
+def table_when_ready(get):
+    """A function giving the C_F table from get() once, checked, to every caller."""
+    lock, kept = threading.Lock(), []
+
+    def table():
+        with lock:
+            if not kept:
+                value = get()
+                calibration.cf_dratio(value, calibration.CF_NOMINAL_CODE)
+                kept.append(value)
+            return kept[0]
+    return table
+
+
 def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threads=None,
                       scale=None):
     """Worst lock V_T margin inside the pump's window over the seeds.
 
     cf_dratio_by_code is the C_F table the calibration takes ({code: ratio
-    change from code 16}); scale a packet scale already made at this corner,
+    change from code 16}), or a function that returns it once it exists; scale a packet scale already made at this corner,
     else one is made here."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -549,8 +565,13 @@ def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threa
         raise BenchError(f"threads must be 1..{THREADS}")
     if cf_dratio_by_code is None:
         raise BenchError("the lock range needs the C_F table (cf_dratio_by_code)")
-    # a garbled table fails here, before any run
-    calibration.cf_dratio(cf_dratio_by_code, calibration.CF_NOMINAL_CODE)
+    if callable(cf_dratio_by_code):
+        # the table as it comes: the seeds' counts run meanwhile, and the first
+        # seed to need it waits for it; a garbled table fails that seed
+        cf_dratio_by_code = table_when_ready(cf_dratio_by_code)
+    else:
+        # a garbled table fails here, before any run
+        calibration.cf_dratio(cf_dratio_by_code, calibration.CF_NOMINAL_CODE)
     texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
     scale = packet_scale(corner, folder / "scale", threads) if scale is None \
         else checked_scale(scale)

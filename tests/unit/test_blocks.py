@@ -114,3 +114,26 @@ def test_shift_option_passes_the_balance_run_on():
     assert "ring_band_4g75" not in option
     with pytest.raises(KeyError):
         blocks.shift_option({"conv_balance_vt_mv": 352.0})
+
+
+def test_lockrange_option_waits_for_the_cf_trim():
+    import threading
+    figures = {"_packet_scale": {"q_div_c": 1e-12}}
+    done = threading.Event()
+    option = blocks.lockrange_option(figures, done)
+    assert option["scale"] is figures["_packet_scale"]
+    got = []
+    reader = threading.Thread(target=lambda: got.append(option["cf_dratio_by_code"]()))
+    reader.start()
+    reader.join(0.2)
+    assert reader.is_alive() and not got          # no table before the C_F trim ends
+    figures.update({"conv_ratio_cf0": 0.94, "conv_ratio_cf16": 1.0, "conv_ratio_cf31": 1.05})
+    done.set()
+    reader.join(2)
+    assert got[0] == pytest.approx({0: -0.06, 16: 0.0, 31: 0.05})
+    # a C_F trim that failed leaves no table: the lock range fails, not waits
+    failed_done = threading.Event()
+    failed = blocks.lockrange_option({"_packet_scale": {}}, failed_done)
+    failed_done.set()
+    with pytest.raises(KeyError):
+        failed["cf_dratio_by_code"]()

@@ -350,3 +350,38 @@ def test_lockrange_runs_every_seed_when_a_prediction_misses(monkeypatch, tmp_pat
     assert out["lockrange_margin_min_mv"] == pytest.approx(70.0)
     assert out["lockrange_worst_seed"] == 1.0
     assert out["lockrange_prediction_error_max_mv"] == pytest.approx(20.0)
+
+
+def test_table_when_ready_asks_once_and_refuses_a_garbled_table():
+    calls = []
+
+    def get():
+        calls.append(1)
+        return {0: -0.06, 16: 0.0, 31: 0.06}
+
+    table = lockrange.table_when_ready(get)
+    assert table() == table() == {0: -0.06, 16: 0.0, 31: 0.06}
+    assert len(calls) == 1
+    with pytest.raises(Exception):
+        lockrange.table_when_ready(lambda: {0: float("nan"), 16: 0.0})()
+
+
+def test_lockrange_takes_the_cf_table_as_it_comes(monkeypatch, tmp_path):
+    """A function for the table: each seed gets it once it exists, asked for once."""
+    asked, seen = [], []
+
+    def seed_run(corner, folder, seed, texts, scale, table):
+        seen.append((seed, table()[31]))
+        return {"seed": seed, "margin_mv": 30.0 + seed, "margin16_mv": 10.0,
+                "margin_level_mv": 20.0, "level": 8, "osc_flips": 1, "vt_lock_run": True,
+                "cf": 16}
+
+    def later():
+        asked.append(1)
+        return {0: -0.0624, 16: 0.0, 31: 0.0585}
+
+    monkeypatch.setattr(lockrange, "run_seed", seed_run)
+    out = lockrange.measure_lockrange(Corner(), tmp_path, later, seeds=(2, 1), threads=2,
+                                      scale=fake_scale(tmp_path))
+    assert sorted(seen) == [(1, 0.0585), (2, 0.0585)] and len(asked) == 1
+    assert out["lockrange_margin_min_mv"] == 31.0
