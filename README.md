@@ -33,10 +33,10 @@ means that everything that failed stands in `signoff/pending`.
 
 The figures below come from the sign-off run of commit e48277c: `.ci/run` on a clean clone on
 this machine (8 cores, 110 minutes), which ran `signoff run signoff/clvf.toml` whole. No whole
-sign-off run of this version was made. Its circuits, and every bench figure but the shift
-staircase's, are those of that run: since then the benches print their CPU time
-(`cpu_s_*`), OTA1's offset run and the long transients have further retries that only runs
-which failed before reach, and the staircase runs on `clvf_inner` (section 5). Run alone at that
+sign-off run of this version ended inside CI's time (section 1.2). Its circuits are that run's;
+since then the benches print their CPU time (`cpu_s_*`), OTA1's offset run and the long
+transients have further retries that only runs which failed before reach, the staircase runs
+on `clvf_inner` (section 5), and the benches were made cheaper (section 1.2). Run alone at that
 run's balance V_T on `clvf_inner` (schematic, commit e91dea0's benches), the model bench's
 nine-shift staircase reads `conv_k_fc_per_ns` 2.68 / 2.22 / 2.90 fC/ns at tt / ss / ff, against
 the table's 2.61 / 2.19 / 3.00 on the whole core, in 943 / 908 / 1317 CPU seconds (at ff the first
@@ -147,6 +147,42 @@ the plan allows: the lock range and the two staircases are the largest groups af
 settling run, and the counts ran inflated by the load (the lock range took 63 CPU minutes at tt
 in the profile of `doc/failures/ci-time.md`, made with fewer processes side by side).
 
+### 1.2 Sign-off time
+
+CI cuts a run off at 120 minutes; the sign-off of e48277c took 110 minutes on 8 cores, 768 CPU
+minutes. This version makes the same checks with fewer runs: one packet scale a bench, its level
+8 / C_F 16 run taken as the level and C_F tables' nominal point; each lock-range seed's lock V_T
+predicted from its second count and the C_F table, and only the seeds whose predicted margin lies
+within 6 mV of the worst run at their picked codes (every seed, once a run misses its prediction
+by more); the lock-range decks at 5 ps instead of 3.5 ps (net charge within 0.17 fC, 0.1 mV of
+V_T, at tt and ss); plain transients keep only the vectors they write; the model bench's balance
+is a run of its own, so its staircase and spur runs follow it side by side; the duty bench no
+longer yields its slot; the C_F trim's three runs side by side, and the lock range no longer
+waits for them; the model bench's long chains run at niceness 5 and its short runs at 10
+(`doc/failures/ci-time.md`, attempts 8 to 12).
+
+`.ci/run` of commit 0cd17e5 (all but the last four of these) on a clean clone took 122
+minutes, and its model bench at ff passed its own 120-minute time-out, so that run's verdict was
+SIGNOFF FAIL: the lock range waited at niceness 10 for a C_F trim of three runs in a row, a
+duty bench held the ninth command's slot for 8 minutes, and at ff every deck runs at a step 0.7
+times its own. Its CPU seconds (user plus system of every ngspice process, `cpu_s_*`):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 6560 | 5858 | 9379 |
+| model | 7982 | 8284 | stopped at 120 minutes |
+| duty | 95 | 96 | 108 |
+
+At tt the largest groups were the lock range (3244), the settling run (2458), the cycles run
+(1723: its first attempt stopped at 46.0 of 48.7 ns and the run went again at 2.45 ps), the
+model's staircase (1141) and spur runs (1080), the loop's balance and staircase (1020) and the
+model's balance (627). The lock range at tt with three seeds run at their picked codes, in the
+model bench alone (`signoff sim`, commit 4e404b3, schematic): 2580 CPU seconds against 4900 in
+the trial of section 1.1, worst margin 76.8 mV (seed 3) as in the table; at ss, alone, every
+seed run (the prediction missed by 64 mV): 3410 CPU seconds, 34.3 mV. The loop bench alone at
+tt (same commit): lock error 35.25 ps, `model_error_pct` 9.7 %, power 5.42 mW as the integral
+over whole reference periods, 5643 CPU seconds.
+
 ## 2. How it works
 
 Each divider rising edge starts a packet that removes charge from the first integrator's summing
@@ -249,9 +285,10 @@ corner (N = 19, the band and codes the calibration picked, V_CTRL preset from th
 tuning, V_T preset at the balance, the divider started 0.6 ns late, 90 cycles), and ten
 reference cycles of `clvf_top` wholly on transistors, with DIV held until the divider's first
 real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
-output buffer over sixteen fixed-seed threshold-mismatch samples. `model` and `duty` run at a
-lower scheduling priority (niceness 10) than the loop bench, whose settling run is the longest
-single chain of runs.
+output buffer over sixteen fixed-seed threshold-mismatch samples. The model bench's ngspice
+processes run at a lower scheduling priority than the loop bench's, whose settling run is the
+longest single chain of runs: its long chains (balance, staircase, spur, packet scale, C_F trim,
+lock range) at niceness 5, its other runs at 10; the duty bench, a CPU minute a corner, at 0.
 
 The shift run drives the core itself (its own converter, integrators, V_T buffer and wiring)
 with the inner loop open and V_T forced on the VT pin: the balance runs `clvf_core` whole, the

@@ -109,8 +109,47 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
 11. The loop bench's level trim in a chain of its own beside the converter's,
    and its code-8 point taken from the packet scale's own run.
 
+12. `.ci/run` of commit 0cd17e5 (attempts 8 to 11) on a clean clone, 8 cores:
+   122 minutes, SIGNOFF FAIL, because the model bench at ff passed its own
+   120-minute time-out; no faster than the run of e48277c. Sign-off started
+   at 0 min; the loop benches ended at 59 / 60 / 94 min (tt / ss / ff), the
+   model benches at 98 / 101 min and ff not at all. CPU seconds: loop 6560 /
+   5858 / 9379, model 7982 / 8284 / (stopped), duty 95 / 96 / 108; at tt the
+   lock range 3244, the settling run 2458, the cycles run 1723 (its first
+   attempt stopped at 46.0 of 48.7 ns and the whole run went again at
+   2.45 ps), the model's staircase 1141, spur 1080, the loop's balance and
+   staircase 1020, the model's balance 627. What made it slow:
+   - signoff starts eight commands at once, shortest time-out first: the
+     three duty benches, the three model benches and two loop benches. The
+     loop bench at ff waited 8 minutes for a duty bench, which at niceness 10
+     under the model benches' load took that long for one CPU minute;
+   - at niceness 10 the model bench's chains crawled while the loop benches
+     ran: the C_F trim (three runs one after another) took 23 to 36 minutes,
+     and the lock range, which waited for it, began its seeds only then; the
+     ff balance pair took 63 minutes and the staircase after it 41;
+   - at ff every core deck stops at 3.5 ps at the first reference edge (3.27
+     ns; with 1 TOhm shunts or 50 Newton iterations as well) and runs at
+     2.45 ps, and every lock-range deck stops at 5 ps (1 to 2.3 ns) and at
+     3.5 ps (6.3 ns) and runs at 2.5 ps, so ff costs about 1.4 times tt; and
+     the prediction missed there too, so every seed ran at its picked codes.
+   Changes after it (commit 7aad440, not run whole inside this work): the duty
+   bench no longer yields; the C_F trim's three runs side by side; the lock
+   range's seeds start after the packet scale alone and take the C_F table
+   when they need it; the model bench's chains (balance, staircase, spur,
+   packet scale, C_F trim, lock range) run at niceness 5 and its short runs
+   at 10, each ngspice process set by its run group (`spice.NICE_BY_GROUP`).
+   These move work, not remove it: the whole sign-off is about 820 CPU
+   minutes under load, over 100 minutes on 8 cores at any order.
+
 **Fix.** Not found. A sign-off inside 30 minutes needs the settling run
 below about 20 minutes, so a core step near 6 ps or a device evaluation at
 half its cost: Newton limiting in the device model or a predictor in the
 simulator, neither of which the project can change. The item stands in
-`signoff/pending` as `ci_time`.
+`signoff/pending` as `ci_time`. Where the work is, from the run of 0cd17e5:
+the ff corner (a core step that passes its first reference edge would take
+about a third off every ff core deck), the lock range at ss and ff (every
+seed's three transients, since the prediction misses by more than its guard
+there), and the loop bench's repeats of the model bench's runs at the
+calibration's codes (balance, staircase, the calibration's block runs: about
+a third of the loop bench), which the model at the calibration's codes
+(DR-31) would make the same runs as the model bench's.
