@@ -25,13 +25,14 @@ import corner as corners  # noqa: E402
 # the longest single chain of runs when all benches run at once: a niceness of 10
 # gives a process about a tenth of a core that a niceness-0 process also wants.
 BLOCK_BENCH_NICE = 10
-# The model bench's long chains (the balance, then the staircase and the spur
-# runs; the packet scale and C_F table, then the lock range) at a niceness
-# between the loop bench's and the model bench's short runs': at 10 the ff
-# balance took 63 minutes and the staircase after it 41, the last of the
-# sign-off (doc/failures/ci-time.md, attempt 12).
+# The model bench's one long serial chain (the balance, then the staircase) at a
+# niceness between the loop bench's and the model bench's other runs': at 10 the
+# ff balance took 63 minutes and the staircase after it 41. With the spur, the
+# packet scale, the C_F trim and the lock range at 5 as well, the loop benches'
+# settling runs slowed to about 12 minutes a segment and would have ended past
+# 120 minutes (doc/failures/ci-time.md, attempts 12 and 13).
 MODEL_CHAIN_NICE = 5
-MODEL_CHAIN_GROUPS = ("balance", "shift", "spur", "packet_scale", "cf_trim", "lockrange")
+MODEL_CHAIN_GROUPS = ("balance", "shift")
 # The duty bench (about a CPU minute a corner) does not yield: signoff starts
 # eight commands at once, the three duty benches among the first, and the ninth,
 # a loop bench, waits for one of them to end; at niceness 10 under the model

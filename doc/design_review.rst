@@ -404,7 +404,7 @@ at the calibration's codes and the ff benches stopped; each stands in
        version: the staircase on ``clvf_inner``; one packet scale a bench, the
        lock V_T predicted and the seeds near the worst run, lock-range decks at
        5 ps; transients keep only their written vectors; the model bench's
-       balance a run of its own and its chains at niceness 5; the duty bench
+       balance a run of its own and its balance and staircase at niceness 5; the duty bench
        not yielding. The run of commit 0cd17e5 still took 122 minutes
        (``doc/failures/ci-time.md``, attempt 12).
      - Each bench's ``cpu_s_*`` figures and ``tools/cpu_table.py``; ``ci_time``

@@ -34,8 +34,8 @@ def test_set_niceness_by_bench(monkeypatch):
     monkeypatch.setattr(spice, "NICE_BY_GROUP", {})
     clvf_bench.set_niceness("model")
     assert spice.NICE_DEFAULT == clvf_bench.BLOCK_BENCH_NICE == 10
-    assert spice.NICE_BY_GROUP["lockrange"] == spice.NICE_BY_GROUP["balance"] == 5
-    assert "divider" not in spice.NICE_BY_GROUP
+    assert spice.NICE_BY_GROUP["shift"] == spice.NICE_BY_GROUP["balance"] == 5
+    assert "divider" not in spice.NICE_BY_GROUP and "lockrange" not in spice.NICE_BY_GROUP
     for mode in ("loop", "duty"):
         clvf_bench.set_niceness(mode)
         assert spice.NICE_DEFAULT == 0 and spice.NICE_BY_GROUP == {}

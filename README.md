@@ -158,8 +158,10 @@ by more); the lock-range decks at 5 ps instead of 3.5 ps (net charge within 0.17
 V_T, at tt and ss); plain transients keep only the vectors they write; the model bench's balance
 is a run of its own, so its staircase and spur runs follow it side by side; the duty bench no
 longer yields its slot; the C_F trim's three runs side by side, and the lock range no longer
-waits for them; the model bench's long chains run at niceness 5 and its short runs at 10
-(`doc/failures/ci-time.md`, attempts 8 to 12).
+waits for them; the model bench's balance and staircase run at niceness 5 and its other runs at
+10 (`doc/failures/ci-time.md`, attempts 8 to 13). No whole sign-off run of this version was made:
+the run of commit 7aad440, with six of the model bench's chains at niceness 5, was stopped at 60
+minutes, when the loop benches' settling runs had slowed to about twice their time a segment.
 
 `.ci/run` of commit 0cd17e5 (all but the last four of these) on a clean clone took 122
 minutes, and its model bench at ff passed its own 120-minute time-out, so that run's verdict was
@@ -287,8 +289,8 @@ reference cycles of `clvf_top` wholly on transistors, with DIV held until the di
 real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
 output buffer over sixteen fixed-seed threshold-mismatch samples. The model bench's ngspice
 processes run at a lower scheduling priority than the loop bench's, whose settling run is the
-longest single chain of runs: its long chains (balance, staircase, spur, packet scale, C_F trim,
-lock range) at niceness 5, its other runs at 10; the duty bench, a CPU minute a corner, at 0.
+longest single chain of runs: its balance and staircase, its own longest serial chain, at
+niceness 5, its other runs at 10; the duty bench, a CPU minute a corner, at 0.
 
 The shift run drives the core itself (its own converter, integrators, V_T buffer and wiring)
 with the inner loop open and V_T forced on the VT pin: the balance runs `clvf_core` whole, the

@@ -141,6 +141,18 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    These move work, not remove it: the whole sign-off is about 820 CPU
    minutes under load, over 100 minutes on 8 cores at any order.
 
+13. `.ci/run` of commit 7aad440 (those changes) on a clean clone, stopped by hand
+   at 60 minutes of the sign-off: the loop bench at ff started 4 minutes in
+   (8 before), the model benches' C_F trims took 541 to 667 s (1379 to 2158
+   before), their lock ranges began 11 to 18 minutes in (25 to 36 before) and
+   the ff balance ended at 46 minutes (63 before); but with the model bench's
+   six chains at niceness 5 the loop benches' settling runs took about 12
+   minutes a 15-cycle segment (about 6.5 before), the tt run at its fourth of
+   seven segments and the ff run at its second at 60 minutes, so the loop
+   bench at ff would have ended past 120. Only the balance and the staircase,
+   the model bench's one long serial chain, keep niceness 5 (commit after
+   c2db236; not run whole inside this work).
+
 **Fix.** Not found. A sign-off inside 30 minutes needs the settling run
 below about 20 minutes, so a core step near 6 ps or a device evaluation at
 half its cost: Newton limiting in the device model or a predictor in the
