@@ -147,7 +147,7 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    before), their lock ranges began 11 to 18 minutes in (25 to 36 before) and
    the ff balance ended at 46 minutes (63 before); but with the model bench's
    six chains at niceness 5 the loop benches' settling runs took about 12
-   minutes a 15-cycle segment (about 6.5 before), the tt run at its fourth of
+   minutes a segment of about 13 cycles (about 6.5 before), the tt run at its fourth of
    seven segments and the ff run at its second at 60 minutes, so the loop
    bench at ff would have ended past 120. Only the balance and the staircase,
    the model bench's one long serial chain, keep niceness 5 (commit after
