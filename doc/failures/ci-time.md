@@ -99,7 +99,12 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    `spice.saved_only`): the written data are the same to the last digit;
    68.1 against 62.0 CPU seconds on a lock-range deck and 372.6 against
    365.0 on an 11-cycle balance deck of the core (memory 234 against 21 MB).
-   A settling segment prints every node at its end and keeps them all.
+   A settling segment prints every node at its end and keeps them all. The
+   first version also saved only the first vector of the ring runs, whose
+   control writes two vectors after each transient, so the ring-noise run
+   stalled on every retry in the model bench at tt ('no such vector n3');
+   now only a control of one transient command keeps just its vectors, and
+   the ring-noise run gave the earlier figures to the last digit.
 10. The model bench's balance a block run of its own: the staircase and the
    spur runs, which both start from its V_T, then run side by side instead of
    one after the other (the trial's chain of balance, staircase and spur took
