@@ -194,18 +194,32 @@ def block_runs(corner, folder, emit, figures, names, options_of=None):
     return figures
 
 
+def converter_without_spur(corner, folder):
+    """The converter run less its spur run: the loop bench drops the converter's
+    spur figure (the model bench prints it), and the lock V_T the calibration may
+    take comes from the run in lock."""
+    return inner.measure_converter(corner, folder, spur=False)
+
+
+def level_trim_ratios(corner, folder):
+    """The level trim on a packet scale of its own without the V_T-step run: a
+    ratio needs the DIV packet, not the net charge's slope against V_TB."""
+    return lockrange.measure_level_ratio(corner, folder, slope=False)
+
+
 # The calibration's block runs in the loop bench, in three chains side by side:
 # the ring and the short ones, the converter's packet runs, and the level trim
-# (its packet scale's three runs side by side, then two level codes).
+# (its packet scale's two runs side by side, then two level codes).
 CALIBRATION_CHAINS = (
     (("ring", ring_div.measure_ring, RING_RUN),
      ("loop_int", inner.measure_loop_int, "loop_int: filter ac fit, transistors"),
      ("ostrim", trims.measure_ostrim,
       "ostrim: OTA1's offset at each of the 64 trim codes, dc, transistors"),
      ("vref", trims.measure_vref, "vref: the sixteen V_T0 taps, dc, transistors")),
-    (("converter", inner.measure_converter, CONVERTER_RUN),
+    (("converter", converter_without_spur,
+      "converter: fv_conv with vref and loop_int in lock at 250 MHz (no spur run), transistors"),
      ("cf_trim", inner.measure_cf_trim, CF_TRIM_RUN)),
-    (("level_trim", lockrange.measure_level_ratio, LEVEL_RUN),),
+    (("level_trim", level_trim_ratios, LEVEL_RUN),),
 )
 
 

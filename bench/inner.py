@@ -481,8 +481,10 @@ def measure_cf_trim(corner, folder):
             "conv_ratio_cf0": ratios[0], "conv_ratio_cf16": ratios[16], "conv_ratio_cf31": ratios[31]}
 
 
-def measure_converter(corner, folder, kvco_hz_per_v=4e9):
-    """Packet charges, V_X sag, untrimmed ratio error, power and the converter spur."""
+def measure_converter(corner, folder, kvco_hz_per_v=4e9, spur=True):
+    """Packet charges, V_X sag, untrimmed ratio error, power and, with spur, the
+    converter spur. The lock V_T the spur run starts from (_spur_vtlock_v) comes
+    from the run in lock either way."""
     vdd = corner.vdd
     period = 1 / F_REF
 
@@ -526,6 +528,9 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
 
     # spur: loop_int in lock, edges aligned, V_TB at the lock value
     v_lock = vtb_lock * (1 - q_net / q_t)
+    out["_spur_vtlock_v"] = v_lock
+    if not spur:
+        return out
     body = _deck("inner_spur", ref=_clock("ref", "ref", 1e-9),
                  div=_clock("div", "div", 1e-9, high=0.8e-9), vtlock=f"{v_lock:.6f}")
     cycles = 8
@@ -534,7 +539,6 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9):
     ripple = fundamental(r["time"], r["v(vctrl)"], F_REF, cycles)
     out["spur_fv_dbc"] = spur_dbc(kvco_hz_per_v, ripple)
     out["_spur_ripple_v"] = ripple
-    out["_spur_vtlock_v"] = v_lock
     return out
 
 

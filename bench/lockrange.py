@@ -63,7 +63,13 @@ DECKS = Path(__file__).resolve().parent / "decks"
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 
 SEEDS = tuple(range(1, 17))
-THREADS = 3
+# ngspice processes a lock range runs at once. The model bench runs it at a low
+# priority beside the loop benches, so more processes only fill cores the others
+# leave; at the sign-off's end the model bench at ff is alone with its seeds.
+THREADS = 5
+# seeds whose predicted margins lie near the worst, run together while the
+# predictions hold; once one misses, every seed left runs, THREADS at a time
+CONFIRM_BATCH = 3
 F_REF = 250e6
 PERIOD = 1 / F_REF
 CYCLES = 5
@@ -76,9 +82,10 @@ TRAN_OPTIONS = "method=trap xmu=0.4"
 # Maximum step of the short transients. 5 ps against 3.5 ps on seed 3 (level 10,
 # C_F 16 at the count tap, schematic): net charge per cycle 647.51 / 647.65 fC at
 # tt and 571.95 / 572.12 fC at ss (0.1 mV of lock V_T through C_T), about a third
-# less CPU; at ff both steps stop at the first clock edge (about 2 ns in) and the
-# retry at 0.7 of the step runs, so 5 ps costs nothing there
-# (doc/failures/ci-time.md, attempt 8).
+# less CPU (doc/failures/ci-time.md, attempt 8). At ff 5 ps stops about 1 to 2 ns
+# in, at a packet's end, and so do 4.5 and 4.7 ps; three seeds of four then run
+# whole at 3.3 ps, the retry schedule's third step (spice.SEGMENT_RETRIES), and
+# the fourth at 2.5 ps (attempt 14).
 LOCK_STEP_S = 5e-12
 # V_T step of the run that gives the net charge's slope against V_TB: large
 # against the few fC that the short runs' drift leaves
@@ -288,15 +295,17 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
     vtb, vt, vx = (float(np.mean(r[key][after])) for key in ("v(vtb)", "v(vt)", "v(vx)"))
     out = {"q_net_c": q_net, "vtb_v": vtb, "vt_v": vt, "vx_v": vx}
     if scale is not None:
-        out["vt_lock_v"] = balance_vt(q_net, vtb, vt, scale["c_t_f"])
+        if "c_t_f" in scale:
+            out["vt_lock_v"] = balance_vt(q_net, vtb, vt, scale["c_t_f"])
         out["ratio"] = 1 + q_net / scale["q_div_c"]
     return out
 
 
-def packet_scale(corner, folder, threads=2):
+def packet_scale(corner, folder, threads=2, slope=True):
     """The DIV packet's charge and the net charge's slope against V_TB, on a
     sample without mismatch: they turn a net charge into a ratio and a V_T.
-    Its run at the count tap, level 8 and C_F 16 is kept under 'nominal'."""
+    Its run at the count tap, level 8 and C_F 16 is kept under 'nominal'.
+    Without slope the V_T-step run is left out and so is c_t_f: ratios alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {name: (SPICE / f"{name}.sp").read_text() for name in BLOCKS}
@@ -306,19 +315,26 @@ def packet_scale(corner, folder, threads=2):
     osc, _ = _offset_sweep(corner, folder, suffix, sample)
     ostrim = ostrim_from_decisions(osc)
     tap = calibration.vtrim_tap_v(calibration.VTRIM_COUNT_TAP, corner.vdd / 2, corner.vdd)
-    jobs = {"div": (tap, False), "low": (tap, True), "high": (tap + VT_STEP_V, True)}
+    jobs = {"div": (tap, False), "low": (tap, True)}
+    if slope:
+        jobs["high"] = (tap + VT_STEP_V, True)
     with ThreadPoolExecutor(max_workers=min(threads, len(jobs))) as pool:
         runs = dict(zip(jobs, pool.map(
             lambda key: _lock_run(corner, folder, f"trim_scale_{key}", suffix, sample,
                                   jobs[key][0], ostrim, calibration.CF_NOMINAL_CODE,
                                   ref_on=jobs[key][1], level=LEVEL_NOMINAL_CODE), jobs)))
     q_div = -runs["div"]["q_net_c"]
-    c_t = ((runs["high"]["q_net_c"] - runs["low"]["q_net_c"])
-           / (runs["high"]["vtb_v"] - runs["low"]["vtb_v"]))
-    if not (q_div > 0 and c_t > 0):
-        raise BenchError(f"packet scale wrong: DIV packet {q_div:.3g} C, slope {c_t:.3g} F")
-    return {"q_div_c": q_div, "c_t_f": c_t, "ostrim": ostrim, "suffix": suffix, "sample": sample,
-            "tap_v": tap, "nominal": runs["low"]}
+    if not q_div > 0:
+        raise BenchError(f"packet scale wrong: DIV packet {q_div:.3g} C")
+    scale = {"q_div_c": q_div, "ostrim": ostrim, "suffix": suffix, "sample": sample,
+             "tap_v": tap, "nominal": runs["low"]}
+    if slope:
+        c_t = ((runs["high"]["q_net_c"] - runs["low"]["q_net_c"])
+               / (runs["high"]["vtb_v"] - runs["low"]["vtb_v"]))
+        if not c_t > 0:
+            raise BenchError(f"packet scale wrong: slope {c_t:.3g} F")
+        scale["c_t_f"] = c_t
+    return scale
 
 
 def measure_packet_scale(corner, folder, threads=None):
@@ -408,7 +424,7 @@ def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
     }
 
 
-def to_confirm(results, guard_mv=PREDICTION_GUARD_MV, batch=THREADS, every=False):
+def to_confirm(results, guard_mv=PREDICTION_GUARD_MV, batch=CONFIRM_BATCH, every=False):
     """Seeds whose lock V_T is still a prediction and whose margin lies within
     guard_mv of the worst margin so far (every such seed with every), lowest
     margin first, at most batch. Once none is left the worst margin is a run's."""
@@ -434,12 +450,14 @@ def confirm_seed(corner, folder, result, scale):
 
 def confirm_worst(corner, folder, results, scale, threads):
     """The seeds that may hold the worst margin run at their picked codes
-    (to_confirm), threads at a time; a prediction that misses its run by more
-    than the guard has every seed run."""
+    (to_confirm), CONFIRM_BATCH at a time; a prediction that misses its run by
+    more than the guard has every seed left run, threads at a time, with no wait
+    between batches."""
     every = False
     with ThreadPoolExecutor(max_workers=threads) as pool:
         while True:
-            batch = to_confirm(results, batch=threads, every=every)
+            batch = to_confirm(results, batch=len(results) if every else CONFIRM_BATCH,
+                               every=every)
             if not batch:
                 return results
             confirmed = {r["seed"]: r for r in pool.map(
@@ -512,12 +530,15 @@ def level_table(ratios_by_code):
     return {c: float(ratios_by_code[c] - ratios_by_code[nominal]) for c in codes}, slope
 
 
-def measure_level_ratio(corner, folder, codes=(0, 8, 15), threads=None, scale=None):
+def measure_level_ratio(corner, folder, codes=(0, 8, 15), threads=None, scale=None,
+                        slope=True):
     """The converter's ratio at DIV level codes, without mismatch, at the count
     tap and C_F code 16, OTA1 trimmed by the SAR as in the lock-range runs;
-    code 8 from the scale's own run of that deck."""
+    code 8 from the scale's own run of that deck. A scale made here has the
+    V_T-step run only with slope (the ratios do not use it)."""
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
-    scale = packet_scale(corner, folder, threads) if scale is None else checked_scale(scale)
+    scale = packet_scale(corner, folder, threads, slope=slope) if scale is None \
+        else checked_scale(scale)
 
     def ratio(code):
         return _lock_run(corner, folder, f"trim_level{code}", scale["suffix"], scale["sample"],

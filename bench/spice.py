@@ -199,12 +199,14 @@ def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
     """tran, run again on the SEGMENT_RETRIES schedule when it stops short.
 
     An attempt whose operating point failed passes its step on to the next
-    one, which then changes the options alone. A run that fails every attempt
-    raises the last attempt's error.
+    one with other options, which then changes the options alone. A run that
+    fails every attempt raises the last attempt's error.
     """
     base = options.pop("options", "method=trap")
-    error, kept = None, None
+    error, kept, failed_options = None, None, None
     for attempt, (scale, extra) in enumerate(SEGMENT_RETRIES):
+        if kept is not None and extra == failed_options:
+            continue        # the same options would fail the same operating point
         scale = scale if kept is None else kept
         attempt_name = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
@@ -213,6 +215,7 @@ def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
         except SimError as failure:
             error = failure
             kept = scale if operating_point_failed(Path(folder) / f"{attempt_name}.log") else None
+            failed_options = extra
     raise error
 
 
@@ -373,7 +376,14 @@ def leakage_shunts(body, library=None, nodes=None):
 # 10 GOhm moves it by 0.3 fC) or a larger gmin.
 # Last, 10 GOhm on every node: with faster common-gate biases a lock-range deck
 # at ff stalled at the bias input on every other attempt and ran with this one.
-SEGMENT_RETRIES = ((1.0, ""), (0.7, "rshunt=1e12"), (0.5, "trtol=30 rshunt=3e11"),
+# The first retry only moves the time points: a stall belongs to where the points
+# fall at one clock edge, not to the step's size. At ff the core's balance deck
+# stalls at 3.5 ps at its first reference edge (3.27 ns) and runs past it at 2.8,
+# 3.0, 3.2, 3.29, 3.4, 3.6 and 4.0 ps; a lock-range deck stalls at 5 ps (1 to
+# 2 ns) and at 3.5 ps (6.3 ns), and three seeds of four run whole at 3.3 ps
+# (doc/failures/ci-time.md, attempt 14). The step of 0.94 costs 6 % more steps
+# where 0.7 cost 43 %.
+SEGMENT_RETRIES = ((1.0, ""), (0.94, ""), (0.66, "rshunt=1e12"), (0.5, "trtol=30 rshunt=3e11"),
                    (0.35, "trtol=30 chgtol=1e-15 gmin=1e-11"), (0.7, "gmin=1e-10"),
                    (0.7, "rshunt=1e10"))
 # The operating point held by .ic can come out as nan at some corners; a 10 GOhm

@@ -453,3 +453,46 @@ def test_measure_cf_trim_runs_each_code_once(monkeypatch, tmp_path):
     assert out["conv_ratio_cf0"] == pytest.approx(1.0 - 0.064)
     assert out["conv_ratio_cf31"] == pytest.approx(1.0 + 0.06)
     assert out["conv_cf_step_pct"] == pytest.approx(0.4)
+
+
+def fake_converter_runs(monkeypatch, ran):
+    """measure_converter's runs replaced by waveforms with known charges: packets
+    of 7 / 7.2 / 0.35 pC, V_X 0.35 V, V_TB 0.36 V, and in lock a net charge of
+    -1 fC a cycle on C_I1 (v1 rising by 25 uV a cycle)."""
+    period = 1 / inner.F_REF
+
+    def packets(corner, folder, name, cf_code=16):
+        ran.append(name)
+        t = np.arange(0, 32e-9, 10e-12)
+        r = {"time": t, "v(vx)": np.full(t.size, 0.35), "v(vtb)": np.full(t.size, 0.36),
+             "i(Vsum)": np.where((t % period) < 1e-9, 1e-3, 0.0)}
+        return r, np.arange(1e-9, 30e-9, period), 7e-12, 7.2e-12, 0.35e-12
+
+    def tran(corner, folder, name, body, step, tstop, vectors, **kw):
+        ran.append(name)
+        t = np.arange(0, tstop, 10e-12)
+        ref = np.where(((t - 1e-9) % period < period / 2) & (t > 1e-9), corner.vdd, 0.0)
+        v1 = 0.3 + 25e-6 * np.floor(np.maximum(t - 1e-9, 0) / period)
+        return {"time": t, "v(ref)": ref, "v(v1)": v1, "v(sum)": np.full(t.size, 0.35),
+                "v(vx)": np.full(t.size, 0.35), "v(vtb)": np.full(t.size, 0.36),
+                "i(Vconv)": np.full(t.size, -1e-3), "i(Vvref)": np.full(t.size, -2e-3),
+                "v(vctrl)": 0.35 + 1e-4 * np.sin(2 * np.pi * inner.F_REF * t)}
+
+    monkeypatch.setattr(inner, "_packets", packets)
+    monkeypatch.setattr(inner.spice, "tran_retried", tran)
+
+
+def test_converter_without_spur_leaves_out_the_spur_run_only(monkeypatch, tmp_path):
+    corner = type("C", (), {"vdd": 0.7, "cap_scale": 1.0})()
+    ran = []
+    fake_converter_runs(monkeypatch, ran)
+    full = inner.measure_converter(corner, tmp_path)
+    assert ran == ["inner_conv", "inner_convlock", "inner_spur"]
+    ran.clear()
+    short = inner.measure_converter(corner, tmp_path, spur=False)
+    assert ran == ["inner_conv", "inner_convlock"]
+    assert "spur_fv_dbc" in full and "spur_fv_dbc" not in short
+    # every other figure, and the lock V_T the calibration may take, the same
+    assert {k: v for k, v in full.items() if "spur" not in k or k == "_spur_vtlock_v"} == short
+    # net charge -1 fC a cycle on 40 pF: the lock V_T sits 1 fC / 0.35 pC above V_TB
+    assert short["_spur_vtlock_v"] == pytest.approx(0.36 * (1 + 1e-15 / 0.35e-12), rel=1e-3)

@@ -251,6 +251,41 @@ def test_level_ratio_takes_code_8_from_the_scale(monkeypatch, tmp_path):
     assert out["cf_ratio16_pct"] == pytest.approx(0.2)
 
 
+def fake_scale_runs(monkeypatch, tmp_path, calls):
+    """packet_scale's runs replaced: DIV packet 3.5 pC, net charge 2 fC at the tap
+    and 2 fC + 0.3 pF x 40 mV at the tap + 40 mV."""
+    monkeypatch.setattr(lockrange, "SPICE", tmp_path)
+    for name in lockrange.BLOCKS:
+        (tmp_path / f"{name}.sp").write_text(texts()[name])
+    monkeypatch.setattr(lockrange, "_offset_sweep",
+                        lambda *a: ([False] * 32 + [True] * 32, 0.35))
+
+    def run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None, ref_on=True,
+            level=lockrange.LEVEL_NOMINAL_CODE):
+        calls.append(name)
+        if not ref_on:
+            return {"q_net_c": -3.5e-12, "vtb_v": vt_v, "vt_v": vt_v}
+        return {"q_net_c": 2e-15 + 0.3e-12 * (vt_v - 0.35), "vtb_v": vt_v, "vt_v": vt_v}
+    monkeypatch.setattr(lockrange, "_lock_run", run)
+
+
+def test_packet_scale_without_slope_leaves_out_the_vt_step(monkeypatch, tmp_path):
+    calls = []
+    fake_scale_runs(monkeypatch, tmp_path, calls)
+    corner = type("C", (), {"vdd": 0.7, "vth_sigma": 0.015, "cap_scale": 1.0})()
+    full = lockrange.packet_scale(corner, tmp_path / "a", threads=1)
+    assert sorted(calls) == ["trim_scale_div", "trim_scale_high", "trim_scale_low"]
+    assert full["q_div_c"] == pytest.approx(3.5e-12) and full["c_t_f"] == pytest.approx(0.3e-12)
+    calls.clear()
+    ratios = lockrange.packet_scale(corner, tmp_path / "b", threads=1, slope=False)
+    assert sorted(calls) == ["trim_scale_div", "trim_scale_low"]
+    assert "c_t_f" not in ratios and ratios["q_div_c"] == pytest.approx(3.5e-12)
+    assert lockrange.nominal_ratio(ratios) == pytest.approx(lockrange.nominal_ratio(full))
+    # a scale without the slope cannot stand in for the lock range's
+    with pytest.raises(lockrange.BenchError):
+        lockrange.checked_scale(ratios)
+
+
 def test_shared_scale_refused_when_garbled(monkeypatch, tmp_path):
     fake_lock_runs(monkeypatch, [])
     scale = fake_scale(tmp_path)
@@ -350,6 +385,27 @@ def test_lockrange_runs_every_seed_when_a_prediction_misses(monkeypatch, tmp_pat
     assert out["lockrange_margin_min_mv"] == pytest.approx(70.0)
     assert out["lockrange_worst_seed"] == 1.0
     assert out["lockrange_prediction_error_max_mv"] == pytest.approx(20.0)
+
+
+def test_confirm_worst_sends_every_seed_left_at_once_after_a_miss(monkeypatch, tmp_path):
+    rows = [seed_row(seed, 80.0 + seed) for seed in range(1, 7)]
+    asked = []
+    real = lockrange.to_confirm
+
+    def recording(results, batch=lockrange.CONFIRM_BATCH, every=False, **kw):
+        asked.append((batch, every))
+        return real(results, batch=batch, every=every, **kw)
+
+    monkeypatch.setattr(lockrange, "to_confirm", recording)
+    calls = []
+    # seed 1 runs 20 mV above its prediction: the rest go as one batch
+    fake_confirm_runs(monkeypatch, calls, {1: 0.36, 2: 0.342, 3: 0.343, 4: 0.344, 5: 0.345,
+                                           6: 0.346})
+    out = lockrange.confirm_worst(Corner(), tmp_path, rows, fake_scale(tmp_path), 2)
+    assert asked[0] == (lockrange.CONFIRM_BATCH, False)
+    assert asked[1] == (len(rows), True)
+    assert sorted(calls) == [1, 2, 3, 4, 5, 6] and all(r["vt_lock_run"] for r in out)
+    assert lockrange.CONFIRM_BATCH <= lockrange.THREADS
 
 
 def test_table_when_ready_asks_once_and_refuses_a_garbled_table():

@@ -150,10 +150,22 @@ def test_retry_keeps_the_step_after_a_failed_operating_point(tmp_path, monkeypat
     monkeypatch.setattr(spice, "tran", fake_tran)
     spice.tran_retried(None, tmp_path, "run", "", 3.5e-12, 1e-9, [], options="method=trap")
     steps = [step for _, step, _ in calls]
-    # the failed operating point keeps 3.5 ps; the stall after it takes the schedule's step
+    # the failed operating point keeps 3.5 ps for the next attempt with other options
+    # (the first retry's options are the first attempt's); the stall after it takes
+    # the schedule's step
     assert steps[0] == pytest.approx(3.5e-12) and steps[1] == pytest.approx(3.5e-12)
-    assert steps[2] == pytest.approx(3.5e-12 * spice.SEGMENT_RETRIES[2][0])
-    assert calls[1][2] == ("method=trap " + spice.SEGMENT_RETRIES[1][1]).strip()
+    assert calls[1][0] == "run_retry2"
+    assert calls[1][2] == ("method=trap " + spice.SEGMENT_RETRIES[2][1]).strip()
+    assert steps[2] == pytest.approx(3.5e-12 * spice.SEGMENT_RETRIES[3][0])
+
+
+def test_first_retry_only_moves_the_time_points():
+    # a stall belongs to where the time points fall at an edge: the first retry
+    # takes a step a few % shorter with the same options, not 0.7 of it
+    (first, first_options), (second, second_options) = spice.SEGMENT_RETRIES[:2]
+    assert first == 1.0 and 0.9 <= second < 0.97
+    assert second_options == first_options == ""
+    assert all(scale < second for scale, _ in spice.SEGMENT_RETRIES[2:5])
 
 
 def test_operating_point_failed_reads_the_log(tmp_path):

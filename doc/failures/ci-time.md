@@ -158,6 +158,46 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    the model bench's one long serial chain, keep niceness 5 (commit after
    c2db236; not run whole inside this work).
 
+14. The submissions of commits f358133 and e39368e (attempts 8 to 13) did not
+   land: CI passed its 120 minutes. What the ff corner costs, read off the
+   decks of those runs (schematic, one ngspice process each, machine idle):
+   - every core deck at ff stops at 3.5 ps at 3.27 ns, where the converter's
+     packets end (its D and R packet-end nodes rise at about 100 V/ns); the
+     same deck runs past it at 2.8, 3.0, 3.2, 3.4, 3.6 and 4.0 ps, and whole
+     (50 ns) at 3.29 ps in 377 CPU seconds. The stall belongs to where the
+     time points fall at that edge, not to the step's size;
+   - every 5 ps deck at ff (lock range, level and C_F trims, converter) stops
+     at 1 to 2.3 ns, at 4.5 and 4.7 ps too, and the 3.5 ps retry stops at
+     2.26 or 6.3 ns; at 3.3 ps three seeds' count decks of four and the C_F
+     code 0 deck run whole (87 to 96 CPU seconds), the fourth stops at 2.25 ns;
+   - at tt the transistor cycles run stops at 46.0 of 48.7 ns at 3.5 ps and
+     runs whole at 3.29 ps (659 CPU seconds).
+   So a stalled run is retried first at 0.94 of its step with the same
+   options, then at 0.66 (it was 0.7) with the 1 TOhm shunt
+   (`spice.SEGMENT_RETRIES`); an attempt whose operating point failed goes
+   on to the next attempt with other options. At ff a core deck now costs
+   about 1.06 of a 3.5 ps run where it cost 1.43 and more, and a 5 ps deck
+   about 0.8 of its former cost.
+   Beside it:
+   - signoff starts the shortest time-out first, eight commands at once, so
+     with the duty bench's 30 minutes the loop bench at ff started last, 4 to
+     8 minutes in. The time-outs now put the loop benches first, the model
+     benches next and the duty benches last (loop 105, model 110, duty 115
+     minutes);
+   - the loop bench's converter run leaves out its spur run (the loop bench
+     never printed that figure; the lock V_T the calibration may take comes
+     from the run in lock), and its level trim's packet scale leaves out the
+     V_T-step run that only the lock range needs: one 40 ns and one 26 ns
+     deck a corner, the first on the preset chain;
+   - the lock range runs five seeds at once instead of three (at a niceness of
+     10 they fill the cores the loop benches leave, and at the run's end the
+     model bench at ff is alone), and once a prediction misses, every seed
+     left goes to the pool at once instead of in batches.
+   `.options klu` was measured again: the operating point of a core deck fell
+   from 17.4 to 3.1 CPU seconds at tt and from 36 to 6 at ff, but a whole
+   lock-range deck took 64.1 against 63.0 seconds and a 50 ns core deck 317
+   against 329, with the same end voltages to 1e-8 V; not taken.
+
 **Fix.** Not found. A sign-off inside 30 minutes needs the settling run
 below about 20 minutes, so a core step near 6 ps or a device evaluation at
 half its cost: Newton limiting in the device model or a predictor in the
