@@ -2,6 +2,7 @@
 # ring_div.py  Ring, divider, output buffer and duty benches
 # ------------------------------------------------------------------------------
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -592,6 +593,12 @@ def duty_operating_points(corner, folder):
     return points
 
 
+# Seeds run side by side: signoff starts the loop bench at ff only when one of
+# its first eight commands ends, and the three duty benches are among them
+# (doc/failures/ci-time.md, attempt 14). Each seed draws from its own stream.
+DUTY_THREADS = 4
+
+
 def run_duty(corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -601,8 +608,8 @@ def run_duty(corner, folder):
     ring_text = (spice_dir / "ring_vco.sp").read_text()
     buf_text = (spice_dir / "outbuf.sp").read_text()
     level = corner.vdd / 2
-    duties = []
-    for seed in DUTY_SEEDS:
+
+    def seed_duties(seed):
         rng = np.random.default_rng(seed)
         suffix = f"_s{seed}"
         ring_copy, _ = mismatch_copy(ring_text, "ring_vco", suffix, rng, corner.vth_sigma)
@@ -618,13 +625,18 @@ def run_duty(corner, folder):
             tstep, _ = _run_length(target, 1)
             plans.append((setup, tstep, DUTY_SETTLE + 8 / target, False))
         runs = robust_runs(corner, folder, f"duty_seed{seed}", body, plans, ["v(out)"])
+        found = []
         for (target, _, _), run in zip(points, runs):
             keep = run["scale"] >= DUTY_SETTLE
             time, out = run["scale"][keep], run["v(out)"][keep]
             f_out = measure.frequency(time, out, level)
             if abs(f_out / target - 1) > 0.1:
                 raise BenchError(f"seed {seed}: buffer output at {f_out / 1e9:.2f} GHz, not {target / 1e9:.2f}")
-            duties.append(measure.duty(time, out, level))
+            found.append(measure.duty(time, out, level))
+        return found
+
+    with ThreadPoolExecutor(max_workers=DUTY_THREADS) as pool:
+        duties = [d for found in pool.map(seed_duties, DUTY_SEEDS) for d in found]
     return {
         "duty_min_pct": 100 * min(duties),
         "duty_max_pct": 100 * max(duties),

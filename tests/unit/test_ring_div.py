@@ -226,3 +226,41 @@ def test_mismatch_copy_garbled_raises():
     with pytest.raises(BenchError):
         ring_div.mismatch_copy(".subckt nokit_cell A\nR1 A 0 1k\n.ends\n", "nokit_cell", "_s1",
                                np.random.default_rng(1), 0.015)
+
+
+def fake_duty_runs(monkeypatch, ran, fail_seed=None):
+    """The duty bench's runs replaced: seed s gives a 4 GHz square wave of duty
+    (46 + s / 4) %, so the worst duties are seed 1's 46.25 % and seed 16's 50 %."""
+    monkeypatch.setattr(ring_div, "check_delvtrand", lambda corner, folder: None)
+    monkeypatch.setattr(ring_div, "duty_operating_points",
+                        lambda corner, folder: [(4e9, 8, 0.35)])
+
+    def runs(corner, folder, name, body, plans, vectors):
+        seed = int(name.replace("duty_seed", ""))
+        ran.append(seed)
+        if seed == fail_seed:
+            raise BenchError(f"{name}: stalled")
+        t = np.arange(0, ring_div.DUTY_SETTLE + 8 / 4e9, 1e-13)
+        high = ((t * 4e9) % 1.0) < (0.46 + seed / 400)
+        return [{"scale": t, "v(out)": np.where(high, 0.7, 0.0)}]
+    monkeypatch.setattr(ring_div, "robust_runs", runs)
+
+
+def test_run_duty_runs_every_seed_side_by_side_and_keeps_their_order(monkeypatch, tmp_path):
+    corner = type("C", (), {"vdd": 0.7, "vth_sigma": 0.015})()
+    ran = []
+    fake_duty_runs(monkeypatch, ran)
+    out = ring_div.run_duty(corner, tmp_path)
+    assert sorted(ran) == list(ring_div.DUTY_SEEDS)
+    assert out["samples"] == 16.0
+    assert out["duty_min_pct"] == pytest.approx(46.25, abs=0.05)
+    assert out["duty_max_pct"] == pytest.approx(50.0, abs=0.05)
+    # the duties in seed order, whatever order the runs ended in
+    assert np.all(np.diff(out["_duties"]) > 0)
+
+
+def test_run_duty_fails_when_a_seed_fails(monkeypatch, tmp_path):
+    corner = type("C", (), {"vdd": 0.7, "vth_sigma": 0.015})()
+    fake_duty_runs(monkeypatch, [], fail_seed=7)
+    with pytest.raises(BenchError):
+        ring_div.run_duty(corner, tmp_path)

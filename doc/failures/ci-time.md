@@ -179,11 +179,15 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    about 1.06 of a 3.5 ps run where it cost 1.43 and more, and a 5 ps deck
    about 0.8 of its former cost.
    Beside it:
-   - signoff starts the shortest time-out first, eight commands at once, so
-     with the duty bench's 30 minutes the loop bench at ff started last, 4 to
-     8 minutes in. The time-outs now put the loop benches first, the model
-     benches next and the duty benches last (loop 105, model 110, duty 115
-     minutes);
+   - signoff starts eight commands at once and the ninth when one ends, and
+     the ninth is the loop bench at ff. The order does not follow the benches'
+     time-outs or their order in the configuration: a copy of the configuration
+     with every command replaced by a 4-second sleep started the three duty
+     benches first and the loop bench at ff ninth with the time-outs as they
+     are, with loop 105 / model 110 / duty 115 minutes, with loop 30 / duty
+     150, and with the benches listed in reverse. So the loop bench at ff waits
+     for the first duty bench to end (about 4 minutes under the sign-off's
+     load), and the time-outs stay as they were;
    - the loop bench's converter run leaves out its spur run (the loop bench
      never printed that figure; the lock V_T the calibration may take comes
      from the run in lock), and its level trim's packet scale leaves out the
