@@ -195,8 +195,29 @@ def operating_point_failed(log_path):
     return path.exists() and "initial timepoint" in path.read_text(errors="replace")
 
 
+# Where a corner's decks stall at the first attempts every time, they start
+# further down the schedule: at ff every 5 ps deck of the converter (lock-range
+# counts, packet scale, level and C_F trims, converter runs) stalled at 5 ps and
+# at 4.7 ps, one to two ns in, and every 3.5 ps deck of the core (balance,
+# staircase, settling segments) stalled at 3.5 ps within 10 ns (the sign-off
+# run of commit 4fb2c2e; doc/failures/ci-time.md, attempt 14). Each stall costs
+# an operating point (about 36 CPU seconds for the core at ff) and the run up
+# to it. (process, smallest step, first attempt), the first match taken.
+STALL_START = (("ff", 4.5e-12, 2), ("ff", 3.4e-12, 1))
+
+
+def first_attempt(corner, tstep):
+    """The SEGMENT_RETRIES attempt a run at tstep starts at, at its corner."""
+    process = getattr(corner, "process", None)
+    for where, smallest, attempt in STALL_START:
+        if process == where and tstep >= smallest:
+            return attempt
+    return 0
+
+
 def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
-    """tran, run again on the SEGMENT_RETRIES schedule when it stops short.
+    """tran, run again on the SEGMENT_RETRIES schedule when it stops short,
+    from the attempt first_attempt gives.
 
     An attempt whose operating point failed passes its step on to the next
     one with other options, which then changes the options alone. A run that
@@ -204,7 +225,10 @@ def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
     """
     base = options.pop("options", "method=trap")
     error, kept, failed_options = None, None, None
+    start = first_attempt(corner, tstep)
     for attempt, (scale, extra) in enumerate(SEGMENT_RETRIES):
+        if attempt < start:
+            continue
         if kept is not None and extra == failed_options:
             continue        # the same options would fail the same operating point
         scale = scale if kept is None else kept
@@ -424,6 +448,20 @@ def final_state(log_path, names):
     return found
 
 
+def first_rung(passed, start=0):
+    """The SEGMENT_RETRIES attempt a segment starts at, after the one before it
+    ran at attempt passed: one attempt back, so the step grows again where the
+    run allows it, but not above start (first_attempt). At ff a core segment
+    stalls at the full step within a few ns and often at 0.94 of it (the loop
+    bench's settling run of commit 4fb2c2e); a stalled attempt costs its
+    operating point and the time to its stall. The segments run one after
+    another, so the attempts made are the same in every run of a deck."""
+    for value in (passed, start):
+        if not (isinstance(value, int) and 0 <= value < len(SEGMENT_RETRIES)):
+            raise ValueError(f"no retry attempt {value!r}")
+    return max(start, passed - 1)
+
+
 def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors,
                    options="method=trap", driven=()):
     """A long transient as a chain of segments, each retried on a stall.
@@ -452,7 +490,8 @@ def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors
     prints = "\n".join(f"print v({n})[length(time)-1]" for n in names)
     # equal segments no longer than segment, so no short one is left at the end
     segment = tstop / math.ceil(tstop / segment * (1 - 1e-9))
-    pieces, t0, state, index = [], 0.0, None, 0
+    start = first_attempt(corner, tstep)
+    pieces, t0, state, index, rung = [], 0.0, None, 0, start
     while t0 < tstop * (1 - 1e-9):
         length = min(segment, tstop - t0)
         body = body_of(t0, state is None)
@@ -462,6 +501,8 @@ def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors
                 for chunk in _chunks(held, 8))
         result, seg_name = None, None
         for attempt, (scale, extra) in enumerate(SEGMENT_RETRIES):
+            if attempt < (start if index == 0 else first_rung(rung, start)):
+                continue
             seg_name = f"{name}_{index:03d}_{attempt}"
             try:
                 result = tran(corner, folder, seg_name, body, tstep * scale, length, vectors,
@@ -469,6 +510,7 @@ def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors
                               extra_control=prints)
             except SimError:
                 continue
+            rung = attempt
             break
         if result is None:
             raise SimError(f"{name}: segment {index} at {t0:.4g} s stalled on every retry")

@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench"))
@@ -282,3 +283,87 @@ def test_niceness_refuses_a_garbled_value(tmp_path, monkeypatch):
         monkeypatch.setattr(spice, "NICE_BY_GROUP", {"g": bad})
         with pytest.raises(ValueError):
             spice.niceness(tmp_path / "g")
+
+
+def test_first_rung_steps_one_attempt_back():
+    assert spice.first_rung(0) == 0 and spice.first_rung(1) == 0 and spice.first_rung(3) == 2
+    for bad in (-1, len(spice.SEGMENT_RETRIES), 1.5, None):
+        with pytest.raises(ValueError):
+            spice.first_rung(bad)
+
+
+def test_segments_start_one_attempt_below_the_one_before(tmp_path, monkeypatch):
+    """Segment 0 passes at attempt 2; segment 1 starts at attempt 1 and passes
+    there; segment 2 starts at attempt 0 again."""
+    calls = []
+    passes = {0: 2, 1: 1, 2: 0}
+
+    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
+        calls.append(name)
+        if name.endswith("_nodes"):
+            return {"time": np.array([0.0, tstep]), "scale": np.array([0.0, tstep])}
+        _, index, attempt = name.rsplit("_", 2)
+        if int(attempt) < passes[int(index)]:
+            raise spice.SimError("stall")
+        t = np.array([0.0, tstop])
+        return {"time": t, "scale": t, "v(a)": t}
+
+    monkeypatch.setattr(spice, "tran", fake_tran)
+    monkeypatch.setattr(spice, "node_names", lambda log: ["a"])
+    monkeypatch.setattr(spice, "final_state", lambda log, names: {"a": 0.1})
+    out = spice.segmented_tran(None, tmp_path, "run", lambda t0, first: "", 3.5e-12, 3e-9,
+                               1e-9, ["v(a)"])
+    assert calls == ["run_nodes", "run_000_0", "run_000_1", "run_000_2",
+                     "run_001_1", "run_002_0"]
+    assert out["time"][-1] == pytest.approx(3e-9)
+
+
+class FF:
+    process = "ff"
+
+
+class TT:
+    process = "tt"
+
+
+def test_first_attempt_by_corner_and_step():
+    assert spice.first_attempt(FF(), 5e-12) == 2
+    assert spice.first_attempt(FF(), 3.5e-12) == 1
+    assert spice.first_attempt(FF(), 2e-12) == 0
+    assert spice.first_attempt(TT(), 5e-12) == 0 and spice.first_attempt(TT(), 3.5e-12) == 0
+    assert spice.first_attempt(None, 5e-12) == 0
+    # at ff a 5 ps deck starts near 3.3 ps and a 3.5 ps deck near 3.29 ps
+    assert 5e-12 * spice.SEGMENT_RETRIES[2][0] == pytest.approx(3.3e-12)
+    assert 3.5e-12 * spice.SEGMENT_RETRIES[1][0] == pytest.approx(3.29e-12)
+
+
+def test_tran_retried_starts_at_the_corners_first_attempt(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
+        calls.append((name, tstep))
+        return {"time": [0.0, tstop]}
+
+    monkeypatch.setattr(spice, "tran", fake_tran)
+    spice.tran_retried(FF(), tmp_path, "run", "", 5e-12, 1e-9, [])
+    spice.tran_retried(TT(), tmp_path, "tt", "", 5e-12, 1e-9, [])
+    assert calls[0] == ("run_retry2", pytest.approx(3.3e-12))
+    assert calls[1] == ("tt", pytest.approx(5e-12))
+
+
+def test_segments_at_ff_never_start_above_the_corners_first_attempt(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
+        calls.append(name)
+        if name.endswith("_nodes"):
+            return {"time": np.array([0.0, tstep]), "scale": np.array([0.0, tstep])}
+        t = np.array([0.0, tstop])
+        return {"time": t, "scale": t, "v(a)": t}
+
+    monkeypatch.setattr(spice, "tran", fake_tran)
+    monkeypatch.setattr(spice, "node_names", lambda log: ["a"])
+    monkeypatch.setattr(spice, "final_state", lambda log, names: {"a": 0.1})
+    spice.segmented_tran(FF(), tmp_path, "run", lambda t0, first: "", 3.5e-12, 2e-9, 1e-9,
+                         ["v(a)"])
+    assert calls == ["run_nodes", "run_000_1", "run_001_1"]
