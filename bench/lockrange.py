@@ -85,7 +85,8 @@ TRAN_OPTIONS = "method=trap xmu=0.4"
 # less CPU (doc/failures/ci-time.md, attempt 8). At ff 5 ps stops about 1 to 2 ns
 # in, at a packet's end, and so do 4.5 and 4.7 ps; three seeds of four then run
 # whole at 3.3 ps, the retry schedule's third step (spice.SEGMENT_RETRIES), and
-# the fourth at 2.5 ps (attempt 14).
+# the fourth at 2.5 ps, so at ff these decks start at 3.3 ps (spice.STALL_START;
+# attempt 14).
 LOCK_STEP_S = 5e-12
 # V_T step of the run that gives the net charge's slope against V_TB: large
 # against the few fC that the short runs' drift leaves

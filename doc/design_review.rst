@@ -405,8 +405,10 @@ at the calibration's codes and the ff benches stopped; each stands in
        lock V_T predicted and the seeds near the worst run, lock-range decks at
        5 ps; transients keep only their written vectors; the model bench's
        balance a run of its own and its balance and staircase at niceness 5; the duty bench
-       not yielding. The run of commit 0cd17e5 still took 122 minutes
-       (``doc/failures/ci-time.md``, attempt 12).
+       not yielding; stalled runs retried first at 0.94 of their step, and at ff started
+       where they pass; two unused loop-bench runs left out. The run of commit 0cd17e5
+       took 122 minutes; the run of commit d96eb9a 104 minutes and 772 CPU minutes, against
+       60 and 400 (``doc/failures/ci-time.md``, attempts 12 to 14).
      - Each bench's ``cpu_s_*`` figures and ``tools/cpu_table.py``; ``ci_time``
        in ``signoff/pending``.
    * - DR-31

@@ -31,19 +31,17 @@ means that everything that failed stands in `signoff/pending`.
 
 ## 1. Results
 
-The figures below come from the sign-off run of commit e48277c: `.ci/run` on a clean clone on
-this machine (8 cores, 110 minutes), which ran `signoff run signoff/clvf.toml` whole. No whole
-sign-off run of this version ended inside CI's time (section 1.2). Its circuits are that run's;
-since then the benches print their CPU time (`cpu_s_*`), OTA1's offset run and the long
-transients have further retries that only runs which failed before reach, the staircase runs
-on `clvf_inner` (section 5), and the benches were made cheaper (section 1.2). Run alone at that
-run's balance V_T on `clvf_inner` (schematic, commit e91dea0's benches), the model bench's
-nine-shift staircase reads `conv_k_fc_per_ns` 2.68 / 2.22 / 2.90 fC/ns at tt / ss / ff, against
-the table's 2.61 / 2.19 / 3.00 on the whole core, in 943 / 908 / 1317 CPU seconds (at ff the first
-attempt stalled at REF's first edge and the retry at 0.7 of the step ran). That run's verdict was SIGNOFF FAIL
-because lock_typical, which had been met, failed and was not in the pending list; the list holds
-exactly the rows that failed in it, and lock_typical stands there still, since this version's
-settling run is that run's. Section 1.1 gives the run of the held-back fixes.
+The figures below come from the sign-off run of commit d96eb9a: `.ci/run` on a clean clone on
+this machine (8 cores), which ran `signoff run signoff/clvf.toml` whole in 104 minutes (the
+sign-off 102 of them, 772 CPU minutes; section 1.2). Its verdict was SIGNOFF OPEN: every row that
+failed stands in `signoff/pending`, and no other row failed. The circuits are those of the
+sign-off run of commit e48277c (110 minutes); since then the staircase runs on `clvf_inner`
+(section 5), the benches were made cheaper and a stalled run is retried at other steps
+(section 1.2). At tt and ss the figures are that run's to the digits shown but for the
+staircase's slope (on `clvf_inner`: 2.68 / 2.22 fC/ns against 2.61 / 2.19 on the whole core) and
+the model rows fitted from it; at ff the core's runs now take 2.31 ps where a 3.5 ps step stalls
+(2.45 ps before), and the settling run's lock error reads 72.9 ps against 49.6 (see
+`lock_corners` in `signoff/pending`). Section 1.1 gives the run of the held-back fixes.
 "Schematic" is transistors with estimated wire loads; "model" is the loop model fitted to the
 block runs of the same bench at the same corner, its rows measured by phase injection. Rows not
 met are in `signoff/pending`.
@@ -53,20 +51,20 @@ met are in `signoff/pending`.
 | ring_range_low, lowest reachable (<= 3.25 GHz) | 1.58 | 0.91 | 2.83 | schematic, `model` ring run |
 | ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.54 | 15.10 | schematic, `model` ring run |
 | ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
-| converter_slope, own row (<= 2.5 fC/ns) | 2.61 | 2.19 | 3.00 | schematic, `model` nine-shift staircase |
-| lock_range, own row (>= 20 mV) | 76.8 | 34.2 | 92.1 | schematic, `model` lock-range run, 16 seeds |
+| converter_slope, own row (<= 2.5 fC/ns) | 2.68 | 2.22 | 2.94 | schematic, `model` nine-shift staircase on `clvf_inner` |
+| lock_range, own row (>= 20 mV) | 76.8 | 34.2 | 92.3 | schematic, `model` lock-range run, 16 seeds |
 | spur_pump (<= -35 dBc) | -111.3 | -114.0 | -83.9 | schematic, `model` spur run on the core |
 | spur_converter (<= -35 dBc) | -47.9 | -47.0 | -43.4 | schematic, `model` spur run on the core |
 | inner_bandwidth (15..25 MHz) | 22.9 | 15.3 | 24.3 | model, by injection |
-| outer_bandwidth (0.5..1.0 MHz) | 0.88 | 0.83 | 0.92 | model, by injection |
-| outer_peaking (<= 1.5 dB) | 2.68 | 2.05 | 3.78 | model, by injection |
-| bandwidth_ratio (>= 15) | 26.2 | 18.4 | 26.4 | model, by injection |
+| outer_bandwidth (0.5..1.0 MHz) | 0.88 | 0.83 | 0.91 | model, by injection |
+| outer_peaking (<= 1.5 dB) | 2.81 | 2.09 | 3.76 | model, by injection |
+| bandwidth_ratio (>= 15) | 26.0 | 18.3 | 26.8 | model, by injection |
 | ring_noise_suppression at 1 MHz (>= 10 dB) | 30.9 | 24.8 | 35.7 | model, by injection |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
 | lock_typical, last 20 of 90 cycles (<= 20 ps) | 35.3 | | | schematic, `loop` settling run |
-| lock_corners (<= 20 ps) | 35.3 | 73.5 | 49.6 | schematic, `loop` settling run |
+| lock_corners (<= 20 ps) | 35.3 | 73.5 | 72.9 | schematic, `loop` settling run |
 | lock_cycles, faulty cycles of ten (0) | 0 | 0 | 0 | schematic, `loop` cycles run |
-| model_agreement (<= 20 %) | 9.8 | 102.6 | 9.7 | model against the `loop` settling run |
+| model_agreement (<= 20 %) | 9.7 | 102.6 | 15.1 | model against the `loop` settling run |
 | power at 4.75 GHz, output loaded (<= 20 mW) | 5.42 | | | schematic, `loop` cycles run |
 | jitter (<= 4 ps) | not measured | not measured | not measured | pending: of the noise inputs only the ring's is estimated |
 | cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
@@ -76,17 +74,17 @@ noise (schematic, `model` ring noise run of the same sign-off run): -87.7 / -84.
 dBc/Hz at tt / ss / ff, 1/f^3 corner 0.36 / 0.23 / 0.53 MHz.
 
 The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
-phase injection; the model now follows the transistor settling run within 10 % at tt and ff,
-but not at ss (`model_agreement`), so they are not yet evidence of the loop's dynamics there.
+phase injection; the model follows the transistor settling run within 10 % at tt and 16 % at
+ff, but not at ss (`model_agreement`), so they are not yet evidence of the loop's dynamics there.
 At tt the settling run's error is down to -2 ps at cycle 48 and then walks away at about 1 ps
 a cycle, which the model does not do (`doc/failures/loop-tt-drift-div-delay.md`); at ss the
 error swings to -792 ps, where the model swings to -251 ps (`doc/failures/loop-settle-start-state.md`).
 
 Other figures of the same run, at tt / ss / ff (schematic): the calibration's codes in the loop
 bench at tt band 8, igain 2, level 8, C_F 17, ostrim 32 and tap 7 (the `cal_` lines of the
-loop bench's log); balance V_T at those codes 345.6 / 359.2 / 364.3 mV, V_T's drift over the
-settling run -0.23 / -0.70 / -0.43 mV; the shift staircase's balance at nominal codes 354.4 /
-364.8 / 336.3 mV.
+loop bench's log); balance V_T at those codes 345.6 / 359.2 / 364.6 mV, V_T's drift over the
+settling run -0.23 / -0.70 / -0.67 mV; the shift staircase's balance at nominal codes 354.4 /
+364.8 / 336.1 mV.
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
@@ -149,41 +147,39 @@ in the profile of `doc/failures/ci-time.md`, made with fewer processes side by s
 
 ### 1.2 Sign-off time
 
-CI cuts a run off at 120 minutes; the sign-off of e48277c took 110 minutes on 8 cores, 768 CPU
-minutes. This version makes the same checks with fewer runs: one packet scale a bench, its level
-8 / C_F 16 run taken as the level and C_F tables' nominal point; each lock-range seed's lock V_T
-predicted from its second count and the C_F table, and only the seeds whose predicted margin lies
-within 6 mV of the worst run at their picked codes (every seed, once a run misses its prediction
-by more); the lock-range decks at 5 ps instead of 3.5 ps (net charge within 0.17 fC, 0.1 mV of
-V_T, at tt and ss); plain transients keep only the vectors they write; the model bench's balance
-is a run of its own, so its staircase and spur runs follow it side by side; the duty bench no
-longer yields its slot; the C_F trim's three runs side by side, and the lock range no longer
-waits for them; the model bench's balance and staircase run at niceness 5 and its other runs at
-10 (`doc/failures/ci-time.md`, attempts 8 to 13). No whole sign-off run of this version was made:
-the run of commit 7aad440, with six of the model bench's chains at niceness 5, was stopped at 60
-minutes, when the loop benches' settling runs had slowed to about twice their time a segment.
+CI cuts a run off at 120 minutes. `.ci/run` of commit d96eb9a on a clean clone on this machine
+(8 cores) took 104 minutes, the sign-off 102 of them and 772 CPU minutes, with the cores 95 %
+busy on average; against it stand the architecture's 60 minutes and 400 CPU minutes
+(`ci_time` in `signoff/pending`). The run of commit 0cd17e5 took 122 minutes and its model bench
+at ff passed its own time-out; the versions after it were not run whole, and the two submitted
+did not end inside CI's time. What this version changed (`doc/failures/ci-time.md`, attempt 14):
 
-`.ci/run` of commit 0cd17e5 (all but the last four of these) on a clean clone took 122
-minutes, and its model bench at ff passed its own 120-minute time-out, so that run's verdict was
-SIGNOFF FAIL: the lock range waited at niceness 10 for a C_F trim of three runs in a row, a
-duty bench held the ninth command's slot for 8 minutes, and at ff every deck runs at a step 0.7
-times its own. Its CPU seconds (user plus system of every ngspice process, `cpu_s_*`):
+- A stalled transient is retried first at 0.94 of its step, then at 0.66 (it was 0.7 at once):
+  the stalls belong to where the time points fall at an edge. At ff every 5 ps converter deck
+  stalled at 5 and 4.7 ps and every 3.5 ps core deck at 3.5 ps, so there they start at 3.3 and
+  3.29 ps; a settling segment starts one attempt below the one the segment before it passed at.
+- The loop bench's converter run leaves out its spur run, whose figure it never printed, and its
+  level trim the V_T-step run that only the lock range needs.
+- The lock range runs five seeds at once; once a prediction misses, every seed left is queued
+  at once. The duty bench runs four seeds at once, so the loop bench at ff, which signoff starts
+  ninth whatever the time-outs and the order of the benches, started 1.4 minutes in, not 3 to 8.
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| loop | 6560 | 5858 | 9379 |
-| model | 7982 | 8284 | stopped at 120 minutes |
-| duty | 95 | 96 | 108 |
+CPU minutes of that run (user plus system time of every ngspice process, the benches' `cpu_s_*`
+lines, `tools/cpu_table.py`):
 
-At tt the largest groups were the lock range (3244), the settling run (2458), the cycles run
-(1723: its first attempt stopped at 46.0 of 48.7 ns and the run went again at 2.45 ps), the
-model's staircase (1141) and spur runs (1080), the loop's balance and staircase (1020) and the
-model's balance (627). The lock range at tt with three seeds run at their picked codes, in the
-model bench alone (`signoff sim`, commit 4e404b3, schematic): 2580 CPU seconds against 4900 in
-the trial of section 1.1, worst margin 76.8 mV (seed 3) as in the table; at ss, alone, every
-seed run (the prediction missed by 64 mV): 3410 CPU seconds, 34.3 mV. The loop bench alone at
-tt (same commit): lock error 35.25 ps, `model_error_pct` 9.7 %, power 5.42 mW as the integral
-over whole reference periods, 5643 CPU seconds.
+| bench | tt | ss | ff | all |
+|---|---|---|---|---|
+| loop | 100.9 | 90.8 | 145.2 | 337.0 |
+| model | 124.5 | 129.5 | 175.2 | 429.3 |
+| duty | 1.8 | 1.9 | 2.1 | 5.8 |
+| all | 227.2 | 222.2 | 322.5 | 772.0 |
+
+The largest groups over the three corners: the lock range 193.1 (88.1 at ff, where every seed
+runs at its picked codes), the settling run 135.6 (61.1 at ff, where every segment stalled at
+3.29 ps and ran at 2.31), the cycles run 69.6, the loop bench's balance and staircase 66.0, the
+model bench's staircase 55.0, its spur runs 49.3 and its balance 31.0. The loop benches ended
+61 / 61 / 86 minutes into the sign-off at tt / ss / ff, the model benches 94 / 94 / 101. The settling run at ff reads 72.9 ps where the
+run of e48277c, at 2.45 ps, read 49.6 (`lock_corners`).
 
 ## 2. How it works
 

@@ -197,20 +197,55 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
      10 they fill the cores the loop benches leave, and at the run's end the
      model bench at ff is alone), and once a prediction misses, every seed
      left goes to the pool at once instead of in batches.
+   `.ci/run` of commit 4fb2c2e (those changes) on a clean clone, stopped by
+   hand 43 minutes into the sign-off: the loop benches' settling runs began
+   15.5 minutes in at tt and ss and took 7.5 to 8 minutes a segment; the loop
+   bench at ff started 3.2 minutes in (its presets took 12 minutes, its
+   balance 9, so its settling run began 25 minutes in), and its first
+   settling segment stalled at 3.5 ps at 1.03 ns and
+   at 3.29 ps at 9.4 ns and ran at 2.31 ps: 16 minutes for one of seven. At ff
+   every 5 ps converter deck of both benches stalled at 5 and 4.7 ps (1.03 or
+   2.1 ns in), and most ran at 3.3 ps. The model benches at niceness 10 had
+   only their ring, balance, packet scale and C_F trim done at 43 minutes.
+   So at ff a 5 ps deck now starts at 3.3 ps and a 3.5 ps deck at 3.29 ps
+   (`spice.STALL_START`, `first_attempt`): each stall skipped saves an
+   operating point (36 CPU seconds for the core at ff) and the run up to the
+   stall; and a settling segment starts one attempt below the one the segment
+   before it passed at (`first_rung`), never above the corner's first
+   attempt. Both are fixed by corner and step, and the segments run one after
+   another, so a deck's attempts are the same in every run.
    `.options klu` was measured again: the operating point of a core deck fell
    from 17.4 to 3.1 CPU seconds at tt and from 36 to 6 at ff, but a whole
    lock-range deck took 64.1 against 63.0 seconds and a 50 ns core deck 317
    against 329, with the same end voltages to 1e-8 V; not taken.
 
-**Fix.** Not found. A sign-off inside 30 minutes needs the settling run
-below about 20 minutes, so a core step near 6 ps or a device evaluation at
-half its cost: Newton limiting in the device model or a predictor in the
-simulator, neither of which the project can change. The item stands in
-`signoff/pending` as `ci_time`. Where the work is, from the run of 0cd17e5:
-the ff corner (a core step that passes its first reference edge would take
-about a third off every ff core deck), the lock range at ss and ff (every
-seed's three transients, since the prediction misses by more than its guard
-there), and the loop bench's repeats of the model bench's runs at the
-calibration's codes (balance, staircase, the calibration's block runs: about
-a third of the loop bench), which the model at the calibration's codes
-(DR-31) would make the same runs as the model bench's.
+   `.ci/run` of commit d96eb9a (all of attempt 14) on a clean clone, 8 cores:
+   104 minutes, the sign-off 102 of them, SIGNOFF OPEN with every failed row
+   in `signoff/pending`; 772 CPU minutes (loop 100.9 / 90.8 / 145.2, model
+   124.5 / 129.5 / 175.2, duty 1.8 / 1.9 / 2.1 at tt / ss / ff), the cores
+   95 % busy on average. The loop bench at ff started 1.4 minutes in and
+   ended 86 minutes in; the loop benches at tt and ss ended at 61, the model
+   benches at 94 / 94 / 101. At ff every settling segment stalled at 3.29 ps
+   (6 to 18 ns in) and ran at 2.31 ps, and the cycles run stalled at 3.29 and
+   2.31 ps and ran at 1.75 ps; the settling run there read 72.9 ps where the
+   run of e48277c, at 2.45 ps, read 49.6.
+
+**Fix.** Partly: the sign-off now ends inside CI's 120 minutes (104 in the
+run of d96eb9a), but not inside the 60 minutes and 400 CPU minutes of the
+architecture, nor the 30 minutes CI aims at; the item stands in
+`signoff/pending` as `ci_time`. With the cores 95 % busy the time is the CPU
+time over eight, so only fewer CPU minutes shorten it. Where they are, from
+that run: the lock range (193 CPU minutes, 88 at ff, every seed's three
+transients at ss and ff, since the prediction misses there by up to 64 mV);
+the settling run (136, 61 at ff, where no segment passes a step above
+2.31 ps); the cycles run (70: at tt it stalls at 46 of 48.7 ns at 3.5 ps);
+the loop bench's repeats of the model bench's balance and staircase at the
+calibration's codes (66), which the model at the calibration's codes (DR-31)
+would make the same runs as the model bench's. A core step near 6 ps, or a
+device evaluation at half its cost, would halve most of it: Newton limiting
+in the device model or a predictor in the simulator, neither of which the
+project can change. What stalls the ff runs is not found: the node ngspice
+names (REF_IN's pad, the V_X buffer's bias input) is the first node of its
+deck after the supply and source nodes, whatever is switching, and 100 fF or
+1 pF on the bias input (a lock-range deck at ff) leaves the stall where it
+was, at 2.11 ns.
