@@ -248,4 +248,9 @@ project can change. What stalls the ff runs is not found: the node ngspice
 names (REF_IN's pad, the V_X buffer's bias input) is the first node of its
 deck after the supply and source nodes, whatever is switching, and 100 fF or
 1 pF on the bias input (a lock-range deck at ff) leaves the stall where it
-was, at 2.11 ns.
+was, at 2.11 ns. Tolerances move a stall but do not remove it (decks of the
+run of d96eb9a at ff, one ngspice process each): with `chgtol=1e-16` the
+core's balance deck, the packet scale's deck and one seed's count deck ran
+past their stalls at 3.5 and 5 ps, but six other seeds' lock-range decks, two
+settling segments, the cycles run and the converter's packet deck stalled
+within 15 ns; with `abstol=1e-10 vntol=1e-5` only the balance deck ran past.
