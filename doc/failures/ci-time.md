@@ -249,8 +249,10 @@ names (REF_IN's pad, the V_X buffer's bias input) is the first node of its
 deck after the supply and source nodes, whatever is switching, and 100 fF or
 1 pF on the bias input (a lock-range deck at ff) leaves the stall where it
 was, at 2.11 ns. Tolerances move a stall but do not remove it (decks of the
-run of d96eb9a at ff, one ngspice process each): with `chgtol=1e-16` the
-core's balance deck, the packet scale's deck and one seed's count deck ran
-past their stalls at 3.5 and 5 ps, but six other seeds' lock-range decks, two
+run of d96eb9a at ff and of the earlier runs above, one ngspice process
+each): with `chgtol=1e-16` the core's balance deck, the packet scale's deck
+and one seed's count deck ran
+past their stalls at 3.5 and 5 ps (the count deck made at tt and run with
+the ff models), but six seeds' lock-range decks of that run, two
 settling segments, the cycles run and the converter's packet deck stalled
 within 15 ns; with `abstol=1e-10 vntol=1e-5` only the balance deck ran past.
