@@ -292,18 +292,17 @@ def test_first_rung_steps_one_attempt_back():
             spice.first_rung(bad)
 
 
-def test_segments_start_one_attempt_below_the_one_before(tmp_path, monkeypatch):
-    """Segment 0 passes at attempt 2; segment 1 starts at attempt 1 and passes
-    there; segment 2 starts at attempt 0 again."""
+def fake_segments(monkeypatch, passes):
+    """tran replaced for segmented_tran: segment i stalls below attempt passes[i]
+    (0 where absent); returns the list of run names it is asked for."""
     calls = []
-    passes = {0: 2, 1: 1, 2: 0}
 
     def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
         calls.append(name)
         if name.endswith("_nodes"):
             return {"time": np.array([0.0, tstep]), "scale": np.array([0.0, tstep])}
         _, index, attempt = name.rsplit("_", 2)
-        if int(attempt) < passes[int(index)]:
+        if int(attempt) < passes.get(int(index), 0):
             raise spice.SimError("stall")
         t = np.array([0.0, tstop])
         return {"time": t, "scale": t, "v(a)": t}
@@ -311,6 +310,13 @@ def test_segments_start_one_attempt_below_the_one_before(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "tran", fake_tran)
     monkeypatch.setattr(spice, "node_names", lambda log: ["a"])
     monkeypatch.setattr(spice, "final_state", lambda log, names: {"a": 0.1})
+    return calls
+
+
+def test_segments_start_one_attempt_below_the_one_before(tmp_path, monkeypatch):
+    """Segment 0 passes at attempt 2; segment 1 starts at attempt 1 and passes
+    there; segment 2 starts at attempt 0 again."""
+    calls = fake_segments(monkeypatch, {0: 2, 1: 1, 2: 0})
     out = spice.segmented_tran(None, tmp_path, "run", lambda t0, first: "", 3.5e-12, 3e-9,
                                1e-9, ["v(a)"])
     assert calls == ["run_nodes", "run_000_0", "run_000_1", "run_000_2",
@@ -352,18 +358,7 @@ def test_tran_retried_starts_at_the_corners_first_attempt(tmp_path, monkeypatch)
 
 
 def test_segments_at_ff_never_start_above_the_corners_first_attempt(tmp_path, monkeypatch):
-    calls = []
-
-    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
-        calls.append(name)
-        if name.endswith("_nodes"):
-            return {"time": np.array([0.0, tstep]), "scale": np.array([0.0, tstep])}
-        t = np.array([0.0, tstop])
-        return {"time": t, "scale": t, "v(a)": t}
-
-    monkeypatch.setattr(spice, "tran", fake_tran)
-    monkeypatch.setattr(spice, "node_names", lambda log: ["a"])
-    monkeypatch.setattr(spice, "final_state", lambda log, names: {"a": 0.1})
+    calls = fake_segments(monkeypatch, {})
     spice.segmented_tran(FF(), tmp_path, "run", lambda t0, first: "", 3.5e-12, 2e-9, 1e-9,
                          ["v(a)"])
     assert calls == ["run_nodes", "run_000_1", "run_001_1"]
