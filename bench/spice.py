@@ -215,13 +215,27 @@ def first_attempt(corner, tstep):
     return 0
 
 
-def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
+def source_stepped(log_path):
+    """Whether a run's operating point was solved by source stepping."""
+    path = Path(log_path)
+    if not path.exists():
+        raise SimError(f"{path}: no log to read the operating point's path from")
+    text = path.read_text(errors="replace")
+    return "Starting source stepping" in text and "source stepping failed" not in text
+
+
+def tran_retried(corner, folder, name, body, tstep, tstop, vectors, refuse_source_stepping=False,
+                 **options):
     """tran, run again on the SEGMENT_RETRIES schedule when it stops short,
     from the attempt first_attempt gives.
 
     An attempt whose operating point failed passes its step on to the next
-    one with other options, which then changes the options alone. A run that
-    fails every attempt raises the last attempt's error.
+    one with other options, which then changes the options alone. With
+    refuse_source_stepping an operating point that only source stepping solved
+    counts as failed: on the converter's decks it starts the common-gate biases,
+    whose memory outlasts the run, away from their level (a lock-range count at
+    ss read 33 mV of lock V_T low; doc/failures/trim-source-stepping.md). A run
+    that fails every attempt raises the last attempt's error.
     """
     base = options.pop("options", "method=trap")
     error, kept, failed_options = None, None, None
@@ -234,8 +248,13 @@ def tran_retried(corner, folder, name, body, tstep, tstop, vectors, **options):
         scale = scale if kept is None else kept
         attempt_name = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
-            return tran(corner, folder, attempt_name, body, tstep * scale, tstop, vectors,
-                        options=(base + " " + extra).strip(), **options)
+            result = tran(corner, folder, attempt_name, body, tstep * scale, tstop, vectors,
+                          options=(base + " " + extra).strip(), **options)
+            if refuse_source_stepping and source_stepped(Path(folder) / f"{attempt_name}.log"):
+                error = SimError(f"{attempt_name}: operating point by source stepping")
+                kept, failed_options = scale, extra
+                continue
+            return result
         except SimError as failure:
             error = failure
             kept = scale if operating_point_failed(Path(folder) / f"{attempt_name}.log") else None
@@ -462,15 +481,50 @@ def first_rung(passed, start=0):
     return max(start, passed - 1)
 
 
+# A segment that stalls after this much of its own time is not run again from
+# its start: its run up to the stall is kept and the segment goes on from its
+# last time point at the next attempt. Every stall of the loop bench's runs in the
+# sign-off run of commit d96eb9a fell at a clock edge, 5 to 46 ns into its
+# segment, and each retry ran the segment again from its start: 43 % of the
+# cycles run's steps at tt and 15 % of the settling run's at ff were run twice
+# (doc/failures/ci-time.md, attempt 15). Below this a stall is retried whole.
+RESUME_MIN_S = 1e-9
+
+
+def stalled_piece(log_path, data_path, vectors, names, min_s=RESUME_MIN_S):
+    """The part of a stalled segment that can be kept: (result, state) where
+    the run stopped with 'Timestep too small' after min_s of its own time and
+    wrote its data and every node at its last time point; None otherwise (an
+    operating point that failed, a stall too early, a run that wrote nothing)."""
+    log_path, data_path = Path(log_path), Path(data_path)
+    if not (log_path.exists() and data_path.exists()):
+        return None
+    text = log_path.read_text(errors="replace")
+    if "Timestep too small" not in text or operating_point_failed(log_path):
+        return None
+    try:
+        result = read_wrdata(data_path, vectors)
+        state = final_state(log_path, names)
+    except (SimError, ValueError):
+        return None
+    result["time"] = result["scale"]
+    if result["time"].size < 2 or not result["time"][-1] >= min_s:
+        return None
+    return result, state
+
+
 def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors,
                    options="method=trap", driven=()):
     """A long transient as a chain of segments, each retried on a stall.
 
-    body_of(t0, first) returns the deck body of the segment starting at t0;
-    the first segment solves its own operating point (its body may hold .ic
+    body_of(t0, first) returns the deck body of the piece starting at t0;
+    the first piece solves its own operating point (its body may hold .ic
     lines); later ones start from the end state of the one before, imposed on
     every node but those in driven (outputs of sources). Sources in the body
-    must read time + t0.
+    must read time + t0. A segment that stalls past RESUME_MIN_S keeps its run
+    to the stall and goes on from there at the next attempt (stalled_piece);
+    one that stalls earlier is run again from its start at the next attempt.
+    Each piece is a run of its own, named NAME_<piece>_<attempt>.
     """
     folder = Path(folder)
     for attempt, extra in enumerate(OP_RETRIES):
@@ -489,37 +543,48 @@ def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors
     held = [n for n in names if n not in set(driven)]
     prints = "\n".join(f"print v({n})[length(time)-1]" for n in names)
     # equal segments no longer than segment, so no short one is left at the end
-    segment = tstop / math.ceil(tstop / segment * (1 - 1e-9))
+    count = math.ceil(tstop / segment * (1 - 1e-9))
+    ends = [tstop * (k + 1) / count for k in range(count)]
     start = first_attempt(corner, tstep)
-    pieces, t0, state, index, rung = [], 0.0, None, 0, start
-    while t0 < tstop * (1 - 1e-9):
-        length = min(segment, tstop - t0)
-        body = body_of(t0, state is None)
-        if state is not None:
-            body += "\n" + "\n".join(
-                ".ic " + " ".join(f"v({n})={state[n]:.9g}" for n in chunk)
-                for chunk in _chunks(held, 8))
-        result, seg_name = None, None
-        for attempt, (scale, extra) in enumerate(SEGMENT_RETRIES):
-            if attempt < (start if index == 0 else first_rung(rung, start)):
-                continue
-            seg_name = f"{name}_{index:03d}_{attempt}"
-            try:
-                result = tran(corner, folder, seg_name, body, tstep * scale, length, vectors,
-                              options=(options + " " + extra).strip(),
-                              extra_control=prints)
-            except SimError:
-                continue
-            rung = attempt
-            break
-        if result is None:
-            raise SimError(f"{name}: segment {index} at {t0:.4g} s stalled on every retry")
-        state = final_state(folder / f"{seg_name}.log", names)
-        result["time"] = result["time"] + t0
-        result["scale"] = result["time"]
-        pieces.append(result if not pieces else {k: v[1:] for k, v in result.items()})
-        t0 += length
-        index += 1
+    pieces, t0, state, index, next_attempt = [], 0.0, None, 0, start
+    for end in ends:
+        while t0 < end * (1 - 1e-9):
+            length = end - t0
+            body = body_of(t0, state is None)
+            if state is not None:
+                body += "\n" + "\n".join(
+                    ".ic " + " ".join(f"v({n})={state[n]:.9g}" for n in chunk)
+                    for chunk in _chunks(held, 8))
+            result, seg_name, attempt = None, None, next_attempt
+            while attempt < len(SEGMENT_RETRIES):
+                scale, extra = SEGMENT_RETRIES[attempt]
+                seg_name = f"{name}_{index:03d}_{attempt}"
+                try:
+                    result = tran(corner, folder, seg_name, body, tstep * scale, length, vectors,
+                                  options=(options + " " + extra).strip(),
+                                  extra_control=prints)
+                except SimError:
+                    kept = stalled_piece(folder / f"{seg_name}.log", folder / f"{seg_name}.dat",
+                                         vectors, names)
+                    attempt += 1
+                    if kept is not None and attempt < len(SEGMENT_RETRIES):
+                        result, piece_state = kept
+                        break
+                    continue
+                piece_state = final_state(folder / f"{seg_name}.log", names)
+                # a whole piece ends on its segment's end, not on its last point's rounding
+                result["time"][-1] = length
+                attempt = first_rung(attempt, start)
+                break
+            if result is None:
+                raise SimError(f"{name}: segment at {t0:.4g} s stalled on every retry")
+            next_attempt, state = attempt, piece_state
+            piece_length = float(result["time"][-1])
+            result["time"] = result["time"] + t0
+            result["scale"] = result["time"]
+            pieces.append(result if not pieces else {k: v[1:] for k, v in result.items()})
+            t0 += piece_length
+            index += 1
     return {key: np.concatenate([piece[key] for piece in pieces]) for key in pieces[0]}
 
 

@@ -362,3 +362,109 @@ def test_segments_at_ff_never_start_above_the_corners_first_attempt(tmp_path, mo
     spice.segmented_tran(FF(), tmp_path, "run", lambda t0, first: "", 3.5e-12, 2e-9, 1e-9,
                          ["v(a)"])
     assert calls == ["run_nodes", "run_000_1", "run_001_1"]
+
+
+def write_stall(folder, name, stop_s, vectors=("v(a)",), points=5):
+    """A stalled run's files as ngspice leaves them: data to the stall, the
+    'Timestep too small' line and every node printed at the last point."""
+    t = np.linspace(0.0, stop_s, points)
+    rows = ["time " + " ".join(vectors)] + [f"{x:.6e} " + " ".join(f"{x:.6e}" for _ in vectors)
+                                            for x in t]
+    (folder / f"{name}.dat").write_text("\n".join(rows) + "\n")
+    (folder / f"{name}.log").write_text(
+        "v(a)[length(time)-1] = 2.500000000000e-01\n"
+        f"doAnalyses: TRAN:  Timestep too small; time = {stop_s:.5e}, timestep = 1e-24: "
+        "trouble with node \"x\"\n\ntran simulation(s) aborted\n")
+
+
+def test_stalled_piece_keeps_a_run_stopped_past_the_minimum(tmp_path):
+    write_stall(tmp_path, "late", 6e-9)
+    result, state = spice.stalled_piece(tmp_path / "late.log", tmp_path / "late.dat",
+                                        ["v(a)"], ["a"])
+    assert result["time"][-1] == pytest.approx(6e-9) and state == {"a": 0.25}
+    # too early, an operating point that failed, no data, garbled data: None
+    write_stall(tmp_path, "early", 0.4e-9)
+    assert spice.stalled_piece(tmp_path / "early.log", tmp_path / "early.dat",
+                               ["v(a)"], ["a"]) is None
+    write_stall(tmp_path, "op", 6e-9)
+    with open(tmp_path / "op.log", "a") as log:
+        log.write("Error: initial timepoint failed\n")
+    assert spice.stalled_piece(tmp_path / "op.log", tmp_path / "op.dat", ["v(a)"], ["a"]) is None
+    assert spice.stalled_piece(tmp_path / "late.log", tmp_path / "none.dat",
+                               ["v(a)"], ["a"]) is None
+    (tmp_path / "bad.dat").write_text("time v(a)\n1e-9 x\n")
+    assert spice.stalled_piece(tmp_path / "late.log", tmp_path / "bad.dat",
+                               ["v(a)"], ["a"]) is None
+    # a run that ended without a stall is no stalled piece
+    (tmp_path / "ok.log").write_text("v(a)[length(time)-1] = 0.25\n")
+    assert spice.stalled_piece(tmp_path / "ok.log", tmp_path / "late.dat", ["v(a)"], ["a"]) is None
+
+
+def test_a_segment_goes_on_from_its_stall_at_the_next_attempt(tmp_path, monkeypatch):
+    """Segment 0 of two (10 ns each) stalls at 6 ns at attempt 0: its run to 6 ns
+    is kept and the next piece runs 6 to 10 ns at attempt 1; segment 1 starts one
+    attempt back (0). A stall 0.4 ns in is run again whole at the next attempt."""
+    calls, starts = [], []
+
+    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
+        calls.append(name)
+        if name.endswith("_nodes"):
+            return {"time": np.array([0.0, tstep]), "scale": np.array([0.0, tstep])}
+        stall = {"run_000_0": 6e-9, "late_000_0": 0.4e-9}.get(name)
+        if stall is not None:
+            write_stall(Path(folder), name, stall)
+            raise spice.SimError("stall")
+        (Path(folder) / f"{name}.log").write_text("v(a)[length(time)-1] = 0.1\n")
+        t = np.array([0.0, tstop / 2, tstop])
+        return {"time": t, "scale": t.copy(), "v(a)": t.copy()}
+
+    def body_of(t0, first):
+        starts.append((t0, first))
+        return ""
+
+    monkeypatch.setattr(spice, "tran", fake_tran)
+    monkeypatch.setattr(spice, "node_names", lambda log: ["a"])
+    out = spice.segmented_tran(None, tmp_path, "run", body_of, 3.5e-12, 20e-9, 10e-9, ["v(a)"])
+    assert calls == ["run_nodes", "run_000_0", "run_001_1", "run_002_0"]
+    assert [round(t0 * 1e9, 6) for t0, _ in starts[1:]] == [0.0, 6.0, 10.0]
+    assert [first for _, first in starts[1:]] == [True, False, False]
+    assert np.all(np.diff(out["time"]) > 0) and out["time"][-1] == pytest.approx(20e-9)
+    assert out["time"][4] == pytest.approx(6e-9) and out["time"][5] == pytest.approx(8e-9)
+    calls.clear()
+    spice.segmented_tran(None, tmp_path, "late", lambda t0, first: "", 3.5e-12, 10e-9, 10e-9,
+                         ["v(a)"])
+    assert calls == ["late_nodes", "late_000_0", "late_000_1"]
+
+
+def test_source_stepped_reads_the_operating_points_path(tmp_path):
+    log = tmp_path / "a.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting source stepping\nNote: Transient op finished successfully\n")
+    assert spice.source_stepped(log)
+    log.write_text("Note: Starting source stepping\nWarning: source stepping failed\n")
+    assert not spice.source_stepped(log)
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert not spice.source_stepped(log)
+    with pytest.raises(spice.SimError):
+        spice.source_stepped(tmp_path / "none.log")
+
+
+def test_tran_retried_refuses_a_source_stepped_start_when_asked(tmp_path, monkeypatch):
+    """The first two attempts solve by source stepping: refused, the run goes on
+    with other options at the same step; without the flag the first is taken."""
+    calls = []
+
+    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
+        calls.append((name, tstep, options))
+        stepped = "rshunt" not in options
+        (Path(folder) / f"{name}.log").write_text(
+            "Note: Starting source stepping\n" if stepped else "gmin stepping completed\n")
+        return {"time": [0.0, tstop]}
+
+    monkeypatch.setattr(spice, "tran", fake_tran)
+    spice.tran_retried(TT(), tmp_path, "run", "", 5e-12, 1e-9, [], refuse_source_stepping=True)
+    assert [c[0] for c in calls] == ["run", "run_retry2"]
+    assert calls[1][1] == pytest.approx(5e-12) and "rshunt=1e12" in calls[1][2]
+    calls.clear()
+    spice.tran_retried(TT(), tmp_path, "plain", "", 5e-12, 1e-9, [])
+    assert [c[0] for c in calls] == ["plain"]
