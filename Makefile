@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt_0p70v_25c
 RUNS    := build/bench
 
-.PHONY: setup test model duty loop loop-full signoff clean
+.PHONY: setup test model duty loop loop-full spur-core signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,6 +20,11 @@ model duty loop:
 # Whole transistor loop from a phase step, far longer than CI allows
 loop-full:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) bench/clvf_bench.py loop-full
+
+# The core's own spur runs (pump on and off on clvf_core), recorded beside the
+# rows' block-bench spurs; about 16 CPU minutes a corner
+spur-core:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) bench/clvf_bench.py spur-core
 
 signoff:
 	signoff run signoff/clvf.toml

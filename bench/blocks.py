@@ -35,7 +35,17 @@ CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
 LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
-CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
+CONVERTER_RUN = ("converter: fv_conv with vref and loop_int in lock at 250 MHz; its spur run "
+                 "with REF and DIV aligned, V_CTRL loaded by the ring's control input, the "
+                 "window monitor and the wire, the 250 MHz ripple of V_CTRL times the largest "
+                 "band gain, transistors")
+VT_RIPPLE_RUN = ("vt_ripple: pfd, cpump and lf_outer in lock, V_T loaded by the V_T buffer "
+                 "with its output network and the wire; V_T's 250 MHz ripple times the "
+                 "largest band gain, a bound: V_T reaches V_CTRL only through the "
+                 "converter, which samples it once a reference cycle, transistors")
+SPUR_CORE_RUN = ("spur-core: clvf_core with REF_IN and DIV aligned at 250 MHz, V_T at the "
+                 "converter's balance, pump on and off, V_CTRL's 250 MHz phasors times the "
+                 "largest band gain, transistors (make target, not a row's run)")
 SCALE_RUN = ("packet_scale: the DIV packet and the net charge's slope against V_TB on a sample "
              "without mismatch, for the level trim and the lock range, transistors")
 BALANCE_RUN = ("balance: clvf_core's converter and integrator at zero shift and the nominal "
@@ -64,15 +74,23 @@ def scale_option(figures):
     return {"scale": figures["_packet_scale"]}
 
 
-def lockrange_option(figures, cf_done=None):
-    """The lock range's packet scale, and its C_F table as a function that waits
-    for the C_F trim run (cf_done, set when that run ends), so the seeds' counts
-    start before the table exists."""
+def lockrange_option(figures, cf_done=None, level_done=None):
+    """The lock range's packet scale, its C_F table and the level table's step,
+    each table as a function that waits for its trim run (cf_done, level_done:
+    set when that run ends), so the seeds' counts start before the tables exist."""
     def table():
         if cf_done is not None:
             cf_done.wait()
         return cf_table(figures)
-    return {"scale": figures["_packet_scale"], "cf_dratio_by_code": table}
+
+    def level_step():
+        if level_done is not None:
+            level_done.wait()
+        if "level_step_pct" not in figures:
+            raise RuntimeError("the level trim run gave no level step")
+        return figures["level_step_pct"] / 100
+    return {"scale": figures["_packet_scale"], "cf_dratio_by_code": table,
+            "level_step": level_step}
 
 
 def shift_option(figures):
@@ -82,7 +100,8 @@ def shift_option(figures):
 
 
 def balance_option(figures):
-    """The converter's balance V_T: the shift bench's once it exists, else the converter run's."""
+    """The converter's balance V_T for the core's spur runs (spur-core): the
+    balance run's once it exists, else the converter run's."""
     if "conv_balance_vt_mv" in figures:
         vt_v = figures["conv_balance_vt_mv"] * 1e-3
     else:
@@ -91,13 +110,11 @@ def balance_option(figures):
 
 
 # Figures of a block run that another run now gives through the real path:
-# run -> {printed name: name it is printed under instead}.
-SUPERSEDED = {
-    # V_T's ripple times the ring's gain: V_T does not reach the ring that way
-    "vt_ripple": {"spur_pfdcp_dbc": "vt_ripple_spur_dbc"},
-    # the converter bench's own wiring; the spur run is on the core's
-    "converter": {"spur_fv_dbc": "conv_spur_fv_dbc"},
-}
+# run -> {printed name: name it is printed under instead}. None now: the two
+# spur rows come from the detector-and-pump bench (vt_ripple) and the converter
+# bench (converter), each with its real load, as the specification defines them;
+# the core's spur runs are the make target spur-core (SPUR_CORE_RUN).
+SUPERSEDED = {}
 
 
 def renamed(name, result):
@@ -127,14 +144,10 @@ BLOCK_RUNS = [
      "and the balance V_T, transistors"),
     ("pfd_pump", outer.measure_pfd_pump, None,
      "pfd_pump: pfd and cpump, dc sweep and phase steps, transistors"),
-    ("vt_ripple", outer.measure_vt_ripple, kvco_option,
-     "vt_ripple: pfd, cpump and lf_outer in lock, transistors"),
+    ("vt_ripple", outer.measure_vt_ripple, kvco_option, VT_RIPPLE_RUN),
     ("lf_outer", outer.measure_lf_outer, None,
      "lf_outer: R, C1 and C2 from an ac run of the filter alone, transistors"),
     ("bias", outer.measure_bias, None, "bias: bias alone into 0.35 V loads, transistors"),
-    ("spur", spur.measure_pump_spur, balance_option,
-     "spur: clvf_core with REF_IN and DIV aligned at 250 MHz, V_T at the converter's balance, "
-     "pump on and off, V_CTRL's 250 MHz phasors times the largest band gain, transistors"),
     ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
     ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
     ("vref", trims.measure_vref, None, "vref: the sixteen V_T0 taps, dc, transistors"),
@@ -194,6 +207,22 @@ def block_runs(corner, folder, emit, figures, names, options_of=None):
     return figures
 
 
+def core_spur(corner, folder, emit):
+    """The make target spur-core: the core's own spur runs (pump on, off, and off
+    at a shorter step), after the ring run and the core's balance that they start
+    from. A recorded run outside CI; the rows take the block benches' spurs."""
+    figures = {}
+    for name, function, run in (("ring", ring_div.measure_ring, RING_RUN),
+                                ("balance", inner.measure_balance, BALANCE_RUN)):
+        result = timed(name, function, corner, folder / name)
+        emit(result, run)
+        figures.update(result)
+    result = timed("spur", spur.measure_pump_spur, corner, folder / "spur",
+                   **balance_option(figures))
+    emit({f"core_{key}": value for key, value in result.items()}, SPUR_CORE_RUN)
+    return result
+
+
 def converter_without_spur(corner, folder):
     """The converter run less its spur run: the loop bench drops the converter's
     spur figure (the model bench prints it), and the lock V_T the calibration may
@@ -237,7 +266,7 @@ def calibration_runs(corner, folder, emit):
     figures = {}
     for results in finished:
         for result, run in results:
-            # the converter's spur figure needs the ring's gain; the core's spur run gives it
+            # the converter's spur figure is the model bench's (it needs the ring's gain)
             result = {key: value for key, value in result.items() if key != "spur_fv_dbc"}
             emit(result, run)
             figures.update(result)
@@ -360,17 +389,16 @@ def calibration_codes(corner, figures, n_div):
 
 
 # Block runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "spur": ("ring", "balance"),
-         "shift": ("balance",),
+NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "shift": ("balance",),
          "ring_noise": ("ring",), "level_trim": ("packet_scale",),
          "lockrange": ("packet_scale",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
-# The longest chains start first: the balance, which the staircase and the spur
-# runs then take side by side, and the lock range after its packet scale.
-MODEL_FIRST = ("balance", "ring", "packet_scale", "cf_trim", "lockrange", "shift", "spur",
-               "level_trim", "sum_step", "divider")
+# The longest chains start first: the balance, which the staircase then takes,
+# and the lock range after its packet scale.
+MODEL_FIRST = ("balance", "ring", "packet_scale", "cf_trim", "level_trim", "lockrange", "shift",
+               "sum_step", "divider")
 
 
 def schedule(names, needs):
@@ -410,7 +438,7 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
             function, options, run = table[name]
             with lock:
                 if options is lockrange_option:
-                    given = options(figures, ended["cf_trim"])
+                    given = options(figures, ended["cf_trim"], ended["level_trim"])
                 else:
                     given = options(figures) if options else {}
             result = renamed(name, timed(name, function, corner, folder / name, **given))
@@ -421,9 +449,10 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
             ended[name].set()
 
     schedule(names, NEEDS)      # refuses an unknown or circular need before any run
-    if names.index("cf_trim") > names.index("lockrange"):
-        # the lock range waits for the C_F trim inside its worker
-        raise KeyError("the C_F trim must be listed before the lock range")
+    for trim in ("cf_trim", "level_trim"):
+        if names.index(trim) > names.index("lockrange"):
+            # the lock range waits for the trims' tables inside its worker
+            raise KeyError(f"{trim} must be listed before the lock range")
     order = list(names)         # priority: MODEL_FIRST, then the rest; each once its needs end
     done, running = set(), {}
     with ThreadPoolExecutor(max_workers=workers) as pool:

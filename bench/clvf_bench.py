@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # clvf_bench.py  Every analog command bench: model, duty, loop
 # ------------------------------------------------------------------------------
-"""python3 bench/clvf_bench.py model|duty|loop|loop-full
+"""python3 bench/clvf_bench.py model|duty|loop|loop-full|spur-core
 
 Prints `name = number` lines for signoff on stdout, and a line naming the run
 behind each group of figures. Progress goes to stderr. Any failed simulation
@@ -124,7 +124,7 @@ def loop_bench(corner, folder, full=False):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "duty", "loop", "loop-full"):
+    if len(argv) != 2 or argv[1] not in ("model", "duty", "loop", "loop-full", "spur-core"):
         say(__doc__)
         return 2
     mode = argv[1]
@@ -140,6 +140,9 @@ def main(argv):
             model_bench(corner, folder)
         elif mode == "duty":
             duty_bench(corner, folder)
+        elif mode == "spur-core":
+            import blocks
+            blocks.core_spur(corner, folder, emit)
         else:
             loop_bench(corner, folder, full=(mode == "loop-full"))
     except Exception:

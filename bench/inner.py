@@ -434,7 +434,8 @@ def _packets(corner, folder, name, cf_code=16):
                  div=_clock("div", "div", 1e-9 + slow / 2, high=0.8e-9, period=slow),
                  cf=_code_sources("cf", 5, cf_code), code=cf_code)
     r = spice.tran_retried(corner, folder, name, body, 5e-12, 4 * slow,
-                   ["v(ref)", "v(div)", "i(Vsum)", "i(Vvtb)", "v(vx)", "v(vtb)"], options=TRAN_OPTIONS)
+                   ["v(ref)", "v(div)", "i(Vsum)", "i(Vvtb)", "v(vx)", "v(vtb)"], options=TRAN_OPTIONS,
+                   refuse_source_stepping=True)
     t = r["time"]
     refs = _edges(r, "v(ref)", vdd)[1:]
     divs = _edges(r, "v(div)", vdd)[1:]
@@ -508,7 +509,7 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9, spur=True):
                  div=_clock("div", "div", 1e-9, high=0.8e-9))
     r = spice.tran_retried(corner, folder, "inner_convlock", body, 5e-12, (cycles + 1.5) * period,
                    ["v(ref)", "v(v1)", "v(sum)", "v(vx)", "v(vtb)", "i(Vconv)", "i(Vvref)"],
-                   options=TRAN_OPTIONS)
+                   options=TRAN_OPTIONS, refuse_source_stepping=True)
     t = r["time"]
     refs = _edges(r, "v(ref)", vdd)
     # a charge Q into SUM lowers v1 - (1 + C_S/C_I1) V_SUM by Q / C_I1
@@ -535,7 +536,7 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9, spur=True):
                  div=_clock("div", "div", 1e-9, high=0.8e-9), vtlock=f"{v_lock:.6f}")
     cycles = 8
     r = spice.tran_retried(corner, folder, "inner_spur", body, 5e-12, (cycles + 2) * period,
-                   ["v(vctrl)", "v(ref)"], options=TRAN_OPTIONS)
+                   ["v(vctrl)", "v(ref)"], options=TRAN_OPTIONS, refuse_source_stepping=True)
     ripple = fundamental(r["time"], r["v(vctrl)"], F_REF, cycles)
     out["spur_fv_dbc"] = spur_dbc(kvco_hz_per_v, ripple)
     out["_spur_ripple_v"] = ripple

@@ -2,7 +2,9 @@
 * V_TB is a vbuf copy of $vtlock V (the lock value from the packet run), so the
 * net charge per cycle is near zero; loop_int closes at 3 ns (code 8); clocks
 * run from 1 ns, both through 50 Ohm with 20 ps edges.
-* VCTRL loads 20 fF (ring control input). Measures VCTRL.
+* VCTRL carries its load in the core: 20 fF for the ring's control gates, the
+* window monitor clocked by REF (its comparators' kickback is a 250 MHz load)
+* and the wire. Measures VCTRL.
 Vvref VDDR 0 {vdd}
 Vdd   VDD 0 {vdd}
 Ib1   0 ib1 10u
@@ -43,4 +45,6 @@ Vos5  os5 0 {vdd}
 Xli   VDD 0 sum vx vcm ref 0 0 0 ig3 fl f0 f1 osen os0 os1 os2 os3 os4 os5
 + vctrl osc ib3 loop_int
 Cl    vctrl 0 20f
+Xmon  VDD 0 ref vctrl lo hi ctrl_mon
+Cw    vctrl 0 {wire_ff*1f}
 .nodeset v(xc.dq)=0 v(xc.rq)=0 v(xc.dqb)={vdd} v(xc.rqb)={vdd}

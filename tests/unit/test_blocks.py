@@ -34,7 +34,9 @@ def test_model_bench_needs_name_its_runs():
     waves = blocks.schedule(sorted(names), blocks.NEEDS)
     assert sum(len(wave) for wave in waves) == len(names)
     position = {name: k for k, wave in enumerate(waves) for name in wave}
-    assert position["spur"] > position["balance"] and position["spur"] > position["ring"]
+    # the spur rows come from the converter and vt_ripple runs, not the core's spur run
+    assert "spur" not in names
+    assert position["converter"] > position["ring"] and position["vt_ripple"] > position["ring"]
     assert position["shift"] > position["balance"]
     assert position["lockrange"] > position["packet_scale"]
     assert position["lockrange"] > position["cf_trim"]
@@ -69,7 +71,7 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
     blocks.measure_all(None, tmp_path, lambda figures, run: None)
     assert sorted(calls) == sorted({"ring", "converter", "balance"} | {n for n, *_ in table})
-    assert calls.index("spur") > calls.index("balance")
+    assert "spur" not in calls
     assert calls.index("shift") > calls.index("balance")
     fail, calls[:] = True, []
     with pytest.raises(RuntimeError):
@@ -77,8 +79,8 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
 
 
 def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatch, tmp_path):
-    """One worker: once packet_scale and cf_trim end, the lock range runs next,
-    ahead of the short runs listed after it; the level trim waits for the scale."""
+    """One worker: once packet_scale and the two trims end, the lock range runs
+    next, ahead of the short runs listed after it."""
     calls = []
 
     def fake(name):
@@ -98,10 +100,10 @@ def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatc
     monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
     monkeypatch.setattr(blocks.inner, "measure_balance", fake("balance"))
     monkeypatch.setattr(blocks, "shift_option", lambda figures: {})
-    monkeypatch.setattr(blocks, "MODEL_FIRST", ("packet_scale", "cf_trim", "lockrange", "balance"))
+    monkeypatch.setattr(blocks, "MODEL_FIRST", ("packet_scale", "cf_trim", "level_trim",
+                                                "lockrange", "balance"))
     blocks.measure_all(None, tmp_path, lambda figures, run: None, workers=1)
-    assert calls[:4] == ["packet_scale", "cf_trim", "lockrange", "balance"]
-    assert calls.index("level_trim") > calls.index("packet_scale")
+    assert calls[:5] == ["packet_scale", "cf_trim", "level_trim", "lockrange", "balance"]
     assert len(calls) == len(set(calls))
 
 
@@ -137,3 +139,25 @@ def test_lockrange_option_waits_for_the_cf_trim():
     failed_done.set()
     with pytest.raises(KeyError):
         failed["cf_dratio_by_code"]()
+
+
+def test_lockrange_option_waits_for_the_level_trim():
+    import threading
+    figures = {"_packet_scale": {"q_div_c": 1e-12}}
+    done = threading.Event()
+    option = blocks.lockrange_option(figures, None, done)
+    got = []
+    reader = threading.Thread(target=lambda: got.append(option["level_step"]()))
+    reader.start()
+    reader.join(0.2)
+    assert reader.is_alive() and not got          # no step before the level trim ends
+    figures["level_step_pct"] = -5.3
+    done.set()
+    reader.join(2)
+    assert got[0] == pytest.approx(-0.053)
+    # a level trim that failed leaves no step: the lock range fails, not waits
+    failed_done = threading.Event()
+    failed = blocks.lockrange_option({"_packet_scale": {}}, None, failed_done)
+    failed_done.set()
+    with pytest.raises(RuntimeError):
+        failed["level_step"]()

@@ -364,15 +364,16 @@ def test_calibration_figures_known_and_missing():
     assert "ota1_offset_mv_by_code" not in " ".join(missing)
 
 
-def test_superseded_figures_printed_under_new_names():
+def test_spur_rows_printed_by_the_block_benches():
+    """The detector-and-pump bench prints spur_pfdcp_dbc and the converter bench
+    spur_fv_dbc under the rows' own names; the core's spur run is no model-bench run."""
     import blocks
     result = blocks.renamed("vt_ripple", {"vt_ripple_uv": 1.0, "spur_pfdcp_dbc": -100.0})
-    assert result == {"vt_ripple_uv": 1.0, "vt_ripple_spur_dbc": -100.0}
+    assert result == {"vt_ripple_uv": 1.0, "spur_pfdcp_dbc": -100.0}
     result = blocks.renamed("converter", {"spur_fv_dbc": -47.0, "conv_qd_pc": 7.0})
-    assert result == {"conv_spur_fv_dbc": -47.0, "conv_qd_pc": 7.0}
-    assert blocks.renamed("ota", {"spur_fv_dbc": 1.0}) == {"spur_fv_dbc": 1.0}
+    assert result == {"spur_fv_dbc": -47.0, "conv_qd_pc": 7.0}
     names = [name for name, *_ in blocks.BLOCK_RUNS]
-    assert names.index("spur") > names.index("vt_ripple")
+    assert "vt_ripple" in names and "spur" not in names
 
 
 def test_idle_phase_generators_hold_both_latches_reset():
