@@ -202,6 +202,41 @@ def predicted_lock_vt(counted, dratio, q_div_c, c_t_f):
     return balance_vt(q_net + dratio * q_div, vtb, vt, c_t_f)
 
 
+def cf_step_scale(first, second, level, level_step, vx_nominal_v, vdd):
+    """The seed's C_F step over the table's, from the seed's own count runs.
+
+    A C_F code moves a plate that swings from V_X to VDD, so its charge scales
+    with VDD - V_X: the seed's V_X (second['vx_v']) against the sample's without
+    mismatch. Where a seed's packets answer a trim less (at ss some seeds' level
+    step, measured between its two counts, is half the table's), the C_F step
+    shrinks with it: the ratio's change between the two count runs over the
+    table's level step (level_step, the ratio's change a level code; negative)
+    times the codes moved, held within the calibration's TRIM_GAIN_LIMITS, 1 at
+    level 8 where the two runs are one. The calibration scales its C_F step by
+    the same measured level step (calibration.trim_gain)."""
+    values = [first.get("ratio") if isinstance(first, dict) else None,
+              second.get("ratio") if isinstance(second, dict) else None,
+              second.get("vx_v") if isinstance(second, dict) else None,
+              level_step, vx_nominal_v, vdd]
+    try:
+        r1, r2, vx, step, vx0, vdd = (float(value) for value in values)
+    except (TypeError, ValueError):
+        raise BenchError("C_F step scale: a figure is missing or not a number") from None
+    if not all(np.isfinite([r1, r2, vx, step, vx0, vdd])):
+        raise BenchError("C_F step scale: a figure is not finite")
+    if not step < 0:
+        raise BenchError("C_F step scale: the level step must be negative (a higher code "
+                         "lowers the ratio)")
+    if not (0 < vx < vdd and 0 < vx0 < vdd):
+        raise BenchError("C_F step scale: V_X must lie between the rails")
+    if level == calibration.LEVEL_NOMINAL_CODE:
+        gain = 1.0
+    else:
+        low, high = calibration.TRIM_GAIN_LIMITS
+        gain = min(high, max(low, (r2 - r1) / ((level - calibration.LEVEL_NOMINAL_CODE) * step)))
+    return gain * (vdd - vx) / (vdd - vx0)
+
+
 def packet_per_cycle(time, i_hold, v1, edges, c_int, cycles=DIV_PACKET_CYCLES,
                      spread=DIV_PACKET_SPREAD, guard=0.1e-9):
     """The DIV packet from a run with REF held low and SUM held on V_X by an
@@ -282,7 +317,7 @@ def _lock_run(corner, folder, name, suffix, sample, vt_v, ostrim, cf, scale=None
         ref=ref, div=_clock("div", "div", 1e-9, high=0.8e-9))
     vectors = ["v(div)", "v(v1)", "v(vx)", "v(vtb)", "v(vt)"] + ([] if ref_on else ["i(Vhold)"])
     r = spice.tran_retried(corner, folder, name, body, LOCK_STEP_S, (CYCLES + 1.5) * PERIOD, vectors,
-                           options=TRAN_OPTIONS)
+                           options=TRAN_OPTIONS, refuse_source_stepping=True)
     t = r["time"]
     edges = measure.crossings(t, r["v(div)"], vdd / 2, "rise")
     if edges.size < CYCLES:
@@ -372,7 +407,7 @@ def nominal_ratio(scale):
     return 1 + scale["nominal"]["q_net_c"] / scale["q_div_c"]
 
 
-def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
+def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code, level_step):
     folder = Path(folder) / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     suffix, text = sample_text(seed, corner.vth_sigma, texts)
@@ -398,9 +433,12 @@ def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
     gain = calibration.trim_gain(level_count, count, level)
     cf = calibration.cf_code(count, gain=gain)
 
-    # the lock V_T at the picked C_F code, from the second count's run
+    # the lock V_T at the picked C_F code, from the second count's run and the
+    # C_F table's step scaled to this seed's
     table = cf_dratio_by_code() if callable(cf_dratio_by_code) else cf_dratio_by_code
-    vt_lock = predicted_lock_vt(second, calibration.cf_dratio(table, cf),
+    step = level_step() if callable(level_step) else level_step
+    step_scale = cf_step_scale(first, second, level, step, scale["nominal"]["vx_v"], vdd)
+    vt_lock = predicted_lock_vt(second, step_scale * calibration.cf_dratio(table, cf),
                                 scale["q_div_c"], scale["c_t_f"])
     return {
         "seed": seed,
@@ -412,6 +450,7 @@ def run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code):
         "count": count,
         "trim_gain": gain,
         "cf": cf,
+        "cf_step_scale": step_scale,
         "vt_lock16_v": first["vt_lock_v"],
         "vt_level_v": second["vt_lock_v"],
         "vt_lock_v": vt_lock,
@@ -574,12 +613,14 @@ def table_when_ready(get):
 
 
 def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threads=None,
-                      scale=None):
+                      scale=None, level_step=None):
     """Worst lock V_T margin inside the pump's window over the seeds.
 
     cf_dratio_by_code is the C_F table the calibration takes ({code: ratio
-    change from code 16}), or a function that returns it once it exists; scale a packet scale already made at this corner,
-    else one is made here."""
+    change from code 16}), or a function that returns it once it exists;
+    level_step the level table's step (ratio change a code, negative, from
+    measure_level_ratio), or a function that returns it; scale a packet scale
+    already made at this corner, else one is made here."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     threads = int(threads or os.environ.get("LOCKRANGE_THREADS", THREADS))
@@ -587,6 +628,8 @@ def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threa
         raise BenchError(f"threads must be 1..{THREADS}")
     if cf_dratio_by_code is None:
         raise BenchError("the lock range needs the C_F table (cf_dratio_by_code)")
+    if level_step is None:
+        raise BenchError("the lock range needs the level table's step (level_step)")
     if callable(cf_dratio_by_code):
         # the table as it comes: the seeds' counts run meanwhile, and the first
         # seed to need it waits for it; a garbled table fails that seed
@@ -599,7 +642,8 @@ def measure_lockrange(corner, folder, cf_dratio_by_code=None, seeds=SEEDS, threa
         else checked_scale(scale)
     with ThreadPoolExecutor(max_workers=threads) as pool:
         results = list(pool.map(
-            lambda seed: run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code), seeds))
+            lambda seed: run_seed(corner, folder, seed, texts, scale, cf_dratio_by_code,
+                                  level_step), seeds))
     results = confirm_worst(corner, folder, results, scale, threads)
     errors = prediction_errors_mv(results)
     worst, worst_seed = margins_summary([r["seed"] for r in results],

@@ -304,7 +304,7 @@ class Corner:
 def test_lockrange_uses_the_scale_given_and_needs_the_cf_table(monkeypatch, tmp_path):
     seen = []
 
-    def seed_run(corner, folder, seed, texts, scale, table):
+    def seed_run(corner, folder, seed, texts, scale, table, level_step):
         seen.append((seed, scale["q_div_c"], table[31]))
         return {"seed": seed, "margin_mv": 30.0 + seed, "margin16_mv": 10.0 - seed,
                 "margin_level_mv": 20.0, "level": 8, "osc_flips": 1, "vt_lock_run": True,
@@ -314,16 +314,16 @@ def test_lockrange_uses_the_scale_given_and_needs_the_cf_table(monkeypatch, tmp_
     monkeypatch.setattr(lockrange, "packet_scale", lambda *a, **k: pytest.fail("scale made twice"))
     table = {0: -0.0624, 16: 0.0, 31: 0.0585}
     out = lockrange.measure_lockrange(Corner(), tmp_path, table, seeds=(3, 1, 2), threads=2,
-                                      scale=fake_scale(tmp_path))
+                                      scale=fake_scale(tmp_path), level_step=-0.053)
     assert sorted(seen) == [(1, 3.5e-12, 0.0585), (2, 3.5e-12, 0.0585), (3, 3.5e-12, 0.0585)]
     assert out["lockrange_margin_min_mv"] == 31.0 and out["lockrange_worst_seed"] == 1.0
     assert out["lockrange_cf16_margin_min_mv"] == 7.0
     with pytest.raises(lockrange.BenchError):
         lockrange.measure_lockrange(Corner(), tmp_path, None, seeds=(1,), threads=2,
-                                    scale=fake_scale(tmp_path))
+                                    scale=fake_scale(tmp_path), level_step=-0.053)
     with pytest.raises(Exception):
         lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 31: 0.06}, seeds=(1,),
-                                    threads=2, scale=fake_scale(tmp_path))
+                                    threads=2, scale=fake_scale(tmp_path), level_step=-0.053)
 
 
 def seed_row(seed, margin_mv, run=False, cf=10, predicted_v=None):
@@ -360,12 +360,13 @@ def fake_confirm_runs(monkeypatch, calls, real_vt):
 def test_lockrange_runs_the_worst_seeds_and_reports_the_miss(monkeypatch, tmp_path):
     rows = {1: seed_row(1, 90.0), 2: seed_row(2, 80.0), 3: seed_row(3, 84.0),
             4: seed_row(4, 82.0, cf=16, run=True)}
-    monkeypatch.setattr(lockrange, "run_seed", lambda c, f, seed, t, s, table: rows[seed])
+    monkeypatch.setattr(lockrange, "run_seed", lambda c, f, seed, t, s, table, step: rows[seed])
     calls = []
     # seed 2 runs 3 mV lower than predicted, seed 3 2 mV lower
     fake_confirm_runs(monkeypatch, calls, {2: 0.337, 3: 0.342, 1: 0.35})
     out = lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 16: 0.0, 31: 0.06},
-                                      seeds=(1, 2, 3, 4), threads=2, scale=fake_scale(tmp_path))
+                                      seeds=(1, 2, 3, 4), threads=2, scale=fake_scale(tmp_path),
+                                      level_step=-0.053)
     assert sorted(calls) == [2, 3]
     assert out["lockrange_margin_min_mv"] == pytest.approx(77.0)
     assert out["lockrange_worst_seed"] == 2.0
@@ -375,12 +376,13 @@ def test_lockrange_runs_the_worst_seeds_and_reports_the_miss(monkeypatch, tmp_pa
 
 def test_lockrange_runs_every_seed_when_a_prediction_misses(monkeypatch, tmp_path):
     rows = {1: seed_row(1, 90.0), 2: seed_row(2, 80.0), 3: seed_row(3, 95.0)}
-    monkeypatch.setattr(lockrange, "run_seed", lambda c, f, seed, t, s, table: rows[seed])
+    monkeypatch.setattr(lockrange, "run_seed", lambda c, f, seed, t, s, table, step: rows[seed])
     calls = []
     # seed 2 runs 10 mV above its prediction: the guard does not hold
     fake_confirm_runs(monkeypatch, calls, {2: 0.35, 1: 0.33, 3: 0.355})
     out = lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 16: 0.0, 31: 0.06},
-                                      seeds=(1, 2, 3), threads=1, scale=fake_scale(tmp_path))
+                                      seeds=(1, 2, 3), threads=1, scale=fake_scale(tmp_path),
+                                      level_step=-0.053)
     assert sorted(calls) == [1, 2, 3]
     assert out["lockrange_margin_min_mv"] == pytest.approx(70.0)
     assert out["lockrange_worst_seed"] == 1.0
@@ -426,7 +428,7 @@ def test_lockrange_takes_the_cf_table_as_it_comes(monkeypatch, tmp_path):
     """A function for the table: each seed gets it once it exists, asked for once."""
     asked, seen = [], []
 
-    def seed_run(corner, folder, seed, texts, scale, table):
+    def seed_run(corner, folder, seed, texts, scale, table, level_step):
         seen.append((seed, table()[31]))
         return {"seed": seed, "margin_mv": 30.0 + seed, "margin16_mv": 10.0,
                 "margin_level_mv": 20.0, "level": 8, "osc_flips": 1, "vt_lock_run": True,
@@ -438,6 +440,43 @@ def test_lockrange_takes_the_cf_table_as_it_comes(monkeypatch, tmp_path):
 
     monkeypatch.setattr(lockrange, "run_seed", seed_run)
     out = lockrange.measure_lockrange(Corner(), tmp_path, later, seeds=(2, 1), threads=2,
-                                      scale=fake_scale(tmp_path))
+                                      scale=fake_scale(tmp_path), level_step=-0.053)
     assert sorted(seen) == [(1, 0.0585), (2, 0.0585)] and len(asked) == 1
     assert out["lockrange_margin_min_mv"] == 31.0
+
+
+def test_cf_step_scale_from_the_seeds_level_step_and_vx():
+    # level 10 moved the ratio by half the table's two steps; V_X 20 mV below the sample's
+    first, second = {"ratio": 1.10}, {"ratio": 1.10 - 2 * 0.053 * 0.5, "vx_v": 0.35}
+    scale = lockrange.cf_step_scale(first, second, 10, -0.053, 0.37, 0.7)
+    assert scale == pytest.approx(0.5 * 0.35 / 0.33)
+    # at level 8 the two runs are one: V_X alone
+    assert lockrange.cf_step_scale(first, {"ratio": 1.10, "vx_v": 0.37}, 8, -0.053, 0.37,
+                                   0.7) == pytest.approx(1.0)
+    assert lockrange.cf_step_scale(first, {"ratio": 1.10, "vx_v": 0.42}, 8, -0.053, 0.37,
+                                   0.7) == pytest.approx(0.28 / 0.33)
+    # below level 8 the ratio rises: the same gain from the other side
+    up = {"ratio": 1.10 + 0.053 * 1.5, "vx_v": 0.37}
+    assert lockrange.cf_step_scale(first, up, 7, -0.053, 0.37, 0.7) == pytest.approx(1.5)
+    # held within the calibration's limits, both ends
+    low, high = lockrange.calibration.TRIM_GAIN_LIMITS
+    far = {"ratio": 1.10 - 2 * 0.053 * 5, "vx_v": 0.37}
+    assert lockrange.cf_step_scale(first, far, 10, -0.053, 0.37, 0.7) == pytest.approx(high)
+    wrong = {"ratio": 1.10 + 0.01, "vx_v": 0.37}
+    assert lockrange.cf_step_scale(first, wrong, 10, -0.053, 0.37, 0.7) == pytest.approx(low)
+
+
+def test_cf_step_scale_refuses_garbled_figures():
+    good = ({"ratio": 1.1}, {"ratio": 1.05, "vx_v": 0.35}, 10, -0.053, 0.37, 0.7)
+    lockrange.cf_step_scale(*good)
+    for bad in (({}, *good[1:]), (good[0], {"ratio": 1.05}, *good[2:]),
+                (*good[:3], 0.053, *good[4:]), (*good[:3], float("nan"), *good[4:]),
+                (*good[:4], 0.9, 0.7), (*good[:4], "x", 0.7), (None, *good[1:])):
+        with pytest.raises(lockrange.BenchError):
+            lockrange.cf_step_scale(*bad)
+
+
+def test_lockrange_needs_the_level_step(tmp_path):
+    with pytest.raises(lockrange.BenchError):
+        lockrange.measure_lockrange(Corner(), tmp_path, {0: -0.06, 16: 0.0, 31: 0.06},
+                                    seeds=(1,), threads=1, scale=fake_scale(tmp_path))
