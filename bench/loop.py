@@ -6,11 +6,15 @@
 settle  clvf_core on transistors closed around a behavioural oscillator and
         divider fitted to the ring bench at this corner; N = 19, the codes the
         calibration picks (while an input of it is missing, the nominal codes
-        and the ring bench's band), V_CTRL preset from the ring bench, V_T from
-        the converter bench's balance at those codes, SUM, V_X and V_TB at the
-        balance runs' lock levels, the OTAs at their reset state and the
-        converter's latches idle, DIV started late by at least 0.5 ns. Gives
-        lock_error_ps, V_T's drift and, against the model, model_error_pct.
+        and the ring bench's band), V_CTRL preset from the ring bench and
+        loaded with the ring's own input, V_T from the converter bench's
+        balance at those codes, SUM, V_X and V_TB at the balance runs' lock
+        levels, the OTAs at their reset state and the converter's latches
+        idle. One continuous run: the integrators released at its start, a
+        warm-up at zero phase error, then the divider's phase steps late by
+        at least 0.5 ns. Gives lock_error_ps, V_T's drift, its gap to the
+        balance over the warm-up and, against the model run from the same
+        release, model_error_pct.
 cycles  clvf_top wholly on transistors, started from the same presets with a
         small phase error, DIV held low until the divider's first real edge,
         ten reference cycles. Gives cycle_faults (wrong divider count or wrong
@@ -18,6 +22,7 @@ cycles  clvf_top wholly on transistors, started from the same presets with a
 full    (make loop-full) clvf_top wholly on transistors from a phase step.
 """
 
+import math
 import re
 import sys
 import time
@@ -41,7 +46,25 @@ LAST_CYCLES = 20
 SETTLE_OPTIONS = "method=trap"
 SETTLE_STEP_S = 3.5e-12
 SEGMENT_S = 60e-9
-SETTLE_CYCLES = 90
+# The settling run (DR-29): the integrators are released at its start; a
+# warm-up at zero phase error lasts three times the slowest memory of the
+# charge path, 20 ns once every node that sets a packet or SUM's level
+# settles within it; then the divider's phase steps STEP_S late, in the
+# middle of its low phase, over some STEP_TAU_S.
+WARMUP_S = 60e-9
+STEP_S = 0.6e-9
+STEP_TAU_S = 0.1e-9
+# Cycles after the step: the model's settling time (the last cycle outside
+# SETTLED_BAND_S, half the lock row's limit) plus LAST_CYCLES and a margin;
+# every run checks that it reached LAST_CYCLES past its model's. The model
+# fitted to the loop bench's block runs takes 42 cycles at tt and 53 at ss
+# (sign-off run of commit a92eb0c, whose 65 cycles left ss 12 short); a 5 ps
+# band takes 88 at tt: the outer loop's overshoot of 7 ps decays over
+# microseconds.
+AFTER_STEP_CYCLES = 75
+SETTLED_BAND_S = 10e-12
+# the whole transistor loop (make loop-full) from a phase step at its start
+FULL_CYCLES = 90
 CHECK_CYCLES = 10
 PROBE_S = 10e-9
 # the core's step (doc/failures/core-time-step.md): 60 steps a ring cycle at 4.75 GHz
@@ -62,7 +85,14 @@ CONTROLS = {"EN": 1, "FLLEN": 1, "PLLEN": 1, "GEAR": 0, "PRE": 0, "F0": 0, "F1":
 DIVIDER_OUTPUT_NETS = ("nb4", "os", "ob", "ot", "ou", "oc", "od")
 
 # Nodes that sources drive, left free when a segment takes over the state.
-DRIVEN = ("vdd", "ctl_hi", "refsrc", "xvco.fghz", "xvco.sq", "xvco.gph_int1")
+DRIVEN = ("vdd", "ctl_hi", "refsrc", "xvco.fghz", "xvco.sq", "xvco.gph_int1", "xvco.dstep")
+
+# Nodes the settling run records beside its state, where they exist: SUM, V_X,
+# V_TB, OTA1's output, both OTAs' class-AB gates, the common gates' biases and
+# levels; sampled once a cycle they show which one drifts.
+PROBE_NODES = ("xcore.sum", "xcore.vx", "xcore.vtb", "xcore.xint.x1.g6", "xcore.xint.x1.y",
+               "xcore.xint.x2.g6", "xcore.xconv.vgn", "xcore.xconv.vgp", "xcore.xconv.vxl",
+               "xcore.xconv.vxh")
 
 # Integrator and filter states, preset from the lock estimate in the settling
 # run and carried from its end into the transistor cycles.
@@ -236,16 +266,38 @@ def covered(ref, start_s, stop_s):
     return ref[(ref >= start_s) & (ref + T_REF_S / 2 <= stop_s)]
 
 
-def settle_body(start, start_error_s, t0, first, levels=None, presets=None):
-    """The settling run's deck body from t0; levels and presets default to the start's."""
+def step_cycle(warmup_s=WARMUP_S):
+    """Index of the reference edge (0 first) after which the phase step comes:
+    the first whose low phase's middle lies at or after warmup_s."""
+    if not warmup_s >= 0:
+        raise RuntimeError(f"bad warm-up {warmup_s!r}")
+    return max(0, math.ceil((warmup_s - REF_DELAY_S) / T_REF_S - 0.75 - 1e-9))
+
+
+def step_time(cycle):
+    """The phase step's time: three quarters of a period after reference edge cycle."""
+    return REF_DELAY_S + (cycle + 0.75) * T_REF_S
+
+
+def settle_body(start, t0, first, levels=None, presets=None, step=None):
+    """The settling run's deck body from t0; levels and presets default to the start's.
+
+    DIV starts on the reference's edges; step (time_s, step_s) steps its phase
+    step_s late at time_s.
+    """
     volts, freqs, vctrl = start["volts"], start["freqs"], start["vctrl"]
     # three tuning points around the target, for the behavioural stand-in
     picks = np.interp([volts[0], vctrl, volts[-1]], volts, freqs)
-    first_div = REF_DELAY_S + start_error_s
-    ph0 = 1.0 - (first_div * F_REF_HZ) % 1.0
+    ph0 = 1.0 - (REF_DELAY_S * F_REF_HZ) % 1.0
+    at, size = (1.0, 0.0) if step is None else step
+    load = start["vctrl_load_f"]
+    if not (np.isfinite(load) and load > 0):
+        raise RuntimeError(f"bad V_CTRL load {load!r}")
     return "\n".join([
         f'.include "{ROOT / "bench" / "decks" / "behav_vcodiv.cir"}"',
-        "* settle: transistor core, behavioural ring and divider fitted at this corner",
+        "* settle: transistor core, behavioural ring and divider fitted at this corner;",
+        f"* V_CTRL loaded with the ring's own input, {load * 1e15:.1f} fF from a ring run at",
+        "* this corner at the band and V_CTRL preset (ring_input_load)",
         "Vdd vdd 0 {vdd}",
         *reference_lines(REF_DELAY_S, t0),
         *control_lines(start["levels"] if levels is None else levels),
@@ -254,7 +306,8 @@ def settle_body(start, start_error_s, t0, first, levels=None, presets=None):
         "OSEN IG0 IG1 IG2 IG3 T0 T1 T2 T3 CF0 CF1 CF2 CF3 CF4 OS0 OS1 OS2 OS3 OS4 OS5 "
         "L0 L1 L2 L3 clvf_core",
         f"Xvco vdd 0 vctrl div behav_vcodiv ndiv={N_DIV} ph0={ph0:.6f} "
-        f"tgate={0 if first else -1} "
+        f"tgate={0 if first else -1} cin={load:.6g} dph={size * F_REF_HZ:.6f} "
+        f"tstep={at:.9e} ttau={STEP_TAU_S:.3e} t0={t0:.9e} "
         f"v0={volts[0]:.5f} f0={picks[0]:.6g} v1={vctrl:.5f} f1={picks[1]:.6g} "
         f"v2={volts[-1]:.5f} f2={picks[2]:.6g}",
         "Cdiv div 0 5f",
@@ -262,15 +315,69 @@ def settle_body(start, start_error_s, t0, first, levels=None, presets=None):
     ])
 
 
-def settle_run(corner, folder, start, tstop, start_error_s=START_ERROR_S, name="settle",
+def settle_run(corner, folder, start, cycles, step_after, probes=(), name="settle",
                step_s=SETTLE_STEP_S, segment_s=SEGMENT_S):
-    """clvf_core on transistors around the behavioural oscillator and divider."""
+    """clvf_core on transistors around the behavioural oscillator and divider:
+    cycles reference cycles, the phase step after reference edge step_after."""
     def body_of(t0, first):
-        return settle_body(start, start_error_s, t0, first)
+        return settle_body(start, t0, first, step=(step_time(step_after), STEP_S))
 
-    vectors = ["v(ref)", "v(div)"] + [f"v({node})" for node in STATE_NODES]
+    tstop = REF_DELAY_S + cycles * T_REF_S
+    nodes = dict.fromkeys((*STATE_NODES, *probes))
+    vectors = ["v(ref)", "v(div)"] + [f"v({node})" for node in nodes]
     return spice.segmented_tran(corner, folder, name, body_of, step_s, tstop, segment_s,
                                 vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
+
+
+def ring_input_load(corner, folder, band, vctrl, amplitude_v=10e-3, f_mod_hz=0.5e9,
+                    periods=8, settle_s=2e-9):
+    """The ring's V_CTRL input capacitance at a band and control voltage (F).
+
+    The ring runs at its bench's load with V_CTRL = vctrl + amplitude_v
+    sin(2 pi f_mod t); the current into the pin, fitted over whole modulation
+    periods after settle_s, is C dV/dt.
+    """
+    import ring_div
+    levels = "\n".join(f"V{pin.lower()} {pin.lower()} 0 {level * corner.vdd:.4f}"
+                       for pin, level in bits(int(band), 5, "B").items())
+    body = "\n".join([
+        "* ring_load: ring_vco's V_CTRL input at the settling run's band and preset",
+        "Vdd vdd 0 {vdd}",
+        f"Vctrl vctrl 0 SIN({vctrl:.5f} {amplitude_v:.4g} {f_mod_hz:.6g})",
+        levels,
+        "Xring vdd 0 vctrl b0 b1 b2 b3 b4 out ring_vco",
+        f"Cload out 0 {ring_div.RING_LOAD_FF:.3f}f",
+        f".ic v(xring.n1)=0 v(xring.n2)={corner.vdd:.4f}",
+    ])
+    tstop = settle_s + periods / f_mod_hz
+    result = spice.tran(corner, folder, "ring_load", body, 2e-12, tstop,
+                        ["v(vctrl)", "i(vctrl)"])
+    return input_capacitance(result["time"], -result["i(vctrl)"], amplitude_v, f_mod_hz,
+                             settle_s)
+
+
+def input_capacitance(time, current, amplitude_v, f_mod_hz, start_s):
+    """C of a pin driven with amplitude_v sin(omega t), from the current into it.
+
+    The current's cosine part over whole periods from start_s is C omega
+    amplitude_v; a load that is not a capacitance (C <= 0) raises.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or not np.all(np.isfinite(current)):
+        raise RuntimeError("the pin's time and current are not equal finite sequences")
+    omega = 2 * np.pi * f_mod_hz
+    if not (amplitude_v > 0 and f_mod_hz > 0):
+        raise RuntimeError("the drive's amplitude and frequency must be positive")
+    periods = math.floor((time[-1] - start_s) * f_mod_hz + 1e-9)
+    if start_s < time[0] or periods < 1:
+        raise RuntimeError("the run holds no whole modulation period after its start")
+    grid = np.linspace(start_s, start_s + periods / f_mod_hz, 200 * periods + 1)
+    sampled = np.interp(grid, time, current)
+    cosine = 2 * np.trapezoid(sampled * np.cos(omega * grid), grid) / (grid[-1] - grid[0])
+    farads = cosine / (omega * amplitude_v)
+    if not farads > 0:
+        raise RuntimeError(f"the pin's load is no capacitance: {farads:.3g} F")
+    return float(farads)
 
 
 # The OTAs' own nodes. Solved with v1 and V_CTRL held by the presets, each OTA's
@@ -312,7 +419,7 @@ def ota_state(corner, folder, start):
     levels = {**start["levels"], "FLLEN": 0}
     presets = {node: volts for node, volts in start["presets"].items()
                if node not in INTEGRATOR_NODES}
-    body = settle_body(start, START_ERROR_S, 0.0, True, levels=levels, presets=presets)
+    body = settle_body(start, 0.0, True, levels=levels, presets=presets)
     folder = Path(folder)
     spice.tran(corner, folder, "ota_reset", body, SETTLE_STEP_S, SETTLE_STEP_S, ["v(vctrl)"],
                options=SETTLE_OPTIONS)
@@ -353,22 +460,74 @@ def stand_in_gains(start):
     return (high - lock) / (volts[-1] - vctrl), (lock - low) / (vctrl - volts[0])
 
 
-def model_agreement(params, errors_s, v_t_v, start=None):
+def model_agreement(params, errors_s, v_t_v, start=None, step_after=None):
     """Model against the settling run on edge error and V_T, in %, from the run's start.
 
     With start given, the model's ring is the run's behavioural oscillator:
-    its two gains about V_CTRL's preset.
+    its two gains about V_CTRL's preset, and its V_T starts at the run's
+    preset. With step_after given, the model runs from the same release, at
+    zero error, and its divider steps STEP_S late after the same reference
+    edge (0 first); the edge part is then over the step. Without it the model
+    starts with the run's first error.
     """
     from model import compare, timedomain
+    v_t_start = float(v_t_v[0])
     if start is not None:
         above, below = stand_in_gains(start)
         params = params.with_changes(k_o_hz_per_v=above, k_o_below_hz_per_v=below,
                                      v_ctrl0_v=start["vctrl"])
-    predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size,
-                                  v_t_start_v=float(v_t_v[0]))
+        v_t_start = float(start["v_t"])
+    if step_after is None:
+        predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size,
+                                      v_t_start_v=v_t_start)
+        step = None
+    else:
+        # the model's reference edges are counted from 1
+        predicted = timedomain.settle(params, 0.0, errors_s.size, v_t_start_v=v_t_start,
+                                      step=(step_after + 1, STEP_S))
+        step = STEP_S
     edge, tune = compare.model_error_parts_pct(predicted["error_s"], errors_s,
-                                               predicted["v_t_v"], v_t_v)
+                                               predicted["v_t_v"], v_t_v, step)
     return max(edge, tune), edge, tune, predicted["error_s"], predicted["v_t_v"]
+
+
+def model_settling(predicted_s, step_after, cycles):
+    """Cycles the model takes to settle within SETTLED_BAND_S after the step, and
+    how many cycles the run goes on past them; fewer than LAST_CYCLES raises."""
+    from model import timedomain
+    settling = timedomain.settling_cycles(predicted_s, step_after + 1, SETTLED_BAND_S)
+    past = cycles - (step_after + 1) - settling
+    return {"settle_model_settling_cycles": settling, "settle_cycles_past_model": past}
+
+
+def pump_offset_s(gap_v, i_cp_a, r_ohm):
+    """The divider offset the pump's proportional path holds for V_T gap_v off
+    the loop's balance: T dV / (I_cp R) (DR-35)."""
+    if not (i_cp_a > 0 and r_ohm > 0 and math.isfinite(gap_v)):
+        raise RuntimeError(f"bad pump current {i_cp_a!r} A, filter R {r_ohm!r} Ohm "
+                           f"or gap {gap_v!r} V")
+    return T_REF_S * gap_v / (i_cp_a * r_ohm)
+
+
+def pump_figures(measured):
+    """The pump's mean current (A) and the outer filter's R (Ohm), from the model's
+    pfd_pump and lf_outer runs."""
+    missing = [key for key in ("cp_up_ua", "cp_dn_ua", "lf_r_kohm") if key not in measured]
+    if missing:
+        raise RuntimeError("the pump offset needs the block runs' " + ", ".join(missing))
+    i_cp = 0.5 * (float(measured["cp_up_ua"]) + float(measured["cp_dn_ua"])) * 1e-6
+    return i_cp, float(measured["lf_r_kohm"]) * 1e3
+
+
+def warmup_mean(result, node, stop_s):
+    """Time average of a node's voltage from the run's start to stop_s."""
+    time, value = result["time"], result[f"v({node})"]
+    if not 0 < stop_s <= time[-1]:
+        raise RuntimeError(f"the warm-up's end {stop_s!r} s lies outside the run")
+    inside = time <= stop_s
+    t = np.append(time[inside], stop_s)
+    v = np.append(value[inside], np.interp(stop_s, time, value))
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
 def at_gain_code(figures, codes):
@@ -564,7 +723,7 @@ def cycles_run(corner, folder, start):
 def full_run(corner, folder, start):
     """The whole loop on transistors from a phase step of START_ERROR_S."""
     delay, release = aligned_start(corner, folder, start, START_ERROR_S)
-    tstop = delay + SETTLE_CYCLES * T_REF_S
+    tstop = delay + FULL_CYCLES * T_REF_S
     result = cycles_deck(corner, folder / "full", "full", start, delay, release, tstop)
     first = start_check(result, corner.vdd, delay, release)
     if first["start_false_edges"]:
@@ -646,18 +805,42 @@ def write_errors(path, errors_s, v_t_v, predicted_s, predicted_vt_v):
     path.write_text("\n".join(lines) + "\n")
 
 
-def settle_figures(errors, v_t, worst, start, balance_v):
-    """The settling run's printed figures."""
+def settle_figures(errors, v_t, worst, start, balance_v, step_after, warm_vt_v, i_cp_a,
+                   r_ohm):
+    """The settling run's printed figures: its lock error, the error it held over
+    the warm-up and just after the step, V_T's drift over the run, the gap from
+    the balance to the run's mean V_T over the warm-up and the divider offset
+    that gap holds through the pump's proportional path."""
+    if not 0 <= step_after < errors.size - 1:
+        raise RuntimeError(f"the step after cycle {step_after} lies outside the run")
+    gap = warm_vt_v - balance_v
     return {
         "lock_error_ps": worst * 1e12,
-        "start_error_ps": errors[0] * 1e12,
+        "settle_cycles": errors.size,
+        "settle_step_after_cycle": step_after,
+        "settle_warmup_error_max_ps": float(np.max(np.abs(errors[:step_after + 1]))) * 1e12,
+        "settle_warmup_error_end_ps": errors[step_after] * 1e12,
+        "step_error_ps": errors[step_after + 1] * 1e12,
         "settle_band": start["band"],
         "settle_vctrl_preset_mv": start["vctrl"] * 1e3,
+        "settle_vctrl_load_ff": start["vctrl_load_f"] * 1e15,
         "settle_vt_preset_mv": start["v_t"] * 1e3,
         "settle_vt_final_mv": v_t[-1] * 1e3,
         "settle_vt_drift_mv": (v_t[-1] - v_t[0]) * 1e3,
-        "settle_vt_gap_mv": (v_t[-1] - balance_v) * 1e3,
+        "settle_vt_gap_mv": gap * 1e3,
+        "settle_vt_end_gap_mv": (v_t[-1] - balance_v) * 1e3,
+        "settle_pump_offset_ps": pump_offset_s(gap, i_cp_a, r_ohm) * 1e12,
     }
+
+
+def write_probes(path, result, ref, nodes):
+    """Each probed node once a reference cycle, half a period before each edge."""
+    at = np.maximum(np.asarray(ref) - T_REF_S / 2, 0.0)
+    columns = [np.interp(at, result["time"], result[f"v({node})"]) for node in nodes]
+    lines = ["cycle,time_ns," + ",".join(f"{node}_mv" for node in nodes)]
+    lines += [f"{k},{t * 1e9:.4f}," + ",".join(f"{c[k] * 1e3:.4f}" for c in columns)
+              for k, t in enumerate(at)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def slip_figures(result, vdd):
@@ -688,10 +871,15 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
     figures are printed.
     """
     start = start_state(measured, corner)
+    start["vctrl_load_f"] = timed("ring_load", ring_input_load, corner, folder / "ring_load",
+                                  start["band"], start["vctrl"])
     start["presets"].update(timed("ota_reset", ota_state, corner, folder / "settle", start))
+    found = set(spice.node_names(folder / "settle" / "ota_reset.log"))
+    probes = [node for node in PROBE_NODES if node in found]
     emit({"start_band": start["band"], "start_vctrl_mv": start["vctrl"] * 1e3,
-          "start_vt_mv": start["v_t"] * 1e3},
-         f"start: presets of every loop run, from {start['source']}")
+          "start_vt_mv": start["v_t"] * 1e3, "start_vctrl_load_ff": start["vctrl_load_f"] * 1e15},
+         f"start: presets of every loop run, from {start['source']}; V_CTRL's load from a "
+         "ring run at the band and V_CTRL preset")
     if full:
         with ThreadPoolExecutor(max_workers=1) as pool:
             full_job = pool.submit(timed, "full", full_run, corner, folder / "full", start)
@@ -703,15 +891,16 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
                    "full_start_error_ps": errors[0] * 1e12,
                    "full_vt_drift_mv": (v_t[-1] - v_t[0]) * 1e3}
         emit(figures, f"full: clvf_top wholly on transistors from a phase step, N = {N_DIV}, "
-                      f"{SETTLE_CYCLES} cycles")
+                      f"{FULL_CYCLES} cycles")
         agreement = model_agreement(fit(at_gain_code(measured, start["codes"])), errors, v_t)[0]
         emit({"full_model_error_pct": agreement}, "full against the model")
         return {**figures, "full_model_error_pct": agreement}
 
-    tstop = REF_DELAY_S + SETTLE_CYCLES * T_REF_S
+    step_after = step_cycle()
+    length = step_after + 1 + AFTER_STEP_CYCLES
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(timed, "settle", settle_run, corner, folder / "settle", start,
-                                 tstop)
+                                 length, step_after, probes)
         cycles_job = pool.submit(timed, "cycles", cycles_run, corner, folder / "cycles", start)
         measured = rest() if rest else measured
         result = settle_job.result()
@@ -722,10 +911,16 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
             emit(slip_figures(result, corner.vdd), "settle: cycle slips, the run has no lock "
                                                    "figure")
             raise
-        settle = settle_figures(errors, v_t, worst, start, balance_vt(measured)[0])
+        ref = covered(edge_trains(result, corner.vdd)[0], 0.0, result["time"][-1])
+        write_probes(folder / "settle_nodes.csv", result, ref, ["vctrl", "xcore.vt", *probes])
+        settle = settle_figures(errors, v_t, worst, start, balance_vt(measured)[0], step_after,
+                                warmup_mean(result, "xcore.vt", step_time(step_after)),
+                                *pump_figures(measured))
         emit(settle, "settle: clvf_core on transistors around a behavioural oscillator and "
-                     f"divider fitted to the ring bench at this corner, N = {N_DIV}, "
-                     f"{SETTLE_CYCLES} cycles")
+                     f"divider fitted to the ring bench at this corner, N = {N_DIV}, the "
+                     f"integrators released at the start, {WARMUP_S * 1e9:.0f} ns at zero "
+                     f"phase error, the divider's phase stepped {STEP_S * 1e9:.2f} ns late "
+                     f"after reference edge {step_after}, {errors.size} cycles")
         cycles = cycles_job.result()
     emit(cycles, "cycles: clvf_top wholly on transistors, started from the presets with DIV "
                  "held until the divider's first real edge and the reference leading it by "
@@ -734,11 +929,18 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
     write_errors(folder / "settle_errors.csv", errors, v_t, np.full(errors.size, np.nan),
                  np.full(errors.size, np.nan))
     agreement, edge, tune, predicted, predicted_vt = model_agreement(
-        fit(at_gain_code(measured, start["codes"])), errors, v_t, start)
+        fit(at_gain_code(measured, start["codes"])), errors, v_t, start, step_after)
     write_errors(folder / "settle_errors.csv", errors, v_t, predicted, predicted_vt)
     emit({"model_error_pct": agreement, "model_edge_error_pct": edge,
           "model_vt_error_pct": tune},
-         "settle against the model from the run's start: the larger of the largest edge-error "
-         "difference over the start error and the largest V_T difference over V_T's excursion")
-    return {**settle, "model_error_pct": agreement, **cycles,
+         "settle against the model run from the same release, presets, warm-up and step: the "
+         "larger of the largest edge-error difference over the step and the largest V_T "
+         "difference over V_T's excursion")
+    settling = model_settling(predicted, step_after, errors.size)
+    emit(settling, f"settle: cycles the model takes to settle within "
+                   f"{SETTLED_BAND_S * 1e12:.0f} ps after the step, and the run's cycles past them")
+    if settling["settle_cycles_past_model"] < LAST_CYCLES:
+        raise RuntimeError(f"the settling run ends {settling['settle_cycles_past_model']} cycles "
+                           f"past the model's settling time, not {LAST_CYCLES}")
+    return {**settle, "model_error_pct": agreement, **cycles, **settling,
             "_settle": result, "_errors": errors, "_predicted": predicted}

@@ -41,23 +41,26 @@ def agreement_pct(model_errors, tran_errors, start_error):
     return float(np.max(np.abs(model - tran)) / abs(start) * 100)
 
 
-def model_error_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v):
+def model_error_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v, step_s=None):
     """Model against the transistor settling run, on edge error and V_T, in %.
 
     Both runs give per reference cycle the divider edge error (DIV minus REF)
     and V_T, from the same start. The figure is the larger of
 
-        edge  max |e_model - e_tran| / |e_tran[0]|    (the start error)
+        edge  max |e_model - e_tran| / |step|         (the phase step)
         V_T   max |v_model - v_tran| / max |v_tran - v_tran[0]|   (its excursion)
 
-    times 100. The V_T part holds the slow tail: with a small charge slope a
-    V_T off balance is a frequency error that only the outer loop removes.
-    All four sequences must have one length, cycle 0 being the start.
+    times 100, where the step is step_s, or the transistor run's start error
+    e_tran[0] for a run that starts with its step. The V_T part holds the slow
+    tail: with a small charge slope a V_T off balance is a frequency error
+    that only the outer loop removes. All four sequences must have one
+    length, cycle 0 being the start.
     """
-    return max(model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v))
+    return max(model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v,
+                                     step_s))
 
 
-def model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v):
+def model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v, step_s=None):
     """The edge and V_T parts of model_error_pct, in that order."""
     model_e = _sequence("model_errors_s", model_errors_s)
     tran_e = _sequence("tran_errors_s", tran_errors_s)
@@ -67,9 +70,17 @@ def model_error_parts_pct(model_errors_s, tran_errors_s, model_v_t_v, tran_v_t_v
     if len(sizes) != 1:
         raise CompareError(f"sequences differ in length: {model_e.size}, {tran_e.size}, "
                            f"{model_v.size} and {tran_v.size}")
-    start = abs(tran_e[0])
-    if start == 0:
-        raise CompareError("the transistor run starts with no edge error")
+    if step_s is None:
+        start = abs(tran_e[0])
+        if start == 0:
+            raise CompareError("the transistor run starts with no edge error")
+    else:
+        try:
+            start = abs(float(step_s))
+        except (TypeError, ValueError):
+            raise CompareError(f"the phase step is not a number: {step_s!r}") from None
+        if not math.isfinite(start) or start == 0:
+            raise CompareError(f"the phase step must be finite and non-zero, not {step_s!r}")
     excursion = float(np.max(np.abs(tran_v - tran_v[0])))
     if excursion == 0:
         raise CompareError("the transistor run's V_T does not move")

@@ -283,10 +283,11 @@ class _Run:
 
 def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s=None,
              vt_drive=None, outer_closed=True, v_t_start_v=None, ref_offset_s=None,
-             ring_phase=None, v_ctrl_start_v=None):
+             ring_phase=None, v_ctrl_start_v=None, phase_step=None):
     """Run the loops for n_ref_cycles reference edges.
 
     start_error_s   DIV phase error at the start (positive = DIV late)
+    phase_step      (time_s, step_s): the divider's phase steps step_s late at time_s
     ref_period_s    reference period from t = 0 (a frequency step when not 1/f_ref)
     pfd_offset_s    function (edge index, time) -> extra delay of the PFD's REF edge
                     only, leaving the converter's REF timing alone
@@ -311,6 +312,12 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     v_t = p.v_t_lock_v if v_t_start_v is None else float(v_t_start_v)
     if not math.isfinite(v_t):
         raise ModelError(f"bad V_T start {v_t_start_v!r}")
+
+    if phase_step is not None:
+        step_time, step_s = (float(x) for x in phase_step)
+        if not (math.isfinite(step_time) and step_time > 0 and math.isfinite(step_s)
+                and abs(step_s) < 0.5 * p.t_ref_s):
+            raise ModelError(f"bad phase step {phase_step!r}")
 
     run = _Run(p, outer_closed, n_ref_cycles, ring_phase)
     run.state[P] = -start_error_s * p.f_ref_hz
@@ -358,6 +365,8 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
         push(time + shift, "ref", index)
         offset = 0.0 if pfd_offset_s is None else float(pfd_offset_s(index, time))
         push(time + offset, "pfd_ref", index)
+    if phase_step is not None:
+        push(step_time, "phase_step", step_s)
 
     ref_time, pfd_time, div_time, v_ctrl, v_tune = [], [], [], [], []
     sampled_vt = v_t
@@ -385,6 +394,12 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
             pfd_edge(run.now, "up")
         elif kind == "reset":
             run.up = run.down = False
+        elif kind == "phase_step":
+            # a late divider is one with less phase; a step across a whole
+            # cycle would drop an edge
+            run.state[P] -= value * p.f_ref_hz
+            if not 0 <= run.state[P] < 1:
+                raise ModelError("the phase step crosses a divider edge")
         if len(ref_time) >= n_ref_cycles and len(pfd_time) >= n_ref_cycles \
                 and len(div_time) >= n_ref_cycles:
             break
@@ -416,7 +431,7 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
 
 
 def settle(p, start_error_s, n_ref_cycles, v_t_start_v=None, outer_closed=True,
-           v_ctrl_start_v=None):
+           v_ctrl_start_v=None, step=None):
     """Both loops from the settling run's start: a DIV phase error (positive = DIV late).
 
     The state is the run's presets: V_CTRL at v_ctrl_start_v (default: the
@@ -425,13 +440,45 @@ def settle(p, start_error_s, n_ref_cycles, v_t_start_v=None, outer_closed=True,
     bench's). A V_T off the balance is a frequency error
     that the outer loop removes. Against the settling run, p should carry its
     behavioural oscillator's two gains (k_o_hz_per_v above the lock point,
-    k_o_below_hz_per_v below it). Returns per reference cycle the DIV-minus-REF
-    edge error (s), V_CTRL at each REF edge and V_T half a period before it.
+    k_o_below_hz_per_v below it). step (cycle, step_s) steps the divider's
+    phase step_s late three quarters of a period after REF edge cycle (counted
+    from 1), in the middle of DIV's low phase, as the settling run does after
+    its warm-up. Returns per reference cycle the DIV-minus-REF edge error (s),
+    V_CTRL at each REF edge and V_T half a period before it.
     """
+    phase_step = None
+    if step is not None:
+        cycle, step_s = step
+        if int(cycle) != cycle or not 1 <= cycle < n_ref_cycles:
+            raise ModelError(f"phase step after cycle {cycle!r} is outside the run")
+        phase_step = ((int(cycle) + 0.75) * p.t_ref_s, step_s)
     run = simulate(p, n_ref_cycles, start_error_s=start_error_s, outer_closed=outer_closed,
-                   v_t_start_v=v_t_start_v, v_ctrl_start_v=v_ctrl_start_v)
+                   v_t_start_v=v_t_start_v, v_ctrl_start_v=v_ctrl_start_v,
+                   phase_step=phase_step)
     return {"error_s": run["error_s"], "v_ctrl_v": run["v_ctrl_v"], "v_t_v": run["v_t_v"],
             "time_s": run["ref_time_s"]}
+
+
+def settling_cycles(error_s, step_cycle, band_s):
+    """Reference cycles from the phase step until the error stays within band_s.
+
+    error_s holds one error per reference cycle from the first, the step
+    coming after cycle step_cycle (counted from 1, as settle's step); the
+    count is that of the cycles after the step up to the last one outside the
+    band. Raises when the last cycle is still outside it.
+    """
+    error = np.asarray(error_s, dtype=float)
+    if error.ndim != 1 or not np.all(np.isfinite(error)):
+        raise ModelError("the errors are not a finite 1-D sequence")
+    if not (math.isfinite(band_s) and band_s > 0):
+        raise ModelError(f"bad settling band {band_s!r}")
+    if int(step_cycle) != step_cycle or not 1 <= step_cycle < error.size:
+        raise ModelError(f"step after cycle {step_cycle!r} is outside the run")
+    after = np.abs(error[int(step_cycle):]) > band_s
+    if after[-1]:
+        raise ModelError("the error has not settled by the run's last cycle")
+    outside = np.nonzero(after)[0]
+    return int(outside[-1]) + 1 if outside.size else 0
 
 
 def step_response(p, step_hz, n_ref_cycles, outer_closed=True):

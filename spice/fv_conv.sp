@@ -28,8 +28,11 @@
 * other packet's disturbance of SUM reaches it only through the common gate's
 * output conductance (gm/gds about 35 at its end for 40 nm devices, 0.14 V of
 * drain-source), so the net charge per cycle hardly moves with the divider's
-* timing. Each side's level has its own decoupled divider and gate bias, and
-* V_X a local reservoir, so neither side's steps reach the other's levels. The
+* timing. Each side's level has its own divider and gate bias, and V_X a local
+* reservoir, so neither side's steps reach the other's levels. No bias node has
+* a slow memory: each gate sits on a 40 uA replica behind a stiff divider, some
+* 1.5 kOhm on 1.7 pF (about 2.5 ns), so its mean follows the packets within
+* 20 ns (a 0.1 mV drift of a level is 0.1 mV on SUM, 30 ps of divider phase). The
 * b-plates reset to the buffered V_X, not to VCM: out of lock the reset
 * charges do not balance, which the VCM ladder cannot absorb.
 * Every switch is sized in proportion to its capacitor, so each plate settles
@@ -284,39 +287,41 @@ Nc4tp ac4  cb4  af  VDD pmos_slvt nfin=75 l=20n  $ PMOS half, as Nc4tn: passes a
 Nc4h  ac4  cb4  VSS VSS nmos_slvt nfin=38 l=20n  $ half its gate's fins, as Nc0h: holds the step off
 
 *-------------------------------------------------------------------------------
-* common-gate biases: replicas at 1/200 of the common gates, sources on levels
+* common-gate biases: replicas at 1/10 of the common gates, sources on levels
 * that are fractions of VDD, V_H = 0.7 VDD and V_L = 0.2778 VDD at code 8
 * (15.6 mV under 0.3 VDD: the two common gates' end levels differ, and C_F's
-* a-plate rises through a PMOS alone; code 8 balances at tap 8 at tt)
+* a-plate rises through a PMOS alone; code 8 balances at tap 8 at tt). The
+* levels carry no capacitor: a level's time constant is its source's few
+* hundred Ohm on the tree's and replica's own capacitance, well under 1 ns.
 *-------------------------------------------------------------------------------
-Rh1   VDD  vxh  {4.2k*res_scale}                $ 0.7 VDD, 50 uA: its own divider, so the REF side's
-Rh2   vxh  VSS  {9.8k*res_scale}                $ gate kicks do not reach the DIV side's level
-Cxh   vxh  VSS  {10p*cap_scale}                 $ V_H's own 10 pF: the REF replica's kicks stay on its side
-Cxl   vxl  VSS  {10p*cap_scale}                 $ as Cxh: V_L's own 10 pF behind the level tree
+Rh1   VDD  vxh  {408*res_scale}                 $ 0.7084 VDD unloaded, 0.5 mA: 294 Ohm source, the replica's
+Rh2   vxh  VSS  {992*res_scale}                 $ 40 uA takes it to 0.7 VDD less 6 mV, as the old 2 uA on 2.9 kOhm
 
 *-------------------------------------------------------------------------------
-* DIV level trim: a 14 kOhm string (50 uA) with sixteen taps VDD/64 apart,
-* tap 8 at 0.2778 VDD (taps 0..15: 0.153 .. 0.387 VDD, 0.107 .. 0.271 V at 0.7 V),
-* and a four-level tree of transmission gates from tap l to vxl. The replica
-* draws 2 uA through the tree, so the gates add about 2 mV at every code.
+* DIV level trim: a 1.4 kOhm string (0.5 mA) with sixteen taps VDD/64 apart,
+* tap 8 at 0.2569 VDD (taps 0..15: 0.132 .. 0.366 VDD), and a four-level tree
+* of transmission gates from tap l to vxl. The replica sends 40 uA through the
+* tree and the string's 0.27 kOhm, which lift vxl about 23 mV at every code:
+* tap 8 sits 14.5 mV under the old string's, so V_L stays where the old 2 uA
+* through 3.9 kOhm put it (0.2778 VDD plus 8 mV).
 *-------------------------------------------------------------------------------
-Rlt   VDD  lv15 {8.58k*res_scale}               $ 14 kOhm less 2.139 kOhm less 15 steps
-Rl15  lv15 lv14 {218.75*res_scale}              $ one step: VDD/64
-Rl14  lv14 lv13 {218.75*res_scale}              $ as Rl15: VDD/64
-Rl13  lv13 lv12 {218.75*res_scale}              $ as Rl15: VDD/64
-Rl12  lv12 lv11 {218.75*res_scale}              $ as Rl15: VDD/64
-Rl11  lv11 lv10 {218.75*res_scale}              $ as Rl15: VDD/64
-Rl10  lv10 lv9  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl09  lv9  lv8  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl08  lv8  lv7  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl07  lv7  lv6  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl06  lv6  lv5  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl05  lv5  lv4  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl04  lv4  lv3  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl03  lv3  lv2  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl02  lv2  lv1  {218.75*res_scale}              $ as Rl15: VDD/64
-Rl01  lv1  lv0  {218.75*res_scale}              $ as Rl15: VDD/64
-Rlb   lv0  VSS  {2.13875k*res_scale}            $ tap 8 at 0.2778 VDD
+Rlt   VDD  lv15 {887.2*res_scale}               $ 1.4 kOhm less Rlb less 15 steps
+Rl15  lv15 lv14 {21.875*res_scale}              $ one step: VDD/64
+Rl14  lv14 lv13 {21.875*res_scale}              $ as Rl15: VDD/64
+Rl13  lv13 lv12 {21.875*res_scale}              $ as Rl15: VDD/64
+Rl12  lv12 lv11 {21.875*res_scale}              $ as Rl15: VDD/64
+Rl11  lv11 lv10 {21.875*res_scale}              $ as Rl15: VDD/64
+Rl10  lv10 lv9  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl09  lv9  lv8  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl08  lv8  lv7  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl07  lv7  lv6  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl06  lv6  lv5  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl05  lv5  lv4  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl04  lv4  lv3  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl03  lv3  lv2  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl02  lv2  lv1  {21.875*res_scale}              $ as Rl15: VDD/64
+Rl01  lv1  lv0  {21.875*res_scale}              $ as Rl15: VDD/64
+Rlb   lv0  VSS  {184.7*res_scale}               $ tap 8 at 0.2569 VDD
 * code inverters
 Nl0p  lb0  L0   VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
 Nl0n  lb0  L0   VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
@@ -326,76 +331,76 @@ Nl2p  lb2  L2   VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimu
 Nl2n  lb2  L2   VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
 Nl3p  lb3  L3   VDD VDD pmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
 Nl3n  lb3  L3   VSS VSS nmos_lvt nfin=2 l=20n    $ code inverter: static, minimum drive
-* L0 level: transmission gates of 20 fins, about 270 Ohm each
-Nlm0an lm0 lb0 lv0 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm0ap lm0 L0  lv0 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm0bn lm0 L0  lv1 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm0bp lm0 lb0 lv1 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm1an lm1 lb0 lv2 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm1ap lm1 L0  lv2 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm1bn lm1 L0  lv3 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm1bp lm1 lb0 lv3 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm2an lm2 lb0 lv4 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm2ap lm2 L0  lv4 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm2bn lm2 L0  lv5 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm2bp lm2 lb0 lv5 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm3an lm3 lb0 lv6 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm3ap lm3 L0  lv6 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm3bn lm3 L0  lv7 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm3bp lm3 lb0 lv7 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm4an lm4 lb0 lv8 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm4ap lm4 L0  lv8 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm4bn lm4 L0  lv9 VSS nmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm4bp lm4 lb0 lv9 VDD pmos_slvt nfin=20 l=20n   $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm5an lm5 lb0 lv10 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm5ap lm5 L0  lv10 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm5bn lm5 L0  lv11 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm5bp lm5 lb0 lv11 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm6an lm6 lb0 lv12 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm6ap lm6 L0  lv12 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm6bn lm6 L0  lv13 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm6bp lm6 lb0 lv13 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm7an lm7 lb0 lv14 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm7ap lm7 L0  lv14 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm7bn lm7 L0  lv15 VSS nmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
-Nlm7bp lm7 lb0 lv15 VDD pmos_slvt nfin=20 l=20n  $ 20 fins: 270 Ohm, 0.5 mV at the replica's 2 uA
+* L0 level: transmission gates of 80 fins, about 68 Ohm each
+Nlm0an lm0 lb0 lv0 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm0ap lm0 L0  lv0 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm0bn lm0 L0  lv1 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm0bp lm0 lb0 lv1 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm1an lm1 lb0 lv2 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm1ap lm1 L0  lv2 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm1bn lm1 L0  lv3 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm1bp lm1 lb0 lv3 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm2an lm2 lb0 lv4 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm2ap lm2 L0  lv4 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm2bn lm2 L0  lv5 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm2bp lm2 lb0 lv5 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm3an lm3 lb0 lv6 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm3ap lm3 L0  lv6 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm3bn lm3 L0  lv7 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm3bp lm3 lb0 lv7 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm4an lm4 lb0 lv8 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm4ap lm4 L0  lv8 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm4bn lm4 L0  lv9 VSS nmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm4bp lm4 lb0 lv9 VDD pmos_slvt nfin=80 l=20n  $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm5an lm5 lb0 lv10 VSS nmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm5ap lm5 L0  lv10 VDD pmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm5bn lm5 L0  lv11 VSS nmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm5bp lm5 lb0 lv11 VDD pmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm6an lm6 lb0 lv12 VSS nmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm6ap lm6 L0  lv12 VDD pmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm6bn lm6 L0  lv13 VSS nmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm6bp lm6 lb0 lv13 VDD pmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm7an lm7 lb0 lv14 VSS nmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm7ap lm7 L0  lv14 VDD pmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm7bn lm7 L0  lv15 VSS nmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
+Nlm7bp lm7 lb0 lv15 VDD pmos_slvt nfin=80 l=20n $ 80 fins: 68 Ohm, 2.7 mV at the replica's 40 uA
 * L1 level
-Nlp0an lp0 lb1 lm0 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp0ap lp0 L1  lm0 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp0bn lp0 L1  lm1 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp0bp lp0 lb1 lm1 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp1an lp1 lb1 lm2 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp1ap lp1 L1  lm2 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp1bn lp1 L1  lm3 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp1bp lp1 lb1 lm3 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp2an lp2 lb1 lm4 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp2ap lp2 L1  lm4 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp2bn lp2 L1  lm5 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp2bp lp2 lb1 lm5 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp3an lp3 lb1 lm6 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp3ap lp3 L1  lm6 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp3bn lp3 L1  lm7 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlp3bp lp3 lb1 lm7 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlp0an lp0 lb1 lm0 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp0ap lp0 L1  lm0 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp0bn lp0 L1  lm1 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp0bp lp0 lb1 lm1 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp1an lp1 lb1 lm2 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp1ap lp1 L1  lm2 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp1bn lp1 L1  lm3 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp1bp lp1 lb1 lm3 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp2an lp2 lb1 lm4 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp2ap lp2 L1  lm4 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp2bn lp2 L1  lm5 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp2bp lp2 lb1 lm5 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp3an lp3 lb1 lm6 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp3ap lp3 L1  lm6 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp3bn lp3 L1  lm7 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlp3bp lp3 lb1 lm7 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
 * L2 level
-Nlq0an lq0 lb2 lp0 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlq0ap lq0 L2  lp0 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlq0bn lq0 L2  lp1 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlq0bp lq0 lb2 lp1 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlq1an lq1 lb2 lp2 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlq1ap lq1 L2  lp2 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlq1bn lq1 L2  lp3 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlq1bp lq1 lb2 lp3 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
+Nlq0an lq0 lb2 lp0 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlq0ap lq0 L2  lp0 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlq0bn lq0 L2  lp1 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlq0bp lq0 lb2 lp1 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlq1an lq1 lb2 lp2 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlq1ap lq1 L2  lp2 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlq1bn lq1 L2  lp3 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlq1bp lq1 lb2 lp3 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
 * L3 level
-Nlr0an vxl lb3 lq0 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlr0ap vxl L3  lq0 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlr0bn vxl L3  lq1 VSS nmos_slvt nfin=20 l=20n   $ as the L0 level
-Nlr0bp vxl lb3 lq1 VDD pmos_slvt nfin=20 l=20n   $ as the L0 level
-Rgn   VDD  vgn  {120k*res_scale}                $ about 2 uA, 0.29 uA a fin: the common gate's density near its end
-Nrn   vgn  vgn  vxl VSS nmos_lvt nfin=7 l=40n   $ replica, 1/200 of the common gate
-Cgn   vgn  VSS  {10p*cap_scale}                 $ holds the gate within 5 mV under the plate's step
-Rgp   vgp  VSS  {110k*res_scale}                $ about 2 uA
-Nrp   vgp  vgp  vxh VDD pmos_lvt nfin=7 l=40n   $ replica, 1/200 of the common gate
-Cgp   vgp  VSS  {10p*cap_scale}                 $ as Cgn: holds the gate under the plate's step
+Nlr0an vxl lb3 lq0 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlr0ap vxl L3  lq0 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlr0bn vxl L3  lq1 VSS nmos_slvt nfin=80 l=20n   $ as the L0 level
+Nlr0bp vxl lb3 lq1 VDD pmos_slvt nfin=80 l=20n   $ as the L0 level
+Rgn   VDD  vgn  {6k*res_scale}                  $ about 40 uA, 0.29 uA a fin: the common gate's density near its end
+Nrn   vgn  vgn  vxl VSS nmos_lvt nfin=140 l=40n $ replica, 1/10 of the common gate: 1 kOhm, a fast and quiet gate
+Cgn   vgn  VSS  {1.5p*cap_scale}                $ holds the plate's step on the gate; about 2.5 ns with the replica and levels
+Rgp   vgp  VSS  {5.5k*res_scale}                $ about 40 uA
+Nrp   vgp  vgp  vxh VDD pmos_lvt nfin=140 l=40n $ replica, 1/10 of the common gate: 1 kOhm, a fast and quiet gate
+Cgp   vgp  VSS  {1.5p*cap_scale}                $ as Cgn: about 2.5 ns
 
 *-------------------------------------------------------------------------------
 * wire loads

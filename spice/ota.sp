@@ -3,7 +3,8 @@
 *-------------------------------------------------------------------------------
 * OTA2 of loop_int: integrates V1 through R_2 on C_I2 and drives V_CTRL. NMOS
 * pair with a PMOS mirror, push-pull second stage (the NMOS gate is ac-coupled
-* to the PMOS gate and biased from IB through a large resistor), Miller
+* to the PMOS gate and biased from a diode of its own through 1.5 kOhm:
+* 2.3 ns at tt, 3.3 at ss, no slow memory), Miller
 * capacitor with a nulling resistor near 1/gm of the output device. The pair
 * is long and wide for noise; the output devices run at low current density
 * so both stay saturated 0.15 V from either rail at ss.
@@ -23,14 +24,22 @@ Nmp4  y   x   VDD VDD pmos_lvt nfin=320 l=80n  $ matched to Nmp3
 * second stage
 Nmp5  OUT y   VDD VDD pmos_lvt nfin=600 l=80n  $ 1.5 uA a fin: saturated at 0.15 V from VDD at ss
 Nm6   OUT g6  VSS VSS nmos_lvt nfin=360 l=80n  $ 90x: 0.9 mA standing, saturated at 0.15 V
-Rab   IB  g6  {200k*res_scale}                 $ dc bias, 200 ns with Cab
-Cab   y   g6  {1p*cap_scale}                   $ couples y's swing to the NMOS gate: push-pull for the zero's pulses
+Rab   gb  g6  {1.5k*res_scale}                 $ dc bias: 2.3 ns with Cab and the diode at tt, 3.3 at ss
+Cab   y   g6  {1p*cap_scale}                   $ couples y's swing to the NMOS gate above 50 MHz: push-pull for the zero's pulses
 * compensation
 Rc    y   cz  {60*res_scale}                   $ about 1/gm5: no plateau above GBW
-Cc    cz  OUT {3p*cap_scale}                   $ GBW 360 MHz at ss, 710 MHz at tt with gm1
+Cc    cz  OUT {3p*cap_scale}                   $ GBW 330 MHz at ss, 650 MHz at tt with gm1
+* class-AB gate bias, after the devices above so that a mismatch sample's
+* draws for them stay as they were
+Nmq   pd  IB  VSS VSS nmos_lvt nfin=4  l=80n   $ as Nmb: 10 uA into the PMOS reference
+Npd   pd  pd  VDD VDD pmos_lvt nfin=8  l=80n   $ 1.25 uA a fin
+Nab   gb  pd  VDD VDD pmos_lvt nfin=80 l=80n   $ 10x Npd: 100 uA into the gate's bias diode
+Nm6b  gb  gb  VSS VSS nmos_lvt nfin=40 l=80n   $ 1/9 of Nm6 at 2.5 uA a fin: sets the 0.9 mA standing
 Cw_tail tail VSS {wire_ff*1f}
 Cw_x    x    VSS {wire_ff*1f}
 Cw_y    y    VSS {wire_ff*1f}
 Cw_cz   cz   VSS {wire_ff*1f}
 Cw_g6   g6   VSS {wire_ff*1f}
+Cw_gb   gb   VSS {wire_ff*1f}
+Cw_pd   pd   VSS {wire_ff*1f}
 .ends ota

@@ -3,8 +3,10 @@
 *-------------------------------------------------------------------------------
 * Integrator amplifier of the inner loop filter. NMOS pair with a PMOS mirror,
 * push-pull second stage (the NMOS gate is ac-coupled to the PMOS gate and
-* biased from IB through a large resistor), Miller capacitor with a nulling
-* resistor. The push-pull stage lets the first integrator absorb a whole
+* biased from a diode of its own through 4 kOhm: 2.5 ns at tt, 3.6 at ss, so
+* no slow memory moves the offset and SUM's level after a change of load),
+* Miller capacitor with a nulling resistor. The coupling's corner near 45 MHz
+* leaves the output pole to the PMOS below it, hence 1.35 mA standing. The push-pull stage lets the first integrator absorb a whole
 * 7 pC packet within the transfer phase when DIV and REF are not aligned.
 * Offset trim: INP reaches the pair through R_os, and a current DAC drives
 * (code - 32) steps of 3.75 uA through it, 2 mV a step on the pair's input.
@@ -23,10 +25,10 @@ Nm2   y   inpt tail VSS nmos_slvt nfin=120 l=40n $ matched to Nm1
 Nmp3  x   x   VDD VDD pmos_lvt nfin=80 l=80n   $ mirror load, long for gain and flicker
 Nmp4  y   x   VDD VDD pmos_lvt nfin=80 l=80n   $ matched to Nmp3
 * second stage
-Nmp5  OUT y   VDD VDD pmos_lvt nfin=300 l=80n  $ 3.75x the mirror: 0.9 mA at no offset
-Nm6   OUT g6  VSS VSS nmos_lvt nfin=360 l=80n  $ 90x: 0.9 mA standing, several mA peak
-Rab   IB  g6  {200k*res_scale}                $ dc bias, 200 ns with Cab
-Cab   y   g6  {1p*cap_scale}                  $ couples y's swing to the NMOS gate
+Nmp5  OUT y   VDD VDD pmos_lvt nfin=450 l=80n  $ 5.6x the mirror: 1.35 mA at no offset, gm for C_I1 and C_S's pole
+Nm6   OUT g6  VSS VSS nmos_lvt nfin=540 l=80n  $ 13.5x Nm6b: 1.35 mA standing, several mA peak
+Rab   gb  g6  {4k*res_scale}                  $ dc bias: 3.6 ns with Cab at ss (2.5 at tt), no slow memory
+Cab   y   g6  {0.5p*cap_scale}                $ couples y's swing to the NMOS gate above 45 MHz; more loads y: GBW and noise
 * compensation
 Rc    y   cz  {300*res_scale}                  $ moves the zero to about gm5
 Cc    cz  OUT {1.5p*cap_scale}                 $ sets GBW with gm1
@@ -60,6 +62,10 @@ Nw2   inpt ob2 s2 VDD pmos_lvt nfin=4  l=20n    $ 4 fins: grows with its step: a
 Nw3   inpt ob3 s3 VDD pmos_lvt nfin=8  l=20n    $ 8 fins: grows with its step: a small drop keeps the source saturated
 Nw4   inpt ob4 s4 VDD pmos_lvt nfin=16 l=20n    $ 16 fins: grows with its step: a small drop keeps the source saturated
 Nw5   inpt ob5 s5 VDD pmos_lvt nfin=32 l=20n    $ 32 fins: grows with its step: a small drop keeps the source saturated
+* class-AB gate bias, after the devices above so that a mismatch sample's
+* draws for them stay as they were
+Nab   gb  pd  VDD VDD pmos_lvt nfin=80 l=80n   $ 10x Npd: 100 uA into the gate's bias diode
+Nm6b  gb  gb  VSS VSS nmos_lvt nfin=40 l=80n   $ Nm6/13.5 at 2.5 uA a fin: sets the 1.35 mA standing
 Cw_inpt inpt VSS {wire_ff*1f}
 Cw_pd   pd   VSS {wire_ff*1f}
 Cw_s0   s0   VSS {wire_ff*1f}
@@ -79,4 +85,5 @@ Cw_x    x    VSS {wire_ff*1f}
 Cw_y    y    VSS {wire_ff*1f}
 Cw_cz   cz   VSS {wire_ff*1f}
 Cw_g6   g6   VSS {wire_ff*1f}
+Cw_gb   gb   VSS {wire_ff*1f}
 .ends ota1

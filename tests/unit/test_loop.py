@@ -178,17 +178,102 @@ def test_lock_error_short_run_raises():
                          "v(xcore.vt)": np.zeros_like(time)}, VDD)
 
 
-def test_settle_figures_drift_and_gap():
-    start = {"band": 7, "vctrl": 0.31, "v_t": 0.300}
-    figures = loop.settle_figures(np.array([600e-12, 15e-12]), np.array([0.300, 0.3042]),
-                                  15e-12, start, 0.3010)
+def test_settle_figures_drift_gap_and_offset():
+    start = {"band": 7, "vctrl": 0.31, "v_t": 0.300, "vctrl_load_f": 150e-15}
+    errors = np.array([0.0, 3e-12, -2e-12, 600e-12, 100e-12, 15e-12])
+    figures = loop.settle_figures(errors, np.array([0.300, 0.3001, 0.3, 0.3, 0.301, 0.3042]),
+                                  15e-12, start, 0.3010, 2, 0.3012, 5e-6, 8e3)
     assert figures["settle_vt_drift_mv"] == pytest.approx(4.2)
-    assert figures["settle_vt_gap_mv"] == pytest.approx(3.2)
-    assert figures["start_error_ps"] == pytest.approx(600.0)
-    figures = loop.settle_figures(np.array([600e-12, 15e-12]), np.array([0.3042, 0.300]),
-                                  15e-12, start, 0.3010)
+    assert figures["settle_vt_end_gap_mv"] == pytest.approx(3.2)
+    # the warm-up's mean 0.2 mV over the balance: 4 ns x 0.2 mV / 40 mV = 20 ps
+    assert figures["settle_vt_gap_mv"] == pytest.approx(0.2)
+    assert figures["settle_pump_offset_ps"] == pytest.approx(20.0)
+    assert figures["step_error_ps"] == pytest.approx(600.0)
+    assert figures["settle_warmup_error_max_ps"] == pytest.approx(3.0)
+    assert figures["settle_warmup_error_end_ps"] == pytest.approx(-2.0)
+    assert figures["settle_vctrl_load_ff"] == pytest.approx(150.0)
+    figures = loop.settle_figures(errors, np.array([0.3042, 0.3, 0.3, 0.3, 0.3, 0.300]),
+                                  15e-12, start, 0.3010, 2, 0.3009, 5e-6, 16e3)
     assert figures["settle_vt_drift_mv"] == pytest.approx(-4.2)
-    assert figures["settle_vt_gap_mv"] == pytest.approx(-1.0)
+    assert figures["settle_vt_end_gap_mv"] == pytest.approx(-1.0)
+    # 0.1 mV under it with twice the R: -5 ps
+    assert figures["settle_pump_offset_ps"] == pytest.approx(-5.0)
+    with pytest.raises(RuntimeError):
+        loop.settle_figures(errors, errors, 15e-12, start, 0.3010, 5, 0.3009, 5e-6, 8e3)
+
+
+@pytest.mark.parametrize("current, resistance, gap", [(0.0, 8e3, 1e-4), (5e-6, -8e3, 1e-4),
+                                                      (5e-6, 8e3, float("nan"))])
+def test_pump_offset_refuses_bad_inputs(current, resistance, gap):
+    with pytest.raises(RuntimeError):
+        loop.pump_offset_s(gap, current, resistance)
+
+
+def test_pump_figures_from_the_block_runs():
+    current, resistance = loop.pump_figures({"cp_up_ua": 5.2, "cp_dn_ua": 4.8, "lf_r_kohm": 8.1})
+    assert current == pytest.approx(5e-6) and resistance == pytest.approx(8.1e3)
+    with pytest.raises(RuntimeError):
+        loop.pump_figures({"cp_up_ua": 5.2, "lf_r_kohm": 8.1})
+
+
+def test_warmup_mean_known_answer():
+    time = np.linspace(0.0, 100e-9, 1001)
+    waves = {"time": time, "v(xcore.vt)": 0.3 + 1e4 * time}
+    # a ramp's mean to 60 ns is its value at 30 ns
+    assert loop.warmup_mean(waves, "xcore.vt", 60e-9) == pytest.approx(0.3 + 3e-4, abs=1e-9)
+    assert loop.warmup_mean(waves, "xcore.vt", 60.05e-9) == pytest.approx(0.3 + 3.0025e-4,
+                                                                          abs=1e-9)
+    with pytest.raises(RuntimeError):
+        loop.warmup_mean(waves, "xcore.vt", 200e-9)
+
+
+def test_step_comes_after_the_warm_up_mid_low_phase():
+    cycle = loop.step_cycle(60e-9)
+    assert cycle == 14
+    assert loop.step_time(cycle) == pytest.approx(60e-9)
+    assert loop.step_cycle(61e-9) == 15
+    assert loop.step_time(loop.step_cycle(61e-9)) >= 61e-9
+    assert loop.step_cycle(0.0) == 0
+
+
+def test_model_settling_counts_past_the_models_settling():
+    band = loop.SETTLED_BAND_S
+    predicted = np.concatenate([np.zeros(15), [60 * band, -30 * band, 5 * band, -1.5 * band],
+                                np.full(30, 0.1 * band)])
+    figures = loop.model_settling(predicted, 14, predicted.size)
+    assert figures["settle_model_settling_cycles"] == 4
+    assert figures["settle_cycles_past_model"] == 30
+
+
+def test_input_capacitance_known_answer_and_sign():
+    f_mod, amplitude, farads = 0.5e9, 10e-3, 150e-15
+    time = np.linspace(0.0, 18e-9, 18001)
+    omega = 2 * np.pi * f_mod
+    ring = 50e-6 * np.sin(2 * np.pi * 4.75e9 * time)
+    current = farads * amplitude * omega * np.cos(omega * time) + ring + 2e-6
+    assert loop.input_capacitance(time, current, amplitude, f_mod, 2e-9) == pytest.approx(
+        farads, rel=0.03)
+    assert loop.input_capacitance(time, 2 * (current - ring), amplitude, f_mod,
+                                  2e-9) == pytest.approx(2 * farads, rel=1e-3)
+    with pytest.raises(RuntimeError):
+        loop.input_capacitance(time, -current, amplitude, f_mod, 2e-9)
+    with pytest.raises(RuntimeError):
+        loop.input_capacitance(time, current, amplitude, f_mod, 17.5e-9)
+    with pytest.raises(RuntimeError):
+        loop.input_capacitance(time, current[:-1], amplitude, f_mod, 2e-9)
+
+
+def test_settle_body_carries_the_step_and_the_load():
+    start = {"volts": np.array([0.15, 0.35, 0.55]), "freqs": np.array([3.6e9, 4.75e9, 5.2e9]),
+             "vctrl": 0.35, "levels": dict(loop.CONTROLS), "presets": {"vctrl": 0.35},
+             "vctrl_load_f": 150e-15}
+    body = loop.settle_body(start, 0.0, True, step=(60e-9, 0.6e-9))
+    assert "cin=1.5e-13" in body and "dph=0.150000" in body and "tstep=6.000000000e-08" in body
+    assert "ph0=0.750000" in body and "tgate=0" in body
+    later = loop.settle_body(start, 120e-9, False)
+    assert "dph=0.000000" in later and "t0=1.200000000e-07" in later and ".ic" not in later
+    with pytest.raises(RuntimeError):
+        loop.settle_body({**start, "vctrl_load_f": float("nan")}, 0.0, True)
 
 
 def test_write_errors_columns_and_lengths(tmp_path):
@@ -517,3 +602,51 @@ def test_loop_model_runs_shift_at_the_codes_and_no_preset_run_twice(monkeypatch,
     assert "loop_int" not in calls and "converter" not in calls
     assert set(calls) == set(blocks.MODEL_INPUT_RUNS) - {"loop_int"}
     assert figures["conv_balance_vt_mv"] == 346.0 and figures["ota1_figure"] == 1.0
+
+
+def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
+    """The settling run's plumbing with stand-in runs: a run that is the model's own
+    answer, from the same release, warm-up and step, agrees with it and meets the
+    settling check; the figures name the step and the pump's offset."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+    from model import nominal, timedomain
+    params = nominal(with_noise=False)
+    volts = np.array([0.15, params.v_ctrl0_v, 0.55])
+    freqs = 4.75e9 + params.k_o_hz_per_v * (volts - params.v_ctrl0_v)
+    start = {"band": 8, "vctrl": params.v_ctrl0_v, "volts": volts, "freqs": freqs,
+             "v_t": params.v_t_lock_v, "levels": dict(loop.CONTROLS), "presets": {},
+             "codes": None, "source": "stand-ins"}
+    after = loop.step_cycle()
+    cycles = after + 1 + loop.AFTER_STEP_CYCLES
+    predicted = timedomain.settle(params.with_changes(k_o_below_hz_per_v=params.k_o_hz_per_v),
+                                  0.0, cycles, v_t_start_v=params.v_t_lock_v,
+                                  step=(after + 1, loop.STEP_S))
+    waves = settle_waves(predicted["error_s"], cycles=cycles)
+    sample = 1e-9 + np.arange(cycles) * T_REF - T_REF / 2
+    waves["v(xcore.vt)"] = np.interp(waves["time"], sample, predicted["v_t_v"])
+    waves["v(vctrl)"] = np.full(waves["time"].shape, params.v_ctrl0_v)
+    asked = {}
+
+    def settle_run(corner, folder, start_, length, step_after, probes):
+        asked.update(length=length, step_after=step_after, probes=probes)
+        return waves
+
+    monkeypatch.setattr(loop, "start_state", lambda measured, corner: start)
+    monkeypatch.setattr(loop, "ring_input_load", lambda *args: 12e-15)
+    monkeypatch.setattr(loop, "ota_state", lambda *args: {})
+    monkeypatch.setattr(loop.spice, "node_names", lambda path: ["vctrl", "xcore.vt"])
+    monkeypatch.setattr(loop, "settle_run", settle_run)
+    monkeypatch.setattr(loop, "cycles_run", lambda *args: {"cycle_faults": 0})
+    measured = {"conv_balance_vt_mv": params.v_t_lock_v * 1e3, "cp_up_ua": 5.0,
+                "cp_dn_ua": 5.0, "lf_r_kohm": 8.0}
+    printed = {}
+    figures = loop.run(tt_corner(), tmp_path, measured,
+                       lambda values, run: printed.update(values), lambda figures: params)
+    assert asked == {"length": cycles, "step_after": after, "probes": []}
+    assert printed["settle_cycles"] == cycles
+    assert printed["step_error_ps"] == pytest.approx(600.0, abs=2.0)
+    assert printed["settle_vctrl_load_ff"] == pytest.approx(12.0)
+    assert abs(printed["settle_pump_offset_ps"]) < 1.0
+    assert printed["model_error_pct"] < 1.0
+    assert figures["settle_cycles_past_model"] >= loop.LAST_CYCLES
+    assert (tmp_path / "settle_errors.csv").exists() and (tmp_path / "settle_nodes.csv").exists()

@@ -143,3 +143,38 @@ def test_garbled_settling_csv_raises(tmp_path, lines):
 def test_missing_settling_csv_raises(tmp_path):
     with pytest.raises(CompareError):
         read_settling_run(tmp_path / "absent.csv")
+
+
+# ------------------------------------------------------------------------------
+# a run with a warm-up: the edge part over the phase step
+# ------------------------------------------------------------------------------
+WARM_E = [0.0, 2e-12, -1e-12, 600e-12, 250e-12, -40e-12, 5e-12]
+WARM_V = [0.3000, 0.3001, 0.3000, 0.3000, 0.3010, 0.3030, 0.3020]    # excursion 3 mV
+
+
+def test_a_run_against_itself_gives_zero():
+    assert model_error_parts_pct(WARM_E, WARM_E, WARM_V, WARM_V, 600e-12) == (0.0, 0.0)
+
+
+def test_a_scaled_copy_gives_the_known_share():
+    # 0.9 times the run: 60 ps off at the 600 ps peak, 10 % of a 600 ps step;
+    # 20 % of a 300 ps one; V_T's deviations from its start 0.9 times: 10 %
+    model_e = [0.9 * e for e in WARM_E]
+    model_v = [WARM_V[0] + 0.9 * (v - WARM_V[0]) for v in WARM_V]
+    assert model_error_parts_pct(model_e, WARM_E, model_v, WARM_V, 600e-12) == pytest.approx(
+        (10.0, 10.0))
+    assert model_error_parts_pct(model_e, WARM_E, model_v, WARM_V, -300e-12) == pytest.approx(
+        (20.0, 10.0))
+    assert model_error_pct(model_e, WARM_E, WARM_V, WARM_V, 300e-12) == pytest.approx(20.0)
+
+
+def test_the_step_not_the_first_error_scales_the_edge_part():
+    # the run starts at zero error: without a step the figure cannot be formed
+    with pytest.raises(CompareError):
+        model_error_pct(WARM_E, WARM_E, WARM_V, WARM_V)
+
+
+@pytest.mark.parametrize("step", [0.0, math.nan, math.inf, "x", [1e-9]])
+def test_a_garbled_step_raises(step):
+    with pytest.raises(CompareError):
+        model_error_pct(WARM_E, WARM_E, WARM_V, WARM_V, step)

@@ -272,3 +272,48 @@ def test_outer_step_takes_out_the_pump_mismatch_offset(params):
 def test_unsettled_outer_step_raises(params):
     with pytest.raises(timedomain.ModelError):
         timedomain.outer_step(params, n_ref_cycles=40, longer=2)
+
+
+# ------------------------------------------------------------------------------
+# the settling run's start: release, warm-up at zero error, then the phase step
+# ------------------------------------------------------------------------------
+def test_warm_up_then_step_is_the_step_run_delayed(params):
+    # at lock nothing moves before the step, and after it the run is the one
+    # started with that error, cycle for cycle
+    warm = timedomain.settle(params, 0.0, 60, step=(15, 0.6e-9))
+    assert np.abs(warm["error_s"][:15]).max() < 1e-15
+    assert warm["error_s"][15] == pytest.approx(0.6e-9, rel=1e-6)
+    cold = timedomain.settle(params, 0.6e-9, 45)
+    assert warm["error_s"][15:] == pytest.approx(cold["error_s"], abs=1e-15)
+    assert warm["v_t_v"][15:] == pytest.approx(cold["v_t_v"], abs=1e-12)
+    early = timedomain.settle(params, 0.0, 30, step=(10, -0.2e-9))
+    assert early["error_s"][10] == pytest.approx(-0.2e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [(0, 0.6e-9), (40, 0.6e-9), (2.5, 0.6e-9), (10, 2.5e-9),
+                                  (10, -1.1e-9), (10, float("nan"))])
+def test_bad_phase_step_raises(params, step):
+    with pytest.raises(timedomain.ModelError):
+        timedomain.settle(params, 0.0, 40, step=step)
+
+
+def test_settling_cycles_known_answer():
+    error = [0.0, 1e-12, 0.0, 600e-12, -300e-12, 100e-12, -30e-12, 8e-12, 2e-12, 1e-12]
+    assert timedomain.settling_cycles(error, 3, 10e-12) == 4
+    assert timedomain.settling_cycles(error, 3, 40e-12) == 3
+    assert timedomain.settling_cycles(error, 3, 1e-9) == 0
+    # a warm-up error outside the band before the step does not count
+    assert timedomain.settling_cycles([50e-12] + error[1:], 3, 10e-12) == 4
+
+
+@pytest.mark.parametrize("error, cycle, band", [
+    ([0.0, 600e-12, 300e-12], 1, 10e-12),          # not settled by the end
+    ([0.0, 600e-12, 1e-12], 3, 10e-12),            # step outside the run
+    ([0.0, 600e-12, 1e-12], 0, 10e-12),
+    ([0.0, float("nan"), 1e-12], 1, 10e-12),
+    ([0.0, 600e-12, 1e-12], 1, 0.0),
+    ([[0.0, 1e-12]], 1, 10e-12),
+])
+def test_settling_cycles_bad_input_raises(error, cycle, band):
+    with pytest.raises(timedomain.ModelError):
+        timedomain.settling_cycles(error, cycle, band)
