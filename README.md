@@ -315,11 +315,26 @@ of lock V_T inside the pump's window (own row, at least 20 mV). A seed's lock V_
 predicted from its second count's net charge moved by the C_F table's ratio change at the
 picked code (the calibration's own assumption), through C_T; the seeds whose predicted margin
 lies within 6 mV of the worst are then run at their picked codes until the worst margin is a
-run's (`doc/failures/lockrange-predicted-lock-vt.md`). The packet scale that turns
+run's (`doc/failures/lockrange-predicted-lock-vt.md`). The C_F table's step is scaled to the
+seed first: by VDD - V_X of the seed over that of the sample without mismatch (a C_F code moves a
+plate that swings from V_X to VDD), and by the level step the seed's two counts measured over
+the level table's, as the calibration scales its own C_F step
+(`doc/failures/trim-source-stepping.md`). The packet scale that turns
 net charge into ratio and V_T is made once a bench and shared by the level trim and the lock
-range; its run at level 8 and C_F 16 is the level table's point at code 8. The pump spur is measured on the
-core's own wiring, with the pump enabled and disabled, as the difference of V_CTRL's phasors at
-250 MHz times the largest band gain.
+range; its run at level 8 and C_F 16 is the level table's point at code 8. The converter's
+decks refuse an operating point that only source stepping solved: it starts the common gates'
+biases away from their levels, and a lock-range count so started read 33 mV of lock V_T low.
+
+The two spur rows come from a block bench each, with its real load, as the specification
+defines them. `spur_converter`: the converter bench's spur run (`fv_conv`, `vref` and
+`loop_int` in lock, REF and DIV aligned, V_TB from a V_T buffer at the lock V_T), V_CTRL loaded
+by the ring's control input (20 fF), the window monitor clocked by REF and the wire; its 250 MHz
+ripple times the largest band gain. `spur_pump`: the detector-and-pump bench (`refbuf`, `pfd`,
+`cpump` and `lf_outer` in lock), V_T loaded by the V_T buffer with its output network and the
+wire; V_T's 250 MHz ripple times the largest band gain. That is a bound: V_T reaches V_CTRL only
+through the converter, which samples it once a reference cycle. The core's own spur runs (the
+pump enabled and disabled on `clvf_core`, the difference of V_CTRL's phasors) are the make
+target `spur-core`, recorded in section 1.
 
 The ring noise run (`bench/ring_noise.py`) estimates the ring's phase noise on its 4.75 GHz band
 from its simulated impulse sensitivity (32 charge kicks in one transient, beside the same run
@@ -339,7 +354,9 @@ they are not yet evidence of the loop's dynamics.
 
 Long transients are run in segments that each start from the whole node state of the one before,
 because these device models can stop a run with "timestep too small" at a point that a slightly
-different step avoids. Every transient starts the latches of the converter, the PFD and the
+different step avoids. A segment that stalls more than 1 ns into its own time keeps its run to
+the stall and goes on from its last time point at the next attempt's step; only an earlier stall
+runs the segment again from its start. Every transient starts the latches of the converter, the PFD and the
 comparators in their power-up state while its operating point is solved, and puts 10 GOhm on
 the few nodes held only by leakage, which is what makes the operating point solve at ff
 (`doc/failures/ff-operating-point.md`). No deck that holds the core runs with a step above
