@@ -116,6 +116,14 @@ def saved_only(analysis, extra_control):
             and not extra_control.strip())
 
 
+# ngspice with its standard output line-buffered: its log takes both streams, and
+# a stalled run writes its error message to the unbuffered one while the node
+# values it prints at its end still sit in the other's buffer, so the message
+# landed inside a printed value (the loop bench's settling segments at ff)
+# and the state the next piece starts from could not be read (stalled_piece).
+NGSPICE = ["stdbuf", "-oL", "ngspice", "-b"]
+
+
 def run_deck(corner: Corner, folder, name, body, analysis, vectors, options="", extra_control=""):
     """Runs one deck and returns {vector: array} for the listed vectors.
 
@@ -140,7 +148,7 @@ def run_deck(corner: Corner, folder, name, body, analysis, vectors, options="", 
     (folder / f"{name}.sp").write_text("\n".join(deck))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        code = run_counted(["ngspice", "-b", f"{name}.sp"], folder, out)
+        code = run_counted(NGSPICE + [f"{name}.sp"], folder, out)
     text = log.read_text(errors="replace")
     if code != 0:
         raise SimError(f"{name}: ngspice exit {code}; see {log}")

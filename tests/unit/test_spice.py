@@ -249,9 +249,15 @@ def test_run_deck_saves_the_written_vectors_of_a_transient(tmp_path, monkeypatch
         def netlist_text(self):
             return "* cells"
 
+    def fake_run(argv, folder, out, fake_run=fake_run):
+        written["argv"] = argv
+        return fake_run(argv, folder, out)
+
     monkeypatch.setattr(spice, "run_counted", fake_run)
     monkeypatch.setattr(spice, "_spiceinit", lambda folder: None)
     r = spice.run_deck(Corner(), tmp_path, "t", "R1 a 0 1k", "tran 1p 1n", ["v(a)", "i(Vs)"])
+    # ngspice's prints line by line, so a message on its other stream splits no value
+    assert written["argv"] == ["stdbuf", "-oL", "ngspice", "-b", "t.sp"]
     assert ".save v(a) i(Vs)" in written["deck"].splitlines()
     assert list(r["v(a)"]) == [1, 3]
     spice.run_deck(Corner(), tmp_path, "t", "R1 a 0 1k", "tran 1p 1n", ["v(a)"],
