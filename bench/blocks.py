@@ -151,6 +151,8 @@ BLOCK_RUNS = [
     ("ctrl_mon", outer.measure_ctrl_mon, None, "ctrl_mon: slow ramp of V_CTRL, transistors"),
     ("refbuf", outer.measure_refbuf, None, "refbuf: 50 Ohm source with 30 ps edges, transistors"),
     ("vref", trims.measure_vref, None, "vref: the sixteen V_T0 taps, dc, transistors"),
+    ("ostrim", trims.measure_ostrim, None,
+     "ostrim: OTA1's offset at each of the 64 trim codes, dc, transistors"),
     ("os_cmp", trims.measure_os_cmp, None,
      "os_cmp: offset comparator decisions and delay, transistors"),
     ("lockrange", lockrange.measure_lockrange, lockrange_option,
@@ -320,6 +322,23 @@ def loop_model_runs(corner, folder, emit, presets):
     return {**presets, **shift, **inputs}
 
 
+def at_codes(figures, codes):
+    """The model's figures at the calibration's band and igain (DR-31).
+
+    The ring run gives K_o and V_CTRL at 4.75 GHz on the band it found for that
+    frequency; where the calibration's band search picks another, both are read
+    from the ring's tuning table at the picked band. The loop_int run fits tau_2
+    at code 8; loop.at_gain_code scales it to the picked code. The balance and
+    staircase runs stay at the nominal trims (C_F 16, level 8)."""
+    band = int(codes["band"])
+    out = dict(figures)
+    if band != int(round(figures["ring_band_4g75"])):
+        tuning = figures["_tuning"]
+        out["ring_kvco_4g75_ghz_per_v"] = ring_div.gain_at(tuning, band) / 1e9
+        out["ring_vctrl_4g75_v"] = ring_div.crossing_voltage(tuning, band)
+    return loop.at_gain_code(out, codes)
+
+
 def fit_model(corner, figures):
     """The loop model's parameters from the block runs' figures."""
     # The noise inputs go to the model all together or not at all; until every
@@ -471,11 +490,10 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
                 done.add(name)
     codes, reason = calibration_codes(corner, figures, 19)
     if codes is None:
-        print(f"calibration not run: {reason}", file=sys.stderr, flush=True)
-    else:
-        emit({f"cal_{key}": value for key, value in codes.items()},
-             "calibration: the codes the start-up logic picks from the block runs above, N = 19")
-    params = fit_model(corner, figures)
+        raise RuntimeError(f"the model is fitted at the calibration's codes: {reason}")
+    emit({f"cal_{key}": value for key, value in codes.items()},
+         "calibration: the codes the start-up logic picks from the block runs above, N = 19")
+    params = fit_model(corner, at_codes(figures, codes))
     rows = model_report.rows(params)
     emit(rows, "model: loop model fitted to the block runs above at this corner")
     figures.update(rows)

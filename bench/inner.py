@@ -89,15 +89,25 @@ def _finite(*arrays):
 
 
 def fit_integrator_cap(freq, z):
-    """Capacitance C of an ideal inverting integrator z = -1/(j w C), least squares."""
+    """Capacitance C of an inverting integrator behind its amplifier's lag,
+    z = -1 / (j w C (1 + j w tau)): C is the mean of -Re(1 / (j w z)).
+
+    The lag, OTA1's closed-loop pole, is the model's own (loops.ota1_pole, from
+    SUM's step recovery); read into C as well, it counted twice: at ss, where
+    that pole sits at 17 MHz, a fit of |z| over 1 to 20 MHz read 66.4 pF where
+    the real part reads 55.8 and the same fit below 1 MHz 57.5. The finite dc
+    gain, a factor 1 + 1 / (A0 beta) on C, stays in.
+    """
     freq, z = _finite(freq, z)
     if freq.shape != z.shape or np.any(freq <= 0):
         raise FitError("frequency and impedance must match and be positive")
-    y = 1j * 2 * np.pi * freq * z          # ideally -1/C
-    inv_c = -np.real(np.vdot(y, np.ones_like(y)) / y.size)
-    if inv_c <= 0:
+    if np.any(z == 0):
+        raise FitError("the impedance is zero at some frequency")
+    y = 1j * 2 * np.pi * freq * z          # -1 / (C (1 + j w tau))
+    c = -float(np.mean(np.real(1.0 / y)))
+    if c <= 0:
         raise FitError("response is not an inverting integrator")
-    return 1.0 / inv_c
+    return c
 
 
 def fit_integrator_zero_pole(freq, h, split=6e6, rounds=6):

@@ -415,21 +415,24 @@ def node_table(log_path):
 
 
 def ota_state(corner, folder, start):
-    """The OTAs' own nodes at the operating point with the integrators in reset."""
+    """The OTAs' own nodes at the operating point with the integrators in reset,
+    and the names of every node that run lists."""
     levels = {**start["levels"], "FLLEN": 0}
     presets = {node: volts for node, volts in start["presets"].items()
                if node not in INTEGRATOR_NODES}
     body = settle_body(start, 0.0, True, levels=levels, presets=presets)
     folder = Path(folder)
-    spice.tran(corner, folder, "ota_reset", body, SETTLE_STEP_S, SETTLE_STEP_S, ["v(vctrl)"],
-               options=SETTLE_OPTIONS)
-    table = node_table(folder / "ota_reset.log")
+    # at ff the held point solves only with a shunt on every node (spice.OP_RETRIES)
+    solved, _ = spice.operating_point(corner, folder, "ota_reset", body, SETTLE_STEP_S,
+                                      ["v(vctrl)"], SETTLE_OPTIONS)
+    table = node_table(folder / f"{solved}.log")
     state = {node: volts for node, volts in table.items() if node.startswith(OTA_PREFIXES)}
     if len(state) < 2 * len(OTA_PREFIXES) or "xcore.xint.inn2" not in table:
         raise RuntimeError("the reset operating point lists no OTA nodes")
     # OTA2 closed on itself stands at its own balance, VCM and its offset: v1's lock level
     balance = table["xcore.xint.inn2"]
-    return {**state, "xcore.xint.v1": balance, "xcore.xint.inn2": balance}
+    nodes = set(spice.node_names(folder / f"{solved}.log"))
+    return {**state, "xcore.xint.v1": balance, "xcore.xint.inn2": balance}, nodes
 
 
 def lock_error(result, vdd):
@@ -873,8 +876,8 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
     start = start_state(measured, corner)
     start["vctrl_load_f"] = timed("ring_load", ring_input_load, corner, folder / "ring_load",
                                   start["band"], start["vctrl"])
-    start["presets"].update(timed("ota_reset", ota_state, corner, folder / "settle", start))
-    found = set(spice.node_names(folder / "settle" / "ota_reset.log"))
+    reset, found = timed("ota_reset", ota_state, corner, folder / "settle", start)
+    start["presets"].update(reset)
     probes = [node for node in PROBE_NODES if node in found]
     emit({"start_band": start["band"], "start_vctrl_mv": start["vctrl"] * 1e3,
           "start_vt_mv": start["v_t"] * 1e3, "start_vctrl_load_ff": start["vctrl_load_f"] * 1e15},

@@ -521,6 +521,26 @@ def stalled_piece(log_path, data_path, vectors, names, min_s=RESUME_MIN_S):
     return result, state
 
 
+def operating_point(corner, folder, name, body, tstep, vectors, options="method=trap"):
+    """The body's operating point as a one-step run, tried on OP_RETRIES in turn.
+
+    Returns (the name of the run that solved, the options it needed), so that
+    the runs which start from that point take the same options and do not
+    fail their way to them again. The last attempt's error is raised when
+    none solves.
+    """
+    for attempt, extra in enumerate(OP_RETRIES):
+        run_name = name if attempt == 0 else f"{name}_retry{attempt}"
+        run_options = (options + " " + extra).strip()
+        try:
+            tran(corner, folder, run_name, body, tstep, tstep, vectors, options=run_options)
+            return run_name, run_options
+        except SimError:
+            if attempt == len(OP_RETRIES) - 1:
+                raise
+    raise SimError(f"{name}: no operating point attempt")   # OP_RETRIES is empty
+
+
 def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors,
                    options="method=trap", driven=()):
     """A long transient as a chain of segments, each retried on a stall.
@@ -535,18 +555,8 @@ def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors
     Each piece is a run of its own, named NAME_<piece>_<attempt>.
     """
     folder = Path(folder)
-    for attempt, extra in enumerate(OP_RETRIES):
-        probe_name = f"{name}_nodes" if attempt == 0 else f"{name}_nodes_retry{attempt}"
-        try:
-            tran(corner, folder, probe_name, body_of(0.0, True), tstep, tstep, vectors[:1],
-                 options=(options + " " + extra).strip())
-            break
-        except SimError:
-            if attempt == len(OP_RETRIES) - 1:
-                raise
-    # the option the held operating point needed holds for every segment, so the
-    # first segment does not fail its way to it again
-    options = (options + " " + extra).strip()
+    probe_name, options = operating_point(corner, folder, f"{name}_nodes", body_of(0.0, True),
+                                          tstep, vectors[:1], options)
     names = node_names(folder / f"{probe_name}.log")
     held = [n for n in names if n not in set(driven)]
     prints = "\n".join(f"print v({n})[length(time)-1]" for n in names)

@@ -56,9 +56,14 @@ GAIN_CYCLES = 256
 FORCE_LOW_FRACTION = 10.0 / 28.0
 FORCE_HIGH_FRACTION = 18.0 / 28.0
 
-# the inner loop gain the loop design aims at: K_o V_X g(8) / N at tt, N = 19
-NOMINAL_KVCO_HZ_PER_V = 3.6e9
-NOMINAL_VX_V = 0.35
+# The inner loop gain the loop design aims at: K_o V_X g(8) / N at tt, N = 19,
+# with K_o as this calibration counts it (ring_gain_hz_per_v: band 8 at tt,
+# 5.37 GHz/V from the ring bench's tuning table) and the converter bench's V_X
+# at tt (355 mV). At 3.6 GHz/V, a figure of the ring's local slope at 4.75 GHz
+# rather than of the counts, the calibration picked code 2 at tt (0.67 of the
+# gain the loop was fitted at) and code 4 at ss.
+NOMINAL_KVCO_HZ_PER_V = 5.37e9
+NOMINAL_VX_V = 0.355
 NOMINAL_N = 19
 IGAIN_TOLERANCE_PCT = 15.0
 

@@ -63,7 +63,8 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
     monkeypatch.setattr(blocks, "shift_option", lambda figures: {})
     monkeypatch.setattr(blocks, "balance_option", lambda figures: {})
-    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (None, "test"))
+    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: ({"band": 8, "igain": 8}, "test"))
+    monkeypatch.setattr(blocks, "at_codes", lambda figures, codes: figures)
     monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
     monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
     table = [(name, function, (lambda f: {}) if options else None, run)
@@ -75,6 +76,11 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     assert calls.index("shift") > calls.index("balance")
     fail, calls[:] = True, []
     with pytest.raises(RuntimeError):
+        blocks.measure_all(None, tmp_path, lambda figures, run: None)
+    # every run passes but the calibration cannot run: the bench fails, no model at nominal codes
+    fail = False
+    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (None, "the calibration lacks x"))
+    with pytest.raises(RuntimeError, match="calibration lacks x"):
         blocks.measure_all(None, tmp_path, lambda figures, run: None)
 
 
@@ -94,7 +100,8 @@ def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatc
     monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
     monkeypatch.setattr(blocks.ring_div, "measure_ring", fake("ring"))
     monkeypatch.setattr(blocks.inner, "measure_converter", fake("converter"))
-    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (None, "test"))
+    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: ({"band": 8, "igain": 8}, "test"))
+    monkeypatch.setattr(blocks, "at_codes", lambda figures, codes: figures)
     monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
     monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
     monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
@@ -161,3 +168,26 @@ def test_lockrange_option_waits_for_the_level_trim():
     failed_done.set()
     with pytest.raises(RuntimeError):
         failed["level_step"]()
+
+
+def test_at_codes_scales_tau2_and_reads_the_picked_band():
+    """igain 10 at 1.2 of code 8's gain: tau_2 / 1.2; code 6 at 0.8: tau_2 / 0.8.
+    The picked band 3, not the ring run's 4, takes K_o and V_CTRL from the table."""
+    gains = [1.0] * 16
+    gains[10], gains[6] = 1.2, 0.8
+    tuning = {3: [(0.2, 4.0e9), (0.35, 4.75e9), (0.5, 5.5e9)],
+              4: [(0.2, 3.6e9), (0.35, 4.2e9), (0.5, 4.8e9)]}
+    figures = {"li_tau2_ns": 24.0, "_li_igain_gains": gains, "ring_band_4g75": 4.0,
+               "ring_kvco_4g75_ghz_per_v": 4.0, "ring_vctrl_4g75_v": 0.45, "_tuning": tuning}
+    same = blocks.at_codes(figures, {"band": 4, "igain": 10})
+    assert same["li_tau2_ns"] == pytest.approx(20.0)
+    assert same["ring_kvco_4g75_ghz_per_v"] == 4.0 and same["ring_vctrl_4g75_v"] == 0.45
+    assert blocks.at_codes(figures, {"band": 4, "igain": 6})["li_tau2_ns"] == pytest.approx(30.0)
+    other = blocks.at_codes(figures, {"band": 3, "igain": 8})
+    assert other["li_tau2_ns"] == 24.0
+    assert other["ring_kvco_4g75_ghz_per_v"] == pytest.approx(5.0)
+    assert other["ring_vctrl_4g75_v"] == pytest.approx(0.35)
+    assert figures["li_tau2_ns"] == 24.0            # the run's own figures are left as they were
+    with pytest.raises(KeyError):
+        blocks.at_codes({k: v for k, v in figures.items() if k != "_tuning"},
+                        {"band": 3, "igain": 8})

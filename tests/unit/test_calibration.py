@@ -127,13 +127,18 @@ def test_ring_gain_from_counts():
 
 def test_igain_known():
     gains = [1.07 ** (code - 8) for code in range(16)]
-    assert cal.igain_code(3.6e9, 0.35, 19, gains)[0] == 8
+    # the tt ring's count gain (5.37 GHz/V, band 8) and V_X (355 mV) are the nominal
+    assert cal.igain_code(5.37e9, 0.355, 19, gains)[0] == 8
+    k, vx = cal.NOMINAL_KVCO_HZ_PER_V, cal.NOMINAL_VX_V
     # twice the ring gain wants half the loop_int gain: 1.07^-10.2, code 0 (-2 %)
-    code, error = cal.igain_code(7.2e9, 0.35, 19, gains)
+    code, error = cal.igain_code(2 * k, vx, 19, gains)
     assert code == 0
     assert error == pytest.approx(100 * (2 * 1.07 ** -8 - 1), rel=1e-6)
-    # 20 % less ring gain wants 1.25: 1.07^3.3, code 11
-    assert cal.igain_code(2.88e9, 0.35, 19, gains)[0] == 11
+    # 20 % less ring gain wants 1.25: 1.07^3.3, code 11; 20 % less V_X the same
+    assert cal.igain_code(0.8 * k, vx, 19, gains)[0] == 11
+    assert cal.igain_code(k, 0.8 * vx, 19, gains)[0] == 11
+    # N = 15 against 19 wants 0.79 of the gain, 1.07^-3.5: code 4 (-3.4 %) before 5 (+3.4 %)
+    assert cal.igain_code(k, vx, 15, gains)[0] == 4
 
 
 def test_igain_garbled():

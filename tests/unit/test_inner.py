@@ -33,6 +33,18 @@ def test_cap_known_and_double():
     assert inner.fit_integrator_cap(FREQ, integrator(80e-12)) == pytest.approx(80e-12, rel=1e-9)
 
 
+def test_cap_behind_a_lag():
+    """The amplifier's lag (a pole at 17 MHz, as OTA1's at ss) does not enter C;
+    its sign and a factor of two do."""
+    lag = 1 / (1 + 1j * FREQ / 17e6)
+    assert inner.fit_integrator_cap(FREQ, integrator(40e-12) * lag) == pytest.approx(40e-12,
+                                                                                    rel=1e-9)
+    assert inner.fit_integrator_cap(FREQ, integrator(80e-12) * lag) == pytest.approx(80e-12,
+                                                                                    rel=1e-9)
+    with pytest.raises(inner.FitError):
+        inner.fit_integrator_cap(FREQ, -integrator(40e-12) * lag)
+
+
 def test_cap_sign_and_garbage():
     with pytest.raises(inner.FitError):
         inner.fit_integrator_cap(FREQ, -integrator(40e-12))

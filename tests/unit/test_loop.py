@@ -633,8 +633,7 @@ def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
 
     monkeypatch.setattr(loop, "start_state", lambda measured, corner: start)
     monkeypatch.setattr(loop, "ring_input_load", lambda *args: 12e-15)
-    monkeypatch.setattr(loop, "ota_state", lambda *args: {})
-    monkeypatch.setattr(loop.spice, "node_names", lambda path: ["vctrl", "xcore.vt"])
+    monkeypatch.setattr(loop, "ota_state", lambda *args: ({}, {"vctrl", "xcore.vt"}))
     monkeypatch.setattr(loop, "settle_run", settle_run)
     monkeypatch.setattr(loop, "cycles_run", lambda *args: {"cycle_faults": 0})
     measured = {"conv_balance_vt_mv": params.v_t_lock_v * 1e3, "cp_up_ua": 5.0,

@@ -474,3 +474,33 @@ def test_tran_retried_refuses_a_source_stepped_start_when_asked(tmp_path, monkey
     calls.clear()
     spice.tran_retried(TT(), tmp_path, "plain", "", 5e-12, 1e-9, [])
     assert [c[0] for c in calls] == ["plain"]
+
+
+def test_operating_point_takes_the_first_retry_that_solves(tmp_path, monkeypatch):
+    """The plain point fails, the shunted one solves: its name and options come
+    back; the third option is never tried."""
+    asked = []
+
+    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
+        asked.append((name, options))
+        if "rshunt" not in options:
+            raise spice.SimError("initial timepoint")
+        return {"time": np.array([0.0, tstep])}
+
+    monkeypatch.setattr(spice, "tran", fake_tran)
+    name, options = spice.operating_point(None, tmp_path, "op", "", 3.5e-12, ["v(a)"])
+    assert (name, options) == ("op_retry1", "method=trap rshunt=1e10")
+    assert asked == [("op", "method=trap"), ("op_retry1", "method=trap rshunt=1e10")]
+
+
+def test_operating_point_raises_when_no_retry_solves(tmp_path, monkeypatch):
+    asked = []
+
+    def fake_tran(corner, folder, name, body, tstep, tstop, vectors, options="", **kw):
+        asked.append(name)
+        raise spice.SimError(f"{name}: no point")
+
+    monkeypatch.setattr(spice, "tran", fake_tran)
+    with pytest.raises(spice.SimError, match="op_retry2"):
+        spice.operating_point(None, tmp_path, "op", "", 3.5e-12, ["v(a)"])
+    assert asked == ["op", "op_retry1", "op_retry2"]
