@@ -58,10 +58,12 @@ STEP_TAU_S = 0.1e-9
 # SETTLED_BAND_S, half the lock row's limit) plus LAST_CYCLES and a margin;
 # every run checks that it reached LAST_CYCLES past its model's. The model
 # fitted to the loop bench's block runs takes 42 cycles at tt and 53 at ss
-# (sign-off run of commit a92eb0c, whose 65 cycles left ss 12 short); a 5 ps
-# band takes 88 at tt: the outer loop's overshoot of 7 ps decays over
-# microseconds.
-AFTER_STEP_CYCLES = 75
+# (sign-off run of commit a92eb0c, whose 65 cycles left ss 12 short); at the
+# calibration's codes 38 / 67 / 49 at tt / ss / ff (signoff sim of the loop
+# bench, commit 745ed0c, where 75 cycles left ss 12 short: igain 11 there
+# leaves the inner loop 25 degrees of margin). A 5 ps band takes 88 at tt:
+# the outer loop's overshoot of 7 ps decays over microseconds.
+AFTER_STEP_CYCLES = 95
 SETTLED_BAND_S = 10e-12
 # the whole transistor loop (make loop-full) from a phase step at its start
 FULL_CYCLES = 90

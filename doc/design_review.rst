@@ -313,10 +313,13 @@ converter's levels for noise. The plan was revised and read again against the
 specification. Rows that the converter's redesign or the jitter estimate cover
 name their bench and stand in ``signoff/pending`` until those are built. The
 fixes of DR-26, DR-29, DR-31 to DR-33, DR-35 and DR-41 were built and run once
-(the trial of commit a92eb0c, README section 1.1) and are held back from this
-version, because with them ``inner_bandwidth`` and ``bandwidth_ratio`` missed
-at the calibration's codes and the ff benches stopped; each stands in
-``signoff/pending`` under its own key.
+(the trial of commit a92eb0c, README section 1.1) and held back, because with
+them ``inner_bandwidth`` and ``bandwidth_ratio`` missed at the calibration's
+codes and the ff benches stopped. Those of DR-26 (in part), DR-29, DR-31 and
+DR-41 are in this version, with the calibration's gain target moved and
+loop_int's C_I1 read without OTA1's lag (DR-42,
+``doc/failures/inner-bw-ss-fast-bias.md``); the others stand in
+``signoff/pending`` under their own keys.
 
 .. list-table::
    :header-rows: 1
@@ -362,8 +365,9 @@ at the calibration's codes and the ff benches stopped; each stands in
        through a few kOhm (2.5 to 3.6 ns), the common gates on 40 uA replicas
        behind 1.4 kOhm level dividers (about 2.5 ns); V_X still took 56.6 ns
        at ss and the converter decks at ff lost their operating point.
-     - Pending (``no_slow_memory``): a zero-error settling probe at ss with
-       every such node probed (commit a92eb0c's ``tools/settle_probe.py``);
+     - Built in this version but for V_X (``no_slow_memory`` in
+       ``signoff/pending``): a zero-error settling probe at ss with every
+       such node probed (commit a92eb0c's ``tools/settle_probe.py``);
        ``lock_typical``, ``lock_corners``, ``model_agreement``.
    * - DR-27
      - At ss, 0.665 V and 125 C the DIV common gate ends its transfer with
@@ -392,9 +396,8 @@ at the calibration's codes and the ff benches stopped; each stands in
      - serious
      - One continuous run: release, a zero-error warm-up of three times the
        slowest memory, then the phase step; V_T's drift printed.
-     - Pending (``settle_warm_start``): the trial's settling run
-       (``settle_vt_gap_mv``, ``settle_pump_offset_ps``); ``lock_typical``,
-       ``lock_corners``.
+     - Built: the loop bench's settling run (``settle_vt_gap_mv``,
+       ``settle_pump_offset_ps``); ``lock_typical``, ``lock_corners``.
    * - DR-30
      - The sign-off takes 768 CPU minutes and 110 minutes on 8 cores, close to
        CI's 120-minute cut-off before the logic and its flow join it.
@@ -419,10 +422,14 @@ at the calibration's codes and the ff benches stopped; each stands in
      - serious
      - The model bench runs OTA1's offset run and the calibration and fits
        every row at the picked codes; a calibration that cannot run fails
-       the bench. Built in the trial, where the honest fit read
-       ``inner_bandwidth`` 13.9 / 11.2 MHz and ``bandwidth_ratio`` 15.6 / 13.0
-       at tt / ss: the calibration's gain target must move first (DR-42).
-     - Pending (``model_calibrated_codes``).
+       the bench. In the trial the fit read ``inner_bandwidth`` 13.9 /
+       11.2 MHz at tt / ss, because the calibration's gain target was the
+       ring's local slope (3.6 GHz/V) where it counts the band's mean gain
+       (5.37 GHz/V at tt). Built in this version with that target: tt picks
+       code 8, ss 11; the balance and staircase still run at the nominal
+       trims.
+     - The model rows at every corner; the trims' part pending
+       (``model_calibrated_codes``).
    * - DR-32
      - The shift staircase read its points in one direction, five cycles
        apart, so a charge drift passes for a slope; the first point was read
@@ -445,9 +452,9 @@ at the calibration's codes and the ff benches stopped; each stands in
      - serious
      - A met row never returns to the pending list; the change that breaks it
        is mended first.
-     - Pending: the trial met ``lock_typical`` at tt (11.2 ps) only with the
-       held-back circuits and settling run; this version's settling run
-       still reads 35.3 ps.
+     - ``lock_typical`` is met again in this version and out of
+       ``signoff/pending``: 5.8 ps at tt at the calibration's codes
+       (``signoff sim`` of the loop bench, commit 745ed0c).
    * - DR-35
      - A V_T preset 0.2 mV off balance holds the divider T dV/(I_cp R), about
        20 ps, off, decaying only with C1 over microseconds.
@@ -500,8 +507,8 @@ at the calibration's codes and the ff benches stopped; each stands in
      - moderate
      - The model runs from the same release with the same presets, warm-up
        and phase step.
-     - Pending (``settle_warm_start``): built in the trial, where
-       ``model_agreement`` read 7.6 % at tt and 68 % at ss.
+     - Built: ``model_agreement`` 9.4 % at tt at the calibration's codes
+       (``signoff sim`` of the loop bench, commit 745ed0c).
    * - DR-42
      - The inner loop meets 15 MHz at -15 % gain only at exactly a 60 MHz
        ripple pole and 2 ns delay; the smaller capacitance on SUM removes
@@ -509,5 +516,7 @@ at the calibration's codes and the ff benches stopped; each stands in
      - moderate
      - -3 dB 20 MHz at nominal gain with the ripple pole and delay as built,
        15 to 25 MHz over +-15 % gain.
-     - Pending (``model_calibrated_codes``): ``inner_bandwidth`` at the
-       calibration's codes.
+     - ``inner_bandwidth`` at the calibration's codes: 16.8 MHz at ss at
+       code 11 (``signoff sim`` of the model bench, commit 745ed0c), where
+       the inner loop's phase margin falls to 25 degrees (``inner_margin``
+       in ``signoff/pending``).

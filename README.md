@@ -280,9 +280,17 @@ level trim's ratios), the codes `model/calibration.py` picks from them, and the 
 balance V_T on the core at those codes. It then runs the loop: a settling run of `clvf_core`
 on transistors around a behavioural oscillator and divider fitted to the ring bench at that
 corner (N = 19, the band and codes the calibration picked, V_CTRL preset from the ring's
-tuning, V_T preset at the balance, the divider started 0.6 ns late, 90 cycles), and ten
-reference cycles of `clvf_top` wholly on transistors, with DIV held until the divider's first
-real edge. Beside them it makes the block runs the model needs. `duty` runs the ring into the
+tuning, V_T preset at the balance), in one continuous run from the integrators' release: 60 ns
+at zero phase error, then the divider's phase stepped 0.6 ns late, then 95 cycles; the model
+runs from the same release with the same presets, and the run must go on at least 20 cycles
+past the model's settling time. Ten reference cycles of `clvf_top` wholly on transistors follow,
+with DIV held until the divider's first real edge. Beside them it makes the block runs the
+model needs. The model bench runs the calibration too (OTA1's offset at every code among its
+block runs) and fits the model at the band and integrator gain code it picks (`blocks.at_codes`;
+its balance and staircase stay at the nominal C_F and level codes); a calibration that cannot
+run fails the bench. The calibration aims the inner loop's gain at the tt ring's count gain
+(5.37 GHz/V at band 8) and the tt converter's V_X, so it picks code 8 at tt
+(`doc/failures/inner-bw-ss-fast-bias.md`). `duty` runs the ring into the
 output buffer over sixteen fixed-seed threshold-mismatch samples. The model bench's ngspice
 processes run at a lower scheduling priority than the loop bench's, whose settling run is the
 longest single chain of runs: its balance and staircase, its own longest serial chain, at
@@ -372,8 +380,9 @@ sign-off run's logs into a table of CPU minutes.
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures/`: each design failure met, with its cause and fix. The notes
-  `conv-level-step-gate-kick.md`, `lockrange-predicted-lock-vt.md`, `loop-warmup-memories.md`,
-  `ota-class-ab-fast-bias.md`, `ota1-low-band-gm.md`, `ota1-trim-reach-class-ab-mirrors.md`,
-  `shift-staircase-drift.md` and `vx-buffer-memory.md` describe the held-back trial of section
-  1.1 (commit a92eb0c), not the netlists and benches of this version.
+  `conv-level-step-gate-kick.md`, `lockrange-predicted-lock-vt.md` and `shift-staircase-drift.md`
+  describe parts of the trial of commit a92eb0c that this version does not hold (section 1.1);
+  its fast biases and warm-started settling run (`ota-class-ab-fast-bias.md`,
+  `ota1-low-band-gm.md`, `ota1-trim-reach-class-ab-mirrors.md`, `loop-warmup-memories.md`,
+  `vx-buffer-memory.md`) are in this version.
 - `signoff/pending`: every row, cell and fault that is not met or not built yet.

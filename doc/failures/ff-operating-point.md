@@ -46,3 +46,14 @@ shift run at ff reached its end at 366.3 mV (trap, 3.5 ps, 240 s, 0.55 fC at
 the lock level), the balance pair gave 366.24 mV (1.28 fC/mV), and the whole
 spur measurement ran at 366.24 mV, their failed operating points solving on a
 retry. The V_T nudges of the shift and spur runs are removed.
+
+**Again, with the fast OTA biases.** In the `.ci/run` of commit 06b08ed the
+loop bench at ff stopped at its first run, the OTAs' reset point (the
+integrators held, FLLEN low): every stepping failed and each node read nan.
+That run was a single transient with no retry. Its deck run by hand solved
+with a 10 GOhm or a 1 TOhm shunt on every node and failed with gmin 1e-10 or
+gear. It now tries `spice.OP_RETRIES` in turn (`spice.operating_point`, the
+same ladder as the settling run's own first point), and the loop bench at ff
+ran to its end on the shunted point (`signoff sim` of the loop bench on the
+code of commit 06b08ed with this retry, the calibration's old gain target,
+igain code 1: lock error 6.7 ps, model error 2.4 %, no faulty cycle).
