@@ -571,16 +571,31 @@ def top_state(state):
 
 
 def pulse_widths(time, value, level, windows):
-    """Time value spends above level inside each window (start, stop)."""
-    above = value > level
+    """Time value spends above level inside each window (start, stop), its
+    crossings linearly interpolated between the run's points.
+
+    Summed over whole time steps the width moved in steps of the run's step
+    (2.31 ps at ff), so an UP and a DN pulse 2.75 ps apart read equal and a
+    correction of the right sign read as none (the loop bench at ff, commit
+    745ed0c). A window is cut to the run; one wholly outside it raises.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    # the high intervals: one open at the start if the run starts high, one
+    # left open at the end if it ends high
+    starts = np.concatenate(([time[0]] if value[0] > level else [], rises))
+    stops = np.concatenate((falls, [time[-1]] if value[-1] > level else []))
+    if starts.size != stops.size or np.any(stops < starts):
+        raise RuntimeError("the pulse train's rising and falling crossings do not pair")
     widths = []
     for start, stop in windows:
-        inside = (time >= start) & (time <= stop)
-        t = time[inside]
-        if t.size < 2:
-            raise RuntimeError("a window holds no samples")
-        high = above[inside][:-1]
-        widths.append(float(np.sum(np.diff(t)[high])))
+        # a window is cut to the run, as the last one of the cycles run is
+        start, stop = max(start, time[0]), min(stop, time[-1])
+        if not start < stop:
+            raise RuntimeError(f"the window {start:.4g} s to {stop:.4g} s lies outside the run")
+        overlap = np.minimum(stops, stop) - np.maximum(starts, start)
+        widths.append(float(np.sum(np.clip(overlap, 0.0, None))))
     return np.array(widths)
 
 

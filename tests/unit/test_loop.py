@@ -48,6 +48,45 @@ def test_pulse_widths_known():
     assert widths == pytest.approx([1e-9, 1e-9], abs=3e-12)
 
 
+def test_pulse_widths_between_time_points():
+    """Two pulses 2.75 ps apart in width on a 2.31 ps grid read 2.75 ps apart
+    (summed over whole steps they read equal); a pulse cut by the window's edge
+    counts its part inside; the two orders of the pair give opposite signs."""
+    time = np.arange(0.0, 3e-9, 2.31e-12)
+    rise = 10e-12
+
+    def pulse(t_on, width):
+        up = np.clip((time - t_on) / rise, 0, 1)
+        down = np.clip((time - t_on - width) / rise, 0, 1)
+        return VDD * (up - down)
+
+    a = pulse(0.5003e-9, 100e-12)
+    b = pulse(0.5011e-9, 102.75e-12)
+    windows = [(0.2e-9, 1.2e-9)]
+    wa, wb = (loop.pulse_widths(time, v, VDD / 2, windows)[0] for v in (a, b))
+    assert wb - wa == pytest.approx(2.75e-12, abs=0.05e-12)
+    assert wa == pytest.approx(100e-12, abs=0.05e-12)
+    c = pulse(1.0e-9, 400e-12)
+    assert loop.pulse_widths(time, c, VDD / 2, [(1.25e-9, 2e-9)])[0] == pytest.approx(
+        150e-12 + rise / 2, abs=0.05e-12)
+    # high from the run's start to its first fall
+    d = VDD * (1 - np.clip((time - 0.3e-9) / rise, 0, 1))
+    assert loop.pulse_widths(time, d, VDD / 2, [(0.0, 1e-9)])[0] == pytest.approx(
+        0.3e-9 + rise / 2, abs=0.05e-12)
+
+
+def test_pulse_widths_window_outside_or_garbled_raises():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(RuntimeError):
+        loop.pulse_widths(time, np.zeros_like(time), 0.35, [(1.5e-9, 2.5e-9)])
+    # cut to the run: a pulse from 0.8 ns on counts to the run's end only
+    late = np.where(time >= 0.8e-9, VDD, 0.0)
+    assert loop.pulse_widths(time, late, VDD / 2, [(0.5e-9, 1.5e-9)])[0] == pytest.approx(
+        time[-1] - 0.8e-9 + 0.5e-12, abs=0.6e-12)
+    with pytest.raises(Exception):
+        loop.pulse_widths(time[::-1], np.zeros_like(time), 0.35, [(0.2e-9, 0.5e-9)])
+
+
 def test_pulse_widths_empty_window_raises():
     time = np.arange(0.0, 1e-9, 1e-12)
     with pytest.raises(RuntimeError):
