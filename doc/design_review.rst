@@ -411,7 +411,9 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
        not yielding; stalled runs retried first at 0.94 of their step, and at ff started
        where they pass; two unused loop-bench runs left out. The run of commit 0cd17e5
        took 122 minutes; the run of commit d96eb9a 104 minutes and 772 CPU minutes, against
-       60 and 400 (``doc/failures/ci-time.md``, attempts 12 to 14).
+       60 and 400 (``doc/failures/ci-time.md``, attempts 12 to 14). With the spur rows from
+       block benches, the lock range's seed-scaled prediction and the warm settling run, the
+       run of commit 1b39406 took 45.9 minutes and 340.8 CPU minutes (attempt 15).
      - Each bench's ``cpu_s_*`` figures and ``tools/cpu_table.py``; ``ci_time``
        in ``signoff/pending``.
    * - DR-31
@@ -453,8 +455,8 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
      - A met row never returns to the pending list; the change that breaks it
        is mended first.
      - ``lock_typical`` is met again in this version and out of
-       ``signoff/pending``: 5.8 ps at tt at the calibration's codes
-       (``signoff sim`` of the loop bench, commit 745ed0c).
+       ``signoff/pending``: 5.5 ps at tt at the calibration's codes
+       (sign-off run of commit 1b39406).
    * - DR-35
      - A V_T preset 0.2 mV off balance holds the divider T dV/(I_cp R), about
        20 ps, off, decaying only with C1 over microseconds.
@@ -499,7 +501,9 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
        8 cores and 129 on 4.
      - serious
      - 400 CPU minutes for the whole sign-off.
-     - Each bench's ``cpu_s_*`` figures; ``ci_time`` in ``signoff/pending``.
+     - Each bench's ``cpu_s_*`` figures: 340.8 CPU minutes in the sign-off
+       run of commit 1b39406; ``ci_time`` in ``signoff/pending`` for CI's
+       30-minute aim.
    * - DR-41
      - A warm-up shorter than the inner loop's own slowest mode (about 38 ns)
        leaves 84 to 124 ps of the release transient at the step, which a
@@ -507,8 +511,8 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
      - moderate
      - The model runs from the same release with the same presets, warm-up
        and phase step.
-     - Built: ``model_agreement`` 9.4 % at tt at the calibration's codes
-       (``signoff sim`` of the loop bench, commit 745ed0c).
+     - Built: ``model_agreement`` 9.4 / 83.1 / 2.2 % at tt / ss / ff at the
+       calibration's codes (sign-off run of commit 1b39406).
    * - DR-42
      - The inner loop meets 15 MHz at -15 % gain only at exactly a 60 MHz
        ripple pole and 2 ns delay; the smaller capacitance on SUM removes
@@ -516,7 +520,8 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
      - moderate
      - -3 dB 20 MHz at nominal gain with the ripple pole and delay as built,
        15 to 25 MHz over +-15 % gain.
-     - ``inner_bandwidth`` at the calibration's codes: 16.8 MHz at ss at
-       code 11 (``signoff sim`` of the model bench, commit 745ed0c), where
+     - ``inner_bandwidth`` at the calibration's codes: 23.1 / 16.8 /
+       22.8 MHz at tt / ss / ff at codes 8 / 11 / 7 (sign-off run of commit
+       1b39406); at ss
        the inner loop's phase margin falls to 25 degrees (``inner_margin``
        in ``signoff/pending``).

@@ -31,41 +31,36 @@ means that everything that failed stands in `signoff/pending`.
 
 ## 1. Results
 
-The figures below come from the sign-off run of commit d96eb9a: `.ci/run` on a clean clone on
-this machine (8 cores), which ran `signoff run signoff/clvf.toml` whole in 104 minutes (the
-sign-off 102 of them, 772 CPU minutes; section 1.2). Its verdict was SIGNOFF OPEN: every row that
-failed stands in `signoff/pending`, and no other row failed. The circuits are those of the
-sign-off run of commit e48277c (110 minutes); since then the staircase runs on `clvf_inner`
-(section 5), the benches were made cheaper and a stalled run is retried at other steps
-(section 1.2). At tt and ss the figures are that run's to the digits shown but for the
-staircase's slope (on `clvf_inner`: 2.68 / 2.22 fC/ns against 2.61 / 2.19 on the whole core) and
-the model rows fitted from it; at ff the core's runs now take 2.31 ps where a 3.5 ps step stalls
-(2.45 ps before), and the settling run's lock error reads 72.9 ps against 49.6 (see
-`lock_corners` in `signoff/pending`). Section 1.1 gives the run of the held-back fixes.
-"Schematic" is transistors with estimated wire loads; "model" is the loop model fitted to the
-block runs of the same bench at the same corner, its rows measured by phase injection. Rows not
-met are in `signoff/pending`.
+The figures below come from the sign-off run of commit 1b39406: `.ci/run` on a clean clone on
+this machine (8 cores), which ran `signoff run signoff/clvf.toml` whole in 46 minutes (the
+sign-off 45 of them, 341 CPU minutes; section 1.2). Its verdict was SIGNOFF OPEN: every row that
+failed stands in `signoff/pending`, and no other row failed. This version holds the fast biases,
+the settling run from the integrators' release and the model at the calibration's codes
+(section 1.1). "Schematic" is transistors with estimated wire loads; "model" is the loop model
+fitted to the block runs of the same bench at the same corner, at the band and integrator gain
+code the calibration picks there, its rows measured by phase injection. Rows not met are in
+`signoff/pending`.
 
 | row (limit) | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C | source |
 |---|---|---|---|---|
 | ring_range_low, lowest reachable (<= 3.25 GHz) | 1.58 | 0.91 | 2.83 | schematic, `model` ring run |
 | ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.54 | 15.10 | schematic, `model` ring run |
 | ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
-| converter_slope, own row (<= 2.5 fC/ns) | 2.68 | 2.22 | 2.94 | schematic, `model` nine-shift staircase on `clvf_inner` |
-| lock_range, own row (>= 20 mV) | 76.8 | 34.2 | 92.3 | schematic, `model` lock-range run, 16 seeds |
-| spur_pump (<= -35 dBc) | -111.3 | -114.0 | -83.9 | schematic, `model` spur run on the core |
-| spur_converter (<= -35 dBc) | -47.9 | -47.0 | -43.4 | schematic, `model` spur run on the core |
-| inner_bandwidth (15..25 MHz) | 22.9 | 15.3 | 24.3 | model, by injection |
-| outer_bandwidth (0.5..1.0 MHz) | 0.88 | 0.83 | 0.91 | model, by injection |
-| outer_peaking (<= 1.5 dB) | 2.81 | 2.09 | 3.76 | model, by injection |
-| bandwidth_ratio (>= 15) | 26.0 | 18.3 | 26.8 | model, by injection |
-| ring_noise_suppression at 1 MHz (>= 10 dB) | 30.9 | 24.8 | 35.7 | model, by injection |
+| converter_slope, own row (<= 2.5 fC/ns) | 2.86 | 2.58 | 3.30 | schematic, `model` nine-shift staircase on `clvf_inner` |
+| lock_range, own row (>= 20 mV) | 77.1 | 23.3 | 88.6 | schematic, `model` lock-range run, 16 seeds |
+| spur_pump (<= -35 dBc) | -93.2 | -94.7 | -85.9 | schematic, `model` detector-and-pump bench, a bound |
+| spur_converter (<= -35 dBc) | -45.8 | -58.0 | -46.0 | schematic, `model` converter bench's spur run |
+| inner_bandwidth (15..25 MHz) | 23.1 | 16.8 | 22.8 | model, by injection, igain 8 / 11 / 7 |
+| outer_bandwidth (0.5..1.0 MHz) | 0.88 | 0.82 | 0.90 | model, by injection |
+| outer_peaking (<= 1.5 dB) | 2.70 | 2.25 | 3.34 | model, by injection |
+| bandwidth_ratio (>= 15) | 26.3 | 20.5 | 25.2 | model, by injection |
+| ring_noise_suppression at 1 MHz (>= 10 dB) | 31.0 | 26.7 | 35.2 | model, by injection |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
-| lock_typical, last 20 of 90 cycles (<= 20 ps) | 35.3 | | | schematic, `loop` settling run |
-| lock_corners (<= 20 ps) | 35.3 | 73.5 | 72.9 | schematic, `loop` settling run |
+| lock_typical, last 20 of 110 cycles (<= 20 ps) | 5.5 | | | schematic, `loop` settling run |
+| lock_corners (<= 20 ps) | 5.5 | 64.2 | 10.0 | schematic, `loop` settling run |
 | lock_cycles, faulty cycles of ten (0) | 0 | 0 | 0 | schematic, `loop` cycles run |
-| model_agreement (<= 20 %) | 9.7 | 102.6 | 15.1 | model against the `loop` settling run |
-| power at 4.75 GHz, output loaded (<= 20 mW) | 5.42 | | | schematic, `loop` cycles run |
+| model_agreement (<= 20 %) | 9.4 | 83.1 | 2.2 | model against the `loop` settling run |
+| power at 4.75 GHz, output loaded (<= 20 mW) | 6.55 | | | schematic, `loop` cycles run |
 | jitter (<= 4 ps) | not measured | not measured | not measured | pending: of the noise inputs only the ring's is estimated |
 | cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
 
@@ -74,17 +69,18 @@ noise (schematic, `model` ring noise run of the same sign-off run): -87.7 / -84.
 dBc/Hz at tt / ss / ff, 1/f^3 corner 0.36 / 0.23 / 0.53 MHz.
 
 The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
-phase injection; the model follows the transistor settling run within 10 % at tt and 16 % at
-ff, but not at ss (`model_agreement`), so they are not yet evidence of the loop's dynamics there.
-At tt the settling run's error is down to -2 ps at cycle 48 and then walks away at about 1 ps
-a cycle, which the model does not do (`doc/failures/loop-tt-drift-div-delay.md`); at ss the
-error swings to -792 ps, where the model swings to -251 ps (`doc/failures/loop-settle-start-state.md`).
+phase injection; the model follows the transistor settling run within 9.4 % at tt and 2.2 % at
+ff, but not at ss (83.1 %, `model_agreement`), so they are not yet evidence of the loop's
+dynamics there. At ss the loop's mean V_T over the warm-up stands 0.34 mV under the balance runs'
+(-33 ps through the pump's proportional path, `balance_gap`), and the calibration's igain code 11
+leaves the inner loop 25 degrees of phase margin and 7.7 dB of peaking in the model (51.5 degrees
+and 1.8 dB at tt; `inner_margin`).
 
 Other figures of the same run, at tt / ss / ff (schematic): the calibration's codes in the loop
-bench at tt band 8, igain 2, level 8, C_F 17, ostrim 32 and tap 7 (the `cal_` lines of the
-loop bench's log); balance V_T at those codes 345.6 / 359.2 / 364.6 mV, V_T's drift over the
-settling run -0.23 / -0.70 / -0.67 mV; the shift staircase's balance at nominal codes 354.4 /
-364.8 / 336.1 mV.
+bench band 8 / 2 / 20, igain 8 / 11 / 7, level 8 at all three, C_F 17 / 20 / 13, ostrim 32 /
+36 / 32 and tap 8 / 11 / 8 (the `cal_` lines of the loop bench's log); balance V_T at those codes
+348.1 / 359.5 / 364.7 mV, V_T's drift over the settling run 0.09 / -0.52 / -0.05 mV; the
+model bench's balance at nominal trims 356.9 / 380.0 / 336.3 mV.
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
@@ -94,92 +90,58 @@ written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands 
 
 ![Settling run at tt](doc/plots/lock_transient_tt.png)
 
-### 1.1 The third revision's fixes, tried and held back
+### 1.1 The third revision's trial
 
-The review of that run (`doc/design_review.rst`, section 4) asked for fast bias nodes in the
-charge path, a settling run from the integrators' release, the model fitted at the
-calibration's codes, a staircase up and back down, three rows of the project's own, spur rows
-from a pump bench and a converter bench, and a cheaper sign-off. All of them were built and run
-once together, as commit a92eb0c (its `.ci/run` on a clean clone, 8 cores; schematic unless
-marked model). They are held back from this version, because that run showed rows met today
-missing with them, and each stands in `signoff/pending` under its own key:
+The review of the run of commit d96eb9a (`doc/design_review.rst`, section 4) asked for fast
+bias nodes in the charge path, a settling run from the integrators' release, the model fitted
+at the calibration's codes, a staircase up and back down, three rows of the project's own, spur
+rows from a pump bench and a converter bench, and a cheaper sign-off. All of them were built and
+run once together, as commit a92eb0c, and held back, because with them `inner_bandwidth` and
+`bandwidth_ratio` missed at the calibration's codes (13.9 / 11.2 MHz and 15.6 / 13.0 at tt / ss)
+and the ff benches lost their operating point.
 
-- At the calibration's codes the model's `inner_bandwidth` read 13.9 / 11.2 MHz and
-  `bandwidth_ratio` 15.6 / 13.0 at tt / ss (model, by injection; rows 15 to 25 MHz and 15):
-  fitted at integrator gain code 8, as in this version, the run of e48277c read 22.9 / 15.3 MHz. The calibration's
-  gain target must move before that fit can land (`model_calibrated_codes`).
-- At ff OTA1's offset sweep and the lock-range decks lost their operating point with the fast
-  class-AB and common-gate biases, so the ff benches stopped; retries that run them were added
-  here (at ff the offset sweep runs with 10 GOhm on every node), but the ff benches of the trial
-  were not run again (`no_slow_memory`).
-- The settling run from the release, 60 ns of warm-up and a 0.6 ns divider step, met
-  `lock_typical` at tt with the fast biases: 11.2 ps over the last 20 of 80 cycles,
-  `model_error_pct` 7.6 %, V_T 0.12 mV above the balance over the warm-up (12.5 ps through the
-  pump's proportional path); at ss 180 ps and 68 %, and the run stopped 12 cycles short of 20
-  past the model's settling time of 53 cycles (`settle_warm_start`, `balance_gap`).
-- At tt / ss: power 6.55 mW at tt (loop cycles run, the integral over whole reference periods),
-  the lock range 77.2 / 23.2 mV (16 seeds), spur_converter -46.5 / -48.8 dBc and spur_pump
-  -111.4 / -128.2 dBc from the two benches, the up-and-down staircase 2.81 / 2.45 fC/ns at the
-  calibration's codes, outer peaking 2.67 / 2.24 dB (model), the divider, PFD and bias rows 0,
-  duty unchanged. At ss the warm-up's mean V_T stood 0.33 mV under the balance (-33 ps).
-
-CPU minutes of that run by bench and run group (`tools/cpu_table.py` over its benches' logs; the
-ff benches stopped, so their column is empty; user plus system time of each ngspice process,
-with about 24 processes on the 8 cores for most of the run):
-
-| bench | run group | tt | ss |
-|---|---|---|---|
-| loop | settle (80 cycles) | 37.6 | 38.2 |
-| loop | shift (balance pair and five-shift staircase up and down) | 23.9 | 23.6 |
-| loop | cycles (ten transistor cycles and the probe) | 15.7 | 13.6 |
-| loop | calibration's block runs and model inputs | 19.9 | 20.1 |
-| model | lockrange (16 seeds, the prediction's confirmations) | 81.7 | 78.0 |
-| model | shift (nine shifts up and down) and balance | 36.3 | 35.9 |
-| model | spur (pump bench and three converter-bench runs) | 17.1 | 17.7 |
-| model | every other block run | 31.6 | 31.5 |
-| duty | duty | 1.2 | 1.2 |
-| all | **total** | **264.9** | **259.8** |
-
-Both corners together took 525 CPU minutes, so the three would take about 790, against the 400
-the plan allows: the lock range and the two staircases are the largest groups after the
-settling run, and the counts ran inflated by the load (the lock range took 63 CPU minutes at tt
-in the profile of `doc/failures/ci-time.md`, made with fewer processes side by side).
+This version holds the fast biases (both OTAs' class-AB gates on a diode of their own through a
+few kOhm, the common gates on 40 uA replicas behind stiff levels), the settling run from the
+release, the spur rows from the two block benches and the model at the calibration's band and
+integrator gain code. The bandwidths at those codes came back with two repairs
+(`doc/failures/inner-bw-ss-fast-bias.md`): loop_int's C_I1 is read without OTA1's lag, which
+the model holds as its own pole, and the calibration aims at the tt ring's gain as its counts
+measure it (5.37 GHz/V), not at its local slope (3.6 GHz/V), so tt picks code 8. The fast OTA1
+costs gain below 45 MHz (`doc/failures/ota1-low-band-gm.md`): at ss the calibration then picks
+code 11, where the inner loop keeps 25 degrees of phase margin (`inner_margin`). Still held
+back, each under its own key in `signoff/pending`: the staircase up and back down and the three
+rows of the project's own (`measurement_repairs`), the balance and staircase at the picked trims
+(`model_calibrated_codes`).
 
 ### 1.2 Sign-off time
 
-CI cuts a run off at 120 minutes. `.ci/run` of commit d96eb9a on a clean clone on this machine
-(8 cores) took 104 minutes, the sign-off 102 of them and 772 CPU minutes, with the cores 95 %
-busy on average; against it stand the architecture's 60 minutes and 400 CPU minutes
-(`ci_time` in `signoff/pending`). The run of commit 0cd17e5 took 122 minutes and its model bench
-at ff passed its own time-out; the versions after it were not run whole, and the two submitted
-did not end inside CI's time. What this version changed (`doc/failures/ci-time.md`, attempt 14):
-
-- A stalled transient is retried first at 0.94 of its step, then at 0.66 (it was 0.7 at once):
-  the stalls belong to where the time points fall at an edge. At ff every 5 ps converter deck
-  stalled at 5 and 4.7 ps and every 3.5 ps core deck at 3.5 ps, so there they start at 3.3 and
-  3.29 ps; a settling segment starts one attempt below the one the segment before it passed at.
-- The loop bench's converter run leaves out its spur run, whose figure it never printed, and its
-  level trim the V_T-step run that only the lock range needs.
-- The lock range runs five seeds at once; once a prediction misses, every seed left is queued
-  at once. The duty bench runs four seeds at once, so the loop bench at ff, which signoff starts
-  ninth whatever the time-outs and the order of the benches, started 1.4 minutes in, not 3 to 8.
+CI cuts a run off at 120 minutes and aims at 30; the architecture allows the sign-off 400 CPU
+minutes and 60 minutes on 8 cores, and the loop bench's chain at its slowest corner 40 minutes.
+`.ci/run` of commit 1b39406 on a clean clone on this machine (8 cores) took 45.9 minutes, the
+sign-off 44.7 of them and 340.8 CPU minutes; the loop bench at ff, its slowest, ended 39.8
+minutes after it started, its settling run last. The 30 minutes CI aims at is not reached
+(`ci_time` in `signoff/pending`). The run of commit d96eb9a took 104 minutes and 772 CPU minutes;
+what changed since (`doc/failures/ci-time.md`, attempt 15): the lock range predicts each seed's
+lock V_T with the C_F step scaled to the seed and refuses source-stepped starts, so few seeds
+run their third transient (193 CPU minutes to 82); the spur rows come from two block benches,
+not from the core (49 to 0 in CI; `make spur-core` keeps the core's runs); the settling run
+starts warm and a stalled segment goes on from its stall (136 to 73, 110 cycles against 90); the
+loop bench's balance and staircase at the calibration's codes take 32, not 66.
 
 CPU minutes of that run (user plus system time of every ngspice process, the benches' `cpu_s_*`
 lines, `tools/cpu_table.py`):
 
 | bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| loop | 100.9 | 90.8 | 145.2 | 337.0 |
-| model | 124.5 | 129.5 | 175.2 | 429.3 |
-| duty | 1.8 | 1.9 | 2.1 | 5.8 |
-| all | 227.2 | 222.2 | 322.5 | 772.0 |
+| loop | 46.4 | 46.2 | 65.0 | 157.6 |
+| model | 55.6 | 57.0 | 68.1 | 180.7 |
+| duty | 0.8 | 0.8 | 0.9 | 2.5 |
+| all | 102.9 | 104.0 | 133.9 | 340.8 |
 
-The largest groups over the three corners: the lock range 193.1 (88.1 at ff, where every seed
-runs at its picked codes), the settling run 135.6 (61.1 at ff, where every segment stalled at
-3.29 ps and ran at 2.31), the cycles run 69.6, the loop bench's balance and staircase 66.0, the
-model bench's staircase 55.0, its spur runs 49.3 and its balance 31.0. The loop benches ended
-61 / 61 / 86 minutes into the sign-off at tt / ss / ff, the model benches 94 / 94 / 101. The settling run at ff reads 72.9 ps where the
-run of e48277c, at 2.45 ps, read 49.6 (`lock_corners`).
+The largest groups over the three corners: the lock range 81.5, the settling run 72.9, the loop
+bench's balance and staircase 32.1, the model bench's staircase 29.2, the cycles run 23.6 and the
+model bench's balance 15.6. The loop benches ended 33 / 33 / 41 minutes into the run at tt / ss /
+ff, the model benches 43 / 43 / 45.
 
 ## 2. How it works
 

@@ -230,6 +230,31 @@ CPU minutes, 81 minutes of 8 cores if they were never idle.
    2.31 ps and ran at 1.75 ps; the settling run there read 72.9 ps where the
    run of e48277c, at 2.45 ps, read 49.6.
 
+15. Spur rows from the detector-and-pump bench and the converter bench, the
+   core's spur runs a make target; the lock range's prediction with the C_F
+   step scaled to the seed and source-stepped starts refused
+   (`trim-source-stepping.md`); settling segments that go on from a stall
+   past 1 ns; the settling run from the integrators' release (110 cycles);
+   the loop bench's balance and staircase on the fast biases. `.ci/run` of
+   commit 06b08ed failed after 84 minutes (the loop bench at ff lost its
+   first operating point, `ff-operating-point.md`; `inner_bandwidth` at ss,
+   `inner-bw-ss-fast-bias.md`). `.ci/run` of commit 1b39406 on a clean
+   clone, 8 cores: 45.9 minutes, the sign-off 44.7 of them, SIGNOFF OPEN with
+   every failed row in `signoff/pending`; 340.8 CPU minutes (loop 46.4 /
+   46.2 / 65.0, model 55.6 / 57.0 / 68.1, duty 0.8 / 0.8 / 0.9 at tt / ss /
+   ff). The lock range took 81.5 (193.1 before), the settling run 72.9
+   (135.6), the loop bench's balance and staircase 32.1 (66.0); the loop
+   bench at ff ended 39.8 minutes after its start, the model benches 43 /
+   43 / 45 minutes into the run. One run only: how much of the fall is the
+   lock range's fewer third transients and how much fewer stalls on the
+   fast biases is not separated.
+
+**Now.** In the run of commit 1b39406 the sign-off is inside the
+architecture's 400 CPU minutes and 60 minutes, and the loop bench's chain at
+ff inside its 40 minutes, by 12 seconds; not inside the 30 minutes CI aims
+at (`ci_time` in `signoff/pending`). What follows is the note as it stood
+after attempt 14.
+
 **Fix.** Partly: the sign-off now ends inside CI's 120 minutes (104 in the
 run of d96eb9a), but not inside the 60 minutes and 400 CPU minutes of the
 architecture, nor the 30 minutes CI aims at; the item stands in
