@@ -5,13 +5,25 @@ PYTHON  ?= python3
 CORNER  ?= tt_0p70v_25c
 RUNS    := build/bench
 
-.PHONY: setup test model duty loop loop-full spur-core signoff clean
+.PHONY: setup test logic-test logic-synth model duty loop loop-full spur-core signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 test:
 	$(PYTHON) -m pytest -q tests/unit
+
+# The logic's cocotb tests on Icarus, fixed seed (tests/logic/run.py)
+logic-test:
+	$(PYTHON) tests/logic/run.py
+
+# The logic through yosys's generic synthesis; fails on any latch
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv; synth -top clvf_ctrl; \
+	  select -assert-none t:\$$_DLATCH* t:\$$_DLATCHSR* t:\$$_SR_* t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr; \
+	  tee -o build/logic/synth_stat.txt stat"
+	@grep -E "cells$$|DLATCH|DFF" build/logic/synth_stat.txt
 
 # One command bench at one corner, outside signoff
 model duty loop:
