@@ -386,3 +386,62 @@ sign-off run's logs into a table of CPU minutes.
   `ota1-low-band-gm.md`, `ota1-trim-reach-class-ab-mirrors.md`, `loop-warmup-memories.md`,
   `vx-buffer-memory.md`) are in this version.
 - `signoff/pending`: every row, cell and fault that is not met or not built yet.
+
+## 7. Logic
+
+`rtl/` holds the IP's control logic, synthesisable SystemVerilog, one module a file, top
+`clvf_ctrl`. It runs on the buffered reference clock (250 MHz, 4 ns) except the divider-side
+halves of `div_counter` (a gray-coded count of divider edges, synchronised by two reference-clock
+flops, so any sample is a true count and a window's two ends share the same latency) and
+`ref_watchdog` (on div_clk: the fifth divider edge with no reference edge clears LOCK and pll_en
+and sets STATUS.REF_LOST; the sequencer resumes at the outer-loop close). The calibration mirrors
+`model/calibration.py` step by step in integer arithmetic; where the logic cannot see what the
+model reads, it says so in the module's header: the band search and gain counts are divider
+edges (ring cycles in units of N), igain holds V_X/VDD at the tt figures' 0.355/0.7 and uses the
+nominal gains of loop_int's R_2 string (1.07 a code), and the vtrim tap is predicted from the two
+ratio counts with the nominal steps (0.4 /V of ratio, taps VDD/105) rather than from the
+corner's measured trim steps, so it lies within one tap of the model's pick (40 of 61 equal in
+`tests/logic/test_trim_calc.py`).
+
+Register map (APB3, zero wait states, byte addresses; PSLVERR refuses and changes nothing):
+
+| address | name | access | fields (reset value) |
+|---|---|---|---|
+| 0x00 | CTRL | RW | [0] EN (0); [12:8] N (16). N outside 13..19 is refused with the whole write; an accepted change of N while enabled clears LOCK, opens both loops and restarts the band search |
+| 0x04 | STATUS | RO, W1C [16] | [0] LOCK, [1] CAL_DONE, [2] BUSY, [6:4] ERR (0 none, 1 band 0 too slow, 2 band 31 too fast, 3 igain cannot bring the loop gain within +-15 %, 4 no gain), [12:8] STATE, [16] REF_LOST (all 0) |
+| 0x08 | BAND | RO | [4:0] band (16), [15:8] last band-search count (0), [27:16] gain count difference D (0) |
+| 0x0C | CAL | RO | [5:0] ostrim (32), [11:8] igain (8), [15:12] level (8), [20:16] C_F (16), [27:24] vtrim (8) |
+| 0x10 | COUNT | RO | [11:0] level count C1 (0), [27:16] ratio count C2 (0) |
+| 0x14 | ID | RO | 0x434C5601 |
+
+Any other address, an unaligned one, and a write to BAND, CAL, COUNT or ID is refused.
+
+Start-up sequence, in reference cycles of 4 ns (`rtl/sequencer.sv`):
+
+| step | what the logic drives | cycles |
+|---|---|---|
+| bias | EN on, PRE holds V_T at tap 8 | 250 (1 us) |
+| OTA1 offset trim | OSEN; 6-bit SAR on OSC, 20 cycles a bit, bit kept while OSC = 0 | 120 |
+| band search | FLLEN 0, V_CTRL mid; 5 steps of 8 settling + 64 counted, keep while >= 64 divider edges; band 0 counted once more when the search ends there | about 370 (+73) |
+| gain calibration | force low then high, 32 settling + 256 counted each; igain from D in 16 cycles | about 600 |
+| inner loop close | FLLEN 1 | 125 |
+| level count | 500 counted at level 8, C_F 16 (2 us); one division | about 535 |
+| ratio count | 32 settling, 500 counted at the new level; C_F and vtrim, two divisions | about 610 |
+| tap preset | PRE on the picked tap | 32 |
+| outer loop, acquisition gear | PLLEN, GEAR, PRE off | 750 (3 us) |
+| normal gear | GEAR off; lock detector: LOCK after 4 windows of 64 within one count | 256 to 320 |
+
+Enable to LOCK is 14.8 us around the behavioural stand-in (`tests/logic/analog.py`), whose
+outer loop settles faster than the transistors'; the cold-start row is the model's, and is not
+measured here.
+
+`make logic-test` runs the cocotb tests on Icarus with a fixed seed (24 tests in 8 modules:
+igain codes against `calibration.igain_code` for every count from 1 to 400; level, C_F and vtrim
+against the model's trim functions; band search against ring tables with known answers and
+unreachable targets; the offset SAR against `ostrim_code`; the lock detector acquiring, holding
+through a one-count wiggle and dropping on a two-count move, a slip, ctrl_lo and ctrl_hi; the
+registers' reset values, N = 0, 12, 13, 19, 20, 31 and refused addresses; the reset test, which
+prints `reset_unknowns`; and start to LOCK around the stand-in: ring gain +-30 %, N changed while
+locked and during gain calibration, reset mid-calibration, the reference stopped for 5 us, and
+calibrations that cannot succeed). `make logic-synth` runs yosys's generic synthesis and fails on
+any latch.
