@@ -10,8 +10,11 @@ RUNS    := build/bench
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
+# unit tests, then the logic's tests on Icarus and its synthesis check
 test:
 	$(PYTHON) -m pytest -q tests/unit
+	$(MAKE) logic-test
+	$(MAKE) logic-synth
 
 # The logic's cocotb tests on Icarus, fixed seed (tests/logic/run.py)
 logic-test:

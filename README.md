@@ -207,9 +207,10 @@ from the logic, bit 0 first.
 
 ## 4. Running it
 
-On a fresh machine with the image's tools (ngspice, the ASAP7 kit under `PDK_ROOT`, `signoff`),
-the first command runs the unit tests and the second the typical-corner loop bench (preset runs,
-settling run, transistor cycles and the model's block runs):
+On a fresh machine with the image's tools (ngspice, the ASAP7 kit under `PDK_ROOT`, `signoff`,
+Icarus Verilog and Yosys), the first command runs the unit tests, the logic's cocotb tests on
+Icarus and its synthesis check (section 7), and the second the typical-corner loop bench
+(preset runs, settling run, transistor cycles and the model's block runs):
 
     make setup test
     make setup loop
@@ -217,14 +218,12 @@ settling run, transistor cycles and the model's block runs):
 `make model`, `make duty` and `make loop` run one command bench at `CORNER` (default
 `tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
-allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the unit tests; it runs
-the three corners' benches side by side. It does not come under the 30 minutes CI aims at:
-the sign-off run of this version took 110 minutes on 8 cores (768 CPU minutes). Profiled at tt,
-the three benches take 222 CPU minutes; the loop bench's settling run alone is one serial
-ngspice process of 31 CPU minutes, since no deck that holds the core runs with a step above
-3.5 ps (`doc/failures/core-time-step.md`) and the core costs some 18 ms a step, so no number of
-cores brings the sign-off under 30 minutes (`doc/failures/ci-time.md`, `ci_time` in
-`signoff/pending`). On a machine of 2 cores the same run would take several hours.
+allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the tests; it runs the
+three corners' benches side by side. The sign-off run of commit 1b39406 took 44.7 minutes on
+8 cores (340.8 CPU minutes, section 1.2), not the 30 CI aims at: the loop bench's settling run
+at ff alone is one serial chain of about 29 CPU minutes, since no deck that holds the core runs
+with a step above 3.5 ps (`doc/failures/core-time-step.md`). On a machine of 2 cores the same
+run would take about three hours.
 
 `make loop-full` was run once at tt, on the common-gate converter before C_T was reduced
 (commit d36b558): after 123 minutes of ngspice it failed, because reference interval 2 held no
