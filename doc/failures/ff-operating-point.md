@@ -50,7 +50,7 @@ retry. The V_T nudges of the shift and spur runs are removed.
 **Again, with the fast OTA biases.** In the `.ci/run` of commit 06b08ed the
 loop bench at ff stopped at its first run, the OTAs' reset point (the
 integrators held, FLLEN low): every stepping failed and each node read nan.
-That run was a single transient with no retry. Its deck run by hand solved
+That run was a single transient with no retry. Its deck, run alone in ngspice, solved
 with a 10 GOhm or a 1 TOhm shunt on every node and failed with gmin 1e-10 or
 gear. It now tries `spice.OP_RETRIES` in turn (`spice.operating_point`, the
 same ladder as the settling run's own first point), and the loop bench at ff
