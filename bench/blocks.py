@@ -9,7 +9,9 @@ fitted to them. The loop bench makes its own runs of the blocks it needs: the
 calibration's inputs (ring, converter, loop_int, OTA1's trim, the taps, the
 C_F trim and the level trim) and the core's balance at the picked codes for its presets, and the
 model's other inputs for the comparison. The model bench makes the packet scale
-(lockrange.packet_scale) once, for the level trim and the lock range.
+(lockrange.packet_scale) once, for the level trim and the lock range, and runs the
+calibration before the core's balance and staircase, which then run at the picked
+codes as the loop bench's do (DR-31).
 """
 
 import sys
@@ -35,10 +37,11 @@ CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
 LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
-CONVERTER_RUN = ("converter: fv_conv with vref and loop_int in lock at 250 MHz; its spur run "
-                 "with REF and DIV aligned, V_CTRL loaded by the ring's control input, the "
-                 "window monitor and the wire, the 250 MHz ripple of V_CTRL times the largest "
-                 "band gain, transistors")
+CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
+CONV_SPUR_RUN = ("conv_spur: fv_conv with vref and loop_int in lock at 250 MHz, REF and DIV "
+                 "aligned, V_TB at the converter run's lock value, V_CTRL loaded by the ring's "
+                 "control input, the window monitor and the wire; the 250 MHz ripple of V_CTRL "
+                 "times the largest band gain, transistors")
 VT_RIPPLE_RUN = ("vt_ripple: pfd, cpump and lf_outer in lock, V_T loaded by the V_T buffer "
                  "with its output network and the wire; V_T's 250 MHz ripple times the "
                  "largest band gain, a bound: V_T reaches V_CTRL only through the "
@@ -48,8 +51,9 @@ SPUR_CORE_RUN = ("spur-core: clvf_core with REF_IN and DIV aligned at 250 MHz, V
                  "largest band gain, transistors (make target, not a row's run)")
 SCALE_RUN = ("packet_scale: the DIV packet and the net charge's slope against V_TB on a sample "
              "without mismatch, for the level trim and the lock range, transistors")
-BALANCE_RUN = ("balance: clvf_core's converter and integrator at zero shift and the nominal "
-               "codes, V_T forced at two levels, the balance V_T between them, transistors")
+BALANCE_RUN = ("balance: clvf_core's converter and integrator at zero shift and the "
+               "calibration's codes, V_T forced at two levels, the balance V_T between them, "
+               "transistors")
 RING_NOISE_RUN = ("ring_noise: ring_vco on its 4.75 GHz band, phase noise an estimate from its "
                   "simulated impulse sensitivity (charge kicks) and device noise (.noise at bias "
                   "points along the cycle), transistors")
@@ -94,9 +98,22 @@ def lockrange_option(figures, cf_done=None, level_done=None):
 
 
 def shift_option(figures):
-    """The model bench's staircase at the balance its own balance run found."""
+    """The model bench's staircase at the balance its own balance run found, at
+    the calibration's codes that balance ran at."""
     return {"balance": {key: figures[key] for key in
-                        ("conv_balance_vt_mv", "conv_vt_slope_fc_per_mv", "_balance_runs")}}
+                        ("conv_balance_vt_mv", "conv_vt_slope_fc_per_mv", "_balance_runs")},
+            "levels": dict(figures["_cal_levels"])}
+
+
+def spur_option(figures):
+    """The converter spur at the converter run's lock V_T, times the largest band gain."""
+    return {**kvco_option(figures), "vt_lock_v": float(figures["_spur_vtlock_v"])}
+
+
+def calibration_option(figures):
+    """The block runs' figures so far, for the calibration the model bench's
+    balance runs first."""
+    return {"figures": dict(figures)}
 
 
 def balance_option(figures):
@@ -290,15 +307,35 @@ def loop_preset_runs(corner, folder, emit):
     codes, reason = calibration_codes(corner, figures, 19)
     if codes is None:
         raise RuntimeError(f"the loop's presets need the calibration: {reason}")
-    emit({f"cal_{key}": value for key, value in codes.items()},
-         "calibration: the codes the start-up logic picks from the block runs above, N = 19")
+    emit({f"cal_{key}": value for key, value in codes.items()}, CALIBRATION_RUN)
+    balance = timed("balance", balance_at, corner, folder / "shift", codes)
+    emit(balance, BALANCE_RUN)
+    return {**figures, **balance}
+
+
+CALIBRATION_RUN = "calibration: the codes the start-up logic picks from the block runs above, N = 19"
+
+
+def balance_at(corner, folder, codes):
+    """The core's balance V_T at the calibration's codes, started from the
+    calibration's predicted lock V_T; the codes and the control levels they set
+    are returned under '_cal_codes' and '_cal_levels'."""
     levels = loop.code_levels(codes, inner.SHIFT_CONTROLS)
-    balance = timed("balance", inner.measure_balance, corner, folder / "shift",
-                    vt_guess=codes["vt_lock_v"] - inner.SHIFT_VT_STEP_V / 2, levels=levels)
-    emit(balance, "balance: clvf_core's converter and integrator at zero shift and the "
-                  "calibration's codes, V_T forced at two levels, the balance V_T between "
-                  "them, transistors")
-    return {**figures, **balance, "_cal_codes": codes, "_cal_levels": dict(levels)}
+    balance = inner.measure_balance(corner, folder,
+                                    vt_guess=codes["vt_lock_v"] - inner.SHIFT_VT_STEP_V / 2,
+                                    levels=levels)
+    return {**balance, "_cal_codes": dict(codes), "_cal_levels": dict(levels)}
+
+
+def balance_at_codes(corner, folder, figures):
+    """The model bench's balance: the calibration from the block runs' figures
+    (the same inputs as the loop bench's, the converter run's lock V_T at C_F 16
+    and level 8 among them), then the core's balance at its codes. A calibration
+    that cannot run fails the run, and so the bench."""
+    codes, reason = calibration_codes(corner, figures, 19)
+    if codes is None:
+        raise RuntimeError(f"the model's balance runs at the calibration's codes: {reason}")
+    return balance_at(corner, folder, codes)
 
 
 # The loop bench's own charge table: five shifts, which the model's cubic fits;
@@ -329,7 +366,7 @@ def at_codes(figures, codes):
     frequency; where the calibration's band search picks another, both are read
     from the ring's tuning table at the picked band. The loop_int run fits tau_2
     at code 8; loop.at_gain_code scales it to the picked code. The balance and
-    staircase runs stay at the nominal trims (C_F 16, level 8)."""
+    staircase runs are made at the picked codes (balance_at_codes)."""
     band = int(codes["band"])
     out = dict(figures)
     if band != int(round(figures["ring_band_4g75"])):
@@ -360,10 +397,9 @@ CALIBRATION_SOURCES = {
     "ota1_offset_mv_by_code": (("_ota1_offset_mv_by_code",),
                                lambda f: list(f["_ota1_offset_mv_by_code"])),
     "vref_taps_v": (("_vref_taps_v",), lambda f: f["_vref_taps_v"]),
-    # the core's balance at the nominal codes (model bench), else the converter
-    # bench's lock V_T at code 16 (loop bench, whose balance runs at the picked codes)
-    "vt_balance_v": ((("conv_balance_vt_mv",), lambda f: f["conv_balance_vt_mv"] * 1e-3),
-                     (("_spur_vtlock_v",), lambda f: float(f["_spur_vtlock_v"]))),
+    # the converter bench's lock V_T at C_F 16 and level 8 (both benches: their
+    # core balances run at the codes this picks, so they cannot feed it)
+    "vt_balance_v": (("_spur_vtlock_v",), lambda f: float(f["_spur_vtlock_v"])),
     "level_dratio_by_code": (("_level_dratio_by_code",),
                              lambda f: dict(f["_level_dratio_by_code"])),
     "cf_dratio_by_code": (("conv_ratio_cf0", "conv_ratio_cf16", "conv_ratio_cf31"),
@@ -407,17 +443,21 @@ def calibration_codes(corner, figures, n_div):
     return calibration.calibrate(table, n_div), "the calibration's codes"
 
 
+# The block runs the calibration takes its inputs from (CALIBRATION_SOURCES).
+CALIBRATION_INPUT_RUNS = ("ring", "converter", "loop_int", "ostrim", "vref", "cf_trim",
+                          "level_trim")
 # Block runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "shift": ("balance",),
+NEEDS = {"conv_spur": ("ring", "converter"), "vt_ripple": ("ring",),
+         "balance": CALIBRATION_INPUT_RUNS, "shift": ("balance",),
          "ring_noise": ("ring",), "level_trim": ("packet_scale",),
          "lockrange": ("packet_scale",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
-# The longest chains start first: the balance, which the staircase then takes,
-# and the lock range after its packet scale.
-MODEL_FIRST = ("balance", "ring", "packet_scale", "cf_trim", "level_trim", "lockrange", "shift",
-               "sum_step", "divider")
+# The longest chains start first: the calibration's inputs, the balance at its
+# codes and the staircase after it; the lock range after its packet scale.
+MODEL_FIRST = ("packet_scale", "ring", "converter", "cf_trim", "level_trim", "loop_int",
+               "ostrim", "vref", "balance", "shift", "lockrange", "sum_step", "divider")
 
 
 def schedule(names, needs):
@@ -442,11 +482,12 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
     """Every block run, side by side as their needs allow, and the model's rows."""
     table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
     table["ring"] = (ring_div.measure_ring, None, RING_RUN)
-    table["converter"] = (inner.measure_converter, kvco_option, CONVERTER_RUN)
-    table["balance"] = (inner.measure_balance, None, BALANCE_RUN)
+    table["converter"] = (converter_without_spur, None, CONVERTER_RUN)
+    table["conv_spur"] = (inner.measure_converter_spur, spur_option, CONV_SPUR_RUN)
+    table["balance"] = (balance_at_codes, calibration_option, BALANCE_RUN)
     table["shift"] = (table["shift"][0], shift_option, table["shift"][2])
     first = [name for name in MODEL_FIRST if name in table]
-    names = first + [name for name in ["ring", "converter", "balance"]
+    names = first + [name for name in ["ring", "converter", "conv_spur", "balance"]
                      + [name for name, *_ in BLOCK_RUNS]
                      if name not in first]
     figures, lock = {}, threading.Lock()
@@ -488,11 +529,9 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
                 name = running.pop(future)
                 future.result()
                 done.add(name)
-    codes, reason = calibration_codes(corner, figures, 19)
-    if codes is None:
-        raise RuntimeError(f"the model is fitted at the calibration's codes: {reason}")
-    emit({f"cal_{key}": value for key, value in codes.items()},
-         "calibration: the codes the start-up logic picks from the block runs above, N = 19")
+    # the codes the balance and staircase ran at
+    codes = figures["_cal_codes"]
+    emit({f"cal_{key}": value for key, value in codes.items()}, CALIBRATION_RUN)
     params = fit_model(corner, at_codes(figures, codes))
     rows = model_report.rows(params)
     emit(rows, "model: loop model fitted to the block runs above at this corner")

@@ -31,8 +31,11 @@ BLOCK_BENCH_NICE = 10
 # packet scale, the C_F trim and the lock range at 5 as well, the loop benches'
 # settling runs slowed to about 12 minutes a segment and would have ended past
 # 120 minutes (doc/failures/ci-time.md, attempts 12 and 13).
+# The chain now starts with the calibration's inputs, since the balance and the
+# staircase run at its codes (DR-31): they take the same niceness.
 MODEL_CHAIN_NICE = 5
-MODEL_CHAIN_GROUPS = ("balance", "shift")
+MODEL_CHAIN_GROUPS = ("ring", "converter", "packet_scale", "cf_trim", "level_trim", "loop_int",
+                      "ostrim", "vref", "balance", "shift")
 # The duty bench (about a CPU minute a corner) does not yield: signoff starts
 # eight commands at once, the three duty benches among the first, and the ninth,
 # a loop bench, waits for one of them to end; at niceness 10 under the model

@@ -542,15 +542,24 @@ def measure_converter(corner, folder, kvco_hz_per_v=4e9, spur=True):
     out["_spur_vtlock_v"] = v_lock
     if not spur:
         return out
+    return {**out, **measure_converter_spur(corner, folder, kvco_hz_per_v, v_lock)}
+
+
+def measure_converter_spur(corner, folder, kvco_hz_per_v, vt_lock_v):
+    """The converter spur: loop_int in lock with REF and DIV aligned, V_TB at the
+    converter run's lock value vt_lock_v (its '_spur_vtlock_v'), V_CTRL loaded by
+    the ring's control input, the window monitor and the wire; the 250 MHz ripple
+    of V_CTRL times kvco_hz_per_v, the largest band gain."""
+    if not (np.isfinite(vt_lock_v) and 0 < vt_lock_v < corner.vdd):
+        raise RuntimeError(f"the spur run needs a lock V_T inside the supply, not {vt_lock_v!r}")
+    period = 1 / F_REF
     body = _deck("inner_spur", ref=_clock("ref", "ref", 1e-9),
-                 div=_clock("div", "div", 1e-9, high=0.8e-9), vtlock=f"{v_lock:.6f}")
+                 div=_clock("div", "div", 1e-9, high=0.8e-9), vtlock=f"{vt_lock_v:.6f}")
     cycles = 8
     r = spice.tran_retried(corner, folder, "inner_spur", body, 5e-12, (cycles + 2) * period,
                    ["v(vctrl)", "v(ref)"], options=TRAN_OPTIONS, refuse_source_stepping=True)
     ripple = fundamental(r["time"], r["v(vctrl)"], F_REF, cycles)
-    out["spur_fv_dbc"] = spur_dbc(kvco_hz_per_v, ripple)
-    out["_spur_ripple_v"] = ripple
-    return out
+    return {"spur_fv_dbc": spur_dbc(kvco_hz_per_v, ripple), "_spur_ripple_v": ripple}
 
 
 def _controls(levels, release=None):

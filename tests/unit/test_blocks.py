@@ -30,13 +30,19 @@ def test_schedule_refuses_a_circle_and_a_missing_run():
 
 
 def test_model_bench_needs_name_its_runs():
-    names = {"ring", "converter", "balance"} | {name for name, *_ in blocks.BLOCK_RUNS}
+    names = ({"ring", "converter", "conv_spur", "balance"}
+             | {name for name, *_ in blocks.BLOCK_RUNS})
     waves = blocks.schedule(sorted(names), blocks.NEEDS)
     assert sum(len(wave) for wave in waves) == len(names)
     position = {name: k for k, wave in enumerate(waves) for name in wave}
     # the spur rows come from the converter and vt_ripple runs, not the core's spur run
     assert "spur" not in names
-    assert position["converter"] > position["ring"] and position["vt_ripple"] > position["ring"]
+    assert position["conv_spur"] > position["ring"] and position["vt_ripple"] > position["ring"]
+    assert position["conv_spur"] > position["converter"]
+    # the balance runs at the calibration's codes: after every run the calibration reads
+    for name in ("ring", "converter", "loop_int", "ostrim", "vref", "cf_trim", "level_trim"):
+        assert position["balance"] > position[name], name
+    assert position["conv_spur"] <= position["balance"]   # the spur does not hold the balance
     assert position["shift"] > position["balance"]
     assert position["lockrange"] > position["packet_scale"]
     assert position["lockrange"] > position["cf_trim"]
@@ -59,29 +65,41 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
     monkeypatch.setattr(blocks.ring_div, "measure_ring", fake("ring"))
     monkeypatch.setattr(blocks.inner, "measure_converter", fake("converter"))
+    monkeypatch.setattr(blocks.inner, "measure_converter_spur", fake("conv_spur"))
     monkeypatch.setattr(blocks.inner, "measure_balance", fake("balance"))
-    monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
+    monkeypatch.setattr(blocks.loop, "code_levels", lambda codes, controls: {})
+    monkeypatch.setattr(blocks, "spur_option", lambda figures: {})
     monkeypatch.setattr(blocks, "shift_option", lambda figures: {})
     monkeypatch.setattr(blocks, "balance_option", lambda figures: {})
-    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: ({"band": 8, "igain": 8}, "test"))
+    codes = {"band": 8, "igain": 8, "vt_lock_v": 0.35}
+    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (dict(codes), "test"))
     monkeypatch.setattr(blocks, "at_codes", lambda figures, codes: figures)
     monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
     monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
     table = [(name, function, (lambda f: {}) if options else None, run)
              for name, function, options, run in table]
     monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
-    blocks.measure_all(None, tmp_path, lambda figures, run: None)
-    assert sorted(calls) == sorted({"ring", "converter", "balance"} | {n for n, *_ in table})
+    printed = []
+    blocks.measure_all(None, tmp_path, lambda figures, run: printed.append((run, figures)))
+    assert sorted(calls) == sorted({"ring", "converter", "conv_spur", "balance"}
+                                   | {n for n, *_ in table})
     assert "spur" not in calls
     assert calls.index("shift") > calls.index("balance")
+    for name in ("ring", "converter", "cf_trim", "level_trim", "ostrim", "vref", "loop_int"):
+        assert calls.index("balance") > calls.index(name), name
+    # the codes printed are those the balance ran at
+    cal = [figures for run, figures in printed if run.startswith("calibration:")]
+    assert cal == [{"cal_band": 8, "cal_igain": 8, "cal_vt_lock_v": 0.35}]
     fail, calls[:] = True, []
     with pytest.raises(RuntimeError):
         blocks.measure_all(None, tmp_path, lambda figures, run: None)
-    # every run passes but the calibration cannot run: the bench fails, no model at nominal codes
-    fail = False
+    # every run passes but the calibration cannot run: the bench fails, no balance at
+    # nominal codes and no model
+    fail, calls[:] = False, []
     monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (None, "the calibration lacks x"))
     with pytest.raises(RuntimeError, match="calibration lacks x"):
         blocks.measure_all(None, tmp_path, lambda figures, run: None)
+    assert "balance" not in calls and "shift" not in calls
 
 
 def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatch, tmp_path):
@@ -100,17 +118,22 @@ def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatc
     monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
     monkeypatch.setattr(blocks.ring_div, "measure_ring", fake("ring"))
     monkeypatch.setattr(blocks.inner, "measure_converter", fake("converter"))
-    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: ({"band": 8, "igain": 8}, "test"))
+    monkeypatch.setattr(blocks.inner, "measure_converter_spur", fake("conv_spur"))
+    monkeypatch.setattr(blocks, "calibration_codes",
+                        lambda *a: ({"band": 8, "igain": 8, "vt_lock_v": 0.35}, "test"))
+    monkeypatch.setattr(blocks.loop, "code_levels", lambda codes, controls: {})
     monkeypatch.setattr(blocks, "at_codes", lambda figures, codes: figures)
     monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
     monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
-    monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
+    monkeypatch.setattr(blocks, "spur_option", lambda figures: {})
     monkeypatch.setattr(blocks.inner, "measure_balance", fake("balance"))
     monkeypatch.setattr(blocks, "shift_option", lambda figures: {})
     monkeypatch.setattr(blocks, "MODEL_FIRST", ("packet_scale", "cf_trim", "level_trim",
-                                                "lockrange", "balance"))
+                                                "lockrange", "ring", "converter", "loop_int",
+                                                "ostrim", "vref", "balance"))
     blocks.measure_all(None, tmp_path, lambda figures, run: None, workers=1)
-    assert calls[:5] == ["packet_scale", "cf_trim", "level_trim", "lockrange", "balance"]
+    assert calls[:10] == ["packet_scale", "cf_trim", "level_trim", "lockrange", "ring",
+                          "converter", "loop_int", "ostrim", "vref", "balance"]
     assert len(calls) == len(set(calls))
 
 
@@ -118,11 +141,16 @@ def test_shift_option_passes_the_balance_run_on():
     runs = [{"charge": 1e-15, "vt": 0.35}, {"charge": -1e-15, "vt": 0.354}]
     figures = {"conv_balance_vt_mv": 352.0, "conv_vt_slope_fc_per_mv": -0.5, "_balance_runs": runs,
                "ring_band_4g75": 8.0}
-    option = blocks.shift_option(figures)["balance"]
+    with pytest.raises(KeyError):     # no codes: the staircase would run at nominal ones
+        blocks.shift_option(figures)
+    figures["_cal_levels"] = {"CF4": 1, "EN": 1}
+    given = blocks.shift_option(figures)
+    option = given["balance"]
     assert option["conv_balance_vt_mv"] == 352.0 and option["_balance_runs"] is runs
     assert "ring_band_4g75" not in option
+    assert given["levels"] == {"CF4": 1, "EN": 1}
     with pytest.raises(KeyError):
-        blocks.shift_option({"conv_balance_vt_mv": 352.0})
+        blocks.shift_option({"conv_balance_vt_mv": 352.0, "_cal_levels": {}})
 
 
 def test_lockrange_option_waits_for_the_cf_trim():
@@ -191,3 +219,34 @@ def test_at_codes_scales_tau2_and_reads_the_picked_band():
     with pytest.raises(KeyError):
         blocks.at_codes({k: v for k, v in figures.items() if k != "_tuning"},
                         {"band": 3, "igain": 8})
+
+
+def test_balance_at_codes_runs_at_the_picked_levels_and_fails_without_a_calibration(
+        monkeypatch, tmp_path):
+    seen = {}
+
+    def balance(corner, folder, vt_guess=None, levels=None):
+        seen.update(vt_guess=vt_guess, levels=levels)
+        return {"conv_balance_vt_mv": 351.0}
+
+    monkeypatch.setattr(blocks.inner, "measure_balance", balance)
+    codes = {"band": 8, "igain": 8, "cf": 19, "level": 6, "vtrim": 7, "ostrim": 30,
+             "vt_lock_v": 0.352}
+    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (dict(codes), "test"))
+    result = blocks.balance_at_codes(None, tmp_path, {})
+    # started half a V_T step under the predicted lock V_T, at the codes' levels
+    assert seen["vt_guess"] == pytest.approx(0.352 - blocks.inner.SHIFT_VT_STEP_V / 2)
+    assert seen["levels"] == blocks.loop.code_levels(codes, blocks.inner.SHIFT_CONTROLS)
+    assert seen["levels"] != dict(blocks.inner.SHIFT_CONTROLS)
+    assert result["_cal_codes"] == codes and result["_cal_levels"] == seen["levels"]
+    monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (None, "the calibration lacks y"))
+    with pytest.raises(RuntimeError, match="lacks y"):
+        blocks.balance_at_codes(None, tmp_path, {})
+
+
+def test_converter_spur_refuses_a_lock_vt_outside_the_supply(tmp_path):
+    class Corner:
+        vdd = 0.7
+    for bad in (float("nan"), -0.1, 0.8):
+        with pytest.raises(RuntimeError, match="lock V_T"):
+            blocks.inner.measure_converter_spur(Corner(), tmp_path, 4e9, bad)

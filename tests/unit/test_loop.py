@@ -475,12 +475,16 @@ def test_calibration_figures_known_and_missing():
     assert table["cf_dratio_by_code"] == pytest.approx({0: -0.06, 16: 0.0, 31: 0.06})
     codes, reason = blocks.calibration_codes(tt_corner(), figures, 19)
     assert codes is None and "vt_balance_v" in reason
-    # the core's balance is taken before the converter bench's lock value
+    # the converter bench's lock value at C_F 16 and level 8, never the core's
+    # balance, which runs at the codes this calibration picks
     table, _ = blocks.calibration_figures(tt_corner(), {**figures, "_spur_vtlock_v": 0.36})
     assert table["vt_balance_v"] == pytest.approx(0.36)
     table, _ = blocks.calibration_figures(tt_corner(), {**figures, "_spur_vtlock_v": 0.36,
                                                         "conv_balance_vt_mv": 340.0})
-    assert table["vt_balance_v"] == pytest.approx(0.34)
+    assert table["vt_balance_v"] == pytest.approx(0.36)
+    table, missing = blocks.calibration_figures(tt_corner(), {**figures,
+                                                              "conv_balance_vt_mv": 340.0})
+    assert "vt_balance_v" not in table and "_spur_vtlock_v" in " ".join(missing)
     offsets = [(code - 32.5) * 1.9 for code in range(64)]
     table, missing = blocks.calibration_figures(
         tt_corner(), {**figures, "_ota1_offset_mv_by_code": offsets})
