@@ -428,10 +428,14 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
        11.2 MHz at tt / ss, because the calibration's gain target was the
        ring's local slope (3.6 GHz/V) where it counts the band's mean gain
        (5.37 GHz/V at tt). Built in this version with that target: tt picks
-       code 8, ss 11; the balance and staircase still run at the nominal
-       trims.
-     - The model rows at every corner; the trims' part pending
-       (``model_calibrated_codes``).
+       code 8, ss 11. The model bench's core balance and staircase now run
+       after the calibration at its C_F, level, tap and offset codes (at tt
+       its balance reads 348.082 mV, the loop bench's at the same codes,
+       against 356.9 mV at the nominal trims; ``signoff sim`` of the model
+       bench at tt, commit a0f9623).
+     - The model rows at every corner; ``blocks.balance_at_codes`` and its
+       unit tests (the balance after every calibration input, at the codes'
+       levels, failing without a calibration).
    * - DR-32
      - The shift staircase read its points in one direction, five cycles
        apart, so a charge drift passes for a slope; the first point was read

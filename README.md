@@ -108,10 +108,10 @@ integrator gain code. The bandwidths at those codes came back with two repairs
 the model holds as its own pole, and the calibration aims at the tt ring's gain as its counts
 measure it (5.37 GHz/V), not at its local slope (3.6 GHz/V), so tt picks code 8. The fast OTA1
 costs gain below 45 MHz (`doc/failures/ota1-low-band-gm.md`): at ss the calibration then picks
-code 11, where the inner loop keeps 25 degrees of phase margin (`inner_margin`). Still held
-back, each under its own key in `signoff/pending`: the staircase up and back down and the three
-rows of the project's own (`measurement_repairs`), the balance and staircase at the picked trims
-(`model_calibrated_codes`).
+code 11, where the inner loop keeps 25 degrees of phase margin (`inner_margin`). The model
+bench's balance and staircase now run at the picked trims too (section 5). Still held back,
+under its own key in `signoff/pending`: the staircase up and back down and the three rows of the
+project's own (`measurement_repairs`).
 
 ### 1.2 Sign-off time
 
@@ -247,9 +247,16 @@ runs from the same release with the same presets, and the run must go on at leas
 past the model's settling time. Ten reference cycles of `clvf_top` wholly on transistors follow,
 with DIV held until the divider's first real edge. Beside them it makes the block runs the
 model needs. The model bench runs the calibration too (OTA1's offset at every code among its
-block runs) and fits the model at the band and integrator gain code it picks (`blocks.at_codes`;
-its balance and staircase stay at the nominal C_F and level codes); a calibration that cannot
-run fails the bench. The calibration aims the inner loop's gain at the tt ring's count gain
+block runs) and fits the model at the band and integrator gain code it picks (`blocks.at_codes`);
+its core balance and staircase run after the calibration, at the codes it picked (C_F, level,
+tap and OTA1's trim among them), as the loop bench's do, and the converter's spur is a run of its
+own after the ring's, so the balance does not wait for it. Both benches' calibrations take the
+converter run's lock V_T at C_F 16 and level 8 as their balance input. A calibration that cannot
+run fails the bench. Run alone at tt (`signoff sim` of the model bench, commit a0f9623,
+schematic), the model bench's balance at the picked codes read 348.082 mV, the loop bench's
+figure at the same codes in the sign-off run of commit 1b39406, where the nominal trims had
+given 356.9 mV; its staircase's slope moved from 2.856 to 2.859 fC/ns and the model rows by at
+most 0.15 % (outer bandwidth 0.878 MHz, peaking 2.70 dB, ratio 26.36); 2941 CPU seconds. The calibration aims the inner loop's gain at the tt ring's count gain
 (5.37 GHz/V at band 8) and the tt converter's V_X, so it picks code 8 at tt
 (`doc/failures/inner-bw-ss-fast-bias.md`). `duty` runs the ring into the
 output buffer over sixteen fixed-seed threshold-mismatch samples. The model bench's ngspice
