@@ -44,15 +44,22 @@ SHIFT_STEP_S = 3.5e-12
 SHIFT_OPTIONS = "method=trap"
 SHIFT_REF_START_S = 2e-9
 SHIFT_VT_STEP_V = 4e-3
-# staircase of shifts in one run: the first shift holds through the integrators'
-# release and SHIFT_SKIP cycles; each later one holds for STAIR_SETTLE divider
-# edges, whose cycles are dropped, and STAIR_MEASURE that are read. At ss a
-# 0.5 ns step leaves an error that falls about ninefold a cycle (-9.8 fC in the
-# second cycle after it, -1.1 fC in the third), so three cycles are dropped. A change of
-# shift is a smooth step of the divider's delay, midway between two of its
-# rising edges, with this time constant.
-STAIR_SETTLE = 3
-STAIR_MEASURE = 2
+# staircase of shifts in one run, up and back down (stair_plan): a guard shift
+# one step below the first holds through the integrators' release and
+# STAIR_SKIP cycles; then every later shift holds for STAIR_SETTLE divider
+# edges, whose cycles are dropped, and STAIR_MEASURE that are read, up to a
+# guard one step above the last and back down. Each read shift is entered once
+# by a step up and once by a step down of the same size, so the mean of its two
+# readings cancels a step's residue and a drift linear in time (0.014 fC a
+# cycle at tt). At ss the second cycle after a 0.25 ns step still carries 2 to
+# 12 fC, the third 0.2 to 0.4 fC of either sign, which the mean takes to 0.05
+# fC; the release's tail at ss is within 0.05 fC of its level 11 cycles on,
+# where the first shift is read. A change of shift is a smooth step of the
+# divider's delay, midway between two of its rising edges, with this time
+# constant.
+STAIR_SKIP = 9
+STAIR_SETTLE = 2
+STAIR_MEASURE = 1
 STAIR_TAU_S = 0.15e-9
 # the widest step: the change and its tails fit in the divider's 2 ns low phase
 STAIR_MAX_STEP_S = 0.5e-9
@@ -578,25 +585,46 @@ def _smooth_clock(name, first_rise_s, edge_s, freq=F_REF):
     return f"B{name} {name} 0 V = 'time < {start:.9e} ? 0 : {wave}'"
 
 
-def stair_plan(shifts, period=1 / F_REF, release=SHIFT_RELEASE, skip=SHIFT_SKIP,
-               settle=STAIR_SETTLE, measure_count=STAIR_MEASURE):
-    """The divider edges of a staircase run: for each shift, its first edge and the
-    cycles (windows) read for it, and the number of reference cycles run.
-
-    Divider edge m comes at REF_START + m * period + shift; the cycle window j
-    runs from the sample STAIR_SAMPLE_PHASE_S after reference edge j to the one
-    after edge j + 1 and holds divider edge j + 1 for shifts of -1..+1 ns. The first shift holds for the release cycles,
-    the skipped ones and measure_count more; each later one for settle +
-    measure_count edges.
-    """
+def stair_visits(shifts):
+    """The shifts a staircase run holds in turn, and the point each reads (None
+    for a guard): a guard one step below the first, the shifts up, a guard one
+    step above the last, the shifts back down. The shifts must rise strictly."""
     shifts = [float(x) for x in shifts]
-    if not shifts or measure_count < 1 or settle < 0:
-        raise FitError("need one shift or more and one read cycle or more")
-    first = release + skip + measure_count
-    starts = [0] + [first + i * (settle + measure_count) for i in range(len(shifts) - 1)]
-    ends = starts[1:] + [first + (len(shifts) - 1) * (settle + measure_count)]
-    windows = [list(range(end - measure_count - 1, end - 1)) for end in ends]
-    return {"starts": starts, "windows": windows, "cycles": ends[-1] + 1}
+    if len(shifts) < 2:
+        raise FitError("need two shifts or more")
+    if np.any(np.diff(shifts) <= 0) or not np.all(np.isfinite(shifts)):
+        raise FitError("shifts must be finite and rise strictly")
+    low = 2 * shifts[0] - shifts[1]
+    high = 2 * shifts[-1] - shifts[-2]
+    visits = [low] + shifts + [high] + shifts[::-1]
+    count = len(shifts)
+    points = [None] + list(range(count)) + [None] + list(range(count - 1, -1, -1))
+    return visits, points
+
+
+def stair_plan(shifts, release=SHIFT_RELEASE, skip=STAIR_SKIP, settle=STAIR_SETTLE,
+               measure_count=STAIR_MEASURE):
+    """The divider edges of a staircase run up and back down (stair_visits): for
+    each visit its shift, the point it reads, its first edge and the cycles
+    (windows) read for it, and the number of reference cycles run.
+
+    Divider edge m comes at REF_START + m * period + the shift of its visit; the
+    cycle window j runs from the sample STAIR_SAMPLE_PHASE_S after reference edge
+    j to the one after edge j + 1 and holds divider edge j + 1 for shifts of
+    -1..+1 ns. The first visit (the low guard) holds for the release cycles and
+    the skipped ones; each later one for settle + measure_count edges, the last
+    measure_count of them read (none for the high guard).
+    """
+    visits, points = stair_visits(shifts)
+    if measure_count < 1 or settle < 0 or skip < 0 or release < 1:
+        raise FitError("need one read cycle or more and no negative count")
+    lengths = [release + skip] + [settle + measure_count] * (len(visits) - 1)
+    starts = [int(x) for x in np.concatenate([[0], np.cumsum(lengths)[:-1]])]
+    ends = starts[1:] + [starts[-1] + lengths[-1]]
+    windows = [[] if point is None else list(range(end - measure_count - 1, end - 1))
+               for end, point in zip(ends, points)]
+    return {"visits": visits, "points": points, "starts": starts, "windows": windows,
+            "cycles": ends[-1] + 1}
 
 
 def stair_delay(shifts, starts, ref_start, period=1 / F_REF, tau=STAIR_TAU_S):
@@ -676,43 +704,67 @@ def _shift_run(corner, folder, name, shift_s, vt_v, cycles, step_s, levels, skip
 
 
 def stair_figures(r, plan, shifts, c_i1, c_s):
-    """Net charge per cycle at each shift of a staircase run: the mean of its read
-    cycles, their spread, and the charge pulse around its last reference edge."""
+    """Net charge per cycle at each shift of a staircase run: the mean of its
+    reading going up and its reading going down (each the mean of its read
+    cycles), their difference (up minus down), the spread of the read cycles,
+    and the mean charge pulse around the last reference edge of each reading."""
     period = 1 / F_REF
     t = r["time"]
     charge = c_i1 * (r["v(xcore.sum)"] - r["v(xcore.xint.v1)"]) + c_s * r["v(xcore.sum)"]
     first = SHIFT_REF_START_S + STAIR_SAMPLE_PHASE_S
     per_cycle = charge_per_cycle(t, charge, first, period, plan["cycles"] - 1)
+    readings = {index: [] for index in range(len(shifts))}
+    for visit, (point, windows) in enumerate(zip(plan["points"], plan["windows"])):
+        if point is None:
+            continue
+        if point >= len(shifts) or abs(plan["visits"][visit] - shifts[point]) > 1e-15:
+            raise FitError("the plan's visits do not match the shifts")
+        readings[point].append(windows)
     points = []
-    for shift, windows in zip(shifts, plan["windows"]):
-        q = per_cycle[windows]
-        edge = SHIFT_REF_START_S + (windows[-1] + 1) * period
-        window = (t >= edge - 1.2e-9) & (t <= edge + 2.8e-9)
-        base = np.interp(edge - 1.2e-9, t, charge)
-        span = (t >= first + windows[0] * period) & (t <= first + (windows[-1] + 1) * period)
-        points.append({"shift": shift, "charge": float(np.mean(q)),
-                       "residual": float(np.std(q)),
-                       "pulse": float(np.trapezoid(charge[window] - base, t[window])),
-                       "per_cycle": q,
+    for index, shift in enumerate(shifts):
+        if len(readings[index]) != 2:
+            raise FitError(f"shift {index} is not read once up and once down")
+        values, pulses, spans = [], [], []
+        for windows in readings[index]:
+            values.append(float(np.mean(per_cycle[windows])))
+            edge = SHIFT_REF_START_S + (windows[-1] + 1) * period
+            window = (t >= edge - 1.2e-9) & (t <= edge + 2.8e-9)
+            base = np.interp(edge - 1.2e-9, t, charge)
+            pulses.append(float(np.trapezoid(charge[window] - base, t[window])))
+            spans.append((t >= first + windows[0] * period)
+                         & (t <= first + (windows[-1] + 1) * period))
+        span = spans[0] | spans[1]
+        cycles = per_cycle[readings[index][0] + readings[index][1]]
+        points.append({"shift": shift, "charge": float(np.mean(values)),
+                       "up": values[0], "down": values[1], "updown": values[0] - values[1],
+                       "residual": float(np.std(cycles)),
+                       "pulse": float(np.mean(pulses)),
+                       "per_cycle": cycles,
                        "sum": float(np.mean(r["v(xcore.sum)"][span])),
                        "vx": float(np.mean(r["v(xcore.vx)"][span])),
                        "vtb": float(np.mean(r["v(xcore.vtb)"][span]))})
     return points
 
 
-def _stair_run(corner, folder, name, shifts, vt_v, step_s, levels, core="clvf_inner"):
-    """One run of the core through every shift in turn, at a forced V_T."""
-    plan = stair_plan(shifts)
+def _stair_deck(corner, shifts, vt_v, levels, plan, core="clvf_inner"):
+    """The staircase run's deck and stop time."""
     period = 1 / F_REF
     release = SHIFT_REF_START_S + SHIFT_SAMPLE_PHASE_S + (SHIFT_RELEASE - 1) * period - 0.2e-9
-    delay = stair_delay(shifts, plan["starts"], SHIFT_REF_START_S)
+    visits = plan["visits"]
+    delay = stair_delay(visits, plan["starts"], SHIFT_REF_START_S)
     body = _deck("inner_shift", ref_start=f"{SHIFT_REF_START_S * 1e9:g} ns",
-                 shift=" then ".join(f"{x * 1e9:+.3f}" for x in shifts) + " ns in turn",
+                 shift=" then ".join(f"{x * 1e9:+.3f}" for x in visits) + " ns in turn",
                  ref_source=_smooth_clock("refsrc", SHIFT_REF_START_S, 30e-12),
                  div_source=_moving_clock("divsrc", SHIFT_REF_START_S, 20e-12, delay,
-                                           shifts[0]),
+                                           visits[0]),
                  vt=f"{vt_v:.6f}", controls=_controls(levels, release), **_core(core))
-    tstop = SHIFT_REF_START_S + (plan["cycles"] + 1) * period
+    return body, SHIFT_REF_START_S + (plan["cycles"] + 1) * period
+
+
+def _stair_run(corner, folder, name, shifts, vt_v, step_s, levels, core="clvf_inner"):
+    """One run of the core through every shift up and back down, at a forced V_T."""
+    plan = stair_plan(shifts)
+    body, tstop = _stair_deck(corner, shifts, vt_v, levels, plan, core)
     r = spice.tran_retried(corner, folder, name, body, step_s, tstop, SHIFT_VECTORS,
                            options=SHIFT_OPTIONS)
     return stair_figures(r, plan, shifts, C_I1_CORE * corner.cap_scale,
@@ -753,12 +805,13 @@ def measure_shift(corner, folder, vt_guess=None, shifts=SHIFT_POINTS_S,
     integrator's lock level, VCM (charge_at_level). Two runs at zero shift,
     V_T SHIFT_VT_STEP_V apart, give the balance V_T (the charge is linear in
     V_T through C_T); the shift points then run at that V_T as one staircase
-    run (stair_plan): the divider's delay steps through the shifts in turn,
-    and each shift's charge is the mean of its read cycles after one cycle
-    dropped; the integrator's output moves well under LEVEL_SPAN_V over the
-    run, so no level fit is needed. Figures: the least-squares slope k, the
-    largest slope between neighbouring points, the balance V_T, the charge
-    left at zero shift, the largest rms spread of a point's cycles, C_T's
+    run (stair_plan): the divider's delay steps through the shifts up and
+    back down, and each shift's charge is the mean of its reading going up
+    and its reading going down; the integrator's output moves well under
+    LEVEL_SPAN_V over the run, so no level fit is needed. Figures: the
+    least-squares slope k, the largest slope between neighbouring points, the
+    balance V_T, the charge left at zero shift, the largest rms spread of a
+    point's cycles, the largest difference of a point's two readings, C_T's
     charge per mV of V_T and the phase detector's gain (the charge pulse into
     SUM grows by the DIV packet per second of shift). A balance already measured
     (measure_balance) is taken as it is.
@@ -781,6 +834,7 @@ def measure_shift(corner, folder, vt_guess=None, shifts=SHIFT_POINTS_S,
         "conv_balance_vt_mv": v_bal * 1e3,
         "conv_balance_check_fc": float(charges[zero]) * 1e15,
         "conv_shift_residual_fc": float(np.max(residuals)) * 1e15,
+        "conv_stair_updown_max_fc": float(np.max(np.abs([p["updown"] for p in points]))) * 1e15,
         "conv_vt_slope_fc_per_mv": balance["conv_vt_slope_fc_per_mv"],
         "conv_phase_gain_pc": float(abs(phase_gain)) * 1e12,
         "conv_shift_sum_mv": points[zero]["sum"] * 1e3,
@@ -788,6 +842,7 @@ def measure_shift(corner, folder, vt_guess=None, shifts=SHIFT_POINTS_S,
         "_shift_dt_s": np.array(shifts),
         "_shift_charge_c": charges,
         "_shift_cycles_c": np.array([p["per_cycle"] for p in points]),
+        "_shift_updown_c": np.array([p["updown"] for p in points]),
     }
 
 

@@ -367,15 +367,43 @@ def test_open_loop_figures_refuse_a_sweep_without_a_crossing():
 # staircase shift run
 # ------------------------------------------------------------------------------
 
+def test_stair_visits_up_and_back_down_with_guards():
+    visits, points = inner.stair_visits([-1e-9, 0.0, 1e-9])
+    assert visits == pytest.approx([-2e-9, -1e-9, 0.0, 1e-9, 2e-9, 1e-9, 0.0, -1e-9])
+    assert points == [None, 0, 1, 2, None, 2, 1, 0]
+    for bad in ([], [0.0], [1e-9, 0.0, -1e-9], [0.0, 0.0], [0.0, np.nan]):
+        with pytest.raises(inner.FitError):
+            inner.stair_visits(bad)
+
+
 def test_stair_plan_known_edges():
-    plan = inner.stair_plan([-1e-9, 0.0, 1e-9], release=2, skip=6, settle=1, measure_count=2)
-    assert plan["starts"] == [0, 10, 13]
-    assert plan["windows"] == [[7, 8], [10, 11], [13, 14]]
-    assert plan["cycles"] == 17
+    plan = inner.stair_plan([-1e-9, 0.0, 1e-9], release=2, skip=6, settle=1, measure_count=1)
+    # guard 8 edges, then seven visits of 2
+    assert plan["starts"] == [0, 8, 10, 12, 14, 16, 18, 20]
+    assert plan["windows"] == [[], [8], [10], [12], [], [16], [18], [20]]
+    assert plan["cycles"] == 23
+    plan = inner.stair_plan([-1e-9, 0.0, 1e-9], release=2, skip=4, settle=2, measure_count=2)
+    assert plan["starts"] == [0, 6, 10, 14, 18, 22, 26, 30]
+    assert plan["windows"][1] == [7, 8] and plan["windows"][-1] == [31, 32]
+    assert plan["cycles"] == 35
     with pytest.raises(inner.FitError):
         inner.stair_plan([], release=2, skip=6)
     with pytest.raises(inner.FitError):
-        inner.stair_plan([0.0], measure_count=0)
+        inner.stair_plan([0.0, 1e-9], measure_count=0)
+    with pytest.raises(inner.FitError):
+        inner.stair_plan([0.0, 1e-9], settle=-1)
+
+
+def test_stair_plan_reads_each_point_symmetrically_in_time():
+    for shifts in (list(inner.SHIFT_POINTS_S), [-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9]):
+        plan = inner.stair_plan(shifts)
+        reads = {}
+        for point, windows in zip(plan["points"], plan["windows"]):
+            if point is not None:
+                reads.setdefault(point, []).append(np.mean(windows))
+        middles = {point: (up + down) / 2 for point, (up, down) in reads.items()}
+        assert len(reads) == len(shifts)
+        assert max(middles.values()) - min(middles.values()) < 1e-12
 
 
 def _delay_at(expression, time):
@@ -416,18 +444,64 @@ def test_stair_delay_refuses_a_step_too_wide_for_the_low_phase():
         inner.stair_delay([0.0, -0.75e-9], [0, 10], 2e-9)
 
 
-def test_stair_figures_reads_each_shift_and_drops_the_rest():
-    plan = inner.stair_plan([-1e-9, 0.0, 1e-9], release=2, skip=6, settle=1, measure_count=2)
+def _stair_charges(plan, value_of, dropped=50e-15):
+    """Per-window charges: value_of(point, visit, window) in read windows, dropped elsewhere."""
+    charges = np.full(plan["cycles"] - 1, dropped)
+    for visit, (point, windows) in enumerate(zip(plan["points"], plan["windows"])):
+        for window in windows:
+            charges[window] = value_of(point, visit, window)
+    return charges
+
+
+def test_stair_figures_reads_each_shift_up_and_down_and_drops_the_rest():
+    shifts = [-1e-9, 0.0, 1e-9]
+    plan = inner.stair_plan(shifts, release=2, skip=6, settle=1, measure_count=1)
     c_i1 = 40e-12
     for values in ((3e-15, -1e-15, -6e-15), (-6e-15, -1e-15, 3e-15)):
-        charges = np.full(plan["cycles"] - 1, 50e-15)   # dropped cycles: far off
-        for value, windows in zip(values, plan["windows"]):
-            charges[windows] = value
-        points = inner.stair_figures(_stair_waveform(charges, c_i1), plan,
-                                     [-1e-9, 0.0, 1e-9], c_i1, 0.0)
-        assert [p["charge"] for p in points] == pytest.approx(values, abs=1e-18)
-        assert all(p["residual"] < 1e-18 for p in points)
+        # up readings 0.4 fC above the value, down readings 0.4 fC below
+        def value_of(point, visit, window):
+            going_up = visit <= len(shifts)
+            return values[point] + (0.4e-15 if going_up else -0.4e-15)
+        charges = _stair_charges(plan, value_of)
+        points = inner.stair_figures(_stair_waveform(charges, c_i1), plan, shifts, c_i1, 0.0)
+        assert [p["charge"] for p in points] == pytest.approx(values, abs=1e-19)
+        assert [p["updown"] for p in points] == pytest.approx([0.8e-15] * 3, abs=1e-19)
+        assert [p["up"] for p in points] == pytest.approx([v + 0.4e-15 for v in values], abs=1e-19)
+        assert all(p["residual"] == pytest.approx(0.4e-15, abs=1e-19) for p in points)
         assert points[0]["vx"] == pytest.approx(0.35)
+
+
+def test_stair_figures_cancel_a_drift_and_a_step_residue():
+    shifts = list(inner.SHIFT_POINTS_S)
+    plan = inner.stair_plan(shifts)
+    c_i1 = 40e-12
+    k = 2e-15 / 1e-9                                # 2 fC/ns
+    drift = 0.05e-15                                # a cycle: 2.5 fC over the run
+    visits = plan["visits"]
+
+    def value_of(point, visit, window):
+        step = visits[visit] - visits[visit - 1]
+        residue = 1e-15 * np.sign(step)             # the step's leftover, signed as the step
+        return k * shifts[point] + drift * window + residue
+    charges = _stair_charges(plan, value_of)
+    points = inner.stair_figures(_stair_waveform(charges, c_i1), plan, shifts, c_i1, 0.0)
+    centre = drift * np.mean([np.mean(w) for w in plan["windows"] if w])
+    assert [p["charge"] for p in points] == pytest.approx(
+        [k * x + centre for x in shifts], abs=1e-19)
+    slope, _ = inner.charge_slope(np.array(shifts), np.array([p["charge"] for p in points]))
+    assert slope == pytest.approx(k, rel=1e-9)
+    # the differences show the drift and the residue
+    assert max(abs(p["updown"]) for p in points) > 1.5e-15
+
+
+def test_stair_figures_refuse_a_plan_for_other_shifts():
+    shifts = [-1e-9, 0.0, 1e-9]
+    plan = inner.stair_plan(shifts, release=2, skip=6, settle=1, measure_count=1)
+    r = _stair_waveform(np.zeros(plan["cycles"] - 1), 40e-12)
+    with pytest.raises(inner.FitError):
+        inner.stair_figures(r, plan, [-1e-9, 0.0, 0.5e-9], 40e-12, 0.0)
+    with pytest.raises(inner.FitError):
+        inner.stair_figures(r, plan, [-1e-9, 0.0], 40e-12, 0.0)
 
 
 def test_stair_figures_fail_on_a_short_run():
@@ -438,15 +512,18 @@ def test_stair_figures_fail_on_a_short_run():
 
 
 def test_stair_windows_hold_one_divider_edge_with_margin():
-    shifts = list(inner.SHIFT_POINTS_S)
-    plan = inner.stair_plan(shifts)
-    period = 4e-9
-    ends = plan["starts"][1:] + [plan["cycles"] - 1]
-    for i, shift in enumerate(shifts):
-        for m in range(max(plan["starts"][i], 1), ends[i]):
-            edge = inner.SHIFT_REF_START_S + m * period + shift
-            start = inner.SHIFT_REF_START_S + inner.STAIR_SAMPLE_PHASE_S + (m - 1) * period
-            assert start + 0.5e-9 < edge < start + period - 0.5e-9
+    for shifts in (list(inner.SHIFT_POINTS_S), [-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9]):
+        plan = inner.stair_plan(shifts)
+        period = 4e-9
+        ends = plan["starts"][1:] + [plan["cycles"] - 1]
+        for visit, shift in enumerate(plan["visits"]):
+            if plan["points"][visit] is None:
+                continue
+            # every cycle of a read visit, dropped or read, holds its one edge
+            for m in range(plan["starts"][visit], ends[visit]):
+                edge = inner.SHIFT_REF_START_S + m * period + shift
+                start = inner.SHIFT_REF_START_S + inner.STAIR_SAMPLE_PHASE_S + (m - 1) * period
+                assert start + 0.5e-9 < edge < start + period - 0.5e-9
 
 
 def test_measure_cf_trim_runs_each_code_once(monkeypatch, tmp_path):
