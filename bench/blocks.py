@@ -35,6 +35,8 @@ CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
 LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
+RING_RANGE_RUN = ("ring: ring_vco alone, every band at both control ends, the range rows at the "
+                  "ends of the V_CTRL range OTA2 reaches (ota2 run), transistors")
 CONVERTER_RUN = ("converter: fv_conv with vref and loop_int in lock at 250 MHz; its spur run "
                  "with REF and DIV aligned, V_CTRL loaded by the ring's control input, the "
                  "window monitor and the wire, the 250 MHz ripple of V_CTRL times the largest "
@@ -97,6 +99,11 @@ def shift_option(figures):
     """The model bench's staircase at the balance its own balance run found."""
     return {"balance": {key: figures[key] for key in
                         ("conv_balance_vt_mv", "conv_vt_slope_fc_per_mv", "_balance_runs")}}
+
+
+def ota2_range_option(figures):
+    """The part of V_CTRL's range that OTA2 reaches, which the ring's range rows are read over."""
+    return {"vctrl_range": (figures["ota2_vctrl_low_v"], figures["ota2_vctrl_high_v"])}
 
 
 def balance_option(figures):
@@ -408,16 +415,16 @@ def calibration_codes(corner, figures, n_div):
 
 
 # Block runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"converter": ("ring",), "vt_ripple": ("ring",), "shift": ("balance",),
-         "ring_noise": ("ring",), "level_trim": ("packet_scale",),
+NEEDS = {"ring": ("ota2",), "converter": ("ring",), "vt_ripple": ("ring",),
+         "shift": ("balance",), "ring_noise": ("ring",), "level_trim": ("packet_scale",),
          "lockrange": ("packet_scale",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
 # The longest chains start first: the balance, which the staircase then takes,
-# and the lock range after its packet scale.
-MODEL_FIRST = ("balance", "ring", "packet_scale", "cf_trim", "level_trim", "lockrange", "shift",
-               "sum_step", "divider")
+# OTA2's short run before the ring's, and the lock range after its packet scale.
+MODEL_FIRST = ("balance", "ota2", "ring", "packet_scale", "cf_trim", "level_trim", "lockrange",
+               "shift", "sum_step", "divider")
 
 
 def schedule(names, needs):
@@ -441,7 +448,7 @@ def schedule(names, needs):
 def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
     """Every block run, side by side as their needs allow, and the model's rows."""
     table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
-    table["ring"] = (ring_div.measure_ring, None, RING_RUN)
+    table["ring"] = (ring_div.measure_ring, ota2_range_option, RING_RANGE_RUN)
     table["converter"] = (inner.measure_converter, kvco_option, CONVERTER_RUN)
     table["balance"] = (inner.measure_balance, None, BALANCE_RUN)
     table["shift"] = (table["shift"][0], shift_option, table["shift"][2])

@@ -91,9 +91,10 @@ def charge_between(time, current, start, stop):
     return float(np.trapezoid(i, t))
 
 
-def gain_ok(errors, charges):
-    """True if the net charge has the sign of each nonzero phase error and
-    grows with it (strictly increasing in the error)."""
+def gain_faults(errors, charges):
+    """Faults of the PFD and pump's gain: each nonzero phase error whose net
+    charge has the wrong sign, and each pair of neighbouring errors (in order of
+    error) whose charge does not rise with it."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
@@ -105,10 +106,10 @@ def gain_ok(errors, charges):
     nonzero = errors != 0
     if not np.any(nonzero):
         raise BenchError("no nonzero phase error")
-    signs = np.all(np.sign(charges[nonzero]) == np.sign(errors[nonzero]))
+    signs = int(np.count_nonzero(np.sign(charges[nonzero]) != np.sign(errors[nonzero])))
     order = np.argsort(errors)
-    monotonic = np.all(np.diff(charges[order]) > 0)
-    return bool(signs and monotonic)
+    steps = int(np.count_nonzero(np.diff(charges[order]) <= 0))
+    return signs + steps
 
 
 def fundamental_amplitude(time, value, freq, cycles):
@@ -265,7 +266,7 @@ def measure_pfd_pump(corner, folder):
         "cp_dn_ua": float(cp_dn) * 1e6,
         "cp_mismatch_max_pct": mismatch,
         "cp_gear_ratio": float(gear_ratio),
-        "pfd_gain_ok": 1.0 if gain_ok(errors, charges) else 0.0,
+        "pfd_gain_faults": float(gain_faults(errors, charges)),
         "pfdcp_power_mw": supply * vdd * 1e3,
         "_cp_mismatch_at_v": v_worst,
         "_pfd_offset_ps": charge_zero / ((cp_up + cp_dn) / 2) * 1e12,
@@ -371,6 +372,28 @@ BIAS_OUTPUTS = (("icp", "Vcp", 5e-6), ("iota", "Vota", 10e-6), ("ibuf", "Vbuf", 
                 ("iref", "Vref", 10e-6), ("imon", "Vmon", 10e-6))
 
 
+def start_faults(time, currents, nominals, enable, final_start, res_scale):
+    """Bias outputs that do not start: each output whose current over the last
+    stretch (final_start to the end) is under half its nominal (scaled by the
+    corner's resistance), or that 1 us after the enable still differs from that
+    by more than 2 %. currents and nominals map every output to its waveform and
+    its nominal current (amperes, positive out of the block); returns the
+    faults and each output's final current."""
+    if set(currents) != set(nominals) or not currents:
+        raise BenchError("a current for exactly the outputs with a nominal is needed")
+    if not res_scale > 0:
+        raise BenchError("the resistance scale must be positive")
+    stop = float(np.asarray(time, dtype=float)[-1])
+    faults, finals = 0, {}
+    for name, current in currents.items():
+        final = charge_between(time, current, final_start, stop) / (stop - final_start)
+        at_limit = level_at(time, current, enable + 1e-6)
+        if final < nominals[name] / res_scale * 0.5 or abs(at_limit - final) > 0.02 * abs(final):
+            faults += 1
+        finals[name] = final
+    return faults, finals
+
+
 def measure_bias(corner, folder):
     folder = Path(folder)
     enable, tstop = 120e-9, 1.3e-6
@@ -379,20 +402,15 @@ def measure_bias(corner, folder):
                       options=OPTIONS_TRAN, uic=True)
     time = wave["time"]
     final_start = tstop - 100e-9
-    figures, start_ok = {}, True
-    for name, source, nominal in BIAS_OUTPUTS:
-        current = wave[f"i({source})"]
-        final = charge_between(time, current, final_start, tstop) / (tstop - final_start)
-        at_limit = level_at(time, current, enable + 1e-6)
-        if final < nominal / corner.res_scale * 0.5:
-            start_ok = False
-        if abs(at_limit - final) > 0.02 * abs(final):
-            start_ok = False
-        figures[f"bias_{name}_ua"] = final * 1e6
+    faults, finals = start_faults(
+        time, {name: wave[f"i({source})"] for name, source, _ in BIAS_OUTPUTS},
+        {name: nominal for name, _, nominal in BIAS_OUTPUTS}, enable, final_start,
+        corner.res_scale)
+    figures = {f"bias_{name}_ua": final * 1e6 for name, final in finals.items()}
     supply = -charge_between(time, wave["i(Vdd)"], final_start, tstop) / (tstop - final_start)
     off = -level_at(time, wave["i(Vdd)"], 90e-9)
     figures["bias_power_mw"] = supply * corner.vdd * 1e3
-    figures["bias_start_ok"] = 1.0 if start_ok else 0.0
+    figures["bias_start_faults"] = float(faults)
     figures["_bias_off_ua"] = off * 1e6
     return figures
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # ring_div.py  Ring, divider, output buffer and duty benches
 # ------------------------------------------------------------------------------
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -69,15 +70,25 @@ def overlap_min_pct(tuning, f_lo=F_RANGE_LO, f_hi=F_RANGE_HI):
     A higher code is a slower band. Overlap is the slower band's top minus the
     faster band's bottom, in % of the slower band's top; a gap is negative.
     """
-    codes = sorted(tuning)
+    return ends_overlap_min_pct({code: band_ends(tuning, code) for code in tuning}, f_lo, f_hi)
+
+
+def ends_overlap_min_pct(ends, f_lo=F_RANGE_LO, f_hi=F_RANGE_HI):
+    """overlap_min_pct from each band's frequencies at the two ends of the
+    control range read, {code: (f at the low end, f at the high end)}."""
+    codes = sorted(ends)
+    for code in codes:
+        low, high = ends[code]
+        if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+            raise BenchError(f"band {code} does not rise over the control range")
     worst = None
     for fast, slow in zip(codes[:-1], codes[1:]):
         if slow != fast + 1:
             raise BenchError(f"band {fast + 1} missing from the tuning table")
-        if not (touches(tuning, fast, f_lo, f_hi) or touches(tuning, slow, f_lo, f_hi)):
+        if not any(min(ends[c]) <= f_hi and max(ends[c]) >= f_lo for c in (fast, slow)):
             continue
-        fast_bottom = band_ends(tuning, fast)[0]
-        slow_top = band_ends(tuning, slow)[1]
+        fast_bottom = ends[fast][0]
+        slow_top = ends[slow][1]
         overlap = 100.0 * (slow_top - fast_bottom) / slow_top
         worst = overlap if worst is None else min(worst, overlap)
     if worst is None:
@@ -162,6 +173,28 @@ def _run_length(f_hz, periods):
 RETRIES = ((1.0, ""), (0.7, ""), (0.5, "chgtol=1e-16"))
 
 
+# ngspice's lines for a stalled transient, which a retry may pass; in batch mode
+# a stall in the last analysis also ends the process with exit 1 and the error
+# of an empty netlist. Any other error (a failed alter, a missing node) is the
+# run's own fault.
+STALL_MARKS = ("Timestep too small", "simulation(s) aborted")
+STALL_AFTERMATH = ("incomplete or empty netlist",)
+
+
+def stalled(text):
+    """Whether an ngspice log reports a stalled transient."""
+    return STALL_MARKS[0] in text
+
+
+def log_errors(text):
+    """The lines of an ngspice log that report an error other than a stall and
+    what a stall leaves behind."""
+    passed = STALL_MARKS + (STALL_AFTERMATH if stalled(text) else ())
+    return [line.strip() for line in text.splitlines()
+            if re.search(r"\berror\b", line, re.IGNORECASE)
+            and not any(mark in line for mark in passed)]
+
+
 def _deck_once(corner, folder, name, body, plans, vectors, step_scale, options):
     control = []
     for index, (setup, tstep, tstop, uic) in enumerate(plans):
@@ -170,12 +203,24 @@ def _deck_once(corner, folder, name, body, plans, vectors, step_scale, options):
             control.append("destroy all")
         control.append(f"tran {tstep * step_scale:.4g} {tstop:.4g}" + (" uic" if uic else ""))
         control.append(f"wrdata {name}_{index}.dat " + " ".join(vectors))
-    # a stalled run is retried by the caller, so the log's verdict is not final
+    # a stalled run is retried by the caller, so the log's stall is not final;
+    # run_deck also finds no data under the deck's own name, which is expected
+    log = Path(folder) / f"{name}.log"
+    exit_failure = None
     try:
         spice.run_deck(corner, folder, name, body, "\n".join(control), vectors[:1],
                        options=("method=trap " + options).strip())
-    except spice.SimError:
-        pass
+    except spice.SimError as failure:
+        if "ngspice exit" in str(failure):
+            exit_failure = failure
+    if not log.exists():
+        raise BenchError(f"{name}: ngspice wrote no log in {folder}")
+    text = log.read_text(errors="replace")
+    errors = log_errors(text)
+    if errors:
+        raise BenchError(f"{name}: ngspice reported '{errors[0]}'; see {log}")
+    if exit_failure is not None and not stalled(text):
+        raise BenchError(f"{name}: {exit_failure}")
     found = []
     for index, (_, _, tstop, _) in enumerate(plans):
         path = Path(folder) / f"{name}_{index}.dat"
@@ -252,8 +297,44 @@ def predict(calibration, code):
     return 1 / period
 
 
-def measure_ring(corner, folder):
+def reached_range(vctrl_range):
+    """V_CTRL's (low, high) that OTA2 reaches, checked; V_LOW..V_HIGH when None."""
+    if vctrl_range is None:
+        return V_LOW, V_HIGH
+    try:
+        low, high = (float(v) for v in vctrl_range)
+    except (TypeError, ValueError):
+        raise BenchError("V_CTRL's range must be two voltages") from None
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < V_MID < high < 2 * V_MID):
+        raise BenchError(f"V_CTRL's range {low:.3f}..{high:.3f} V does not hold mid control")
+    return low, high
+
+
+def range_ends(tuning, volts_at, low, high):
+    """Each band's frequency at low and high: from the tuning table where it holds a
+    point there, else from volts_at, {(code, v): f_hz} of a run at the range's ends."""
+    ends = {}
+    for code in tuning:
+        pair = []
+        for v in (low, high):
+            known = [f for volt, f in tuning[code] if np.isclose(volt, v)]
+            if known:
+                pair.append(known[0])
+            elif (code, v) in volts_at:
+                pair.append(volts_at[(code, v)])
+            else:
+                raise BenchError(f"band {code} has no point at {v:.3f} V")
+        ends[code] = tuple(pair)
+    return ends
+
+
+def measure_ring(corner, folder, vctrl_range=None):
+    """Every band at both ends of control (V_LOW, V_HIGH), five points on the bands
+    near 4.75 GHz; the range and overlap rows read at the ends of vctrl_range, the
+    part of V_CTRL's range that OTA2 reaches (V_LOW..V_HIGH when None), with a
+    run of every band at an end that the table does not hold."""
     folder = Path(folder)
+    low_v, high_v = reached_range(vctrl_range)
 
     # the two extreme bands at the low end of control, long runs, to size the others
     guess = F_GUESS[corner.process]
@@ -292,14 +373,30 @@ def measure_ring(corner, folder):
             break
         guess = band
 
+    # the range's ends where the table lacks them; each run sized from the
+    # table's nearest point below, so it runs long enough
+    missing = [v for v in (low_v, high_v) if not np.isclose(v, (V_LOW, V_HIGH)).any()]
+    points = []
+    for v in missing:
+        for code in CODES:
+            volts, freqs = band_curve(tuning, code)
+            points.append((code, v, float(freqs[max(np.searchsorted(volts, v) - 1, 0)])))
+    volts_at = {}
+    if points:
+        for code, vctrl, f_hz, _ in ring_sweep(corner, folder, "ring_range", points):
+            volts_at[(code, vctrl)] = f_hz
+    ends = range_ends(tuning, volts_at, low_v, high_v)
+
     touching = [c for c in CODES if touches(tuning, c)]
     vstar = crossing_voltage(tuning, band)
     volts, _ = band_curve(tuning, band)
     watts = [power[(band, v)] for v in volts]
     return {
-        "ring_f_low_ghz": min(band_ends(tuning, c)[0] for c in CODES) / 1e9,
-        "ring_f_high_ghz": max(band_ends(tuning, c)[1] for c in CODES) / 1e9,
-        "ring_overlap_min_pct": overlap_min_pct(tuning),
+        "ring_f_low_ghz": min(ends[c][0] for c in CODES) / 1e9,
+        "ring_f_high_ghz": max(ends[c][1] for c in CODES) / 1e9,
+        "ring_overlap_min_pct": ends_overlap_min_pct(ends),
+        "ring_vctrl_low_v": low_v,
+        "ring_vctrl_high_v": high_v,
         "ring_band_4g75": float(band),
         "ring_vctrl_4g75_v": vstar,
         "ring_kvco_4g75_ghz_per_v": gain_at(tuning, band) / 1e9,
@@ -332,6 +429,20 @@ def divides_right(div_rises, f_in_hz, ratio, settle_periods=1.5):
     """True when every interval after start-up is the ratio within a quarter period."""
     counts = ratio_counts(div_rises, f_in_hz, ratio, settle_periods)
     return bool(np.all(np.abs(counts - ratio) < 0.25))
+
+
+COUNT_RATIOS = tuple(range(13, 20))
+
+
+def count_faults(verdicts, ratios=COUNT_RATIOS):
+    """How many of the ratios the divider miscounts; verdicts maps every ratio
+    to whether it counted right, and no other."""
+    if set(verdicts) != set(ratios):
+        raise BenchError("a count verdict for exactly the ratios "
+                         f"{min(ratios)}..{max(ratios)} is needed")
+    if not all(isinstance(ok, (bool, np.bool_)) for ok in verdicts.values()):
+        raise BenchError("a count verdict is not true or false")
+    return sum(1 for ok in verdicts.values() if not ok)
 
 
 def high_low_times(time, value, level, skip=1):
@@ -448,8 +559,8 @@ def measure_divider(corner, folder):
     f_high = ring_sweep(corner, folder, "div_ringtop", [(0, V_HIGH, f_guess)])[0][2]
     f_check = 1.1 * f_high
 
-    verdict, _ = _counts_at(corner, folder, "div_count", f_check, list(range(13, 20)))
-    count_ok = all(verdict.values())
+    verdict, _ = _counts_at(corner, folder, "div_count", f_check, list(COUNT_RATIOS))
+    faults = count_faults(verdict)
 
     # highest clock that still counts 19, coarse steps of 30 %, three runs at most
     f_max, f_try = None, f_check
@@ -489,7 +600,7 @@ def measure_divider(corner, folder):
         measure.crossings(slow["scale"][settled], slow["v(div)"][settled], level, "rise"), skip=0)
     edges = np.concatenate([edge_times(time, div, level, "rise"), edge_times(time, div, level, "fall")])
     return {
-        "div_count_ok": float(count_ok),
+        "div_count_faults": float(faults),
         "div_check_ghz": f_check / 1e9,
         "div_max_ghz": f_max / 1e9,
         "div_delay_ps": resolve_delay(delay_fast, 1 / F_TOP, delay_slow) * 1e12,

@@ -29,6 +29,8 @@ VREF_STEP_FRACTION = 1.0 / 105          # a tap is VDD/105: 6.67 mV at 0.7 V
 OTA2_RANGE_MARGIN_V = 0.15
 OTA2_SWEEP_STEP_V = 0.005
 OTA2_LOAD = "2p"
+# V_CTRL reaches where OTA2 keeps this gain, inside its range
+OTA2_GAIN_MIN = 20.0
 
 # os_cmp: input levels and differences tried, and the clock
 CMP_PERIOD_S = 4e-9
@@ -86,6 +88,34 @@ def gain_table(vout, vdiff):
     if np.any(ddiff >= 0):
         raise BenchError("the output does not fall with the inverting input: no gain")
     return vout[1:-1], -dout / ddiff
+
+
+def gain_reach(levels, gains, middle, gain_min=OTA2_GAIN_MIN):
+    """The output span around middle over which the gain stays at gain_min or
+    more: from middle outward to the first crossing below it on either side,
+    interpolated, or to the table's end. levels must rise strictly and hold
+    middle."""
+    levels, gains = np.asarray(levels, dtype=float), np.asarray(gains, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape or levels.size < 3 or not (
+            np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
+        raise BenchError("gain table garbled")
+    if np.any(np.diff(levels) <= 0) or not levels[0] < middle < levels[-1]:
+        raise BenchError("gain table levels must rise and hold the middle")
+    if np.interp(middle, levels, gains) < gain_min:
+        raise BenchError(f"OTA2's gain is under {gain_min:g} at mid range")
+    above = levels > middle
+    ends = []
+    for side in (np.nonzero(~above)[0][::-1], np.nonzero(above)[0]):
+        end = levels[side[-1]]
+        previous = (middle, float(np.interp(middle, levels, gains)))
+        for index in side:
+            if gains[index] < gain_min:
+                (v0, g0), (v1, g1) = previous, (levels[index], gains[index])
+                end = v0 + (gain_min - g0) * (v1 - v0) / (g1 - g0)
+                break
+            previous = (levels[index], gains[index])
+        ends.append(float(end))
+    return ends[0], ends[1]
 
 
 def unity_crossing_hz(freq, gain_db):
@@ -177,8 +207,10 @@ def steepest_slope(time, value, start, stop, span=20e-12):
 
 def measure_ota2(corner, folder):
     """Gain over V_CTRL's range, GBW and phase margin at mid output, the
-    largest input noise over 1-25 MHz, power, and the slew rate (the slower of
-    the steepest rise and fall of a follower after a 0.2 V step)."""
+    largest input noise over 1-25 MHz, power, the slew rate (the slower of
+    the steepest rise and fall of a follower after a 0.2 V step), and the part
+    of V_CTRL's range where the gain stays at OTA2_GAIN_MIN or more (gain_reach),
+    which the ring's range is read over."""
     vdd = corner.vdd
     low, high = OTA2_RANGE_MARGIN_V, vdd - OTA2_RANGE_MARGIN_V
     step = OTA2_SWEEP_STEP_V
@@ -210,7 +242,10 @@ def measure_ota2(corner, folder):
                     2e-12, 22e-9, ["v(out)"])
     rise = steepest_slope(r3["time"], r3["v(out)"], 1.9e-9, 11.9e-9)
     fall = steepest_slope(r3["time"], r3["v(out)"], 11.9e-9, 21.9e-9)
+    reach_low, reach_high = gain_reach(levels, gains, vdd / 2)
     return {
+        "ota2_vctrl_low_v": reach_low,
+        "ota2_vctrl_high_v": reach_high,
         "ota2_slew_v_per_ns": min(rise, fall) * 1e-9,
         "ota2_gain_min": float(np.min(gains)),
         "ota2_gbw_mhz": gbw / 1e6,

@@ -44,13 +44,16 @@ def test_model_bench_needs_name_its_runs():
 
 
 def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch, tmp_path):
-    calls = []
+    calls, given = [], {}
 
     def fake(name):
         def run(corner, folder, **options):
             calls.append(name)
+            given[name] = options
             if name == "divider" and fail:
                 raise RuntimeError("divider run failed")
+            if name == "ota2":
+                return {"ota2_vctrl_low_v": 0.15, "ota2_vctrl_high_v": 0.505}
             return {}
         return run
 
@@ -74,6 +77,9 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     assert sorted(calls) == sorted({"ring", "converter", "balance"} | {n for n, *_ in table})
     assert "spur" not in calls
     assert calls.index("shift") > calls.index("balance")
+    # the ring's range rows over OTA2's reach: the ring runs after it, with its figures
+    assert calls.index("ring") > calls.index("ota2")
+    assert given["ring"] == {"vctrl_range": (0.15, 0.505)}
     fail, calls[:] = True, []
     with pytest.raises(RuntimeError):
         blocks.measure_all(None, tmp_path, lambda figures, run: None)
@@ -107,6 +113,7 @@ def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatc
     monkeypatch.setattr(blocks, "kvco_option", lambda figures: {})
     monkeypatch.setattr(blocks.inner, "measure_balance", fake("balance"))
     monkeypatch.setattr(blocks, "shift_option", lambda figures: {})
+    monkeypatch.setattr(blocks, "ota2_range_option", lambda figures: {})
     monkeypatch.setattr(blocks, "MODEL_FIRST", ("packet_scale", "cf_trim", "level_trim",
                                                 "lockrange", "balance"))
     blocks.measure_all(None, tmp_path, lambda figures, run: None, workers=1)

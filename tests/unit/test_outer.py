@@ -76,29 +76,43 @@ def test_charge_of_a_pulse():
         outer.charge_between(time, current, 3e-9, 5e-9)
 
 
-def test_gain_ok_accepts_a_linear_detector():
+def test_gain_faults_none_for_a_linear_detector():
     errors = [0.0, 5, -5, 20, -20, 100, -100]
     charges = [5e-6 * e * 1e-12 for e in errors]
-    assert outer.gain_ok(errors, charges)
+    assert outer.gain_faults(errors, charges) == 0
+    # the order the errors come in does not matter
+    assert outer.gain_faults(errors[::-1], charges[::-1]) == 0
 
 
-def test_gain_ok_catches_swapped_sign_and_dead_zone():
+def test_gain_faults_counts_swapped_sign_dead_zone_and_offset():
     errors = np.array([0.0, 5, -5, 20, -20, 100, -100])
     charges = 5e-6 * errors * 1e-12
-    assert not outer.gain_ok(errors, -charges)
+    # every sign wrong and every step falling
+    assert outer.gain_faults(errors, -charges) == 6 + 6
+    # +-5 ps give nothing: two wrong signs, two flat steps
     dead = np.where(np.abs(errors) <= 5, 0.0, charges)
-    assert not outer.gain_ok(errors, dead)
-    offset = charges + 5e-6 * 8e-12
-    assert not outer.gain_ok(errors, offset)
+    assert outer.gain_faults(errors, dead) == 4
+    # 8 ps of offset: -5 ps reads positive
+    assert outer.gain_faults(errors, charges + 5e-6 * 8e-12) == 1
+    assert outer.gain_faults(errors, charges - 5e-6 * 8e-12) == 1
+    # one step that falls, in either place
+    bent = charges.copy()
+    bent[3] = charges[1] * 0.5               # +20 ps below +5 ps
+    assert outer.gain_faults(errors, bent) == 1
+    bent = charges.copy()
+    bent[4] = charges[2] * 0.5               # -20 ps above -5 ps
+    assert outer.gain_faults(errors, bent) == 1
 
 
-def test_gain_ok_rejects_garbled_input():
+def test_gain_faults_rejects_garbled_input():
     with pytest.raises(outer.BenchError):
-        outer.gain_ok([0.0, 5.0], [1.0])
+        outer.gain_faults([0.0, 5.0], [1.0])
     with pytest.raises(outer.BenchError):
-        outer.gain_ok([0.0, 0.0], [1.0, 2.0])
+        outer.gain_faults([0.0, 0.0], [1.0, 2.0])
     with pytest.raises(outer.BenchError):
-        outer.gain_ok([5.0, -5.0], [1.0, np.nan])
+        outer.gain_faults([5.0, -5.0], [1.0, np.nan])
+    with pytest.raises(outer.BenchError):
+        outer.gain_faults([0.0], [0.0])
 
 
 def test_high_pulses_width():
@@ -240,3 +254,59 @@ def test_filter_fit_rejects_what_is_not_the_filter(case):
         z[5] = 0
     with pytest.raises(outer.BenchError):
         outer.fit_lf_outer(freq, z)
+
+
+# ------------------------------------------------------------------------------
+# bias start-up
+# ------------------------------------------------------------------------------
+
+def _bias_wave(start_at, level):
+    """A current that is zero until start_at, then level."""
+    time = np.linspace(0.0, 1.3e-6, 13001)
+    return time, np.where(time >= start_at, level, 0.0)
+
+
+def test_start_faults_none_when_every_output_starts():
+    time, icp = _bias_wave(130e-9, 5e-6)
+    _, iota = _bias_wave(140e-9, 10e-6)
+    faults, finals = outer.start_faults(time, {"icp": icp, "iota": iota},
+                                        {"icp": 5e-6, "iota": 10e-6}, 120e-9, 1.2e-6, 1.0)
+    assert faults == 0
+    assert finals["icp"] == pytest.approx(5e-6)
+    assert finals["iota"] == pytest.approx(10e-6)
+
+
+def test_start_faults_counts_a_dead_a_weak_and_a_late_output():
+    nominals = {"icp": 5e-6, "iota": 10e-6}
+    time, good = _bias_wave(130e-9, 10e-6)
+    # a dead output, in either place
+    for currents in ({"icp": np.zeros_like(time), "iota": good},
+                     {"icp": np.zeros_like(time) + 5e-6, "iota": np.zeros_like(time)}):
+        assert outer.start_faults(time, currents, nominals, 120e-9, 1.2e-6, 1.0)[0] == 1
+    # just over half the nominal starts, just under does not; resistance 2x halves the limit
+    _, icp = _bias_wave(130e-9, 2.6e-6)
+    assert outer.start_faults(time, {"icp": icp}, {"icp": 5e-6}, 120e-9, 1.2e-6, 1.0)[0] == 0
+    _, icp = _bias_wave(130e-9, 2.4e-6)
+    assert outer.start_faults(time, {"icp": icp}, {"icp": 5e-6}, 120e-9, 1.2e-6, 1.0)[0] == 1
+    assert outer.start_faults(time, {"icp": icp}, {"icp": 5e-6}, 120e-9, 1.2e-6, 2.0)[0] == 0
+    # the wrong sign is a fault
+    _, icp = _bias_wave(130e-9, -5e-6)
+    assert outer.start_faults(time, {"icp": icp}, {"icp": 5e-6}, 120e-9, 1.2e-6, 1.0)[0] == 1
+    # starting 1.5 us after the enable is too late
+    _, late = _bias_wave(1.15e-6, 5e-6)
+    assert outer.start_faults(time, {"icp": late}, {"icp": 5e-6}, 120e-9, 1.2e-6, 1.0)[0] == 1
+
+
+def test_start_faults_rejects_garbled_input():
+    time, icp = _bias_wave(130e-9, 5e-6)
+    with pytest.raises(outer.BenchError):
+        outer.start_faults(time, {"icp": icp}, {"icp": 5e-6, "iota": 10e-6}, 120e-9, 1.2e-6, 1.0)
+    with pytest.raises(outer.BenchError):
+        outer.start_faults(time, {}, {}, 120e-9, 1.2e-6, 1.0)
+    with pytest.raises(outer.BenchError):
+        outer.start_faults(time, {"icp": icp[:-5]}, {"icp": 5e-6}, 120e-9, 1.2e-6, 1.0)
+    with pytest.raises(outer.BenchError):
+        outer.start_faults(time, {"icp": np.full_like(time, np.nan)}, {"icp": 5e-6}, 120e-9,
+                           1.2e-6, 1.0)
+    with pytest.raises(outer.BenchError):
+        outer.start_faults(time, {"icp": icp}, {"icp": 5e-6}, 120e-9, 1.2e-6, 0.0)

@@ -61,6 +61,55 @@ def test_overlap_missing_band_raises():
         ring_div.overlap_min_pct(table)
 
 
+# range read over the part of V_CTRL that OTA2 reaches
+def linear_ladder(centre_ghz, step=0.9, bands=6, gain=1.0):
+    """Bands linear in control about their centre at 0.35 V, at the five points."""
+    table = {}
+    for code in range(bands):
+        centre = centre_ghz * step ** code * GHZ
+        table[code] = [(v, centre * (1 + gain * (v - 0.35))) for v in ring_div.V_FIVE]
+    return table
+
+
+def test_range_ends_from_the_table_and_from_a_run():
+    table = linear_ladder(5.0)
+    ends = ring_div.range_ends(table, {}, 0.15, 0.55)
+    assert ends[0] == pytest.approx((5.0 * 0.8 * GHZ, 5.0 * 1.2 * GHZ))
+    run = {(code, 0.50): 1.0 * GHZ + code for code in table}
+    ends = ring_div.range_ends(table, run, 0.25, 0.50)
+    assert ends[2] == pytest.approx((5.0 * 0.81 * 0.9 * GHZ, 1.0 * GHZ + 2))
+    with pytest.raises(BenchError):
+        ring_div.range_ends(table, {}, 0.15, 0.50)
+
+
+def test_overlap_over_a_narrower_range_is_smaller():
+    table = linear_ladder(5.0, step=0.9, gain=1.0)
+    full = ring_div.ends_overlap_min_pct(ring_div.range_ends(table, {}, 0.15, 0.55))
+    # slower top 0.9 * 1.2, faster bottom 0.8
+    assert full == pytest.approx(100 * (1.08 - 0.8) / 1.08, rel=1e-9)
+    assert ring_div.overlap_min_pct(table) == pytest.approx(full, rel=1e-12)
+    run = {(code, 0.45): f for code in table for v, f in table[code] if v == 0.45}
+    narrow = ring_div.ends_overlap_min_pct(ring_div.range_ends(table, run, 0.15, 0.45))
+    assert narrow == pytest.approx(100 * (0.9 * 1.1 - 0.8) / (0.9 * 1.1), rel=1e-9)
+
+
+def test_ends_overlap_rejects_a_band_that_does_not_rise():
+    ends = {0: (4.0 * GHZ, 6.0 * GHZ), 1: (3.6 * GHZ, 3.0 * GHZ)}
+    with pytest.raises(BenchError):
+        ring_div.ends_overlap_min_pct(ends)
+    with pytest.raises(BenchError):
+        ring_div.ends_overlap_min_pct({0: (4.0 * GHZ, np.nan)})
+
+
+def test_reached_range_checked():
+    assert ring_div.reached_range(None) == (ring_div.V_LOW, ring_div.V_HIGH)
+    assert ring_div.reached_range((0.15, 0.515)) == (0.15, 0.515)
+    for bad in ((0.4, 0.55), (0.15, 0.3), (0.55, 0.15), (0.15,), "low", (np.nan, 0.5),
+                (0.0, 0.5)):
+        with pytest.raises(BenchError):
+            ring_div.reached_range(bad)
+
+
 def test_band_ends_missing_end_raises():
     with pytest.raises(BenchError):
         ring_div.band_ends({0: [(0.15, 4e9), (0.45, 5e9)]}, 0)
@@ -264,3 +313,101 @@ def test_run_duty_fails_when_a_seed_fails(monkeypatch, tmp_path):
     fake_duty_runs(monkeypatch, [], fail_seed=7)
     with pytest.raises(BenchError):
         ring_div.run_duty(corner, tmp_path)
+
+
+# divider count faults
+def test_count_faults_known():
+    right = {ratio: True for ratio in range(13, 20)}
+    assert ring_div.count_faults(right) == 0
+    assert ring_div.count_faults({**right, 13: False}) == 1
+    assert ring_div.count_faults({**right, 19: False, 14: False}) == 2
+    assert ring_div.count_faults({ratio: False for ratio in range(13, 20)}) == 7
+
+
+def test_count_faults_needs_every_ratio():
+    right = {ratio: True for ratio in range(13, 20)}
+    with pytest.raises(BenchError):
+        ring_div.count_faults({ratio: True for ratio in range(14, 20)})
+    with pytest.raises(BenchError):
+        ring_div.count_faults({**right, 20: True})
+    with pytest.raises(BenchError):
+        ring_div.count_faults({})
+    with pytest.raises(BenchError):
+        ring_div.count_faults({**right, 15: 0.0})
+
+
+# ngspice errors in a run of several plans
+STALL_LOG = ("Initial Transient Solution\n"
+             "doAnalyses: TRAN:  Timestep too small; time = 1.6e-09, timestep = 6.25e-24: "
+             "trouble with node \"xring.vbp\"\n\ntran simulation(s) aborted\n"
+             "Warning: singular matrix:  check nodes n.xring.nmp1#t and vdd#branch\n")
+
+
+def _fake_run(monkeypatch, log_text, rows, code=0):
+    """spice.run_deck replaced: writes the log, and each plan's data with rows up to its stop."""
+    def run_deck(corner, folder, name, body, analysis, vectors, options="", extra_control=""):
+        folder = Path(folder)
+        (folder / f"{name}.log").write_text(log_text)
+        for index, stop in enumerate(rows):
+            times = np.linspace(0.0, stop, 5)
+            text = "time v(out)\n" + "\n".join(f"{t:.6e} 0.1" for t in times) + "\n"
+            (folder / f"{name}_{index}.dat").write_text(text)
+        if code:
+            raise ring_div.spice.SimError(f"{name}: ngspice exit {code}; see the log")
+        raise ring_div.spice.SimError(f"{name}: no data written; see the log")
+    monkeypatch.setattr(ring_div.spice, "run_deck", run_deck)
+
+
+PLANS = [([], 1e-12, 1e-9, False), ([], 1e-12, 2e-9, False)]
+
+
+def test_deck_once_passes_a_stall_on_to_the_retry(tmp_path, monkeypatch):
+    _fake_run(monkeypatch, STALL_LOG, [1e-9, 1.2e-9])
+    found = ring_div._deck_once(None, tmp_path, "ring_x", "", PLANS, ["v(out)"], 1.0, "")
+    assert found[0] is not None and found[1] is None
+
+
+def test_deck_once_passes_a_stall_of_the_last_plan_on_to_the_retry(tmp_path, monkeypatch):
+    # a stall in the last analysis ends batch mode with exit 1 and an empty-netlist error
+    aftermath = STALL_LOG + "Error: incomplete or empty netlist\nno simulations run!\n"
+    _fake_run(monkeypatch, aftermath, [0.5e-9, 1.2e-9], code=1)
+    found = ring_div._deck_once(None, tmp_path, "ring_x", "", PLANS, ["v(out)"], 1.0, "")
+    assert found[0] is None and found[1] is None
+    _fake_run(monkeypatch, aftermath, [1e-9, 1.2e-9], code=1)
+    found = ring_div._deck_once(None, tmp_path, "ring_x", "", PLANS, ["v(out)"], 1.0, "")
+    assert found[0] is not None and found[1] is None
+
+
+def test_deck_once_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    # a failed alter leaves the run at its old setting and every plan complete
+    for text in ("Error: no such device or model name vbn3\n", STALL_LOG + "ERROR: fatal\n",
+                 "error on line 12\n", "Error: incomplete or empty netlist\n"):
+        _fake_run(monkeypatch, text, [1e-9, 2e-9])
+        with pytest.raises(BenchError):
+            ring_div._deck_once(None, tmp_path, "ring_x", "", PLANS, ["v(out)"], 1.0, "")
+
+
+def test_deck_once_fails_on_an_exit_code_or_no_log(tmp_path, monkeypatch):
+    _fake_run(monkeypatch, "", [1e-9, 2e-9], code=1)
+    with pytest.raises(BenchError):
+        ring_div._deck_once(None, tmp_path, "ring_x", "", PLANS, ["v(out)"], 1.0, "")
+
+    def silent(corner, folder, name, *args, **options):
+        raise ring_div.spice.SimError(f"{name}: no data written")
+    monkeypatch.setattr(ring_div.spice, "run_deck", silent)
+    with pytest.raises(BenchError):
+        ring_div._deck_once(None, tmp_path / "empty", "ring_y", "", PLANS, ["v(out)"], 1.0, "")
+
+
+def test_robust_runs_does_not_retry_an_error(tmp_path, monkeypatch):
+    calls = []
+    _fake_run(monkeypatch, "Error: no such vector v(outx)\n", [1e-9, 2e-9])
+    inner = ring_div.spice.run_deck
+
+    def counted(*args, **options):
+        calls.append(args[2])
+        return inner(*args, **options)
+    monkeypatch.setattr(ring_div.spice, "run_deck", counted)
+    with pytest.raises(BenchError):
+        ring_div.robust_runs(None, tmp_path, "ring_x", "", PLANS, ["v(out)"])
+    assert calls == ["ring_x"]

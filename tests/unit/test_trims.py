@@ -68,6 +68,50 @@ def test_gain_table_known():
     assert np.allclose(gains, 60.0)
 
 
+def test_gain_reach_whole_range_when_the_gain_holds():
+    levels = np.linspace(0.15, 0.55, 81)
+    assert trims.gain_reach(levels, np.full(81, 30.0), 0.35) == pytest.approx((0.15, 0.55))
+
+
+def test_gain_reach_stops_where_the_gain_falls_on_either_side():
+    levels = np.linspace(0.15, 0.55, 81)
+    # gain 100 at mid, falling 400 a volt toward the top: 20 at 0.55 - 0.2 + 0.2 = 0.55
+    top = 100.0 - 400.0 * np.clip(levels - 0.35, 0.0, None)
+    assert trims.gain_reach(levels, top, 0.35) == pytest.approx((0.15, 0.55), abs=1e-9)
+    top = 100.0 - 800.0 * np.clip(levels - 0.35, 0.0, None)      # 20 at 0.45
+    assert trims.gain_reach(levels, top, 0.35) == pytest.approx((0.15, 0.45), abs=1e-9)
+    bottom = top[::-1]                                              # 20 at 0.25
+    assert trims.gain_reach(levels, bottom, 0.35) == pytest.approx((0.25, 0.55), abs=1e-9)
+    # twice the slope, half the reach
+    top = 100.0 - 1600.0 * np.clip(levels - 0.35, 0.0, None)
+    assert trims.gain_reach(levels, top, 0.35)[1] == pytest.approx(0.40, abs=1e-9)
+
+
+def test_gain_reach_takes_the_first_fall_from_the_middle():
+    levels = np.linspace(0.15, 0.55, 81)
+    gains = np.full(81, 50.0)
+    gains[(levels > 0.395) & (levels < 0.405)] = 10.0     # a dip at 0.40, good beyond
+    low, high = trims.gain_reach(levels, gains, 0.35)
+    assert low == pytest.approx(0.15)
+    assert 0.39 < high < 0.40
+
+
+def test_gain_reach_rejects_a_dead_middle_or_garbled_table():
+    levels = np.linspace(0.15, 0.55, 81)
+    with pytest.raises(trims.BenchError):
+        trims.gain_reach(levels, np.full(81, 10.0), 0.35)
+    with pytest.raises(trims.BenchError):
+        trims.gain_reach(levels, np.full(81, 30.0), 0.60)
+    with pytest.raises(trims.BenchError):
+        trims.gain_reach(levels[::-1], np.full(81, 30.0), 0.35)
+    with pytest.raises(trims.BenchError):
+        trims.gain_reach(levels, np.full(80, 30.0), 0.35)
+    gains = np.full(81, 30.0)
+    gains[3] = np.nan
+    with pytest.raises(trims.BenchError):
+        trims.gain_reach(levels, gains, 0.35)
+
+
 def test_gain_table_falling_gain_at_end():
     out = np.linspace(0.1, 0.6, 51)
     gain = 100.0 - 150.0 * np.abs(out - 0.35)      # 62.5 at the ends
