@@ -504,6 +504,42 @@ def test_stair_figures_refuse_a_plan_for_other_shifts():
         inner.stair_figures(r, plan, [-1e-9, 0.0], 40e-12, 0.0)
 
 
+def test_measure_shift_prints_the_largest_updown_difference_of_either_sign(monkeypatch, tmp_path):
+    """The staircase's points as stair_figures gives them: charges 2 fC/ns of
+    shift, and up-minus-down differences whose largest magnitude is -0.9 fC,
+    then the same with the signs swapped and the order reversed."""
+    shifts = [-1e-9, 0.0, 1e-9]
+    corner = type("C", (), {"cap_scale": 1.0})()
+    balance = {"conv_balance_vt_mv": 352.0, "conv_vt_slope_fc_per_mv": -0.5,
+               "_balance_runs": [{"residual": 0.01e-15}, {"residual": 0.02e-15}]}
+    for updowns, worst in (((0.3e-15, -0.9e-15, 0.5e-15), 0.9),
+                           ((-0.5e-15, 0.9e-15, -0.3e-15), 0.9),
+                           ((0.1e-15, 0.0, -0.2e-15), 0.2)):
+        def stair_run(corner, folder, name, run_shifts, vt_v, step_s, levels):
+            assert run_shifts == shifts and vt_v == pytest.approx(0.352)
+            return [{"shift": x, "charge": 2e-15 * x / 1e-9 + 0.1e-15, "updown": d,
+                     "residual": 0.05e-15, "pulse": 1e-24 * x / 1e-9, "per_cycle": np.zeros(2),
+                     "sum": 0.35, "vx": 0.35, "vtb": 0.36} for x, d in zip(run_shifts, updowns)]
+        monkeypatch.setattr(inner, "_stair_run", stair_run)
+        out = inner.measure_shift(corner, tmp_path, shifts=shifts, balance=balance)
+        assert out["conv_stair_updown_max_fc"] == pytest.approx(worst)
+        assert out["conv_k_fc_per_ns"] == pytest.approx(2.0)
+        assert out["conv_balance_check_fc"] == pytest.approx(0.1)
+        assert list(out["_shift_updown_c"]) == pytest.approx(list(updowns))
+
+
+def test_measure_shift_fails_without_a_difference(monkeypatch, tmp_path):
+    """A point without its up-minus-down difference (a one-direction staircase's) fails."""
+    points = [{"shift": x, "charge": 0.0, "residual": 0.0, "pulse": 0.0, "per_cycle": np.zeros(2),
+               "sum": 0.35, "vx": 0.35, "vtb": 0.36} for x in (-1e-9, 0.0, 1e-9)]
+    balance = {"conv_balance_vt_mv": 352.0, "conv_vt_slope_fc_per_mv": -0.5,
+               "_balance_runs": [{"residual": 0.0}]}
+    monkeypatch.setattr(inner, "_stair_run", lambda *args: points)
+    with pytest.raises(KeyError):
+        inner.measure_shift(type("C", (), {"cap_scale": 1.0})(), tmp_path,
+                            shifts=[-1e-9, 0.0, 1e-9], balance=balance)
+
+
 def test_stair_figures_fail_on_a_short_run():
     plan = inner.stair_plan([-1e-9, 0.0, 1e-9])
     r = _stair_waveform(np.zeros(5), 40e-12)

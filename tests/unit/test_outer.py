@@ -292,7 +292,7 @@ def test_start_faults_counts_a_dead_a_weak_and_a_late_output():
     # the wrong sign is a fault
     _, icp = _bias_wave(130e-9, -5e-6)
     assert outer.start_faults(time, {"icp": icp}, {"icp": 5e-6}, 120e-9, 1.2e-6, 1.0)[0] == 1
-    # starting 1.5 us after the enable is too late
+    # starting 1.03 us after the enable, past the check 1 us after it, is too late
     _, late = _bias_wave(1.15e-6, 5e-6)
     assert outer.start_faults(time, {"icp": late}, {"icp": 5e-6}, 120e-9, 1.2e-6, 1.0)[0] == 1
 
