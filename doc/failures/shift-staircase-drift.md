@@ -25,3 +25,19 @@ printed (`conv_stair_updown_max_fc`). With that the run gives 2.99 / 2.16 fC/ns 
 (readings at most 0.93 / 0.69 fC apart), where the one-direction run gives 2.61 fC/ns at tt. It is
 69 cycles long where it was 51, 2151 CPU seconds against 1569 at tt: one read cycle after two
 dropped is the least that the residue at ss allows, and every shift is now read twice.
+
+**Re-applied on `clvf_inner` (commit 2406381).** At ss_0p665v_125c (schematic, the staircase run
+alone at the balance V_T of 379.95 mV from a balance run of commit fa22de4), the nine-shift
+staircase up and back down gives 2.37 fC/ns, where the one-direction staircase of commit fa22de4
+at the same V_T gives 2.58 fC/ns (the sign-off run of commit 1b39406: 2.58). Every shift's
+reading going up lies below its reading going down, by 0.13 fC at -1 ns, whose two readings lie
+furthest apart in time, up to 0.80 fC at +0.75 ns: at ss the difference follows the step's
+direction rather than growing with time as a drift's would, and the mean cancels it as far as a
+step up's residue and a step down's are equal and opposite. The one-direction run's first shift,
+read inside the release's tail, stood 0.45 fC above the mean of the two readings. The run took
+545 CPU seconds against 410 for the one-direction one. The loop bench's five shifts (0.5 ns
+steps, guards at -1.5 and +1.5 ns; the same V_T and the nominal codes) give 2.24 fC/ns up and
+back down against 2.61 in one direction, the readings up to 1.14 fC apart at +1 ns (0.80 fC at
+most with the nine shifts' 0.25 ns steps), for 430 against 305 CPU seconds. The five-shift
+figure, which no row reads (the model's cubic takes it), rests on a wider step's residue
+cancelling between its two readings.
