@@ -37,6 +37,8 @@ CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
 LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
+RING_RANGE_RUN = ("ring: ring_vco alone, every band at both control ends, the range rows at the "
+                  "ends of the V_CTRL range OTA2 reaches (ota2 run), transistors")
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
 CONV_SPUR_RUN = ("conv_spur: fv_conv with vref and loop_int in lock at 250 MHz, REF and DIV "
                  "aligned, V_TB at the converter run's lock value, V_CTRL loaded by the ring's "
@@ -114,6 +116,11 @@ def calibration_option(figures):
     """The block runs' figures so far, for the calibration the model bench's
     balance runs first."""
     return {"figures": dict(figures)}
+
+
+def ota2_range_option(figures):
+    """The part of V_CTRL's range that OTA2 reaches, which the ring's range rows are read over."""
+    return {"vctrl_range": (figures["ota2_vctrl_low_v"], figures["ota2_vctrl_high_v"])}
 
 
 def balance_option(figures):
@@ -447,16 +454,17 @@ def calibration_codes(corner, figures, n_div):
 CALIBRATION_INPUT_RUNS = ("ring", "converter", "loop_int", "ostrim", "vref", "cf_trim",
                           "level_trim")
 # Block runs that take options from another run's figures: run -> the runs first.
-NEEDS = {"conv_spur": ("ring", "converter"), "vt_ripple": ("ring",),
+NEEDS = {"ring": ("ota2",), "conv_spur": ("ring", "converter"), "vt_ripple": ("ring",),
          "balance": CALIBRATION_INPUT_RUNS, "shift": ("balance",),
          "ring_noise": ("ring",), "level_trim": ("packet_scale",),
          "lockrange": ("packet_scale",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
-# The longest chains start first: the calibration's inputs, the balance at its
-# codes and the staircase after it; the lock range after its packet scale.
-MODEL_FIRST = ("packet_scale", "ring", "converter", "cf_trim", "level_trim", "loop_int",
+# The longest chains start first: the calibration's inputs (OTA2's short run
+# before the ring's), the balance at its codes and the staircase after it; the
+# lock range after its packet scale.
+MODEL_FIRST = ("packet_scale", "ota2", "ring", "converter", "cf_trim", "level_trim", "loop_int",
                "ostrim", "vref", "balance", "shift", "lockrange", "sum_step", "divider")
 
 
@@ -481,7 +489,7 @@ def schedule(names, needs):
 def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
     """Every block run, side by side as their needs allow, and the model's rows."""
     table = {name: (function, options, run) for name, function, options, run in BLOCK_RUNS}
-    table["ring"] = (ring_div.measure_ring, None, RING_RUN)
+    table["ring"] = (ring_div.measure_ring, ota2_range_option, RING_RANGE_RUN)
     table["converter"] = (converter_without_spur, None, CONVERTER_RUN)
     table["conv_spur"] = (inner.measure_converter_spur, spur_option, CONV_SPUR_RUN)
     table["balance"] = (balance_at_codes, calibration_option, BALANCE_RUN)

@@ -50,13 +50,16 @@ def test_model_bench_needs_name_its_runs():
 
 
 def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch, tmp_path):
-    calls = []
+    calls, given = [], {}
 
     def fake(name):
         def run(corner, folder, **options):
             calls.append(name)
+            given[name] = options
             if name == "divider" and fail:
                 raise RuntimeError("divider run failed")
+            if name == "ota2":
+                return {"ota2_vctrl_low_v": 0.15, "ota2_vctrl_high_v": 0.505}
             return {}
         return run
 
@@ -90,6 +93,9 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     # the codes printed are those the balance ran at
     cal = [figures for run, figures in printed if run.startswith("calibration:")]
     assert cal == [{"cal_band": 8, "cal_igain": 8, "cal_vt_lock_v": 0.35}]
+    # the ring's range rows over OTA2's reach: the ring runs after it, with its figures
+    assert calls.index("ring") > calls.index("ota2")
+    assert given["ring"] == {"vctrl_range": (0.15, 0.505)}
     fail, calls[:] = True, []
     with pytest.raises(RuntimeError):
         blocks.measure_all(None, tmp_path, lambda figures, run: None)
@@ -128,11 +134,12 @@ def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatc
     monkeypatch.setattr(blocks, "spur_option", lambda figures: {})
     monkeypatch.setattr(blocks.inner, "measure_balance", fake("balance"))
     monkeypatch.setattr(blocks, "shift_option", lambda figures: {})
+    monkeypatch.setattr(blocks, "ota2_range_option", lambda figures: {})
     monkeypatch.setattr(blocks, "MODEL_FIRST", ("packet_scale", "cf_trim", "level_trim",
-                                                "lockrange", "ring", "converter", "loop_int",
-                                                "ostrim", "vref", "balance"))
+                                                "lockrange", "ota2", "ring", "converter",
+                                                "loop_int", "ostrim", "vref", "balance"))
     blocks.measure_all(None, tmp_path, lambda figures, run: None, workers=1)
-    assert calls[:10] == ["packet_scale", "cf_trim", "level_trim", "lockrange", "ring",
+    assert calls[:11] == ["packet_scale", "cf_trim", "level_trim", "lockrange", "ota2", "ring",
                           "converter", "loop_int", "ostrim", "vref", "balance"]
     assert len(calls) == len(set(calls))
 
