@@ -443,15 +443,16 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
      - moderate
      - The staircase goes up and back down in one run, each point the mean
        of its two readings, their difference printed.
-     - Pending (``measurement_repairs``); the trial's staircase read 2.99 /
-       2.16 fC/ns at tt / ss (``doc/failures/shift-staircase-drift.md``).
+     - ``converter_slope`` row; ``conv_stair_updown_max_fc`` printed. Run
+       alone at ss (commit cb19c45): 2.37 fC/ns up and down against 2.58 in
+       one direction at the same V_T (``doc/failures/shift-staircase-drift.md``).
    * - DR-33
      - The divider's count check, the PFD's gain check and the bias start
        check printed figures that no row read; every lock run uses N = 19.
      - serious
      - Each is a row of the project's own, at every corner.
-     - Pending (``measurement_repairs``); in the trial all three read 0 at
-       every corner.
+     - Rows ``divider_count``, ``pfd_gain`` and ``bias_start`` at every
+       corner; run alone (commit cb19c45) all three read 0 at tt, ss and ff.
    * - DR-34
      - ``lock_typical``, once met, was put back into ``signoff/pending`` after
        the converter's DIV input was slowed for the spur.

@@ -108,10 +108,10 @@ integrator gain code. The bandwidths at those codes came back with two repairs
 the model holds as its own pole, and the calibration aims at the tt ring's gain as its counts
 measure it (5.37 GHz/V), not at its local slope (3.6 GHz/V), so tt picks code 8. The fast OTA1
 costs gain below 45 MHz (`doc/failures/ota1-low-band-gm.md`): at ss the calibration then picks
-code 11, where the inner loop keeps 25 degrees of phase margin (`inner_margin`). The model
-bench's balance and staircase now run at the picked trims too (section 5). Still held back,
-under its own key in `signoff/pending`: the staircase up and back down and the three rows of the
-project's own (`measurement_repairs`).
+code 11, where the inner loop keeps 25 degrees of phase margin (`inner_margin`). Since that
+run the model bench's balance and staircase run at the picked trims too, the staircase goes up
+and back down, and three rows of the project's own check the divider, the PFD and the bias
+(section 5).
 
 ### 1.2 Sign-off time
 
@@ -274,15 +274,34 @@ staircase, run up and back down at tt at 354.4 mV on both, gave 2.921 fC/ns on `
 (schematic, the benches of commit 342dcf2). Two runs at zero shift, 4 mV of V_T apart,
 give the balance V_T, which presets the settling run: nothing in the loop's presets comes from a
 run of the loop itself. At that V_T one staircase run then steps the divider's delay from -1 to
-+1 ns (nine shifts in the model bench, five in the loop bench) in the middle of the divider's low
-phase, drops three cycles after each step and reads the net charge per reference cycle into SUM
-over the next two, in the quiet part of each cycle so that no packet is split between two
-cycles. Its least-squares slope is `conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). A five-shift
-staircase run at tt (schematic, the common-gate converter before the level trim, V_T at the
-balance of the earlier validation run at commit 90fff54) gave that run's separate per-shift
-charges within 0.19 fC (k 2.68 against 2.79 fC/ns); at ss it gave 2.70 against 2.35 fC/ns, where
-the separate runs read cycles 6 to 9 after the integrators' release while their charge still
-drifted.
++1 ns and back down (nine shifts in the model bench, five in the loop bench), in the middle of the
+divider's low phase, between guard shifts one step beyond either end. After each step it drops
+two cycles and reads the net charge into SUM over the third, in the quiet part of the cycle so
+that no packet is split between two cycles. Every shift is thus entered once by a step up and
+once by a step down of the same size, at times symmetric about the turn, and its charge is the
+mean of its two readings, which cancels a drift linear in time and the step's residue; the
+largest difference of the two is printed as `conv_stair_updown_max_fc`. The first shift is read
+11 cycles after the integrators' release. The least-squares slope of the means is
+`conv_k_fc_per_ns` (own row, at most 2.5 fC/ns). Read in one direction, a drift of the net
+charge in time had passed for slope (`doc/failures/shift-staircase-drift.md`): at ss, run alone at
+the balance of 379.95 mV (schematic, block runs of commit cb19c45), the nine-shift staircase up
+and down gives 2.37 fC/ns with a shift's readings at most 0.80 fC apart, where the one-direction
+staircase gives 2.58 fC/ns at the same V_T; 545 CPU seconds against 410.
+
+Three rows of the project's own check that the blocks work at all, at every corner: the
+divider's count at every N from 13 to 19 when clocked at 1.1 times the ring's top band
+(`div_count_faults`, the ratios it miscounts), the PFD and pump's gain (`pfd_gain_faults`, the
+phase errors of +-5, +-20 and +-100 ps whose net charge has the wrong sign, and neighbouring
+errors whose charge does not rise), and the bias's start (`bias_start_faults`, the outputs under
+half their nominal current or not settled within 2 % 1 us after the enable); each must be 0.
+Run alone (schematic, commit cb19c45), all three read 0 at tt, ss and ff, the divider clocked at
+11.16, 7.24 and 16.68 GHz. The ring's range and overlap rows are read at the ends of the part of
+V_CTRL's range (0.15 V to VDD - 0.15 V) where OTA2 keeps a gain of 20 (`ota2_vctrl_low_v`,
+`ota2_vctrl_high_v`), so the model bench runs OTA2's bench before the ring's, which measures
+every band again at an end its 0.15 V and 0.55 V table does not hold: 0.15 to 0.515 V at ss
+(0.913 GHz, 6.48 GHz and 18.7 % there) and 0.15 to 0.585 V at ff (2.83 GHz, 15.28 GHz,
+26.8 %), the same runs. An ngspice error other than a stalled step fails a ring or divider run
+at once rather than being retried.
 
 The lock-range run puts fixed-seed threshold mismatch on the converter, OTA1, vref and both
 buffers, runs each seed's calibration as the logic will (OTA1's offset SAR, a ratio count at
