@@ -13,8 +13,10 @@ settle  clvf_core on transistors closed around a behavioural oscillator and
         idle. One continuous run: the integrators released at its start, a
         warm-up at zero phase error, then the divider's phase steps late by
         at least 0.5 ns. Gives lock_error_ps, V_T's drift, its gap to the
-        balance over the warm-up and, against the model run from the same
-        release, model_error_pct.
+        balance over the warm-up (the pump's answer to the release's phase),
+        the loop's own balance over the last cycles less the converter
+        bench's and, against the model run from the same release,
+        model_error_pct.
 cycles  clvf_top wholly on transistors, started from the same presets with a
         small phase error, DIV held low until the divider's first real edge,
         ten reference cycles. Gives cycle_faults (wrong divider count or wrong
@@ -31,6 +33,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import inner
 import measure
 import spice
 from corner import ROOT
@@ -524,6 +527,91 @@ def pump_figures(measured):
     return i_cp, float(measured["lf_r_kohm"]) * 1e3
 
 
+# The loop's own balance (DR-35). The warm-up's mean V_T is not it: V_T stands
+# above C1 by the pump's proportional answer to the phase error the release
+# leaves (+20 to +29 ps at tt), which the inner loop keeps, since the phase's only
+# restoring force is the converter's charge slope k, of the wrong sign at lock
+# (doc/failures/loop-warmup-memories.md). The balance is read as the balance
+# deck reads it: the converter's net charge per cycle into SUM, taken back to
+# zero divider error through k and to zero charge through C_T's slope.
+
+def signed_slope_at_zero(shifts_s, charges_c):
+    """Signed slope of the net charge per cycle against the divider's shift at
+    zero shift (C/s): the chord between the nearest shifts either side of zero."""
+    shifts = np.asarray(shifts_s, dtype=float)
+    charges = np.asarray(charges_c, dtype=float)
+    if shifts.ndim != 1 or shifts.shape != charges.shape or shifts.size < 2:
+        raise RuntimeError("the staircase's shifts and charges are not matching sequences")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(charges))):
+        raise RuntimeError("the staircase's shifts or charges are not finite")
+    if np.any(np.diff(shifts) <= 0):
+        raise RuntimeError("the staircase's shifts do not rise")
+    below, above = np.nonzero(shifts < 0)[0], np.nonzero(shifts > 0)[0]
+    if below.size == 0 or above.size == 0:
+        raise RuntimeError("the staircase has no shift on one side of zero")
+    low, high = below[-1], above[0]
+    return float((charges[high] - charges[low]) / (shifts[high] - shifts[low]))
+
+
+def loop_balance(time, sum_v, v1_v, v_t_v, ref_s, errors_s, c_i1, c_s, slope_c_per_v,
+                 k_c_per_s, cycles, phase_s=None):
+    """The V_T at which the run's own converter would give zero net charge per
+    cycle at zero divider error, over its last `cycles` whole cycles.
+
+    Cycle n runs from phase_s after reference edge n to phase_s after edge n+1
+    (the balance deck's sample phase by default) and holds divider edge n+1,
+    whose error is errors_s[n+1]. Its net charge into SUM is the step of
+    C_I1 (SUM - v1) + C_S SUM; its V_T is V_T's mean over the cycle. Returns
+    the mean of V_T - (q - k e) / s over the cycles and the per-cycle values.
+    """
+    phase_s = inner.SHIFT_SAMPLE_PHASE_S if phase_s is None else phase_s
+    arrays = [np.asarray(a, dtype=float) for a in (time, sum_v, v1_v, v_t_v)]
+    if arrays[0].ndim != 1 or any(a.shape != arrays[0].shape for a in arrays) \
+            or arrays[0].size < 2 or not all(np.all(np.isfinite(a)) for a in arrays):
+        raise RuntimeError("the run's time, SUM, v1 and V_T are not equal finite sequences")
+    time, sum_v, v1_v, v_t_v = arrays
+    ref, errors = np.asarray(ref_s, dtype=float), np.asarray(errors_s, dtype=float)
+    if ref.shape != errors.shape or not (np.all(np.isfinite(ref)) and np.all(np.isfinite(errors))):
+        raise RuntimeError("one finite divider error per reference edge is needed")
+    if not (c_i1 > 0 and c_s > 0 and slope_c_per_v > 0 and math.isfinite(k_c_per_s)):
+        raise RuntimeError(f"bad C_I1 {c_i1!r}, C_S {c_s!r}, V_T slope {slope_c_per_v!r} "
+                           f"or charge slope {k_c_per_s!r}")
+    starts = ref + phase_s
+    whole = np.nonzero((starts[:-1] >= time[0]) & (starts[1:] <= time[-1]))[0]
+    if cycles < 1 or whole.size < cycles:
+        raise RuntimeError(f"the run holds {whole.size} whole cycles, not {cycles}")
+    picked = whole[-cycles:]
+    charge = c_i1 * (sum_v - v1_v) + c_s * sum_v
+    q = np.interp(starts[picked + 1], time, charge) - np.interp(starts[picked], time, charge)
+    v_mean = np.array([measure.average(time, v_t_v, starts[n], starts[n + 1]) for n in picked])
+    values = v_mean - (q - k_c_per_s * errors[picked + 1]) / slope_c_per_v
+    return float(np.mean(values)), values
+
+
+def balance_gap_figures(result, ref, errors, corner, measured, balance_v, i_cp_a, r_ohm):
+    """The settling run's own balance over its last LAST_CYCLES cycles less the
+    converter bench's, the divider offset that gap holds through the pump's
+    proportional path, and the spread of the per-cycle values."""
+    missing = [key for key in ("conv_vt_slope_fc_per_mv", "_shift_dt_s", "_shift_charge_c")
+               if key not in measured]
+    if missing:
+        raise RuntimeError("the loop's balance needs the shift runs' " + ", ".join(missing))
+    for vector in ("v(xcore.sum)", "v(xcore.xint.v1)", "v(xcore.vt)"):
+        if vector not in result:
+            raise RuntimeError(f"the settling run did not record {vector}")
+    k = signed_slope_at_zero(measured["_shift_dt_s"], measured["_shift_charge_c"])
+    slope = float(measured["conv_vt_slope_fc_per_mv"]) * 1e-15 / 1e-3
+    own, values = loop_balance(result["time"], result["v(xcore.sum)"], result["v(xcore.xint.v1)"],
+                               result["v(xcore.vt)"], ref, errors,
+                               inner.C_I1_CORE * corner.cap_scale,
+                               inner.C_S_CORE * corner.cap_scale, slope, k, LAST_CYCLES)
+    gap = own - balance_v
+    return {"settle_balance_gap_mv": gap * 1e3,
+            "settle_balance_offset_ps": pump_offset_s(gap, i_cp_a, r_ohm) * 1e12,
+            "settle_balance_spread_mv": float(np.std(values)) * 1e3,
+            "settle_charge_slope_fc_per_ns": k * 1e15 * 1e-9}
+
+
 def warmup_mean(result, node, stop_s):
     """Time average of a node's voltage from the run's start to stop_s."""
     time, value = result["time"], result[f"v({node})"]
@@ -830,7 +918,9 @@ def settle_figures(errors, v_t, worst, start, balance_v, step_after, warm_vt_v, 
     """The settling run's printed figures: its lock error, the error it held over
     the warm-up and just after the step, V_T's drift over the run, the gap from
     the balance to the run's mean V_T over the warm-up and the divider offset
-    that gap holds through the pump's proportional path."""
+    that gap holds through the pump's proportional path. That gap is mostly the
+    pump's proportional answer to the phase error the release leaves, not a
+    balance error: balance_gap_figures reads the loop's own balance."""
     if not 0 <= step_after < errors.size - 1:
         raise RuntimeError(f"the step after cycle {step_after} lies outside the run")
     gap = warm_vt_v - balance_v
@@ -941,6 +1031,14 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
                      f"integrators released at the start, {WARMUP_S * 1e9:.0f} ns at zero "
                      f"phase error, the divider's phase stepped {STEP_S * 1e9:.2f} ns late "
                      f"after reference edge {step_after}, {errors.size} cycles")
+        balance = balance_gap_figures(result, ref, errors, corner, measured,
+                                      balance_vt(measured)[0], *pump_figures(measured))
+        emit(balance, f"settle: the loop's own balance over its last {LAST_CYCLES} cycles (the "
+                      "converter's net charge per cycle into SUM, taken to zero divider error "
+                      "through the staircase's signed slope at zero shift and to zero charge "
+                      "through C_T's slope) less the converter bench's, and the divider offset "
+                      "that gap holds through the pump's proportional path")
+        settle.update(balance)
         cycles = cycles_job.result()
     emit(cycles, "cycles: clvf_top wholly on transistors, started from the presets with DIV "
                  "held until the divider's first real edge and the reference leading it by "

@@ -668,6 +668,9 @@ def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
     sample = 1e-9 + np.arange(cycles) * T_REF - T_REF / 2
     waves["v(xcore.vt)"] = np.interp(waves["time"], sample, predicted["v_t_v"])
     waves["v(vctrl)"] = np.full(waves["time"].shape, params.v_ctrl0_v)
+    # a converter with no net charge in any cycle and no charge slope: its balance is V_T
+    waves["v(xcore.sum)"] = np.full(waves["time"].shape, 0.353)
+    waves["v(xcore.xint.v1)"] = np.full(waves["time"].shape, 0.35)
     asked = {}
 
     def settle_run(corner, folder, start_, length, step_after, probes):
@@ -680,7 +683,9 @@ def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "settle_run", settle_run)
     monkeypatch.setattr(loop, "cycles_run", lambda *args: {"cycle_faults": 0})
     measured = {"conv_balance_vt_mv": params.v_t_lock_v * 1e3, "cp_up_ua": 5.0,
-                "cp_dn_ua": 5.0, "lf_r_kohm": 8.0}
+                "cp_dn_ua": 5.0, "lf_r_kohm": 8.0, "conv_vt_slope_fc_per_mv": 1.5,
+                "_shift_dt_s": np.array([-0.5e-9, 0.0, 0.5e-9]),
+                "_shift_charge_c": np.zeros(3)}
     printed = {}
     figures = loop.run(tt_corner(), tmp_path, measured,
                        lambda values, run: printed.update(values), lambda figures: params)
@@ -689,6 +694,141 @@ def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
     assert printed["step_error_ps"] == pytest.approx(600.0, abs=2.0)
     assert printed["settle_vctrl_load_ff"] == pytest.approx(12.0)
     assert abs(printed["settle_pump_offset_ps"]) < 1.0
+    last = 1e-9 + np.arange(cycles - loop.LAST_CYCLES - 1, cycles - 1) * T_REF - T_REF / 2
+    expected = np.mean(np.interp(last, sample, predicted["v_t_v"])) - params.v_t_lock_v
+    assert printed["settle_balance_gap_mv"] == pytest.approx(expected * 1e3, abs=2e-4)
+    assert printed["settle_balance_offset_ps"] == pytest.approx(
+        loop.pump_offset_s(printed["settle_balance_gap_mv"] * 1e-3, 5e-6, 8e3) * 1e12)
     assert printed["model_error_pct"] < 1.0
     assert figures["settle_cycles_past_model"] >= loop.LAST_CYCLES
     assert (tmp_path / "settle_errors.csv").exists() and (tmp_path / "settle_nodes.csv").exists()
+
+
+def test_signed_slope_at_zero_is_the_chord_either_side_in_both_signs():
+    shifts = np.array([-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9])
+    charges = np.array([2.0, 1.5, 0.0, -1.9, -3.2]) * 1e-15
+    assert loop.signed_slope_at_zero(shifts, charges) == pytest.approx(-3.4e-6)
+    assert loop.signed_slope_at_zero(shifts, -charges) == pytest.approx(3.4e-6)
+    # without a point at zero, the nearest either side
+    assert loop.signed_slope_at_zero(shifts[[0, 1, 3, 4]], charges[[0, 1, 3, 4]]) == \
+        pytest.approx(-3.4e-6)
+
+
+@pytest.mark.parametrize("shifts, charges", [
+    ([0.0, 0.5e-9, 1e-9], [0.0, -1e-15, -2e-15]),         # nothing below zero
+    ([-1e-9, -0.5e-9, 0.0], [1e-15, 0.5e-15, 0.0]),       # nothing above zero
+    ([-0.5e-9, 0.5e-9, 0.0], [1e-15, -1e-15, 0.0]),       # not rising
+    ([-0.5e-9, 0.5e-9], [1e-15]),                         # garbled
+    ([-0.5e-9, 0.5e-9], [1e-15, np.nan]),                 # not finite
+])
+def test_signed_slope_at_zero_refuses_one_sided_or_garbled(shifts, charges):
+    with pytest.raises(RuntimeError):
+        loop.signed_slope_at_zero(shifts, charges)
+
+
+# a converter whose net charge per cycle is s (V_T - V_IN) + k e: its balance is V_IN
+V_IN = 0.348117
+S_CT = 1.5e-15 / 1e-3          # 1.5 fC/mV
+K_PHASE = -3.5e-6              # -3.5 fC/ns
+C_I1, C_S = 40e-12, 240e-12
+
+
+def charge_waves(errors, v_t=0.3483, cycles=30, c_s=C_S, sum_ramp=1e-6, v_in=V_IN):
+    """SUM, v1 and V_T of a run whose converter gives, in cycle n+1, a REF packet of
+    Q_D + s (V_T - V_IN) + k e_{n+1} and a DIV packet of Q_D e_{n+1} after it; SUM
+    rises sum_ramp a cycle with a packet-shaped ripple, and V_T carries a ripple
+    whose mean over a period is zero."""
+    time = np.arange(0.0, (cycles + 1) * T_REF, 1e-12)
+    ref = 1e-9 + np.arange(cycles) * T_REF
+    q_d = 3.6e-12
+
+    def packet(at, width=0.3e-9):
+        return 0.5 * (1 + np.tanh((time - at - width / 2) / (width / 6)))
+
+    charge = np.zeros_like(time)
+    for n, (edge, error) in enumerate(zip(ref, errors)):
+        charge += (q_d + S_CT * (v_t - v_in) + K_PHASE * error) * packet(edge + 0.2e-9)
+        charge -= q_d * packet(edge + 0.6e-9 + error)
+    sum_v = 0.353 + sum_ramp * (time - 1e-9) / T_REF + 2e-3 * np.sin(2 * np.pi * time / T_REF)
+    v1 = sum_v + (c_s * sum_v - charge) / C_I1
+    vt = v_t + 0.2e-3 * np.sin(2 * np.pi * time / T_REF + 1.0)
+    return time, sum_v, v1, vt, ref
+
+
+def test_loop_balance_known_answer_and_each_input_counts():
+    errors = 20e-12 + 5e-12 * np.sin(np.arange(30))
+    time, sum_v, v1, vt, ref = charge_waves(errors)
+    found, values = loop.loop_balance(time, sum_v, v1, vt, ref, errors, C_I1, C_S, S_CT,
+                                      K_PHASE, 20)
+    assert values.size == 20
+    assert found == pytest.approx(V_IN, abs=1e-7)
+    assert np.all(np.abs(values - V_IN) < 1e-7)
+    # the charge slope's sign: +k reads 2 |k| e / s higher, 93 uV at 20 ps
+    wrong_sign, _ = loop.loop_balance(time, sum_v, v1, vt, ref, errors, C_I1, C_S, S_CT,
+                                      -K_PHASE, 20)
+    assert wrong_sign - V_IN == pytest.approx(-2 * K_PHASE * np.mean(errors[-20:]) / S_CT,
+                                              rel=0.05)
+    assert wrong_sign - V_IN > 80e-6
+    # C_S counts: SUM's 1 uV a cycle on 240 pF is 0.24 fC, 0.16 mV
+    half, _ = loop.loop_balance(time, sum_v, v1, vt, ref, errors, C_I1, C_S / 2, S_CT,
+                                K_PHASE, 20)
+    assert half - V_IN == pytest.approx(C_S / 2 * 1e-6 / S_CT, rel=0.02)
+    # a V_T 0.3 mV higher with the same charges reads 0.3 mV higher
+    time, sum_v, v1, _, ref = charge_waves(errors)
+    higher, _ = loop.loop_balance(time, sum_v, v1, vt + 0.3e-3, ref, errors, C_I1, C_S, S_CT,
+                                  K_PHASE, 20)
+    assert higher - V_IN == pytest.approx(0.3e-3, abs=1e-7)
+
+
+def test_loop_balance_takes_the_last_cycles():
+    errors = np.full(30, 10e-12)
+    early = charge_waves(errors, v_t=0.3483, v_in=V_IN + 0.5e-3)
+    late = charge_waves(errors, v_t=0.3493)
+    # the first 15 cycles' charge from the early run, the rest from the late one
+    cut = 1e-9 + 15.5 * T_REF
+    time = early[0]
+    mix = [np.where(time < cut, a, b + (np.interp(cut, time, a) - np.interp(cut, time, b)))
+           for a, b in zip(early[1:3], late[1:3])]
+    vt = np.where(time < cut, early[3], late[3])
+    found, _ = loop.loop_balance(time, mix[0], mix[1], vt, early[4], errors, C_I1, C_S, S_CT,
+                                 K_PHASE, 10)
+    assert found == pytest.approx(V_IN, abs=1e-7)
+    # over all 29 whole cycles the early part's balance, 0.5 mV higher, counts
+    found, _ = loop.loop_balance(time, mix[0], mix[1], vt, early[4], errors, C_I1, C_S, S_CT,
+                                 K_PHASE, 29)
+    assert found - V_IN == pytest.approx(0.5e-3 * 15 / 29, abs=0.02e-3)
+
+
+def test_loop_balance_refuses_garbled_or_short_runs():
+    errors = np.full(30, 10e-12)
+    time, sum_v, v1, vt, ref = charge_waves(errors)
+    good = (time, sum_v, v1, vt, ref, errors, C_I1, C_S, S_CT, K_PHASE, 20)
+    for index, bad in ((1, sum_v[:-1]), (3, np.where(time > 50e-9, np.nan, vt)),
+                       (5, errors[:-1]), (6, 0.0), (8, -S_CT), (9, np.nan), (10, 30),
+                       (10, 0)):
+        args = list(good)
+        args[index] = bad
+        with pytest.raises(RuntimeError):
+            loop.loop_balance(*args)
+
+
+def test_balance_gap_figures_need_the_shift_runs_and_the_vectors():
+    errors = np.full(30, 10e-12)
+    time, sum_v, v1, vt, ref = charge_waves(errors)
+    result = {"time": time, "v(xcore.sum)": sum_v, "v(xcore.xint.v1)": v1, "v(xcore.vt)": vt}
+    measured = {"conv_vt_slope_fc_per_mv": 1.5,
+                "_shift_dt_s": np.array([-0.5e-9, 0.0, 0.5e-9]),
+                "_shift_charge_c": np.array([1.75e-15, 0.0, -1.75e-15])}
+    figures = loop.balance_gap_figures(result, ref, errors, tt_corner(), measured,
+                                       V_IN - 0.1e-3, 5e-6, 8e3)
+    assert figures["settle_balance_gap_mv"] == pytest.approx(0.1, abs=1e-4)
+    assert figures["settle_balance_offset_ps"] == pytest.approx(10.0, abs=0.01)
+    assert figures["settle_charge_slope_fc_per_ns"] == pytest.approx(-3.5)
+    for key in measured:
+        with pytest.raises(RuntimeError):
+            loop.balance_gap_figures(result, ref, errors, tt_corner(),
+                                     {k: v for k, v in measured.items() if k != key},
+                                     V_IN, 5e-6, 8e3)
+    with pytest.raises(RuntimeError):
+        loop.balance_gap_figures({k: v for k, v in result.items() if k != "v(xcore.sum)"},
+                                 ref, errors, tt_corner(), measured, V_IN, 5e-6, 8e3)
