@@ -75,3 +75,9 @@ deck still reads 0.3 mV under the loop's own balance. The next run is the balanc
 the inner loop closed around the same behavioural divider and V_T forced (a V_T sweep of two
 points, no outer loop), which is the loop less its pump: if its balance meets the loop's, the
 open integrator is the cause.
+
+**Since.** The next run was made (`loop-balance-gap.md`): with the inner loop closed and V_T
+forced, no pump, its own balance lies 0.02 to 0.035 mV above the balance deck's at tt, and
+the warm-up's error is the same without the pump. The 0.15 mV gap is the pump's proportional
+answer to the phase the release leaves, which the inner loop keeps because its charge slope
+at lock has the wrong sign; the settling run now prints the loop's own balance as well.
