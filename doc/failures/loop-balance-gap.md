@@ -47,8 +47,10 @@ read +0.11 and +0.09 mV, through the staircase's own charges between -0.5 ns and
 +0.02 to +0.11 mV. Near zero error two readings agree: over the last 20 of its 110 cycles
 (error -40 to -60 ps) the ss loop run's own balance stands 0.30 mV above the deck's, and the
 staircase's zero-shift point, read 10 cycles later than the balance runs, 0.31 mV (-0.517
-fC): at ss the deck reads its cycles 6 to 9 while the core's charge still falls 0.07 fC a
-cycle.
+fC): at ss the deck reads its cycles 6 to 9, while the core's charge still falls 0.07 fC a
+cycle, and at 349.979 and 353.979 mV, 5.5 mV under its answer (the calibration's predicted
+lock V_T lies 7.5 mV under the balance); which of the two makes the 0.3 mV is not separated
+by a run.
 
 **Fix.** The balance deck is kept: at tt it is within 0.035 mV of the loop's. The settling
 run now prints the loop's own balance beside its lock error (`loop.balance_gap_figures`, no
@@ -61,8 +63,8 @@ On the loop bench's runs: +0.005 mV (0.5 ps, per-cycle spread 0.06 mV) at tt, +0
 staircase's zero-shift point reads -0.030 mV; on the forced tt runs +0.045 and +0.034 mV.
 `settle_vt_gap_mv` stays, as the pump's answer to the warm-up's phase.
 
-**Left.** At ss the deck reads the balance before the core settles (0.30 mV low); V_X's slow
-settling is under change, and the gap is to be read again after it. Reading the deck's
-cycles 15 to 20 instead would take its two runs from 11 to about 21 cycles, some 90 % more
-of their CPU. The warm-up's phase (DR-29, DR-41) and the charge slope's sign (DR-25) are the
-lock error's causes at ss, not the balance.
+**Left.** At ss the deck reads the balance 0.30 mV low, before the core settles and 5.5 mV
+from its runs; V_X's slow settling is under change, and the gap is to be read again after
+it. Reading the deck's cycles 15 to 20 instead would take its two runs from 11 to about 21
+cycles, some 90 % more of their CPU. The warm-up's phase (DR-29, DR-41) and the charge
+slope's sign (DR-25) are the lock error's causes at ss, not the balance.
