@@ -468,9 +468,15 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
      - serious
      - Balance within 0.05 mV of the loop's, never looser than 0.1 mV; the
        settling run prints the offset it implies beside its lock error.
-     - Pending (``balance_gap``): in the trial the gap stood at 0.12 to
-       0.16 mV at tt, cause not found
-       (``doc/failures/loop-warmup-memories.md``).
+     - The settling run prints the loop's own balance less the converter
+       bench's (``settle_balance_gap_mv``, from its last 20 cycles through
+       the staircase's signed slope and C_T's) and the offset it holds through
+       the pump (``settle_balance_offset_ps``). Forced-V_T runs of the
+       settling deck with no pump put the loop's own balance 0.02 to
+       0.035 mV above the deck's at tt; at ss the deck reads 0.30 mV low
+       (``balance_gap`` pending there). The warm-up's 0.15 mV at tt is the
+       pump's answer to the release's phase, not a balance error
+       (``doc/failures/loop-balance-gap.md``).
    * - DR-36
      - Two common gates carrying the two packets differ by 21 mV sigma in
        threshold, 10.6 % of ratio at a 0.2 V level, beyond what the other

@@ -72,7 +72,9 @@ The model's bandwidth, peaking, ratio and suppression rows are measured on the e
 phase injection; the model follows the transistor settling run within 9.4 % at tt and 2.2 % at
 ff, but not at ss (83.1 %, `model_agreement`), so they are not yet evidence of the loop's
 dynamics there. At ss the loop's mean V_T over the warm-up stands 0.34 mV under the balance runs'
-(-33 ps through the pump's proportional path, `balance_gap`), and the calibration's igain code 11
+(-33 ps through the pump's proportional path); read from the run's last 20 cycles the loop's own
+balance stands 0.30 mV above the balance deck's there, where at tt the two agree within 0.035 mV
+(`balance_gap`, `doc/failures/loop-balance-gap.md`), and the calibration's igain code 11
 leaves the inner loop 25 degrees of phase margin and 7.7 dB of peaking in the model (51.5 degrees
 and 1.8 dB at tt; `inner_margin`).
 
