@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt_0p70v_25c
 RUNS    := build/bench
 
-.PHONY: setup test logic-test logic-synth model duty loop loop-full spur-core signoff clean
+.PHONY: setup test logic-test logic-synth model duty loop loop-full spur-core probe signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -40,6 +40,16 @@ loop-full:
 # rows' block-bench spurs; about 16 CPU minutes a corner
 spur-core:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) bench/clvf_bench.py spur-core
+
+# Zero-error settling probe (DR-26): every node that sets a packet or SUM's
+# level settles within 20 ns of the integrators' release, or the target fails.
+# MODE closed (the settling deck, default) or open (the shift deck, VT_MV
+# needed); VT_MV skips the closed mode's balance pair; OUT is the run folder.
+# About 10 to 20 CPU minutes a corner (tools/settle_probe.py); not in CI.
+MODE ?= closed
+probe:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) tools/settle_probe.py $(CORNER) --mode $(MODE) \
+	  $(if $(VT_MV),--vt-mv $(VT_MV)) $(if $(OUT),--out $(OUT))
 
 signoff:
 	signoff run signoff/clvf.toml

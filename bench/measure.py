@@ -133,3 +133,85 @@ def count_between(edges, starts):
     if starts.size < 2:
         raise MeasureError("fewer than two interval bounds")
     return np.diff(np.searchsorted(edges, starts, side="left"))
+
+
+def cycle_means(time, value, edges):
+    """Mean of value over each interval between successive edges (trapezoid,
+    the ends interpolated); every interval must lie inside the waveform."""
+    time, value = _check(time, value)
+    edges = _edge_train("cycle", edges)
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges: no cycle to average")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("a cycle lies outside the waveform")
+    return np.array([average(time, value, start, stop)
+                     for start, stop in zip(edges[:-1], edges[1:])])
+
+
+def settling_from_means(means, ends, tolerance, start, final_cycles=3, settled_cycles=5):
+    """Settling of a per-cycle mean series: (time, final mean).
+
+    means[k] is a node's mean over cycle k, which ends at ends[k]. The final
+    mean is that of the last final_cycles cycles; the settling time runs from
+    start to the end of the last cycle whose mean lies more than tolerance from
+    it (0 when none does). A series whose last final_cycles cycles are not all
+    inside, or that is inside for fewer than settled_cycles cycles at its end,
+    has not settled (a drift slow beside the run looks settled at its end) and
+    raises MeasureError, whose message starts with 'not settled'.
+    """
+    try:
+        means = np.asarray(means, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("cycle means are not numbers") from None
+    ends = _edge_train("cycle end", ends)
+    if means.ndim != 1 or means.shape != ends.shape:
+        raise MeasureError("one cycle end for each cycle mean")
+    if not np.all(np.isfinite(means)):
+        raise MeasureError("a cycle mean is not finite")
+    if not (isinstance(tolerance, (int, float)) and np.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError("tolerance must be a positive number")
+    if final_cycles < 1 or settled_cycles < final_cycles:
+        raise MeasureError("need final_cycles >= 1 and settled_cycles >= final_cycles")
+    if means.size < final_cycles + settled_cycles:
+        raise MeasureError(f"{means.size} cycles: too few to judge settling over the last "
+                           f"{settled_cycles}")
+    start = float(start)
+    if not (np.isfinite(start) and start < ends[0]):
+        raise MeasureError("the start must come before the first cycle's end")
+    final = float(np.mean(means[-final_cycles:]))
+    outside = np.nonzero(np.abs(means - final) > tolerance)[0]
+    if not outside.size:
+        return 0.0, final
+    inside_at_end = means.size - 1 - int(outside[-1])
+    if inside_at_end < settled_cycles:
+        raise MeasureError(f"not settled: only {inside_at_end} cycles inside the tolerance "
+                           f"at the run's end")
+    return float(ends[outside[-1]] - start), final
+
+
+def settling_time(time, value, edges, tolerance, start=None, final_cycles=3, settled_cycles=5):
+    """settling_from_means over the cycles between successive edges; the start
+    is the first edge unless given."""
+    means = cycle_means(time, value, edges)
+    edges = np.asarray(edges, dtype=float)
+    return settling_from_means(means, edges[1:], tolerance,
+                               edges[0] if start is None else start, final_cycles,
+                               settled_cycles)
+
+
+def unsettled(table, limit):
+    """Names whose settling time (seconds, None when not settled) is over limit
+    or missing, in the table's order."""
+    if not table:
+        raise MeasureError("no node to judge")
+    if not (np.isfinite(limit) and limit > 0):
+        raise MeasureError("limit must be a positive time")
+    late = []
+    for name, settle in table.items():
+        if settle is None:
+            late.append(name)
+        elif not (isinstance(settle, (int, float)) and np.isfinite(settle) and settle >= 0):
+            raise MeasureError(f"{name}: settling time {settle!r} is not a time")
+        elif settle > limit:
+            late.append(name)
+    return late

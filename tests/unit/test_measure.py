@@ -167,3 +167,116 @@ def test_average_garbled_input_fails():
         measure.average([0.0, 1.0], [1.0, 1.0, 1.0], 0.0, 1.0)
     with pytest.raises(measure.MeasureError):
         measure.average([0.0, 1.0, 1.0], [1.0, 1.0, 1.0], 0.0, 1.0)
+
+
+# --- settling of a per-cycle mean series (the zero-error settling probe) ---
+
+PERIOD = 4e-9
+
+
+def decaying(tau, amplitude, tstop=200e-9, ripple=5e-3, step=10e-12, final=0.3):
+    """A 250 MHz ripple riding on an exponential decay toward final."""
+    time = np.arange(0.0, tstop + step / 2, step)
+    value = final + amplitude * np.exp(-time / tau) + ripple * np.sin(2 * np.pi * time / PERIOD)
+    return time, value, np.arange(50) * PERIOD
+
+
+def exact_settle(tau, amplitude, tolerance):
+    """End of the last cycle whose mean of amplitude*exp(-t/tau) exceeds tolerance."""
+    k = np.arange(49)
+    means = amplitude * tau / PERIOD * np.exp(-k * PERIOD / tau) * (1 - np.exp(-PERIOD / tau))
+    return (np.nonzero(np.abs(means) > tolerance)[0][-1] + 1) * PERIOD
+
+
+def test_cycle_means_remove_ripple():
+    time, value, edges = decaying(1.0, 0.0)
+    means = measure.cycle_means(time, value, edges)
+    assert means == pytest.approx(np.full(edges.size - 1, 0.3), abs=1e-7)
+
+
+def test_settling_known_exponential():
+    # 10 mV decaying with 5 ns: the mean of cycle k is 10 mV 5/4 e^(-4k/5)(1 - e^(-4/5));
+    # the last cycle above 0.1 mV is cycle 5, which ends at 24 ns
+    assert exact_settle(5e-9, 10e-3, 0.1e-3) == pytest.approx(24e-9)
+    time, value, edges = decaying(5e-9, 10e-3)
+    settle, final = measure.settling_time(time, value, edges, 0.1e-3)
+    assert final == pytest.approx(0.3, abs=1e-6)
+    assert settle == pytest.approx(24e-9, abs=1e-12)
+
+
+def test_settling_twice_the_time_constant():
+    # a factor of 2 in the time constant shows: 10 ns ends at 48 ns, not 24
+    time, value, edges = decaying(10e-9, 10e-3)
+    settle, _ = measure.settling_time(time, value, edges, 0.1e-3)
+    assert settle == pytest.approx(exact_settle(10e-9, 10e-3, 0.1e-3), abs=1e-12)
+    assert settle == pytest.approx(48e-9, abs=1e-12)
+
+
+def test_settling_either_sign_and_start():
+    time, value, edges = decaying(5e-9, -10e-3)
+    settle, final = measure.settling_time(time, value, edges, 0.1e-3)
+    assert settle == pytest.approx(24e-9, abs=1e-12)
+    assert final == pytest.approx(0.3, abs=1e-6)
+    # counted from an earlier start (the integrators' release), it is that much later
+    later, _ = measure.settling_time(time, value, edges, 0.1e-3, start=-10e-9)
+    assert later == pytest.approx(34e-9, abs=1e-12)
+
+
+def test_settling_zero_when_inside_from_the_start():
+    time, value, edges = decaying(5e-9, 0.0)
+    assert measure.settling_time(time, value, edges, 0.1e-3)[0] == 0.0
+
+
+def test_settling_never_settling_fails():
+    # a 200 ns decay and a 0.1 mV/ns ramp both move through the run's end
+    for value_of in (lambda t: 0.3 + 10e-3 * np.exp(-t / 200e-9), lambda t: 0.3 + 1e5 * t):
+        time = np.arange(0.0, 200e-9, 10e-12)
+        with pytest.raises(measure.MeasureError, match="not settled"):
+            measure.settling_time(time, value_of(time), np.arange(50) * PERIOD, 0.1e-3)
+
+
+def test_settling_from_means_series():
+    ends = PERIOD * np.arange(1, 13)
+    means = np.array([5, 3, 2, 0.2, 0.05, 0, 0, 0, 0, 0, 0, 0]) * 1e-3
+    assert measure.settling_from_means(means, ends, 0.1e-3, 0.0) == (16e-9, 0.0)
+    # the same cycles the other way up
+    assert measure.settling_from_means(-means, ends, 0.1e-3, 0.0)[0] == 16e-9
+    # a series settled for too few cycles at its end is not settled
+    late = np.array([0, 0, 0, 0, 0, 0, 0, 5, 0, 0, 0, 0]) * 1e-3
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settling_from_means(late, ends, 0.1e-3, 0.0)
+
+
+def test_settling_garbled_inputs_fail():
+    time, value, edges = decaying(5e-9, 10e-3)
+    bad = value.copy()
+    bad[5] = np.nan
+    cases = [
+        (time, value, edges, 0.0),              # no tolerance
+        (time, value, edges, -1e-4),            # negative tolerance
+        (time, value, edges[:4], 0.1e-3),       # too few cycles
+        (time, value, edges + 10e-9, 0.1e-3),   # cycles past the waveform
+        (time, bad, edges, 0.1e-3),             # a NaN in the waveform
+        (time, value, edges[::-1], 0.1e-3),     # edges falling
+        (time[:-1], value, edges, 0.1e-3),      # unequal arrays
+    ]
+    for case in cases:
+        with pytest.raises(measure.MeasureError):
+            measure.settling_time(*case)
+    ends = PERIOD * np.arange(1, 13)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_from_means(np.zeros(11), ends, 0.1e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_from_means(["a"] * 12, ends, 0.1e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_from_means(np.zeros(12), ends, 0.1e-3, 10e-9)
+
+
+def test_unsettled_picks_late_nodes_in_either_order():
+    assert measure.unsettled({"a": 5e-9, "b": 56.6e-9}, 20e-9) == ["b"]
+    assert measure.unsettled({"b": 56.6e-9, "a": 5e-9}, 20e-9) == ["b"]
+    assert measure.unsettled({"a": None, "b": 0.0}, 20e-9) == ["a"]
+    assert measure.unsettled({"a": 20e-9, "b": 0.0}, 20e-9) == []
+    for bad in ({}, {"a": float("nan")}, {"a": -1e-9}, {"a": "soon"}):
+        with pytest.raises(measure.MeasureError):
+            measure.unsettled(bad, 20e-9)
