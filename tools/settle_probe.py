@@ -14,7 +14,10 @@ closed  (default) loop.settle_body: clvf_core on transistors closed around the
         that nothing moves, so whatever settles is a memory of the circuit or
         the loop's answer to one. With --vt-mv the balance pair is not run: V_T
         is preset there and SUM, V_X and V_TB start from the operating point
-        without packets.
+        without packets. The run also carries the loop's answer to the
+        integrators' release (DR-29): the divider runs 0.1 to 0.5 ns off at
+        ss and 40 to 60 ps at tt and ff, and SUM, the class-AB gates and V_TB
+        (through V_T) follow it (doc/failures/sum-release-ss.md).
 open    the shift bench's deck (inner_shift) at zero shift, V_T forced at
         --vt-mv: the inner loop open, so the loop's own settling does not move
         the nodes; the integrators are released two cycles in.

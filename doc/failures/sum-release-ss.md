@@ -1,4 +1,4 @@
-# SUM and OTA2's class-AB gate at ss: over 20 ns after the V_X fix
+# Over 20 ns after the V_X fix: SUM and OTA2's class-AB gate at ss, the loop's release in the closed probe
 
 **Symptom.** With V_X settling in 8.6 ns (`vx-buffer-memory.md`), the open
 zero-error probe at ss (`make probe CORNER=ss_0p665v_125c MODE=open
@@ -29,6 +29,13 @@ SUM against the release's own fall; with V_X 0.28 mV off, the release's fall is
 left. SUM, both class-AB gates and V_TB (the pump moves V_T) then follow the
 loop: after the fix SUM, V_TB and OTA2's gate are not settled in 100 ns and
 OTA1's gate takes 45 ns; V_X takes 9.0 ns (45.0 before).
+
+At tt the closed probe after the fix (e89aa7c, 584 CPU s) puts both class-AB
+gates, the levels and V_X inside in the first cycles, but the divider walks to
++60 ps by cycle 9 and relaxes slowly (39 ps at cycle 24), and SUM (29 ns) and
+V_TB (61 ns, V_T moved by the pump) follow it. At ff (747 CPU s) every node
+but V_TB is inside in the first cycle; V_TB starts 0.35 mV off and takes 45 ns
+while the divider drifts from -13 to -50 ps.
 
 **Fix.** Not made in this change, which is V_X's. SUM's 20 uV within 20 ns at
 ss needs OTA1 to recover from the release faster (some 3 ns from 0.5 mV) or a

@@ -41,8 +41,8 @@ sign-off run of fa22de4's largest band gain, the ring being unchanged; before
 | V_X settling after the release, open probe (ns) | not run / 0.0 | 56.6 / 8.6 | not run / 0.0 |
 | the slowest probed node, open probe (ns) | not run / 0.0 | V_X 56.6 / SUM 28.6 | not run / 0.0 |
 | V_X's final mean, open probe (mV) | not run / 354.989 | 343.901 / 344.267 | not run / 370.618 |
-| V_X settling, closed probe (ns) | | 45.0 / 9.0 | |
-| balance V_T at the nominal codes, closed probe's pair (mV) | | 379.952 / 379.584 | |
+| V_X settling, closed probe (ns) | not run / 0.0 | 45.0 / 9.0 | not run / 0.0 |
+| balance V_T at the nominal codes (mV): sign-off's model bench / closed probe's pair | 356.924 / 356.877 | 379.952 / 379.584 | 336.337 / 337.360 |
 | V_X sag under the packets, `vx_sag_mv` (mV) | 0.743 / 0.496 | 2.326 / 0.992 | 0.503 / 0.498 |
 | V_X in the packet run, `conv_vx_mv` (mV) | 355.306 / 355.075 | 347.973 / 346.356 | 370.203 / 370.095 |
 | V_X in lock, `_conv_vx_v` of the lock run (mV) | 355.092 / 355.009 | 347.129 / 346.029 | 370.129 / 370.075 |
@@ -63,11 +63,17 @@ sign-off run of fa22de4) to about 7.1 mW; the cycles run was not repeated.
 CPU: probes 325 / 334 / 626 s (ss / tt / ff, ff with two stalled attempts),
 block runs 202 / 129 / 195 s.
 
-The closed probe (`make probe CORNER=ss_0p665v_125c`: the settling deck at
-zero phase error, V_T and the lock levels from its own balance pair; before
-594, after 628 CPU s) gives V_X 45.0 ns before and 9.0 ns after.
+The closed probe (`make probe CORNER=...`: the settling deck at zero phase
+error, V_T and the lock levels from its own balance pair, 25 cycles; ss before
+594 CPU s, after 628 / 584 / 747 CPU s at ss / tt / ff) gives V_X 45.0 ns
+before and 9.0 ns after at ss, and puts it inside in the first cycle at tt and
+ff. The ff balance pair ended its two runs on different retries (the second
+after two stalls), as the sign-off's did not; a pair split so has moved the ff
+balance by 0.7 mV before (`spur-converter-ff-2.md`), so its +1.0 mV is not read
+as V_X's (V_X moved -0.05 mV there).
 
 **Left.** At ss the open probe still fails two nodes by the 20 ns rule, neither
 through V_X: SUM (28.6 ns to 20 uV) and OTA2's class-AB gate (20.6 ns); in the
 closed probe the loop's own release transient moves SUM, both class-AB gates and
-V_TB for longer than the run, before and after (`sum-release-ss.md`).
+V_TB for longer than 20 ns at ss, before and after, and SUM and V_TB at tt and
+V_TB at ff (`sum-release-ss.md`).
