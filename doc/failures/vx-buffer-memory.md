@@ -19,8 +19,8 @@ draw is only about 0.07 mA (a scratch run of the converter bench's lock deck,
 is that of 0.37 mA in deep subthreshold, and the loop's bandwidth into 820 pF
 is 7.9 MHz at ss (scratch ac runs of `vbuf` alone, ideal loads), a 20 ns time
 constant. The deck starts from an operating point without packets, where V_X
-stands 2 mV above its loaded level. The cell's "3.3 mA mean" was sized for the
-old 7 pC packets.
+stands 2 mV above its loaded level. The cell's comment gave a 3.3 mA mean
+load, which the vbuf bench still applies; the packets draw about 0.1 mA.
 
 **Fix.** vref's instance of the buffer runs 1.1 mA standing (sink 450 fins)
 with its output device grown in proportion (1800 fins), so its V_SG, the
@@ -30,7 +30,7 @@ margin at ff (`vx-buffer-ff-margin.md`); the V_T copy keeps the old sizes as the
 cell's defaults. Loop bandwidth 28.2 / 141 / 282 MHz at ss / tt / ff, phase
 margin 92 / 81 / 57 degrees (same ac runs). Decoupling unchanged.
 
-**Figures after the fix** (schematic; probes on clvf_core by `make probe`,
+**Figures after the fix** (commit e89aa7c's circuits, schematic; probes on clvf_core by `make probe`,
 open mode, V_T forced at fa22de4's balance; block runs `inner.measure_vbuf` and
 `inner.measure_converter` of the model bench, the converter's spur at the
 sign-off run of fa22de4's largest band gain, the ring being unchanged; before
