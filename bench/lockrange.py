@@ -142,9 +142,7 @@ def sample_text(seed, sigma, texts):
     conv, _ = mismatch_copy(texts["fv_conv"], "fv_conv", suffix, streams[0], sigma)
     ota1, _ = mismatch_copy(texts["ota1"], "ota1", suffix, streams[1], sigma)
     vref, _ = mismatch_copy(texts["vref"], "vref", suffix, streams[2], sigma)
-    # the instance's own sizes (name=value after the cell) go with it
-    vref, count = re.subn(r"(?im)^(x\S*\s.*\s)vbuf((?:\s+\w+=\S+)*\s*(?:\$.*)?)$",
-                          rf"\g<1>vbuf{suffix}x\g<2>", vref)
+    vref, count = re.subn(r"(?im)^(x\S*\s.*\s)vbuf(\s*(\$.*)?)$", rf"\g<1>vbuf{suffix}x\g<2>", vref)
     if count != 1:
         raise BenchError(f"vref holds {count} vbuf instances, not one")
     buffer_x, _ = mismatch_copy(texts["vbuf"], "vbuf", suffix + "x", streams[3], sigma)

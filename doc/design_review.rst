@@ -366,14 +366,14 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
        behind 1.4 kOhm level dividers (about 2.5 ns); V_X still took 56.6 ns
        at ss and the converter decks at ff lost their operating point.
      - ``make probe`` (``tools/settle_probe.py``): the zero-error settling
-       deck with every such node probed, a node over 20 ns failing it. V_X
-       now settles in 8.6 ns at ss (56.6 before; vref's V_X buffer at
-       1.1 mA standing, commit e89aa7c) and every node in the first cycle at
-       tt and ff (open probe); at ss SUM (28.6 ns) and OTA2's class-AB gate
-       (20.6 ns) still exceed it through OTA1's recovery from the
-       integrators' reset (``no_slow_memory`` pending,
-       ``doc/failures/sum-release-ss.md``); ``lock_typical``,
-       ``lock_corners``, ``model_agreement``.
+       deck with every such node probed, a node over 20 ns failing it. On
+       the circuits as built V_X takes 56.6 ns at ss (``no_slow_memory``
+       pending). A faster V_X buffer (commit e89aa7c) reached 8.6 ns at ss,
+       leaving SUM (28.6 ns) and OTA2's class-AB gate (20.6 ns) through
+       OTA1's recovery from the integrators' reset, but stopped a lock-range
+       seed's operating point at ff and is held back
+       (``doc/failures/vx-buffer-lockrange-ff.md``, ``sum-release-ss.md``);
+       ``lock_typical``, ``lock_corners``, ``model_agreement``.
    * - DR-27
      - At ss, 0.665 V and 125 C the DIV common gate ends its transfer with
        3.9 kT/q at level code 8 and 2.4 kT/q at code 13, which mismatch seeds

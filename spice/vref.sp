@@ -9,7 +9,7 @@
 * VCM     VDD/2, no dc load (buffer and OTA inputs)
 * VT0     VDD/2 + (code - 7.5)*VDD/105, code = T3 T2 T1 T0, about 3 kOhm source
 * T0..T3  0/VDD static code
-* IB      10 uA sourced into the block, for the V_X buffer (1.1 mA standing)
+* IB      10 uA sourced into the block, for the V_X buffer
 *-------------------------------------------------------------------------------
 .subckt vref VDD VSS VX VCM VT0 T0 T1 T2 T3 IB
 
@@ -36,13 +36,10 @@ Rbot  n0   VSS  {3428.57*res_scale}           $ as Rtop: VCM at the string's mid
 Rcm   vmid VCM  {10*res_scale}                $ 10 Ohm: small beside the string's 2 kOhm source
 Ccm   VCM  VSS  {200p*cap_scale}              $ 200 pF with the 2 kOhm source: 0.4 MHz corner
 
-* V_X buffer and decoupling (with fv_conv's local 400 pF, 820 pF on V_X). The
-* buffer runs 1.1 mA standing (nsink=450) for a loop bandwidth of some 28 MHz
-* at ss (8 MHz at 0.3 mA, where V_X took 57 ns to settle: DR-26); the series
-* 1.5 Ohm is a zero that holds its phase margin near 57 degrees at ff, where
-* the same loop reaches some 280 MHz (ideal loads, scratch ac runs of vbuf)
-Xbx   VDD VSS VCM VX IB vbuf nout=1800 nsink=450
-Rxz   VX   xdec {1.5*res_scale}               $ series zero at 265 MHz with Cx: phase margin at ff
+* V_X buffer and decoupling; the series 0.5 Ohm is a zero that keeps the
+* buffer's phase margin above 60 degrees at the fast corner
+Xbx   VDD VSS VCM VX IB vbuf
+Rxz   VX   xdec {0.5*res_scale}               $ series zero at 0.8 GHz with Cx: phase margin at ff
 Cx    xdec VSS  {400p*cap_scale}              $ dominant pole (>= 200 pF), sized for the old 7 pC packets
 Cxh   VX   VSS  {20p*cap_scale}               $ takes the switch-edge current spikes off the zero resistor
 

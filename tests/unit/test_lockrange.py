@@ -38,8 +38,6 @@ def test_sample_copies_and_rewires():
     # vref's V_X buffer is its own mismatched copy
     xbx = [line for line in text.splitlines() if line.startswith("Xbx")]
     assert len(xbx) == 1 and xbx[0].split()[6] == "vbuf_s3x"
-    # with vref's sizes for it, which differ from the cell's defaults (the V_T copy's)
-    assert xbx[0].split()[7:9] == ["nout=1800", "nsink=450"]
     # every device carries an offset; a second call with the same seed is the same
     assert all("delvtrand=" in line for line in text.splitlines() if line[:1] == "N")
     assert lockrange.sample_text(3, 0.015, texts())[1] == text
@@ -48,8 +46,7 @@ def test_sample_copies_and_rewires():
 
 def test_sample_refuses_vref_without_buffer():
     broken = texts()
-    broken["vref"] = broken["vref"].replace(" vbuf nout=", " vbuf2 nout=")
-    assert " vbuf2 nout=" in broken["vref"]
+    broken["vref"] = broken["vref"].replace(" vbuf\n", " vbuf2\n")
     with pytest.raises(lockrange.BenchError):
         lockrange.sample_text(1, 0.015, broken)
 

@@ -232,14 +232,12 @@ run would take about three hours.
 integrators' release (or, with `MODE=open`, the shift deck with V_T forced and the inner loop
 open), every node that sets a packet or SUM's level probed, each node's time to settle within
 0.1 mV of its final cycle mean (20 uV for SUM) printed, and a node over 20 ns failing the run.
-With vref's V_X buffer at 1.1 mA standing (commit e89aa7c; 0.3 mA before) V_X settles in 8.6 ns
-at ss in the open probe (56.6 ns before) and in the first cycle at tt and ff; at ss SUM (28.6 ns)
-and OTA2's class-AB gate (20.6 ns) still take longer, through OTA1's recovery from the
-integrators' reset (`doc/failures/vx-buffer-memory.md`, `sum-release-ss.md`; plot
-`doc/plots/settle_probe_ss.png`, written by `tools/plot_settle_probe.py`). The faster buffer
-adds about 0.58 mW at tt (vref's run in lock, 0.56 to 1.14 mW) and moves the converter spur
-from -45.8 / -58.0 / -46.0 to -47.2 / -57.7 / -56.0 dBc at tt / ss / ff and V_X's sag under
-the packets from 2.33 to 0.99 mV at ss (block runs alone, schematic).
+On the circuits as built, the open probe at ss gives V_X 56.6 ns (schematic, commit fa22de4's
+circuits) and every other converter bias and level node the first cycle. A faster V_X buffer
+(1.1 mA standing, commit e89aa7c) brought V_X to 8.6 ns at ss and the first cycle at tt and ff,
+but stopped the lock range's offset-trim deck of one seed at ff in the sign-off run of commit
+6ec5612, so it is held back (`doc/failures/vx-buffer-memory.md`, `vx-buffer-lockrange-ff.md`;
+plot of the trial `doc/plots/settle_probe_ss.png`, written by `tools/plot_settle_probe.py`).
 
 `make loop-full` was run once at tt, on the common-gate converter before C_T was reduced
 (commit d36b558): after 123 minutes of ngspice it failed, because reference interval 2 held no

@@ -1,5 +1,8 @@
 # Over 20 ns after the V_X fix: SUM and OTA2's class-AB gate at ss, the loop's release in the closed probe
 
+The faster V_X buffer this note's runs used (commit e89aa7c) is held back: it left a
+lock-range seed at ff without an operating point (`vx-buffer-lockrange-ff.md`).
+
 **Symptom.** With V_X settling in 8.6 ns (`vx-buffer-memory.md`), the open
 zero-error probe at ss (`make probe CORNER=ss_0p665v_125c MODE=open
 VT_MV=379.952`, schematic, 325 CPU s) still fails two nodes: SUM comes within

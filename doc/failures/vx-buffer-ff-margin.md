@@ -1,5 +1,8 @@
 # The faster V_X buffer's phase margin at ff
 
+The faster V_X buffer this note's runs used (commit e89aa7c) is held back: it left a
+lock-range seed at ff without an operating point (`vx-buffer-lockrange-ff.md`).
+
 **Symptom.** With the output device grown with its current
 (`vx-buffer-level-shift.md`), 2400 fins on a 600-fin sink (1.5 mA): scratch ac
 runs of `vbuf` alone (schematic, ideal loads: 400 pF behind vref's 0.5 Ohm,

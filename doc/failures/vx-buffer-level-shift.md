@@ -1,5 +1,8 @@
 # A faster V_X buffer moved V_X's level
 
+The faster V_X buffer this note's runs used (commit e89aa7c) is held back: it left a
+lock-range seed at ff without an operating point (`vx-buffer-lockrange-ff.md`).
+
 **Symptom.** First step toward a V_X that settles within 20 ns (DR-26,
 `vx-buffer-memory.md`): the V_X buffer's standing sink raised from 120 to 600
 fins (0.3 to 1.5 mA), its output device left at 600 fins. In scratch ac runs of

@@ -22,7 +22,13 @@ constant. The deck starts from an operating point without packets, where V_X
 stands 2 mV above its loaded level. The cell's comment gave a 3.3 mA mean
 load, which the vbuf bench still applies; the packets draw about 0.1 mA.
 
-**Fix.** vref's instance of the buffer runs 1.1 mA standing (sink 450 fins)
+**Status: held back.** The fix below (commit e89aa7c) is not in the circuits: in the sign-off
+run of commit 6ec5612 it stopped the model bench at ff, where the lock range's OTA1 offset-trim
+deck of mismatch seed 8 found no operating point (`vx-buffer-lockrange-ff.md`). spice/vbuf.sp
+and spice/vref.sp are back at their earlier sizes; the figures after the fix stand as the
+record of that trial.
+
+**Fix (trial, held back).** vref's instance of the buffer runs 1.1 mA standing (sink 450 fins)
 with its output device grown in proportion (1800 fins), so its V_SG, the
 buffer's systematic offset and V_X's level stay put
 (`vx-buffer-level-shift.md`), and vref's zero resistor is 1.5 Ohm for the phase
