@@ -31,6 +31,21 @@ means that everything that failed stands in `signoff/pending`.
 
 ## 1. Results
 
+Latest sign-off run: `.ci/run` of commit 797564c on a clean clone on this machine (8 cores) passed
+in 49.0 minutes, the sign-off 47.4 of them and 346.8 CPU minutes (loop 47.8 / 47.9 / 64.9, model
+55.4 / 57.0 / 71.3, duty 0.8 / 0.8 / 0.9 at tt / ss / ff), SIGNOFF OPEN with every failed row in
+`signoff/pending`. It runs the circuits of commit 1b39406 with the model bench's balance and
+staircase at the calibration's codes, the staircase up and back down and the three own rows.
+Schematic unless marked: lock error 5.5 / 64.2 / 10.0 ps, model_error_pct 9.4 / 83.2 / 2.2 %,
+power 6.55 mW at tt; `divider_count`, `pfd_gain` and `bias_start` 0 at every corner;
+converter_slope 2.83 / 2.55 / 3.34 fC/ns (up and down, at the picked codes); lock_range 77.1 /
+23.3 / 88.6 mV; model balance V_T 348.1 / 359.5 / 364.7 mV, the loop bench's at the same codes;
+model rows inner bandwidth 23.1 / 16.8 / 22.8 MHz, outer bandwidth 0.877 / 0.832 / 0.904 MHz,
+outer peaking 2.68 / 2.33 / 3.40 dB, ratio 26.4 / 20.2 / 25.2, ring suppression 31.0 / 26.7 /
+35.2 dB (model). The loop's own balance from the settling run's last 20 cycles stands 0.014 /
+0.297 / -0.029 mV from the balance deck's (`settle_balance_gap_mv`). The table below is from
+the earlier run of commit 1b39406.
+
 The figures below come from the sign-off run of commit 1b39406: `.ci/run` on a clean clone on
 this machine (8 cores), which ran `signoff run signoff/clvf.toml` whole in 46 minutes (the
 sign-off 45 of them, 341 CPU minutes; section 1.2). Its verdict was SIGNOFF OPEN: every row that

@@ -281,3 +281,10 @@ past their stalls at 3.5 and 5 ps (the count deck made at tt and run with
 the ff models), but six seeds' lock-range decks of that run, two
 settling segments, the cycles run and the converter's packet deck stalled
 within 15 ns; with `abstol=1e-10 vntol=1e-5` only the balance deck ran past.
+
+**Attempt 16** (sign-off run of commit 797564c, `.ci/run` on a clean clone, 8 cores): 49.0
+minutes, the sign-off 47.4 and 346.8 CPU minutes. The model bench's balance and staircase now
+wait for the calibration's inputs (DR-31) and the staircase runs up and back down (DR-32): the
+model bench at ff ended last, its staircase retried at a shorter step after the balance at
+about 28 minutes. The run of commit 6ec5612 before it (the faster V_X buffer, held back) took
+48.4 minutes of sign-off and failed at ff (`vx-buffer-lockrange-ff.md`).
