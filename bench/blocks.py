@@ -37,6 +37,8 @@ CF_TRIM_RUN = "cf_trim: converter ratio at C_F codes 0, 16 and 31, transistors"
 LEVEL_RUN = ("level_trim: the converter's ratio at DIV level codes 0, 8 and 15 at the count "
              "tap, OTA1 trimmed, transistors")
 RING_RUN = "ring: ring_vco alone, every band at both control ends, transistors"
+CALIBRATION_RUN = ("calibration: the codes the start-up logic picks from the block runs above, "
+                   "N = 19")
 RING_RANGE_RUN = ("ring: ring_vco alone, every band at both control ends, the range rows at the "
                   "ends of the V_CTRL range OTA2 reaches (ota2 run), transistors")
 CONVERTER_RUN = "converter: fv_conv with vref and loop_int in lock at 250 MHz, transistors"
@@ -318,9 +320,6 @@ def loop_preset_runs(corner, folder, emit):
     balance = timed("balance", balance_at, corner, folder / "shift", codes)
     emit(balance, BALANCE_RUN)
     return {**figures, **balance}
-
-
-CALIBRATION_RUN = "calibration: the codes the start-up logic picks from the block runs above, N = 19"
 
 
 def balance_at(corner, folder, codes):

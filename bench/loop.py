@@ -538,14 +538,10 @@ def pump_figures(measured):
 def signed_slope_at_zero(shifts_s, charges_c):
     """Signed slope of the net charge per cycle against the divider's shift at
     zero shift (C/s): the chord between the nearest shifts either side of zero."""
-    shifts = np.asarray(shifts_s, dtype=float)
-    charges = np.asarray(charges_c, dtype=float)
-    if shifts.ndim != 1 or shifts.shape != charges.shape or shifts.size < 2:
-        raise RuntimeError("the staircase's shifts and charges are not matching sequences")
-    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(charges))):
-        raise RuntimeError("the staircase's shifts or charges are not finite")
-    if np.any(np.diff(shifts) <= 0):
-        raise RuntimeError("the staircase's shifts do not rise")
+    try:        # the same checks as a waveform's: equal finite sequences, rising shifts
+        shifts, charges = measure._check(shifts_s, charges_c)
+    except measure.MeasureError as error:
+        raise RuntimeError(f"the staircase's shifts and charges: {error}") from error
     below, above = np.nonzero(shifts < 0)[0], np.nonzero(shifts > 0)[0]
     if below.size == 0 or above.size == 0:
         raise RuntimeError("the staircase has no shift on one side of zero")
