@@ -19,10 +19,14 @@ import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
+import dpump
 import ring_div
 import inner
 import lockrange
 import loop
+import noise_front
+import noise_outer
+import noise_packet
 import outer
 import ring_noise
 import spur
@@ -61,6 +65,20 @@ BALANCE_RUN = ("balance: clvf_core's converter and integrator at zero shift and 
 RING_NOISE_RUN = ("ring_noise: ring_vco on its 4.75 GHz band, phase noise an estimate from its "
                   "simulated impulse sensitivity (charge kicks) and device noise (.noise at bias "
                   "points along the cycle), transistors")
+DPUMP_RUN = ("dpump: dpbias and the damping pump (a cpump) alone, REF at 250 MHz, V_X ideal, "
+             "SUM held, UP and DN currents, enable, settling and ripple, the share of f_ref Q_D against "
+             "the converter run's packet, transistors")
+NOISE_PACKET_RUN = ("noise_packet: fv_conv's packets at the calibration's codes, charge per cycle "
+                    "at +-5 mV on V_X and on each common gate's gate node, .noise at the gate "
+                    "nodes, kT/C of the packet capacitors; densities into SUM, an estimate from "
+                    "simulated sensitivities and device noise, transistors")
+NOISE_FRONT_RUN = ("noise_front: OTA1 in its real load and the second integrator at the "
+                   "calibration's gain code, .noise by device referred to OTA1's input and to "
+                   "v1, the V_X buffer's output noise; an estimate from device noise, transistors")
+NOISE_OUTER_RUN = ("noise_outer: V_T buffer, filter R, pump and damping pump, reference buffer, "
+                   "PFD, divider and output buffer edges, .noise at their operating and "
+                   "switching points over their edges' slopes; an estimate from device noise, "
+                   "transistors")
 
 
 def kvco_option(figures):
@@ -118,6 +136,30 @@ def calibration_option(figures):
     """The block runs' figures so far, for the calibration the model bench's
     balance runs first."""
     return {"figures": dict(figures)}
+
+
+def noise_packet_option(figures):
+    """The packets at the codes the calibration picked (the balance run's levels)."""
+    return {"levels": dict(figures["_cal_levels"])}
+
+
+def noise_front_option(figures):
+    """V_X's packet-path gain from the packet run, the second integrator at the
+    calibration's gain code."""
+    return {"dq_dvx_c_per_v": figures["conv_dq_dvx_fc_per_mv"] * 1e-15 / 1e-3,
+            "igain_code": int(figures["_cal_codes"]["igain"])}
+
+
+def dpump_option(figures):
+    """The packet the damping current's share is read against: the converter
+    run's measured Q_D, as the loop model's K' takes it."""
+    return {"q_d_c": figures["conv_qd_pc"] * 1e-12}
+
+
+def noise_outer_option(figures):
+    """The pumps' on-time from the PFD's reset width, the damping pump's bias
+    from its own run."""
+    return {"t_on_s": figures["pfd_reset_ps"] * 1e-12, "i_d_a": figures["dp_ib_ua"] * 1e-6}
 
 
 def ota2_range_option(figures):
@@ -185,13 +227,17 @@ BLOCK_RUNS = [
      "lockrange: converter, OTA1 and buffers over sixteen mismatch seeds, calibrated, "
      "transistors"),
     ("ring_noise", ring_noise.measure_ring_noise, ring_option, RING_NOISE_RUN),
+    ("dpump", dpump.measure_dpump, dpump_option, DPUMP_RUN),
+    ("noise_packet", noise_packet.measure_noise_packet, noise_packet_option, NOISE_PACKET_RUN),
+    ("noise_front", noise_front.measure_noise_front, noise_front_option, NOISE_FRONT_RUN),
+    ("noise_outer", noise_outer.measure_noise_outer, noise_outer_option, NOISE_OUTER_RUN),
 ]
 
 # The block runs whose figures the loop model's parameters take, besides the
 # ring and converter; the loop bench makes these and no others. The shift run
 # also gives the settling run's V_T preset, so it comes first.
 MODEL_INPUT_RUNS = ("shift", "loop_int", "ota1", "sum_step", "ota2", "pfd_pump", "lf_outer",
-                    "bias")
+                    "bias", "dpump")
 
 # Figure name prefix -> the block run that prints it; the longest prefix wins.
 FIGURE_RUNS = {"ring_": "ring", "conv_": "converter", "conv_k_": "shift",
@@ -200,7 +246,13 @@ FIGURE_RUNS = {"ring_": "ring", "conv_": "converter", "conv_k_": "shift",
                "pfd_": "pfd_pump", "cp_": "pfd_pump", "bias_": "bias", "lf_": "lf_outer",
                "ring_l1mhz_": "ring_noise", "ring_flicker_": "ring_noise",
                "ring_gamma_": "ring_noise", "ring_qmax_": "ring_noise",
-               "ring_inoise_": "ring_noise", "ring_isf_": "ring_noise"}
+               "ring_inoise_": "ring_noise", "ring_isf_": "ring_noise", "dp_": "dpump",
+               "conv_dq_": "noise_packet", "noise_": "noise_front",
+               "noise_level_": "noise_packet", "noise_kt_c_": "noise_packet",
+               "noise_vt_buf_": "noise_outer", "noise_filter_r_": "noise_outer",
+               "noise_pump_": "noise_outer", "noise_dpump_": "noise_outer",
+               "noise_refbuf_": "noise_outer", "noise_pfd_": "noise_outer",
+               "noise_divider_": "noise_outer", "noise_outbuf_": "noise_outer"}
 
 
 def figure_run(key):
@@ -303,7 +355,8 @@ def calibration_runs(corner, folder, emit):
 
 def loop_preset_runs(corner, folder, emit):
     """The runs the loop's presets come from: the calibration's block runs, its
-    codes, and the converter's balance V_T on the core at those codes.
+    codes, the damping pump's run (its bias nodes' levels), and the converter's
+    balance V_T on the core at those codes.
 
     The calibration takes the converter bench's lock V_T for its count at C_F
     code 16 (the core's balance at code 16 would cost a run of its own); the
@@ -316,6 +369,8 @@ def loop_preset_runs(corner, folder, emit):
     codes, reason = calibration_codes(corner, figures, 19)
     if codes is None:
         raise RuntimeError(f"the loop's presets need the calibration: {reason}")
+    # the damping pump's bias nodes, which the loop's runs preset (a short run)
+    figures = block_runs(corner, folder, emit, figures, ("dpump",))
     emit({f"cal_{key}": value for key, value in codes.items()}, CALIBRATION_RUN)
     balance = timed("balance", balance_at, corner, folder / "shift", codes)
     emit(balance, BALANCE_RUN)
@@ -359,8 +414,10 @@ def loop_model_runs(corner, folder, emit, presets):
                        {"shift": {"balance": presets,
                                   "shifts": LOOP_SHIFT_POINTS_S,
                                   "levels": presets.get("_cal_levels")}})
-    made = {name for chain in CALIBRATION_CHAINS for name, *_ in chain}
-    inputs = block_runs(corner, folder, emit, {},
+    made = {name for chain in CALIBRATION_CHAINS for name, *_ in chain} | {"dpump"}
+    # the presets' figures are there for the runs' options (dpump reads the
+    # converter's packet)
+    inputs = block_runs(corner, folder, emit, dict(presets),
                         [name for name in MODEL_INPUT_RUNS if name not in made | {"shift"}])
     return {**presets, **shift, **inputs}
 
@@ -383,14 +440,9 @@ def at_codes(figures, codes):
 
 
 def fit_model(corner, figures):
-    """The loop model's parameters from the block runs' figures."""
-    # The noise inputs go to the model all together or not at all; until every
-    # source has its block run (the ring's has, an estimate) the jitter rows are
-    # not computed.
-    noise = model_params.NOISE_FIGURES
-    complete = all(key in figures for key in noise)
-    inputs = {k: v for k, v in figures.items() if complete or k not in noise}
-    return model_params.from_figures(inputs, corner.res_scale, corner.cap_scale, corner.temp)
+    """The loop model's parameters from the block runs' figures; the damping
+    pump's currents from its own run (dp_up_ua, dp_dn_ua) where it ran."""
+    return model_params.from_figures(figures, corner.res_scale, corner.cap_scale, corner.temp)
 
 
 # Calibration input -> (bench figures it is made from, how), or a tuple of such
@@ -456,7 +508,9 @@ CALIBRATION_INPUT_RUNS = ("ring", "converter", "loop_int", "ostrim", "vref", "cf
 NEEDS = {"ring": ("ota2",), "conv_spur": ("ring", "converter"), "vt_ripple": ("ring",),
          "balance": CALIBRATION_INPUT_RUNS, "shift": ("balance",),
          "ring_noise": ("ring",), "level_trim": ("packet_scale",),
-         "lockrange": ("packet_scale",)}
+         "lockrange": ("packet_scale",), "noise_packet": ("balance",),
+         "noise_front": ("noise_packet", "balance"), "noise_outer": ("pfd_pump", "dpump"),
+         "dpump": ("converter",)}
 # Block runs at once in the model bench; each may start its own ngspice processes
 # (the shift run's balance pair and the lock-range seeds side by side).
 MODEL_WORKERS = 4
@@ -536,11 +590,12 @@ def measure_all(corner, folder, emit, workers=MODEL_WORKERS):
                 name = running.pop(future)
                 future.result()
                 done.add(name)
+    loop.keep_figures(folder / "figures.pkl", figures)
     # the codes the balance and staircase ran at
     codes = figures["_cal_codes"]
     emit({f"cal_{key}": value for key, value in codes.items()}, CALIBRATION_RUN)
     params = fit_model(corner, at_codes(figures, codes))
-    rows = model_report.rows(params)
+    rows = model_report.rows(params, figures)
     emit(rows, "model: loop model fitted to the block runs above at this corner")
     figures.update(rows)
     figures["_params"] = params

@@ -27,6 +27,7 @@ full    (make loop-full) clvf_top wholly on transistors from a phase step.
 import math
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
@@ -66,8 +67,14 @@ STEP_TAU_S = 0.1e-9
 # bench, commit 745ed0c, where 75 cycles left ss 12 short: igain 11 there
 # leaves the inner loop 25 degrees of margin). A 5 ps band takes 88 at tt:
 # the outer loop's overshoot of 7 ps decays over microseconds.
+# The run's length then follows the model fitted at the corner (DR-49): it
+# goes on to LAST_CYCLES and LENGTH_MARGIN_CYCLES past the model's settling
+# time when that is longer (run_length), the model looking MODEL_LOOK_CYCLES
+# past the step.
 AFTER_STEP_CYCLES = 95
 SETTLED_BAND_S = 10e-12
+LENGTH_MARGIN_CYCLES = 5
+MODEL_LOOK_CYCLES = 400
 # the whole transistor loop (make loop-full) from a phase step at its start
 FULL_CYCLES = 90
 CHECK_CYCLES = 10
@@ -203,6 +210,22 @@ LOCK_NETS = {"sum": ("xcore.sum",), "vx": ("xcore.vx", "xcore.xvref.xdec"),
              "vtb": ("xcore.vtb", "xcore.vtbd")}
 
 
+def damping_bias_levels(measured):
+    """The damping pump's bias (dpbias) at its running levels, from its block
+    run's idle stretch: from its operating point, with no packets through its
+    switched capacitors, it starts with no current and takes some 25 cycles at
+    ss to settle. None when the run is absent."""
+    nodes = measured.get("_dp_nodes_v")
+    if nodes is None:
+        return {}
+    levels = {}
+    for node, value in dict(nodes).items():
+        if not (isinstance(value, (int, float, np.floating)) and np.isfinite(value)):
+            raise RuntimeError(f"the damping pump run's level of {node} is not a number")
+        levels[f"xcore.xdpb.{node}"] = float(value)
+    return levels
+
+
 def lock_levels(measured, v_t):
     """SUM, V_X and V_TB at their lock means, from the balance runs on the core;
     V_TB, which follows V_T, taken along the two runs' line to v_t.
@@ -254,7 +277,8 @@ def start_state(measured, corner):
     presets = {"vctrl": vctrl, "xcore.vt": v_t, "xcore.xlf.c1top": v_t,
                "xcore.xint.v1": corner.vdd / 2, "xcore.xint.v2": vctrl, "xcore.xint.zc": vctrl,
                "xcore.sum": corner.vdd / 2, "xcore.xint.inn2": corner.vdd / 2,
-               **idle_phase_generators(corner.vdd), **lock_levels(measured, v_t)}
+               **idle_phase_generators(corner.vdd), **lock_levels(measured, v_t),
+               **damping_bias_levels(measured)}
     return {"band": band, "vctrl": vctrl, "volts": volts, "freqs": freqs, "v_t": v_t,
             "levels": levels, "presets": presets, "codes": codes,
             "source": f"{source}, V_T from the {vt_source}"}
@@ -321,17 +345,24 @@ def settle_body(start, t0, first, levels=None, presets=None, step=None):
 
 
 def settle_run(corner, folder, start, cycles, step_after, probes=(), name="settle",
-               step_s=SETTLE_STEP_S, segment_s=SEGMENT_S):
+               step_s=SETTLE_STEP_S, segment_s=SEGMENT_S, more_cycles=None):
     """clvf_core on transistors around the behavioural oscillator and divider:
-    cycles reference cycles, the phase step after reference edge step_after."""
+    cycles reference cycles, the phase step after reference edge step_after.
+    more_cycles, when given, is called once those cycles are run and returns
+    the run's whole length in cycles (the model's settling time and
+    LAST_CYCLES past it): a longer one goes on to it."""
     def body_of(t0, first):
         return settle_body(start, t0, first, step=(step_time(step_after), STEP_S))
+
+    def extend():
+        return REF_DELAY_S + more_cycles() * T_REF_S
 
     tstop = REF_DELAY_S + cycles * T_REF_S
     nodes = dict.fromkeys((*STATE_NODES, *probes))
     vectors = ["v(ref)", "v(div)"] + [f"v({node})" for node in nodes]
     return spice.segmented_tran(corner, folder, name, body_of, step_s, tstop, segment_s,
-                                vectors, options=SETTLE_OPTIONS, driven=DRIVEN)
+                                vectors, options=SETTLE_OPTIONS, driven=DRIVEN,
+                                extend=None if more_cycles is None else extend)
 
 
 def ring_input_load(corner, folder, band, vctrl, amplitude_v=10e-3, f_mod_hz=0.5e9,
@@ -468,6 +499,28 @@ def stand_in_gains(start):
     return (high - lock) / (volts[-1] - vctrl), (lock - low) / (vctrl - volts[0])
 
 
+def model_run(params, start, step_after, cycles):
+    """The model from the settling run's release and presets, its divider stepped
+    STEP_S late after reference edge step_after (0 first), its ring the run's
+    behavioural oscillator: per-cycle edge error and V_T over cycles."""
+    from model import timedomain
+    above, below = stand_in_gains(start)
+    params = params.with_changes(k_o_hz_per_v=above, k_o_below_hz_per_v=below,
+                                 v_ctrl0_v=start["vctrl"])
+    return timedomain.settle(params, 0.0, cycles, v_t_start_v=float(start["v_t"]),
+                             step=(step_after + 1, STEP_S))
+
+
+def run_length(params, start, step_after, floor, look=MODEL_LOOK_CYCLES):
+    """The settling run's length in cycles: the model's settling time after the
+    step at this corner, LAST_CYCLES past it and LENGTH_MARGIN_CYCLES more, and
+    no fewer than floor. The model is run look cycles past the step."""
+    from model import timedomain
+    predicted = model_run(params, start, step_after, step_after + 1 + look)
+    settling = timedomain.settling_cycles(predicted["error_s"], step_after + 1, SETTLED_BAND_S)
+    return max(int(floor), step_after + 1 + settling + LAST_CYCLES + LENGTH_MARGIN_CYCLES)
+
+
 def model_agreement(params, errors_s, v_t_v, start=None, step_after=None):
     """Model against the settling run on edge error and V_T, in %, from the run's start.
 
@@ -479,21 +532,21 @@ def model_agreement(params, errors_s, v_t_v, start=None, step_after=None):
     starts with the run's first error.
     """
     from model import compare, timedomain
-    v_t_start = float(v_t_v[0])
-    if start is not None:
-        above, below = stand_in_gains(start)
-        params = params.with_changes(k_o_hz_per_v=above, k_o_below_hz_per_v=below,
-                                     v_ctrl0_v=start["vctrl"])
-        v_t_start = float(start["v_t"])
-    if step_after is None:
+    if step_after is not None:
+        if start is None:
+            raise ValueError("the model's run from the release needs the run's presets")
+        predicted = model_run(params, start, step_after, errors_s.size)
+        step = STEP_S
+    else:
+        v_t_start = float(v_t_v[0])
+        if start is not None:
+            above, below = stand_in_gains(start)
+            params = params.with_changes(k_o_hz_per_v=above, k_o_below_hz_per_v=below,
+                                         v_ctrl0_v=start["vctrl"])
+            v_t_start = float(start["v_t"])
         predicted = timedomain.settle(params, float(errors_s[0]), errors_s.size,
                                       v_t_start_v=v_t_start)
         step = None
-    else:
-        # the model's reference edges are counted from 1
-        predicted = timedomain.settle(params, 0.0, errors_s.size, v_t_start_v=v_t_start,
-                                      step=(step_after + 1, STEP_S))
-        step = STEP_S
     edge, tune = compare.model_error_parts_pct(predicted["error_s"], errors_s,
                                                predicted["v_t_v"], v_t_v, step)
     return max(edge, tune), edge, tune, predicted["error_s"], predicted["v_t_v"]
@@ -587,25 +640,35 @@ def loop_balance(time, sum_v, v1_v, v_t_v, ref_s, errors_s, c_i1, c_s, slope_c_p
 def balance_gap_figures(result, ref, errors, corner, measured, balance_v, i_cp_a, r_ohm):
     """The settling run's own balance over its last LAST_CYCLES cycles less the
     converter bench's, the divider offset that gap holds through the pump's
-    proportional path, and the spread of the per-cycle values."""
-    missing = [key for key in ("conv_vt_slope_fc_per_mv", "_shift_dt_s", "_shift_charge_c")
-               if key not in measured]
+    proportional path, and the spread of the per-cycle values.
+
+    The charge read on SUM holds the damping pump's as well as the
+    converter's, so it is taken to zero divider error through both slopes:
+    the staircase's signed chord and the damping pump's mean current (its
+    block run's dp_up_ua and dp_dn_ua), which the settling run has on."""
+    missing = [key for key in ("conv_vt_slope_fc_per_mv", "_shift_dt_s", "_shift_charge_c",
+                               "dp_up_ua", "dp_dn_ua") if key not in measured]
     if missing:
-        raise RuntimeError("the loop's balance needs the shift runs' " + ", ".join(missing))
+        raise RuntimeError("the loop's balance needs the shift and damping pump runs' "
+                           + ", ".join(missing))
     for vector in ("v(xcore.sum)", "v(xcore.xint.v1)", "v(xcore.vt)"):
         if vector not in result:
             raise RuntimeError(f"the settling run did not record {vector}")
     k = signed_slope_at_zero(measured["_shift_dt_s"], measured["_shift_charge_c"])
+    damping = 0.5 * (float(measured["dp_up_ua"]) + float(measured["dp_dn_ua"])) * 1e-6
+    if not (np.isfinite(damping) and damping >= 0):
+        raise RuntimeError(f"the damping pump's current {damping!r} A is not a current")
     slope = float(measured["conv_vt_slope_fc_per_mv"]) * 1e-15 / 1e-3
     own, values = loop_balance(result["time"], result["v(xcore.sum)"], result["v(xcore.xint.v1)"],
                                result["v(xcore.vt)"], ref, errors,
                                inner.C_I1_CORE * corner.cap_scale,
-                               inner.C_S_CORE * corner.cap_scale, slope, k, LAST_CYCLES)
+                               inner.C_S_CORE * corner.cap_scale, slope, k + damping, LAST_CYCLES)
     gap = own - balance_v
     return {"settle_balance_gap_mv": gap * 1e3,
             "settle_balance_offset_ps": pump_offset_s(gap, i_cp_a, r_ohm) * 1e12,
             "settle_balance_spread_mv": float(np.std(values)) * 1e3,
-            "settle_charge_slope_fc_per_ns": k * 1e15 * 1e-9}
+            "settle_charge_slope_fc_per_ns": k * 1e15 * 1e-9,
+            "settle_net_slope_fc_per_ns": (k + damping) * 1e15 * 1e-9}
 
 
 def warmup_mean(result, node, stop_s):
@@ -961,11 +1024,22 @@ def slip_figures(result, vdd):
             "settle_vt_final_mv": float(result["v(xcore.vt)"][-1]) * 1e3}
 
 
-def timed(label, function, *args):
+def timed(label, function, *args, **options):
     begin = time.monotonic()
-    result = function(*args)
+    result = function(*args, **options)
     print(f"time: {label} {time.monotonic() - begin:.0f} s", file=sys.stderr, flush=True)
     return result
+
+
+def keep_figures(path, figures):
+    """The block runs' figures in the run folder, for a refit of the model
+    outside the bench (a convenience: no row reads the file)."""
+    import pickle
+    try:
+        with open(path, "wb") as handle:
+            pickle.dump(figures, handle)
+    except (pickle.PicklingError, TypeError, AttributeError) as error:
+        print(f"note: the block runs' figures were not kept: {error}", file=sys.stderr)
 
 
 def run(corner, folder, measured, emit, fit, full=False, rest=None):
@@ -976,6 +1050,8 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
     None); fit(figures) gives the model's parameters, after the loop's own
     figures are printed.
     """
+    if "_dp_nodes_v" not in measured:
+        raise RuntimeError("the loop's presets need the damping pump's run (_dp_nodes_v)")
     start = start_state(measured, corner)
     start["vctrl_load_f"] = timed("ring_load", ring_input_load, corner, folder / "ring_load",
                                   start["band"], start["vctrl"])
@@ -1004,11 +1080,27 @@ def run(corner, folder, measured, emit, fit, full=False, rest=None):
 
     step_after = step_cycle()
     length = step_after + 1 + AFTER_STEP_CYCLES
+    # the model's length for the run, once its block runs are in (rest)
+    planned = {"cycles": None}
+    ready = threading.Event()
+
+    def more_cycles():
+        ready.wait()
+        if planned["cycles"] is None:
+            raise RuntimeError("the model gave the settling run no length")
+        return planned["cycles"]
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(timed, "settle", settle_run, corner, folder / "settle", start,
-                                 length, step_after, probes)
+                                 length, step_after, probes, more_cycles=more_cycles)
         cycles_job = pool.submit(timed, "cycles", cycles_run, corner, folder / "cycles", start)
-        measured = rest() if rest else measured
+        try:
+            measured = rest() if rest else measured
+            keep_figures(folder / "figures.pkl", measured)
+            planned["cycles"] = run_length(fit(at_gain_code(measured, start["codes"])), start,
+                                           step_after, length)
+        finally:
+            ready.set()
         result = settle_job.result()
         try:
             errors, v_t, worst = lock_error(result, corner.vdd)

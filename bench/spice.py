@@ -397,6 +397,7 @@ LEAKAGE_NODES = {
     "os_cmp": ("tl", "sa", "sb"),
     "pfd": ("xu_n", "xd_n", "yu_n", "yd_n", "rs_n"),
     "loop_int": ("lo1", "hi1"),
+    "dpbias": ("dp_p", "rg_n", "p1_p", "p2_p"),
 }
 LEAKAGE_SHUNT_OHM = 1e10
 
@@ -542,8 +543,12 @@ def operating_point(corner, folder, name, body, tstep, vectors, options="method=
 
 
 def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors,
-                   options="method=trap", driven=()):
+                   options="method=trap", driven=(), extend=None):
     """A long transient as a chain of segments, each retried on a stall.
+
+    extend, when given, is called once the run has reached tstop and returns
+    the run's final stop time: a later one adds segments (no longer than
+    segment) up to it, an earlier one ends the run where it is.
 
     body_of(t0, first) returns the deck body of the piece starting at t0;
     the first piece solves its own operating point (its body may hold .ic
@@ -565,7 +570,21 @@ def segmented_tran(corner, folder, name, body_of, tstep, tstop, segment, vectors
     ends = [tstop * (k + 1) / count for k in range(count)]
     start = first_attempt(corner, tstep)
     pieces, t0, state, index, next_attempt = [], 0.0, None, 0, start
-    for end in ends:
+    done = 0
+    while True:
+        if done == len(ends):
+            if extend is None:
+                break
+            final, extend = float(extend()), None
+            if not math.isfinite(final):
+                raise SimError(f"{name}: the run's extension is not a time: {final!r}")
+            if final <= ends[-1] * (1 + 1e-9):
+                break
+            more = math.ceil((final - ends[-1]) / segment * (1 - 1e-9))
+            ends += [ends[-1] + (final - ends[-1]) * (k + 1) / more for k in range(more)]
+            continue
+        end = ends[done]
+        done += 1
         while t0 < end * (1 - 1e-9):
             length = end - t0
             body = body_of(t0, state is None)

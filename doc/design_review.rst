@@ -541,3 +541,156 @@ loop_int's C_I1 read without OTA1's lag (DR-42,
        1b39406); at ss
        the inner loop's phase margin falls to 25 degrees (``inner_margin``
        in ``signoff/pending``).
+
+5. Review of the sign-off's CPU work
+====================================
+
+The landed netlists, benches, RTL and model were read against the specification, once for the
+analog loop and once for the logic, with the runs each finding needed: block ``.noise`` at tt
+and ss through the loop model's transfers, settling runs at ss from the sign-off run's first
+segment with and without a damping pump, and cocotb cases around the logic's stand-in. The
+plan's fourth revision carries the fixes; a second reading of it against the specification
+added DR-53 to DR-57. No limit was eased. The logic's rows (DR-43 to DR-47, DR-56 and the band
+step of DR-57) name the logic bench case that will cover them and stand in ``signoff/pending``
+(``logic_repairs``); so do the front end's noise rows (``front_end_noise``), whose redesign
+starts from the jitter estimate below. The figures of this section come from the runs named
+in them: ``make loop`` and ``make model`` at one corner each on this version (schematic block
+runs; the model fitted to them), outside sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-43
+     - The reference stops during calibration: the watchdog is armed only while the pump
+       runs, so a count window across the stop counts divider edges alone; the band search
+       keeps a wrong band, the level and ratio counts pick end codes and V_T rails, the gain
+       counts report a false error, none with a STATUS error.
+     - serious
+     - The reference watched in every state after the bias; a loss restarts the calibration
+       at the band search; every count bounded; a lock time-out with its own error code.
+     - Logic bench cases: the reference stopping in each calibration step (pending,
+       ``logic_repairs``).
+   * - DR-44
+     - The APB registers run on the reference clock with PREADY tied high: with the reference
+       stopped a write is lost with no error and STATUS reads LOCK = 1 while the pin is 0.
+     - serious
+     - Registers on PCLK with PRESETn; CTRL handed to the reference domain by a handshake;
+       STATUS.LOCK from the pin's own signal.
+     - Logic bench case: APB at 100 MHz with the reference stopped and running (pending).
+   * - DR-45
+     - A loss of lock after calibration is neither recorded nor recovered: a +10 % ring drift
+       over 100 us takes LOCK low for good with no error while V_CTRL is still in range; the
+       band rule parks V_CTRL up to 6 % under mid.
+     - serious
+     - A sticky loss-of-lock bit; a band step and relock when ctrl_lo or ctrl_hi persists; the
+       band nearest mid-range, in the RTL and the calibration model alike.
+     - Logic bench case: ring drift of 10 % over 100 us after lock (pending).
+   * - DR-46
+     - The analog control pins are decoded combinationally from the state register; a decode
+       glitch can reach PRE or PLLEN.
+     - moderate
+     - Every analog control pin from a flip-flop.
+     - The RTL read against the rule; the reset test (pending).
+   * - DR-47
+     - The reference domain leaves reset asynchronously.
+     - moderate
+     - Reset released through a synchroniser on the reference clock.
+     - Reset test (pending).
+   * - DR-48
+     - Jitter by source, estimated from block ``.noise`` and the loop model: 16.6 ps at tt and
+       23.3 ps at ss against 4 ps. A volt at OTA1's input reaches the output in band as
+       2 pi N (C_S + C_I1) / Q_D, about 10 krad/V; OTA1's offset DAC, OTA1, the V_X buffer as
+       its reference and the two levels lead.
+     - serious
+     - The front end's noise gain lowered, OTA1 low-noise with a trim that carries no
+       standing current through a resistor at its input, OTA1's reference on filtered VCM,
+       the levels ratiometric; 8 nV/rtHz at v1 for a 2 ps share.
+     - Built: the jitter estimate by source at every corner (``jitter_ps`` and
+       ``jitter_<source>_ps``), each source from a block run at its injection point and gain
+       (``noise_front``, ``noise_packet``, ``noise_outer``, ``ring_noise``). On the circuits
+       as built it gives 21.9 ps at ss and 12.5 ps at ff (``make model``), far over 4 ps:
+       the front end's redesign starts from it (``doc/failures/jitter-estimate-as-built.md``;
+       ``jitter`` and ``front_end_noise`` pending).
+   * - DR-49
+     - At ss the transistor settling run runs away after the release (-671 ps at cycle 34,
+       64.2 ps over the last 20 of 110 cycles); presetting V_T by the printed balance gap makes
+       it worse; a damping pump fed from the bias gives 12.8 to 30.3 ps at 0.7 to 0.4 % of
+       f_ref Q_D but, sized at ss, 9.9 uA at ff.
+     - serious
+     - The damping pump at about 0.6 % of f_ref Q_D as a switched-capacitor copy of the
+       packet, in the normal gear only; the settling run's length from the model's settling
+       time at the corner, at least 20 cycles past it.
+     - Built: ``spice/dpbias.sp`` and a cpump into SUM on a detector of its own (clvf_core);
+       the ``dpump`` block run; the settling run's length from the fitted model
+       (``loop.run_length``). At ss (``make loop``) ``lock_error_ps`` 13.3 ps over the last 20
+       of 124 cycles (84 the model's settling), ``model_error_pct`` 73.7 %; the model's
+       ``outer_peaking_db`` 0.01 / 0.00 dB at ss / ff (``make model``).
+   * - DR-50
+     - The model's noise module gave OTA1 a gain of 1 + C_D/C_I1, fed V_X in at V_T, had no
+       level source and took the reference, PFD and output floors from no bench.
+     - serious
+     - Each source at the circuit's injection point and gain, from a block bench at the
+       corner; a source whose bench did not run fails the estimate.
+     - Built: ``model/noise.py`` (sources and injection points), its known-answer tests
+       (``tests/unit/test_model_noise.py``), and the three noise benches' tests.
+   * - DR-51
+     - ``settle_balance_gap_mv`` has the wrong sign for a preset: V_T and C1 preset by its
+       +0.297 mV at ss raised the lock error from 64.2 to 94.7 ps, while the README and the
+       pending list booked about 30 ps of the ss error to it.
+     - moderate
+     - Its sign checked against forced-V_T runs; not used as a preset until then; the
+       documents corrected.
+     - No preset uses the gap. ``make forced-vt`` (``tools/forced_vt.py``): forced-V_T runs
+       of the settling deck at ss beside the printed gap; the README and the pending list no
+       longer book the ss error to it (see ``balance_gap`` in ``signoff/pending``).
+   * - DR-52
+     - No row reads OTA1's noise, the largest jitter term.
+     - moderate
+     - The jitter rows by source; OTA1's input noise printed beside its share.
+     - Built: ``jitter_ota1_ps`` beside ``jitter_ota1_input_nv_rthz`` (10.7 nV/rtHz at 1 MHz
+       at ss, its devices and offset trim together).
+   * - DR-53
+     - The damping pump at 0.5 % adds +1.25 per us at every corner while the converter's row
+       allowed -0.40 to +0.86 per us: a converter at zero slope would sit at +1.25 per us net
+       and 0.42 MHz of outer bandwidth.
+     - serious
+     - The window holds the net slope; the damping current set from the converter's measured
+       slope and following the packet; the pump off whenever the outer loop is open.
+     - Built: the own row ``net_signed_slope`` (``net_slope_per_us``): +0.78 per us at ss and
+       +0.41 at ff (``make model``); DPEN = PLLEN and not GEAR in dpbias; the ``dpump`` run
+       checks DPEN in each state.
+   * - DR-54
+     - The ss jitter budget of 3.5 ps misses on figures on record (ring 2.2, filter R 1.33,
+       kT/C 2.05 to 2.51 ps).
+     - serious
+     - Rebudget to 3.7 ps at ss; the 3 ps stretch stated out of reach.
+     - The jitter estimate by source: ring 2.24, filter R 1.56, kT/C 4.46 ps at ss on the
+       circuits as built (``make model``); ``front_end_noise`` pending.
+   * - DR-55
+     - The buffers are sized for C_D = 20 pF: at 60 pF the packets draw 6 mA from V_X and C_T
+       0.4 mA from the V_T buffer.
+     - serious
+     - Both ratings and their decoupling scaled with C_D.
+     - ``vx_sag_mv`` and the V_T buffer's load run at the new C_D, with the converter's
+       redesign (pending, ``front_end_noise``).
+   * - DR-56
+     - "PREADY low until the hand-over completes" with no time-out hangs the bus when the
+       reference is stopped or not yet started.
+     - serious
+     - A time-out of about 32 PCLK cycles ends the transfer with PSLVERR; a
+       reference-present bit readable on PCLK.
+     - Logic bench case: APB with the reference stopped and before it starts (pending).
+   * - DR-57
+     - The front-end budget gives no gain to design to (C_S at most about 2 C_I1, C_I1/Q_D
+       under 11 per volt); the band step after lock has no limit at band 31.
+     - serious
+     - Targets stated for the front end; SUM's bump checked against the slope window and
+       5 kT/q of headroom; the band step saturates at the end bands with an error code.
+     - The front end's gain printed (``front_end_gain_krad_per_v``) with the jitter
+       estimate; logic bench case at band 31 (both pending).

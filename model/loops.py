@@ -20,8 +20,15 @@ K' (1 + k / (K' s)) of the divider's frequency, and the V_T path, which enters
 as charge, sees L1 with it in the denominator alone. Slew is not in these
 small-signal transfers.
 
+The damping pump adds its mean current I_d to that slope while both loops
+run (it is off with the outer loop open): its detector compares the
+converter's REF with DIV, as the converter's own slope does, so the inner
+loop with both loops closed (inner_open_locked) sees k + I_d. The inner
+loop's own rows (bandwidth, peaking, margin) are those of the outer loop
+open, without it.
+
 Outer loop: PFD and pump I_cp / 2 pi, filter Z(s), the CLVF as its oscillator
-(2 pi K_oeq / s times the closed inner loop), divider 1/N.
+(2 pi K_oeq / s times the closed inner loop with the damping pump), divider 1/N.
 """
 
 import math
@@ -90,19 +97,33 @@ def inner_open_frequency(p, f_hz):
     return p.k_o_hz_per_v / p.n_div * p.k_prime_c * loop_int_transfer(p, f_hz)
 
 
-def inner_open(p, f_hz):
-    """L1: frequency fed back per frequency of the ring, with the charge slope's phase path."""
-    return inner_open_frequency(p, f_hz) * (1 + p.k_conv_c_per_s / (p.k_prime_c * s_of(f_hz)))
+def inner_slope_c_per_s(p, damped=False):
+    """The inner loop's charge slope: the converter's k, with the damping pump's
+    mean current I_d while both loops run."""
+    return p.k_conv_c_per_s + (p.i_damp_a if damped else 0.0)
 
 
-def inner_closed(p, f_hz):
+def inner_open(p, f_hz, damped=False):
+    """L1: frequency fed back per frequency of the ring, with the charge slope's
+    phase path; damped adds the damping pump (both loops running)."""
+    slope = inner_slope_c_per_s(p, damped)
+    return inner_open_frequency(p, f_hz) * (1 + slope / (p.k_prime_c * s_of(f_hz)))
+
+
+def inner_open_locked(p, f_hz):
+    """L1 with both loops running: the damping pump's current beside k."""
+    return inner_open(p, f_hz, damped=True)
+
+
+def inner_closed(p, f_hz, damped=False):
     """T1: CLVF frequency per K_oeq V_T, L1 (frequency path) / (1 + L1)."""
-    return inner_open_frequency(p, f_hz) / (1 + inner_open(p, f_hz))
+    return inner_open_frequency(p, f_hz) / (1 + inner_open(p, f_hz, damped))
 
 
 def ring_suppression(p, f_hz):
-    """Ring phase noise to CLVF output, 1 / (1 + L1) (thesis eq. 5.6)."""
-    return 1 / (1 + inner_open(p, f_hz))
+    """Ring phase noise to CLVF output, 1 / (1 + L1) (thesis eq. 5.6), both
+    loops running, so with the damping pump."""
+    return 1 / (1 + inner_open_locked(p, f_hz))
 
 
 def inner_tracking(p, f_hz):
@@ -154,10 +175,15 @@ def vt_sampling(p, f_hz):
     return np.exp(-s_of(f_hz) * 0.5 * p.t_ref_s)
 
 
+def clvf_phase(p, f_hz):
+    """Output phase per volt of V_T as C_T's packet takes it: 2 pi K_oeq T1 / s,
+    T1 with the damping pump (the outer loop runs)."""
+    return 2 * math.pi * p.k_oeq_hz_per_v * inner_closed(p, f_hz, damped=True) / s_of(f_hz)
+
+
 def clvf_phase_per_volt(p, f_hz):
-    """Output phase per volt of V_T: 2 pi K_oeq T1 / s, after the V_T sample."""
-    return (2 * math.pi * p.k_oeq_hz_per_v * inner_closed(p, f_hz) * vt_sampling(p, f_hz)
-            / s_of(f_hz))
+    """Output phase per volt of V_T, after the V_T sample."""
+    return clvf_phase(p, f_hz) * vt_sampling(p, f_hz)
 
 
 def outer_open_ideal(p, f_hz):
@@ -166,8 +192,9 @@ def outer_open_ideal(p, f_hz):
 
 
 def outer_open(p, f_hz):
-    """L2 = (I_cp / 2 pi) Z (2 pi K_oeq T1 / s) / N."""
-    return p.i_cp_a / (2 * math.pi) * z_outer(p, f_hz) * clvf_phase_per_volt(p, f_hz) / p.n_div
+    """L2 = (I_cp / 2 pi) Z e^(-sT/2) (2 pi K_oeq T1 / s) / N."""
+    return (p.i_cp_a / (2 * math.pi) * z_outer(p, f_hz) * vt_sampling(p, f_hz)
+            * clvf_phase(p, f_hz) / p.n_div)
 
 
 def outer_closed(p, f_hz):
@@ -188,7 +215,7 @@ def reference_transfer(p, f_hz):
     (L1 + L1 L2o) / (1 + L1 + L1 L2o), with L2o the outer loop with an ideal CLVF.
     The same transfer carries the divider's own timing noise.
     """
-    inner = inner_open(p, f_hz)
+    inner = inner_open_locked(p, f_hz)
     both = inner * (1 + outer_open_ideal(p, f_hz))
     return both / (1 + inner + inner * outer_open_ideal(p, f_hz))
 
@@ -198,6 +225,7 @@ def omega_n(p):
 
 
 def zeta(p):
+    """Damping of the outer loop with an ideal CLVF."""
     return p.r_ohm * p.c1_f * omega_n(p) / 2
 
 

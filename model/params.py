@@ -5,13 +5,16 @@
 
 Names follow the loop equations of the closed-loop V/F (Hafez, *Low-Noise
 Monolithic Frequency Synthesizers for Wireless Transceivers*, chapter 5). The
-noise inputs are optional as a group: a jitter estimate refuses to run while
-any of them is missing.
+noise sources are not parameters: the jitter estimate (noise.py) takes them
+from the block runs' spectra.
 
 Sign of the converter's charge slope: the net charge a reference cycle adds to
 SUM (REF packets less the DIV packet) against dt, the DIV edge less the REF
 edge of that cycle. k > 0 when the charge grows as DIV lags; the inner loop
 then holds a static phase error of -C_T dV_T / k for a V_T off its balance.
+The damping pump adds its current to that slope while the outer loop runs in
+its normal gear: DIV late turns UP on, and the damping pump's UP current flows
+into SUM, as the converter's charge does when k > 0.
 """
 
 import functools
@@ -33,22 +36,6 @@ LF_C2_F = 5e-12
 # replace them in the loop.
 PUMP_BENCH_BIAS_A = 5e-6
 OTA_BENCH_BIAS_A = 10e-6
-
-NOISE_FIELDS = (
-    "ota1_noise_v_rthz",
-    "vbuf_vt_noise_v_rthz",
-    "vbuf_vx_noise_v_rthz",
-    "ring_l_1mhz_dbc_hz",
-    "ring_flicker_corner_hz",
-    "cp_noise_a_rthz",
-    "cp_on_fraction",
-    "r_2_ohm",
-    "r_z_ohm",
-    "ref_floor_dbc_hz",
-    "pfd_floor_dbc_hz",
-    "outbuf_floor_dbc_hz",
-)
-
 
 class ParamError(ValueError):
     pass
@@ -131,25 +118,13 @@ class LoopParams:
     # ring gain below V_CTRL's lock value, or None for k_o_hz_per_v on both sides
     k_o_below_hz_per_v: float | None = None
 
-    # noise inputs
-    ota1_noise_v_rthz: float | None = None
-    vbuf_vt_noise_v_rthz: float | None = None
-    vbuf_vx_noise_v_rthz: float | None = None
-    ring_l_1mhz_dbc_hz: float | None = None
-    ring_flicker_corner_hz: float | None = None
-    cp_noise_a_rthz: float | None = None
-    cp_on_fraction: float | None = None
-    r_2_ohm: float | None = None
-    r_z_ohm: float | None = None
-    ref_floor_dbc_hz: float | None = None
-    pfd_floor_dbc_hz: float | None = None
-    outbuf_floor_dbc_hz: float | None = None
+    # damping pump into SUM, on with UP or DN in the normal gear (0: none)
+    i_damp_up_a: float = 0.0
+    i_damp_dn_a: float = 0.0
 
     def __post_init__(self):
         for item in fields(self):
             value = getattr(self, item.name)
-            if value is None and item.name in NOISE_FIELDS:
-                continue
             if item.name == "k_o_below_hz_per_v" and value is None:
                 continue
             if item.name == "conv_charge_table":
@@ -171,6 +146,8 @@ class LoopParams:
             raise ParamError(f"n_div must be a positive integer, not {self.n_div!r}")
         if self.t_sample_s < 0 or self.t_reset_s < 0 or self.c_sum_f < 0:
             raise ParamError("t_sample_s, t_reset_s and c_sum_f must not be negative")
+        if self.i_damp_up_a < 0 or self.i_damp_dn_a < 0:
+            raise ParamError("the damping pump's currents must not be negative")
         if self.k_o_below_hz_per_v is not None and not self.k_o_below_hz_per_v > 0:
             raise ParamError(f"k_o_below_hz_per_v must be positive, not {self.k_o_below_hz_per_v!r}")
         if not math.isfinite(self.k_conv_c_per_s):
@@ -235,19 +212,26 @@ class LoopParams:
         return 0.5 * (self.i_up_a + self.i_dn_a)
 
     @property
-    def noise_inputs_present(self):
-        return [name for name in NOISE_FIELDS if getattr(self, name) is not None]
+    def i_damp_a(self):
+        return 0.5 * (self.i_damp_up_a + self.i_damp_dn_a)
 
     @property
-    def noise_inputs_missing(self):
-        return [name for name in NOISE_FIELDS if getattr(self, name) is None]
+    def net_slope_per_s(self):
+        """Net charge slope at lock over the packet: (k + I_d) / Q_D, the
+        converter's local slope at dt = 0 with the damping pump's mean current."""
+        if self.conv_charge_table is None:
+            k_local = self.k_conv_c_per_s
+        else:
+            k_local = float(np.polyval(np.polyder(_cubic(self.conv_charge_table)), 0.0))
+        return (k_local + self.i_damp_a) / self.k_prime_c
 
     def with_changes(self, **changes):
         return replace(self, **changes)
 
     def acquisition_gear(self):
-        """Acquisition gear of the outer loop: I_cp x 4 and R / 2."""
-        return replace(self, i_up_a=4 * self.i_up_a, i_dn_a=4 * self.i_dn_a, r_ohm=self.r_ohm / 2)
+        """Acquisition gear of the outer loop: I_cp x 4, R / 2, no damping pump."""
+        return replace(self, i_up_a=4 * self.i_up_a, i_dn_a=4 * self.i_dn_a, r_ohm=self.r_ohm / 2,
+                       i_damp_up_a=0.0, i_damp_dn_a=0.0)
 
     def scaled(self, res_scale=1.0, cap_scale=1.0, k_o_factor=1.0, temperature_k=None):
         """The plan's parameters moved to a corner's passive spread.
@@ -256,7 +240,8 @@ class LoopParams:
         constant scales by both. Bias currents come from a V/R reference and scale
         as 1/res_scale, and so does an OTA's GBW (gm over a fixed device load);
         its slew is a bias current into a capacitor. The packet delay and SUM's
-        recovery track the OTA's settling, 1/GBW. The charge slope is left alone.
+        recovery track the OTA's settling, 1/GBW. The charge slope is left alone;
+        the damping pump's current follows the packet's capacitors.
         """
         rc = res_scale * cap_scale
         changes = dict(
@@ -282,26 +267,23 @@ class LoopParams:
             r_ohm=self.r_ohm * res_scale,
             c1_f=self.c1_f * cap_scale,
             c2_f=self.c2_f * cap_scale,
+            # a switched-capacitor copy of the packet: f_ref C_rep V_X
+            i_damp_up_a=self.i_damp_up_a * cap_scale,
+            i_damp_dn_a=self.i_damp_dn_a * cap_scale,
         )
-        if self.r_2_ohm is not None:
-            changes["r_2_ohm"] = self.r_2_ohm * res_scale
-        if self.r_z_ohm is not None:
-            changes["r_z_ohm"] = self.r_z_ohm * res_scale
         if temperature_k is not None:
             changes["temperature_k"] = temperature_k
         return replace(self, **changes)
 
 
-def nominal(n_div=19, with_noise=True):
+def nominal(n_div=19):
     """The plan's values at the typical corner, N = 19 (4.75 GHz).
 
-    The noise inputs here are planning values (the budgets the block designs aim
-    at), not measurements. A jitter figure made from them is a planning estimate.
     OTA1 recovers SUM in 0.27 ns with 20 pF on SUM and slews at its 5 mA peak
     into C_I1; the converter's charge slope is taken as zero.
     """
     c_d_f = 20e-12
-    params = LoopParams(
+    return LoopParams(
         n_div=n_div,
         f_ref_hz=250e6,
         temperature_k=298.15,
@@ -329,24 +311,6 @@ def nominal(n_div=19, with_noise=True):
         r_ohm=LF_R_OHM,
         c1_f=LF_C1_F,
         c2_f=LF_C2_F,
-    )
-    if not with_noise:
-        return params
-    return replace(
-        params,
-        ota1_noise_v_rthz=3e-9,
-        vbuf_vt_noise_v_rthz=5e-9,
-        vbuf_vx_noise_v_rthz=5e-9,
-        ring_l_1mhz_dbc_hz=-85.0,
-        ring_flicker_corner_hz=1e6,
-        cp_noise_a_rthz=2e-12,
-        cp_on_fraction=0.03,
-        # C_I2 = 10 pF: tau_2 = 28 ns and tau_z = 58 ns
-        r_2_ohm=2.8e3,
-        r_z_ohm=5.8e3,
-        ref_floor_dbc_hz=-150.0,
-        pfd_floor_dbc_hz=-150.0,
-        outbuf_floor_dbc_hz=-155.0,
     )
 
 
@@ -383,21 +347,8 @@ REQUIRED_FIGURES = {
 # The shift bench's table of net charge per cycle against dt (optional, both or neither)
 TABLE_FIGURES = ("_shift_dt_s", "_shift_charge_c")
 
-NOISE_FIGURES = {
-    "ota1_noise_nv_rthz": ("ota1_noise_v_rthz", 1e-9),
-    "vbuf_vt_noise_nv_rthz": ("vbuf_vt_noise_v_rthz", 1e-9),
-    "vbuf_vx_noise_nv_rthz": ("vbuf_vx_noise_v_rthz", 1e-9),
-    "ring_l1mhz_dbc_hz": ("ring_l_1mhz_dbc_hz", 1.0),
-    "ring_flicker_corner_mhz": ("ring_flicker_corner_hz", 1e6),
-    "cp_noise_pa_rthz": ("cp_noise_a_rthz", 1e-12),
-    "cp_on_pct": ("cp_on_fraction", 1e-2),
-    "li_r2_kohm": ("r_2_ohm", 1e3),
-    "li_rz_kohm": ("r_z_ohm", 1e3),
-    "ref_floor_dbc_hz": ("ref_floor_dbc_hz", 1.0),
-    "pfd_floor_dbc_hz": ("pfd_floor_dbc_hz", 1.0),
-    "outbuf_floor_dbc_hz": ("outbuf_floor_dbc_hz", 1.0),
-}
-
+# The damping pump's block run (optional, both or neither): figure -> field, in uA
+DAMPING_FIGURES = {"dp_up_ua": "i_damp_up_a", "dp_dn_ua": "i_damp_dn_a"}
 
 def _number(figures, key):
     value = figures[key]
@@ -437,10 +388,13 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     """LoopParams from the block benches' figures at one corner.
 
     Every figure in REQUIRED_FIGURES must be present and a finite number. The
-    noise figures are all present or all absent, and so is the shift bench's
-    table (in s and C); a partial set raises, naming what is missing. The
-    bench prints k as a magnitude: with the table, k is the table's own
-    least-squares slope, sign and all.
+    shift bench's table (in s and C) is all present or all absent, and so are
+    the damping pump's two currents (DAMPING_FIGURES); a partial set raises,
+    naming what is missing. The bench prints k as a magnitude: with the
+    table, k is the table's own least-squares slope, sign and all.
+    Damping pump: its UP and DN currents from its own block run, with its real
+    switched-capacitor bias, so no bias ratio applies; absent, the model has
+    no damping pump.
 
     SUM: li_sum_pf is the capacitance a charge step at SUM sees, C_I1 with it;
     the model's c_sum_f is the rest, and the packet's C_D joins it in OTA1's
@@ -463,12 +417,8 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     missing = [key for key in REQUIRED_FIGURES if key not in figures]
     if missing:
         raise ParamError("missing bench figures: " + ", ".join(missing))
-    noise_given = [key for key in NOISE_FIGURES if key in figures]
-    if noise_given and len(noise_given) != len(NOISE_FIGURES):
-        absent = [key for key in NOISE_FIGURES if key not in figures]
-        raise ParamError("noise figures incomplete, missing: " + ", ".join(absent))
 
-    values = {key: _number(figures, key) for key in list(REQUIRED_FIGURES) + noise_given}
+    values = {key: _number(figures, key) for key in REQUIRED_FIGURES}
     si = {key: values[key] * REQUIRED_FIGURES[key][1] for key in REQUIRED_FIGURES}
     v_x_v, v_t_v, v_balance_v = si["conv_vx_mv"], si["conv_vt_mv"], si["conv_balance_vt_mv"]
     if v_x_v <= 0 or v_t_v <= 0 or v_balance_v <= 0:
@@ -477,6 +427,13 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         raise ParamError("bias_icp_ua and bias_iota_ua must be positive")
 
     table = _table(figures)
+    damping_given = [key for key in DAMPING_FIGURES if key in figures]
+    if damping_given and len(damping_given) != len(DAMPING_FIGURES):
+        absent = [key for key in DAMPING_FIGURES if key not in figures]
+        raise ParamError("damping pump figures incomplete, missing: " + ", ".join(absent))
+    damping = {DAMPING_FIGURES[key]: _number(figures, key) * 1e-6 for key in damping_given}
+    if any(value < 0 for value in damping.values()):
+        raise ParamError("the damping pump's currents must not be negative")
     # C_T's charge is affine in V_T once the packets end on fixed levels, so its
     # slope comes from the shift bench where it ran; Q_T / V_T otherwise
     if "conv_vt_slope_fc_per_mv" in figures:
@@ -509,6 +466,7 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
         f_gbw_2_hz=si["ota2_gbw_mhz"] * ota_ratio,
         slew_2_v_per_s=si["ota2_slew_v_per_ns"] * ota_ratio,
         conv_charge_table=table,
+        **damping,
     )
     for key, (name, _) in REQUIRED_FIGURES.items():
         if name is not None:
@@ -516,7 +474,4 @@ def from_figures(figures, res_scale, cap_scale, temperature_c, n_div=19, f_ref_h
     if table is not None:
         # the bench prints k's size; the table's own slope carries its sign
         settings["k_conv_c_per_s"] = table_slope_c_per_s(table)
-    for key in noise_given:
-        name, factor = NOISE_FIGURES[key]
-        settings[name] = values[key] * factor
     return LoopParams(**settings)

@@ -14,6 +14,12 @@ continuous system. The events are the edges:
                starts out of SUM; the PFD's DN rises
     reset      t_reset after UP and DN are both high, both fall
 
+While UP or DN is high with the outer loop closed, the pump drives C2. The
+damping pump has a detector of its own on the converter's REF and the DIV
+edge (the PFD's cell again), so its UP and DN follow the converter's REF
+timing, not the PFD's: while its UP or DN is high with the outer loop closed
+it drives SUM, adding its current to the converter's charge slope.
+
 A packet flows into SUM with a first-order shape whose centroid is the
 measured packet delay t_sample. The second edge of each REF-DIV pair (the
 nearer DIV edge to a REF edge) adds the converter's extra charge at that pair's
@@ -89,7 +95,8 @@ def ota_time_constants(p):
 
 
 def system_matrix(p, ring_phase=None):
-    """Continuous system, both OTAs linear, pump off; the pump adds I / C2 at [VT, ONE].
+    """Continuous system, both OTAs linear, pumps off; the pump adds I / C2 at [VT, ONE]
+    and the damping pump -I_d / C_I1 at [V1I, ONE].
 
     ring_phase (f_hz, cycles) adds a phase modulation of that many ring cycles
     at f_hz to the ring, (cycles / N) sin(omega t) on the divider's phase.
@@ -141,6 +148,9 @@ class _Run:
         self.slew = (p.slew_1_v_per_s, p.slew_2_v_per_s)
         self.up = False
         self.down = False
+        # the damping pump's detector
+        self.damp_up = False
+        self.damp_down = False
         self.modes = (0, 0, 0)
         self.state = np.zeros(SIZE)
         self.state[ONE] = 1.0
@@ -155,12 +165,23 @@ class _Run:
             return 0.0
         return (self.p.i_up_a if self.up else 0.0) - (self.p.i_dn_a if self.down else 0.0)
 
+    def damping_current_a(self):
+        """The damping pump's current into SUM from its own detector, on with
+        the outer loop's pump."""
+        if not self.outer_closed:
+            return 0.0
+        return ((self.p.i_damp_up_a if self.damp_up else 0.0)
+                - (self.p.i_damp_dn_a if self.damp_down else 0.0))
+
     def matrix(self, modes=None):
         modes = self.modes if modes is None else modes
-        key = (modes, self.up and self.outer_closed, self.down and self.outer_closed)
+        key = (modes, self.up and self.outer_closed, self.down and self.outer_closed,
+               self.damp_up and self.outer_closed, self.damp_down and self.outer_closed)
         if key not in self.cache:
             a = self.base.copy()
             a[VT, ONE] = self.pump_current_a() / self.p.c2_f
+            # charge into SUM lowers OTA1's output
+            a[V1I, ONE] = -self.damping_current_a() / self.p.c_i1_f
             if modes[2]:
                 a[P, VC] = self.p.k_o_below / self.p.n_div
             for row, mode, rate in ((V1, modes[0], self.slew[0]), (U, modes[1], self.slew[1])):
@@ -347,6 +368,14 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
         if run.up and run.down:
             push(time + p.t_reset_s, "reset")
 
+    def damping_edge(time, which):
+        if which == "up":
+            run.damp_up = True
+        else:
+            run.damp_down = True
+        if run.damp_up and run.damp_down:
+            push(time + p.t_reset_s, "damp_reset")
+
     def extra_volts(kind, time):
         """Extra charge of the pair this edge completes (none if it opens one)."""
         nonlocal unpaired
@@ -375,6 +404,7 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
         div_time.append(run.now)
         run.add_packet(volts_div + extra_volts("div", run.now))
         pfd_edge(run.now, "down")
+        damping_edge(run.now, "down")
 
     while queue:
         if run.advance(queue[0][0]):
@@ -389,11 +419,14 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
             v_tune.append(sampled_vt)
             run.add_packet(-(volts_ref_fixed + p.c_t_f * sampled_vt / p.c_i1_f)
                            + extra_volts("ref", run.now))
+            damping_edge(run.now, "up")
         elif kind == "pfd_ref":
             pfd_time.append(run.now)
             pfd_edge(run.now, "up")
         elif kind == "reset":
             run.up = run.down = False
+        elif kind == "damp_reset":
+            run.damp_up = run.damp_down = False
         elif kind == "phase_step":
             # a late divider is one with less phase; a step across a whole
             # cycle would drop an edge
@@ -540,8 +573,12 @@ def inner_bw_hz(p, f_low_hz=5e6, f_high_hz=80e6, **options):
 
 
 def outer_step(p, step_s=10e-12, n_ref_cycles=4000, start_cycle=4, longer=10,
-               settled_within=0.02, tail=200):
+               settled_within=0.02, tail=200, pin=False):
     """DIV response to a step in the PFD's REF phase alone, per cycle, over step_s.
+
+    pin=True steps the reference pin instead: the PFD's REF edge and the
+    converter's REF packets together, as the reference buffer's output moves
+    both (the jitter transfer from the reference pin).
 
     The step is the difference from the same run without it, which takes out
     the offset that the pump's mismatch builds up over the run. The transfer
@@ -550,9 +587,11 @@ def outer_step(p, step_s=10e-12, n_ref_cycles=4000, start_cycle=4, longer=10,
     once more, longer times as long (a slow outer loop, as a large charge slope
     makes it), and it raises if it still has not.
     """
+    def late(index, time):
+        return step_s if index >= start_cycle else 0.0
+
     for cycles in (n_ref_cycles, longer * n_ref_cycles):
-        run = simulate(p, cycles,
-                       pfd_offset_s=lambda index, time: step_s if index >= start_cycle else 0.0)
+        run = simulate(p, cycles, pfd_offset_s=late, ref_offset_s=late if pin else None)
         still = simulate(p, cycles)
         step = (run["div_time_s"] - still["div_time_s"]) / step_s
         if abs(np.mean(step[-tail:]) - 1) <= settled_within:

@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "clvf_core.sp"
 INNER = ROOT / "spice" / "clvf_inner.sp"
 
-OUTER_INSTANCES = ("Xpfd", "Xcp", "Xlf", "Xmon")
+OUTER_INSTANCES = ("Xpfd", "Xcp", "Xlf", "Xmon", "Xdpfd", "Xdpb", "Xdp")
 # nets that only the outer blocks use, and the core's ports they alone drive or read
-OUTER_NETS = ("UP", "UPB", "DN", "DNB")
+OUTER_NETS = ("UP", "UPB", "DN", "DNB", "DUP", "DUPB", "DDN", "DDNB", "IBD", "DPEN")
 OUTER_PORTS = ("LO", "HI", "PLLEN", "GEAR", "PRE")
 
 

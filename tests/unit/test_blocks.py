@@ -78,7 +78,7 @@ def test_measure_all_runs_every_block_once_and_fails_on_a_failed_run(monkeypatch
     monkeypatch.setattr(blocks, "calibration_codes", lambda *a: (dict(codes), "test"))
     monkeypatch.setattr(blocks, "at_codes", lambda figures, codes: figures)
     monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
-    monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
+    monkeypatch.setattr(blocks.model_report, "rows", lambda params, figures: {})
     table = [(name, function, (lambda f: {}) if options else None, run)
              for name, function, options, run in table]
     monkeypatch.setattr(blocks, "BLOCK_RUNS", table)
@@ -130,7 +130,7 @@ def test_measure_all_starts_a_ready_long_run_before_queued_short_ones(monkeypatc
     monkeypatch.setattr(blocks.loop, "code_levels", lambda codes, controls: {})
     monkeypatch.setattr(blocks, "at_codes", lambda figures, codes: figures)
     monkeypatch.setattr(blocks, "fit_model", lambda *a: None)
-    monkeypatch.setattr(blocks.model_report, "rows", lambda params: {})
+    monkeypatch.setattr(blocks.model_report, "rows", lambda params, figures: {})
     monkeypatch.setattr(blocks, "spur_option", lambda figures: {})
     monkeypatch.setattr(blocks.inner, "measure_balance", fake("balance"))
     monkeypatch.setattr(blocks, "shift_option", lambda figures: {})

@@ -17,7 +17,11 @@ Xcp     VDD VSS UP UPB DN DNB IBCP PLLEN GEAR VT cpump
 Xlf     VDD VSS VT PRE GEAR VT0 lf_outer
 Xmon    VDD VSS REF VCTRL LO HI ctrl_mon
 Xvtbuf  VDD VSS VT VTB IBBUF vbuf
+Xdpfd   VDD VSS REF DIV DUP DUPB DDN DDNB pfd
+Xdpb    VDD VSS REF VX PLLEN GEAR DPEN IBD dpbias
+Xdp     VDD VSS DUP DUPB DDN DDNB IBD DPEN VSS SUM cpump
 Cw_up    UP    VSS {wire_ff*1f}
+Cw_ibd   IBD   VSS {wire_ff*1f}
 Cw_sum   SUM   VSS {wire_ff*1f}
 .ends clvf_core
 """
@@ -35,7 +39,7 @@ def test_inner_keeps_the_inner_lines_and_drops_the_outer():
     assert "Xconv   VDD VSS REF VX VTB SUM fv_conv" in lines
     assert "Xvtbuf  VDD VSS VT VTB IBBUF vbuf" in lines
     assert "Cw_sum   SUM   VSS {wire_ff*1f}" in lines
-    for gone in ("Xpfd", "Xcp", "Xlf", "Xmon", "Cw_up"):
+    for gone in ("Xpfd", "Xcp", "Xlf", "Xmon", "Xdpfd", "Xdpb", "Xdp", "Cw_up", "Cw_ibd"):
         assert not any(line.startswith(gone) for line in lines)
     assert lines[-1] == ".ends clvf_inner"
 

@@ -643,7 +643,8 @@ def test_loop_model_runs_shift_at_the_codes_and_no_preset_run_twice(monkeypatch,
     assert shift_options["levels"] == {"CF4": 1, "IG1": 1}
     assert shift_options["balance"] is presets
     assert "loop_int" not in calls and "converter" not in calls
-    assert set(calls) == set(blocks.MODEL_INPUT_RUNS) - {"loop_int"}
+    # the damping pump ran with the presets (its bias nodes' levels)
+    assert set(calls) == set(blocks.MODEL_INPUT_RUNS) - {"loop_int", "dpump"}
     assert figures["conv_balance_vt_mv"] == 346.0 and figures["ota1_figure"] == 1.0
 
 
@@ -653,14 +654,16 @@ def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
     settling check; the figures name the step and the pump's offset."""
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
     from model import nominal, timedomain
-    params = nominal(with_noise=False)
+    params = nominal()
     volts = np.array([0.15, params.v_ctrl0_v, 0.55])
     freqs = 4.75e9 + params.k_o_hz_per_v * (volts - params.v_ctrl0_v)
     start = {"band": 8, "vctrl": params.v_ctrl0_v, "volts": volts, "freqs": freqs,
              "v_t": params.v_t_lock_v, "levels": dict(loop.CONTROLS), "presets": {},
              "codes": None, "source": "stand-ins"}
     after = loop.step_cycle()
-    cycles = after + 1 + loop.AFTER_STEP_CYCLES
+    floor = after + 1 + loop.AFTER_STEP_CYCLES
+    # the run's length is the model's, asked for once the block runs are in
+    cycles = loop.run_length(params, start, after, floor)
     predicted = timedomain.settle(params.with_changes(k_o_below_hz_per_v=params.k_o_hz_per_v),
                                   0.0, cycles, v_t_start_v=params.v_t_lock_v,
                                   step=(after + 1, loop.STEP_S))
@@ -673,8 +676,9 @@ def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
     waves["v(xcore.xint.v1)"] = np.full(waves["time"].shape, 0.35)
     asked = {}
 
-    def settle_run(corner, folder, start_, length, step_after, probes):
-        asked.update(length=length, step_after=step_after, probes=probes)
+    def settle_run(corner, folder, start_, length, step_after, probes, more_cycles=None):
+        asked.update(length=length, step_after=step_after, probes=probes,
+                     planned=more_cycles())
         return waves
 
     monkeypatch.setattr(loop, "start_state", lambda measured, corner: start)
@@ -685,11 +689,12 @@ def test_run_from_the_release_against_its_own_model(monkeypatch, tmp_path):
     measured = {"conv_balance_vt_mv": params.v_t_lock_v * 1e3, "cp_up_ua": 5.0,
                 "cp_dn_ua": 5.0, "lf_r_kohm": 8.0, "conv_vt_slope_fc_per_mv": 1.5,
                 "_shift_dt_s": np.array([-0.5e-9, 0.0, 0.5e-9]),
-                "_shift_charge_c": np.zeros(3)}
+                "_shift_charge_c": np.zeros(3), "dp_up_ua": 0.0, "dp_dn_ua": 0.0,
+                "_dp_nodes_v": {"pg": 0.4}}
     printed = {}
     figures = loop.run(tt_corner(), tmp_path, measured,
                        lambda values, run: printed.update(values), lambda figures: params)
-    assert asked == {"length": cycles, "step_after": after, "probes": []}
+    assert asked == {"length": floor, "step_after": after, "probes": [], "planned": cycles}
     assert printed["settle_cycles"] == cycles
     assert printed["step_error_ps"] == pytest.approx(600.0, abs=2.0)
     assert printed["settle_vctrl_load_ff"] == pytest.approx(12.0)
@@ -816,14 +821,28 @@ def test_balance_gap_figures_need_the_shift_runs_and_the_vectors():
     errors = np.full(30, 10e-12)
     time, sum_v, v1, vt, ref = charge_waves(errors)
     result = {"time": time, "v(xcore.sum)": sum_v, "v(xcore.xint.v1)": v1, "v(xcore.vt)": vt}
+    # the converter's chord -5.5 fC/ns and the damping pump's 2 uA make the
+    # waves' net -3.5 fC/ns
     measured = {"conv_vt_slope_fc_per_mv": 1.5,
                 "_shift_dt_s": np.array([-0.5e-9, 0.0, 0.5e-9]),
-                "_shift_charge_c": np.array([1.75e-15, 0.0, -1.75e-15])}
+                "_shift_charge_c": np.array([2.75e-15, 0.0, -2.75e-15]),
+                "dp_up_ua": 2.1, "dp_dn_ua": 1.9}
     figures = loop.balance_gap_figures(result, ref, errors, tt_corner(), measured,
                                        V_IN - 0.1e-3, 5e-6, 8e3)
     assert figures["settle_balance_gap_mv"] == pytest.approx(0.1, abs=1e-4)
     assert figures["settle_balance_offset_ps"] == pytest.approx(10.0, abs=0.01)
-    assert figures["settle_charge_slope_fc_per_ns"] == pytest.approx(-3.5)
+    assert figures["settle_charge_slope_fc_per_ns"] == pytest.approx(-5.5)
+    assert figures["settle_net_slope_fc_per_ns"] == pytest.approx(-3.5)
+    # without the damping pump's current the 10 ps error is taken back through
+    # -5.5 fC/ns alone: the balance reads 2 fC/ns x 10 ps / 1.5 fC/mV lower
+    alone = loop.balance_gap_figures(result, ref, errors, tt_corner(),
+                                     {**measured, "dp_up_ua": 0.0, "dp_dn_ua": 0.0},
+                                     V_IN - 0.1e-3, 5e-6, 8e3)
+    assert alone["settle_balance_gap_mv"] - figures["settle_balance_gap_mv"] == pytest.approx(
+        -0.02 / 1.5, rel=1e-3)
+    with pytest.raises(RuntimeError):
+        loop.balance_gap_figures(result, ref, errors, tt_corner(),
+                                 {**measured, "dp_up_ua": np.nan}, V_IN, 5e-6, 8e3)
     for key in measured:
         with pytest.raises(RuntimeError):
             loop.balance_gap_figures(result, ref, errors, tt_corner(),
@@ -832,3 +851,12 @@ def test_balance_gap_figures_need_the_shift_runs_and_the_vectors():
     with pytest.raises(RuntimeError):
         loop.balance_gap_figures({k: v for k, v in result.items() if k != "v(xcore.sum)"},
                                  ref, errors, tt_corner(), measured, V_IN, 5e-6, 8e3)
+
+
+def test_damping_bias_levels_preset_the_cores_dpbias_nodes():
+    levels = loop.damping_bias_levels({"_dp_nodes_v": {"pg": 0.41, "vr": 0.35}})
+    assert levels == {"xcore.xdpb.pg": 0.41, "xcore.xdpb.vr": 0.35}
+    assert loop.damping_bias_levels({}) == {}
+    for bad in (np.nan, "0.4", None):
+        with pytest.raises(RuntimeError):
+            loop.damping_bias_levels({"_dp_nodes_v": {"pg": bad}})

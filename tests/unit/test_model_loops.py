@@ -15,7 +15,7 @@ from model import loops, nominal  # noqa: E402
 
 def ideal(**changes):
     """Nominal loop with the OTA, ripple and sampling lags taken out."""
-    base = nominal(with_noise=False).with_changes(f_gbw_1_hz=math.inf, f_gbw_2_hz=math.inf,
+    base = nominal().with_changes(f_gbw_1_hz=math.inf, f_gbw_2_hz=math.inf,
                                                    f_ripple_hz=math.inf,
                                                    t_sample_s=0.0)
     return base.with_changes(**changes)
@@ -48,7 +48,7 @@ def test_inner_closed_matches_thesis_form():
 
 
 def test_plan_numbers_at_nominal():
-    p = nominal(with_noise=False)
+    p = nominal()
     # K_oeq / N = f_ref C_T / (C_D V_X) = 250 MHz x 0.14 / 0.35 V = 100 MHz/V
     assert p.k_oeq_hz_per_v / p.n_div == pytest.approx(100e6, rel=1e-9)
     assert loops.omega_n1(p) / (2 * math.pi) == pytest.approx(5.48e6, rel=5e-3)
@@ -92,7 +92,7 @@ def test_outer_second_order_bandwidth():
 
 
 def test_outer_bandwidth_follows_pump_current():
-    p = nominal(with_noise=False)
+    p = nominal()
     low = p.with_changes(i_up_a=p.i_up_a / 2, i_dn_a=p.i_dn_a / 2)
     assert loops.outer_crossover_hz(low) == pytest.approx(loops.outer_crossover_hz(p) / 2,
                                                           rel=0.1)
@@ -100,7 +100,7 @@ def test_outer_bandwidth_follows_pump_current():
 
 
 def test_outer_rows_at_nominal():
-    p = nominal(with_noise=False)
+    p = nominal()
     assert 0.5e6 < loops.outer_bw_hz(p) < 1.0e6
     assert 0 < loops.outer_peaking_db(p) < 1.5
     assert loops.bw_ratio(p) > 15
@@ -108,7 +108,7 @@ def test_outer_rows_at_nominal():
 
 
 def test_reference_reaches_output_through_the_inner_loop():
-    p = nominal(with_noise=False)
+    p = nominal()
     # at 5 MHz the PFD path has rolled off but the converter's REF packets still carry REF
     assert abs(loops.outer_closed(p, 5e6)) < 0.2
     assert abs(loops.reference_transfer(p, 5e6)) > 0.9
@@ -129,8 +129,39 @@ def test_charge_slope_turns_the_vt_path_into_a_phase_path():
 
 
 def test_sum_capacitance_slows_ota1():
-    p = nominal(with_noise=False)
+    p = nominal()
     heavy = p.with_changes(c_sum_f=240e-12)
     assert loops.beta_1(heavy) == pytest.approx(40 / 300)
     f_pole = p.f_gbw_1_hz * loops.beta_1(heavy)
     assert abs(loops.ota1_pole(heavy, f_pole)) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_damping_pump_adds_to_the_inner_slope_with_both_loops_running():
+    p = nominal()
+    damped = p.with_changes(i_damp_up_a=8e-6, i_damp_dn_a=4e-6)
+    raised = p.with_changes(k_conv_c_per_s=p.k_conv_c_per_s + 6e-6)
+    f = np.logspace(4, 8, 9)
+    # both loops running: the mean current beside k
+    assert loops.inner_open_locked(damped, f) == pytest.approx(loops.inner_open(raised, f),
+                                                               rel=1e-12)
+    assert loops.ring_suppression(damped, f) == pytest.approx(loops.ring_suppression(raised, f),
+                                                              rel=1e-12)
+    assert loops.outer_closed(damped, f) == pytest.approx(loops.outer_closed(raised, f),
+                                                          rel=1e-12)
+    # the inner loop alone (outer loop open) has no damping pump
+    assert loops.inner_open(damped, f) == pytest.approx(loops.inner_open(p, f), rel=1e-12)
+    assert loops.inner_bw_hz(damped) == pytest.approx(loops.inner_bw_hz(p), rel=1e-9)
+
+
+def test_damping_pump_takes_peaking_off_a_negative_slope():
+    # a converter slope of -0.9 per us over the packet peaks the outer loop of the
+    # built filter (8 kOhm, 500 pF, 1 pF) past 1.5 dB; 0.6 % of f_ref Q_D of
+    # damping current brings it under, the bandwidth inside 0.5 to 1.0 MHz
+    p = nominal().with_changes(r_ohm=8e3, c1_f=500e-12, c2_f=1e-12)
+    slow = p.with_changes(k_conv_c_per_s=-0.9e6 * p.k_prime_c)
+    current = 0.006 * p.f_ref_hz * p.k_prime_c
+    damped = slow.with_changes(i_damp_up_a=current, i_damp_dn_a=current)
+    assert loops.outer_peaking_db(slow) > 2.0
+    assert loops.outer_peaking_db(damped) < 1.5
+    assert 0.5e6 < loops.outer_bw_hz(damped) < 1.0e6
+    assert damped.net_slope_per_s == pytest.approx(-0.9e6 + 0.006 * p.f_ref_hz, rel=1e-9)

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from model import ParamError, from_figures, nominal  # noqa: E402
-from model.params import NOISE_FIGURES, REQUIRED_FIGURES  # noqa: E402
+from model.params import DAMPING_FIGURES, REQUIRED_FIGURES  # noqa: E402
 
 
 def figures():
@@ -46,18 +46,9 @@ def figures():
     }
 
 
-def noise_figures():
-    return {
-        "ota1_noise_nv_rthz": 3.0, "vbuf_vt_noise_nv_rthz": 5.0, "vbuf_vx_noise_nv_rthz": 5.0,
-        "ring_l1mhz_dbc_hz": -85.0, "ring_flicker_corner_mhz": 1.0, "cp_noise_pa_rthz": 2.0,
-        "cp_on_pct": 3.0, "li_r2_kohm": 2.8, "li_rz_kohm": 5.8, "ref_floor_dbc_hz": -150.0,
-        "pfd_floor_dbc_hz": -150.0, "outbuf_floor_dbc_hz": -155.0,
-    }
-
-
 def test_figures_give_the_plan():
     p = from_figures(figures(), res_scale=1.0, cap_scale=1.0, temperature_c=25)
-    plan = nominal(with_noise=False)
+    plan = nominal()
     assert p.c_d_f == pytest.approx(20e-12)
     assert p.c_t_f == pytest.approx(2.8e-12)
     assert p.k_oeq_hz_per_v == pytest.approx(plan.k_oeq_hz_per_v)
@@ -65,7 +56,7 @@ def test_figures_give_the_plan():
     assert p.i_cp_a == pytest.approx(5e-6)
     assert (p.i_up_a, p.i_dn_a) == pytest.approx((5.2e-6, 4.8e-6))
     assert p.temperature_k == pytest.approx(298.15)
-    assert p.noise_inputs_present == []
+    assert (p.i_damp_up_a, p.i_damp_dn_a) == (0.0, 0.0)
 
 
 def test_filter_from_its_bench():
@@ -195,15 +186,38 @@ def test_garbled_charge_table_raises(dt, charge):
         from_figures(values, 1.0, 1.0, 25)
 
 
-def test_noise_figures_all_or_none():
-    values = {**figures(), **noise_figures()}
-    p = from_figures(values, 1.0, 1.0, 25)
-    assert p.noise_inputs_missing == []
-    assert p.ota1_noise_v_rthz == pytest.approx(3e-9)
-    assert p.cp_on_fraction == pytest.approx(0.03)
-    del values["li_rz_kohm"]
-    with pytest.raises(ParamError, match="li_rz_kohm"):
-        from_figures(values, 1.0, 1.0, 25)
+def test_damping_pump_from_its_bench_both_or_neither():
+    values = {**figures(), "dp_up_ua": 6.2, "dp_dn_ua": 5.8}
+    p = from_figures(values, res_scale=1.2, cap_scale=1.2, temperature_c=125)
+    # its own switched-capacitor bias: no bias ratio applied
+    assert (p.i_damp_up_a, p.i_damp_dn_a) == pytest.approx((6.2e-6, 5.8e-6))
+    assert p.i_damp_a == pytest.approx(6e-6)
+    for key in DAMPING_FIGURES:
+        partial = dict(values)
+        del partial[key]
+        with pytest.raises(ParamError, match=key):
+            from_figures(partial, 1.0, 1.0, 25)
+    for garbage in ("abc", math.nan, -1.0):
+        with pytest.raises(ParamError):
+            from_figures({**values, "dp_up_ua": garbage}, 1.0, 1.0, 25)
+
+
+def test_net_slope_known_answers():
+    p = nominal().with_changes(i_damp_up_a=6e-6, i_damp_dn_a=6e-6)
+    # k = 0: the net slope is I_d / Q_D, 6 uA / 7 pC = 0.857 per us
+    assert p.net_slope_per_s == pytest.approx(6e-6 / 7e-12)
+    # a converter slope of -3 fC/ns (the damping sign's opposite) takes it down
+    q = p.with_changes(k_conv_c_per_s=-3e-6)
+    assert q.net_slope_per_s == pytest.approx(3e-6 / 7e-12)
+    # with a table, the local slope at dt = 0 counts, not the chord: a cubic
+    # with slope -4 fC/ns at 0 and +2 fC/ns mean over +-1 ns
+    dt = np.linspace(-1e-9, 1e-9, 9)
+    charge = -4e-6 * dt + 6e-6 * dt ** 3 / 1e-18 * 1e-9
+    table = (tuple(dt), tuple(charge))
+    r = p.with_changes(conv_charge_table=table)
+    assert r.net_slope_per_s == pytest.approx((-4e-6 + 6e-6) / 7e-12, rel=1e-6)
+    with pytest.raises(ParamError):
+        nominal().with_changes(i_damp_up_a=-1e-6)
 
 
 @pytest.mark.parametrize("key", sorted(REQUIRED_FIGURES))
@@ -239,14 +253,17 @@ def test_not_a_dict_raises():
 
 
 def test_corner_scaling_keeps_products():
-    p = nominal(with_noise=False)
+    p = nominal()
     ss = p.scaled(1.2, 1.2)
     assert ss.i_cp_a * ss.r_ohm == pytest.approx(p.i_cp_a * p.r_ohm)
     assert ss.k_oeq_hz_per_v == pytest.approx(p.k_oeq_hz_per_v)
     assert ss.tau_z_s == pytest.approx(p.tau_z_s * 1.44)
     assert p.acquisition_gear().i_cp_a == pytest.approx(4 * p.i_cp_a)
     assert p.acquisition_gear().r_ohm == pytest.approx(p.r_ohm / 2)
-    assert set(NOISE_FIGURES)  # the noise figure table is not empty
+    damped = p.with_changes(i_damp_up_a=6e-6, i_damp_dn_a=5e-6)
+    # the damping pump is off in the acquisition gear and follows the packet's capacitors
+    assert damped.acquisition_gear().i_damp_a == 0.0
+    assert damped.scaled(1.2, 0.8).i_damp_up_a == pytest.approx(4.8e-6)
 
 
 def test_ct_is_the_shift_benchs_slope_where_it_ran():

@@ -16,7 +16,7 @@ from model import loops, nominal, timedomain  # noqa: E402
 
 @pytest.fixture(scope="module")
 def params():
-    return nominal(with_noise=False)
+    return nominal()
 
 
 def test_inner_bandwidth_agrees_with_s_domain(params):
@@ -223,7 +223,7 @@ def second_order():
     packets' sampling (about half a reference period of lag) moves the
     continuous-time answer by 2 %; at the nominal 11 MHz crossover it is 6 %.
     """
-    p = nominal(with_noise=False).with_changes(
+    p = nominal().with_changes(
         k_o_hz_per_v=3.6e9 / 16,
         f_gbw_1_hz=1e12, f_gbw_2_hz=1e12, f_ripple_hz=1e12, t_sample_s=0.0,
         slew_1_v_per_s=math.inf, slew_2_v_per_s=math.inf)
@@ -317,3 +317,43 @@ def test_settling_cycles_known_answer():
 def test_settling_cycles_bad_input_raises(error, cycle, band):
     with pytest.raises(timedomain.ModelError):
         timedomain.settling_cycles(error, cycle, band)
+
+
+def test_damped_outer_loop_agrees_with_s_domain(params):
+    # the damping pump's charge enters the edge model while its detector's UP or
+    # DN is on; its outer transfer must follow loops.py's slope k + I_d
+    p = params.with_changes(k_conv_c_per_s=-0.9e6 * params.k_prime_c)
+    damped = p.with_changes(i_damp_up_a=0.006 * p.f_ref_hz * p.k_prime_c,
+                            i_damp_dn_a=0.006 * p.f_ref_hz * p.k_prime_c)
+    step = timedomain.outer_step(damped)
+    assert timedomain.outer_bw_hz(damped, step) == pytest.approx(loops.outer_bw_hz(damped),
+                                                                  rel=0.05)
+    assert timedomain.outer_peaking_db(damped, step) == pytest.approx(
+        loops.outer_peaking_db(damped), abs=0.3)
+    assert timedomain.outer_peaking_db(damped, step) < timedomain.outer_peaking_db(p)
+
+
+def test_damping_charge_is_the_current_times_the_error(params):
+    # a static DIV lag dt with the outer loop closed: the damping pump adds
+    # I_d dt to SUM each cycle (UP on for dt), read as V1's step over C_I1
+    run = timedomain._Run(params.with_changes(i_damp_up_a=6e-6, i_damp_dn_a=5e-6), True, 1)
+    assert run.damping_current_a() == 0.0
+    run.damp_up = True
+    assert run.damping_current_a() == pytest.approx(6e-6)
+    run.damp_up, run.damp_down = False, True
+    assert run.damping_current_a() == pytest.approx(-5e-6)
+    # the PFD's own UP and DN do not drive it
+    run.damp_down, run.up = False, True
+    assert run.damping_current_a() == 0.0
+    off = timedomain._Run(params.with_changes(i_damp_up_a=6e-6, i_damp_dn_a=6e-6), False, 1)
+    off.damp_up = True
+    assert off.damping_current_a() == 0.0
+
+
+def test_reference_pin_step_follows_the_reference_transfer(params):
+    pin = timedomain.outer_step(params, pin=True)
+    measured = timedomain.outer_bw_hz(params, pin, f_high_hz=100e6)
+    expected = loops.minus_3db_hz(lambda f: loops.reference_transfer(params, f), 1e3, 100e6)
+    assert measured == pytest.approx(expected, rel=0.05)
+    # the pin's transfer is far wider than the PFD's alone
+    assert measured > 10 * timedomain.outer_bw_hz(params)

@@ -113,7 +113,11 @@ def test_latch_ics_missing_node_raises():
 def test_latch_states_name_real_nodes():
     # every listed node exists in today's cells (latch_ics raises otherwise)
     text = spice.latch_ics("Xcore vdd 0 clvf_core\n", 0.7)
-    assert text.count("v(xcore.") == sum(len(nodes) for nodes in spice.LATCH_STATES.values())
+    # the core holds two PFDs (the main one and the damping pump's) and one of each other cell
+    copies = {"pfd": 2}
+    assert text.count("v(xcore.") == sum(len(nodes) * copies.get(cell, 1)
+                                         for cell, nodes in spice.LATCH_STATES.items())
+    assert text.count("v(xcore.xdpfd.") == len(spice.LATCH_STATES["pfd"])
 
 
 
@@ -130,7 +134,10 @@ def test_leakage_shunts_reach_each_listed_node():
 
 def test_leakage_nodes_name_real_nodes():
     text = spice.leakage_shunts("Xcore vdd 0 clvf_core\n")
-    assert len(text.splitlines()) == sum(len(nodes) for nodes in spice.LEAKAGE_NODES.values())
+    # two PFDs and two pumps (the damping pump's), one of each other cell
+    copies = {"pfd": 2, "cpump": 2}
+    assert len(text.splitlines()) == sum(len(nodes) * copies.get(cell, 1)
+                                         for cell, nodes in spice.LEAKAGE_NODES.items())
     assert all(line.split()[2] == "0" for line in text.splitlines())
 
 

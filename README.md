@@ -27,6 +27,7 @@ means that everything that failed stands in `signoff/pending`.
                 +-----------+        +-----------+  |       +----------+         | by REF    |
                                                     +--> outbuf --> CLK_OUT      +-----------+
  bias (V/R reference) feeds cpump, the OTAs and the buffers; ctrl_mon flags V_CTRL near its ends.
+ Damping pump: a second pfd on REF and DIV drives a cpump into SUM, its current from dpbias.
 ```
 
 ## 1. Results
@@ -185,6 +186,18 @@ that the shift bench measures. With the first converter, whose b-plates ended on
 was 170 fC/ns, and the inner loop held 10 to 13 ps of static phase error per mV of V_T. The
 outer loop's PFD and pump move V_T, and through it the ratio.
 
+The net charge per cycle falls as the divider lags (the converter's signed slope k < 0 at
+lock), which puts a slow right-half-plane pole |k| / Q_D in the inner loop and left the outer
+loop a peaking floor of 2.3 to 3.4 dB that no filter under 1 MHz removes
+(`doc/failures/outer-peaking-damping.md`). The damping pump supplies the other sign: a cpump
+into SUM on a detector of its own on REF and DIV, in the normal gear with the outer loop
+closed only (off during the calibration's counts, which it would phase-lock). Its charge per
+cycle is I_d times the divider's offset, a slope that adds to k, so the net signed slope
+(k + I_d) / Q_D is what the project's own row `net_signed_slope` holds between -0.40 and
++0.86 per us. I_d comes from `dpbias`, a switched-capacitor copy of the packet
+(I_d = 1/2 f_ref C_rep V_X, 0.6 % of f_ref Q_D), so it follows the packet's capacitors and
+supply over corners where a copy of the V/R bias would not.
+
 OTA1 is its own cell (`ota1`) with its non-inverting input on the buffered V_X and a 6-bit
 offset DAC. In offset-calibration mode (OSEN) SUM is tied to V_X, OTA1 runs open loop and the
 clocked comparator `os_cmp` reads its output against VCM on every reference edge (OSC). OTA2
@@ -211,15 +224,16 @@ from the logic, bit 0 first.
 | vbuf | IN OUT IB | unity-gain buffer for V_X and V_T, needs 200 pF or more on OUT |
 | loop_int | SUM VX VCM REF IG0..IG3 FLLEN F0 F1 OSEN OS0..OS5 VCTRL OSC IB | double integrator, zero, 4-bit gain trim, force levels, offset-calibration mode |
 | pfd | REF DIV UP UPB DN DNB | three-state PFD with a delayed reset |
-| cpump | UP UPB DN DNB IB PLLEN GEAR OUT | cascoded current-steering pump, 5 uA, x4 in the gear |
+| cpump | UP UPB DN DNB IB PLLEN GEAR OUT | cascoded current-steering pump, 5 uA, x4 in the gear; a second instance is the damping pump into SUM |
+| dpbias | REF VX PLLEN GEAR DPEN IBD | the damping pump's current, a switched-capacitor copy of the packet, I_d = 1/2 f_ref C_rep V_X (0.6 % of f_ref Q_D), and its enable DPEN = PLLEN and not GEAR |
 | lf_outer | IN PRE GEAR VT0 | R 8 kOhm (R/2 in the gear), C1 500 pF, C2 1 pF, preset to V_T0 |
 | ctrl_mon | CLK VCTRL LO HI | clocked comparators at 10 % of either end of V_CTRL's range |
 | bias | EN IBCP IBOTA IBBUF IBREF IBMON | V/R current reference with start-up |
 | vref | VX VCM VT0 T0..T3 IB | buffered V_X, VCM and sixteen V_T0 taps, V_X + (k - 7.5) VDD / 105 |
 | refbuf | IN OUT | reference pin buffer |
 | outbuf | IN OUT | AC-coupled self-biased inverter chain into 30 fF |
-| clvf_core | see file | every block but ring, divider and output buffer, wired; V_T on pin VT, V_TB with 200 pF and a series zero |
-| clvf_inner | see file | clvf_core less the PFD, pump, outer filter and control monitor, generated from it by `tools/gen_core_inner.py` for the shift staircase |
+| clvf_core | see file | every block but ring, divider and output buffer, wired; V_T on pin VT, V_TB with 200 pF and a series zero; the damping pump (its own pfd, dpbias, a cpump into SUM) |
+| clvf_inner | see file | clvf_core less the PFD, pump, outer filter, control monitor and damping pump, generated from it by `tools/gen_core_inner.py` for the shift staircase |
 | clvf_top | see file | the analog top |
 
 ## 4. Running it
@@ -271,9 +285,11 @@ balance V_T on the core at those codes. It then runs the loop: a settling run of
 on transistors around a behavioural oscillator and divider fitted to the ring bench at that
 corner (N = 19, the band and codes the calibration picked, V_CTRL preset from the ring's
 tuning, V_T preset at the balance), in one continuous run from the integrators' release: 60 ns
-at zero phase error, then the divider's phase stepped 0.6 ns late, then 95 cycles; the model
-runs from the same release with the same presets, and the run must go on at least 20 cycles
-past the model's settling time. Ten reference cycles of `clvf_top` wholly on transistors follow,
+at zero phase error, then the divider's phase stepped 0.6 ns late, then at least 95 cycles;
+the model runs from the same release with the same presets. The run's length follows the model
+fitted at the corner: once the block runs it needs are in, which run beside the settling run's
+first segments, the model's settling time after the step within 10 ps sets the length to 25
+cycles past it (`loop.run_length`), and a run that ends fewer than 20 cycles past it fails. Ten reference cycles of `clvf_top` wholly on transistors follow,
 with DIV held until the divider's first real edge. Beside them it makes the block runs the
 model needs. The model bench runs the calibration too (OTA1's offset at every code among its
 block runs) and fits the model at the band and integrator gain code it picks (`blocks.at_codes`);
@@ -365,8 +381,42 @@ from its simulated impulse sensitivity (32 charge kicks in one transient, beside
 unkicked) and its devices' simulated noise (`.noise` of the ring opened at stage 1 and held at
 ten instants of one period), in the form of Hajimiri and Lee, "A general theory of phase noise
 in electrical oscillators" (IEEE JSSC, 1998); Gamma's mean is checked against the frequency
-shift a dc current gives. It prints `ring_l1mhz_dbc_hz` and `ring_flicker_corner_mhz`, two of
-the model's noise inputs; the jitter row waits for the others (`signoff/pending`).
+shift a dc current gives. It prints `ring_l1mhz_dbc_hz` and `ring_flicker_corner_mhz`, the
+ring's input to the jitter estimate.
+
+The jitter estimate (`model/noise.py`) takes every other source from three noise benches of the
+model bench, each a short function of the block run that feeds it, at the calibration's codes
+and the corner's own operating points; no `.noise` deck uses KLU. `noise_front`
+(`bench/noise_front.py`): `.noise` of OTA1 in its real load, by device, referred to its input
+(its own devices, and its offset DAC with R_os), of the V_X buffer at its output (OTA1's
+reference and, with the packets' sensitivity to V_X, the packet path; its part above f_ref / 2
+folded by the once-a-cycle packets), of VCM and of the second integrator at the picked gain
+code referred to v1 (OTA2, R_2's string and the gain mux, R_z). `noise_packet`
+(`bench/noise_packet.py`): the converter in lock at the calibration's codes, the net charge per
+cycle at +-5 mV on each common gate's gate node and on V_X, `.noise` of each gate node, sampled
+once a cycle, times that sensitivity, and kT/C of every packet capacitor. `noise_outer`
+(`bench/noise_outer.py`): the V_T buffer as C_T samples it, the outer filter's R, the pump and
+the damping pump gated by their on-time in lock, and refbuf, PFD, divider and output buffer as
+edge noise: each stage frozen at its crossing, its noise current over C times the edge's slope
+(`doc/failures/noise-outer-stage-miller.md`). Each density enters the model at the circuit's
+own injection point with the circuit's own gain (OTA1's input through the front end's
+2 pi N (C_S + C_I1) / Q_D, C_S read from the sum-step bench; a current into SUM; v1; V_T; the
+filter's R; the pump's current; the edges' times) and is carried to the output through the
+loop transfers; the sources' squares add, 10 kHz to 100 MHz, into `jitter_ps` and one
+`jitter_<source>_ps` each, with OTA1's input noise at 1 MHz beside its share
+(`jitter_ota1_input_nv_rthz`). It is an estimate from simulated sensitivities and device noise,
+not a noiseless run's jitter, and a source whose block run is missing fails it.
+`tools/plot_noise.py` draws the sources from a model bench's `figures.pkl`.
+
+The damping pump's bench (`bench/dpump.py`) runs dpbias into the damping pump with REF at
+250 MHz, V_X ideal and SUM held: the pump disabled (PLLEN = 0) with UP and then DN on, the
+enable's rise and I_d's settling, an idle stretch (I_d, its ripple, the standing power), UP and
+DN on in the normal gear, then the acquisition gear with UP and DN on; it prints I_d, the UP and
+DN currents into SUM, their mismatch, the worst leak with the pump off, the settling time and
+I_d's share of f_ref Q_D against the converter run's packet, and checks DPEN in each state. The
+model takes the damping current from it; the loop bench runs it with its presets, because its
+idle means of dpbias's slow nodes preset the loop's runs
+(`doc/failures/dpump-cold-start.md`).
 
 The lock figure pairs every reference edge with the divider edge in its interval and fails the
 run when an interval holds other than one; the settling run prints V_T's drift and its gap to

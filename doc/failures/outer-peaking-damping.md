@@ -104,3 +104,33 @@ transistor cycles without a fault at both. The filter stays; the peaking row sta
 injection): outer peaking 2.68 / 2.05 / 3.78 dB at tt / ss / ff, outer bandwidth 0.88 / 0.83 /
 0.92 MHz, ratio 26.2 / 18.4 / 26.4. The peaking at ff is 0.28 dB above the estimate from the
 old run's figures: the DIV delay steepened the converter's local charge slope at lock.
+
+**Fix: the damping pump.** A second pump (a cpump instance, `Xdp` in clvf_core) puts a current
+I_d into SUM while REF and DIV differ, from a detector of its own on REF and DIV (`Xdpfd`), in
+the normal gear with the outer loop closed only. Its charge per cycle, I_d times the divider's
+offset, is a charge slope like the converter's, so it adds to k inside the inner loop: the slow
+pole moves from |k| / Q_D to (|k| - I_d) / Q_D and past zero. (Raising the filter's R instead
+moves only the outer loop's proportional path, which is the sweep above.) Each 1 % of
+f_ref Q_D adds +2.5 per us to the net slope, which the net signed-slope row holds between -0.40
+and +0.86 per us, so I_d is a switched-capacitor copy of the packet (`spice/dpbias.sp`,
+I_d = 1/2 f_ref C_rep V_X, 0.6 % of f_ref Q_D at 3.9 pC) and follows the converter's
+capacitors and supply over corners, where a copy of the V/R bias sized for ss would carry
+9.9 uA at ff, past the window. A detector of its own keeps the main PFD's load, and with it
+the reset pulse and pump matching its bench measured, as they are.
+
+The model at ff, fitted to the block runs of `make model CORNER=ff_0p735v_m40c` on this
+version (schematic block runs; the share set in the model, everything else as fitted; edge
+model by injection beside the s-domain):
+
+| damping share of f_ref Q_D | net slope (per us) | outer peaking, edge / s-domain (dB) | outer bandwidth, edge (MHz) |
+|---|---|---|---|
+| 0 | -1.19 | 3.43 / 2.98 | 0.896 |
+| 0.30 % | -0.44 | 1.50 / 1.19 | 0.814 |
+| 0.45 % | -0.06 | 0.71 / 0.45 | 0.763 |
+| 0.60 % | +0.31 | 0.06 / 0.00 | 0.702 |
+| 0.75 % | +0.69 | 0.00 / 0.00 | 0.631 |
+| 0.90 % | +1.06 | 0.00 / 0.00 | 0.545 |
+
+As built, the dpump block run at ff gives 5.00 uA, 0.64 % of the converter run's
+f_ref Q_D (3.14 pC): net slope +0.41 per us, outer peaking 0 dB, outer bandwidth 0.686 MHz,
+ratio 33.3, ring suppression at 1 MHz 36.3 dB (model by injection).
