@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt_0p70v_25c
 RUNS    := build/bench
 
-.PHONY: setup test logic-test logic-synth model duty loop loop-full spur-core probe signoff clean
+.PHONY: setup test logic-test logic-synth model duty loop loop-full spur-core probe forced-vt signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -50,6 +50,16 @@ MODE ?= closed
 probe:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) tools/settle_probe.py $(CORNER) --mode $(MODE) \
 	  $(if $(VT_MV),--vt-mv $(VT_MV)) $(if $(OUT),--out $(OUT))
+
+# Forced-V_T runs of the settling deck (doc/failures/loop-balance-gap.md): PLLEN = 0,
+# the VT pin held at the converter bench's balance V_bal and at V_bal + GAP_MV (0.3 mV
+# when GAP_MV is under 0.05 mV), 100 cycles each, side by side; the inner loop's
+# own balance from one fit over both. RUN is the loop bench's run folder (its
+# figures.pkl), OUT this tool's run folder. About 20-25 CPU minutes a run at ss
+# (tools/forced_vt.py); not in CI.
+forced-vt:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) tools/forced_vt.py $(CORNER) "--gap-mv=$(GAP_MV)" \
+	  --run $(or $(RUN),$(RUNS)/loop/$(CORNER)) $(if $(OUT),--out $(OUT))
 
 signoff:
 	signoff run signoff/clvf.toml

@@ -45,12 +45,17 @@ packets' switched capacitors.
 import math
 import re
 import string
+import sys
 from pathlib import Path
 
 import numpy as np
 
 import spice
 from corner import ROOT
+
+sys.path.insert(0, str(ROOT))
+from model import noise as model_noise  # noqa: E402
+from model.params import ParamError  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
 SPICE = ROOT / "spice"
@@ -305,50 +310,20 @@ def at_hz(f_hz, asd, f0=F_FIGURE_HZ):
 # ------------------------------------------------------------------------------
 # The model's spectrum dicts
 # ------------------------------------------------------------------------------
-POINT_UNITS = {"ota1_input": "V/rtHz", "v1": "V/rtHz", "sum_current": "A/rtHz"}
-# (density unit, point unit) pairs a gain may join: the same unit, or volts
-# into a current by a gain in A per V (V_X's packet path)
-GAIN_UNITS = {("V/rtHz", "V/rtHz"), ("A/rtHz", "A/rtHz"), ("V/rtHz", "A/rtHz")}
+# the points this bench's sources enter at
+FRONT_POINTS = ("ota1_input", "v1", "sum_current")
 
 
 def nsd(f_hz, asd, unit, points):
-    """One source's spectrum as the model takes it, checked: rising positive
-    frequencies over 10 kHz .. 100 MHz at >= 5 a decade, a finite density >= 0
-    at each, and signed finite gains at known points whose unit the gain
-    reaches from the density's (GAIN_UNITS)."""
-    f_hz = np.asarray(f_hz, dtype=float)
-    asd = np.asarray(asd, dtype=float)
-    if f_hz.ndim != 1 or f_hz.shape != asd.shape or f_hz.size < 2:
-        raise NoiseFrontError("f_hz and asd must be equal 1-D sequences")
-    if not (np.all(np.isfinite(f_hz)) and np.all(np.isfinite(asd))):
-        raise NoiseFrontError("a spectrum holds a non-finite value")
-    if f_hz[0] <= 0 or np.any(np.diff(f_hz) <= 0):
-        raise NoiseFrontError("f_hz must be positive and rising")
-    if np.any(asd < 0):
-        raise NoiseFrontError("a negative density")
-    if f_hz[0] > 10e3 * (1 + 1e-9) or f_hz[-1] < 100e6 * (1 - 1e-9):
-        raise NoiseFrontError(f"the spectrum ({f_hz[0]:.3g} .. {f_hz[-1]:.3g} Hz) does not "
-                              "cover 10 kHz .. 100 MHz")
-    if np.max(np.diff(np.log10(f_hz))) > 0.2 + 1e-9:
-        raise NoiseFrontError("fewer than 5 points a decade")
-    if not points:
-        raise NoiseFrontError("no injection point")
-    checked = []
-    for item in points:
-        try:
-            point, gain = item
-            gain = float(gain)
-        except (TypeError, ValueError):
-            raise NoiseFrontError("a point must be (name, gain)") from None
-        if POINT_UNITS.get(point) is None:
-            raise NoiseFrontError(f"unknown injection point {point!r}")
-        if not math.isfinite(gain):
-            raise NoiseFrontError(f"gain at {point} is not finite")
-        if (unit, POINT_UNITS[point]) not in GAIN_UNITS:
-            raise NoiseFrontError(f"{point} takes {POINT_UNITS[point]}, not {unit}")
-        checked.append((point, gain))
-    return {"f_hz": tuple(float(x) for x in f_hz), "asd": tuple(float(x) for x in asd),
-            "unit": unit, "points": tuple(checked)}
+    """One source's spectrum as the model takes it, checked by the model's own
+    rules (model.noise.block_spectrum), at one of this bench's points."""
+    try:
+        if any(not isinstance(item, (tuple, list)) or len(item) != 2 or item[0] not in FRONT_POINTS
+               for item in points):
+            raise ParamError(f"an injection point outside {FRONT_POINTS}")
+        return model_noise.block_spectrum(f_hz, asd, unit, points, "noise_front")
+    except ParamError as error:
+        raise NoiseFrontError(str(error)) from None
 
 
 def dq_dvx_c_per_v(fc_per_mv):

@@ -45,6 +45,10 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 from corner import ROOT  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from model import noise as model_noise  # noqa: E402
+from model.params import ParamError  # noqa: E402
+
 DECKS = Path(__file__).resolve().parent / "decks"
 SPICE_DIR = ROOT / "spice"
 
@@ -102,20 +106,17 @@ def log_interp(f_src, y_src, f_dst, name="spectrum"):
 
 
 def nsd(f_hz, asd, unit, points):
-    """A `_nsd_<source>` dict of the noise contract, checked."""
-    f, a = spectrum(f_hz, asd, "nsd", positive=False)
-    if f[0] > 1e4 * (1 + 1e-9) or f[-1] < 1e8 * (1 - 1e-9):
-        raise NoiseError("nsd: the frequencies must cover 10 kHz .. 100 MHz")
-    decades = math.log10(f[-1] / f[0])
-    if f.size < 5 * decades + 1 - 1e-9:
-        raise NoiseError("nsd: fewer than 5 points a decade")
+    """A `_nsd_<source>` dict of the noise contract, checked by the model's own
+    rules (model.noise.block_spectrum), at one of this bench's points and units."""
     if unit not in UNITS:
         raise NoiseError(f"nsd: unit {unit!r} is not one of {UNITS}")
-    points = tuple((str(point), float(gain)) for point, gain in points)
-    if not points or any(p not in POINTS or not math.isfinite(g) for p, g in points):
-        raise NoiseError(f"nsd: bad injection points {points!r}")
-    return {"f_hz": tuple(float(x) for x in f), "asd": tuple(float(x) for x in a),
-            "unit": unit, "points": points}
+    try:
+        if any(not isinstance(item, (tuple, list)) or len(item) != 2 or item[0] not in POINTS
+               for item in points):
+            raise ParamError(f"an injection point outside {POINTS}")
+        return model_noise.block_spectrum(f_hz, asd, unit, points, "noise_outer")
+    except ParamError as error:
+        raise NoiseError(f"nsd: {error}") from None
 
 
 def _at_grid(psd, scale):
@@ -300,13 +301,7 @@ def cell_lines(text, cell):
     """The statements of subcircuit cell in text (comments dropped, '+' joined),
     its port list first."""
     lines, inside, ports = [], False, None
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-            continue
+    for line in spice.logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             inside, ports = True, words[2:]
@@ -314,7 +309,7 @@ def cell_lines(text, cell):
         if inside and words[0].lower() == ".ends":
             return ports, lines
         if inside:
-            lines.append(line.strip())
+            lines.append(line)
     raise NoiseError(f"cell {cell} not found, or not closed")
 
 

@@ -59,6 +59,7 @@ noise (the vx and vt_buf sources) and the supply's.
 import math
 import re
 import string
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -68,6 +69,10 @@ import inner
 import measure
 import spice
 from corner import ROOT
+
+sys.path.insert(0, str(ROOT))
+from model import noise as model_noise  # noqa: E402
+from model.params import ParamError  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
 FV_CONV = ROOT / "spice" / "fv_conv.sp"
@@ -476,8 +481,12 @@ def gate_noise(corner, folder, source, levels, op):
 # The block run
 # ------------------------------------------------------------------------------
 def spectrum(f_hz, asd):
-    return {"f_hz": tuple(float(x) for x in f_hz), "asd": tuple(float(x) for x in asd),
-            "unit": "A/rtHz", "points": (("sum_current", 1.0),)}
+    """A density into SUM as the model takes it, checked by its own rules."""
+    try:
+        return model_noise.block_spectrum(f_hz, asd, "A/rtHz", (("sum_current", 1.0),),
+                                          "noise_packet")
+    except ParamError as error:
+        raise NoiseError(str(error)) from None
 
 
 PAIRS = (("dvgn", "conv_dq_dvgn_fc_per_mv"), ("dvgp", "conv_dq_dvgp_fc_per_mv"),

@@ -291,7 +291,7 @@ LATCH_STATES = {
 }
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """Netlist lines with '+' continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
@@ -321,7 +321,7 @@ def cell_library(texts):
     """{cell: (instances inside it, its netlist text)} from netlist texts."""
     library, name, inside = {}, None, []
     for text in texts:
-        for line in _logical_lines(text):
+        for line in logical_lines(text):
             words = line.split()
             if words[0].lower() == ".subckt":
                 name, inside = words[1].lower(), []
@@ -347,7 +347,7 @@ def _cell_nodes(body, library, table, what):
             if missing:
                 raise SimError(f"{what} node {missing[0]} not found in cell {cell}")
     top, depth = [], 0
-    for line in _logical_lines(body):
+    for line in logical_lines(body):
         word = line.split()[0].lower()
         depth += word == ".subckt"
         if depth == 0:
@@ -376,7 +376,7 @@ def latch_ics(body, vdd, library=None, states=None):
     """
     library = _default_library() if library is None else library
     states = LATCH_STATES if states is None else states
-    preset = {m.lower() for line in _logical_lines(body) if line.lower().startswith(".ic")
+    preset = {m.lower() for line in logical_lines(body) if line.lower().startswith(".ic")
               for m in re.findall(r"v\(([^)]+)\)", line, re.I)}
     held = [(node, level) for node, level in _cell_nodes(body, library, states, "latch")
             if node not in preset]

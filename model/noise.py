@@ -225,6 +225,21 @@ def check_spectrum(name, entry):
     return f_hz, asd, checked
 
 
+def block_spectrum(f_hz, asd, unit, points, name="source"):
+    """A block run's `_nsd_<source>` entry, checked as the estimate reads it
+    (check_spectrum), over F_LOW_HZ .. F_HIGH_HZ at 5 points a decade or more."""
+    entry = {"f_hz": f_hz, "asd": asd, "unit": unit, "points": points}
+    f_hz, asd, points = check_spectrum(name, entry)
+    if f_hz[0] > F_LOW_HZ * (1 + 1e-9) or f_hz[-1] < F_HIGH_HZ * (1 - 1e-9):
+        raise ParamError(f"noise source {name}: its spectrum ({f_hz[0]:.3g} to "
+                         f"{f_hz[-1]:.3g} Hz) does not cover {F_LOW_HZ:.3g} to "
+                         f"{F_HIGH_HZ:.3g} Hz")
+    if np.max(np.diff(np.log10(f_hz))) > 0.2 + 1e-9:
+        raise ParamError(f"noise source {name}: fewer than 5 points a decade")
+    return {"f_hz": tuple(float(x) for x in f_hz), "asd": tuple(float(x) for x in asd),
+            "unit": unit, "points": tuple(points)}
+
+
 def density_on(f_src, asd, f_hz, name="source"):
     """The density on the grid f_hz, linear in log frequency; no extrapolation."""
     f_hz = np.asarray(f_hz, dtype=float)

@@ -194,3 +194,17 @@ def test_garbled_source_raises(garble):
     figures["_nsd_ota2"] = garble(figures["_nsd_ota2"])
     with pytest.raises(ParamError):
         noise.jitter_by_source(nominal(), figures)
+
+
+def test_block_spectrum_keeps_a_good_entry_and_refuses_a_short_or_sparse_one():
+    f = np.logspace(4, 8, 21)                   # 5 a decade over the band
+    entry = noise.block_spectrum(f, np.full(f.size, 2e-9), "V/rtHz", [("v1", -1.5)])
+    assert entry["points"] == (("v1", -1.5),) and len(entry["f_hz"]) == 21
+    assert entry["asd"][0] == pytest.approx(2e-9)
+    for bad_f in (np.logspace(4.1, 8, 21), np.logspace(4, 7.9, 21), np.logspace(4, 8, 17)):
+        with pytest.raises(ParamError):
+            noise.block_spectrum(bad_f, np.full(bad_f.size, 2e-9), "V/rtHz", [("v1", 1.0)])
+    with pytest.raises(ParamError):
+        noise.block_spectrum(f, np.full(f.size, 2e-9), "V/rtHz", [("ref_time", 1.0)])
+    with pytest.raises(ParamError):
+        noise.block_spectrum(f, np.full(f.size, -2e-9), "V/rtHz", [("v1", 1.0)])

@@ -268,6 +268,15 @@ but stopped the lock range's offset-trim deck of one seed at ff in the sign-off 
 6ec5612, so it is held back (`doc/failures/vx-buffer-memory.md`, `vx-buffer-lockrange-ff.md`;
 plot of the trial `doc/plots/settle_probe_ss.png`, written by `tools/plot_settle_probe.py`).
 
+`make forced-vt CORNER=... GAP_MV=...` (`tools/forced_vt.py`, outside CI) runs the settling
+deck twice with the outer loop open and the VT pin held, at the balance deck's V_T and that
+plus GAP_MV, from the loop bench's presets (its run folder's `figures.pkl`), and fits the inner
+loop's own balance from both (charge per cycle against V_T and the divider's error). At ss on
+this version (the gap printed by `make loop` there, +0.238 mV; 1190 and 1182 CPU seconds,
+schematic) it puts the loop's balance +0.51 mV above the deck's (+0.58 mV with C_T's slope held
+at the deck's): the same sign as the printed gap, its size not pinned, because the forced runs
+hold 380 to 440 ps of error and the step back to zero error rides on the charge slope.
+
 `make loop-full` was run once at tt, on the common-gate converter before C_T was reduced
 (commit d36b558): after 123 minutes of ngspice it failed, because reference interval 2 held no
 divider edge: the whole transistor loop slipped a cycle while pulling in the 0.6 ns step. The
