@@ -554,8 +554,9 @@ added DR-53 to DR-57. No limit was eased. The logic's rows (DR-43 to DR-47, DR-5
 step of DR-57) name the logic bench case that will cover them and stand in ``signoff/pending``
 (``logic_repairs``); so do the front end's noise rows (``front_end_noise``), whose redesign
 starts from the jitter estimate below. The figures of this section come from the runs named
-in them: ``make loop`` and ``make model`` at one corner each on this version (schematic block
-runs; the model fitted to them), outside sign-off.
+in them: ``make loop`` and ``make model`` at one corner each on commit 3c347c2 (schematic block
+runs; the model fitted to them), outside sign-off; the sign-off run of commit 78eabbf, on the
+same circuits, printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -628,9 +629,11 @@ runs; the model fitted to them), outside sign-off.
        time at the corner, at least 20 cycles past it.
      - Built: ``spice/dpbias.sp`` and a cpump into SUM on a detector of its own (clvf_core);
        the ``dpump`` block run; the settling run's length from the fitted model
-       (``loop.run_length``). At ss (``make loop``) ``lock_error_ps`` 13.3 ps over the last 20
-       of 124 cycles (84 the model's settling), ``model_error_pct`` 73.7 %; the model's
-       ``outer_peaking_db`` 0.01 / 0.00 dB at ss / ff (``make model``).
+       (``loop.run_length``). ``make loop`` at each corner: ``lock_error_ps`` 5.0 / 13.3 /
+       1.0 ps at tt / ss / ff over the last 20 of 110 / 124 / 110 cycles (the model's
+       settling 35 / 84 / 26 cycles), ``model_error_pct`` 9.3 / 73.7 / 2.4 %; the model's
+       ``outer_peaking_db`` 0.00 / 0.01 / 0.00 dB (``make model``). ``lock_corners`` is met;
+       ``model_agreement`` stands pending at ss.
    * - DR-50
      - The model's noise module gave OTA1 a gain of 1 + C_D/C_I1, fed V_X in at V_T, had no
        level source and took the reference, PFD and output floors from no bench.
@@ -646,9 +649,13 @@ runs; the model fitted to them), outside sign-off.
      - moderate
      - Its sign checked against forced-V_T runs; not used as a preset until then; the
        documents corrected.
-     - No preset uses the gap. ``make forced-vt`` (``tools/forced_vt.py``): forced-V_T runs
-       of the settling deck at ss beside the printed gap; the README and the pending list no
-       longer book the ss error to it (see ``balance_gap`` in ``signoff/pending``).
+     - No preset uses the gap. ``make forced-vt`` (``tools/forced_vt.py``): two forced-V_T
+       runs of the settling deck at ss (PLLEN = 0, 359.489 and 359.727 mV, 100 cycles,
+       schematic) beside the gap ``make loop`` printed there, +0.238 mV: they put the inner
+       loop's own balance +0.51 mV above the deck's (+0.58 mV with C_T's slope held), the
+       same sign, the size not pinned because the forced runs hold 380 to 440 ps of error.
+       The README and the pending list no longer book the ss error to the gap: it is the
+       release transient's (``balance_gap`` in ``signoff/pending``).
    * - DR-52
      - No row reads OTA1's noise, the largest jitter term.
      - moderate

@@ -32,81 +32,109 @@ means that everything that failed stands in `signoff/pending`.
 
 ## 1. Results
 
-Latest sign-off run: `.ci/run` of commit 797564c on a clean clone on this machine (8 cores) passed
-in 49.0 minutes, the sign-off 47.4 of them and 346.8 CPU minutes (loop 47.8 / 47.9 / 64.9, model
-55.4 / 57.0 / 71.3, duty 0.8 / 0.8 / 0.9 at tt / ss / ff), SIGNOFF OPEN with every failed row in
-`signoff/pending`. It runs the circuits of commit 1b39406 with the model bench's balance and
-staircase at the calibration's codes, the staircase up and back down and the three own rows.
-Schematic unless marked: lock error 5.5 / 64.2 / 10.0 ps, model_error_pct 9.4 / 83.2 / 2.2 %,
-power 6.55 mW at tt; `divider_count`, `pfd_gain` and `bias_start` 0 at every corner;
-converter_slope 2.83 / 2.55 / 3.34 fC/ns (up and down, at the picked codes); lock_range 77.1 /
-23.3 / 88.6 mV; model balance V_T 348.1 / 359.5 / 364.7 mV, the loop bench's at the same codes;
-model rows inner bandwidth 23.1 / 16.8 / 22.8 MHz, outer bandwidth 0.877 / 0.832 / 0.904 MHz,
-outer peaking 2.68 / 2.33 / 3.40 dB, ratio 26.4 / 20.2 / 25.2, ring suppression 31.0 / 26.7 /
-35.2 dB (model). The loop's own balance from the settling run's last 20 cycles stands 0.014 /
-0.297 / -0.029 mV from the balance deck's (`settle_balance_gap_mv`). The table below is from
-the earlier run of commit 1b39406.
-
-The figures below come from the sign-off run of commit 1b39406: `.ci/run` on a clean clone on
-this machine (8 cores), which ran `signoff run signoff/clvf.toml` whole in 46 minutes (the
-sign-off 45 of them, 341 CPU minutes; section 1.2). Its verdict was SIGNOFF OPEN: every row that
-failed stands in `signoff/pending`, and no other row failed. This version holds the fast biases,
-the settling run from the integrators' release and the model at the calibration's codes
-(section 1.1). "Schematic" is transistors with estimated wire loads; "model" is the loop model
-fitted to the block runs of the same bench at the same corner, at the band and integrator gain
-code the calibration picks there, its rows measured by phase injection. Rows not met are in
-`signoff/pending`.
+Latest sign-off run: `.ci/run` of commit 78eabbf on a clean clone on this machine (8 cores)
+passed in 55 minutes, the sign-off 53.9 of them and 382.6 CPU minutes (section 1.2), SIGNOFF
+OPEN with every failed row in `signoff/pending`: 22 of 32 items passed, and the rows that
+failed are `jitter`, `model_agreement` (ss), `converter_slope` and the rows whose bench is not
+built (`cold_start`, the logic bench's and the flow's). This version adds the damping pump
+(section 2) and the jitter estimate by source. "Schematic" is transistors with estimated wire
+loads; "model" is the loop model fitted to the block runs of the same bench at the same corner,
+at the band and integrator gain code the calibration picks there (8 / 2 / 20 and 8 / 11 / 7 at
+tt / ss / ff), its rows measured by phase injection.
 
 | row (limit) | tt 0.70 V 25 C | ss 0.665 V 125 C | ff 0.735 V -40 C | source |
 |---|---|---|---|---|
 | ring_range_low, lowest reachable (<= 3.25 GHz) | 1.58 | 0.91 | 2.83 | schematic, `model` ring run |
-| ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.54 | 15.10 | schematic, `model` ring run |
-| ring_band_overlap (>= 3 %) | 23.6 | 19.1 | 26.2 | schematic, `model` ring run |
-| converter_slope, own row (<= 2.5 fC/ns) | 2.86 | 2.58 | 3.30 | schematic, `model` nine-shift staircase on `clvf_inner` |
+| ring_range_high, highest reachable (>= 4.75 GHz) | 10.09 | 6.48 | 15.28 | schematic, `model` ring run |
+| ring_band_overlap (>= 3 %) | 23.6 | 18.7 | 26.8 | schematic, `model` ring run |
+| converter_slope, own row (<= 2.5 fC/ns) | 2.83 | 2.55 | 3.34 | schematic, `model` nine-shift staircase on `clvf_inner` |
+| net_signed_slope, own row (-0.40..+0.86 per us) | +0.65 | +0.78 | +0.41 | model: the staircase's local slope at zero shift and the `dpump` run's current, over Q_D |
 | lock_range, own row (>= 20 mV) | 77.1 | 23.3 | 88.6 | schematic, `model` lock-range run, 16 seeds |
 | spur_pump (<= -35 dBc) | -93.2 | -94.7 | -85.9 | schematic, `model` detector-and-pump bench, a bound |
 | spur_converter (<= -35 dBc) | -45.8 | -58.0 | -46.0 | schematic, `model` converter bench's spur run |
-| inner_bandwidth (15..25 MHz) | 23.1 | 16.8 | 22.8 | model, by injection, igain 8 / 11 / 7 |
-| outer_bandwidth (0.5..1.0 MHz) | 0.88 | 0.82 | 0.90 | model, by injection |
-| outer_peaking (<= 1.5 dB) | 2.70 | 2.25 | 3.34 | model, by injection |
-| bandwidth_ratio (>= 15) | 26.3 | 20.5 | 25.2 | model, by injection |
-| ring_noise_suppression at 1 MHz (>= 10 dB) | 31.0 | 26.7 | 35.2 | model, by injection |
+| inner_bandwidth (15..25 MHz) | 23.1 | 16.8 | 22.8 | model, by injection |
+| outer_bandwidth (0.5..1.0 MHz) | 0.630 | 0.583 | 0.686 | model, by injection |
+| outer_peaking (<= 1.5 dB) | 0.00 | 0.01 | 0.00 | model, by injection |
+| bandwidth_ratio (>= 15) | 36.7 | 28.8 | 33.3 | model, by injection |
+| ring_noise_suppression at 1 MHz (>= 10 dB) | 32.2 | 27.9 | 36.3 | model, by injection |
 | duty_low / duty_high (45..55 %, 16 seeds) | 48.4 / 52.0 | 48.0 / 52.0 | 48.1 / 51.7 | schematic, `duty` run |
-| lock_typical, last 20 of 110 cycles (<= 20 ps) | 5.5 | | | schematic, `loop` settling run |
-| lock_corners (<= 20 ps) | 5.5 | 64.2 | 10.0 | schematic, `loop` settling run |
+| lock_typical, last 20 cycles (<= 20 ps) | 5.0 | | | schematic, `loop` settling run |
+| lock_corners, last 20 cycles (<= 20 ps) | 5.0 | 13.3 | 1.0 | schematic, `loop` settling run of 110 / 124 / 110 cycles |
 | lock_cycles, faulty cycles of ten (0) | 0 | 0 | 0 | schematic, `loop` cycles run |
-| model_agreement (<= 20 %) | 9.4 | 83.1 | 2.2 | model against the `loop` settling run |
-| power at 4.75 GHz, output loaded (<= 20 mW) | 6.55 | | | schematic, `loop` cycles run |
-| jitter (<= 4 ps) | not measured | not measured | not measured | pending: of the noise inputs only the ring's is estimated |
-| cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic |
+| model_agreement (<= 20 %) | 9.3 | 73.7 | 2.4 | model against the `loop` settling run |
+| power at 4.75 GHz, output loaded (<= 20 mW) | 6.60 | | | schematic, `loop` cycles run |
+| jitter, 10 kHz..100 MHz (<= 4 ps) | 14.0 | 21.9 | 12.5 | model estimate from simulated sensitivities and device noise (below) |
+| cold_start (<= 20 us) | not built | not built | not built | pending: needs the logic bench |
+
+`divider_count`, `pfd_gain` and `bias_start` read 0 at every corner. The settling run's length
+came from the fitted model: its settling within 10 ps took 35 / 84 / 26 cycles after the step,
+so the run went 110 / 124 / 110 cycles. Before the damping pump (sign-off run of commit 797564c)
+the lock error was 5.5 / 64.2 / 10.0 ps and the outer peaking 2.68 / 2.33 / 3.40 dB. The damping
+pump's run gives 5.90 / 6.54 / 4.99 uA (UP and DN 0.4 / 3.5 / 0.1 % apart), 0.65 / 0.66 / 0.64 %
+of f_ref Q_D against the converter run's packet, 46 / 41 / 54 uW. At ss the transistors'
+release leaves -185 ps of phase at the step, which the model run from the same release lacks,
+so the model's agreement misses there (`model_agreement`, `no_slow_memory` pending), and the
+model's loop rows are evidence of the dynamics at tt and ff only.
+
+**Jitter by source** (model estimate from simulated sensitivities and device noise, the same
+run; ps rms at 4.75 GHz, 10 kHz to 100 MHz; `doc/failures/jitter-estimate-as-built.md`):
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| OTA1's offset DAC and R_os | 9.27 | 12.00 | 8.64 |
+| OTA1's own devices | 4.63 | 10.85 | 3.21 |
+| V_X buffer (OTA1's reference, packet path) | 5.05 | 9.98 | 3.72 |
+| DIV level / REF level | 5.02 / 4.57 | 6.84 / 5.46 | 4.75 / 4.50 |
+| kT/C of the packets | 3.47 | 4.46 | 3.19 |
+| R_2 string and gain mux / R_z / OTA2 | 1.35 / 0.64 / 0.56 | 2.75 / 1.26 / 1.51 | 1.00 / 0.46 / 0.36 |
+| ring | 0.97 | 2.24 | 0.59 |
+| outer filter's R / V_T buffer / pump / damping pump | 1.15 / 0.51 / 0.28 / 0.10 | 1.56 / 0.61 / 0.40 / 0.14 | 0.88 / 0.56 / 0.21 / 0.10 |
+| V_X folded / VCM | 0.72 / 0.15 | 0.40 / 0.21 | 1.07 / 0.15 |
+| refbuf / divider / output buffer / PFD edges | 0.06 / 0.03 / 0.02 / 0.02 | 0.11 / 0.07 / 0.03 / 0.03 | 0.04 / 0.02 / 0.01 / 0.01 |
+| total | 14.0 | 21.9 | 12.5 |
+
+OTA1's input noise at 1 MHz, its devices and offset DAC together, is 10.8 / 10.7 / 9.2 nV/rtHz,
+and the front end's in-band gain 2 pi N (C_S + C_I1) / Q_D 7.9 / 9.0 / 7.3 krad/V: the front
+end is what the converter's redesign for noise must change. The plot shows the sources at ss,
+the worst corner (`doc/plots/phase_noise_by_source_ss.png`, written by `tools/plot_noise.py`
+from that run's model bench folder).
+
+![Phase noise by source at ss](doc/plots/phase_noise_by_source_ss.png)
+
+**Jitter transfer from the reference pin** (for the datasheet, no row; model, the PFD's REF and
+the converter's REF packets stepped together): -3 dB at 22.9 / 16.6 / 22.8 MHz with 2.5 / 8.6 /
+2.6 dB of peaking at tt / ss / ff. The reference reaches the output through the inner loop, whose
+converter compares REF and DIV cycle by cycle, so the pin's jitter passes up to the inner
+bandwidth, and at ss with the inner loop's own peaking (`inner_margin`).
+
+**Against the thesis.** *Low-Noise Monolithic Frequency Synthesizers for Wireless
+Transceivers*, section 5.8, reports up to 20 dB less ring phase noise inside a loop bandwidth of
+about 800 kHz, and section 5.6 an equivalent CLV/F gain of about 40 MHz/V. Here the inner loop's
+17 to 23 MHz bandwidth suppresses the ring by 27.9 to 36.3 dB at 1 MHz (model, above), and the
+converter's equivalent gain from V_T, N f_ref C_T / Q_D, is 2.00 / 2.00 / 1.91 GHz/V at N = 19
+(105 MHz/V at the divider's output), because V_T's window is a few hundred mV where the thesis's
+F/V swings the whole supply. A comparison, not a row.
 
 The ring's phase noise at 1 MHz, an estimate from its simulated impulse sensitivity and device
 noise (schematic, `model` ring noise run of the same sign-off run): -87.7 / -84.9 / -90.8
 dBc/Hz at tt / ss / ff, 1/f^3 corner 0.36 / 0.23 / 0.53 MHz.
 
-The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
-phase injection; the model follows the transistor settling run within 9.4 % at tt and 2.2 % at
-ff, but not at ss (83.1 %, `model_agreement`), so they are not yet evidence of the loop's
-dynamics there. At ss the loop's mean V_T over the warm-up stands 0.34 mV under the balance runs'
-(-33 ps through the pump's proportional path); read from the run's last 20 cycles the loop's own
-balance stands 0.30 mV above the balance deck's there, where at tt the two agree within 0.035 mV
-(`balance_gap`, `doc/failures/loop-balance-gap.md`), and the calibration's igain code 11
-leaves the inner loop 25 degrees of phase margin and 7.7 dB of peaking in the model (51.5 degrees
-and 1.8 dB at tt; `inner_margin`).
-
-Other figures of the same run, at tt / ss / ff (schematic): the calibration's codes in the loop
-bench band 8 / 2 / 20, igain 8 / 11 / 7, level 8 at all three, C_F 17 / 20 / 13, ostrim 32 /
-36 / 32 and tap 8 / 11 / 8 (the `cal_` lines of the loop bench's log); balance V_T at those codes
-348.1 / 359.5 / 364.7 mV, V_T's drift over the settling run 0.09 / -0.52 / -0.05 mV; the
-model bench's balance at nominal trims 356.9 / 380.0 / 336.3 mV.
+Other figures of the same run, at tt / ss / ff (schematic): the calibration's codes band 8 / 2 /
+20, igain 8 / 11 / 7, level 8 at all three, C_F 17 / 20 / 13, ostrim 32 / 36 / 32 and tap 8 /
+11 / 8; balance V_T at those codes 348.1 / 359.5 / 364.6 mV, V_T's drift over the settling run
+0.07 / -0.05 / 0.03 mV. The loop's own balance over the settling run's last 20 cycles stands
+0.032 / 0.238 / 0.023 mV from the balance deck's (`settle_balance_gap_mv`); forced-V_T runs at
+ss put it on the same side (`make forced-vt`, section 4), and the ss lock error is not booked to it.
 
 The settling run closes `clvf_core` on transistors around a behavioural oscillator and divider
 fitted to the ring bench at the same corner; the cycles run is `clvf_top` wholly on transistors.
-The plot shows the settling run at tt against the model (`doc/plots/lock_transient_tt.png`,
-written by `tools/plot_lock.py` from the loop bench's folder); the ring's bands at tt are in
-`doc/plots/ring_tuning_tt.png` (written by `plot_tuning` in `bench/ring_div.py`).
+The plot shows the settling run at ss, the worst corner, against the model
+(`doc/plots/lock_transient_ss.png`, written by `tools/plot_lock.py` from that run's loop bench
+folder): the release's -185 ps before the step, which the model lacks, and both within 20 ps
+over the last 20 cycles; the ring's bands at tt are in `doc/plots/ring_tuning_tt.png` (written by
+`plot_tuning` in `bench/ring_div.py`).
 
-![Settling run at tt](doc/plots/lock_transient_tt.png)
+![Settling run at ss](doc/plots/lock_transient_ss.png)
 
 ### 1.1 The third revision's trial
 
@@ -134,32 +162,29 @@ and back down, and three rows of the project's own check the divider, the PFD an
 ### 1.2 Sign-off time
 
 CI cuts a run off at 120 minutes and aims at 30; the architecture allows the sign-off 400 CPU
-minutes and 60 minutes on 8 cores, and the loop bench's chain at its slowest corner 40 minutes.
-`.ci/run` of commit 1b39406 on a clean clone on this machine (8 cores) took 45.9 minutes, the
-sign-off 44.7 of them and 340.8 CPU minutes; the loop bench at ff, its slowest, ended 39.8
-minutes after it started, its settling run last. The 30 minutes CI aims at is not reached
-(`ci_time` in `signoff/pending`). The run of commit d96eb9a took 104 minutes and 772 CPU minutes;
-what changed since (`doc/failures/ci-time.md`, attempt 15): the lock range predicts each seed's
-lock V_T with the C_F step scaled to the seed and refuses source-stepped starts, so few seeds
-run their third transient (193 CPU minutes to 82); the spur rows come from two block benches,
-not from the core (49 to 0 in CI; `make spur-core` keeps the core's runs); the settling run
-starts warm and a stalled segment goes on from its stall (136 to 73, 110 cycles against 90); the
-loop bench's balance and staircase at the calibration's codes take 32, not 66.
+minutes, and CI is to end within 75 minutes on 8 cores. `.ci/run` of commit 78eabbf on a clean
+clone on this machine (8 cores) took 55 minutes, the sign-off 53.9 of them and 382.6 CPU
+minutes. The loop benches ended 36.7 / 39.7 / 52.4 minutes into the sign-off at tt / ss / ff,
+the model benches 46.2 / 46.0 / 54.0. The 30 minutes CI aims at is not reached (`ci_time` in
+`signoff/pending`). Against the run of commit 797564c (49.0 minutes, 346.8 CPU minutes) the
+damping pump's and the noise benches' runs add some 10 CPU minutes to the model benches, the
+loop benches run the damping pump's bench with their presets, and the settling run at ss goes
+124 cycles, the model's settling time and 25 more, where it went 110.
 
 CPU minutes of that run (user plus system time of every ngspice process, the benches' `cpu_s_*`
 lines, `tools/cpu_table.py`):
 
 | bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| loop | 46.4 | 46.2 | 65.0 | 157.6 |
-| model | 55.6 | 57.0 | 68.1 | 180.7 |
-| duty | 0.8 | 0.8 | 0.9 | 2.5 |
-| all | 102.9 | 104.0 | 133.9 | 340.8 |
+| loop | 52.2 | 54.2 | 76.5 | 182.8 |
+| model | 57.8 | 59.4 | 80.3 | 197.5 |
+| duty | 0.7 | 0.7 | 0.8 | 2.2 |
+| all | 110.7 | 114.3 | 157.6 | 382.6 |
 
-The largest groups over the three corners: the lock range 81.5, the settling run 72.9, the loop
-bench's balance and staircase 32.1, the model bench's staircase 29.2, the cycles run 23.6 and the
-model bench's balance 15.6. The loop benches ended 33 / 33 / 41 minutes into the run at tt / ss /
-ff, the model benches 43 / 43 / 45.
+The largest groups over the three corners: the settling run 86.1, the lock range 79.5, the loop
+bench's balance and staircase 39.9, the model bench's staircase 35.1, the cycles run 27.7 and
+the model bench's balance 23.6; the noise benches take 7.3 and the damping pump's 2.3 (model
+bench) and about 2 (loop bench).
 
 ## 2. How it works
 
@@ -250,11 +275,11 @@ Icarus and its synthesis check (section 7), and the second the typical-corner lo
 `tt_0p70v_25c`) outside sign-off, leaving their decks and logs in `build/bench/`.
 `make loop-full` is the whole transistor loop from a phase step, which takes far longer than CI
 allows. `make signoff` runs the whole sign-off, as `.ci/run` does after the tests; it runs the
-three corners' benches side by side. The sign-off run of commit 1b39406 took 44.7 minutes on
-8 cores (340.8 CPU minutes, section 1.2), not the 30 CI aims at: the loop bench's settling run
-at ff alone is one serial chain of about 29 CPU minutes, since no deck that holds the core runs
+three corners' benches side by side. The sign-off run of commit 78eabbf took 53.9 minutes on
+8 cores (382.6 CPU minutes, section 1.2), not the 30 CI aims at: the loop bench's settling run
+at ff alone is one serial chain of about 34 CPU minutes, since no deck that holds the core runs
 with a step above 3.5 ps (`doc/failures/core-time-step.md`). On a machine of 2 cores the same
-run would take about three hours.
+run would take about three and a half hours.
 
 `make probe CORNER=... [MODE=open VT_MV=...]` runs the zero-error settling probe
 (`tools/settle_probe.py`, outside CI): the settling deck at zero phase error from the
@@ -432,8 +457,8 @@ run when an interval holds other than one; the settling run prints V_T's drift a
 the balance. `model_error_pct` is the larger of the model's worst per-cycle edge-error
 difference over the start error and its worst V_T difference over V_T's excursion, on the same
 run. The model's bandwidth, peaking, ratio and suppression rows are measured on the edge model by
-phase injection, but that model does not yet agree with the transistors (`model_agreement`), so
-they are not yet evidence of the loop's dynamics.
+phase injection; that model agrees with the transistors at tt and ff (9.3 and 2.4 %) but not at
+ss (73.7 %, `model_agreement`), so there they are not yet evidence of the loop's dynamics.
 
 Long transients are run in segments that each start from the whole node state of the one before,
 because these device models can stop a run with "timestep too small" at a point that a slightly
@@ -459,7 +484,13 @@ sign-off run's logs into a table of CPU minutes.
   describe parts of the trial of commit a92eb0c that this version does not hold (section 1.1);
   its fast biases and warm-started settling run (`ota-class-ab-fast-bias.md`,
   `ota1-low-band-gm.md`, `ota1-trim-reach-class-ab-mirrors.md`, `loop-warmup-memories.md`,
-  `vx-buffer-memory.md`) are in this version.
+  `vx-buffer-memory.md`) are in this version. The damping pump's notes are
+  `outer-peaking-damping.md` (why, and the loop with it), `dpump-cold-start.md` and
+  `dpump-time-step.md`; the jitter estimate of the circuits as built, the front end's starting
+  figure, is `jitter-estimate-as-built.md`.
+- `doc/plots/`: the ring's tuning at tt, the settling run at ss against the model, output phase
+  noise by source at ss (model estimate), and the zero-error probe's trial at ss; each names its
+  generator in section 1 or 4.
 - `signoff/pending`: every row, cell and fault that is not met or not built yet.
 
 ## 7. Logic

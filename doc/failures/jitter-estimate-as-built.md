@@ -1,8 +1,9 @@
 # Jitter of the circuits as built: 14.0 / 21.9 / 12.5 ps against 4 ps
 
 **What was run.** The jitter estimate by source (`model/noise.py`), fitted at each corner to
-the block runs of `make model CORNER=<corner>` on this version (schematic block runs; the loop
-model at the calibration's codes, with the damping pump). It is an estimate from simulated
+the block runs of `make model CORNER=<corner>` on commit 3c347c2 (schematic block runs; the
+loop model at the calibration's codes, with the damping pump); the sign-off run of commit
+78eabbf, on the same circuits, printed the same figures. It is an estimate from simulated
 sensitivities and device noise, not a noiseless run's jitter: each source is a one-sided
 density from a block run (`.noise` at the circuit's bias, the packets' sensitivity to a node
 from packet runs at +-5 mV on it, kT/C of the packet capacitors, edge noise over the edge's
@@ -42,7 +43,7 @@ OTA1's input noise at 1 MHz, its devices and the offset DAC together, is 10.8 / 
 2 pi N (C_S + C_I1) / Q_D is 7.9 / 9.0 / 7.3 krad/V with Q_D 3.62 / 3.93 / 3.14 pC from the
 converter run. The levels' gate nodes carry 25 / 20 pA/rtHz into SUM at ss (DIV / REF), kT/C
 16.5 pA/rtHz. The plot `doc/plots/phase_noise_by_source_ss.png` (`tools/plot_noise.py`,
-from the ss model run's `figures.pkl`) shows the sources at ss, the worst corner.
+from the sign-off run's ss model bench `figures.pkl`) shows the sources at ss, the worst corner.
 
 **Cause.** The front end: everything entering at OTA1's input rides on a gain of about
 8 to 9 krad/V, because C_S + C_I1, every capacitance on SUM with the integrating capacitor

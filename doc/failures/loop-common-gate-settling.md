@@ -5,7 +5,7 @@ behavioural ring and divider, V_T preset at the shift bench's balance of
 373.3 mV, no trial runs of the loop), the divider's error from a 0.6 ns start
 first grows to +820 ps over two cycles, then swings to -930 ps by cycle 12 and
 decays with the outer loop, leaving 197.6 ps over the last 20 of 90 cycles
-(`doc/plots/lock_transient_tt.png`). V_T moves by -5.5 mV and has not come
+(the plot of that run, since replaced). V_T moves by -5.5 mV and has not come
 back at cycle 90. The loop model, fitted to the same run's block benches,
 swings to only -150 ps and settles within 40 cycles (`model_error_pct`
 144.8 %). At ss the same run slipped a cycle (reference interval 9 held two

@@ -134,3 +134,13 @@ model by injection beside the s-domain):
 As built, the dpump block run at ff gives 5.00 uA, 0.64 % of the converter run's
 f_ref Q_D (3.14 pC): net slope +0.41 per us, outer peaking 0 dB, outer bandwidth 0.686 MHz,
 ratio 33.3, ring suppression at 1 MHz 36.3 dB (model by injection).
+
+**The loop with the damping pump** (`make loop` and `make model` at each corner on commit
+3c347c2, schematic; model rows by injection; the sign-off run of commit 78eabbf, on the same
+circuits, printed the same figures): outer peaking 0.00 / 0.01 / 0.00 dB at tt / ss / ff,
+outer bandwidth 0.630 / 0.583 / 0.686 MHz, net signed slope +0.65 / +0.78 / +0.41 per us
+(damping share 0.65 / 0.66 / 0.64 % of f_ref Q_D); the settling run's lock error 5.0 / 13.3 /
+1.0 ps over its last 20 cycles (64.2 ps at ss before), the model's agreement 9.3 / 73.7 / 2.4 %.
+The net slope at ss stands 0.08 per us under the window's top: a share 8 % lower would widen
+that to about 0.2 per us at the cost of the ss settling the pump buys (the review's runs:
+18.6 ps at 0.6 % against 12.8 ps at 0.7 %), so the share stays as built.
