@@ -146,7 +146,7 @@ def noise_packet_option(figures):
 def noise_front_option(figures):
     """V_X's packet-path gain from the packet run, the second integrator at the
     calibration's gain code."""
-    return {"dq_dvx_c_per_v": figures["conv_dq_dvx_fc_per_mv"] * 1e-15 / 1e-3,
+    return {"dq_dvx_c_per_v": noise_front.dq_dvx_c_per_v(figures["conv_dq_dvx_fc_per_mv"]),
             "igain_code": int(figures["_cal_codes"]["igain"])}
 
 
@@ -440,8 +440,13 @@ def at_codes(figures, codes):
 
 
 def fit_model(corner, figures):
-    """The loop model's parameters from the block runs' figures; the damping
-    pump's currents from its own run (dp_up_ua, dp_dn_ua) where it ran."""
+    """The loop model's parameters from the block runs' figures. The damping
+    pump is part of the core, so its run (dp_up_ua, dp_dn_ua) must be among
+    them: a model of the loop without it would be another loop."""
+    missing = [key for key in model_params.DAMPING_FIGURES if key not in figures]
+    if missing:
+        raise RuntimeError("the loop model needs the damping pump's run: missing "
+                           + ", ".join(missing))
     return model_params.from_figures(figures, corner.res_scale, corner.cap_scale, corner.temp)
 
 

@@ -602,38 +602,52 @@ def signed_slope_at_zero(shifts_s, charges_c):
     return float((charges[high] - charges[low]) / (shifts[high] - shifts[low]))
 
 
-def loop_balance(time, sum_v, v1_v, v_t_v, ref_s, errors_s, c_i1, c_s, slope_c_per_v,
-                 k_c_per_s, cycles, phase_s=None):
-    """The V_T at which the run's own converter would give zero net charge per
-    cycle at zero divider error, over its last `cycles` whole cycles.
+def cycle_charges(time, sum_v, v1_v, v_t_v, ref_s, c_i1, c_s, phase_s=None):
+    """Net charge into SUM and V_T's mean over each whole cycle of a run.
 
     Cycle n runs from phase_s after reference edge n to phase_s after edge n+1
-    (the balance deck's sample phase by default) and holds divider edge n+1,
-    whose error is errors_s[n+1]. Its net charge into SUM is the step of
-    C_I1 (SUM - v1) + C_S SUM; its V_T is V_T's mean over the cycle. Returns
-    the mean of V_T - (q - k e) / s over the cycles and the per-cycle values.
-    """
+    (the balance deck's sample phase by default) and holds divider edge n+1.
+    Its net charge into SUM is the step of C_I1 (SUM - v1) + C_S SUM; its V_T
+    is V_T's mean over the cycle. Returns (the divider edge each whole cycle
+    holds, q in C, V_T's mean in V)."""
     phase_s = inner.SHIFT_SAMPLE_PHASE_S if phase_s is None else phase_s
     arrays = [np.asarray(a, dtype=float) for a in (time, sum_v, v1_v, v_t_v)]
     if arrays[0].ndim != 1 or any(a.shape != arrays[0].shape for a in arrays) \
             or arrays[0].size < 2 or not all(np.all(np.isfinite(a)) for a in arrays):
         raise RuntimeError("the run's time, SUM, v1 and V_T are not equal finite sequences")
     time, sum_v, v1_v, v_t_v = arrays
+    if np.any(np.diff(time) <= 0):
+        raise RuntimeError("the run's time does not rise")
+    ref = np.asarray(ref_s, dtype=float)
+    if ref.ndim != 1 or ref.size < 2 or not np.all(np.isfinite(ref)):
+        raise RuntimeError("fewer than two finite reference edges")
+    if not (c_i1 > 0 and c_s > 0):
+        raise RuntimeError(f"bad C_I1 {c_i1!r} or C_S {c_s!r}")
+    starts = ref + phase_s
+    whole = np.nonzero((starts[:-1] >= time[0]) & (starts[1:] <= time[-1]))[0]
+    charge = c_i1 * (sum_v - v1_v) + c_s * sum_v
+    q = np.interp(starts[whole + 1], time, charge) - np.interp(starts[whole], time, charge)
+    v_mean = np.array([measure.average(time, v_t_v, starts[n], starts[n + 1]) for n in whole])
+    return whole + 1, q, v_mean
+
+
+def loop_balance(time, sum_v, v1_v, v_t_v, ref_s, errors_s, c_i1, c_s, slope_c_per_v,
+                 k_c_per_s, cycles, phase_s=None):
+    """The V_T at which the run's own converter would give zero net charge per
+    cycle at zero divider error, over its last `cycles` whole cycles
+    (cycle_charges): the mean of V_T - (q - k e) / s over them, e the error of
+    the divider edge each holds, and the per-cycle values.
+    """
     ref, errors = np.asarray(ref_s, dtype=float), np.asarray(errors_s, dtype=float)
     if ref.shape != errors.shape or not (np.all(np.isfinite(ref)) and np.all(np.isfinite(errors))):
         raise RuntimeError("one finite divider error per reference edge is needed")
-    if not (c_i1 > 0 and c_s > 0 and slope_c_per_v > 0 and math.isfinite(k_c_per_s)):
-        raise RuntimeError(f"bad C_I1 {c_i1!r}, C_S {c_s!r}, V_T slope {slope_c_per_v!r} "
-                           f"or charge slope {k_c_per_s!r}")
-    starts = ref + phase_s
-    whole = np.nonzero((starts[:-1] >= time[0]) & (starts[1:] <= time[-1]))[0]
-    if cycles < 1 or whole.size < cycles:
-        raise RuntimeError(f"the run holds {whole.size} whole cycles, not {cycles}")
-    picked = whole[-cycles:]
-    charge = c_i1 * (sum_v - v1_v) + c_s * sum_v
-    q = np.interp(starts[picked + 1], time, charge) - np.interp(starts[picked], time, charge)
-    v_mean = np.array([measure.average(time, v_t_v, starts[n], starts[n + 1]) for n in picked])
-    values = v_mean - (q - k_c_per_s * errors[picked + 1]) / slope_c_per_v
+    if not (slope_c_per_v > 0 and math.isfinite(k_c_per_s)):
+        raise RuntimeError(f"bad V_T slope {slope_c_per_v!r} or charge slope {k_c_per_s!r}")
+    held, q, v_mean = cycle_charges(time, sum_v, v1_v, v_t_v, ref, c_i1, c_s, phase_s)
+    if cycles < 1 or held.size < cycles:
+        raise RuntimeError(f"the run holds {held.size} whole cycles, not {cycles}")
+    held, q, v_mean = held[-cycles:], q[-cycles:], v_mean[-cycles:]
+    values = v_mean - (q - k_c_per_s * errors[held]) / slope_c_per_v
     return float(np.mean(values)), values
 
 

@@ -318,36 +318,32 @@ def nsd(f_hz, asd, unit, points):
     """One source's spectrum as the model takes it, checked by the model's own
     rules (model.noise.block_spectrum), at one of this bench's points."""
     try:
-        if any(not isinstance(item, (tuple, list)) or len(item) != 2 or item[0] not in FRONT_POINTS
-               for item in points):
-            raise ParamError(f"an injection point outside {FRONT_POINTS}")
-        return model_noise.block_spectrum(f_hz, asd, unit, points, "noise_front")
+        return model_noise.block_spectrum(f_hz, asd, unit, points, "noise_front", FRONT_POINTS)
     except ParamError as error:
         raise NoiseFrontError(str(error)) from None
 
 
-def dq_dvx_c_per_v(fc_per_mv):
-    """The packet runs' conv_dq_dvx_fc_per_mv in C per V (1 fC/mV = 1e-12 C/V)."""
+def finite_dq_dvx(value):
+    """dq/dV_X as a finite float, or the bench fails."""
     try:
-        value = float(fc_per_mv)
+        value = float(value)
     except (TypeError, ValueError):
-        raise NoiseFrontError(f"dq/dV_X {fc_per_mv!r} is not a number") from None
+        raise NoiseFrontError(f"dq/dV_X {value!r} is not a number") from None
     if not math.isfinite(value):
         raise NoiseFrontError("dq/dV_X must be finite")
-    return value * 1e-15 / 1e-3
+    return value
+
+
+def dq_dvx_c_per_v(fc_per_mv):
+    """The packet runs' conv_dq_dvx_fc_per_mv in C per V (1 fC/mV = 1e-12 C/V)."""
+    return finite_dq_dvx(fc_per_mv) * 1e-15 / 1e-3
 
 
 def vx_points(dq_dvx, f_ref_hz=F_REF_HZ):
     """V_X's injection points: OTA1's INP is V_X (gain +1 at ota1_input), and
     the packet path's net charge per cycle moves by dq/dV_X a volt, a current
     of f_ref dq/dV_X (A per V) into SUM."""
-    try:
-        dq_dvx = float(dq_dvx)
-    except (TypeError, ValueError):
-        raise NoiseFrontError(f"dq/dV_X {dq_dvx!r} is not a number") from None
-    if not math.isfinite(dq_dvx):
-        raise NoiseFrontError("dq/dV_X must be finite")
-    return (("ota1_input", 1.0), ("sum_current", float(f_ref_hz) * dq_dvx))
+    return (("ota1_input", 1.0), ("sum_current", float(f_ref_hz) * finite_dq_dvx(dq_dvx)))
 
 
 # ------------------------------------------------------------------------------

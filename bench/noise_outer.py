@@ -111,10 +111,7 @@ def nsd(f_hz, asd, unit, points):
     if unit not in UNITS:
         raise NoiseError(f"nsd: unit {unit!r} is not one of {UNITS}")
     try:
-        if any(not isinstance(item, (tuple, list)) or len(item) != 2 or item[0] not in POINTS
-               for item in points):
-            raise ParamError(f"an injection point outside {POINTS}")
-        return model_noise.block_spectrum(f_hz, asd, unit, points, "noise_outer")
+        return model_noise.block_spectrum(f_hz, asd, unit, points, "noise_outer", POINTS)
     except ParamError as error:
         raise NoiseError(f"nsd: {error}") from None
 

@@ -550,9 +550,10 @@ analog loop and once for the logic, with the runs each finding needed: block ``.
 and ss through the loop model's transfers, settling runs at ss from the sign-off run's first
 segment with and without a damping pump, and cocotb cases around the logic's stand-in. The
 plan's fourth revision carries the fixes; a second reading of it against the specification
-added DR-53 to DR-57. No limit was eased. The logic's rows (DR-43 to DR-47, DR-56 and the band
-step of DR-57) name the logic bench case that will cover them and stand in ``signoff/pending``
-(``logic_repairs``); so do the front end's noise rows (``front_end_noise``), whose redesign
+added DR-53 to DR-57. No limit was eased. The logic is built and tested (``rtl/``, ``make
+logic-test``); its rows here (DR-43 to DR-47, DR-56 and the band step of DR-57) are repairs to
+it, not made yet: each names the logic bench case that will cover it and stands in
+``signoff/pending`` (``logic_repairs``); so do the front end's noise rows (``front_end_noise``), whose redesign
 starts from the jitter estimate below. The figures of this section come from the runs named
 in them: ``make loop`` and ``make model`` at one corner each on commit 3c347c2 (schematic block
 runs; the model fitted to them), outside sign-off; the sign-off run of commit 78eabbf, on the

@@ -225,11 +225,16 @@ def check_spectrum(name, entry):
     return f_hz, asd, checked
 
 
-def block_spectrum(f_hz, asd, unit, points, name="source"):
+def block_spectrum(f_hz, asd, unit, points, name="source", allowed=None):
     """A block run's `_nsd_<source>` entry, checked as the estimate reads it
-    (check_spectrum), over F_LOW_HZ .. F_HIGH_HZ at 5 points a decade or more."""
+    (check_spectrum), over F_LOW_HZ .. F_HIGH_HZ at 5 points a decade or more;
+    allowed, when given, the injection points the block run may name."""
     entry = {"f_hz": f_hz, "asd": asd, "unit": unit, "points": points}
     f_hz, asd, points = check_spectrum(name, entry)
+    outside = [point for point, _ in points if allowed is not None and point not in allowed]
+    if outside:
+        raise ParamError(f"noise source {name}: injection point {outside[0]!r} is not one "
+                         f"of {tuple(allowed)}")
     if f_hz[0] > F_LOW_HZ * (1 + 1e-9) or f_hz[-1] < F_HIGH_HZ * (1 - 1e-9):
         raise ParamError(f"noise source {name}: its spectrum ({f_hz[0]:.3g} to "
                          f"{f_hz[-1]:.3g} Hz) does not cover {F_LOW_HZ:.3g} to "

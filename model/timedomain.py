@@ -360,21 +360,16 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
         heapq.heappush(queue, (time, sequence, kind, value))
         sequence += 1
 
-    def pfd_edge(time, which):
-        if which == "up":
-            run.up = True
-        else:
-            run.down = True
-        if run.up and run.down:
-            push(time + p.t_reset_s, "reset")
+    # the PFD's and the damping pump's detectors: (UP flag, DN flag, reset event)
+    main_detector = ("up", "down", "reset")
+    damping_detector = ("damp_up", "damp_down", "damp_reset")
 
-    def damping_edge(time, which):
-        if which == "up":
-            run.damp_up = True
-        else:
-            run.damp_down = True
-        if run.damp_up and run.damp_down:
-            push(time + p.t_reset_s, "damp_reset")
+    def detector_edge(detector, time, which):
+        """An edge sets its flag; both set, the reset follows t_reset later."""
+        up_flag, down_flag, reset = detector
+        setattr(run, up_flag if which == "up" else down_flag, True)
+        if getattr(run, up_flag) and getattr(run, down_flag):
+            push(time + p.t_reset_s, reset)
 
     def extra_volts(kind, time):
         """Extra charge of the pair this edge completes (none if it opens one)."""
@@ -403,8 +398,8 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
     def divider_edge():
         div_time.append(run.now)
         run.add_packet(volts_div + extra_volts("div", run.now))
-        pfd_edge(run.now, "down")
-        damping_edge(run.now, "down")
+        detector_edge(main_detector, run.now, "down")
+        detector_edge(damping_detector, run.now, "down")
 
     while queue:
         if run.advance(queue[0][0]):
@@ -419,10 +414,10 @@ def simulate(p, n_ref_cycles, start_error_s=0.0, ref_period_s=None, pfd_offset_s
             v_tune.append(sampled_vt)
             run.add_packet(-(volts_ref_fixed + p.c_t_f * sampled_vt / p.c_i1_f)
                            + extra_volts("ref", run.now))
-            damping_edge(run.now, "up")
+            detector_edge(damping_detector, run.now, "up")
         elif kind == "pfd_ref":
             pfd_time.append(run.now)
-            pfd_edge(run.now, "up")
+            detector_edge(main_detector, run.now, "up")
         elif kind == "reset":
             run.up = run.down = False
         elif kind == "damp_reset":

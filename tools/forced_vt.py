@@ -55,7 +55,6 @@ sys.path.insert(0, str(ROOT))
 import corner as corners  # noqa: E402
 import inner  # noqa: E402
 import loop  # noqa: E402
-import measure  # noqa: E402
 import spice  # noqa: E402
 
 CYCLES = 100
@@ -176,31 +175,16 @@ def forced_run(corner, folder, start, figures, v_force, cycles=CYCLES):
 # per-cycle readings and the fit
 # ------------------------------------------------------------------------------
 def cycle_charges(time, sum_v, v1_v, v_t_v, ref_s, c_i1, c_s, phase_s=None):
-    """Net charge into SUM and V_T's mean over each whole cycle, as
-    loop.loop_balance reads them: cycle n runs from phase_s after reference edge n
-    to phase_s after edge n+1 and holds divider edge n+1. Returns (the divider
-    edge each cycle holds, q in C, V_T mean in V)."""
-    phase_s = inner.SHIFT_SAMPLE_PHASE_S if phase_s is None else phase_s
-    arrays = [np.asarray(a, dtype=float) for a in (time, sum_v, v1_v, v_t_v)]
-    if arrays[0].ndim != 1 or any(a.shape != arrays[0].shape for a in arrays) \
-            or arrays[0].size < 2 or not all(np.all(np.isfinite(a)) for a in arrays):
-        raise ForcedError("the run's time, SUM, v1 and V_T are not equal finite sequences")
-    time, sum_v, v1_v, v_t_v = arrays
-    if np.any(np.diff(time) <= 0):
-        raise ForcedError("the run's time does not rise")
-    ref = np.asarray(ref_s, dtype=float)
-    if ref.ndim != 1 or ref.size < 2 or not np.all(np.isfinite(ref)):
-        raise ForcedError("fewer than two finite reference edges")
-    if not (c_i1 > 0 and c_s > 0):
-        raise ForcedError(f"bad C_I1 {c_i1!r} or C_S {c_s!r}")
-    starts = ref + phase_s
-    whole = np.nonzero((starts[:-1] >= time[0]) & (starts[1:] <= time[-1]))[0]
-    if whole.size == 0:
+    """loop.cycle_charges (the charge per cycle as loop.loop_balance reads it),
+    its failures as this tool's; a run with no whole cycle fails."""
+    try:
+        held, q, v_mean = loop.cycle_charges(time, sum_v, v1_v, v_t_v, ref_s, c_i1, c_s,
+                                             phase_s)
+    except RuntimeError as error:
+        raise ForcedError(str(error)) from None
+    if held.size == 0:
         raise ForcedError("the run holds no whole cycle")
-    charge = c_i1 * (sum_v - v1_v) + c_s * sum_v
-    q = np.interp(starts[whole + 1], time, charge) - np.interp(starts[whole], time, charge)
-    v_mean = np.array([measure.average(time, v_t_v, starts[n], starts[n + 1]) for n in whole])
-    return whole + 1, q, v_mean
+    return held, q, v_mean
 
 
 def run_rows(result, vdd, c_i1, c_s):

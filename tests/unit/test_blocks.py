@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -257,3 +258,9 @@ def test_converter_spur_refuses_a_lock_vt_outside_the_supply(tmp_path):
     for bad in (float("nan"), -0.1, 0.8):
         with pytest.raises(RuntimeError, match="lock V_T"):
             blocks.inner.measure_converter_spur(Corner(), tmp_path, 4e9, bad)
+
+
+def test_fit_model_refuses_figures_without_the_damping_pump():
+    corner = SimpleNamespace(res_scale=1.0, cap_scale=1.0, temp=25.0)
+    with pytest.raises(RuntimeError, match="damping pump"):
+        blocks.fit_model(corner, {"dp_up_ua": 5.9})

@@ -208,3 +208,9 @@ def test_block_spectrum_keeps_a_good_entry_and_refuses_a_short_or_sparse_one():
         noise.block_spectrum(f, np.full(f.size, 2e-9), "V/rtHz", [("ref_time", 1.0)])
     with pytest.raises(ParamError):
         noise.block_spectrum(f, np.full(f.size, -2e-9), "V/rtHz", [("v1", 1.0)])
+    # a point the model knows but the block run may not name
+    assert noise.block_spectrum(f, np.full(f.size, 2e-9), "V/rtHz", [("v1", 1.0)],
+                                allowed=("v1", "vt"))["points"] == (("v1", 1.0),)
+    with pytest.raises(ParamError):
+        noise.block_spectrum(f, np.full(f.size, 2e-9), "V/rtHz", [("vt", 1.0)],
+                             allowed=("v1",))
