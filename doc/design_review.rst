@@ -702,3 +702,9 @@ same circuits, printed the same figures.
        5 kT/q of headroom; the band step saturates at the end bands with an error code.
      - The front end's gain printed (``front_end_gain_krad_per_v``) with the jitter
        estimate; logic bench case at band 31 (both pending).
+   * - DR-58
+     - Band and trims held from start-up: with slow or fast transistors a temperature move
+       across the range, or a supply move when fast and hot, leaves LOCK low for good, no error.
+     - serious
+     - Relock, DR-45.
+     - ``logic_repairs`` (pending).

@@ -537,9 +537,13 @@ Start-up sequence, in reference cycles of 4 ns (`rtl/sequencer.sv`):
 | outer loop, acquisition gear | PLLEN, GEAR, PRE off | 750 (3 us) |
 | normal gear | GEAR off; lock detector: LOCK after 4 windows of 64 within one count | 256 to 320 |
 
-Enable to LOCK is 14.8 us around the behavioural stand-in (`tests/logic/analog.py`), whose
-outer loop settles faster than the transistors'; the cold-start row is the model's, and is not
-measured here.
+Enable to LOCK is 14.8 us around the behavioural stand-in (`tests/logic/analog.py`), whose outer
+loop settles faster than the transistors'; the cold-start row is the model's, and is not measured
+here. The band, igain and the converter's trims are chosen once, at start-up, and held, so with
+slow or fast transistors a change of temperature across -40 to 125 C, or with fast transistors at
+125 C a change of supply, after start-up can take the band out of reach or V_CTRL out of the lock
+window; LOCK then falls and stays low, with no STATUS error, until CTRL.EN is cleared and set
+again.
 
 `make logic-test` runs the cocotb tests on Icarus with a fixed seed (24 tests in 8 modules:
 igain codes against `calibration.igain_code` for every count from 1 to 400; level, C_F and vtrim
